@@ -1,0 +1,505 @@
+"""Measurements of the Lewvane lane: recovered bits, eye, energy and loop phase.
+
+Units: time in seconds, voltage in volts, current in amperes, energy in picojoules where a
+name says so, phase in UI. Every function raises MeasurementError (or RawFileError for the
+run's files) rather than return a figure from input it cannot trust.
+
+Conventions of the lane (Lewvane architecture, sections 1 and 3; lane interfaces page):
+- The transition detector puts out d0..d7 on the rising edge of ck0 (625 ps); d0 is the
+  earliest bit of a word in time.
+- The logic updates the loop at 800 MHz: upd toggles once an update; vote_up and vote_dn are
+  levels that hold the update's vote (+1 up, -1 down, 0 neither). UP means the clock is late:
+  the loop raises the DCO frequency and the clock's phase advances.
+- One fine LSB held for one update moves the clock's phase by 0.006 UI (architecture,
+  section 3: 8 x 0.6 MHz x 1.25 ns).
+"""
+
+from typing import NamedTuple
+
+import numpy as np
+
+from .raw import RawFileError, check_end, read_raw, require  # noqa: F401  (re-exported)
+
+
+class MeasurementError(ValueError):
+    """Input from which a measurement cannot give a trustworthy figure."""
+
+
+# ---------------------------------------------------------------------------------------------
+# Edges and sampling of digital nets
+
+
+def crossings(t, v, level, hysteresis, direction="rising"):
+    """Times (s) at which v crosses level, each edge counted once.
+
+    An edge is a passage from below level - hysteresis to above level + hysteresis (rising) or
+    back (falling); its time is the last crossing of level inside that passage, interpolated
+    linearly between the two samples around it. direction: 'rising', 'falling' or 'both'.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasurementError("time and waveform must be 1-D arrays of the same length")
+    state = np.where(v > level + hysteresis, 1, np.where(v < level - hysteresis, -1, 0))
+    known = np.flatnonzero(state)
+    if known.size < 2:
+        return np.empty(0)
+    change = np.flatnonzero(np.diff(state[known]) != 0)
+    times = []
+    for c in change:
+        i0, i1 = known[c], known[c + 1]  # last sample on the old side, first on the new
+        rising = state[i1] > 0
+        if direction == "rising" and not rising or direction == "falling" and rising:
+            continue
+        seg = v[i0:i1 + 1] - level
+        # last sample at or before the crossing: the last one still on the old side of level
+        old_side = seg <= 0 if rising else seg >= 0
+        j = i0 + np.flatnonzero(old_side)[-1]
+        v0, v1 = v[j] - level, v[j + 1] - level
+        times.append(t[j] + (t[j + 1] - t[j]) * v0 / (v0 - v1))
+    return np.asarray(times)
+
+
+def sample_levels(t, nets, instants, vdd, band=0.2):
+    """Logic levels (0/1) of each net at each instant, threshold vdd/2.
+
+    nets: sequence of waveforms (V), one per net. band: a sampled value within vdd/2 +- band*vdd
+    is undefined. Raises when a net never leaves that band (a floating or undefined net) or
+    when any sample falls inside it (sampled during a transition: move the sampling instant).
+    Returns an int8 array (n_instants x n_nets).
+    """
+    t = np.asarray(t, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    lo, hi = vdd * (0.5 - band), vdd * (0.5 + band)
+    out = np.empty((instants.size, len(nets)), dtype=np.int8)
+    for n, v in enumerate(nets):
+        v = np.asarray(v, dtype=float)
+        if v.shape != t.shape:
+            raise MeasurementError(f"net {n}: waveform length {v.shape} differs from time "
+                                   f"{t.shape}")
+        if np.all((v > lo) & (v < hi)):
+            raise MeasurementError(f"net {n} never leaves the mid-rail band {lo:.3f}..{hi:.3f} V "
+                                   "(undefined net)")
+        x = np.interp(instants, t, v)
+        mid = np.flatnonzero((x > lo) & (x < hi))
+        if mid.size:
+            raise MeasurementError(f"net {n}: {mid.size} sample(s) inside the mid-rail band, the "
+                                   f"first at {instants[mid[0]]:.6g} s ({x[mid[0]]:.3f} V): "
+                                   "sampled during a transition")
+        out[:, n] = x > vdd / 2
+    return out
+
+
+def sample_words(t, ck, bits_v, vdd, delay, t_start=None, t_stop=None):
+    """Words of the nets bits_v sampled at each rising 50 % crossing of ck plus delay (s).
+
+    bits_v: waveforms of the word's nets, bit 0 first (d0..d7). Only edges with
+    t_start <= edge < t_stop are used (default: the whole run); an instant past the run's end
+    is dropped. With delay longer than the nets' clock-to-output time, word w holds what
+    edge w launched. Returns (words, edges): words is int8 (n_words x n_bits), edges the
+    clock edges (s) that made them. Raises on no clock edges and on undefined nets or samples.
+    """
+    edges = crossings(t, ck, vdd / 2, 0.2 * vdd, "rising")
+    if t_start is not None:
+        edges = edges[edges >= t_start]
+    if t_stop is not None:
+        edges = edges[edges < t_stop]
+    edges = edges[edges + delay <= t[-1]]
+    if edges.size == 0:
+        raise MeasurementError("no rising clock edges (the clock never crossed vdd/2 with a "
+                               "full swing in the span)")
+    return sample_levels(t, bits_v, edges + delay, vdd), edges
+
+
+def words_to_bits(words):
+    """Bit stream in time order from words (n_words x n_bits), bit 0 of a word first."""
+    words = np.asarray(words)
+    if words.ndim != 2 or words.size == 0:
+        raise MeasurementError("words must be a non-empty 2-D array (n_words x n_bits)")
+    if not np.all((words == 0) | (words == 1)):
+        raise MeasurementError("words hold values other than 0 and 1")
+    return words.reshape(-1).astype(np.int8)
+
+
+# ---------------------------------------------------------------------------------------------
+# Bit comparison
+
+
+class Comparison(NamedTuple):
+    errors: int   # bits that differ from the aligned pattern
+    bits: int     # bits compared
+    offset: int   # rx[k] is compared with tx_period_bits[(k + offset) % period]
+
+
+def compare_bits(rx, tx_period_bits, max_error_fraction=0.25):
+    """Recovered bits against a periodic pattern (PRBS7: period 127), at the best latency.
+
+    Tries every offset modulo the period and keeps the one with the fewest errors (the first
+    such offset). There is no polarity search: an inverted stream counts as errors, which for
+    an m-sequence is about half the bits at every offset. Raises MeasurementError when the
+    stream is constant (all zero or all one), shorter than one period (the alignment would be
+    ambiguous), or when even the best offset has more than max_error_fraction of the bits in
+    error ('no alignment': the stream is not the pattern).
+    """
+    rx = np.asarray(rx).astype(np.int64).ravel()
+    tx = np.asarray(tx_period_bits).astype(np.int64).ravel()
+    period = tx.size
+    for name, b in (("received", rx), ("pattern", tx)):
+        if b.size and not np.all((b == 0) | (b == 1)):
+            raise MeasurementError(f"{name} bits hold values other than 0 and 1")
+    if period < 2 or np.all(tx == tx[0]):
+        raise MeasurementError("the pattern is constant or empty")
+    if rx.size < period:
+        raise MeasurementError(f"{rx.size} received bits: fewer than one pattern period "
+                               f"({period}), alignment would be ambiguous")
+    if np.all(rx == rx[0]):
+        raise MeasurementError(f"received stream is constant (all {rx[0]}): no data")
+    k = np.arange(rx.size)
+    expected = tx[(k[None, :] + np.arange(period)[:, None]) % period]
+    errors = np.count_nonzero(expected != rx[None, :], axis=1)
+    offset = int(np.argmin(errors))
+    if errors[offset] > max_error_fraction * rx.size:
+        raise MeasurementError(f"no alignment: the best offset ({offset}) has {errors[offset]} "
+                               f"errors in {rx.size} bits (> {max_error_fraction:.0%})")
+    return Comparison(int(errors[offset]), int(rx.size), offset)
+
+
+# ---------------------------------------------------------------------------------------------
+# Eye
+
+
+class Eye(NamedTuple):
+    height: float        # max over phase of (min of ones - max of zeros); < 0 when closed
+    width: float         # UI: longest run of phase where every one > 0 and every zero < 0
+    phase: float         # UI: phase of the greatest height within the bit window
+    delay: float         # start of bit 0's window (s for eye(); UI from sample 0 for pulses)
+    phases: np.ndarray   # UI: the phase grid of the fold
+    heights: np.ndarray  # height at each phase of the grid
+
+
+def _longest_run(mask, circular):
+    """(start, length) of the longest run of True in mask; a run may wrap if circular."""
+    mask = np.asarray(mask, dtype=bool)
+    if mask.all():
+        return 0, mask.size
+    if not mask.any():
+        return 0, 0
+    first = int(np.flatnonzero(~mask)[0]) + 1 if circular else 0
+    scan = np.roll(mask, -first)  # a wrapped run is seen whole after a False
+    best_start = best = run = 0
+    for i, m in enumerate(scan):
+        run = run + 1 if m else 0
+        if run > best:
+            best, best_start = run, i - run + 1
+    return (best_start + first) % mask.size, best
+
+
+def _run_centre(mask, circular=True):
+    """Index at the middle of the longest run of True in mask."""
+    start, length = _longest_run(mask, circular)
+    return (start + (length - 1) // 2) % mask.size
+
+
+def _best_phase(heights):
+    """Index of the greatest height; on a flat top, the middle of the tied run."""
+    top = heights.max()
+    return _run_centre(heights >= top - 1e-9 * max(abs(top), 1e-30))
+
+
+def _fold(samples, bits):
+    """Inner eye of samples (n_bits x n_phases) over bits: (heights, open mask)."""
+    ones = samples[bits == 1]
+    zeros = samples[bits == 0]
+    low_one = ones.min(axis=0)
+    high_zero = zeros.max(axis=0)
+    return low_one - high_zero, (low_one > 0) & (high_zero < 0)
+
+
+def _check_bits(bits):
+    bits = np.asarray(bits).astype(np.int64).ravel()
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("bits hold values other than 0 and 1")
+    if bits.size < 2 or np.all(bits == bits[0]):
+        raise MeasurementError("the bits need both ones and zeros to make an eye")
+    return bits
+
+
+def eye(t, v, bits_tx, ui, t_first, delay=None, delay_range=(0.0, 4e-9), grid=64):
+    """Inner eye of a differential waveform over a known transmitted bit stream.
+
+    t, v: time (s) and differential waveform (e.g. v(sp) - v(sn), V) at the sampler inputs.
+    bits_tx: the transmitted bits measured (the compared bits); bit k left the driver over
+    [t_first + k*ui, t_first + (k+1)*ui) and reaches the samplers over
+    [t_first + k*ui + delay, ...).
+    delay: the channel's delay (bulk plus latency of the front end, s); when None it is found
+    by correlating v with the ideal NRZ of the bits (+1/-1) over delay_range, on a grid of
+    ui/grid: the delay whose bit windows hold the most signal of the right sign (the range
+    must be shorter than the pattern's period, 9.92 ns for PRBS7, or the delay is found only
+    modulo that period). The window is then moved, in steps of ui/grid and at most four
+    times, until the middle of the longest open run of phases (the best phase when the eye
+    is closed) sits at its centre (phase 0.5), so that no bit is folded across its own eye;
+    the returned delay is that of the centred window, also when a delay was given.
+    The fold samples v (linear interpolation) at t_first + delay + (k + j/grid)*ui for every
+    bit k and phase j. Height = max over j of (min over ones - max over zeros), in v's units;
+    width = the longest circular run of phases where every one is > 0 and every zero < 0
+    (threshold 0 V differential), in UI. Only the given bits enter the eye.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    bits = _check_bits(bits_tx)
+    n = bits.size
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasurementError("time and waveform must be 1-D arrays of the same length")
+    step = ui / grid
+    span = n * ui
+    if delay is None:
+        d_lo = max(delay_range[0], t[0] - t_first)
+        d_hi = min(delay_range[1], t[-1] - t_first - span - step)
+        if d_hi < d_lo:
+            raise MeasurementError(f"waveform ({t[0]:.4g}..{t[-1]:.4g} s) too short for {n} "
+                                   f"bits from {t_first:.4g} s with a delay in {delay_range} s")
+        delay = d_lo + step * _best_shift(t, v, bits, grid, t_first + d_lo,
+                                          int(np.floor((d_hi - d_lo) / step)), step)
+    result, is_open = _eye_at(t, v, bits, ui, t_first, delay, grid)
+    for _ in range(4):  # centre the window on the eye, so that no bit folds across its own
+        centre = _run_centre(is_open) if is_open.any() else _best_phase(result.heights)
+        move = centre - grid // 2
+        if move == 0 or not (t[0] <= t_first + delay + move * step
+                             and t_first + delay + move * step + span <= t[-1]):
+            break
+        delay += move * step
+        result, is_open = _eye_at(t, v, bits, ui, t_first, delay, grid)
+    return result
+
+
+def _best_shift(t, v, bits, grid, t0, n_shifts, step):
+    """Index m in 0..n_shifts maximising sum_k s_k * mean of v over bit k's window at t0+m*step."""
+    n = bits.size
+    sign = np.repeat(2.0 * bits - 1.0, grid)           # ideal NRZ, grid samples a bit
+    tt = t0 + (np.arange(n * grid + n_shifts) + 0.5) * step
+    x = np.interp(tt, t, v)                           # v at the centre of each sub-step
+    size = 1 << int(np.ceil(np.log2(x.size + sign.size)))
+    corr = np.fft.irfft(np.fft.rfft(x, size) * np.conj(np.fft.rfft(sign, size)), size)
+    return int(np.argmax(corr[:n_shifts + 1]))
+
+
+def _eye_at(t, v, bits, ui, t_first, delay, grid):
+    n = bits.size
+    phases = np.arange(grid) / grid
+    tt = t_first + delay + (np.arange(n)[:, None] + phases[None, :]) * ui
+    if tt[0, 0] < t[0] or tt[-1, -1] > t[-1]:
+        raise MeasurementError(f"bits span {tt[0, 0]:.4g}..{tt[-1, -1]:.4g} s, outside the "
+                               f"waveform {t[0]:.4g}..{t[-1]:.4g} s")
+    heights, is_open = _fold(np.interp(tt, t, v), bits)
+    j = _best_phase(heights)
+    return Eye(float(heights[j]), _longest_run(is_open, True)[1] / grid, float(phases[j]),
+               float(delay), phases, heights), is_open
+
+
+def pattern_eye_from_pulse(pulse, ui_samples, bits, periodic=True):
+    """Inner eye of the pattern bits made from a sampled pulse response (the model's eye).
+
+    pulse: response to one bit of amplitude +a (one UI long, zero elsewhere), ui_samples
+    samples a UI; the NRZ of levels +-a then gives v = sum_k s_k * pulse(t - k*UI), s = 2b - 1.
+    periodic: the bits are one period of a repeating pattern (steady state, circular), else a
+    one-shot stream that starts from rest. The bit window is centred on the pulse's peak and
+    folded as in eye(); height in the pulse's units, width in UI (circular run), delay = start
+    of the window in UI from the pulse's first sample.
+    """
+    p = np.asarray(pulse, dtype=float).ravel()
+    bits = _check_bits(bits)
+    m = int(ui_samples)
+    if m < 2 or p.size < m:
+        raise MeasurementError("the pulse needs at least one UI of at least 2 samples")
+    n = bits.size
+    length = n * m
+    drive = np.zeros(length)
+    drive[::m] = 2.0 * bits - 1.0                     # one impulse per bit, at its start
+    if periodic:
+        pp = np.zeros(((p.size + length - 1) // length) * length)
+        pp[:p.size] = p
+        pp = pp.reshape(-1, length).sum(axis=0)       # the pulse wrapped onto one period
+        wave = np.fft.irfft(np.fft.rfft(drive) * np.fft.rfft(pp), length)
+    else:
+        wave = np.convolve(drive, p)[:length]
+    start = int(np.argmax(p)) - m // 2                # window centred on the main cursor
+    idx = start + np.arange(n)[:, None] * m + np.arange(m)[None, :]
+    if periodic:
+        samples = wave[idx % length]
+    else:
+        keep = (idx[:, 0] >= 0) & (idx[:, -1] < length)
+        samples, bits = wave[idx[keep]], bits[keep]
+        bits = _check_bits(bits)
+    heights, is_open = _fold(samples, bits)
+    j = _best_phase(heights)
+    phases = np.arange(m) / m
+    return Eye(float(heights[j]), _longest_run(is_open, True)[1] / m, float(phases[j]),
+               start / m, phases, heights)
+
+
+def peak_distortion_eye(pulse, samples_per_ui):
+    """Worst-case (peak-distortion) eye of a sampled pulse response.
+
+    For each phase j of the UI centred on the pulse's peak, the cursor is c = pulse[i0 + j] and
+    the inter-symbol terms are pulse[i0 + j + k*M] for k != 0; the worst one is c - sum|ISI|
+    and the worst zero -(c - sum|ISI|), so height(j) = 2 (c - sum|ISI|) in the pulse's units.
+    Width = the longest (linear) run of phases with height > 0, in UI; a run does not wrap,
+    since past the window's ends the cursor would be another bit.
+    """
+    p = np.asarray(pulse, dtype=float).ravel()
+    m = int(samples_per_ui)
+    if m < 2 or p.size < m:
+        raise MeasurementError("the pulse needs at least one UI of at least 2 samples")
+    i0 = int(np.argmax(p)) - m // 2                   # phase 0 of the window
+    heights = np.empty(m)
+    for j in range(m):
+        i = i0 + j
+        cursor = p[i] if 0 <= i < p.size else 0.0
+        same_phase = p[i % m::m]                      # cursor and every ISI term of phase j
+        isi = np.abs(same_phase).sum() - abs(cursor)
+        heights[j] = 2.0 * (cursor - isi)
+    j = _best_phase(heights)
+    phases = np.arange(m) / m
+    return Eye(float(heights[j]), _longest_run(heights > 0, False)[1] / m, float(phases[j]),
+               i0 / m, phases, heights)
+
+
+# ---------------------------------------------------------------------------------------------
+# Averages over a span
+
+
+def _integral(t, y, t0, t1):
+    """Trapezoidal integral of y over [t0, t1], the ends interpolated linearly."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.shape != y.shape or t.ndim != 1:
+        raise MeasurementError("time and waveform must be 1-D arrays of the same length")
+    if not t1 > t0:
+        raise MeasurementError(f"empty span: t1 ({t1:.6g} s) must exceed t0 ({t0:.6g} s)")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasurementError(f"span {t0:.6g}..{t1:.6g} s lies outside the run "
+                               f"{t[0]:.6g}..{t[-1]:.6g} s")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    yy = np.concatenate([[np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]])
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+
+
+def mean_differential(t, v, t0, t1):
+    """Time average (V) of the differential waveform v (e.g. v(sp) - v(sn)) over [t0, t1]."""
+    return _integral(t, v, t0, t1) / (t1 - t0)
+
+
+def energy_pj_per_bit(t, i_supply, vdd, t0, t1, bits, current_sign=-1.0):
+    """Supply energy over [t0, t1] divided by the bits carried then, in pJ a bit.
+
+    i_supply: current of the supply's voltage source (A) as ngspice gives it: positive into
+    the source's + terminal, so negative while the source delivers power; current_sign = -1
+    turns it into the delivered current (use +1 for a current already counted as delivered).
+    vdd: the source's voltage, a number or a waveform on t (V). P = vdd * current_sign * i;
+    E = integral of P over [t0, t1]. Raises when the net energy is not positive (a source that
+    absorbs power: a wrong vector or sign) or when bits is not positive.
+    """
+    if not bits > 0:
+        raise MeasurementError(f"bits must be positive, got {bits}")
+    t = np.asarray(t, dtype=float)
+    power = np.broadcast_to(np.asarray(vdd, dtype=float), t.shape) * current_sign \
+        * np.asarray(i_supply, dtype=float)
+    energy = _integral(t, power, t0, t1)
+    if not energy > 0:
+        raise MeasurementError(f"the supply absorbed {-energy:.4g} J over the span: not a "
+                               "supply's current, or its sign is reversed")
+    return energy / bits * 1e12
+
+
+# ---------------------------------------------------------------------------------------------
+# Loop updates and phase
+
+
+def update_times(t, upd, vdd):
+    """Times (s) of the loop's updates: every toggle (either edge) of upd."""
+    times = crossings(t, upd, vdd / 2, 0.2 * vdd, "both")
+    if times.size == 0:
+        raise MeasurementError("upd never toggles: the loop made no update")
+    return times
+
+
+def update_index(times, when):
+    """Number of updates made at or before time when (s): the index of the update under way."""
+    return int(np.searchsorted(np.asarray(times), when, side="right"))
+
+
+def update_span(times, start, count):
+    """Times (s) from update start to the end of update start + count - 1 (its next toggle)."""
+    times = np.asarray(times)
+    if start < 0 or count < 1 or start + count >= times.size:
+        raise MeasurementError(f"updates {start}..{start + count} are not all in the run "
+                               f"({times.size} toggles)")
+    return float(times[start]), float(times[start + count])
+
+
+def update_votes(t, upd, vote_up, vote_dn, vdd, delay=None):
+    """Vote of each update, +1 (up), -1 (down) or 0, and the update times.
+
+    The levels are read delay (s) after each toggle of upd; by default half the median
+    interval between updates. Raises when an update shows up and down together.
+    """
+    times = update_times(t, upd, vdd)
+    if delay is None:
+        if times.size < 2:
+            raise MeasurementError("one update only: give the sampling delay")
+        delay = 0.5 * float(np.median(np.diff(times)))
+    times = times[times + delay <= t[-1]]
+    levels = sample_levels(t, [vote_up, vote_dn], times + delay, vdd)
+    both = np.flatnonzero(levels[:, 0] & levels[:, 1])
+    if both.size:
+        raise MeasurementError(f"{both.size} update(s) vote up and down at once, the first at "
+                               f"{times[both[0]]:.6g} s")
+    return levels[:, 0].astype(int) - levels[:, 1].astype(int), times
+
+
+class Trajectory(NamedTuple):
+    pkpk: float          # UI: peak-to-peak of the phase over the span
+    drift: float         # UI: the phase's net move over the span before the mean is taken out
+    phase: np.ndarray    # UI: phase at the start of each update of the span and after the last
+
+
+def phase_from_frequency(codes, ui_per_lsb_update=0.006):
+    """Clock phase (UI, lead) from the fine-code offset held in each update.
+
+    phase[n+1] = phase[n] + g * (codes[n] - mean(codes)), g = ui_per_lsb_update. Taking out the
+    mean assumes lock over the span (no net frequency error): the trajectory is the dither
+    about lock; its drift is returned apart and a slip shows as drift, never as pkpk.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < 2:
+        raise MeasurementError("a phase trajectory needs at least 2 updates")
+    drift = ui_per_lsb_update * float(np.sum(codes))
+    phase = ui_per_lsb_update * np.concatenate([[0.0], np.cumsum(codes - codes.mean())])
+    return Trajectory(float(phase.max() - phase.min()), drift, phase)
+
+
+def vote_phase_pkpk(votes, kp_lsb, ki_lsb=0.0, ui_per_lsb_update=0.006):
+    """Phase trajectory of the loop from its votes (+1/0/-1 per update) over a span.
+
+    votes: the span's votes (e.g. update_votes(...)[0][start:start + n]); kp_lsb: Kp in fine
+    LSB, a number or one value per update (the acquisition gear changes it); ki_lsb: Ki in
+    fine LSB (1/16 in the plan); ui_per_lsb_update: phase moved by one LSB held one update.
+    The loop filter (Lewvane architecture, section 2) sets fine = integ + Kp*vote and then
+    integ += Ki*vote; the code offset from the start is Kp*vote[n] + Ki*sum(vote[:n]), and
+    the phase integrates it (phase_from_frequency). Returns Trajectory (pkpk in UI).
+    """
+    votes = np.asarray(votes)
+    if not np.all(np.isin(votes, (-1, 0, 1))):
+        raise MeasurementError("votes must be -1, 0 or +1")
+    kp = np.broadcast_to(np.asarray(kp_lsb, dtype=float), votes.shape)
+    if not np.all(kp > 0):
+        raise MeasurementError(f"Kp must be positive, got {kp_lsb}")
+    integ = ki_lsb * np.concatenate([[0], np.cumsum(votes)[:-1]])
+    return phase_from_frequency(kp * votes + integ, ui_per_lsb_update)
+
+
+def sample_codes(t, bit_nets, instants, vdd):
+    """Integer codes of a bus (bit_nets LSB first, e.g. fine0..fine7) at each instant."""
+    levels = sample_levels(t, bit_nets, instants, vdd).astype(np.int64)
+    return levels @ (1 << np.arange(len(bit_nets)))
