@@ -302,8 +302,8 @@ def pattern_eye_from_pulse(pulse, ui_samples, bits, periodic=True):
     pulse: response to one bit of amplitude +a (one UI long, zero elsewhere), ui_samples
     samples a UI; the NRZ of levels +-a then gives v = sum_k s_k * pulse(t - k*UI), s = 2b - 1.
     periodic: the bits are one period of a repeating pattern (steady state, circular), else a
-    one-shot stream that starts from rest. The bit window is centred on the pulse's peak and
-    folded as in eye(); height in the pulse's units, width in UI (circular run), delay = start
+    one-shot stream that starts from rest. The bit window starts centred on the pulse's peak
+    and is moved until the open run of phases sits at its centre, then folded as in eye(); height in the pulse's units, width in UI (circular run), delay = start
     of the window in UI from the pulse's first sample.
     """
     p = np.asarray(pulse, dtype=float).ravel()
@@ -322,15 +322,27 @@ def pattern_eye_from_pulse(pulse, ui_samples, bits, periodic=True):
         wave = np.fft.irfft(np.fft.rfft(drive) * np.fft.rfft(pp), length)
     else:
         wave = np.convolve(drive, p)[:length]
-    start = int(np.argmax(p)) - m // 2                # window centred on the main cursor
-    idx = start + np.arange(n)[:, None] * m + np.arange(m)[None, :]
-    if periodic:
-        samples = wave[idx % length]
-    else:
+    def fold_at(start):
+        idx = start + np.arange(n)[:, None] * m + np.arange(m)[None, :]
+        if periodic:
+            return wave[idx % length], bits
         keep = (idx[:, 0] >= 0) & (idx[:, -1] < length)
-        samples, bits = wave[idx[keep]], bits[keep]
-        bits = _check_bits(bits)
-    heights, is_open = _fold(samples, bits)
+        return wave[idx[keep]], _check_bits(bits[keep])
+
+    # The window starts centred on the main cursor, then moves (at most four times, as in
+    # eye()) until the middle of the open run of phases sits at its centre: on a flat-topped
+    # pulse the first maximum is the plateau's edge, not the eye's centre.
+    start = int(np.argmax(p)) - m // 2
+    for _ in range(4):
+        samples, kept = fold_at(start)
+        heights, is_open = _fold(samples, kept)
+        centre = _run_centre(is_open) if is_open.any() else _best_phase(heights)
+        move = centre - m // 2
+        if move == 0:
+            break
+        start += move
+    samples, kept = fold_at(start)
+    heights, is_open = _fold(samples, kept)
     j = _best_phase(heights)
     phases = np.arange(m) / m
     return Eye(float(heights[j]), _longest_run(is_open, True)[1] / m, float(phases[j]),

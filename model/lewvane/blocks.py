@@ -1,0 +1,246 @@
+"""Block runs for the model: small ngspice decks at one corner, written and run in a given folder.
+
+Every run includes the corner's header (model card, .temp, .param vdd rscale cscale cwire) and
+the leaf cells' netlist as the sign-off tool hands them to a command bench ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST), and the level files spice/lw_ctle.sp and spice/lw_dco.sp by absolute path of
+the project root. One ngspice process at a time, one thread (the folder's .spiceinit).
+
+ctle_ac(...)   the front end's transfer H(f) = (v(sp) - v(sn)) / Vs from a 100 ohm differential
+               source of open-circuit voltage Vs through lw_pad_term, lw_ctle (one code) and
+               lw_buf into its real load: 16 lw_sampler inputs a leg with the clock low and
+               100 wire loads of route a leg. All 32 codes in one ngspice run, 10 MHz to 40 GHz.
+dco_freq(...)  the ring's frequency at a band and fine code, from a short transient of lw_dco
+               (iref tied to vbn of lw_bias, IREF 50 uA) with its phases loaded as in the lane
+               (16 lw_ck2cmos, with a sampler clock pin and a kit INVx2 input as capacitors).
+
+Control pins (CTLE code, band, fine) are CMOS levels: the decks set them from DC sources of 0 or
+vdd behind 1 kohm (static pins: no current flows, the resistor only keeps the source off the
+gates' AC path).
+
+Every run fails loudly: ngspice's exit code, an error line in its log, a missing result, or a
+run that stopped short of its end (ngspice can abort with exit code 0) raises NgspiceError.
+"""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+
+SPICEINIT = ("set num_threads=1\n"
+             "set ng_nomodcheck\n"
+             "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+
+# A CTLE code is code[4:0] = {r1 r0 c2 c1 c0} (Lewvane architecture, section 2).
+CTLE_PINS = ("c0", "c1", "c2", "r0", "r1")
+N_CTLE_CODES = 32
+AC_F_START = 10e6        # Hz
+AC_F_STOP = 40e9         # Hz
+AC_POINTS_PER_DECADE = 50
+
+BAND_BITS = 5
+FINE_BITS = 8
+IREF = 50e-6             # A, the bench's one reference into lw_bias (Lewvane interfaces, Bias)
+N_PHASES = 16
+DCO_TSTOP = 8e-9         # s: start-up from the operating point, then periods counted
+DCO_TSTEP = 1e-12        # s: ASAP7 needs time steps of 1 ps or less (kit notes)
+DCO_SKIP = 3e-9          # s: rises before this are start-up and not counted
+INV_CIN = 0.6e-15        # F, a kit INVx2 input (3 + 3 fins of gate), estimated
+CK_LOAD = 1.0e-15        # F, a sampler clock pin, estimated
+DCO_PERIODS = 2          # periods timed between the first counted rise and the last
+
+
+class NgspiceError(RuntimeError):
+    """An ngspice run failed, stopped short or left out a result."""
+
+
+def code_bits(code, nbits):
+    """Bits of code, LSB first; raises on a code outside 0 .. 2**nbits - 1."""
+    code = int(code)
+    if not 0 <= code < (1 << nbits):
+        raise ValueError(f"code {code} outside 0..{(1 << nbits) - 1}")
+    return [(code >> k) & 1 for k in range(nbits)]
+
+
+def run_ngspice(folder, name, deck):
+    """Write deck to folder/name.sp with the folder's .spiceinit, run ngspice in batch, return
+    the log text. Raises NgspiceError on a non-zero exit or an error line in the log."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+    with open(os.path.join(folder, name + ".sp"), "w") as f:
+        f.write(deck)
+    log_path = os.path.join(folder, name + ".log")
+    proc = subprocess.run(["ngspice", "-b", "-o", name + ".log", name + ".sp"], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = open(log_path).read() if os.path.exists(log_path) else ""
+    if proc.returncode != 0:
+        raise NgspiceError(f"ngspice exit code {proc.returncode} on {folder}/{name}.sp:\n"
+                           + _tail(log + proc.stdout))
+    bad = [ln for ln in (log + proc.stdout).splitlines()
+           if re.match(r"\s*(error|fatal)", ln, re.I) or "aborted" in ln.lower()
+           or "timestep too small" in ln.lower()]
+    if bad:
+        raise NgspiceError(f"ngspice reported errors on {folder}/{name}.sp:\n" + "\n".join(bad))
+    return log
+
+
+def read_table(path, ncols):
+    """Columns of a wrdata file (one header line of names, then rows of ncols numbers)."""
+    if not os.path.exists(path):
+        raise NgspiceError(f"result {path} missing: the run left it out")
+    rows = []
+    with open(path) as f:
+        lines = f.read().splitlines()
+    for ln in lines[1:]:
+        if ln.strip():
+            rows.append([float(x) for x in ln.split()])
+    data = np.array(rows)
+    if data.ndim != 2 or data.shape[0] == 0 or data.shape[1] != ncols:
+        raise NgspiceError(f"result {path} garbled: expected rows of {ncols} columns")
+    return data.T
+
+
+def require_end(last, end, what):
+    """Raise when a sweep or transient stopped short of its end value."""
+    if not last >= end * (1 - 1e-6):
+        raise NgspiceError(f"{what} stopped short: reached {last:g}, end {end:g}")
+
+
+def _tail(text, n=30):
+    return "\n".join(text.splitlines()[-n:])
+
+
+def _head(title, header, netlist, levels, root):
+    lines = [title, f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}"]
+    lines += [f".include {os.path.join(os.path.abspath(root), 'spice', lv + '.sp')}"
+              for lv in levels]
+    lines += ["Vdd vdd 0 {vdd}",
+              f"Iref vdd iref {IREF:g}",
+              "Xbias iref vbn vcm vdd 0 lw_bias"]
+    return lines
+
+
+def _pin_source(pin, level_param):
+    """A static CMOS control pin: a DC source at 0 or vdd behind 1 kohm."""
+    return [f"V{pin} {pin}_s 0 dc {level_param}", f"R{pin} {pin}_s {pin} 1k"]
+
+
+def _sampler_load(inp, inn, tag):
+    """16 lw_sampler inputs on (inp, inn), clock held low (precharge), outputs left open."""
+    return [f"Xs{tag}{k} {inp} {inn} 0 q{tag}{k} qb{tag}{k} vdd 0 lw_sampler"
+            for k in range(N_PHASES)]
+
+
+def header_vdd(header):
+    """The corner's supply (V), read from the header's .param vdd."""
+    m = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", open(header).read(), re.M | re.I)
+    if not m:
+        raise NgspiceError(f"header {header} sets no .param vdd")
+    return float(m.group(1))
+
+
+def ctle_deck(header, netlist, root=ROOT, data_prefix="h"):
+    """The AC deck of the front end, all 32 codes in one run (codes set by alter to 0 or vdd)."""
+    vdd = header_vdd(header)
+    lines = _head("* lewvane model: front-end AC response over the 32 CTLE codes",
+                  header, netlist, ["lw_ctle"], root)
+    lines += [
+        "* 100 ohm differential source, 1 V open-circuit differential AC; the board's 100 nF",
+        "* coupling caps keep the pads at the termination's common mode (bench parts, fixed).",
+        "Vsp sp0 0 dc 0 ac 0.5",
+        "Vsn sn0 0 dc 0 ac 0.5 180",
+        "Rsp sp0 sp1 50",
+        "Rsn sn0 sn1 50",
+        "Ckp sp1 padp 100n",
+        "Ckn sn1 padn 100n",
+        "Xpad padp padn vcm vdd 0 lw_pad_term",
+        "Xctle padp padn cop con c0 c1 c2 r0 r1 vbn vdd 0 lw_ctle",
+        "Xbuf cop con sp sn vbn vdd 0 lw_buf",
+        "* route from the buffer to the 16 samplers: 100 wire loads a leg",
+        "Crp sp 0 {100*cwire*cscale}",
+        "Crn sn 0 {100*cwire*cscale}",
+    ]
+    lines += _sampler_load("sp", "sn", "")
+    for pin in CTLE_PINS:
+        lines += _pin_source(pin, 0)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in range(N_CTLE_CODES):
+        for pin, bit in zip(CTLE_PINS, code_bits(code, 5)):
+            lines.append(f"alter V{pin} dc = {vdd if bit else 0:g}")
+        lines += [f"ac dec {AC_POINTS_PER_DECADE} {AC_F_START:g} {AC_F_STOP:g}",
+                  "let h = v(sp) - v(sn)",
+                  f"wrdata {data_prefix}{code:02d}.txt h"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ctle_ac(folder, header, netlist, root=ROOT):
+    """Run the front end's AC deck; return (freqs, {code: complex H(f)}), H per volt of the
+    source's open-circuit differential voltage."""
+    run_ngspice(folder, "ctle_ac", ctle_deck(header, netlist, root))
+    freqs, resp = None, {}
+    for code in range(N_CTLE_CODES):
+        f, re_h, im_h = read_table(os.path.join(folder, f"h{code:02d}.txt"), 3)
+        require_end(f[-1], AC_F_STOP, f"AC sweep of code {code}")
+        if freqs is None:
+            freqs = f
+        elif len(f) != len(freqs) or not np.allclose(f, freqs):
+            raise NgspiceError(f"AC sweep of code {code} has another frequency grid")
+        resp[code] = re_h + 1j * im_h
+    if not np.all(np.isfinite(np.concatenate(list(resp.values())))):
+        raise NgspiceError("AC response holds a non-finite value")
+    return freqs, resp
+
+
+def dco_deck(header, netlist, band, fine, root=ROOT):
+    """A short transient of lw_dco at one band and fine code, phases loaded as in the lane."""
+    lines = _head(f"* lewvane model: DCO frequency at band {band} fine {fine}",
+                  header, netlist, ["lw_dco"], root)
+    b = code_bits(band, BAND_BITS)
+    fbits = code_bits(fine, FINE_BITS)
+    pins = [f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
+    levels = b + fbits
+    ph = " ".join(f"php{k}" for k in range(8)) + " " + " ".join(f"phn{k}" for k in range(8))
+    lines += [f"Xdco {' '.join(pins)} vbn {ph} vdd 0 lw_dco"]
+    lines += ["* each phase p drives one lw_ck2cmos (Lewvane interfaces, Signal levels); its ck",
+              f"* carries a sampler clock pin as {CK_LOAD * 1e15:g} fF and its ckb a kit INVx2 input as",
+              f"* {INV_CIN * 1e15:g} fF (capacitors stand in for them to keep the run to seconds)"]
+    for p in range(N_PHASES):
+        k = p % 8
+        inp, inn = (f"php{k}", f"phn{k}") if p < 8 else (f"phn{k}", f"php{k}")
+        lines += [f"Xck{p} {inp} {inn} ck{p} ckb{p} vdd 0 lw_ck2cmos",
+                  f"Cck{p} ck{p} 0 {CK_LOAD:g}",
+                  f"Civ{p} ckb{p} 0 {INV_CIN:g}"]
+    for pin, bit in zip(pins, levels):
+        lines += _pin_source(pin, "{vdd}" if bit else 0)
+    n_first = 1
+    lines += [".control",
+              f"tran {DCO_TSTEP:g} {DCO_TSTOP:g}",
+              "let vd = v(php0) - v(phn0)",
+              "let tend = time[length(time) - 1]",
+              "print tend",
+              f"meas tran tfirst when vd=0 rise={n_first} td={DCO_SKIP:g}",
+              f"meas tran tlast when vd=0 rise={n_first + DCO_PERIODS} td={DCO_SKIP:g}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _value(log, name):
+    m = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not m:
+        raise NgspiceError(f"result {name} missing from the log")
+    return float(m[-1])
+
+
+def dco_freq(folder, header, netlist, band, fine, root=ROOT):
+    """Frequency of lw_dco (Hz) at band and fine codes, from one short transient."""
+    name = f"dco_b{band:02d}_f{fine:03d}"
+    log = run_ngspice(folder, name, dco_deck(header, netlist, band, fine, root))
+    require_end(_value(log, "tend"), DCO_TSTOP, f"DCO transient at band {band} fine {fine}")
+    t_first, t_last = _value(log, "tfirst"), _value(log, "tlast")
+    if not t_last > t_first:
+        raise NgspiceError(f"DCO at band {band} fine {fine}: no whole period counted")
+    return DCO_PERIODS / (t_last - t_first)

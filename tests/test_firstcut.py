@@ -1,0 +1,134 @@
+"""The first cut's pickers: known answers, unequal values in both orders, garbled input."""
+
+import pytest
+
+from lewvane import firstcut
+
+F0 = 1.6e9
+
+
+def eyes(*pairs):
+    return {c: {"width_ui": w, "height_mv": h} for c, (w, h) in enumerate(pairs)}
+
+
+def test_code_picker_widest_in_both_orders():
+    assert firstcut.pick_ctle_code(eyes((0.50, 100), (0.70, 80))) == 1
+    assert firstcut.pick_ctle_code(eyes((0.70, 80), (0.50, 100))) == 0
+
+
+def test_code_picker_tie_in_width_goes_to_taller_in_both_orders():
+    assert firstcut.pick_ctle_code(eyes((0.60, 90), (0.60, 120))) == 1
+    assert firstcut.pick_ctle_code(eyes((0.60, 120), (0.60, 90))) == 0
+
+
+def test_code_picker_full_tie_goes_to_lower_code():
+    assert firstcut.pick_ctle_code(eyes((0.6, 90), (0.6, 90), (0.6, 90))) == 0
+
+
+def test_code_picker_garbled_raises():
+    with pytest.raises(ValueError):
+        firstcut.pick_ctle_code({})
+    with pytest.raises(ValueError):
+        firstcut.pick_ctle_code(eyes((float("nan"), 90), (0.5, 90)))
+
+
+def falling_table(f_band0=2.2e9, step=0.97):
+    """32 bands, frequency falling 3 % a band: 2.2 GHz .. 0.85 GHz."""
+    return {b: f_band0 * step ** b for b in range(32)}
+
+
+def rising_table():
+    t = falling_table()
+    return {b: t[31 - b] for b in range(32)}
+
+
+def boundary(table):
+    """The two neighbouring bands bracketing F0 and their frequencies."""
+    for b in range(31):
+        lo, hi = sorted((table[b], table[b + 1]))
+        if lo <= F0 <= hi:
+            return b, table[b], table[b + 1]
+    raise AssertionError
+
+
+@pytest.mark.parametrize("make", [falling_table, rising_table])
+def test_band_picker_near_a_boundary_both_sides_both_orders(make):
+    t = make()
+    b, fa, fb = boundary(t)
+    # target just inside band b's side of the midpoint, then just inside band b+1's side
+    mid = (fa + fb) / 2
+    assert firstcut.pick_band(t, target=mid + (fa - mid) * 0.02) == b
+    assert firstcut.pick_band(t, target=mid + (fb - mid) * 0.02) == b + 1
+    # target just above / just below one band's own frequency picks that band
+    assert firstcut.pick_band(t, target=fa * 1.001) == b
+    assert firstcut.pick_band(t, target=fa * 0.999) == b
+    assert firstcut.pick_band(t, target=fb * 1.001) == b + 1
+    assert firstcut.pick_band(t, target=fb * 0.999) == b + 1
+
+
+@pytest.mark.parametrize("make", [falling_table, rising_table])
+def test_band_picker_range_ends(make):
+    t = make()
+    fmax, fmin = max(t.values()), min(t.values())
+    with pytest.raises(ValueError):
+        firstcut.pick_band(t, target=fmax * 1.001)
+    with pytest.raises(ValueError):
+        firstcut.pick_band(t, target=fmin * 0.999)
+    # exactly at an end is inside the range: that end band
+    end_hi = max(t, key=t.get)
+    end_lo = min(t, key=t.get)
+    assert firstcut.pick_band(t, target=fmax) == end_hi
+    assert firstcut.pick_band(t, target=fmin) == end_lo
+
+
+def test_band_picker_missing_band_raises():
+    t = falling_table()
+    del t[17]
+    with pytest.raises(ValueError, match="lacks bands"):
+        firstcut.pick_band(t)
+
+
+def test_band_picker_garbled_table_raises():
+    t = falling_table()
+    t[10], t[11] = t[11], t[10]         # not monotonic
+    with pytest.raises(ValueError):
+        firstcut.pick_band(t)
+    t = falling_table()
+    t[3] = float("nan")
+    with pytest.raises(ValueError):
+        firstcut.pick_band(t)
+
+
+def linear_dco(f_at_0, lsb):
+    calls = []
+
+    def freq_at(fine):
+        calls.append(fine)
+        return f_at_0 + lsb * fine
+    return freq_at, calls
+
+
+@pytest.mark.parametrize("fine_true", [1, 37, 128, 200, 254])
+def test_fine_bisection_finds_the_code(fine_true):
+    lsb = 0.6e6
+    freq_at, calls = linear_dco(F0 - lsb * fine_true - 0.2 * lsb, lsb)   # F0 between codes
+    fine, f, trials = firstcut.bisect_fine(freq_at)
+    assert fine == fine_true
+    assert f == pytest.approx(F0 - 0.2 * lsb)
+    assert len(calls) == 9                                              # 8 steps + 1 above
+    assert calls[:2] == [128, 64 if fine_true < 128 else 192]
+
+
+def test_fine_bisection_nearer_code_above():
+    lsb = 0.6e6
+    freq_at, _ = linear_dco(F0 - lsb * 100 - 0.8 * lsb, lsb)           # 0.2 LSB below 101
+    fine, f, _ = firstcut.bisect_fine(freq_at)
+    assert fine == 101
+    assert f == pytest.approx(F0 + 0.2 * lsb)
+
+
+@pytest.mark.parametrize("f_at_0", [F0 + 1e6, F0 - 0.6e6 * 300])
+def test_fine_bisection_out_of_range_raises(f_at_0):
+    freq_at, _ = linear_dco(f_at_0, 0.6e6)
+    with pytest.raises(ValueError, match="saturated"):
+        firstcut.bisect_fine(freq_at)

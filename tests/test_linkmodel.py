@@ -1,0 +1,160 @@
+"""Known answers and garbled input for the link model and its block runs."""
+
+import os
+
+import numpy as np
+import pytest
+
+from lewvane import blocks, linkmodel
+
+A = linkmodel.DRIVER_VPPD / 2      # 0.4 V open-circuit amplitude
+T = linkmodel.UI
+
+
+def flat_channel(f):
+    return np.ones_like(f, dtype=complex)
+
+
+def fft_band():
+    """A front-end grid over the whole FFT band (so nothing is cut at 40 GHz)."""
+    f, _ = linkmodel.fft_grid()
+    return f[1:]
+
+
+def test_ideal_channel_pulse_is_the_driver_trapezoid():
+    # H = 1, S21 = 1: the pulse is the driver bit itself, A high, ramps of 20 ps centred on the
+    # bit's edges at 0 and T (A/2 at t = 0 and T, 0 at -10 ps and T + 10 ps, A inside).
+    f = fft_band()
+    t, p = linkmodel.pulse_response(f, np.ones_like(f, complex), flat_channel)
+    at = lambda tt: np.interp(tt, t, p)
+    assert at(T / 2) == pytest.approx(A, abs=0.01 * A)
+    assert at(0.0) == pytest.approx(A / 2, abs=0.02 * A)
+    assert at(T) == pytest.approx(A / 2, abs=0.02 * A)
+    assert abs(at(-12e-12)) < 0.02 * A
+    assert abs(at(T + 12e-12)) < 0.02 * A
+    assert at(5e-12) == pytest.approx(0.75 * A, abs=0.02 * A)   # mid-ramp: rising, not falling
+
+
+def test_first_order_front_end_pulse():
+    # H = 1 / (1 + j f / fc), sharp edges: p = A (1 - e^(-t/tau)) on 0..T, then
+    # p(T) e^(-(t - T)/tau); peak A (1 - e^(-T/tau)) at t = T.
+    fc = 5e9
+    tau = 1 / (2 * np.pi * fc)
+    f = fft_band()
+    t, p = linkmodel.pulse_response(f, 1 / (1 + 1j * f / fc), flat_channel, edge=0.0)
+    expect = np.where(t < 0, 0.0,
+                      np.where(t < T, A * (1 - np.exp(-t / tau)),
+                               A * (1 - np.exp(-T / tau)) * np.exp(-(t - T) / tau)))
+    assert np.max(np.abs(p - expect)) < 0.01 * A
+    assert np.max(p) == pytest.approx(A * (1 - np.exp(-T / tau)), rel=0.01)
+
+
+def test_channel_delay_and_gain_carry_through():
+    # S21 = 0.5 e^(-j 2 pi f 1 ns): the trapezoid at half height, 1 ns late.
+    f = fft_band()
+    t, p = linkmodel.pulse_response(f, np.ones_like(f, complex),
+                                    lambda ff: 0.5 * np.exp(-2j * np.pi * ff * 1e-9))
+    assert np.interp(1e-9 + T / 2, t, p) == pytest.approx(0.5 * A, abs=0.01 * A)
+    assert abs(np.interp(1e-9 - 15e-12, t, p)) < 0.01 * A
+
+
+def test_front_end_cut_above_its_sweep():
+    f, _ = linkmodel.fft_grid()
+    fa = np.array([1e7, 1e9, 40e9])
+    h = linkmodel.front_end_on(f, fa, np.array([2.0, 2.0, 2.0], complex))
+    assert np.all(h[f > 40e9] == 0)
+    assert np.allclose(h[(f > 0) & (f <= 40e9)], 2.0)
+
+
+@pytest.mark.parametrize("fa, ha", [
+    ([1e9], [1.0]),                              # one point
+    ([1e9, 1e8], [1.0, 1.0]),                    # descending
+    ([1e8, 1e9], [1.0, np.nan]),                 # not finite
+    ([1e8, 1e9, 1e10], [1.0, 1.0]),              # lengths differ
+])
+def test_front_end_garbled_raises(fa, ha):
+    f, _ = linkmodel.fft_grid()
+    with pytest.raises(ValueError):
+        linkmodel.front_end_on(f, np.array(fa), np.array(ha, complex))
+
+
+def test_channel_garbled_raises():
+    f = fft_band()
+    with pytest.raises(ValueError):
+        linkmodel.pulse_response(f, np.ones_like(f, complex), lambda ff: ff * np.nan)
+
+
+def test_ideal_channel_pattern_eye_full_swing_one_ui():
+    # The pattern eye of an ideal channel: height 2 A = 800 mV, width 1 UI (crossings at the
+    # bit edges for every transition).
+    f = fft_band()
+    _, p = linkmodel.pulse_response(f, np.ones_like(f, complex), flat_channel)
+    bits = np.array([(k * 37 + (k >> 2)) % 3 == 0 for k in range(254)], int)
+    e = linkmodel.eyes(p, bits)
+    assert e["height_mv"] == pytest.approx(800, rel=0.02)
+    # On the 1/32 UI grid the sample at each crossing is not strictly open: width 1 - 2/32.
+    assert e["width_ui"] == pytest.approx(1.0 - 2 / 32, abs=0.01)
+    assert e["pd_height_mv"] == pytest.approx(800, rel=0.02)
+
+
+# ---- block runs: ngspice failures must raise ----
+
+HEADER_TT = "* tt\n.temp 25\n.param vdd=0.7\n.param rscale=1\n.param cscale=1\n.param cwire=1.5e-16\n"
+
+
+def test_ngspice_error_raises(tmp_path):
+    deck = "garbled\nR1 a 0 1k\nXbad a nosuchsubckt\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(blocks.NgspiceError):
+        blocks.run_ngspice(str(tmp_path), "bad", deck)
+
+
+def test_run_that_stops_short_raises(tmp_path):
+    deck = ("short\nV1 a 0 pulse(0 1 0 10p 10p 100p 200p)\nR1 a b 1k\nC1 b 0 10f\n"
+            ".control\ntran 1p 1n\nlet tend = time[length(time) - 1]\nprint tend\n.endc\n.end\n")
+    log = blocks.run_ngspice(str(tmp_path), "short", deck)
+    tend = blocks._value(log, "tend")
+    assert tend == pytest.approx(1e-9)
+    with pytest.raises(blocks.NgspiceError):
+        blocks.require_end(tend, 2e-9, "test transient")
+    blocks.require_end(tend, 1e-9, "test transient")
+
+
+def test_missing_or_garbled_table_raises(tmp_path):
+    with pytest.raises(blocks.NgspiceError):
+        blocks.read_table(str(tmp_path / "none.txt"), 3)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("frequency h h\n1e7 1.0\n")
+    with pytest.raises(blocks.NgspiceError):
+        blocks.read_table(str(bad), 3)
+
+
+def test_ctle_ac_without_the_blocks_raises(tmp_path):
+    # A netlist that lacks the front end's cells: ngspice fails, and so must ctle_ac.
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER_TT)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* empty\n")
+    root = tmp_path / "root"
+    os.makedirs(root / "spice")
+    (root / "spice" / "lw_ctle.sp").write_text("* no subckt\n")
+    with pytest.raises(blocks.NgspiceError):
+        blocks.ctle_ac(str(tmp_path / "run"), str(header), str(netlist), str(root))
+
+
+def test_code_bits_order_and_range():
+    # code[4:0] = {r1 r0 c2 c1 c0}: code 1 is c0 alone, code 16 is r1 alone
+    assert dict(zip(blocks.CTLE_PINS, blocks.code_bits(1, 5))) == \
+        {"c0": 1, "c1": 0, "c2": 0, "r0": 0, "r1": 0}
+    assert dict(zip(blocks.CTLE_PINS, blocks.code_bits(16, 5))) == \
+        {"c0": 0, "c1": 0, "c2": 0, "r0": 0, "r1": 1}
+    with pytest.raises(ValueError):
+        blocks.code_bits(32, 5)
+    with pytest.raises(ValueError):
+        blocks.code_bits(-1, 5)
+
+
+def test_header_without_vdd_raises(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no vdd\n.temp 25\n")
+    with pytest.raises(blocks.NgspiceError):
+        blocks.header_vdd(str(header))
