@@ -1,0 +1,112 @@
+Lewvane frontend_ac bench: pads, CTLE and buffer into the sampler load, one code
+* lw_bias, lw_pad_term, lw_ctle (three stages), lw_buf, loaded by a 15 fF route a leg
+* (100 x cwire) and sixteen lw_sampler inputs with their clocks low. The source is 2 x 50 ohm,
+* 1 V differential AC, through the board's 100 nF AC coupling. Gains are v(bp,bn) over
+* v(padp,padn). Code {r1 r0 c2 c1 c0} = 10 100 (20): about 15 dB of CTLE boost at tt, near
+* the 14 dB channel's need.
+* Prints: supply currents of the CTLE and the buffer, output common modes of each stage, the
+* sources' level (tail V_DS), DC gain, gain at 6.4 GHz, peak gain and its frequency, and the
+* -3 dB bandwidth above the peak, and the pads' differential input impedance.
+.include spice/lw_ctle.sp
+Vdd vdd 0 {vdd}
+* Separate supply sources so that each block's current is read
+Vdc vddc 0 {vdd}
+Vdb vddb 0 {vdd}
+Iref vdd iref 50u
+Xbias iref vbn vcm vdd 0 lw_bias
+Vsp sp0 0 dc 0 ac 0.5
+Vsn sn0 0 dc 0 ac 0.5 180
+Rsp sp0 sp1 50
+Rsn sn0 sn1 50
+Ccp sp1 padp 100n
+Ccn sn1 padn 100n
+Xpad padp padn vcm vdd 0 lw_pad_term
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 {vdd}
+Vr0 r0 0 0
+Vr1 r1 0 {vdd}
+Xctle padp padn ctp ctn c0 c1 c2 r0 r1 vbn vddc 0 lw_ctle
+Cwcp ctp 0 {cwire*cscale}
+Cwcn ctn 0 {cwire*cscale}
+Xbuf ctp ctn bp bn vbn vddb 0 lw_buf
+Cbp bp 0 {100*cwire*cscale}
+Cbn bn 0 {100*cwire*cscale}
+Vck ck 0 0
+Xs0 bp bn ck q0 qb0 vdd 0 lw_sampler
+Xs1 bp bn ck q1 qb1 vdd 0 lw_sampler
+Xs2 bp bn ck q2 qb2 vdd 0 lw_sampler
+Xs3 bp bn ck q3 qb3 vdd 0 lw_sampler
+Xs4 bp bn ck q4 qb4 vdd 0 lw_sampler
+Xs5 bp bn ck q5 qb5 vdd 0 lw_sampler
+Xs6 bp bn ck q6 qb6 vdd 0 lw_sampler
+Xs7 bp bn ck q7 qb7 vdd 0 lw_sampler
+Xs8 bp bn ck q8 qb8 vdd 0 lw_sampler
+Xs9 bp bn ck q9 qb9 vdd 0 lw_sampler
+Xs10 bp bn ck q10 qb10 vdd 0 lw_sampler
+Xs11 bp bn ck q11 qb11 vdd 0 lw_sampler
+Xs12 bp bn ck q12 qb12 vdd 0 lw_sampler
+Xs13 bp bn ck q13 qb13 vdd 0 lw_sampler
+Xs14 bp bn ck q14 qb14 vdd 0 lw_sampler
+Xs15 bp bn ck q15 qb15 vdd 0 lw_sampler
+.control
+op
+let ictle_ma = -i(Vdc)*1e3
+let ibuf_ma = -i(Vdb)*1e3
+let vcm_in = (v(padp)+v(padn))/2
+let vcm_st1 = (v(xctle.o1p)+v(xctle.o1n))/2
+let vcm_st2 = (v(xctle.o2p)+v(xctle.o2n))/2
+let vcm_ctle = (v(ctp)+v(ctn))/2
+let vcm_out = (v(bp)+v(bn))/2
+let vsrc_st1 = v(xctle.x1.srcp)
+let vsrc_st2 = v(xctle.x2.srcp)
+let vsrc_st3 = v(xctle.x3.srcp)
+let vsrc_buf = v(xbuf.src)
+echo "ictle_ma = $&ictle_ma"
+echo "ibuf_ma = $&ibuf_ma"
+echo "vcm_in = $&vcm_in"
+echo "vcm_st1 = $&vcm_st1"
+echo "vcm_st2 = $&vcm_st2"
+echo "vcm_ctle = $&vcm_ctle"
+echo "vcm_out = $&vcm_out"
+echo "vsrc_st1 = $&vsrc_st1"
+echo "vsrc_st2 = $&vsrc_st2"
+echo "vsrc_st3 = $&vsrc_st3"
+echo "vsrc_buf = $&vsrc_buf"
+ac dec 50 1e6 4e10
+let hdb = db((v(bp)-v(bn))/(v(padp)-v(padn)))
+let hctle = db((v(ctp)-v(ctn))/(v(padp)-v(padn)))
+let hbuf = db((v(bp)-v(bn))/(v(ctp)-v(ctn)))
+meas ac gain_dc_db find hdb at=1e7
+meas ac gain_6g4_db find hdb at=6.4e9
+meas ac ctle_dc_db find hctle at=1e7
+meas ac ctle_6g4_db find hctle at=6.4e9
+meas ac buf_dc_db find hbuf at=1e7
+meas ac gain_peak_db max hdb from=1e7 to=4e10
+let k = 0
+let kpk = 0
+let npt = length(hdb)
+while k < npt
+  if hdb[k] > hdb[kpk]
+    let kpk = k
+  end
+  let k = k + 1
+end
+let f_peak_ghz = real(frequency[kpk])/1e9
+let lvl = gain_peak_db - 3
+meas ac bw_hz when hdb=lvl fall=last
+let bw_ghz = bw_hz/1e9
+let buf_lvl = buf_dc_db - 3
+meas ac buf_bw_hz when hbuf=buf_lvl fall=1
+let buf_bw_ghz = buf_bw_hz/1e9
+let boost_db = ctle_6g4_db - ctle_dc_db
+* Differential input impedance at the pads (termination match; pad capacitance at 6.4 GHz)
+let zin = mag((v(padp)-v(padn))/(-i(Vsp)))
+meas ac zin_dc_ohm find zin at=1e7
+meas ac zin_6g4_ohm find zin at=6.4e9
+echo "f_peak_ghz = $&f_peak_ghz"
+echo "bw_ghz = $&bw_ghz"
+echo "buf_bw_ghz = $&buf_bw_ghz"
+echo "ctle_boost_db = $&boost_db"
+.endc
+.end
