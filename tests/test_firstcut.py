@@ -1,5 +1,6 @@
 """The first cut's pickers: known answers, unequal values in both orders, garbled input."""
 
+import numpy as np
 import pytest
 
 from lewvane import firstcut
@@ -132,3 +133,29 @@ def test_fine_bisection_out_of_range_raises(f_at_0):
     freq_at, _ = linear_dco(f_at_0, 0.6e6)
     with pytest.raises(ValueError, match="saturated"):
         firstcut.bisect_fine(freq_at)
+
+
+# ---- band search: the binary search must agree with pick_band on the whole table ----
+
+@pytest.mark.parametrize("falling", [True, False])
+@pytest.mark.parametrize("frac", [0.1, 0.45, 0.55, 0.9])
+def test_search_band_agrees_with_the_whole_table(falling, frac):
+    f = 2.4e9 * (0.96 ** np.arange(32))           # 4 % steps, 2.4 GHz down to about 0.68 GHz
+    if not falling:
+        f = f[::-1]
+    table = {b: f[b] for b in range(32)}
+    for b in (3, 17, 29):
+        lo, hi = sorted((f[b], f[b + 1]))
+        target = lo + frac * (hi - lo)
+        runs = []
+        band, seen = firstcut.search_band(lambda k: runs.append(k) or table[k], target=target)
+        assert band == firstcut.pick_band(table, target=target)
+        assert len(runs) <= 8 and len(set(runs)) == len(runs)
+
+
+def test_search_band_outside_range_raises():
+    f = {b: 1.0e9 + 0.04e9 * b for b in range(32)}
+    with pytest.raises(ValueError):
+        firstcut.search_band(lambda k: f[k], target=3.0e9)
+    with pytest.raises(ValueError):
+        firstcut.search_band(lambda k: -1.0, target=1.6e9)

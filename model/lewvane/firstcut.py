@@ -7,9 +7,10 @@ CTLE: every code c of 32 is scored by the pattern eye of its pulse response over
 bits (link model); the code with the widest eye wins, a tie in width going to the taller eye, a
 tie in both to the lower code.
 
-DCO (Lewvane architecture, section 3; design review R6): f(band) at mid fine (128) for all 32
-bands; of the two neighbouring bands whose mid-fine frequencies bracket 1.6 GHz, keep the one
-whose mid-fine frequency is nearer (that leaves the fine code nearest mid range); then a binary
+DCO (Lewvane architecture, section 3; design review R6): f(band) at mid fine (128), found by a
+binary search over the 32 bands (the two ends, then about four more runs); of the two
+neighbouring bands whose mid-fine frequencies bracket 1.6 GHz, keep the one whose mid-fine
+frequency is nearer (that leaves the fine code nearest mid range); then a binary
 search of the fine code at that band, 8 steps of one transient each, MSB first, keeping a bit when
 the frequency stays at or below 1.6 GHz (the frequency rises with the fine code: the loop's UP
 raises fine and raises the frequency, Lewvane architecture, section 2). Of the final code and the
@@ -71,6 +72,41 @@ def pick_band(freq_by_band, target=F_TARGET, n_bands=N_BANDS):
     raise AssertionError("unreachable: a monotonic table brackets an in-range target")
 
 
+def search_band(freq_at, target=F_TARGET, n_bands=N_BANDS):
+    """The band to use, found with few runs: the two end bands give the direction, a binary
+    search finds the neighbouring pair whose mid-fine frequencies bracket the target, and of
+    the pair the nearer is kept (pick_band's rule, design review R6). freq_at(band) -> Hz at
+    mid fine. Returns (band, {band: Hz measured}). Raises as pick_band does on a target
+    outside the range or a table that is not monotonic where it was measured."""
+    seen = {}
+
+    def f(b):
+        if b not in seen:
+            seen[b] = float(freq_at(b))
+            if not np.isfinite(seen[b]) or seen[b] <= 0:
+                raise ValueError(f"band {b}: frequency {seen[b]} is not a positive number")
+        return seen[b]
+
+    lo, hi = 0, n_bands - 1
+    rising = f(hi) > f(lo)
+    if not min(f(lo), f(hi)) <= target <= max(f(lo), f(hi)):
+        raise ValueError(f"{target / 1e9:.4f} GHz lies outside the bands' range "
+                         f"{min(f(lo), f(hi)) / 1e9:.4f} .. {max(f(lo), f(hi)) / 1e9:.4f} GHz "
+                         "at mid fine")
+    while hi - lo > 1:                        # invariant: the target lies between f(lo), f(hi)
+        mid = (lo + hi) // 2
+        if (f(mid) <= target) == rising:
+            lo = mid
+        else:
+            hi = mid
+    pair = {0: f(lo), 1: f(hi)}
+    ordered = [b for b in sorted(seen)]
+    steps = np.diff([seen[b] for b in ordered])
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError("band frequencies measured are not monotonic in band")
+    return lo + pick_band(pair, target, 2), seen
+
+
 def bisect_fine(freq_at, target=F_TARGET, nbits=blocks.FINE_BITS):
     """Binary search of the fine code, MSB first, for the largest code whose frequency is at most
     the target; then the nearer of it and the code above. freq_at(fine) -> Hz.
@@ -112,9 +148,8 @@ def run(out, header, netlist, root=blocks.ROOT, corner=""):
     code = pick_ctle_code(eyes)
 
     dco_dir = os.path.join(out, "dco")
-    f_band = {b: blocks.dco_freq(dco_dir, header, netlist, b, FINE_MID, root)
-              for b in range(N_BANDS)}
-    band = pick_band(f_band)
+    band, f_band = search_band(
+        lambda b: blocks.dco_freq(dco_dir, header, netlist, b, FINE_MID, root))
     fine, f_fine, trials = bisect_fine(
         lambda fn: blocks.dco_freq(dco_dir, header, netlist, band, fn, root))
 
@@ -134,7 +169,7 @@ def run(out, header, netlist, root=blocks.ROOT, corner=""):
         "dco_band": band,
         "dco_fine": fine,
         "dco_freq_hz": f_fine,
-        "dco_freq_by_band_mid_fine_hz": {str(b): f_band[b] for b in range(N_BANDS)},
+        "dco_freq_by_band_mid_fine_hz": {str(b): f_band[b] for b in sorted(f_band)},
         "dco_fine_trials": [[c, f] for c, f in trials],
         "pulse_chosen_code": {"t_s": pulses[code][0].tolist(), "p_v": pulses[code][1].tolist()},
     }
