@@ -1,0 +1,107 @@
+// tb_loopfilter: self-checking Icarus bench of lw_loopfilter against a reference written from the
+// equations of the Lewvane architecture, section 2. Prints "PASS checks=N" or "FAIL ...".
+`timescale 1ps/1ps
+module tb_loopfilter;
+  logic ck0 = 0, rst = 1, stb = 0, vu = 0, vd = 0;
+  logic [7:0]  kp = 2, kp_acq = 8, ki = 16, gear_len = 16;
+  logic [15:0] integ_init = 16'h8000;
+  logic [7:0]  fine;
+  logic [15:0] integ;
+  logic        acq, vote_up, vote_dn, upd;
+  int checks = 0, fails = 0;
+
+  lw_loopfilter dut (.ck0(ck0), .rst(rst), .stb(stb), .vote_up_in(vu), .vote_dn_in(vd),
+    .kp(kp), .kp_acq(kp_acq), .ki(ki), .gear_len(gear_len), .integ_init(integ_init),
+    .fine(fine), .integ(integ), .acq(acq), .vote_up(vote_up), .vote_dn(vote_dn), .upd(upd));
+
+  always #312 ck0 = ~ck0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      fails++;
+      $display("FAIL %s: fine=%0d integ=%h acq=%b", what, fine, integ, acq);
+    end
+  endtask
+
+  task automatic restart(input logic [15:0] init);
+    @(negedge ck0); rst = 1; integ_init = init; stb = 0;
+    repeat (2) @(negedge ck0);
+    rst = 0;
+  endtask
+
+  // One update with vote v, spaced as lw_vote spaces them (one ck0 cycle in two).
+  task automatic update(input int v);
+    @(negedge ck0); vu = (v > 0); vd = (v < 0); stb = 1;
+    @(negedge ck0); stb = 0; vu = 0; vd = 0;
+  endtask
+
+  int i, before_fine;
+  logic prev_upd;
+
+  initial begin
+    // Reset value: fine and integ take the start value while rst is high.
+    restart(16'h8000);
+    check(fine == 8'd128 && integ == 16'h8000 && acq == 1'b1 && upd == 1'b0, "reset to 128.0");
+    restart(16'h5AC0);
+    check(fine == 8'd90 && integ == 16'h5AC0, "reset to 90.75");
+
+    // Sign and gear: UP raises fine by KP_ACQ for updates 0..15, then by KP.
+    restart(16'h8000);
+    for (i = 0; i < 32; i++) begin
+      prev_upd = upd;
+      update(+1);
+      check(upd != prev_upd && vote_up == 1'b1 && vote_dn == 1'b0, "update toggles, vote held");
+      // integ before update i is 128 + i/16; fine = floor of that + gain
+      if (i < 16) check(fine == 8'(128 + i / 16 + 8), $sformatf("acquisition gain at update %0d", i));
+      else        check(fine == 8'(128 + i / 16 + 2), $sformatf("tracking gain at update %0d", i));
+    end
+    // Ki accumulation: 32 UP votes at Ki = 16/256 LSB add exactly 2 LSB.
+    check(integ == 16'h8200, "32 UP votes with Ki 16 give +2 LSB");
+    check(acq == 1'b0, "gear ends after 16 updates");
+
+    // DN lowers fine, with the acquisition gain again after a reset.
+    restart(16'h8000);
+    update(-1);
+    check(fine == 8'd120 && integ == 16'h7FF0 && vote_dn == 1'b1, "DN lowers fine by KP_ACQ");
+    // A zero vote still counts as an update and leaves integ alone.
+    update(0);
+    check(fine == 8'd127 && integ == 16'h7FF0, "zero vote: fine = floor(integ)");
+
+    // Top clamp: fine and integ stop at 255 and 255.996, never wrap.
+    ki = 8'd255;
+    restart(16'hFE00);
+    for (i = 0; i < 8; i++) begin
+      update(+1);
+      check(fine == 8'd255, $sformatf("top clamp of fine at update %0d", i));
+    end
+    check(integ == 16'hFFFF, "integrator clamps at 255.996");
+
+    // Bottom clamp.
+    restart(16'h0200);
+    for (i = 0; i < 8; i++) begin
+      update(-1);
+      check(fine == 8'd0, $sformatf("bottom clamp of fine at update %0d", i));
+    end
+    check(integ == 16'h0000, "integrator clamps at 0");
+
+    // gear_len 0: tracking from the first update; both votes high counts as no vote.
+    ki = 8'd16; gear_len = 8'd0;
+    restart(16'h8000);
+    update(+1);
+    check(fine == 8'd130 && acq == 1'b0, "gear_len 0 starts in tracking");
+    @(negedge ck0); vu = 1; vd = 1; stb = 1;
+    @(negedge ck0); stb = 0; vu = 0; vd = 0;
+    check(fine == 8'd128 && integ == 16'h8010 && vote_up == 1'b0 && vote_dn == 1'b0,
+          "UP and DN together is no vote");
+    // No update without stb.
+    @(negedge ck0); vu = 1;
+    repeat (4) @(negedge ck0);
+    vu = 0;
+    check(fine == 8'd128 && integ == 16'h8010, "no strobe, no update");
+
+    if (fails == 0) $display("PASS checks=%0d", checks);
+    else            $display("FAIL %0d of %0d checks", fails, checks);
+    $finish;
+  end
+endmodule
