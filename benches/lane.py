@@ -132,11 +132,16 @@ def deck(corner, header, netlist, chan, drv, cosim, codes, t_stop):
               "+ [fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 vud vdd_d updd] lw_loop",
               "Afine [fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 vud vdd_d updd]",
               "+ [fa7 fa6 fa5 fa4 fa3 fa2 fa1 fa0 vote_up vote_dn upd] lw_dac"]
+    # The logic's output drivers: kit BUFx4 cells (the kit cell's netlist comes in with
+    # lw_ckdist; a command bench's netlist holds only the kit cells its blocks use).
+    # 200 ohm between each bridge and its buffer keeps the bridge's ideal edge off the gate.
     for k in range(8):
-        lines.append(f"Xfb{k} 0 vddl fa{k} f{k} BUFx2_ASAP7_75t_L")
+        lines.append(f"Rfb{k} fa{k} fb{k} {{200*rscale}}")
+        lines.append(f"Xfb{k} 0 vddl fb{k} f{k} BUFx4_ASAP7_75t_L")
     save = ["v(xrx.sp)", "v(xrx.sn)", "v(ck0)", "v(vote_up)", "v(vote_dn)", "v(upd)",
             "i(vdd)"] + [f"v(d{i})" for i in range(8)] + [f"v(f{k})" for k in range(8)]
-    lines += ["", ".options method=gear", f".tran 1p {t_stop:.6g}", ".control",
+    # KLU: the default sparse solver stalls with XSPICE bridges next to BSIM-CMG devices.
+    lines += ["", ".options klu method=gear", f".tran 1p {t_stop:.6g}", ".control",
               "set filetype=binary", "save " + " ".join(save), "run",
               "write lane.raw " + " ".join(save), ".endc", ".end"]
     return "\n".join(lines) + "\n"

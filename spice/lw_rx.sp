@@ -7,10 +7,10 @@
 *   d, up, dn  the transition detector's words, registered on ck0 (1.6 GHz)
 *   ck0        the buffered phase-0 clock that registers d, up, dn and clocks the logic
 * Data path: lw_pad_term -> lw_ctle (3 stages) -> lw_buf -> 16 x lw_sampler -> lw_retime -> lw_tdet.
-* Clock path: lw_dco -> 16 x lw_ck2cmos; each ck drives one sampler, each ckb one kit inverter
-* (INVx2): a dummy on 13 phases, the retimer's ck4 and ck12 and, through a second stage (BUFx4),
+* Clock path: lw_dco -> 16 x lw_ck2cmos; each ck drives one sampler, each ckb one kit inverter in
+* lw_ckdist: a dummy on 13 phases, the retimer's ck4 and ck12 and, through a second stage,
 * ck0 (design review R5: identical converter loads on all sixteen phases).
-* cks<p> is phase p's sampler clock, ckl<p> its kit inverter's output.
+* cks<p> is phase p's sampler clock, ckb<p> its complement into lw_ckdist.
 * Phase p fires at p x 39.0625 ps; sampler 2i is edge sampler E<i>, 2i+1 data sampler D<i>.
 * Levels included by decks: spice/lw_ctle.sp, spice/lw_dco.sp (and their leaf cells).
 .subckt lw_rx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7
@@ -31,58 +31,41 @@ Cw_cn ctn vss {cwire*cscale}
 * Ring DCO: iref pin tied to the bias line vbn (doc: lane interfaces)
 Xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn php0 php1 php2 php3 php4 php5 php6 php7
 + phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 vdd vss lw_dco
-* Sixteen clock converters, samplers and kit inverters (phase p: k = p mod 8, p >= 8 inverted)
+* Sixteen clock converters and samplers (phase p: k = p mod 8, p >= 8 inverted)
 Xck0 php0 phn0 cks0 ckb0 vdd vss lw_ck2cmos
 Xsa0 sp sn cks0 s0 sb0 vdd vss lw_sampler
-Xci0 vss vdd ckb0 ckl0 INVx2_ASAP7_75t_L
 Xck1 php1 phn1 cks1 ckb1 vdd vss lw_ck2cmos
 Xsa1 sp sn cks1 s1 sb1 vdd vss lw_sampler
-Xci1 vss vdd ckb1 ckl1 INVx2_ASAP7_75t_L
 Xck2 php2 phn2 cks2 ckb2 vdd vss lw_ck2cmos
 Xsa2 sp sn cks2 s2 sb2 vdd vss lw_sampler
-Xci2 vss vdd ckb2 ckl2 INVx2_ASAP7_75t_L
 Xck3 php3 phn3 cks3 ckb3 vdd vss lw_ck2cmos
 Xsa3 sp sn cks3 s3 sb3 vdd vss lw_sampler
-Xci3 vss vdd ckb3 ckl3 INVx2_ASAP7_75t_L
 Xck4 php4 phn4 cks4 ckb4 vdd vss lw_ck2cmos
 Xsa4 sp sn cks4 s4 sb4 vdd vss lw_sampler
-Xci4 vss vdd ckb4 ckl4 INVx2_ASAP7_75t_L
 Xck5 php5 phn5 cks5 ckb5 vdd vss lw_ck2cmos
 Xsa5 sp sn cks5 s5 sb5 vdd vss lw_sampler
-Xci5 vss vdd ckb5 ckl5 INVx2_ASAP7_75t_L
 Xck6 php6 phn6 cks6 ckb6 vdd vss lw_ck2cmos
 Xsa6 sp sn cks6 s6 sb6 vdd vss lw_sampler
-Xci6 vss vdd ckb6 ckl6 INVx2_ASAP7_75t_L
 Xck7 php7 phn7 cks7 ckb7 vdd vss lw_ck2cmos
 Xsa7 sp sn cks7 s7 sb7 vdd vss lw_sampler
-Xci7 vss vdd ckb7 ckl7 INVx2_ASAP7_75t_L
 Xck8 phn0 php0 cks8 ckb8 vdd vss lw_ck2cmos
 Xsa8 sp sn cks8 s8 sb8 vdd vss lw_sampler
-Xci8 vss vdd ckb8 ckl8 INVx2_ASAP7_75t_L
 Xck9 phn1 php1 cks9 ckb9 vdd vss lw_ck2cmos
 Xsa9 sp sn cks9 s9 sb9 vdd vss lw_sampler
-Xci9 vss vdd ckb9 ckl9 INVx2_ASAP7_75t_L
 Xck10 phn2 php2 cks10 ckb10 vdd vss lw_ck2cmos
 Xsa10 sp sn cks10 s10 sb10 vdd vss lw_sampler
-Xci10 vss vdd ckb10 ckl10 INVx2_ASAP7_75t_L
 Xck11 phn3 php3 cks11 ckb11 vdd vss lw_ck2cmos
 Xsa11 sp sn cks11 s11 sb11 vdd vss lw_sampler
-Xci11 vss vdd ckb11 ckl11 INVx2_ASAP7_75t_L
 Xck12 phn4 php4 cks12 ckb12 vdd vss lw_ck2cmos
 Xsa12 sp sn cks12 s12 sb12 vdd vss lw_sampler
-Xci12 vss vdd ckb12 ckl12 INVx2_ASAP7_75t_L
 Xck13 phn5 php5 cks13 ckb13 vdd vss lw_ck2cmos
 Xsa13 sp sn cks13 s13 sb13 vdd vss lw_sampler
-Xci13 vss vdd ckb13 ckl13 INVx2_ASAP7_75t_L
 Xck14 phn6 php6 cks14 ckb14 vdd vss lw_ck2cmos
 Xsa14 sp sn cks14 s14 sb14 vdd vss lw_sampler
-Xci14 vss vdd ckb14 ckl14 INVx2_ASAP7_75t_L
 Xck15 phn7 php7 cks15 ckb15 vdd vss lw_ck2cmos
 Xsa15 sp sn cks15 s15 sb15 vdd vss lw_sampler
-Xci15 vss vdd ckb15 ckl15 INVx2_ASAP7_75t_L
-* ck0's second stage for its fan-out: retimer, detector and the logic
-Xck0b vss vdd ckl0 ck0 BUFx4_ASAP7_75t_L
-Cw_cks0 cks0 vss {cwire*cscale}
+* Clock distribution: sixteen kit inverters (13 dummies), ck4, ck12, and ck0 after a second stage
+Xckd ckb0 ckb1 ckb2 ckb3 ckb4 ckb5 ckb6 ckb7 ckb8 ckb9 ckb10 ckb11 ckb12 ckb13 ckb14 ckb15 ck0 ckl4 ckl12 vdd vss lw_ckdist
 * Retimer (one DCO period a word, in phase order: design review R1) and transition detector
 Xret s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 ck0 ckl4 ckl12 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 vdd vss lw_retime
 Xtdet r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ck0 d0 d1 d2 d3 d4 d5 d6 d7
@@ -138,22 +121,6 @@ Cw_ckb12 ckb12 vss {cwire*cscale}
 Cw_ckb13 ckb13 vss {cwire*cscale}
 Cw_ckb14 ckb14 vss {cwire*cscale}
 Cw_ckb15 ckb15 vss {cwire*cscale}
-Cw_ckl0 ckl0 vss {cwire*cscale}
-Cw_ckl1 ckl1 vss {cwire*cscale}
-Cw_ckl2 ckl2 vss {cwire*cscale}
-Cw_ckl3 ckl3 vss {cwire*cscale}
-Cw_ckl4 ckl4 vss {cwire*cscale}
-Cw_ckl5 ckl5 vss {cwire*cscale}
-Cw_ckl6 ckl6 vss {cwire*cscale}
-Cw_ckl7 ckl7 vss {cwire*cscale}
-Cw_ckl8 ckl8 vss {cwire*cscale}
-Cw_ckl9 ckl9 vss {cwire*cscale}
-Cw_ckl10 ckl10 vss {cwire*cscale}
-Cw_ckl11 ckl11 vss {cwire*cscale}
-Cw_ckl12 ckl12 vss {cwire*cscale}
-Cw_ckl13 ckl13 vss {cwire*cscale}
-Cw_ckl14 ckl14 vss {cwire*cscale}
-Cw_ckl15 ckl15 vss {cwire*cscale}
 Cw_s0 s0 vss {cwire*cscale}
 Cw_s1 s1 vss {cwire*cscale}
 Cw_s2 s2 vss {cwire*cscale}

@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each design failure met while building the lane: what failed, its cause, its fix. Figures are
+from schematic (transistor) runs in ngspice unless a line says model.
+
+Channel and driver
+------------------
+- Ladder with scaled L and C but the line's R and G: pulse error about 17 %, gain several dB off.
+  Cause: the same loss in a much shorter ladder moves its impedance off 50 ohm, and a
+  frequency-dependent capacitance does not fit a short ladder. Fix: skin (series R-L) and
+  dielectric (shunt R-C) branches built from one loss function, scaled by L and by C, which
+  keeps the lossy ladder at 50 ohm (the Heaviside condition).
+- The fit's first guess was garbage and the bounded refinement produced NaNs. Cause: the phase
+  of S21 unwrapped on a log grid, where the 3 ns delay jumps more than pi between points. Fix:
+  take the nominal delay out before unwrapping; fit only the small residual delay.
+- Driver PWL times written to 6 digits rounded edges by up to 0.5 ps near 120 ns (a small
+  pattern jitter). Fix: 12 digits, with a test on the edge times.
+
+Front end
+---------
+- ``ctle_boost_high`` at ss 85 C: 15.66 dB, below 16 (R0 = 530 ohm, 28 fF unit). Cause:
+  degeneration factor gm Rs / 2 only about 2.4, and gm falls when hot. Fix: R0 = 900 ohm
+  (factor about 5) and a 24 fF unit: 26.4 dB at ss 85 C.
+- CTLE 3.51 mA and buffer 1.70 mA with tails sized at 4.8 uA a fin. Cause: stages 2, 3 and the
+  buffer see a higher input common mode, so their tails sit at V_DS 0.18-0.23 V and carry more.
+  Fix: tails sized by simulation (90 fins a side, buffer 264).
+- Stage 1 tail V_DS 0.085 V at ss 0 C. Cause: 0.40 V input common mode under the V_GS of a
+  160-fin pair. Fix: 240-fin pair, 0.096 V (still under the 0.10 V budget: open).
+- ``ctle`` deck: ``ac lin 2`` left the response a scalar, and a ``meas ... when`` for the peak
+  never crossed. Fix: ``ac lin 3`` indexed at [2]; an index search over the AC vector.
+
+Sampler
+-------
+- First offset estimate too low: the NMOS latch counts about 0.5 at the input, not 0.2, so the
+  first sizing (pair 16, latch 6) gave about 4.6 mV against the 4 mV target. Cause: the latch
+  cascodes the pair while its drains fall, and the 20 nm devices' low output resistance carries
+  the latch's threshold to the pair; a stronger tail makes it worse. Fix: pair 32, latch 12,
+  tail 8 fins: 3.3 mV sigma by hand estimate from measured single-device sensitivities.
+- The deck's clock edge was 5 ps (20-80 %) at the pin, faster than the converter gives. Fix:
+  30 ps ramps into the kit inverter: 6-8 ps at the pin; resolve moved 0.5 ps.
+
+Clock path
+----------
+- Ring at 830 MHz at band 16 (target 1.6 GHz). Cause: band capacitors far above the node's own
+  1.4 fF with 2-fin devices. Fix: 16-fin inverters, 0.5 fF band unit, fixed node capacitance.
+- Band LSB unusable: caps a few times the 0.15 fF wire load on each switch node, which swamps
+  the on/off difference. Fix: band unit of 0.5 fF or more, fixed capacitance for the span.
+- Fine range only 2.8-5 %. Cause: the cell supply node rode up to vdd (fixed header too
+  strong, decoupling too small), so the current did not set the frequency. Fix: 2-fin fixed
+  header, 3-fin fine header, 40 fF on the node.
+- DAC current 195 uA at full code with 8-high unit stacks. Fix: 16-high stacks.
+
+Loop logic and co-simulation
+----------------------------
+- Two d_cosim instances in one ngspice run crashed it (exit -11), even with different
+  libraries. Cause: the Verilator shim keeps its state in statics. Fix: one instance a run; the
+  co-simulation deck runs its cases as successive releases from reset.
+- dac_bridge driving kit buffers stalled the transient (8 fs steps). Cause: XSPICE bridges next
+  to BSIM-CMG cells under ngspice's default sparse solver. Fix: ``.options klu method=gear`` and
+  200 ohm between each bridge and its buffer.
+- A true 800 MHz clock domain could not be reset cleanly (the divider held in reset stops its own
+  clock, and the integrator start needs an asynchronous load). Fix: all logic on ck0, the
+  divider's output used as an enable.
+
+Lane integration
+----------------
+- The lane deck stopped at "unknown subckt INVx2_ASAP7_75t_L". Cause: a command bench's netlist
+  holds only the kit cells that its listed blocks use, and the clock inverters sat in the level
+  lw_rx. Fix: a leaf block, ``lw_ckdist``, holds the sixteen kit inverters and ck0's second
+  stage; the bench's fine-code drivers use a kit cell that it brings in.
+- A first bring-up lane ran over 12 CPU minutes for 12 ns. Cause: ngspice's default sparse
+  solver. Fix: ``.options klu`` in the lane deck.
+
+Measurement
+-----------
+- An eye window 0.45 UI off stayed uncorrected; a flat-topped eye's best phase landed on the
+  plateau's edge; the pattern eye of an ideal channel read 0.625 UI. Cause: the window was
+  centred once, on the first maximum. Fix: centre it on the middle of the open run, repeatedly
+  (eye and pattern eye), and take the middle of tied phases as the best phase.
