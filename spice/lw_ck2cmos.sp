@@ -1,0 +1,39 @@
+* lw_ck2cmos: ring phase to rail-to-rail sampling clock (Lewvane architecture, section 2).
+* Ports: inp inn ck ckb vdd vss
+*  inp/inn: one phase pair of lw_dco (swing 0..about 0.63 V at tt, crossing near 0.3 V). ck rises
+*  when inp - inn crosses zero going up (phase p); ckb is its complement. ck drives one sampler's
+*  clock pin, ckb one kit INVx2 (a dummy, or the retimer's clock on phases 0, 4, 12).
+*  No bias pin: a self-biased pseudo-differential input with a cross-coupled keeper, then two
+*  inverters a side. Both halves are identical and loaded alike, so the delay is the same for
+*  both polarities of the input: phase p and p + 8 come out 312.5 ps apart.
+.subckt lw_ck2cmos inp inn ck ckb vdd vss
+* Input inverters: PMOS 2 fins over NMOS 1 fin (first pass, kept: the converters run and the
+* spacing is measured at the ck pins); at the ring's top (0.63 V) the PMOS has Vsg about 0.07 V,
+* leakage only, so the input stage burns no static current.
+Mp1 a inp vdd vdd pmos_lvt L=2e-08 nfin=2
+Mn1 a inp vss vss nmos_lvt L=2e-08 nfin=1
+Mp2 b inn vdd vdd pmos_lvt L=2e-08 nfin=2
+Mn2 b inn vss vss nmos_lvt L=2e-08 nfin=1
+* Keepers, 1 fin: couple a and b so each edge follows the differential crossing, not one leg.
+Mp3 a b vdd vdd pmos_lvt L=2e-08 nfin=1
+Mn3 a b vss vss nmos_lvt L=2e-08 nfin=1
+Mp4 b a vdd vdd pmos_lvt L=2e-08 nfin=1
+Mn4 b a vss vss nmos_lvt L=2e-08 nfin=1
+* ck side: b rises at phase p, c = not b, ck = not c; taper 2 then 4 fins into the sampler clock.
+Mp5 c b vdd vdd pmos_lvt L=2e-08 nfin=2
+Mn5 c b vss vss nmos_lvt L=2e-08 nfin=2
+Mp6 ck c vdd vdd pmos_lvt L=2e-08 nfin=4
+Mn6 ck c vss vss nmos_lvt L=2e-08 nfin=4
+* ckb side: the mirror image from a, same sizes, into one kit INVx2.
+Mp7 d a vdd vdd pmos_lvt L=2e-08 nfin=2
+Mn7 d a vss vss nmos_lvt L=2e-08 nfin=2
+Mp8 ckb d vdd vdd pmos_lvt L=2e-08 nfin=4
+Mn8 ckb d vss vss nmos_lvt L=2e-08 nfin=4
+* Wire load on every local net.
+Cw1 a vss {cwire*cscale}
+Cw2 b vss {cwire*cscale}
+Cw3 c vss {cwire*cscale}
+Cw4 d vss {cwire*cscale}
+Cw5 ck vss {cwire*cscale}
+Cw6 ckb vss {cwire*cscale}
+.ends lw_ck2cmos
