@@ -24,8 +24,14 @@ lane:
 tdet:
 	signoff sim $(CONFIG) tdet --corner tt
 
+# Plots for the docs: the channel's loss (model), and the eye and loop phase of the newest typical
+# lane run (transistors; lane.py writes them into its run folder).
 plots:
-	$(PYTHON) model/lewvane/channel.py --plot doc/plots/channel_loss.png
+	$(PYTHON) model/lewvane/channel.py
+	@d=$$(ls -td build/signoff/*/spec/lane/tt 2>/dev/null | head -1); \
+	if [ -z "$$d" ]; then echo "no typical lane run under build/signoff: run make lane first"; exit 1; fi; \
+	cp "$$d/lane_eye.png" doc/plots/lane_eye_tt.png && cp "$$d/lane_phase.png" doc/plots/lane_phase_tt.png && \
+	echo "plots from $$d"
 
 clean:
 	rm -rf build

@@ -91,7 +91,7 @@ def level_bits(code, n):
 
 def deck(corner, header, netlist, chan, drv, cosim, codes, t_stop):
     """The whole lane deck at one corner."""
-    ctle, band = codes["ctle_code"], codes["band"]
+    ctle, band = codes["ctle_code"], codes["dco_band"]
     c = level_bits(ctle, 5)          # code {r1 r0 c2 c1 c0}
     b = level_bits(band, 5)
     lines = [f"Lewvane lane, corner {corner} (written by benches/lane.py)",
@@ -140,8 +140,10 @@ def deck(corner, header, netlist, chan, drv, cosim, codes, t_stop):
         lines.append(f"Xfb{k} 0 vddl fb{k} f{k} BUFx4_ASAP7_75t_L")
     save = ["v(xrx.sp)", "v(xrx.sn)", "v(ck0)", "v(vote_up)", "v(vote_dn)", "v(upd)",
             "i(vdd)"] + [f"v(d{i})" for i in range(8)] + [f"v(f{k})" for k in range(8)]
-    # KLU: the default sparse solver stalls with XSPICE bridges next to BSIM-CMG devices.
-    lines += ["", ".options klu method=gear", f".tran 1p {t_stop:.6g}", ".control",
+    # KLU: the default sparse solver stalls with XSPICE bridges next to BSIM-CMG devices;
+    # rshunt gives the OSDI devices' internal thermal nodes a DC path (the operating point
+    # failed without it). 1 ps steps: larger ones made the step collapse at input edges.
+    lines += ["", ".options klu method=gear rshunt=1e9", f".tran 1p {t_stop:.6g}", ".control",
               "set filetype=binary", "save " + " ".join(save), "run",
               "write lane.raw " + " ".join(save), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -177,7 +179,7 @@ def run_deck(folder, text):
 
 
 def measure_lane(folder, bits_tx, codes, vdd, n_words, model_eye):
-    v = raw.read_raw(os.path.join(folder, "lane.raw"))
+    v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
     names = {k.lower(): k for k in v}
     def vec(name):
         key = names.get(name.lower())
@@ -223,6 +225,8 @@ def measure_lane(folder, bits_tx, codes, vdd, n_words, model_eye):
     t_eye0 = T_DRIVER + j0 * UI + e.delay
     mean = measure.mean_differential(t, sp - sn, t_eye0, t_eye0 + cmp.bits * UI)
     energy = measure.energy_pj_per_bit(t, vec("i(vdd)"), vdd, edges[0], t_end, cmp.bits)
+    plots(folder, t, sp - sn, e, bits_tx[j0:j0 + cmp.bits], T_DRIVER + j0 * UI, votes, upd_times,
+          first, t_cmp)
     fig = {
         "errors": cmp.errors, "bits": cmp.bits, "start_update": start_update,
         "compare_start_ns": t_cmp * 1e9, "phase_pkpk_ui": traj.pkpk,
@@ -240,6 +244,39 @@ def measure_lane(folder, bits_tx, codes, vdd, n_words, model_eye):
     return fig
 
 
+def plots(folder, t, v, e, bits, t_first, votes, upd_times, first, t_cmp):
+    """The eye at the sampler inputs over the compared bits, and the loop's phase from its
+    votes since release (PNG files in the run folder; `make plots` copies the typical ones)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    start = t_first + e.delay
+    for k in range(0, len(bits) - 2):
+        t0 = start + (k - 0.5) * UI
+        sel = (t >= t0) & (t <= t0 + 2 * UI)
+        ax.plot((t[sel] - t0) / UI - 0.5, v[sel] * 1e3, color="C0", lw=0.3, alpha=0.3)
+    ax.set_xlabel("time (UI)")
+    ax.set_ylabel("v(sp) - v(sn) (mV)")
+    ax.set_title(f"sampler inputs, {len(bits)} bits: {e.height * 1e3:.0f} mVppd x {e.width:.2f} UI")
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(folder, "lane_eye.png"))
+    plt.close(fig)
+    kp = np.where(np.arange(votes.size - first) < GEAR_LEN, KP_ACQ, KP).astype(float)
+    traj = measure.vote_phase_pkpk(votes[first:], kp, KI / 256)
+    fig, ax = plt.subplots(figsize=(6, 3), dpi=100)
+    ax.step(np.arange(traj.phase.size), traj.phase, where="post", lw=0.8)
+    ax.axvline(N_ACQUIRE, color="C3", lw=0.8, ls="--", label="comparison starts")
+    ax.set_xlabel("update after release (1.25 ns each)")
+    ax.set_ylabel("phase from votes (UI)")
+    ax.legend(fontsize=8)
+    ax.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(folder, "lane_phase.png"))
+    plt.close(fig)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--words", type=int, default=N_WORDS,
@@ -253,11 +290,11 @@ def main(argv=None):
     # 1. First-cut training at this corner (block runs).
     codes = firstcut.run(os.path.join(folder, "firstcut"), header, netlist, corner=corner)
     print(f"ctle_code = {codes['ctle_code']}")
-    print(f"band = {codes['band']}")
-    print(f"fine_start = {codes['fine']}")
+    print(f"band = {codes['dco_band']}")
+    print(f"fine_start = {codes['dco_fine']}")
 
     # 2. The logic for d_cosim.
-    cosim = build_cosim(os.path.join(folder, "cosim"), codes["fine"])
+    cosim = build_cosim(os.path.join(folder, "cosim"), codes["dco_fine"])
 
     # 3. Stimulus and deck. The compared words end about T_RELEASE + N_ACQUIRE updates +
     #    words x 625 ps; two more DCO periods cover the pipeline.
@@ -270,7 +307,7 @@ def main(argv=None):
     channel.write_driver(drv, bits_tx, T_DRIVER)
     text = deck(corner, header, netlist, chan, drv, cosim, codes, t_stop)
     cpu, wall, _ = run_deck(folder, text)
-    v = raw.read_raw(os.path.join(folder, "lane.raw"))
+    v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
     raw.check_end(np.asarray(v["time"]), t_stop)
     sim_bits = t_stop / UI
     print(f"simulated_bits = {sim_bits:.0f}")
@@ -278,9 +315,7 @@ def main(argv=None):
     print(f"cpu_s_per_bit = {cpu / sim_bits:.3f}")
 
     # 4. Figures.
-    model_eye = None
-    if "model_eye" in codes:
-        model_eye = (codes["model_eye"]["height_mv"], codes["model_eye"]["width_ui"])
+    model_eye = (codes["eye_height_mv"], codes["eye_width_ui"])
     try:
         fig = measure_lane(folder, bits_tx, codes, vdd, args.words, model_eye)
     except (measure.MeasurementError, raw.RawFileError) as exc:

@@ -38,15 +38,25 @@ Signal levels
   ``phn<k>``, phase k+8 is ``phn<k>`` against ``php<k>``.
 - ``lw_ck2cmos`` instance p takes ``inp``/``inn`` = phase p's pair and gives rail-to-rail ``ck``
   (rising edge at phase p, drives sampler p's clock pin) and ``ckb`` (its complement, drives one
-  kit inverter, INVx2_ASAP7_75t_L: a dummy on 13 phases; on phases 0, 4 and 12 its output, which
-  rises with phase p, clocks the retimer, detector and logic, ck0 through a second stage for its
-  fan-out).
+  kit inverter, INVx2_ASAP7_75t_L, in ``lw_ckdist``: a dummy on 13 phases; on phases 0, 4 and 12
+  its output, which rises with phase p, clocks the retimer, detector and logic, ck0 through a
+  second stage, BUFx4, for its fan-out). The kit inverters sit in a leaf block of their own
+  because a command bench's netlist holds only the kit cells that its listed blocks use.
 - ``lw_sampler`` evaluates while ``ck`` is high and precharges while it is low; its SR latch holds
   ``q`` (1 when inp > inn) and ``qb`` through the precharge. ``q`` of sampler p is retimer input
   ``s<p>``.
 - Sampler p: p even is edge sampler E<p/2>, p odd is data sampler D<(p-1)/2>.
 - Fine code: 8 bits, f0 the LSB; band code: 5 bits, b0 the LSB. Digital control pins are CMOS
   levels driven by kit buffers.
+
+Simulation
+----------
+- Lane and block decks run with ``.options klu method=gear rshunt=1e9``: the default sparse
+  solver stalled next to the XSPICE bridges and failed the ring's operating point, and rshunt
+  gives the OSDI devices' internal thermal nodes a DC path. Steps of 1 ps (2 ps in the DCO
+  frequency decks): larger ones made the step collapse at input edges.
+- The loop's logic runs in one d_cosim instance a run (two crash ngspice); its gains and start
+  code are set when the library is built (``-GINIT_FINE=...``).
 
 Corners
 -------
