@@ -5,11 +5,15 @@ SHELL := /bin/bash
 CONFIG := signoff/lewvane.toml
 PYTHON ?= python3
 
-.PHONY: all test pytest signoff lane tdet plots clean
+.PHONY: all deps test pytest signoff lane tdet plots clean
+
+# Python packages that the model, the benches and the tests import (numpy comes with python3).
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check scipy scikit-rf matplotlib pytest
 
 all: pytest
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -18,7 +22,7 @@ signoff:
 
 test: pytest signoff
 
-lane:
+lane: deps
 	signoff sim $(CONFIG) lane --corner tt
 
 tdet:
