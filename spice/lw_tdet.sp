@@ -1,4 +1,4 @@
-* lw_tdet: transition detector of the eighth-rate bang-bang phase detector, on kit cells.
+* lw_tdet: transition detector of the eighth-rate bang-bang phase detector, hand-written transistors.
 * Ports (Lewvane architecture, section 2): r0..r15 ck0 d0..d7 up0..up7 dn0..dn7 vdd vss
 *
 * Input: one retimed word r0..r15 (lw_retime), the sixteen samples of one DCO period in phase
@@ -10,71 +10,354 @@
 * All 24 outputs are registered on the same ck0 edge (one word later than r), so the logic sees
 * d, up and dn of one period change together, tcq after ck0.
 *
-* Polarity: every flop is DFFHQNx1, whose QN is the inverse of what it caught. So each flop
-* is fed the complement of its output: d<i> through an INVx1, up/dn through an XNOR2
-* (xnor = not xor, and its QN gives the xor back). D<7> of the previous word is held by one more
-* flop as h7n = not D<7>; up<0> takes XOR2(h7n, E<0>) = not (D<7> xor E<0>), whose QN is the
-* xor again. The xp5 gates and x1 flops are the smallest kit cells: each r net drives two or
-* three gate inputs and the whole path has a 625 ps cycle (r settles about 40 ps after ck0).
+* D<7> of the previous word is d7 itself: d7 is D<7> registered on the same ck0 edge, so while
+* r holds word k+1 the output d7 holds D<7> of word k (the kit-cell version held it in a 25th flop).
+*
+* Circuit, hand-written for the lane's long transient (no kit cells, no extracted network):
+*  - one 1-fin inverter per input, rb<p> = not r<p>, and one on d7: the complements that the pass
+*    gates need;
+*  - for each pair of neighbouring samples (a, b) = (r<p-1>, r<p>), p = 0..15, r<-1> = d7, a
+*    transmission-gate XNOR, 4 transistors: b high passes a, b low passes not a. Both gates of
+*    the pair are complementary, so the output swings rail to rail and is always driven;
+*    pair p = 2i feeds up<i> (D<i-1>, E<i>), pair p = 2i+1 feeds dn<i> (E<i>, D<i>);
+*  - 24 TSPC positive-edge flops on ck0 (as in lw_retime: p-latch, precharged n-stage, n-latch;
+*    qn = not d). Fed the XNOR they give the XOR; the d flops are fed rb<2i+1> and give D<i>.
+*    The stage-2 foot is shared by each group of 8 flops (one 3-fin nmos; while ck0 is low every y
+*    is precharged, so the shared node charges only through them). Outputs are the flops' qn,
+*    driven while ck0 is high and held on their node while ck0 is low (312 ps).
+* Devices: 1 fin (loads are a few gates, 0.15 fF of wire and, in the lane, an A/D bridge).
+* Count: 24 flops x 8 + 3 shared feet + 17 inverters x 2 + 16 XNORs x 4 = 293 transistors.
+
 .subckt lw_tdet r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ck0 d0 d1 d2 d3 d4 d5 d6 d7 up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vdd vss
-* D<7> of the previous word (inverted), for up<0>.
-Xh7 vss vdd ck0 r15 h7n DFFHQNx1_ASAP7_75t_L
-* i = 0: E<0> = r0, D<0> = r1, D<-1> = not h7n
-Xid0 vss vdd r1 dx0 INVx1_ASAP7_75t_L
-Xfd0 vss vdd ck0 dx0 d0 DFFHQNx1_ASAP7_75t_L
-Xgu0 vss vdd h7n r0 ux0 XOR2xp5_ASAP7_75t_L
-Xfu0 vss vdd ck0 ux0 up0 DFFHQNx1_ASAP7_75t_L
-Xgn0 vss vdd r0 r1 nx0 XNOR2xp5_ASAP7_75t_L
-Xfn0 vss vdd ck0 nx0 dn0 DFFHQNx1_ASAP7_75t_L
-* i = 1: E<1> = r2, D<1> = r3, D<0> = r1
-Xid1 vss vdd r3 dx1 INVx1_ASAP7_75t_L
-Xfd1 vss vdd ck0 dx1 d1 DFFHQNx1_ASAP7_75t_L
-Xgu1 vss vdd r1 r2 ux1 XNOR2xp5_ASAP7_75t_L
-Xfu1 vss vdd ck0 ux1 up1 DFFHQNx1_ASAP7_75t_L
-Xgn1 vss vdd r2 r3 nx1 XNOR2xp5_ASAP7_75t_L
-Xfn1 vss vdd ck0 nx1 dn1 DFFHQNx1_ASAP7_75t_L
-* i = 2: E<2> = r4, D<2> = r5, D<1> = r3
-Xid2 vss vdd r5 dx2 INVx1_ASAP7_75t_L
-Xfd2 vss vdd ck0 dx2 d2 DFFHQNx1_ASAP7_75t_L
-Xgu2 vss vdd r3 r4 ux2 XNOR2xp5_ASAP7_75t_L
-Xfu2 vss vdd ck0 ux2 up2 DFFHQNx1_ASAP7_75t_L
-Xgn2 vss vdd r4 r5 nx2 XNOR2xp5_ASAP7_75t_L
-Xfn2 vss vdd ck0 nx2 dn2 DFFHQNx1_ASAP7_75t_L
-* i = 3: E<3> = r6, D<3> = r7, D<2> = r5
-Xid3 vss vdd r7 dx3 INVx1_ASAP7_75t_L
-Xfd3 vss vdd ck0 dx3 d3 DFFHQNx1_ASAP7_75t_L
-Xgu3 vss vdd r5 r6 ux3 XNOR2xp5_ASAP7_75t_L
-Xfu3 vss vdd ck0 ux3 up3 DFFHQNx1_ASAP7_75t_L
-Xgn3 vss vdd r6 r7 nx3 XNOR2xp5_ASAP7_75t_L
-Xfn3 vss vdd ck0 nx3 dn3 DFFHQNx1_ASAP7_75t_L
-* i = 4: E<4> = r8, D<4> = r9, D<3> = r7
-Xid4 vss vdd r9 dx4 INVx1_ASAP7_75t_L
-Xfd4 vss vdd ck0 dx4 d4 DFFHQNx1_ASAP7_75t_L
-Xgu4 vss vdd r7 r8 ux4 XNOR2xp5_ASAP7_75t_L
-Xfu4 vss vdd ck0 ux4 up4 DFFHQNx1_ASAP7_75t_L
-Xgn4 vss vdd r8 r9 nx4 XNOR2xp5_ASAP7_75t_L
-Xfn4 vss vdd ck0 nx4 dn4 DFFHQNx1_ASAP7_75t_L
-* i = 5: E<5> = r10, D<5> = r11, D<4> = r9
-Xid5 vss vdd r11 dx5 INVx1_ASAP7_75t_L
-Xfd5 vss vdd ck0 dx5 d5 DFFHQNx1_ASAP7_75t_L
-Xgu5 vss vdd r9 r10 ux5 XNOR2xp5_ASAP7_75t_L
-Xfu5 vss vdd ck0 ux5 up5 DFFHQNx1_ASAP7_75t_L
-Xgn5 vss vdd r10 r11 nx5 XNOR2xp5_ASAP7_75t_L
-Xfn5 vss vdd ck0 nx5 dn5 DFFHQNx1_ASAP7_75t_L
-* i = 6: E<6> = r12, D<6> = r13, D<5> = r11
-Xid6 vss vdd r13 dx6 INVx1_ASAP7_75t_L
-Xfd6 vss vdd ck0 dx6 d6 DFFHQNx1_ASAP7_75t_L
-Xgu6 vss vdd r11 r12 ux6 XNOR2xp5_ASAP7_75t_L
-Xfu6 vss vdd ck0 ux6 up6 DFFHQNx1_ASAP7_75t_L
-Xgn6 vss vdd r12 r13 nx6 XNOR2xp5_ASAP7_75t_L
-Xfn6 vss vdd ck0 nx6 dn6 DFFHQNx1_ASAP7_75t_L
-* i = 7: E<7> = r14, D<7> = r15, D<6> = r13
-Xid7 vss vdd r15 dx7 INVx1_ASAP7_75t_L
-Xfd7 vss vdd ck0 dx7 d7 DFFHQNx1_ASAP7_75t_L
-Xgu7 vss vdd r13 r14 ux7 XNOR2xp5_ASAP7_75t_L
-Xfu7 vss vdd ck0 ux7 up7 DFFHQNx1_ASAP7_75t_L
-Xgn7 vss vdd r14 r15 nx7 XNOR2xp5_ASAP7_75t_L
-Xfn7 vss vdd ck0 nx7 dn7 DFFHQNx1_ASAP7_75t_L
+* Shared stage-2 feet, 3 fins each (one sinks up to 8 y nodes at once at ck0 rise): d, up, dn groups.
+MMfd ftd ck0 vss vss nmos_lvt L=2e-08 nfin=3
+MMfu ftu ck0 vss vss nmos_lvt L=2e-08 nfin=3
+MMfn ftn ck0 vss vss nmos_lvt L=2e-08 nfin=3
+* Complements of the inputs, and of d7 (D<7> of the previous word).
+* 1 fin each: drives two pass gates' gates and sources, and one flop (odd p)
+Mi0p rb0 r0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi0n rb0 r0 vss vss nmos_lvt L=2e-08 nfin=1
+Mi1p rb1 r1 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi1n rb1 r1 vss vss nmos_lvt L=2e-08 nfin=1
+Mi2p rb2 r2 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi2n rb2 r2 vss vss nmos_lvt L=2e-08 nfin=1
+Mi3p rb3 r3 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi3n rb3 r3 vss vss nmos_lvt L=2e-08 nfin=1
+Mi4p rb4 r4 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi4n rb4 r4 vss vss nmos_lvt L=2e-08 nfin=1
+Mi5p rb5 r5 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi5n rb5 r5 vss vss nmos_lvt L=2e-08 nfin=1
+Mi6p rb6 r6 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi6n rb6 r6 vss vss nmos_lvt L=2e-08 nfin=1
+Mi7p rb7 r7 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi7n rb7 r7 vss vss nmos_lvt L=2e-08 nfin=1
+Mi8p rb8 r8 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi8n rb8 r8 vss vss nmos_lvt L=2e-08 nfin=1
+Mi9p rb9 r9 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi9n rb9 r9 vss vss nmos_lvt L=2e-08 nfin=1
+Mi10p rb10 r10 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi10n rb10 r10 vss vss nmos_lvt L=2e-08 nfin=1
+Mi11p rb11 r11 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi11n rb11 r11 vss vss nmos_lvt L=2e-08 nfin=1
+Mi12p rb12 r12 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi12n rb12 r12 vss vss nmos_lvt L=2e-08 nfin=1
+Mi13p rb13 r13 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi13n rb13 r13 vss vss nmos_lvt L=2e-08 nfin=1
+Mi14p rb14 r14 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi14n rb14 r14 vss vss nmos_lvt L=2e-08 nfin=1
+Mi15p rb15 r15 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi15n rb15 r15 vss vss nmos_lvt L=2e-08 nfin=1
+Mi7dp d7b d7 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mi7dn d7b d7 vss vss nmos_lvt L=2e-08 nfin=1
+* xn0 = XNOR(d7, r0) for up0
+* transmission gates, 1 fin each: the load is one flop input (two gates, about 0.2 fF) and wire
+Mxn0a xn0 r0 d7 vss nmos_lvt L=2e-08 nfin=1
+Mxn0b xn0 rb0 d7 vdd pmos_lvt L=2e-08 nfin=1
+Mxn0c xn0 rb0 d7b vss nmos_lvt L=2e-08 nfin=1
+Mxn0d xn0 r0 d7b vdd pmos_lvt L=2e-08 nfin=1
+* xn1 = XNOR(r0, r1) for dn0
+Mxn1a xn1 r1 r0 vss nmos_lvt L=2e-08 nfin=1
+Mxn1b xn1 rb1 r0 vdd pmos_lvt L=2e-08 nfin=1
+Mxn1c xn1 rb1 rb0 vss nmos_lvt L=2e-08 nfin=1
+Mxn1d xn1 r1 rb0 vdd pmos_lvt L=2e-08 nfin=1
+* xn2 = XNOR(r1, r2) for up1
+Mxn2a xn2 r2 r1 vss nmos_lvt L=2e-08 nfin=1
+Mxn2b xn2 rb2 r1 vdd pmos_lvt L=2e-08 nfin=1
+Mxn2c xn2 rb2 rb1 vss nmos_lvt L=2e-08 nfin=1
+Mxn2d xn2 r2 rb1 vdd pmos_lvt L=2e-08 nfin=1
+* xn3 = XNOR(r2, r3) for dn1
+Mxn3a xn3 r3 r2 vss nmos_lvt L=2e-08 nfin=1
+Mxn3b xn3 rb3 r2 vdd pmos_lvt L=2e-08 nfin=1
+Mxn3c xn3 rb3 rb2 vss nmos_lvt L=2e-08 nfin=1
+Mxn3d xn3 r3 rb2 vdd pmos_lvt L=2e-08 nfin=1
+* xn4 = XNOR(r3, r4) for up2
+Mxn4a xn4 r4 r3 vss nmos_lvt L=2e-08 nfin=1
+Mxn4b xn4 rb4 r3 vdd pmos_lvt L=2e-08 nfin=1
+Mxn4c xn4 rb4 rb3 vss nmos_lvt L=2e-08 nfin=1
+Mxn4d xn4 r4 rb3 vdd pmos_lvt L=2e-08 nfin=1
+* xn5 = XNOR(r4, r5) for dn2
+Mxn5a xn5 r5 r4 vss nmos_lvt L=2e-08 nfin=1
+Mxn5b xn5 rb5 r4 vdd pmos_lvt L=2e-08 nfin=1
+Mxn5c xn5 rb5 rb4 vss nmos_lvt L=2e-08 nfin=1
+Mxn5d xn5 r5 rb4 vdd pmos_lvt L=2e-08 nfin=1
+* xn6 = XNOR(r5, r6) for up3
+Mxn6a xn6 r6 r5 vss nmos_lvt L=2e-08 nfin=1
+Mxn6b xn6 rb6 r5 vdd pmos_lvt L=2e-08 nfin=1
+Mxn6c xn6 rb6 rb5 vss nmos_lvt L=2e-08 nfin=1
+Mxn6d xn6 r6 rb5 vdd pmos_lvt L=2e-08 nfin=1
+* xn7 = XNOR(r6, r7) for dn3
+Mxn7a xn7 r7 r6 vss nmos_lvt L=2e-08 nfin=1
+Mxn7b xn7 rb7 r6 vdd pmos_lvt L=2e-08 nfin=1
+Mxn7c xn7 rb7 rb6 vss nmos_lvt L=2e-08 nfin=1
+Mxn7d xn7 r7 rb6 vdd pmos_lvt L=2e-08 nfin=1
+* xn8 = XNOR(r7, r8) for up4
+Mxn8a xn8 r8 r7 vss nmos_lvt L=2e-08 nfin=1
+Mxn8b xn8 rb8 r7 vdd pmos_lvt L=2e-08 nfin=1
+Mxn8c xn8 rb8 rb7 vss nmos_lvt L=2e-08 nfin=1
+Mxn8d xn8 r8 rb7 vdd pmos_lvt L=2e-08 nfin=1
+* xn9 = XNOR(r8, r9) for dn4
+Mxn9a xn9 r9 r8 vss nmos_lvt L=2e-08 nfin=1
+Mxn9b xn9 rb9 r8 vdd pmos_lvt L=2e-08 nfin=1
+Mxn9c xn9 rb9 rb8 vss nmos_lvt L=2e-08 nfin=1
+Mxn9d xn9 r9 rb8 vdd pmos_lvt L=2e-08 nfin=1
+* xn10 = XNOR(r9, r10) for up5
+Mxn10a xn10 r10 r9 vss nmos_lvt L=2e-08 nfin=1
+Mxn10b xn10 rb10 r9 vdd pmos_lvt L=2e-08 nfin=1
+Mxn10c xn10 rb10 rb9 vss nmos_lvt L=2e-08 nfin=1
+Mxn10d xn10 r10 rb9 vdd pmos_lvt L=2e-08 nfin=1
+* xn11 = XNOR(r10, r11) for dn5
+Mxn11a xn11 r11 r10 vss nmos_lvt L=2e-08 nfin=1
+Mxn11b xn11 rb11 r10 vdd pmos_lvt L=2e-08 nfin=1
+Mxn11c xn11 rb11 rb10 vss nmos_lvt L=2e-08 nfin=1
+Mxn11d xn11 r11 rb10 vdd pmos_lvt L=2e-08 nfin=1
+* xn12 = XNOR(r11, r12) for up6
+Mxn12a xn12 r12 r11 vss nmos_lvt L=2e-08 nfin=1
+Mxn12b xn12 rb12 r11 vdd pmos_lvt L=2e-08 nfin=1
+Mxn12c xn12 rb12 rb11 vss nmos_lvt L=2e-08 nfin=1
+Mxn12d xn12 r12 rb11 vdd pmos_lvt L=2e-08 nfin=1
+* xn13 = XNOR(r12, r13) for dn6
+Mxn13a xn13 r13 r12 vss nmos_lvt L=2e-08 nfin=1
+Mxn13b xn13 rb13 r12 vdd pmos_lvt L=2e-08 nfin=1
+Mxn13c xn13 rb13 rb12 vss nmos_lvt L=2e-08 nfin=1
+Mxn13d xn13 r13 rb12 vdd pmos_lvt L=2e-08 nfin=1
+* xn14 = XNOR(r13, r14) for up7
+Mxn14a xn14 r14 r13 vss nmos_lvt L=2e-08 nfin=1
+Mxn14b xn14 rb14 r13 vdd pmos_lvt L=2e-08 nfin=1
+Mxn14c xn14 rb14 rb13 vss nmos_lvt L=2e-08 nfin=1
+Mxn14d xn14 r14 rb13 vdd pmos_lvt L=2e-08 nfin=1
+* xn15 = XNOR(r14, r15) for dn7
+Mxn15a xn15 r15 r14 vss nmos_lvt L=2e-08 nfin=1
+Mxn15b xn15 rb15 r14 vdd pmos_lvt L=2e-08 nfin=1
+Mxn15c xn15 rb15 rb14 vss nmos_lvt L=2e-08 nfin=1
+Mxn15d xn15 r15 rb14 vdd pmos_lvt L=2e-08 nfin=1
+* i = 0: d0 = D<0> = r1; up0 = xor of xn0; dn0 = xor of xn1
+* stage 1, p-latch open while ck low: x = not d
+Mfd0p1 fd0a rb1 vdd vdd pmos_lvt L=2e-08 nfin=1
+* clock pmos next to x, so ck high isolates x
+Mfd0p2 fd0x ck0 fd0a vdd pmos_lvt L=2e-08 nfin=1
+* 1 fin: x drives two gates
+Mfd0n1 fd0x rb1 vss vss nmos_lvt L=2e-08 nfin=1
+* stage 2 precharges y while ck low
+Mfd0p3 fd0y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+* evaluates y = not x at ck rise, through the shared foot
+Mfd0n2 fd0y fd0x ftd vss nmos_lvt L=2e-08 nfin=1
+* stage 3, n-latch open while ck high: qn = not y
+Mfd0p4 d0 fd0y vdd vdd pmos_lvt L=2e-08 nfin=1
+* 1 fin: a weak pull-down keeps qn's dip at ck rise short
+Mfd0n3 d0 fd0y fd0b vss nmos_lvt L=2e-08 nfin=1
+* clock nmos at the rail; qn floats while ck low
+Mfd0n4 fd0b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu0p1 fu0a xn0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu0p2 fu0x ck0 fu0a vdd pmos_lvt L=2e-08 nfin=1
+Mfu0n1 fu0x xn0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu0p3 fu0y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu0n2 fu0y fu0x ftu vss nmos_lvt L=2e-08 nfin=1
+Mfu0p4 up0 fu0y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu0n3 up0 fu0y fu0b vss nmos_lvt L=2e-08 nfin=1
+Mfu0n4 fu0b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn0p1 fn0a xn1 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn0p2 fn0x ck0 fn0a vdd pmos_lvt L=2e-08 nfin=1
+Mfn0n1 fn0x xn1 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn0p3 fn0y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn0n2 fn0y fn0x ftn vss nmos_lvt L=2e-08 nfin=1
+Mfn0p4 dn0 fn0y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn0n3 dn0 fn0y fn0b vss nmos_lvt L=2e-08 nfin=1
+Mfn0n4 fn0b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+* i = 1: d1 = D<1> = r3; up1 = xor of xn2; dn1 = xor of xn3
+Mfd1p1 fd1a rb3 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd1p2 fd1x ck0 fd1a vdd pmos_lvt L=2e-08 nfin=1
+Mfd1n1 fd1x rb3 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd1p3 fd1y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd1n2 fd1y fd1x ftd vss nmos_lvt L=2e-08 nfin=1
+Mfd1p4 d1 fd1y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd1n3 d1 fd1y fd1b vss nmos_lvt L=2e-08 nfin=1
+Mfd1n4 fd1b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu1p1 fu1a xn2 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu1p2 fu1x ck0 fu1a vdd pmos_lvt L=2e-08 nfin=1
+Mfu1n1 fu1x xn2 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu1p3 fu1y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu1n2 fu1y fu1x ftu vss nmos_lvt L=2e-08 nfin=1
+Mfu1p4 up1 fu1y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu1n3 up1 fu1y fu1b vss nmos_lvt L=2e-08 nfin=1
+Mfu1n4 fu1b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn1p1 fn1a xn3 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn1p2 fn1x ck0 fn1a vdd pmos_lvt L=2e-08 nfin=1
+Mfn1n1 fn1x xn3 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn1p3 fn1y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn1n2 fn1y fn1x ftn vss nmos_lvt L=2e-08 nfin=1
+Mfn1p4 dn1 fn1y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn1n3 dn1 fn1y fn1b vss nmos_lvt L=2e-08 nfin=1
+Mfn1n4 fn1b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+* i = 2: d2 = D<2> = r5; up2 = xor of xn4; dn2 = xor of xn5
+Mfd2p1 fd2a rb5 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd2p2 fd2x ck0 fd2a vdd pmos_lvt L=2e-08 nfin=1
+Mfd2n1 fd2x rb5 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd2p3 fd2y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd2n2 fd2y fd2x ftd vss nmos_lvt L=2e-08 nfin=1
+Mfd2p4 d2 fd2y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd2n3 d2 fd2y fd2b vss nmos_lvt L=2e-08 nfin=1
+Mfd2n4 fd2b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu2p1 fu2a xn4 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu2p2 fu2x ck0 fu2a vdd pmos_lvt L=2e-08 nfin=1
+Mfu2n1 fu2x xn4 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu2p3 fu2y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu2n2 fu2y fu2x ftu vss nmos_lvt L=2e-08 nfin=1
+Mfu2p4 up2 fu2y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu2n3 up2 fu2y fu2b vss nmos_lvt L=2e-08 nfin=1
+Mfu2n4 fu2b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn2p1 fn2a xn5 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn2p2 fn2x ck0 fn2a vdd pmos_lvt L=2e-08 nfin=1
+Mfn2n1 fn2x xn5 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn2p3 fn2y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn2n2 fn2y fn2x ftn vss nmos_lvt L=2e-08 nfin=1
+Mfn2p4 dn2 fn2y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn2n3 dn2 fn2y fn2b vss nmos_lvt L=2e-08 nfin=1
+Mfn2n4 fn2b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+* i = 3: d3 = D<3> = r7; up3 = xor of xn6; dn3 = xor of xn7
+Mfd3p1 fd3a rb7 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd3p2 fd3x ck0 fd3a vdd pmos_lvt L=2e-08 nfin=1
+Mfd3n1 fd3x rb7 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd3p3 fd3y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd3n2 fd3y fd3x ftd vss nmos_lvt L=2e-08 nfin=1
+Mfd3p4 d3 fd3y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd3n3 d3 fd3y fd3b vss nmos_lvt L=2e-08 nfin=1
+Mfd3n4 fd3b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu3p1 fu3a xn6 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu3p2 fu3x ck0 fu3a vdd pmos_lvt L=2e-08 nfin=1
+Mfu3n1 fu3x xn6 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu3p3 fu3y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu3n2 fu3y fu3x ftu vss nmos_lvt L=2e-08 nfin=1
+Mfu3p4 up3 fu3y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu3n3 up3 fu3y fu3b vss nmos_lvt L=2e-08 nfin=1
+Mfu3n4 fu3b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn3p1 fn3a xn7 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn3p2 fn3x ck0 fn3a vdd pmos_lvt L=2e-08 nfin=1
+Mfn3n1 fn3x xn7 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn3p3 fn3y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn3n2 fn3y fn3x ftn vss nmos_lvt L=2e-08 nfin=1
+Mfn3p4 dn3 fn3y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn3n3 dn3 fn3y fn3b vss nmos_lvt L=2e-08 nfin=1
+Mfn3n4 fn3b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+* i = 4: d4 = D<4> = r9; up4 = xor of xn8; dn4 = xor of xn9
+Mfd4p1 fd4a rb9 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd4p2 fd4x ck0 fd4a vdd pmos_lvt L=2e-08 nfin=1
+Mfd4n1 fd4x rb9 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd4p3 fd4y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd4n2 fd4y fd4x ftd vss nmos_lvt L=2e-08 nfin=1
+Mfd4p4 d4 fd4y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd4n3 d4 fd4y fd4b vss nmos_lvt L=2e-08 nfin=1
+Mfd4n4 fd4b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu4p1 fu4a xn8 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu4p2 fu4x ck0 fu4a vdd pmos_lvt L=2e-08 nfin=1
+Mfu4n1 fu4x xn8 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu4p3 fu4y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu4n2 fu4y fu4x ftu vss nmos_lvt L=2e-08 nfin=1
+Mfu4p4 up4 fu4y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu4n3 up4 fu4y fu4b vss nmos_lvt L=2e-08 nfin=1
+Mfu4n4 fu4b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn4p1 fn4a xn9 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn4p2 fn4x ck0 fn4a vdd pmos_lvt L=2e-08 nfin=1
+Mfn4n1 fn4x xn9 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn4p3 fn4y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn4n2 fn4y fn4x ftn vss nmos_lvt L=2e-08 nfin=1
+Mfn4p4 dn4 fn4y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn4n3 dn4 fn4y fn4b vss nmos_lvt L=2e-08 nfin=1
+Mfn4n4 fn4b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+* i = 5: d5 = D<5> = r11; up5 = xor of xn10; dn5 = xor of xn11
+Mfd5p1 fd5a rb11 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd5p2 fd5x ck0 fd5a vdd pmos_lvt L=2e-08 nfin=1
+Mfd5n1 fd5x rb11 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd5p3 fd5y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd5n2 fd5y fd5x ftd vss nmos_lvt L=2e-08 nfin=1
+Mfd5p4 d5 fd5y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd5n3 d5 fd5y fd5b vss nmos_lvt L=2e-08 nfin=1
+Mfd5n4 fd5b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu5p1 fu5a xn10 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu5p2 fu5x ck0 fu5a vdd pmos_lvt L=2e-08 nfin=1
+Mfu5n1 fu5x xn10 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu5p3 fu5y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu5n2 fu5y fu5x ftu vss nmos_lvt L=2e-08 nfin=1
+Mfu5p4 up5 fu5y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu5n3 up5 fu5y fu5b vss nmos_lvt L=2e-08 nfin=1
+Mfu5n4 fu5b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn5p1 fn5a xn11 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn5p2 fn5x ck0 fn5a vdd pmos_lvt L=2e-08 nfin=1
+Mfn5n1 fn5x xn11 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn5p3 fn5y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn5n2 fn5y fn5x ftn vss nmos_lvt L=2e-08 nfin=1
+Mfn5p4 dn5 fn5y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn5n3 dn5 fn5y fn5b vss nmos_lvt L=2e-08 nfin=1
+Mfn5n4 fn5b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+* i = 6: d6 = D<6> = r13; up6 = xor of xn12; dn6 = xor of xn13
+Mfd6p1 fd6a rb13 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd6p2 fd6x ck0 fd6a vdd pmos_lvt L=2e-08 nfin=1
+Mfd6n1 fd6x rb13 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd6p3 fd6y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd6n2 fd6y fd6x ftd vss nmos_lvt L=2e-08 nfin=1
+Mfd6p4 d6 fd6y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd6n3 d6 fd6y fd6b vss nmos_lvt L=2e-08 nfin=1
+Mfd6n4 fd6b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu6p1 fu6a xn12 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu6p2 fu6x ck0 fu6a vdd pmos_lvt L=2e-08 nfin=1
+Mfu6n1 fu6x xn12 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu6p3 fu6y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu6n2 fu6y fu6x ftu vss nmos_lvt L=2e-08 nfin=1
+Mfu6p4 up6 fu6y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu6n3 up6 fu6y fu6b vss nmos_lvt L=2e-08 nfin=1
+Mfu6n4 fu6b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn6p1 fn6a xn13 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn6p2 fn6x ck0 fn6a vdd pmos_lvt L=2e-08 nfin=1
+Mfn6n1 fn6x xn13 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn6p3 fn6y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn6n2 fn6y fn6x ftn vss nmos_lvt L=2e-08 nfin=1
+Mfn6p4 dn6 fn6y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn6n3 dn6 fn6y fn6b vss nmos_lvt L=2e-08 nfin=1
+Mfn6n4 fn6b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+* i = 7: d7 = D<7> = r15; up7 = xor of xn14; dn7 = xor of xn15
+Mfd7p1 fd7a rb15 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd7p2 fd7x ck0 fd7a vdd pmos_lvt L=2e-08 nfin=1
+Mfd7n1 fd7x rb15 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd7p3 fd7y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd7n2 fd7y fd7x ftd vss nmos_lvt L=2e-08 nfin=1
+Mfd7p4 d7 fd7y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd7n3 d7 fd7y fd7b vss nmos_lvt L=2e-08 nfin=1
+Mfd7n4 fd7b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu7p1 fu7a xn14 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu7p2 fu7x ck0 fu7a vdd pmos_lvt L=2e-08 nfin=1
+Mfu7n1 fu7x xn14 vss vss nmos_lvt L=2e-08 nfin=1
+Mfu7p3 fu7y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu7n2 fu7y fu7x ftu vss nmos_lvt L=2e-08 nfin=1
+Mfu7p4 up7 fu7y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfu7n3 up7 fu7y fu7b vss nmos_lvt L=2e-08 nfin=1
+Mfu7n4 fu7b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn7p1 fn7a xn15 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn7p2 fn7x ck0 fn7a vdd pmos_lvt L=2e-08 nfin=1
+Mfn7n1 fn7x xn15 vss vss nmos_lvt L=2e-08 nfin=1
+Mfn7p3 fn7y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn7n2 fn7y fn7x ftn vss nmos_lvt L=2e-08 nfin=1
+Mfn7p4 dn7 fn7y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfn7n3 dn7 fn7y fn7b vss nmos_lvt L=2e-08 nfin=1
+Mfn7n4 fn7b ck0 vss vss nmos_lvt L=2e-08 nfin=1
 * Estimated wire load on every net of the block but the supplies.
 Cw_r0 r0 vss {cwire*cscale}
 Cw_r1 r1 vss {cwire*cscale}
@@ -93,7 +376,6 @@ Cw_r13 r13 vss {cwire*cscale}
 Cw_r14 r14 vss {cwire*cscale}
 Cw_r15 r15 vss {cwire*cscale}
 Cw_ck0 ck0 vss {cwire*cscale}
-Cw_h7n h7n vss {cwire*cscale}
 Cw_d0 d0 vss {cwire*cscale}
 Cw_d1 d1 vss {cwire*cscale}
 Cw_d2 d2 vss {cwire*cscale}
@@ -118,28 +400,136 @@ Cw_dn4 dn4 vss {cwire*cscale}
 Cw_dn5 dn5 vss {cwire*cscale}
 Cw_dn6 dn6 vss {cwire*cscale}
 Cw_dn7 dn7 vss {cwire*cscale}
-Cw_dx0 dx0 vss {cwire*cscale}
-Cw_dx1 dx1 vss {cwire*cscale}
-Cw_dx2 dx2 vss {cwire*cscale}
-Cw_dx3 dx3 vss {cwire*cscale}
-Cw_dx4 dx4 vss {cwire*cscale}
-Cw_dx5 dx5 vss {cwire*cscale}
-Cw_dx6 dx6 vss {cwire*cscale}
-Cw_dx7 dx7 vss {cwire*cscale}
-Cw_ux0 ux0 vss {cwire*cscale}
-Cw_ux1 ux1 vss {cwire*cscale}
-Cw_ux2 ux2 vss {cwire*cscale}
-Cw_ux3 ux3 vss {cwire*cscale}
-Cw_ux4 ux4 vss {cwire*cscale}
-Cw_ux5 ux5 vss {cwire*cscale}
-Cw_ux6 ux6 vss {cwire*cscale}
-Cw_ux7 ux7 vss {cwire*cscale}
-Cw_nx0 nx0 vss {cwire*cscale}
-Cw_nx1 nx1 vss {cwire*cscale}
-Cw_nx2 nx2 vss {cwire*cscale}
-Cw_nx3 nx3 vss {cwire*cscale}
-Cw_nx4 nx4 vss {cwire*cscale}
-Cw_nx5 nx5 vss {cwire*cscale}
-Cw_nx6 nx6 vss {cwire*cscale}
-Cw_nx7 nx7 vss {cwire*cscale}
+Cw_ftd ftd vss {cwire*cscale}
+Cw_ftu ftu vss {cwire*cscale}
+Cw_ftn ftn vss {cwire*cscale}
+Cw_rb0 rb0 vss {cwire*cscale}
+Cw_rb1 rb1 vss {cwire*cscale}
+Cw_rb2 rb2 vss {cwire*cscale}
+Cw_rb3 rb3 vss {cwire*cscale}
+Cw_rb4 rb4 vss {cwire*cscale}
+Cw_rb5 rb5 vss {cwire*cscale}
+Cw_rb6 rb6 vss {cwire*cscale}
+Cw_rb7 rb7 vss {cwire*cscale}
+Cw_rb8 rb8 vss {cwire*cscale}
+Cw_rb9 rb9 vss {cwire*cscale}
+Cw_rb10 rb10 vss {cwire*cscale}
+Cw_rb11 rb11 vss {cwire*cscale}
+Cw_rb12 rb12 vss {cwire*cscale}
+Cw_rb13 rb13 vss {cwire*cscale}
+Cw_rb14 rb14 vss {cwire*cscale}
+Cw_rb15 rb15 vss {cwire*cscale}
+Cw_d7b d7b vss {cwire*cscale}
+Cw_xn0 xn0 vss {cwire*cscale}
+Cw_xn1 xn1 vss {cwire*cscale}
+Cw_xn2 xn2 vss {cwire*cscale}
+Cw_xn3 xn3 vss {cwire*cscale}
+Cw_xn4 xn4 vss {cwire*cscale}
+Cw_xn5 xn5 vss {cwire*cscale}
+Cw_xn6 xn6 vss {cwire*cscale}
+Cw_xn7 xn7 vss {cwire*cscale}
+Cw_xn8 xn8 vss {cwire*cscale}
+Cw_xn9 xn9 vss {cwire*cscale}
+Cw_xn10 xn10 vss {cwire*cscale}
+Cw_xn11 xn11 vss {cwire*cscale}
+Cw_xn12 xn12 vss {cwire*cscale}
+Cw_xn13 xn13 vss {cwire*cscale}
+Cw_xn14 xn14 vss {cwire*cscale}
+Cw_xn15 xn15 vss {cwire*cscale}
+Cw_fd0a fd0a vss {cwire*cscale}
+Cw_fd0x fd0x vss {cwire*cscale}
+Cw_fd0y fd0y vss {cwire*cscale}
+Cw_fd0b fd0b vss {cwire*cscale}
+Cw_fu0a fu0a vss {cwire*cscale}
+Cw_fu0x fu0x vss {cwire*cscale}
+Cw_fu0y fu0y vss {cwire*cscale}
+Cw_fu0b fu0b vss {cwire*cscale}
+Cw_fn0a fn0a vss {cwire*cscale}
+Cw_fn0x fn0x vss {cwire*cscale}
+Cw_fn0y fn0y vss {cwire*cscale}
+Cw_fn0b fn0b vss {cwire*cscale}
+Cw_fd1a fd1a vss {cwire*cscale}
+Cw_fd1x fd1x vss {cwire*cscale}
+Cw_fd1y fd1y vss {cwire*cscale}
+Cw_fd1b fd1b vss {cwire*cscale}
+Cw_fu1a fu1a vss {cwire*cscale}
+Cw_fu1x fu1x vss {cwire*cscale}
+Cw_fu1y fu1y vss {cwire*cscale}
+Cw_fu1b fu1b vss {cwire*cscale}
+Cw_fn1a fn1a vss {cwire*cscale}
+Cw_fn1x fn1x vss {cwire*cscale}
+Cw_fn1y fn1y vss {cwire*cscale}
+Cw_fn1b fn1b vss {cwire*cscale}
+Cw_fd2a fd2a vss {cwire*cscale}
+Cw_fd2x fd2x vss {cwire*cscale}
+Cw_fd2y fd2y vss {cwire*cscale}
+Cw_fd2b fd2b vss {cwire*cscale}
+Cw_fu2a fu2a vss {cwire*cscale}
+Cw_fu2x fu2x vss {cwire*cscale}
+Cw_fu2y fu2y vss {cwire*cscale}
+Cw_fu2b fu2b vss {cwire*cscale}
+Cw_fn2a fn2a vss {cwire*cscale}
+Cw_fn2x fn2x vss {cwire*cscale}
+Cw_fn2y fn2y vss {cwire*cscale}
+Cw_fn2b fn2b vss {cwire*cscale}
+Cw_fd3a fd3a vss {cwire*cscale}
+Cw_fd3x fd3x vss {cwire*cscale}
+Cw_fd3y fd3y vss {cwire*cscale}
+Cw_fd3b fd3b vss {cwire*cscale}
+Cw_fu3a fu3a vss {cwire*cscale}
+Cw_fu3x fu3x vss {cwire*cscale}
+Cw_fu3y fu3y vss {cwire*cscale}
+Cw_fu3b fu3b vss {cwire*cscale}
+Cw_fn3a fn3a vss {cwire*cscale}
+Cw_fn3x fn3x vss {cwire*cscale}
+Cw_fn3y fn3y vss {cwire*cscale}
+Cw_fn3b fn3b vss {cwire*cscale}
+Cw_fd4a fd4a vss {cwire*cscale}
+Cw_fd4x fd4x vss {cwire*cscale}
+Cw_fd4y fd4y vss {cwire*cscale}
+Cw_fd4b fd4b vss {cwire*cscale}
+Cw_fu4a fu4a vss {cwire*cscale}
+Cw_fu4x fu4x vss {cwire*cscale}
+Cw_fu4y fu4y vss {cwire*cscale}
+Cw_fu4b fu4b vss {cwire*cscale}
+Cw_fn4a fn4a vss {cwire*cscale}
+Cw_fn4x fn4x vss {cwire*cscale}
+Cw_fn4y fn4y vss {cwire*cscale}
+Cw_fn4b fn4b vss {cwire*cscale}
+Cw_fd5a fd5a vss {cwire*cscale}
+Cw_fd5x fd5x vss {cwire*cscale}
+Cw_fd5y fd5y vss {cwire*cscale}
+Cw_fd5b fd5b vss {cwire*cscale}
+Cw_fu5a fu5a vss {cwire*cscale}
+Cw_fu5x fu5x vss {cwire*cscale}
+Cw_fu5y fu5y vss {cwire*cscale}
+Cw_fu5b fu5b vss {cwire*cscale}
+Cw_fn5a fn5a vss {cwire*cscale}
+Cw_fn5x fn5x vss {cwire*cscale}
+Cw_fn5y fn5y vss {cwire*cscale}
+Cw_fn5b fn5b vss {cwire*cscale}
+Cw_fd6a fd6a vss {cwire*cscale}
+Cw_fd6x fd6x vss {cwire*cscale}
+Cw_fd6y fd6y vss {cwire*cscale}
+Cw_fd6b fd6b vss {cwire*cscale}
+Cw_fu6a fu6a vss {cwire*cscale}
+Cw_fu6x fu6x vss {cwire*cscale}
+Cw_fu6y fu6y vss {cwire*cscale}
+Cw_fu6b fu6b vss {cwire*cscale}
+Cw_fn6a fn6a vss {cwire*cscale}
+Cw_fn6x fn6x vss {cwire*cscale}
+Cw_fn6y fn6y vss {cwire*cscale}
+Cw_fn6b fn6b vss {cwire*cscale}
+Cw_fd7a fd7a vss {cwire*cscale}
+Cw_fd7x fd7x vss {cwire*cscale}
+Cw_fd7y fd7y vss {cwire*cscale}
+Cw_fd7b fd7b vss {cwire*cscale}
+Cw_fu7a fu7a vss {cwire*cscale}
+Cw_fu7x fu7x vss {cwire*cscale}
+Cw_fu7y fu7y vss {cwire*cscale}
+Cw_fu7b fu7b vss {cwire*cscale}
+Cw_fn7a fn7a vss {cwire*cscale}
+Cw_fn7x fn7x vss {cwire*cscale}
+Cw_fn7y fn7y vss {cwire*cscale}
+Cw_fn7b fn7b vss {cwire*cscale}
 .ends lw_tdet
