@@ -281,6 +281,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--words", type=int, default=N_WORDS,
                     help="words compared (127 in the bench; fewer in bring-up timing runs)")
+    ap.add_argument("--timing-bits", type=int, default=0,
+                    help="bring-up: simulate only this many bits after the driver starts, "
+                         "print the CPU seconds a bit, and stop (no figures)")
     args = ap.parse_args(argv)
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     folder, corner = env("SIGNOFF_DIR"), env("SIGNOFF_CORNER")
@@ -299,6 +302,8 @@ def main(argv=None):
     # 3. Stimulus and deck. The compared words end about T_RELEASE + N_ACQUIRE updates +
     #    words x 625 ps; two more DCO periods cover the pipeline.
     t_stop = T_RELEASE + (N_ACQUIRE + 2) * 2 * T_CK + (args.words + 4) * T_CK
+    if args.timing_bits:
+        t_stop = T_DRIVER + args.timing_bits * UI
     n_bits = int(np.ceil((t_stop - T_DRIVER) / UI)) + 8
     bits_tx = channel.prbs7(n_bits)
     chan = os.path.join(folder, "channel.sp")
@@ -313,6 +318,8 @@ def main(argv=None):
     print(f"simulated_bits = {sim_bits:.0f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_bit = {cpu / sim_bits:.3f}")
+    if args.timing_bits:
+        return
 
     # 4. Figures.
     model_eye = (codes["eye_height_mv"], codes["eye_width_ui"])
