@@ -22,9 +22,10 @@ also stands in ``signoff/pending``.
      - critical
      - Phases 0-7 go ck12 then ck4, 8-15 ck4, all sixteen on ck0: one word holds one period in
        phase order (header of ``spice/lw_retime.sp``).
-     - ``tdet`` bench: one transition walked through all 16 phases, rising and falling; rows
-       ``tdet_order`` (0 wrong bits) and ``tdet_checked``. The lane feeds the loop the real
-       retimer output.
+     - ``tdet`` bench: transitions walked through all 16 phases, rising and falling (8 words
+       carrying 3-6 transitions each, so that all 32 direction-position pairs occur and every
+       output toggles, inside 2 CPU minutes); rows ``tdet_order`` (0 wrong bits) and
+       ``tdet_checked``. The lane feeds the loop the real retimer output.
    * - R2
      - The lane compared bits inside the acquisition gear (Kp 16 for 128 updates), whose limit
        cycle (0.67 UIpp) closes a 0.5 UI eye.
@@ -108,3 +109,13 @@ also stands in ``signoff/pending``.
        from the logic's ck0 pin at each corner, with the clock tree propagated.
      - Not built yet: the flow (listed in ``signoff/pending``); the detector's clock-to-output
        delays at ss and ff are recorded in ``spice/lw_tdet.sp``.
+
+Changes after the review
+------------------------
+- ``lw_retime`` and ``lw_tdet`` were planned on kit flip-flops and gates. In the lane those 65
+  extracted kit flip-flops cost about 105 of 120 CPU seconds a simulated ns (1 ps steps, KLU),
+  which put the 130 ns lane at over four hours. They are now hand-written TSPC flops and
+  pass-gate XNORs (634 transistors, no parasitic network), with the same ports, word order and
+  rule; the ``tdet`` bench covers them at tt, ss and ff. Not yet reviewed by a second reader:
+  droop of the dynamic nodes at ss 85 C beyond the bench's 30/70 % check, and the short dip of a
+  high TSPC output after ck0.

@@ -2,11 +2,10 @@
 * Ports: ckb0 .. ckb15 ck0 ck4 ck12 vdd vss
 *  Each lw_ck2cmos drives its sampler at ck and one kit INVx2 here at ckb, so that all sixteen
 *  converters carry identical loads (design review R5). On thirteen phases the inverter is a
-*  dummy; on phases 4 and 12 its output is the retimer's ck4 and ck12 (8 and 16 flop clock pins,
-*  about 4 and 8 fF); on phase 0 a second stage, BUFx4, drives ck0's fan-out: the retimer's last
-*  16 flops, the detector's 25 and the logic's first flops (about 25 fF), which an INVx2 alone
-*  would drive with edges slow enough to move phase 0's sampling by several ps through the
-*  shared converter. Each ckb is inverted once, so ck4, ck12 (and ck0 after its buffer) rise with
+*  dummy; on phases 4 and 12 its output is the retimer's ck4 and ck12 (16 and 8 TSPC flops); on
+*  phase 0 a second stage, BUFx4, drives ck0's fan-out: the retimer's last 16 flops, the
+*  detector's 24 and the logic's first flops, which an INVx2 alone would drive with edges slow
+*  enough to move phase 0's sampling by several ps through the shared converter. Each ckb is inverted once, so ck4, ck12 (and ck0 after its buffer) rise with
 *  their phases, a cell delay later.
 .subckt lw_ckdist ckb0 ckb1 ckb2 ckb3 ckb4 ckb5 ckb6 ckb7 ckb8 ckb9 ckb10 ckb11 ckb12 ckb13 ckb14 ckb15 ck0 ck4 ck12 vdd vss
 Xi0 vss vdd ckb0 ckl0 INVx2_ASAP7_75t_L
