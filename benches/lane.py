@@ -65,7 +65,7 @@ def env(name):
 def build_cosim(folder, init_fine):
     """Builds the loop's logic for d_cosim with its integrator starting at init_fine."""
     os.makedirs(folder, exist_ok=True)
-    for stale in ("verilated_obj_dir", "verilated.so", "inputs.h", "outputs.h"):
+    for stale in ("_obj_dir", ".so", "inputs.h", "outputs.h"):
         p = os.path.join(folder, stale)
         if os.path.isdir(p):
             shutil.rmtree(p)
@@ -75,7 +75,7 @@ def build_cosim(folder, init_fine):
             f"-GKP={KP}", f"-GKP_ACQ={KP_ACQ}", f"-GKI={KI}", f"-GGEAR_LEN={GEAR_LEN}",
             f"-GINIT_FINE={init_fine}"] + [os.path.join(ROOT, "rtl", f) for f in RTL]
     r = subprocess.run(args, cwd=folder, capture_output=True, text=True)
-    so = os.path.join(folder, "verilated.so")
+    so = os.path.join(folder, ".so")   # vlnggen names it after a .v source; with .sv: ".so"
     with open(os.path.join(folder, "build.log"), "w") as f:
         f.write(r.stdout + r.stderr)
     if r.returncode != 0 or not os.path.exists(so):
@@ -142,14 +142,15 @@ def deck(corner, header, netlist, chan, drv, cosim, codes, t_stop):
             "i(vdd)"] + [f"v(d{i})" for i in range(8)] + [f"v(f{k})" for k in range(8)]
     # KLU: the default sparse solver stalls with XSPICE bridges next to BSIM-CMG devices;
     # rshunt gives the OSDI devices' internal thermal nodes a DC path (the operating point
-    # failed without it). 1 ps steps: larger ones made the step collapse at input edges.
-    lines += ["", ".options klu method=gear rshunt=1e9", f".tran 1p {t_stop:.6g}", ".control",
-              "set filetype=binary", "save " + " ".join(save), "run",
-              "write lane.raw " + " ".join(save), ".endc", ".end"]
+    # failed without it). Steps of at most 2 ps: 4-5 ps made the step collapse at input edges.
+    # Batch analysis streams the saved vectors to the raw file as it runs.
+    lines += ["", ".options klu method=gear rshunt=1e9",
+              ".save " + " ".join(save), f".tran 1p {t_stop:.6g} 0 2p", ".end"]
     return "\n".join(lines) + "\n"
 
 
 SPICEINIT = """set num_threads=1
+set filetype=binary
 set ng_nomodcheck
 set norefvalue
 osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
@@ -163,7 +164,8 @@ def run_deck(folder, text):
         f.write(SPICEINIT)
     before = os.times()
     t0 = time.time()
-    r = subprocess.run(["ngspice", "-b", "lane.sp", "-o", "lane.log"], cwd=folder)
+    r = subprocess.run(["ngspice", "-b", "-r", "lane.raw", "-o", "lane.log", "lane.sp"],
+                       cwd=folder)
     after = os.times()
     cpu = (after.children_user + after.children_system
            - before.children_user - before.children_system)
@@ -284,6 +286,8 @@ def main(argv=None):
     ap.add_argument("--timing-bits", type=int, default=0,
                     help="bring-up: simulate only this many bits after the driver starts, "
                          "print the CPU seconds a bit, and stop (no figures)")
+    ap.add_argument("--codes", help="bring-up: take the codes from this firstcut.json of an "
+                                    "earlier run at the same corner instead of training again")
     args = ap.parse_args(argv)
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     folder, corner = env("SIGNOFF_DIR"), env("SIGNOFF_CORNER")
@@ -291,7 +295,11 @@ def main(argv=None):
     os.makedirs(folder, exist_ok=True)
 
     # 1. First-cut training at this corner (block runs).
-    codes = firstcut.run(os.path.join(folder, "firstcut"), header, netlist, corner=corner)
+    if args.codes:
+        with open(args.codes) as f:
+            codes = json.load(f)
+    else:
+        codes = firstcut.run(os.path.join(folder, "firstcut"), header, netlist, corner=corner)
     print(f"ctle_code = {codes['ctle_code']}")
     print(f"band = {codes['dco_band']}")
     print(f"fine_start = {codes['dco_fine']}")
