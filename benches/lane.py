@@ -134,9 +134,11 @@ def deck(corner, header, netlist, chan, drv, cosim, codes, t_stop):
               "+ [fa7 fa6 fa5 fa4 fa3 fa2 fa1 fa0 vote_up vote_dn upd] lw_dac"]
     # The logic's output drivers: kit BUFx4 cells (the kit cell's netlist comes in with
     # lw_ckdist; a command bench's netlist holds only the kit cells its blocks use).
-    # 200 ohm between each bridge and its buffer keeps the bridge's ideal edge off the gate.
+    # 200 ohm and 5 fF (1 ps) between each bridge and its buffer: the bridge's ideal source
+    # straight on the kit cell's extracted input network held the step near 10 fs.
     for k in range(8):
         lines.append(f"Rfb{k} fa{k} fb{k} {{200*rscale}}")
+        lines.append(f"Cfb{k} fb{k} 0 {{5f*cscale}}")
         lines.append(f"Xfb{k} 0 vddl fb{k} f{k} BUFx4_ASAP7_75t_L")
     save = ["v(xrx.sp)", "v(xrx.sn)", "v(ck0)", "v(vote_up)", "v(vote_dn)", "v(upd)",
             "i(vdd)"] + [f"v(d{i})" for i in range(8)] + [f"v(f{k})" for k in range(8)]
@@ -149,8 +151,10 @@ def deck(corner, header, netlist, chan, drv, cosim, codes, t_stop):
     return "\n".join(lines) + "\n"
 
 
+# xtrtol: an XSPICE element would otherwise cut trtol from 7 to 1 for the whole lane.
 SPICEINIT = """set num_threads=1
 set filetype=binary
+set xtrtol=7
 set ng_nomodcheck
 set norefvalue
 osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
