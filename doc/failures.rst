@@ -71,6 +71,24 @@ Lane integration
   stage; the bench's fine-code drivers use a kit cell that it brings in.
 - A first bring-up lane ran over 12 CPU minutes for 12 ns. Cause: ngspice's default sparse
   solver. Fix: ``.options klu`` in the lane deck.
+- With KLU the lane still cost about 120 CPU s a simulated ns (over four hours for the lane).
+  Cause: the 65 kit flip-flops of the retimer and detector, 24 transistors each in extracted
+  netlists of about 100 nodes: 40 of them alone cost 50 s/ns (26 s/ns without the parasitic
+  network); the BSIM-CMG model through OSDI costs about 10 us a device a Newton iteration.
+  Fix: hand-written TSPC flops and pass-gate XNORs (634 transistors, no parasitic network).
+- The operating point of the lane without the retimer failed ("timestep too small ... node
+  iref"). Cause: the OSDI devices' internal thermal nodes have no DC path. Fix: ``rshunt=1e9``.
+- The lane with the loop closed crawled at 10 fs steps from t = 0. Cause: each dac_bridge (an
+  ideal source with 10 ps edges) behind 200 ohm straight onto a kit buffer's extracted input
+  network. Fix: 5 fF at the buffer's input (a 1 ps RC); also ``set xtrtol=7``, since any XSPICE
+  element otherwise cuts trtol from 7 to 1 for the whole circuit.
+- The d_cosim library was not found after its build. Cause: vlnggen names its output after a
+  ``.v`` source; with ``.sv`` sources it writes ``.so``. Fix: the bench renames ``.so``.
+- Steps above 3 ps (4 and 6 ps) made the time step collapse to 1e-23 s in the first 150 ps of the
+  lane; 2 ps ran 1.3 times slower than 3 ps. The lane runs at a 3 ps maximum step.
+- In the first bring-up lane (ideal 16-phase clock stand-in, kit-cell retimer) d0 stuck at 1 while
+  the other seven data bits were right. Not traced: the kit-cell retimer and detector were
+  replaced before it was (the TSPC blocks pass the tdet walk at tt, ss and ff).
 
 Measurement
 -----------
