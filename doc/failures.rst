@@ -50,6 +50,26 @@ Clock path
   strong, decoupling too small), so the current did not set the frequency. Fix: 2-fin fixed
   header, 3-fin fine header, 40 fF on the node.
 - DAC current 195 uA at full code with 8-high unit stacks. Fix: 16-high stacks.
+- The ring's operating point failed under the sign-off tool ("timestep too small"; gmin and
+  source stepping failed). Cause: the default sparse solver on the ring's symmetric point. Fix:
+  ``.options klu``.
+- Fine range 16 % of f and uneven. Cause: a 3/8 mirror of a small pedestal, the 3-fin header far
+  in overdrive. Fix: 16-fin diode, 4-fin header, 112-unit pedestal: 10.7 %. The LSB is still
+  1.7:1 uneven (0.85 to 0.51 MHz), because the cell supply node rises with current.
+- Band plan off centre (band 0 at 2867 MHz) and steps not binary: the fixed 0.15 fF wire load on
+  each switch node shrinks the small bits. Fix: capacitors solved for equal effective steps.
+- 1.6 GHz out of reach at ff: the ring spreads 2.29:1 from ss to ff at a fixed band. Fix: fixed
+  load 9.9 fF and a band span of 2.58:1 (wider than the plan's 2.33:1); 1.6 GHz sits at band 13
+  at tt.
+
+Retimer and detector
+--------------------
+- The kit-cell tdet deck ran over 15 CPU minutes at tt and did not finish. Cause: about 2,400
+  transistors of extracted kit cells, on the default solver, with sixteen sample edges a period
+  holding the step small. Fix: hand-written TSPC blocks (see Lane integration) and a walk of 8
+  words carrying 3-6 transitions each (all 32 direction-position pairs, 7.4 ns): 71-93 CPU s.
+- KLU reported a singular matrix at the devices' internal thermal nodes and the TSPC flops'
+  dynamic nodes had no DC path: the operating point failed. Fix: ``rshunt=1e9``.
 
 Loop logic and co-simulation
 ----------------------------
