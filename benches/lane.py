@@ -144,11 +144,11 @@ def deck(corner, header, netlist, chan, drv, cosim, codes, t_stop):
             "i(vdd)"] + [f"v(d{i})" for i in range(8)] + [f"v(f{k})" for k in range(8)]
     # KLU: the default sparse solver stalls with XSPICE bridges next to BSIM-CMG devices;
     # rshunt gives the OSDI devices' internal thermal nodes a DC path (the operating point
-    # failed without it). Steps of at most 3 ps: 4 and 6 ps made the step collapse in the first
-    # 150 ps (2 ps ran 1.3 times slower).
+    # failed without it). Steps of at most 2 ps: 3 ps collapsed the step at 5.8 ns and 4-6 ps in
+    # the first 150 ps; itl4 lets a hard time point iterate before its step is cut.
     # Batch analysis streams the saved vectors to the raw file as it runs.
-    lines += ["", ".options klu method=gear rshunt=1e9",
-              ".save " + " ".join(save), f".tran 1p {t_stop:.6g} 0 3p", ".end"]
+    lines += ["", ".options klu method=gear rshunt=1e9 itl4=40",
+              ".save " + " ".join(save), f".tran 1p {t_stop:.6g} 0 2p", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -104,8 +104,9 @@ Lane integration
   element otherwise cuts trtol from 7 to 1 for the whole circuit.
 - The d_cosim library was not found after its build. Cause: vlnggen names its output after a
   ``.v`` source; with ``.sv`` sources it writes ``.so``. Fix: the bench renames ``.so``.
-- Steps above 3 ps (4 and 6 ps) made the time step collapse to 1e-23 s in the first 150 ps of the
-  lane; 2 ps ran 1.3 times slower than 3 ps. The lane runs at a 3 ps maximum step.
+- Steps above 2 ps made the time step collapse to 1e-23 s ("cause unrecorded"): 4 and 6 ps in the
+  first 150 ps of the lane, 3 ps at 5.8 ns. 3 ps would have run 1.3 times faster. The lane runs
+  at a 2 ps maximum step with itl4 = 40.
 - In the first bring-up lane (ideal 16-phase clock stand-in, kit-cell retimer) d0 stuck at 1 while
   the other seven data bits were right. Not traced: the kit-cell retimer and detector were
   replaced before it was (the TSPC blocks pass the tdet walk at tt, ss and ff).
