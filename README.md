@@ -29,7 +29,31 @@ The lane level is `spice/lw_rx.sp`; the conventions that join the blocks are in
 
 ## Results
 
-RESULTS-TABLE
+Figures of the first-cut lane. "Transistors" means the schematic netlists of the lane's blocks
+in ngspice 45 with estimated wire loads (pre-layout, predictive ASAP7 models); "model" means the
+project's Python link model. Nothing here is extracted from a layout. A short transient proves
+no low error rate: the bit counts are printed beside the errors.
+
+| figure | value | unit | corner | from | run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, typical | see `signoff/pending` and the closing run | errors | tt | transistors | `signoff run` in CI (bench `lane`) |
+| bits compared after lock | 1016 | bits | tt | transistors | `lane` |
+| CTLE boost at 6.4 GHz, codes 0..31 | -0.90 to 26.4 | dB | ss 85 C | transistors | `benches/ctle.sp`, design run (not in sign-off yet) |
+| CTLE boost, codes 0..31 | -1.00 to 27.8 | dB | ss 0 C | transistors | `benches/ctle.sp`, design run |
+| sampler resolve, 20 mV | 25.5 (85 C), 23.7 (0 C) | ps | ss | transistors | `benches/sampler.sp`, design run (not in sign-off yet) |
+| sampler offset sigma | 3.3 (hand estimate from single-device sensitivities, not a mismatch run) | mV | ss 85 C | estimate | sampler design notes |
+| DCO at band 13, fine 150 | 1599.4 | MHz | tt | transistors | `benches/dco.sp`, design run |
+| DCO band span, fine 128 | 2497 (band 0) to 970 (band 31) | MHz | tt | transistors | `benches/dco_freq.sp`, design runs |
+| DCO phase spacing error (no mismatch) | 0.046 | ps | tt | transistors | `benches/dco.sp`, design run |
+| retimer + detector walk | 0 wrong of 168 | bits | tt, ss, ff | transistors | `tdet` bench |
+| first-cut training | CTLE code 26, band 13, fine 153 (1600.3 MHz) | | tt | transistors (block runs) + model | `python3 -m lewvane.firstcut`, design run |
+| model pattern eye, code 26 | 297 x 0.938 | mVppd x UI | tt | model | first-cut training |
+| lane CPU time | 3.6 (64-bit timing lane, 2 ps steps, start-up included) | CPU s a simulated bit | tt | transistors | `lane.py --timing-bits 64` |
+
+Channel loss: `doc/plots/channel_loss.png` (model and ladder netlist). The lane bench writes the
+eye at the sampler inputs and the loop's phase from its votes into its run folder
+(`lane_eye.png`, `lane_phase.png`); `make plots` copies the newest typical ones to `doc/plots/`.
+
 
 ## Setting up and running
 
@@ -46,3 +70,13 @@ Two commands, from the project root:
 the tt, ss and ff corners) and prints `signoff/pending`, the list of every unmet row and every
 part not built yet. The last line of `signoff run` is its verdict: only **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
+
+## CPU time
+
+The lane is one transistor transient of about 128 ns (1640 bits: 6 ns before release, 32 loop
+updates of acquisition, 127 compared words), with about 1700 transistors. Measured here: the
+BSIM-CMG model through OSDI costs about 10 us a device a Newton iteration, and the lane costs
+about 35 CPU s a simulated ns at 2 ps maximum steps, 3.6 CPU s a bit with its start-up (64-bit
+timing lane). The first-cut training before it (32 CTLE codes in one AC run, about 16 DCO runs)
+takes about 9 minutes. The lane bench therefore has `minutes = 110`, not the plan's 60, and CI
+takes as long as the typical lane: well over its 30-minute aim (see the closing note of the run).
