@@ -111,6 +111,10 @@ Lane integration
   the other seven data bits were right. Not traced: the kit-cell retimer and detector were
   replaced before it was (the TSPC blocks pass the tdet walk at tt, ss and ff).
 
+- The lane at ss stopped in its first-cut training: the DCO run at band 31 found no second rise
+  ("out of interval"). Cause: at ss band 31 the ring runs at about 0.65 GHz, and two rises after
+  the 1.5 ns start-up do not fit in a 4 ns run. Fix: 5.5 ns runs (down to 0.5 GHz).
+
 Measurement
 -----------
 - An eye window 0.45 UI off stayed uncorrected; a flat-topped eye's best phase landed on the
