@@ -27,6 +27,9 @@
 *    driven while ck0 is high and held on their node while ck0 is low (312 ps).
 * Devices: 1 fin (loads are a few gates, 0.15 fF of wire and, in the lane, an A/D bridge).
 * Count: 24 flops x 8 + 3 shared feet + 17 inverters x 2 + 16 XNORs x 4 = 293 transistors.
+* Clock-to-output of d, up, dn after ck0 (50 % to 50 %, 0.5 fF load, tdet deck, transistors):
+* tt 13.1-22.7 ps, ss 19.5-33.3 ps, ff 8.9-16.3 ps. The logic's flow must constrain its d, up and
+* dn inputs with these least and greatest delays from its ck0 pin (design review S3).
 
 .subckt lw_tdet r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ck0 d0 d1 d2 d3 d4 d5 d6 d7 up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vdd vss
 * Shared stage-2 feet, 3 fins each (one sinks up to 8 y nodes at once at ck0 rise): d, up, dn groups.
