@@ -102,6 +102,12 @@ Lane integration
   ideal source with 10 ps edges) behind 200 ohm straight onto a kit buffer's extracted input
   network. Fix: 5 fF at the buffer's input (a 1 ps RC); also ``set xtrtol=7``, since any XSPICE
   element otherwise cuts trtol from 7 to 1 for the whole circuit.
+- The first closed lane at tt slipped a bit every 96 bits: its DCO ran at 1584.5 MHz at the
+  fine code where first-cut training had found 1600.3 MHz (-1 %, 27 fine LSB), far beyond the
+  loop's pull-in (Kp 2 LSB, Ki 1/16 LSB an update). Cause: the training's DCO deck lacked the
+  0.15 fF wire loads that lw_rx puts on the phase and clock nets (a node of about 15 fF). Fix:
+  the deck carries them; it now gives 1584.2 MHz at that code, as does the same deck with 16 real
+  samplers and lw_ckdist. The lane has not been rerun since (CPU time).
 - The d_cosim library was not found after its build. Cause: vlnggen names its output after a
   ``.v`` source; with ``.sv`` sources it writes ``.so``. Fix: the bench renames ``.so``.
 - Steps above 2 ps made the time step collapse to 1e-23 s ("cause unrecorded"): 4 and 6 ps in the

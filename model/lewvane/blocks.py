@@ -11,7 +11,8 @@ ctle_ac(...)   the front end's transfer H(f) = (v(sp) - v(sn)) / Vs from a 100 o
                100 wire loads of route a leg. All 32 codes in one ngspice run, 10 MHz to 40 GHz.
 dco_freq(...)  the ring's frequency at a band and fine code, from a short transient of lw_dco
                (iref tied to vbn of lw_bias, IREF 50 uA) with its phases loaded as in the lane
-               (16 lw_ck2cmos, with a sampler clock pin and a kit INVx2 input as capacitors).
+               (16 lw_ck2cmos; sampler clock pins and kit inverter inputs as capacitors; the
+               lane's wire loads).
 
 Control pins (CTLE code, band, fine) are CMOS levels: the decks set them from DC sources of 0 or
 vdd behind 1 kohm (static pins: no current flows, the resistor only keeps the source off the
@@ -47,7 +48,7 @@ N_PHASES = 16
 DCO_TSTOP = 5.5e-9       # s: start-up, then one period counted: down to 0.5 GHz (ss band 31)
 DCO_TSTEP = 2e-12        # s: 2 ps held the ring's period in the clock-path design runs
 DCO_SKIP = 1.5e-9        # s: rises before this are start-up and not counted (first edge by 0.4 ns)
-INV_CIN = 0.6e-15        # F, a kit INVx2 input (3 + 3 fins of gate), estimated
+INV_CIN = 0.6e-15        # F, a kit INVx2 input, estimated
 CK_LOAD = 0.9e-15        # F, a sampler clock pin (0.90 fF at tt, sampler design runs)
 DCO_PERIODS = 1          # periods timed between the first counted rise and the last
 
@@ -205,15 +206,19 @@ def dco_deck(header, netlist, band, fine, root=ROOT):
     levels = b + fbits
     ph = " ".join(f"php{k}" for k in range(8)) + " " + " ".join(f"phn{k}" for k in range(8))
     lines += [f"Xdco {' '.join(pins)} vbn {ph} vdd 0 lw_dco"]
-    lines += ["* each phase p drives one lw_ck2cmos (Lewvane interfaces, Signal levels); its ck",
-              f"* carries a sampler clock pin as {CK_LOAD * 1e15:g} fF and its ckb a kit INVx2 input as",
-              f"* {INV_CIN * 1e15:g} fF (capacitors stand in for them to keep the run to seconds)"]
+    # Each phase p drives one lw_ck2cmos; its ck carries a sampler clock pin and its ckb a kit
+    # INVx2 input as capacitors (CK_LOAD, INV_CIN), with the wire loads that lw_rx puts on these
+    # nets. At tt, band 13, fine 153 this deck gives 1584.2 MHz, the same as with 16 real
+    # lw_sampler and lw_ckdist in their place (1584.2 MHz, twice the CPU time), and the closed
+    # lane ran at 1584.5 MHz (scaled to fine 153). Without the wire loads it gave 1600.3 MHz:
+    # 16 MHz (27 fine LSB) off, beyond the loop's pull-in (1/16 LSB an update).
     for p in range(N_PHASES):
         k = p % 8
         inp, inn = (f"php{k}", f"phn{k}") if p < 8 else (f"phn{k}", f"php{k}")
         lines += [f"Xck{p} {inp} {inn} ck{p} ckb{p} vdd 0 lw_ck2cmos",
-                  f"Cck{p} ck{p} 0 {CK_LOAD:g}",
-                  f"Civ{p} ckb{p} 0 {INV_CIN:g}"]
+                  f"Cck{p} ck{p} 0 {CK_LOAD:g}", f"Civ{p} ckb{p} 0 {INV_CIN:g}",
+                  f"Cwck{p} ck{p} 0 {{cwire*cscale}}", f"Cwcb{p} ckb{p} 0 {{cwire*cscale}}"]
+    lines += [f"Cw{n}{k} {n}{k} 0 {{cwire*cscale}}" for n in ("php", "phn") for k in range(8)]
     for pin, bit in zip(pins, levels):
         lines += _pin_source(pin, "{vdd}" if bit else 0)
     n_first = 1
