@@ -36,19 +36,22 @@ no low error rate: the bit counts are printed beside the errors.
 
 | figure | value | unit | corner | from | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, typical | see `signoff/pending` and the closing run | errors | tt | transistors | `signoff run` in CI (bench `lane`) |
-| bits compared after lock | 1016 | bits | tt | transistors | `lane` |
+| PRBS7 bit errors over 1016 bits, typical | not yet measured: the first closed lane slipped cycles (see below); the fixed lane has not completed a run here | errors | tt | transistors | bench `lane` (`signoff run`, CI) |
+| first closed lane (dev run, 41 ns of 128) | slipped one bit every 96: its DCO ran at 1584.5 MHz where training had found 1600.3 MHz; training's DCO deck now carries the lane's wire loads (1584.2 MHz) | | tt | transistors | `benches/lane.py` through `signoff sim`, stopped at 41 ns |
+| lane supply energy, 20-37 ns of that run | 0.30 (3.84 mW) | pJ/bit | tt | transistors | same dev run (not over compared bits) |
+| eye at the sampler inputs, bring-up lane with an ideal 16-phase clock stand-in, CTLE code 20, 50 bits | 684 x 0.906 | mVppd x UI | tt | transistors (clock stand-in) | bring-up run, not a sign-off bench |
 | CTLE boost at 6.4 GHz, codes 0..31 | -0.90 to 26.4 | dB | ss 85 C | transistors | `benches/ctle.sp`, design run (not in sign-off yet) |
 | CTLE boost, codes 0..31 | -1.00 to 27.8 | dB | ss 0 C | transistors | `benches/ctle.sp`, design run |
 | sampler resolve, 20 mV | 25.5 (85 C), 23.7 (0 C) | ps | ss | transistors | `benches/sampler.sp`, design run (not in sign-off yet) |
 | sampler offset sigma | 3.3 (hand estimate from single-device sensitivities, not a mismatch run) | mV | ss 85 C | estimate | sampler design notes |
-| DCO at band 13, fine 150 | 1599.4 | MHz | tt | transistors | `benches/dco.sp`, design run |
+| DCO at band 13, fine 150, lane loads | 1599.4 (without the lane's wire loads) | MHz | tt | transistors | `benches/dco.sp`, design run |
+| DCO at band 13, fine 153, with the lane's wire loads | 1584.2 | MHz | tt | transistors | first-cut training deck (`model/lewvane/blocks.py`) |
 | DCO band span, fine 128 | 2497 (band 0) to 970 (band 31) | MHz | tt | transistors | `benches/dco_freq.sp`, design runs |
 | DCO phase spacing error (no mismatch) | 0.046 | ps | tt | transistors | `benches/dco.sp`, design run |
-| retimer + detector walk | 0 wrong of 168 | bits | tt, ss, ff | transistors | `tdet` bench |
-| first-cut training | CTLE code 26, band 13, fine 153 (1600.3 MHz) | | tt | transistors (block runs) + model | `python3 -m lewvane.firstcut`, design run |
+| retimer + detector walk | 0 wrong of 168 | bits | tt, ss, ff | transistors | `tdet` bench (`signoff run`) |
+| first-cut training (before the wire-load fix) | CTLE code 26, band 13, fine 153 | | tt | transistors (block runs) + model | `python3 -m lewvane.firstcut`, design run |
 | model pattern eye, code 26 | 297 x 0.938 | mVppd x UI | tt | model | first-cut training |
-| lane CPU time | 3.6 (64-bit timing lane, 2 ps steps, start-up included) | CPU s a simulated bit | tt | transistors | `lane.py --timing-bits 64` |
+| lane CPU time | 3.6 (64-bit timing lane, 2 ps steps, start-up included); about 35-40 s a simulated ns after start-up | CPU s a simulated bit | tt | transistors | `lane.py --timing-bits 64`, and the dev run |
 
 Channel loss: `doc/plots/channel_loss.png` (model and ladder netlist). The lane bench writes the
 eye at the sampler inputs and the loop's phase from its votes into its run folder
