@@ -113,9 +113,11 @@ Lane integration
 - Steps above 2 ps made the time step collapse to 1e-23 s ("cause unrecorded"): 4 and 6 ps in the
   first 150 ps of the lane, 3 ps at 5.8 ns. 3 ps would have run 1.3 times faster. The lane runs
   at a 2 ps maximum step with itl4 = 40.
-- In the first bring-up lane (ideal 16-phase clock stand-in, kit-cell retimer) d0 stuck at 1 while
-  the other seven data bits were right. Not traced: the kit-cell retimer and detector were
-  replaced before it was (the TSPC blocks pass the tdet walk at tt, ss and ff).
+- In every lane, d0 was wrong on about half its bits (stuck at 1 in the first bring-up lane) while
+  the other seven data bits were right, and the lane's r1 code source delivered 130 uA. Cause: in
+  lw_rx the retimed word's nets r0 and r1 had the names of the CTLE code ports r0 and r1, so E<0>
+  and D<0> were shorted to the code's static levels (and UP<0>, DN<0> biased). The block benches
+  could not see it: it is a net name of the level. Fix: the retimed word is rt0..rt15.
 
 - The lane at ss stopped in its first-cut training: the DCO run at band 31 found no second rise
   ("out of interval"). Cause: at ss band 31 the ring runs at about 0.65 GHz, and two rises after

@@ -66,9 +66,10 @@ Xck15 phn7 php7 cks15 ckb15 vdd vss lw_ck2cmos
 Xsa15 sp sn cks15 s15 sb15 vdd vss lw_sampler
 * Clock distribution: sixteen kit inverters (13 dummies), ck4, ck12, and ck0 after a second stage
 Xckd ckb0 ckb1 ckb2 ckb3 ckb4 ckb5 ckb6 ckb7 ckb8 ckb9 ckb10 ckb11 ckb12 ckb13 ckb14 ckb15 ck0 ckl4 ckl12 vdd vss lw_ckdist
-* Retimer (one DCO period a word, in phase order: design review R1) and transition detector
-Xret s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 ck0 ckl4 ckl12 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 vdd vss lw_retime
-Xtdet r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ck0 d0 d1 d2 d3 d4 d5 d6 d7
+* Retimer (one DCO period a word, in phase order: design review R1) and transition detector.
+* The retimed word is rt0..rt15: r0 and r1 are the CTLE's code pins.
+Xret s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 ck0 ckl4 ckl12 rt0 rt1 rt2 rt3 rt4 rt5 rt6 rt7 rt8 rt9 rt10 rt11 rt12 rt13 rt14 rt15 vdd vss lw_retime
+Xtdet rt0 rt1 rt2 rt3 rt4 rt5 rt6 rt7 rt8 rt9 rt10 rt11 rt12 rt13 rt14 rt15 ck0 d0 d1 d2 d3 d4 d5 d6 d7
 + up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vdd vss lw_tdet
 * Wire load on the lane's local nets between blocks
 Cw_vbn vbn vss {cwire*cscale}
@@ -153,20 +154,20 @@ Cw_sb12 sb12 vss {cwire*cscale}
 Cw_sb13 sb13 vss {cwire*cscale}
 Cw_sb14 sb14 vss {cwire*cscale}
 Cw_sb15 sb15 vss {cwire*cscale}
-Cw_r0 r0 vss {cwire*cscale}
-Cw_r1 r1 vss {cwire*cscale}
-Cw_r2 r2 vss {cwire*cscale}
-Cw_r3 r3 vss {cwire*cscale}
-Cw_r4 r4 vss {cwire*cscale}
-Cw_r5 r5 vss {cwire*cscale}
-Cw_r6 r6 vss {cwire*cscale}
-Cw_r7 r7 vss {cwire*cscale}
-Cw_r8 r8 vss {cwire*cscale}
-Cw_r9 r9 vss {cwire*cscale}
-Cw_r10 r10 vss {cwire*cscale}
-Cw_r11 r11 vss {cwire*cscale}
-Cw_r12 r12 vss {cwire*cscale}
-Cw_r13 r13 vss {cwire*cscale}
-Cw_r14 r14 vss {cwire*cscale}
-Cw_r15 r15 vss {cwire*cscale}
+Cw_rt0 rt0 vss {cwire*cscale}
+Cw_rt1 rt1 vss {cwire*cscale}
+Cw_rt2 rt2 vss {cwire*cscale}
+Cw_rt3 rt3 vss {cwire*cscale}
+Cw_rt4 rt4 vss {cwire*cscale}
+Cw_rt5 rt5 vss {cwire*cscale}
+Cw_rt6 rt6 vss {cwire*cscale}
+Cw_rt7 rt7 vss {cwire*cscale}
+Cw_rt8 rt8 vss {cwire*cscale}
+Cw_rt9 rt9 vss {cwire*cscale}
+Cw_rt10 rt10 vss {cwire*cscale}
+Cw_rt11 rt11 vss {cwire*cscale}
+Cw_rt12 rt12 vss {cwire*cscale}
+Cw_rt13 rt13 vss {cwire*cscale}
+Cw_rt14 rt14 vss {cwire*cscale}
+Cw_rt15 rt15 vss {cwire*cscale}
 .ends lw_rx
