@@ -36,7 +36,7 @@ no low error rate: the bit counts are printed beside the errors.
 
 | figure | value | unit | corner | from | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors over 1016 bits, typical | not yet measured: the first closed lane slipped cycles (see below); the fixed lane has not completed a run here | errors | tt | transistors | bench `lane` (`signoff run`, CI) |
+| PRBS7 bit errors over 1016 bits, typical | not yet measured to the end of a run: with both bring-up fixes a dev lane had 0 errors in 520 bits (6-46.8 ns, through acquisition, one alignment), read from its raw file while still running | errors | tt | transistors | bench `lane` (`signoff run`, CI) decides |
 | first closed lane (dev run, 41 ns of 128) | slipped one bit every 96: its DCO ran at 1584.5 MHz where training had found 1600.3 MHz; training's DCO deck now carries the lane's wire loads (1584.2 MHz) | | tt | transistors | `benches/lane.py` through `signoff sim`, stopped at 41 ns |
 | lane supply energy, 20-37 ns of that run | 0.30 (3.84 mW) | pJ/bit | tt | transistors | same dev run (not over compared bits) |
 | eye at the sampler inputs, bring-up lane with an ideal 16-phase clock stand-in, CTLE code 20, 50 bits | 684 x 0.906 | mVppd x UI | tt | transistors (clock stand-in) | bring-up run, not a sign-off bench |
@@ -82,4 +82,6 @@ BSIM-CMG model through OSDI costs about 10 us a device a Newton iteration, and t
 about 35 CPU s a simulated ns at 2 ps maximum steps, 3.6 CPU s a bit with its start-up (64-bit
 timing lane). The first-cut training before it (32 CTLE codes in one AC run, about 16 DCO runs)
 takes about 9 minutes. The lane bench therefore has `minutes = 110`, not the plan's 60, and CI
-takes as long as the typical lane: well over its 30-minute aim (see the closing note of the run).
+takes as long as the typical lane: well over its 30-minute aim. CI wall time: not yet measured to
+the end; a clean-clone run here reached 24.6 of 128 simulated ns of its typical lane 28 minutes
+after it started (training included), which puts it at about 95-105 minutes.
