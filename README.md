@@ -36,7 +36,8 @@ no low error rate: the bit counts are printed beside the errors.
 
 | figure | value | unit | corner | from | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors over 1016 bits, typical | not yet measured to the end of a run: with both bring-up fixes a dev lane had 0 errors in 520 bits (6-46.8 ns, through acquisition, one alignment), read from its raw file while still running | errors | tt | transistors | bench `lane` (`signoff run`, CI) decides |
+| PRBS7 bit errors over 1016 bits, typical | not yet measured to the end of a run (CI decides) | errors | tt | transistors | bench `lane` (`signoff run`) |
+| the first 128 compared bits of a dev lane (partial raw file, lane.py's own measurement) | 0 errors; eye 287 mVppd x 0.92 UI; mean differential 0.65 mV; phase 0.020 UIpp from the votes; comparison from update 32 (49.4 ns); 0.30 pJ/bit; model eye 297 mV x 0.94 UI (3.5 % and 1.7 % off) | | tt | transistors (model for the model eye) | dev run of `benches/lane.py --codes` (CI's tt training codes), read at 58 ns of 128 |
 | first closed lane (dev run, 41 ns of 128) | slipped one bit every 96: its DCO ran at 1584.5 MHz where training had found 1600.3 MHz; training's DCO deck now carries the lane's wire loads (1584.2 MHz) | | tt | transistors | `benches/lane.py` through `signoff sim`, stopped at 41 ns |
 | lane supply energy, 20-37 ns of that run | 0.30 (3.84 mW) | pJ/bit | tt | transistors | same dev run (not over compared bits) |
 | eye at the sampler inputs, bring-up lane with an ideal 16-phase clock stand-in, CTLE code 20, 50 bits | 684 x 0.906 | mVppd x UI | tt | transistors (clock stand-in) | bring-up run, not a sign-off bench |
