@@ -116,8 +116,42 @@ def test_fine_bisection_finds_the_code(fine_true):
     fine, f, trials = firstcut.bisect_fine(freq_at)
     assert fine == fine_true
     assert f == pytest.approx(F0 - 0.2 * lsb)
-    assert len(calls) == 9                                              # 8 steps + 1 above
+    assert len(calls) == 8                    # 8 halvings; the code above is one of them
     assert calls[:2] == [128, 64 if fine_true < 128 else 192]
+
+
+class RoundMapper:
+    """A mapper that records each round's codes (as a thread pool's map would receive them)."""
+
+    def __init__(self):
+        self.rounds = []
+
+    def __call__(self, fn, codes):
+        codes = list(codes)
+        self.rounds.append(codes)
+        return [fn(c) for c in codes]
+
+
+@pytest.mark.parametrize("per_round", [2, 3])
+@pytest.mark.parametrize("fine_true", [1, 37, 128, 200, 254])
+def test_fine_search_in_rounds_agrees_with_the_bisection(fine_true, per_round):
+    lsb = 0.6e6
+    for frac in (0.2, 0.8):                   # the code below nearer, then the code above
+        freq_at, _ = linear_dco(F0 - lsb * fine_true - frac * lsb, lsb)
+        one = firstcut.bisect_fine(freq_at)
+        rounds = RoundMapper()
+        many = firstcut.bisect_fine(freq_at, per_round=per_round, mapper=rounds)
+        assert many[:2] == one[:2]
+        assert all(len(r) <= per_round for r in rounds.rounds)
+        assert len(rounds.rounds) <= {2: 6, 3: 4}[per_round]    # against 8 rounds of one
+
+
+@pytest.mark.parametrize("per_round", [1, 3])
+@pytest.mark.parametrize("f_at_0", [F0 + 1e6, F0 - 0.6e6 * 300])
+def test_fine_search_in_rounds_out_of_range_raises(f_at_0, per_round):
+    freq_at, _ = linear_dco(f_at_0, 0.6e6)
+    with pytest.raises(ValueError, match="saturated"):
+        firstcut.bisect_fine(freq_at, per_round=per_round, mapper=RoundMapper())
 
 
 def test_fine_bisection_nearer_code_above():
@@ -151,6 +185,26 @@ def test_search_band_agrees_with_the_whole_table(falling, frac):
         band, seen = firstcut.search_band(lambda k: runs.append(k) or table[k], target=target)
         assert band == firstcut.pick_band(table, target=target)
         assert len(runs) <= 8 and len(set(runs)) == len(runs)
+
+
+@pytest.mark.parametrize("per_round", [2, 3])
+@pytest.mark.parametrize("falling", [True, False])
+@pytest.mark.parametrize("frac", [0.1, 0.45, 0.55, 0.9])
+def test_search_band_in_rounds_agrees_with_the_whole_table(falling, frac, per_round):
+    f = 2.4e9 * (0.96 ** np.arange(32))
+    if not falling:
+        f = f[::-1]
+    table = {b: f[b] for b in range(32)}
+    for b in (0, 3, 17, 29, 30):
+        lo, hi = sorted((f[b], f[b + 1]))
+        target = lo + frac * (hi - lo)
+        rounds = RoundMapper()
+        band, seen = firstcut.search_band(lambda k: table[k], target=target,
+                                          per_round=per_round, mapper=rounds)
+        assert band == firstcut.pick_band(table, target=target)
+        assert rounds.rounds[0] == [0, 31]
+        assert all(len(r) <= max(per_round, 2) for r in rounds.rounds)
+        assert len(rounds.rounds) <= 5
 
 
 def test_search_band_outside_range_raises():

@@ -8,13 +8,14 @@ bits (link model); the code with the widest eye wins, a tie in width going to th
 tie in both to the lower code.
 
 DCO (Lewvane architecture, section 3; design review R6): f(band) at mid fine (128), found by a
-binary search over the 32 bands (the two ends, then about four more runs); of the two
-neighbouring bands whose mid-fine frequencies bracket 1.6 GHz, keep the one whose mid-fine
-frequency is nearer (that leaves the fine code nearest mid range); then a binary
-search of the fine code at that band, 8 steps of one transient each, MSB first, keeping a bit when
-the frequency stays at or below 1.6 GHz (the frequency rises with the fine code: the loop's UP
-raises fine and raises the frequency, Lewvane architecture, section 2). Of the final code and the
-one above it, the nearer to 1.6 GHz is returned (one more run).
+search over the 32 bands (the two ends, then rounds of two runs side by side, each round cutting
+the bracket to a third); of the two neighbouring bands whose mid-fine frequencies bracket
+1.6 GHz, keep the one whose mid-fine frequency is nearer (that leaves the fine code nearest mid
+range); then the same search of the fine code at that band (five to six rounds against the eight
+of a binary search) for the largest code whose frequency stays at or below 1.6 GHz (the
+frequency rises with the fine code: the loop's UP raises fine and raises the frequency, Lewvane
+architecture, section 2) and the code above it. Of the two, the nearer to 1.6 GHz is returned.
+The CTLE's AC run goes beside the DCO runs.
 
     python3 -m lewvane.firstcut --out DIR
 
@@ -26,6 +27,7 @@ import argparse
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -35,6 +37,8 @@ F_TARGET = 1.6e9
 N_BANDS = 1 << blocks.BAND_BITS
 N_FINE = 1 << blocks.FINE_BITS
 FINE_MID = N_FINE // 2
+DCO_WORKERS = 2        # DCO transients side by side: with the CTLE's AC run, at most three ngspice
+                       # runs a corner, nine for the lane's three corners at once on 8 cores
 
 
 def pick_ctle_code(eye_by_code):
@@ -72,62 +76,79 @@ def pick_band(freq_by_band, target=F_TARGET, n_bands=N_BANDS):
     raise AssertionError("unreachable: a monotonic table brackets an in-range target")
 
 
-def search_band(freq_at, target=F_TARGET, n_bands=N_BANDS):
-    """The band to use, found with few runs: the two end bands give the direction, a binary
-    search finds the neighbouring pair whose mid-fine frequencies bracket the target, and of
-    the pair the nearer is kept (pick_band's rule, design review R6). freq_at(band) -> Hz at
-    mid fine. Returns (band, {band: Hz measured}). Raises as pick_band does on a target
-    outside the range or a table that is not monotonic where it was measured."""
+def _points_inside(lo, hi, count):
+    """Up to count codes spread evenly strictly between lo and hi."""
+    n = min(count, hi - lo - 1)
+    return sorted({lo + (hi - lo) * (k + 1) // (n + 1) for k in range(n)})
+
+
+def search_band(freq_at, target=F_TARGET, n_bands=N_BANDS, per_round=1, mapper=map):
+    """The band to use, found with few runs: the two end bands give the direction, then rounds of
+    per_round runs spread inside the bracket narrow it to the neighbouring pair whose mid-fine
+    frequencies bracket the target (per_round = 1 is a binary search); of the pair the nearer is
+    kept (pick_band's rule, design review R6). freq_at(band) -> Hz at mid fine; mapper runs one
+    round's calls (map, or a thread pool's map to run them side by side).
+    Returns (band, {band: Hz measured}). Raises as pick_band does on a target outside the range
+    or a table that is not monotonic where it was measured."""
     seen = {}
 
-    def f(b):
-        if b not in seen:
-            seen[b] = float(freq_at(b))
-            if not np.isfinite(seen[b]) or seen[b] <= 0:
-                raise ValueError(f"band {b}: frequency {seen[b]} is not a positive number")
-        return seen[b]
+    def measure(bands):
+        new = [b for b in bands if b not in seen]
+        for b, f in zip(new, mapper(freq_at, new)):
+            f = float(f)
+            if not np.isfinite(f) or f <= 0:
+                raise ValueError(f"band {b}: frequency {f} is not a positive number")
+            seen[b] = f
 
     lo, hi = 0, n_bands - 1
-    rising = f(hi) > f(lo)
-    if not min(f(lo), f(hi)) <= target <= max(f(lo), f(hi)):
+    measure([lo, hi])
+    rising = seen[hi] > seen[lo]
+    if not min(seen[lo], seen[hi]) <= target <= max(seen[lo], seen[hi]):
         raise ValueError(f"{target / 1e9:.4f} GHz lies outside the bands' range "
-                         f"{min(f(lo), f(hi)) / 1e9:.4f} .. {max(f(lo), f(hi)) / 1e9:.4f} GHz "
-                         "at mid fine")
+                         f"{min(seen[lo], seen[hi]) / 1e9:.4f} .. "
+                         f"{max(seen[lo], seen[hi]) / 1e9:.4f} GHz at mid fine")
     while hi - lo > 1:                        # invariant: the target lies between f(lo), f(hi)
-        mid = (lo + hi) // 2
-        if (f(mid) <= target) == rising:
-            lo = mid
-        else:
-            hi = mid
-    pair = {0: f(lo), 1: f(hi)}
-    ordered = [b for b in sorted(seen)]
+        inside = _points_inside(lo, hi, per_round)
+        measure(inside)
+        for b in inside:
+            if (seen[b] <= target) == rising:
+                lo = b
+            else:
+                hi = b
+                break
+    ordered = sorted(seen)
     steps = np.diff([seen[b] for b in ordered])
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise ValueError("band frequencies measured are not monotonic in band")
-    return lo + pick_band(pair, target, 2), seen
+    return lo + pick_band({0: seen[lo], 1: seen[hi]}, target, 2), seen
 
 
-def bisect_fine(freq_at, target=F_TARGET, nbits=blocks.FINE_BITS):
-    """Binary search of the fine code, MSB first, for the largest code whose frequency is at most
-    the target; then the nearer of it and the code above. freq_at(fine) -> Hz.
-    Returns (fine, freq, trials) with trials [(fine, freq), ...] in the order run. Raises when
-    the target lies outside the band's fine range."""
-    code, trials = 0, []
-    for bit in reversed(range(nbits)):
-        trial = code | (1 << bit)
-        f = freq_at(trial)
-        trials.append((trial, f))
-        if f <= target:
-            code = trial
-    if code == 0 or code == (1 << nbits) - 1:
-        raise ValueError(f"fine code saturated at {code}: {target / 1e9:.4f} GHz is outside the "
+def bisect_fine(freq_at, target=F_TARGET, nbits=blocks.FINE_BITS, per_round=1, mapper=map):
+    """The fine code nearest the target: rounds of per_round runs spread inside the bracket
+    (per_round = 1 is a binary search, MSB first) find the largest code whose frequency is at
+    most the target and the code above it; the nearer of the two is returned. freq_at(fine) ->
+    Hz; mapper as in search_band. Returns (fine, freq, trials) with trials [(fine, freq), ...]
+    in the order run. Raises when the target lies outside the band's fine range."""
+    n = 1 << nbits
+    lo, hi = 0, n          # f(lo) <= target < f(hi); both ends unmeasured until a run moves them
+    measured, trials = {}, []
+    while hi - lo > 1:
+        inside = _points_inside(lo, hi, per_round)
+        for code, f in zip(inside, mapper(freq_at, inside)):
+            measured[code] = float(f)
+            trials.append((code, float(f)))
+        for code in inside:
+            if measured[code] <= target:
+                lo = code
+            else:
+                hi = code
+                break
+    if lo == 0 or lo == n - 1:
+        raise ValueError(f"fine code saturated at {lo}: {target / 1e9:.4f} GHz is outside the "
                          "band's fine range")
-    measured = dict(trials)
-    f_up = freq_at(code + 1)
-    trials.append((code + 1, f_up))
-    if abs(f_up - target) < abs(measured[code] - target):
-        return code + 1, f_up, trials
-    return code, measured[code], trials
+    if abs(measured[hi] - target) < abs(measured[lo] - target):
+        return hi, measured[hi], trials
+    return lo, measured[lo], trials
 
 
 def score_ctle(freqs, resp, bits, sdd21=None):
@@ -140,18 +161,24 @@ def score_ctle(freqs, resp, bits, sdd21=None):
     return eyes, pulses
 
 
-def run(out, header, netlist, root=blocks.ROOT, corner=""):
-    """The whole first cut at one corner; runs its decks under out/; returns the result dict."""
+def run(out, header, netlist, root=blocks.ROOT, corner="", workers=DCO_WORKERS):
+    """The whole first cut at one corner; runs its decks under out/; returns the result dict.
+    The CTLE's AC run goes side by side with the DCO searches, whose rounds run `workers`
+    transients at once (one ngspice thread each)."""
     bits = linkmodel.lane_bits()
-    freqs, resp = blocks.ctle_ac(os.path.join(out, "ctle_ac"), header, netlist, root)
+    dco_dir = os.path.join(out, "dco")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        ctle = pool.submit(blocks.ctle_ac, os.path.join(out, "ctle_ac"), header, netlist, root)
+        with ThreadPoolExecutor(max_workers=workers) as dco_pool:
+            band, f_band = search_band(
+                lambda b: blocks.dco_freq(dco_dir, header, netlist, b, FINE_MID, root),
+                per_round=workers, mapper=dco_pool.map)
+            fine, f_fine, trials = bisect_fine(
+                lambda fn: blocks.dco_freq(dco_dir, header, netlist, band, fn, root),
+                per_round=workers, mapper=dco_pool.map)
+        freqs, resp = ctle.result()
     eyes, pulses = score_ctle(freqs, resp, bits)
     code = pick_ctle_code(eyes)
-
-    dco_dir = os.path.join(out, "dco")
-    band, f_band = search_band(
-        lambda b: blocks.dco_freq(dco_dir, header, netlist, b, FINE_MID, root))
-    fine, f_fine, trials = bisect_fine(
-        lambda fn: blocks.dco_freq(dco_dir, header, netlist, band, fn, root))
 
     boost = {c: 20 * np.log10(abs(np.interp(6.4e9, freqs, np.abs(resp[c])))
                               / abs(resp[c][0])) for c in resp}
