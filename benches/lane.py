@@ -47,7 +47,7 @@ N_WORDS = 127                    # 8-bit words compared: 1016 bits, every PRBS7 
 KP, KP_ACQ, KI, GEAR_LEN = 2, 8, 16, 16   # loop gains (plan defaults; KI in 1/256 LSB)
 IREF = 50e-6
 CHANNEL_DELAY = (2.5e-9, 4.5e-9)  # search range of the bulk + front-end delay for the eye
-TMAX = 3e-12                     # the lane's largest time step (see deck())
+TMAX = 2.5e-12                   # the lane's largest time step (see deck())
 RTL = ["lw_demux.sv", "lw_vote.sv", "lw_loopfilter.sv", "lw_cosim.sv"]
 
 
@@ -145,9 +145,10 @@ def deck(corner, header, netlist, chan, drv, cosim, codes, t_stop):
             "i(vdd)"] + [f"v(d{i})" for i in range(8)] + [f"v(f{k})" for k in range(8)]
     # KLU: the default sparse solver stalls with XSPICE bridges next to BSIM-CMG devices;
     # rshunt gives the OSDI devices' internal thermal nodes a DC path (the operating point
-    # failed without it). Steps of at most 3 ps: 4-6 ps collapse the step in the first 120 ps
-    # ("trouble with node iref", with or without the bridges); 3 ps ran 8 ns at tt with 31 %
-    # fewer time points and 17 % less CPU than 2 ps (4.4 Newton iterations a point either way).
+    # failed without it). Steps of at most 2.5 ps: larger ones collapse the step to 1e-24 s (at
+    # 3 ps: 11.1 ns into the tt lane and 26 ps into the ff lane; 4-6 ps within 120 ps; trapezoidal
+    # steps of 3 ps at 4.4 ns at ff), and not without the sixteen samplers. 2.5 ps ran 14 ns at tt
+    # and ff with 19 % fewer time points than 2 ps (4.4 Newton iterations a point at any step).
     # itl4 lets a hard time point iterate before its step is cut.
     # Batch analysis streams the saved vectors to the raw file as it runs.
     lines += ["", ".options klu method=gear rshunt=1e9 itl4=40",

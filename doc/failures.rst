@@ -111,8 +111,24 @@ Lane integration
 - The d_cosim library was not found after its build. Cause: vlnggen names its output after a
   ``.v`` source; with ``.sv`` sources it writes ``.so``. Fix: the bench renames ``.so``.
 - Steps above 2 ps made the time step collapse to 1e-23 s ("cause unrecorded"): 4 and 6 ps in the
-  first 150 ps of the lane, 3 ps at 5.8 ns. 3 ps would have run 1.3 times faster. The lane runs
-  at a 2 ps maximum step with itl4 = 40.
+  first 150 ps of the lane, 3 ps at 5.8 ns (a lane before the r0/r1 fix below). The lane ran at a
+  2 ps maximum step with itl4 = 40. Later, with that fix, 3 ps ran an 8 ns timing deck at tt,
+  then collapsed 11.1 ns into the whole tt lane and 26 ps into the ff lane; 4, 5 and 6 ps
+  collapse within 33-112 ps ("trouble with node iref" or "cause unrecorded", with or without
+  the XSPICE bridges, with or without 100 fF added on iref); trapezoidal steps of 3 ps collapsed
+  at 4.4 ns at ff. Without the sixteen samplers (or with one) the ff deck ran at 3 ps; a 1 mV
+  offset on their inputs did not help. Cause not found. The lane runs at 2.5 ps (14 ns at tt and
+  ff without a cut, 19 % fewer time points than 2 ps).
+- The first clean-clone CI run of the whole lane failed after 6616 s. Its report was not kept, so
+  which check failed is not known here; 6616 s matches the lane bench's 110-minute time-out with
+  the tests before it, and that run's typical lane was at 24.6 of 128 simulated ns after 28
+  minutes. Cause: three lanes of about 35-46 CPU s a simulated ns at 2 ps steps, after a
+  first-cut training of 17 DCO transients in sequence (about 20 minutes with three corners
+  running). Fix: 2.5 ps steps (above), and training's DCO transients two at a time beside the
+  CTLE's AC run (588 s at tt with the machine loaded, same codes).
+  Looser tolerances (vntol 1e-5 to 1e-4, abstol 1e-9 to 1e-8, reltol 2e-3) and trapezoidal
+  integration saved nothing: the lane takes about 4.4 Newton iterations a time point at any of
+  them, and 85 % of its CPU is device evaluation (about 1,700 BSIM-CMG transistors).
 - In every lane, d0 was wrong on about half its bits (stuck at 1 in the first bring-up lane) while
   the other seven data bits were right, and the lane's r1 code source delivered 130 uA. Cause: in
   lw_rx the retimed word's nets r0 and r1 had the names of the CTLE code ports r0 and r1, so E<0>

@@ -17,8 +17,8 @@ hand-written transistor schematic with estimated wire loads; the logic is System
    -> lw_pad_term (150 fF, 2 x 50 ohm to VCM)                                   spice/lw_pad_term.sp
    -> lw_ctle: 3 x lw_ctle_stage, code {r1 r0 c2 c1 c0}                         spice/lw_ctle*.sp
    -> lw_buf -> 16 x lw_sampler (StrongARM + SR latch)   <- 16 x lw_ck2cmos <- lw_dco (8-cell ring,
-   -> lw_retime (kit DFFs, one DCO period a word)                                 band caps, lw_fine_dac)
-   -> lw_tdet (kit XOR/DFF): d[7:0], up[7:0], dn[7:0] at 1.6 GHz on ck0
+   -> lw_retime (TSPC flops, one DCO period a word)                               band caps, lw_fine_dac)
+   -> lw_tdet (pass-gate XNOR + TSPC flops): d[7:0], up[7:0], dn[7:0] at 1.6 GHz on ck0
    -> logic (rtl/): lw_demux 1:2 -> lw_vote -> lw_loopfilter (PI) -> fine[7:0] -> lw_fine_dac
  lw_bias: IREF 50 uA -> vbn (all tails and DAC cells), VCM
 ```
