@@ -1,0 +1,44 @@
+The lane at the fast corner: attempts
+=====================================
+
+Rows: ``prbs_errors`` and ``prbs_bits`` (every corner), ``model_eye_height`` and
+``model_eye_width`` (every corner). At ff the lane bench stops before it compares a bit: ngspice's
+time step collapses during the transient, so the rows have no ff figure. First-cut training at ff
+is the same in every attempt: CTLE code 14, DCO band 27, fine 102 (transistor block runs).
+
+Every attempt is the lane bench's own deck at ff (``benches/lane.py``, schematic netlists of the
+lane's blocks, ngspice 45 with KLU and Gear integration), differing only in the largest step.
+
+1. Largest step 2 ps (clean-clone CI run of the first closed lane, 2026-12-20). The ff lane had
+   carried its bits without error to 34.9 ns when its progress was last read; the run ended after
+   6616 s and its report was not kept, so whether the ff lane reached its end is not known.
+   At about 45 CPU s a simulated ns, three such lanes and their training do not fit in the
+   bench's 110 minutes (failures, "The first clean-clone CI run of the whole lane").
+2. Largest step 3 ps (``signoff sim ... lane --corner tt,ss,ff``, build/signoff/lane3). The ff lane
+   stopped at 26 ps: "Timestep too small; time = 2.612e-11, timestep = 3.75e-24: cause
+   unrecorded". The typical lane stopped the same way at 11.08 ns.
+3. Largest step 2.5 ps (clean-clone ``.ci/run``, 2026-12-20). The ff lane stopped at 14.6025 ns,
+   timestep 3.1e-24 s. A rerun of the same deck that saved the sampler nodes stopped at the same
+   time point: the run is repeatable. At that point sampler 8 (edge sample E<4>) was deciding
+   while the data crossed zero (v(sp) - v(sn) falling through 20 mV as its clock rose), its
+   outputs 40 mV above the supply from clock feedthrough.
+
+What the collapse does not depend on (ff deck, 3 ps, the start-up collapse at 24-26 ps, each a
+one-minute run): Gear or trapezoidal or backward-Euler integration; trtol 1, 3 or 7; reltol
+1e-3 or 1e-2, abstol 1e-12 to 1e-6, vntol 1e-6 to 1e-4; KLU or the default sparse solver;
+rshunt 1e7 (1e12 fails the operating point); itl4 10 or 40; 100 fF or 1 pF on iref; a start-up
+kick of the ring (.ic); a 1 mV offset at the samplers' inputs; 1 aF or 0.1 fF on every node
+(cshunt); the channel's two lossless lines replaced by wires (the message then reads "trouble
+with node iref", the deck's first node after the supplies); the samplers' clocks, inputs or
+outputs replaced by ideal sources and loads, one at a time. It does depend on the samplers:
+with none, or one, of the sixteen the deck runs past the point. In the start-up case the
+operating point leaves all sixteen samplers evaluating on a still ring with equal inputs (outputs
+at 0.339 V, their metastable point), and the collapse comes as they leave it. Because the step
+falls by eleven decades whatever the tolerances, the integration method and the solver, this
+points to a Newton iteration that fails at a sampler decision at any step (sixteen samplers
+alone, with ideal inputs and clock, resolve from the same metastable point at 3 ps without a cut;
+the lane without its samplers runs 30 ps at 0.05 ps steps without a cut) (a device evaluation,
+perhaps one that returns no number), not to the step control; that is an inference, not shown.
+
+Best figure: no ff figure. The rows stay in ``signoff/pending``; the next attempt looks for the
+device that will not converge (one sampler with a clock and an input crossing zero, at ff).

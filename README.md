@@ -36,10 +36,17 @@ no low error rate: the bit counts are printed beside the errors.
 
 | figure | value | unit | corner | from | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors over 1016 bits, typical | not yet measured to the end of a run (CI decides) | errors | tt | transistors | bench `lane` (`signoff run`) |
-| the first 128 compared bits of a dev lane (partial raw file, lane.py's own measurement) | 0 errors; eye 287 mVppd x 0.92 UI; mean differential 0.65 mV; phase 0.020 UIpp from the votes; comparison from update 32 (49.4 ns); 0.30 pJ/bit; model eye 297 mV x 0.94 UI (3.5 % and 1.7 % off) | | tt | transistors (model for the model eye) | dev run of `benches/lane.py --codes` (CI's tt training codes), read at 58 ns of 128 |
+| PRBS7 bit errors / bits compared after 32 loop updates | 0 / 1016 (tt), 0 / 1016 (ss); ff: none (the transient stops at 14.6 ns, see Design failures) | errors / bits | tt, ss, ff | transistors | clean-clone `.ci/run` of 2026-12-20 (`signoff run`, bench `lane`, 2.5 ps steps) |
+| inner eye at the sampler inputs over the compared bits | 285.4 x 0.922 (tt), 414.2 x 0.906 (ss) | mVppd x UI | tt, ss | transistors | same run |
+| model pattern eye for the same code and bits | 296.7 x 0.938 (tt, 3.9 % and 1.7 % off), 457.6 x 0.906 (ss, 10.5 % and 0 % off) | mVppd x UI | tt, ss | model against transistors | same run |
+| lane supply energy over the compared bits | 0.299 (tt), 0.260 (ss) | pJ/bit | tt, ss | transistors | same run |
+| mean differential at the sampler inputs over the compared bits (design review R8) | 1.74 (tt), 2.10 (ss) | mV | tt, ss | transistors | same run |
+| loop phase from the votes over the compared bits, peak to peak (R2) | 0.134 (tt), 0.185 (ss) | UI | tt, ss | transistors (RTL loop) | same run |
+| first-cut training codes (CTLE, band, fine) | 26, 12, 101 (tt); 26, 1, 170 (ss); 14, 27, 102 (ff) | | tt, ss, ff | transistors (block runs) + model | same run |
+| lane CPU time | 4898 (tt), 4864 (ss): 2.9 CPU s a simulated bit | CPU s | tt, ss | transistors | same run |
+| CI wall time | 5604 (93 minutes; the machine also carried design runs for part of it) | s | | | same run |
+| the same lane at 3 ps steps | 0 errors in 1016 bits, eye 407.5 mVppd x 0.906 UI, model 12.3 % and 0 % off, 0.261 pJ/bit; tt and ff stopped at 11.1 ns and 26 ps | | ss | transistors | `signoff sim signoff/lewvane.toml lane --corner tt,ss,ff` of 2026-12-20 |
 | first closed lane (dev run, 41 ns of 128) | slipped one bit every 96: its DCO ran at 1584.5 MHz where training had found 1600.3 MHz; training's DCO deck now carries the lane's wire loads (1584.2 MHz) | | tt | transistors | `benches/lane.py` through `signoff sim`, stopped at 41 ns |
-| lane supply energy, 20-37 ns of that run | 0.30 (3.84 mW) | pJ/bit | tt | transistors | same dev run (not over compared bits) |
 | eye at the sampler inputs, bring-up lane with an ideal 16-phase clock stand-in, CTLE code 20, 50 bits | 684 x 0.906 | mVppd x UI | tt | transistors (clock stand-in) | bring-up run, not a sign-off bench |
 | CTLE boost at 6.4 GHz, codes 0..31 | -0.90 to 26.4 | dB | ss 85 C | transistors | `benches/ctle.sp`, design run (not in sign-off yet) |
 | CTLE boost, codes 0..31 | -1.00 to 27.8 | dB | ss 0 C | transistors | `benches/ctle.sp`, design run |
@@ -50,13 +57,12 @@ no low error rate: the bit counts are printed beside the errors.
 | DCO band span, fine 128 | 2497 (band 0) to 970 (band 31) | MHz | tt | transistors | `benches/dco_freq.sp`, design runs |
 | DCO phase spacing error (no mismatch) | 0.046 | ps | tt | transistors | `benches/dco.sp`, design run |
 | retimer + detector walk | 0 wrong of 168 | bits | tt, ss, ff | transistors | `tdet` bench (`signoff run`) |
-| first-cut training (before the wire-load fix) | CTLE code 26, band 13, fine 153 | | tt | transistors (block runs) + model | `python3 -m lewvane.firstcut`, design run |
-| model pattern eye, code 26 | 297 x 0.938 | mVppd x UI | tt | model | first-cut training |
-| lane CPU time | 3.6 (64-bit timing lane, 2 ps steps, start-up included); about 35-40 s a simulated ns after start-up | CPU s a simulated bit | tt | transistors | `lane.py --timing-bits 64`, and the dev run |
 
-Channel loss: `doc/plots/channel_loss.png` (model and ladder netlist). The lane bench writes the
-eye at the sampler inputs and the loop's phase from its votes into its run folder
-(`lane_eye.png`, `lane_phase.png`); `make plots` copies the newest typical ones to `doc/plots/`.
+Plots: `doc/plots/channel_loss.png` (model and ladder netlist); `doc/plots/lane_eye_tt.png`, the
+eye at the sampler inputs over the 1016 compared bits, and `doc/plots/lane_phase_tt.png`, the
+loop's phase from its votes since release (transistors, the typical lane of the clean-clone run
+above). The lane bench writes both into its run folder; `make plots` copies the newest typical
+ones to `doc/plots/`.
 
 
 ## Setting up and running
@@ -67,7 +73,7 @@ packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed by `.ci/run
 
 Two commands, from the project root:
 
-    make lane        # the whole transistor lane at the typical corner (about 30 CPU minutes)
+    make lane        # the whole transistor lane at the typical corner (about 90 minutes)
     bash .ci/run     # installs the Python packages and runs `make test`: the tests, then signoff
 
 `make test` runs `pytest` on `tests/`, then `signoff run signoff/lewvane.toml` (every bench at
@@ -77,12 +83,19 @@ signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
 
 ## CPU time
 
-The lane is one transistor transient of about 128 ns (1640 bits: 6 ns before release, 32 loop
-updates of acquisition, 127 compared words), with about 1700 transistors. Measured here: the
-BSIM-CMG model through OSDI costs about 10 us a device a Newton iteration, and the lane costs
-about 35 CPU s a simulated ns at 2 ps maximum steps, 3.6 CPU s a bit with its start-up (64-bit
-timing lane). The first-cut training before it (32 CTLE codes in one AC run, about 16 DCO runs)
-takes about 9 minutes. The lane bench therefore has `minutes = 110`, not the plan's 60, and CI
-takes as long as the typical lane: well over its 30-minute aim. CI wall time: not yet measured to
-the end; a clean-clone run here reached 24.6 of 128 simulated ns of its typical lane 28 minutes
-after it started (training included), which puts it at about 95-105 minutes.
+The lane is one transistor transient of 130.4 ns (6 ns before release, 32 loop updates of
+acquisition, 127 compared words and a little more), with about 1,700 transistors (BSIM-CMG
+through OSDI). Measured here (ngspice's own accounting, 8 ns timing decks at tt): 85 % of the CPU
+goes into device evaluation, about 4.4 Newton iterations a time point at any step or tolerance,
+about 13 us a transistor an iteration. With a 2.5 ps largest step (3 ps and more collapse the
+step at tt and ff; 2.5 ps at ff at 14.6 ns: Design failures) the lane costs about 37-43 CPU s a
+simulated ns (tt to ff) when three corners run at once: 2.9 CPU s a simulated bit at tt and ss,
+against the plan's 1. The
+first-cut training before it (one AC run for 32 CTLE codes beside 10-11 rounds of two DCO
+transients) takes 9-10 minutes. The lane bench has `minutes = 110`, not the plan's 60.
+
+CI runs the three corners' lanes at once (up to nine ngspice runs during training, three after
+it, beside the short tdet bench) and takes as long as its slowest lane: 93 minutes (5604 s) in
+the clean-clone run above, whose ff lane stopped at 14.6 ns. That is far over the 30-minute aim,
+and it assumes 8 cores: on a 2-core machine the three lanes would not finish inside CI's 120
+minutes.
