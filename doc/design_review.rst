@@ -32,8 +32,10 @@ also stands in ``signoff/pending``.
      - critical
      - Gear in registers: Kp 8 for 16 updates, then Kp 2. The lane releases from training's
        integrator, acquires 32 updates (512 bits), then compares 1016 bits; bench minutes 60.
-     - ``lane`` bench prints ``start_update`` and ``phase_pkpk_ui`` from the vote history; the
-       gear change is in ``tests/test_rtl.py``. Logic-bench case: not built yet.
+     - ``lane`` bench prints ``start_update`` and ``phase_pkpk_ui`` from the vote history
+       (clean-clone run at 2.5 ps steps: comparison from update 32; 0.134 UIpp at tt, 0.185 UIpp
+       at ss over the compared bits, transistors with the RTL loop); the gear change is in
+       ``tests/test_rtl.py``. Logic-bench case: not built yet.
    * - R3
      - The timing budget did not close (42.4 ps > 39 ps) and the dither at Kp 4 was 0.168 UIpp.
      - major
@@ -78,14 +80,16 @@ also stands in ``signoff/pending``.
      - major
      - Both driver legs start at the common mode (0 V differential) before the pattern.
      - ``tests/test_channel.py`` checks the driver's start; the ``lane`` bench prints
-       ``mean_diff_mv`` at the sampler inputs over the compared bits (expected within +-5 mV).
+       ``mean_diff_mv`` at the sampler inputs over the compared bits (expected within +-5 mV;
+       clean-clone run: 1.74 mV at tt, 2.10 mV at ss, transistors).
    * - R9
      - The lane is about 31 min a corner; a CTLE fault on a lane row reruns it at every corner;
        the planned CTLE fault (MSB switch on the LSB bit) leaves codes 0 and 31 unchanged.
      - major
      - Faults on short benches only (fine DAC MSB on bit 6; CTLE cap MSB gate tied off; UP/DN
        swapped in the loop filter; flow without hold margin). A 64-bit lane is timed first.
-     - The four fault entries: not built yet. The CPU time of the lane and of CI is in the README.
+     - The four fault entries: not built yet. The CPU time of the lane and of CI: the project
+       overview (Lewvane), section "CPU time".
    * - S1
      - The voltage budget leaves out the offset of the DC-coupled CTLE and buffer (about 8.4 mV
        sigma at the samplers with 16-fin stage pairs): 48 mV needed at the window edge, 35.8 mV
