@@ -30,15 +30,19 @@ rshunt 1e7 (1e12 fails the operating point); itl4 10 or 40; 100 fF or 1 pF on ir
 kick of the ring (.ic); a 1 mV offset at the samplers' inputs; 1 aF or 0.1 fF on every node
 (cshunt); the channel's two lossless lines replaced by wires (the message then reads "trouble
 with node iref", the deck's first node after the supplies); the samplers' clocks, inputs or
-outputs replaced by ideal sources and loads, one at a time. It does depend on the samplers:
-with none, or one, of the sixteen the deck runs past the point. In the start-up case the
+outputs replaced by ideal sources and loads, one at a time, or two at a time (clock and inputs
+ideal with the retimer on the outputs; clock ideal and outputs unloaded; inputs ideal and outputs
+unloaded). It does depend on the samplers, and on their being joined to the rest of the lane:
+the deck runs past the point with none of the sixteen samplers, with one, or with all sixteen
+when their clock, inputs and outputs are all ideal or unloaded and the retimer and detector are
+removed; sixteen samplers alone resolve from the same metastable point at 3 ps, and the lane
+without its samplers runs 30 ps at 0.05 ps steps, both without a cut. In the start-up case the
 operating point leaves all sixteen samplers evaluating on a still ring with equal inputs (outputs
 at 0.339 V, their metastable point), and the collapse comes as they leave it. Because the step
 falls by eleven decades whatever the tolerances, the integration method and the solver, this
-points to a Newton iteration that fails at a sampler decision at any step (sixteen samplers
-alone, with ideal inputs and clock, resolve from the same metastable point at 3 ps without a cut;
-the lane without its samplers runs 30 ps at 0.05 ps steps without a cut) (a device evaluation,
-perhaps one that returns no number), not to the step control; that is an inference, not shown.
+points to a Newton iteration that fails at any step once the samplers' decisions are coupled to
+the rest of the lane (perhaps a device evaluation that returns no number), not to the step
+control; that is an inference, not shown.
 
 Best figure: no ff figure. The rows stay in ``signoff/pending``; the next attempt looks for the
 device that will not converge (one sampler with a clock and an input crossing zero, at ff).
