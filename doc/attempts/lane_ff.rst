@@ -38,11 +38,25 @@ when their clock, inputs and outputs are all ideal or unloaded and the retimer a
 removed; sixteen samplers alone resolve from the same metastable point at 3 ps, and the lane
 without its samplers runs 30 ps at 0.05 ps steps, both without a cut. In the start-up case the
 operating point leaves all sixteen samplers evaluating on a still ring with equal inputs (outputs
-at 0.339 V, their metastable point), and the collapse comes as they leave it. Because the step
-falls by eleven decades whatever the tolerances, the integration method and the solver, this
-points to a Newton iteration that fails at any step once the samplers' decisions are coupled to
-the rest of the lane (perhaps a device evaluation that returns no number), not to the step
-control; that is an inference, not shown.
+at 0.339 V, their metastable point), and the collapse comes as they leave it.
 
-Best figure: no ff figure. The rows stay in ``signoff/pending``; the next attempt looks for the
-device that will not converge (one sampler with a clock and an input crossing zero, at ff).
+A smaller deck shows the same collapse: the ff lane with one sampler on an ideal constant clock,
+its outputs unloaded, no DCO, clock path, retimer or detector, fed by the real front end and
+channel (40 CPU s). There the sampler's outputs, leaving their metastable point, alternate in
+sign from step to step and grow about eight times a step (outn - outp: +0.03, -0.24, +2.1,
+-19 mV at 3 ps steps). That looks like the spurious root of a Gear step much longer than the
+latch's regeneration time (an inference, not shown), which the step control cannot see: its
+charge tolerance (chgtol 1e-14 C, about 10 V on a 1 fF node) is far above these charges. With chgtol 1e-17 or 1e-18 C
+that deck runs past the point at 3 and 5 ps, and the whole ff deck at 5 ps with 1e-18 C runs its
+start-up (at 3 ps it still collapsed); but the step then follows every sampler decision and
+averages 0.54 ps (1,850 time points a simulated ns at tt against 434 at 2.5 ps), about four
+times the CPU, which CI cannot carry. Without the two lossless lines, or
+with trapezoidal steps, the small deck runs past the point too; in the whole lane neither is
+enough.
+
+4. Charge tolerance 1e-18 C with a 5 ps largest step (timing decks only, not a whole lane): the
+   start-up collapse is gone at ff; the time points a simulated ns are 4.3 times those at 2.5 ps.
+
+Best figure: no ff figure. The rows stay in ``signoff/pending``; the next attempt looks for a
+step control that catches a latch's regeneration at a cost CI can carry (a charge tolerance
+between 1e-17 and 1e-14 C, or a tolerance on the samplers' nodes alone).
