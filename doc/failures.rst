@@ -119,10 +119,13 @@ Lane integration
   at 4.4 ns at ff. Without the sixteen samplers (or with one) the ff deck ran at 3 ps; a 1 mV
   offset on their inputs did not help. The lane runs at 2.5 ps (14 ns at tt and ff without a
   cut, 19 % fewer time points than 2 ps), and at 2.5 ps the whole ff lane still collapsed, at
-  14.6 ns, repeatably, while edge sampler 8 decided on data crossing zero. Not fixed: cause not
-  found (tolerances, integration method, solver and trtol change nothing; the samplers are
-  needed for it). The ff rows stay pending; the attempts and what was ruled out are in "The lane
-  at the fast corner: attempts".
+  14.6 ns, repeatably, while edge sampler 8 decided on data crossing zero. Not fixed. Likely
+  cause (inferred from a one-sampler deck that shows it): a latch leaving its metastable point
+  with steps much longer than its regeneration time, unseen by the step control, whose charge
+  tolerance (1e-14 C, about 10 V on a 1 fF node) is far above the samplers' charges; a tolerance
+  of 1e-18 C clears it in the timing decks but takes about four times the time points. The ff
+  rows stay pending; the attempts and what was ruled out are in "The lane at the fast corner:
+  attempts".
 - The first clean-clone CI run of the whole lane failed after 6616 s. Its report was not kept, so
   which check failed is not known here; 6616 s matches the lane bench's 110-minute time-out with
   the tests before it, and that run's typical lane was at 24.6 of 128 simulated ns after 28
