@@ -50,7 +50,8 @@ charge tolerance (chgtol 1e-14 C, about 10 V on a 1 fF node) is far above these 
 that deck runs past the point at 3 and 5 ps, and the whole ff deck at 5 ps with 1e-18 C runs its
 start-up (at 3 ps it still collapsed); but the step then follows every sampler decision and
 averages 0.54 ps (1,850 time points a simulated ns at tt against 434 at 2.5 ps), about four
-times the CPU, which CI cannot carry. Without the two lossless lines, or
+times the CPU, which CI cannot carry; 1e-16 and 3e-17 C at 5 ps still collapse the whole ff
+deck (at 246 and 94 ps). Without the two lossless lines, or
 with trapezoidal steps, the small deck runs past the point too; in the whole lane neither is
 enough.
 
@@ -58,5 +59,5 @@ enough.
    start-up collapse is gone at ff; the time points a simulated ns are 4.3 times those at 2.5 ps.
 
 Best figure: no ff figure. The rows stay in ``signoff/pending``; the next attempt looks for a
-step control that catches a latch's regeneration at a cost CI can carry (a charge tolerance
-between 1e-17 and 1e-14 C, or a tolerance on the samplers' nodes alone).
+step control that catches a latch's regeneration at a cost CI can carry (a tight tolerance on
+the samplers' nodes alone, for instance), or a lane that CI runs at fewer corners at once.
