@@ -60,4 +60,4 @@ enough.
 
 Best figure: no ff figure. The rows stay in ``signoff/pending``; the next attempt looks for a
 step control that catches a latch's regeneration at a cost CI can carry (a tight tolerance on
-the samplers' nodes alone, for instance), or a lane that CI runs at fewer corners at once.
+the samplers' nodes alone, for instance).
