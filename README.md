@@ -96,6 +96,7 @@ transients) takes 9-10 minutes. The lane bench has `minutes = 110`, not the plan
 
 CI runs the three corners' lanes at once (up to nine ngspice runs during training, three after
 it, beside the short tdet bench) and takes as long as its slowest lane: 93 minutes (5604 s) in
-the clean-clone run above, whose ff lane stopped at 14.6 ns. That is far over the 30-minute aim,
+the clean-clone run above, whose ff lane stopped at 14.6 ns; a second clean-clone run with the
+pending list as committed took 95 minutes (5716 s) and ended SIGNOFF OPEN with the same figures. That is far over the 30-minute aim,
 and it assumes 8 cores: on a 2-core machine the three lanes would not finish inside CI's 120
 minutes.
