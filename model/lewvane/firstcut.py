@@ -82,6 +82,18 @@ def _points_inside(lo, hi, count):
     return sorted({lo + (hi - lo) * (k + 1) // (n + 1) for k in range(n)})
 
 
+def _narrow(lo, hi, inside, below):
+    """The bracket after one round: inside are the round's codes in rising order, below(code)
+    tells whether a code lies on lo's side of the target; the bracket closes on the first code
+    that does not."""
+    for code in inside:
+        if below(code):
+            lo = code
+        else:
+            return lo, code
+    return lo, hi
+
+
 def search_band(freq_at, target=F_TARGET, n_bands=N_BANDS, per_round=1, mapper=map):
     """The band to use, found with few runs: the two end bands give the direction, then rounds of
     per_round runs spread inside the bracket narrow it to the neighbouring pair whose mid-fine
@@ -110,12 +122,7 @@ def search_band(freq_at, target=F_TARGET, n_bands=N_BANDS, per_round=1, mapper=m
     while hi - lo > 1:                        # invariant: the target lies between f(lo), f(hi)
         inside = _points_inside(lo, hi, per_round)
         measure(inside)
-        for b in inside:
-            if (seen[b] <= target) == rising:
-                lo = b
-            else:
-                hi = b
-                break
+        lo, hi = _narrow(lo, hi, inside, lambda b: (seen[b] <= target) == rising)
     ordered = sorted(seen)
     steps = np.diff([seen[b] for b in ordered])
     if not (np.all(steps > 0) or np.all(steps < 0)):
@@ -137,12 +144,7 @@ def bisect_fine(freq_at, target=F_TARGET, nbits=blocks.FINE_BITS, per_round=1, m
         for code, f in zip(inside, mapper(freq_at, inside)):
             measured[code] = float(f)
             trials.append((code, float(f)))
-        for code in inside:
-            if measured[code] <= target:
-                lo = code
-            else:
-                hi = code
-                break
+        lo, hi = _narrow(lo, hi, inside, lambda code: measured[code] <= target)
     if lo == 0 or lo == n - 1:
         raise ValueError(f"fine code saturated at {lo}: {target / 1e9:.4f} GHz is outside the "
                          "band's fine range")
