@@ -10,6 +10,12 @@ Netlist conventions
 - One block a file, ``spice/NAME.sp``, one ``.subckt NAME`` with the ports in the plan's order.
 - Devices as the kit writes them: ``M... d g s b nmos_lvt L=2e-08 nfin=N`` (``pmos_lvt`` likewise);
   the sign-off tool renames them for the OSDI models.
+- Every device carries junction areas and perimeters from its fin count by one rule: a diffusion
+  of nfin x 27 nm (the fin pitch) by 35 nm on each side, so ``ADEJ = ASEJ = nfin x 9.45e-16 m2``
+  and ``PDEJ = PSEJ = 2 x (nfin x 27 nm + 35 nm)``. The model cards' junction section is empty,
+  so without them a device has almost no drain and source capacitance (a 10-fin nmos_lvt's
+  drain: 0.11 fF without, 0.39 fF with them, at 0.35 V and 1 GHz, tt). The kit's cells keep
+  their own netlists.
 - Every resistor ``{R*rscale}``, every capacitor ``{C*cscale}``, and ``{cwire*cscale}`` from each
   local net of the block to vss (the estimated wire load; the doubled-load run sets twice that).
 - Supplies are ports ``vdd`` and ``vss``; the bench feeds vdd from ``{vdd}``.

@@ -25,11 +25,11 @@ RLn vdd outn {250*rscale}
 * Pair: 192 fins a side, V_GS about 0.33 V at 0.75 mA, so the common source stays >= 0.12 V
 * above vss at the CTLE's lowest output common mode (0.46 V, ss); 128 fins left 0.095 V at
 * ss 0 C and 6.0 dB of gain at ss 85 C. gm*RL about 2.8.
-M1 outn inp src vss nmos_lvt L=2e-08 nfin=192
-M2 outp inn src vss nmos_lvt L=2e-08 nfin=192
+M1 outn inp src vss nmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDEJ=1.044e-05 PSEJ=1.044e-05
+M2 outp inn src vss nmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDEJ=1.044e-05 PSEJ=1.044e-05
 * Tail at vbn: 264 fins (about 4.8 uA a fin at V_DS = 0.1 V, more at its 0.19 V): 1.51 mA at
 * tt by simulation; 280 fins drew 1.59 mA.
-M3 src vbn vss vss nmos_lvt L=2e-08 nfin=264
+M3 src vbn vss vss nmos_lvt L=2e-08 nfin=264 ADEJ=2.495e-13 ASEJ=2.495e-13 PDEJ=1.433e-05 PSEJ=1.433e-05
 Cw1 outp vss {cwire*cscale}
 Cw2 outn vss {cwire*cscale}
 Cw3 src vss {cwire*cscale}

@@ -32,12 +32,12 @@ RLn vdd outn {360*rscale}
 * about 2 uA a fin), so the first stage's sources stay about 0.1 V above vss with its 0.40 V
 * input common mode at ss (tail V_DS); 160 fins left 0.085 V at ss 0 C. gm is about
 * 11-13 mS a side (from the DC gains per code), gm*RL about 4.
-M1 outn inp srcp vss nmos_lvt L=2e-08 nfin=240
-M2 outp inn srcn vss nmos_lvt L=2e-08 nfin=240
+M1 outn inp srcp vss nmos_lvt L=2e-08 nfin=240 ADEJ=2.268e-13 ASEJ=2.268e-13 PDEJ=1.303e-05 PSEJ=1.303e-05
+M2 outp inn srcn vss nmos_lvt L=2e-08 nfin=240 ADEJ=2.268e-13 ASEJ=2.268e-13 PDEJ=1.303e-05 PSEJ=1.303e-05
 * Tails at vbn: 90 fins a side (about 4.8 uA a fin at V_DS = 0.1 V, more at the later stages'
 * larger V_DS): 1.03 mA a stage on average at tt, by simulation; 108 fins drew 1.17 mA.
-M3 srcp vbn vss vss nmos_lvt L=2e-08 nfin=90
-M4 srcn vbn vss vss nmos_lvt L=2e-08 nfin=90
+M3 srcp vbn vss vss nmos_lvt L=2e-08 nfin=90 ADEJ=8.505e-14 ASEJ=8.505e-14 PDEJ=4.93e-06 PSEJ=4.93e-06
+M4 srcn vbn vss vss nmos_lvt L=2e-08 nfin=90 ADEJ=8.505e-14 ASEJ=8.505e-14 PDEJ=4.93e-06 PSEJ=4.93e-06
 * Degeneration between the sources: fixed R0 plus two switched branches.
 * Conductances step evenly (G0, G0+GA, G0+2*GA, G0+3*GA), so the DC gain steps evenly:
 *   r=11: R0 = 900 ohm               (gm*Rs/2 about 5: DC gain near -2.4 dB a stage, about
@@ -50,16 +50,16 @@ Rs0 srcp srcn {900*rscale}
 * Branch A, 1350 ohm: 2 x 573 ohm + 32-fin switch (about 200 ohm), on when r0 = 0.
 RA1 srcp sa1 {573*rscale}
 RA2 sa2 srcn {573*rscale}
-M5 sa1 r0b sa2 vss nmos_lvt L=2e-08 nfin=32
+M5 sa1 r0b sa2 vss nmos_lvt L=2e-08 nfin=32 ADEJ=3.024e-14 ASEJ=3.024e-14 PDEJ=1.798e-06 PSEJ=1.798e-06
 * Branch B, 675 ohm: 2 x 297 ohm + 80-fin switch (about 80 ohm), on when r1 = 0.
 RB1 srcp sb1 {297*rscale}
 RB2 sb2 srcn {297*rscale}
-M6 sb1 r1b sb2 vss nmos_lvt L=2e-08 nfin=80
+M6 sb1 r1b sb2 vss nmos_lvt L=2e-08 nfin=80 ADEJ=7.56e-14 ASEJ=7.56e-14 PDEJ=4.39e-06 PSEJ=4.39e-06
 * Inverters for r0 and r1 (a switch is ON when its bit is 0); static, so minimum size.
-M7 r0b r0 vdd vdd pmos_lvt L=2e-08 nfin=2
-M8 r0b r0 vss vss nmos_lvt L=2e-08 nfin=2
-M9 r1b r1 vdd vdd pmos_lvt L=2e-08 nfin=2
-M10 r1b r1 vss vss nmos_lvt L=2e-08 nfin=2
+M7 r0b r0 vdd vdd pmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+M8 r0b r0 vss vss nmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+M9 r1b r1 vdd vdd pmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+M10 r1b r1 vss vss nmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
 * Capacitor bank: a differential Cs between the sources is 2*Cs from each source to vss; each
 * leg's capacitor goes to vss through an NMOS switch (gate at c_k, V_GS = vdd when on).
 * Cu = 24 fF differential (48 fF a leg): 7*Cu = 168 fF puts the zero near 1.05 GHz with R0.
@@ -67,16 +67,16 @@ M10 r1b r1 vss vss nmos_lvt L=2e-08 nfin=2
 * 130, 66, 33 ohm at V_GS 0.7 V).
 CAp0 srcp ca0p {48f*cscale}
 CAn0 srcn ca0n {48f*cscale}
-M11 ca0p c0 vss vss nmos_lvt L=2e-08 nfin=40
-M12 ca0n c0 vss vss nmos_lvt L=2e-08 nfin=40
+M11 ca0p c0 vss vss nmos_lvt L=2e-08 nfin=40 ADEJ=3.78e-14 ASEJ=3.78e-14 PDEJ=2.23e-06 PSEJ=2.23e-06
+M12 ca0n c0 vss vss nmos_lvt L=2e-08 nfin=40 ADEJ=3.78e-14 ASEJ=3.78e-14 PDEJ=2.23e-06 PSEJ=2.23e-06
 CAp1 srcp ca1p {96f*cscale}
 CAn1 srcn ca1n {96f*cscale}
-M13 ca1p c1 vss vss nmos_lvt L=2e-08 nfin=80
-M14 ca1n c1 vss vss nmos_lvt L=2e-08 nfin=80
+M13 ca1p c1 vss vss nmos_lvt L=2e-08 nfin=80 ADEJ=7.56e-14 ASEJ=7.56e-14 PDEJ=4.39e-06 PSEJ=4.39e-06
+M14 ca1n c1 vss vss nmos_lvt L=2e-08 nfin=80 ADEJ=7.56e-14 ASEJ=7.56e-14 PDEJ=4.39e-06 PSEJ=4.39e-06
 CAp2 srcp ca2p {192f*cscale}
 CAn2 srcn ca2n {192f*cscale}
-M15 ca2p c2 vss vss nmos_lvt L=2e-08 nfin=160
-M16 ca2n c2 vss vss nmos_lvt L=2e-08 nfin=160
+M15 ca2p c2 vss vss nmos_lvt L=2e-08 nfin=160 ADEJ=1.512e-13 ASEJ=1.512e-13 PDEJ=8.71e-06 PSEJ=8.71e-06
+M16 ca2n c2 vss vss nmos_lvt L=2e-08 nfin=160 ADEJ=1.512e-13 ASEJ=1.512e-13 PDEJ=8.71e-06 PSEJ=8.71e-06
 * Estimated wire load on every local net
 Cw1 outp vss {cwire*cscale}
 Cw2 outn vss {cwire*cscale}

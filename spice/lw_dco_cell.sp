@@ -13,22 +13,22 @@
 *  within the first 0.4 ns in every run so far (no .ic, no kick source).
 .subckt lw_dco_cell inp inn outp outn vtune b0 b1 b2 b3 b4 vdd vss
 * Headers. Fixed share: gate at vss, 2 fins: with the fine share puts vr near 0.55 V at tt (dco_freq).
-Mhf vr vss vdd vdd pmos_lvt L=2e-08 nfin=2
+Mhf vr vss vdd vdd pmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
 * Fine share: 4 fins mirror the DAC diode (16 fins) at 1/4 a cell: codes 0..255 move f by about
 * 10 % (3 fins on an 8-fin diode moved it 16 %, unevenly: 1.24 MHz/LSB low, 0.7 high).
-Mht vr vtune vdd vdd pmos_lvt L=2e-08 nfin=4
+Mht vr vtune vdd vdd pmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 * Local decoupling of vr, 40 fF: with 10 fF vr rode to vdd between edges and the fine range fell to 5 %.
 Cvr vr vss {40f*cscale}
 * Main inverters: 16 fins each, to drive about 20 fF a node at band 16 in 39 ps from vr.
-Mpa outp inn vr vdd pmos_lvt L=2e-08 nfin=16
-Mna outp inn vss vss nmos_lvt L=2e-08 nfin=16
-Mpb outn inp vr vdd pmos_lvt L=2e-08 nfin=16
-Mnb outn inp vss vss nmos_lvt L=2e-08 nfin=16
+Mpa outp inn vr vdd pmos_lvt L=2e-08 nfin=16 ADEJ=1.512e-14 ASEJ=1.512e-14 PDEJ=9.34e-07 PSEJ=9.34e-07
+Mna outp inn vss vss nmos_lvt L=2e-08 nfin=16 ADEJ=1.512e-14 ASEJ=1.512e-14 PDEJ=9.34e-07 PSEJ=9.34e-07
+Mpb outn inp vr vdd pmos_lvt L=2e-08 nfin=16 ADEJ=1.512e-14 ASEJ=1.512e-14 PDEJ=9.34e-07 PSEJ=9.34e-07
+Mnb outn inp vss vss nmos_lvt L=2e-08 nfin=16 ADEJ=1.512e-14 ASEJ=1.512e-14 PDEJ=9.34e-07 PSEJ=9.34e-07
 * Keepers: 4 fins each, a quarter of the main drive, hold the pair complementary (no common-mode latch).
-Mpc outp outn vr vdd pmos_lvt L=2e-08 nfin=4
-Mnc outp outn vss vss nmos_lvt L=2e-08 nfin=4
-Mpd outn outp vr vdd pmos_lvt L=2e-08 nfin=4
-Mnd outn outp vss vss nmos_lvt L=2e-08 nfin=4
+Mpc outp outn vr vdd pmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+Mnc outp outn vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+Mpd outn outp vr vdd pmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+Mnd outn outp vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 * Band capacitors, binary in effect: bit k adds 2^k x 0.48 fF when on. Off, each cap still leaves
 * its series share with the x node's 0.15 fF wire load at the output, a share that does not scale
 * with the bit: C = (D + sqrt(D^2 + 4 x 0.15f x D))/2 for D = 2^k x 0.48 fF restores the binary
@@ -36,25 +36,25 @@ Mnd outn outp vss vss nmos_lvt L=2e-08 nfin=4
 * about 5 % of f; measured, band 0->1 moved only 2.9 % against 3.6 % a band over 0..8). Each switch scales
 * with its cap (same RC a bit, 1 fin per 0.5 fF).
 Cb0p outp x0p {0.60f*cscale}
-Mb0p x0p b0 vss vss nmos_lvt L=2e-08 nfin=1
+Mb0p x0p b0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Cb0n outn x0n {0.60f*cscale}
-Mb0n x0n b0 vss vss nmos_lvt L=2e-08 nfin=1
+Mb0n x0n b0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Cb1p outp x1p {1.09f*cscale}
-Mb1p x1p b1 vss vss nmos_lvt L=2e-08 nfin=2
+Mb1p x1p b1 vss vss nmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
 Cb1n outn x1n {1.09f*cscale}
-Mb1n x1n b1 vss vss nmos_lvt L=2e-08 nfin=2
+Mb1n x1n b1 vss vss nmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
 Cb2p outp x2p {2.06f*cscale}
-Mb2p x2p b2 vss vss nmos_lvt L=2e-08 nfin=4
+Mb2p x2p b2 vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 Cb2n outn x2n {2.06f*cscale}
-Mb2n x2n b2 vss vss nmos_lvt L=2e-08 nfin=4
+Mb2n x2n b2 vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 Cb3p outp x3p {3.99f*cscale}
-Mb3p x3p b3 vss vss nmos_lvt L=2e-08 nfin=8
+Mb3p x3p b3 vss vss nmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
 Cb3n outn x3n {3.99f*cscale}
-Mb3n x3n b3 vss vss nmos_lvt L=2e-08 nfin=8
+Mb3n x3n b3 vss vss nmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
 Cb4p outp x4p {7.83f*cscale}
-Mb4p x4p b4 vss vss nmos_lvt L=2e-08 nfin=16
+Mb4p x4p b4 vss vss nmos_lvt L=2e-08 nfin=16 ADEJ=1.512e-14 ASEJ=1.512e-14 PDEJ=9.34e-07 PSEJ=9.34e-07
 Cb4n outn x4n {7.83f*cscale}
-Mb4n x4n b4 vss vss nmos_lvt L=2e-08 nfin=16
+Mb4n x4n b4 vss vss nmos_lvt L=2e-08 nfin=16 ADEJ=1.512e-14 ASEJ=1.512e-14 PDEJ=9.34e-07 PSEJ=9.34e-07
 * Fixed load: sets the span and the centre. The ring moves 2.29:1 from ss (0.665 V, 85 C, C +15 %)
 * to ff (0.735 V, 0 C, C -15 %) at a fixed band (1036 / 2374 MHz at band 16, fine 128, with the
 * earlier 9.3 fF), so the

@@ -32,35 +32,35 @@
 * devices' low output resistance carries its threshold to the pair.
 * Tail: 8 fins. A weaker tail keeps the pair at low overdrive (high gm/I), which lowers the
 * latch's share of the offset (0.52 here, 0.61 with 12 fins); the speed it costs is spare.
-Mt  tail ck  vss vss nmos_lvt L=2e-08 nfin=8
+Mt  tail ck  vss vss nmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
 * Input pair: 32 fins each: 10/sqrt(32) x sqrt(2) = 2.50 mV, the largest share.
-M1  di1  inp tail vss nmos_lvt L=2e-08 nfin=32
-M2  di2  inn tail vss nmos_lvt L=2e-08 nfin=32
+M1  di1  inp tail vss nmos_lvt L=2e-08 nfin=32 ADEJ=3.024e-14 ASEJ=3.024e-14 PDEJ=1.798e-06 PSEJ=1.798e-06
+M2  di2  inn tail vss nmos_lvt L=2e-08 nfin=32 ADEJ=3.024e-14 ASEJ=3.024e-14 PDEJ=1.798e-06 PSEJ=1.798e-06
 * NMOS latch: 12 fins: 4.08 mV x 0.52 = 2.12 mV at the input (6 fins gave 2.9 mV).
-M3  outn outp di1 vss nmos_lvt L=2e-08 nfin=12
-M4  outp outn di2 vss nmos_lvt L=2e-08 nfin=12
+M3  outn outp di1 vss nmos_lvt L=2e-08 nfin=12 ADEJ=1.134e-14 ASEJ=1.134e-14 PDEJ=7.18e-07 PSEJ=7.18e-07
+M4  outp outn di2 vss nmos_lvt L=2e-08 nfin=12 ADEJ=1.134e-14 ASEJ=1.134e-14 PDEJ=7.18e-07 PSEJ=7.18e-07
 * PMOS latch: 4 fins: 7.07 mV x 0.09 = 0.66 mV at the input; it regenerates last, after the
 * outputs are apart, and restores the high side to vdd.
-M5  outn outp vdd vdd pmos_lvt L=2e-08 nfin=4
-M6  outp outn vdd vdd pmos_lvt L=2e-08 nfin=4
+M5  outn outp vdd vdd pmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+M6  outp outn vdd vdd pmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 * Precharge of the outputs: 2 fins bring them back to vdd inside the 312 ps low phase (a 1 mV
 * decision right after a 300 mV one the other way comes out right).
-M7  outn ck vdd vdd pmos_lvt L=2e-08 nfin=2
-M8  outp ck vdd vdd pmos_lvt L=2e-08 nfin=2
+M7  outn ck vdd vdd pmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+M8  outp ck vdd vdd pmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
 * Precharge of the pair's drains: 1 fin, so that no charge of the last decision stays there.
-M9  di1  ck vdd vdd pmos_lvt L=2e-08 nfin=1
-M10 di2  ck vdd vdd pmos_lvt L=2e-08 nfin=1
+M9  di1  ck vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+M10 di2  ck vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * ---- NAND SR latch: q = nand(outn, qb), qb = nand(outp, q) ----
 * outn falls when inp > inn, so q rises. PMOS 2 fins drive the flip-flop's D pin; the input that
 * arrives late (the latch's other output) drives the NMOS nearest the output.
-M11 q    outn vdd vdd pmos_lvt L=2e-08 nfin=2
-M12 q    qb   vdd vdd pmos_lvt L=2e-08 nfin=2
-M13 q    qb   sn1 vss nmos_lvt L=2e-08 nfin=2
-M14 sn1  outn vss vss nmos_lvt L=2e-08 nfin=2
-M15 qb   outp vdd vdd pmos_lvt L=2e-08 nfin=2
-M16 qb   q    vdd vdd pmos_lvt L=2e-08 nfin=2
-M17 qb   q    sn2 vss nmos_lvt L=2e-08 nfin=2
-M18 sn2  outp vss vss nmos_lvt L=2e-08 nfin=2
+M11 q    outn vdd vdd pmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+M12 q    qb   vdd vdd pmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+M13 q    qb   sn1 vss nmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+M14 sn1  outn vss vss nmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+M15 qb   outp vdd vdd pmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+M16 qb   q    vdd vdd pmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+M17 qb   q    sn2 vss nmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+M18 sn2  outp vss vss nmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
 * ---- estimated wire load on each local net ----
 Cw1 tail vss {cwire*cscale}
 Cw2 di1  vss {cwire*cscale}

@@ -33,334 +33,334 @@
 
 .subckt lw_tdet r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ck0 d0 d1 d2 d3 d4 d5 d6 d7 up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vdd vss
 * Shared stage-2 feet, 3 fins each (one sinks up to 8 y nodes at once at ck0 rise): d, up, dn groups.
-MMfd ftd ck0 vss vss nmos_lvt L=2e-08 nfin=3
-MMfu ftu ck0 vss vss nmos_lvt L=2e-08 nfin=3
-MMfn ftn ck0 vss vss nmos_lvt L=2e-08 nfin=3
+MMfd ftd ck0 vss vss nmos_lvt L=2e-08 nfin=3 ADEJ=2.835e-15 ASEJ=2.835e-15 PDEJ=2.32e-07 PSEJ=2.32e-07
+MMfu ftu ck0 vss vss nmos_lvt L=2e-08 nfin=3 ADEJ=2.835e-15 ASEJ=2.835e-15 PDEJ=2.32e-07 PSEJ=2.32e-07
+MMfn ftn ck0 vss vss nmos_lvt L=2e-08 nfin=3 ADEJ=2.835e-15 ASEJ=2.835e-15 PDEJ=2.32e-07 PSEJ=2.32e-07
 * Complements of the inputs, and of d7 (D<7> of the previous word).
 * 1 fin each: drives two pass gates' gates and sources, and one flop (odd p)
-Mi0p rb0 r0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi0n rb0 r0 vss vss nmos_lvt L=2e-08 nfin=1
-Mi1p rb1 r1 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi1n rb1 r1 vss vss nmos_lvt L=2e-08 nfin=1
-Mi2p rb2 r2 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi2n rb2 r2 vss vss nmos_lvt L=2e-08 nfin=1
-Mi3p rb3 r3 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi3n rb3 r3 vss vss nmos_lvt L=2e-08 nfin=1
-Mi4p rb4 r4 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi4n rb4 r4 vss vss nmos_lvt L=2e-08 nfin=1
-Mi5p rb5 r5 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi5n rb5 r5 vss vss nmos_lvt L=2e-08 nfin=1
-Mi6p rb6 r6 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi6n rb6 r6 vss vss nmos_lvt L=2e-08 nfin=1
-Mi7p rb7 r7 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi7n rb7 r7 vss vss nmos_lvt L=2e-08 nfin=1
-Mi8p rb8 r8 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi8n rb8 r8 vss vss nmos_lvt L=2e-08 nfin=1
-Mi9p rb9 r9 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi9n rb9 r9 vss vss nmos_lvt L=2e-08 nfin=1
-Mi10p rb10 r10 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi10n rb10 r10 vss vss nmos_lvt L=2e-08 nfin=1
-Mi11p rb11 r11 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi11n rb11 r11 vss vss nmos_lvt L=2e-08 nfin=1
-Mi12p rb12 r12 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi12n rb12 r12 vss vss nmos_lvt L=2e-08 nfin=1
-Mi13p rb13 r13 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi13n rb13 r13 vss vss nmos_lvt L=2e-08 nfin=1
-Mi14p rb14 r14 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi14n rb14 r14 vss vss nmos_lvt L=2e-08 nfin=1
-Mi15p rb15 r15 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi15n rb15 r15 vss vss nmos_lvt L=2e-08 nfin=1
-Mi7dp d7b d7 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mi7dn d7b d7 vss vss nmos_lvt L=2e-08 nfin=1
+Mi0p rb0 r0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi0n rb0 r0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi1p rb1 r1 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi1n rb1 r1 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi2p rb2 r2 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi2n rb2 r2 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi3p rb3 r3 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi3n rb3 r3 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi4p rb4 r4 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi4n rb4 r4 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi5p rb5 r5 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi5n rb5 r5 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi6p rb6 r6 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi6n rb6 r6 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi7p rb7 r7 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi7n rb7 r7 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi8p rb8 r8 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi8n rb8 r8 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi9p rb9 r9 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi9n rb9 r9 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi10p rb10 r10 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi10n rb10 r10 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi11p rb11 r11 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi11n rb11 r11 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi12p rb12 r12 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi12n rb12 r12 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi13p rb13 r13 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi13n rb13 r13 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi14p rb14 r14 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi14n rb14 r14 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi15p rb15 r15 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi15n rb15 r15 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi7dp d7b d7 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi7dn d7b d7 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn0 = XNOR(d7, r0) for up0
 * transmission gates, 1 fin each: the load is one flop input (two gates, about 0.2 fF) and wire
-Mxn0a xn0 r0 d7 vss nmos_lvt L=2e-08 nfin=1
-Mxn0b xn0 rb0 d7 vdd pmos_lvt L=2e-08 nfin=1
-Mxn0c xn0 rb0 d7b vss nmos_lvt L=2e-08 nfin=1
-Mxn0d xn0 r0 d7b vdd pmos_lvt L=2e-08 nfin=1
+Mxn0a xn0 r0 d7 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn0b xn0 rb0 d7 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn0c xn0 rb0 d7b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn0d xn0 r0 d7b vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn1 = XNOR(r0, r1) for dn0
-Mxn1a xn1 r1 r0 vss nmos_lvt L=2e-08 nfin=1
-Mxn1b xn1 rb1 r0 vdd pmos_lvt L=2e-08 nfin=1
-Mxn1c xn1 rb1 rb0 vss nmos_lvt L=2e-08 nfin=1
-Mxn1d xn1 r1 rb0 vdd pmos_lvt L=2e-08 nfin=1
+Mxn1a xn1 r1 r0 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn1b xn1 rb1 r0 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn1c xn1 rb1 rb0 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn1d xn1 r1 rb0 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn2 = XNOR(r1, r2) for up1
-Mxn2a xn2 r2 r1 vss nmos_lvt L=2e-08 nfin=1
-Mxn2b xn2 rb2 r1 vdd pmos_lvt L=2e-08 nfin=1
-Mxn2c xn2 rb2 rb1 vss nmos_lvt L=2e-08 nfin=1
-Mxn2d xn2 r2 rb1 vdd pmos_lvt L=2e-08 nfin=1
+Mxn2a xn2 r2 r1 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn2b xn2 rb2 r1 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn2c xn2 rb2 rb1 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn2d xn2 r2 rb1 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn3 = XNOR(r2, r3) for dn1
-Mxn3a xn3 r3 r2 vss nmos_lvt L=2e-08 nfin=1
-Mxn3b xn3 rb3 r2 vdd pmos_lvt L=2e-08 nfin=1
-Mxn3c xn3 rb3 rb2 vss nmos_lvt L=2e-08 nfin=1
-Mxn3d xn3 r3 rb2 vdd pmos_lvt L=2e-08 nfin=1
+Mxn3a xn3 r3 r2 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn3b xn3 rb3 r2 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn3c xn3 rb3 rb2 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn3d xn3 r3 rb2 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn4 = XNOR(r3, r4) for up2
-Mxn4a xn4 r4 r3 vss nmos_lvt L=2e-08 nfin=1
-Mxn4b xn4 rb4 r3 vdd pmos_lvt L=2e-08 nfin=1
-Mxn4c xn4 rb4 rb3 vss nmos_lvt L=2e-08 nfin=1
-Mxn4d xn4 r4 rb3 vdd pmos_lvt L=2e-08 nfin=1
+Mxn4a xn4 r4 r3 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn4b xn4 rb4 r3 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn4c xn4 rb4 rb3 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn4d xn4 r4 rb3 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn5 = XNOR(r4, r5) for dn2
-Mxn5a xn5 r5 r4 vss nmos_lvt L=2e-08 nfin=1
-Mxn5b xn5 rb5 r4 vdd pmos_lvt L=2e-08 nfin=1
-Mxn5c xn5 rb5 rb4 vss nmos_lvt L=2e-08 nfin=1
-Mxn5d xn5 r5 rb4 vdd pmos_lvt L=2e-08 nfin=1
+Mxn5a xn5 r5 r4 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn5b xn5 rb5 r4 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn5c xn5 rb5 rb4 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn5d xn5 r5 rb4 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn6 = XNOR(r5, r6) for up3
-Mxn6a xn6 r6 r5 vss nmos_lvt L=2e-08 nfin=1
-Mxn6b xn6 rb6 r5 vdd pmos_lvt L=2e-08 nfin=1
-Mxn6c xn6 rb6 rb5 vss nmos_lvt L=2e-08 nfin=1
-Mxn6d xn6 r6 rb5 vdd pmos_lvt L=2e-08 nfin=1
+Mxn6a xn6 r6 r5 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn6b xn6 rb6 r5 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn6c xn6 rb6 rb5 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn6d xn6 r6 rb5 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn7 = XNOR(r6, r7) for dn3
-Mxn7a xn7 r7 r6 vss nmos_lvt L=2e-08 nfin=1
-Mxn7b xn7 rb7 r6 vdd pmos_lvt L=2e-08 nfin=1
-Mxn7c xn7 rb7 rb6 vss nmos_lvt L=2e-08 nfin=1
-Mxn7d xn7 r7 rb6 vdd pmos_lvt L=2e-08 nfin=1
+Mxn7a xn7 r7 r6 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn7b xn7 rb7 r6 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn7c xn7 rb7 rb6 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn7d xn7 r7 rb6 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn8 = XNOR(r7, r8) for up4
-Mxn8a xn8 r8 r7 vss nmos_lvt L=2e-08 nfin=1
-Mxn8b xn8 rb8 r7 vdd pmos_lvt L=2e-08 nfin=1
-Mxn8c xn8 rb8 rb7 vss nmos_lvt L=2e-08 nfin=1
-Mxn8d xn8 r8 rb7 vdd pmos_lvt L=2e-08 nfin=1
+Mxn8a xn8 r8 r7 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn8b xn8 rb8 r7 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn8c xn8 rb8 rb7 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn8d xn8 r8 rb7 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn9 = XNOR(r8, r9) for dn4
-Mxn9a xn9 r9 r8 vss nmos_lvt L=2e-08 nfin=1
-Mxn9b xn9 rb9 r8 vdd pmos_lvt L=2e-08 nfin=1
-Mxn9c xn9 rb9 rb8 vss nmos_lvt L=2e-08 nfin=1
-Mxn9d xn9 r9 rb8 vdd pmos_lvt L=2e-08 nfin=1
+Mxn9a xn9 r9 r8 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn9b xn9 rb9 r8 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn9c xn9 rb9 rb8 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn9d xn9 r9 rb8 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn10 = XNOR(r9, r10) for up5
-Mxn10a xn10 r10 r9 vss nmos_lvt L=2e-08 nfin=1
-Mxn10b xn10 rb10 r9 vdd pmos_lvt L=2e-08 nfin=1
-Mxn10c xn10 rb10 rb9 vss nmos_lvt L=2e-08 nfin=1
-Mxn10d xn10 r10 rb9 vdd pmos_lvt L=2e-08 nfin=1
+Mxn10a xn10 r10 r9 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn10b xn10 rb10 r9 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn10c xn10 rb10 rb9 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn10d xn10 r10 rb9 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn11 = XNOR(r10, r11) for dn5
-Mxn11a xn11 r11 r10 vss nmos_lvt L=2e-08 nfin=1
-Mxn11b xn11 rb11 r10 vdd pmos_lvt L=2e-08 nfin=1
-Mxn11c xn11 rb11 rb10 vss nmos_lvt L=2e-08 nfin=1
-Mxn11d xn11 r11 rb10 vdd pmos_lvt L=2e-08 nfin=1
+Mxn11a xn11 r11 r10 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn11b xn11 rb11 r10 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn11c xn11 rb11 rb10 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn11d xn11 r11 rb10 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn12 = XNOR(r11, r12) for up6
-Mxn12a xn12 r12 r11 vss nmos_lvt L=2e-08 nfin=1
-Mxn12b xn12 rb12 r11 vdd pmos_lvt L=2e-08 nfin=1
-Mxn12c xn12 rb12 rb11 vss nmos_lvt L=2e-08 nfin=1
-Mxn12d xn12 r12 rb11 vdd pmos_lvt L=2e-08 nfin=1
+Mxn12a xn12 r12 r11 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn12b xn12 rb12 r11 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn12c xn12 rb12 rb11 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn12d xn12 r12 rb11 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn13 = XNOR(r12, r13) for dn6
-Mxn13a xn13 r13 r12 vss nmos_lvt L=2e-08 nfin=1
-Mxn13b xn13 rb13 r12 vdd pmos_lvt L=2e-08 nfin=1
-Mxn13c xn13 rb13 rb12 vss nmos_lvt L=2e-08 nfin=1
-Mxn13d xn13 r13 rb12 vdd pmos_lvt L=2e-08 nfin=1
+Mxn13a xn13 r13 r12 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn13b xn13 rb13 r12 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn13c xn13 rb13 rb12 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn13d xn13 r13 rb12 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn14 = XNOR(r13, r14) for up7
-Mxn14a xn14 r14 r13 vss nmos_lvt L=2e-08 nfin=1
-Mxn14b xn14 rb14 r13 vdd pmos_lvt L=2e-08 nfin=1
-Mxn14c xn14 rb14 rb13 vss nmos_lvt L=2e-08 nfin=1
-Mxn14d xn14 r14 rb13 vdd pmos_lvt L=2e-08 nfin=1
+Mxn14a xn14 r14 r13 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn14b xn14 rb14 r13 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn14c xn14 rb14 rb13 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn14d xn14 r14 rb13 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * xn15 = XNOR(r14, r15) for dn7
-Mxn15a xn15 r15 r14 vss nmos_lvt L=2e-08 nfin=1
-Mxn15b xn15 rb15 r14 vdd pmos_lvt L=2e-08 nfin=1
-Mxn15c xn15 rb15 rb14 vss nmos_lvt L=2e-08 nfin=1
-Mxn15d xn15 r15 rb14 vdd pmos_lvt L=2e-08 nfin=1
+Mxn15a xn15 r15 r14 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn15b xn15 rb15 r14 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn15c xn15 rb15 rb14 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mxn15d xn15 r15 rb14 vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * i = 0: d0 = D<0> = r1; up0 = xor of xn0; dn0 = xor of xn1
 * stage 1, p-latch open while ck low: x = not d
-Mfd0p1 fd0a rb1 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd0p1 fd0a rb1 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * clock pmos next to x, so ck high isolates x
-Mfd0p2 fd0x ck0 fd0a vdd pmos_lvt L=2e-08 nfin=1
+Mfd0p2 fd0x ck0 fd0a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * 1 fin: x drives two gates
-Mfd0n1 fd0x rb1 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd0n1 fd0x rb1 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * stage 2 precharges y while ck low
-Mfd0p3 fd0y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd0p3 fd0y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * evaluates y = not x at ck rise, through the shared foot
-Mfd0n2 fd0y fd0x ftd vss nmos_lvt L=2e-08 nfin=1
+Mfd0n2 fd0y fd0x ftd vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * stage 3, n-latch open while ck high: qn = not y
-Mfd0p4 d0 fd0y vdd vdd pmos_lvt L=2e-08 nfin=1
+Mfd0p4 d0 fd0y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * 1 fin: a weak pull-down keeps qn's dip at ck rise short
-Mfd0n3 d0 fd0y fd0b vss nmos_lvt L=2e-08 nfin=1
+Mfd0n3 d0 fd0y fd0b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * clock nmos at the rail; qn floats while ck low
-Mfd0n4 fd0b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu0p1 fu0a xn0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu0p2 fu0x ck0 fu0a vdd pmos_lvt L=2e-08 nfin=1
-Mfu0n1 fu0x xn0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu0p3 fu0y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu0n2 fu0y fu0x ftu vss nmos_lvt L=2e-08 nfin=1
-Mfu0p4 up0 fu0y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu0n3 up0 fu0y fu0b vss nmos_lvt L=2e-08 nfin=1
-Mfu0n4 fu0b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn0p1 fn0a xn1 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn0p2 fn0x ck0 fn0a vdd pmos_lvt L=2e-08 nfin=1
-Mfn0n1 fn0x xn1 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn0p3 fn0y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn0n2 fn0y fn0x ftn vss nmos_lvt L=2e-08 nfin=1
-Mfn0p4 dn0 fn0y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn0n3 dn0 fn0y fn0b vss nmos_lvt L=2e-08 nfin=1
-Mfn0n4 fn0b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd0n4 fd0b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu0p1 fu0a xn0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu0p2 fu0x ck0 fu0a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu0n1 fu0x xn0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu0p3 fu0y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu0n2 fu0y fu0x ftu vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu0p4 up0 fu0y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu0n3 up0 fu0y fu0b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu0n4 fu0b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn0p1 fn0a xn1 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn0p2 fn0x ck0 fn0a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn0n1 fn0x xn1 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn0p3 fn0y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn0n2 fn0y fn0x ftn vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn0p4 dn0 fn0y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn0n3 dn0 fn0y fn0b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn0n4 fn0b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * i = 1: d1 = D<1> = r3; up1 = xor of xn2; dn1 = xor of xn3
-Mfd1p1 fd1a rb3 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd1p2 fd1x ck0 fd1a vdd pmos_lvt L=2e-08 nfin=1
-Mfd1n1 fd1x rb3 vss vss nmos_lvt L=2e-08 nfin=1
-Mfd1p3 fd1y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd1n2 fd1y fd1x ftd vss nmos_lvt L=2e-08 nfin=1
-Mfd1p4 d1 fd1y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd1n3 d1 fd1y fd1b vss nmos_lvt L=2e-08 nfin=1
-Mfd1n4 fd1b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu1p1 fu1a xn2 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu1p2 fu1x ck0 fu1a vdd pmos_lvt L=2e-08 nfin=1
-Mfu1n1 fu1x xn2 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu1p3 fu1y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu1n2 fu1y fu1x ftu vss nmos_lvt L=2e-08 nfin=1
-Mfu1p4 up1 fu1y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu1n3 up1 fu1y fu1b vss nmos_lvt L=2e-08 nfin=1
-Mfu1n4 fu1b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn1p1 fn1a xn3 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn1p2 fn1x ck0 fn1a vdd pmos_lvt L=2e-08 nfin=1
-Mfn1n1 fn1x xn3 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn1p3 fn1y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn1n2 fn1y fn1x ftn vss nmos_lvt L=2e-08 nfin=1
-Mfn1p4 dn1 fn1y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn1n3 dn1 fn1y fn1b vss nmos_lvt L=2e-08 nfin=1
-Mfn1n4 fn1b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd1p1 fd1a rb3 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd1p2 fd1x ck0 fd1a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd1n1 fd1x rb3 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd1p3 fd1y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd1n2 fd1y fd1x ftd vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd1p4 d1 fd1y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd1n3 d1 fd1y fd1b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd1n4 fd1b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu1p1 fu1a xn2 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu1p2 fu1x ck0 fu1a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu1n1 fu1x xn2 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu1p3 fu1y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu1n2 fu1y fu1x ftu vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu1p4 up1 fu1y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu1n3 up1 fu1y fu1b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu1n4 fu1b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn1p1 fn1a xn3 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn1p2 fn1x ck0 fn1a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn1n1 fn1x xn3 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn1p3 fn1y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn1n2 fn1y fn1x ftn vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn1p4 dn1 fn1y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn1n3 dn1 fn1y fn1b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn1n4 fn1b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * i = 2: d2 = D<2> = r5; up2 = xor of xn4; dn2 = xor of xn5
-Mfd2p1 fd2a rb5 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd2p2 fd2x ck0 fd2a vdd pmos_lvt L=2e-08 nfin=1
-Mfd2n1 fd2x rb5 vss vss nmos_lvt L=2e-08 nfin=1
-Mfd2p3 fd2y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd2n2 fd2y fd2x ftd vss nmos_lvt L=2e-08 nfin=1
-Mfd2p4 d2 fd2y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd2n3 d2 fd2y fd2b vss nmos_lvt L=2e-08 nfin=1
-Mfd2n4 fd2b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu2p1 fu2a xn4 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu2p2 fu2x ck0 fu2a vdd pmos_lvt L=2e-08 nfin=1
-Mfu2n1 fu2x xn4 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu2p3 fu2y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu2n2 fu2y fu2x ftu vss nmos_lvt L=2e-08 nfin=1
-Mfu2p4 up2 fu2y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu2n3 up2 fu2y fu2b vss nmos_lvt L=2e-08 nfin=1
-Mfu2n4 fu2b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn2p1 fn2a xn5 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn2p2 fn2x ck0 fn2a vdd pmos_lvt L=2e-08 nfin=1
-Mfn2n1 fn2x xn5 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn2p3 fn2y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn2n2 fn2y fn2x ftn vss nmos_lvt L=2e-08 nfin=1
-Mfn2p4 dn2 fn2y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn2n3 dn2 fn2y fn2b vss nmos_lvt L=2e-08 nfin=1
-Mfn2n4 fn2b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd2p1 fd2a rb5 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd2p2 fd2x ck0 fd2a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd2n1 fd2x rb5 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd2p3 fd2y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd2n2 fd2y fd2x ftd vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd2p4 d2 fd2y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd2n3 d2 fd2y fd2b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd2n4 fd2b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu2p1 fu2a xn4 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu2p2 fu2x ck0 fu2a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu2n1 fu2x xn4 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu2p3 fu2y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu2n2 fu2y fu2x ftu vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu2p4 up2 fu2y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu2n3 up2 fu2y fu2b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu2n4 fu2b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn2p1 fn2a xn5 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn2p2 fn2x ck0 fn2a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn2n1 fn2x xn5 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn2p3 fn2y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn2n2 fn2y fn2x ftn vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn2p4 dn2 fn2y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn2n3 dn2 fn2y fn2b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn2n4 fn2b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * i = 3: d3 = D<3> = r7; up3 = xor of xn6; dn3 = xor of xn7
-Mfd3p1 fd3a rb7 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd3p2 fd3x ck0 fd3a vdd pmos_lvt L=2e-08 nfin=1
-Mfd3n1 fd3x rb7 vss vss nmos_lvt L=2e-08 nfin=1
-Mfd3p3 fd3y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd3n2 fd3y fd3x ftd vss nmos_lvt L=2e-08 nfin=1
-Mfd3p4 d3 fd3y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd3n3 d3 fd3y fd3b vss nmos_lvt L=2e-08 nfin=1
-Mfd3n4 fd3b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu3p1 fu3a xn6 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu3p2 fu3x ck0 fu3a vdd pmos_lvt L=2e-08 nfin=1
-Mfu3n1 fu3x xn6 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu3p3 fu3y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu3n2 fu3y fu3x ftu vss nmos_lvt L=2e-08 nfin=1
-Mfu3p4 up3 fu3y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu3n3 up3 fu3y fu3b vss nmos_lvt L=2e-08 nfin=1
-Mfu3n4 fu3b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn3p1 fn3a xn7 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn3p2 fn3x ck0 fn3a vdd pmos_lvt L=2e-08 nfin=1
-Mfn3n1 fn3x xn7 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn3p3 fn3y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn3n2 fn3y fn3x ftn vss nmos_lvt L=2e-08 nfin=1
-Mfn3p4 dn3 fn3y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn3n3 dn3 fn3y fn3b vss nmos_lvt L=2e-08 nfin=1
-Mfn3n4 fn3b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd3p1 fd3a rb7 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd3p2 fd3x ck0 fd3a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd3n1 fd3x rb7 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd3p3 fd3y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd3n2 fd3y fd3x ftd vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd3p4 d3 fd3y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd3n3 d3 fd3y fd3b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd3n4 fd3b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu3p1 fu3a xn6 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu3p2 fu3x ck0 fu3a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu3n1 fu3x xn6 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu3p3 fu3y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu3n2 fu3y fu3x ftu vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu3p4 up3 fu3y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu3n3 up3 fu3y fu3b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu3n4 fu3b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn3p1 fn3a xn7 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn3p2 fn3x ck0 fn3a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn3n1 fn3x xn7 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn3p3 fn3y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn3n2 fn3y fn3x ftn vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn3p4 dn3 fn3y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn3n3 dn3 fn3y fn3b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn3n4 fn3b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * i = 4: d4 = D<4> = r9; up4 = xor of xn8; dn4 = xor of xn9
-Mfd4p1 fd4a rb9 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd4p2 fd4x ck0 fd4a vdd pmos_lvt L=2e-08 nfin=1
-Mfd4n1 fd4x rb9 vss vss nmos_lvt L=2e-08 nfin=1
-Mfd4p3 fd4y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd4n2 fd4y fd4x ftd vss nmos_lvt L=2e-08 nfin=1
-Mfd4p4 d4 fd4y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd4n3 d4 fd4y fd4b vss nmos_lvt L=2e-08 nfin=1
-Mfd4n4 fd4b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu4p1 fu4a xn8 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu4p2 fu4x ck0 fu4a vdd pmos_lvt L=2e-08 nfin=1
-Mfu4n1 fu4x xn8 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu4p3 fu4y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu4n2 fu4y fu4x ftu vss nmos_lvt L=2e-08 nfin=1
-Mfu4p4 up4 fu4y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu4n3 up4 fu4y fu4b vss nmos_lvt L=2e-08 nfin=1
-Mfu4n4 fu4b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn4p1 fn4a xn9 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn4p2 fn4x ck0 fn4a vdd pmos_lvt L=2e-08 nfin=1
-Mfn4n1 fn4x xn9 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn4p3 fn4y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn4n2 fn4y fn4x ftn vss nmos_lvt L=2e-08 nfin=1
-Mfn4p4 dn4 fn4y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn4n3 dn4 fn4y fn4b vss nmos_lvt L=2e-08 nfin=1
-Mfn4n4 fn4b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd4p1 fd4a rb9 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd4p2 fd4x ck0 fd4a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd4n1 fd4x rb9 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd4p3 fd4y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd4n2 fd4y fd4x ftd vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd4p4 d4 fd4y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd4n3 d4 fd4y fd4b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd4n4 fd4b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu4p1 fu4a xn8 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu4p2 fu4x ck0 fu4a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu4n1 fu4x xn8 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu4p3 fu4y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu4n2 fu4y fu4x ftu vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu4p4 up4 fu4y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu4n3 up4 fu4y fu4b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu4n4 fu4b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn4p1 fn4a xn9 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn4p2 fn4x ck0 fn4a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn4n1 fn4x xn9 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn4p3 fn4y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn4n2 fn4y fn4x ftn vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn4p4 dn4 fn4y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn4n3 dn4 fn4y fn4b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn4n4 fn4b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * i = 5: d5 = D<5> = r11; up5 = xor of xn10; dn5 = xor of xn11
-Mfd5p1 fd5a rb11 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd5p2 fd5x ck0 fd5a vdd pmos_lvt L=2e-08 nfin=1
-Mfd5n1 fd5x rb11 vss vss nmos_lvt L=2e-08 nfin=1
-Mfd5p3 fd5y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd5n2 fd5y fd5x ftd vss nmos_lvt L=2e-08 nfin=1
-Mfd5p4 d5 fd5y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd5n3 d5 fd5y fd5b vss nmos_lvt L=2e-08 nfin=1
-Mfd5n4 fd5b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu5p1 fu5a xn10 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu5p2 fu5x ck0 fu5a vdd pmos_lvt L=2e-08 nfin=1
-Mfu5n1 fu5x xn10 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu5p3 fu5y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu5n2 fu5y fu5x ftu vss nmos_lvt L=2e-08 nfin=1
-Mfu5p4 up5 fu5y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu5n3 up5 fu5y fu5b vss nmos_lvt L=2e-08 nfin=1
-Mfu5n4 fu5b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn5p1 fn5a xn11 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn5p2 fn5x ck0 fn5a vdd pmos_lvt L=2e-08 nfin=1
-Mfn5n1 fn5x xn11 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn5p3 fn5y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn5n2 fn5y fn5x ftn vss nmos_lvt L=2e-08 nfin=1
-Mfn5p4 dn5 fn5y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn5n3 dn5 fn5y fn5b vss nmos_lvt L=2e-08 nfin=1
-Mfn5n4 fn5b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd5p1 fd5a rb11 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd5p2 fd5x ck0 fd5a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd5n1 fd5x rb11 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd5p3 fd5y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd5n2 fd5y fd5x ftd vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd5p4 d5 fd5y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd5n3 d5 fd5y fd5b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd5n4 fd5b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu5p1 fu5a xn10 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu5p2 fu5x ck0 fu5a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu5n1 fu5x xn10 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu5p3 fu5y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu5n2 fu5y fu5x ftu vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu5p4 up5 fu5y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu5n3 up5 fu5y fu5b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu5n4 fu5b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn5p1 fn5a xn11 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn5p2 fn5x ck0 fn5a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn5n1 fn5x xn11 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn5p3 fn5y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn5n2 fn5y fn5x ftn vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn5p4 dn5 fn5y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn5n3 dn5 fn5y fn5b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn5n4 fn5b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * i = 6: d6 = D<6> = r13; up6 = xor of xn12; dn6 = xor of xn13
-Mfd6p1 fd6a rb13 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd6p2 fd6x ck0 fd6a vdd pmos_lvt L=2e-08 nfin=1
-Mfd6n1 fd6x rb13 vss vss nmos_lvt L=2e-08 nfin=1
-Mfd6p3 fd6y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd6n2 fd6y fd6x ftd vss nmos_lvt L=2e-08 nfin=1
-Mfd6p4 d6 fd6y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd6n3 d6 fd6y fd6b vss nmos_lvt L=2e-08 nfin=1
-Mfd6n4 fd6b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu6p1 fu6a xn12 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu6p2 fu6x ck0 fu6a vdd pmos_lvt L=2e-08 nfin=1
-Mfu6n1 fu6x xn12 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu6p3 fu6y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu6n2 fu6y fu6x ftu vss nmos_lvt L=2e-08 nfin=1
-Mfu6p4 up6 fu6y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu6n3 up6 fu6y fu6b vss nmos_lvt L=2e-08 nfin=1
-Mfu6n4 fu6b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn6p1 fn6a xn13 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn6p2 fn6x ck0 fn6a vdd pmos_lvt L=2e-08 nfin=1
-Mfn6n1 fn6x xn13 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn6p3 fn6y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn6n2 fn6y fn6x ftn vss nmos_lvt L=2e-08 nfin=1
-Mfn6p4 dn6 fn6y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn6n3 dn6 fn6y fn6b vss nmos_lvt L=2e-08 nfin=1
-Mfn6n4 fn6b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd6p1 fd6a rb13 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd6p2 fd6x ck0 fd6a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd6n1 fd6x rb13 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd6p3 fd6y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd6n2 fd6y fd6x ftd vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd6p4 d6 fd6y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd6n3 d6 fd6y fd6b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd6n4 fd6b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu6p1 fu6a xn12 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu6p2 fu6x ck0 fu6a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu6n1 fu6x xn12 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu6p3 fu6y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu6n2 fu6y fu6x ftu vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu6p4 up6 fu6y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu6n3 up6 fu6y fu6b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu6n4 fu6b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn6p1 fn6a xn13 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn6p2 fn6x ck0 fn6a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn6n1 fn6x xn13 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn6p3 fn6y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn6n2 fn6y fn6x ftn vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn6p4 dn6 fn6y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn6n3 dn6 fn6y fn6b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn6n4 fn6b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * i = 7: d7 = D<7> = r15; up7 = xor of xn14; dn7 = xor of xn15
-Mfd7p1 fd7a rb15 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd7p2 fd7x ck0 fd7a vdd pmos_lvt L=2e-08 nfin=1
-Mfd7n1 fd7x rb15 vss vss nmos_lvt L=2e-08 nfin=1
-Mfd7p3 fd7y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd7n2 fd7y fd7x ftd vss nmos_lvt L=2e-08 nfin=1
-Mfd7p4 d7 fd7y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfd7n3 d7 fd7y fd7b vss nmos_lvt L=2e-08 nfin=1
-Mfd7n4 fd7b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu7p1 fu7a xn14 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu7p2 fu7x ck0 fu7a vdd pmos_lvt L=2e-08 nfin=1
-Mfu7n1 fu7x xn14 vss vss nmos_lvt L=2e-08 nfin=1
-Mfu7p3 fu7y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu7n2 fu7y fu7x ftu vss nmos_lvt L=2e-08 nfin=1
-Mfu7p4 up7 fu7y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfu7n3 up7 fu7y fu7b vss nmos_lvt L=2e-08 nfin=1
-Mfu7n4 fu7b ck0 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn7p1 fn7a xn15 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn7p2 fn7x ck0 fn7a vdd pmos_lvt L=2e-08 nfin=1
-Mfn7n1 fn7x xn15 vss vss nmos_lvt L=2e-08 nfin=1
-Mfn7p3 fn7y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn7n2 fn7y fn7x ftn vss nmos_lvt L=2e-08 nfin=1
-Mfn7p4 dn7 fn7y vdd vdd pmos_lvt L=2e-08 nfin=1
-Mfn7n3 dn7 fn7y fn7b vss nmos_lvt L=2e-08 nfin=1
-Mfn7n4 fn7b ck0 vss vss nmos_lvt L=2e-08 nfin=1
+Mfd7p1 fd7a rb15 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd7p2 fd7x ck0 fd7a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd7n1 fd7x rb15 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd7p3 fd7y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd7n2 fd7y fd7x ftd vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd7p4 d7 fd7y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd7n3 d7 fd7y fd7b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfd7n4 fd7b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu7p1 fu7a xn14 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu7p2 fu7x ck0 fu7a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu7n1 fu7x xn14 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu7p3 fu7y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu7n2 fu7y fu7x ftu vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu7p4 up7 fu7y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu7n3 up7 fu7y fu7b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfu7n4 fu7b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn7p1 fn7a xn15 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn7p2 fn7x ck0 fn7a vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn7n1 fn7x xn15 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn7p3 fn7y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn7n2 fn7y fn7x ftn vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn7p4 dn7 fn7y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn7n3 dn7 fn7y fn7b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mfn7n4 fn7b ck0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 * Estimated wire load on every net of the block but the supplies.
 Cw_r0 r0 vss {cwire*cscale}
 Cw_r1 r1 vss {cwire*cscale}
