@@ -10,7 +10,8 @@
 //   rm -rf build/cosim/bench && mkdir -p build/cosim/bench && (cd build/cosim/bench && \
 //     ngspice vlnggen -- --top-module lw_cosim -GKI=255 $(for f in $S; do echo ../../../$f; done)) && \
 //     mv build/cosim/bench/.so build/cosim/lw_cosim_bench.so
-// Other gains or start: add -GKP=.. -GKP_ACQ=.. -GKI=.. -GGEAR_LEN=.. -GINIT_FINE=.. to the first.
+// Other gains or start: add -GKP=.. -GKP_ACQ=.. -GKI=.. -GKI_ACQ=.. -GGEAR_LEN=.. -GINIT_FINE=.. to
+// the first.
 // vlnggen names its output after an argument ending in ".v"; with .sv sources it writes ".so"
 // (and _obj_dir/), hence the rename. Each build needs its own empty folder (a stray inputs.h
 // stops it); no -march flag is passed (g++ defaults). About 20 s a build.
@@ -27,14 +28,16 @@
 //   out[0]    upd    toggles at each update
 //
 // Parameters (the plan's defaults; a register block drives these ports in the full logic):
-//   KP tracking gain and KP_ACQ acquisition gain in fine LSB, KI in 1/256 LSB, GEAR_LEN updates at
-//   KP_ACQ, INIT_FINE the fine code the integrator starts from (training's result).
+//   KP tracking gain and KP_ACQ acquisition gain in fine LSB, KI and KI_ACQ (the integral gain
+//   while the acquisition gear is in use) in 1/256 LSB, GEAR_LEN updates at KP_ACQ and KI_ACQ,
+//   INIT_FINE the fine code the integrator starts from (training's result).
 //
 // d[7:0] enters the demux for the PRBS checker of the full logic; nothing here reads it.
 module lw_cosim #(
   parameter int KP        = 2,
   parameter int KP_ACQ    = 8,
   parameter int KI        = 16,
+  parameter int KI_ACQ    = 128,
   parameter int GEAR_LEN  = 16,
   parameter int INIT_FINE = 128
 ) (
@@ -72,7 +75,8 @@ module lw_cosim #(
 
   lw_loopfilter u_lf (
     .ck0(ck), .rst(rst), .stb(vstb), .vote_up_in(vu), .vote_dn_in(vd),
-    .kp(8'(KP)), .kp_acq(8'(KP_ACQ)), .ki(8'(KI)), .gear_len(8'(GEAR_LEN)),
+    .kp(8'(KP)), .kp_acq(8'(KP_ACQ)), .ki(8'(KI)), .ki_acq(8'(KI_ACQ)),
+    .gear_len(8'(GEAR_LEN)),
     .integ_init({8'(INIT_FINE), 8'd0}),
     .fine(fine), .integ(integ), .acq(acq),
     .vote_up(vote_up), .vote_dn(vote_dn), .upd(upd)

@@ -5,7 +5,8 @@
 //
 //   kp_now = (n < gear_len) ? kp_acq : kp           n = updates since release from reset
 //   fine   = sat_0_255( floor(integ) + kp_now * v )  the DCO's fine code, floor of the 8.8 value
-//   integ  = sat_0_255.996( integ + ki/256 * v )     integrator, 8 integer and 8 fraction bits
+//   ki_now = (n < gear_len) ? ki_acq : ki
+//   integ  = sat_0_255.996( integ + ki_now/256 * v ) integrator, 8 integer and 8 fraction bits
 //
 // fine uses the integrator before this update's step, as the equations read. UP (clock late)
 // raises fine, which raises the DCO frequency. Both fine and integ are clamped, never wrap.
@@ -13,6 +14,8 @@
 // Ports (a register block drives the gains; they are static while the loop runs):
 //   kp, kp_acq   tracking and acquisition gains, in fine LSB a vote (plan: 2 and 8)
 //   ki           integral gain in 1/256 fine LSB a vote (plan: 16, i.e. 1/16 LSB)
+//   ki_acq       integral gain while the acquisition gear is in use, 1/256 LSB (plan: 128, 1/2 LSB),
+//                so that the loop pulls in a frequency error of several LSB (design review A2)
 //   gear_len     updates at kp_acq after release (plan: 16); 0 gives tracking from the start
 //   integ_init   integrator start in 8.8 (the value training found), loaded while rst is high;
 //                fine holds floor(integ_init) through reset
@@ -35,6 +38,7 @@ module lw_loopfilter (
   input  logic [7:0]  kp,
   input  logic [7:0]  kp_acq,
   input  logic [7:0]  ki,
+  input  logic [7:0]  ki_acq,
   input  logic [7:0]  gear_len,
   input  logic [15:0] integ_init,
   output logic [7:0]  fine,
@@ -45,22 +49,23 @@ module lw_loopfilter (
   output logic        upd
 );
   logic [7:0]  n_upd;      // updates since release, stops at 255
-  logic [7:0]  kp_now;
+  logic [7:0]  kp_now, ki_now;
   logic signed [9:0]  fine_sum;   // -255 .. 510
   logic signed [17:0] integ_sum;  // -255 .. 65790
 
   assign acq    = (n_upd < gear_len);
   assign kp_now = acq ? kp_acq : kp;
+  assign ki_now = acq ? ki_acq : ki;
 
   always_comb begin
     fine_sum  = $signed({2'b00, integ[15:8]});
     integ_sum = $signed({2'b00, integ});
     if (vote_up_in && !vote_dn_in) begin
       fine_sum  = fine_sum  + $signed({2'b00, kp_now});
-      integ_sum = integ_sum + $signed({10'd0, ki});
+      integ_sum = integ_sum + $signed({10'd0, ki_now});
     end else if (vote_dn_in && !vote_up_in) begin
       fine_sum  = fine_sum  - $signed({2'b00, kp_now});
-      integ_sum = integ_sum - $signed({10'd0, ki});
+      integ_sum = integ_sum - $signed({10'd0, ki_now});
     end
   end
 

@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 module tb_loopfilter;
   logic ck0 = 0, rst = 1, stb = 0, vu = 0, vd = 0;
-  logic [7:0]  kp = 2, kp_acq = 8, ki = 16, gear_len = 16;
+  logic [7:0]  kp = 2, kp_acq = 8, ki = 16, ki_acq = 128, gear_len = 16;
   logic [15:0] integ_init = 16'h8000;
   logic [7:0]  fine;
   logic [15:0] integ;
@@ -11,7 +11,7 @@ module tb_loopfilter;
   int checks = 0, fails = 0;
 
   lw_loopfilter dut (.ck0(ck0), .rst(rst), .stb(stb), .vote_up_in(vu), .vote_dn_in(vd),
-    .kp(kp), .kp_acq(kp_acq), .ki(ki), .gear_len(gear_len), .integ_init(integ_init),
+    .kp(kp), .kp_acq(kp_acq), .ki(ki), .ki_acq(ki_acq), .gear_len(gear_len), .integ_init(integ_init),
     .fine(fine), .integ(integ), .acq(acq), .vote_up(vote_up), .vote_dn(vote_dn), .upd(upd));
 
   always #312 ck0 = ~ck0;
@@ -46,27 +46,35 @@ module tb_loopfilter;
     restart(16'h5AC0);
     check(fine == 8'd90 && integ == 16'h5AC0, "reset to 90.75");
 
-    // Sign and gear: UP raises fine by KP_ACQ for updates 0..15, then by KP.
+    // Sign and gear: UP raises fine by KP_ACQ and integ by KI_ACQ for updates 0..15, then by KP
+    // and KI.
     restart(16'h8000);
     for (i = 0; i < 32; i++) begin
       prev_upd = upd;
       update(+1);
       check(upd != prev_upd && vote_up == 1'b1 && vote_dn == 1'b0, "update toggles, vote held");
-      // integ before update i is 128 + i/16; fine = floor of that + gain
-      if (i < 16) check(fine == 8'(128 + i / 16 + 8), $sformatf("acquisition gain at update %0d", i));
-      else        check(fine == 8'(128 + i / 16 + 2), $sformatf("tracking gain at update %0d", i));
+      // integ before update i: 128 + i/2 in the gear, 136 + (i - 16)/16 after it
+      if (i < 16) check(fine == 8'(128 + i / 2 + 8), $sformatf("acquisition gain at update %0d", i));
+      else        check(fine == 8'(136 + (i - 16) / 16 + 2), $sformatf("tracking gain at update %0d", i));
+      if (i == 15) check(integ == 16'h8800, "16 UP votes at Ki_acq 128 give +8 LSB");
     end
-    // Ki accumulation: 32 UP votes at Ki = 16/256 LSB add exactly 2 LSB.
-    check(integ == 16'h8200, "32 UP votes with Ki 16 give +2 LSB");
+    check(integ == 16'h8900, "16 more UP votes at Ki 16 give +1 LSB");
     check(acq == 1'b0, "gear ends after 16 updates");
+
+    // The gains swapped: Ki_acq 16, Ki 128, so neither can stand in for the other.
+    ki = 8'd128; ki_acq = 8'd16;
+    restart(16'h8000);
+    for (i = 0; i < 17; i++) update(+1);
+    check(integ == 16'h8180, "Ki_acq 16 for 16 votes, then one vote at Ki 128");
+    ki = 8'd16; ki_acq = 8'd128;
 
     // DN lowers fine, with the acquisition gain again after a reset.
     restart(16'h8000);
     update(-1);
-    check(fine == 8'd120 && integ == 16'h7FF0 && vote_dn == 1'b1, "DN lowers fine by KP_ACQ");
+    check(fine == 8'd120 && integ == 16'h7F80 && vote_dn == 1'b1, "DN lowers fine by KP_ACQ");
     // A zero vote still counts as an update and leaves integ alone.
     update(0);
-    check(fine == 8'd127 && integ == 16'h7FF0, "zero vote: fine = floor(integ)");
+    check(fine == 8'd127 && integ == 16'h7F80, "zero vote: fine = floor(integ)");
 
     // Top clamp: fine and integ stop at 255 and 255.996, never wrap.
     ki = 8'd255;
