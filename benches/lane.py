@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""The lane bench: PRBS7 through the bench channel and the whole transistor lane at one corner.
-
-Run by signoff as a command bench (every leaf block in `cell`), once a corner, with
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set:
-
- 1. First-cut training on block runs at the corner (model/lewvane/firstcut.py): the CTLE code with
-    the widest pattern eye, the DCO band (nearer-band rule) and fine code for 1.6 GHz.
- 2. The loop's logic (rtl/) is built for ngspice's d_cosim through Verilator, its integrator
-    starting from training's fine code.
- 3. The deck: bench driver (PRBS7, both legs at 0 V differential until the pattern starts) ->
-    channel -> lw_rx (every block transistors) with the logic closing the loop; the fine code
-    reaches lw_fine_dac through kit buffers. The loop is released at T_RELEASE, runs
-    N_ACQUIRE updates of acquisition and settling (design review R2), then N_WORDS words of 8
-    bits are compared (1016 bits = 8 PRBS7 periods).
- 4. Figures, printed as `name = number`: errors, bits, start_update, phase_pkpk_ui,
-    eye_height_mv, eye_width_ui, mean_diff_mv, energy_pj_per_bit, the model's eye for the same
-    code and bits, model_height_error_pct, model_width_error_pct, cpu_s_per_bit.
-
-It exits non-zero when any simulation fails or stops short, or a measurement cannot be made.
-Options (for the bring-up runs, not used by signoff): --words N compares N words instead of 127.
-"""
+"""The lane bench: PRBS7 through the bench channel and the whole transistor lane at one corner."""
 
 import argparse
 import json
@@ -35,20 +15,23 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from lewvane import channel, firstcut, measure, raw  # noqa: E402
+from lewvane import blocks, channel, firstcut, measure, raw  # noqa: E402
 
 UI = 78.125e-12                  # 12.8 Gb/s
-T_CK = 8 * UI                    # 625 ps: one DCO period carries 8 bits (eighth rate)
-T_DRIVER = 1.0e-9                # the driver's pattern starts; legs at 0 V differential before
+T_CK = 8 * UI                    # one DCO period carries 8 bits
+T_PHASE = T_CK / 16              # phase spacing
+T_DRIVER = 1.0e-9                # pattern starts; legs at 0 V differential before
 T_RELEASE = 6.0e-9               # loop released (data at the samplers from about 4.2 ns)
-N_ACQUIRE = 32                   # updates of acquisition and settling before comparison (R2)
-N_WORDS = 127                    # 8-bit words compared: 1016 bits, every PRBS7 bit through
-                                 # each of the eight data samplers
-KP, KP_ACQ, KI, GEAR_LEN = 2, 8, 16, 16   # loop gains (plan defaults; KI in 1/256 LSB)
+N_ACQUIRE = 32                   # updates after release before comparison
+N_WORDS = 127                    # 1016 bits: every PRBS7 bit through each data sampler
+KP, KP_ACQ, KI, KI_ACQ, GEAR_LEN = 2, 8, 16, 128, 16   # KI, KI_ACQ in 1/256 LSB
 IREF = 50e-6
-CHANNEL_DELAY = (2.5e-9, 4.5e-9)  # search range of the bulk + front-end delay for the eye
-TMAX = 2.5e-12                   # the lane's largest time step (see deck())
+T_LINE = channel.ladder_fit()[1] + channel.TAU_LADDER
+CHANNEL_DELAY = (T_LINE - 0.5e-9, T_LINE + 1.5e-9)    # bulk delay plus the front end's
+T_SETUP = 10e-12                 # the logic reads the detector this long before ck0's edge
+TMAX = 4e-12
 RTL = ["lw_demux.sv", "lw_vote.sv", "lw_loopfilter.sv", "lw_cosim.sv"]
+DATA_PHASES = range(1, 16, 2)    # D<i> on phase 2i + 1
 
 
 def fail(msg):
@@ -64,21 +47,20 @@ def env(name):
 
 
 def build_cosim(folder, init_fine):
-    """Builds the loop's logic for d_cosim with its integrator starting at init_fine."""
-    os.makedirs(folder, exist_ok=True)
-    for stale in ("_obj_dir", ".so", "inputs.h", "outputs.h"):
-        p = os.path.join(folder, stale)
-        if os.path.isdir(p):
-            shutil.rmtree(p)
-        elif os.path.exists(p):
-            os.remove(p)
-    args = ["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "lw_cosim",
-            f"-GKP={KP}", f"-GKP_ACQ={KP_ACQ}", f"-GKI={KI}", f"-GGEAR_LEN={GEAR_LEN}",
-            f"-GINIT_FINE={init_fine}"] + [os.path.join(ROOT, "rtl", f) for f in RTL]
+    """The loop's logic for d_cosim, its integrator starting at init_fine."""
+    if os.path.isdir(folder):
+        shutil.rmtree(folder)
+    os.makedirs(folder)
+    gains = dict(KP=KP, KP_ACQ=KP_ACQ, KI=KI, KI_ACQ=KI_ACQ, GEAR_LEN=GEAR_LEN,
+                 INIT_FINE=init_fine)
+    args = (["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "lw_cosim"]
+            + [f"-G{k}={v}" for k, v in gains.items()]
+            + [os.path.join(ROOT, "rtl", f) for f in RTL])
     r = subprocess.run(args, cwd=folder, capture_output=True, text=True)
-    so = os.path.join(folder, ".so")   # vlnggen names it after a .v source; with .sv: ".so"
     with open(os.path.join(folder, "build.log"), "w") as f:
         f.write(r.stdout + r.stderr)
+    # vlnggen names its library after a .v source; with .sv sources it writes ".so"
+    so = os.path.join(folder, ".so")
     if r.returncode != 0 or not os.path.exists(so):
         fail(f"the d_cosim build failed (see {folder}/build.log)")
     target = os.path.join(folder, "lw_cosim.so")
@@ -90,22 +72,21 @@ def level_bits(code, n):
     return [(code >> k) & 1 for k in range(n)]
 
 
-def deck(corner, header, netlist, chan, drv, cosim, codes, t_stop):
+def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop):
     """The whole lane deck at one corner."""
-    ctle, band = codes["ctle_code"], codes["dco_band"]
-    c = level_bits(ctle, 5)          # code {r1 r0 c2 c1 c0}
-    b = level_bits(band, 5)
+    c = level_bits(codes["ctle_code"], 5)          # {r1 r0 c2 c1 c0}
+    b = level_bits(codes["dco_band"], 5)
     lines = [f"Lewvane lane, corner {corner} (written by benches/lane.py)",
              f".include {header}", f".include {netlist}"]
     for lvl in ("lw_ctle.sp", "lw_dco.sp", "lw_rx.sp"):
         lines.append(f".include {os.path.join(ROOT, 'spice', lvl)}")
     lines += [f".include {chan}", f".include {drv}", "",
-              "* Supplies: vdd feeds every block of the lane (its energy is the lane's); vddl feeds",
-              "* the bench's kit buffers that stand for the logic's output drivers.",
+              "* vdd feeds every block of the lane; vddl the kit buffers that stand for the",
+              "* logic's output drivers",
               "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
               f"Iref vdd iref {IREF:g}",
               "Xdrv txp txn lw_driver", "Xch txp txn padp padn lw_channel",
-              "* CTLE code and DCO band: static register levels from training"]
+              "* training's codes as static levels"]
     for name, v in zip(["c0", "c1", "c2", "r0", "r1"], c):
         lines.append(f"V{name} {name} 0 {{{'vdd' if v else '0'}}}")
     for k, v in enumerate(b):
@@ -115,7 +96,7 @@ def deck(corner, header, netlist, chan, drv, cosim, codes, t_stop):
               "+ " + " ".join(f"up{i}" for i in range(8)),
               "+ " + " ".join(f"dn{i}" for i in range(8)),
               "+ ck0 vdd 0 lw_rx", "",
-              "* The loop's logic (rtl/) in d_cosim: ck0 and the detector's words in, fine out",
+              "* the loop's logic in d_cosim: ck0 and the detector's words in, fine out",
               f"Vrst rstg 0 pwl(0 {{vdd}} {T_RELEASE:.6g} {{vdd}} {T_RELEASE + 20e-12:.6g} 0)",
               "Rrst rstg rstv {50*rscale}",
               ".model lw_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 "
@@ -133,44 +114,39 @@ def deck(corner, header, netlist, chan, drv, cosim, codes, t_stop):
               "+ [fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 vud vdd_d updd] lw_loop",
               "Afine [fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 vud vdd_d updd]",
               "+ [fa7 fa6 fa5 fa4 fa3 fa2 fa1 fa0 vote_up vote_dn upd] lw_dac"]
-    # The logic's output drivers: kit BUFx4 cells (the kit cell's netlist comes in with
-    # lw_ckdist; a command bench's netlist holds only the kit cells its blocks use).
-    # 200 ohm and 5 fF (1 ps) between each bridge and its buffer: the bridge's ideal source
-    # straight on the kit cell's extracted input network held the step near 10 fs.
+    # kit BUFx4 cells stand for the logic's fine-code drivers (their netlist comes in with
+    # lw_ckdist); 200 ohm and 5 fF ahead of each: a bridge's ideal edge straight onto the kit
+    # cell's extracted input held the step near 10 fs
     for k in range(8):
         lines.append(f"Rfb{k} fa{k} fb{k} {{200*rscale}}")
         lines.append(f"Cfb{k} fb{k} 0 {{5f*cscale}}")
         lines.append(f"Xfb{k} 0 vddl fb{k} f{k} BUFx4_ASAP7_75t_L")
-    save = ["v(xrx.sp)", "v(xrx.sn)", "v(ck0)", "v(vote_up)", "v(vote_dn)", "v(upd)",
-            "i(vdd)"] + [f"v(d{i})" for i in range(8)] + [f"v(f{k})" for k in range(8)]
-    # KLU: the default sparse solver stalls with XSPICE bridges next to BSIM-CMG devices;
-    # rshunt gives the OSDI devices' internal thermal nodes a DC path (the operating point
-    # failed without it). Steps of at most 2.5 ps: larger ones collapse the step to 1e-24 s (at
-    # 3 ps: 11.1 ns into the tt lane and 26 ps into the ff lane; 4-6 ps within 120 ps; trapezoidal
-    # steps of 3 ps at 4.4 ns at ff), and not without the sixteen samplers. 2.5 ps ran 14 ns at tt
-    # and ff with 19 % fewer time points than 2 ps (4.4 Newton iterations a point at any step).
-    # itl4 lets a hard time point iterate before its step is cut.
-    # Batch analysis streams the saved vectors to the raw file as it runs.
-    lines += ["", ".options klu method=gear rshunt=1e9 itl4=40",
+    # samplers start decided, alternately one way and the other: an operating point that leaves
+    # them on their metastable point lets Newton diverge as they regenerate
+    lines.append("")
+    for p in range(16):
+        hi, lo = ("outp", "outn") if p % 2 else ("outn", "outp")
+        lines.append(f".ic v(xrx.xsa{p}.{hi})={vdd:g} v(xrx.xsa{p}.{lo})=0")
+    save = (["v(xrx.sp)", "v(xrx.sn)", "v(ck0)", "v(vote_up)", "v(vote_dn)", "v(upd)", "i(vdd)",
+             "v(xrx.s1)"]
+            + [f"v(xrx.cks{p})" for p in DATA_PHASES]
+            + [f"v({n}{i})" for n in ("d", "up", "dn") for i in range(8)]
+            + [f"v(f{k})" for k in range(8)])
+    # KLU: the default sparse solver stalls with the XSPICE bridges beside BSIM-CMG devices;
+    # rshunt gives the OSDI devices' internal thermal nodes a DC path. Trapezoidal steps of up
+    # to 4 ps: Gear steps longer than a latch's regeneration time let Newton diverge as the
+    # samplers decide. xtrtol in the start-up file keeps trtol at 7 beside XSPICE elements.
+    lines += ["", ".options klu method=trap rshunt=1e9",
               ".save " + " ".join(save), f".tran 1p {t_stop:.6g} 0 {TMAX:g}", ".end"]
     return "\n".join(lines) + "\n"
-
-
-# xtrtol: an XSPICE element would otherwise cut trtol from 7 to 1 for the whole lane.
-SPICEINIT = """set num_threads=1
-set filetype=binary
-set xtrtol=7
-set ng_nomodcheck
-set norefvalue
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-"""
 
 
 def run_deck(folder, text):
     with open(os.path.join(folder, "lane.sp"), "w") as f:
         f.write(text)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT)
+        f.write("set num_threads=1\nset filetype=binary\nset xtrtol=7\nset ng_nomodcheck\n"
+                f"set norefvalue\nosdi {blocks.osdi_path()}\n")
     before = os.times()
     t0 = time.time()
     r = subprocess.run(["ngspice", "-b", "-r", "lane.raw", "-o", "lane.log", "lane.sp"],
@@ -182,26 +158,93 @@ def run_deck(folder, text):
     log = open(os.path.join(folder, "lane.log"), errors="replace").read()
     if r.returncode != 0:
         fail(f"ngspice exited {r.returncode} (see {folder}/lane.log)")
-    # ngspice can stop a run and still exit 0 (kit notes): any of these voids it.
+    # ngspice can stop a run and still exit 0
     m = re.search(r"^.*(?:^\s*Error|[Ee]rror:|aborted|[Tt]imestep too small).*$", log, re.M)
     if m:
         fail(f"ngspice: {m.group(0).strip()} (see {folder}/lane.log)")
-    return cpu, wall, log
+    return cpu, wall
+
+
+def loop_latency(t, vec, vdd, edges, up_words, dn_words, votes, upd_times):
+    """Median and greatest time (s) from a word's first sample to the fine code it moves.
+
+    The word registered on ck0 edge k holds D<0>'s decision from the cks1 edge m periods
+    earlier (m found by matching d0 with the sampler's output); each update's vote comes from
+    the pair of words L updates earlier (L and the pair's parity found by matching the logic's
+    votes with the words' UP and DN counts); the fine pins move right after the update.
+    """
+    cks1 = measure.crossings(t, vec("v(xrx.cks1)"), vdd / 2, 0.2 * vdd, "rising")
+    cks1 = cks1[cks1 + T_CK / 2 <= t[-1]]
+    decided = measure.sample_levels(t, [vec("v(xrx.s1)")], cks1 + T_CK / 2, vdd)[:, 0]
+    d0 = measure.sample_levels(t, [vec("v(d0)")], edges + T_CK - T_SETUP, vdd)[:, 0]
+    last = np.searchsorted(cks1, edges, side="left") - 1
+    keep = last >= 0
+    m, _ = measure.best_lag(decided[last[keep]], d0[keep], 4)
+    first_sample = np.full(edges.size, np.nan)
+    idx = last - m
+    ok = keep & (idx >= 0)
+    first_sample[ok] = cks1[idx[ok]] - T_PHASE
+
+    best = None
+    for parity in (0, 1):
+        pv = measure.pair_votes(up_words, dn_words, parity)
+        newer = edges[parity + 1:parity + 1 + 2 * pv.size:2] + T_CK   # captured by the logic
+        at = np.searchsorted(newer, upd_times, side="right") - 1
+        use = at >= 0
+        lag, score = measure.best_lag(pv[at[use]], votes[use], 6)
+        if best is None or score > best[2]:
+            best = (parity, lag, score, at, use)
+    parity, lag, score, at, use = best
+    if score < 0.9:
+        raise measure.MeasurementError(f"the logic's votes match the words' UP/DN counts on "
+                                       f"only {score:.0%} of the updates")
+    pins = np.concatenate([measure.crossings(t, vec(f"v(f{k})"), vdd / 2, 0.2 * vdd, "both")
+                           for k in range(8)])
+    moved = measure.first_change_after(pins, upd_times - 0.1e-9, 0.5e-9)
+    lat = []
+    for n in np.flatnonzero(use):
+        q = at[n] - lag
+        if votes[n] == 0 or q < 0 or np.isnan(moved[n]):
+            continue
+        older = parity + 2 * q
+        if older < edges.size and np.isfinite(first_sample[older]):
+            lat.append(moved[n] - first_sample[older])
+    if len(lat) < 8:
+        raise measure.MeasurementError(f"only {len(lat)} updates moved the fine code")
+    return float(np.median(lat)), float(np.max(lat))
+
+
+def eye_at_data_phase(t, v, vec, vdd, bits_tx, t_first, delay, t0, t1):
+    """Eye about 0 V at the data samplers' clock edges over [t0, t1): twice the smaller of
+    the lowest one and the highest zero's distance below 0 V (negative where a sample lies
+    on the wrong side of 0 V)."""
+    instants = np.sort(np.concatenate([
+        measure.crossings(t, vec(f"v(xrx.cks{p})"), vdd / 2, 0.2 * vdd, "rising")
+        for p in DATA_PHASES]))
+    instants = instants[(instants >= t0) & (instants < t1)]
+    k = np.floor((instants - t_first - delay) / UI).astype(int)
+    inside = (k >= 0) & (k < len(bits_tx))
+    if np.count_nonzero(inside) < 64:
+        raise measure.MeasurementError("fewer than 64 data-sampler edges over the eye's bits")
+    x = np.interp(instants[inside], t, v)
+    b = np.asarray(bits_tx)[k[inside]]
+    if b.min() == b.max():
+        raise measure.MeasurementError("the data samplers saw one level only")
+    return 2 * min(x[b == 1].min(), -x[b == 0].max())
 
 
 def measure_lane(folder, bits_tx, codes, vdd, n_words, model_eye):
     v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
     names = {k.lower(): k for k in v}
+
     def vec(name):
         key = names.get(name.lower())
         if key is None:
             raise measure.MeasurementError(f"vector {name} is missing from lane.raw")
         return np.asarray(v[key])
+
     t = vec("time")
-    sp, sn = vec("v(xrx.sp)"), vec("v(xrx.sn)")
-    ck0 = vec("v(ck0)")
-    d = [vec(f"v(d{i})") for i in range(8)]
-    # Loop updates: count from the release; comparison starts N_ACQUIRE updates later.
+    diff = vec("v(xrx.sp)") - vec("v(xrx.sn)")
     votes, upd_times = measure.update_votes(t, vec("v(upd)"), vec("v(vote_up)"),
                                             vec("v(vote_dn)"), vdd)
     after = upd_times >= T_RELEASE
@@ -209,40 +252,56 @@ def measure_lane(folder, bits_tx, codes, vdd, n_words, model_eye):
     if not after.any() or first + N_ACQUIRE >= upd_times.size:
         raise measure.MeasurementError("the loop made too few updates after its release")
     t_cmp = upd_times[first + N_ACQUIRE]
-    start_update = N_ACQUIRE
-    # Recovered words: d sampled a quarter period after each ck0 edge from t_cmp on.
-    words, edges = measure.sample_words(t, ck0, d, vdd, delay=T_CK / 4, t_start=t_cmp)
-    if words.shape[0] < n_words:
-        raise measure.MeasurementError(f"only {words.shape[0]} words after comparison start; "
-                                       f"{n_words} needed")
-    words, edges = words[:n_words], edges[:n_words]
-    rx = measure.words_to_bits(words)
-    period = channel.prbs7(127)
-    cmp = measure.compare_bits(rx, period)
-    t_end = edges[-1] + T_CK
-    # Phase history over the compared span (tracking gear: Kp 2, Ki 1/16 LSB).
-    span = (upd_times >= t_cmp) & (upd_times < t_end)
-    traj = measure.vote_phase_pkpk(votes[span], KP, KI / 256)
-    # Eye at the sampler inputs over the transmitted bits that were compared: rx[k] is
-    # pattern bit (k + offset) mod 127; the word registered at ck0 edge w was sampled about
-    # two DCO periods earlier and left the driver CHANNEL_DELAY before that.
-    est = (edges[0] - 2 * T_CK - T_DRIVER - 3.2e-9) / UI
+
+    # words as the logic captures them: read just before the next ck0 edge
+    nets = {n: [vec(f"v({n}{i})") for i in range(8)] for n in ("d", "up", "dn")}
+    ck0 = vec("v(ck0)")
+    words, edges = measure.sample_words(t, ck0, nets["d"], vdd, delay=T_CK - T_SETUP,
+                                        t_start=T_RELEASE)
+    ups = measure.sample_levels(t, nets["up"], edges + T_CK - T_SETUP, vdd)
+    dns = measure.sample_levels(t, nets["dn"], edges + T_CK - T_SETUP, vdd)
+    cmp_words = edges >= t_cmp
+    if np.count_nonzero(cmp_words) < n_words:
+        raise measure.MeasurementError(f"only {np.count_nonzero(cmp_words)} words after "
+                                       f"comparison start; {n_words} needed")
+    w0 = int(np.argmax(cmp_words))
+    span = slice(w0, w0 + n_words)
+    rx = measure.words_to_bits(words[span])
+    cmp = measure.compare_bits(rx, channel.prbs7(127))
+    t_end = edges[w0 + n_words - 1] + T_CK
+
+    phase = measure.clock_phase(edges[span], T_CK, UI)
+    latency, latency_max = loop_latency(t, vec, vdd, edges, ups, dns, votes[after],
+                                        upd_times[after])
+    in_span = (upd_times >= t_cmp) & (upd_times < t_end)
+    fine = measure.sample_codes(t, [vec(f"v(f{k})") for k in range(8)],
+                                upd_times[in_span] + T_CK / 2, vdd)
+
+    # the compared bits at the sampler inputs: rx[k] is pattern bit (k + offset) mod 127, and
+    # the word registered at ck0 edge w was sampled about two periods before it
+    est = (edges[w0] - 2 * T_CK - T_DRIVER - T_LINE - 0.15e-9) / UI
     j0 = cmp.offset + 127 * int(round((est - cmp.offset) / 127))
     if j0 < 0 or j0 + cmp.bits > len(bits_tx):
         raise measure.MeasurementError(f"compared bits map to driver bits {j0}.. outside the "
                                        "pattern sent")
-    e = measure.eye(t, sp - sn, bits_tx[j0:j0 + cmp.bits], UI, T_DRIVER + j0 * UI,
-                    delay_range=CHANNEL_DELAY)
+    sent = bits_tx[j0:j0 + cmp.bits]
+    e = measure.eye(t, diff, sent, UI, T_DRIVER + j0 * UI, delay_range=CHANNEL_DELAY)
     t_eye0 = T_DRIVER + j0 * UI + e.delay
-    mean = measure.mean_differential(t, sp - sn, t_eye0, t_eye0 + cmp.bits * UI)
-    energy = measure.energy_pj_per_bit(t, vec("i(vdd)"), vdd, edges[0], t_end, cmp.bits)
-    plots(folder, t, sp - sn, e, bits_tx[j0:j0 + cmp.bits], T_DRIVER + j0 * UI, votes, upd_times,
-          first, t_cmp)
+    eye0 = eye_at_data_phase(t, diff, vec, vdd, sent, T_DRIVER + j0 * UI, e.delay, t_eye0,
+                             t_eye0 + cmp.bits * UI)
+    mean = measure.mean_differential(t, diff, t_eye0, t_eye0 + cmp.bits * UI)
+    energy = measure.energy_pj_per_bit(t, vec("i(vdd)"), vdd, edges[w0], t_end, cmp.bits)
+    since = edges[np.searchsorted(edges, upd_times[first]):w0 + n_words]
+    plots(folder, t, diff, e, sent, T_DRIVER + j0 * UI, since, t_cmp)
     fig = {
-        "errors": cmp.errors, "bits": cmp.bits, "start_update": start_update,
-        "compare_start_ns": t_cmp * 1e9, "phase_pkpk_ui": traj.pkpk,
-        "phase_drift_ui": traj.drift,
+        "errors": cmp.errors, "bits": cmp.bits, "start_update": N_ACQUIRE,
+        "compare_start_ns": t_cmp * 1e9,
+        "phase_pkpk_ui": phase.pkpk, "phase_drift_ui": phase.drift,
+        "latency_ns": latency * 1e9, "latency_max_ns": latency_max * 1e9,
+        "fine_trained": codes["dco_fine"], "fine_settled": float(np.mean(fine)),
+        "fine_error_lsb": float(np.mean(fine)) - codes["dco_fine"],
         "eye_height_mv": e.height * 1e3, "eye_width_ui": e.width,
+        "eye_at_data_phase_mv": eye0 * 1e3,
         "eye_delay_ns": e.delay * 1e9, "mean_diff_mv": mean * 1e3,
         "energy_pj_per_bit": energy,
     }
@@ -255,9 +314,9 @@ def measure_lane(folder, bits_tx, codes, vdd, n_words, model_eye):
     return fig
 
 
-def plots(folder, t, v, e, bits, t_first, votes, upd_times, first, t_cmp):
-    """The eye at the sampler inputs over the compared bits, and the loop's phase from its
-    votes since release (PNG files in the run folder; `make plots` copies the typical ones)."""
+def plots(folder, t, v, e, bits, t_first, edges, t_cmp):
+    """The eye at the sampler inputs over the compared bits, and the recovered clock's phase
+    from release on (PNG files in the run folder; `make plots` copies the typical ones)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -274,13 +333,13 @@ def plots(folder, t, v, e, bits, t_first, votes, upd_times, first, t_cmp):
     fig.tight_layout()
     fig.savefig(os.path.join(folder, "lane_eye.png"))
     plt.close(fig)
-    kp = np.where(np.arange(votes.size - first) < GEAR_LEN, KP_ACQ, KP).astype(float)
-    traj = measure.vote_phase_pkpk(votes[first:], kp, KI / 256)
+    k = np.arange(edges.size)
+    phase = (edges - edges[0] - k * T_CK) / UI
     fig, ax = plt.subplots(figsize=(6, 3), dpi=100)
-    ax.step(np.arange(traj.phase.size), traj.phase, where="post", lw=0.8)
-    ax.axvline(N_ACQUIRE, color="C3", lw=0.8, ls="--", label="comparison starts")
-    ax.set_xlabel("update after release (1.25 ns each)")
-    ax.set_ylabel("phase from votes (UI)")
+    ax.plot((edges - edges[0]) * 1e9, phase - phase[-1], lw=0.8)
+    ax.axvline((t_cmp - edges[0]) * 1e9, color="C3", lw=0.8, ls="--", label="comparison starts")
+    ax.set_xlabel("time after release (ns)")
+    ax.set_ylabel("ck0 phase against the data (UI)")
     ax.legend(fontsize=8)
     ax.grid(True, lw=0.3)
     fig.tight_layout()
@@ -290,20 +349,18 @@ def plots(folder, t, v, e, bits, t_first, votes, upd_times, first, t_cmp):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--words", type=int, default=N_WORDS,
-                    help="words compared (127 in the bench; fewer in bring-up timing runs)")
+    ap.add_argument("--words", type=int, default=N_WORDS, help="words compared")
     ap.add_argument("--timing-bits", type=int, default=0,
-                    help="bring-up: simulate only this many bits after the driver starts, "
-                         "print the CPU seconds a bit, and stop (no figures)")
-    ap.add_argument("--codes", help="bring-up: take the codes from this firstcut.json of an "
-                                    "earlier run at the same corner instead of training again")
+                    help="simulate only this many bits after the driver starts, print the CPU "
+                         "seconds a bit, and stop")
+    ap.add_argument("--codes", help="take the codes from this firstcut.json of an earlier run "
+                                    "at the same corner instead of training again")
     args = ap.parse_args(argv)
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     folder, corner = env("SIGNOFF_DIR"), env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     os.makedirs(folder, exist_ok=True)
 
-    # 1. First-cut training at this corner (block runs).
     if args.codes:
         with open(args.codes) as f:
             codes = json.load(f)
@@ -313,11 +370,8 @@ def main(argv=None):
     print(f"band = {codes['dco_band']}")
     print(f"fine_start = {codes['dco_fine']}")
 
-    # 2. The logic for d_cosim.
     cosim = build_cosim(os.path.join(folder, "cosim"), codes["dco_fine"])
 
-    # 3. Stimulus and deck. The compared words end about T_RELEASE + N_ACQUIRE updates +
-    #    words x 625 ps; two more DCO periods cover the pipeline.
     t_stop = T_RELEASE + (N_ACQUIRE + 2) * 2 * T_CK + (args.words + 4) * T_CK
     if args.timing_bits:
         t_stop = T_DRIVER + args.timing_bits * UI
@@ -327,8 +381,7 @@ def main(argv=None):
     drv = os.path.join(folder, "driver.sp")
     channel.write_spice(chan)
     channel.write_driver(drv, bits_tx, T_DRIVER)
-    text = deck(corner, header, netlist, chan, drv, cosim, codes, t_stop)
-    cpu, wall, _ = run_deck(folder, text)
+    cpu, wall = run_deck(folder, deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop))
     v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
     raw.check_end(np.asarray(v["time"]), t_stop)
     sim_bits = t_stop / UI
@@ -338,7 +391,6 @@ def main(argv=None):
     if args.timing_bits:
         return
 
-    # 4. Figures.
     model_eye = (codes["eye_height_mv"], codes["eye_width_ui"])
     try:
         fig = measure_lane(folder, bits_tx, codes, vdd, args.words, model_eye)

@@ -557,47 +557,6 @@ def test_mean_differential():
 # Loop updates and phase
 
 
-def test_vote_phase_alternating_and_runs():
-    g = 0.006
-    alt = ms.vote_phase_pkpk([1, -1] * 20, kp_lsb=2)
-    assert alt.pkpk == pytest.approx(2 * g, rel=1e-9)
-    assert ms.vote_phase_pkpk([1, -1] * 20, kp_lsb=4).pkpk == pytest.approx(4 * g, rel=1e-9)
-    runs = ms.vote_phase_pkpk([1, 1, 1, -1, -1, -1] * 8, kp_lsb=2)
-    assert runs.pkpk == pytest.approx(6 * g, rel=1e-9)
-
-
-def test_vote_phase_sign_and_integrator():
-    up_first = ms.vote_phase_pkpk([1, 1, -1, -1], kp_lsb=2)
-    np.testing.assert_allclose(up_first.phase, [0, 0.012, 0.024, 0.012, 0], atol=1e-15)
-    dn_first = ms.vote_phase_pkpk([-1, -1, 1, 1], kp_lsb=2)
-    np.testing.assert_allclose(dn_first.phase, -up_first.phase, atol=1e-15)
-    # Ki = 1: integ 0, 1, 2, 1; codes 2, 3, 0, -1 (mean 1); phase 0, 1, 3, 2, 0 LSB-updates
-    with_ki = ms.vote_phase_pkpk([1, 1, -1, -1], kp_lsb=2, ki_lsb=1)
-    assert with_ki.pkpk == pytest.approx(3 * 0.006, rel=1e-9)
-
-
-def test_vote_phase_kp_per_update_and_span():
-    # the gear: Kp 8 then Kp 2; the same alternating votes swing 4x more in the first half
-    votes = [1, -1] * 8
-    geared = ms.vote_phase_pkpk(votes, kp_lsb=[8] * 8 + [2] * 8)
-    assert geared.pkpk == pytest.approx(8 * 0.006, rel=1e-9)
-    assert ms.vote_phase_pkpk(votes[8:], kp_lsb=2).pkpk == pytest.approx(2 * 0.006, rel=1e-9)
-    times = np.arange(10) * 1.25e-9
-    assert ms.update_span(times, 2, 3) == (2.5e-9, 6.25e-9)
-    with pytest.raises(ms.MeasurementError, match="not all in the run"):
-        ms.update_span(times, 5, 5)
-
-
-def test_vote_phase_drift_reported_apart():
-    steady = ms.vote_phase_pkpk([1] * 10, kp_lsb=2)
-    assert steady.pkpk == pytest.approx(0, abs=1e-15)
-    assert steady.drift == pytest.approx(10 * 2 * 0.006, rel=1e-9)
-    with pytest.raises(ms.MeasurementError):
-        ms.vote_phase_pkpk([1, 2, -1], kp_lsb=2)
-    with pytest.raises(ms.MeasurementError):
-        ms.vote_phase_pkpk([1], kp_lsb=2)
-
-
 def update_waves(votes, period=1.25e-9):
     """upd toggling every update and the vote levels, changing 50 ps after each toggle."""
     n = len(votes)
@@ -616,8 +575,6 @@ def test_update_votes_from_waveforms():
     got, times = ms.update_votes(t, upd, up, dn, VDD)
     np.testing.assert_array_equal(got, votes)
     np.testing.assert_allclose(times, toggles + 7.5e-12, atol=0.05e-12)
-    assert ms.update_index(times, times[3] + 1e-12) == 4
-    assert ms.update_index(times, times[0] - 1e-12) == 0
 
 
 def test_update_votes_raise():
@@ -628,7 +585,7 @@ def test_update_votes_raise():
         ms.update_votes(t, np.zeros_like(t), up, dn, VDD)
 
 
-def test_phase_from_fine_codes_and_sample_codes():
+def test_sample_codes():
     codes = [130, 128, 130, 126, 126, 128]
     t, upd, _, _, toggles = update_waves([1] * len(codes))
     change = np.concatenate([[0.0], toggles + 50e-12])
@@ -637,9 +594,6 @@ def test_phase_from_fine_codes_and_sample_codes():
     times = ms.update_times(t, upd, VDD)
     got = ms.sample_codes(t, nets, times + 600e-12, VDD)
     np.testing.assert_array_equal(got, codes)
-    tr = ms.phase_from_frequency(got)
-    # code - mean: 2, 0, 2, -2, -2, 0 -> phase 0, 2, 2, 4, 2, 0, 0 LSB-updates: pkpk 4 x 0.006
-    assert tr.pkpk == pytest.approx(4 * 0.006, rel=1e-9)
 
 
 def test_crossings_hysteresis_ignores_glitch():
@@ -649,3 +603,65 @@ def test_crossings_hysteresis_ignores_glitch():
     edges = ms.crossings(t, v, VDD / 2, 0.2 * VDD, "rising")
     assert edges.size == 1 and edges[0] == pytest.approx(0.4995e-9, abs=1e-12)
     assert math.isclose(ms.crossings(t, VDD - v, VDD / 2, 0.2 * VDD, "falling")[0], edges[0])
+
+
+# ---------------------------------------------------------------------------------------------
+# Recovered clock phase and loop latency
+
+T_CK = 8 * UI
+
+
+def test_clock_phase_swing_and_drift():
+    k = np.arange(200)
+    swing = 0.05 * UI * np.sin(2 * np.pi * k / 40)          # 0.1 UIpp about lock
+    edges = 1e-9 + k * T_CK + swing
+    ph = ms.clock_phase(edges, T_CK, UI)
+    assert ph.pkpk == pytest.approx(0.1, rel=0.15)   # the fit takes a little of the sine
+    assert abs(ph.drift) < 0.03
+    # a clock 0.1 % slow: its edges fall behind by 0.008 UI a period, 1.59 UI over the span
+    slow = ms.clock_phase(edges + k * 1e-3 * T_CK, T_CK, UI)
+    assert slow.drift - ph.drift == pytest.approx(199 * 8e-3, rel=1e-6)
+    assert slow.pkpk == pytest.approx(ph.pkpk, rel=1e-6)      # the trend is removed
+    fast = ms.clock_phase(edges - k * 1e-3 * T_CK, T_CK, UI)
+    assert fast.drift - ph.drift == pytest.approx(-199 * 8e-3, rel=1e-6)
+
+
+def test_clock_phase_raises_on_missing_edges():
+    edges = np.arange(20) * T_CK
+    with pytest.raises(ms.MeasurementError, match="edges missing"):
+        ms.clock_phase(np.delete(edges, 7), T_CK, UI)
+    with pytest.raises(ms.MeasurementError, match="at least 3"):
+        ms.clock_phase(edges[:2], T_CK, UI)
+
+
+def test_best_lag_finds_delay_both_ways():
+    rng = np.random.default_rng(3)
+    a = rng.integers(0, 2, 100)
+    assert ms.best_lag(a, np.concatenate([[0, 1, 1], a]), 5) == (3, 1.0)
+    assert ms.best_lag(a, a, 5)[0] == 0
+    lag, score = ms.best_lag(a, np.concatenate([[1], 1 - a]), 2)   # inverted: a poor match
+    assert score < 0.7
+    with pytest.raises(ms.MeasurementError, match="match equally"):
+        ms.best_lag(np.zeros(20, int), np.zeros(24, int), 3)
+    with pytest.raises(ms.MeasurementError, match="too short"):
+        ms.best_lag(a[:5], a[:5], 1)
+
+
+def test_pair_votes_parity_and_sign():
+    up = np.array([[1, 1, 0], [0, 0, 0], [0, 0, 0], [0, 0, 1], [1, 0, 0]])
+    dn = np.array([[0, 0, 0], [0, 1, 0], [1, 1, 1], [0, 0, 0], [0, 1, 1]])
+    # net per word: 2, -1, -3, 1, -1
+    np.testing.assert_array_equal(ms.pair_votes(up, dn, 0), [1, -1])
+    np.testing.assert_array_equal(ms.pair_votes(up, dn, 1), [-1, 0])
+    np.testing.assert_array_equal(ms.pair_votes(dn, up, 0), [-1, 1])
+    with pytest.raises(ms.MeasurementError):
+        ms.pair_votes(up, dn[:4], 0)
+    with pytest.raises(ms.MeasurementError):
+        ms.pair_votes(up, dn, 2)
+
+
+def test_first_change_after():
+    events = [5e-9, 1e-9, 3.2e-9]
+    got = ms.first_change_after(events, [0.9e-9, 3.0e-9, 6e-9], 0.5e-9)
+    assert got[0] == pytest.approx(1e-9) and got[1] == pytest.approx(3.2e-9)
+    assert np.isnan(got[2])

@@ -30,9 +30,17 @@ import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 
-SPICEINIT = ("set num_threads=1\n"
-             "set ng_nomodcheck\n"
-             "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+def osdi_path():
+    """The kit's BSIM-CMG OSDI model under $PDK_ROOT; raises when the kit is not there."""
+    root = os.environ.get("PDK_ROOT")
+    path = os.path.join(root, "asap7", "models", "osdi", "bsimcmg.osdi") if root else None
+    if not path or not os.path.isfile(path):
+        raise NgspiceError(f"the kit's OSDI model is missing (PDK_ROOT={root!r})")
+    return path
+
+
+def spiceinit():
+    return f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi_path()}\n"
 
 # A CTLE code is code[4:0] = {r1 r0 c2 c1 c0} (Lewvane architecture, section 2).
 CTLE_PINS = ("c0", "c1", "c2", "r0", "r1")
@@ -70,7 +78,7 @@ def run_ngspice(folder, name, deck):
     the log text. Raises NgspiceError on a non-zero exit or an error line in the log."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT)
+        f.write(spiceinit())
     with open(os.path.join(folder, name + ".sp"), "w") as f:
         f.write(deck)
     log_path = os.path.join(folder, name + ".log")

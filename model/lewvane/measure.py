@@ -10,8 +10,6 @@ Conventions of the lane (Lewvane architecture, sections 1 and 3; lane interfaces
 - The logic updates the loop at 800 MHz: upd toggles once an update; vote_up and vote_dn are
   levels that hold the update's vote (+1 up, -1 down, 0 neither). UP means the clock is late:
   the loop raises the DCO frequency and the clock's phase advances.
-- One fine LSB held for one update moves the clock's phase by 0.006 UI (architecture,
-  section 3: 8 x 0.6 MHz x 1.25 ns).
 """
 
 from typing import NamedTuple
@@ -436,20 +434,6 @@ def update_times(t, upd, vdd):
     return times
 
 
-def update_index(times, when):
-    """Number of updates made at or before time when (s): the index of the update under way."""
-    return int(np.searchsorted(np.asarray(times), when, side="right"))
-
-
-def update_span(times, start, count):
-    """Times (s) from update start to the end of update start + count - 1 (its next toggle)."""
-    times = np.asarray(times)
-    if start < 0 or count < 1 or start + count >= times.size:
-        raise MeasurementError(f"updates {start}..{start + count} are not all in the run "
-                               f"({times.size} toggles)")
-    return float(times[start]), float(times[start + count])
-
-
 def update_votes(t, upd, vote_up, vote_dn, vdd, delay=None):
     """Vote of each update, +1 (up), -1 (down) or 0, and the update times.
 
@@ -470,48 +454,94 @@ def update_votes(t, upd, vote_up, vote_dn, vdd, delay=None):
     return levels[:, 0].astype(int) - levels[:, 1].astype(int), times
 
 
-class Trajectory(NamedTuple):
-    pkpk: float          # UI: peak-to-peak of the phase over the span
-    drift: float         # UI: the phase's net move over the span before the mean is taken out
-    phase: np.ndarray    # UI: phase at the start of each update of the span and after the last
-
-
-def phase_from_frequency(codes, ui_per_lsb_update=0.006):
-    """Clock phase (UI, lead) from the fine-code offset held in each update.
-
-    phase[n+1] = phase[n] + g * (codes[n] - mean(codes)), g = ui_per_lsb_update. Taking out the
-    mean assumes lock over the span (no net frequency error): the trajectory is the dither
-    about lock; its drift is returned apart and a slip shows as drift, never as pkpk.
-    """
-    codes = np.asarray(codes, dtype=float)
-    if codes.size < 2:
-        raise MeasurementError("a phase trajectory needs at least 2 updates")
-    drift = ui_per_lsb_update * float(np.sum(codes))
-    phase = ui_per_lsb_update * np.concatenate([[0.0], np.cumsum(codes - codes.mean())])
-    return Trajectory(float(phase.max() - phase.min()), drift, phase)
-
-
-def vote_phase_pkpk(votes, kp_lsb, ki_lsb=0.0, ui_per_lsb_update=0.006):
-    """Phase trajectory of the loop from its votes (+1/0/-1 per update) over a span.
-
-    votes: the span's votes (e.g. update_votes(...)[0][start:start + n]); kp_lsb: Kp in fine
-    LSB, a number or one value per update (the acquisition gear changes it); ki_lsb: Ki in
-    fine LSB (1/16 in the plan); ui_per_lsb_update: phase moved by one LSB held one update.
-    The loop filter (Lewvane architecture, section 2) sets fine = integ + Kp*vote and then
-    integ += Ki*vote; the code offset from the start is Kp*vote[n] + Ki*sum(vote[:n]), and
-    the phase integrates it (phase_from_frequency). Returns Trajectory (pkpk in UI).
-    """
-    votes = np.asarray(votes)
-    if not np.all(np.isin(votes, (-1, 0, 1))):
-        raise MeasurementError("votes must be -1, 0 or +1")
-    kp = np.broadcast_to(np.asarray(kp_lsb, dtype=float), votes.shape)
-    if not np.all(kp > 0):
-        raise MeasurementError(f"Kp must be positive, got {kp_lsb}")
-    integ = ki_lsb * np.concatenate([[0], np.cumsum(votes)[:-1]])
-    return phase_from_frequency(kp * votes + integ, ui_per_lsb_update)
-
-
 def sample_codes(t, bit_nets, instants, vdd):
     """Integer codes of a bus (bit_nets LSB first, e.g. fine0..fine7) at each instant."""
     levels = sample_levels(t, bit_nets, instants, vdd).astype(np.int64)
     return levels @ (1 << np.arange(len(bit_nets)))
+
+
+# ---------------------------------------------------------------------------------------------
+# Recovered clock phase and loop latency
+
+
+class ClockPhase(NamedTuple):
+    pkpk: float          # UI: peak-to-peak of the phase with its linear trend removed
+    drift: float         # UI: the trend's move over the span; > 0 when the edges fall behind
+    phase: np.ndarray    # UI: each edge's phase with the trend removed
+
+
+def clock_phase(edges, period, ui):
+    """Phase of a recovered clock from its rising edge times over a span.
+
+    phase_k = (edges_k - edges_0 - k * period) / ui against the nominal period (the bench's
+    data rate); the least-squares line through phase_k is the drift (a frequency error, or a
+    slip when it reaches a UI), and what is left is the loop's phase swing. Raises on fewer than
+    three edges, or on edges that are not one nominal period apart within half a period (a
+    missed or doubled edge).
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3:
+        raise MeasurementError("a clock phase needs at least 3 edges")
+    if not (period > 0 and ui > 0):
+        raise MeasurementError("period and ui must be positive")
+    gaps = np.diff(edges)
+    bad = np.flatnonzero(np.abs(gaps - period) > 0.5 * period)
+    if bad.size:
+        raise MeasurementError(f"edge {bad[0] + 1} lies {gaps[bad[0]]:.4g} s after the one "
+                               f"before it, not one period ({period:.4g} s): edges missing")
+    k = np.arange(edges.size)
+    raw_phase = (edges - edges[0] - k * period) / ui
+    slope, icpt = np.polyfit(k, raw_phase, 1)
+    rest = raw_phase - (slope * k + icpt)
+    return ClockPhase(float(rest.max() - rest.min()), float(slope * (edges.size - 1)), rest)
+
+
+def best_lag(reference, delayed, max_lag):
+    """Lag L in 0..max_lag at which delayed[k + L] matches reference[k] on the most places.
+
+    reference, delayed: 1-D integer sequences in the same time order (delayed holds the same
+    symbols L places later). Returns (L, fraction of the compared places that match). Raises
+    when a lag leaves fewer than 8 places to compare, or on a tie between two lags (the
+    sequences do not fix the lag).
+    """
+    a = np.asarray(reference).ravel()
+    b = np.asarray(delayed).ravel()
+    if max_lag < 0 or min(a.size, b.size - max_lag) < 8:
+        raise MeasurementError(f"sequences of {a.size} and {b.size} symbols are too short for "
+                               f"lags up to {max_lag}")
+    scores = []
+    for lag in range(max_lag + 1):
+        n = min(a.size, b.size - lag)
+        scores.append(np.count_nonzero(a[:n] == b[lag:lag + n]) / n)
+    scores = np.asarray(scores)
+    order = np.argsort(scores)[::-1]
+    if scores.size > 1 and scores[order[0]] == scores[order[1]]:
+        raise MeasurementError(f"lags {order[0]} and {order[1]} match equally well "
+                               f"({scores[order[0]]:.3f})")
+    return int(order[0]), float(scores[order[0]])
+
+
+def pair_votes(up_words, dn_words, first):
+    """Votes of consecutive word pairs (first + 2q, first + 2q + 1), as the logic makes them:
+    +1 where the pair holds more UP than DN bits, -1 where fewer, 0 on a tie."""
+    up = np.asarray(up_words, dtype=int)
+    dn = np.asarray(dn_words, dtype=int)
+    if up.shape != dn.shape or up.ndim != 2:
+        raise MeasurementError("up and dn words must be 2-D arrays of one shape")
+    if first not in (0, 1):
+        raise MeasurementError("first must be 0 or 1")
+    n = (up.shape[0] - first) // 2
+    net = up.sum(axis=1) - dn.sum(axis=1)
+    pair = net[first:first + 2 * n:2] + net[first + 1:first + 2 * n:2]
+    return np.sign(pair).astype(int)
+
+
+def first_change_after(t_events, starts, window):
+    """For each start time, the earliest event time in [start, start + window); NaN if none."""
+    ev = np.sort(np.asarray(t_events, dtype=float))
+    out = np.full(len(starts), np.nan)
+    for i, s in enumerate(np.asarray(starts, dtype=float)):
+        j = np.searchsorted(ev, s, side="left")
+        if j < ev.size and ev[j] < s + window:
+            out[i] = ev[j]
+    return out
