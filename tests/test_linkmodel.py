@@ -49,6 +49,23 @@ def test_first_order_front_end_pulse():
     assert np.max(p) == pytest.approx(A * (1 - np.exp(-T / tau)), rel=0.01)
 
 
+def test_long_tail_is_kept_whole():
+    # H = 0.8 / (1 + j f / 20 GHz) + 0.2 / (1 + j f / f2), tau2 = 40 UI, sharp edges. At the
+    # peak (t = T) the cursor is A (0.8 (1 - x1) + 0.2 (1 - x2)) and the tail's samples sum to
+    # A (0.8 x1 + 0.2 x2), x = exp(-T / tau): worst eye 2 A (0.8 (1 - 2 x1) + 0.2 (1 - 2 x2)).
+    # A cut 56 UI after the peak drops 0.2 A x2^56 of it (about 8 % of the eye).
+    tau1, tau2 = 1 / (2 * np.pi * 20e9), 40 * T
+    f, _ = linkmodel.fft_grid()            # from DC: the slow pole lies below the first bin
+    h = 0.8 / (1 + 2j * np.pi * f * tau1) + 0.2 / (1 + 2j * np.pi * f * tau2)
+    t, p = linkmodel.pulse_response(f, h, flat_channel, edge=0.0)
+    assert len(p) == linkmodel.WINDOW_UI * linkmodel.SAMPLES_PER_UI
+    x1, x2 = np.exp(-T / tau1), np.exp(-T / tau2)
+    worst = 2 * A * (0.8 * (1 - 2 * x1) + 0.2 * (1 - 2 * x2))
+    e = linkmodel.eyes(p, linkmodel.lane_bits())
+    assert e["pd_height_mv"] == pytest.approx(1e3 * worst, rel=0.01)
+    assert 1e3 * (worst + 2 * 0.2 * A * x2 ** 56) > 1.06 * e["pd_height_mv"]
+
+
 def test_channel_delay_and_gain_carry_through():
     # S21 = 0.5 e^(-j 2 pi f 1 ns): the trapezoid at half height, 1 ns late.
     f = fft_band()

@@ -455,6 +455,47 @@ def test_peak_distortion_known_answer(taps):
     assert e.phase == pytest.approx(0.5, abs=1 / 64)
 
 
+def test_peak_distortion_counts_a_long_tail_in_full():
+    # main cursor 1, then 300 post-cursors 0.01 * 0.98^(k-1): sum|ISI| = 0.5 (1 - 0.98^300), so
+    # the worst eye is 2 (1 - 0.4988) = 1.0023; a cut 56 UI after the peak would read 1.33
+    tail = 0.01 * 0.98 ** np.arange(300)
+    p = triangle_pulse(np.concatenate([[1.0], tail]), 32)
+    e = ms.peak_distortion_eye(p, 32)
+    isi = 0.5 * (1 - 0.98 ** 300)
+    assert e.height == pytest.approx(2 * (1 - isi), rel=1e-9)
+    assert e.phase == pytest.approx(0.5, abs=1 / 32)
+    cut = ms.peak_distortion_eye(p[:(3 + 56) * 32], 32)
+    assert cut.height > 1.3
+
+
+def test_peak_distortion_through_a_limiter():
+    # an odd rising limiter maps the worst levels: height 2 L(c - sum|ISI|)
+    p = triangle_pulse(np.array(TAPS), 64)
+    limit = lambda v: 0.3 * np.tanh(np.asarray(v) / 0.3)
+    e = ms.peak_distortion_eye(p, 64, limiter=limit)
+    assert e.height == pytest.approx(2 * 0.3 * np.tanh(0.5 / 0.3), rel=1e-9)
+    assert e.width == pytest.approx(TAPS_WIDTH, abs=1.5 / 64)
+
+
+def test_pattern_eye_through_a_limiter():
+    # a pulse without ISI, levels +-1 limited to +-0.3 tanh(1/0.3): the eye is 2 x that
+    p = triangle_pulse(np.array([1.0]), 64)
+    limit = lambda v: 0.3 * np.tanh(np.asarray(v) / 0.3)
+    e = ms.pattern_eye_from_pulse(p, 64, PERIOD, limiter=limit)
+    assert e.height == pytest.approx(2 * 0.3 * np.tanh(1 / 0.3), rel=1e-9)
+    lin = ms.pattern_eye_from_pulse(p, 64, PERIOD)
+    assert lin.height == pytest.approx(2.0, rel=1e-9)
+
+
+def test_pulse_eyes_raise_on_a_non_finite_pulse():
+    p = triangle_pulse(np.array(TAPS), 32)
+    p[40] = np.nan
+    with pytest.raises(ms.MeasurementError):
+        ms.peak_distortion_eye(p, 32)
+    with pytest.raises(ms.MeasurementError):
+        ms.pattern_eye_from_pulse(p, 32, PERIOD)
+
+
 @pytest.mark.parametrize("taps", [TAPS, TAPS[::-1]])
 def test_pattern_eye_equals_peak_distortion_for_short_pulse(taps):
     # PRBS7 holds every pattern of 4 neighbouring bits, so its eye is the worst case

@@ -34,8 +34,7 @@ SAMPLES_PER_UI = 32        # the model's grid (Lewvane architecture, section 5)
 DRIVER_VPPD = 0.8          # V, open-circuit differential peak-to-peak (Lewvane specification, 3)
 EDGE = 20e-12              # s, the driver's linear edges (0 to 100 %)
 WINDOW_UI = 512            # FFT window
-PRE_UI = 8                 # kept before the pulse's peak
-POST_UI = 56               # kept after it (the window handed to the eyes: 64 UI < 127)
+PRE_UI = 8                 # the returned window starts this far before the pulse's peak
 N_LANE_BITS = 1016         # bits compared on the lane (8 PRBS7 periods)
 
 
@@ -80,9 +79,11 @@ def channel_on(f, sdd21, f_low):
 
 def pulse_response(freqs_ac, h_ac, sdd21=None, vppd=DRIVER_VPPD, edge=EDGE,
                    spu=SAMPLES_PER_UI, window_ui=WINDOW_UI):
-    """The pulse response at the sampler inputs, p(t) in V on a 1/spu UI grid, cut to PRE_UI
-    before its peak and POST_UI after it. Returns (t, p): t in s from the driver's bit start.
-    sdd21 defaults to the channel module's sdd21(freqs)."""
+    """The pulse response at the sampler inputs, p(t) in V on a 1/spu UI grid: the whole FFT
+    window, uncut (a long tail's ISI counts in full, design review L11), rotated to start
+    PRE_UI before the peak. Returns (t, p): t in s from the driver's bit start, so that the
+    last samples, past the window's wrap, carry times up to window_ui - PRE_UI UI after the
+    peak. sdd21 defaults to the channel module's sdd21(freqs)."""
     if sdd21 is None:
         from lewvane.channel import sdd21
     f, dt = fft_grid(window_ui, spu)
@@ -90,8 +91,7 @@ def pulse_response(freqs_ac, h_ac, sdd21=None, vppd=DRIVER_VPPD, edge=EDGE,
                 * front_end_on(f, freqs_ac, h_ac))
     p = np.fft.irfft(spectrum, window_ui * spu) / dt
     peak = int(np.argmax(p))
-    # cut around the peak, circularly: [peak - PRE_UI, peak + POST_UI)
-    idx = np.arange(peak - PRE_UI * spu, peak + POST_UI * spu)
+    idx = np.arange(peak - PRE_UI * spu, peak - PRE_UI * spu + len(p))
     return idx * dt, p[idx % len(p)]
 
 
@@ -108,12 +108,15 @@ def _figures(result, what):
     return float(h), float(w)
 
 
-def eyes(pulse, bits, spu=SAMPLES_PER_UI):
+def eyes(pulse, bits, spu=SAMPLES_PER_UI, limiter=None):
     """The pattern eye over bits (0/1 as sent) and the peak-distortion eye of a pulse response p
-    (V): heights in mV, widths in UI, at 0 V differential."""
+    (V): heights in mV, widths in UI, at 0 V differential. limiter: the front end's
+    large-signal limit applied after the linear sum (frontend_dc.Limiter), or None."""
     from lewvane import measure
-    h, w = _figures(measure.pattern_eye_from_pulse(pulse, spu, bits), "pattern eye")
-    hpd, wpd = _figures(measure.peak_distortion_eye(pulse, spu), "peak-distortion eye")
+    h, w = _figures(measure.pattern_eye_from_pulse(pulse, spu, bits, limiter=limiter),
+                    "pattern eye")
+    hpd, wpd = _figures(measure.peak_distortion_eye(pulse, spu, limiter=limiter),
+                        "peak-distortion eye")
     return {"height_mv": 1e3 * h, "width_ui": w, "pd_height_mv": 1e3 * hpd, "pd_width_ui": wpd}
 
 

@@ -296,32 +296,27 @@ def _eye_at(t, v, bits, ui, t_first, delay, grid):
                float(delay), phases, heights), is_open
 
 
-def pattern_eye_from_pulse(pulse, ui_samples, bits, periodic=True):
+def pattern_eye_from_pulse(pulse, ui_samples, bits, periodic=True, limiter=None):
     """Inner eye of the pattern bits made from a sampled pulse response (the model's eye).
 
     pulse: response to one bit of amplitude +a (one UI long, zero elsewhere), ui_samples
     samples a UI; the NRZ of levels +-a then gives v = sum_k s_k * pulse(t - k*UI), s = 2b - 1.
     periodic: the bits are one period of a repeating pattern (steady state, circular), else a
-    one-shot stream that starts from rest. The bit window starts centred on the pulse's peak
-    and is moved until the open run of phases sits at its centre, then folded as in eye(); height in the pulse's units, width in UI (circular run), delay = start
-    of the window in UI from the pulse's first sample.
+    one-shot stream that starts from rest. limiter: None (linear), or a function applied to
+    the whole waveform v (the front end's large-signal limit, frontend_dc.Limiter). The bit
+    window starts centred on the pulse's peak and is moved until the open run of phases sits
+    at its centre, then folded as in eye(); height in the pulse's units, width in UI
+    (circular run), delay = start of the window in UI from the pulse's first sample.
     """
+    from .statistical import pattern_wave
+
     p = np.asarray(pulse, dtype=float).ravel()
     bits = _check_bits(bits)
     m = int(ui_samples)
-    if m < 2 or p.size < m:
-        raise MeasurementError("the pulse needs at least one UI of at least 2 samples")
     n = bits.size
     length = n * m
-    drive = np.zeros(length)
-    drive[::m] = 2.0 * bits - 1.0                     # one impulse per bit, at its start
-    if periodic:
-        pp = np.zeros(((p.size + length - 1) // length) * length)
-        pp[:p.size] = p
-        pp = pp.reshape(-1, length).sum(axis=0)       # the pulse wrapped onto one period
-        wave = np.fft.irfft(np.fft.rfft(drive) * np.fft.rfft(pp), length)
-    else:
-        wave = np.convolve(drive, p)[:length]
+    wave = pattern_wave(p, m, bits, periodic, limiter)
+
     def fold_at(start):
         idx = start + np.arange(n)[:, None] * m + np.arange(m)[None, :]
         if periodic:
@@ -349,12 +344,16 @@ def pattern_eye_from_pulse(pulse, ui_samples, bits, periodic=True):
                start / m, phases, heights)
 
 
-def peak_distortion_eye(pulse, samples_per_ui):
-    """Worst-case (peak-distortion) eye of a sampled pulse response.
+def peak_distortion_eye(pulse, samples_per_ui, limiter=None):
+    """Worst-case (peak-distortion) eye of a sampled pulse response, over the whole pulse.
 
     For each phase j of the UI centred on the pulse's peak, the cursor is c = pulse[i0 + j] and
-    the inter-symbol terms are pulse[i0 + j + k*M] for k != 0; the worst one is c - sum|ISI|
-    and the worst zero -(c - sum|ISI|), so height(j) = 2 (c - sum|ISI|) in the pulse's units.
+    the inter-symbol terms are pulse[i0 + j + k*M] for every k != 0 of the pulse (no cut: the
+    whole window handed in, so a long tail counts in full); the worst one is c - sum|ISI| and
+    the worst zero -(c - sum|ISI|), so height(j) = 2 (c - sum|ISI|) in the pulse's units.
+    limiter: None (linear), or an odd, rising function applied after the pulse's sum (the
+    front end's large-signal limit); the worst levels then map through it, so
+    height(j) = 2 limiter(c - sum|ISI|).
     Width = the longest (linear) run of phases with height > 0, in UI; a run does not wrap,
     since past the window's ends the cursor would be another bit.
     """
@@ -362,14 +361,17 @@ def peak_distortion_eye(pulse, samples_per_ui):
     m = int(samples_per_ui)
     if m < 2 or p.size < m:
         raise MeasurementError("the pulse needs at least one UI of at least 2 samples")
+    if not np.all(np.isfinite(p)):
+        raise MeasurementError("the pulse holds a non-finite sample")
     i0 = int(np.argmax(p)) - m // 2                   # phase 0 of the window
-    heights = np.empty(m)
+    worst = np.empty(m)
     for j in range(m):
         i = i0 + j
         cursor = p[i] if 0 <= i < p.size else 0.0
         same_phase = p[i % m::m]                      # cursor and every ISI term of phase j
         isi = np.abs(same_phase).sum() - abs(cursor)
-        heights[j] = 2.0 * (cursor - isi)
+        worst[j] = cursor - isi
+    heights = 2.0 * (worst if limiter is None else np.asarray(limiter(worst), dtype=float))
     j = _best_phase(heights)
     phases = np.arange(m) / m
     return Eye(float(heights[j]), _longest_run(heights > 0, False)[1] / m, float(phases[j]),

@@ -1,0 +1,217 @@
+"""Statistical eye and bathtub at the sampler inputs (model estimate).
+
+The pattern's waveform at the sampler inputs is the sum of pulse responses over the lane's
+PRBS7 bits, v(t) = L(sum_k s_k p(t - k T)), s_k = 2 b_k - 1, with L the front end's large-signal
+limit (or none). A decision on bit k at phase phi of its window and threshold y sees
+
+    v(t_k + phi + tau) + n,       tau ~ N(0, sigma_t),   n ~ N(0, sigma_v),
+
+random jitter tau of the sampling instant against the data and random noise n at the sampler
+inputs, independent and Gaussian. Bit k is wrong with probability
+
+    P_k(phi, y) = E_tau[ Q(s_k (v(t_k + phi + tau) - y) / sigma_v) ],
+
+and the bit error ratio is the mean of P_k over the pattern's bits: the pattern's own ISI
+distribution, convolved with the noise (the Q function) and with the jitter (a Gaussian
+kernel over phase). The input jitter (1 ps rms) and the DCO's (0.5 ps rms) are both taken at
+the sampling instant, sigma_t = sqrt(0.5^2 + 1^2) = 1.12 ps; the noise at the sampler inputs is
+an assumed 1 mV rms (no noise run of the front end and sampler yet). A rate from this module
+is an estimate of the model, with the noise and jitter it names in its result.
+
+The bathtub is the error ratio against phase at threshold 0 V; its width at 1e-12 is the span
+of phase where the ratio stays at or below it. The eye's contour at a ratio gives, at each
+phase, the span of thresholds where the ratio stays at or below it.
+"""
+
+from typing import NamedTuple
+
+import numpy as np
+from scipy.special import erfc
+
+from .measure import MeasurementError, _check_bits, _longest_run
+
+UI = 78.125e-12
+RJ_DCO_S = 0.5e-12           # s rms, the DCO's random jitter (stated)
+RJ_INPUT_S = 1.0e-12         # s rms, the input's random jitter (stated)
+RJ_S = float(np.hypot(RJ_DCO_S, RJ_INPUT_S))
+NOISE_V = 1.0e-3             # V rms at the sampler inputs, differential (assumed)
+TARGET_BER = 1e-12
+UPSAMPLE = 4                 # the statistical eye's phase grid: 4 x the pulse's
+
+
+def _q(x):
+    return 0.5 * erfc(x / np.sqrt(2.0))
+
+
+def pattern_wave(pulse, ui_samples, bits, periodic=True, limiter=None):
+    """The waveform of the bits (0/1) made from a sampled pulse response, one sample a
+    1/ui_samples UI, bit k starting at sample k * ui_samples: v = L(sum_k s_k pulse(t - kT)).
+    periodic: the bits are one period of a repeating pattern (the pulse wrapped onto it), else
+    a stream from rest. limiter: None or a function applied to the whole sum."""
+    p = np.asarray(pulse, dtype=float).ravel()
+    bits = _check_bits(bits)
+    m = int(ui_samples)
+    if m < 2 or p.size < m:
+        raise MeasurementError("the pulse needs at least one UI of at least 2 samples")
+    if not np.all(np.isfinite(p)):
+        raise MeasurementError("the pulse holds a non-finite sample")
+    length = bits.size * m
+    drive = np.zeros(length)
+    drive[::m] = 2.0 * bits - 1.0                     # one impulse per bit, at its start
+    if periodic:
+        wrapped = np.zeros(((p.size + length - 1) // length) * length)
+        wrapped[:p.size] = p
+        wrapped = wrapped.reshape(-1, length).sum(axis=0)
+        wave = np.fft.irfft(np.fft.rfft(drive) * np.fft.rfft(wrapped), length)
+    else:
+        wave = np.convolve(drive, p)[:length]
+    if limiter is not None:
+        wave = np.asarray(limiter(wave), dtype=float)
+    return wave
+
+
+class StatEye(NamedTuple):
+    phases: np.ndarray     # UI, phase in the bit window (its grid)
+    levels: np.ndarray     # V, decision thresholds
+    ber: np.ndarray        # error ratio, levels x phases
+    delay: float           # UI, the window's start from the pulse's first sample
+    noise_v: float         # V rms, the noise assumed at the sampler inputs
+    jitter_s: float        # s rms, the random jitter assumed at the sampling instant
+    bits: int              # bits of the pattern whose ISI enters
+
+
+def statistical_eye(pulse, ui_samples, bits, noise_v=NOISE_V, jitter_s=RJ_S, levels=None,
+                    limiter=None, upsample=UPSAMPLE, ui=UI):
+    """Error ratio over phase and threshold for the pattern bits (one period, periodic).
+
+    pulse: pulse response (V) at ui_samples samples a UI, as for the pattern eye; the window
+    is the pattern eye's (measure.pattern_eye_from_pulse, same limiter), its phase grid refined
+    upsample times by linear interpolation of the pulse. levels: thresholds (V), by default
+    201 across +-1.2 times the wave's largest magnitude. Returns StatEye.
+    """
+    from .measure import pattern_eye_from_pulse
+
+    if not (np.isfinite(noise_v) and noise_v > 0):
+        raise MeasurementError(f"noise must be a positive rms voltage, got {noise_v}")
+    if not (np.isfinite(jitter_s) and jitter_s >= 0):
+        raise MeasurementError(f"jitter must be a non-negative rms time, got {jitter_s}")
+    if int(upsample) != upsample or upsample < 1:
+        raise MeasurementError(f"upsample must be a positive integer, got {upsample}")
+    bits = _check_bits(bits)
+    m = int(ui_samples)
+    window = pattern_eye_from_pulse(pulse, m, bits, limiter=limiter)
+    p = np.asarray(pulse, dtype=float).ravel()
+    fine = m * int(upsample)
+    x = np.arange(p.size * int(upsample)) / upsample
+    p_fine = np.interp(x, np.arange(p.size), p)
+    wave = pattern_wave(p_fine, fine, bits, True, limiter)
+    if levels is None:
+        reach = 1.2 * float(np.max(np.abs(wave)))
+        levels = np.linspace(-reach, reach, 201)
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 1 or not np.all(np.isfinite(levels)):
+        raise MeasurementError("levels must be a non-empty 1-D array of finite thresholds")
+
+    # jitter kernel over the fine phase grid
+    step = ui / fine
+    reach_k = int(np.ceil(7.5 * jitter_s / step))
+    offsets = np.arange(-reach_k, reach_k + 1)
+    kernel = (np.exp(-0.5 * (offsets * step / jitter_s) ** 2) if jitter_s > 0
+              else np.ones(1))
+    kernel /= kernel.sum()
+
+    # error of each bit at each phase and threshold, then the jitter and the mean over bits
+    start = int(round(window.delay * upsample))
+    n = bits.size
+    idx = start + np.arange(n)[:, None] * fine + np.arange(-reach_k, fine + reach_k)[None, :]
+    v = wave[idx % wave.size]
+    sign = (2.0 * bits - 1.0)[:, None]
+    ber = np.stack([np.convolve(_q(sign * (v - y) / noise_v).mean(axis=0), kernel, "valid")
+                    for y in levels])
+    return StatEye(np.arange(fine) / fine, levels, ber, window.delay, float(noise_v),
+                   float(jitter_s), int(n))
+
+
+class Bathtub(NamedTuple):
+    phases: np.ndarray     # UI
+    ber: np.ndarray        # error ratio at each phase, threshold `level`
+    width_ui: float        # longest run of phase with ber <= target
+    target: float
+    level: float           # V, the threshold
+    noise_v: float
+    jitter_s: float
+
+
+def bathtub(stat_eye, target=TARGET_BER, level=0.0):
+    """The bathtub at threshold level (V, 0 by default): the error ratio against phase and the
+    width in UI of the longest run of phases where it is at most target (no wrap: past the
+    window's ends lies another bit)."""
+    if not 0 < target < 0.5:
+        raise MeasurementError(f"target error ratio must lie in (0, 0.5), got {target}")
+    levels = stat_eye.levels
+    if not levels[0] <= level <= levels[-1]:
+        raise MeasurementError(f"threshold {level} V lies outside the eye's levels")
+    ber = np.array([np.interp(level, levels, stat_eye.ber[:, j])
+                    for j in range(stat_eye.phases.size)])
+    width = _longest_run(ber <= target, False)[1] / stat_eye.phases.size
+    return Bathtub(stat_eye.phases, ber, float(width), float(target), float(level),
+                   stat_eye.noise_v, stat_eye.jitter_s)
+
+
+def eye_opening(stat_eye, target=TARGET_BER):
+    """(height in V, width in UI) of the eye's contour at the target error ratio: the height is
+    the greatest span of thresholds at one phase where the ratio stays at or below target, the
+    width that of the bathtub at 0 V."""
+    if not 0 < target < 0.5:
+        raise MeasurementError(f"target error ratio must lie in (0, 0.5), got {target}")
+    spacing = np.diff(stat_eye.levels)
+    if spacing.size == 0 or np.any(spacing <= 0):
+        raise MeasurementError("the eye's levels must rise")
+    height = 0.0
+    for j in range(stat_eye.phases.size):
+        run = _longest_run(stat_eye.ber[:, j] <= target, False)[1]
+        height = max(height, run * float(np.mean(spacing)))
+    return height, bathtub(stat_eye, target).width_ui
+
+
+def contour(stat_eye, target=TARGET_BER):
+    """The eye's contour at the target ratio: (phases, top, bottom), top and bottom in V the
+    extreme thresholds of the open span around 0 V at each phase (nan where 0 V is closed)."""
+    top = np.full(stat_eye.phases.size, np.nan)
+    bottom = np.full(stat_eye.phases.size, np.nan)
+    zero = int(np.argmin(np.abs(stat_eye.levels)))
+    for j in range(stat_eye.phases.size):
+        ok = stat_eye.ber[:, j] <= target
+        if not ok[zero]:
+            continue
+        hi = zero
+        while hi + 1 < ok.size and ok[hi + 1]:
+            hi += 1
+        lo = zero
+        while lo > 0 and ok[lo - 1]:
+            lo -= 1
+        top[j], bottom[j] = stat_eye.levels[hi], stat_eye.levels[lo]
+    return stat_eye.phases, top, bottom
+
+
+def plot_bathtub(tub, path):
+    """Write a small PNG of the bathtub (error ratio against phase, log scale) to path."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    ber = np.clip(tub.ber, 1e-30, 1.0)
+    fig, ax = plt.subplots(figsize=(4.0, 3.0), dpi=100)
+    ax.semilogy(tub.phases, ber, color="tab:blue")
+    ax.axhline(tub.target, color="tab:red", linewidth=0.8)
+    ax.set_ylim(1e-18, 1.0)
+    ax.set_xlim(0.0, 1.0)
+    ax.set_xlabel("phase in the bit window (UI)")
+    ax.set_ylabel("bit error ratio (model)")
+    ax.set_title(f"width {tub.width_ui:.3f} UI at {tub.target:.0e}; "
+                 f"RJ {tub.jitter_s * 1e12:.2f} ps, noise {tub.noise_v * 1e3:.1f} mV rms",
+                 fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    return path
