@@ -9,7 +9,7 @@ F0 = 1.6e9
 
 
 def eyes(*pairs):
-    return {c: {"width_ui": w, "height_mv": h} for c, (w, h) in enumerate(pairs)}
+    return {c: {"width_ui": w, "edge_height_mv": h} for c, (w, h) in enumerate(pairs)}
 
 
 def test_code_picker_widest_in_both_orders():
@@ -17,9 +17,16 @@ def test_code_picker_widest_in_both_orders():
     assert firstcut.pick_ctle_code(eyes((0.70, 80), (0.50, 100))) == 0
 
 
-def test_code_picker_tie_in_width_goes_to_taller_in_both_orders():
+def test_code_picker_tie_in_width_goes_to_more_edge_margin_in_both_orders():
     assert firstcut.pick_ctle_code(eyes((0.60, 90), (0.60, 120))) == 1
     assert firstcut.pick_ctle_code(eyes((0.60, 120), (0.60, 90))) == 0
+
+
+def test_code_picker_tie_ignores_the_peak_height():
+    # the taller peak (a high-gain code) loses to the code with more height at the window edge
+    scored = {0: {"width_ui": 0.6, "height_mv": 900, "edge_height_mv": 300},
+              1: {"width_ui": 0.6, "height_mv": 700, "edge_height_mv": 320}}
+    assert firstcut.pick_ctle_code(scored) == 1
 
 
 def test_code_picker_full_tie_goes_to_lower_code():
@@ -31,6 +38,28 @@ def test_code_picker_garbled_raises():
         firstcut.pick_ctle_code({})
     with pytest.raises(ValueError):
         firstcut.pick_ctle_code(eyes((float("nan"), 90), (0.5, 90)))
+    with pytest.raises(ValueError):
+        firstcut.pick_ctle_code(eyes((0.5, float("nan")), (0.5, 90)))
+    with pytest.raises(KeyError):
+        firstcut.pick_ctle_code({0: {"width_ui": 0.5, "height_mv": 90}})
+
+
+def test_score_ctle_on_the_limited_model():
+    # two codes of one resistor code, flat front ends of gain 0.5 and 2: the linear model gives
+    # 400 and 1600 mV, the limited one 2 L(0.2) and 2 L(0.8), the same widths
+    from lewvane import frontend_dc, linkmodel
+    f, _ = linkmodel.fft_grid()
+    f = f[1:]
+    resp = {0: np.full(f.shape, 0.5, complex), 1: np.full(f.shape, 2.0, complex)}
+    flat = lambda ff: np.ones_like(ff, complex)
+    lim = frontend_dc.Limiter(0.385, 3.5, 1.0, 0.0)
+    bits = linkmodel.lane_bits()
+    lin, _ = firstcut.score_ctle(f, resp, bits, flat)
+    limited, _ = firstcut.score_ctle(f, resp, bits, flat, {r: lim for r in range(4)})
+    assert lin[1]["height_mv"] == pytest.approx(1600, rel=0.02)
+    assert limited[1]["height_mv"] == pytest.approx(2e3 * lim(0.8), rel=0.02)
+    assert limited[0]["height_mv"] == pytest.approx(2e3 * lim(0.2), rel=0.02)
+    assert limited[1]["width_ui"] == lin[1]["width_ui"]
 
 
 def falling_table(f_band0=2.2e9, step=0.97):

@@ -4,8 +4,10 @@ A stand-in for the logic's training on the model, so that the lane bench can set
 it builds the whole transistor deck.
 
 CTLE: every code c of 32 is scored by the pattern eye of its pulse response over the lane's PRBS7
-bits (link model); the code with the widest eye wins, a tie in width going to the taller eye, a
-tie in both to the lower code.
+bits (link model, through the front end's large-signal limit where it is given); the code with
+the widest eye wins, a tie in width going to the eye with the most voltage margin (the taller
+eye at the sampling window's worse edge, +-0.17 UI from its best phase), a tie in both to the
+lower code.
 
 DCO (Lewvane architecture, section 3; design review R6): f(band) at mid fine (128), found by a
 search over the 32 bands (the two ends, then rounds of two runs side by side, each round cutting
@@ -42,15 +44,16 @@ DCO_WORKERS = 2        # DCO transients side by side: with the CTLE's AC run, at
 
 
 def pick_ctle_code(eye_by_code):
-    """The code with the widest pattern eye; ties in width to the taller, then the lower code.
-    eye_by_code: {code: {"width_ui": .., "height_mv": ..}}."""
+    """The code with the widest pattern eye; ties in width to the most voltage margin (the
+    taller eye at the window's worse edge, design review L12), then to the lower code.
+    eye_by_code: {code: {"width_ui": .., "edge_height_mv": ..}}."""
     if not eye_by_code:
         raise ValueError("no CTLE codes scored")
     for code, e in eye_by_code.items():
-        if not (np.isfinite(e["width_ui"]) and np.isfinite(e["height_mv"])):
+        if not (np.isfinite(e["width_ui"]) and np.isfinite(e["edge_height_mv"])):
             raise ValueError(f"CTLE code {code}: eye not finite")
     return max(sorted(eye_by_code),
-               key=lambda c: (eye_by_code[c]["width_ui"], eye_by_code[c]["height_mv"], -c))
+               key=lambda c: (eye_by_code[c]["width_ui"], eye_by_code[c]["edge_height_mv"], -c))
 
 
 def pick_band(freq_by_band, target=F_TARGET, n_bands=N_BANDS):
@@ -153,13 +156,18 @@ def bisect_fine(freq_at, target=F_TARGET, nbits=blocks.FINE_BITS, per_round=1, m
     return lo, measured[lo], trials
 
 
-def score_ctle(freqs, resp, bits, sdd21=None):
-    """Pulse response and eyes per CTLE code: {code: eyes dict}, {code: (t, p)}."""
+def score_ctle(freqs, resp, bits, sdd21=None, limiters=None):
+    """Pulse response and eyes per CTLE code: {code: eyes dict}, {code: (t, p)}. limiters:
+    {resistor code: frontend_dc.Limiter} from the front end's DC sweep at the corner, applied
+    after each code's linear sum; None scores the linear model."""
+    from lewvane.frontend_dc import limiter_for
+
     eyes, pulses = {}, {}
     for code in sorted(resp):
         t, p = linkmodel.pulse_response(freqs, resp[code], sdd21)
         pulses[code] = (t, p)
-        eyes[code] = linkmodel.eyes(p, bits)
+        limit = None if limiters is None else limiter_for(code, limiters)
+        eyes[code] = linkmodel.eyes(p, bits, limiter=limit)
     return eyes, pulses
 
 

@@ -110,14 +110,16 @@ def _figures(result, what):
 
 def eyes(pulse, bits, spu=SAMPLES_PER_UI, limiter=None):
     """The pattern eye over bits (0/1 as sent) and the peak-distortion eye of a pulse response p
-    (V): heights in mV, widths in UI, at 0 V differential. limiter: the front end's
-    large-signal limit applied after the linear sum (frontend_dc.Limiter), or None."""
-    from lewvane import measure
-    h, w = _figures(measure.pattern_eye_from_pulse(pulse, spu, bits, limiter=limiter),
-                    "pattern eye")
+    (V): heights in mV, widths in UI, at 0 V differential, and the pattern eye's height at the
+    sampling window's worse edge (budget.edge_height). limiter: the front end's large-signal
+    limit applied after the linear sum (frontend_dc.Limiter), or None."""
+    from lewvane import budget, measure
+    pattern = measure.pattern_eye_from_pulse(pulse, spu, bits, limiter=limiter)
+    h, w = _figures(pattern, "pattern eye")
     hpd, wpd = _figures(measure.peak_distortion_eye(pulse, spu, limiter=limiter),
                         "peak-distortion eye")
-    return {"height_mv": 1e3 * h, "width_ui": w, "pd_height_mv": 1e3 * hpd, "pd_width_ui": wpd}
+    return {"height_mv": 1e3 * h, "width_ui": w, "pd_height_mv": 1e3 * hpd, "pd_width_ui": wpd,
+            "edge_height_mv": 1e3 * budget.edge_height(pattern)}
 
 
 def lane_bits(n=N_LANE_BITS):
