@@ -121,7 +121,7 @@ def statistical_eye(pulse, ui_samples, bits, noise_v=NOISE_V, jitter_s=RJ_S, lev
     kernel /= kernel.sum()
 
     # error of each bit at each phase and threshold, then the jitter and the mean over bits
-    start = int(round(window.delay * upsample))
+    start = int(round(window.delay * fine))
     n = bits.size
     idx = start + np.arange(n)[:, None] * fine + np.arange(-reach_k, fine + reach_k)[None, :]
     v = wave[idx % wave.size]
