@@ -9,35 +9,63 @@ from lewvane.measure import Eye
 UI_PS = 78.125
 
 
-def triangle_eye(peak_v, left_ui=0.5, right_ui=0.5, grid=64):
-    """An eye peaking at phase 0.5, falling linearly to zero left_ui before and right_ui after."""
+def shaped_eye(peak_v, left_power=1.0, right_power=1.0, grid=64, centre=0.5):
+    """An eye open from centre - 0.5 to centre + 0.5 UI (zero at both ends), peaking at the
+    centre, each side falling as (1 - |x| / 0.5)^power."""
     phases = np.arange(grid) / grid
-    x = phases - 0.5
-    heights = peak_v * np.where(x < 0, 1 + x / left_ui, 1 - x / right_ui)
-    return Eye(peak_v, 0.0, 0.5, 0.0, phases, heights)
+    x = (phases - centre + 0.5) % 1.0 - 0.5
+    power = np.where(x < 0, left_power, right_power)
+    heights = peak_v * (1 - np.abs(x) / 0.5) ** power
+    return Eye(peak_v, 0.0, centre, 0.0, phases, heights)
 
 
 def test_voltage_budget_known_answer():
     # 200 mV peak, 0.66 of it at +-0.17 UI: 132 mV, 66 mV a sampler; need 20 + 3 hypot(4, 8.4)
-    v = budget.voltage_budget(triangle_eye(0.2), sampler_sigma_mv=4, frontend_sigma_mv=8.4)
+    v = budget.voltage_budget(shaped_eye(0.2), sampler_sigma_mv=4, frontend_sigma_mv=8.4)
     assert v.peak_mv == pytest.approx(200)
+    assert v.lock_ui == pytest.approx(0.5, abs=1e-9)
     assert v.edge_mv == pytest.approx(132)
     assert v.half_edge_mv == pytest.approx(66)
     assert v.need_mv == pytest.approx(20 + 3 * np.hypot(4, 8.4))      # 47.9 mV (S1)
     assert v.margin_mv == pytest.approx(66 - 20 - 3 * np.hypot(4, 8.4))
     # the row's 20 mV and the plan's 6 mV limit: 38 mV (design review R4)
-    assert budget.voltage_budget(triangle_eye(0.2), 6, 0).need_mv == pytest.approx(38)
+    assert budget.voltage_budget(shaped_eye(0.2), 6, 0).need_mv == pytest.approx(38)
 
 
 def test_voltage_budget_takes_the_worse_edge_in_both_orders():
-    # falls over 0.34 UI on one side (0.5 of peak at 0.17 UI), over 0.5 UI on the other (0.66)
-    for left, right in ((0.34, 0.5), (0.5, 0.34)):
-        v = budget.voltage_budget(triangle_eye(0.2, left, right), 4, 0)
-        assert v.edge_mv == pytest.approx(100)
+    # one side falls as (1 - |x|/0.5)^2: 0.66^2 of the peak at 0.17 UI, the other 0.66
+    for left, right in ((2.0, 1.0), (1.0, 2.0)):
+        v = budget.voltage_budget(shaped_eye(0.2, left, right), 4, 0)
+        assert v.edge_mv == pytest.approx(200 * 0.66 ** 2, rel=1e-3)
+
+
+def test_window_is_centred_on_the_open_run_not_the_tallest_phase():
+    # an eye open over 0.1..0.9 UI whose tallest phase is 0.25: the loop centres the data
+    # samplers at 0.5, so the window's edges are 0.33 and 0.67
+    phases = np.arange(64) / 64
+    heights = np.interp(phases, [0.0, 0.1, 0.25, 0.5, 0.9, 1.0], [-0.1, 0.0, 0.3, 0.2, 0.0, -0.1])
+    eye = Eye(0.3, 0.8, 0.25, 0.0, phases, heights)
+    v = budget.voltage_budget(eye, 4, 0)
+    assert v.lock_ui == pytest.approx(0.5, abs=1 / 64)
+    assert v.peak_mv == pytest.approx(300)
+    expect = min(np.interp(0.33, [0.25, 0.5], [0.3, 0.2]), np.interp(0.67, [0.5, 0.9], [0.2, 0]))
+    assert v.edge_mv == pytest.approx(1e3 * expect, rel=0.03)
+
+
+def test_eye_wrapping_the_window_edge():
+    # the same eye with its open run across phase 0: the lock phase wraps, the edge holds
+    for centre in (3 / 64, 61 / 64):
+        v = budget.voltage_budget(shaped_eye(0.2, centre=centre), 4, 0)
+        assert v.lock_ui == pytest.approx(centre, abs=1e-9)
+        assert v.edge_mv == pytest.approx(132)
+    # open at every phase: opposite the lowest phase
+    eye = shaped_eye(0.2, centre=3 / 64)
+    eye = eye._replace(heights=eye.heights + 0.01)
+    assert budget.lock_phase(eye) == pytest.approx(3 / 64, abs=1e-9)
 
 
 def test_voltage_budget_rejects_bad_input():
-    eye = triangle_eye(0.2)
+    eye = shaped_eye(0.2)
     with pytest.raises(budget.BudgetError):
         budget.voltage_budget(eye, -1, 0)
     with pytest.raises(budget.BudgetError):
@@ -47,6 +75,8 @@ def test_voltage_budget_rejects_bad_input():
         budget.voltage_budget(bad, 4, 0)
     with pytest.raises(budget.BudgetError):
         budget.voltage_budget(eye._replace(heights=eye.heights[:10]), 4, 0)
+    with pytest.raises(budget.BudgetError):
+        budget.voltage_budget(eye._replace(heights=-np.abs(eye.heights) - 0.01), 4, 0)
 
 
 def plan_timing(**change):

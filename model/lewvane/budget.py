@@ -1,9 +1,12 @@
 """Voltage and timing budgets of the lane at the sampler (Lewvane architecture, section 3).
 
-Voltage, at the edges of the sampling window. The loop holds the sampling phase within
-+-0.17 UI of the eye's best phase (phase error, half the dither, aperture), so the eye is read
-there: the half-eye at the window's edge is h_edge / 2, h_edge the smaller of the pattern eye's
-heights at best phase - 0.17 UI and + 0.17 UI. Each sampler needs
+Voltage, at the edges of the sampling window. The bang-bang loop puts the edge samplers on
+the mean crossing, so the data samplers sit half a UI away, at the centre of the eye's open
+run of phases (not at its tallest phase: the model's eye at the project's channel is far from
+symmetric in phase). The loop holds the sampling phase within +-0.17 UI of that centre (phase
+error, half the dither, aperture), so the eye is read there: the half-eye at the window's edge
+is h_edge / 2, h_edge the smaller of the pattern eye's heights at centre - 0.17 UI and
++ 0.17 UI. Each sampler needs
 
     v_need = v_sens + 3 sqrt(sigma_sampler^2 + sigma_frontend^2)
 
@@ -38,6 +41,8 @@ from typing import NamedTuple
 
 import numpy as np
 from scipy.special import erfcinv
+
+from .measure import _longest_run
 
 UI_S = 78.125e-12
 UPDATE_S = 1.25e-9           # the loop's update period (800 MHz)
@@ -77,14 +82,36 @@ def height_at(eye, phase_ui):
     return float(np.interp(phase_ui % 1.0, phases, heights, period=1.0))
 
 
+def lock_phase(eye):
+    """The data samplers' phase under the bang-bang loop (UI): the centre of the longest
+    circular run of phases with positive height (half a UI from the lowest phase when every
+    phase is open). The model's eye is symmetric about 0 V, so that run is its open run at
+    0 V. Raises on a closed eye."""
+    heights = np.asarray(eye.heights, dtype=float)
+    if not np.all(np.isfinite(heights)):
+        raise BudgetError("eye: a height is not finite")
+    start, length = _longest_run(heights > 0, True)
+    if length == 0:
+        raise BudgetError("eye is closed: no phase for the loop to lock to")
+    if length == heights.size:                       # open at every phase: opposite the lowest
+        return (int(np.argmin(heights)) / heights.size + 0.5) % 1.0
+    return ((start + (length - 1) / 2) / heights.size) % 1.0
+
+
 def edge_height(eye, window_ui=WINDOW_UI):
-    """The smaller of the eye's heights at best phase -window_ui and +window_ui (its units)."""
+    """The smaller of the eye's heights at lock phase -window_ui and +window_ui (its units);
+    a closed eye gives its greatest height, which is not positive."""
     _check("window", window_ui)
-    return min(height_at(eye, eye.phase - window_ui), height_at(eye, eye.phase + window_ui))
+    if not np.max(np.asarray(eye.heights, dtype=float)) > 0:
+        return height_at(eye, eye.phase)
+    centre = lock_phase(eye)
+    return min(height_at(eye, centre - window_ui), height_at(eye, centre + window_ui))
 
 
 class VoltageBudget(NamedTuple):
-    peak_mv: float           # eye height at the best phase, mVppd
+    peak_mv: float           # eye height at the tallest phase, mVppd
+    centre_mv: float         # eye height at the lock phase, mVppd
+    lock_ui: float           # the lock phase in the eye's window
     edge_mv: float           # eye height at the window's worse edge, mVppd
     half_edge_mv: float      # what one sampler sees there, mV differential
     sensitivity_mv: float
@@ -103,11 +130,12 @@ def voltage_budget(eye, sampler_sigma_mv, frontend_sigma_mv, sensitivity_mv=SENS
     s_fe = _check("front-end offset sigma", frontend_sigma_mv)
     sens = _check("sensitivity", sensitivity_mv)
     peak = 1e3 * height_at(eye, eye.phase)
+    centre = lock_phase(eye)
     edge = 1e3 * edge_height(eye, window_ui)
     offset = sigmas * math.hypot(s_samp, s_fe)
     need = sens + offset
-    return VoltageBudget(peak, edge, edge / 2, sens, offset, need, edge / 2 - need,
-                         float(window_ui))
+    return VoltageBudget(peak, 1e3 * height_at(eye, centre), centre, edge, edge / 2, sens,
+                         offset, need, edge / 2 - need, float(window_ui))
 
 
 class TimingBudget(NamedTuple):
