@@ -1,0 +1,194 @@
+"""Sinusoidal jitter tolerance of the bang-bang loop, from a time-step model of the loop (model
+estimate).
+
+One step is one loop update (800 MHz, 1.25 ns, 16 bits). The sampling error e (UI) is the clock's
+lateness against the data's eye centre; the data carry sinusoidal jitter of A UIpp at f_sj and a
+frequency offset of ppm:
+
+    theta_data[n] = A/2 sin(2 pi f_sj n T_upd) + ppm 1e-6 x 16 n
+    e[n]          = theta_clock[n] - theta_data[n]
+
+Each transition among the update's 16 bits of the lane's PRBS7 gives its edge sampler one vote,
+UP (clock late) with probability Phi(e / sigma), sigma the random jitter stated below, and the
+update's vote is the sign of UP minus DN (lw_vote). The detector is periodic in e with a period of
+1 UI (e is wrapped into -0.5..0.5 UI before it votes), so a slip shows as a large error, not a
+reversal. The loop filter (Lewvane architecture, section 2) takes the vote L updates late:
+
+    fine[n]  = integ + Kp v[n - L],    integ += Ki v[n - L]     (integ to 1/256 LSB, the code
+                                                                 clamped to +-128 about lock)
+    theta_clock[n + 1] = theta_clock[n] - g fine[n]             (UP raises the frequency: the
+                                                                 clock's phase advances)
+
+with g the UI moved by one fine LSB held one update (0.006 UI in the plan). The loop starts in
+its acquisition gear (Kp 8, Ki 1/2 for 16 updates, then Kp 2, Ki 1/16), from an error of
+0.25 UI, with the sinusoidal jitter on from the start; the error is judged after the gear's end
+and a settling span (the longer of 2 sinusoid periods and 400 updates), over 3 periods.
+
+The data are tolerated when max |e| over that span stays within half the width left to the loop
+by the timing budget (budget.TimingBudget.tracking_ui: the eye width less phase spacing,
+aperture, random jitter at 1e-12 and supply ripple; the loop's own dither is in e). The
+tolerance is the largest A that is tolerated, found by bisection to 1 %. Jitter and noise
+assumed: random jitter 1.12 ps rms at the edge samplers (0.5 ps DCO and 1 ps input, in power),
+independent from vote to vote; no supply noise and no other noise in the loop; a fixed seed.
+
+The plan's slew limit (Lewvane architecture, section 3): the proportional path moves the phase by
+at most Kp g a update, 0.012 UI x 800 MHz = 9.6 UI/us; sinusoidal jitter of A UIpp slews at
+pi A f at most, 3.1 UI/us for 0.5 UIpp at 2 MHz.
+"""
+
+import math
+from typing import NamedTuple
+
+import numpy as np
+from scipy.special import ndtr
+
+UI_S = 78.125e-12
+UPDATE_S = 1.25e-9
+BITS_PER_UPDATE = 16
+RJ_UI = math.hypot(0.5e-12, 1.0e-12) / UI_S      # stated: 0.5 ps DCO, 1 ps input, rms
+START_ERROR_UI = 0.25
+SEED = 1
+
+
+class Loop(NamedTuple):
+    kp_lsb: float = 2.0
+    ki_lsb: float = 1.0 / 16
+    lsb_ui: float = 0.006            # UI moved by one LSB held one update
+    latency: int = 3                 # updates from the sample to the fine code
+    acq_kp_lsb: float = 8.0
+    acq_ki_lsb: float = 0.5
+    acq_updates: int = 16
+
+
+class Track(NamedTuple):
+    error: np.ndarray                # UI, e[n] from update 0
+    start: int                       # first update judged
+    max_error_ui: float              # max |e| over the judged span
+    dither_uipp: float               # peak-to-peak of e over the judged span
+
+
+class Tolerance(NamedTuple):
+    uipp: float                      # sinusoidal jitter tolerated, UIpp
+    f_hz: float
+    capped: bool                     # tolerated even at the search's ceiling: at least uipp
+    limit_ui: float                  # half the width left to the loop
+    rj_ui: float                     # rms random jitter assumed at the edge samplers
+    ppm: float
+    seed: int
+
+
+def transitions(bits, n_updates):
+    """Transitions in each update's 16 bits (against the bit before each), the pattern
+    repeated."""
+    bits = np.asarray(bits).astype(int).ravel()
+    if bits.size < 2 or not np.all((bits == 0) | (bits == 1)) or np.all(bits == bits[0]):
+        raise ValueError("bits must hold both 0 and 1")
+    k = np.arange(n_updates * BITS_PER_UPDATE)
+    stream = bits[k % bits.size]
+    before = bits[(k - 1) % bits.size]
+    return (stream != before).reshape(n_updates, BITS_PER_UPDATE)
+
+
+def _check_loop(loop):
+    if not (loop.kp_lsb > 0 and loop.acq_kp_lsb > 0 and loop.ki_lsb >= 0
+            and loop.acq_ki_lsb >= 0 and loop.lsb_ui > 0):
+        raise ValueError(f"loop gains and LSB must be positive: {loop}")
+    if int(loop.latency) != loop.latency or loop.latency < 0 or loop.acq_updates < 0:
+        raise ValueError(f"latency and gear length must be non-negative integers: {loop}")
+
+
+def track(bits, sj_uipp, f_hz, n_updates, start, loop=Loop(), rj_ui=RJ_UI, ppm=0.0,
+          seed=SEED, start_error_ui=START_ERROR_UI):
+    """Run the loop for n_updates; judge the error from update `start`. Returns Track."""
+    _check_loop(loop)
+    if not (np.isfinite(sj_uipp) and sj_uipp >= 0 and np.isfinite(f_hz) and f_hz >= 0):
+        raise ValueError("sinusoidal jitter: amplitude and frequency must be finite, >= 0")
+    if not (np.isfinite(rj_ui) and rj_ui >= 0):
+        raise ValueError(f"random jitter must be finite and >= 0, got {rj_ui}")
+    if not 0 <= start < n_updates:
+        raise ValueError(f"judged span from {start} is outside the {n_updates} updates")
+    edges = transitions(bits, n_updates)
+    draws = np.random.default_rng(seed).random(edges.shape)
+    n = np.arange(n_updates)
+    data = 0.5 * sj_uipp * np.sin(2 * np.pi * f_hz * n * UPDATE_S) \
+        + ppm * 1e-6 * BITS_PER_UPDATE * n
+    clock = data[0] + start_error_ui
+    votes = [0] * loop.latency
+    integ = 0.0
+    error = np.empty(n_updates)
+    for k in range(n_updates):
+        e = clock - data[k]
+        error[k] = e
+        wrapped = (e + 0.5) % 1.0 - 0.5
+        p_up = ndtr(wrapped / rj_ui) if rj_ui > 0 else float(wrapped > 0) + 0.5 * (wrapped == 0)
+        count = edges[k].sum()
+        ups = np.count_nonzero(draws[k][edges[k]] < p_up)
+        votes.append(int(np.sign(2 * ups - count)))
+        v = votes.pop(0)
+        acquiring = k < loop.acq_updates
+        kp = loop.acq_kp_lsb if acquiring else loop.kp_lsb
+        ki = loop.acq_ki_lsb if acquiring else loop.ki_lsb
+        fine = min(max(integ + kp * v, -128.0), 127.0)
+        integ = min(max(integ + round(ki * v * 256) / 256, -128.0), 127.0)
+        clock -= loop.lsb_ui * fine
+    judged = error[start:]
+    return Track(error, start, float(np.max(np.abs(judged))), float(np.ptp(judged)))
+
+
+def span(f_hz, loop=Loop(), periods=3):
+    """(start, n_updates): the gear, then settling (2 sinusoid periods, at least 400 updates),
+    then `periods` sinusoid periods (at least 400 updates) judged."""
+    period = 1.0 / (f_hz * UPDATE_S) if f_hz > 0 else 0.0
+    start = loop.acq_updates + max(int(math.ceil(2 * period)), 400)
+    return start, start + max(int(math.ceil(periods * period)), 400)
+
+
+def dither(bits, loop=Loop(), rj_ui=RJ_UI, ppm=0.0, seed=SEED):
+    """The loop's own phase swing without sinusoidal jitter (Track, dither_uipp in UIpp)."""
+    start, n = span(0.0, loop)
+    return track(bits, 0.0, 0.0, n, start, loop, rj_ui, ppm, seed)
+
+
+def jtol_uipp(f_hz, tracking_ui, bits=None, loop=Loop(), rj_ui=RJ_UI, ppm=0.0, seed=SEED,
+              max_uipp=64.0):
+    """Sinusoidal jitter tolerance at f_hz (UIpp), against the width tracking_ui (UI) left to
+    the loop by the timing budget: the largest amplitude whose max |e| stays within
+    tracking_ui / 2 after acquisition (module docstring). bits: the pattern (the lane's PRBS7
+    by default). Jitter and noise assumed: rj_ui rms at the edge samplers (1.12 ps: 0.5 ps DCO,
+    1 ps input), none else; fixed seed. Returns Tolerance (capped when max_uipp is tolerated).
+    Raises when the loop cannot hold even without sinusoidal jitter."""
+    if not (np.isfinite(f_hz) and f_hz > 0):
+        raise ValueError(f"frequency must be positive, got {f_hz}")
+    if not (np.isfinite(tracking_ui) and 0 < tracking_ui <= 1):
+        raise ValueError(f"width left to the loop must lie in (0, 1] UI, got {tracking_ui}")
+    if bits is None:
+        from lewvane.channel import prbs7
+        bits = prbs7(127)
+    limit = tracking_ui / 2
+    start, n = span(f_hz, loop)
+
+    def holds(a):
+        return track(bits, a, f_hz, n, start, loop, rj_ui, ppm, seed).max_error_ui <= limit
+
+    if not holds(0.0):
+        raise ValueError(f"the loop's own error exceeds {limit:.4f} UI without sinusoidal "
+                         "jitter: no tolerance")
+    lo, hi = 0.0, 0.125
+    while holds(hi):
+        lo, hi = hi, 2 * hi
+        if hi > max_uipp:
+            return Tolerance(lo, float(f_hz), True, limit, float(rj_ui), float(ppm), seed)
+    while hi - lo > 0.01 * hi:
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if holds(mid) else (lo, mid)
+    return Tolerance(lo, float(f_hz), False, limit, float(rj_ui), float(ppm), seed)
+
+
+def slew_limit_ui_per_us(loop=Loop()):
+    """The proportional path's largest phase slew: Kp g a update, in UI/us."""
+    return loop.kp_lsb * loop.lsb_ui / UPDATE_S * 1e-6
+
+
+def sj_slew_ui_per_us(uipp, f_hz):
+    """The largest slew of sinusoidal jitter of uipp UIpp at f_hz: pi A f, in UI/us."""
+    return math.pi * uipp * f_hz * 1e-6

@@ -1,0 +1,79 @@
+"""The loop's time-step model: its limit cycle, its slew limit against the plan's estimate,
+the tolerance at 2 MHz, and bad input."""
+
+import numpy as np
+import pytest
+
+from lewvane import jtol
+from lewvane.channel import prbs7
+
+BITS = prbs7(127)
+QUIET = dict(rj_ui=0.0)
+
+
+@pytest.mark.parametrize("latency", [0, 3])
+def test_limit_cycle_of_the_proportional_path(latency):
+    # no noise, no integrator: the bang-bang limit cycle is (2L+1) to (2L+2) steps of Kp g
+    loop = jtol.Loop(ki_lsb=0.0, acq_ki_lsb=0.0, latency=latency)
+    step = loop.kp_lsb * loop.lsb_ui
+    swing = jtol.dither(BITS, loop, **QUIET).dither_uipp
+    assert (2 * latency + 1) * step - 1e-9 <= swing <= (2 * latency + 2) * step + 1e-9
+
+
+def test_plan_slew_figures():
+    # Lewvane architecture, section 3: 9.6 UI/us against 3.1 UI/us for 0.5 UIpp at 2 MHz
+    assert jtol.slew_limit_ui_per_us() == pytest.approx(9.6)
+    assert jtol.sj_slew_ui_per_us(0.5, 2e6) == pytest.approx(3.14, abs=0.01)
+
+
+@pytest.mark.parametrize("kp, tracking", [(1.0, 0.05), (2.0, 0.05), (4.0, 0.1)])
+@pytest.mark.parametrize("f_hz", [5e6, 10e6])
+def test_first_order_loop_is_slew_limited(kp, tracking, f_hz):
+    # proportional path only, no latency or noise, a narrow allowance: the tolerance is the
+    # amplitude whose slew pi A f meets Kp g / T_upd, a little above it (the allowance)
+    loop = jtol.Loop(kp_lsb=kp, ki_lsb=0.0, acq_ki_lsb=0.0, latency=0)
+    estimate = jtol.slew_limit_ui_per_us(loop) / (np.pi * f_hz * 1e-6)
+    r = jtol.jtol_uipp(f_hz, tracking, BITS, loop, **QUIET)
+    assert not r.capped
+    assert 1.0 * estimate <= r.uipp <= 1.35 * estimate
+
+
+def test_tolerance_at_2mhz_with_the_stated_jitter():
+    # the plan's loop against the plan's timing budget (0.6 UI less 10 + 5 + 15.7 ps): at least
+    # 0.5 UIpp, and at least what the proportional path's slew alone allows
+    tracking = (46.875 - 10 - 5 - 15.73) / 78.125
+    r = jtol.jtol_uipp(2e6, tracking, BITS)
+    assert r.rj_ui == pytest.approx(np.hypot(0.5, 1.0) / 78.125)
+    assert r.limit_ui == pytest.approx(tracking / 2)
+    assert r.uipp >= 0.5
+    assert r.uipp >= jtol.slew_limit_ui_per_us() / (np.pi * 2.0)
+    assert jtol.jtol_uipp(20e6, tracking, BITS).uipp < r.uipp
+
+
+def test_latency_and_noise_widen_the_swing():
+    base = jtol.dither(BITS, jtol.Loop(ki_lsb=0.0, acq_ki_lsb=0.0, latency=0), **QUIET)
+    late = jtol.dither(BITS, jtol.Loop(ki_lsb=0.0, acq_ki_lsb=0.0, latency=3), **QUIET)
+    noisy = jtol.dither(BITS, jtol.Loop(), rj_ui=0.05).dither_uipp
+    assert late.dither_uipp > 3 * base.dither_uipp
+    assert noisy > jtol.dither(BITS, jtol.Loop(), **QUIET).dither_uipp
+
+
+def test_a_slip_is_an_error_not_a_pass():
+    # far beyond the slew limit the error leaves the eye; a wrapped detector must not hide it
+    t = jtol.track(BITS, 4.0, 20e6, 1200, 600, jtol.Loop(), **QUIET)
+    assert t.max_error_ui > 0.5
+
+
+@pytest.mark.parametrize("call", [
+    lambda: jtol.jtol_uipp(-1e6, 0.2, BITS),
+    lambda: jtol.jtol_uipp(2e6, 0.0, BITS),
+    lambda: jtol.jtol_uipp(2e6, 0.2, np.ones(127)),
+    lambda: jtol.jtol_uipp(2e6, 0.2, BITS, jtol.Loop(kp_lsb=0.0)),
+    lambda: jtol.jtol_uipp(2e6, 0.2, BITS, jtol.Loop(latency=1.5)),
+    lambda: jtol.jtol_uipp(2e6, 0.2, BITS, rj_ui=float("nan")),
+    lambda: jtol.jtol_uipp(2e6, 0.02, BITS),          # the loop's own swing exceeds it
+    lambda: jtol.track(BITS, 0.1, 2e6, 100, 100),
+])
+def test_bad_input_raises(call):
+    with pytest.raises(ValueError):
+        call()
