@@ -152,3 +152,15 @@ Measurement
   plateau's edge; the pattern eye of an ideal channel read 0.625 UI. Cause: the window was
   centred once, on the first maximum. Fix: centre it on the middle of the open run, repeatedly
   (eye and pattern eye), and take the middle of tied phases as the best phase.
+- The model's voltage budget read the sampling window's edges (+-0.17 UI) about the eye's
+  tallest phase. At CTLE code 26 on the project's channel the eye peaks about 0.3 UI before the
+  middle of its open run, so the early edge fell in the crossing: -7 mV at the edge of a 321 mV
+  eye. Fix: the window is centred on the middle of the open run, where the bang-bang loop puts
+  the data samplers (275 mV at the worse edge). Model, on the front end's AC run at tt from the
+  block deck of ``model/lewvane/blocks.py`` through ``signoff sim``.
+- A tanh fitted to the front end's DC transfer (pads, CTLE, buffer) read the small-signal gain
+  7-10 % above the slope at zero and missed the transfer by up to 8 mV. Cause: the front end
+  stays linear longer and then clips harder than tanh. Fix: the soft clip
+  v / (1 + |v / Y_fs|^n)^(1/n) with n fitted (3.0 to 4.2 over the four resistor codes at tt, ss
+  and ff), which misses by at most 1.2 mV rms. Schematic DC sweeps
+  (``python3 -m lewvane.frontend_dc`` through ``signoff sim`` at tt, ss and ff).
