@@ -62,7 +62,7 @@ def test_long_tail_is_kept_whole():
     x1, x2 = np.exp(-T / tau1), np.exp(-T / tau2)
     worst = 2 * A * (0.8 * (1 - 2 * x1) + 0.2 * (1 - 2 * x2))
     e = linkmodel.eyes(p, linkmodel.lane_bits())
-    assert e["pd_height_mv"] == pytest.approx(1e3 * worst, rel=0.01)
+    assert e["pd_height_mv"] == pytest.approx(1e3 * worst, rel=0.003)
     assert 1e3 * (worst + 2 * 0.2 * A * x2 ** 56) > 1.06 * e["pd_height_mv"]
 
 

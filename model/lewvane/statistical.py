@@ -28,7 +28,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.special import erfc
 
-from .measure import MeasurementError, _check_bits, _longest_run
+from .measure import MeasurementError, _check_bits, _longest_run, pattern_eye_from_pulse
 
 UI = 78.125e-12
 RJ_DCO_S = 0.5e-12           # s rms, the DCO's random jitter (stated)
@@ -89,8 +89,6 @@ def statistical_eye(pulse, ui_samples, bits, noise_v=NOISE_V, jitter_s=RJ_S, lev
     upsample times by linear interpolation of the pulse. levels: thresholds (V), by default
     201 across +-1.2 times the wave's largest magnitude. Returns StatEye.
     """
-    from .measure import pattern_eye_from_pulse
-
     if not (np.isfinite(noise_v) and noise_v > 0):
         raise MeasurementError(f"noise must be a positive rms voltage, got {noise_v}")
     if not (np.isfinite(jitter_s) and jitter_s >= 0):
