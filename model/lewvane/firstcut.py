@@ -33,7 +33,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from lewvane import blocks, linkmodel
+from lewvane import blocks, frontend_dc, linkmodel
 
 F_TARGET = 1.6e9
 N_BANDS = 1 << blocks.BAND_BITS
@@ -160,13 +160,11 @@ def score_ctle(freqs, resp, bits, sdd21=None, limiters=None):
     """Pulse response and eyes per CTLE code: {code: eyes dict}, {code: (t, p)}. limiters:
     {resistor code: frontend_dc.Limiter} from the front end's DC sweep at the corner, applied
     after each code's linear sum; None scores the linear model."""
-    from lewvane.frontend_dc import limiter_for
-
     eyes, pulses = {}, {}
     for code in sorted(resp):
         t, p = linkmodel.pulse_response(freqs, resp[code], sdd21)
         pulses[code] = (t, p)
-        limit = None if limiters is None else limiter_for(code, limiters)
+        limit = None if limiters is None else frontend_dc.limiter_for(code, limiters)
         eyes[code] = linkmodel.eyes(p, bits, limiter=limit)
     return eyes, pulses
 
@@ -177,8 +175,13 @@ def run(out, header, netlist, root=blocks.ROOT, corner="", workers=DCO_WORKERS):
     transients at once (one ngspice thread each)."""
     bits = linkmodel.lane_bits()
     dco_dir = os.path.join(out, "dco")
+    def front_end():
+        freqs, resp = blocks.ctle_ac(os.path.join(out, "ctle_ac"), header, netlist, root)
+        dc = frontend_dc.sweep(os.path.join(out, "frontend_dc"), header, netlist, root)
+        return freqs, resp, frontend_dc.limiters(dc)
+
     with ThreadPoolExecutor(max_workers=1) as pool:
-        ctle = pool.submit(blocks.ctle_ac, os.path.join(out, "ctle_ac"), header, netlist, root)
+        ctle = pool.submit(front_end)
         with ThreadPoolExecutor(max_workers=workers) as dco_pool:
             band, f_band = search_band(
                 lambda b: blocks.dco_freq(dco_dir, header, netlist, b, FINE_MID, root),
@@ -186,8 +189,8 @@ def run(out, header, netlist, root=blocks.ROOT, corner="", workers=DCO_WORKERS):
             fine, f_fine, trials = bisect_fine(
                 lambda fn: blocks.dco_freq(dco_dir, header, netlist, band, fn, root),
                 per_round=workers, mapper=dco_pool.map)
-        freqs, resp = ctle.result()
-    eyes, pulses = score_ctle(freqs, resp, bits)
+        freqs, resp, limits = ctle.result()
+    eyes, pulses = score_ctle(freqs, resp, bits, limiters=limits)
     code = pick_ctle_code(eyes)
 
     boost = {c: 20 * np.log10(abs(np.interp(6.4e9, freqs, np.abs(resp[c])))
@@ -203,6 +206,7 @@ def run(out, header, netlist, root=blocks.ROOT, corner="", workers=DCO_WORKERS):
         "bits_in_eye": int(len(bits)),
         "eyes_by_code": {str(c): eyes[c] for c in sorted(eyes)},
         "front_end_boost_db_6g4": {str(c): float(boost[c]) for c in sorted(boost)},
+        "limiter_full_scale_mv": {str(r): lim.full_scale * 1e3 for r, lim in limits.items()},
         "dco_band": band,
         "dco_fine": fine,
         "dco_freq_hz": f_fine,
