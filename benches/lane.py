@@ -29,7 +29,11 @@ IREF = 50e-6
 T_LINE = channel.ladder_fit()[1] + channel.TAU_LADDER
 CHANNEL_DELAY = (T_LINE - 0.5e-9, T_LINE + 1.5e-9)    # bulk delay plus the front end's
 T_SETUP = 10e-12                 # the logic reads the detector this long before ck0's edge
-TMAX = 4e-12
+TMAX = 4e-12                     # largest step, or STEP_PER_TAU x the samplers' fastest
+STEP_PER_TAU = 1.4               # regeneration time constant where that is shorter: a
+                                 # trapezoidal step of 2 tau on a regenerating latch is
+                                 # singular, and tau moves about 20 % with the common mode
+SAMPLER_VCM = (0.45, 0.55, 0.65)  # V, the probe's common modes: the buffer's output range
 RTL = ["lw_demux.sv", "lw_vote.sv", "lw_loopfilter.sv", "lw_cosim.sv"]
 DATA_PHASES = range(1, 16, 2)    # D<i> on phase 2i + 1
 
@@ -72,7 +76,30 @@ def level_bits(code, n):
     return [(code >> k) & 1 for k in range(n)]
 
 
-def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop):
+def sampler_tau(folder, header, netlist, vdd):
+    """The samplers' fastest regeneration time constant (s) at the corner: one lw_sampler
+    deciding 10 uV at each common mode of SAMPLER_VCM, clocked through a kit inverter, its
+    inputs behind 300 ohm; the least of the three."""
+    taus = []
+    for k, vcm in enumerate(SAMPLER_VCM):
+        deck = "\n".join([
+            "* lw_sampler regeneration", f".include {header}", f".include {netlist}",
+            "Vdd vdd 0 {vdd}",
+            "Vcki cki 0 pwl(0 {vdd} 100p {vdd} 120p 0)",
+            "Xcki 0 vdd cki ck INVx2_ASAP7_75t_L",
+            f"Vip sp 0 {vcm + 5e-6:.6f}", f"Vin sn 0 {vcm - 5e-6:.6f}",
+            "Rip sp inp {300*rscale}", "Rin sn inn {300*rscale}",
+            "Xs inp inn ck q qb vdd 0 lw_sampler",
+            ".options klu method=trap rshunt=1e9", ".control", "tran 0.02p 250p 0 0.02p",
+            "let dd = v(xs.outp) - v(xs.outn)", f"wrdata regen{k}.txt dd", ".endc", ".end", ""])
+        blocks.run_ngspice(folder, f"regen{k}", deck)
+        t, dd = blocks.read_table(os.path.join(folder, f"regen{k}.txt"), 2)
+        blocks.require_end(t[-1], 250e-12, "the sampler's regeneration run")
+        taus.append(measure.regeneration_tau(t, dd))
+    return min(taus)
+
+
+def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax):
     """The whole lane deck at one corner."""
     c = level_bits(codes["ctle_code"], 5)          # {r1 r0 c2 c1 c0}
     b = level_bits(codes["dco_band"], 5)
@@ -133,11 +160,12 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop):
             + [f"v({n}{i})" for n in ("d", "up", "dn") for i in range(8)]
             + [f"v(f{k})" for k in range(8)])
     # KLU: the default sparse solver stalls with the XSPICE bridges beside BSIM-CMG devices;
-    # rshunt gives the OSDI devices' internal thermal nodes a DC path. Trapezoidal steps of up
-    # to 4 ps: Gear steps longer than a latch's regeneration time let Newton diverge as the
-    # samplers decide. xtrtol in the start-up file keeps trtol at 7 beside XSPICE elements.
+    # rshunt gives the OSDI devices' internal thermal nodes a DC path. The largest step stays
+    # below the samplers' regeneration time (sampler_tau): the step control does not see the
+    # devices' femtocoulomb charges, and a longer step lets Newton diverge as a sampler
+    # decides. xtrtol in the start-up file keeps trtol at 7 beside XSPICE elements.
     lines += ["", ".options klu method=trap rshunt=1e9",
-              ".save " + " ".join(save), f".tran 1p {t_stop:.6g} 0 {TMAX:g}", ".end"]
+              ".save " + " ".join(save), f".tran 1p {t_stop:.6g} 0 {tmax:.4g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -371,6 +399,13 @@ def main(argv=None):
     print(f"fine_start = {codes['dco_fine']}")
 
     cosim = build_cosim(os.path.join(folder, "cosim"), codes["dco_fine"])
+    try:
+        tau = sampler_tau(os.path.join(folder, "regen"), header, netlist, vdd)
+    except (blocks.NgspiceError, measure.MeasurementError) as exc:
+        fail(f"sampler regeneration: {exc}")
+    tmax = min(TMAX, STEP_PER_TAU * tau)
+    print(f"sampler_tau_ps = {tau * 1e12:.3f}")
+    print(f"tmax_ps = {tmax * 1e12:.3f}")
 
     t_stop = T_RELEASE + (N_ACQUIRE + 2) * 2 * T_CK + (args.words + 4) * T_CK
     if args.timing_bits:
@@ -381,7 +416,8 @@ def main(argv=None):
     drv = os.path.join(folder, "driver.sp")
     channel.write_spice(chan)
     channel.write_driver(drv, bits_tx, T_DRIVER)
-    cpu, wall = run_deck(folder, deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop))
+    cpu, wall = run_deck(folder, deck(corner, vdd, header, netlist, chan, drv, cosim, codes,
+                                      t_stop, tmax))
     v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
     raw.check_end(np.asarray(v["time"]), t_stop)
     sim_bits = t_stop / UI

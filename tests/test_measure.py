@@ -706,3 +706,26 @@ def test_first_change_after():
     got = ms.first_change_after(events, [0.9e-9, 3.0e-9, 6e-9], 0.5e-9)
     assert got[0] == pytest.approx(1e-9) and got[1] == pytest.approx(3.2e-9)
     assert np.isnan(got[2])
+
+
+def test_regeneration_tau_of_an_exponential():
+    t = np.linspace(0, 100e-12, 5001)
+    for tau in (1.25e-12, 2.5e-12):
+        dv = 1e-6 * np.exp(t / tau)
+        assert ms.regeneration_tau(t, dv) == pytest.approx(tau, rel=0.01)
+        assert ms.regeneration_tau(t, -dv) == pytest.approx(tau, rel=0.01)   # either decision
+    # a slow start then a fast latch: the fastest decade counts, in either order of the two
+    slow_fast = np.where(t < 40e-12, 1e-6 * np.exp(t / 8e-12),
+                         1e-6 * np.exp(5) * np.exp((t - 40e-12) / 2e-12))
+    assert ms.regeneration_tau(t, slow_fast) == pytest.approx(2e-12, rel=0.02)
+    fast_slow = np.where(t < 20e-12, 1e-6 * np.exp(t / 2e-12),
+                         1e-6 * np.exp(10) * np.exp((t - 20e-12) / 8e-12))
+    assert ms.regeneration_tau(t, fast_slow) == pytest.approx(2e-12, rel=0.02)
+
+
+def test_regeneration_tau_raises_without_a_decision():
+    t = np.linspace(0, 100e-12, 101)
+    with pytest.raises(ms.MeasurementError, match="did not decide"):
+        ms.regeneration_tau(t, 1e-3 * np.ones_like(t))
+    with pytest.raises(ms.MeasurementError):
+        ms.regeneration_tau(t[:5], np.ones(4))

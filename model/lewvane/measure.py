@@ -547,3 +547,37 @@ def first_change_after(t_events, starts, window):
         if j < ev.size and ev[j] < s + window:
             out[i] = ev[j]
     return out
+
+
+def regeneration_tau(t, dv, start=1e-4, stop=0.1):
+    """A latch's fastest regeneration time constant (s) from its differential output dv.
+
+    For each level a from start up by factors of 10^(1/4) while 10a <= stop, the time that |dv|
+    takes to grow from a to 10a, over ln 10; the least of these. Each level's time is the last
+    upward crossing of that level before |dv| first reaches stop. Raises when |dv| never
+    reaches stop (the latch did not decide) or on input of the wrong shape.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.abs(np.asarray(dv, dtype=float))
+    if t.shape != v.shape or t.ndim != 1 or t.size < 3:
+        raise MeasurementError("time and waveform must be 1-D arrays of the same length")
+    if not 0 < start < stop / 10:
+        raise MeasurementError("need 0 < start < stop / 10")
+    top = np.flatnonzero(v >= stop)
+    if top.size == 0:
+        raise MeasurementError(f"|dv| never reaches {stop:g} V: the latch did not decide")
+    end = top[0]
+
+    def reach(level):
+        below = np.flatnonzero(v[:end + 1] < level)
+        if below.size == 0:
+            raise MeasurementError(f"|dv| starts above {level:g} V")
+        i = below[-1]
+        return t[i] + (t[i + 1] - t[i]) * (level - v[i]) / (v[i + 1] - v[i])
+
+    taus = []
+    level = start
+    while level * 10 <= stop * (1 + 1e-9):
+        taus.append((reach(level * 10) - reach(level)) / np.log(10))
+        level *= 10 ** 0.25
+    return float(min(taus))
