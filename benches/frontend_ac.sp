@@ -1,6 +1,6 @@
 Lewvane frontend_ac bench: pads, CTLE and buffer into the sampler load, one code
-* lw_bias, lw_pad_term, lw_ctle (three stages), lw_buf, loaded by a 15 fF route a leg
-* (100 x cwire) and sixteen lw_sampler inputs with their clocks low. The source is 2 x 50 ohm,
+* lw_bias, lw_pad_term, lw_ctle (three stages), lw_buf, loaded by a route of 100 x cwire a leg
+* and sixteen lw_sampler inputs, eight precharging and eight evaluating after a decision. The source is 2 x 50 ohm,
 * 1 V differential AC, through the board's 100 nF AC coupling. Gains are v(bp,bn) over
 * v(padp,padn). Code {r1 r0 c2 c1 c0} = 10 100 (20): about 15 dB of CTLE boost at tt, near
 * the 14 dB channel's need.
@@ -32,23 +32,31 @@ Cwcn ctn 0 {cwire*cscale}
 Xbuf ctp ctn bp bn vbn vddb 0 lw_buf
 Cbp bp 0 {100*cwire*cscale}
 Cbn bn 0 {100*cwire*cscale}
-Vck ck 0 0
-Xs0 bp bn ck q0 qb0 vdd 0 lw_sampler
-Xs1 bp bn ck q1 qb1 vdd 0 lw_sampler
-Xs2 bp bn ck q2 qb2 vdd 0 lw_sampler
-Xs3 bp bn ck q3 qb3 vdd 0 lw_sampler
-Xs4 bp bn ck q4 qb4 vdd 0 lw_sampler
-Xs5 bp bn ck q5 qb5 vdd 0 lw_sampler
-Xs6 bp bn ck q6 qb6 vdd 0 lw_sampler
-Xs7 bp bn ck q7 qb7 vdd 0 lw_sampler
-Xs8 bp bn ck q8 qb8 vdd 0 lw_sampler
-Xs9 bp bn ck q9 qb9 vdd 0 lw_sampler
-Xs10 bp bn ck q10 qb10 vdd 0 lw_sampler
-Xs11 bp bn ck q11 qb11 vdd 0 lw_sampler
-Xs12 bp bn ck q12 qb12 vdd 0 lw_sampler
-Xs13 bp bn ck q13 qb13 vdd 0 lw_sampler
-Xs14 bp bn ck q14 qb14 vdd 0 lw_sampler
-Xs15 bp bn ck q15 qb15 vdd 0 lw_sampler
+Xs0 bp bn 0 q0 qb0 vdd 0 lw_sampler
+Xs1 bp bn 0 q1 qb1 vdd 0 lw_sampler
+Xs2 bp bn 0 q2 qb2 vdd 0 lw_sampler
+Xs3 bp bn 0 q3 qb3 vdd 0 lw_sampler
+Xs4 bp bn 0 q4 qb4 vdd 0 lw_sampler
+Xs5 bp bn 0 q5 qb5 vdd 0 lw_sampler
+Xs6 bp bn 0 q6 qb6 vdd 0 lw_sampler
+Xs7 bp bn 0 q7 qb7 vdd 0 lw_sampler
+Xs8 bp bn vdd q8 qb8 vdd 0 lw_sampler
+Xs9 bp bn vdd q9 qb9 vdd 0 lw_sampler
+Xs10 bp bn vdd q10 qb10 vdd 0 lw_sampler
+Xs11 bp bn vdd q11 qb11 vdd 0 lw_sampler
+Xs12 bp bn vdd q12 qb12 vdd 0 lw_sampler
+Xs13 bp bn vdd q13 qb13 vdd 0 lw_sampler
+Xs14 bp bn vdd q14 qb14 vdd 0 lw_sampler
+Xs15 bp bn vdd q15 qb15 vdd 0 lw_sampler
+* evaluating samplers start from a decision (as in the ctle bench)
+.nodeset v(xs8.outn)=0 v(xs8.outp)=0.7 v(q8)=0.7 v(qb8)=0
+.nodeset v(xs9.outn)=0 v(xs9.outp)=0.7 v(q9)=0.7 v(qb9)=0
+.nodeset v(xs10.outn)=0 v(xs10.outp)=0.7 v(q10)=0.7 v(qb10)=0
+.nodeset v(xs11.outn)=0 v(xs11.outp)=0.7 v(q11)=0.7 v(qb11)=0
+.nodeset v(xs12.outp)=0 v(xs12.outn)=0.7 v(q12)=0 v(qb12)=0.7
+.nodeset v(xs13.outp)=0 v(xs13.outn)=0.7 v(q13)=0 v(qb13)=0.7
+.nodeset v(xs14.outp)=0 v(xs14.outn)=0.7 v(q14)=0 v(qb14)=0.7
+.nodeset v(xs15.outp)=0 v(xs15.outn)=0.7 v(q15)=0 v(qb15)=0.7
 .control
 op
 let ictle_ma = -i(Vdc)*1e3
@@ -62,6 +70,10 @@ let vsrc_st1 = v(xctle.x1.srcp)
 let vsrc_st2 = v(xctle.x2.srcp)
 let vsrc_st3 = v(xctle.x3.srcp)
 let vsrc_buf = v(xbuf.src)
+let vh = v(vdd)/2
+let ndec = (v(q8) gt vh) + (v(q9) gt vh) + (v(q10) gt vh) + (v(q11) gt vh)
+let ndec = ndec + (v(qb12) gt vh) + (v(qb13) gt vh) + (v(qb14) gt vh) + (v(qb15) gt vh)
+echo "samplers_decided = $&ndec"
 echo "ictle_ma = $&ictle_ma"
 echo "ibuf_ma = $&ibuf_ma"
 echo "vcm_in = $&vcm_in"

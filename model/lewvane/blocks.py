@@ -130,9 +130,25 @@ def _pin_source(pin, level_param):
 
 
 def _sampler_load(inp, inn, tag):
-    """16 lw_sampler inputs on (inp, inn), clock held low (precharge), outputs left open."""
-    return [f"Xs{tag}{k} {inp} {inn} 0 q{tag}{k} qb{tag}{k} vdd 0 lw_sampler"
-            for k in range(N_PHASES)]
+    """16 lw_sampler inputs on (inp, inn), the lane's time average, outputs left open: eight
+    precharging (clock low) and eight evaluating (clock high after a decision, q high on the
+    first four and low on the last four). Returns (netlist lines, the evaluating samplers'
+    outputs that are high). The evaluating ones start their operating point from the decision
+    by .nodeset, because at 0 V differential the StrongARM's balanced point is also a solution;
+    a deck checks the high outputs after its operating point."""
+    half = N_PHASES // 2
+    lines, high_outputs = [], []
+    for k in range(N_PHASES):
+        ck = "0" if k < half else "vdd"
+        lines.append(f"Xs{tag}{k} {inp} {inn} {ck} q{tag}{k} qb{tag}{k} vdd 0 lw_sampler")
+    for k in range(half, N_PHASES):
+        q_high = k < half + half // 2
+        low, high = ("outn", "outp") if q_high else ("outp", "outn")
+        q, qb = ("0.7", "0") if q_high else ("0", "0.7")
+        lines.append(f".nodeset v(xs{tag}{k}.{low})=0 v(xs{tag}{k}.{high})=0.7 "
+                     f"v(q{tag}{k})={q} v(qb{tag}{k})={qb}")
+        high_outputs.append(f"q{tag}{k}" if q_high else f"qb{tag}{k}")
+    return lines, high_outputs
 
 
 def header_vdd(header):
@@ -164,10 +180,13 @@ def ctle_deck(header, netlist, root=ROOT, data_prefix="h"):
         "Crp sp 0 {100*cwire*cscale}",
         "Crn sn 0 {100*cwire*cscale}",
     ]
-    lines += _sampler_load("sp", "sn", "")
+    load, high_outputs = _sampler_load("sp", "sn", "")
+    lines += load
     for pin in CTLE_PINS:
         lines += _pin_source(pin, 0)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    decided = " + ".join(f"(v({out}) gt v(vdd)/2)" for out in high_outputs)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              "op", f"let ndec = {decided}", 'echo "samplers_decided = $&ndec"']
     for code in range(N_CTLE_CODES):
         for pin, bit in zip(CTLE_PINS, code_bits(code, 5)):
             lines.append(f"alter V{pin} dc = {vdd if bit else 0:g}")
@@ -181,7 +200,11 @@ def ctle_deck(header, netlist, root=ROOT, data_prefix="h"):
 def ctle_ac(folder, header, netlist, root=ROOT):
     """Run the front end's AC deck; return (freqs, {code: complex H(f)}), H per volt of the
     source's open-circuit differential voltage."""
-    run_ngspice(folder, "ctle_ac", ctle_deck(header, netlist, root))
+    log = run_ngspice(folder, "ctle_ac", ctle_deck(header, netlist, root))
+    decided = _value(log, "samplers_decided")
+    if decided != N_PHASES // 2:
+        raise NgspiceError(f"only {decided:g} of {N_PHASES // 2} evaluating samplers held "
+                           "their decision: the load is not the lane's")
     freqs, resp = None, {}
     for code in range(N_CTLE_CODES):
         f, re_h, im_h = read_table(os.path.join(folder, f"h{code:02d}.txt"), 3)
