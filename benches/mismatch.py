@@ -78,6 +78,24 @@ def with_mismatch(netlist, name, new_name, rng, sigma_1fin=SIGMA_1FIN):
     return "\n".join(out), draws
 
 
+def check_copy(netlist, name, new_name, gate, dvt):
+    """A copy of subcircuit `name` in which only the one transistor whose gate is the net `gate`
+    carries delvtrand = dvt."""
+    out, hits = [], 0
+    for line in subckt(netlist, name):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line = " ".join([words[0], new_name] + words[2:])
+        elif (len(words) >= 6 and words[5].lower() in MODELS
+              and words[2].lower() == gate.lower()):
+            line = f"{line} delvtrand={dvt:.6e}"
+            hits += 1
+        out.append(line)
+    if hits != 1:
+        raise MismatchError(f"{hits} transistors of {name} have their gate on {gate}, not one")
+    return "\n".join(out)
+
+
 def mean_sigma(values):
     """Mean and sample standard deviation (n - 1) of a list of finite numbers, at least two."""
     x = np.asarray(values, dtype=float)

@@ -109,24 +109,6 @@ def summary(offsets):
     return mean, sigma, float(x[np.argmax(np.abs(x))])
 
 
-def check_copy(netlist, name, new_name, gate, dvt):
-    """A copy of subcircuit `name` in which only the one transistor whose gate is the net `gate`
-    carries delvtrand = dvt."""
-    out, hits = [], 0
-    for line in mismatch.subckt(netlist, name):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            line = " ".join([words[0], new_name] + words[2:])
-        elif (len(words) >= 6 and words[5].lower() in mismatch.MODELS
-              and words[2].lower() == gate.lower()):
-            line = f"{line} delvtrand={dvt:.6e}"
-            hits += 1
-        out.append(line)
-    if hits != 1:
-        raise BenchError(f"{hits} transistors of {name} have their gate on {gate}, not one")
-    return "\n".join(out)
-
-
 def _transistor(name, d, g, s, b, model, nfin):
     area = nfin * 9.45e-16
     perim = 2 * (nfin * 27e-9 + 35e-9)
@@ -208,7 +190,7 @@ def main():
         subckts.append(text)
         cells.append(f"lw_sampler_mc{seed}")
     cells.append("lw_sampler")
-    subckts.append(check_copy(netlist, "lw_sampler", "lw_sampler_check", "inp", CHECK_DVT))
+    subckts.append(mismatch.check_copy(netlist, "lw_sampler", "lw_sampler_check", "inp", CHECK_DVT))
     cells.append("lw_sampler_check")
 
     step = [0]

@@ -75,11 +75,11 @@ def test_missing_block_or_unreadable_device_fails():
 
 
 def test_check_copy_marks_the_inp_device_alone():
-    text = sampler_mc.check_copy(NETLIST, "lw_sampler", "chk", "inp", 0.01)
+    text = mismatch.check_copy(NETLIST, "lw_sampler", "chk", "inp", 0.01)
     marked = [ln for ln in text.splitlines() if "delvtrand" in ln]
     assert marked == ["NM1 di1 inp tail vss nmos_lvt l=2e-08 nfin=32 delvtrand=1.000000e-02"]
-    with pytest.raises(sampler_mc.BenchError):
-        sampler_mc.check_copy(NETLIST, "lw_sampler", "chk", "nowhere", 0.01)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.check_copy(NETLIST, "lw_sampler", "chk", "nowhere", 0.01)
 
 
 # the search

@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""The front end's offset: seeded threshold mismatch in lw_ctle (three stages) and lw_buf.
+
+Run by signoff as a command bench (cells lw_ctle_stage, lw_buf, lw_bias) with SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_DIR set. Seeds 1..32 each build a CTLE and buffer whose every
+transistor carries its own delvtrand (benches/mismatch.py; three stage copies and a buffer
+copy a seed); all 32 share one lw_bias, as in the lane, and sit in one deck. Two more chains
+check the method: one with no mismatch (offset near 0) and one whose first stage has only its
+inp device's threshold lowered by 10 mV (pad-referred offset within 10 % of -10 mV). Each chain is
+driven at its inputs from 2 x 50 ohm at 0.6 x vdd (the pads' common mode) with a differential
+DC input of +1 mV and -1 mV in two operating points, at codes 0 (the most DC gain) and 26 (a
+high-boost code). From the two points: the DC gain G and the differential output at 0 V input
+(the offset at the sampler bus); the input offset is the differential input that brings the bus
+to 0 V, minus the bus offset over G (the sampler bench's sign: a threshold).
+
+Prints, per code, bus_offset_sigma_mv_codeNN and input_offset_sigma_mv_codeNN (sample sigma over
+the seeds) and their means, the check chains' pad-referred offsets, and offset_sigma_mv, the larger bus sigma (the figure that adds to
+the samplers' own offset). Writes offsets.csv. Exits non-zero when a simulation fails.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import mismatch  # noqa: E402
+
+SEEDS = list(range(1, 33))
+CODES = (0, 26)          # code[4:0] = {r1 r0 c2 c1 c0}
+PINS = ("c0", "c1", "c2", "r0", "r1")
+V_STEP = 1e-3            # V, differential DC input of the two operating points (+ and -)
+CHECK_DVT = 0.010        # V, delvtrand on the check chain's first-stage inp device
+CHECK_TOLERANCE = 0.10
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or a result is missing."""
+
+
+def offsets(v_plus, v_minus, step=V_STEP):
+    """Output offset (V at 0 V input), DC gain and input offset (V, the input that brings the
+    output to 0 V) of each chain, from its differential outputs at inputs +step and -step.
+    Raises on garbled values or a gain that is not positive."""
+    vp, vm = np.asarray(v_plus, dtype=float), np.asarray(v_minus, dtype=float)
+    if vp.shape != vm.shape or vp.ndim != 1 or len(vp) == 0:
+        raise ValueError("the two operating points differ in length or are empty")
+    if not (np.all(np.isfinite(vp)) and np.all(np.isfinite(vm))):
+        raise ValueError("an output is not finite")
+    gain = (vp - vm) / (2 * step)
+    if not np.all(gain > 0):
+        raise ValueError("a chain's DC gain is not positive (inverted or dead)")
+    out = (vp + vm) / 2
+    return out, gain, -out / gain
+
+
+def parse_outputs(log, n, tag):
+    """The n values printed as `<tag><k> = <v>` in an ngspice log, in order of k."""
+    values = {}
+    for m in re.finditer(rf"^\s*{tag}(\d+)\s*=\s*(\S+)\s*$", log, re.M):
+        k = int(m.group(1))
+        if k in values:
+            raise BenchError(f"{tag}{k} printed twice")
+        try:
+            values[k] = float(m.group(2))
+        except ValueError:
+            raise BenchError(f"{tag}{k} unreadable: {m.group(2)!r}") from None
+    missing = [k for k in range(n) if k not in values]
+    if missing:
+        raise BenchError(f"{tag} missing for chains {missing}")
+    return np.array([values[k] for k in range(n)])
+
+
+def deck(header, netlist_path, subckts, chains):
+    """All chains in one deck: for each code, operating points at +V_STEP and -V_STEP."""
+    lines = ["lewvane frontend_offset: seeded CTLE and buffer", f".include {header}",
+             f".include {netlist_path}"]
+    lines += subckts
+    lines += [".param vd = 0", ".param " + " ".join(f"p{pin}=0" for pin in PINS),
+              "Vdd vdd 0 {vdd}", "Iref vdd iref 50u", "Xbias iref vbn vcm vdd 0 lw_bias"]
+    lines += [f"V{pin} {pin} 0 {{p{pin}*vdd}}" for pin in PINS]
+    for k, (stages, buf) in enumerate(chains):
+        lines += [f"Vip{k} ip{k} 0 {{0.6*vdd + vd/2}}", f"Vin{k} in{k} 0 {{0.6*vdd - vd/2}}",
+                  f"Rip{k} ip{k} p{k} {{50*rscale}}", f"Rin{k} in{k} n{k} {{50*rscale}}"]
+        nodes = [(f"p{k}", f"n{k}"), (f"a{k}p", f"a{k}n"), (f"b{k}p", f"b{k}n"),
+                 (f"c{k}p", f"c{k}n")]
+        for s, stage in enumerate(stages):
+            (ip, inn), (op, on) = nodes[s], nodes[s + 1]
+            lines.append(f"X{k}s{s} {ip} {inn} {op} {on} c0 c1 c2 r0 r1 vbn vdd 0 {stage}")
+        lines += [f"X{k}b c{k}p c{k}n o{k}p o{k}n vbn vdd 0 {buf}"]
+        lines += [f"Cw{k}{net} {net} 0 {{cwire*cscale}}"
+                  for pair in nodes[1:] + [(f"o{k}p", f"o{k}n")] for net in pair]
+    lines += [".options klu rshunt=1e9", ".control"]
+    for code in CODES:
+        for pin, bit in zip(PINS, [(code >> b) & 1 for b in range(5)]):
+            lines.append(f"alterparam p{pin} = {bit}")
+        for sign, tag in ((1, "vp"), (-1, "vm")):
+            lines += [f"alterparam vd = {sign * V_STEP:g}", "reset", "op"]
+            for k in range(len(chains)):
+                lines += [f"let d = v(o{k}p) - v(o{k}n)", f'echo "{tag}{code:02d}_{k} = $&d"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run the bench through signoff")
+    return value
+
+
+def main():
+    header = os.path.abspath(env("SIGNOFF_HEADER"))
+    netlist_path = os.path.abspath(env("SIGNOFF_NETLIST"))
+    folder = env("SIGNOFF_DIR")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT.format(pdk=env("PDK_ROOT")))
+    with open(netlist_path) as f:
+        netlist = f.read()
+
+    subckts, chains = [], []
+    for seed in SEEDS:
+        rng = np.random.default_rng(seed)
+        stages = []
+        for s in range(3):
+            name = f"lw_ctle_stage_mc{seed}_{s}"
+            subckts.append(mismatch.with_mismatch(netlist, "lw_ctle_stage", name, rng)[0])
+            stages.append(name)
+        buf = f"lw_buf_mc{seed}"
+        subckts.append(mismatch.with_mismatch(netlist, "lw_buf", buf, rng)[0])
+        chains.append((stages, buf))
+    chains.append((["lw_ctle_stage"] * 3, "lw_buf"))
+    subckts.append(mismatch.check_copy(netlist, "lw_ctle_stage", "lw_ctle_stage_check", "inp",
+                                       CHECK_DVT))
+    chains.append((["lw_ctle_stage_check", "lw_ctle_stage", "lw_ctle_stage"], "lw_buf"))
+    n = len(SEEDS)
+
+    text = deck(header, netlist_path, subckts, chains)
+    with open(os.path.join(folder, "frontend_offset.sp"), "w") as f:
+        f.write(text)
+    proc = subprocess.run(["ngspice", "-b", "frontend_offset.sp"], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = proc.stdout
+    with open(os.path.join(folder, "frontend_offset.log"), "w") as f:
+        f.write(log)
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice exit code {proc.returncode}")
+    bad = [ln for ln in log.splitlines()
+           if re.match(r"\s*(error|fatal)", ln, re.I) or "aborted" in ln.lower()
+           or "timestep too small" in ln.lower()]
+    if bad:
+        raise BenchError("ngspice reported errors: " + "; ".join(bad[:5]))
+
+    rows, worst = [], 0.0
+    for code in CODES:
+        vp = parse_outputs(log, len(chains), f"vp{code:02d}_")
+        vm = parse_outputs(log, len(chains), f"vm{code:02d}_")
+        out, gain, inp = offsets(vp, vm)
+        nominal_mv, check_mv = inp[n] * 1e3, inp[n + 1] * 1e3
+        if abs(check_mv + CHECK_DVT * 1e3) > CHECK_TOLERANCE * CHECK_DVT * 1e3:
+            raise BenchError(f"code {code}: the check chain's offset is {check_mv:.3f} mV, not "
+                             f"{-CHECK_DVT * 1e3:g} mV: delvtrand or the method is wrong")
+        print(f"input_offset_nominal_mv_code{code:02d} = {nominal_mv:.4f}")
+        print(f"input_offset_check_mv_code{code:02d} = {check_mv:.4f}")
+        out, gain, inp = out[:n], gain[:n], inp[:n]
+        bus_mean, bus_sigma = mismatch.mean_sigma(out * 1e3)
+        in_mean, in_sigma = mismatch.mean_sigma(inp * 1e3)
+        print(f"dc_gain_db_code{code:02d} = {20 * np.log10(np.median(gain)):.3f}")
+        print(f"bus_offset_mean_mv_code{code:02d} = {bus_mean:.4f}")
+        print(f"bus_offset_sigma_mv_code{code:02d} = {bus_sigma:.4f}")
+        print(f"input_offset_mean_mv_code{code:02d} = {in_mean:.4f}")
+        print(f"input_offset_sigma_mv_code{code:02d} = {in_sigma:.4f}")
+        worst = max(worst, bus_sigma)
+        rows += [(seed, code, o * 1e3, g, i * 1e3)
+                 for seed, o, g, i in zip(SEEDS, out, gain, inp)]
+    with open(os.path.join(folder, "offsets.csv"), "w") as f:
+        f.write("seed,code,bus_offset_mv,dc_gain,input_offset_mv\n")
+        f.writelines(f"{s},{c},{o:.4f},{g:.4f},{i:.4f}\n" for s, c, o, g, i in rows)
+    print(f"seeds = {len(SEEDS)}")
+    print(f"offset_sigma_mv = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, mismatch.MismatchError, OSError, ValueError) as err:
+        print(f"frontend_offset: {err}", file=sys.stderr)
+        sys.exit(1)
