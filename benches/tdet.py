@@ -16,16 +16,17 @@ dn output carries 0.5 fF, one kit flop's D pin. The words:
   seven or eight flops of a group evaluate on one edge, each followed by a word that flips the
   flops' inputs just after that edge (the hold race).
 
-Runs. One run without mismatch, then one run a seed of MISMATCH_SEEDS at the corners listed
-there: every device of lw_retime and lw_tdet gets delvtrand (BSIM-CMG's random threshold shift)
-drawn from numpy's default generator with the seed, sigma 10 mV / sqrt(nfin), in the bench's
-own copy of the netlist.
+Runs. One run of all the words without mismatch, then at ff one run a seed (seeds 1 and 2) of
+a zero word and the stress words: every device of lw_retime and lw_tdet gets delvtrand
+(BSIM-CMG's random threshold shift) drawn from numpy's default generator with the seed, sigma
+10 mV / sqrt(nfin), in the bench's own copy of the netlist. Steps of 2 ps at most: the hold
+margin moved by about 2 ps between 5 and 2 ps steps.
 
 Figures, over every run of the corner:
 - errors: d, up and dn bits that differ from the rule (Lewvane specification, section 9), read
   where the logic captures them (at the 50 % crossing of ck0, one edge after the detector
   registered them), plus samples that did not reach the retimer as planned; checked: the bits
-  compared (every bit of words 1-15 in every run).
+  compared (every bit of every word but the first, in every run).
 - hold_margin_ps: for every flop of both blocks and every rising edge of its clock at which y
   evaluates low (x above 50 % of vdd at the edge's 50 % crossing) and x then falls below 80 %
   of vdd before the clock falls again (the next word reaching the flop), the time from y
@@ -83,6 +84,7 @@ STRESS = ["0101010101010101",   # E = 0, D = 1: every d and dn flop and up1..7 e
           "1010101010101010",   # E = 1, D = 0: up and dn through the other pass gates
           "1111111111111111"]   # eight ones everywhere
 WORDS = WALK + STRESS
+SEEDED_WORDS = ["0" * 16] + STRESS     # the mismatch runs: the stress words only
 SPICEINIT = """set num_threads=1
 set filetype=binary
 set ng_nomodcheck
@@ -419,8 +421,8 @@ def measure(vec, words, vdd):
     ck0_rise, _ = clock_edges(t, ck["ck0"], vdd)
     expected = rule(words)
     n_words = len(words)
-    if len(ck0_rise) < n_words + LATENCY + 1 - 1:
-        raise BenchError(f"{len(ck0_rise)} ck0 edges, fewer than the {n_words + LATENCY} needed")
+    if len(ck0_rise) < n_words + LATENCY + 1:
+        raise BenchError(f"{len(ck0_rise)} ck0 edges, fewer than the {n_words + LATENCY + 1} needed")
 
     # samples read back at mid-period
     s = [v(f"s{p}") for p in range(16)]
@@ -499,22 +501,22 @@ def main(argv=None):
     seeds = MISMATCH_SEEDS.get(corner, ())
     if args.seeds is not None:
         seeds = () if args.seeds == "none" else tuple(int(x) for x in args.seeds.split(","))
-    t_stop = T0 + (len(WORDS) + LATENCY) * T_CK + 100e-12
     text = open(netlist).read()
 
-    runs = [("nominal", netlist)]
+    runs = [("nominal", netlist, WORDS)]
     for seed in seeds:
         mm, _ = add_mismatch(text, seed)
         path = os.path.join(folder, f"netlist_seed{seed}.spice")
         with open(path, "w") as f:
             f.write(mm)
-        runs.append((f"seed{seed}", path))
+        runs.append((f"seed{seed}", path, SEEDED_WORDS))
 
     results, cpu = {}, 0.0
-    for name, nl in runs:
-        vec, c = run(folder, name, deck(header, nl, WORDS, vdd, t_stop, args.tmax * 1e-12), t_stop)
+    for name, nl, words in runs:
+        t_stop = T0 + (len(words) + LATENCY) * T_CK + 100e-12
+        vec, c = run(folder, name, deck(header, nl, words, vdd, t_stop, args.tmax * 1e-12), t_stop)
         cpu += c
-        results[name] = measure(vec, WORDS, vdd)
+        results[name] = measure(vec, words, vdd)
         r = results[name]
         print(f"# {name}: errors {r['errors']}, hold {r['hold']*1e12:.2f} ps ({r['hold_at']}) over "
               f"{r['n_hold']} races, setup {r['setup']*1e12:.2f} ps ({r['setup_at']}) over "
