@@ -113,7 +113,7 @@ def dc_deck(header, netlist, root=blocks.ROOT, data_prefix="y"):
         "Crp sp 0 {100*cwire*cscale}",
         "Crn sn 0 {100*cwire*cscale}",
     ]
-    lines += blocks._sampler_load("sp", "sn", "")
+    lines += blocks._sampler_load("sp", "sn", "")[0]
     for pin in blocks.CTLE_PINS:
         lines += blocks._pin_source(pin, 0)
     lines += [".options rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames"]
