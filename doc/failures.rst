@@ -142,6 +142,18 @@ Lane integration
   and D<0> were shorted to the code's static levels (and UP<0>, DN<0> biased). The block benches
   could not see it: it is a net name of the level. Fix: the retimed word is rt0..rt15.
 
+- The behavioural driver (``pwl()`` of time, which sets no breakpoints) ran to 9.7 V after its
+  last corner point in a short check. Cause: ngspice's ``pwl()`` function carries its last
+  segment's slope on past the last point, and the last segment is an edge. Fix: a last point
+  1 us later at the same level; the driver's test checks it.
+- The ff lane, with junction areas and trapezoidal steps of 4 ps, stopped at 1.48 ns as a
+  sampler's clock rose; every step of the run had been 4 ps. Cause: the step control does not
+  see the BSIM-CMG charges (about 1e-17 C, against the default 1e-14 C charge tolerance), and a
+  trapezoidal step longer than twice a deciding latch's regeneration time constant alternates
+  in sign, with a singular Newton matrix at exactly twice. Fix: the largest step is 1.4 times
+  the samplers' fastest regeneration time constant at the corner, measured by a one-sampler
+  deck before the lane runs (record in "The lane at the fast corner: attempts").
+
 - The lane at ss stopped in its first-cut training: the DCO run at band 31 found no second rise
   ("out of interval"). Cause: at ss band 31 the ring runs at about 0.65 GHz, and two rises after
   the 1.5 ns start-up do not fit in a 4 ns run. Fix: 5.5 ns runs (down to 0.5 GHz).

@@ -58,6 +58,36 @@ enough.
 4. Charge tolerance 1e-18 C with a 5 ps largest step (timing decks only, not a whole lane): the
    start-up collapse is gone at ff; the time points a simulated ns are 4.3 times those at 2.5 ps.
 
-Best figure: no ff figure. The rows stay in ``signoff/pending``; the next attempt looks for a
+Later attempts, with junction areas on every device, a behavioural driver without breakpoints,
+trapezoidal integration and the samplers started decided (``.ic`` alternating on their
+StrongARM outputs). Each is a copy of the ff lane deck at first-cut codes chosen by hand (CTLE
+14, band 27, fine 128), run by hand in ``build/dev`` for 8 to 20 ns:
+
+5. Trapezoidal, largest step 4 ps, default charge tolerance: stopped at 1.48 ns, as sampler 7's
+   clock rose. Every step of the run was 4 ps: the step control never shortened a step, at
+   clock edges either. The same deck at tt and ss ran 11.5 ns without a cut (then stopped by
+   hand).
+6. Trapezoidal with a charge tolerance of 1e-16 C and 4 ps, 3e-17 C and 5 ps, 1e-17 C and 6 ps:
+   stopped at 5.55, 3.24 and 7.43 ns; the last averaged 1.5 ps steps (68 CPU s a simulated ns).
+   A tighter charge tolerance moves the collapse but does not remove it.
+7. Trapezoidal, 2.5 ps and 3 ps, default tolerance: both ran 20 ns without a cut.
+
+The cause, from these runs and two short decks. A five-stage ring of 2-fin kit-model
+inverters with a 20 ps largest step stops at 88 ps with the default charge tolerance and runs
+with 1e-16 C: the BSIM-CMG charges (about 1e-17 C a node) lie far below ngspice's default
+1e-14 C, so its truncation-error control does not see them and the step grows to the largest
+allowed. A latch deciding with a trapezoidal step h has the discrete growth factor
+(1 + h/2tau)/(1 - h/2tau): past h = 2 tau it alternates in sign, and at h = 2 tau the Newton
+matrix is singular; a step cut on the way down passes that point. One lw_sampler deciding
+10 uV (clocked through a kit inverter, inputs behind 300 ohm, 0.02 ps steps) grows with a
+fastest time constant of 2.2 ps at ff, 2.7 ps at tt and 4.8 ps at ss (least over common modes
+of 0.45, 0.55 and 0.65 V; about 20 % apart between them). A 4 ps step is 1.9 tau at ff and
+1.5 at tt, which fits attempts 5 and 7.
+
+8. The fix now in the lane bench: the largest step is 1.4 times the samplers' fastest
+   regeneration time constant, measured by that deck at the corner before the lane runs, and
+   at most 4 ps (about 3.0 ps at ff, 3.7 ps at tt, 4 ps at ss).
+
+Best figure before the fix: no ff figure. The rows stay in ``signoff/pending``; the next attempt looks for a
 step control that catches a latch's regeneration at a cost CI can carry (a tight tolerance on
 the samplers' nodes alone, for instance).
