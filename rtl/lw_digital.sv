@@ -1,0 +1,200 @@
+// The lane's logic: demux, vote and loop filter on ck0, the PRBS7 checker, DCO centring and CTLE
+// search, and the register block on refclk.
+//
+// Clocks: ck0 (1.6 GHz) runs the loop and the checker; their 800 MHz half is lw_demux's strobe
+// on ck0, not a divided clock, so that reset reaches every flop while ck0 runs. refclk (100 MHz)
+// runs fcal, the CTLE search and the registers. Crossings: single levels through lw_sync; the
+// gains, the loop's start code and fcal's code are held still while the loop is held in reset
+// (loop_run low) or between fcal's counts, and fine's read-back goes through a toggle
+// handshake whose held words stand still while refclk copies them.
+module lw_digital (
+  input  logic        ck0,
+  input  logic        refclk,
+  input  logic        rst,
+  input  logic [7:0]  d,
+  input  logic [7:0]  up,
+  input  logic [7:0]  dn,
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+  output logic [7:0]  fine,
+  output logic [4:0]  band,
+  output logic [4:0]  ctle
+);
+  logic rst0, rst_ref;
+
+  lw_rstsync u_rst0 (.ck(ck0), .rst_a(rst), .rst(rst0));
+  lw_rstsync u_rstr (.ck(refclk), .rst_a(rst), .rst(rst_ref));
+
+  // registers
+  logic        fcal_start, loop_run, ctle_start, check_start;
+  logic [7:0]  kp, kp_acq, ki, ki_acq, gear_len, fine_start, band_window, fine_window;
+  logic [4:0]  ctle_reg, band_reg;
+  logic [15:0] timeout, relock, status, fine_read, integ_read, errors_read, ctle_pass;
+
+  logic        fcal_busy, fcal_done, fcal_load, fcal_err, fcal_timed_out;
+  logic [4:0]  fcal_band;
+  logic [7:0]  fcal_fine;
+  logic [1:0]  rebands;
+  logic [15:0] fcal_count;
+
+  logic        search_busy, search_done, search_load, search_err, search_req;
+  logic [4:0]  search_code;
+  logic [7:0]  cap_pass;
+  logic [3:0]  res_pass;
+
+  logic        check_req, check_busy, check_done, win_done, win_done_s, win_done_d;
+  logic [15:0] win_errors;
+
+  lw_regs u_regs (
+    .refclk(refclk), .rst(rst_ref), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
+    .rdata(reg_rdata),
+    .fcal_start(fcal_start), .loop_run(loop_run), .ctle_start(ctle_start),
+    .check_start(check_start), .kp(kp), .kp_acq(kp_acq), .ki(ki), .ki_acq(ki_acq),
+    .gear_len(gear_len), .ctle(ctle_reg), .band(band_reg), .fine_start(fine_start),
+    .band_window(band_window), .fine_window(fine_window), .timeout(timeout), .relock(relock),
+    .fcal_load(fcal_load), .fcal_band(fcal_band), .fcal_fine(fcal_fine),
+    .ctle_load(search_load), .ctle_code(search_code), .status(status),
+    .fine_read(fine_read), .integ_read(integ_read), .errors(errors_read),
+    .ctle_pass(ctle_pass), .fcal_count(fcal_count)
+  );
+
+  // loop on ck0, held in reset while loop_run is low
+  logic        run_s, rst_loop;
+  logic        wstb, vstb, vu, vd, ck2;
+  logic [15:0] d16, up16, dn16, integ;
+  logic [7:0]  loop_fine;
+  logic        acq, vote_up, vote_dn, upd;
+
+  lw_sync u_run (.ck(ck0), .rst(rst0), .a(loop_run), .q(run_s));
+  assign rst_loop = rst0 | ~run_s;
+
+  lw_demux u_demux (
+    .ck0(ck0), .rst(rst0), .d(d), .up(up), .dn(dn),
+    .ck2(ck2), .d16(d16), .up16(up16), .dn16(dn16), .stb(wstb)
+  );
+
+  lw_vote u_vote (
+    .ck0(ck0), .rst(rst_loop), .stb_in(wstb), .up16(up16), .dn16(dn16),
+    .vote_up(vu), .vote_dn(vd), .stb_out(vstb)
+  );
+
+  lw_loopfilter u_lf (
+    .ck0(ck0), .rst(rst_loop), .stb(vstb), .vote_up_in(vu), .vote_dn_in(vd),
+    .kp(kp), .kp_acq(kp_acq), .ki(ki), .ki_acq(ki_acq), .gear_len(gear_len),
+    .integ_init({fine_start, 8'd0}),
+    .fine(loop_fine), .integ(integ), .acq(acq),
+    .vote_up(vote_up), .vote_dn(vote_dn), .upd(upd)
+  );
+
+  // fine: the loop's, or the held code of fcal or of the register through two ck0 flops
+  logic [7:0] fine_held, fine_meta, fine_sync;
+
+  assign fine_held = fcal_busy ? fcal_fine : fine_start;
+
+  always_ff @(posedge ck0) begin
+    if (rst0) begin
+      fine_meta <= 8'd128;
+      fine_sync <= 8'd128;
+    end else begin
+      fine_meta <= fine_held;
+      fine_sync <= fine_meta;
+    end
+  end
+
+  assign fine = run_s ? loop_fine : fine_sync;
+  assign band = fcal_busy ? fcal_band : band_reg;
+  assign ctle = search_busy ? search_code : ctle_reg;
+
+  lw_fcal u_fcal (
+    .refclk(refclk), .rst(rst_ref), .ck0(ck0), .rst0(rst0), .start(fcal_start),
+    .band_window(band_window), .fine_window(fine_window), .timeout(timeout),
+    .band(fcal_band), .fine(fcal_fine), .busy(fcal_busy), .done(fcal_done), .load(fcal_load),
+    .err(fcal_err), .timed_out(fcal_timed_out), .rebands(rebands), .count(fcal_count)
+  );
+
+  // PRBS7 windows, asked for by the CTLE search or by CTRL bit 3
+  lw_prbs7chk u_chk (
+    .ck0(ck0), .rst(rst0), .stb(wstb), .d16(d16), .req(search_req | check_req),
+    .done(win_done), .errors(win_errors)
+  );
+
+  lw_ctle_search u_search (
+    .refclk(refclk), .rst(rst_ref), .start(ctle_start), .code_in(ctle_reg), .relock(relock),
+    .win_req(search_req), .win_done(win_done), .errors(win_errors),
+    .code(search_code), .busy(search_busy), .done(search_done), .load(search_load),
+    .err(search_err), .cap_pass(cap_pass), .res_pass(res_pass)
+  );
+
+  lw_sync u_win (.ck(refclk), .rst(rst_ref), .a(win_done), .q(win_done_s));
+
+  always_ff @(posedge refclk) begin
+    if (rst_ref) begin
+      win_done_d  <= 1'b0;
+      errors_read <= '0;
+      check_req   <= 1'b0;
+      check_busy  <= 1'b0;
+      check_done  <= 1'b0;
+    end else begin
+      win_done_d <= win_done_s;
+      if (win_done_s && !win_done_d) errors_read <= win_errors;
+      if (check_start && !search_busy) begin
+        check_req  <= 1'b1;
+        check_busy <= 1'b1;
+        check_done <= 1'b0;
+      end else if (check_req && win_done_s) begin
+        check_req <= 1'b0;
+      end else if (check_busy && !check_req && !win_done_s) begin
+        check_busy <= 1'b0;
+        check_done <= 1'b1;
+      end
+    end
+  end
+
+  // read-back of the loop: ck0 holds a snapshot at each toggle of snap_req, refclk copies it
+  // once the acknowledge has come back
+  logic        snap_req, snap_req_s, snap_ack, snap_ack_s, hold_acq;
+  logic [7:0]  hold_fine;
+  logic [15:0] hold_integ;
+  logic        acq_read;
+
+  lw_sync u_snap_req (.ck(ck0), .rst(rst0), .a(snap_req), .q(snap_req_s));
+  lw_sync u_snap_ack (.ck(refclk), .rst(rst_ref), .a(snap_ack), .q(snap_ack_s));
+
+  always_ff @(posedge ck0) begin
+    if (rst0) begin
+      snap_ack   <= 1'b0;
+      hold_fine  <= '0;
+      hold_integ <= '0;
+      hold_acq   <= 1'b0;
+    end else if (snap_req_s != snap_ack) begin
+      snap_ack   <= snap_req_s;
+      hold_fine  <= fine;
+      hold_integ <= integ;
+      hold_acq   <= acq & run_s;
+    end
+  end
+
+  always_ff @(posedge refclk) begin
+    if (rst_ref) begin
+      snap_req   <= 1'b0;
+      fine_read  <= '0;
+      integ_read <= '0;
+      acq_read   <= 1'b0;
+    end else if (snap_ack_s == snap_req) begin
+      snap_req   <= ~snap_req;
+      fine_read  <= {8'd0, hold_fine};
+      integ_read <= hold_integ;
+      acq_read   <= hold_acq;
+    end
+  end
+
+  assign status = {3'd0, acq_read, rebands, check_done, check_busy, loop_run, search_err,
+                   search_done, search_busy, fcal_timed_out, fcal_err, fcal_done, fcal_busy};
+  assign ctle_pass = {4'd0, res_pass, cap_pass};
+
+  // the 800 MHz divider flop and the loop's vote outputs are read by no block here
+  logic unused;
+  assign unused = ^{ck2, vote_up, vote_dn, upd};
+endmodule

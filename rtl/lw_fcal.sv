@@ -1,0 +1,258 @@
+// DCO band and fine centring against refclk: counts ck0 cycles over a window of refclk cycles.
+//
+// Band: a binary search over 0..31 at mid fine (frequency falls as the band code rises) finds
+// the highest band whose count reaches the target; one more count of the band above it keeps
+// the nearer of the two. Fine: a binary search finds the highest code whose count stays below
+// the target. A fine code outside 13..242 moves the search to the neighbouring band on
+// that side, never back to the band just left; where no band is left and the code sits at an
+// end of the range, or the time-out runs out, err is raised; otherwise load pulses for one
+// cycle with the result in band and fine.
+//
+// The counter runs on ck0. Its gate is a refclk level held for exactly the window, synchronised
+// into ck0; the counter's echo of the gate comes back through two flops, and the count is read
+// only once the echo has fallen, when it stands still.
+module lw_fcal (
+  input  logic        refclk,
+  input  logic        rst,
+  input  logic        ck0,
+  input  logic        rst0,
+  input  logic        start,
+  input  logic [7:0]  band_window,
+  input  logic [7:0]  fine_window,
+  input  logic [15:0] timeout,
+  output logic [4:0]  band,
+  output logic [7:0]  fine,
+  output logic        busy,
+  output logic        done,
+  output logic        load,
+  output logic        err,
+  output logic        timed_out,
+  output logic [1:0]  rebands,
+  output logic [15:0] count
+);
+  localparam int RATIO = 16;   // 1.6 GHz over the 100 MHz refclk
+  localparam int SETTLE = 4;   // refclk cycles for the DCO to settle on a new code
+  localparam logic [7:0] FINE_LOW = 8'd13, FINE_HIGH = 8'd242;
+
+  typedef enum logic [2:0] {IDLE, SETTLING, GATE, DRAIN, DECIDE} step_t;
+  typedef enum logic [2:0] {BAND_SAR, BAND_BASE, BAND_NEXT, FINE_SAR, FINISHED} phase_t;
+
+  step_t       step;
+  phase_t      phase;
+  logic [8:0]  n_cycles;
+  logic [7:0]  window;
+  logic [19:0] timer;
+  logic [2:0]  bit_index;
+  logic [4:0]  band_res, band_left;
+  logic        band_res_seen, have_left;
+  logic [15:0] count_res;
+  logic [7:0]  fine_res;
+  logic        gate;
+
+  // ck0 side: count while the synchronised gate is high, clear as it rises
+  logic        gate_s, gate_d;
+  logic [15:0] n_ck0;
+
+  lw_sync u_gate (.ck(ck0), .rst(rst0), .a(gate), .q(gate_s));
+
+  always_ff @(posedge ck0) begin
+    if (rst0) begin
+      gate_d <= 1'b0;
+      n_ck0  <= '0;
+    end else begin
+      gate_d <= gate_s;
+      if (gate_s && !gate_d)    n_ck0 <= 16'd1;
+      else if (gate_s && n_ck0 != 16'hFFFF) n_ck0 <= n_ck0 + 16'd1;
+    end
+  end
+
+  logic echo_s;
+  lw_sync u_echo (.ck(refclk), .rst(rst), .a(gate_d), .q(echo_s));
+
+  // refclk side
+  logic [15:0] target;
+  logic        reach;        // count at or above the target
+  logic [15:0] dist_res, dist_next;
+
+  assign target = 16'(RATIO) * {8'd0, window};
+  assign reach     = (count >= target);
+  assign dist_res  = (count_res >= target) ? count_res - target : target - count_res;
+  assign dist_next = (count >= target) ? count - target : target - count;
+
+  always_ff @(posedge refclk) begin
+    if (rst) begin
+      step          <= IDLE;
+      phase         <= FINISHED;
+      n_cycles      <= '0;
+      window        <= '0;
+      timer         <= '0;
+      bit_index     <= '0;
+      band_res      <= '0;
+      band_left     <= '0;
+      band_res_seen <= 1'b0;
+      have_left     <= 1'b0;
+      count_res     <= '0;
+      fine_res      <= '0;
+      gate          <= 1'b0;
+      band          <= 5'd16;
+      fine          <= 8'd128;
+      busy          <= 1'b0;
+      done          <= 1'b0;
+      load          <= 1'b0;
+      err           <= 1'b0;
+      timed_out     <= 1'b0;
+      rebands       <= '0;
+      count         <= '0;
+    end else if (step == IDLE) begin
+      load <= 1'b0;
+      if (start) begin
+        busy          <= 1'b1;
+        done          <= 1'b0;
+        err           <= 1'b0;
+        timed_out     <= 1'b0;
+        rebands       <= '0;
+        timer         <= '0;
+        phase         <= BAND_SAR;
+        bit_index     <= 3'd4;
+        band_res      <= '0;
+        band_res_seen <= 1'b0;
+        have_left     <= 1'b0;
+        band          <= 5'd16;
+        fine          <= 8'd128;
+        window        <= band_window;
+        n_cycles      <= '0;
+        step          <= SETTLING;
+      end
+    end else if (timer[19:4] >= timeout) begin
+      gate      <= 1'b0;
+      busy      <= 1'b0;
+      done      <= 1'b1;
+      err       <= 1'b1;
+      timed_out <= 1'b1;
+      phase     <= FINISHED;
+      step      <= IDLE;
+    end else begin
+      load  <= 1'b0;
+      timer <= timer + 20'd1;
+      case (step)
+        SETTLING: begin
+          n_cycles <= n_cycles + 9'd1;
+          if (n_cycles >= 9'(SETTLE - 1) && !echo_s) begin
+            n_cycles <= '0;
+            gate     <= 1'b1;
+            step     <= GATE;
+          end
+        end
+        GATE: begin
+          n_cycles <= n_cycles + 9'd1;
+          if (n_cycles == {1'b0, window} - 9'd1) begin
+            gate <= 1'b0;
+            step <= DRAIN;
+          end
+        end
+        DRAIN: begin
+          // the echo rises two or three refclk cycles after the gate and falls as late after it
+          n_cycles <= n_cycles + 9'd1;
+          if (!echo_s && n_cycles >= {1'b0, window} + 9'd4) begin
+            count <= n_ck0;
+            step  <= DECIDE;
+          end
+        end
+        DECIDE: begin
+          n_cycles <= '0;
+          step     <= SETTLING;
+          case (phase)
+            BAND_SAR: begin
+              if (reach) begin
+                band_res      <= band;
+                band_res_seen <= 1'b1;
+                count_res     <= count;
+              end
+              if (bit_index != 3'd0) begin
+                bit_index <= bit_index - 3'd1;
+                band      <= (reach ? band : band_res) | (5'd1 << (bit_index - 3'd1));
+              end else if (!reach && !band_res_seen) begin
+                band     <= 5'd0;
+                band_res <= 5'd0;
+                phase    <= BAND_BASE;
+              end else if ((reach ? band : band_res) == 5'd31) begin
+                band      <= 5'd31;
+                phase     <= FINE_SAR;
+                bit_index <= 3'd7;
+                fine      <= 8'd128;
+                fine_res  <= '0;
+                window    <= fine_window;
+              end else begin
+                band  <= (reach ? band : band_res) + 5'd1;
+                phase <= BAND_NEXT;
+              end
+            end
+            BAND_BASE: begin
+              if (reach) begin
+                count_res <= count;
+                band      <= 5'd1;
+                phase     <= BAND_NEXT;
+              end else begin
+                phase     <= FINE_SAR;
+                bit_index <= 3'd7;
+                fine      <= 8'd128;
+                fine_res  <= '0;
+                window    <= fine_window;
+              end
+            end
+            BAND_NEXT: begin
+              if (dist_res <= dist_next) band <= band_res;
+              phase     <= FINE_SAR;
+              bit_index <= 3'd7;
+              fine      <= 8'd128;
+              fine_res  <= '0;
+              window    <= fine_window;
+            end
+            FINE_SAR: begin
+              if (bit_index != 3'd0) begin
+                bit_index <= bit_index - 3'd1;
+                fine      <= (reach ? fine_res : fine) | (8'd1 << (bit_index - 3'd1));
+                if (!reach) fine_res <= fine;
+              end else begin
+                fine <= reach ? fine_res : fine;
+                if (((reach ? fine_res : fine) < FINE_LOW) && band != 5'd31
+                    && !(have_left && band_left == band + 5'd1)) begin
+                  band_left <= band;
+                  have_left <= 1'b1;
+                  band      <= band + 5'd1;
+                  rebands   <= rebands + 2'd1;
+                  bit_index <= 3'd7;
+                  fine      <= 8'd128;
+                  fine_res  <= '0;
+                end else if (((reach ? fine_res : fine) > FINE_HIGH) && band != 5'd0
+                             && !(have_left && band_left == band - 5'd1)) begin
+                  band_left <= band;
+                  have_left <= 1'b1;
+                  band      <= band - 5'd1;
+                  rebands   <= rebands + 2'd1;
+                  bit_index <= 3'd7;
+                  fine      <= 8'd128;
+                  fine_res  <= '0;
+                end else begin
+                  err   <= ((reach ? fine_res : fine) == 8'd0)
+                         | ((reach ? fine_res : fine) == 8'd255);
+                  load  <= ((reach ? fine_res : fine) != 8'd0)
+                         & ((reach ? fine_res : fine) != 8'd255);
+                  busy  <= 1'b0;
+                  done  <= 1'b1;
+                  phase <= FINISHED;
+                  step  <= IDLE;
+                end
+              end
+            end
+            default: begin
+              busy <= 1'b0;
+              step <= IDLE;
+            end
+          endcase
+        end
+        default: step <= IDLE;
+      endcase
+    end
+  end
+endmodule

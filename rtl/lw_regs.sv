@@ -1,0 +1,108 @@
+// Register block on refclk: sixteen 16-bit registers (the map is in the register manual).
+// Writes take effect on the refclk edge with we high; reads are combinational from addr.
+// fcal and the CTLE search load their results into CODES and FINE_START with a one-cycle
+// pulse. CTRL bits 0, 2 and 3 are start pulses: they read back as zero.
+module lw_regs (
+  input  logic        refclk,
+  input  logic        rst,
+  input  logic [3:0]  addr,
+  input  logic [15:0] wdata,
+  input  logic        we,
+  output logic [15:0] rdata,
+
+  output logic        fcal_start,
+  output logic        loop_run,
+  output logic        ctle_start,
+  output logic        check_start,
+  output logic [7:0]  kp,
+  output logic [7:0]  kp_acq,
+  output logic [7:0]  ki,
+  output logic [7:0]  ki_acq,
+  output logic [7:0]  gear_len,
+  output logic [4:0]  ctle,
+  output logic [4:0]  band,
+  output logic [7:0]  fine_start,
+  output logic [7:0]  band_window,
+  output logic [7:0]  fine_window,
+  output logic [15:0] timeout,
+  output logic [15:0] relock,
+
+  input  logic        fcal_load,
+  input  logic [4:0]  fcal_band,
+  input  logic [7:0]  fcal_fine,
+  input  logic        ctle_load,
+  input  logic [4:0]  ctle_code,
+  input  logic [15:0] status,
+  input  logic [15:0] fine_read,
+  input  logic [15:0] integ_read,
+  input  logic [15:0] errors,
+  input  logic [15:0] ctle_pass,
+  input  logic [15:0] fcal_count
+);
+  localparam logic [15:0] ID = 16'h4C57;
+
+  always_ff @(posedge refclk) begin
+    if (rst) begin
+      fcal_start  <= 1'b0;
+      loop_run    <= 1'b0;
+      ctle_start  <= 1'b0;
+      check_start <= 1'b0;
+      kp          <= 8'd2;
+      kp_acq      <= 8'd8;
+      ki          <= 8'd16;
+      ki_acq      <= 8'd128;
+      gear_len    <= 8'd16;
+      ctle        <= 5'd16;
+      band        <= 5'd16;
+      fine_start  <= 8'd128;
+      band_window <= 8'd32;
+      fine_window <= 8'd160;
+      timeout     <= 16'd256;
+      relock      <= 16'd100;
+    end else begin
+      fcal_start  <= we && addr == 4'd0 && wdata[0];
+      ctle_start  <= we && addr == 4'd0 && wdata[2];
+      check_start <= we && addr == 4'd0 && wdata[3];
+      if (we) begin
+        case (addr)
+          4'd0: loop_run <= wdata[1];
+          4'd1: {kp_acq, kp} <= wdata;
+          4'd2: {ki_acq, ki} <= wdata;
+          4'd3: gear_len <= wdata[7:0];
+          4'd4: {band, ctle} <= {wdata[12:8], wdata[4:0]};
+          4'd5: fine_start <= wdata[7:0];
+          4'd6: {fine_window, band_window} <= wdata;
+          4'd7: timeout <= wdata;
+          4'd8: relock <= wdata;
+          default: ;
+        endcase
+      end
+      if (fcal_load) begin
+        band       <= fcal_band;
+        fine_start <= fcal_fine;
+      end
+      if (ctle_load) ctle <= ctle_code;
+    end
+  end
+
+  always_comb begin
+    case (addr)
+      4'd0:    rdata = {14'd0, loop_run, 1'b0};
+      4'd1:    rdata = {kp_acq, kp};
+      4'd2:    rdata = {ki_acq, ki};
+      4'd3:    rdata = {8'd0, gear_len};
+      4'd4:    rdata = {3'd0, band, 3'd0, ctle};
+      4'd5:    rdata = {8'd0, fine_start};
+      4'd6:    rdata = {fine_window, band_window};
+      4'd7:    rdata = timeout;
+      4'd8:    rdata = relock;
+      4'd9:    rdata = status;
+      4'd10:   rdata = fine_read;
+      4'd11:   rdata = integ_read;
+      4'd12:   rdata = errors;
+      4'd13:   rdata = ctle_pass;
+      4'd14:   rdata = fcal_count;
+      default: rdata = ID;
+    endcase
+  end
+endmodule
