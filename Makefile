@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIG := signoff/lewvane.toml
 PYTHON ?= python3
 
-.PHONY: all deps test pytest signoff lane tdet plots clean
+.PHONY: all deps test pytest signoff lane tdet plots clean harness
 
 # Python packages that the model, the benches and the tests import (numpy comes with python3).
 deps:
@@ -27,6 +27,21 @@ lane: deps
 
 tdet:
 	signoff sim $(CONFIG) tdet --corner tt
+
+# The logic's bench: lw_digital verilated, with the lane model of tb/ around it (g++, no -march).
+LOGIC_RTL := $(addprefix rtl/,lw_sync.sv lw_rstsync.sv lw_demux.sv lw_vote.sv lw_loopfilter.sv \
+	lw_prbs7chk.sv lw_fcal.sv lw_ctle_search.sv lw_regs.sv lw_digital.sv)
+HARNESS_DIR ?= build/harness
+HARNESS := $(HARNESS_DIR)/logic_harness
+
+harness: $(HARNESS)
+
+$(HARNESS): $(LOGIC_RTL) tb/logic_harness.cpp tb/lane_model.cpp tb/lane_model.h
+	rm -rf $(HARNESS_DIR) && mkdir -p $(HARNESS_DIR)
+	verilator --cc --exe --build -j 1 -Wall --top-module lw_digital -Mdir $(HARNESS_DIR) \
+		-CFLAGS "-O2 -std=c++17" -o logic_harness $(LOGIC_RTL) \
+		$(abspath tb/logic_harness.cpp) $(abspath tb/lane_model.cpp) \
+		> $(HARNESS_DIR)/build.log 2>&1 || { tail -40 $(HARNESS_DIR)/build.log; exit 1; }
 
 # Plots for the docs: the channel's loss (model), and the eye and loop phase of the newest typical
 # lane run (transistors; lane.py writes them into its run folder).

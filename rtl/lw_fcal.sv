@@ -6,7 +6,7 @@
 // the target. A fine code outside 13..242 moves the search to the neighbouring band on
 // that side, never back to the band just left; where no band is left and the code sits at an
 // end of the range, or the time-out runs out, err is raised; otherwise load pulses for one
-// cycle with the result in band and fine.
+// cycle with the result in band and fine, and done rises on the cycle after it.
 //
 // The counter runs on ck0. Its gate is a refclk level held for exactly the window, synchronised
 // into ck0; the counter's echo of the gate comes back through two flops, and the count is read
@@ -104,7 +104,9 @@ module lw_fcal (
       rebands       <= '0;
       count         <= '0;
     end else if (step == IDLE) begin
+      // done follows load by one cycle, once the registers hold the result
       load <= 1'b0;
+      if (load) done <= 1'b1;
       if (start) begin
         busy          <= 1'b1;
         done          <= 1'b0;
@@ -238,8 +240,9 @@ module lw_fcal (
                          | ((reach ? fine_res : fine) == 8'd255);
                   load  <= ((reach ? fine_res : fine) != 8'd0)
                          & ((reach ? fine_res : fine) != 8'd255);
+                  done  <= ((reach ? fine_res : fine) == 8'd0)
+                         | ((reach ? fine_res : fine) == 8'd255);
                   busy  <= 1'b0;
-                  done  <= 1'b1;
                   phase <= FINISHED;
                   step  <= IDLE;
                 end

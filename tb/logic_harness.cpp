@@ -1,0 +1,673 @@
+// The logic's self-checking bench: lw_digital (verilated) with its loops closed around the
+// model's export (tb/lane_model.h). Each case prints pass or fail and what it checked; the
+// figures come last as "name = number".
+//
+//   logic_harness --export FILE     every case
+//   logic_harness --self-test       known answers of the lane model's own code
+//   logic_harness --check FILE      reads an export and prints the DCO at a few codes
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <deque>
+#include <functional>
+#include <memory>
+#include <random>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "Vlw_digital.h"
+#include "lane_model.h"
+#include "verilated.h"
+
+using lane::Dco;
+using lane::Export;
+
+namespace {
+
+constexpr double kRefPeriod = 1 / lane::kRefclk;
+constexpr double kJitter = 1e-12;            // s rms, white, on every sample (input jitter)
+constexpr double kNoiseFailing = 0.5;        // rms on the samples of a code made to fail, in
+                                             // units of its pulse's peak
+constexpr int kLatency = 3;                  // ck0 edges from a period's end to lw_tdet's word
+constexpr int kLoopLatency = 3;              // updates from a sample to the fine code (plan)
+
+enum Reg { CTRL = 0, GAIN_P, GAIN_I, GEAR, CODES, FINE_START, FCAL_WINDOW, FCAL_TIMEOUT, RELOCK,
+           STATUS, FINE_READ, INTEG_READ, ERRORS, CTLE_PASS, FCAL_COUNT, ID };
+enum Status { FCAL_BUSY = 1, FCAL_DONE = 2, FCAL_ERR = 4, FCAL_TIMEOUT_BIT = 8,
+              SEARCH_BUSY = 16, SEARCH_DONE = 32, SEARCH_ERR = 64 };
+
+struct Setup {
+  double ppm = 0;                            // data rate against refclk
+  double dco_scale = 1;                      // whole ring against the export
+  std::vector<double> band_hz;               // replaces the export's bands when not empty
+  std::set<int> failing_codes;               // CTLE codes whose samples get kNoiseFailing
+  double stop_dco_at = -1;                   // s: the ring stops here (never when negative)
+  unsigned seed = 1;
+};
+
+// one visit of a CTLE code during the search, with the bench's own error count after relock
+struct Visit {
+  int code;
+  double since;
+  long bits = 0, errors = 0;
+};
+
+class Bench {
+ public:
+  Bench(const Export& e, const Setup& s)
+      : ex_(e), dco_(e), setup_(s), rng_(s.seed), top_(new Vlw_digital) {
+    if (!s.band_hz.empty())
+      for (int b = 0; b < lane::kBands; ++b) dco_.band_hz[b] = s.band_hz[b];
+    dco_.scale = s.dco_scale;
+    ui_data_ = lane::kUi / (1 + 1e-6 * s.ppm);
+    bits_ = lane::prbs7(static_cast<size_t>(400e-6 / ui_data_));
+    double spacing_total = 0;
+    for (int p = 0; p < lane::kPhases; ++p) {
+      phase_at_[p] = spacing_total;
+      spacing_total += e.spacing_s[p];
+    }
+    for (double& x : phase_at_) x /= spacing_total;
+    for (int c = 0; c < lane::kCodes; ++c)
+      peak_[c] = *std::max_element(e.pulses[c].volts.begin(), e.pulses[c].volts.end());
+    std::uniform_real_distribution<double> start(0, 625e-12);
+    next_rise_ = start(rng_);
+    top_->ck0 = 0;
+    top_->refclk = 0;
+    top_->rst = 1;
+    top_->d = top_->up = top_->dn = 0;
+    top_->reg_we = 0;
+    top_->eval();
+  }
+
+  Dco& dco() { return dco_; }
+  double now() const { return t_; }
+
+  // one refclk period: the rising edge takes the bus, then the falling edge
+  void ref_cycle() { run_until(next_ref_ + kRefPeriod / 2); }
+
+  void cycles(long n) {
+    for (long k = 0; k < n; ++k) ref_cycle();
+  }
+
+  void write(int addr, int data) {
+    top_->reg_addr = addr;
+    top_->reg_wdata = data;
+    top_->reg_we = 1;
+    ref_cycle();
+    top_->reg_we = 0;
+    top_->eval();
+  }
+
+  int read(int addr) {
+    top_->reg_addr = addr;
+    top_->eval();
+    return top_->reg_rdata;
+  }
+
+  void reset() {
+    top_->rst = 1;
+    cycles(8);
+    top_->rst = 0;
+    top_->eval();
+    cycles(4);
+  }
+
+  // polls STATUS until (status & mask) or the limit; returns the status
+  int wait_status(int mask, double limit_s) {
+    double end = t_ + limit_s;
+    int s = read(STATUS);
+    while (!(s & mask) && t_ < end) {
+      ref_cycle();
+      s = read(STATUS);
+    }
+    return s;
+  }
+
+  // counts of the bench's own data-sampler decisions against the bits sent
+  void clear_counts() {
+    bits_checked_ = errors_ = 0;
+    phase_min_ = 1e9;
+    phase_max_ = -1e9;
+  }
+  long bits_checked() const { return bits_checked_; }
+  long errors() const { return errors_; }
+  double phase_pkpk() const { return phase_max_ - phase_min_; }
+  double phase_now() const { return phase_; }
+  const std::vector<Visit>& visits() const { return visits_; }
+  void watch_visits(bool on, double relock_s) {
+    watch_ = on;
+    relock_s_ = relock_s;
+    if (on) visits_.clear();
+  }
+  // fine at every ck0 edge while recording
+  void record_fine(bool on) {
+    recording_ = on;
+    fine_log_.clear();
+  }
+  const std::vector<int>& fine_log() const { return fine_log_; }
+  int fine() const { return top_->fine; }
+  int band() const { return top_->band; }
+  int ctle() const { return top_->ctle; }
+
+ private:
+  void run_until(double t_end) {
+    for (;;) {
+      double ck = dco_running() ? std::min(next_rise_, next_fall_) : 1e9;
+      double rf = next_ref_;
+      if (std::min(ck, rf) > t_end) break;
+      if (rf <= ck) {
+        t_ = rf;
+        ref_level_ = !ref_level_;
+        top_->refclk = ref_level_;
+        top_->eval();
+        next_ref_ += kRefPeriod / 2;
+      } else if (next_fall_ <= next_rise_) {
+        t_ = next_fall_;
+        top_->ck0 = 0;
+        top_->eval();
+        next_fall_ = 1e9;
+      } else {
+        t_ = next_rise_;
+        ck0_rise();
+      }
+    }
+    t_ = t_end;
+  }
+
+  bool dco_running() const { return setup_.stop_dco_at < 0 || next_rise_ < setup_.stop_dco_at; }
+
+  void ck0_rise() {
+    top_->ck0 = 1;
+    top_->eval();
+    const int band = top_->band, fine = top_->fine, code = top_->ctle;
+    if (recording_) fine_log_.push_back(fine);
+    const double period = 1 / dco_.freq(band, fine);
+    if (watch_ && (visits_.empty() || visits_.back().code != code))
+      visits_.push_back(Visit{code, t_});
+
+    // the sixteen samples of this period
+    const lane::Pulse& pulse = ex_.pulses[code];
+    const double centre = lane::peak_time(pulse);
+    std::array<uint8_t, lane::kPhases> s{};
+    std::normal_distribution<double> jitter(0, kJitter), noise(0, kNoiseFailing * peak_[code]);
+    const bool noisy = setup_.failing_codes.count(code) != 0;
+    for (int p = 0; p < lane::kPhases; ++p) {
+      double t_ideal = t_ + phase_at_[p] * period;
+      double v = lane::received(pulse, bits_, ui_data_, t_ideal + jitter(rng_));
+      v += ex_.offset_v[p] + (noisy ? noise(rng_) : 0);
+      s[p] = v > 0;
+      if (p % 2 == 1) {
+        long k = 0;
+        double ph = lane::phase_ui(t_ideal, centre, ui_data_, &k);
+        if (p == 1) {
+          phase_ = ph;
+          phase_min_ = std::min(phase_min_, ph);
+          phase_max_ = std::max(phase_max_, ph);
+        }
+        if (k >= 0 && k < static_cast<long>(bits_.size())) {
+          bool wrong = s[p] != bits_[k];
+          ++bits_checked_;
+          errors_ += wrong;
+          if (watch_ && !visits_.empty() && t_ > visits_.back().since + relock_s_) {
+            ++visits_.back().bits;
+            visits_.back().errors += wrong;
+          }
+        }
+      }
+    }
+    lane::Word w = lane::detect(s, d7_);
+    d7_ = s[15];
+    words_.push_back(w);
+    while (static_cast<int>(words_.size()) > kLatency) words_.pop_front();
+    const lane::Word& out = words_.front();
+    top_->d = out.d;
+    top_->up = out.up;
+    top_->dn = out.dn;
+    top_->eval();
+    next_fall_ = t_ + period / 2;
+    next_rise_ = t_ + period;
+  }
+
+  Export ex_;
+  Dco dco_;
+  Setup setup_;
+  std::mt19937 rng_;
+  std::unique_ptr<Vlw_digital> top_;
+  std::vector<uint8_t> bits_;
+  double ui_data_ = lane::kUi;
+  std::array<double, lane::kPhases> phase_at_{};
+  std::array<double, lane::kCodes> peak_{};
+  double t_ = 0, next_rise_ = 0, next_fall_ = 1e9, next_ref_ = kRefPeriod / 2;
+  bool ref_level_ = false;
+  uint8_t d7_ = 0;
+  std::deque<lane::Word> words_;
+  long bits_checked_ = 0, errors_ = 0;
+  double phase_ = 0, phase_min_ = 1e9, phase_max_ = -1e9;
+  bool watch_ = false, recording_ = false;
+  double relock_s_ = 0;
+  std::vector<Visit> visits_;
+  std::vector<int> fine_log_;
+};
+
+// the checks of one case
+struct Case {
+  std::string name;
+  int checks = 0, fails = 0;
+  explicit Case(std::string n) : name(std::move(n)) {}
+  void check(bool ok, const std::string& what) {
+    ++checks;
+    if (!ok) ++fails;
+    std::printf("  %s: %s\n", ok ? "pass" : "FAIL", what.c_str());
+  }
+  void done() const {
+    std::printf("case %s: %s (%d checks, %d failed)\n", name.c_str(), fails ? "fail" : "pass",
+                checks, fails);
+  }
+};
+
+template <typename... Args>
+std::string fmt(const char* f, Args... args) {
+  char buf[256];
+  std::snprintf(buf, sizeof buf, f, args...);
+  return buf;
+}
+
+// the band of the nearer-band rule and the fractional fine code for f on that band
+int nearer_band(const Dco& dco, double f) {
+  int best = 0;
+  for (int b = 0; b < lane::kBands; ++b)
+    if (std::fabs(dco.freq(b, lane::kFineMid) - f) < std::fabs(dco.freq(best, lane::kFineMid) - f))
+      best = b;
+  return best;
+}
+
+double code_for(const Dco& dco, int band, double f) {
+  double lo = -512, hi = 768;
+  for (int k = 0; k < 60; ++k) {
+    double mid = 0.5 * (lo + hi);
+    double fm = dco.scale * dco.band_hz[band] * (1 + dco.slope_rel * (mid - dco.fine_shift - 128));
+    (fm < f ? lo : hi) = mid;
+  }
+  return 0.5 * (lo + hi);
+}
+
+// centre of the widest run of set bits among the first n (lower centre, lowest run); -1: none
+int run_centre(int pass, int n) {
+  int best_start = -1, best_len = 0, start = 0, len = 0;
+  for (int i = 0; i < n; ++i) {
+    if (pass >> i & 1) {
+      if (len == 0) start = i;
+      if (++len > best_len) {
+        best_len = len;
+        best_start = start;
+      }
+    } else {
+      len = 0;
+    }
+  }
+  return best_len ? best_start + (best_len - 1) / 2 : -1;
+}
+
+// phase move of one fine LSB held for one update (UI), at 1.6 GHz
+double lsb_ui(const Dco& dco, int band) {
+  return dco.slope_rel * dco.band_hz[band] / lane::kTarget * 2 * 625e-12 / lane::kUi;
+}
+
+struct Training {
+  int status_fcal = 0, status_search = 0;
+  int band = 0, fine_start = 0, ctle = 0, pass = 0;
+  double t_release = 0, t_fcal = 0, t_end = 0;
+  bool fcal_ok = false, search_ok = false;
+};
+
+// the training sequence through the registers, as the firmware runs it
+Training train(Bench& b, double shift_after_fcal = 0) {
+  Training r;
+  b.reset();
+  r.t_release = b.now();
+  b.write(CTRL, 1);
+  r.status_fcal = b.wait_status(FCAL_DONE, 200e-6);
+  r.t_fcal = b.now();
+  r.fcal_ok = (r.status_fcal & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE;
+  int codes = b.read(CODES);
+  r.band = codes >> 8 & 31;
+  r.fine_start = b.read(FINE_START);
+  if (!r.fcal_ok) return r;
+  b.dco().fine_shift = shift_after_fcal;
+  b.write(CTRL, 2);
+  b.cycles(200);
+  b.watch_visits(true, b.read(RELOCK) * kRefPeriod);
+  b.write(CTRL, 2 | 4);
+  r.status_search = b.wait_status(SEARCH_DONE, 200e-6);
+  r.search_ok = (r.status_search & (SEARCH_DONE | SEARCH_ERR)) == SEARCH_DONE;
+  b.watch_visits(false, 0);
+  r.pass = b.read(CTLE_PASS);
+  r.ctle = b.read(CODES) & 31;
+  b.cycles(b.read(RELOCK));
+  r.t_end = b.now();
+  return r;
+}
+
+// the search's pass bits against the bench's own error counts, visit by visit
+void check_search(Case& c, const Training& r, const std::vector<Visit>& visits) {
+  c.check(visits.size() >= 12, fmt("the search visited %zu codes (12 expected)", visits.size()));
+  if (visits.size() < 12) return;
+  int own = 0;
+  bool order = true;
+  for (int k = 0; k < 12; ++k) {
+    const Visit& v = visits[k];
+    bool clean = v.bits > 0 && v.errors == 0;
+    int bit = k < 8 ? k : 8 + (k - 8);
+    own |= clean << bit;
+    int want = k < 8 ? (2 << 3 | k) : ((k - 8) << 3 | (visits[8].code & 7));
+    order = order && v.code == want;
+  }
+  c.check(order, "codes in the set order: caps 0..7 at res 2, then res 0..3 at the best cap");
+  c.check(own == r.pass, fmt("pass bits 0x%03x from the PRBS checker equal the bench's own "
+                             "error counts 0x%03x", r.pass, own));
+  int cap = run_centre(r.pass & 0xFF, 8), res = run_centre(r.pass >> 8 & 15, 4);
+  c.check(cap >= 0 && (visits[8].code & 7) == cap,
+          fmt("best cap %d is the centre of the widest error-free run", cap));
+  c.check(res >= 0 && r.ctle == (res << 3 | cap),
+          fmt("final code %d = {res %d, cap %d}", r.ctle, res, cap));
+}
+
+double lock_case(const Export& ex, const char* name, double ppm, std::vector<Case>& out,
+                 int* ctle_found = nullptr) {
+  Setup s;
+  s.ppm = ppm;
+  s.seed = 11;
+  Bench b(ex, s);
+  Case c(name);
+  Training r = train(b);
+  const Dco& dco = b.dco();
+  int want_band = nearer_band(dco, lane::kTarget);
+  double want_fine = code_for(dco, want_band, lane::kTarget);
+  c.check(r.fcal_ok, fmt("fcal done without error (status 0x%04x)", r.status_fcal));
+  c.check(r.band == want_band, fmt("band %d is the nearer band %d", r.band, want_band));
+  c.check(std::fabs(r.fine_start - want_fine) <= 2.5,
+          fmt("fcal's fine %d within 2 LSB of %.2f", r.fine_start, want_fine));
+  c.check(r.fine_start >= 13 && r.fine_start <= 242, "fine inside 13..242");
+  c.check(r.search_ok, fmt("CTLE search done without error (status 0x%04x)", r.status_search));
+  check_search(c, r, b.visits());
+  double lock_us = 1e6 * (r.t_end - r.t_release);
+  c.check(lock_us <= 150, fmt("training %.1f us, within 150 us", lock_us));
+
+  // locked: error-free words, the integrator on the data rate's code
+  b.clear_counts();
+  b.cycles(200);
+  double want_integ = code_for(dco, r.band, lane::kTarget * (1 + 1e-6 * ppm));
+  double integ = b.read(INTEG_READ) / 256.0;
+  c.check(b.bits_checked() > 10000 && b.errors() == 0,
+          fmt("%ld of %ld bits wrong over 2 us after training", b.errors(), b.bits_checked()));
+  c.check(std::fabs(integ - want_integ) <= 1,
+          fmt("integrator %.2f within 1 LSB of %.2f (%g ppm)", integ, want_integ, ppm));
+  c.check(b.phase_pkpk() < 0.5, fmt("phase swing %.3f UI, no slip", b.phase_pkpk()));
+  c.done();
+  out.push_back(c);
+  if (ctle_found) *ctle_found = r.ctle;
+  return lock_us;
+}
+
+void unreachable_case(const Export& ex, std::vector<Case>& out) {
+  Case c("unreachable_band");
+  {
+    Setup s;
+    s.dco_scale = 0.6;
+    Bench b(ex, s);
+    b.reset();
+    int codes0 = b.read(CODES), fine0 = b.read(FINE_START);
+    b.write(CTRL, 1);
+    double t0 = b.now();
+    int st = b.wait_status(FCAL_DONE, 200e-6);
+    c.check(b.dco().freq(0, 255) < lane::kTarget,
+            fmt("ring at 0.6: band 0 fine 255 gives %.1f MHz", 1e-6 * b.dco().freq(0, 255)));
+    c.check((st & FCAL_DONE) && (st & FCAL_ERR), fmt("fcal ends with its error flag (0x%04x)", st));
+    c.check(!(st & FCAL_TIMEOUT_BIT), "it ends on the search, before the time-out");
+    c.check(b.read(CODES) == codes0 && b.read(FINE_START) == fine0,
+            "no codes loaded into CODES and FINE_START");
+    c.check(b.now() - t0 < 41e-6, fmt("done in %.1f us", 1e6 * (b.now() - t0)));
+  }
+  {
+    Setup s;
+    s.stop_dco_at = 3e-6;
+    Bench b(ex, s);
+    b.reset();
+    b.write(FCAL_TIMEOUT, 64);
+    b.write(CTRL, 1);
+    double t0 = b.now();
+    int st = b.wait_status(FCAL_DONE, 200e-6);
+    double took = b.now() - t0;
+    c.check((st & FCAL_DONE) && (st & FCAL_ERR) && (st & FCAL_TIMEOUT_BIT),
+            fmt("ring stopped during a count: time-out and error flag (0x%04x)", st));
+    c.check(took > 64 * 16 * kRefPeriod * 0.99 && took < 64 * 16 * kRefPeriod * 1.05,
+            fmt("time-out after %.2f us (register: 10.24 us)", 1e6 * took));
+  }
+  c.done();
+  out.push_back(c);
+}
+
+void failing_codes_case(const Export& ex, std::vector<Case>& out) {
+  Setup s;
+  s.seed = 5;
+  s.failing_codes = {2 << 3 | 0, 2 << 3 | 1, 2 << 3 | 6, 2 << 3 | 7};
+  Bench b(ex, s);
+  Case c("ctle_failing_codes");
+  Training r = train(b);
+  c.check(r.fcal_ok && r.search_ok, fmt("training done (status 0x%04x)", r.status_search));
+  check_search(c, r, b.visits());
+  c.check((r.pass & 0xC3) == 0, fmt("caps 0, 1, 6, 7 (made noisy) fail: pass 0x%03x", r.pass));
+  b.clear_counts();
+  b.cycles(200);
+  c.check(b.bits_checked() > 10000 && b.errors() == 0,
+          fmt("%ld of %ld bits wrong after training", b.errors(), b.bits_checked()));
+  c.done();
+  out.push_back(c);
+}
+
+// fcal, then the CTLE code that the nominal training found, written as the firmware would
+int fcal_then_code(Bench& b, int ctle) {
+  b.reset();
+  b.write(CTRL, 1);
+  int st = b.wait_status(FCAL_DONE, 200e-6);
+  b.write(CODES, (b.read(CODES) & 0x1F00) | ctle);
+  return st;
+}
+
+void gear_case(const Export& ex, int ctle, std::vector<Case>& out, double* swing_ui) {
+  Setup s;
+  s.seed = 3;
+  Bench b(ex, s);
+  Case c("gear_and_tracking");
+  int st = fcal_then_code(b, ctle);
+  c.check((st & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE, fmt("fcal done, CTLE code %d", ctle));
+  b.record_fine(true);
+  b.write(CTRL, 2);
+  b.cycles(30);
+  const std::vector<int> log = b.fine_log();
+  b.record_fine(false);
+  int first = -1, last = -1, big_after = 0;
+  for (size_t k = 1; k < log.size(); ++k) {
+    int step = std::abs(log[k] - log[k - 1]);
+    if (step >= 6) {
+      if (first < 0) first = k;
+      last = k;
+    }
+  }
+  for (size_t k = last + 1; last >= 0 && k < log.size(); ++k)
+    big_after += std::abs(log[k] - log[k - 1]) > 5;
+  c.check(first >= 0, "acquisition steps of Kp_acq (8) seen after release");
+  c.check(first >= 0 && last - first <= 2 * 17,
+          fmt("they end within 16 updates and the step into tracking (%d ck0 cycles from "
+              "first to last, 34 at most)", last - first));
+  c.check(last >= 0 && big_after == 0,
+          fmt("after the gear every step is Kp (2) or less: %d larger", big_after));
+  b.clear_counts();
+  b.cycles(400);
+  const int band = b.band();
+  double limit = 2 * (2 * kLoopLatency + 1) * 2 * lsb_ui(b.dco(), band);
+  *swing_ui = b.phase_pkpk();
+  c.check(*swing_ui <= limit,
+          fmt("tracking swing %.3f UIpp over 4 us, limit %.3f (twice (2L+1) Kp LSB)",
+              *swing_ui, limit));
+  c.check(b.errors() == 0, fmt("%ld of %ld bits wrong in tracking", b.errors(), b.bits_checked()));
+  c.done();
+  out.push_back(c);
+}
+
+// bands a uniform relative step of step_lsb apart, band k at mid fine target_lsb below 1.6 GHz
+std::vector<double> stepped_bands(const Dco& dco, int k, double step_lsb, double target_lsb) {
+  std::vector<double> f(lane::kBands);
+  double fk = lane::kTarget / (1 + dco.slope_rel * target_lsb);
+  for (int b = 0; b < lane::kBands; ++b)
+    f[b] = fk * std::pow(1 + dco.slope_rel * step_lsb, k - b);
+  return f;
+}
+
+struct FcalResult {
+  int status, band, fine, rebands;
+};
+
+FcalResult fcal_only(const Export& ex, const Setup& s) {
+  Bench b(ex, s);
+  b.reset();
+  b.write(CTRL, 1);
+  FcalResult r;
+  r.status = b.wait_status(FCAL_DONE, 200e-6);
+  r.band = b.read(CODES) >> 8 & 31;
+  r.fine = b.read(FINE_START);
+  r.rebands = r.status >> 10 & 3;
+  return r;
+}
+
+void boundary_case(const Export& ex, std::vector<Case>& out) {
+  Case c("target_past_band_boundary");
+  Dco dco(ex);
+  const int k = ex.fit_band;
+  Setup s;
+  s.band_hz.assign(dco.band_hz.begin(), dco.band_hz.end());
+  double scale = (lane::kTarget - dco.lsb_hz(k)) / dco.band_hz[k];
+  for (double& f : s.band_hz) f *= scale;
+  FcalResult r = fcal_only(ex, s);
+  c.check((r.status & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE,
+          fmt("band %d at mid fine 1 LSB below 1.6 GHz: fcal done (0x%04x)", k, r.status));
+  c.check(r.band == k, fmt("the nearer band %d kept, not the one-sided %d", r.band, k - 1));
+  c.check(std::abs(r.fine - 129) <= 2, fmt("fine %d within 2 LSB of 129", r.fine));
+  c.check(r.rebands == 0, "no re-banding");
+  c.done();
+  out.push_back(c);
+}
+
+void band_step_case(const Export& ex, std::vector<Case>& out) {
+  Case c("band_step_140_target_66");
+  Dco dco(ex);
+  const int k = 12;
+  Setup s;
+  s.band_hz = stepped_bands(dco, k, 140, 66);
+  FcalResult r = fcal_only(ex, s);
+  c.check((r.status & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE,
+          fmt("step 140 LSB, target 66 above band %d's mid: fcal done (0x%04x)", k, r.status));
+  c.check(r.band == k && std::abs(r.fine - 194) <= 2,
+          fmt("band %d, fine %d (194 expected), kept though outside 64..191", r.band, r.fine));
+  c.check(r.rebands == 0, fmt("no re-banding (%d)", r.rebands));
+
+  // a step wider than the fine range: never back to the band just left
+  s.band_hz = stepped_bands(dco, k, 300, 140);
+  r = fcal_only(ex, s);
+  c.check((r.status & FCAL_DONE) && (r.status & FCAL_ERR) && !(r.status & FCAL_TIMEOUT_BIT),
+          fmt("step 300 LSB, target 140 above band %d: error flag, no time-out (0x%04x)", k,
+              r.status));
+  c.check(r.rebands == 1, fmt("one re-banding, none back (%d)", r.rebands));
+  c.done();
+  out.push_back(c);
+}
+
+void pull_in_case(const Export& ex, int ctle, double shift, std::vector<Case>& out) {
+  Setup s;
+  s.seed = 17;
+  Bench b(ex, s);
+  Case c(shift > 0 ? "lane_dco_4_lsb_slower_than_model" : "lane_dco_4_lsb_faster_than_model");
+  int st = fcal_then_code(b, ctle);
+  c.check((st & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE,
+          fmt("fcal done on the model's ring, CTLE code %d", ctle));
+  int fine0 = b.read(FINE_START);
+  b.dco().fine_shift = shift;
+  int band = b.read(CODES) >> 8 & 31;
+  double want = code_for(b.dco(), band, lane::kTarget);
+  b.write(CTRL, 2);
+  b.cycles(5);                                  // the gear's 16 updates and settling (50 ns)
+  b.clear_counts();
+  b.cycles(200);
+  c.check(b.phase_pkpk() < 0.5,
+          fmt("phase swing %.3f UIpp from 50 ns to 2 us after release: no slip", b.phase_pkpk()));
+  double integ = b.read(INTEG_READ) / 256.0;
+  c.check(std::fabs(integ - want) <= 1,
+          fmt("integrator %.2f within 1 LSB of the lane's %.2f (start %d)", integ, want, fine0));
+  c.check(b.bits_checked() > 10000 && b.errors() == 0,
+          fmt("%ld of %ld bits wrong after 2 us", b.errors(), b.bits_checked()));
+  c.done();
+  out.push_back(c);
+}
+
+int run_all(const Export& ex) {
+  std::vector<Case> cases;
+  int ctle = 0;
+  double lock_nominal = lock_case(ex, "nominal", 0, cases, &ctle);
+  double lock_plus = lock_case(ex, "plus_100_ppm", 100, cases);
+  double lock_minus = lock_case(ex, "minus_100_ppm", -100, cases);
+  unreachable_case(ex, cases);
+  failing_codes_case(ex, cases);
+  double swing = 0;
+  gear_case(ex, ctle, cases, &swing);
+  boundary_case(ex, cases);
+  band_step_case(ex, cases);
+  pull_in_case(ex, ctle, 4, cases);
+  pull_in_case(ex, ctle, -4, cases);
+  int failures = 0, checks = 0;
+  for (const Case& c : cases) {
+    failures += c.fails;
+    checks += c.checks;
+  }
+  std::printf("checks = %d\n", checks);
+  std::printf("failures = %d\n", failures);
+  std::printf("cases = %zu\n", cases.size());
+  std::printf("lock_us_nominal = %.2f\n", lock_nominal);
+  std::printf("lock_us_plus_100_ppm = %.2f\n", lock_plus);
+  std::printf("lock_us_minus_100_ppm = %.2f\n", lock_minus);
+  std::printf("tracking_swing_ui = %.4f\n", swing);
+  std::printf("harness end\n");
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  Verilated::commandArgs(argc, argv);
+  if (argc == 2 && std::strcmp(argv[1], "--self-test") == 0) {
+    int fails = lane::self_test();
+    std::printf("self_test_failures = %d\n", fails);
+    return fails ? 1 : 0;
+  }
+  if (argc != 3 || (std::strcmp(argv[1], "--export") && std::strcmp(argv[1], "--check"))) {
+    std::fprintf(stderr, "usage: logic_harness --export FILE | --check FILE | --self-test\n");
+    return 2;
+  }
+  Export ex;
+  try {
+    ex = lane::read_export(argv[2]);
+  } catch (const lane::ExportError& err) {
+    std::fprintf(stderr, "logic_harness: %s\n", err.what());
+    return 1;
+  }
+  if (std::strcmp(argv[1], "--check") == 0) {
+    Dco dco(ex);
+    for (int band : {0, ex.fit_band, 31})
+      for (int fine : {0, 128, 255})
+        std::printf("dco %d %d %.6e\n", band, fine, dco.freq(band, fine));
+    std::printf("corner %s\n", ex.corner.c_str());
+    return 0;
+  }
+  return run_all(ex);
+}
