@@ -30,7 +30,7 @@ constexpr double kRefPeriod = 1 / lane::kRefclk;
 constexpr double kJitter = 1e-12;            // s rms, white, on every sample (input jitter)
 constexpr double kNoiseFailing = 0.5;        // rms on the samples of a code made to fail, in
                                              // units of its pulse's peak
-constexpr int kLatency = 3;                  // ck0 edges from a period's end to lw_tdet's word
+constexpr int kLatency = 3;                  // ck0 edges from a period's start to lw_tdet's word
 constexpr int kLoopLatency = 3;              // updates from a sample to the fine code (plan)
 
 enum Reg { CTRL = 0, GAIN_P, GAIN_I, GEAR, CODES, FINE_START, FCAL_WINDOW, FCAL_TIMEOUT, RELOCK,
@@ -219,9 +219,13 @@ class Bench {
     }
     lane::Word w = lane::detect(s, d7_);
     d7_ = s[15];
+    // samples of period n reach lw_retime's output on edge n + 2 and lw_tdet's on edge n + 3
     words_.push_back(w);
-    while (static_cast<int>(words_.size()) > kLatency) words_.pop_front();
-    const lane::Word& out = words_.front();
+    lane::Word out;
+    if (static_cast<int>(words_.size()) > kLatency) {
+      out = words_.front();
+      words_.pop_front();
+    }
     top_->d = out.d;
     top_->up = out.up;
     top_->dn = out.dn;

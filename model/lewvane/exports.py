@@ -169,6 +169,7 @@ def read(path):
         raise ExportError(f"{path}: first line is not '{FORMAT}'")
     exp = {"band_hz": [None] * N_BANDS, "fit_codes": [], "fit_hz": [], "pulses": {}}
     ended = False
+    single = set()
     for lineno, line in enumerate(text[1:], start=2):
         words = line.split()
         if not words or words[0].startswith("#"):
@@ -176,7 +177,12 @@ def read(path):
         if ended:
             raise ExportError(f"line {lineno}: a record after the end line")
         key, rest = words[0], words[1:]
-        if key == "corner" and len(rest) == 1 and "corner" not in exp:
+        if key in ("corner", "samples_per_ui", "dco_fit_band", "sampler_offset_mv",
+                   "phase_spacing_ps"):
+            if key in single:
+                raise ExportError(f"line {lineno}: {key} repeated")
+            single.add(key)
+        if key == "corner" and len(rest) == 1:
             exp["corner"] = rest[0]
         elif key == "samples_per_ui":
             if _numbers(rest, 1, key, lineno)[0] != SAMPLES_PER_UI:
@@ -186,14 +192,14 @@ def read(path):
             if exp["band_hz"][b] is not None:
                 raise ExportError(f"line {lineno}: band {b} given twice")
             exp["band_hz"][b] = _numbers(rest[1:], 1, key, lineno)[0]
-        elif key == "dco_fit_band" and len(rest) == 1 and "fit_band" not in exp:
+        elif key == "dco_fit_band" and len(rest) == 1:
             exp["fit_band"] = _index(rest[0], N_BANDS, key, lineno)
         elif key == "dco_fine" and len(rest) == 2:
             exp["fit_codes"].append(_index(rest[0], N_FINE, key, lineno))
             exp["fit_hz"].append(_numbers(rest[1:], 1, key, lineno)[0])
-        elif key == "sampler_offset_mv" and "offset_mv" not in exp:
+        elif key == "sampler_offset_mv":
             exp["offset_mv"] = _numbers(rest, N_PHASES, key, lineno)
-        elif key == "phase_spacing_ps" and "spacing_ps" not in exp:
+        elif key == "phase_spacing_ps":
             exp["spacing_ps"] = _numbers(rest, N_PHASES, key, lineno)
         elif key == "pulse" and len(rest) >= 2:
             code = _index(rest[0], N_CODES, key, lineno)
@@ -204,7 +210,7 @@ def read(path):
         elif key == "end" and not rest:
             ended = True
         else:
-            raise ExportError(f"line {lineno}: unknown, repeated or malformed record {key!r}")
+            raise ExportError(f"line {lineno}: unknown or malformed record {key!r}")
     if not ended:
         raise ExportError(f"{path}: no end line (file cut short)")
     for need in ("corner", "fit_band", "offset_mv", "spacing_ps"):

@@ -1,0 +1,96 @@
+"""The model's export for the logic's harness (model/lewvane/exports.py): write, read, the DCO
+rule, and refusal of a garbled file."""
+import numpy as np
+import pytest
+
+from lewvane import exports
+
+
+def sample_export():
+    bands = [2.0e9 - 30e6 * b for b in range(exports.N_BANDS)]
+    codes = [112, 120, 128, 136, 144]
+    pulses = {}
+    for code in range(exports.N_CODES):
+        p = np.zeros(exports.PULSE_SAMPLES)
+        p[128:160] = 100.0 + code
+        pulses[code] = (2900.0 + code, p.tolist())
+    return {"corner": "tt", "band_hz": bands, "fit_band": 13, "fit_codes": codes,
+            "fit_hz": [1.58e9 + 5e6 * k for k in range(5)],
+            "offset_mv": [0.5 * k - 4 for k in range(16)],
+            "spacing_ps": [625.0 / 16] * 16, "pulses": pulses}
+
+
+def test_round_trip(tmp_path):
+    path = tmp_path / "e.txt"
+    exports.write(path, sample_export(), notes=["test"])
+    e = exports.read(path)
+    assert e["corner"] == "tt" and e["fit_band"] == 13
+    assert e["band_hz"][31] == pytest.approx(2.0e9 - 30e6 * 31)
+    assert e["offset_mv"][3] == pytest.approx(-2.5)
+    t0, p = e["pulses"][7]
+    assert t0 == pytest.approx(2907.0) and p[130] == pytest.approx(107.0) and p[127] == 0
+
+
+def test_dco_rule_known_answer():
+    e = sample_export()
+    # line 1.58 GHz at 112, 5 MHz a step of 8 codes: 1.59 GHz at 128, 0.625 MHz a code
+    assert exports.dco_fit(e["fit_codes"], e["fit_hz"]) == pytest.approx((1.51e9, 0.625e6))
+    assert exports.dco_freq(e, 13, 128) == pytest.approx(e["band_hz"][13])
+    assert exports.dco_freq(e, 0, 144) == pytest.approx(2.0e9 * (1 + 16 * 0.625e6 / 1.59e9))
+    assert exports.dco_freq(e, 0, 112) < exports.dco_freq(e, 0, 144)
+
+
+def write_lines(tmp_path, lines):
+    path = tmp_path / "bad.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("garble", ["cut", "word", "band", "twice", "count", "format", "slope",
+                                    "spacing", "extra"])
+def test_garbled_file_fails(tmp_path, garble):
+    good = tmp_path / "good.txt"
+    exports.write(good, sample_export())
+    lines = good.read_text().splitlines()
+    if garble == "cut":
+        lines = lines[:-1]
+    elif garble == "word":
+        lines = [ln.replace("dco_band 5 ", "dco_band 5 x") for ln in lines]
+    elif garble == "band":
+        lines = [ln for ln in lines if not ln.startswith("dco_band 7 ")]
+    elif garble == "twice":
+        lines.insert(3, lines[2])
+    elif garble == "count":
+        lines = [ln + " 1.0" if ln.startswith("sampler_offset_mv") else ln for ln in lines]
+    elif garble == "format":
+        lines[0] = "lewvane-export 2"
+    elif garble == "slope":
+        lines = [" ".join(ln.split()[:2] + ["1.6e9"]) if ln.startswith("dco_fine") else ln
+                 for ln in lines]
+    elif garble == "spacing":
+        lines = [("phase_spacing_ps " + " ".join(["20"] * 16))
+                 if ln.startswith("phase_spacing_ps") else ln for ln in lines]
+    elif garble == "extra":
+        lines.append("corner ff")
+    with pytest.raises(exports.ExportError):
+        exports.read(write_lines(tmp_path, lines))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(exports.ExportError):
+        exports.read(tmp_path / "none.txt")
+
+
+def test_pulse_window_and_fit_codes():
+    t = np.arange(2048) * 1e-12
+    p = np.zeros(2048)
+    p[500] = 0.2
+    t0, w = exports.pulse_window(t, p)
+    assert t0 == pytest.approx((500 - 4 * 32) * 1.0) and w[4 * 32] == pytest.approx(200.0)
+    with pytest.raises(exports.ExportError):
+        exports.pulse_window(t[:600], p[:600])
+    # 1.55 GHz at 64, 1.65 GHz at 192: 1.6 GHz at 128
+    assert exports.fit_codes_near(1.55e9, 1.65e9, 64, 192) == [112, 120, 128, 136, 144]
+    assert exports.fit_codes_near(1.59e9, 1.72e9, 64, 192) == [58, 66, 74, 82, 90]
+    # the target below the band's range: the codes stop at the bottom of it
+    assert exports.fit_codes_near(1.7e9, 1.8e9, 64, 192) == [0, 8, 16, 24, 32]

@@ -1,0 +1,83 @@
+"""The logic's harness (tb/): its self-test, its reading of the export against the model's own
+DCO rule, refusal of a garbled export, and the logic bench's reading of the harness's log."""
+import importlib.util
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from lewvane import exports
+from test_logic_exports import sample_export
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+spec = importlib.util.spec_from_file_location("logic_bench", os.path.join(ROOT, "benches", "logic.py"))
+logic_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_bench)
+
+
+@pytest.fixture(scope="module")
+def harness(tmp_path_factory):
+    for tool in ("make", "verilator", "g++"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} not found: the harness cannot be built")
+    folder = tmp_path_factory.mktemp("harness")
+    build = subprocess.run(["make", "-s", "-C", ROOT, "harness", f"HARNESS_DIR={folder}"],
+                           capture_output=True, text=True, timeout=900)
+    assert build.returncode == 0, build.stdout + build.stderr
+    return str(folder / "logic_harness")
+
+
+def test_self_test(harness):
+    run = subprocess.run([harness, "--self-test"], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout
+    assert "self_test_failures = 0" in run.stdout
+    assert run.stdout.count(": pass") >= 14
+
+
+def test_dco_agrees_with_the_model(harness, tmp_path):
+    e = sample_export()
+    path = tmp_path / "e.txt"
+    exports.write(path, e)
+    run = subprocess.run([harness, "--check", str(path)], capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stderr
+    rows = [ln.split() for ln in run.stdout.splitlines() if ln.startswith("dco ")]
+    assert len(rows) == 9
+    for _, band, fine, freq in rows:
+        assert float(freq) == pytest.approx(exports.dco_freq(e, int(band), int(fine)), rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["cut", "word", "band", "short_pulse", "missing"])
+def test_garbled_export_fails(harness, tmp_path, garble):
+    good = tmp_path / "good.txt"
+    exports.write(good, sample_export())
+    lines = good.read_text().splitlines()
+    if garble == "cut":
+        lines = lines[:len(lines) // 2]
+    elif garble == "word":
+        lines = [ln.replace("dco_fine 128 ", "dco_fine 128 1.6GHz") for ln in lines]
+    elif garble == "band":
+        lines = [ln for ln in lines if not ln.startswith("dco_band 0 ")]
+    elif garble == "short_pulse":
+        lines = [" ".join(ln.split()[:-1]) if ln.startswith("pulse 3 ") else ln for ln in lines]
+    bad = tmp_path / "bad.txt"
+    if garble != "missing":
+        bad.write_text("\n".join(lines) + "\n")
+    run = subprocess.run([harness, "--check", str(bad)], capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 1, run.stdout
+    assert "logic_harness:" in run.stderr
+
+
+def test_bench_reads_figures():
+    text = "\n".join(f"{n} = {v}" for n, v in zip(logic_bench.FIGURES,
+                                                   (80, 2, 10, 39.8, 39.9, 40.1, 0.13)))
+    got = logic_bench.figures(text + "\nharness end\n")
+    assert got["failures"] == 2 and got["cases"] == 10 and got["lock_us_minus_100_ppm"] == 40.1
+    with pytest.raises(ValueError):
+        logic_bench.figures(text)
+    with pytest.raises(ValueError):
+        logic_bench.figures(text.replace("cases = 10", "cases = ten") + "\nharness end\n")
+    with pytest.raises(ValueError):
+        logic_bench.figures(text + "\nfailures = 0\nharness end\n")
