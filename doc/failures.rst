@@ -82,6 +82,14 @@ Loop logic and co-simulation
 - A true 800 MHz clock domain could not be reset cleanly (the divider held in reset stops its own
   clock, and the integrator start needs an asynchronous load). Fix: all logic on ck0, the
   divider's output used as an enable.
+- The logic bench's first nominal run read band 16 and fine 128 after fcal, where the model's
+  DCO wanted band 9 and fine 116 (development export). Cause: fcal and the CTLE search raised
+  done on the same refclk edge as their load pulse, one cycle before the registers held the
+  result, so a read that followed done saw the old codes. Fix: done rises on the cycle after
+  load.
+- The harness's first word pipeline handed lw_digital the word of period n - 2 after ck0 edge n.
+  Cause: the pipeline was popped before it was read. Fix: the word of period n after edge
+  n + 3, as lw_retime (edge n + 2) and lw_tdet (edge n + 3) deliver it.
 
 Lane integration
 ----------------

@@ -1,4 +1,4 @@
-"""Self-checking Icarus runs of the loop's logic: lw_vote and lw_loopfilter (tb/rtl/).
+"""Self-checking Icarus runs of the logic blocks (tb/rtl/).
 
 Each bench prints "PASS checks=N" or "FAIL ..."; a missing iverilog, a failed compile or a run
 that prints no result fails the test.
@@ -65,3 +65,10 @@ def test_cosim_top(tmp_path):
     assert verdict(out) >= 14
     lat = [int(x) for x in re.findall(r"^latency_cycles = (\d+)$", out, re.M)]
     assert len(lat) == 2 and max(lat) <= 6, out
+
+
+def test_prbs7chk(tmp_path):
+    """lw_prbs7chk: no error on a clean stream, three for one flipped bit, count held."""
+    out = run_bench(tmp_path, "tb_prbs7chk",
+                    ["rtl/lw_sync.sv", "rtl/lw_prbs7chk.sv", "tb/rtl/tb_prbs7chk.sv"])
+    assert verdict(out) >= 6
