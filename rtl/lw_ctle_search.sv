@@ -3,7 +3,7 @@
 // cycles for the loop to settle, then takes one error window from lw_prbs7chk; a code passes
 // with no error. The best of each sweep is the centre of the widest run of passing codes (the
 // lower centre of an even run, the lowest run of a tie). load pulses for one cycle with the
-// result in code, and done rises on the cycle after it. With no passing capacitor code, err is raised and the result is the code
+// result in code, and done rises (and busy falls) on the cycle after it. With no passing capacitor code, err is raised and the result is the code
 // that was in use at start.
 //
 // The window request is a level towards the ck0 side; win_done comes back through two flops,
@@ -83,7 +83,11 @@ module lw_ctle_search (
       load <= 1'b0;
       case (step)
         IDLE: begin
-          if (load) done <= 1'b1;
+          // busy holds the code at the pins until CODES has taken it
+          if (load) begin
+            done <= 1'b1;
+            busy <= 1'b0;
+          end
           if (start) begin
             busy       <= 1'b1;
             done       <= 1'b0;
@@ -125,7 +129,6 @@ module lw_ctle_search (
           end else if (!res_sweep && !cap_any) begin
             code <= code_start;
             err  <= 1'b1;
-            busy <= 1'b0;
             load <= 1'b1;
             step <= IDLE;
           end else if (!res_sweep) begin
@@ -138,7 +141,6 @@ module lw_ctle_search (
           end else begin
             code <= res_any ? {best_res, best_cap} : {RES_FIRST, best_cap};
             err  <= !res_any;
-            busy <= 1'b0;
             load <= 1'b1;
             step <= IDLE;
           end

@@ -6,7 +6,8 @@
 // the target. A fine code outside 13..242 moves the search to the neighbouring band on
 // that side, never back to the band just left; where no band is left and the code sits at an
 // end of the range, or the time-out runs out, err is raised; otherwise load pulses for one
-// cycle with the result in band and fine, and done rises on the cycle after it.
+// cycle with the result in band and fine, and done rises (and busy falls) on the cycle after
+// it, so that the codes at the pins never step back to the old register values.
 //
 // The counter runs on ck0. Its gate is a refclk level held for exactly the window, synchronised
 // into ck0; the counter's echo of the gate comes back through two flops, and the count is read
@@ -106,7 +107,10 @@ module lw_fcal (
     end else if (step == IDLE) begin
       // done follows load by one cycle, once the registers hold the result
       load <= 1'b0;
-      if (load) done <= 1'b1;
+      if (load) begin
+        done <= 1'b1;
+        busy <= 1'b0;
+      end
       if (start) begin
         busy          <= 1'b1;
         done          <= 1'b0;
@@ -242,7 +246,8 @@ module lw_fcal (
                          & ((reach ? fine_res : fine) != 8'd255);
                   done  <= ((reach ? fine_res : fine) == 8'd0)
                          | ((reach ? fine_res : fine) == 8'd255);
-                  busy  <= 1'b0;
+                  busy  <= ((reach ? fine_res : fine) != 8'd0)
+                         & ((reach ? fine_res : fine) != 8'd255);
                   phase <= FINISHED;
                   step  <= IDLE;
                 end

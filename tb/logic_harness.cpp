@@ -356,7 +356,8 @@ Training train(Bench& b, double shift_after_fcal = 0) {
 
 // the search's pass bits against the bench's own error counts, visit by visit
 void check_search(Case& c, const Training& r, const std::vector<Visit>& visits) {
-  c.check(visits.size() >= 12, fmt("the search visited %zu codes (12 expected)", visits.size()));
+  c.check(visits.size() == 13 && visits.back().code == r.ctle,
+          fmt("the CTLE pins took %zu codes: 12 tried, then the result alone", visits.size()));
   if (visits.size() < 12) return;
   int own = 0;
   bool order = true;

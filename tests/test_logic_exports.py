@@ -94,3 +94,13 @@ def test_pulse_window_and_fit_codes():
     assert exports.fit_codes_near(1.59e9, 1.72e9, 64, 192) == [58, 66, 74, 82, 90]
     # the target below the band's range: the codes stop at the bottom of it
     assert exports.fit_codes_near(1.7e9, 1.8e9, 64, 192) == [0, 8, 16, 24, 32]
+
+
+def test_committed_case_reads():
+    import os
+    path = os.path.join(os.path.dirname(__file__), "cases", "logic_tt.txt")
+    assert "Generated file" in open(path).read(2000)
+    e = exports.read(path)
+    assert e["corner"] == "tt"
+    assert min(e["band_hz"]) < exports.F_TARGET < max(e["band_hz"])
+    assert abs(exports.dco_freq(e, e["fit_band"], 128) / exports.F_TARGET - 1) < 0.05

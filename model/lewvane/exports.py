@@ -308,7 +308,8 @@ def main(argv=None):
     exp = export_from_runs(runs, runs.get("corner", corner))
     write(args.out, exp, notes=[
         "Generated file, do not edit: python3 model/lewvane/exports.py --out " + args.out,
-        f"at corner {exp['corner']} ($SIGNOFF_HEADER and $SIGNOFF_NETLIST of signoff for it).",
+        f"in the environment of a signoff command bench at {exp['corner']} ($SIGNOFF_HEADER,",
+        "$SIGNOFF_NETLIST, $SIGNOFF_CORNER); --reuse rewrites it from the saved block runs.",
         "DCO: lw_dco with the lane's loads (transistors, schematic); pulses: the model's channel",
         "and the front end's AC run per CTLE code (transistors) through linkmodel.pulse_response.",
         f"Sampler offsets: seed {OFFSET_SEED}, sigma {OFFSET_SIGMA_MV} mV (the sampler's design",
