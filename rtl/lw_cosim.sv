@@ -2,13 +2,14 @@
 // architecture, section 2): lw_demux -> lw_vote -> lw_loopfilter, one input and one output vector.
 //
 // Build (from the project root): the lane's library build/cosim/lw_cosim.so at the defaults, and
-// the bench's build/cosim/lw_cosim_bench.so (KI 255, for benches/cosim_loop.sp):
+// the bench's build/cosim/lw_cosim_bench.so (KI and KI_ACQ 255, for benches/cosim_loop.sp):
 //   S="rtl/lw_demux.sv rtl/lw_vote.sv rtl/lw_loopfilter.sv rtl/lw_cosim.sv"
 //   rm -rf build/cosim/lane && mkdir -p build/cosim/lane && (cd build/cosim/lane && \
 //     ngspice vlnggen -- --top-module lw_cosim $(for f in $S; do echo ../../../$f; done)) && \
 //     mv build/cosim/lane/.so build/cosim/lw_cosim.so
 //   rm -rf build/cosim/bench && mkdir -p build/cosim/bench && (cd build/cosim/bench && \
-//     ngspice vlnggen -- --top-module lw_cosim -GKI=255 $(for f in $S; do echo ../../../$f; done)) && \
+//     ngspice vlnggen -- --top-module lw_cosim -GKI=255 -GKI_ACQ=255 \
+//     $(for f in $S; do echo ../../../$f; done)) && \
 //     mv build/cosim/bench/.so build/cosim/lw_cosim_bench.so
 // Other gains or start: add -GKP=.. -GKP_ACQ=.. -GKI=.. -GKI_ACQ=.. -GGEAR_LEN=.. -GINIT_FINE=.. to
 // the first.
