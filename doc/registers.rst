@@ -37,6 +37,10 @@ Address Name         Access Fields                                             R
 15      ID           R      0x4C57                                              0x4C57
 ======= ============ ====== ================================================== ===========
 
+The loop reads GAIN_P, GAIN_I, GEAR and FINE_START on ck0 without a synchroniser, so they are
+written only while CTRL bit 1 is low and the loop is held in reset. fcal loads FINE_START while
+the loop is held, for the same reason.
+
 FINE_READ and INTEG_READ are copies of the loop's registers on ck0, refreshed every few refclk
 cycles through a toggle handshake; FINE_READ reads 0x0080 a few cycles after reset.
 

@@ -1,10 +1,5 @@
 // The logic's self-checking bench: lw_digital (verilated) with its loops closed around the
-// model's export (tb/lane_model.h). Each case prints pass or fail and what it checked; the
-// figures come last as "name = number".
-//
-//   logic_harness --export FILE     every case
-//   logic_harness --self-test       known answers of the lane model's own code
-//   logic_harness --check FILE      reads an export and prints the DCO at a few codes
+// model's export.
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
