@@ -560,6 +560,26 @@ void boundary_case(const Export& ex, std::vector<Case>& out) {
   out.push_back(c);
 }
 
+// 1.6 GHz 20 LSB above or below the mid-fine frequency of band 0 or band 31
+void range_ends_case(const Export& ex, std::vector<Case>& out) {
+  Case c("target_at_range_ends");
+  Dco dco(ex);
+  for (int band : {0, 31}) {
+    for (int above : {20, -20}) {
+      Setup s;
+      s.dco_scale = lane::kTarget / (dco.band_hz[band] * (1 + dco.slope_rel * above));
+      FcalResult r = fcal_only(ex, s);
+      int want = 128 + above;
+      c.check((r.status & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE && r.band == band &&
+                  std::abs(r.fine - want) <= 2,
+              fmt("1.6 GHz %d LSB from band %d's mid: band %d fine %d (status 0x%04x)", above,
+                  band, r.band, r.fine, r.status));
+    }
+  }
+  c.done();
+  out.push_back(c);
+}
+
 void band_step_case(const Export& ex, std::vector<Case>& out) {
   Case c("band_step_140_target_66");
   Dco dco(ex);
@@ -622,6 +642,7 @@ int run_all(const Export& ex) {
   double swing = 0;
   gear_case(ex, ctle, cases, &swing);
   boundary_case(ex, cases);
+  range_ends_case(ex, cases);
   band_step_case(ex, cases);
   pull_in_case(ex, ctle, 4, cases);
   pull_in_case(ex, ctle, -4, cases);
