@@ -3,7 +3,8 @@
 its loops closed around the model's export (tests/cases/logic_tt.txt).
 
 Builds the harness (make harness, g++ through Verilator, no -march), runs its self-test, then
-every case, and prints the harness's figures (failures, cases, lock_us_*, tracking_swing_ui).
+every case, and prints the harness's figures (failures, cases, lock_us_*, tracking_swing_ui,
+and the loop's latency in ck0 cycles from the start of a sampled period to the fine code).
 Exits non-zero when the build, the self-test or the run fails, or the run does not reach its
 end or leaves a figure out.
 """
@@ -16,7 +17,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EXPORT = os.path.join(ROOT, "tests", "cases", "logic_tt.txt")
 FIGURES = ("checks", "failures", "cases", "lock_us_nominal", "lock_us_plus_100_ppm",
-           "lock_us_minus_100_ppm", "tracking_swing_ui")
+           "lock_us_minus_100_ppm", "tracking_swing_ui", "loop_latency_cycles_min",
+           "loop_latency_cycles_max")
 
 
 def fail(msg):

@@ -87,6 +87,12 @@ Loop logic and co-simulation
   done on the same refclk edge as their load pulse, one cycle before the registers held the
   result, so a read that followed done saw the old codes. Fix: done rises on the cycle after
   load.
+- The loop's latency is over its budget of 3 updates (3.75 ns): the logic bench measures 6 to 7
+  ck0 cycles from the start of a sampled DCO period to the fine code (3.75 to 4.4 ns at
+  1.6 GHz; ``signoff sim signoff/lewvane.toml logic``, model export at tt), 3 of them in the
+  retimer and detector and 3 or 4 in the logic, where the older word of each demux pair waits
+  one more cycle. The same bench's tracking swing is 0.154 UIpp against the plan's 0.084.
+  Open: no fix yet; the swing is still within twice the plan's dither figure.
 - The harness's first word pipeline handed lw_digital the word of period n - 2 after ck0 edge n.
   Cause: the pipeline was popped before it was read. Fix: the word of period n after edge
   n + 3, as lw_retime (edge n + 2) and lw_tdet (edge n + 3) deliver it.

@@ -114,9 +114,17 @@ module lw_digital (
     .err(fcal_err), .timed_out(fcal_timed_out), .rebands(rebands), .count(fcal_count)
   );
 
-  // PRBS7 windows, asked for by the CTLE search or by CTRL bit 3
+  // PRBS7 windows, asked for by the CTLE search or by CTRL bit 3; the request leaves refclk
+  // from a flop, so no gate output reaches the synchroniser
+  logic win_req;
+
+  always_ff @(posedge refclk) begin
+    if (rst_ref) win_req <= 1'b0;
+    else         win_req <= search_req | check_req;
+  end
+
   lw_prbs7chk u_chk (
-    .ck0(ck0), .rst(rst0), .stb(wstb), .d16(d16), .req(search_req | check_req),
+    .ck0(ck0), .rst(rst0), .stb(wstb), .d16(d16), .req(win_req),
     .done(win_done), .errors(win_errors)
   );
 

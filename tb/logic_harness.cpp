@@ -142,6 +142,9 @@ class Bench {
     fine_log_.clear();
   }
   const std::vector<int>& fine_log() const { return fine_log_; }
+  // words without a transition from now on, then all UP from `ahead` periods later
+  void quiet_words() { quiet_ = true; }
+  void force_up_after(long ahead) { force_from_ = period_ + ahead; }
   int fine() const { return top_->fine; }
   int band() const { return top_->band; }
   int ctle() const { return top_->ctle; }
@@ -214,6 +217,12 @@ class Bench {
     }
     lane::Word w = lane::detect(s, d7_);
     d7_ = s[15];
+    if (quiet_) w = lane::Word{};
+    if (force_from_ >= 0 && period_ >= force_from_) {
+      w.up = 0xFF;
+      w.dn = 0;
+    }
+    ++period_;
     // samples of period n reach lw_retime's output on edge n + 2 and lw_tdet's on edge n + 3
     words_.push_back(w);
     lane::Word out;
@@ -244,7 +253,8 @@ class Bench {
   std::deque<lane::Word> words_;
   long bits_checked_ = 0, errors_ = 0;
   double phase_ = 0, phase_min_ = 1e9, phase_max_ = -1e9;
-  bool watch_ = false, recording_ = false;
+  bool watch_ = false, recording_ = false, quiet_ = false;
+  long period_ = 0, force_from_ = -1;
   double relock_s_ = 0;
   std::vector<Visit> visits_;
   std::vector<int> fine_log_;
@@ -631,6 +641,25 @@ void pull_in_case(const Export& ex, int ctle, double shift, std::vector<Case>& o
   out.push_back(c);
 }
 
+// ck0 cycles from the start of a DCO period whose words say UP to the edge at which fine first
+// moves, with the loop held still by words without transitions before it (a figure, no case)
+long loop_latency(const Export& ex, long ahead) {
+  Setup s;
+  Bench b(ex, s);
+  b.reset();
+  b.quiet_words();
+  b.write(CTRL, 2);
+  b.cycles(4);
+  // the next ck0 edge starts period `ahead` periods before the forced one and is log entry 0
+  b.record_fine(true);
+  b.force_up_after(ahead);
+  b.cycles(2);
+  const std::vector<int>& log = b.fine_log();
+  for (size_t k = 1; k < log.size(); ++k)
+    if (log[k] != log[0]) return static_cast<long>(k) - ahead;
+  return -1;
+}
+
 int run_all(const Export& ex) {
   std::vector<Case> cases;
   int ctle = 0;
@@ -646,6 +675,7 @@ int run_all(const Export& ex) {
   band_step_case(ex, cases);
   pull_in_case(ex, ctle, 4, cases);
   pull_in_case(ex, ctle, -4, cases);
+  long latency_a = loop_latency(ex, 10), latency_b = loop_latency(ex, 11);
   int failures = 0, checks = 0;
   for (const Case& c : cases) {
     failures += c.fails;
@@ -658,6 +688,8 @@ int run_all(const Export& ex) {
   std::printf("lock_us_plus_100_ppm = %.2f\n", lock_plus);
   std::printf("lock_us_minus_100_ppm = %.2f\n", lock_minus);
   std::printf("tracking_swing_ui = %.4f\n", swing);
+  std::printf("loop_latency_cycles_min = %ld\n", std::min(latency_a, latency_b));
+  std::printf("loop_latency_cycles_max = %ld\n", std::max(latency_a, latency_b));
   std::printf("harness end\n");
   return 0;
 }
