@@ -148,12 +148,12 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax):
         lines.append(f"Rfb{k} fa{k} fb{k} {{200*rscale}}")
         lines.append(f"Cfb{k} fb{k} 0 {{5f*cscale}}")
         lines.append(f"Xfb{k} 0 vddl fb{k} f{k} BUFx4_ASAP7_75t_L")
-    # samplers start decided, alternately one way and the other: an operating point that leaves
-    # them on their metastable point lets Newton diverge as they regenerate
+    # the operating point starts from decided samplers, alternately one way and the other: from
+    # their metastable point it failed at tt, and Newton diverged as they regenerated
     lines.append("")
     for p in range(16):
         hi, lo = ("outp", "outn") if p % 2 else ("outn", "outp")
-        lines.append(f".ic v(xrx.xsa{p}.{hi})={vdd:g} v(xrx.xsa{p}.{lo})=0")
+        lines.append(f".nodeset v(xrx.xsa{p}.{hi})={vdd:g} v(xrx.xsa{p}.{lo})=0")
     save = (["v(xrx.sp)", "v(xrx.sn)", "v(ck0)", "v(vote_up)", "v(vote_dn)", "v(upd)", "i(vdd)",
              "v(xrx.s1)"]
             + [f"v(xrx.cks{p})" for p in DATA_PHASES]
