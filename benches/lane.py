@@ -394,6 +394,8 @@ def main(argv=None):
             codes = json.load(f)
     else:
         codes = firstcut.run(os.path.join(folder, "firstcut"), header, netlist, corner=corner)
+        with open(os.path.join(folder, "firstcut", "firstcut.json"), "w") as f:
+            json.dump(codes, f, indent=1)
     print(f"ctle_code = {codes['ctle_code']}")
     print(f"band = {codes['dco_band']}")
     print(f"fine_start = {codes['dco_fine']}")
