@@ -70,6 +70,28 @@ Retimer and detector
   words carrying 3-6 transitions each (all 32 direction-position pairs, 7.4 ns): 71-93 CPU s.
 - KLU reported a singular matrix at the devices' internal thermal nodes and the TSPC flops'
   dynamic nodes had no DC path: the operating point failed. Fix: ``rshunt=1e9``.
+- The detector's flops had almost no hold margin at ff. With the blocks of commit ab8f019 the
+  ``tdet`` bench (``signoff sim signoff/lewvane.toml tdet --corner ff``, nominal, transistors)
+  gave 0.9 ps between y settling and the next word reaching x, and when eight d flops
+  evaluated on one edge the y of ``fd7`` stopped at 0.20 V (27 % of vdd) while its x fell. The
+  tco-only walk had passed, because no word made more than a few flops of a group evaluate.
+  Cause: lw_retime's next word reaches a detector flop's x about 16 ps after ck0, while its y
+  is still falling through a stage-2 foot shared by eight flops. Fix: a foot per flop (2 fins
+  in lw_tdet, 1 fin in lw_retime, whose slower ck0 column also delays the next word) and an
+  inverter after each pass-gate XOR (now XOR, then inverter), so every detector input passes
+  one gate after lw_retime's output. Same bench after the fix: 18.2 ps nominal.
+- r8..r15 were the ck0 flops' dynamic nodes and drooped while ck0 was low. The first fix, two
+  inverters after each, left the d flops fed from r9..r15 with 16.7 ps of hold margin against
+  21.6 ps for r1..r7 (``tdet`` bench, ff, nominal). Cause: a TSPC flop's output falls at the
+  clock edge itself when y stays precharged, one y evaluation sooner than it rises, and the two
+  inverters passed that early edge on. Fix: phases 8-15 are inverted at their input (before the
+  ck4 flop) and once at the output, as phases 0-7 are; the device count is the same.
+- The first command bench read samples of 2-8 V after the last word. Cause: ngspice's ``pwl()``
+  in a B source extrapolates its last segment past the last point. Fix: a last point far beyond
+  the run, and samples beyond the rails count as errors.
+- The hold margin depends on the time step: 8.7 ps at 5 ps steps and 10.6 ps at 2 ps for one
+  version of the fix, 14.3 ps at 2 ps and 14.6 ps at 1 ps for the next (``tdet`` bench, ff,
+  nominal). Fix: 2 ps steps at most, at about 200 CPU s for the 16-word run.
 
 Loop logic and co-simulation
 ----------------------------
