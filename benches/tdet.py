@@ -338,7 +338,7 @@ def stimulus(words, vdd, tsq):
                 level = b
         # a last point far out: pwl() extrapolates its last segment
         pts.append((1.0, level * vdd))
-        args = ", ".join(f"{a:.6g}, {v:.6g}" for a, v in pts)
+        args = ", ".join(f"{a:.9g}, {v:.6g}" for a, v in pts)
         lines.append(f"Bs{p} sp{p} 0 V=pwl(time, {args})")
         lines.append(f"Rs{p} sp{p} s{p} {{{R_SOURCE:g}*rscale}}")
     return lines

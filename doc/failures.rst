@@ -74,7 +74,8 @@ Retimer and detector
   ``tdet`` bench (``signoff sim signoff/lewvane.toml tdet --corner ff``, nominal, transistors)
   gave 0.9 ps between y settling and the next word reaching x, and when eight d flops
   evaluated on one edge the y of ``fd7`` stopped at 0.20 V (27 % of vdd) while its x fell. The
-  tco-only walk had passed, because no word made more than a few flops of a group evaluate.
+  walk alone had passed, because none of its words made more than a few flops of a group
+  evaluate together.
   Cause: lw_retime's next word reaches a detector flop's x about 16 ps after ck0, while its y
   is still falling through a stage-2 foot shared by eight flops. Fix: a foot per flop (2 fins
   in lw_tdet, 1 fin in lw_retime, whose slower ck0 column also delays the next word) and an

@@ -173,7 +173,7 @@ Mfd0n1 fd0x rb1 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ
 * stage 2 precharges y while ck low, evaluates y = not x at ck rise
 Mfd0p3 fd0y ck0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Mfd0n2 fd0y fd0x fd0f vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
-* own foot, 2 fins: y falls in about 6 ps at ff, ahead of the next word at x
+* own foot, 2 fins: y must fall before the next word reaches x (hold)
 Mfd0n5 fd0f ck0 vss vss nmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
 * stage 3, n-latch open while ck high: q = not y, held on its node while ck low
 Mfd0p4 d0 fd0y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07

@@ -267,3 +267,28 @@ def test_worst_over_runs_in_both_orders():
         tdet.worst({})
     with pytest.raises(tdet.BenchError):
         tdet.worst({"seed1": a})
+
+
+# ---------------------------------------------------------------------------------------------
+# stimulus
+
+
+def test_stimulus_edges_and_last_point():
+    words = ["0" * 16, "0" * 3 + "1" + "0" * 12, "1" * 16]
+    lines = tdet.stimulus(words, VDD, 40 * PS)
+    src = [ln for ln in lines if ln.startswith("Bs3 ")][0]
+    nums = [float(x) for x in src.split("pwl(time,")[1].rstrip(")").split(",")]
+    pts = list(zip(nums[0::2], nums[1::2]))
+    # s3 rises once, in word 1, centred on its phase plus tsq; it holds to a point far out
+    centre = tdet.T0 + 1 * tdet.T_CK + 3 * tdet.T_PH + 40 * PS
+    assert pts[1] == pytest.approx((centre - tdet.EDGE / 2, 0.0), abs=1e-15)
+    assert pts[2] == pytest.approx((centre + tdet.EDGE / 2, VDD), abs=1e-15)
+    assert pts[-1] == (1.0, VDD) and len(pts) == 4
+    src0 = [ln for ln in lines if ln.startswith("Bs0 ")][0]
+    first = float(src0.split("pwl(time,")[1].split(",")[2])
+    assert first == pytest.approx(tdet.T0 + 2 * tdet.T_CK + 40 * PS - tdet.EDGE / 2, abs=1e-15)
+
+
+def test_seeded_words_start_from_zeros_and_hold_the_stress_words():
+    assert tdet.SEEDED_WORDS[0] == "0" * 16
+    assert tdet.SEEDED_WORDS[1:] == tdet.STRESS
