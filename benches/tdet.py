@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 """The tdet bench: lw_retime + lw_tdet, the transition rule, hold and setup margins.
 
-Run by signoff as a command bench (cells lw_retime, lw_tdet and lw_ckdist), once a corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER
-and SIGNOFF_VDD set.
+Run by signoff as a command bench (cells lw_retime, lw_tdet and lw_ckdist), once a corner,
+with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set.
 
 Stimulus. Phase p of DCO period k fires at T0 + k x 625 ps + p x 39.0625 ps. Sample s<p> of
 word k changes tsq after its phase (60 ps at 0.70 V, 80 ps at 0.665 V, 40 ps at 0.735 V: the
 samplers' clock-to-q spread), with 10 ps edges behind 2 kohm (about the sampler latch's output
 resistance), and holds for a period. The clocks come through the lane's lw_ckdist, driven on
-phases 0, 4 and 12 as lw_ck2cmos drives it. Each d, up and
-dn output carries 0.5 fF, one kit flop's D pin. The words:
+phases 0, 4 and 12 as lw_ck2cmos drives it. Each d, up and dn output carries 0.5 fF, one kit
+flop's D pin. The words:
 - the walk (words 0-7): word 0 all zeros, words 1-7 hold each of the 32 (direction, position)
   transitions (rising and falling at every phase) and toggle every d, up and dn bit;
 - the stress words (8-15): runs of seven and eight equal samples of both polarities, so that
@@ -30,8 +30,9 @@ Figures, over every run of the corner:
 - hold_margin_ps: for every flop of both blocks and every rising edge of its clock at which y
   evaluates low (x above 50 % of vdd at the edge's 50 % crossing) and x then falls below 80 %
   of vdd before the clock falls again (the next word reaching the flop), the time from y
-  settling (below 20 % of vdd) to that fall of x; the least over all. A y that never settles
-  before x falls gives a negative margin (down to minus half a period).
+  settling (below 20 % of vdd) to that fall of x; the least over all. A y that settles after
+  x falls gives a negative margin; one that never settles before the clock falls gives the
+  time from that fall to the fall of x (about minus half a period).
 - setup_margin_ps: for every flop and rising clock edge after which x changed state since the
   clock's last fall, the time from x settling in its new state (beyond 20 % or 80 % of vdd) to
   the clock's 50 % crossing; the least over all.
@@ -48,7 +49,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -219,8 +219,8 @@ def hold_margins(t, x, y, ck, vdd, period=T_CK):
 
     For each rising clock edge at which x is high (y evaluates low) and x then falls below
     X_ARRIVED x vdd before the clock falls: the time of that fall minus the time y first falls
-    below Y_SETTLED x vdd. A y that has not settled by then gives the x fall time minus the
-    clock's fall (negative). Returns the list of margins (empty: no race at this flop).
+    below Y_SETTLED x vdd (negative when y settles later). A y that never settles before the
+    clock falls gives the x fall time minus the clock's fall. Returns the list of margins (empty: no race at this flop).
     """
     rise, fall = clock_edges(t, ck, vdd)
     margins = []
@@ -235,7 +235,7 @@ def hold_margins(t, x, y, ck, vdd, period=T_CK):
         if tx is None:
             continue
         ty = first_below(t, y, Y_SETTLED * vdd, te, tf)
-        margins.append(tx - ty if ty is not None and ty <= tx else tx - tf)
+        margins.append(tx - ty if ty is not None else tx - tf)
     return margins
 
 

@@ -158,7 +158,7 @@ def test_hold_margin_known_answer_and_sign():
     assert len(m) == 1 and m[0] == pytest.approx(15 * PS, abs=0.3 * PS)
     t, x, y, ck = race(127 * PS, 118 * PS)
     m = tdet.hold_margins(t, x, y, ck, VDD)
-    assert m[0] < 0
+    assert m[0] == pytest.approx(-9 * PS, abs=0.3 * PS)
 
 
 def test_hold_no_race_when_x_stays_or_starts_low():
