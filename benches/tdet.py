@@ -375,7 +375,9 @@ def deck(header, netlist, words, vdd, t_stop, tmax=TSTEP_MAX):
     lines += ["", ".options klu method=gear rshunt=1e9",
               ".control",
               "save " + " ".join(f"v({n})" for n in save) + " i(vdut)",
-              f"tran {tmax:g} {t_stop:.6g} 0 {tmax:g}",
+              "* uic: the operating point failed under KLU with some mismatch seeds (timestep too small",
+              "* at the initial point); the words start from zeros, so the run settles before word 1",
+              f"tran {tmax:g} {t_stop:.6g} 0 {tmax:g} uic",
               "write run.raw",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
