@@ -90,6 +90,11 @@ Retimer and detector
 - The first command bench read samples of 2-8 V after the last word. Cause: ngspice's ``pwl()``
   in a B source extrapolates its last segment past the last point. Fix: a last point far beyond
   the run, and samples beyond the rails count as errors.
+- The ``tdet`` run with mismatch seed 2 at ff stopped before its first point ("timestep too
+  small" at the initial timepoint, node ``xret.a0a``), and the bench exited 1. Cause: the
+  operating point failed under KLU (the same seed's operating point converged with
+  ``.options sparse``). Fix: the runs start from ``uic``. The words begin with zeros, so every
+  flop holds a clean state before the first compared word.
 - The hold margin depends on the time step: 8.7 ps at 5 ps steps and 10.6 ps at 2 ps for one
   version of the fix, 14.3 ps at 2 ps and 14.6 ps at 1 ps for the next (``tdet`` bench, ff,
   nominal). Fix: 2 ps steps at most, at about 200 CPU s for the 16-word run.
