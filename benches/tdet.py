@@ -27,15 +27,16 @@ Figures, over every run of the corner:
   where the logic captures them (at the 50 % crossing of ck0, one edge after the detector
   registered them), plus samples that did not reach the retimer as planned; checked: the bits
   compared (every bit of every word but the first, in every run).
-- hold_margin_ps: for every flop of both blocks and every rising edge of its clock at which y
-  evaluates low (x above 50 % of vdd at the edge's 50 % crossing) and x then falls below 80 %
-  of vdd before the clock falls again (the next word reaching the flop), the time from y
-  settling (below 20 % of vdd) to that fall of x; the least over all. A y that settles after
-  x falls gives a negative margin; one that never settles before the clock falls gives the
-  time from that fall to the fall of x (about minus half a period).
-- setup_margin_ps: for every flop and rising clock edge after which x changed state since the
-  clock's last fall, the time from x settling in its new state (beyond 20 % or 80 % of vdd) to
-  the clock's 50 % crossing; the least over all.
+- hold_margin_ps: for every flop of both blocks and every rising edge of its clock (from the
+  second period on, after the start-up from uic) at which y evaluates low (x above 50 % of vdd
+  at the edge's 50 % crossing) and x then falls below 80 % of vdd before the clock falls again
+  (the next word reaching the flop), the time from y settling (below 20 % of vdd) to that fall
+  of x; the least over all. A y that settles after x falls gives a negative margin; one that
+  never settles before the clock falls gives the time from that fall to the fall of x (about
+  minus half a period).
+- setup_margin_ps: for every flop and rising clock edge (from the second period on) after which
+  x changed state since the clock's last fall, the time from x settling in its new state
+  (beyond 20 % or 80 % of vdd) to the clock's 50 % crossing; the least over all.
 - tco_min_ps, tco_max_ps: clock-to-output of d, up, dn (50 % of ck0 to 50 % of the output) at
   every output change, least and greatest (the logic's input delays).
 - power_uw: the two blocks' supply power in the nominal run.
@@ -66,6 +67,7 @@ R_SOURCE = 2e3                 # sampler latch output resistance
 C_LOAD = 0.5e-15               # one kit flop's D pin
 TSTEP_MAX = 2e-12
 LATENCY = 3                    # word k leaves the detector on ck0 edge k + 3
+T_SETTLED = T0 + T_CK          # from uic: every flop has been clocked from the zero word
 SIGMA_1FIN = 10e-3             # threshold sigma of a 1-fin device
 MISMATCH_SEEDS = {"tt": (), "ss": (), "ff": (1, 2)}
 Y_SETTLED = 0.2                # fractions of vdd (hold and setup definitions above)
@@ -214,17 +216,18 @@ def clock_edges(t, ck, vdd):
     return rise, fall
 
 
-def hold_margins(t, x, y, ck, vdd, period=T_CK):
+def hold_margins(t, x, y, ck, vdd, t_from=0.0):
     """Margins (s) of one flop: y settling low before the next word pulls x down.
 
     For each rising clock edge at which x is high (y evaluates low) and x then falls below
     X_ARRIVED x vdd before the clock falls: the time of that fall minus the time y first falls
     below Y_SETTLED x vdd (negative when y settles later). A y that never settles before the
-    clock falls gives the x fall time minus the clock's fall. Returns the list of margins (empty: no race at this flop).
+    clock falls gives the x fall time minus the clock's fall. Edges before t_from (the run's
+    start-up) are left out. Returns the list of margins (empty: no race at this flop).
     """
     rise, fall = clock_edges(t, ck, vdd)
     margins = []
-    for te in rise:
+    for te in rise[rise > t_from]:
         after = fall[fall > te]
         if after.size == 0:
             continue
@@ -239,18 +242,19 @@ def hold_margins(t, x, y, ck, vdd, period=T_CK):
     return margins
 
 
-def setup_margins(t, x, ck, vdd):
+def setup_margins(t, x, ck, vdd, t_from=0.0):
     """Margins (s) of one flop: x settled in its new state before the clock's rise.
 
     For each rising clock edge after which x has crossed 50 % of vdd since the clock's last
     fall: the edge time minus the time x then entered its new state's band (above X_ARRIVED or
     below Y_SETTLED x vdd). Settling after the edge gives a negative margin; never settling
-    before the clock's next fall gives the edge time minus that fall.
+    before the clock's next fall gives the edge time minus that fall. Edges before t_from (the
+    run's start-up) are left out.
     """
     rise, fall = clock_edges(t, ck, vdd)
     cross = crossings(t, x, 0.5 * vdd, 0.05 * vdd, "both")
     margins = []
-    for te in rise:
+    for te in rise[rise > t_from]:
         before, after = fall[fall < te], fall[fall > te]
         if before.size == 0 or after.size == 0:
             continue
@@ -444,8 +448,8 @@ def measure(vec, words, vdd):
     hold, setup = [], []
     for xn, yn, ckn in flops():
         flop = xn[:-1]
-        hold += [(m, flop) for m in hold_margins(t, v(xn), v(yn), ck[ckn], vdd)]
-        setup += [(m, flop) for m in setup_margins(t, v(xn), ck[ckn], vdd)]
+        hold += [(m, flop) for m in hold_margins(t, v(xn), v(yn), ck[ckn], vdd, T_SETTLED)]
+        setup += [(m, flop) for m in setup_margins(t, v(xn), ck[ckn], vdd, T_SETTLED)]
     if not hold:
         raise BenchError("no hold race found: the stress words did not reach the flops")
     if not setup:

@@ -292,3 +292,12 @@ def test_stimulus_edges_and_last_point():
 def test_seeded_words_start_from_zeros_and_hold_the_stress_words():
     assert tdet.SEEDED_WORDS[0] == "0" * 16
     assert tdet.SEEDED_WORDS[1:] == tdet.STRESS
+
+
+def test_margins_leave_out_the_start_up():
+    t, x, y, ck = race(112 * PS, 127 * PS)
+    assert tdet.hold_margins(t, x, y, ck, VDD, t_from=150 * PS) == []
+    assert len(tdet.hold_margins(t, x, y, ck, VDD, t_from=50 * PS)) == 1
+    t, x, ck = setup_case([(0, 0), (300 * PS, 0), (325 * PS, VDD), (900 * PS, VDD)])
+    assert tdet.setup_margins(t, x, ck, VDD, t_from=450 * PS) == []
+    assert len(tdet.setup_margins(t, x, ck, VDD, t_from=350 * PS)) == 1
