@@ -80,7 +80,8 @@ Retimer and detector
   is still falling through a stage-2 foot shared by eight flops. Fix: a foot per flop (2 fins
   in lw_tdet, 1 fin in lw_retime, whose slower ck0 column also delays the next word) and an
   inverter after each pass-gate XOR (now XOR, then inverter), so every detector input passes
-  one gate after lw_retime's output. Same bench after the fix: 18.2 ps nominal.
+  one gate after lw_retime's output. Same bench after the fix: 18.2 ps nominal, 17.6 ps with
+  mismatch seed 1, both at ``fn7``.
 - r8..r15 were the ck0 flops' dynamic nodes and drooped while ck0 was low. The first fix, two
   inverters after each, left the d flops fed from r9..r15 with 16.7 ps of hold margin against
   21.6 ps for r1..r7 (``tdet`` bench, ff, nominal). Cause: a TSPC flop's output falls at the
