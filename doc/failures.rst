@@ -26,9 +26,38 @@ Front end
   buffer see a higher input common mode, so their tails sit at V_DS 0.18-0.23 V and carry more.
   Fix: tails sized by simulation (90 fins a side, buffer 264).
 - Stage 1 tail V_DS 0.085 V at ss 0 C. Cause: 0.40 V input common mode under the V_GS of a
-  160-fin pair. Fix: 240-fin pair, 0.096 V (still under the 0.10 V budget: open).
+  160-fin pair. Fix: 240-fin pair, 0.096 V (still under the 0.10 V budget; closed below).
 - ``ctle`` deck: ``ac lin 2`` left the response a scalar, and a ``meas ... when`` for the peak
   never crossed. Fix: ``ac lin 3`` indexed at [2]; an index search over the AC vector.
+- With junction areas on every device, stage 1's tail still had 0.096 V at ss 0 C, and stage 2's
+  output common mode fell to 0.447 V with ff devices at 85 C (both at 0.665 V, rscale 1.15).
+  Cause: stages 2 and 3 see a higher input common mode, so their tails draw more current and
+  their loads drop more. Fix: 320-fin pair and 350 ohm loads. The frontend_ac deck at 0.665 V and
+  rscale 1.15, with tt, ss and ff models at 0 and 85 C (schematic, transistors), gives output
+  common modes of 0.450-0.488 V and tail V_DS of at least 0.107 V. Above 0.665 V or with rscale
+  0.85 stage 1's output sits above 0.52 V (0.528 V at tt, 0.534 V at ss 0.665 V rscale 0.85 0 C,
+  0.582 V at ff 0 C), because the resistor loads' drop does not follow the supply.
+- The ctle bench and the model's AC run loaded the buffer with sixteen samplers whose clocks
+  were low, about half the lane's load (design review L4). Fix: eight samplers precharging and
+  eight evaluating after a decision, the time average of the lane's clocks. The buffer's
+  bandwidth falls from 20.7 to 15.8 GHz at tt (frontend_ac, code 20, transistors, both loads);
+  the CTLE's least and greatest boost moved by less than 0.03 dB (ctle bench, ss 85 C).
+- An evaluating StrongARM at 0 V differential has a balanced operating point, which an AC run
+  would linearise instead of the decided latch. Fix: ``.nodeset`` on the evaluating samplers'
+  outputs; the ctle bench counts the samplers that kept their decision and fails both rows if one
+  did not, and the model's AC run raises.
+- The planned CTLE fault, the cap bank's MSB switch gate tied off in lw_ctle_stage, is not
+  caught: the ctle bench's greatest boost falls from 27.7 to 19.9 dB at ss 85 C and to 20.5 dB at
+  ss 0 C, still above 16 dB (``signoff sim ... ctle`` on a patched copy, transistors): the
+  bank's three lower units alone give that much. The [[fault]] is another real slip, R0 written
+  at its least-boost value (300 ohm): 11.8 dB at ss 85 C.
+- Front-end offset, not fixed: seeded threshold mismatch in the three CTLE stages and the buffer
+  (frontend_offset bench, 32 seeds, transistors) gives an offset sigma at the sampler bus of
+  16.5 mV at code 0 and 9.1 mV at code 26 at ss 85 C (22.4 and 11.8 mV at tt), against the
+  samplers' own 3.1 mV. Referred to the pads it is 2.1 mV at code 0 and 6.8 mV at code 26
+  (ss 85 C): at the high-boost codes the DC loss of the first stages lets the later stages'
+  offsets through. The voltage budget's 4 mV at the sampler input does not hold without an
+  offset trim (design review S1).
 
 Sampler
 -------
