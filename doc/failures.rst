@@ -56,8 +56,11 @@ Front end
   16.5 mV at code 0 and 9.1 mV at code 26 at ss 85 C (22.4 and 11.8 mV at tt), against the
   samplers' own 3.1 mV. Referred to the pads it is 2.1 mV at code 0 and 6.8 mV at code 26
   (ss 85 C): at the high-boost codes the DC loss of the first stages lets the later stages'
-  offsets through. The voltage budget's 4 mV at the sampler input does not hold without an
-  offset trim (design review S1).
+  offsets through. Most of it is the split tails' current mismatch: with delvtrand on the tails
+  alone the same seeds give 8.7 mV at the bus at code 26 and 12.5 mV at code 0 (the input pairs
+  alone 3.2 and 9.0 mV; the switches none), in a one-off run of the bench's deck at ss 85 C. The
+  voltage budget's 4 mV at the sampler input does not hold without an offset trim (design
+  review S1).
 
 Sampler
 -------
