@@ -64,6 +64,9 @@ Xs15 bp bn vdd q15 qb15 vdd 0 lw_sampler
 .nodeset v(xs14.outp)=0 v(xs14.outn)=0.7 v(q14)=0 v(qb14)=0.7
 .nodeset v(xs15.outp)=0 v(xs15.outn)=0.7 v(q15)=0 v(qb15)=0.7
 
+* noopiter: every operating point of this deck ends in gmin stepping, so the direct Newton
+* attempt before it is skipped (half the CPU time, the same figures)
+.options noopiter
 .control
 let bmin = 1000
 let bmax = -1000
