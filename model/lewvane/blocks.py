@@ -185,7 +185,8 @@ def ctle_deck(header, netlist, root=ROOT, data_prefix="h"):
     for pin in CTLE_PINS:
         lines += _pin_source(pin, 0)
     decided = " + ".join(f"(v({out}) gt v(vdd)/2)" for out in high_outputs)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+    # every operating point of this deck ends in gmin stepping: skip the direct attempt
+    lines += [".options noopiter", ".control", "set wr_singlescale", "set wr_vecnames",
               "op", f"let ndec = {decided}", 'echo "samplers_decided = $&ndec"']
     for code in range(N_CTLE_CODES):
         for pin, bit in zip(CTLE_PINS, code_bits(code, 5)):
