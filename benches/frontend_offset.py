@@ -5,17 +5,20 @@ Run by signoff as a command bench (cells lw_ctle_stage, lw_buf, lw_bias) with SI
 SIGNOFF_NETLIST and SIGNOFF_DIR set. Seeds 1..32 each build a CTLE and buffer whose every
 transistor carries its own delvtrand (benches/mismatch.py; three stage copies and a buffer
 copy a seed); all 32 share one lw_bias, as in the lane, and sit in one deck. Two more chains
-check the method: one with no mismatch (offset near 0) and one whose first stage has only its
-inp device's threshold lowered by 10 mV (pad-referred offset within 10 % of -10 mV). Each chain is
-driven at its inputs from 2 x 50 ohm at 0.6 x vdd (the pads' common mode) with a differential
-DC input of +1 mV and -1 mV in two operating points, at codes 0 (the most DC gain) and 26 (a
-high-boost code). From the two points: the DC gain G and the differential output at 0 V input
-(the offset at the sampler bus); the input offset is the differential input that brings the bus
-to 0 V, minus the bus offset over G (the sampler bench's sign: a threshold).
+check the method: one with no mismatch (its offset must be within 0.5 mV of 0) and one whose
+first stage has only its inp device's threshold lowered by 10 mV (its input offset within 10 %
+of -10 mV).
+
+Each chain is driven at its inputs from 2 x 50 ohm at 0.6 x vdd (the pads' common mode) with a
+differential DC input of +1 mV and -1 mV in two operating points, at codes 0 (the most DC gain)
+and 26 (a high-boost code). From the two points: the DC gain G and the differential output at
+0 V input (the offset at the sampler bus); the input offset is the differential input that
+brings the bus to 0 V, minus the bus offset over G (the sign of the sampler bench's offsets).
 
 Prints, per code, bus_offset_sigma_mv_codeNN and input_offset_sigma_mv_codeNN (sample sigma over
-the seeds) and their means, the check chains' pad-referred offsets, and offset_sigma_mv, the larger bus sigma (the figure that adds to
-the samplers' own offset). Writes offsets.csv. Exits non-zero when a simulation fails.
+the seeds), their means and the check chains' input offsets; and offset_sigma_mv, the larger bus
+sigma (the figure that adds to the samplers' own offset). Writes offsets.csv. Exits non-zero
+when a simulation fails or a check chain is off.
 """
 
 import os
@@ -35,6 +38,7 @@ PINS = ("c0", "c1", "c2", "r0", "r1")
 V_STEP = 1e-3            # V, differential DC input of the two operating points (+ and -)
 CHECK_DVT = 0.010        # V, delvtrand on the check chain's first-stage inp device
 CHECK_TOLERANCE = 0.10
+NOMINAL_LIMIT = 0.5e-3   # V, the nominal chain's input offset at most this far from 0
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
 
 
@@ -162,6 +166,8 @@ def main():
         vm = parse_outputs(log, len(chains), f"vm{code:02d}_")
         out, gain, inp = offsets(vp, vm)
         nominal_mv, check_mv = inp[n] * 1e3, inp[n + 1] * 1e3
+        if abs(nominal_mv) > NOMINAL_LIMIT * 1e3:
+            raise BenchError(f"code {code}: the nominal chain's offset is {nominal_mv:.3f} mV")
         if abs(check_mv + CHECK_DVT * 1e3) > CHECK_TOLERANCE * CHECK_DVT * 1e3:
             raise BenchError(f"code {code}: the check chain's offset is {check_mv:.3f} mV, not "
                              f"{-CHECK_DVT * 1e3:g} mV: delvtrand or the method is wrong")

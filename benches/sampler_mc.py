@@ -4,16 +4,19 @@
 Run by signoff as a command bench (cell lw_sampler) with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR set. Seeds 1..64 each give a copy of lw_sampler whose every transistor carries its
 own delvtrand (benches/mismatch.py). Two more copies check the method: one with no mismatch
-(the nominal sampler, offset near 0) and one whose inp device alone has its threshold lowered by
-10 mV, whose offset must come out within 10 % of -10 mV. All 66 sit in one deck, each behind
-its own clock inverter and 300 ohm source legs at a common mode of 0.48 V. The offset of each is found by bisection on the differential input: one short
-transient a step (precharge, one clock edge, the decision read from the StrongARM outputs
-200 ps later), every sampler stepping its own bracket. The bracket starts at +-40 mV and halves
-ten times, so each offset is known to 0.078 mV; an offset at the bracket's end fails the run.
+(the nominal sampler, whose offset must come out within 0.5 mV of 0) and one whose inp device
+alone has its threshold lowered by 10 mV (within 10 % of -10 mV). All 66 sit in one deck, each
+behind its own clock inverter and 300 ohm source legs at a common mode of 0.48 V.
+
+The offset of a sampler is the differential input (inp - inn) at which its decision changes,
+found by bisection: one short transient a step (precharge, one clock edge, the decision read
+from the StrongARM outputs 200 ps later), every sampler stepping its own bracket. The bracket
+starts at +-40 mV and halves ten times, so each offset is known to 0.078 mV; an offset at the
+bracket's end fails the run.
 
 Prints offset_sigma_mv (sample sigma over the seeds), offset_mean_mv, offset_max_mv (largest
-magnitude), offset_nominal_mv, offset_check_mv, seeds and resolution_mv; writes offsets.csv. Exits non-zero when
-a simulation fails, stops short or leaves a decision unresolved.
+magnitude), offset_nominal_mv, offset_check_mv, seeds and resolution_mv; writes offsets.csv.
+Exits non-zero when a simulation fails, stops short or leaves a decision unresolved.
 """
 
 import os
@@ -35,8 +38,9 @@ T_CK = 30e-12            # s, clock inverter input falls from here ...
 T_RAMP = 30e-12          # s, ... over this ramp (about 7 ps 20-80 % at the sampler's clock pin)
 T_STOP = 250e-12         # s, the decision is read at the end
 R_SOURCE = 300           # ohm a leg, the buffer's output impedance
-CHECK_DVT = 0.010        # V, delvtrand on the check copy's inp device (M1)
+CHECK_DVT = 0.010        # V, delvtrand on the check copy's inp device
 CHECK_TOLERANCE = 0.10   # the check copy's offset within 10 % of -CHECK_DVT
+NOMINAL_LIMIT = 0.5e-3   # V, the nominal copy's offset at most this far from 0
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
 
 
@@ -190,7 +194,8 @@ def main():
         subckts.append(text)
         cells.append(f"lw_sampler_mc{seed}")
     cells.append("lw_sampler")
-    subckts.append(mismatch.check_copy(netlist, "lw_sampler", "lw_sampler_check", "inp", CHECK_DVT))
+    subckts.append(mismatch.check_copy(netlist, "lw_sampler", "lw_sampler_check", "inp",
+                                       CHECK_DVT))
     cells.append("lw_sampler_check")
 
     step = [0]
@@ -203,6 +208,8 @@ def main():
     found, resolution = search(decide, len(cells))
     offsets_mv = found[:len(SEEDS)] * 1e3
     nominal_mv, check_mv = found[len(SEEDS)] * 1e3, found[len(SEEDS) + 1] * 1e3
+    if abs(nominal_mv) > NOMINAL_LIMIT * 1e3:
+        raise BenchError(f"the nominal sampler's offset is {nominal_mv:.3f} mV, not near 0")
     if abs(check_mv + CHECK_DVT * 1e3) > CHECK_TOLERANCE * CHECK_DVT * 1e3:
         raise BenchError(f"the check sampler's offset is {check_mv:.3f} mV, not "
                          f"{-CHECK_DVT * 1e3:g} mV: delvtrand or the search is wrong")
