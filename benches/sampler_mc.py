@@ -12,7 +12,10 @@ The offset of a sampler is the differential input (inp - inn) at which its decis
 found by bisection: one short transient a step (precharge, one clock edge, the decision read
 from the StrongARM outputs 200 ps later), every sampler stepping its own bracket. The bracket
 starts at +-40 mV and halves ten times, so each offset is known to 0.078 mV; an offset at the
-bracket's end fails the run.
+bracket's end fails the run. At ss, eight identical nominal copies in one deck agree within
+that resolution; at tt they spread over about +-0.3 mV and at ff over about +-2 mV, a floor of
+the transient that smaller steps (down to 0.1 ps) did not remove, so the figures hold at ss, the
+row's corner, and the nominal check stops the run at ff.
 
 Prints offset_sigma_mv (sample sigma over the seeds), offset_mean_mv, offset_max_mv (largest
 magnitude), offset_nominal_mv, offset_check_mv, seeds and resolution_mv; writes offsets.csv.
