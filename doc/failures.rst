@@ -72,12 +72,14 @@ Sampler
 - The deck's clock edge was 5 ps (20-80 %) at the pin, faster than the converter gives. Fix:
   30 ps ramps into the kit inverter: 6-8 ps at the pin; resolve moved 0.5 ps.
 - The offset search of sampler_mc at ff: eight identical nominal samplers in one deck, each
-  with its own bisection, came out between -1.8 and +1.9 mV (tt: -0.3 to +0.2 mV), while a scan
-  of one deck over fixed inputs gave a clean threshold. Cause: not found; the result depends on
-  the time steps that the other samplers' decisions set, and neither tighter tolerances (reltol
-  1e-5, chgtol 1e-18), trtol 1 nor steps of 0.5, 0.25 or 0.1 ps removed it at ff. At ss 0 and
-  85 C the same test agrees within the search's 0.078 mV. Not fixed: the bench judges its row at
-  ss only, and its nominal-copy check stops the run at ff.
+  with its own bisection, came out between -1.8 and +1.9 mV (tt: -0.3 to +0.2 mV), while one
+  deck of 25 nominal samplers at fixed inputs 0.25 mV apart gave a single monotonic threshold
+  (near +0.9 mV). Cause: not found; the result depends on the time steps that the other
+  samplers' decisions set. Tighter tolerances (reltol 1e-5, chgtol 1e-18), trtol 1 and 0.5 ps
+  steps did not change it; 0.2 and 0.1 ps steps brought six of eight within 0.2 mV, with
+  outliers at -0.8 and -1.4 mV. At ss 0 and 85 C the same test agrees within the search's
+  0.078 mV. Not fixed: the bench judges its row at ss only, and its nominal-copy check stops
+  the run at ff.
 
 Clock path
 ----------
