@@ -61,6 +61,26 @@ Clock path
 - 1.6 GHz out of reach at ff: the ring spreads 2.29:1 from ss to ff at a fixed band. Fix: fixed
   load 9.9 fF and a band span of 2.58:1 (wider than the plan's 2.33:1); 1.6 GHz sits at band 13
   at tt.
+- With junction areas the ring ran at 1435 MHz at band 13, fine 128 (tt, the training deck of
+  ``model/lewvane/blocks.py``, schematic), and it followed its supply at 0.22 %/mV. Cause: the
+  extra drain capacitance, and a fixed header whose gate sat at vss. Fix: every cell's current
+  comes from a header that copies the fine DAC's diode, and the ring was re-centred.
+- With the headers fed from the DAC, the cells' supply sat at 0.55 V at ss (16-fin inverters),
+  0.11 V under vdd, and at the top code the header would leave saturation. Cause: the ring core
+  was too weak for its current. Fix: 32-fin inverters and less fixed capacitance, so the same
+  current runs the ring near 0.47 V.
+- Fine range 25 % of f (1.3 MHz a code) with a 250 uA pedestal: the 255 codes were a third of the
+  DAC's current. Fix: 600 uA pedestal, the headers copying 1/13 of the diode each: 10.9 %,
+  0.63 to 0.66 MHz a code (``signoff sim signoff/lewvane.toml dco --corner tt``, schematic).
+- The ring did not start in seeded mismatch runs: the operating point (after gmin stepping) put
+  alternate cells with both outputs low and the others near 0.31 V, and the transient stayed
+  there. Cause: each cell inverts its common mode, so eight cells hold a common-mode latch; the
+  quarter-size keepers do not break it. A run started in that state stayed there at tt with
+  8-fin keepers, left it at tt and ff with 12 fins but not at ss, and left it at ss with 16 fins,
+  where the ring ran 43 % slower (906 against 1584 MHz at band 18, fine 128, tt). Stronger NMOS
+  keepers alone (16 fins over 8-fin PMOS) broke it at ss and tt but ran the ring at 686 MHz.
+  Workaround: the dco bench holds cell 0 apart for the operating point; the latch is still a
+  start-up hazard (pending).
 
 Retimer and detector
 --------------------

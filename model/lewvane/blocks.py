@@ -45,9 +45,9 @@ BAND_BITS = 5
 FINE_BITS = 8
 IREF = 50e-6             # A, the bench's one reference into lw_bias (Lewvane interfaces, Bias)
 N_PHASES = 16
-DCO_TSTOP = 5.5e-9       # s: start-up, then one period counted: down to 0.5 GHz (ss band 31)
-DCO_TSTEP = 2e-12        # s: 2 ps held the ring's period in the clock-path design runs
-DCO_SKIP = 1.5e-9        # s: rises before this are start-up and not counted (first edge by 0.4 ns)
+DCO_TSTOP = 4.0e-9       # s: start-up, then one period counted: periods up to 1.2 ns (ss, band 0: 1.1 ns)
+DCO_TSTEP = 4e-12        # s: largest trapezoidal step, as in the lane; within 0.03 % of 2 ps gear
+DCO_SKIP = 1.5e-9        # s: rises before this are start-up (periods then within 0.04 % of settled)
 INV_CIN = 0.6e-15        # F, a kit INVx2 input, estimated
 CK_LOAD = 0.9e-15        # F, a sampler clock pin (0.90 fF at tt, sampler design runs)
 DCO_PERIODS = 1          # periods timed between the first counted rise and the last
@@ -196,8 +196,9 @@ def ctle_ac(folder, header, netlist, root=ROOT):
     return freqs, resp
 
 
-def dco_deck(header, netlist, band, fine, root=ROOT):
-    """A short transient of lw_dco at one band and fine code, phases loaded as in the lane."""
+def dco_deck(header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=()):
+    """A short transient of lw_dco at one band and fine code, phases loaded as in the lane.
+    probes: more .control lines (measures) for the dco bench, run after the period's."""
     lines = _head(f"* lewvane model: DCO frequency at band {band} fine {fine}",
                   header, netlist, ["lw_dco"], root)
     b = code_bits(band, BAND_BITS)
@@ -208,10 +209,7 @@ def dco_deck(header, netlist, band, fine, root=ROOT):
     lines += [f"Xdco {' '.join(pins)} vbn {ph} vdd 0 lw_dco"]
     # Each phase p drives one lw_ck2cmos; its ck carries a sampler clock pin and its ckb a kit
     # INVx2 input as capacitors (CK_LOAD, INV_CIN), with the wire loads that lw_rx puts on these
-    # nets. At tt, band 13, fine 153 this deck gives 1584.2 MHz, the same as with 16 real
-    # lw_sampler and lw_ckdist in their place (1584.2 MHz, twice the CPU time), and the closed
-    # lane ran at 1584.5 MHz (scaled to fine 153). Without the wire loads it gave 1600.3 MHz:
-    # 16 MHz (27 fine LSB) off, beyond the loop's pull-in (1/16 LSB an update).
+    # nets. The dco_mc bench runs the same ring with real samplers and lw_ckdist in their place.
     for p in range(N_PHASES):
         k = p % 8
         inp, inn = (f"php{k}", f"phn{k}") if p < 8 else (f"phn{k}", f"php{k}")
@@ -223,14 +221,16 @@ def dco_deck(header, netlist, band, fine, root=ROOT):
         lines += _pin_source(pin, "{vdd}" if bit else 0)
     n_first = 1
     # KLU: the ring's symmetric operating point fails under the default sparse solver.
-    lines += [".options klu method=gear rshunt=1e9", ".control",
-              f"tran {DCO_TSTEP:g} {DCO_TSTOP:g}",
+    # Trapezoidal steps of up to 4 ps, as in the lane.
+    lines += [".options klu method=trap rshunt=1e9", ".control",
+              f"tran {DCO_TSTEP:g} {tstop:g}",
               "let vd = v(php0) - v(phn0)",
               "let tend = time[length(time) - 1]",
               "print tend",
               f"meas tran tfirst when vd=0 rise={n_first} td={DCO_SKIP:g}",
-              f"meas tran tlast when vd=0 rise={n_first + DCO_PERIODS} td={DCO_SKIP:g}",
-              ".endc", ".end", ""]
+              f"meas tran tlast when vd=0 rise={n_first + DCO_PERIODS} td={DCO_SKIP:g}"]
+    lines += list(probes)
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -1,0 +1,206 @@
+"""dco: the clock ring at one corner (command bench).
+
+Runs lw_dco with its phases loaded as the lane's training loads them (model/lewvane/blocks.py,
+dco_deck), then the whole clock path with fixed-seed mismatch (benches/dco_phases.py), two ngspice
+runs side by side, and prints:
+
+  band, fine_code      fcal's rule at fine 128: the two end bands, a secant step in 1/f (band
+                       capacitance is linear in the code), then neighbours until two neighbouring
+                       bands bracket 1.6 GHz; the nearer of the two is kept. At that band fine 0,
+                       64, 128, 192 and 255 are run and the 1.6 GHz code (a real number) is found
+                       by straight lines between them
+  fine_spare_pct       its distance from the nearer end of 0..255, in % of 256
+  fine_lsb_mhz_min/max mean step per code over each 64-code segment of that sweep
+  band_step_pct_max    greatest step between the neighbouring bands measured: 31 and 30 (the
+                       fast end, where equal capacitor steps give the largest step) and the pair
+                       around 1.6 GHz
+  pushing_pct_per_mv   frequency at the nearest whole 1.6 GHz code with vdd 10 mV below and above
+                       the corner's, % of 1.6 GHz per mV
+  f_band31_fine255_mhz the top of the range, and header_vds_v, vdd less the highest mean cell
+                       supply (vr) of the eight cells, in the same run
+  phase_error_ps       the sixteen phases at the sampler clock pins at the nearest whole code,
+                       each phase's delay after phase 0 scaled to 1.6 GHz by the measured period
+                       against p x 39.0625 ps: the worst phase of the worst of SEEDS, with the
+                       seed and the nominal ring's figure
+  cpu_s                CPU seconds of the bench's ngspice runs
+
+Exits non-zero when a run fails or a figure cannot be measured.
+"""
+
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import numpy as np  # noqa: E402
+
+from lewvane import blocks  # noqa: E402
+import dco_measure  # noqa: E402
+import dco_phases  # noqa: E402
+
+WORKERS = 2
+SEEDS = tuple(range(1, 9))
+FINE_CODES = (0, 64, 128, 192, 255)
+FINE_MID = 128
+TOP_BAND = 31
+PUSH_MV = 10.0
+N_CELLS = 8
+
+
+def shifted_header(header, folder, dv):
+    """A copy of the corner's header with vdd moved by dv volts."""
+    text = open(header).read()
+    vdd = blocks.header_vdd(header)
+    new, n = re.subn(r"^(\.param\s+vdd\s*=\s*)[0-9.eE+-]+", rf"\g<1>{vdd + dv:.6g}", text,
+                     flags=re.M | re.I)
+    if n != 1:
+        raise blocks.NgspiceError(f"header {header}: expected one .param vdd, found {n}")
+    path = os.path.join(folder, f"header_{'up' if dv > 0 else 'down'}.sp")
+    with open(path, "w") as f:
+        f.write(new)
+    return path
+
+
+def tstop_for(freq):
+    """A run window that holds the skip and two periods at 80 % of freq (or the default)."""
+    if freq is None:
+        return blocks.DCO_TSTOP
+    return min(blocks.DCO_TSTOP, round(blocks.DCO_SKIP + 2.0 / (0.8 * freq) + 0.1e-9, 12))
+
+
+def run_dco(folder, header, netlist, band, fine, tag="", freq_hint=None, probes=()):
+    """Frequency (Hz) and the log of one run."""
+    name = f"dco{tag}_b{band:02d}_f{fine:03d}"
+    tstop = tstop_for(freq_hint)
+    deck = blocks.dco_deck(header, netlist, band, fine, ROOT, tstop=tstop, probes=probes)
+    log = blocks.run_ngspice(folder, name, deck)
+    blocks.require_end(blocks._value(log, "tend"), tstop, f"run {name}")
+    t_first, t_last = blocks._value(log, "tfirst"), blocks._value(log, "tlast")
+    if not t_last > t_first:
+        raise blocks.NgspiceError(f"run {name}: no whole period counted")
+    return 1.0 / (t_last - t_first), log
+
+
+def search_band(freq_at, pool, target=dco_measure.F_TARGET, top=TOP_BAND):
+    """fcal's nearer-band rule with few runs: returns (band, {band: Hz at fine 128}).
+    freq_at(band, hint) -> Hz, hint the expected frequency (None for the two ends)."""
+    seen = {}
+
+    def measure(bands):
+        new = [b for b in bands if b not in seen and 0 <= b <= top]
+        hints = [None if len(seen) < 2 else
+                 1 / (1 / seen[0] + (1 / seen[top] - 1 / seen[0]) * b / top) for b in new]
+        for b, f in zip(new, pool.map(freq_at, new, hints)):
+            seen[b] = f
+
+    measure([0, top])
+    if not min(seen.values()) <= target <= max(seen.values()):
+        raise ValueError(f"{target / 1e6:.1f} MHz outside the bands' range at fine 128: "
+                         f"{min(seen.values()) / 1e6:.1f} .. {max(seen.values()) / 1e6:.1f} MHz")
+    guess = (1 / target - 1 / seen[0]) / (1 / seen[top] - 1 / seen[0]) * top
+    measure([int(np.floor(guess)), int(np.floor(guess)) + 1])
+    while True:
+        bands = sorted(seen)
+        a, b = next((a, b) for a, b in zip(bands, bands[1:])
+                    if min(seen[a], seen[b]) <= target <= max(seen[a], seen[b]))
+        if b == a + 1:
+            break
+        measure([a + 1] if abs(seen[a] - target) < abs(seen[b] - target) else [b - 1])
+    return (a if abs(seen[a] - target) <= abs(seen[b] - target) else b), seen
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = os.path.join(os.environ.get("SIGNOFF_DIR", os.getcwd()), "dco")
+    os.makedirs(folder, exist_ok=True)
+    vdd = blocks.header_vdd(header)
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+
+    # band search at mid fine, fcal's nearer-band rule
+    band, seen = search_band(
+        lambda b, hint: run_dco(folder, header, netlist, b, FINE_MID, freq_hint=hint)[0], pool)
+    print(f"band = {band}")
+    for b in sorted(seen):
+        print(f"f_band{b:02d}_fine128_mhz = {seen[b] / 1e6:.2f}")
+
+    # fine sweep at the band kept; the fast end's neighbour; the top of the range
+    hint = seen[band]
+    codes = [c for c in FINE_CODES if c != FINE_MID]
+    vr_probes = [f"meas tran vr{k} avg v(xdco.xc{k}.vr) from=tfirst to=tlast"
+                 for k in range(N_CELLS)]
+    jobs = [(band, c, "", hint, ()) for c in codes]
+    jobs += [(TOP_BAND - 1, FINE_MID, "", seen[TOP_BAND], ()),
+             (TOP_BAND, 255, "_top", seen[TOP_BAND], vr_probes)]
+    results = list(pool.map(
+        lambda j: run_dco(folder, header, netlist, j[0], j[1], j[2], j[3], j[4]), jobs))
+    fine = {FINE_MID: seen[band]}
+    fine.update({c: f for c, (f, _) in zip(codes, results)})
+    f_band30 = results[len(codes)][0]
+    f_top, top_log = results[len(codes) + 1]
+
+    for c in FINE_CODES:
+        print(f"f_fine{c:03d}_mhz = {fine[c] / 1e6:.2f}")
+    code = dco_measure.fine_code_at(fine)
+    print(f"fine_code = {code:.1f}")
+    print(f"fine_spare_pct = {dco_measure.fine_spare_pct(code):.2f}")
+    lsb = [s for _, _, s in dco_measure.fine_lsb_hz(fine)]
+    print(f"fine_lsb_mhz_min = {min(lsb) / 1e6:.4f}")
+    print(f"fine_lsb_mhz_max = {max(lsb) / 1e6:.4f}")
+    print(f"fine_range_pct = {100.0 * (fine[255] / fine[0] - 1):.2f}")
+
+    bands = dict(seen)
+    bands[TOP_BAND - 1] = f_band30
+    steps = [s for s in dco_measure.band_steps_pct(bands)
+             if s[0] == TOP_BAND - 1 or band in s[:2]]
+    for b0, b1, pct in steps:
+        print(f"band_step_{b0:02d}_{b1:02d}_pct = {pct:.3f}")
+    print(f"band_step_pct_max = {max(p for _, _, p in steps):.3f}")
+
+    vr = [blocks._value(top_log, f"vr{k}") for k in range(N_CELLS)]
+    print(f"f_band31_fine255_mhz = {f_top / 1e6:.2f}")
+    print(f"header_vds_v = {vdd - max(vr):.4f}")
+
+    # supply pushing and the phases at the nearest whole 1.6 GHz code
+    near = int(round(code))
+    print(f"fine = {near}")
+    jobs = [("push", -PUSH_MV * 1e-3), ("push", PUSH_MV * 1e-3), ("phases", None)]
+    jobs += [("phases", s) for s in SEEDS]
+
+    def job(j):
+        kind, arg = j
+        if kind == "push":
+            shifted = shifted_header(header, folder, arg)
+            return run_dco(folder, shifted, netlist, band, near,
+                           "_up" if arg > 0 else "_down", hint)[0]
+        return dco_phases.run_phases(folder, header, netlist, band, near, arg)
+
+    out = list(pool.map(job, jobs))
+    print(f"pushing_pct_per_mv = "
+          f"{dco_measure.pushing_pct_per_mv(out[0], out[1], dco_measure.F_TARGET, PUSH_MV):.4f}")
+    errors_nominal, period = out[2]
+    print(f"phase_freq_mhz = {1e-6 / period:.2f}")
+    print(f"phase_error_nominal_ps = {max(abs(e) for e in errors_nominal):.3f}")
+    by_seed = {s: r[0] for s, r in zip(SEEDS, out[3:])}
+    for s in SEEDS:
+        print(f"phase_error_seed{s:02d}_ps = {max(abs(e) for e in by_seed[s]):.3f}")
+    seed, worst = dco_measure.worst_phase_error_ps(by_seed)
+    print(f"phase_error_seed = {seed}")
+    print(f"phase_error_ps = {worst:.3f}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (blocks.NgspiceError, ValueError, KeyError) as err:
+        print(f"dco bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,122 @@
+"""Figures of the clock ring from measured frequencies and edge times (dco and dco_mc benches).
+
+Every function raises ValueError on a missing, non-finite or inconsistent input, so that a bench
+never prints a figure it could not measure.
+"""
+
+import math
+
+F_TARGET = 1.6e9
+N_FINE = 256
+N_PHASES = 16
+
+
+def _finite(value, what):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not a finite number: {value}")
+    return value
+
+
+def _table(freq_by_code, what):
+    """Codes in rising order and their frequencies; at least two, all finite and positive."""
+    if len(freq_by_code) < 2:
+        raise ValueError(f"{what}: fewer than two codes measured")
+    codes = sorted(int(c) for c in freq_by_code)
+    freqs = [_finite(freq_by_code[c], f"{what} at code {c}") for c in codes]
+    if min(freqs) <= 0:
+        raise ValueError(f"{what}: a frequency is not positive")
+    return codes, freqs
+
+
+def fine_code_at(freq_by_fine, target=F_TARGET):
+    """The fine code (a real number) at which the frequency reaches target: the first crossing
+    of the straight lines between the measured codes. The sweep must rise from its first code to
+    its last. A target beyond the sweep is placed outside the codes by the sweep's mean step per
+    code, so that the spare reads negative."""
+    codes, freqs = _table(freq_by_fine, "fine sweep")
+    target = _finite(target, "target")
+    mean = (freqs[-1] - freqs[0]) / (codes[-1] - codes[0])
+    if not mean > 0:
+        raise ValueError("fine sweep: the frequency does not rise from the first code to the last")
+    if target < freqs[0]:
+        return codes[0] + (target - freqs[0]) / mean
+    if target > freqs[-1]:
+        return codes[-1] + (target - freqs[-1]) / mean
+    for c0, c1, f0, f1 in zip(codes, codes[1:], freqs, freqs[1:]):
+        if min(f0, f1) <= target <= max(f0, f1) and f1 != f0:
+            return c0 + (c1 - c0) * (target - f0) / (f1 - f0)
+    return float(codes[[f == target for f in freqs].index(True)])
+
+
+def fine_spare_pct(code, n_fine=N_FINE):
+    """Distance of the fine code from the nearer end of 0 .. n_fine - 1, in % of n_fine;
+    negative when the code lies outside the range (the target is out of the band's reach)."""
+    code = _finite(code, "fine code")
+    return 100.0 * min(code, n_fine - 1 - code) / n_fine
+
+
+def fine_lsb_hz(freq_by_fine):
+    """Mean frequency step per code over each pair of neighbouring measured codes:
+    [(code_low, code_high, Hz per code), ...]."""
+    codes, freqs = _table(freq_by_fine, "fine sweep")
+    return [(c0, c1, (f1 - f0) / (c1 - c0))
+            for c0, c1, f0, f1 in zip(codes, codes[1:], freqs, freqs[1:])]
+
+
+def band_steps_pct(freq_by_band):
+    """Relative steps between neighbouring bands that were both measured, in % of the lower
+    frequency: [(band, band + 1, %), ...]. At least one neighbouring pair is needed."""
+    codes, freqs = _table(freq_by_band, "band table")
+    f = dict(zip(codes, freqs))
+    steps = [(b, b + 1, 100.0 * abs(f[b + 1] - f[b]) / min(f[b], f[b + 1]))
+             for b in codes if b + 1 in f]
+    if not steps:
+        raise ValueError("band table: no two neighbouring bands measured")
+    return steps
+
+
+def pushing_pct_per_mv(f_low, f_high, f_mid, dv_mv):
+    """Supply pushing (% of f per mV) from frequencies at vdd - dv and vdd + dv."""
+    f_low, f_high, f_mid = (_finite(x, "frequency") for x in (f_low, f_high, f_mid))
+    dv_mv = _finite(dv_mv, "supply step")
+    if dv_mv <= 0 or min(f_low, f_high, f_mid) <= 0:
+        raise ValueError("pushing needs a positive supply step and positive frequencies")
+    return 100.0 * (f_high - f_low) / (2.0 * dv_mv) / f_mid
+
+
+def phase_errors_ps(rises, period, target=F_TARGET):
+    """Distance of each phase from its ideal place, scaled to the target frequency.
+
+    rises[p] is the first rising crossing of ck<p> at or after rises[0]; period is the measured
+    period (s). Each phase's delay after phase 0 is scaled by (1 / target) / period, so that the
+    error reads as at 1.6 GHz, and compared with p x (1 / target) / 16. Returns 16 errors in ps,
+    signed (late is positive)."""
+    if len(rises) != N_PHASES:
+        raise ValueError(f"{len(rises)} phase edges given, {N_PHASES} expected")
+    period = _finite(period, "period")
+    if period <= 0:
+        raise ValueError("period is not positive")
+    t = [_finite(x, f"edge of phase {p}") for p, x in enumerate(rises)]
+    scale = (1.0 / target) / period
+    errors = []
+    for p, tp in enumerate(t):
+        delay = tp - t[0]
+        if not 0 <= delay < period:
+            raise ValueError(f"phase {p} edge lies {delay * 1e12:.1f} ps after phase 0, "
+                             f"outside one period ({period * 1e12:.1f} ps)")
+        errors.append((delay * scale - p / target / N_PHASES) * 1e12)
+    return errors
+
+
+def worst_phase_error_ps(errors_by_seed):
+    """(seed, worst |error| in ps) over seeds, each seed's errors a list of 16."""
+    if not errors_by_seed:
+        raise ValueError("no seeds measured")
+    worst = {}
+    for seed, errors in errors_by_seed.items():
+        if len(errors) != N_PHASES:
+            raise ValueError(f"seed {seed}: {len(errors)} phase errors, {N_PHASES} expected")
+        worst[seed] = max(abs(_finite(e, f"seed {seed} error")) for e in errors)
+    seed = max(sorted(worst), key=lambda s: worst[s])
+    return seed, worst[seed]

@@ -1,0 +1,150 @@
+"""The dco bench's phase runs: the clock path as in the lane (spice/lw_rx.sp) with fixed-seed mismatch.
+
+lw_dco, sixteen lw_ck2cmos, each ck on a real lw_sampler clock pin, each ckb into lw_ckdist with
+the retimer, detector and logic clock loads on its outputs. The kit has no mismatch models, so a
+threshold offset (BSIM-CMG instance parameter delvtrand) is drawn for every device of the eight
+ring cells, the fine DAC and the sixteen converters, sigma 10 mV for one fin times 1 / sqrt(nfin),
+from numpy's generator seeded with the seed, and written into the bench's own copy of those cells
+(one copy per instance).
+
+A run times the first rise of ck0 after the start-up (blocks.DCO_SKIP) and the next, and the
+first rise of each ck<p> after the first; dco_measure.phase_errors_ps scales the delays to 1.6 GHz
+by the measured period.
+"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from lewvane import blocks  # noqa: E402
+import dco_measure  # noqa: E402
+
+SIGMA_1FIN = 10e-3         # V, threshold sigma of one fin
+N_CELLS = 8
+N_PHASES = 16
+F_TARGET = dco_measure.F_TARGET
+RETIME_LOADS = {"ckr0": 25e-15, "ckr4": 4e-15, "ckr12": 8e-15}   # F: retimer, detector, logic
+
+
+def subckt_text(netlist_text, name):
+    m = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n", netlist_text,
+                  re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"netlist holds no subckt {name}")
+    return m.group(0)
+
+
+def with_mismatch(text, old, new, rng):
+    """A copy of subckt text renamed to new, with delvtrand on every FinFET (drawn in order)."""
+    out = []
+    count = 0
+    for line in text.splitlines():
+        if re.match(rf"\.subckt\s+{old}\b", line, re.I):
+            line = re.sub(rf"^(\.subckt\s+){old}\b", rf"\g<1>{new}", line, flags=re.I)
+        elif re.search(r"\b[np]mos_lvt\b", line, re.I):
+            m = re.search(r"\bnfin\s*=\s*([0-9.]+)", line, re.I)
+            if not m:
+                raise ValueError(f"device without nfin: {line}")
+            sigma = SIGMA_1FIN / np.sqrt(float(m.group(1)))
+            line = f"{line} delvtrand={rng.normal(0.0, sigma):.6e}"
+            count += 1
+        out.append(line)
+    if count == 0:
+        raise ValueError(f"subckt {old} holds no FinFET")
+    return "\n".join(out) + "\n"
+
+
+def ring_level(cell_names, dac_name):
+    """spice/lw_dco.sp with each instance on its own copy of its cell."""
+    text = open(os.path.join(ROOT, "spice", "lw_dco.sp")).read()
+    lines = []
+    for line in text.splitlines():
+        m = re.match(r"(Xc(\d+)\s.*\s)lw_dco_cell\s*$", line)
+        if m:
+            line = m.group(1) + cell_names[int(m.group(2))]
+        elif re.match(r"Xdac\s.*\slw_fine_dac\s*$", line):
+            line = re.sub(r"lw_fine_dac\s*$", dac_name, line)
+        lines.append(line)
+    level = "\n".join(lines) + "\n"
+    if sum(name in level for name in cell_names) != N_CELLS or dac_name not in level:
+        raise ValueError("spice/lw_dco.sp: could not place every ring instance on its copy")
+    return level
+
+
+def phase_deck(header, netlist, band, fine, seed):
+    """The clock path deck at one code; seed None runs the nominal cells."""
+    base = open(netlist).read()
+    cells = [f"lw_dco_cell_m{k}" for k in range(N_CELLS)]
+    convs = [f"lw_ck2cmos_m{p}" for p in range(N_PHASES)]
+    extra = ""
+    if seed is None:
+        cells, convs, dac = ["lw_dco_cell"] * N_CELLS, ["lw_ck2cmos"] * N_PHASES, "lw_fine_dac"
+    else:
+        rng = np.random.default_rng(seed)
+        cell_text = subckt_text(base, "lw_dco_cell")
+        conv_text = subckt_text(base, "lw_ck2cmos")
+        for name in cells:
+            extra += with_mismatch(cell_text, "lw_dco_cell", name, rng)
+        dac = "lw_fine_dac_m"
+        extra += with_mismatch(subckt_text(base, "lw_fine_dac"), "lw_fine_dac", dac, rng)
+        for name in convs:
+            extra += with_mismatch(conv_text, "lw_ck2cmos", name, rng)
+    level = ring_level(cells, dac).replace(".subckt lw_dco ", ".subckt lw_dco_mc ")
+
+    lines = [f"* dco_mc: clock phases at band {band} fine {fine}, seed {seed}",
+             f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}",
+             extra, level,
+             "Vdd vdd 0 {vdd}",
+             f"Iref vdd iref {blocks.IREF:g}",
+             "Xbias iref vbn vcm vdd 0 lw_bias",
+             "* shared sampler input at the buffer's output common mode, 300 ohm a leg",
+             "Vdp dp_s 0 0.50", "Rdp dp_s dp 300",
+             "Vdn dn_s 0 0.48", "Rdn dn_s dn 300"]
+    pins = [f"b{k}" for k in range(blocks.BAND_BITS)] + [f"f{k}" for k in range(blocks.FINE_BITS)]
+    bits = blocks.code_bits(band, blocks.BAND_BITS) + blocks.code_bits(fine, blocks.FINE_BITS)
+    for pin, bit in zip(pins, bits):
+        lines += blocks._pin_source(pin, "{vdd}" if bit else 0)
+    ph = " ".join(f"php{k}" for k in range(8)) + " " + " ".join(f"phn{k}" for k in range(8))
+    lines.append(f"Xdco {' '.join(pins)} vbn {ph} vdd 0 lw_dco_mc")
+    lines += [f"Cw{n}{k} {n}{k} 0 {{cwire*cscale}}" for n in ("php", "phn") for k in range(8)]
+    for p in range(N_PHASES):
+        k = p % 8
+        inp, inn = (f"php{k}", f"phn{k}") if p < 8 else (f"phn{k}", f"php{k}")
+        lines += [f"Xck{p} {inp} {inn} ck{p} ckb{p} vdd 0 {convs[p]}",
+                  f"Xs{p} dp dn ck{p} q{p} qb{p} vdd 0 lw_sampler",
+                  f"Cq{p} q{p} 0 {{0.5f*cscale}}", f"Cqb{p} qb{p} 0 {{0.5f*cscale}}",
+                  f"Cwck{p} ck{p} 0 {{cwire*cscale}}", f"Cwcb{p} ckb{p} 0 {{cwire*cscale}}"]
+    ckb = " ".join(f"ckb{p}" for p in range(N_PHASES))
+    lines.append(f"Xckd {ckb} ckr0 ckr4 ckr12 vdd 0 lw_ckdist")
+    lines += [f"C{n} {n} 0 {{{c * 1e15:g}f*cscale}}" for n, c in RETIME_LOADS.items()]
+
+    # Cell 0 held apart for the operating point: with mismatch, gmin stepping otherwise lands on
+    # the ring's common-mode latch, from which it does not start (lw_dco_cell, keepers).
+    lines.append(".ic v(php0)={0.6*vdd} v(phn0)=0")
+    tstop = round(blocks.DCO_SKIP + 2.0 / (0.85 * F_TARGET) + 0.1e-9, 12)
+    lines += [".options klu method=trap rshunt=1e9", ".control",
+              f"tran {blocks.DCO_TSTEP:g} {tstop:g}",
+              "let tend = time[length(time) - 1]", "print tend",
+              "meas tran vdd_v find v(vdd) at=10p", "let vth = vdd_v/2",
+              f"meas tran t0 when v(ck0)=$&vth rise=1 td={blocks.DCO_SKIP:g}",
+              f"meas tran t16 when v(ck0)=$&vth rise=2 td={blocks.DCO_SKIP:g}"]
+    lines += [f"meas tran t{p} when v(ck{p})=$&vth rise=1 td=$&t0" for p in range(1, N_PHASES)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), tstop
+
+
+def run_phases(folder, header, netlist, band, fine, seed):
+    """Signed phase errors (ps, scaled to 1.6 GHz) and the period of one run."""
+    name = f"phases_{'nominal' if seed is None else f'seed{seed:02d}'}"
+    deck, tstop = phase_deck(header, netlist, band, fine, seed)
+    log = blocks.run_ngspice(folder, name, deck)
+    blocks.require_end(blocks._value(log, "tend"), tstop, f"run {name}")
+    rises = [blocks._value(log, f"t{p}") for p in range(N_PHASES)]
+    period = blocks._value(log, "t16") - rises[0]
+    return dco_measure.phase_errors_ps(rises, period), period

@@ -1,0 +1,177 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import dco_measure as dm  # noqa: E402
+
+T16 = 625e-12            # s, one period at 1.6 GHz
+STEP = T16 / 16
+
+
+# fine code at 1.6 GHz
+def test_fine_code_known_answer():
+    sweep = {0: 1.5e9, 128: 1.58e9, 255: 1.66e9}
+    assert dm.fine_code_at(sweep) == pytest.approx(128 + 127 * 0.25)
+
+
+def test_fine_code_between_first_pair():
+    sweep = {0: 1.55e9, 64: 1.65e9, 255: 1.7e9}
+    assert dm.fine_code_at(sweep) == pytest.approx(32.0)
+
+
+def test_fine_code_falling_sweep_fails():
+    with pytest.raises(ValueError):
+        dm.fine_code_at({0: 1.7e9, 128: 1.6e9, 255: 1.5e9})
+    with pytest.raises(ValueError):
+        dm.fine_code_at({0: 1.6e9, 128: 1.65e9, 255: 1.6e9})
+
+
+def test_fine_code_first_crossing_of_uneven_sweep():
+    # codes 64 and 128 equal (an MSB cell at bit 6's size): the first crossing is kept
+    sweep = {0: 1.50e9, 64: 1.62e9, 128: 1.62e9, 192: 1.70e9, 255: 1.80e9}
+    assert dm.fine_code_at(sweep) == pytest.approx(64 * 100 / 120)
+    sweep = {0: 1.50e9, 64: 1.58e9, 128: 1.56e9, 192: 1.64e9, 255: 1.7e9}
+    assert dm.fine_code_at(sweep) == pytest.approx(128 + 64 * 0.5)
+
+
+def test_fine_code_out_of_range_extrapolates():
+    # by the sweep's mean step: 0.1 GHz over 255 codes
+    assert dm.fine_code_at({0: 1.61e9, 128: 1.65e9, 255: 1.71e9}) == pytest.approx(-25.5)
+    assert dm.fine_code_at({0: 1.49e9, 128: 1.55e9, 255: 1.59e9}) == pytest.approx(255 + 25.5)
+
+
+def test_fine_code_picks_the_segment_that_holds_the_target():
+    sweep = {0: 1.50e9, 64: 1.56e9, 128: 1.58e9, 192: 1.62e9, 255: 1.66e9}
+    assert dm.fine_code_at(sweep) == pytest.approx(160.0)
+
+
+def test_fine_code_garbled_input_fails():
+    with pytest.raises(ValueError):
+        dm.fine_code_at({0: 1.5e9})
+    with pytest.raises(ValueError):
+        dm.fine_code_at({0: 1.5e9, 255: float("nan")})
+
+
+# spare
+def test_spare_nearer_end_both_sides():
+    assert dm.fine_spare_pct(64) == pytest.approx(25.0)
+    assert dm.fine_spare_pct(255 - 64) == pytest.approx(25.0)
+    assert dm.fine_spare_pct(10) == pytest.approx(100 * 10 / 256)
+    assert dm.fine_spare_pct(250) == pytest.approx(100 * 5 / 256)
+
+
+def test_spare_negative_outside_range():
+    assert dm.fine_spare_pct(-32.0) == pytest.approx(-12.5)
+    assert dm.fine_spare_pct(255 + 64) == pytest.approx(-25.0)
+
+
+def test_spare_bad_code_fails():
+    for code in (float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            dm.fine_spare_pct(code)
+
+
+# fine LSB and band steps
+def test_fine_lsb_per_segment():
+    lsb = dm.fine_lsb_hz({0: 1.5e9, 64: 1.564e9, 128: 1.6e9})
+    assert lsb == [(0, 64, pytest.approx(1e6)), (64, 128, pytest.approx(36e6 / 64))]
+
+
+def test_band_steps_only_neighbours():
+    steps = dm.band_steps_pct({0: 1.0e9, 1: 1.04e9, 5: 1.2e9, 31: 2.0e9, 30: 1.9e9})
+    assert [(a, b) for a, b, _ in steps] == [(0, 1), (30, 31)]
+    assert steps[0][2] == pytest.approx(4.0)
+    assert steps[1][2] == pytest.approx(100 * 0.1 / 1.9)
+
+
+def test_band_steps_either_direction():
+    up = dm.band_steps_pct({3: 1.0e9, 4: 1.05e9})
+    down = dm.band_steps_pct({3: 1.05e9, 4: 1.0e9})
+    assert up[0][2] == pytest.approx(5.0)
+    assert down[0][2] == pytest.approx(5.0)
+
+
+def test_band_steps_without_pair_fails():
+    with pytest.raises(ValueError):
+        dm.band_steps_pct({0: 1.0e9, 2: 1.1e9})
+
+
+# pushing
+def test_pushing_known_answer_and_sign():
+    assert dm.pushing_pct_per_mv(1.596e9, 1.604e9, 1.6e9, 10) == pytest.approx(0.025)
+    assert dm.pushing_pct_per_mv(1.604e9, 1.596e9, 1.6e9, 10) == pytest.approx(-0.025)
+
+
+def test_pushing_bad_input_fails():
+    with pytest.raises(ValueError):
+        dm.pushing_pct_per_mv(1.6e9, 1.6e9, 1.6e9, 0)
+    with pytest.raises(ValueError):
+        dm.pushing_pct_per_mv(float("nan"), 1.6e9, 1.6e9, 10)
+
+
+# phase spacing
+def _ideal(period):
+    return [1e-9 + p * period / 16 for p in range(16)]
+
+
+def test_phase_errors_ideal_is_zero_at_any_period():
+    for period in (T16, 1.1 * T16):
+        assert max(abs(e) for e in dm.phase_errors_ps(_ideal(period), period)) < 1e-9
+
+
+def test_phase_error_known_answer_scaled_to_1g6():
+    period = 2 * T16                              # ring at 800 MHz: errors halve at 1.6 GHz
+    rises = _ideal(period)
+    rises[5] += 4e-12
+    errors = dm.phase_errors_ps(rises, period)
+    assert errors[5] == pytest.approx(2.0)
+    assert errors[4] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_phase_error_sign():
+    rises = _ideal(T16)
+    rises[3] -= 3e-12
+    assert dm.phase_errors_ps(rises, T16)[3] == pytest.approx(-3.0)
+
+
+def test_phase_edges_outside_one_period_fail():
+    rises = _ideal(T16)
+    rises[15] = rises[0] + T16 + 1e-12
+    with pytest.raises(ValueError):
+        dm.phase_errors_ps(rises, T16)
+    rises = _ideal(T16)
+    rises[2] = rises[0] - 1e-12
+    with pytest.raises(ValueError):
+        dm.phase_errors_ps(rises, T16)
+
+
+def test_phase_garbled_input_fails():
+    with pytest.raises(ValueError):
+        dm.phase_errors_ps(_ideal(T16)[:15], T16)
+    rises = _ideal(T16)
+    rises[7] = float("nan")
+    with pytest.raises(ValueError):
+        dm.phase_errors_ps(rises, T16)
+    with pytest.raises(ValueError):
+        dm.phase_errors_ps(_ideal(T16), 0.0)
+
+
+def test_worst_seed_either_order():
+    a = [0.0] * 16
+    b = [0.0] * 16
+    a[3], b[9] = 1.5, -2.5
+    assert dm.worst_phase_error_ps({1: a, 2: b}) == (2, 2.5)
+    assert dm.worst_phase_error_ps({1: b, 2: a}) == (1, 2.5)
+
+
+def test_worst_seed_bad_input_fails():
+    with pytest.raises(ValueError):
+        dm.worst_phase_error_ps({})
+    with pytest.raises(ValueError):
+        dm.worst_phase_error_ps({1: [0.0] * 15})
+    with pytest.raises(ValueError):
+        dm.worst_phase_error_ps({1: [math.nan] * 16})
