@@ -32,33 +32,35 @@ also stands in ``signoff/pending``.
      - critical
      - Gear in registers: Kp 8 for 16 updates, then Kp 2. The lane releases from training's
        integrator, acquires 32 updates (512 bits), then compares 1016 bits; bench minutes 60.
-     - ``lane`` bench prints ``start_update`` and ``phase_pkpk_ui`` from the vote history
-       (clean-clone run at 2.5 ps steps: comparison from update 32; 0.134 UIpp at tt, 0.185 UIpp
-       at ss over the compared bits, transistors with the RTL loop); the gear change is in
-       ``tests/test_rtl.py``. Logic-bench case: not built yet.
+     - ``lane`` bench prints ``start_update`` and ``phase_pkpk_ui``, now measured from the ck0
+       edges (design review L3); the gear change is in ``tests/test_rtl.py``; the ``logic``
+       bench's gear case checks the tracking swing at Kp 2 (0.154 UIpp against its limit of
+       0.185, RTL on the model's typical export).
    * - R3
      - The timing budget did not close (42.4 ps > 39 ps) and the dither at Kp 4 was 0.168 UIpp.
      - major
      - Kp 2 in tracking (0.084 UIpp); eye width design target 0.6 UI at ss; DCO phase target
        +-2.5 ps.
-     - ``eye_width_slow`` (lane at ss). The model's timing budget and ``dco_phase_spacing``:
-       not built yet.
+     - ``eye_width_slow`` (lane at ss); ``dco_phase_spacing`` (``dco`` bench, pending: worst
+       seed 6.34 ps at tt); the model's timing budget (``model/lewvane/budget.py`` and its tests;
+       the ``model`` bench that prints it is not built yet).
    * - R4
      - The voltage budget halved the row's 20 mV (differential): the half-eye must hold
        20 + 3 x 6 mV at the window edge, where the height is about 55 % of the peak.
      - major
      - Offset sigma target 4 mV; peak eye target 130 mVppd at ss; the budget written at the
        window edge.
-     - ``eye_height_slow`` (lane at ss). ``sampler_offset_sigma`` and the model's voltage budget:
-       not built yet.
+     - ``eye_height_slow`` (lane at ss); ``sampler_offset_sigma`` (``sampler_mc`` bench, 64
+       seeds: 3.06 mV at ss); the model's voltage budget (``model/lewvane/budget.py``, tests; no
+       bench prints it yet).
    * - R5
      - ck0 clocked retimer, detector and logic through the same converter as a sampler: about
        19 fF more load, 10 ps or more of skew at ss.
      - major
      - Every ``lw_ck2cmos`` drives its sampler and one identical kit inverter; retimer, detector
        and logic clocks come after those inverters (ck0 through a second stage).
-     - ``spice/lw_rx.sp`` carries it. ``dco_phase_spacing`` at the sampler clock pins with these
-       loads: not built yet.
+     - ``spice/lw_rx.sp`` carries it; the ``dco`` bench measures the sixteen phases at the
+       sampler clock pins with these loads (``dco_phase_spacing``).
    * - R6
      - The band plan contradicted itself (16 bands of 5 % span 2.08:1; 8.9 % steps at ss; one-sided
        band from the binary search; an integrator that could wrap).
@@ -66,14 +68,16 @@ also stands in ``signoff/pending``.
      - 5-bit band, step <= 4.5 %; the nearer of two neighbouring bands; re-band outside
        64..191; integrator and output clamped 0..255.
      - First-cut training applies the nearer-band rule (``tests/test_firstcut.py``); the clamp is in
-       ``tests/test_rtl.py``. ``dco_fine_spare`` and logic-bench band cases: not built yet.
+       ``tests/test_rtl.py``; ``dco_fine_spare`` (``dco`` bench, fcal's rule, every corner); the
+       ``logic`` bench's cases with the target one LSB past a band boundary and at the range
+       ends.
    * - R7
      - The CTLE's least boost was budgeted at 6.0 dB, the row's limit, and reaches 6.5-7.3 dB at
        ss and 0 C.
      - major
      - Code 0 (switches on, no Cs) <= 1.3 dB a stage at tt; code 31 >= 6 dB a stage.
-     - ``ctle_boost_low``, ``ctle_boost_high`` at ss, 0 and 85 C: the ``ctle`` bench is not in
-       the sign-off configuration yet.
+     - ``ctle_boost_low``, ``ctle_boost_high`` at ss, 0 and 85 C (``ctle`` bench: -1.99 to
+       29.1 dB at ss 0 C, -1.86 to 27.7 dB at ss 85 C).
    * - R8
      - A PWL driver starting on a bit stores that level on the 100 nF coupling (tau 10 us):
        about 126 mV of wrong polarity at the samplers for the whole run.
@@ -88,8 +92,11 @@ also stands in ``signoff/pending``.
      - major
      - Faults on short benches only (fine DAC MSB on bit 6; CTLE cap MSB gate tied off; UP/DN
        swapped in the loop filter; flow without hold margin). A 64-bit lane is timed first.
-     - The four fault entries: not built yet. The CPU time of the lane and of CI: the project
-       overview (Lewvane), section "CPU time".
+     - Faults built: the CTLE's degeneration resistor at its least-boost value
+       (``ctle_boost_high``; the cap bank's MSB gate tied off left 19.9 dB, above the row, so
+       another real slip took its place), UP and DN swapped into the loop filter
+       (``logic_bench``). The fine-DAC and flow faults are not built yet. The CPU time of the
+       lane and of CI: the project overview (Lewvane), section "CPU time".
    * - S1
      - The voltage budget leaves out the offset of the DC-coupled CTLE and buffer (about 8.4 mV
        sigma at the samplers with 16-fin stage pairs): 48 mV needed at the window edge, 35.8 mV
@@ -97,22 +104,26 @@ also stands in ``signoff/pending``.
      - major
      - Front-end offset goes into the voltage budget, measured by a seeded mismatch run of
        ``lw_ctle`` + ``lw_buf``, with an offset-cancelling current at the buffer set in training.
-     - Not built yet: the front-end mismatch run and the trim (listed in ``signoff/pending``).
+     - ``frontend_offset`` bench (32 seeds of lw_ctle and lw_buf): 9.1 mV sigma at the sampler
+       bus at code 26 and 16.5 mV at code 0 (ss), far over the budget's 4 mV; the trim is not
+       built (``frontend_offset`` in ``signoff/pending``).
    * - S2
      - DCO phase spacing measured without mismatch: a 4-fin converter pair gives about 2.4 ps
        sigma a phase, and about 40 % of chips have a phase beyond 5 ps.
      - major
      - The dco bench measures phases with fixed-seed threshold offsets on the ring and all
        sixteen converters, and reports the worst seed.
-     - Not built yet: the ``dco`` bench (listed in ``signoff/pending``).
+     - ``dco`` bench, seeds 1..8 on ring, DAC and all sixteen converters: worst 6.34 ps at tt
+       and 5.98 ps at ss (pending).
    * - S3
      - Nothing sets hold timing from ``lw_tdet`` into the routed logic: fast detector outputs and
        a slow clock tree tear words; a generic input delay hides the race.
      - major
      - The flow constrains d, up and dn with ``lw_tdet``'s simulated least and greatest delays
        from the logic's ck0 pin at each corner, with the clock tree propagated.
-     - Not built yet: the flow (listed in ``signoff/pending``); the detector's clock-to-output
-       delays at ss and ff are recorded in ``spice/lw_tdet.sp``.
+     - Not built yet: the flow (listed in ``signoff/pending``). The ``tdet`` bench prints the
+       detector's least and greatest clock-to-output delays at each corner (``tco_min_ps``,
+       ``tco_max_ps``) for its input constraints.
 
 Changes after the review
 ------------------------
@@ -123,3 +134,153 @@ Changes after the review
   rule; the ``tdet`` bench covers them at tt, ss and ff. Not yet reviewed by a second reader:
   droop of the dynamic nodes at ss 85 C beyond the bench's 30/70 % check, and the short dip of a
   high TSPC output after ck0.
+
+Review of the first lane (L1-L12)
+---------------------------------
+Held after the first lane landed, on its netlists, RTL, benches and measurement code, with short
+block runs and copies of the lane decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The DCO followed its supply at 3.6 MHz/mV (tt): the fixed header's gate sat at vss, and a
+       1 mV step slipped the loop.
+     - major
+     - Every cell's current comes from a two-high header that copies the fine DAC's diode.
+     - ``dco`` bench, ``pushing_pct_per_mv`` (a row of the project's own, 0.05 at most): 0.038
+       at tt and ff, 0.066 at ss; pending with three attempts ("Supply pushing of the clock
+       ring: attempts").
+   * - L2
+     - The detector's TSPC flops had about 4 ps of hold margin at ff, seven flops shared one
+       foot under PRBS7's runs, and r8..r15 were dynamic.
+     - major
+     - A foot per flop, static r8..r15 (inverted at the input and the output), an inverter
+       after each detector XOR.
+     - ``tdet`` bench with runs of seven and eight equal samples and two mismatch seeds at ff:
+       hold margin 17.6 ps at ff (row ``tdet_hold_margin``, 10 ps), setup margin 92.2 ps at ss
+       (``tdet_setup_margin``, 60 ps); the old blocks give -294 ps on the same bench.
+   * - L3
+     - The loop's phase was rebuilt from the votes with a nominal LSB, and the latency was not
+       measured (3.5-4.1 ns by estimate, over 3.75 ns).
+     - major
+     - The phase is measured from the ck0 edges against the bench's data rate with the linear
+       drift taken out; the latency from a word's first sample to the fine code it moves is
+       measured in the lane.
+     - ``lane`` prints ``phase_pkpk_ui``, ``phase_drift_ui``, ``latency_ns`` and
+       ``latency_max_ns`` (README, Results); ``tests/test_measure.py``. The model's timing
+       budget takes them as inputs (``model/lewvane/budget.py``); no bench prints it yet.
+   * - L4
+     - The model's CTLE AC run loaded the buffer with sixteen precharging samplers, about half
+       the lane's load.
+     - major
+     - The ``ctle`` bench and the model's AC run carry eight precharging and eight evaluating
+       samplers, the evaluating ones started from a decision.
+     - ``ctle`` bench (it fails when a sampler loses its decision); ``tests/test_frontend_load.py``;
+       ``model_eye_height``, ``model_eye_width`` at every corner from the lane.
+   * - L5
+     - No device carried junction areas; the ff lane collapsed at 14.6 ns; the lane cost 2.9 CPU s
+       a bit.
+     - major
+     - Junction areas on every device by one rule (lane interfaces page). The largest step is 1.4
+       times the samplers' fastest regeneration time constant at the corner (a trapezoidal step
+       of twice it is singular, and the step control does not see the devices' charges), at
+       most 4 ps; a behavioural driver without breakpoints.
+     - ``prbs_errors``, ``prbs_bits`` at every corner; ``lane.cpu_s_per_bit`` per corner in the
+       README; "The lane at the fast corner: attempts".
+   * - L6
+     - The inner eye has no reference to 0 V: an offset eye keeps its height.
+     - minor
+     - The lane also prints the eye about 0 V at the data samplers' clock edges.
+     - ``lane`` prints ``eye_at_data_phase_mv``.
+   * - L7
+     - The bench read d while the detector still drove it.
+     - minor
+     - d, up and dn are read 10 ps before the next ck0 edge, where the logic captures them; the
+       ``tdet`` bench reads at the ck0 edge.
+     - ``lane`` and ``tdet`` benches.
+   * - L8
+     - The OSDI file was named by this machine's absolute path.
+     - minor
+     - From ``$PDK_ROOT``, failing when the kit is not there.
+     - CI on a clean clone.
+   * - L9
+     - Phase spacing from converter offset was estimated, one device at a time.
+     - note
+     - Fixed-seed mismatch on ring, DAC and all sixteen converters in the ``dco`` bench.
+     - ``dco`` bench, worst of seeds 1..8 (6.34 ps at tt, 5.98 ps at ss: pending).
+   * - L10
+     - The model is linear, but the front end limits near +-385 mV: at code 20 the model read 35 %
+       over the transistors.
+     - major
+     - A DC transfer sweep of the front end at the corner, fitted per resistor code to a limiter
+       applied after the linear pulse response; training scores codes on the limited model.
+     - ``model/lewvane/frontend_dc.py`` and ``tests/test_frontend_dc.py``; the lane's
+       ``model_eye_*`` rows compare the limited model with the transistors. The ``model`` bench
+       with a transistor front-end run at a high-gain code: not built yet.
+   * - L11
+     - The peak-distortion eye cut the pulse at 8 UI before and 56 UI after its peak.
+     - minor
+     - The whole 512 UI window.
+     - ``tests/test_linkmodel.py``: a pulse with a long known tail, worst eye within 0.3 %.
+   * - L12
+     - Ties in width went to the code with the most DC gain; the lane's delay window was fixed.
+     - minor
+     - Ties go to the taller eye at the window edge (+-0.17 UI) on the limited model, then the
+       lower code; the lane's delay window follows the channel's own delay.
+     - ``tests/test_firstcut.py``; ``benches/lane.py`` (``CHANNEL_DELAY`` from the channel fit).
+
+Review of the changed plan (A1-A5)
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - A supply-independent header takes at least 0.1 V: at ss the ring sees at most 0.565 V and
+       may not reach 1.6 GHz with 5 % spare.
+     - critical
+     - The fine DAC sets the headers' current; the ring core (32-fin inverters) and its fixed
+       loads are sized to run near 0.47 V.
+     - ``dco`` bench prints ``header_vds_v`` and ``f_band31_fine255_mhz`` at every corner and
+       ``fine_spare_pct`` (row ``dco_fine_spare``).
+   * - A2
+     - Nothing bounds the frequency error between the model's DCO and the lane's; 6.2 LSB slips
+       the loop.
+     - major
+     - An acquisition Ki (1/2 LSB for the gear's 16 updates) in ``lw_loopfilter``; the training
+       deck's DCO carries the lane's loads.
+     - ``tests/test_rtl.py``; the ``logic`` bench's case with the model's DCO 4 LSB off; the
+       ``lane`` prints ``fine_settled`` against ``fine_trained`` (``fine_error_lsb``).
+   * - A3
+     - With a 140 LSB band step, re-banding outside 64..191 cycles between two bands until the
+       time-out.
+     - major
+     - Re-band only outside 13..242 and never back to the band just left (``lw_fcal``).
+     - ``logic`` bench, the case with a band step of 140 LSB and the target 66 LSB above mid.
+   * - A4
+     - CI's CPU was about 22,000 s against the 17,000 that 8 cores carry in 45 minutes.
+     - major
+     - Each bench states its CPU; faults aim at short benches.
+     - README, CPU time (CI's wall time and each bench's CPU).
+   * - A5
+     - The fine-DAC fault (MSB switch driven by bit 6) leaves the end codes in place; the model
+       bench cannot rerun every block run.
+     - major
+     - A fine-DAC slip that shrinks the range; the model's DCO table is 32 bands at mid fine and
+       a five-code fit.
+     - Not built yet: the fine-DAC fault and the ``model`` bench (``signoff/pending``). The
+       logic bench's export holds the 32-band table and the five-code fit
+       (``model/lewvane/exports.py``).
