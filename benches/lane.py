@@ -34,6 +34,9 @@ STEP_PER_TAU = 1.4               # regeneration time constant where that is shor
                                  # trapezoidal step of 2 tau on a regenerating latch is
                                  # singular, and tau moves about 20 % with the common mode
 SAMPLER_VCM = (0.45, 0.55, 0.65)  # V, the probe's common modes: the buffer's output range
+RSHUNTS = (1e9, 1e8, 5e8)        # ohm from every node to ground, tried in turn for the
+                                 # operating point: none of them converges at every corner
+                                 # (7 nA at most at vdd, beside microamperes in the lane)
 RTL = ["lw_demux.sv", "lw_vote.sv", "lw_loopfilter.sv", "lw_cosim.sv"]
 DATA_PHASES = range(1, 16, 2)    # D<i> on phase 2i + 1
 
@@ -99,7 +102,7 @@ def sampler_tau(folder, header, netlist, vdd):
     return min(taus)
 
 
-def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax):
+def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rshunt):
     """The whole lane deck at one corner."""
     c = level_bits(codes["ctle_code"], 5)          # {r1 r0 c2 c1 c0}
     b = level_bits(codes["dco_band"], 5)
@@ -159,38 +162,52 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax):
             + [f"v(xrx.cks{p})" for p in DATA_PHASES]
             + [f"v({n}{i})" for n in ("d", "up", "dn") for i in range(8)]
             + [f"v(f{k})" for k in range(8)])
-    # KLU: the default sparse solver stalls with the XSPICE bridges beside BSIM-CMG devices;
-    # rshunt gives the OSDI devices' internal thermal nodes a DC path. The largest step stays
+    # KLU: the default sparse solver stalls with the XSPICE bridges beside BSIM-CMG devices.
+    # rshunt gives every node, the OSDI devices' internal thermal nodes among them, a DC path
+    # (operating_point picks its value). The largest step stays
     # below the samplers' regeneration time (sampler_tau): the step control does not see the
     # devices' femtocoulomb charges, and a longer step lets Newton diverge as a sampler
     # decides. xtrtol in the start-up file keeps trtol at 7 beside XSPICE elements.
-    lines += ["", ".options klu method=trap rshunt=1e9",
+    lines += ["", f".options klu method=trap rshunt={rshunt:g}",
               ".save " + " ".join(save), f".tran 1p {t_stop:.6g} 0 {tmax:.4g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_deck(folder, text):
-    with open(os.path.join(folder, "lane.sp"), "w") as f:
+def ngspice(folder, name, text):
+    """Runs one deck in folder; returns (CPU s, wall s, the first line of the log that voids
+    the run or None)."""
+    with open(os.path.join(folder, name + ".sp"), "w") as f:
         f.write(text)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset filetype=binary\nset xtrtol=7\nset ng_nomodcheck\n"
                 f"set norefvalue\nosdi {blocks.osdi_path()}\n")
     before = os.times()
     t0 = time.time()
-    r = subprocess.run(["ngspice", "-b", "-r", "lane.raw", "-o", "lane.log", "lane.sp"],
+    r = subprocess.run(["ngspice", "-b", "-r", name + ".raw", "-o", name + ".log", name + ".sp"],
                        cwd=folder)
     after = os.times()
     cpu = (after.children_user + after.children_system
            - before.children_user - before.children_system)
-    wall = time.time() - t0
-    log = open(os.path.join(folder, "lane.log"), errors="replace").read()
+    log = open(os.path.join(folder, name + ".log"), errors="replace").read()
     if r.returncode != 0:
-        fail(f"ngspice exited {r.returncode} (see {folder}/lane.log)")
-    # ngspice can stop a run and still exit 0
-    m = re.search(r"^.*(?:^\s*Error|[Ee]rror:|aborted|[Tt]imestep too small).*$", log, re.M)
-    if m:
-        fail(f"ngspice: {m.group(0).strip()} (see {folder}/lane.log)")
-    return cpu, wall
+        return cpu, time.time() - t0, f"ngspice exited {r.returncode}"
+    # ngspice can stop a run and still exit 0; an operating point found only by its transient
+    # fallback started from zero and left the coupling capacitors uncharged
+    m = re.search(r"^.*(?:^\s*Error|[Ee]rror:|aborted|[Tt]imestep too small|Transient op started)"
+                  r".*$", log, re.M)
+    return cpu, time.time() - t0, m.group(0).strip() if m else None
+
+
+def operating_point(folder, make_deck):
+    """The first shunt of RSHUNTS with which the lane's operating point converges, from 20 ps
+    runs of the deck; fails when none does."""
+    problems = []
+    for rshunt in RSHUNTS:
+        _, _, problem = ngspice(folder, "op", make_deck(rshunt, 20e-12))
+        if problem is None:
+            return rshunt
+        problems.append(f"{rshunt:g} ohm: {problem}")
+    fail("no operating point (" + "; ".join(problems) + f"; see {folder}/op.log)")
 
 
 def loop_latency(t, vec, vdd, edges, up_words, dn_words, votes, upd_times):
@@ -418,8 +435,14 @@ def main(argv=None):
     drv = os.path.join(folder, "driver.sp")
     channel.write_spice(chan)
     channel.write_driver(drv, bits_tx, T_DRIVER)
-    cpu, wall = run_deck(folder, deck(corner, vdd, header, netlist, chan, drv, cosim, codes,
-                                      t_stop, tmax))
+    def make_deck(rshunt, stop):
+        return deck(corner, vdd, header, netlist, chan, drv, cosim, codes, stop, tmax, rshunt)
+
+    rshunt = operating_point(folder, make_deck)
+    print(f"rshunt_ohm = {rshunt:g}")
+    cpu, wall, problem = ngspice(folder, "lane", make_deck(rshunt, t_stop))
+    if problem:
+        fail(f"ngspice: {problem} (see {folder}/lane.log)")
     v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
     raw.check_end(np.asarray(v["time"]), t_stop)
     sim_bits = t_stop / UI
