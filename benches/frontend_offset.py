@@ -28,9 +28,13 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, BENCHES)
+sys.path.insert(0, os.path.join(os.path.dirname(BENCHES), "model"))
 
 import mismatch  # noqa: E402
+from lewvane import blocks  # noqa: E402
+from lewvane.blocks import env  # noqa: E402
 
 SEEDS = list(range(1, 33))
 CODES = (0, 26)          # code[4:0] = {r1 r0 c2 c1 c0}
@@ -39,7 +43,6 @@ V_STEP = 1e-3            # V, differential DC input of the two operating points 
 CHECK_DVT = 0.010        # V, delvtrand on the check chain's first-stage inp device
 CHECK_TOLERANCE = 0.10
 NOMINAL_LIMIT = 0.5e-3   # V, the nominal chain's input offset at most this far from 0
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
 
 
 class BenchError(RuntimeError):
@@ -110,20 +113,14 @@ def deck(header, netlist_path, subckts, chains):
     return "\n".join(lines)
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run the bench through signoff")
-    return value
-
-
 def main():
     header = os.path.abspath(env("SIGNOFF_HEADER"))
     netlist_path = os.path.abspath(env("SIGNOFF_NETLIST"))
     folder = env("SIGNOFF_DIR")
     os.makedirs(folder, exist_ok=True)
+    env("PDK_ROOT")
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT.format(pdk=env("PDK_ROOT")))
+        f.write(blocks.spiceinit())
     with open(netlist_path) as f:
         netlist = f.read()
 
@@ -194,6 +191,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, mismatch.MismatchError, OSError, ValueError) as err:
+    except (BenchError, blocks.UnsetVariable, blocks.NgspiceError, mismatch.MismatchError,
+            OSError, ValueError) as err:
         print(f"frontend_offset: {err}", file=sys.stderr)
         sys.exit(1)

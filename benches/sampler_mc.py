@@ -29,9 +29,13 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, BENCHES)
+sys.path.insert(0, os.path.join(os.path.dirname(BENCHES), "model"))
 
 import mismatch  # noqa: E402
+from lewvane import blocks  # noqa: E402
+from lewvane.blocks import env  # noqa: E402
 
 SEEDS = list(range(1, 65))
 VCM = 0.48               # V, inside the sampler bus's 0.45-0.52 V window
@@ -44,7 +48,6 @@ R_SOURCE = 300           # ohm a leg, the buffer's output impedance
 CHECK_DVT = 0.010        # V, delvtrand on the check copy's inp device
 CHECK_TOLERANCE = 0.10   # the check copy's offset within 10 % of -CHECK_DVT
 NOMINAL_LIMIT = 0.5e-3   # V, the nominal copy's offset at most this far from 0
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
 
 
 class BenchError(RuntimeError):
@@ -172,21 +175,15 @@ def run(folder, name, text):
     return log
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run the bench through signoff")
-    return value
-
-
 def main():
     header = os.path.abspath(env("SIGNOFF_HEADER"))
     netlist_path = os.path.abspath(env("SIGNOFF_NETLIST"))
     folder = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     os.makedirs(folder, exist_ok=True)
+    env("PDK_ROOT")
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT.format(pdk=env("PDK_ROOT")))
+        f.write(blocks.spiceinit())
     with open(netlist_path) as f:
         netlist = f.read()
 
@@ -232,6 +229,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, mismatch.MismatchError, OSError, ValueError) as err:
+    except (BenchError, blocks.UnsetVariable, blocks.NgspiceError, mismatch.MismatchError,
+            OSError, ValueError) as err:
         print(f"sampler_mc: {err}", file=sys.stderr)
         sys.exit(1)

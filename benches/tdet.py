@@ -57,6 +57,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 from lewvane import raw  # noqa: E402
+from lewvane.blocks import NgspiceError, UnsetVariable, env, osdi_path  # noqa: E402
 from lewvane.measure import crossings  # noqa: E402
 
 T_CK = 625e-12                 # DCO period, one word
@@ -91,7 +92,7 @@ SPICEINIT = """set num_threads=1
 set filetype=binary
 set ng_nomodcheck
 set norefvalue
-osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
+osdi {osdi}
 """
 
 
@@ -394,7 +395,7 @@ def run(folder, name, text, t_stop):
     with open(os.path.join(path, "run.sp"), "w") as f:
         f.write(text)
     with open(os.path.join(path, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT.format(pdk=os.environ.get("PDK_ROOT", "")))
+        f.write(SPICEINIT.format(osdi=osdi_path()))
     before = os.times()
     r = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=path)
     after = os.times()
@@ -494,12 +495,6 @@ def main(argv=None):
                         help="comma-separated mismatch seeds, or 'none' (bring-up runs only)")
     args = parser.parse_args(argv)
 
-    def env(name):
-        value = os.environ.get(name)
-        if not value:
-            raise BenchError(f"{name} is not set: run the bench through signoff")
-        return value
-
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     env("PDK_ROOT")
     folder, corner = env("SIGNOFF_DIR"), env("SIGNOFF_CORNER")
@@ -536,6 +531,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, raw.RawFileError, OSError) as e:
+    except (BenchError, UnsetVariable, NgspiceError, raw.RawFileError, OSError) as e:
         print(f"tdet: {e}", file=sys.stderr)
         sys.exit(1)

@@ -65,6 +65,18 @@ class NgspiceError(RuntimeError):
     """An ngspice run failed, stopped short or left out a result."""
 
 
+class UnsetVariable(RuntimeError):
+    """A variable that signoff sets for a command bench is missing or empty."""
+
+
+def env(name):
+    """The value of a variable that signoff sets for a command bench; raises when it is unset."""
+    value = os.environ.get(name)
+    if not value:
+        raise UnsetVariable(f"{name} is not set: run the bench through signoff")
+    return value
+
+
 def code_bits(code, nbits):
     """Bits of code, LSB first; raises on a code outside 0 .. 2**nbits - 1."""
     code = int(code)
