@@ -55,14 +55,203 @@ Signal levels
 - Fine code: 8 bits, f0 the LSB; band code: 5 bits, b0 the LSB. Digital control pins are CMOS
   levels driven by kit buffers.
 
+Block ports
+-----------
+
+The ports of each block, in the order of its ``.subckt`` line or module header. A bus such as
+``b0..b4`` is listed once, LSB first.
+
+``lw_rx``, the lane level that joins the leaf blocks:
+
+============================ ============================================================
+Port                         Meaning
+============================ ============================================================
+``padp``, ``padn``           the lane's input pads, after the board's AC coupling
+``iref``                     the 50 uA reference current into the lane, its one outside
+                             reference
+``c0 c1 c2 r0 r1``           CTLE code {r1 r0 c2 c1 c0}, shared by the three stages
+``b0..b4``                   DCO band code
+``f0..f7``                   DCO fine code, driven by the loop filter
+``d0..d7``, ``up0..up7``,    the transition detector's words, registered on ck0
+``dn0..dn7``
+``ck0``                      the buffered phase 0 clock that registers d, up and dn and
+                             clocks the logic
+``vdd``, ``vss``             supplies
+============================ ============================================================
+
+The data path is ``lw_pad_term``, ``lw_ctle`` (three stages), ``lw_buf``, sixteen
+``lw_sampler``, ``lw_retime`` and ``lw_tdet``. The clock path is ``lw_dco`` into sixteen
+``lw_ck2cmos``. Inside the level, ``cks<p>`` is phase p's sampler clock and ``ckb<p>`` its
+complement into ``lw_ckdist``. Decks include the levels ``lw_ctle`` and ``lw_dco`` with their
+leaf cells.
+
+``lw_bias``:
+
+=========== ================================================================================
+Port        Meaning
+=========== ================================================================================
+``iref``    50 uA from the bench's reference, flowing into the pin
+``vbn``     gate line of every NMOS tail and DAC unit cell, from a diode that carries IREF
+``vcm``     0.6 x vdd, the pads' termination common mode
+=========== ================================================================================
+
+``lw_pad_term``:
+
+===================== =======================================================================
+Port                  Meaning
+===================== =======================================================================
+``padp``, ``padn``    input pads after the board's AC coupling, also the first CTLE stage's
+                      inputs
+``vcm``               termination common mode from ``lw_bias``
+===================== =======================================================================
+
+The termination is 2 x 50 ohm to vcm, 100 ohm differential. The kit's passive spread of 15 %
+is the whole of the match budget. The centre tap is decoupled locally, so vcm is an AC ground
+for common-mode energy and the divider of ``lw_bias`` does not set the common-mode impedance.
+
+``lw_ck2cmos`` has no bias pin. Its input is a self-biased pseudo-differential stage with a
+cross-coupled keeper, followed by two inverters a side:
+
+=================== =========================================================================
+Port                Meaning
+=================== =========================================================================
+``inp``, ``inn``    one phase pair of ``lw_dco``
+``ck``              rises when inp - inn crosses zero going up (phase p), drives one sampler's
+                    clock pin
+``ckb``             the complement of ck, drives one kit INVx2 in ``lw_ckdist``
+=================== =========================================================================
+
+Both halves are identical and loaded alike, so the delay is the same for both polarities of
+the input and phases p and p + 8 come out half a period apart.
+
+``lw_ckdist`` takes ``ckb0..ckb15`` and gives ``ck0``, ``ck4`` and ``ck12``. Each ``ckb`` is
+inverted once, so ck4, ck12 and ck0 (after its BUFx4) rise with their phases, one cell delay
+later. ck4 and ck12 clock 16 and 8 flops of ``lw_retime``. ck0 drives the last 16 flops of
+``lw_retime``, the 24 of ``lw_tdet`` and the first flops of the logic, which an INVx2 alone
+would drive with edges slow enough to move phase 0's sampling through the shared converter.
+
+Retimer and detector words
+--------------------------
+
+``lw_retime`` takes the sixteen sampler outputs ``s0..s15`` and gives one word ``r0..r15`` a
+DCO period on ck0. A word holds the sixteen samples of one DCO period k in phase order and in
+true polarity (``r<p>`` = ``s<p>``). Samples 0 to 7 are caught on ck12 of period k and moved
+on ck4 of period k+1, where ck4 also catches samples 8 to 15 directly. All sixteen reach r on
+one ck0 edge of period k+2. Without the ck12 stage a word on ck0 would hold phases 8 to 15 of
+one period and phases 0 to 7 of the next.
+
+The flops are true-single-phase-clock flops of nine transistors (q = not d). Phases 0 to 7 pass
+three flops and an inverter, phases 8 to 15 an inverter, two flops and an inverter, so every r
+is static and true. The block holds no clock buffer, because every ck0 load of the lane must
+share one edge from the kit buffers of ``lw_ckdist``.
+
+``lw_tdet`` reads E<i> = ``r<2i>`` and D<i> = ``r<2i+1>`` and registers 24 outputs on ck0, one
+word after r:
+
+================ ======================== ==================================================
+Output           Rule                     Meaning
+================ ======================== ==================================================
+``d<i>``         D<i>                     the data bit
+``up<i>``        D<i-1> xor E<i>          the edge sample already has the new bit (clock late)
+``dn<i>``        E<i> xor D<i>            the edge sample still has the old bit (clock early)
+================ ======================== ==================================================
+
+D<-1> is D<7> of the previous word, which is ``d7`` itself, registered on the same edge. All
+24 outputs change together on ck0.
+
+The next word from ``lw_retime`` reaches the detector's flops soon after ck0, while their
+precharged nodes may still be falling (the hold race). Every flop of both blocks has its own
+foot device, so a node falls as fast when a whole group of flops evaluates as when one does.
+The hold margin is set by the 1-fin feet of the ck0 column of ``lw_retime`` and by its output
+inverters, which must not be made faster.
+
+Logic ports
+-----------
+
+``lw_demux`` splits the detector's words on ck0 into 16-bit words at 800 MHz:
+
+==================================== ========================================================
+Port                                 Meaning
+==================================== ========================================================
+``d``, ``up``, ``dn`` [7:0]          words of ``lw_tdet``, registered on ck0, one a DCO
+                                     period, bit i is sampler pair i in phase order
+``d16``, ``up16``, ``dn16`` [15:0]   pairs of words, the older in [7:0] and the newer in
+                                     [15:8], so bit j is later than bit j-1
+``ck2``                              ck0 / 2, the divider flop
+``stb``                              high for the one ck0 cycle after each new 16-bit word
+==================================== ========================================================
+
+``lw_vote`` takes ``up16`` and ``dn16`` when ``stb_in`` is high and holds its vote until the
+next. ``vote_up`` is high when UP outnumbers DN (clock late, raise the frequency), ``vote_dn``
+when DN outnumbers UP (clock early), and neither on equal counts, including a word with no
+transition. The two are never high together. ``stb_out`` is high for the one cycle after each
+new vote.
+
+``lw_loopfilter``:
+
+========================== ==================================================================
+Port                       Meaning
+========================== ==================================================================
+``stb``                    one update a cycle where it is high
+``vote_up_in``,            the vote of ``lw_vote``
+``vote_dn_in``
+``kp``, ``kp_acq``         tracking and acquisition gains, fine LSB a vote
+``ki``                     integral gain, 1/256 fine LSB a vote
+``ki_acq``                 integral gain while the acquisition gear is in use
+``gear_len``               updates at the acquisition gains after release; 0 tracks from the
+                           start
+``integ_init``             integrator start in 8.8 fixed point, loaded while rst is high
+``fine``                   the DCO's fine code, floor(integ_init) through reset
+``integ``                  the integrator, for read-back by training
+``acq``                    high while the acquisition gear is in use
+``vote_up``, ``vote_dn``   the vote of the latest update, held
+``upd``                    toggles at each update
+========================== ==================================================================
+
+The gains come from the register block and are static while the loop runs.
+
+``lw_cosim`` is the loop's logic (``lw_demux``, ``lw_vote``, ``lw_loopfilter``) as one
+d_cosim element of the lane deck. Because vlnggen reorders separate ports, it has one input
+and one output vector. d_cosim lists a vector's bits from the most significant down, so the
+first node of the instance's input list is ``in[25]``:
+
+=============== ================ ============================================================
+Bits            Signal           Meaning
+=============== ================ ============================================================
+``in[25]``      ck               the lane's ck0
+``in[24]``      rst              active high and asynchronous, synchronised inside, release
+                                 starts the loop
+``in[23:16]``   d[7:0]           the detector's data word
+``in[15:8]``    up[7:0]          the detector's UP word
+``in[7:0]``     dn[7:0]          the detector's DN word
+``out[10:3]``   fine[7:0]        to ``f7..f0`` of ``lw_fine_dac``
+``out[2]``      vote_up          the vote of the latest update
+``out[1]``      vote_dn
+``out[0]``      upd              toggles at each update
+=============== ================ ============================================================
+
+The gains and the start code are parameters (KP, KP_ACQ, KI, KI_ACQ, GEAR_LEN, INIT_FINE),
+with the defaults of the Logic registers manual, section Register map. The d word enters the
+demux for the PRBS checker of the full logic and is not read here.
+
 Simulation
 ----------
 - Lane and block decks run with ``.options klu method=gear rshunt=1e9``: the default sparse
   solver stalled next to the XSPICE bridges and failed the ring's operating point, and rshunt
   gives the OSDI devices' internal thermal nodes a DC path. Steps of 1 ps (2 ps in the DCO
   frequency decks): larger ones made the step collapse at input edges.
-- The loop's logic runs in one d_cosim instance a run (two crash ngspice); its gains and start
-  code are set when the library is built (``-GINIT_FINE=...``).
+- The loop's logic runs in one d_cosim instance a run, because the vlnggen shim keeps its state
+  in statics and a second instance in the same run crashes ngspice. Its gains and start code
+  are set when the library is built (``-GINIT_FINE=...``).
+- The library is built from the project root with
+  ``ngspice vlnggen -- --top-module lw_cosim`` and the sources ``lw_demux.sv``, ``lw_vote.sv``,
+  ``lw_loopfilter.sv`` and ``lw_cosim.sv``, run inside an empty folder of its own (a stray
+  ``inputs.h`` stops the build). Other gains or start codes are passed as ``-GKP=``,
+  ``-GKP_ACQ=``, ``-GKI=``, ``-GKI_ACQ=``, ``-GGEAR_LEN=`` and ``-GINIT_FINE=``. vlnggen names
+  its output after an argument ending in ``.v``, so with SystemVerilog sources it writes
+  ``.so`` and the library is renamed afterwards: ``build/cosim/lw_cosim.so`` for the lane at the
+  defaults, and ``build/cosim/lw_cosim_bench.so`` with ``-GKI=255 -GKI_ACQ=255`` for the loop
+  testbench ``cosim_loop``.
 
 Corners
 -------

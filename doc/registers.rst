@@ -41,6 +41,8 @@ The loop reads GAIN_P, GAIN_I, GEAR and FINE_START on ck0 without a synchroniser
 written only while CTRL bit 1 is low and the loop is held in reset. fcal loads FINE_START while
 the loop is held, for the same reason.
 
+fcal and the CTLE search load their results into CODES and FINE_START with a one-cycle pulse.
+
 FINE_READ and INTEG_READ are copies of the loop's registers on ck0, refreshed every few refclk
 cycles through a toggle handshake; FINE_READ reads 0x0080 a few cycles after reset.
 
@@ -63,6 +65,86 @@ Bit   Meaning
 11:10 re-bandings of the last fcal run
 12    the loop is in its acquisition gear
 ===== ===================================================================
+
+Clocks and resets
+-----------------
+
+ck0 (1.6 GHz) runs the loop and the PRBS checker. Their 800 MHz half runs on ck0 with the strobe
+of ``lw_demux`` as its enable rather than on a divided clock, so the synchronous reset reaches
+every flop while ck0 runs. A divider held in reset would stop a derived clock and leave the
+800 MHz flops unreset. Each 16-bit word stays for two ck0 cycles, so the next stage has a full
+625 ps to take it. refclk (100 MHz) runs fcal, the CTLE search and the registers.
+
+Each clock domain has its own reset, asserted at once with the input reset and released on the
+second edge of its clock. Single levels cross between the domains through two-flop
+synchronisers. The gains, the loop's start code and fcal's code are held still while the loop
+is held in reset or between fcal's counts. The fine code's read-back goes through a toggle
+handshake whose held words stand still while refclk copies them.
+
+Loop
+----
+
+``lw_vote`` takes the sign of count(UP) - count(DN) over the sixteen bit pairs of a word. The
+loop filter makes one update for each vote, with v = +1 for vote_up, -1 for vote_dn and 0
+otherwise, and n the number of updates since release from reset:
+
+.. code-block:: none
+
+   kp_now = (n < gear_len) ? kp_acq : kp
+   fine   = sat_0_255(floor(integ) + kp_now * v)
+   ki_now = (n < gear_len) ? ki_acq : ki
+   integ  = sat_0_255.996(integ + ki_now / 256 * v)
+
+The integrator has 8 integer and 8 fraction bits. fine uses the integrator before this
+update's step. UP (clock late) raises fine, which raises the DCO frequency. Both fine and integ
+saturate and never wrap. The integral gain in acquisition is larger than in tracking so that
+the loop pulls in a frequency error of several fine LSB.
+
+Every flop of the loop is on ck0, with one update every other cycle. The vote stage adds one
+ck0 cycle, and a vote made at edge k reaches fine at edge k+1. The older word of a pair reaches
+fine 4 ck0 cycles (2 updates) after the edge on which ``lw_tdet`` registered it, and the newer
+one 3 cycles. Both are within the loop's latency budget of 3 updates.
+
+Frequency calibration
+---------------------
+
+fcal counts ck0 cycles over a window of refclk cycles. Its counter runs on ck0 and is gated by
+a refclk level held for exactly the window and synchronised into ck0. The counter's echo of the
+gate returns through two flops, and the count is read only after the echo has fallen, when it
+stands still. After each code change the DCO is given 4 refclk cycles to settle.
+
+The band is found first, at mid fine. Frequency falls as the band code rises, so a binary
+search over 0 to 31 finds the highest band whose count reaches the target. One more count of
+the band above it keeps the nearer of the two. A binary search then finds the highest fine
+code whose count stays below the target. A fine code outside 13 to 242 moves the search to the
+neighbouring band on that side, never back to the band just left. Where no band is left and the
+code sits at an end of the range, or the time-out runs out, the error is raised. Otherwise load
+pulses for one cycle with the result, and done rises (and busy falls) on the following cycle,
+so the codes at the pins never step back to the old register values.
+
+CTLE search
+-----------
+
+The search scores each code with one error window of the PRBS checker, taken after RELOCK
+refclk cycles for the loop to settle. A code passes with no error. The best code of each sweep
+is the centre of the widest run of passing codes. An even run gives its lower centre, and of
+two equal runs the lower one is kept. load pulses for one cycle with the result, and done rises
+(and busy falls) on the following cycle. With no passing capacitor code the error is raised and
+the code in use at the start is kept.
+
+The window request is a level towards the ck0 side. Its completion returns through two flops,
+and the error count is read only while the completion is high, when the count stands still.
+
+PRBS checker
+------------
+
+The checker is self-synchronising for PRBS7 (x^7 + x^6 + 1) on the 16-bit data words, bit 0
+being the oldest. Each received bit is predicted from the seven received before it,
+b[n] = b[n-6] xor b[n-7], so the checker needs no seed and locks after seven bits. One wrong
+bit counts up to three times, once for itself and once for each of the two predictions it
+feeds. A window runs a four-phase handshake with the refclk side. The request rises, the count
+clears and runs over the next 512 words, then done rises and the count holds still until the
+request falls, and done falls with it.
 
 Training sequence
 -----------------

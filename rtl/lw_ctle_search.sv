@@ -1,13 +1,3 @@
-// CTLE code search scored by the PRBS7 checker: eight capacitor codes at resistor code 2, then
-// the four resistor codes at the best capacitor code. For each code it waits `relock` refclk
-// cycles for the loop to settle, then takes one error window from lw_prbs7chk; a code passes
-// with no error. The best of each sweep is the centre of the widest run of passing codes (the
-// lower centre of an even run, the lowest run of a tie). load pulses for one cycle with the
-// result in code, and done rises (and busy falls) on the cycle after it. With no passing capacitor code, err is raised and the result is the code
-// that was in use at start.
-//
-// The window request is a level towards the ck0 side; win_done comes back through two flops,
-// and the error count is read only while it is high, when it stands still.
 module lw_ctle_search (
   input  logic        refclk,
   input  logic        rst,
@@ -110,7 +100,7 @@ module lw_ctle_search (
           end
         end
         WINDOW: begin
-          if (done_s) begin
+          if (done_s) begin  // the count stands still while done is high
             if (res_sweep) res_pass[index[1:0]] <= (errors == 16'd0);
             else           cap_pass[index]      <= (errors == 16'd0);
             win_req <= 1'b0;

@@ -1,12 +1,3 @@
-// The lane's logic: demux, vote and loop filter on ck0, the PRBS7 checker, DCO centring and CTLE
-// search, and the register block on refclk.
-//
-// Clocks: ck0 (1.6 GHz) runs the loop and the checker; their 800 MHz half is lw_demux's strobe
-// on ck0, not a divided clock, so that reset reaches every flop while ck0 runs. refclk (100 MHz)
-// runs fcal, the CTLE search and the registers. Crossings: single levels through lw_sync; the
-// gains, the loop's start code and fcal's code are held still while the loop is held in reset
-// (loop_run low) or between fcal's counts, and fine's read-back goes through a toggle
-// handshake whose held words stand still while refclk copies them.
 module lw_digital (
   input  logic        ck0,
   input  logic        refclk,

@@ -1,17 +1,3 @@
-// DCO band and fine centring against refclk: counts ck0 cycles over a window of refclk cycles.
-//
-// Band: a binary search over 0..31 at mid fine (frequency falls as the band code rises) finds
-// the highest band whose count reaches the target; one more count of the band above it keeps
-// the nearer of the two. Fine: a binary search finds the highest code whose count stays below
-// the target. A fine code outside 13..242 moves the search to the neighbouring band on
-// that side, never back to the band just left; where no band is left and the code sits at an
-// end of the range, or the time-out runs out, err is raised; otherwise load pulses for one
-// cycle with the result in band and fine, and done rises (and busy falls) on the cycle after
-// it, so that the codes at the pins never step back to the old register values.
-//
-// The counter runs on ck0. Its gate is a refclk level held for exactly the window, synchronised
-// into ck0; the counter's echo of the gate comes back through two flops, and the count is read
-// only once the echo has fallen, when it stands still.
 module lw_fcal (
   input  logic        refclk,
   input  logic        rst,

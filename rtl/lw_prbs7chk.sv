@@ -1,13 +1,3 @@
-// Self-synchronising PRBS7 checker (x^7 + x^6 + 1) on the demux's 16-bit words, with an error
-// count over a window of WINDOW_WORDS words.
-//
-// Each received bit is predicted from the seven received before it, b[n] = b[n-6] xor b[n-7],
-// so the checker needs no seed and locks after seven bits; one wrong bit counts up to three
-// times (itself and the two predictions it feeds). Bit 0 of d16 is the oldest.
-//
-// The window runs a four-phase handshake with the refclk side: req rises (synchronised here),
-// the count clears and runs over the next WINDOW_WORDS words, then done rises and the count
-// holds still until req falls; done falls with it.
 module lw_prbs7chk #(
   parameter int WINDOW_WORDS = 512
 ) (

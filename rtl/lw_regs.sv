@@ -1,7 +1,3 @@
-// Register block on refclk: sixteen 16-bit registers (the map is in the register manual).
-// Writes take effect on the refclk edge with we high; reads are combinational from addr.
-// fcal and the CTLE search load their results into CODES and FINE_START with a one-cycle
-// pulse. CTRL bits 0, 2 and 3 are start pulses: they read back as zero.
 module lw_regs (
   input  logic        refclk,
   input  logic        rst,

@@ -1,4 +1,3 @@
-// Reset for one clock domain: asserts at once with rst_a, releases on the second edge of ck.
 module lw_rstsync (
   input  logic ck,
   input  logic rst_a,

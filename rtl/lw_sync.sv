@@ -1,4 +1,3 @@
-// Two-flop synchroniser of one level into the clock ck's domain.
 module lw_sync (
   input  logic ck,
   input  logic rst,

@@ -1,14 +1,3 @@
-// lw_vote: majority vote of one 16-bit word of the bang-bang detector (Lewvane architecture, section 2).
-//
-// vote = sign(count(UP) - count(DN)) over the sixteen bit pairs of a word: +1 (vote_up: clock late,
-// raise the frequency), -1 (vote_dn: clock early, lower it), 0 (neither: equal counts, including
-// a word with no transition). vote_up and vote_dn are never high together.
-//
-// Timing: taken when stb_in is high (one ck0 cycle after lw_demux loads a word) and held until the
-// next; stb_out is high for the one cycle after each new vote. Two 5-bit counts and a compare fit
-// one ck0 cycle (625 ps); the stage adds one ck0 cycle (half an update) of latency.
-//
-// Reset: rst synchronous, active high.
 module lw_vote (
   input  logic        ck0,
   input  logic        rst,
