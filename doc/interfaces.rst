@@ -67,8 +67,7 @@ The ports of each block, in the order of its ``.subckt`` line or module header. 
 Port                         Meaning
 ============================ ============================================================
 ``padp``, ``padn``           the lane's input pads, after the board's AC coupling
-``iref``                     the 50 uA reference current into the lane, its one outside
-                             reference
+``iref``                     IREF into the lane, its one outside reference
 ``c0 c1 c2 r0 r1``           CTLE code {r1 r0 c2 c1 c0}, shared by the three stages
 ``b0..b4``                   DCO band code
 ``f0..f7``                   DCO fine code, driven by the loop filter
@@ -90,7 +89,7 @@ leaf cells.
 =========== ================================================================================
 Port        Meaning
 =========== ================================================================================
-``iref``    50 uA from the bench's reference, flowing into the pin
+``iref``    IREF from the bench's reference, flowing into the pin
 ``vbn``     gate line of every NMOS tail and DAC unit cell, from a diode that carries IREF
 ``vcm``     0.6 x vdd, the pads' termination common mode
 =========== ================================================================================

@@ -1,11 +1,4 @@
-* lw_ck2cmos: ring phase to rail-to-rail sampling clock (Lewvane architecture, section 2).
-* Ports: inp inn ck ckb vdd vss
-*  inp/inn: one phase pair of lw_dco (swing 0..about 0.63 V at tt, crossing near 0.3 V). ck rises
-*  when inp - inn crosses zero going up (phase p); ckb is its complement. ck drives one sampler's
-*  clock pin, ckb one kit INVx2 (a dummy, or the retimer's clock on phases 0, 4, 12).
-*  No bias pin: a self-biased pseudo-differential input with a cross-coupled keeper, then two
-*  inverters a side. Both halves are identical and loaded alike, so the delay is the same for
-*  both polarities of the input: phase p and p + 8 come out 312.5 ps apart.
+* lw_ck2cmos: ring phase to rail-to-rail sampling clock
 .subckt lw_ck2cmos inp inn ck ckb vdd vss
 * Input inverters: PMOS 2 fins over NMOS 1 fin (first pass, kept: the converters run and the
 * spacing is measured at the ck pins); at the ring's top (0.63 V) the PMOS has Vsg about 0.07 V,

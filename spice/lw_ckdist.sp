@@ -1,13 +1,6 @@
-* lw_ckdist: the lane's clock distribution after the sixteen clock converters (kit cells).
-* Ports: ckb0 .. ckb15 ck0 ck4 ck12 vdd vss
-*  Each lw_ck2cmos drives its sampler at ck and one kit INVx2 here at ckb, so that all sixteen
-*  converters carry identical loads (design review R5). On thirteen phases the inverter is a
-*  dummy; on phases 4 and 12 its output is the retimer's ck4 and ck12 (16 and 8 TSPC flops); on
-*  phase 0 a second stage, BUFx4, drives ck0's fan-out: the retimer's last 16 flops, the
-*  detector's 24 and the logic's first flops, which an INVx2 alone would drive with edges slow
-*  enough to move phase 0's sampling by several ps through the shared converter. Each ckb is inverted once, so ck4, ck12 (and ck0 after its buffer) rise with
-*  their phases, a cell delay later.
+* lw_ckdist: clock distribution after the sixteen clock converters
 .subckt lw_ckdist ckb0 ckb1 ckb2 ckb3 ckb4 ckb5 ckb6 ckb7 ckb8 ckb9 ckb10 ckb11 ckb12 ckb13 ckb14 ckb15 ck0 ck4 ck12 vdd vss
+* one INVx2 on every phase, dummies on thirteen, so that every converter carries the same load
 Xi0 vss vdd ckb0 ckl0 INVx2_ASAP7_75t_L
 Xi1 vss vdd ckb1 ckd1 INVx2_ASAP7_75t_L
 Xi2 vss vdd ckb2 ckd2 INVx2_ASAP7_75t_L
@@ -24,6 +17,7 @@ Xi12 vss vdd ckb12 ck12 INVx2_ASAP7_75t_L
 Xi13 vss vdd ckb13 ckd13 INVx2_ASAP7_75t_L
 Xi14 vss vdd ckb14 ckd14 INVx2_ASAP7_75t_L
 Xi15 vss vdd ckb15 ckd15 INVx2_ASAP7_75t_L
+* BUFx4 for ck0's fan-out: an INVx2 alone would slow the edge and move phase 0's sampling
 Xb0 vss vdd ckl0 ck0 BUFx4_ASAP7_75t_L
 Cw_ckl0 ckl0 vss {cwire*cscale}
 Cw_ck0 ck0 vss {cwire*cscale}

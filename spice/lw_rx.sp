@@ -1,18 +1,4 @@
-* lw_rx: the Lewvane receive lane (level; Lewvane architecture, sections 1 and 2).
-* Ports: padp padn iref c0 c1 c2 r0 r1 b0..b4 f0..f7 d0..d7 up0..up7 dn0..dn7 ck0 vdd vss
-*   padp/padn  the lane's input pads (after the board's AC coupling)
-*   iref       50 uA reference current into the lane (the IP's one outside reference)
-*   c2..c0, r1..r0  CTLE code {r1 r0 c2 c1 c0}, shared by the three stages
-*   b4..b0     DCO band; f7..f0 DCO fine code (from the loop filter)
-*   d, up, dn  the transition detector's words, registered on ck0 (1.6 GHz)
-*   ck0        the buffered phase-0 clock that registers d, up, dn and clocks the logic
-* Data path: lw_pad_term -> lw_ctle (3 stages) -> lw_buf -> 16 x lw_sampler -> lw_retime -> lw_tdet.
-* Clock path: lw_dco -> 16 x lw_ck2cmos; each ck drives one sampler, each ckb one kit inverter in
-* lw_ckdist: a dummy on 13 phases, the retimer's ck4 and ck12 and, through a second stage,
-* ck0 (design review R5: identical converter loads on all sixteen phases).
-* cks<p> is phase p's sampler clock, ckb<p> its complement into lw_ckdist.
-* Phase p fires at p x 39.0625 ps; sampler 2i is edge sampler E<i>, 2i+1 data sampler D<i>.
-* Levels included by decks: spice/lw_ctle.sp, spice/lw_dco.sp (and their leaf cells).
+* lw_rx: the receive lane (level)
 .subckt lw_rx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7
 + d0 d1 d2 d3 d4 d5 d6 d7 up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + ck0 vdd vss

@@ -1,18 +1,4 @@
-* lw_tdet: transition detector of the eighth-rate bang-bang phase detector, hand-written transistors.
-*
-* Input: one word r0..r15 from lw_retime, changing just after ck0; E<i> = r<2i>, D<i> = r<2i+1>.
-* The rule, with D<-1> = D<7> of the previous word:
-*   d<i>  = D<i>
-*   up<i> = D<i-1> xor E<i>    the edge sample already has the new bit: clock late
-*   dn<i> = E<i> xor D<i>      the edge sample still has the old bit: clock early
-* All 24 outputs change together on ck0, one word after r. D<7> of the previous word is d7
-* itself, registered on the same edge.
-*
-* The next word from lw_retime reaches the flops' x nodes soon after ck0, while their y nodes
-* may still be falling (the hold race). Each flop has its own 2-fin foot, so that y falls as fast
-* when all eight flops of a group evaluate as when one does, and every input passes one
-* inverter after lw_retime's (rb for d, an inverter after each pass-gate XOR for up and dn).
-
+* lw_tdet: transition detector of the bang-bang phase detector
 .subckt lw_tdet r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 ck0 d0 d1 d2 d3 d4 d5 d6 d7 up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vdd vss
 * complements of the inputs, and of d7 (D<7> of the previous word)
 * 1 fin each: drives two pass gates' gates and sources, and one flop (odd p)
