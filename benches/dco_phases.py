@@ -24,40 +24,12 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from lewvane import blocks  # noqa: E402
 import dco_measure  # noqa: E402
+import mismatch  # noqa: E402
 
-SIGMA_1FIN = 10e-3         # V, threshold sigma of one fin
 N_CELLS = 8
 N_PHASES = 16
 F_TARGET = dco_measure.F_TARGET
 RETIME_LOADS = {"ckr0": 25e-15, "ckr4": 4e-15, "ckr12": 8e-15}   # F: retimer, detector, logic
-
-
-def subckt_text(netlist_text, name):
-    m = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n", netlist_text,
-                  re.M | re.S | re.I)
-    if not m:
-        raise ValueError(f"netlist holds no subckt {name}")
-    return m.group(0)
-
-
-def with_mismatch(text, old, new, rng):
-    """A copy of subckt text renamed to new, with delvtrand on every FinFET (drawn in order)."""
-    out = []
-    count = 0
-    for line in text.splitlines():
-        if re.match(rf"\.subckt\s+{old}\b", line, re.I):
-            line = re.sub(rf"^(\.subckt\s+){old}\b", rf"\g<1>{new}", line, flags=re.I)
-        elif re.search(r"\b[np]mos_lvt\b", line, re.I):
-            m = re.search(r"\bnfin\s*=\s*([0-9.]+)", line, re.I)
-            if not m:
-                raise ValueError(f"device without nfin: {line}")
-            sigma = SIGMA_1FIN / np.sqrt(float(m.group(1)))
-            line = f"{line} delvtrand={rng.normal(0.0, sigma):.6e}"
-            count += 1
-        out.append(line)
-    if count == 0:
-        raise ValueError(f"subckt {old} holds no FinFET")
-    return "\n".join(out) + "\n"
 
 
 def ring_level(cell_names, dac_name):
@@ -87,14 +59,12 @@ def phase_deck(header, netlist, band, fine, seed):
         cells, convs, dac = ["lw_dco_cell"] * N_CELLS, ["lw_ck2cmos"] * N_PHASES, "lw_fine_dac"
     else:
         rng = np.random.default_rng(seed)
-        cell_text = subckt_text(base, "lw_dco_cell")
-        conv_text = subckt_text(base, "lw_ck2cmos")
         for name in cells:
-            extra += with_mismatch(cell_text, "lw_dco_cell", name, rng)
+            extra += mismatch.with_mismatch(base, "lw_dco_cell", name, rng)[0] + "\n"
         dac = "lw_fine_dac_m"
-        extra += with_mismatch(subckt_text(base, "lw_fine_dac"), "lw_fine_dac", dac, rng)
+        extra += mismatch.with_mismatch(base, "lw_fine_dac", dac, rng)[0] + "\n"
         for name in convs:
-            extra += with_mismatch(conv_text, "lw_ck2cmos", name, rng)
+            extra += mismatch.with_mismatch(base, "lw_ck2cmos", name, rng)[0] + "\n"
     level = ring_level(cells, dac).replace(".subckt lw_dco ", ".subckt lw_dco_mc ")
 
     lines = [f"* dco_mc: clock phases at band {band} fine {fine}, seed {seed}",
