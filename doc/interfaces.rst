@@ -71,8 +71,9 @@ Port                         Meaning
 ``c0 c1 c2 r0 r1``           CTLE code {r1 r0 c2 c1 c0}, shared by the three stages
 ``b0..b4``                   DCO band code
 ``f0..f7``                   DCO fine code, driven by the loop filter
-``d0..d7``, ``up0..up7``,    the transition detector's words, registered on ck0
-``dn0..dn7``
+``d0..d7``                   the transition detector's data word, registered on ck0
+``up0..up7``                 the detector's UP word, registered on ck0
+``dn0..dn7``                 the detector's DN word, registered on ck0
 ``ck0``                      the buffered phase 0 clock that registers d, up and dn and
                              clocks the logic
 ``vdd``, ``vss``             supplies
@@ -192,8 +193,8 @@ new vote.
 Port                       Meaning
 ========================== ==================================================================
 ``stb``                    one update a cycle where it is high
-``vote_up_in``,            the vote of ``lw_vote``
-``vote_dn_in``
+``vote_up_in``             UP vote of ``lw_vote``
+``vote_dn_in``             DN vote of ``lw_vote``
 ``kp``, ``kp_acq``         tracking and acquisition gains, fine LSB a vote
 ``ki``                     integral gain, 1/256 fine LSB a vote
 ``ki_acq``                 integral gain while the acquisition gear is in use

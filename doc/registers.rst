@@ -15,7 +15,8 @@ Address Name         Access Fields                                             R
 0       CTRL         W/R    0 fcal start (pulse), 1 loop run, 2 CTLE search     0x0000
                             start (pulse), 3 PRBS window start (pulse); only
                             bit 1 reads back
-1       GAIN_P       R/W    [7:0] Kp, [15:8] Kp in acquisition, fine LSB a vote 0x0802
+1       GAIN_P       R/W    [7:0] Kp, [15:8] Kp in acquisition, fine LSB a      0x0802
+                            vote
 2       GAIN_I       R/W    [7:0] Ki, [15:8] Ki in acquisition, 1/256 LSB a     0x8010
                             vote
 3       GEAR         R/W    [7:0] updates in acquisition after release          0x0010
