@@ -89,7 +89,7 @@ Loop
 loop filter makes one update for each vote, with v = +1 for vote_up, -1 for vote_dn and 0
 otherwise, and n the number of updates since release from reset:
 
-.. code-block:: none
+.. code-block:: text
 
    kp_now = (n < gear_len) ? kp_acq : kp
    fine   = sat_0_255(floor(integ) + kp_now * v)
