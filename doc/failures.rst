@@ -161,6 +161,16 @@ Retimer and detector
   version of the fix, 14.3 ps at 2 ps and 14.6 ps at 1 ps for the next (``tdet`` bench, ff,
   nominal). Fix: 2 ps steps at most, at about 200 CPU s for the 16-word run.
 
+- In the lane the detector's outputs stood at 0.37-0.39 V, between the logic's input thresholds,
+  just before the ck0 edge on which the logic takes them (a 1 at the end of its cycle, tt and ss,
+  ``signoff sim`` of the lane). Cause: in every TSPC flop of lw_tdet and lw_retime the output's
+  pull-down stack had the data device next to the output; while ck was low, y precharged high
+  and connected the output to the stack's discharged inner node, and the unloaded output shared
+  its charge with it. The ``tdet`` bench did not show it, because it reads the outputs at the
+  edge with the logic's load. Fix: the clock device sits next to the output, so it isolates the
+  output while ck is low; the lane's words then read 0.72 V and 0 V (tt), and the ``tdet`` rows
+  still hold (hold margin 29.9 ps at tt, 43.3 ps at ss).
+
 Loop logic and co-simulation
 ----------------------------
 - Two d_cosim instances in one ngspice run crashed it (exit -11), even with different
