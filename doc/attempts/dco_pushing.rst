@@ -1,7 +1,7 @@
 Supply pushing of the clock ring: attempts
 =========================================
 
-Row of the project's own: ``lewvane:dco:pushing``, the ``dco`` bench's ``pushing_pct_per_mv``
+Row of the project's own: ``dco_pushing``, the ``dco`` bench's ``pushing_pct_per_mv``
 (the frequency at the 1.6 GHz code with vdd 10 mV below and above the corner's, in % of
 1.6 GHz per mV), at most 0.05 at every corner (design review L1). The first ring followed its
 supply at 3.6 MHz/mV (0.22 %/mV) at tt because its fixed header's gate sat at vss.
