@@ -34,9 +34,11 @@ STEP_PER_TAU = 1.4               # regeneration time constant where that is shor
                                  # trapezoidal step of 2 tau on a regenerating latch is
                                  # singular, and tau moves about 20 % with the common mode
 SAMPLER_VCM = (0.45, 0.55, 0.65)  # V, the probe's common modes: the buffer's output range
-RSHUNTS = (1e9, 1e8, 5e8)        # ohm from every node to ground, tried in turn for the
-                                 # operating point: none of them converges at every corner
-                                 # (7 nA at most at vdd, beside microamperes in the lane)
+OP_TRIES = ((1e9, False), (1e8, False), (5e8, False), (1e8, True), (1e9, True))
+                                 # operating point: rshunt (ohm from every node to ground,
+                                 # 7 nA at most at vdd) and whether ring cell 0's outputs are
+                                 # held apart, tried in turn; no one of them converges at every
+                                 # corner
 RTL = ["lw_demux.sv", "lw_vote.sv", "lw_loopfilter.sv", "lw_cosim.sv"]
 DATA_PHASES = range(1, 16, 2)    # D<i> on phase 2i + 1
 
@@ -102,7 +104,8 @@ def sampler_tau(folder, header, netlist, vdd):
     return min(taus)
 
 
-def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rshunt):
+def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rshunt,
+         ring_apart):
     """The whole lane deck at one corner."""
     c = level_bits(codes["ctle_code"], 5)          # {r1 r0 c2 c1 c0}
     b = level_bits(codes["dco_band"], 5)
@@ -157,6 +160,10 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
     for p in range(16):
         hi, lo = ("outp", "outn") if p % 2 else ("outn", "outp")
         lines.append(f".nodeset v(xrx.xsa{p}.{hi})={vdd:g} v(xrx.xsa{p}.{lo})=0")
+    if ring_apart:
+        # ring cell 0 held apart for the operating point, so the ring starts from a kick and not
+        # from its balanced point, where gmin stepping fails (ff)
+        lines.append(f".ic v(xrx.php0)={0.6 * vdd:g} v(xrx.phn0)=0")
     save = (["v(xrx.sp)", "v(xrx.sn)", "v(ck0)", "v(vote_up)", "v(vote_dn)", "v(upd)", "i(vdd)",
              "v(xrx.s1)"]
             + [f"v(xrx.cks{p})" for p in DATA_PHASES]
@@ -199,14 +206,14 @@ def ngspice(folder, name, text):
 
 
 def operating_point(folder, make_deck):
-    """The first shunt of RSHUNTS with which the lane's operating point converges, from 20 ps
-    runs of the deck; fails when none does."""
+    """The first of OP_TRIES with which the lane's operating point converges, from 20 ps runs of
+    the deck; fails when none does."""
     problems = []
-    for rshunt in RSHUNTS:
-        _, _, problem = ngspice(folder, "op", make_deck(rshunt, 20e-12))
+    for rshunt, ring_apart in OP_TRIES:
+        _, _, problem = ngspice(folder, "op", make_deck(rshunt, ring_apart, 20e-12))
         if problem is None:
-            return rshunt
-        problems.append(f"{rshunt:g} ohm: {problem}")
+            return rshunt, ring_apart
+        problems.append(f"{rshunt:g} ohm{', ring cell 0 held' if ring_apart else ''}: {problem}")
     fail("no operating point (" + "; ".join(problems) + f"; see {folder}/op.log)")
 
 
@@ -435,12 +442,14 @@ def main(argv=None):
     drv = os.path.join(folder, "driver.sp")
     channel.write_spice(chan)
     channel.write_driver(drv, bits_tx, T_DRIVER)
-    def make_deck(rshunt, stop):
-        return deck(corner, vdd, header, netlist, chan, drv, cosim, codes, stop, tmax, rshunt)
+    def make_deck(rshunt, ring_apart, stop):
+        return deck(corner, vdd, header, netlist, chan, drv, cosim, codes, stop, tmax, rshunt,
+                    ring_apart)
 
-    rshunt = operating_point(folder, make_deck)
+    rshunt, ring_apart = operating_point(folder, make_deck)
     print(f"rshunt_ohm = {rshunt:g}")
-    cpu, wall, problem = ngspice(folder, "lane", make_deck(rshunt, t_stop))
+    print(f"ring_held_for_op = {int(ring_apart)}")
+    cpu, wall, problem = ngspice(folder, "lane", make_deck(rshunt, ring_apart, t_stop))
     if problem:
         fail(f"ngspice: {problem} (see {folder}/lane.log)")
     v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
