@@ -268,6 +268,14 @@ Lane integration
   the samplers' fastest regeneration time constant at the corner, measured by a one-sampler
   deck before the lane runs (record in "The lane at the fast corner: attempts").
 
+- The lane's operating point failed at ff with a shunt of 1e9 ohm from every node, and at tt
+  with 1e8 ohm (gmin stepping, source stepping and the transient fallback, which starts from
+  uncharged coupling capacitors, all failed); after the retimer and detector changed, the ff lane
+  failed with every shunt. Cause: many balanced points at once (the ring, sixteen samplers, the
+  TSPC flops' dynamic nodes) under KLU. Fix: the samplers start from a decision (a nodeset), and
+  the bench tries a short list of shunts, then holds ring cell 0's outputs apart for the
+  operating point, taking the first that converges (``benches/lane.py``, ``OP_TRIES``).
+
 - The lane at ss stopped in its first-cut training: the DCO run at band 31 found no second rise
   ("out of interval"). Cause: at ss band 31 the ring runs at about 0.65 GHz, and two rises after
   the 1.5 ns start-up do not fit in a 4 ns run. Fix: 5.5 ns runs (down to 0.5 GHz).

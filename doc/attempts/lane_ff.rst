@@ -88,6 +88,11 @@ of 0.45, 0.55 and 0.65 V; about 20 % apart between them). A 4 ps step is 1.9 tau
    regeneration time constant, measured by that deck at the corner before the lane runs, and
    at most 4 ps (about 3.0 ps at ff, 3.7 ps at tt, 4 ps at ss).
 
-Best figure before the fix: no ff figure. The rows stay in ``signoff/pending``; the next attempt looks for a
-step control that catches a latch's regeneration at a cost CI can carry (a tight tolerance on
-the samplers' nodes alone, for instance).
+With that step, a copy of the ff lane deck at the first-cut codes of the old clock ring ran past
+the earlier collapse points (``build/signoff/lewvane.sim.lane``, stopped by hand at 85.6 ns).
+The ff lane then failed before its transient, in its operating point, after the retimer's and
+detector's flops changed: gmin stepping, source stepping and ngspice's transient fallback all
+failed with a shunt of 1e9 ohm from every node, and the tt lane's failed with 1e8 ohm. The bench
+now tries, in turn, 1e9, 1e8 and 5e8 ohm, then 1e8 and 1e9 ohm with ring cell 0's outputs held
+apart for the operating point (as the ``dco`` bench does); the CI run's ff lane had the first
+three only and stopped there. FF_RESULT
