@@ -24,7 +24,9 @@ T_DRIVER = 1.0e-9                # pattern starts; legs at 0 V differential befo
 T_RELEASE = 6.0e-9               # loop released (data at the samplers from about 4.2 ns)
 N_ACQUIRE = 32                   # updates after release before comparison
 N_WORDS = 127                    # 1016 bits: every PRBS7 bit through each data sampler
-KP, KP_ACQ, KI, KI_ACQ, GEAR_LEN = 2, 8, 16, 128, 16   # KI, KI_ACQ in 1/256 LSB
+KP, KP_ACQ, KI, KI_ACQ, GEAR_LEN = 2, 8, 16, 16, 16    # KI, KI_ACQ in 1/256 LSB
+# no acquisition boost of Ki: at 1/2 LSB for the gear's 16 updates the integrator wound up
+# against the phase's pull-in and the typical lane slipped through its whole comparison
 IREF = 50e-6
 T_LINE = channel.ladder_fit()[1] + channel.TAU_LADDER
 CHANNEL_DELAY = (T_LINE - 0.5e-9, T_LINE + 1.5e-9)    # bulk delay plus the front end's
