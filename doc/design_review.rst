@@ -260,8 +260,11 @@ Review of the changed plan (A1-A5)
      - Nothing bounds the frequency error between the model's DCO and the lane's; 6.2 LSB slips
        the loop.
      - major
-     - An acquisition Ki (1/2 LSB for the gear's 16 updates) in ``lw_loopfilter``; the training
-       deck's DCO carries the lane's loads.
+     - An acquisition Ki register (plan 1/2 LSB for the gear's 16 updates) in ``lw_loopfilter``;
+       the training deck's DCO carries the lane's loads. In the transistor lane 1/2 LSB wound the
+       integrator up and the typical lane slipped (Design failures, Lane integration), so the
+       lane runs its gear at the tracking Ki. Open: the lane's settled fine code lies about
+       1.8 LSB from training's at tt and ss, against the 1 LSB the review asks.
      - ``tests/test_rtl.py``; the ``logic`` bench's case with the model's DCO 4 LSB off; the
        ``lane`` prints ``fine_settled`` against ``fine_trained`` (``fine_error_lsb``).
    * - A3

@@ -268,6 +268,16 @@ Lane integration
   the samplers' fastest regeneration time constant at the corner, measured by a one-sampler
   deck before the lane runs (record in "The lane at the fast corner: attempts").
 
+- The typical lane, with the re-centred ring, slipped through its whole comparison (191 errors
+  in 1016 bits, the recovered clock 1.6 UI behind the data over the compared words, CI run of
+  2026-12-20). Cause: the acquisition Ki of 1/2 LSB an update wound the integrator up against
+  the phase's pull-in during the gear, and the tracking Ki (1/16 LSB) could not bring it back
+  before the ring, about 1.5 LSB faster in the lane than in training's deck, left the
+  proportional path's reach. The loop model (``model/lewvane/jtol.py``, latency 4 updates,
+  0.0066 UI a LSB, 72 cases of +-600 to +-1500 ppm and start errors up to 0.5 UI) slipped after
+  update 32 in 14 cases with 1/2 LSB and in 9 with 1/16, those at +-1500 ppm only. Fix: the
+  lane's acquisition Ki is the tracking Ki (the register stays).
+
 - The lane's operating point failed at ff with a shunt of 1e9 ohm from every node, and at tt
   with 1e8 ohm (gmin stepping, source stepping and the transient fallback, which starts from
   uncharged coupling capacitors, all failed); after the retimer and detector changed, the ff lane
