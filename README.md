@@ -79,4 +79,14 @@ signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
 
 ## CPU time
 
-CPU_TEXT
+The lane is one transistor transient of 130.4 ns (6 ns before the loop's release, 32 loop
+updates of acquisition, 127 compared words and a little more) with about 1,800 transistors
+(BSIM-CMG through OSDI), after a first-cut training of block runs (the front end's AC run and DC
+sweep beside 10-11 rounds of two DCO transients) and a one-sampler run that sets the largest
+step. Device evaluation is most of the cost, at about 4.4 Newton iterations a time point. The
+largest step is 1.4 times the samplers' fastest regeneration time constant at the corner (3.7 ps
+at tt, 4 ps at ss, 3.0 ps at ff): longer trapezoidal steps made the time step collapse ("The lane
+at the fast corner: attempts"). The lane's CPU a simulated bit is in the results above; it
+misses the 1.5 CPU s a bit aimed at ("The lane's CPU time: attempts").
+
+CI_TEXT
