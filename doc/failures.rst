@@ -278,6 +278,13 @@ Lane integration
   update 32 in 14 cases with 1/2 LSB and in 9 with 1/16, those at +-1500 ppm only. Fix: the
   lane's acquisition Ki is the tracking Ki (the register stays).
 
+- With the acquisition Ki at the tracking value the typical lane still slipped after its release
+  at 6 ns. Cause: the re-centred ring starts about 1 % fast from its operating point and slows
+  over some 30 ns at a fixed code (ck0's period 617.5 ps at 4 ns, 622.0 ps at 12 ns, 624.4 ps
+  at 28 ns, fine code 102, tt), far faster than the integrator can follow; the slow node was not
+  found. Fix: the loop is released at 30 ns and compares from update 20 (the gear's 16 updates
+  and four at the tracking gain).
+
 - The lane's operating point failed at ff with a shunt of 1e9 ohm from every node, and at tt
   with 1e8 ohm (gmin stepping, source stepping and the transient fallback, which starts from
   uncharged coupling capacitors, all failed); after the retimer and detector changed, the ff lane

@@ -89,4 +89,11 @@ at tt, 4 ps at ss, 3.0 ps at ff): longer trapezoidal steps made the time step co
 at the fast corner: attempts"). The lane's CPU a simulated bit is in the results above; it
 misses the 1.5 CPU s a bit aimed at ("The lane's CPU time: attempts").
 
-CI_TEXT
+CI runs the three corners' lanes at once beside the block benches, and takes as long as its
+slowest lane. The clean-clone run of commit 11ba80e with an empty HOME took 4083 s (68 minutes)
+on 8 cores, with design runs on the machine for part of it, and ended SIGNOFF FAIL: the typical
+lane slipped through its comparison (191 errors in 1016 bits), the fast lane found no operating
+point, and the dco bench stopped at ff in its phase runs. The lane bench has changed since
+(operating-point fallbacks, the loop released at 30 ns and its acquisition Ki, Design failures);
+those changes were checked by the lane runs in the table above, not by a second clean-clone run.
+On a 2-core machine the three lanes would not finish inside CI's 120 minutes.
