@@ -95,4 +95,8 @@ detector's flops changed: gmin stepping, source stepping and ngspice's transient
 failed with a shunt of 1e9 ohm from every node, and the tt lane's failed with 1e8 ohm. The bench
 now tries, in turn, 1e9, 1e8 and 5e8 ohm, then 1e8 and 1e9 ohm with ring cell 0's outputs held
 apart for the operating point (as the ``dco`` bench does); the CI run's ff lane had the first
-three only and stopped there. FF_RESULT
+three only and stopped there. With all five and the loop released at 30 ns, a lane run at the
+CI run's ff codes (``signoff sim`` with those codes, ``build/signoff/lane_rel30``) found its
+operating point on the fourth try and had carried 336 compared bits without error at 85 ns
+(eye at the sampler inputs 223 mVppd x 0.92 UI over them) when this record was written; that run
+had not reached its end.
