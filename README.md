@@ -38,7 +38,24 @@ layout. A short transient proves no low error rate: the bit counts are printed b
 Unless a row says otherwise, the run is the clean-clone `.ci/run` of 2026-12-20 (commit 11ba80e,
 `signoff run signoff/lewvane.toml`), called "the CI run" below.
 
-LANE_TABLE
+Lane figures come from `signoff sim` runs of the lane bench as committed, at the codes that the CI
+run's training found at each corner (`benches/lane.py --codes`, `build/signoff/lane_rel30`,
+2026-12-20); the ff run had not reached its end when this was written (0 errors in its first
+336 compared bits, eye 223 mVppd x 0.92 UI over them).
+
+| lane figure | tt | ss | ff | from |
+|---|---|---|---|---|
+| PRBS7 bit errors / bits compared | 0 / 1016 | 0 / 1016 | not run to its end / not run to its end | transistors |
+| inner eye at the sampler inputs over the compared bits (mVppd x UI) | 738 x 0.812 | 738 x 0.797 | not run to its end x not run to its end | transistors |
+| model's pattern eye, same code and bits (mVppd x UI); error (%) | 773 x 0.906; 4.8, 11.5 | 792 x 0.906; 7.3, 13.7 | not run to its end x not run to its end; not run to its end, not run to its end | model against transistors |
+| lane supply energy over the compared bits (pJ/bit) | 0.345 | 0.310 | not run to its end | transistors |
+| mean differential at the sampler inputs (mV) | 3.11 | 3.30 | not run to its end | transistors |
+| recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.169; +0.080 | 0.537; -0.021 | not run to its end; not run to its end | transistors (RTL loop) |
+| loop latency, first sample to fine code, median / greatest (ns) | 4.45 / 4.46 | 4.47 / 4.49 | not run to its end / not run to its end | transistors (RTL loop) |
+| training's fine code; the lane's settled fine code (LSB) | 102; 99.9 | 127; 125.2 | not run to its end; not run to its end | model (training) and transistors |
+| CTLE code, DCO band (training) | 5, 19 | 4, 24 | 27, 15 | transistor block runs + model |
+| samplers' regeneration time constant; largest step (ps) | 2.65; 3.71 | 4.77; 4.00 | 2.16; 3.02 | transistors |
+| lane CPU (s); CPU s a simulated bit | 3843; 2.15 | 3401; 1.91 | not run to its end; not run to its end |  |
 
 | block figure | tt | ss | ff | from | run |
 |---|---|---|---|---|---|
