@@ -264,7 +264,7 @@ Review of the changed plan (A1-A5)
        the training deck's DCO carries the lane's loads. In the transistor lane 1/2 LSB wound the
        integrator up and the typical lane slipped (Design failures, Lane integration), so the
        lane runs its gear at the tracking Ki. Open: the lane's settled fine code lies about
-       1.8 LSB from training's at tt and ss, against the 1 LSB the review asks.
+       2.1 LSB (tt) and 1.8 LSB (ss) from training's, against the 1 LSB the review asks.
      - ``tests/test_rtl.py``; the ``logic`` bench's case with the model's DCO 4 LSB off; the
        ``lane`` prints ``fine_settled`` against ``fine_trained`` (``fine_error_lsb``).
    * - A3
