@@ -74,9 +74,9 @@ run's training found at each corner (`benches/lane.py --codes`, `build/signoff/l
 
 Plots: `doc/plots/channel_loss.png` (model and ladder netlist); `doc/plots/lane_eye_tt.png`, the
 eye at the sampler inputs over the compared bits, and `doc/plots/lane_phase_tt.png`, the
-recovered clock's phase against the data from release on (transistors, the typical lane run at the CI run's codes, `build/signoff/lane_rel30`; the
-text says which). The lane bench writes both into its run folder; `make plots` copies the newest typical
-ones to `doc/plots/`.
+recovered clock's phase against the data from release on (transistors, the typical lane run at
+the CI run's codes above). The lane bench writes both into its run folder; `make plots` copies
+the newest typical ones to `doc/plots/`.
 
 ## Setting up and running
 
