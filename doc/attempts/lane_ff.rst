@@ -97,6 +97,6 @@ now tries, in turn, 1e9, 1e8 and 5e8 ohm, then 1e8 and 1e9 ohm with ring cell 0'
 apart for the operating point (as the ``dco`` bench does); the CI run's ff lane had the first
 three only and stopped there. With all five and the loop released at 30 ns, a lane run at the
 CI run's ff codes (``signoff sim`` with those codes, ``build/signoff/lane_rel30``) found its
-operating point on the fourth try and had carried 336 compared bits without error at 85 ns
+operating point on the fourth try and had carried 632 compared bits without error at 109 ns
 (eye at the sampler inputs 223 mVppd x 0.92 UI over them) when this record was written; that run
 had not reached its end.

@@ -41,7 +41,7 @@ Unless a row says otherwise, the run is the clean-clone `.ci/run` of 2026-12-20 
 Lane figures come from `signoff sim` runs of the lane bench as committed, at the codes that the CI
 run's training found at each corner (`benches/lane.py --codes`, `build/signoff/lane_rel30`,
 2026-12-20); the ff run had not reached its end when this was written (0 errors in its first
-336 compared bits, eye 223 mVppd x 0.92 UI over them).
+632 compared bits, to 109 ns; eye 223 mVppd x 0.92 UI over them).
 
 | lane figure | tt | ss | ff | from |
 |---|---|---|---|---|
