@@ -6,6 +6,11 @@ Mdio0 d0 vtune vdd vdd pmos_lvt L=2e-08 nfin=624 ADEJ=5.897e-13 ASEJ=5.897e-13 P
 Mdio1 vtune vtune d0 vdd pmos_lvt L=2e-08 nfin=624 ADEJ=5.897e-13 ASEJ=5.897e-13 PDEJ=3.377e-05 PSEJ=3.377e-05
 * hold capacitor: filters the code steps' kicks, seen by all eight headers alike
 Cvt vtune vss {20f*cscale}
+* Dump diode: the same two-high stack, 96 fins, takes the current of the bits that are off,
+* so that every bit's stack stays near vtune whichever way it is steered.
+Mdd0 e0 vdump vdd vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
+Mdd1 vdump vdump e0 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
+Cvd vdump vss {20f*cscale}
 * Pedestal: 400 fins, four high, about 600 uA (tt) always on, so that the 255 codes (93 uA) span
 * about 12 % of f; four high rather than sixteen because the stack is this wide.
 Mp0 vtune iref p0 vss nmos_lvt L=2e-08 nfin=400 ADEJ=3.78e-13 ASEJ=3.78e-13 PDEJ=2.167e-05 PSEJ=2.167e-05
@@ -151,6 +156,33 @@ Mb7_12 b7_11 iref b7_12 vss nmos_lvt L=2e-08 nfin=128 ADEJ=1.21e-13 ASEJ=1.21e-1
 Mb7_13 b7_12 iref b7_13 vss nmos_lvt L=2e-08 nfin=128 ADEJ=1.21e-13 ASEJ=1.21e-13 PDEJ=6.982e-06 PSEJ=6.982e-06
 Mb7_14 b7_13 iref b7_14 vss nmos_lvt L=2e-08 nfin=128 ADEJ=1.21e-13 ASEJ=1.21e-13 PDEJ=6.982e-06 PSEJ=6.982e-06
 Mb7_15 b7_14 iref vss vss nmos_lvt L=2e-08 nfin=128 ADEJ=1.21e-13 ASEJ=1.21e-13 PDEJ=6.982e-06 PSEJ=6.982e-06
+* Steering: an off bit's current goes to vdump, not into its own stack. A bit stack that was
+* switched off fell to ground and, switched on, took its charge from vtune: every code step
+* kicked the ring about 10 ps fast.
+Mb0_d vdump fb0 b0_s vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi0_p fb0 f0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi0_n fb0 f0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mb1_d vdump fb1 b1_s vss nmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+Mi1_p fb1 f1 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi1_n fb1 f1 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mb2_d vdump fb2 b2_s vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+Mi2_p fb2 f2 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi2_n fb2 f2 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mb3_d vdump fb3 b3_s vss nmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
+Mi3_p fb3 f3 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi3_n fb3 f3 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mb4_d vdump fb4 b4_s vss nmos_lvt L=2e-08 nfin=16 ADEJ=1.512e-14 ASEJ=1.512e-14 PDEJ=9.34e-07 PSEJ=9.34e-07
+Mi4_p fb4 f4 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mi4_n fb4 f4 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
+Mb5_d vdump fb5 b5_s vss nmos_lvt L=2e-08 nfin=32 ADEJ=3.024e-14 ASEJ=3.024e-14 PDEJ=1.798e-06 PSEJ=1.798e-06
+Mi5_p fb5 f5 vdd vdd pmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+Mi5_n fb5 f5 vss vss nmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ=1.78e-07 PSEJ=1.78e-07
+Mb6_d vdump fb6 b6_s vss nmos_lvt L=2e-08 nfin=64 ADEJ=6.048e-14 ASEJ=6.048e-14 PDEJ=3.526e-06 PSEJ=3.526e-06
+Mi6_p fb6 f6 vdd vdd pmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+Mi6_n fb6 f6 vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+Mb7_d vdump fb7 b7_s vss nmos_lvt L=2e-08 nfin=128 ADEJ=1.21e-13 ASEJ=1.21e-13 PDEJ=6.982e-06 PSEJ=6.982e-06
+Mi7_p fb7 f7 vdd vdd pmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
+Mi7_n fb7 f7 vss vss nmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
 * wire load on every local net
 Cw0 vtune vss {cwire*cscale}
 Cw1 d0 vss {cwire*cscale}
@@ -285,4 +317,14 @@ Cw129 b7_11 vss {cwire*cscale}
 Cw130 b7_12 vss {cwire*cscale}
 Cw131 b7_13 vss {cwire*cscale}
 Cw132 b7_14 vss {cwire*cscale}
+Cw133 e0 vss {cwire*cscale}
+Cw134 vdump vss {cwire*cscale}
+Cw135 fb0 vss {cwire*cscale}
+Cw136 fb1 vss {cwire*cscale}
+Cw137 fb2 vss {cwire*cscale}
+Cw138 fb3 vss {cwire*cscale}
+Cw139 fb4 vss {cwire*cscale}
+Cw140 fb5 vss {cwire*cscale}
+Cw141 fb6 vss {cwire*cscale}
+Cw142 fb7 vss {cwire*cscale}
 .ends lw_fine_dac
