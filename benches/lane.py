@@ -39,6 +39,7 @@ STEP_PER_TAU = 1.4               # regeneration time constant where that is shor
                                  # trapezoidal step of 2 tau on a regenerating latch is
                                  # singular, and tau moves about 20 % with the common mode
 SAMPLER_VCM = (0.45, 0.55, 0.65)  # V, the probe's common modes: the buffer's output range
+APERTURE_STEP = 20e-3            # V differential, the aperture probe's step (0.55 V common mode)
 OP_TRIES = ((1e9, False), (1e8, False), (5e8, False), (1e8, True), (1e9, True))
                                  # operating point: rshunt (ohm from every node to ground,
                                  # 7 nA at most at vdd) and whether ring cell 0's outputs are
@@ -107,6 +108,44 @@ def sampler_tau(folder, header, netlist, vdd):
         blocks.require_end(t[-1], 250e-12, "the sampler's regeneration run")
         taus.append(measure.regeneration_tau(t, dd))
     return min(taus)
+
+
+def sampler_aperture(folder, header, netlist, vdd):
+    """Time (s) from the sampler clock's rise through vdd/2 to the instant at which the sampler
+    takes its input: one lw_sampler clocked through a kit inverter, inputs behind 300 ohm, a
+    20 mV differential step from minus to plus; the step's midpoint at which the decision
+    flips, by bisection."""
+    runs = []
+
+    def decide(t_step):
+        k = len(runs)
+        lo, hi = SAMPLER_VCM[1] - APERTURE_STEP / 4, SAMPLER_VCM[1] + APERTURE_STEP / 4
+        t0, t1 = t_step - 2.5e-12, t_step + 2.5e-12
+        deck = "\n".join([
+            "* lw_sampler aperture", f".include {header}", f".include {netlist}",
+            "Vdd vdd 0 {vdd}",
+            "Vcki cki 0 pwl(0 {vdd} 100p {vdd} 120p 0)",
+            "Xcki 0 vdd cki ck INVx2_ASAP7_75t_L",
+            f"Vip sp 0 pwl(0 {lo:.6f} {t0:.6g} {lo:.6f} {t1:.6g} {hi:.6f})",
+            f"Vin sn 0 pwl(0 {hi:.6f} {t0:.6g} {hi:.6f} {t1:.6g} {lo:.6f})",
+            "Rip sp inp {300*rscale}", "Rin sn inn {300*rscale}",
+            "Xs inp inn ck q qb vdd 0 lw_sampler",
+            ".options klu method=trap rshunt=1e9", ".control", "tran 0.05p 250p 0 0.05p",
+            "meas tran tck when v(ck)={vdd/2} rise=1",
+            "let dd = v(xs.outp) - v(xs.outn)", "let tend = time[length(time) - 1]",
+            "let ddend = dd[length(dd) - 1]", "print tend", "print ddend", ".endc", ".end", ""])
+        log = blocks.run_ngspice(folder, f"aperture{k}", deck)
+        blocks.require_end(blocks._value(log, "tend"), 250e-12, "the sampler's aperture run")
+        decision = blocks._value(log, "ddend")
+        if abs(decision) < 0.5 * vdd:
+            raise measure.MeasurementError(f"aperture run {k}: the sampler did not decide")
+        runs.append(blocks._value(log, "tck"))
+        return decision > 0
+
+    t_flip = measure.flip_point(decide, 60e-12, 160e-12, 0.2e-12)
+    if max(runs) - min(runs) > 0.1e-12:
+        raise measure.MeasurementError("the aperture runs' clock edges differ")
+    return t_flip - runs[0]
 
 
 def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rshunt,
@@ -271,11 +310,11 @@ def loop_latency(t, vec, vdd, edges, up_words, dn_words, votes, upd_times):
     return float(np.median(lat)), float(np.max(lat))
 
 
-def eye_at_data_phase(t, v, vec, vdd, bits_tx, t_first, delay, t0, t1):
-    """Eye about 0 V at the data samplers' clock edges over [t0, t1): twice the smaller of
-    the lowest one and the highest zero's distance below 0 V (negative where a sample lies
-    on the wrong side of 0 V)."""
-    instants = np.sort(np.concatenate([
+def eye_at_data_phase(t, v, vec, vdd, bits_tx, t_first, delay, t0, t1, aperture):
+    """Eye about 0 V where the data samplers take their input (their clock edges plus the
+    aperture delay) over [t0, t1): twice the smaller of the lowest one and the highest zero's
+    distance below 0 V (negative where a sample lies on the wrong side of 0 V)."""
+    instants = aperture + np.sort(np.concatenate([
         measure.crossings(t, vec(f"v(xrx.cks{p})"), vdd / 2, 0.2 * vdd, "rising")
         for p in DATA_PHASES]))
     instants = instants[(instants >= t0) & (instants < t1)]
@@ -290,7 +329,7 @@ def eye_at_data_phase(t, v, vec, vdd, bits_tx, t_first, delay, t0, t1):
     return 2 * min(x[b == 1].min(), -x[b == 0].max())
 
 
-def measure_lane(folder, bits_tx, codes, vdd, n_words, model_eye):
+def measure_lane(folder, bits_tx, codes, vdd, n_words, model_eye, aperture):
     v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
     names = {k.lower(): k for k in v}
 
@@ -345,7 +384,7 @@ def measure_lane(folder, bits_tx, codes, vdd, n_words, model_eye):
     e = measure.eye(t, diff, sent, UI, T_DRIVER + j0 * UI, delay_range=CHANNEL_DELAY)
     t_eye0 = T_DRIVER + j0 * UI + e.delay
     eye0 = eye_at_data_phase(t, diff, vec, vdd, sent, T_DRIVER + j0 * UI, e.delay, t_eye0,
-                             t_eye0 + cmp.bits * UI)
+                             t_eye0 + cmp.bits * UI, aperture)
     mean = measure.mean_differential(t, diff, t_eye0, t_eye0 + cmp.bits * UI)
     energy = measure.energy_pj_per_bit(t, vec("i(vdd)"), vdd, edges[w0], t_end, cmp.bits)
     since = edges[np.searchsorted(edges, upd_times[first]):w0 + n_words]
@@ -436,6 +475,11 @@ def main(argv=None):
         fail(f"sampler regeneration: {exc}")
     tmax = min(TMAX, STEP_PER_TAU * tau)
     print(f"sampler_tau_ps = {tau * 1e12:.3f}")
+    try:
+        aperture = sampler_aperture(os.path.join(folder, "aperture"), header, netlist, vdd)
+    except (blocks.NgspiceError, measure.MeasurementError) as exc:
+        fail(f"sampler aperture: {exc}")
+    print(f"sampler_aperture_ps = {aperture * 1e12:.2f}")
     print(f"tmax_ps = {tmax * 1e12:.3f}")
 
     t_stop = T_RELEASE + (N_ACQUIRE + 2) * 2 * T_CK + (args.words + 4) * T_CK
@@ -468,7 +512,7 @@ def main(argv=None):
 
     model_eye = (codes["eye_height_mv"], codes["eye_width_ui"])
     try:
-        fig = measure_lane(folder, bits_tx, codes, vdd, args.words, model_eye)
+        fig = measure_lane(folder, bits_tx, codes, vdd, args.words, model_eye, aperture)
     except (measure.MeasurementError, raw.RawFileError) as exc:
         fail(f"measurement: {exc}")
     with open(os.path.join(folder, "lane.json"), "w") as f:

@@ -729,3 +729,20 @@ def test_regeneration_tau_raises_without_a_decision():
         ms.regeneration_tau(t, 1e-3 * np.ones_like(t))
     with pytest.raises(ms.MeasurementError):
         ms.regeneration_tau(t[:5], np.ones(4))
+
+
+def test_flip_point_finds_the_threshold_either_way_round():
+    for edge in (3.3e-12, -7.9e-12):
+        assert ms.flip_point(lambda t: t > edge, -40e-12, 40e-12, 0.05e-12) == \
+            pytest.approx(edge, abs=0.05e-12)
+        assert ms.flip_point(lambda t: t < edge, -40e-12, 40e-12, 0.05e-12) == \
+            pytest.approx(edge, abs=0.05e-12)
+
+
+def test_flip_point_raises_without_a_flip_or_on_a_bad_span():
+    with pytest.raises(ms.MeasurementError, match="no flip"):
+        ms.flip_point(lambda t: True, -40e-12, 40e-12, 0.05e-12)
+    with pytest.raises(ms.MeasurementError):
+        ms.flip_point(lambda t: t > 0, 40e-12, -40e-12, 0.05e-12)
+    with pytest.raises(ms.MeasurementError):
+        ms.flip_point(lambda t: t > 0, -40e-12, 40e-12, 0)

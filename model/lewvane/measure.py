@@ -581,3 +581,21 @@ def regeneration_tau(t, dv, start=1e-4, stop=0.1):
         taus.append((reach(level * 10) - reach(level)) / np.log(10))
         level *= 10 ** 0.25
     return float(min(taus))
+
+
+def flip_point(decide, early, late, resolution):
+    """The instant between early and late (s) at which decide(t) changes its answer, by
+    bisection down to resolution; decide must answer differently at the two ends."""
+    if not late > early or not resolution > 0:
+        raise MeasurementError("flip_point needs early < late and a positive resolution")
+    at_early, at_late = bool(decide(early)), bool(decide(late))
+    if at_early == at_late:
+        raise MeasurementError(f"the decision is {at_early} at both ends "
+                               f"({early:.4g} s, {late:.4g} s): no flip between them")
+    while late - early > resolution:
+        mid = 0.5 * (early + late)
+        if bool(decide(mid)) == at_early:
+            early = mid
+        else:
+            late = mid
+    return 0.5 * (early + late)
