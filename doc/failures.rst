@@ -122,6 +122,16 @@ Clock path
   keepers alone (16 fins over 8-fin PMOS) broke it at ss and tt but ran the ring at 686 MHz.
   Workaround: the dco bench holds cell 0 apart for the operating point; the latch is still a
   start-up hazard (pending).
+- The loop's phase in the ss lane wandered 0.54 UIpp over the compared bits, in runs of ten or
+  more updates of one sign, with the integrator about 2 LSB below the code at 1.6 GHz (lane run
+  at the CI run's codes, schematic). Cause: every fine-code step that switched a bit stack on
+  shortened one ring period by about 10 ps (0.13 UI), in either direction of the step, so the
+  loop's real phase step was the glitch and not the code. An off stack fell to ground through
+  its current source, and, switched on again, took its charge from vtune (an 11 mV dip, about
+  100 ps long). A deck stepping the code between 124 and 128 every 1.25 ns at band 24, ss,
+  showed it with ideal, simultaneous 15 ps edges on the code pins. Fix: each bit steers its
+  current between vtune and a dump diode (the same two-high stack, 96 fins), so that its stack
+  stays near vtune: the same deck then gives period steps of 0.7 ps, the code's own.
 
 Retimer and detector
 --------------------
