@@ -197,8 +197,12 @@ block runs and copies of the lane decks.
    * - L6
      - The inner eye has no reference to 0 V: an offset eye keeps its height.
      - minor
-     - The lane also prints the eye about 0 V at the data samplers' clock edges.
-     - ``lane`` prints ``eye_at_data_phase_mv``.
+     - The lane also prints the eye about 0 V where the data samplers take their input: their
+       clock edges plus the sampler's aperture delay, measured on one sampler by bisection on
+       the time of a 20 mV step (7.7 ps tt, 10.1 ps ss, 5.9 ps ff, schematic).
+     - ``lane`` prints ``sampler_aperture_ps`` and ``eye_at_data_phase_mv``. Read again from the
+       lane runs at the CI run's codes (before the fine DAC's steering): 621 mV at tt and
+       7 mV at ss, where the loop's phase wandered 0.54 UIpp (Design failures, Clock path).
    * - L7
      - The bench read d while the detector still drove it.
      - minor
