@@ -21,9 +21,8 @@ UI = 78.125e-12                  # 12.8 Gb/s
 T_CK = 8 * UI                    # one DCO period carries 8 bits
 T_PHASE = T_CK / 16              # phase spacing
 T_DRIVER = 1.0e-9                # pattern starts; legs at 0 V differential before
-T_RELEASE = 30e-9                # loop released once the ring has settled from its operating
-                                 # point (it runs about 1 % fast at first and settles over
-                                 # some 30 ns at a fixed code, tt)
+T_RELEASE = 6e-9                 # loop released once the ring has started: from 4 ns on its
+                                 # period at a fixed code stays within 0.05 % (tt, ss, ff)
 N_ACQUIRE = 20                   # updates after release before comparison: the gear's 16
                                  # and four at the tracking gain, past the loop's latency
 N_WORDS = 127                    # 1016 bits: every PRBS7 bit through each data sampler
