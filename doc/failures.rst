@@ -293,11 +293,10 @@ Lane integration
   over some 30 ns at a fixed code (ck0's period 617.5 ps at 4 ns, 622.0 ps at 12 ns, 624.4 ps
   at 28 ns, fine code 102, tt), far faster than the integrator can follow; the slow node was not
   found. Fix: the loop is released at 30 ns and compares from update 20 (the gear's 16 updates
-  and four at the tracking gain). The slow start came from the fine DAC's off bit stacks, which
-  the operating point left charged and which drained through their current sources: with the
-  DAC steering each bit's current (Clock path), ck0's period at the same code stays within
-  0.05 % from 4 ns on at tt, ss and ff (624.3-624.7 ps at tt, fine 102), so the loop is
-  released at 6 ns again.
+  and four at the tracking gain). With the fine DAC steering each bit's current (Clock path)
+  the slow start is gone: ck0's period at a fixed code stays within 0.05 % from 4 ns on at tt,
+  ss and ff (624.3-624.7 ps at tt, fine 102, lane runs at the CI run's codes), so the loop is
+  released at 6 ns again. Which node of the old DAC settled slowly was not found.
 
 - The lane's operating point failed at ff with a shunt of 1e9 ohm from every node, and at tt
   with 1e8 ohm (gmin stepping, source stepping and the transient fallback, which starts from
