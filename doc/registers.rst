@@ -114,12 +114,15 @@ a refclk level held for exactly the window and synchronised into ck0. The counte
 gate returns through two flops, and the count is read only after the echo has fallen, when it
 stands still. After each code change the DCO is given 4 refclk cycles to settle.
 
-The band is found first, at mid fine. Frequency falls as the band code rises, so a binary
-search over 0 to 31 finds the highest band whose count reaches the target. One more count of
-the band above it keeps the nearer of the two. A binary search then finds the highest fine
-code whose count stays below the target. A fine code outside 13 to 242 moves the search to the
-neighbouring band on that side, never back to the band just left. Where no band is left and the
-code sits at an end of the range, or the time-out runs out, the error is raised. Otherwise load
+The band is found first, at mid fine. Frequency rises with the band code as it does with the
+fine code, so a binary search over 0 to 31 finds the highest band whose count stays below the
+target. One more count of the band above it keeps the nearer of the two, or the band above on a
+tie. When every band counted reaches the target, band 0 is counted and, if it stays below,
+compared with band 1 in the same way. A binary search then finds the highest fine code whose
+count stays below the target. A fine code below 13 means the band is too fast and moves the
+search one band down, and a code above 242 moves it one band up, never back to the band just
+left. Where no band is left and the code sits at an end of the range, or the time-out runs out,
+the error is raised. Otherwise load
 pulses for one cycle with the result, and done rises (and busy falls) on the following cycle,
 so the codes at the pins never step back to the old register values.
 

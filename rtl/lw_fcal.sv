@@ -154,20 +154,21 @@ module lw_fcal (
           n_cycles <= '0;
           step     <= SETTLING;
           case (phase)
+            // highest band below the target, then its neighbour above
             BAND_SAR: begin
-              if (reach) begin
+              if (!reach) begin
                 band_res      <= band;
                 band_res_seen <= 1'b1;
                 count_res     <= count;
               end
               if (bit_index != 3'd0) begin
                 bit_index <= bit_index - 3'd1;
-                band      <= (reach ? band : band_res) | (5'd1 << (bit_index - 3'd1));
-              end else if (!reach && !band_res_seen) begin
+                band      <= (reach ? band_res : band) | (5'd1 << (bit_index - 3'd1));
+              end else if (reach && !band_res_seen) begin
                 band     <= 5'd0;
                 band_res <= 5'd0;
                 phase    <= BAND_BASE;
-              end else if ((reach ? band : band_res) == 5'd31) begin
+              end else if ((reach ? band_res : band) == 5'd31) begin
                 band      <= 5'd31;
                 phase     <= FINE_SAR;
                 bit_index <= 3'd7;
@@ -175,12 +176,12 @@ module lw_fcal (
                 fine_res  <= '0;
                 window    <= fine_window;
               end else begin
-                band  <= (reach ? band : band_res) + 5'd1;
+                band  <= (reach ? band_res : band) + 5'd1;
                 phase <= BAND_NEXT;
               end
             end
             BAND_BASE: begin
-              if (reach) begin
+              if (!reach) begin
                 count_res <= count;
                 band      <= 5'd1;
                 phase     <= BAND_NEXT;
@@ -193,7 +194,7 @@ module lw_fcal (
               end
             end
             BAND_NEXT: begin
-              if (dist_res <= dist_next) band <= band_res;
+              if (dist_res < dist_next) band <= band_res;
               phase     <= FINE_SAR;
               bit_index <= 3'd7;
               fine      <= 8'd128;
@@ -207,20 +208,20 @@ module lw_fcal (
                 if (!reach) fine_res <= fine;
               end else begin
                 fine <= reach ? fine_res : fine;
-                if (((reach ? fine_res : fine) < FINE_LOW) && band != 5'd31
-                    && !(have_left && band_left == band + 5'd1)) begin
+                if (((reach ? fine_res : fine) < FINE_LOW) && band != 5'd0
+                    && !(have_left && band_left == band - 5'd1)) begin
                   band_left <= band;
                   have_left <= 1'b1;
-                  band      <= band + 5'd1;
+                  band      <= band - 5'd1;
                   rebands   <= rebands + 2'd1;
                   bit_index <= 3'd7;
                   fine      <= 8'd128;
                   fine_res  <= '0;
-                end else if (((reach ? fine_res : fine) > FINE_HIGH) && band != 5'd0
-                             && !(have_left && band_left == band - 5'd1)) begin
+                end else if (((reach ? fine_res : fine) > FINE_HIGH) && band != 5'd31
+                             && !(have_left && band_left == band + 5'd1)) begin
                   band_left <= band;
                   have_left <= 1'b1;
-                  band      <= band - 5'd1;
+                  band      <= band + 5'd1;
                   rebands   <= rebands + 2'd1;
                   bit_index <= 3'd7;
                   fine      <= 8'd128;
