@@ -107,15 +107,11 @@ Export read_export(const std::string& path) {
   need(bands.size() == kBands, path + ": dco_band needs all 32 bands");
   need(codes.size() == kCodes, path + ": pulse needs all 32 codes");
   need(e.fit_codes.size() == 5, path + ": dco_fine needs five codes");
-  bool rising = true, falling = true;
   for (int b = 0; b < kBands; ++b) {
     need(e.band_hz[b] > 0, path + ": a band frequency is not positive");
-    if (b > 0) {
-      rising = rising && e.band_hz[b] > e.band_hz[b - 1];
-      falling = falling && e.band_hz[b] < e.band_hz[b - 1];
-    }
+    need(b == 0 || e.band_hz[b] > e.band_hz[b - 1],
+         path + ": the DCO does not rise with the band code");
   }
-  need(rising || falling, path + ": band frequencies not monotonic");
   double a, s;
   dco_fit(e, &a, &s);
   need(s > 0, path + ": the DCO does not rise with the fine code");
@@ -267,8 +263,7 @@ int self_test() {
 
   // the DCO rule: a line through (112, 1.58 GHz) .. (144, 1.62 GHz), band 3 at 1.6 GHz mid
   Export e;
-  for (int bnd = 0; bnd < kBands; ++bnd) e.band_hz[bnd] = 2.0e9 - 20e6 * bnd;
-  e.band_hz[3] = 1.6e9;
+  for (int bnd = 0; bnd < kBands; ++bnd) e.band_hz[bnd] = 1.54e9 + 20e6 * bnd;
   e.fit_band = 3;
   for (int c = 0; c < 5; ++c) {
     e.fit_codes.push_back(112 + 8 * c);
@@ -277,7 +272,7 @@ int self_test() {
   Dco dco(e);
   check(std::fabs(dco.freq(3, 128) - 1.6e9) < 1, "dco: band at mid fine");
   check(std::fabs(dco.freq(3, 136) - 1.61e9) < 1, "dco: +8 codes, 1.25 MHz a code");
-  check(std::fabs(dco.freq(0, 120) - 2.0e9 * (1 - 8 * 1.25e6 / 1.6e9)) < 1,
+  check(std::fabs(dco.freq(0, 120) - 1.54e9 * (1 - 8 * 1.25e6 / 1.6e9)) < 1,
         "dco: another band takes the relative slope");
   dco.fine_shift = 4;
   check(std::fabs(dco.freq(3, 132) - 1.6e9) < 1, "dco: a ring shifted by 4 codes");

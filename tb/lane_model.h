@@ -35,7 +35,7 @@ struct Pulse {
 
 struct Export {
   std::string corner;
-  std::array<double, kBands> band_hz{};
+  std::array<double, kBands> band_hz{};   // Hz at mid fine, rising with the band code
   int fit_band = -1;
   std::vector<int> fit_codes;
   std::vector<double> fit_hz;

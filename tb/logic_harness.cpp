@@ -432,8 +432,8 @@ void unreachable_case(const Export& ex, std::vector<Case>& out) {
     b.write(CTRL, 1);
     double t0 = b.now();
     int st = b.wait_status(FCAL_DONE, 200e-6);
-    c.check(b.dco().freq(0, 255) < lane::kTarget,
-            fmt("ring at 0.6: band 0 fine 255 gives %.1f MHz", 1e-6 * b.dco().freq(0, 255)));
+    c.check(b.dco().freq(31, 255) < lane::kTarget,
+            fmt("ring at 0.6: band 31 fine 255 gives %.1f MHz", 1e-6 * b.dco().freq(31, 255)));
     c.check((st & FCAL_DONE) && (st & FCAL_ERR), fmt("fcal ends with its error flag (0x%04x)", st));
     c.check(!(st & FCAL_TIMEOUT_BIT), "it ends on the search, before the time-out");
     c.check(b.read(CODES) == codes0 && b.read(FINE_START) == fine0,
@@ -527,12 +527,13 @@ void gear_case(const Export& ex, int ctle, std::vector<Case>& out, double* swing
   out.push_back(c);
 }
 
-// bands a uniform relative step of step_lsb apart, band k at mid fine target_lsb below 1.6 GHz
+// bands rising a uniform relative step of step_lsb apart, band k at mid fine target_lsb below
+// 1.6 GHz
 std::vector<double> stepped_bands(const Dco& dco, int k, double step_lsb, double target_lsb) {
   std::vector<double> f(lane::kBands);
   double fk = lane::kTarget / (1 + dco.slope_rel * target_lsb);
   for (int b = 0; b < lane::kBands; ++b)
-    f[b] = fk * std::pow(1 + dco.slope_rel * step_lsb, k - b);
+    f[b] = fk * std::pow(1 + dco.slope_rel * step_lsb, b - k);
   return f;
 }
 
@@ -558,19 +559,20 @@ void boundary_case(const Export& ex, std::vector<Case>& out) {
   const int k = ex.fit_band;
   Setup s;
   s.band_hz.assign(dco.band_hz.begin(), dco.band_hz.end());
-  double scale = (lane::kTarget - dco.lsb_hz(k)) / dco.band_hz[k];
+  double scale = (lane::kTarget + dco.lsb_hz(k)) / dco.band_hz[k];
   for (double& f : s.band_hz) f *= scale;
   FcalResult r = fcal_only(ex, s);
   c.check((r.status & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE,
-          fmt("band %d at mid fine 1 LSB below 1.6 GHz: fcal done (0x%04x)", k, r.status));
+          fmt("band %d at mid fine 1 LSB above 1.6 GHz: fcal done (0x%04x)", k, r.status));
   c.check(r.band == k, fmt("the nearer band %d kept, not the one-sided %d", r.band, k - 1));
-  c.check(std::abs(r.fine - 129) <= 2, fmt("fine %d within 2 LSB of 129", r.fine));
+  c.check(std::abs(r.fine - 127) <= 2, fmt("fine %d within 2 LSB of 127", r.fine));
   c.check(r.rebands == 0, "no re-banding");
   c.done();
   out.push_back(c);
 }
 
-// 1.6 GHz 20 LSB above or below the mid-fine frequency of band 0 or band 31
+// 1.6 GHz 20 LSB above or below the mid-fine frequency of the slowest band (0) or the fastest
+// (31)
 void range_ends_case(const Export& ex, std::vector<Case>& out) {
   Case c("target_at_range_ends");
   Dco dco(ex);

@@ -7,7 +7,7 @@ from lewvane import exports
 
 
 def sample_export():
-    bands = [2.0e9 - 30e6 * b for b in range(exports.N_BANDS)]
+    bands = [1.2e9 + 30e6 * b for b in range(exports.N_BANDS)]
     codes = [112, 120, 128, 136, 144]
     pulses = {}
     for code in range(exports.N_CODES):
@@ -25,7 +25,7 @@ def test_round_trip(tmp_path):
     exports.write(path, sample_export(), notes=["test"])
     e = exports.read(path)
     assert e["corner"] == "tt" and e["fit_band"] == 13
-    assert e["band_hz"][31] == pytest.approx(2.0e9 - 30e6 * 31)
+    assert e["band_hz"][31] == pytest.approx(1.2e9 + 30e6 * 31)
     assert e["offset_mv"][3] == pytest.approx(-2.5)
     t0, p = e["pulses"][7]
     assert t0 == pytest.approx(2907.0) and p[130] == pytest.approx(107.0) and p[127] == 0
@@ -36,7 +36,7 @@ def test_dco_rule_known_answer():
     # line 1.58 GHz at 112, 5 MHz a step of 8 codes: 1.59 GHz at 128, 0.625 MHz a code
     assert exports.dco_fit(e["fit_codes"], e["fit_hz"]) == pytest.approx((1.51e9, 0.625e6))
     assert exports.dco_freq(e, 13, 128) == pytest.approx(e["band_hz"][13])
-    assert exports.dco_freq(e, 0, 144) == pytest.approx(2.0e9 * (1 + 16 * 0.625e6 / 1.59e9))
+    assert exports.dco_freq(e, 0, 144) == pytest.approx(1.2e9 * (1 + 16 * 0.625e6 / 1.59e9))
     assert exports.dco_freq(e, 0, 112) < exports.dco_freq(e, 0, 144)
 
 
