@@ -48,7 +48,7 @@ def test_dco_agrees_with_the_model(harness, tmp_path):
         assert float(freq) == pytest.approx(exports.dco_freq(e, int(band), int(fine)), rel=1e-6)
 
 
-@pytest.mark.parametrize("garble", ["cut", "word", "band", "short_pulse", "missing"])
+@pytest.mark.parametrize("garble", ["cut", "word", "band", "falling", "short_pulse", "missing"])
 def test_garbled_export_fails(harness, tmp_path, garble):
     good = tmp_path / "good.txt"
     exports.write(good, sample_export())
@@ -59,6 +59,11 @@ def test_garbled_export_fails(harness, tmp_path, garble):
         lines = [ln.replace("dco_fine 128 ", "dco_fine 128 1.6GHz") for ln in lines]
     elif garble == "band":
         lines = [ln for ln in lines if not ln.startswith("dco_band 0 ")]
+    elif garble == "falling":
+        bands = [ln for ln in lines if ln.startswith("dco_band ")]
+        freqs = [ln.split()[2] for ln in bands][::-1]
+        falling = iter(f"dco_band {b} {f}" for b, f in enumerate(freqs))
+        lines = [next(falling) if ln.startswith("dco_band ") else ln for ln in lines]
     elif garble == "short_pulse":
         lines = [" ".join(ln.split()[:-1]) if ln.startswith("pulse 3 ") else ln for ln in lines]
     bad = tmp_path / "bad.txt"
