@@ -196,6 +196,21 @@ Loop logic and co-simulation
 - The harness's first word pipeline handed lw_digital the word of period n - 2 after ck0 edge n.
   Cause: the pipeline was popped before it was read. Fix: the word of period n after edge
   n + 3, as lw_retime (edge n + 2) and lw_tdet (edge n + 3) deliver it.
+- On the model's export of the present ring at tt the harness's training failed at once: fcal
+  ended with its error flag (status 0x0006) on band 16, where the nearer band is 19, and the lane
+  got no codes (logic harness, model). Cause: the ring is fastest at band 31, because a set band
+  bit takes its capacitor out, while fcal, the harness's lane model and the logic bench's export
+  case were written for band 0 fastest. Fix: fcal's band search finds the highest band whose
+  count stays below the target and keeps the nearer of it and the band above, a fine code below
+  13 re-bands one band down and above 242 one band up. The harness builds its band tables rising
+  and refuses an export whose bands fall, and the export case was regenerated from the ring's
+  runs at tt. fcal then gives band 19, fine 102 at tt, band 24, fine 126 at ss and band 15,
+  fine 107 at ff (logic harness, model exports of the ring).
+- The case with the lane's ring 4 LSB slower than the model's slips a cycle after release at tt
+  and ss (phase swing 0.989 UIpp and 37 of 25600 bits wrong at tt,
+  ``signoff sim signoff/lewvane.toml logic``, model). fcal's fine code lies 1.35 LSB below the
+  1.6 GHz code at tt (102 against 103.35), so the loop starts 5.35 LSB from the lane's code, more
+  than the acquisition gear pulls in before tracking. Open: no fix yet.
 
 Lane integration
 ----------------
