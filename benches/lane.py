@@ -23,12 +23,11 @@ T_PHASE = T_CK / 16              # phase spacing
 T_DRIVER = 1.0e-9                # pattern starts; legs at 0 V differential before
 T_RELEASE = 6e-9                 # loop released once the ring has started: from 4 ns on its
                                  # period at a fixed code stays within 0.05 % (tt, ss, ff)
-N_ACQUIRE = 20                   # updates after release before comparison: the gear's 16
+N_ACQUIRE = 36                   # updates after release before comparison: the gear's 32
                                  # and four at the tracking gain, past the loop's latency
 N_WORDS = 127                    # 1016 bits: every PRBS7 bit through each data sampler
-KP, KP_ACQ, KI, KI_ACQ, GEAR_LEN = 2, 8, 16, 16, 16    # KI, KI_ACQ in 1/256 LSB
-# no acquisition boost of Ki: at 1/2 LSB for the gear's 16 updates the integrator wound up
-# against the phase's pull-in and the typical lane slipped through its whole comparison
+KP, KP_ACQ, KI, KI_ACQ, GEAR_LEN = 2, 8, 16, 64, 32    # the registers' reset values; KI,
+                                                       # KI_ACQ in 1/256 LSB
 IREF = 50e-6
 T_LINE = channel.ladder_fit()[1] + channel.TAU_LADDER
 CHANNEL_DELAY = (T_LINE - 0.5e-9, T_LINE + 1.5e-9)    # bulk delay plus the front end's

@@ -220,7 +220,14 @@ Loop logic and co-simulation
   and ss (phase swing 0.989 UIpp and 37 of 25600 bits wrong at tt,
   ``signoff sim signoff/lewvane.toml logic``, model). fcal's fine code lies 1.35 LSB below the
   1.6 GHz code at tt (102 against 103.35), so the loop starts 5.35 LSB from the lane's code, more
-  than the acquisition gear pulls in before tracking. Open: no fix yet.
+  than the acquisition gear pulls in before tracking: with Kp 8 holding the phase, the
+  integrator closes a frequency error as exp(-n Ki / Kp), to about 2 LSB after 16 updates at
+  1/2 LSB, while tracking at Kp 2 holds at most about 3. Over 20 seeds of the two 4 LSB cases
+  (logic harness, model exports at tt and ss) the gear of 16 updates at 1/2 LSB failed 17 of
+  80 runs, 24 updates 3 of 80, 32 updates 1 of 80, and 32 updates at 1/4 LSB none. Fix: the
+  reset values are a gear of 32 updates at Ki 1/4 LSB (GAIN_I 0x4010, GEAR 0x0020), and the
+  lane runs the loop with them; the logic bench passes all 11 cases on the exports of tt, ss
+  and ff.
 
 Lane integration
 ----------------
@@ -301,7 +308,9 @@ Lane integration
   proportional path's reach. The loop model (``model/lewvane/jtol.py``, latency 4 updates,
   0.0066 UI a LSB, 72 cases of +-600 to +-1500 ppm and start errors up to 0.5 UI) slipped after
   update 32 in 14 cases with 1/2 LSB and in 9 with 1/16, those at +-1500 ppm only. Fix: the
-  lane's acquisition Ki is the tracking Ki (the register stays).
+  lane's acquisition Ki is the tracking Ki (the register stays). The next entry found the
+  ring's slow start behind the slip; since the ring no longer drifts, the lane runs the
+  registers' reset gains again, now a gear of 32 updates at 1/4 LSB (Loop logic).
 
 - With the acquisition Ki at the tracking value the typical lane still slipped after its release
   at 6 ns. Cause: the re-centred ring starts about 1 % fast from its operating point and slows

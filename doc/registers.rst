@@ -17,9 +17,9 @@ Address Name         Access Fields                                             R
                             bit 1 reads back
 1       GAIN_P       R/W    [7:0] Kp, [15:8] Kp in acquisition, fine LSB a      0x0802
                             vote
-2       GAIN_I       R/W    [7:0] Ki, [15:8] Ki in acquisition, 1/256 LSB a     0x8010
+2       GAIN_I       R/W    [7:0] Ki, [15:8] Ki in acquisition, 1/256 LSB a     0x4010
                             vote
-3       GEAR         R/W    [7:0] updates in acquisition after release          0x0010
+3       GEAR         R/W    [7:0] updates in acquisition after release          0x0020
 4       CODES        R/W    [4:0] CTLE code {res[1:0], cap[2:0]}, [12:8] band;  0x1010
                             loaded by fcal and by the CTLE search
 5       FINE_START   R/W    [7:0] fine code the loop's integrator starts from;  0x0080

@@ -46,8 +46,8 @@ module lw_regs (
       kp          <= 8'd2;
       kp_acq      <= 8'd8;
       ki          <= 8'd16;
-      ki_acq      <= 8'd128;
-      gear_len    <= 8'd16;
+      ki_acq      <= 8'd64;
+      gear_len    <= 8'd32;
       ctle        <= 5'd16;
       band        <= 5'd16;
       fine_start  <= 8'd128;

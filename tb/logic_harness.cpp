@@ -509,9 +509,10 @@ void gear_case(const Export& ex, int ctle, std::vector<Case>& out, double* swing
   for (size_t k = last + 1; last >= 0 && k < log.size(); ++k)
     big_after += std::abs(log[k] - log[k - 1]) > 5;
   c.check(first >= 0, "acquisition steps of Kp_acq (8) seen after release");
-  c.check(first >= 0 && last - first <= 2 * 17,
-          fmt("they end within 16 updates and the step into tracking (%d ck0 cycles from "
-              "first to last, 34 at most)", last - first));
+  const int gear = b.read(GEAR);
+  c.check(first >= 0 && last - first <= 2 * (gear + 1),
+          fmt("they end within the gear's %d updates and the step into tracking (%d ck0 "
+              "cycles from first to last, %d at most)", gear, last - first, 2 * (gear + 1)));
   c.check(last >= 0 && big_after == 0,
           fmt("after the gear every step is Kp (2) or less: %d larger", big_after));
   b.clear_counts();
@@ -629,7 +630,7 @@ void pull_in_case(const Export& ex, int ctle, double shift, std::vector<Case>& o
   int band = b.read(CODES) >> 8 & 31;
   double want = code_for(b.dco(), band, lane::kTarget);
   b.write(CTRL, 2);
-  b.cycles(5);                                  // the gear's 16 updates and settling (50 ns)
+  b.cycles(5);                                  // the gear's 32 updates and settling (50 ns)
   b.clear_counts();
   b.cycles(200);
   c.check(b.phase_pkpk() < 0.5,
