@@ -310,7 +310,8 @@ Lane integration
   update 32 in 14 cases with 1/2 LSB and in 9 with 1/16, those at +-1500 ppm only. Fix: the
   lane's acquisition Ki is the tracking Ki (the register stays). The next entry found the
   ring's slow start behind the slip; since the ring no longer drifts, the lane runs the
-  registers' reset gains again, now a gear of 32 updates at 1/4 LSB (Loop logic).
+  registers' reset gains again, now a gear of 32 updates at 1/4 LSB (Loop logic and
+  co-simulation).
 
 - With the acquisition Ki at the tracking value the typical lane still slipped after its release
   at 6 ns. Cause: the re-centred ring starts about 1 % fast from its operating point and slows
