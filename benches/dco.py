@@ -9,13 +9,14 @@ runs side by side, and prints:
                        bands bracket 1.6 GHz; the nearer of the two is kept. At that band fine 0,
                        64, 128, 192 and 255 are run and the 1.6 GHz code (a real number) is found
                        by straight lines between them
-  fine_spare_pct       its distance from the nearer end of 0..255, in % of 256
+  fine_spare_pct       its distance from the nearer end of 0..255, in % of 256 (negative when
+                       1.6 GHz lies beyond the band's codes, placed by the sweep's mean step)
   fine_lsb_mhz_min/max mean step per code over each 64-code segment of that sweep
   band_step_pct_max    greatest step between the neighbouring bands measured: 31 and 30 (the
                        fast end, where equal capacitor steps give the largest step) and the pair
                        around 1.6 GHz
-  pushing_pct_per_mv   frequency at the nearest whole 1.6 GHz code with vdd 10 mV below and above
-                       the corner's, % of 1.6 GHz per mV
+  pushing_pct_per_mv   frequency at the nearest whole 1.6 GHz code (within 0..255) with vdd
+                       10 mV below and above the corner's, % of 1.6 GHz per mV
   f_band31_fine255_mhz the top of the range, and header_vds_v, vdd less the highest mean cell
                        supply (vr) of the eight cells, in the same run
   phase_error_ps       the sixteen phases at the sampler clock pins at the nearest whole code,
@@ -167,7 +168,7 @@ def main():
     print(f"header_vds_v = {vdd - max(vr):.4f}")
 
     # supply pushing and the phases at the nearest whole 1.6 GHz code
-    near = int(round(code))
+    near = int(np.clip(round(code), 0, FINE_CODES[-1]))
     print(f"fine = {near}")
     jobs = [("push", -PUSH_MV * 1e-3), ("push", PUSH_MV * 1e-3), ("phases", None)]
     jobs += [("phases", s) for s in SEEDS]

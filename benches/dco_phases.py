@@ -28,6 +28,7 @@ import mismatch  # noqa: E402
 
 N_CELLS = 8
 N_PHASES = 16
+PHASE_TSTEP = 2e-12        # s: at 4 ps a sampler's decision collapsed ngspice's step at ff
 F_TARGET = dco_measure.F_TARGET
 RETIME_LOADS = {"ckr0": 25e-15, "ckr4": 4e-15, "ckr12": 8e-15}   # F: retimer, detector, logic
 
@@ -96,10 +97,14 @@ def phase_deck(header, netlist, band, fine, seed):
 
     # Cell 0 held apart for the operating point: with mismatch, gmin stepping otherwise lands on
     # the ring's common-mode latch, from which it does not start (lw_dco_cell, keepers).
-    lines.append(".ic v(php0)={0.6*vdd} v(phn0)=0")
+    # The samplers' latches start on alternate sides: a latch left at its metastable point
+    # collapses ngspice's time step.
+    ic = ["v(php0)={0.6*vdd}", "v(phn0)=0"]
+    ic += [f"v(q{p})={{{p % 2}*vdd}} v(qb{p})={{{1 - p % 2}*vdd}}" for p in range(N_PHASES)]
+    lines.append(".ic " + " ".join(ic))
     tstop = round(blocks.DCO_SKIP + 2.0 / (0.85 * F_TARGET) + 0.1e-9, 12)
     lines += [".options klu method=trap rshunt=1e9", ".control",
-              f"tran {blocks.DCO_TSTEP:g} {tstop:g}",
+              f"tran {PHASE_TSTEP:g} {tstop:g}",
               "let tend = time[length(time) - 1]", "print tend",
               "meas tran vdd_v find v(vdd) at=10p", "let vth = vdd_v/2",
               f"meas tran t0 when v(ck0)=$&vth rise=1 td={blocks.DCO_SKIP:g}",
