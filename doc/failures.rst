@@ -132,6 +132,17 @@ Clock path
   showed it with ideal, simultaneous 15 ps edges on the code pins. Fix: each bit steers its
   current between vtune and a dump diode (the same two-high stack, 96 fins), so that its stack
   stays near vtune: the same deck then gives period steps of 0.7 ps, the code's own.
+- The dco bench stopped at ff in its whole-clock-path phase runs, so neither dco row had an ff
+  figure (CI run of 2026-12-20, clean-clone ``.ci/run``, schematic). At 4 ps steps ngspice
+  reported "Timestep too small" in the nominal run at 2.24 ns and in seeds 1 and 3 at 1.85 and
+  0.66 ns, then "incomplete or empty netlist" as it closed. Cause (inferred, as for the ff lane
+  under Lane integration): the sixteen samplers decide in these runs, and at ff a 4 ps
+  trapezoidal step is longer than twice a deciding latch's regeneration time constant. Fix: the
+  phase runs alone take a 2 ps largest step, and the samplers' SR latches start on alternate
+  sides (``.ic``), so that no SR latch starts at its metastable point. With both, every run
+  reached its end at ff: worst of seeds 1..8 7.23 ps (seed 5), nominal 0.36 ps, fine spare
+  42.2 %, and the bench took 1150 CPU s (``signoff sim signoff/lewvane.toml dco --corner ff``,
+  schematic).
 
 Retimer and detector
 --------------------
