@@ -175,3 +175,17 @@ def test_worst_seed_bad_input_fails():
         dm.worst_phase_error_ps({1: [0.0] * 15})
     with pytest.raises(ValueError):
         dm.worst_phase_error_ps({1: [math.nan] * 16})
+
+
+# phase deck
+def test_phase_deck_step_and_latch_start(tmp_path):
+    import dco_phases
+    header, netlist = tmp_path / "header.sp", tmp_path / "netlist.sp"
+    header.write_text(".param vdd=0.7\n")
+    netlist.write_text("")
+    deck, _ = dco_phases.phase_deck(str(header), str(netlist), 15, 108, None)
+    assert f"tran {dco_phases.PHASE_TSTEP:g} " in deck
+    ic = next(line for line in deck.splitlines() if line.startswith(".ic "))
+    for p in range(16):
+        assert f"v(q{p})={{{p % 2}*vdd}} v(qb{p})={{{1 - p % 2}*vdd}}" in ic
+    assert "v(php0)={0.6*vdd} v(phn0)=0" in ic
