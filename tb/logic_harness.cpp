@@ -142,6 +142,8 @@ class Bench {
     fine_log_.clear();
   }
   const std::vector<int>& fine_log() const { return fine_log_; }
+  // time, band and fine at every update (every second ck0 edge) into `out` while set
+  void trace_to(std::FILE* out) { trace_ = out; }
   // words without a transition from now on, then all UP from `ahead` periods later
   void quiet_words() { quiet_ = true; }
   void force_up_after(long ahead) { force_from_ = period_ + ahead; }
@@ -181,6 +183,7 @@ class Bench {
     top_->eval();
     const int band = top_->band, fine = top_->fine, code = top_->ctle;
     if (recording_) fine_log_.push_back(fine);
+    if (trace_ && period_ % 2 == 0) std::fprintf(trace_, "%.5f %d %d\n", 1e6 * t_, band, fine);
     const double period = 1 / dco_.freq(band, fine);
     if (watch_ && (visits_.empty() || visits_.back().code != code))
       visits_.push_back(Visit{code, t_});
@@ -258,6 +261,7 @@ class Bench {
   double relock_s_ = 0;
   std::vector<Visit> visits_;
   std::vector<int> fine_log_;
+  std::FILE* trace_ = nullptr;
 };
 
 // the checks of one case
@@ -384,14 +388,24 @@ void check_search(Case& c, const Training& r, const std::vector<Visit>& visits) 
           fmt("final code %d = {res %d, cap %d}", r.ctle, res, cap));
 }
 
-double lock_case(const Export& ex, const char* name, double ppm, std::vector<Case>& out,
-                 int* ctle_found = nullptr) {
+struct Lock {
+  double lock_us = 0;
+  Training training;
+  double integ = 0;                          // the integrator after the lock checks (LSB)
+  double swing_ui = 0;                       // phase swing over those 2 us (UIpp)
+  int fails = 0;
+};
+
+Lock lock_case(const Export& ex, const char* name, double ppm, std::vector<Case>& out,
+               std::FILE* trace = nullptr) {
   Setup s;
   s.ppm = ppm;
   s.seed = 11;
   Bench b(ex, s);
   Case c(name);
+  b.trace_to(trace);
   Training r = train(b);
+  b.trace_to(nullptr);
   const Dco& dco = b.dco();
   int want_band = nearer_band(dco, lane::kTarget);
   double want_fine = code_for(dco, want_band, lane::kTarget);
@@ -417,8 +431,7 @@ double lock_case(const Export& ex, const char* name, double ppm, std::vector<Cas
   c.check(b.phase_pkpk() < 0.5, fmt("phase swing %.3f UI, no slip", b.phase_pkpk()));
   c.done();
   out.push_back(c);
-  if (ctle_found) *ctle_found = r.ctle;
-  return lock_us;
+  return Lock{lock_us, r, integ, b.phase_pkpk(), c.fails};
 }
 
 void unreachable_case(const Export& ex, std::vector<Case>& out) {
@@ -665,10 +678,11 @@ long loop_latency(const Export& ex, long ahead) {
 
 int run_all(const Export& ex) {
   std::vector<Case> cases;
-  int ctle = 0;
-  double lock_nominal = lock_case(ex, "nominal", 0, cases, &ctle);
-  double lock_plus = lock_case(ex, "plus_100_ppm", 100, cases);
-  double lock_minus = lock_case(ex, "minus_100_ppm", -100, cases);
+  const Lock nominal = lock_case(ex, "nominal", 0, cases);
+  const int ctle = nominal.training.ctle;
+  double lock_nominal = nominal.lock_us;
+  double lock_plus = lock_case(ex, "plus_100_ppm", 100, cases).lock_us;
+  double lock_minus = lock_case(ex, "minus_100_ppm", -100, cases).lock_us;
   unreachable_case(ex, cases);
   failing_codes_case(ex, cases);
   double swing = 0;
@@ -697,6 +711,29 @@ int run_all(const Export& ex) {
   return 0;
 }
 
+// the training at 0, +100 and -100 ppm, the nominal run's codes, and the loop's figures that the
+// model's budgets take
+int run_training(const Export& ex, std::FILE* trace) {
+  std::vector<Case> cases;
+  const Lock nominal = lock_case(ex, "nominal", 0, cases, trace);
+  const Lock plus = lock_case(ex, "plus_100_ppm", 100, cases);
+  const Lock minus = lock_case(ex, "minus_100_ppm", -100, cases);
+  long latency_a = loop_latency(ex, 10), latency_b = loop_latency(ex, 11);
+  std::printf("lock_us = %.2f\n", std::max({nominal.lock_us, plus.lock_us, minus.lock_us}));
+  std::printf("lock_us_nominal = %.2f\n", nominal.lock_us);
+  std::printf("lock_us_plus_100_ppm = %.2f\n", plus.lock_us);
+  std::printf("lock_us_minus_100_ppm = %.2f\n", minus.lock_us);
+  std::printf("train_failures = %d\n", nominal.fails + plus.fails + minus.fails);
+  std::printf("band = %d\n", nominal.training.band);
+  std::printf("fine_start = %d\n", nominal.training.fine_start);
+  std::printf("ctle_code = %d\n", nominal.training.ctle);
+  std::printf("fine_locked = %.4f\n", nominal.integ);
+  std::printf("tracking_swing_ui = %.4f\n", nominal.swing_ui);
+  std::printf("loop_latency_cycles_max = %ld\n", std::max(latency_a, latency_b));
+  std::printf("harness end\n");
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -706,8 +743,13 @@ int main(int argc, char** argv) {
     std::printf("self_test_failures = %d\n", fails);
     return fails ? 1 : 0;
   }
-  if (argc != 3 || (std::strcmp(argv[1], "--export") && std::strcmp(argv[1], "--check"))) {
-    std::fprintf(stderr, "usage: logic_harness --export FILE | --check FILE | --self-test\n");
+  const bool training = argc >= 3 && std::strcmp(argv[1], "--train") == 0;
+  const bool traced = training && argc == 5 && std::strcmp(argv[3], "--trace") == 0;
+  if (!((argc == 3 && (!std::strcmp(argv[1], "--export") || !std::strcmp(argv[1], "--check") ||
+                       training)) ||
+        traced)) {
+    std::fprintf(stderr, "usage: logic_harness --export FILE | --train FILE [--trace OUT] | "
+                         "--check FILE | --self-test\n");
     return 2;
   }
   Export ex;
@@ -724,6 +766,20 @@ int main(int argc, char** argv) {
         std::printf("dco %d %d %.6e\n", band, fine, dco.freq(band, fine));
     std::printf("corner %s\n", ex.corner.c_str());
     return 0;
+  }
+  if (training) {
+    std::FILE* trace = nullptr;
+    if (traced && !(trace = std::fopen(argv[4], "w"))) {
+      std::fprintf(stderr, "logic_harness: cannot write %s\n", argv[4]);
+      return 1;
+    }
+    if (trace) std::fprintf(trace, "# time_us band fine, one line an update (nominal training)\n");
+    int rc = run_training(ex, trace);
+    if (trace && std::fclose(trace) != 0) {
+      std::fprintf(stderr, "logic_harness: writing %s failed\n", argv[4]);
+      return 1;
+    }
+    return rc;
   }
   return run_all(ex);
 }
