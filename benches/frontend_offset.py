@@ -25,6 +25,7 @@ import os
 import re
 import subprocess
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -82,7 +83,7 @@ def parse_outputs(log, n, tag):
     return np.array([values[k] for k in range(n)])
 
 
-def deck(header, netlist_path, subckts, chains):
+def deck(header, netlist_path, subckts, chains, codes=CODES):
     """All chains in one deck: for each code, operating points at +V_STEP and -V_STEP."""
     lines = ["lewvane frontend_offset: seeded CTLE and buffer", f".include {header}",
              f".include {netlist_path}"]
@@ -102,7 +103,7 @@ def deck(header, netlist_path, subckts, chains):
         lines += [f"Cw{k}{net} {net} 0 {{cwire*cscale}}"
                   for pair in nodes[1:] + [(f"o{k}p", f"o{k}n")] for net in pair]
     lines += [".options klu rshunt=1e9", ".control"]
-    for code in CODES:
+    for code in codes:
         for pin, bit in zip(PINS, [(code >> b) & 1 for b in range(5)]):
             lines.append(f"alterparam p{pin} = {bit}")
         for sign, tag in ((1, "vp"), (-1, "vm")):
@@ -113,19 +114,25 @@ def deck(header, netlist_path, subckts, chains):
     return "\n".join(lines)
 
 
-def main():
-    header = os.path.abspath(env("SIGNOFF_HEADER"))
-    netlist_path = os.path.abspath(env("SIGNOFF_NETLIST"))
-    folder = env("SIGNOFF_DIR")
+class CodeOffsets(NamedTuple):
+    bus_mv: np.ndarray           # differential offset at the sampler bus, a seed each
+    gain: np.ndarray             # DC gain, a seed each
+    input_mv: np.ndarray         # input-referred offset, a seed each
+    nominal_mv: float            # the nominal chain's input offset
+    check_mv: float              # the check chain's input offset
+
+
+def measure(folder, header, netlist_path, seeds=SEEDS, codes=CODES):
+    """The front end's offsets over seeds at each of codes, from one deck in folder:
+    {code: CodeOffsets}. Raises BenchError when the run fails or a check chain is off."""
     os.makedirs(folder, exist_ok=True)
-    env("PDK_ROOT")
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(blocks.spiceinit())
     with open(netlist_path) as f:
         netlist = f.read()
 
     subckts, chains = [], []
-    for seed in SEEDS:
+    for seed in seeds:
         rng = np.random.default_rng(seed)
         stages = []
         for s in range(3):
@@ -139,9 +146,9 @@ def main():
     subckts.append(mismatch.check_copy(netlist, "lw_ctle_stage", "lw_ctle_stage_check", "inp",
                                        CHECK_DVT))
     chains.append((["lw_ctle_stage_check", "lw_ctle_stage", "lw_ctle_stage"], "lw_buf"))
-    n = len(SEEDS)
+    n = len(seeds)
 
-    text = deck(header, netlist_path, subckts, chains)
+    text = deck(header, netlist_path, subckts, chains, codes)
     with open(os.path.join(folder, "frontend_offset.sp"), "w") as f:
         f.write(text)
     proc = subprocess.run(["ngspice", "-b", "frontend_offset.sp"], cwd=folder,
@@ -157,8 +164,8 @@ def main():
     if bad:
         raise BenchError("ngspice reported errors: " + "; ".join(bad[:5]))
 
-    rows, worst = [], 0.0
-    for code in CODES:
+    result = {}
+    for code in codes:
         vp = parse_outputs(log, len(chains), f"vp{code:02d}_")
         vm = parse_outputs(log, len(chains), f"vm{code:02d}_")
         out, gain, inp = offsets(vp, vm)
@@ -168,19 +175,29 @@ def main():
         if abs(check_mv + CHECK_DVT * 1e3) > CHECK_TOLERANCE * CHECK_DVT * 1e3:
             raise BenchError(f"code {code}: the check chain's offset is {check_mv:.3f} mV, not "
                              f"{-CHECK_DVT * 1e3:g} mV: delvtrand or the method is wrong")
-        print(f"input_offset_nominal_mv_code{code:02d} = {nominal_mv:.4f}")
-        print(f"input_offset_check_mv_code{code:02d} = {check_mv:.4f}")
-        out, gain, inp = out[:n], gain[:n], inp[:n]
-        bus_mean, bus_sigma = mismatch.mean_sigma(out * 1e3)
-        in_mean, in_sigma = mismatch.mean_sigma(inp * 1e3)
-        print(f"dc_gain_db_code{code:02d} = {20 * np.log10(np.median(gain)):.3f}")
+        result[code] = CodeOffsets(out[:n] * 1e3, gain[:n], inp[:n] * 1e3, nominal_mv, check_mv)
+    return result
+
+
+def main():
+    header = os.path.abspath(env("SIGNOFF_HEADER"))
+    netlist_path = os.path.abspath(env("SIGNOFF_NETLIST"))
+    folder = env("SIGNOFF_DIR")
+    env("PDK_ROOT")
+    rows, worst = [], 0.0
+    for code, r in measure(folder, header, netlist_path).items():
+        print(f"input_offset_nominal_mv_code{code:02d} = {r.nominal_mv:.4f}")
+        print(f"input_offset_check_mv_code{code:02d} = {r.check_mv:.4f}")
+        bus_mean, bus_sigma = mismatch.mean_sigma(r.bus_mv)
+        in_mean, in_sigma = mismatch.mean_sigma(r.input_mv)
+        print(f"dc_gain_db_code{code:02d} = {20 * np.log10(np.median(r.gain)):.3f}")
         print(f"bus_offset_mean_mv_code{code:02d} = {bus_mean:.4f}")
         print(f"bus_offset_sigma_mv_code{code:02d} = {bus_sigma:.4f}")
         print(f"input_offset_mean_mv_code{code:02d} = {in_mean:.4f}")
         print(f"input_offset_sigma_mv_code{code:02d} = {in_sigma:.4f}")
         worst = max(worst, bus_sigma)
-        rows += [(seed, code, o * 1e3, g, i * 1e3)
-                 for seed, o, g, i in zip(SEEDS, out, gain, inp)]
+        rows += [(seed, code, o, g, i)
+                 for seed, o, g, i in zip(SEEDS, r.bus_mv, r.gain, r.input_mv)]
     with open(os.path.join(folder, "offsets.csv"), "w") as f:
         f.write("seed,code,bus_offset_mv,dc_gain,input_offset_mv\n")
         f.writelines(f"{s},{c},{o:.4f},{g:.4f},{i:.4f}\n" for s, c, o, g, i in rows)

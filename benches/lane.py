@@ -15,7 +15,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from lewvane import blocks, channel, firstcut, measure, raw  # noqa: E402
+from lewvane import blocks, channel, measure, raw, training  # noqa: E402
 
 UI = 78.125e-12                  # 12.8 Gb/s
 T_CK = 8 * UI                    # one DCO period carries 8 bits
@@ -447,8 +447,9 @@ def main(argv=None):
     ap.add_argument("--timing-bits", type=int, default=0,
                     help="simulate only this many bits after the driver starts, print the CPU "
                          "seconds a bit, and stop")
-    ap.add_argument("--codes", help="take the codes from this firstcut.json of an earlier run "
-                                    "at the same corner instead of training again")
+    ap.add_argument("--codes", help="take the codes from this codes.json of the model bench or "
+                                    "an earlier lane run at the same corner instead of training "
+                                    "again")
     args = ap.parse_args(argv)
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     folder, corner = env("SIGNOFF_DIR"), env("SIGNOFF_CORNER")
@@ -459,8 +460,8 @@ def main(argv=None):
         with open(args.codes) as f:
             codes = json.load(f)
     else:
-        codes = firstcut.run(os.path.join(folder, "firstcut"), header, netlist, corner=corner)
-        with open(os.path.join(folder, "firstcut", "firstcut.json"), "w") as f:
+        codes = training.run(os.path.join(folder, "training"), header, netlist, corner)
+        with open(os.path.join(folder, "training", "codes.json"), "w") as f:
             json.dump(codes, f, indent=1)
     print(f"ctle_code = {codes['ctle_code']}")
     print(f"band = {codes['dco_band']}")

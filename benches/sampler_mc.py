@@ -175,20 +175,19 @@ def run(folder, name, text):
     return log
 
 
-def main():
-    header = os.path.abspath(env("SIGNOFF_HEADER"))
-    netlist_path = os.path.abspath(env("SIGNOFF_NETLIST"))
-    folder = env("SIGNOFF_DIR")
-    vdd = float(env("SIGNOFF_VDD"))
+def measure_offsets(folder, header, netlist_path, vdd, seeds=SEEDS, floor=0.0):
+    """Offsets (mV) of lw_sampler copies drawn with each of seeds, by bisection in folder, with
+    the nominal and check copies beside them. Returns (offsets, nominal, check, resolution), all
+    in mV. Raises BenchError when a run fails or a check copy is off by more than its limit
+    plus floor (V, the transient's own spread of identical copies at the corner)."""
     os.makedirs(folder, exist_ok=True)
-    env("PDK_ROOT")
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(blocks.spiceinit())
     with open(netlist_path) as f:
         netlist = f.read()
 
     subckts, cells = [], []
-    for seed in SEEDS:
+    for seed in seeds:
         text, _ = mismatch.with_mismatch(netlist, "lw_sampler", f"lw_sampler_mc{seed}",
                                          np.random.default_rng(seed))
         subckts.append(text)
@@ -206,19 +205,30 @@ def main():
         return parse_decisions(log, len(cells), vdd)
 
     found, resolution = search(decide, len(cells))
-    offsets_mv = found[:len(SEEDS)] * 1e3
-    nominal_mv, check_mv = found[len(SEEDS)] * 1e3, found[len(SEEDS) + 1] * 1e3
-    if abs(nominal_mv) > NOMINAL_LIMIT * 1e3:
+    offsets_mv = found[:len(seeds)] * 1e3
+    nominal_mv, check_mv = found[len(seeds)] * 1e3, found[len(seeds) + 1] * 1e3
+    if abs(nominal_mv) > (NOMINAL_LIMIT + floor) * 1e3:
         raise BenchError(f"the nominal sampler's offset is {nominal_mv:.3f} mV, not near 0")
-    if abs(check_mv + CHECK_DVT * 1e3) > CHECK_TOLERANCE * CHECK_DVT * 1e3:
+    if abs(check_mv + CHECK_DVT * 1e3) > (CHECK_TOLERANCE * CHECK_DVT + floor) * 1e3:
         raise BenchError(f"the check sampler's offset is {check_mv:.3f} mV, not "
                          f"{-CHECK_DVT * 1e3:g} mV: delvtrand or the search is wrong")
+    return offsets_mv.tolist(), nominal_mv, check_mv, resolution * 1e3
+
+
+def main():
+    header = os.path.abspath(env("SIGNOFF_HEADER"))
+    netlist_path = os.path.abspath(env("SIGNOFF_NETLIST"))
+    folder = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    env("PDK_ROOT")
+    offsets_mv, nominal_mv, check_mv, resolution_mv = measure_offsets(folder, header,
+                                                                      netlist_path, vdd)
     mean, sigma, largest = summary(offsets_mv)
     with open(os.path.join(folder, "offsets.csv"), "w") as f:
         f.write("seed,offset_mv\n")
         f.writelines(f"{seed},{os_mv:.4f}\n" for seed, os_mv in zip(SEEDS, offsets_mv))
     print(f"seeds = {len(SEEDS)}")
-    print(f"resolution_mv = {resolution * 1e3:.4f}")
+    print(f"resolution_mv = {resolution_mv:.4f}")
     print(f"offset_nominal_mv = {nominal_mv:.4f}")
     print(f"offset_check_mv = {check_mv:.4f}")
     print(f"offset_mean_mv = {mean:.4f}")

@@ -67,7 +67,8 @@ also stands in ``signoff/pending``.
      - major
      - 5-bit band, step <= 4.5 %; the nearer of two neighbouring bands; re-band outside
        64..191; integrator and output clamped 0..255.
-     - First-cut training applies the nearer-band rule (``tests/test_firstcut.py``); the clamp is in
+     - The model's export takes the nearer band for its fine fit (``tests/test_logic_exports.py``),
+       as fcal does; the clamp is in
        ``tests/test_rtl.py``; ``dco_fine_spare`` (``dco`` bench, fcal's rule, every corner); the
        ``logic`` bench's cases with the target one LSB past a band boundary and at the range
        ends.
@@ -224,7 +225,7 @@ block runs and copies of the lane decks.
        over the transistors.
      - major
      - A DC transfer sweep of the front end at the corner, fitted per resistor code to a limiter
-       applied after the linear pulse response; training scores codes on the limited model.
+       applied after the linear pulse response; the model's eyes are read on the limited model.
      - ``model/lewvane/frontend_dc.py`` and ``tests/test_frontend_dc.py``; the lane's
        ``model_eye_*`` rows compare the limited model with the transistors. The ``model`` bench
        with a transistor front-end run at a high-gain code: not built yet.
@@ -236,9 +237,10 @@ block runs and copies of the lane decks.
    * - L12
      - Ties in width went to the code with the most DC gain; the lane's delay window was fixed.
      - minor
-     - Ties go to the taller eye at the window edge (+-0.17 UI) on the limited model, then the
-       lower code; the lane's delay window follows the channel's own delay.
-     - ``tests/test_firstcut.py``; ``benches/lane.py`` (``CHANNEL_DELAY`` from the channel fit).
+     - Training is the logic's own CTLE search on the model, which keeps the centre of the widest
+       error-free run of codes; the lane's delay window follows the channel's own delay.
+     - The ``logic`` bench's search checks; ``benches/lane.py`` (``CHANNEL_DELAY`` from the
+       channel fit).
 
 Review of the changed plan (A1-A5)
 ----------------------------------
@@ -288,6 +290,5 @@ Review of the changed plan (A1-A5)
      - major
      - A fine-DAC slip that shrinks the range; the model's DCO table is 32 bands at mid fine and
        a five-code fit.
-     - Not built yet: the fine-DAC fault and the ``model`` bench (``signoff/pending``). The
-       logic bench's export holds the 32-band table and the five-code fit
-       (``model/lewvane/exports.py``).
+     - Not built yet: the fine-DAC fault (``signoff/pending``). The ``model`` bench runs the
+       32-band table and the five-code fit (``model/lewvane/exports.py``) and prints its CPU.

@@ -1,5 +1,5 @@
 """The model's export for the logic's harness (model/lewvane/exports.py): write, read, the DCO
-rule, and refusal of a garbled file."""
+rule, the band of the fine fit, and refusal of a garbled file."""
 import numpy as np
 import pytest
 
@@ -104,3 +104,73 @@ def test_committed_case_reads():
     assert e["corner"] == "tt"
     assert min(e["band_hz"]) < exports.F_TARGET < max(e["band_hz"])
     assert abs(exports.dco_freq(e, e["fit_band"], 128) / exports.F_TARGET - 1) < 0.05
+
+
+F0 = exports.F_TARGET
+
+
+def falling_table(f_band0=2.2e9, step=0.97):
+    """32 bands, frequency falling 3 % a band: 2.2 GHz .. 0.85 GHz."""
+    return {b: f_band0 * step ** b for b in range(32)}
+
+
+def rising_table():
+    t = falling_table()
+    return {b: t[31 - b] for b in range(32)}
+
+
+def boundary(table):
+    """The two neighbouring bands bracketing F0 and their frequencies."""
+    for b in range(31):
+        lo, hi = sorted((table[b], table[b + 1]))
+        if lo <= F0 <= hi:
+            return b, table[b], table[b + 1]
+    raise AssertionError
+
+
+@pytest.mark.parametrize("make", [falling_table, rising_table])
+def test_band_picker_near_a_boundary_both_sides_both_orders(make):
+    t = make()
+    b, fa, fb = boundary(t)
+    # target just inside band b's side of the midpoint, then just inside band b+1's side
+    mid = (fa + fb) / 2
+    assert exports.pick_band(t, target=mid + (fa - mid) * 0.02) == b
+    assert exports.pick_band(t, target=mid + (fb - mid) * 0.02) == b + 1
+    # target just above / just below one band's own frequency picks that band
+    assert exports.pick_band(t, target=fa * 1.001) == b
+    assert exports.pick_band(t, target=fa * 0.999) == b
+    assert exports.pick_band(t, target=fb * 1.001) == b + 1
+    assert exports.pick_band(t, target=fb * 0.999) == b + 1
+
+
+@pytest.mark.parametrize("make", [falling_table, rising_table])
+def test_band_picker_range_ends(make):
+    t = make()
+    fmax, fmin = max(t.values()), min(t.values())
+    with pytest.raises(ValueError):
+        exports.pick_band(t, target=fmax * 1.001)
+    with pytest.raises(ValueError):
+        exports.pick_band(t, target=fmin * 0.999)
+    # exactly at an end is inside the range: that end band
+    end_hi = max(t, key=t.get)
+    end_lo = min(t, key=t.get)
+    assert exports.pick_band(t, target=fmax) == end_hi
+    assert exports.pick_band(t, target=fmin) == end_lo
+
+
+def test_band_picker_missing_band_raises():
+    t = falling_table()
+    del t[17]
+    with pytest.raises(ValueError, match="lacks bands"):
+        exports.pick_band(t)
+
+
+def test_band_picker_garbled_table_raises():
+    t = falling_table()
+    t[10], t[11] = t[11], t[10]         # not monotonic
+    with pytest.raises(ValueError):
+        exports.pick_band(t)
+    t = falling_table()
+    t[3] = float("nan")
+    with pytest.raises(ValueError):
+        exports.pick_band(t)

@@ -1,13 +1,15 @@
 """The logic's harness (tb/): its self-test, its reading of the export against the model's own
-DCO rule, refusal of a garbled export, and the logic bench's reading of the harness's log."""
+DCO rule, refusal of a garbled export, the logic bench's reading of the harness's log, and the
+training mode as the lane's training reads it."""
 import importlib.util
 import os
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
-from lewvane import exports
+from lewvane import exports, training
 from test_logic_exports import sample_export
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -86,3 +88,19 @@ def test_bench_reads_figures():
         logic_bench.figures(text.replace("cases = 10", "cases = ten") + "\nharness end\n")
     with pytest.raises(ValueError):
         logic_bench.figures(text + "\nfailures = 0\nharness end\n")
+
+
+def test_training_mode_on_the_committed_export(harness):
+    """The harness's training on the committed typical export, read as training reads it."""
+    export = os.path.join(ROOT, "tests", "cases", "logic_tt.txt")
+    folder = os.path.dirname(harness)
+    trace = os.path.join(folder, "trace.txt")
+    got = training.run_harness(harness, export, trace, os.path.join(folder, "train.log"))
+    assert got["train_failures"] == 0
+    assert got["lock_us"] == max(got["lock_us_nominal"], got["lock_us_plus_100_ppm"],
+                                 got["lock_us_minus_100_ppm"])
+    assert 0 < got["lock_us"] <= 150
+    assert abs(got["fine_locked"] - got["fine_start"]) < 8
+    rows = np.loadtxt(trace)
+    assert rows.shape[1] == 3 and rows.shape[0] > 1000
+    assert rows[-1, 1] == got["band"] and abs(rows[-1, 2] - got["fine_locked"]) <= 4

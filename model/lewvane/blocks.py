@@ -13,6 +13,8 @@ dco_freq(...)  the ring's frequency at a band and fine code, from a short transi
                (iref tied to vbn of lw_bias, IREF 50 uA) with its phases loaded as in the lane
                (16 lw_ck2cmos; sampler clock pins and kit inverter inputs as capacitors; the
                lane's wire loads).
+dco_phases(...) the same run, which also times the sixteen converter outputs ck0..ck15 over one
+               period: the frequency and the spacing of the phases.
 
 Control pins (CTLE code, band, fine) are CMOS levels: the decks set them from DC sources of 0 or
 vdd behind 1 kohm (static pins: no current flows, the resistor only keeps the source off the
@@ -294,3 +296,38 @@ def dco_freq(folder, header, netlist, band, fine, root=ROOT):
     if not t_last > t_first:
         raise NgspiceError(f"DCO at band {band} fine {fine}: no whole period counted")
     return DCO_PERIODS / (t_last - t_first)
+
+
+def phase_spacing_ps(rises, period, target_hz=1.6e9):
+    """The time from phase p to phase p + 1 (p = 15: to the next period's phase 0), scaled to the
+    period at target_hz, in ps. rises[p] is the first rise of ck<p> at or after rises[0]; period
+    is the measured period (s). Raises when an edge lies outside one period from phase 0 or the
+    phases are out of order."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.shape != (N_PHASES,) or not np.all(np.isfinite(rises)):
+        raise NgspiceError(f"{N_PHASES} finite phase edges needed")
+    if not (np.isfinite(period) and period > 0):
+        raise NgspiceError(f"period {period!r} is not a positive time")
+    delay = np.append(rises - rises[0], period)
+    if np.any(np.diff(delay) <= 0):
+        raise NgspiceError("phase edges out of order over one period: "
+                           + " ".join(f"{1e12 * d:.1f}" for d in delay[:-1]) + " ps")
+    return (np.diff(delay) * (1e12 / target_hz) / period).tolist()
+
+
+def dco_phases(folder, header, netlist, band, fine, root=ROOT):
+    """Frequency (Hz) of lw_dco at band and fine codes and the spacing of its sixteen phases at
+    the converter outputs (ps, phase_spacing_ps), from one short transient."""
+    name = f"dco_b{band:02d}_f{fine:03d}_phases"
+    probes = ["meas tran vdd_v find v(vdd) at=10p", "let vth = vdd_v/2",
+              "meas tran c0 when v(ck0)=$&vth rise=1 td=$&tfirst",
+              "meas tran c16 when v(ck0)=$&vth rise=2 td=$&tfirst"]
+    probes += [f"meas tran c{p} when v(ck{p})=$&vth rise=1 td=$&c0" for p in range(1, N_PHASES)]
+    log = run_ngspice(folder, name, dco_deck(header, netlist, band, fine, root, probes=probes))
+    require_end(_value(log, "tend"), DCO_TSTOP, f"DCO transient at band {band} fine {fine}")
+    t_first, t_last = _value(log, "tfirst"), _value(log, "tlast")
+    if not t_last > t_first:
+        raise NgspiceError(f"DCO at band {band} fine {fine}: no whole period counted")
+    rises = [_value(log, f"c{p}") for p in range(N_PHASES)]
+    period = _value(log, "c16") - rises[0]
+    return DCO_PERIODS / (t_last - t_first), phase_spacing_ps(rises, period)

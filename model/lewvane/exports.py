@@ -11,9 +11,11 @@ line, a keyword first, numbers after it; lines that begin with '#' are comments:
     dco_band BAND HZ                 32 records, the ring at mid fine (128), bands 0..31
     dco_fit_band BAND                the band whose fine codes were run
     dco_fine CODE HZ                 5 records, fine codes near 1.6 GHz at the fit band
-    sampler_offset_mv V0 .. V15      input offset of the sampler on phase p (mV, differential)
+    sampler_offset_mv V0 .. V15      input offset of the sampler on phase p (mV, differential):
+                                     lw_sampler with seeded threshold mismatch, seed p + 1
     phase_spacing_ps S0 .. S15       time from phase p to phase p + 1 (p = 15: to the next period's
-                                     phase 0), at 1.6 GHz; they add up to one period
+                                     phase 0), at 1.6 GHz; they add up to one period: the
+                                     converter outputs of the nominal ring in the centre fit run
     pulse CODE T0_PS V0 .. V1023     32 records, CTLE codes 0..31: the pulse response (mV) to one
                                      bit of +-1, on a 1/32 UI grid, first sample at T0_PS after
                                      the bit's start at the driver
@@ -31,7 +33,7 @@ relative slope. dco_freq() is that rule; the harness holds the same rule in C++.
 
 runs the block runs at the environment's corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST,
 $SIGNOFF_CORNER: run it as a command bench under signoff) and writes the export. The block runs
-are kept in the folder of --runs (default build/exports).
+are kept in the folder of --runs (default build/exports), their results in runs.json there.
 """
 
 import argparse
@@ -46,7 +48,10 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from lewvane import blocks, channel, firstcut, linkmodel  # noqa: E402
+from lewvane import blocks, channel, linkmodel  # noqa: E402
+
+sys.path.insert(0, os.path.join(blocks.ROOT, "benches"))
+import sampler_mc  # noqa: E402
 
 FORMAT = "lewvane-export 1"
 N_BANDS = 32
@@ -62,8 +67,10 @@ N_FIT = 5
 FIT_STEP = 8                    # fine LSB between the fit's codes
 F_TARGET = 1.6e9
 T_DCO_PS = 625.0
-OFFSET_SIGMA_MV = 3.3           # the sampler's offset sigma, estimate of its design notes
-OFFSET_SEED = 7
+OFFSET_SEEDS = tuple(range(1, N_PHASES + 1))    # the sampler on phase p: seed p + 1
+OFFSET_FLOOR = 2e-3             # V: identical sampler copies in one transient read up to +-2 mV
+                                # apart at ff (+-0.3 mV at tt), whatever the step or tolerance,
+                                # so the method's checks allow that much more there
 
 
 class ExportError(ValueError):
@@ -234,6 +241,29 @@ def pulse_window(t, p):
     return t[first] * 1e12, 1e3 * p[first:first + PULSE_SAMPLES]
 
 
+def pick_band(freq_by_band, target=F_TARGET, n_bands=N_BANDS):
+    """The band to use: of the two neighbouring bands whose mid-fine frequencies bracket the
+    target, the one whose frequency is nearer. Raises on a missing band, a table that is not
+    monotonic in band, or a target outside the bands' range."""
+    missing = [b for b in range(n_bands) if b not in freq_by_band]
+    if missing:
+        raise ValueError(f"frequency table lacks bands {missing}")
+    f = np.array([float(freq_by_band[b]) for b in range(n_bands)])
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise ValueError("frequency table holds a non-finite or non-positive value")
+    step = np.diff(f)
+    if not (np.all(step < 0) or np.all(step > 0)):
+        raise ValueError("frequency table is not monotonic in band")
+    if not f.min() <= target <= f.max():
+        raise ValueError(f"{target / 1e9:.4f} GHz lies outside the bands' range "
+                         f"{f.min() / 1e9:.4f} .. {f.max() / 1e9:.4f} GHz at mid fine")
+    for b in range(n_bands - 1):
+        lo, hi = sorted((f[b], f[b + 1]))
+        if lo <= target <= hi:
+            return b if abs(f[b] - target) <= abs(f[b + 1] - target) else b + 1
+    raise AssertionError("unreachable: a monotonic table brackets an in-range target")
+
+
 def fit_codes_near(f_lo, f_hi, code_lo, code_hi, target=F_TARGET):
     """Five fine codes FIT_STEP apart around the code that the line through two runs puts at the
     target, kept inside 0..255."""
@@ -244,43 +274,75 @@ def fit_codes_near(f_lo, f_hi, code_lo, code_hi, target=F_TARGET):
     return [centre + (k - N_FIT // 2) * FIT_STEP for k in range(N_FIT)]
 
 
-def block_runs(folder, header, netlist, workers=2):
+def block_runs(folder, header, netlist, pool):
     """The block runs the export needs at one corner: the front end's AC response over the 32
-    codes, the DCO at mid fine in every band, and five fine codes near 1.6 GHz at the nearer
-    band. At most `workers` ngspice runs at once."""
+    codes, the DCO at mid fine in every band, five fine codes near 1.6 GHz at the nearer band
+    (the centre one also timing the sixteen phases), and the sixteen seeded samplers' offsets
+    (the sampler_mc bench's bisection). pool: the executor that runs them (its workers are the
+    ngspice runs at once)."""
     dco_dir = os.path.join(folder, "dco")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        ctle = pool.submit(blocks.ctle_ac, os.path.join(folder, "ctle_ac"), header, netlist)
-        bands = list(pool.map(
-            lambda b: blocks.dco_freq(dco_dir, header, netlist, b, FINE_MID), range(N_BANDS)))
-        band = firstcut.pick_band(dict(enumerate(bands)))
-        ends = list(pool.map(lambda c: blocks.dco_freq(dco_dir, header, netlist, band, c),
-                             (64, 192)))
-        codes = fit_codes_near(ends[0], ends[1], 64, 192)
-        fit = list(pool.map(lambda c: blocks.dco_freq(dco_dir, header, netlist, band, c), codes))
-        freqs, resp = ctle.result()
-    return {"band_hz": bands, "fit_band": band, "fit_codes": codes, "fit_hz": fit,
+    offsets = pool.submit(sampler_mc.measure_offsets, os.path.join(folder, "sampler_offsets"),
+                          os.path.abspath(header), os.path.abspath(netlist),
+                          blocks.header_vdd(header), OFFSET_SEEDS, OFFSET_FLOOR)
+    ctle = pool.submit(blocks.ctle_ac, os.path.join(folder, "ctle_ac"), header, netlist)
+    bands = list(pool.map(
+        lambda b: blocks.dco_freq(dco_dir, header, netlist, b, FINE_MID), range(N_BANDS)))
+    band = pick_band(dict(enumerate(bands)))
+    ends = list(pool.map(lambda c: blocks.dco_freq(dco_dir, header, netlist, band, c),
+                         (64, 192)))
+    codes = fit_codes_near(ends[0], ends[1], 64, 192)
+    centre = codes[N_FIT // 2]
+    fit = list(pool.map(
+        lambda c: (blocks.dco_phases(dco_dir, header, netlist, band, c) if c == centre
+                   else (blocks.dco_freq(dco_dir, header, netlist, band, c), None)), codes))
+    freqs, resp = ctle.result()
+    offset_mv, nominal_mv, check_mv, resolution_mv = offsets.result()
+    return {"band_hz": bands, "fit_band": band, "fit_codes": codes,
+            "fit_hz": [f for f, _ in fit], "spacing_ps": fit[N_FIT // 2][1],
+            "spacing_code": centre, "offset_mv": offset_mv,
+            "offset_nominal_mv": nominal_mv, "offset_check_mv": check_mv,
+            "offset_floor_mv": 1e3 * OFFSET_FLOOR,
+            "offset_resolution_mv": resolution_mv,
             "ac_freqs": np.asarray(freqs).tolist(),
             "ac_resp": {str(c): [np.real(resp[c]).tolist(), np.imag(resp[c]).tolist()]
                         for c in resp}}
 
 
-def export_from_runs(runs, corner):
-    """The export dict from the block runs' results: pulses through the model's channel and
-    front end per code, seeded sampler offsets and the ideal phase spacing."""
+def front_end(runs):
+    """The front end's AC response from the block runs: (freqs, {code: complex H})."""
     freqs = np.asarray(runs["ac_freqs"], float)
-    pulses = {}
+    resp = {}
     for code in range(N_CODES):
         re_h, im_h = runs["ac_resp"][str(code)]
-        h = np.asarray(re_h) + 1j * np.asarray(im_h)
-        t, p = linkmodel.pulse_response(freqs, h, channel.sdd21)
+        resp[code] = np.asarray(re_h) + 1j * np.asarray(im_h)
+    return freqs, resp
+
+
+def export_from_runs(runs, corner):
+    """The export dict from the block runs' results: pulses through the model's channel and
+    front end per code, the seeded samplers' offsets and the nominal ring's phase spacing."""
+    freqs, resp = front_end(runs)
+    pulses = {}
+    for code in range(N_CODES):
+        t, p = linkmodel.pulse_response(freqs, resp[code], channel.sdd21)
         pulses[code] = pulse_window(t, p)
-    rng = np.random.default_rng(OFFSET_SEED)
     return {"corner": corner, "band_hz": list(runs["band_hz"]), "fit_band": runs["fit_band"],
             "fit_codes": list(runs["fit_codes"]), "fit_hz": list(runs["fit_hz"]),
-            "offset_mv": (OFFSET_SIGMA_MV * rng.standard_normal(N_PHASES)).tolist(),
-            "spacing_ps": [T_DCO_PS / N_PHASES] * N_PHASES,
+            "offset_mv": list(runs["offset_mv"]), "spacing_ps": list(runs["spacing_ps"]),
             "pulses": pulses}
+
+
+def notes(runs):
+    """The export's comment lines on where its figures come from."""
+    return [
+        "DCO: lw_dco with the lane's loads (transistors, schematic); pulses: the model's channel",
+        "and the front end's AC run per CTLE code (transistors) through linkmodel.pulse_response.",
+        f"Sampler offsets: lw_sampler with delvtrand at 10 mV/sqrt(nfin), seeds "
+        f"{OFFSET_SEEDS[0]}..{OFFSET_SEEDS[-1]} on phases 0..15,",
+        f"bisection to {runs['offset_resolution_mv']:.3f} mV (benches/sampler_mc.py), the "
+        f"nominal copy at {runs['offset_nominal_mv']:.3f} mV; phase spacing: the nominal ring",
+        f"(no mismatch) at band {runs['fit_band']} fine {runs['spacing_code']},",
+        "converter outputs ck0..ck15, scaled to 1.6 GHz (transistors, schematic)."]
 
 
 def main(argv=None):
@@ -301,7 +363,9 @@ def main(argv=None):
             if not os.environ.get(var) or not os.path.exists(os.environ[var]):
                 sys.exit(f"exports: ${var} is not set or names no file")
         os.makedirs(args.runs, exist_ok=True)
-        runs = block_runs(args.runs, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = block_runs(args.runs, os.environ["SIGNOFF_HEADER"],
+                              os.environ["SIGNOFF_NETLIST"], pool)
         runs["corner"] = corner
         with open(saved, "w") as f:
             json.dump(runs, f)
@@ -309,11 +373,8 @@ def main(argv=None):
     write(args.out, exp, notes=[
         "Generated file, do not edit: python3 model/lewvane/exports.py --out " + args.out,
         f"in the environment of a signoff command bench at {exp['corner']} ($SIGNOFF_HEADER,",
-        "$SIGNOFF_NETLIST, $SIGNOFF_CORNER); --reuse rewrites it from the saved block runs.",
-        "DCO: lw_dco with the lane's loads (transistors, schematic); pulses: the model's channel",
-        "and the front end's AC run per CTLE code (transistors) through linkmodel.pulse_response.",
-        f"Sampler offsets: seed {OFFSET_SEED}, sigma {OFFSET_SIGMA_MV} mV (the sampler's design",
-        "estimate, no mismatch run); phase spacing: ideal (no mismatch run yet)."])
+        "$SIGNOFF_NETLIST, $SIGNOFF_CORNER); --reuse rewrites it from the saved block runs."]
+        + notes(runs))
     print(f"exports: corner {exp['corner']}, fit band {exp['fit_band']}, written to {args.out}",
           file=sys.stderr)
 

@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""The model bench: the logic's training on the model at one corner, then the model's eye,
+budgets, statistical eye and jitter tolerance at the trained CTLE code."""
+
+import json
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from lewvane import blocks, budget, exports, frontend_dc, jtol, linkmodel, measure  # noqa: E402
+from lewvane import statistical, training  # noqa: E402
+import dco  # noqa: E402
+import dco_measure  # noqa: E402
+import frontend_offset  # noqa: E402
+import mismatch  # noqa: E402
+import sampler_mc  # noqa: E402
+
+T_CK = 625e-12                   # one DCO period
+FRONTEND_SEEDS = tuple(range(1, 9))
+PUSH_MV = 10.0                   # supply step each way for the ring's pushing
+RESOLVE_WINDOW = 80e-12          # s: the sampler row's resolution time, for which the
+                                 # retimer's setup is laid out
+PRE_DECISION = 0.3               # V: the decision the other way just before the one judged
+SAMPLER_VCM = 0.48               # V, inside the sampler bus's 0.45-0.52 V window
+JTOL_HZ = 2e6
+
+
+def fail(msg):
+    print(f"model: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def sensitivity_deck(header, netlist, vids):
+    """Two lw_sampler copies behind kit clock inverters and 300 ohm source legs: a decision of
+    PRE_DECISION the other way, then the one judged (copy a at +vids[0], copy b at -vids[1]);
+    prints, for each, its SR latch output that should be high, RESOLVE_WINDOW after the
+    clock's 50 % edge, as `late<k> = <v>`."""
+    lines = ["lewvane model: sampler sensitivity within its resolution window",
+             f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}",
+             "* clock rising near 205 ps (the decision the other way) and 825 ps (judged)",
+             "Vcki cki 0 pwl(0 {vdd} 185p {vdd} 215p 0 497.5p 0 527.5p {vdd} 810p {vdd} "
+             "840p 0)"]
+    for k, (sign, vid) in enumerate(zip((1, -1), vids)):
+        before, judged = -sign * PRE_DECISION, sign * vid
+        for leg, half in (("p", 0.5), ("n", -0.5)):
+            lines += [f"V{leg}{k} s{leg}{k} 0 pwl(0 {SAMPLER_VCM + half * before:.9f} 650p "
+                      f"{SAMPLER_VCM + half * before:.9f} 660p {SAMPLER_VCM + half * judged:.9f})",
+                      f"R{leg}{k} s{leg}{k} in{leg}{k} {{300*rscale}}",
+                      f"Cw{leg}{k} in{leg}{k} 0 {{cwire*cscale}}"]
+        lines += [f"Xck{k} 0 vdd cki ck{k} INVx2_ASAP7_75t_L",
+                  f"Xs{k} inp{k} inn{k} ck{k} q{k} qb{k} vdd 0 lw_sampler",
+                  f"Xlq{k} 0 vdd 0 q{k} qn{k} DFFHQNx1_ASAP7_75t_L",
+                  f"Xlqb{k} 0 vdd 0 qb{k} qbn{k} DFFHQNx1_ASAP7_75t_L"]
+    lines += [".options method=gear", ".control", "tran 1p 1n 0 1p",
+              "let last = length(time) - 1", "let tend = time[last]", 'echo "tend = $&tend"',
+              "let vh = v(vdd)[0]/2"]
+    for k, out in enumerate(("q0", "qb1")):
+        lines += [f"meas tran tck{k} when v(ck{k})=$&vh rise=1 td=700p",
+                  f"let tdead{k} = tck{k} + {RESOLVE_WINDOW:g}",
+                  f"meas tran late{k} find v({out}) at=$&tdead{k}",
+                  f'echo "late{k} = $&late{k}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def resolved(log, vdd):
+    """[copy a resolved, copy b resolved] from a sensitivity run's log: the output that should
+    be high is above vdd / 2 at the deadline. Raises on a missing or garbled value or a run
+    that stopped short."""
+    m = re.findall(r"^tend = (\S+)", log, re.M)
+    if not m or not float(m[-1]) >= 1e-9 * (1 - 1e-6):
+        raise sampler_mc.BenchError("the sensitivity run stopped short of 1 ns")
+    out = []
+    for k in range(2):
+        found = re.findall(rf"^late{k} = (\S+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise sampler_mc.BenchError(f"late{k} printed {len(found)} times, not once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise sampler_mc.BenchError(f"late{k} unreadable: {found[0]!r}") from None
+        if not np.isfinite(value):
+            raise sampler_mc.BenchError(f"late{k} is not finite")
+        out.append(value > vdd / 2)
+    return out
+
+
+def sensitivity_mv(folder, header, netlist, vdd):
+    """The least input (mV, differential) that lw_sampler decides right within RESOLVE_WINDOW,
+    right after a decision of PRE_DECISION the other way, the worse of both signs: bisection
+    as the sampler_mc bench's, one run a step."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(blocks.spiceinit())
+    step = [0]
+
+    def decide(vids):
+        log = sampler_mc.run(folder, f"step{step[0]:02d}", sensitivity_deck(header, netlist, vids))
+        step[0] += 1
+        return np.array(resolved(log, vdd))
+
+    found, _ = sampler_mc.search(decide, 2)
+    return 1e3 * float(np.max(found))
+
+
+def frontend_sigma_mv(folder, header, netlist, code):
+    """Sample sigma (mV) of the CTLE and buffer's offset at the sampler bus at one code, over
+    FRONTEND_SEEDS (the frontend_offset bench's method)."""
+    r = frontend_offset.measure(folder, header, netlist, FRONTEND_SEEDS, (code,))[code]
+    return mismatch.mean_sigma(r.bus_mv)[1], r
+
+
+def pushing_hz_per_mv(folder, header, netlist, band, fine):
+    """The ring's supply pushing at one code (Hz a mV), from runs with vdd PUSH_MV below and
+    above the corner's."""
+    os.makedirs(folder, exist_ok=True)
+    f = {}
+    for sign in (-1, 1):
+        shifted = dco.shifted_header(header, folder, sign * PUSH_MV * 1e-3)
+        sub = os.path.join(folder, "up" if sign > 0 else "down")
+        f[sign] = blocks.dco_freq(sub, shifted, netlist, band, fine)
+    pct = dco_measure.pushing_pct_per_mv(f[-1], f[1], dco_measure.F_TARGET, PUSH_MV)
+    return pct / 100 * dco_measure.F_TARGET
+
+
+def phase_error_ps(spacing_ps):
+    """Worst distance of a phase from p x T/16 after phase 0 (ps), from the sixteen spacings."""
+    spacing = np.asarray(spacing_ps, dtype=float)
+    if spacing.shape != (16,) or not np.all(np.isfinite(spacing)) or np.any(spacing <= 0):
+        raise ValueError("sixteen positive phase spacings needed")
+    ideal = spacing.sum() / 16
+    place = np.concatenate([[0.0], np.cumsum(spacing[:-1])])
+    return float(np.max(np.abs(place - ideal * np.arange(16))))
+
+
+def lsb_ui(fit_codes, fit_hz):
+    """UI moved by one fine LSB held one update (8 UI a DCO period, 1.25 ns an update)."""
+    _, slope = exports.dco_fit(fit_codes, fit_hz)
+    return 8 * slope * budget.UPDATE_S
+
+
+def plot_trace(path, png):
+    """The nominal training's band and fine code against time (PNG)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t, band, fine = np.loadtxt(path, unpack=True)
+    fig, ax = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
+    ax[0].step(t, band, where="post", lw=0.8)
+    ax[0].set_ylabel("band")
+    ax[1].step(t, fine, where="post", lw=0.6)
+    ax[1].set_ylabel("fine code")
+    ax[1].set_xlabel("time after reset (us)")
+    for a in ax:
+        a.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+
+
+def main():
+    header = os.path.abspath(blocks.env("SIGNOFF_HEADER"))
+    netlist = os.path.abspath(blocks.env("SIGNOFF_NETLIST"))
+    folder, corner = blocks.env("SIGNOFF_DIR"), blocks.env("SIGNOFF_CORNER")
+    vdd = float(blocks.env("SIGNOFF_VDD"))
+    os.makedirs(folder, exist_ok=True)
+
+    trained = training.train(os.path.join(folder, "training"), header, netlist, corner)
+    codes, runs = trained.codes, trained.runs
+    fig = trained.codes["training"]
+    code = codes["ctle_code"]
+    with open(os.path.join(folder, "codes.json"), "w") as f:
+        json.dump(codes, f, indent=1)
+
+    # sampler sensitivity, front-end offset at the trained code, the ring's pushing
+    with ThreadPoolExecutor(max_workers=training.WORKERS) as pool:
+        sens = pool.submit(sensitivity_mv, os.path.join(folder, "sensitivity"), header,
+                           netlist, vdd)
+        frontend = pool.submit(frontend_sigma_mv, os.path.join(folder, "frontend_offset"),
+                               header, netlist, code)
+        push = pool.submit(pushing_hz_per_mv, os.path.join(folder, "pushing"), header, netlist,
+                           runs["fit_band"], runs["spacing_code"])
+        sensitivity, (fe_sigma, fe), pushing = sens.result(), frontend.result(), push.result()
+
+    # the model at the trained code
+    eyes, pulse = training.model_eye(runs, trained.limiters, code)
+    limiter = frontend_dc.limiter_for(code, trained.limiters)
+    bits = linkmodel.lane_bits()
+    eye = measure.pattern_eye_from_pulse(pulse, exports.SAMPLES_PER_UI, bits, limiter=limiter)
+    sampler_sigma = mismatch.mean_sigma(runs["offset_mv"])[1]
+    vb = budget.voltage_budget(eye, sampler_sigma, fe_sigma, sensitivity_mv=sensitivity)
+    g = lsb_ui(runs["fit_codes"], runs["fit_hz"])
+    latency_s = fig["loop_latency_cycles_max"] * T_CK
+    tb = budget.timing_budget(eye.width, phase_error_ps(runs["spacing_ps"]),
+                              fig["tracking_swing_ui"], latency_s, g, pushing)
+    stat = statistical.statistical_eye(pulse, exports.SAMPLES_PER_UI, bits, limiter=limiter)
+    tub = statistical.bathtub(stat)
+    stat_height, _ = statistical.eye_opening(stat)
+    statistical.plot_bathtub(tub, os.path.join(folder, "bathtub.png"))
+    plot_trace(trained.trace, os.path.join(folder, "training_trace.png"))
+    loop = jtol.Loop(lsb_ui=g, latency=tb.latency_updates)
+    tol = jtol.jtol_uipp(JTOL_HZ, tb.tracking_ui, bits, loop)
+
+    for name in training.FIGURES:
+        print(f"{name} = {fig[name]}")
+    print(f"dco_fine = {codes['dco_fine']}")
+    print(f"dco_fit_band = {runs['fit_band']}")
+    print(f"dco_lsb_ui = {g:.5f}")
+    print(f"eye_height_mv = {eyes['height_mv']:.2f}")
+    print(f"eye_width_ui = {eyes['width_ui']:.4f}")
+    print(f"pd_eye_height_mv = {eyes['pd_height_mv']:.2f}")
+    print(f"pd_eye_width_ui = {eyes['pd_width_ui']:.4f}")
+    print(f"sampler_offset_sigma_mv = {sampler_sigma:.3f}")
+    print(f"sampler_offset_nominal_mv = {runs['offset_nominal_mv']:.3f}")
+    print(f"frontend_offset_sigma_mv = {fe_sigma:.3f}")
+    print(f"frontend_offset_nominal_mv = {fe.nominal_mv:.3f}")
+    print(f"sampler_sensitivity_mv = {sensitivity:.3f}")
+    print(f"pushing_pct_per_mv = {100 * pushing / dco_measure.F_TARGET:.4f}")
+    print("\n".join(budget.lines(vb, "vbudget")))
+    print("\n".join(budget.lines(tb, "tbudget")))
+    print(f"stat_eye_height_mv = {1e3 * stat_height:.2f}")
+    print(f"bathtub_width_ui = {tub.width_ui:.4f}")
+    print(f"jtol_2mhz_uipp = {tol.uipp:.3f}")
+    print(f"jtol_capped = {int(tol.capped)}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.0f}")
+    if fig["train_failures"]:
+        fail(f"{fig['train_failures']} checks of the training failed (see "
+             f"{folder}/training/harness.log)")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (training.TrainingError, blocks.NgspiceError, blocks.UnsetVariable,
+            sampler_mc.BenchError, frontend_offset.BenchError, mismatch.MismatchError,
+            measure.MeasurementError, budget.BudgetError, OSError, ValueError) as err:
+        fail(str(err))

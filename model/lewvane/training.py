@@ -1,0 +1,203 @@
+"""The lane's training at one corner: the block runs, the model's export, and the logic's own
+training on it in the harness (tb/logic_harness.cpp, --train).
+
+The block runs (exports.block_runs, and the front end's DC sweep for its large-signal limit)
+go two ngspice runs side by side; the harness is built beside them. The harness runs fcal and
+the CTLE search through the registers at 0, +100 and -100 ppm of data rate and prints
+
+    lock_us                 the worst of the three, reset to lock (us)
+    lock_us_nominal, lock_us_plus_100_ppm, lock_us_minus_100_ppm
+    train_failures          failed checks of the three runs
+    band, fine_start        fcal's codes (nominal run)
+    ctle_code               the CTLE search's code (nominal run)
+    fine_locked             the loop's integrator at lock, in LSB (nominal run)
+    tracking_swing_ui       the sampling phase's swing over 2 us after training (UIpp)
+    loop_latency_cycles_max ck0 cycles from a sampled period to the fine code it moves
+
+and then 'harness end'. The lane starts its loop from fine_locked rounded to a whole code (its
+integrator's start is a whole code). The model's eye at the trained code is the pattern eye
+over the lane's PRBS7 bits on the limited model (linkmodel.eyes with the front end's limiter).
+
+    python3 model/lewvane/training.py --out DIR
+
+trains at the environment's corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER) and
+writes DIR/codes.json.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from typing import NamedTuple
+
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from lewvane import blocks, channel, exports, frontend_dc, linkmodel  # noqa: E402
+
+WORKERS = 2                      # ngspice runs side by side
+HARNESS_TIMEOUT_S = 600
+FIGURES = {"lock_us": float, "lock_us_nominal": float, "lock_us_plus_100_ppm": float,
+           "lock_us_minus_100_ppm": float, "train_failures": int, "band": int,
+           "fine_start": int, "ctle_code": int, "fine_locked": float,
+           "tracking_swing_ui": float, "loop_latency_cycles_max": int}
+
+
+class TrainingError(RuntimeError):
+    """The harness failed, or its output lacks or garbles a figure."""
+
+
+class Trained(NamedTuple):
+    codes: dict                  # the lane's codes and the training's figures (JSON)
+    runs: dict                   # the block runs' results (exports.block_runs)
+    limiters: dict               # {resistor code: frontend_dc.Limiter}
+    export: str                  # the export file the harness trained on
+    trace: str                   # the nominal training's band and fine code per update
+
+
+def harness_figures(text):
+    """The training's figures from the harness's output: {name: value}. Raises TrainingError
+    when the end line is missing or a figure is missing, repeated or not a number of its kind."""
+    if not re.search(r"^harness end$", text, re.M):
+        raise TrainingError("the harness did not reach its end")
+    out = {}
+    for name, kind in FIGURES.items():
+        found = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise TrainingError(f"{name} printed {len(found)} times, not once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise TrainingError(f"{name} = {found[0]!r} is not a number") from None
+        if not math.isfinite(value) or (kind is int and value != int(value)):
+            raise TrainingError(f"{name} = {found[0]!r} is not a finite {kind.__name__}")
+        out[name] = kind(value)
+    return out
+
+
+def build_harness(folder):
+    """Builds the harness in folder (make harness); returns its path."""
+    build = subprocess.run(["make", "-s", "-C", blocks.ROOT, "harness", f"HARNESS_DIR={folder}"],
+                           capture_output=True, text=True)
+    harness = os.path.join(folder, "logic_harness")
+    if build.returncode != 0 or not os.path.exists(harness):
+        raise TrainingError("harness build failed:\n" + build.stdout + build.stderr)
+    return harness
+
+
+def run_harness(harness, export, trace, log):
+    """The harness's training on an export; writes its output to log and returns its figures."""
+    try:
+        run = subprocess.run([harness, "--train", export, "--trace", trace],
+                             capture_output=True, text=True, timeout=HARNESS_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise TrainingError(f"the harness's training ran past {HARNESS_TIMEOUT_S} s") from None
+    with open(log, "w") as f:
+        f.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise TrainingError(f"harness exit code {run.returncode} (see {log}):\n"
+                            + run.stderr[-2000:])
+    return harness_figures(run.stdout)
+
+
+def fine_start(fine_locked):
+    """The whole fine code the lane's integrator starts from; raises outside 0..255."""
+    code = int(math.floor(fine_locked + 0.5))
+    if not 0 <= code < exports.N_FINE:
+        raise TrainingError(f"locked fine code {fine_locked} outside 0..{exports.N_FINE - 1}")
+    return code
+
+
+def model_eye(runs, limiters, code, bits=None):
+    """The model's eyes at one CTLE code on the limited model (linkmodel.eyes) and its pulse
+    response at the sampler inputs (V, 1/32 UI grid)."""
+    freqs, resp = exports.front_end(runs)
+    _, pulse = linkmodel.pulse_response(freqs, resp[code], channel.sdd21)
+    bits = linkmodel.lane_bits() if bits is None else bits
+    return linkmodel.eyes(pulse, bits, limiter=frontend_dc.limiter_for(code, limiters)), pulse
+
+
+def codes_from(figures, eyes, runs, corner):
+    """The lane's codes dict from the harness's figures and the model's eyes at the trained
+    code."""
+    code = figures["ctle_code"]
+    return {
+        "corner": corner,
+        "ctle_code": code,
+        "ctle_bits": dict(zip(blocks.CTLE_PINS, blocks.code_bits(code, 5))),
+        "dco_band": figures["band"],
+        "dco_fine": fine_start(figures["fine_locked"]),
+        "eye_height_mv": eyes["height_mv"],
+        "eye_width_ui": eyes["width_ui"],
+        "pd_eye_height_mv": eyes["pd_height_mv"],
+        "pd_eye_width_ui": eyes["pd_width_ui"],
+        "edge_eye_height_mv": eyes["edge_height_mv"],
+        "bits_in_eye": linkmodel.N_LANE_BITS,
+        "training": figures,
+        "dco_fit_band": runs["fit_band"],
+        "dco_fit_codes": runs["fit_codes"],
+        "dco_fit_hz": runs["fit_hz"],
+        "dco_freq_by_band_mid_fine_hz": {str(b): f for b, f in enumerate(runs["band_hz"])},
+        "phase_spacing_ps": runs["spacing_ps"],
+        "sampler_offset_mv": runs["offset_mv"],
+    }
+
+
+def train(folder, header, netlist, corner):
+    """Block runs, export, harness build and training at one corner, all under folder."""
+    os.makedirs(folder, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=1) as side:
+        harness = side.submit(build_harness, os.path.join(folder, "harness"))
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            dc = pool.submit(frontend_dc.sweep, os.path.join(folder, "frontend_dc"), header,
+                             netlist)
+            runs = exports.block_runs(folder, header, netlist, pool)
+            limiters = frontend_dc.limiters(dc.result())
+        harness = harness.result()
+    runs["corner"] = corner
+    with open(os.path.join(folder, "runs.json"), "w") as f:
+        json.dump(runs, f)
+
+    export = os.path.join(folder, "export.txt")
+    exports.write(export, exports.export_from_runs(runs, corner), notes=[
+        f"Written by the lane's training at {corner} (model/lewvane/training.py) from its "
+        "block runs."] + exports.notes(runs))
+    trace = os.path.join(folder, "trace.txt")
+    figures = run_harness(harness, export, trace, os.path.join(folder, "harness.log"))
+    eyes, _ = model_eye(runs, limiters, figures["ctle_code"])
+    return Trained(codes_from(figures, eyes, runs, corner), runs, limiters, export, trace)
+
+
+def run(folder, header, netlist, corner):
+    """The lane's codes at one corner (train(...).codes). Raises TrainingError when a check of
+    the training failed, as the codes then cannot be trusted."""
+    codes = train(folder, header, netlist, corner).codes
+    if codes["training"]["train_failures"]:
+        raise TrainingError(f"{codes['training']['train_failures']} checks of the training "
+                            f"failed (see {folder}/harness.log)")
+    return codes
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the logic's training on the model at the "
+                                             "environment's corner")
+    ap.add_argument("--out", required=True, help="folder for the runs and codes.json")
+    args = ap.parse_args(argv)
+    try:
+        codes = run(args.out, blocks.env("SIGNOFF_HEADER"), blocks.env("SIGNOFF_NETLIST"),
+                    os.environ.get("SIGNOFF_CORNER", ""))
+    except (TrainingError, blocks.NgspiceError, blocks.UnsetVariable, ValueError) as err:
+        sys.exit(f"training: {err}")
+    with open(os.path.join(args.out, "codes.json"), "w") as f:
+        json.dump(codes, f, indent=1)
+    print(f"training at {codes['corner']}: band {codes['dco_band']} fine {codes['dco_fine']}, "
+          f"CTLE code {codes['ctle_code']}, lock {codes['training']['lock_us']:.1f} us",
+          file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
