@@ -174,3 +174,16 @@ def test_band_picker_garbled_table_raises():
     t[3] = float("nan")
     with pytest.raises(ValueError):
         exports.pick_band(t)
+
+
+def test_band_estimate_and_run_window():
+    from lewvane import blocks
+    # 1/f linear in the band: 2 GHz at band 0, 1 GHz at band 31, 1/f = 0.75 ns halfway
+    assert exports.band_estimate(2e9, 1e9, 0) == pytest.approx(2e9)
+    assert exports.band_estimate(2e9, 1e9, 31) == pytest.approx(1e9)
+    assert exports.band_estimate(2e9, 1e9, 15.5) == pytest.approx(1 / 0.75e-9)
+    assert exports.band_estimate(1e9, 2e9, 31) == pytest.approx(2e9)
+    # start-up, two periods at 80 % of 1.6 GHz and 0.1 ns; never past the whole window
+    assert blocks.dco_tstop(1.6e9) == pytest.approx(blocks.DCO_SKIP + 1.5625e-9 + 0.1e-9)
+    assert blocks.dco_tstop(0.5e9) == blocks.DCO_TSTOP
+    assert blocks.dco_tstop() == blocks.DCO_TSTOP

@@ -287,11 +287,21 @@ def _value(log, name):
     return float(m[-1])
 
 
-def dco_freq(folder, header, netlist, band, fine, root=ROOT):
-    """Frequency of lw_dco (Hz) at band and fine codes, from one short transient."""
+def dco_tstop(freq_hint=None):
+    """A run window that holds the start-up and two periods at 80 % of the expected frequency
+    (Hz), or DCO_TSTOP without one."""
+    if freq_hint is None:
+        return DCO_TSTOP
+    return min(DCO_TSTOP, round(DCO_SKIP + 2.0 / (0.8 * freq_hint) + 0.1e-9, 12))
+
+
+def dco_freq(folder, header, netlist, band, fine, root=ROOT, freq_hint=None):
+    """Frequency of lw_dco (Hz) at band and fine codes, from one short transient; freq_hint, the
+    frequency expected, shortens the run (dco_tstop)."""
     name = f"dco_b{band:02d}_f{fine:03d}"
-    log = run_ngspice(folder, name, dco_deck(header, netlist, band, fine, root))
-    require_end(_value(log, "tend"), DCO_TSTOP, f"DCO transient at band {band} fine {fine}")
+    tstop = dco_tstop(freq_hint)
+    log = run_ngspice(folder, name, dco_deck(header, netlist, band, fine, root, tstop))
+    require_end(_value(log, "tend"), tstop, f"DCO transient at band {band} fine {fine}")
     t_first, t_last = _value(log, "tfirst"), _value(log, "tlast")
     if not t_last > t_first:
         raise NgspiceError(f"DCO at band {band} fine {fine}: no whole period counted")

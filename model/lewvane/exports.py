@@ -274,27 +274,42 @@ def fit_codes_near(f_lo, f_hi, code_lo, code_hi, target=F_TARGET):
     return [centre + (k - N_FIT // 2) * FIT_STEP for k in range(N_FIT)]
 
 
+def band_estimate(f_first, f_last, band, top=N_BANDS - 1):
+    """The frequency expected at a band from the two end bands': the band capacitance is linear
+    in the code, so 1/f is linear in the band."""
+    return 1.0 / (1.0 / f_first + (1.0 / f_last - 1.0 / f_first) * band / top)
+
+
 def block_runs(folder, header, netlist, pool):
     """The block runs the export needs at one corner: the front end's AC response over the 32
     codes, the DCO at mid fine in every band, five fine codes near 1.6 GHz at the nearer band
     (the centre one also timing the sixteen phases), and the sixteen seeded samplers' offsets
-    (the sampler_mc bench's bisection). pool: the executor that runs them (its workers are the
-    ngspice runs at once)."""
+    (the sampler_mc bench's bisection). The DCO runs after the two end bands stop two periods
+    past the start-up at 80 % of the frequency expected. pool: the executor that runs them (its
+    workers are the ngspice runs at once)."""
     dco_dir = os.path.join(folder, "dco")
     offsets = pool.submit(sampler_mc.measure_offsets, os.path.join(folder, "sampler_offsets"),
                           os.path.abspath(header), os.path.abspath(netlist),
                           blocks.header_vdd(header), OFFSET_SEEDS, OFFSET_FLOOR)
     ctle = pool.submit(blocks.ctle_ac, os.path.join(folder, "ctle_ac"), header, netlist)
-    bands = list(pool.map(
-        lambda b: blocks.dco_freq(dco_dir, header, netlist, b, FINE_MID), range(N_BANDS)))
+    top = N_BANDS - 1
+    outer = list(pool.map(lambda b: blocks.dco_freq(dco_dir, header, netlist, b, FINE_MID),
+                          (0, top)))
+    inner = list(pool.map(
+        lambda b: blocks.dco_freq(dco_dir, header, netlist, b, FINE_MID,
+                                  freq_hint=band_estimate(outer[0], outer[1], b)),
+        range(1, top)))
+    bands = [outer[0]] + inner + [outer[1]]
     band = pick_band(dict(enumerate(bands)))
-    ends = list(pool.map(lambda c: blocks.dco_freq(dco_dir, header, netlist, band, c),
-                         (64, 192)))
+    near = bands[band]
+    ends = list(pool.map(
+        lambda c: blocks.dco_freq(dco_dir, header, netlist, band, c, freq_hint=near), (64, 192)))
     codes = fit_codes_near(ends[0], ends[1], 64, 192)
     centre = codes[N_FIT // 2]
     fit = list(pool.map(
         lambda c: (blocks.dco_phases(dco_dir, header, netlist, band, c) if c == centre
-                   else (blocks.dco_freq(dco_dir, header, netlist, band, c), None)), codes))
+                   else (blocks.dco_freq(dco_dir, header, netlist, band, c, freq_hint=near),
+                         None)), codes))
     freqs, resp = ctle.result()
     offset_mv, nominal_mv, check_mv, resolution_mv = offsets.result()
     return {"band_hz": bands, "fit_band": band, "fit_codes": codes,
