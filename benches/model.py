@@ -39,8 +39,9 @@ def fail(msg):
 
 
 def sensitivity_deck(header, netlist, vids):
-    """Two lw_sampler copies behind kit clock inverters and 300 ohm source legs: a decision of
-    PRE_DECISION the other way, then the one judged (copy a at +vids[0], copy b at -vids[1]);
+    """Two lw_sampler copies behind kit clock inverters and 300 ohm source legs, each output
+    loaded by a kit input (blocks.INV_CIN): a decision of PRE_DECISION the other way, then the
+    one judged (copy a at +vids[0], copy b at -vids[1]);
     prints, for each, its SR latch output that should be high, RESOLVE_WINDOW after the
     clock's 50 % edge, as `late<k> = <v>`."""
     lines = ["lewvane model: sampler sensitivity within its resolution window",
@@ -57,8 +58,8 @@ def sensitivity_deck(header, netlist, vids):
                       f"Cw{leg}{k} in{leg}{k} 0 {{cwire*cscale}}"]
         lines += [f"Xck{k} 0 vdd cki ck{k} INVx2_ASAP7_75t_L",
                   f"Xs{k} inp{k} inn{k} ck{k} q{k} qb{k} vdd 0 lw_sampler",
-                  f"Xlq{k} 0 vdd 0 q{k} qn{k} DFFHQNx1_ASAP7_75t_L",
-                  f"Xlqb{k} 0 vdd 0 qb{k} qbn{k} DFFHQNx1_ASAP7_75t_L"]
+                  f"Cq{k} q{k} 0 {{{blocks.INV_CIN * 1e15:g}f*cscale}}",
+                  f"Cqb{k} qb{k} 0 {{{blocks.INV_CIN * 1e15:g}f*cscale}}"]
     lines += [".options method=gear", ".control", "tran 1p 1n 0 1p",
               "let last = length(time) - 1", "let tend = time[last]", 'echo "tend = $&tend"',
               "let vh = v(vdd)[0]/2"]
@@ -96,7 +97,9 @@ def resolved(log, vdd):
 def sensitivity_mv(folder, header, netlist, vdd):
     """The least input (mV, differential) that lw_sampler decides right within RESOLVE_WINDOW,
     right after a decision of PRE_DECISION the other way, the worse of both signs: bisection
-    as the sampler_mc bench's, one run a step."""
+    as the sampler_mc bench's, one run a step. The voltage budget takes the larger of this and
+    the sampler row's 20 mV, which also stands for the noise and memory that a nominal
+    transient does not show."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(blocks.spiceinit())
@@ -196,7 +199,8 @@ def main():
     bits = linkmodel.lane_bits()
     eye = measure.pattern_eye_from_pulse(pulse, exports.SAMPLES_PER_UI, bits, limiter=limiter)
     sampler_sigma = mismatch.mean_sigma(runs["offset_mv"])[1]
-    vb = budget.voltage_budget(eye, sampler_sigma, fe_sigma, sensitivity_mv=sensitivity)
+    vb = budget.voltage_budget(eye, sampler_sigma, fe_sigma,
+                               sensitivity_mv=max(sensitivity, budget.SENSITIVITY_MV))
     g = lsb_ui(runs["fit_codes"], runs["fit_hz"])
     latency_s = fig["loop_latency_cycles_max"] * T_CK
     tb = budget.timing_budget(eye.width, phase_error_ps(runs["spacing_ps"]),
