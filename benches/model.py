@@ -150,6 +150,12 @@ def lsb_ui(fit_codes, fit_hz):
     return 8 * slope * budget.UPDATE_S
 
 
+def cpu_s():
+    """CPU seconds of this process and its finished children so far."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in usage)
+
+
 def plot_trace(path, png):
     """The nominal training's band and fine code against time (PNG)."""
     import matplotlib
@@ -180,6 +186,7 @@ def main():
     codes, runs = trained.codes, trained.runs
     fig = trained.codes["training"]
     code = codes["ctle_code"]
+    cpu_training = cpu_s()
     with open(os.path.join(folder, "codes.json"), "w") as f:
         json.dump(codes, f, indent=1)
 
@@ -192,6 +199,7 @@ def main():
         push = pool.submit(pushing_hz_per_mv, os.path.join(folder, "pushing"), header, netlist,
                            runs["fit_band"], runs["spacing_code"])
         sensitivity, (fe_sigma, fe), pushing = sens.result(), frontend.result(), push.result()
+    cpu_runs = cpu_s() - cpu_training
 
     # the model at the trained code
     eyes, pulse = training.model_eye(runs, trained.limiters, code)
@@ -234,8 +242,9 @@ def main():
     print(f"bathtub_width_ui = {tub.width_ui:.4f}")
     print(f"jtol_2mhz_uipp = {tol.uipp:.3f}")
     print(f"jtol_capped = {int(tol.capped)}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.0f}")
+    print(f"cpu_s_training = {cpu_training:.0f}")
+    print(f"cpu_s_budget_runs = {cpu_runs:.0f}")
+    print(f"cpu_s = {cpu_s():.0f}")
     if fig["train_failures"]:
         fail(f"{fig['train_failures']} checks of the training failed (see "
              f"{folder}/training/harness.log)")
