@@ -4,7 +4,6 @@ import importlib.util
 import os
 import re
 
-import numpy as np
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
