@@ -354,10 +354,11 @@ def notes(runs):
         "and the front end's AC run per CTLE code (transistors) through linkmodel.pulse_response.",
         f"Sampler offsets: lw_sampler with delvtrand at 10 mV/sqrt(nfin), seeds "
         f"{OFFSET_SEEDS[0]}..{OFFSET_SEEDS[-1]} on phases 0..15,",
-        f"bisection to {runs['offset_resolution_mv']:.3f} mV (benches/sampler_mc.py), the "
-        f"nominal copy at {runs['offset_nominal_mv']:.3f} mV; phase spacing: the nominal ring",
-        f"(no mismatch) at band {runs['fit_band']} fine {runs['spacing_code']},",
-        "converter outputs ck0..ck15, scaled to 1.6 GHz (transistors, schematic)."]
+        f"bisection to {runs['offset_resolution_mv']:.3f} mV (benches/sampler_mc.py), the nominal "
+        f"copy at {runs['offset_nominal_mv']:.3f} mV.",
+        f"Phase spacing: the nominal ring (no mismatch) at band {runs['fit_band']} fine "
+        f"{runs['spacing_code']}, converter outputs ck0..ck15,",
+        "scaled to 1.6 GHz (transistors, schematic)."]
 
 
 def main(argv=None):
