@@ -3,6 +3,7 @@ DCO rule, refusal of a garbled export, the logic bench's reading of the harness'
 training mode as the lane's training reads it."""
 import importlib.util
 import os
+import re
 import shutil
 import subprocess
 
@@ -104,3 +105,17 @@ def test_training_mode_on_the_committed_export(harness):
     rows = np.loadtxt(trace)
     assert rows.shape[1] == 3 and rows.shape[0] > 1000
     assert rows[-1, 1] == got["band"] and abs(rows[-1, 2] - got["fine_locked"]) <= 4
+
+
+def test_training_mode_reports_no_lock_when_the_ring_cannot_reach(harness, tmp_path):
+    """A ring at 0.6 of the committed export's frequencies: fcal ends with its error flag and
+    the training prints the never-locked time, not the time at which it gave up."""
+    text = open(os.path.join(ROOT, "tests", "cases", "logic_tt.txt")).read()
+    slow = re.sub(r"^(dco_(?:band|fine) \d+) (\S+)$",
+                  lambda m: f"{m.group(1)} {0.6 * float(m.group(2)):.6e}", text, flags=re.M)
+    export = tmp_path / "slow.txt"
+    export.write_text(slow)
+    got = training.run_harness(harness, str(export), str(tmp_path / "trace.txt"),
+                               str(tmp_path / "train.log"))
+    assert got["train_failures"] > 0
+    assert got["lock_us"] == got["lock_us_nominal"] == 1000

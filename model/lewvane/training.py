@@ -52,7 +52,9 @@ class TrainingError(RuntimeError):
 
 
 class Trained(NamedTuple):
-    codes: dict                  # the lane's codes and the training's figures (JSON)
+    figures: dict                # the harness's training figures
+    codes: dict                  # the lane's codes and the training's figures (JSON); None
+                                 # when a check of the training failed
     runs: dict                   # the block runs' results (exports.block_runs)
     limiters: dict               # {resistor code: frontend_dc.Limiter}
     export: str                  # the export file the harness trained on
@@ -169,17 +171,18 @@ def train(folder, header, netlist, corner):
     trace = os.path.join(folder, "trace.txt")
     figures = run_harness(harness, export, trace, os.path.join(folder, "harness.log"))
     eyes, _ = model_eye(runs, limiters, figures["ctle_code"])
-    return Trained(codes_from(figures, eyes, runs, corner), runs, limiters, export, trace)
+    codes = None if figures["train_failures"] else codes_from(figures, eyes, runs, corner)
+    return Trained(figures, codes, runs, limiters, export, trace)
 
 
 def run(folder, header, netlist, corner):
     """The lane's codes at one corner (train(...).codes). Raises TrainingError when a check of
     the training failed, as the codes then cannot be trusted."""
-    codes = train(folder, header, netlist, corner).codes
-    if codes["training"]["train_failures"]:
-        raise TrainingError(f"{codes['training']['train_failures']} checks of the training "
+    trained = train(folder, header, netlist, corner)
+    if trained.codes is None:
+        raise TrainingError(f"{trained.figures['train_failures']} checks of the training "
                             f"failed (see {folder}/harness.log)")
-    return codes
+    return trained.codes
 
 
 def main(argv=None):
