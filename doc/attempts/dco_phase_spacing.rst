@@ -1,0 +1,87 @@
+Phase spacing of the sampling clocks: attempts
+==============================================
+
+Row ``dco_phase_spacing`` (locked): the ``dco`` bench's ``phase_error_ps``, the greatest distance
+of the sixteen sampling-clock phases at the sampler clock pins from the ideal 39.06 ps spacing at
+1.6 GHz, at most 5 ps. The bench takes the worst of seeds 1..8, each with ``delvtrand``
+(10 mV over the square root of the fin count) on every device of the eight ring cells, the fine
+DAC and the sixteen ``lw_ck2cmos`` converters (design review S2 and L9). Every phase is measured
+after phase 0, so the error of phase 0's own edge enters all fifteen others. The first clock path
+(two-high 48-fin headers over a two-high 624-fin diode, converter input inverters of 2-fin PMOS
+over 1-fin NMOS with 1-fin keepers) read 6.34 ps at tt and 5.98 ps at ss, seed 3 at both, in the
+CI run of 2026-12-20, before the fine DAC steered its bits' current.
+
+Two parts set the spacing. The headers run in weak inversion, so a threshold offset between two
+cells is a large current offset, and the cells' delays differ by it. The converters' input
+inverters and keepers are the smallest devices of the path, and their offsets move their own
+edge against the others.
+
+Every attempt must keep the range: ``fine_spare_pct`` at least 5 at tt, and ``header_vds_v`` and
+``f_band31_fine255_mhz`` at ss 85 C with cscale 1.15 (design review A1). All figures are
+schematic.
+
+1. Four-high 96-fin headers in ``lw_dco_cell`` over a four-high 1248-fin diode in
+   ``lw_fine_dac``, converters as in the first clock path, the fine DAC before its bits steered
+   their current to a dump diode. This was run on a branch that was not taken into the design
+   (commit 0aae24b). Its ``dco`` bench runs on that branch: ``phase_error_ps`` 6.2 at tt and 6.0
+   at ss, seed 2 at both; ``fine_spare_pct`` 45.9 at tt and 47.1 at ss; ``pushing_pct_per_mv``
+   0.023 at tt and 0.050 at ss; at ss ``f_band31_fine255_mhz`` 2018 and ``header_vds_v``
+   0.188. With mismatch on the ring and the DAC alone, seed 3 gave 2.9 ps (4.4 ps with the
+   two-high headers); with mismatch on the converters alone, 3.1 ps. The headers alone cannot
+   reach the limit while the converters take about as large a share.
+
+2. The headers and diode of attempt 1 on the steering fine DAC, with its dump diode made the same
+   four-high stack (96 fins). In ``lw_ck2cmos`` the input inverters are four times wider (8-fin
+   PMOS over 4-fin NMOS, the same 2:1 ratio, so the switching point stays at the ring's
+   crossing), the keepers four times (4 fins) and the taper twice (4 then 8 fins). The wider
+   inputs slowed the ring by 4.4 % at band 19, fine 102 (phase run of the bench's deck with
+   nominal devices: 1529 against 1600 MHz), so the fixed load on each cell output comes down from
+   9.5 to 8.7 fF, which gave 1604 MHz at the same code.
+
+   Before the bench, the bench's phase deck was run at tt, band 19, fine 102, with the bench's
+   seeds but mismatch on one part only (the others' draws kept, so each seed's offsets are those
+   of the whole run):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - clock path
+        - converters alone, worst seed
+        - ring and DAC alone, worst seed
+        - whole path, worst seed
+      * - first clock path
+        - 4.60 ps (seed 1)
+        - 4.52 ps (seed 3)
+        - 6.34 ps (seed 3, the ``dco`` bench)
+      * - this attempt
+        - 1.50 ps (seed 1)
+        - 4.05 ps (seed 8, fixed load 9.5 fF)
+        - 4.26 ps (seed 8)
+
+   Command: ``signoff sim signoff/lewvane.toml dco --corner tt --out build/a1_tt`` (run a1_tt).
+   Figures: ``phase_error_ps`` 4.32, seed 8 (seeds 1 to 8: 3.30, 3.08, 3.68, 2.83, 2.83, 1.43,
+   2.63, 4.32; nominal devices 0.58); band 18, ``fine_code`` 142.4, ``fine_spare_pct`` 43.99;
+   ``pushing_pct_per_mv`` 0.0148; ``f_band31_fine255_mhz`` 2222 and ``header_vds_v`` 0.249 at
+   tt; fine LSB 0.65 to 0.69 MHz, largest band step 2.26 %.
+
+   Command at ss: ``signoff sim signoff/lewvane.toml dco --corner ss --out build/a1_ss``
+   (run a1_ss). Figures: band 23, ``fine_code`` 131.5, ``fine_spare_pct`` 48.25;
+   ``f_band31_fine255_mhz`` 2011 and ``header_vds_v`` 0.188, against the 1608 MHz and 0.1 V
+   that the range needs. The bench then stopped in its phase runs: the operating point of seed 3
+   failed under KLU (gmin and source stepping failed, then "Timestep too small" at the initial
+   time point), so the run printed neither ``phase_error_ps`` nor ``pushing_pct_per_mv``. The
+   phase runs that finished read 0.9 ps with nominal devices and 3.0, 2.6, 2.6 and 2.5 ps in
+   seeds 1, 2, 4 and 5. The same deck with ``.options sparse`` in place of KLU (the kit's
+   advice for an operating point that fails under KLU, build/explore/ss_sparse, not the bench)
+   reached its operating point and read 4.04, 0.84, 3.01 and 3.34 ps in seeds 3, 6, 7 and 8.
+   The worst of the eight seeds at ss is therefore 4.04 ps (seed 3), from two kinds of run.
+
+   Conclusion: met at tt (4.32 ps, seed 8) with the range kept at tt and ss. This clock path is
+   not yet in the netlists: no lane has run on it (its ring runs at other codes and its
+   converters drive the sampler clocks harder), and the bench's phase deck must first reach its
+   operating point in every seed at ss. The worst seed is 0.7 ps under the limit at tt, and the
+   ring's own share (4.05 ps with the ring and DAC alone) is now the larger part.
+
+The netlists in the design are still those of the first clock path, with the steering fine DAC.
+On them the ``dco`` bench reads 8.03 ps at tt, 7.51 ps at ss and 7.23 ps at ff (seed 5 at all
+three; phase runs at 2 ps steps), so the row stays pending.
