@@ -290,5 +290,8 @@ Review of the changed plan (A1-A5)
      - major
      - A fine-DAC slip that shrinks the range; the model's DCO table is 32 bands at mid fine and
        a five-code fit.
-     - Not built yet: the fine-DAC fault (``signoff/pending``). The ``model`` bench runs the
-       32-band table and the five-code fit (``model/lewvane/exports.py``) and prints its CPU.
+     - Faults ``fine_dac_bits`` (every bit stack above the LSB at one fin) on
+       ``dco_fine_spare`` and ``fine_dac_bits_training`` on ``training_lock``: at tt the dco
+       bench's fine spare reads -55.7 % with the patch (schematic). The ``model`` bench runs
+       the 32-band table and the five-code fit (``model/lewvane/exports.py``) and prints its
+       CPU, 957-1250 s a corner, over the plan's 8 minutes (``signoff/pending``, model_cpu).
