@@ -43,14 +43,21 @@ $(HARNESS): $(LOGIC_RTL) tb/logic_harness.cpp tb/lane_model.cpp tb/lane_model.h
 		$(abspath tb/logic_harness.cpp) $(abspath tb/lane_model.cpp) \
 		> $(HARNESS_DIR)/build.log 2>&1 || { tail -40 $(HARNESS_DIR)/build.log; exit 1; }
 
-# Plots for the docs: the channel's loss (model), and the eye and loop phase of the newest typical
-# lane run (transistors; lane.py writes them into its run folder).
+# Plots for the docs: the channel's loss (model); the eye of the newest typical and slow lane runs
+# and the typical loop phase (transistors; lane.py writes them into its run folder); the bathtub
+# and training trace of the newest typical model bench run (model on transistor block runs).
 plots:
 	$(PYTHON) model/lewvane/channel.py
-	@d=$$(ls -td build/signoff/*/spec/lane/tt 2>/dev/null | head -1); \
-	if [ -z "$$d" ]; then echo "no typical lane run under build/signoff: run make lane first"; exit 1; fi; \
-	cp "$$d/lane_eye.png" doc/plots/lane_eye_tt.png && cp "$$d/lane_phase.png" doc/plots/lane_phase_tt.png && \
-	echo "plots from $$d"
+	@for c in tt ss; do \
+	  d=$$(ls -td build/signoff/*/spec/lane/$$c 2>/dev/null | head -1); \
+	  if [ -z "$$d" ] || [ ! -f "$$d/lane_eye.png" ]; then echo "no $$c lane run with plots under build/signoff"; exit 1; fi; \
+	  cp "$$d/lane_eye.png" doc/plots/lane_eye_$$c.png && echo "lane plots from $$d"; \
+	done; \
+	d=$$(ls -td build/signoff/*/spec/lane/tt | head -1); cp "$$d/lane_phase.png" doc/plots/lane_phase_tt.png; \
+	m=$$(ls -td build/signoff/*/spec/model/tt 2>/dev/null | head -1); \
+	if [ -z "$$m" ]; then echo "no typical model bench run under build/signoff"; exit 1; fi; \
+	cp "$$m/bathtub.png" doc/plots/bathtub_tt.png && cp "$$m/training_trace.png" doc/plots/training_trace_tt.png && \
+	echo "model plots from $$m"
 
 clean:
 	rm -rf build
