@@ -155,9 +155,10 @@ block runs and copies of the lane decks.
        1 mV step slipped the loop.
      - major
      - Every cell's current comes from a two-high header that copies the fine DAC's diode.
-     - ``dco`` bench, ``pushing_pct_per_mv`` (a row of the project's own, 0.05 at most): 0.038
-       at tt and ff, 0.066 at ss; pending with three attempts ("Supply pushing of the clock
-       ring: attempts").
+     - ``dco`` bench, ``pushing_pct_per_mv`` (a row of the project's own, 0.05 at most): 0.037
+       at tt, 0.068 at ss and 0.038 at ff with the steering fine DAC; pending with three attempts
+       ("Supply pushing of the clock ring: attempts"). The four-high headers of the second
+       phase-spacing attempt read 0.015 at tt; they are not yet in the netlists.
    * - L2
      - The detector's TSPC flops had about 4 ps of hold margin at ff, seven flops shared one
        foot under PRBS7's runs, and r8..r15 were dynamic.
@@ -175,8 +176,9 @@ block runs and copies of the lane decks.
        drift taken out; the latency from a word's first sample to the fine code it moves is
        measured in the lane.
      - ``lane`` prints ``phase_pkpk_ui``, ``phase_drift_ui``, ``latency_ns`` and
-       ``latency_max_ns`` (README, Results); ``tests/test_measure.py``. The model's timing
-       budget takes them as inputs (``model/lewvane/budget.py``); no bench prints it yet.
+       ``latency_max_ns`` (README, Results); ``tests/test_measure.py``. The ``model`` bench's
+       timing budget takes the harness's measured tracking swing and latency (7 ck0 cycles);
+       the lane's latency stays over 3.75 ns (``signoff/pending``, lane_latency).
    * - L4
      - The model's CTLE AC run loaded the buffer with sixteen precharging samplers, about half
        the lane's load.
@@ -219,7 +221,9 @@ block runs and copies of the lane decks.
      - Phase spacing from converter offset was estimated, one device at a time.
      - note
      - Fixed-seed mismatch on ring, DAC and all sixteen converters in the ``dco`` bench.
-     - ``dco`` bench, worst of seeds 1..8 (6.34 ps at tt, 5.98 ps at ss: pending).
+     - ``dco`` bench, worst of seeds 1..8: 8.03 ps at tt, 7.51 ps at ss, 7.23 ps at ff with the
+       steering fine DAC (pending); two attempts in "Phase spacing of the sampling clocks:
+       attempts", the second 4.32 ps at tt on a clock path not yet in the netlists.
    * - L10
      - The model is linear, but the front end limits near +-385 mV: at code 20 the model read 35 %
        over the transistors.
@@ -227,8 +231,9 @@ block runs and copies of the lane decks.
      - A DC transfer sweep of the front end at the corner, fitted per resistor code to a limiter
        applied after the linear pulse response; the model's eyes are read on the limited model.
      - ``model/lewvane/frontend_dc.py`` and ``tests/test_frontend_dc.py``; the lane's
-       ``model_eye_*`` rows compare the limited model with the transistors. The ``model`` bench
-       with a transistor front-end run at a high-gain code: not built yet.
+       ``model_eye_*`` rows compare the limited model with the transistors at the trained code.
+       The comparison at a high-gain code is not built (``signoff/pending``,
+       model_frontend_check).
    * - L11
      - The peak-distortion eye cut the pulse at 8 UI before and 56 UI after its peak.
      - minor
@@ -266,11 +271,14 @@ Review of the changed plan (A1-A5)
      - Nothing bounds the frequency error between the model's DCO and the lane's; 6.2 LSB slips
        the loop.
      - major
-     - An acquisition Ki register (plan 1/2 LSB for the gear's 16 updates) in ``lw_loopfilter``;
-       the training deck's DCO carries the lane's loads. In the transistor lane 1/2 LSB wound the
-       integrator up and the typical lane slipped (Design failures, Lane integration), so the
-       lane runs its gear at the tracking Ki. Open: the lane's settled fine code lies about
-       2.1 LSB (tt) and 1.8 LSB (ss) from training's, against the 1 LSB the review asks.
+     - An acquisition Ki register in ``lw_loopfilter``; the training deck's DCO carries the
+       lane's loads. The plan's 1/2 LSB for 16 updates wound the integrator up in the lane while
+       the ring still drifted from its start, and missed the 4 LSB pull-in cases in 17 of 80
+       seeded harness runs; the reset values are now a gear of 32 updates at 1/4 LSB (none of 80
+       missed), and the lane runs them (Design failures, Loop logic and co-simulation).
+       The lane's settled fine code against training's, CI run of 2026-12-21: 152.7 against 153
+       at tt, 128.8 against 128 at ss, 109.4 against 108 at ff (1.4 LSB, over the 1 LSB asked:
+       ``signoff/pending``, lane_fine_settled).
      - ``tests/test_rtl.py``; the ``logic`` bench's case with the model's DCO 4 LSB off; the
        ``lane`` prints ``fine_settled`` against ``fine_trained`` (``fine_error_lsb``).
    * - A3
@@ -292,6 +300,8 @@ Review of the changed plan (A1-A5)
        a five-code fit.
      - Faults ``fine_dac_bits`` (every bit stack above the LSB at one fin) on
        ``dco_fine_spare`` and ``fine_dac_bits_training`` on ``training_lock``: at tt the dco
-       bench's fine spare reads -55.7 % with the patch (schematic). The ``model`` bench runs
+       bench's fine spare reads -55.7 % with the patch, and the model bench's training
+       ``lock_us`` 1000 (never locked, 24 failed checks), both at tt (schematic block runs,
+       ``signoff sim`` in a patched copy). The ``model`` bench runs
        the 32-band table and the five-code fit (``model/lewvane/exports.py``) and prints its
        CPU, 957-1250 s a corner, over the plan's 8 minutes (``signoff/pending``, model_cpu).

@@ -16,7 +16,14 @@ transistors through OSDI. Every attempt is the lane bench's own deck (transistor
    11ba80e, three lanes and the block benches side by side on 8 cores); 2.06 at tt in a dev run
    of the lane with the earlier ring.
 
-Best figure: 1.81 CPU s a bit (ss). Device evaluation is most of the cost, about 4.4 Newton
+Later runs of the same deck, with the fine DAC steering each bit's current (about 26 more
+transistors) and the loop released at 6 ns: 1.86 CPU s a bit at tt, 1.69 at ss and 2.20 at ff
+(lane runs at the codes of the CI run of 2026-12-20, ``build/signoff/lane_v2``, three lanes side
+by side with other runs on 8 cores, 2026-12-21). The figure moves by about 10 % with the
+machine's load between runs. In the clean-clone CI run of 2026-12-21 (commit 433fe35, the same
+deck at the codes of the logic's training): 1.58 at tt, 1.44 at ss and 1.94 at ff.
+
+Best figure: 1.44 CPU s a bit (ss, CI run of 2026-12-21), which meets the 1.5; tt and ff miss it. Device evaluation is most of the cost, about 4.4 Newton
 iterations a time point; the step now sits at the samplers' numerical limit, so the next lever is
 the device count (the fine DAC's sixteen-high unit stacks alone are 150 devices) or fewer
 evaluations a point.

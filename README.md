@@ -35,48 +35,66 @@ recorded attempts at unmet figures in `doc/attempts/`.
 areas and estimated wire loads (pre-layout, predictive ASAP7 models); "model" means the project's
 Python link model; "RTL" the logic in Verilator or Icarus. Nothing here is extracted from a
 layout. A short transient proves no low error rate: the bit counts are printed beside the errors.
-Unless a row says otherwise, the run is the clean-clone `.ci/run` of 2026-12-20 (commit 11ba80e,
-`signoff run signoff/lewvane.toml`), called "the CI run" below.
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 (commit 433fe35,
+`signoff run signoff/lewvane.toml`, an empty HOME, 8 cores), called "the CI run", unless a row
+names another run.
 
-Lane figures come from `signoff sim` runs of the lane bench as committed, at the codes that the CI
-run's training found at each corner (`benches/lane.py --codes`, `build/signoff/lane_rel30`,
-2026-12-20); the ff run had not reached its end when this was written (0 errors in its first
-632 compared bits, to 109 ns; eye 223 mVppd x 0.92 UI over them).
+Each lane and each model bench run starts with the same training: block runs of the corner's
+front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the clock ring (32
+bands at mid fine and a five-code fit at the chosen band, the sixteen phases) and sixteen seeded
+samplers make the model's export, and the logic (`lw_digital`, verilated) runs fcal and the CTLE
+search on it through its registers at 0 and +-100 ppm. The lane then starts the transistor deck
+from the trained codes and the locked fine code.
 
 | lane figure | tt | ss | ff | from |
 |---|---|---|---|---|
-| PRBS7 bit errors / bits compared | 0 / 1016 | 0 / 1016 | not run to its end / not run to its end | transistors |
-| inner eye at the sampler inputs over the compared bits (mVppd x UI) | 738 x 0.812 | 738 x 0.797 | not run to its end x not run to its end | transistors |
-| model's pattern eye, same code and bits (mVppd x UI); error (%) | 773 x 0.906; 4.8, 11.5 | 792 x 0.906; 7.3, 13.7 | not run to its end x not run to its end; not run to its end, not run to its end | model against transistors |
-| lane supply energy over the compared bits (pJ/bit) | 0.345 | 0.310 | not run to its end | transistors |
-| mean differential at the sampler inputs (mV) | 3.11 | 3.30 | not run to its end | transistors |
-| recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.169; +0.080 | 0.537; -0.021 | not run to its end; not run to its end | transistors (RTL loop) |
-| loop latency, first sample to fine code, median / greatest (ns) | 4.45 / 4.46 | 4.47 / 4.49 | not run to its end / not run to its end | transistors (RTL loop) |
-| training's fine code; the lane's settled fine code (LSB) | 102; 99.9 | 127; 125.2 | not run to its end; not run to its end | model (training) and transistors |
-| CTLE code, DCO band (training) | 5, 19 | 4, 24 | 27, 15 | transistor block runs + model |
+| PRBS7 bit errors / bits compared | 0 / 1016 | 0 / 1016 | 0 / 1016 | transistors |
+| inner eye at the sampler inputs over the compared bits (mVppd x UI) | 731 x 0.875 | 765 x 0.875 | 601 x 0.797 | transistors |
+| eye about 0 V where the data samplers take their input (mVppd); sampler aperture (ps) | 700; 7.7 | 709; 10.1 | 566; 6.0 | transistors |
+| model's pattern eye at the trained code (mVppd x UI); error against the lane (%) | 756 x 0.906; 3.4, 3.6 | 784 x 0.875; 2.5, 0.0 | 633 x 0.844; 5.4, 5.9 | model against transistors |
+| lane supply energy over the compared bits (pJ/bit) | 0.347 | 0.312 | 0.383 | transistors |
+| recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.126; -0.022 | 0.124; -0.033 | 0.134; -0.143 | transistors (RTL loop) |
+| loop latency, first sample to fine code, median / greatest (ns) | 4.46 / 4.47 | 4.47 / 4.49 | 4.45 / 4.47 | transistors (RTL loop) |
+| training's fine code; the lane's settled fine code (LSB) | 153; 152.7 | 128; 128.8 | 108; 109.4 | model (training) and transistors |
+| CTLE code, DCO band (training by the logic on the model) | 12, 18 | 12, 24 | 12, 15 | RTL on the model of transistor block runs |
 | samplers' regeneration time constant; largest step (ps) | 2.65; 3.71 | 4.77; 4.00 | 2.16; 3.02 | transistors |
-| lane CPU (s); CPU s a simulated bit | 3843; 2.15 | 3401; 1.91 | not run to its end; not run to its end |  |
+| lane deck CPU (s); CPU s a simulated bit | 2737; 1.58 | 2495; 1.44 | 3358; 1.94 |  |
 
-| block figure | tt | ss | ff | from | run |
-|---|---|---|---|---|---|
-| CTLE boost at 6.4 GHz over DC, codes 0..31 (dB) | | -1.99 to 29.1 (0 C), -1.86 to 27.7 (85 C) | | transistors | CI run, `ctle` |
-| sampler resolve, 20 mV, worst over input common mode (ps) | | 38.9 (0 C), 41.4 (85 C) | | transistors | CI run, `sampler` |
-| sampler offset sigma, 64 seeds (mV) | | 3.06 | | transistors, seeded | CI run, `sampler_mc` |
-| front-end offset sigma at the sampler bus, code 26 / code 0, 32 seeds (mV) | 11.8 / 22.4 | 9.1 / 16.5 | | transistors, seeded | `signoff sim ... frontend_offset` (design runs) |
-| DCO band and 1.6 GHz fine code, fine spare (%) | 19, 102, 39.8 | 24, 127, 49.7 | 15, 108, 42.4 | transistors | CI run, `dco` (at ff the bench stops in its phase runs) |
-| DCO fine LSB (MHz), largest band step (%) | 0.64-0.68, 2.38 | 0.50-0.55, 2.63 | | transistors | CI run, `dco` |
-| DCO supply pushing (% of f a mV) | 0.034 | 0.066 | | transistors | CI run, `dco` |
-| DCO phase error, worst of 8 seeds (ps) | 6.68 | 5.98 | | transistors, seeded | CI run, `dco` |
-| retimer and detector: wrong bits / checked, hold and setup margin (ps) | 0 / 360, 29.9, 121.7 | 0 / 360, 43.3, 92.2 | 0 / 744, 21.0, 147.0 | transistors, seeded at ff | CI run, `tdet` |
-| logic bench: failed checks / cases; lock time (us) | 0 / 11; 40.1 at 0 and +-100 ppm | | | RTL on the model's typical export | CI run, `logic` |
-| reset test: unknown / checked output bits | 0 / 34 | | | RTL, Icarus | CI run, `reset` |
-| sinusoidal jitter tolerance at 2 MHz, stated 1.12 ps rms random jitter (UIpp) | 3.47 | 3.47 | | model estimate | `model/lewvane/jtol.py` on the first lane's figures (design run) |
+| model bench figure | tt | ss | ff | from |
+|---|---|---|---|---|
+| training: reset to lock, worst of 0 and +-100 ppm (us); failed checks | 40.07; 0 | 40.07; 0 | 40.07; 0 | RTL on the model |
+| trained band, fcal's fine, locked fine, CTLE code | 18, 151, 153.19, 12 | 24, 126, 127.94, 12 | 15, 107, 108.19, 12 | RTL on the model |
+| model eye at the trained code, limited model (mVppd x UI) | 756 x 0.906 | 784 x 0.875 | 633 x 0.844 | model |
+| statistical eye height (mV); bathtub width at 1e-12 (UI) | 742; 0.719 | 770; 0.680 | 615; 0.641 | model |
+| sampler offset sigma, 16 seeds; front-end offset sigma at the trained code, 8 seeds (mV) | 3.50; 17.1 | 3.45; 13.2 | 3.48; 17.6 | transistors, seeded |
+| voltage budget margin (mV); timing budget margin (ps) | 292; 34.0 | 309; 33.0 | 208; 28.4 | model |
+| DCO supply pushing at the trained code (% of f a mV) | 0.0386 | 0.0683 | 0.0384 | transistors |
+| sinusoidal jitter tolerance at 2 MHz (UIpp) | 3.41 | 1.73 | 3.69 | model estimate |
+| model bench CPU (s) | 841 | 944 | 919 |  |
 
-Plots: `doc/plots/channel_loss.png` (model and ladder netlist); `doc/plots/lane_eye_tt.png`, the
-eye at the sampler inputs over the compared bits, and `doc/plots/lane_phase_tt.png`, the
-recovered clock's phase against the data from release on (transistors, the typical lane run at
-the CI run's codes above). The lane bench writes both into its run folder; `make plots` copies
-the newest typical ones to `doc/plots/`.
+| block figure | tt | ss | ff | from |
+|---|---|---|---|---|
+| DCO band and 1.6 GHz fine code; fine spare (%) | 18, 153.3; 39.7 | 24, 127.5; 49.8 | 15, 108.0; 42.2 | transistors |
+| phase error at the sampler clock pins, worst of 8 seeds (ps) | 8.03 | 7.51 | 7.23 | transistors, seeded |
+| supply pushing (% of f a mV) | 0.0374 | 0.0683 | 0.0384 | transistors |
+| retimer and detector: wrong / checked bits; hold, setup margin (ps) | 0 / 360; 29.9, 121.7 | 0 / 360; 43.3, 92.2 | 0 / 744; 21.0, 147.0 | transistors |
+
+| block figure, one corner or none | figure | from | run |
+|---|---|---|---|
+| CTLE boost at 6.4 GHz over DC, codes 0..31 (dB), ss | -1.99 to 29.1 at 0 C, -1.86 to 27.7 at 85 C | transistors | CI run, `ctle` |
+| sampler resolve at 20 mV, worst over input common mode (ps), ss | 38.9 at 0 C, 41.4 at 85 C | transistors | CI run, `sampler` |
+| sampler offset sigma, 64 seeds (mV), ss | 3.06 | transistors, seeded | CI run, `sampler_mc` |
+| logic bench: failed checks / checks, cases; lock (us) | 0 / 84, 11; 40.07 at 0 and +-100 ppm | RTL on the model's typical export | CI run, `logic` |
+| reset test: unknown / checked output bits | 0 / 34 | RTL, Icarus | CI run, `reset` |
+| front-end offset sigma at the sampler bus, code 26 / code 0, 32 seeds (mV) | 11.8 / 22.4 at tt, 9.1 / 16.5 at ss | transistors, seeded | `signoff sim ... frontend_offset` (design runs of 2026-12-20; no row runs this bench in CI) |
+
+Plots: `doc/plots/channel_loss.png` (model and ladder netlist); `doc/plots/lane_eye_tt.png` and
+`doc/plots/lane_eye_ss.png`, the eye at the sampler inputs over the compared bits, and
+`doc/plots/lane_phase_tt.png`, the recovered clock's phase against the data from release on
+(transistors); `doc/plots/bathtub_tt.png`, the statistical bathtub at the trained code (model),
+and `doc/plots/training_trace_tt.png`, the band and fine code through the nominal training
+(RTL on the model). All but the channel's are from the CI run; `make plots` copies the newest
+ones from `build/signoff`.
 
 ## Setting up and running
 
@@ -96,21 +114,29 @@ signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
 
 ## CPU time
 
-The lane is one transistor transient of 130.4 ns (6 ns before the loop's release, 32 loop
-updates of acquisition, 127 compared words and a little more) with about 1,800 transistors
-(BSIM-CMG through OSDI), after a first-cut training of block runs (the front end's AC run and DC
-sweep beside 10-11 rounds of two DCO transients) and a one-sampler run that sets the largest
-step. Device evaluation is most of the cost, at about 4.4 Newton iterations a time point. The
-largest step is 1.4 times the samplers' fastest regeneration time constant at the corner (3.7 ps
-at tt, 4 ps at ss, 3.0 ps at ff): longer trapezoidal steps made the time step collapse ("The lane
-at the fast corner: attempts"). The lane's CPU a simulated bit is in the results above; it
-misses the 1.5 CPU s a bit aimed at ("The lane's CPU time: attempts").
+The lane is one transistor transient of 135.4 ns (6 ns before the loop's release, 36 loop
+updates of acquisition, 127 compared words and a little more) with about 1,830 transistors
+(BSIM-CMG through OSDI). Before it the lane runs the training (block runs and the logic's
+training on the model, as the model bench does), a one-sampler run that sets the largest step
+and a ten-run bisection of the sampler's aperture. Device evaluation is most of the transient's
+cost, at about 4.4 Newton iterations a time point. The largest step is 1.4 times the samplers'
+fastest regeneration time constant at the corner: longer trapezoidal steps made the time step
+collapse ("The lane at the fast corner: attempts"). The lane's CPU a simulated bit (results
+above) meets the 1.5 CPU s a bit aimed at only at ss (1.44); tt (1.58) and ff (1.94) miss it
+("The lane's CPU time: attempts").
 
-CI runs the three corners' lanes at once beside the block benches, and takes as long as its
-slowest lane. The clean-clone run of commit 11ba80e with an empty HOME took 4083 s (68 minutes)
-on 8 cores, with design runs on the machine for part of it, and ended SIGNOFF FAIL: the typical
-lane slipped through its comparison (191 errors in 1016 bits), the fast lane found no operating
-point, and the dco bench stopped at ff in its phase runs. The lane bench has changed since
-(operating-point fallbacks, the loop released at 30 ns and its acquisition Ki, Design failures);
-those changes were checked by the lane runs in the table above, not by a second clean-clone run.
-On a 2-core machine the three lanes would not finish inside CI's 120 minutes.
+| CPU in the CI run (s) | tt | ss | ff |
+|---|---|---|---|
+| lane transient (the deck alone) | 2737 | 2495 | 3358 |
+| lane's training: the model bench's training CPU, as the lane does not print its own | 784 | 883 | 858 |
+| model bench (training, budget runs and model) | 841 | 944 | 919 |
+| dco bench | 745 | 716 | 783 |
+| tdet bench | 154 | 153 | 333 |
+
+CI runs every bench's corners side by side, then the faults, each of which reruns its bench at
+every corner. The clean-clone run of commit 433fe35 with an empty HOME took 5485 s (91
+minutes) of wall on 8 cores and 23,330 CPU s (user), and ended SIGNOFF OPEN (exit 0): the
+spec stage 4364 s, the lanes being its longest benches, and the four faults 1076 s, the two on
+the fine DAC rerunning the dco and model benches at every corner. Two lane runs of another clock
+path shared the machine for its last hour. This is over the 60 minutes and the 17,000 CPU s
+aimed at; on a 2-core machine CI would not finish inside its 120 minutes.
