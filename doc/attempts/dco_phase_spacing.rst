@@ -76,10 +76,17 @@ schematic.
    reached its operating point and read 4.04, 0.84, 3.01 and 3.34 ps in seeds 3, 6, 7 and 8.
    The worst of the eight seeds at ss is therefore 4.04 ps (seed 3), from two kinds of run.
 
-   Conclusion: met at tt (4.32 ps, seed 8) with the range kept at tt and ss. This clock path is
-   not yet in the netlists: no lane has run on it (its ring runs at other codes and its
-   converters drive the sampler clocks harder), and the bench's phase deck must first reach its
-   operating point in every seed at ss. The worst seed is 0.7 ps under the limit at tt, and the
+   Lane runs on this clock path with the rest of the design as in the CI run of 2026-12-21
+   (``signoff sim`` of the lane bench at tt and ss, build/signoff/lane_phase, schematic, the
+   lane's own training): tt band 18, fine 143, CTLE code 12, 0 errors in 1016 bits, eye
+   731 mVppd x 0.875 UI, eye at the data samplers 706 mV, phase 0.110 UIpp, settled fine 141.8,
+   0.366 pJ/bit, 1.75 CPU s a bit; ss band 23, fine 132, 0 errors in 1016 bits, eye 765 x 0.875,
+   716 mV, 0.097 UIpp, settled fine 133.4, 0.324 pJ/bit, 1.50 CPU s a bit.
+
+   Conclusion: met at tt (4.32 ps, seed 8) with the range kept at tt and ss, and the lane carries
+   PRBS7 on it at tt and ss. This clock path is not yet in the netlists: the ff lane has not
+   run on it, and the bench's phase deck must first reach its operating point in every seed at
+   ss. The worst seed is 0.7 ps under the limit at tt, and the
    ring's own share (4.05 ps with the ring and DAC alone) is now the larger part.
 
 The netlists in the design are still those of the first clock path, with the steering fine DAC.
