@@ -83,10 +83,18 @@ schematic.
    0.366 pJ/bit, 1.75 CPU s a bit; ss band 23, fine 132, 0 errors in 1016 bits, eye 765 x 0.875,
    716 mV, 0.097 UIpp, settled fine 133.4, 0.324 pJ/bit, 1.50 CPU s a bit.
 
-   Conclusion: met at tt (4.32 ps, seed 8) with the range kept at tt and ss, and the lane carries
-   PRBS7 on it at tt and ss. This clock path is not yet in the netlists: the ff lane has not
-   run on it, and the bench's phase deck must first reach its operating point in every seed at
-   ss. The worst seed is 0.7 ps under the limit at tt, and the
+   The same clock path with the bench as in the CI run of 2026-12-21 (phase runs at 2 ps steps)
+   and one change to the bench, a phase run whose operating point fails under KLU run again with
+   the sparse solver (``signoff sim signoff/lewvane.toml dco --corner tt,ff`` and ``--corner ss``,
+   schematic): ``phase_error_ps`` 4.21 at tt, 3.98 at ss and 5.31 at ff; ``fine_spare_pct`` 44.0,
+   48.3 and 41.0; ``pushing_pct_per_mv`` 0.0148 at tt and ff and 0.0477 at ss, under the 0.05
+   of the supply-pushing row at every corner; ``f_band31_fine255_mhz`` 2011 and
+   ``header_vds_v`` 0.188 at ss.
+
+   Conclusion: met at tt and ss, 0.31 ps over at ff, with the range kept at every corner and
+   the supply pushing met; the lane carries PRBS7 on it at tt and ss. This clock path and the
+   bench's sparse fallback are not yet in the netlists and the bench: the ff lane has not run on
+   them, and no clean-clone CI has. The worst seed is 0.7 ps under the limit at tt, and the
    ring's own share (4.05 ps with the ring and DAC alone) is now the larger part.
 
 The netlists in the design are still those of the first clock path, with the steering fine DAC.
