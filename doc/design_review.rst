@@ -158,7 +158,8 @@ block runs and copies of the lane decks.
      - ``dco`` bench, ``pushing_pct_per_mv`` (a row of the project's own, 0.05 at most): 0.037
        at tt, 0.068 at ss and 0.038 at ff with the steering fine DAC; pending with three attempts
        ("Supply pushing of the clock ring: attempts"). The four-high headers of the second
-       phase-spacing attempt read 0.015 at tt; they are not yet in the netlists.
+       phase-spacing attempt read 0.015 at tt and ff and 0.048 at ss; they are not yet in the
+       netlists.
    * - L2
      - The detector's TSPC flops had about 4 ps of hold margin at ff, seven flops shared one
        foot under PRBS7's runs, and r8..r15 were dynamic.
@@ -223,7 +224,8 @@ block runs and copies of the lane decks.
      - Fixed-seed mismatch on ring, DAC and all sixteen converters in the ``dco`` bench.
      - ``dco`` bench, worst of seeds 1..8: 8.03 ps at tt, 7.51 ps at ss, 7.23 ps at ff with the
        steering fine DAC (pending); two attempts in "Phase spacing of the sampling clocks:
-       attempts", the second 4.32 ps at tt on a clock path not yet in the netlists.
+       attempts", the second 4.21, 3.98 and 5.31 ps at tt, ss and ff on a clock path not yet
+       in the netlists.
    * - L10
      - The model is linear, but the front end limits near +-385 mV: at code 20 the model read 35 %
        over the transistors.
