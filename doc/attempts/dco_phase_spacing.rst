@@ -92,9 +92,11 @@ schematic.
    ``header_vds_v`` 0.188 at ss.
 
    Conclusion: met at tt and ss, 0.31 ps over at ff, with the range kept at every corner and
-   the supply pushing met; the lane carries PRBS7 on it at tt and ss. This clock path and the
-   bench's sparse fallback are not yet in the netlists and the bench: the ff lane has not run on
-   them, and no clean-clone CI has. The worst seed is 0.7 ps under the limit at tt, and the
+   the supply pushing met; the lane carries PRBS7 on it at tt and ss. At ff the lane on it
+   (training band 16, fine 105, CTLE code 12) stopped at 10.9 ns with "Timestep too small"
+   (build/signoff/lane_phase_ff, schematic), where the lane on the present netlists runs to its
+   end. This clock path and the bench's sparse fallback are therefore not in the netlists and
+   the bench; the ff collapse comes first. The worst seed is 0.7 ps under the limit at tt, and the
    ring's own share (4.05 ps with the ring and DAC alone) is now the larger part.
 
 The netlists in the design are still those of the first clock path, with the steering fine DAC.
