@@ -26,9 +26,9 @@ constexpr double kJitter = 1e-12;            // s rms, white, on every sample (i
 constexpr double kNoiseFailing = 0.5;        // rms on the samples of a code made to fail, in
                                              // units of its pulse's peak
 constexpr int kLatency = 3;                  // ck0 edges from a period's start to lw_tdet's word
-constexpr int kLoopLatency = 3;
+constexpr int kLoopLatency = 3;              // updates from a sample to the fine code (plan)
 constexpr double kNotLockedUs = 1000;        // lock time printed for a training with a failed
-                                             // check: no lock inside the 1 ms watched              // updates from a sample to the fine code (plan)
+                                             // check: no lock inside the 1 ms watched
 
 enum Reg { CTRL = 0, GAIN_P, GAIN_I, GEAR, CODES, FINE_START, FCAL_WINDOW, FCAL_TIMEOUT, RELOCK,
            STATUS, FINE_READ, INTEG_READ, ERRORS, CTLE_PASS, FCAL_COUNT, ID };
