@@ -208,7 +208,7 @@ def main():
     cpu_runs = cpu_s() - cpu_training
 
     # the model at the trained code
-    eyes, pulse = training.model_eye(runs, trained.limiters, code)
+    eyes, pulse = trained.eyes, trained.pulse
     limiter = frontend_dc.limiter_for(code, trained.limiters)
     bits = linkmodel.lane_bits()
     eye = measure.pattern_eye_from_pulse(pulse, exports.SAMPLES_PER_UI, bits, limiter=limiter)

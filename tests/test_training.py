@@ -121,11 +121,11 @@ def test_phase_spacing_bad_input_fails(rises, period):
 def test_run_refuses_codes_of_a_failed_training(monkeypatch):
     failed = training.harness_figures(KNOWN.replace("train_failures = 0", "train_failures = 3"))
     monkeypatch.setattr(training, "train",
-                        lambda *args: training.Trained(failed, None, {}, {}, "e.txt", "t.txt"))
+                        lambda *args: training.Trained(failed, None, {}, {}, {}, None, "e.txt", "t.txt"))
     with pytest.raises(training.TrainingError, match="3 checks"):
         training.run("folder", "h.sp", "n.sp", "tt")
     figures = training.harness_figures(KNOWN)
     codes = {"training": figures, "ctle_code": 12}
     monkeypatch.setattr(training, "train",
-                        lambda *args: training.Trained(figures, codes, {}, {}, "e.txt", "t.txt"))
+                        lambda *args: training.Trained(figures, codes, {}, {}, {}, None, "e.txt", "t.txt"))
     assert training.run("folder", "h.sp", "n.sp", "tt")["ctle_code"] == 12

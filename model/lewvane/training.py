@@ -57,6 +57,8 @@ class Trained(NamedTuple):
                                  # when a check of the training failed
     runs: dict                   # the block runs' results (exports.block_runs)
     limiters: dict               # {resistor code: frontend_dc.Limiter}
+    eyes: dict                   # the model's eyes at the trained CTLE code (model_eye)
+    pulse: object                # the pulse response at the sampler inputs at that code (V)
     export: str                  # the export file the harness trained on
     trace: str                   # the nominal training's band and fine code per update
 
@@ -170,9 +172,9 @@ def train(folder, header, netlist, corner):
         "block runs."] + exports.notes(runs))
     trace = os.path.join(folder, "trace.txt")
     figures = run_harness(harness, export, trace, os.path.join(folder, "harness.log"))
-    eyes, _ = model_eye(runs, limiters, figures["ctle_code"])
+    eyes, pulse = model_eye(runs, limiters, figures["ctle_code"])
     codes = None if figures["train_failures"] else codes_from(figures, eyes, runs, corner)
-    return Trained(figures, codes, runs, limiters, export, trace)
+    return Trained(figures, codes, runs, limiters, eyes, pulse, export, trace)
 
 
 def run(folder, header, netlist, corner):
