@@ -85,22 +85,31 @@ def level_bits(code, n):
     return [(code >> k) & 1 for k in range(n)]
 
 
+def one_sampler_deck(title, header, netlist, sources, control):
+    """A deck of one lw_sampler clocked through a kit inverter (rising near 110 ps), its inputs
+    sp and sn (set by the source lines given) behind 300 ohm, then the .control lines given."""
+    return "\n".join([
+        f"* lw_sampler {title}", f".include {header}", f".include {netlist}",
+        "Vdd vdd 0 {vdd}",
+        "Vcki cki 0 pwl(0 {vdd} 100p {vdd} 120p 0)",
+        "Xcki 0 vdd cki ck INVx2_ASAP7_75t_L"] + list(sources) + [
+        "Rip sp inp {300*rscale}", "Rin sn inn {300*rscale}",
+        "Xs inp inn ck q qb vdd 0 lw_sampler",
+        ".options klu method=trap rshunt=1e9", ".control"] + list(control) + [
+        ".endc", ".end", ""])
+
+
 def sampler_tau(folder, header, netlist, vdd):
     """The samplers' fastest regeneration time constant (s) at the corner: one lw_sampler
     deciding 10 uV at each common mode of SAMPLER_VCM, clocked through a kit inverter, its
     inputs behind 300 ohm; the least of the three."""
     taus = []
     for k, vcm in enumerate(SAMPLER_VCM):
-        deck = "\n".join([
-            "* lw_sampler regeneration", f".include {header}", f".include {netlist}",
-            "Vdd vdd 0 {vdd}",
-            "Vcki cki 0 pwl(0 {vdd} 100p {vdd} 120p 0)",
-            "Xcki 0 vdd cki ck INVx2_ASAP7_75t_L",
-            f"Vip sp 0 {vcm + 5e-6:.6f}", f"Vin sn 0 {vcm - 5e-6:.6f}",
-            "Rip sp inp {300*rscale}", "Rin sn inn {300*rscale}",
-            "Xs inp inn ck q qb vdd 0 lw_sampler",
-            ".options klu method=trap rshunt=1e9", ".control", "tran 0.02p 250p 0 0.02p",
-            "let dd = v(xs.outp) - v(xs.outn)", f"wrdata regen{k}.txt dd", ".endc", ".end", ""])
+        deck = one_sampler_deck(
+            "regeneration", header, netlist,
+            [f"Vip sp 0 {vcm + 5e-6:.6f}", f"Vin sn 0 {vcm - 5e-6:.6f}"],
+            ["tran 0.02p 250p 0 0.02p", "let dd = v(xs.outp) - v(xs.outn)",
+             f"wrdata regen{k}.txt dd"])
         blocks.run_ngspice(folder, f"regen{k}", deck)
         t, dd = blocks.read_table(os.path.join(folder, f"regen{k}.txt"), 2)
         blocks.require_end(t[-1], 250e-12, "the sampler's regeneration run")
@@ -119,19 +128,13 @@ def sampler_aperture(folder, header, netlist, vdd):
         k = len(runs)
         lo, hi = SAMPLER_VCM[1] - APERTURE_STEP / 4, SAMPLER_VCM[1] + APERTURE_STEP / 4
         t0, t1 = t_step - 2.5e-12, t_step + 2.5e-12
-        deck = "\n".join([
-            "* lw_sampler aperture", f".include {header}", f".include {netlist}",
-            "Vdd vdd 0 {vdd}",
-            "Vcki cki 0 pwl(0 {vdd} 100p {vdd} 120p 0)",
-            "Xcki 0 vdd cki ck INVx2_ASAP7_75t_L",
-            f"Vip sp 0 pwl(0 {lo:.6f} {t0:.6g} {lo:.6f} {t1:.6g} {hi:.6f})",
-            f"Vin sn 0 pwl(0 {hi:.6f} {t0:.6g} {hi:.6f} {t1:.6g} {lo:.6f})",
-            "Rip sp inp {300*rscale}", "Rin sn inn {300*rscale}",
-            "Xs inp inn ck q qb vdd 0 lw_sampler",
-            ".options klu method=trap rshunt=1e9", ".control", "tran 0.05p 250p 0 0.05p",
-            "meas tran tck when v(ck)={vdd/2} rise=1",
-            "let dd = v(xs.outp) - v(xs.outn)", "let tend = time[length(time) - 1]",
-            "let ddend = dd[length(dd) - 1]", "print tend", "print ddend", ".endc", ".end", ""])
+        deck = one_sampler_deck(
+            "aperture", header, netlist,
+            [f"Vip sp 0 pwl(0 {lo:.6f} {t0:.6g} {lo:.6f} {t1:.6g} {hi:.6f})",
+             f"Vin sn 0 pwl(0 {hi:.6f} {t0:.6g} {hi:.6f} {t1:.6g} {lo:.6f})"],
+            ["tran 0.05p 250p 0 0.05p", "meas tran tck when v(ck)={vdd/2} rise=1",
+             "let dd = v(xs.outp) - v(xs.outn)", "let tend = time[length(time) - 1]",
+             "let ddend = dd[length(dd) - 1]", "print tend", "print ddend"])
         log = blocks.run_ngspice(folder, f"aperture{k}", deck)
         blocks.require_end(blocks._value(log, "tend"), 250e-12, "the sampler's aperture run")
         decision = blocks._value(log, "ddend")
