@@ -298,14 +298,19 @@ def dco_tstop(freq_hint=None):
 def dco_freq(folder, header, netlist, band, fine, root=ROOT, freq_hint=None):
     """Frequency of lw_dco (Hz) at band and fine codes, from one short transient; freq_hint, the
     frequency expected, shortens the run (dco_tstop)."""
-    name = f"dco_b{band:02d}_f{fine:03d}"
-    tstop = dco_tstop(freq_hint)
-    log = run_ngspice(folder, name, dco_deck(header, netlist, band, fine, root, tstop))
+    _, freq = _dco_run(folder, f"dco_b{band:02d}_f{fine:03d}", header, netlist, band, fine, root,
+                       dco_tstop(freq_hint))
+    return freq
+
+
+def _dco_run(folder, name, header, netlist, band, fine, root, tstop, probes=()):
+    """One run of dco_deck: its log and the ring's frequency (Hz)."""
+    log = run_ngspice(folder, name, dco_deck(header, netlist, band, fine, root, tstop, probes))
     require_end(_value(log, "tend"), tstop, f"DCO transient at band {band} fine {fine}")
     t_first, t_last = _value(log, "tfirst"), _value(log, "tlast")
     if not t_last > t_first:
         raise NgspiceError(f"DCO at band {band} fine {fine}: no whole period counted")
-    return DCO_PERIODS / (t_last - t_first)
+    return log, DCO_PERIODS / (t_last - t_first)
 
 
 def phase_spacing_ps(rises, period, target_hz=1.6e9):
@@ -333,11 +338,7 @@ def dco_phases(folder, header, netlist, band, fine, root=ROOT):
               "meas tran c0 when v(ck0)=$&vth rise=1 td=$&tfirst",
               "meas tran c16 when v(ck0)=$&vth rise=2 td=$&tfirst"]
     probes += [f"meas tran c{p} when v(ck{p})=$&vth rise=1 td=$&c0" for p in range(1, N_PHASES)]
-    log = run_ngspice(folder, name, dco_deck(header, netlist, band, fine, root, probes=probes))
-    require_end(_value(log, "tend"), DCO_TSTOP, f"DCO transient at band {band} fine {fine}")
-    t_first, t_last = _value(log, "tfirst"), _value(log, "tlast")
-    if not t_last > t_first:
-        raise NgspiceError(f"DCO at band {band} fine {fine}: no whole period counted")
+    log, freq = _dco_run(folder, name, header, netlist, band, fine, root, DCO_TSTOP, probes)
     rises = [_value(log, f"c{p}") for p in range(N_PHASES)]
     period = _value(log, "c16") - rises[0]
-    return DCO_PERIODS / (t_last - t_first), phase_spacing_ps(rises, period)
+    return freq, phase_spacing_ps(rises, period)
