@@ -25,7 +25,9 @@ runs side by side, and prints:
                        seed and the nominal ring's figure
   cpu_s                CPU seconds of the bench's ngspice runs
 
-Exits non-zero when a run fails or a figure cannot be measured.
+Where 1.6 GHz lies outside the fine codes of the band kept, no loop could lock there: the bench
+prints the band, fine and range figures and stops without the pushing and phase runs, so those
+rows read as not measured. Exits non-zero when a run fails or a figure cannot be measured.
 """
 
 import os
@@ -167,8 +169,15 @@ def main():
     print(f"f_band31_fine255_mhz = {f_top / 1e6:.2f}")
     print(f"header_vds_v = {vdd - max(vr):.4f}")
 
-    # supply pushing and the phases at the nearest whole 1.6 GHz code
-    near = int(np.clip(round(code), 0, FINE_CODES[-1]))
+    # supply pushing and the phases at the nearest whole 1.6 GHz code; none where the band
+    # kept cannot reach 1.6 GHz, as no loop could lock there
+    if not FINE_CODES[0] <= code <= FINE_CODES[-1]:
+        print(f"dco: 1.6 GHz lies outside the fine codes of band {band}: no pushing or phase "
+              "runs", file=sys.stderr)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+        return 0
+    near = int(round(code))
     print(f"fine = {near}")
     jobs = [("push", -PUSH_MV * 1e-3), ("push", PUSH_MV * 1e-3), ("phases", None)]
     jobs += [("phases", s) for s in SEEDS]
