@@ -236,10 +236,12 @@ demux for the PRBS checker of the full logic and is not read here.
 
 Simulation
 ----------
-- Lane and block decks run with ``.options klu method=gear rshunt=1e9``: the default sparse
-  solver stalled next to the XSPICE bridges and failed the ring's operating point, and rshunt
-  gives the OSDI devices' internal thermal nodes a DC path. Steps of 1 ps (2 ps in the DCO
-  frequency decks): larger ones made the step collapse at input edges.
+- Lane and block decks run under KLU with ``rshunt``: the default sparse solver stalled next
+  to the XSPICE bridges and failed the ring's operating point, and rshunt gives the OSDI
+  devices' internal thermal nodes a DC path. The lane, its sampler probes and the DCO decks
+  integrate with the trapezoidal rule; the lane's largest step is 4 ps or 1.4 times the
+  samplers' fastest regeneration time constant, whichever is shorter (the DCO decks 4 ps, the
+  dco bench's phase runs 2 ps). The tdet, sampler and loop decks use Gear integration.
 - The loop's logic runs in one d_cosim instance a run, because the vlnggen shim keeps its state
   in statics and a second instance in the same run crashes ngspice. Its gains and start code
   are set when the library is built (``-GINIT_FINE=...``).
