@@ -746,3 +746,29 @@ def test_flip_point_raises_without_a_flip_or_on_a_bad_span():
         ms.flip_point(lambda t: t > 0, 40e-12, -40e-12, 0.05e-12)
     with pytest.raises(ms.MeasurementError):
         ms.flip_point(lambda t: t > 0, -40e-12, 40e-12, 0)
+
+
+def test_alignment_shift_known_answers_and_sign():
+    ui, t_first, delay = 78.125e-12, 1e-9, 3.1e-9
+    centres = t_first + delay + (np.arange(40, 48) + 0.5) * ui
+    assert ms.alignment_shift(centres, t_first, delay, ui) == pytest.approx(0.0, abs=1e-15)
+    assert ms.alignment_shift(centres + 20e-12, t_first, delay, ui) == \
+        pytest.approx(20e-12, abs=1e-15)
+    assert ms.alignment_shift(centres - 20e-12, t_first, delay, ui) == \
+        pytest.approx(ui - 20e-12, abs=1e-15)
+    # a whole UI later is the same alignment; spread of a few ps averages out
+    jitter = np.array([-3, 2, 1, -1, 4, -2, 0, -1]) * 1e-12
+    assert ms.alignment_shift(centres + ui + 10e-12 + jitter, t_first, delay, ui) == \
+        pytest.approx(10e-12, abs=0.1e-12)
+
+
+def test_alignment_shift_raises_on_missing_or_spread_instants():
+    ui = 78.125e-12
+    with pytest.raises(ms.MeasurementError):
+        ms.alignment_shift([], 0.0, 0.0, ui)
+    with pytest.raises(ms.MeasurementError):
+        ms.alignment_shift([1e-9, np.nan], 0.0, 0.0, ui)
+    with pytest.raises(ms.MeasurementError, match="spread"):
+        ms.alignment_shift(np.arange(8) * ui / 8, 0.0, 0.0, ui)
+    with pytest.raises(ms.MeasurementError):
+        ms.alignment_shift([1e-9], 0.0, 0.0, 0.0)

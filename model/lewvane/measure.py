@@ -599,3 +599,22 @@ def flip_point(decide, early, late, resolution):
         else:
             late = mid
     return 0.5 * (early + late)
+
+
+def alignment_shift(instants, t_first, delay, ui):
+    """Delay (s, in [0, ui)) to add to a bit stream's start so that its bit centres at the
+    samplers, t_first + shift + delay + (k + 0.5) * ui, fall on the given decision instants:
+    the circular mean of the instants' offsets from the unshifted centres, modulo ui. Raises on
+    no instants, a non-finite one, or instants spread over the UI (mean vector under 0.5)."""
+    x = np.asarray(instants, dtype=float)
+    if x.ndim != 1 or x.size == 0 or not np.all(np.isfinite(x)):
+        raise MeasurementError("alignment needs one or more finite decision instants")
+    if not ui > 0:
+        raise MeasurementError("ui must be positive")
+    turn = np.exp(2j * np.pi * (x - t_first - delay - 0.5 * ui) / ui)
+    mean = turn.mean()
+    if abs(mean) < 0.5:
+        raise MeasurementError(f"decision instants spread over the UI (mean vector "
+                               f"{abs(mean):.2f})")
+    frac = (np.angle(mean) / (2 * np.pi)) % 1.0
+    return 0.0 if frac > 1.0 - 1e-9 else float(frac * ui)
