@@ -15,7 +15,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from lewvane import blocks, budget, exports, frontend_dc, jtol, linkmodel, measure  # noqa: E402
+from lewvane import blocks, budget, exports, frontend_check, frontend_dc, jtol  # noqa: E402
+from lewvane import linkmodel, measure  # noqa: E402
 from lewvane import statistical, training  # noqa: E402
 import dco  # noqa: E402
 import dco_measure  # noqa: E402
@@ -196,7 +197,14 @@ def main():
     with open(os.path.join(folder, "codes.json"), "w") as f:
         json.dump(codes, f, indent=1)
 
-    # sampler sensitivity, front-end offset at the trained code, the ring's pushing
+    # the model's eye at every code, one PRBS7 period (its pattern eye is periodic)
+    period = linkmodel.lane_bits(frontend_check.PERIOD_BITS)
+    heights = {c: training.model_eye(runs, trained.limiters, c, period)[0]["height_mv"]
+               for c in range(exports.N_CODES)}
+    high = frontend_check.high_gain_code(exports.front_end(runs)[1], heights, code)
+
+    # sampler sensitivity, front-end offset at the trained code, the ring's pushing, the
+    # transistor front end at the trained and the high-gain code
     with ThreadPoolExecutor(max_workers=training.WORKERS) as pool:
         sens = pool.submit(sensitivity_mv, os.path.join(folder, "sensitivity"), header,
                            netlist, vdd)
@@ -204,7 +212,11 @@ def main():
                                header, netlist, code)
         push = pool.submit(pushing_hz_per_mv, os.path.join(folder, "pushing"), header, netlist,
                            runs["fit_band"], runs["spacing_code"])
+        checks = {c: pool.submit(frontend_check.transistor_eye,
+                                 os.path.join(folder, f"frontend_check_{c:02d}"), header,
+                                 netlist, c) for c in (code, high)}
         sensitivity, (fe_sigma, fe), pushing = sens.result(), frontend.result(), push.result()
+        checked = {c: job.result() for c, job in checks.items()}
     cpu_runs = cpu_s() - cpu_training
 
     # the model at the trained code
@@ -236,6 +248,17 @@ def main():
     print(f"eye_width_ui = {eyes['width_ui']:.4f}")
     print(f"pd_eye_height_mv = {eyes['pd_height_mv']:.2f}")
     print(f"pd_eye_width_ui = {eyes['pd_width_ui']:.4f}")
+    worst = 0.0
+    for tag, c in (("trained", code), ("high", high)):
+        tr_mv = 1e3 * checked[c].height
+        err = frontend_check.error_pct(heights[c], tr_mv)
+        worst = max(worst, err)
+        print(f"frontend_check_{tag}_code = {c}")
+        print(f"frontend_check_{tag}_model_mv = {heights[c]:.2f}")
+        print(f"frontend_check_{tag}_transistor_mv = {tr_mv:.2f}")
+        print(f"frontend_check_{tag}_transistor_width_ui = {checked[c].width:.4f}")
+        print(f"frontend_check_{tag}_error_pct = {err:.2f}")
+    print(f"frontend_check_error_pct = {worst:.2f}")
     print(f"sampler_offset_sigma_mv = {sampler_sigma:.3f}")
     print(f"sampler_offset_nominal_mv = {runs['offset_nominal_mv']:.3f}")
     print(f"frontend_offset_sigma_mv = {fe_sigma:.3f}")

@@ -234,8 +234,12 @@ block runs and copies of the lane decks.
        applied after the linear pulse response; the model's eyes are read on the limited model.
      - ``model/lewvane/frontend_dc.py`` and ``tests/test_frontend_dc.py``; the lane's
        ``model_eye_*`` rows compare the limited model with the transistors at the trained code.
-       The comparison at a high-gain code is not built (``signoff/pending``,
-       model_frontend_check).
+       The ``model`` bench runs the transistor front end (``model/lewvane/frontend_check.py``,
+       ``tests/test_frontend_check.py``) at the trained code and at the tallest-eyed code of
+       the most DC gain, row model_frontend_check (within 20 %). The model's pattern eye read
+       2.1, 1.5 and 3.3 % from the transistors' at the trained code 12 and 1.3, 1.3 and 2.2 % at
+       code 7 at tt, ss and ff (the check run on the training of the CI run of 2026-12-21,
+       schematic against model).
    * - L11
      - The peak-distortion eye cut the pulse at 8 UI before and 56 UI after its peak.
      - minor
