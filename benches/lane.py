@@ -23,11 +23,18 @@ T_PHASE = T_CK / 16              # phase spacing
 T_DRIVER = 1.0e-9                # pattern starts; legs at 0 V differential before
 T_RELEASE = 6e-9                 # loop released once the ring has started: from 4 ns on its
                                  # period at a fixed code stays within 0.05 % (tt, ss, ff)
-N_ACQUIRE = 36                   # updates after release before comparison: the gear's 32
-                                 # and four at the tracking gain, past the loop's latency
+N_ACQUIRE = 8                    # updates after release before comparison: past the loop's
+                                 # latency twice, the ring starting in phase with the data
 N_WORDS = 127                    # 1016 bits: every PRBS7 bit through each data sampler
-KP, KP_ACQ, KI, KI_ACQ, GEAR_LEN = 2, 8, 16, 64, 32    # the registers' reset values; KI,
-                                                       # KI_ACQ in 1/256 LSB
+KP, KP_ACQ, KI, KI_ACQ, GEAR_LEN = 2, 2, 16, 64, 32    # KI, KI_ACQ in 1/256 LSB
+                                 # the registers' reset values, but the gear's proportional
+                                 # gain at its tracking value: training leaves the loop in
+                                 # phase, so the lane starts it so and the gear only pulls the
+                                 # integrator in to the ring
+SETTLED_UPDATE = GEAR_LEN + 4    # the settled fine code: from this update on
+T_ALIGN = 9e-9                   # the alignment run's end: release, and 40 bits through the
+                                 # channel to find its delay
+ALIGN_FIRST_BIT = 4              # bits before this one carry the driver's start
 IREF = 50e-6
 T_LINE = channel.ladder_fit()[1] + channel.TAU_LADDER
 CHANNEL_DELAY = (T_LINE - 0.5e-9, T_LINE + 1.5e-9)    # bulk delay plus the front end's
@@ -262,6 +269,36 @@ def operating_point(folder, make_deck):
     fail("no operating point (" + "; ".join(problems) + f"; see {folder}/op.log)")
 
 
+def align(folder, text, bits_tx, vdd, aperture):
+    """The driver's shift (s) that puts the data samplers' decisions at the centres of the
+    bits, as a trained, locked loop holds them, from a run of the deck to T_ALIGN: the
+    channel's delay from the eye over the bits that have arrived, the data samplers' clock
+    edges over the last period before the loop's release. Returns (shift, CPU s)."""
+    cpu, _, problem = ngspice(folder, "align", text)
+    if problem:
+        fail(f"ngspice: {problem} (see {folder}/align.log)")
+    try:
+        v = raw.read_raw(os.path.join(folder, "align.raw")).vectors
+        names = {k.lower(): k for k in v}
+        t = np.asarray(v["time"])
+        raw.check_end(t, T_ALIGN)
+        diff = np.asarray(v[names["v(xrx.sp)"]]) - np.asarray(v[names["v(xrx.sn)"]])
+        last = int((T_ALIGN - T_DRIVER - CHANNEL_DELAY[1]) / UI) - 1
+        bits = bits_tx[ALIGN_FIRST_BIT:last]
+        e = measure.eye(t, diff, bits, UI, T_DRIVER + ALIGN_FIRST_BIT * UI,
+                        delay_range=CHANNEL_DELAY)
+        instants = aperture + np.concatenate([
+            measure.crossings(t, np.asarray(v[names[f"v(xrx.cks{p})"]]), vdd / 2, 0.2 * vdd,
+                              "rising") for p in DATA_PHASES])
+        instants = instants[(instants >= T_RELEASE - T_CK) & (instants < T_RELEASE)]
+        shift = measure.alignment_shift(instants, T_DRIVER, e.delay, UI)
+    except (measure.MeasurementError, raw.RawFileError, KeyError) as exc:
+        fail(f"alignment: {exc}")
+    print(f"align_delay_ns = {e.delay * 1e9:.4f}")
+    print(f"align_edges = {instants.size}")
+    return shift, cpu
+
+
 def loop_latency(t, vec, vdd, edges, up_words, dn_words, votes, upd_times):
     """Median and greatest time (s) from a word's first sample to the fine code it moves.
 
@@ -330,7 +367,7 @@ def eye_at_data_phase(t, v, vec, vdd, bits_tx, t_first, delay, t0, t1, aperture)
     return 2 * min(x[b == 1].min(), -x[b == 0].max())
 
 
-def measure_lane(folder, bits_tx, codes, vdd, n_words, model_eye, aperture):
+def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aperture):
     v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
     names = {k.lower(): k for k in v}
 
@@ -346,9 +383,10 @@ def measure_lane(folder, bits_tx, codes, vdd, n_words, model_eye, aperture):
                                             vec("v(vote_dn)"), vdd)
     after = upd_times >= T_RELEASE
     first = int(np.argmax(after))
-    if not after.any() or first + N_ACQUIRE >= upd_times.size:
+    if not after.any() or first + SETTLED_UPDATE >= upd_times.size:
         raise measure.MeasurementError("the loop made too few updates after its release")
     t_cmp = upd_times[first + N_ACQUIRE]
+    t_settled = upd_times[first + SETTLED_UPDATE]
 
     # words as the logic captures them: read just before the next ck0 edge
     nets = {n: [vec(f"v({n}{i})") for i in range(8)] for n in ("d", "up", "dn")}
@@ -370,29 +408,29 @@ def measure_lane(folder, bits_tx, codes, vdd, n_words, model_eye, aperture):
     phase = measure.clock_phase(edges[span], T_CK, UI)
     latency, latency_max = loop_latency(t, vec, vdd, edges, ups, dns, votes[after],
                                         upd_times[after])
-    in_span = (upd_times >= t_cmp) & (upd_times < t_end)
+    in_span = (upd_times >= t_settled) & (upd_times < t_end)
     fine = measure.sample_codes(t, [vec(f"v(f{k})") for k in range(8)],
                                 upd_times[in_span] + T_CK / 2, vdd)
 
     # the compared bits at the sampler inputs: rx[k] is pattern bit (k + offset) mod 127, and
     # the word registered at ck0 edge w was sampled about two periods before it
-    est = (edges[w0] - 2 * T_CK - T_DRIVER - T_LINE - 0.15e-9) / UI
+    est = (edges[w0] - 2 * T_CK - t_driver - T_LINE - 0.15e-9) / UI
     j0 = cmp.offset + 127 * int(round((est - cmp.offset) / 127))
     if j0 < 0 or j0 + cmp.bits > len(bits_tx):
         raise measure.MeasurementError(f"compared bits map to driver bits {j0}.. outside the "
                                        "pattern sent")
     sent = bits_tx[j0:j0 + cmp.bits]
-    e = measure.eye(t, diff, sent, UI, T_DRIVER + j0 * UI, delay_range=CHANNEL_DELAY)
-    t_eye0 = T_DRIVER + j0 * UI + e.delay
-    eye0 = eye_at_data_phase(t, diff, vec, vdd, sent, T_DRIVER + j0 * UI, e.delay, t_eye0,
+    e = measure.eye(t, diff, sent, UI, t_driver + j0 * UI, delay_range=CHANNEL_DELAY)
+    t_eye0 = t_driver + j0 * UI + e.delay
+    eye0 = eye_at_data_phase(t, diff, vec, vdd, sent, t_driver + j0 * UI, e.delay, t_eye0,
                              t_eye0 + cmp.bits * UI, aperture)
     mean = measure.mean_differential(t, diff, t_eye0, t_eye0 + cmp.bits * UI)
     energy = measure.energy_pj_per_bit(t, vec("i(vdd)"), vdd, edges[w0], t_end, cmp.bits)
     since = edges[np.searchsorted(edges, upd_times[first]):w0 + n_words]
-    plots(folder, t, diff, e, sent, T_DRIVER + j0 * UI, since, t_cmp)
+    plots(folder, t, diff, e, sent, t_driver + j0 * UI, since, t_cmp)
     fig = {
         "errors": cmp.errors, "bits": cmp.bits, "start_update": N_ACQUIRE,
-        "compare_start_ns": t_cmp * 1e9,
+        "compare_start_ns": t_cmp * 1e9, "settled_from_update": SETTLED_UPDATE,
         "phase_pkpk_ui": phase.pkpk, "phase_drift_ui": phase.drift,
         "latency_ns": latency * 1e9, "latency_max_ns": latency_max * 1e9,
         "fine_trained": codes["dco_fine"], "fine_settled": float(np.mean(fine)),
@@ -500,12 +538,21 @@ def main(argv=None):
     rshunt, ring_apart = operating_point(folder, make_deck)
     print(f"rshunt_ohm = {rshunt:g}")
     print(f"ring_held_for_op = {int(ring_apart)}")
+    t_driver, cpu_align, align_bits = T_DRIVER, 0.0, 0.0
+    if not args.timing_bits:
+        shift, cpu_align = align(folder, make_deck(rshunt, ring_apart, T_ALIGN), bits_tx, vdd,
+                                 aperture)
+        align_bits = T_ALIGN / UI
+        t_driver = T_DRIVER + shift
+        channel.write_driver(drv, bits_tx, t_driver)
+        print(f"driver_shift_ps = {shift * 1e12:.2f}")
     cpu, wall, problem = ngspice(folder, "lane", make_deck(rshunt, ring_apart, t_stop))
     if problem:
         fail(f"ngspice: {problem} (see {folder}/lane.log)")
     v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
     raw.check_end(np.asarray(v["time"]), t_stop)
-    sim_bits = t_stop / UI
+    sim_bits = t_stop / UI + align_bits
+    cpu += cpu_align
     print(f"simulated_bits = {sim_bits:.0f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_bit = {cpu / sim_bits:.3f}")
@@ -514,7 +561,8 @@ def main(argv=None):
 
     model_eye = (codes["eye_height_mv"], codes["eye_width_ui"])
     try:
-        fig = measure_lane(folder, bits_tx, codes, vdd, args.words, model_eye, aperture)
+        fig = measure_lane(folder, bits_tx, t_driver, codes, vdd, args.words, model_eye,
+                           aperture)
     except (measure.MeasurementError, raw.RawFileError) as exc:
         fail(f"measurement: {exc}")
     with open(os.path.join(folder, "lane.json"), "w") as f:

@@ -44,7 +44,13 @@ front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the
 bands at mid fine and a five-code fit at the chosen band, the sixteen phases) and sixteen seeded
 samplers make the model's export, and the logic (`lw_digital`, verilated) runs fcal and the CTLE
 search on it through its registers at 0 and +-100 ppm. The lane then starts the transistor deck
-from the trained codes and the locked fine code.
+from the trained codes and the locked fine code, in phase with the data as a trained loop leaves
+it: a 9 ns run of the same deck finds the channel's delay and the data samplers' clock edges
+before the loop's release, and the driver's start moves by less than one UI so that the data
+samplers decide at the bits' centres. From release the loop runs the registers' reset gains,
+but with the gear's proportional gain at its tracking value (2 LSB): the gear's integrator gain
+pulls in the ring's offset from the model (the settled fine code below), and the comparison
+starts 8 updates after release. The compared bits therefore include that pull-in.
 
 | lane figure | tt | ss | ff | from |
 |---|---|---|---|---|
@@ -114,11 +120,12 @@ signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
 
 ## CPU time
 
-The lane is one transistor transient of 135.4 ns (6 ns before the loop's release, 36 loop
-updates of acquisition, 127 compared words and a little more) with about 1,830 transistors
-(BSIM-CMG through OSDI). Before it the lane runs the training (block runs and the logic's
-training on the model, as the model bench does), a one-sampler run that sets the largest step
-and a ten-run bisection of the sampler's aperture. Device evaluation is most of the transient's
+The lane is one transistor transient of 100.4 ns (6 ns before the loop's release, 8 loop
+updates, 127 compared words and a little more) with about 1,830 transistors (BSIM-CMG through
+OSDI), after a 9 ns run of the same deck that aligns the data with the ring. Before them the
+lane runs the training (block runs and the logic's training on the model, as the model bench
+does), a one-sampler run that sets the largest step and a ten-run bisection of the sampler's
+aperture. Device evaluation is most of the transient's
 cost, at about 4.4 Newton iterations a time point. The largest step is 1.4 times the samplers'
 fastest regeneration time constant at the corner: longer trapezoidal steps made the time step
 collapse ("The lane at the fast corner: attempts"). The lane's CPU a simulated bit (results
