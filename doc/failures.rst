@@ -346,6 +346,17 @@ Lane integration
   ("out of interval"). Cause: at ss band 31 the ring runs at about 0.65 GHz, and two rises after
   the 1.5 ns start-up do not fit in a 4 ns run. Fix: 5.5 ns runs (down to 0.5 GHz).
 
+- The lane spent 36 of its updates (45 ns, a third of its 135.4 ns transient) before comparing,
+  and its phase swung from -0.44 to +0.31 and back to -0.22 UI over the gear (CI run of
+  2026-12-21, ff). Cause: the deck starts the ring at an arbitrary phase against the data, and
+  the gear's proportional gain of 8 LSB with the loop's 3.5 updates of latency overshoots by
+  about 0.25 UI, so the phase settled only after the gear's 32 updates. Fix: the lane starts
+  as a trained loop is left, in phase with the data (a 9 ns run of the same deck sets the
+  driver's start) and with the gear's proportional gain at the tracking 2 LSB; it compares from
+  update 8. Lane runs at the CI run's codes (build/al_tt, build/al_ff): 0 errors in 1016 bits
+  at tt and ff, phase pk-pk 0.145 and 0.178 UI over the compared words (the pull-in of the
+  ring's 0.9 LSB offset at ff lies inside them), 1400 simulated bits against 1733.
+
 Measurement
 -----------
 - An eye window 0.45 UI off stayed uncorrected; a flat-topped eye's best phase landed on the
