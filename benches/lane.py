@@ -501,9 +501,12 @@ def main(argv=None):
         with open(args.codes) as f:
             codes = json.load(f)
     else:
+        before = os.times()
         codes = training.run(os.path.join(folder, "training"), header, netlist, corner)
+        after = os.times()
         with open(os.path.join(folder, "training", "codes.json"), "w") as f:
             json.dump(codes, f, indent=1)
+        print(f"cpu_s_training = {after.children_user - before.children_user:.0f}")
     print(f"ctle_code = {codes['ctle_code']}")
     print(f"band = {codes['dco_band']}")
     print(f"fine_start = {codes['dco_fine']}")
