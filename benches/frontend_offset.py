@@ -126,8 +126,7 @@ def measure(folder, header, netlist_path, seeds=SEEDS, codes=CODES):
     """The front end's offsets over seeds at each of codes, from one deck in folder:
     {code: CodeOffsets}. Raises BenchError when the run fails or a check chain is off."""
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(blocks.spiceinit())
+    blocks.write_spiceinit(folder)
     with open(netlist_path) as f:
         netlist = f.read()
 

@@ -102,8 +102,7 @@ def sensitivity_mv(folder, header, netlist, vdd):
     the sampler row's 20 mV, which also stands for the noise and memory that a nominal
     transient does not show."""
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(blocks.spiceinit())
+    blocks.write_spiceinit(folder)
     step = [0]
 
     def decide(vids):

@@ -181,8 +181,7 @@ def measure_offsets(folder, header, netlist_path, vdd, seeds=SEEDS, floor=0.0):
     in mV. Raises BenchError when a run fails or a check copy is off by more than its limit
     plus floor (V, the transient's own spread of identical copies at the corner)."""
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(blocks.spiceinit())
+    blocks.write_spiceinit(folder)
     with open(netlist_path) as f:
         netlist = f.read()
 

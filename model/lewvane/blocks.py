@@ -27,6 +27,7 @@ run that stopped short of its end (ngspice can abort with exit code 0) raises Ng
 import os
 import re
 import subprocess
+import threading
 
 import numpy as np
 
@@ -43,6 +44,23 @@ def osdi_path():
 
 def spiceinit():
     return f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi_path()}\n"
+
+
+def write_spiceinit(folder, text=None):
+    """The folder's .spiceinit (spiceinit() unless text is given). Runs side by side share a
+    folder: the file is left alone when it already holds the text, and is otherwise replaced
+    whole, so that an ngspice starting beside it never reads it half written (a truncated one
+    loaded no OSDI model, and the deck stopped on an unknown model type)."""
+    text = spiceinit() if text is None else text
+    path = os.path.join(folder, ".spiceinit")
+    if os.path.exists(path):
+        with open(path) as f:
+            if f.read() == text:
+                return
+    tmp = f"{path}.{os.getpid()}.{threading.get_ident()}"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
 
 # A CTLE code is code[4:0] = {r1 r0 c2 c1 c0} (Lewvane architecture, section 2).
 CTLE_PINS = ("c0", "c1", "c2", "r0", "r1")
@@ -91,8 +109,7 @@ def run_ngspice(folder, name, deck):
     """Write deck to folder/name.sp with the folder's .spiceinit, run ngspice in batch, return
     the log text. Raises NgspiceError on a non-zero exit or an error line in the log."""
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(spiceinit())
+    write_spiceinit(folder)
     with open(os.path.join(folder, name + ".sp"), "w") as f:
         f.write(deck)
     log_path = os.path.join(folder, name + ".log")
