@@ -357,6 +357,13 @@ Lane integration
   at tt and ff, phase pk-pk 0.145 and 0.178 UI over the compared words (the pull-in of the
   ring's 0.9 LSB offset at ff lies inside them), 1400 simulated bits against 1733.
 
+- A dco bench run at a crossed corner (ff transistors with passives at 1.15, Crossed corners)
+  stopped in its pushing run: ngspice did not know the model type ``bsimcmg_va``. Cause: the
+  block runs rewrote their folder's shared ``.spiceinit`` before every run, and an ngspice
+  starting beside another run read it half written, so no OSDI model was loaded; the same
+  could hit the training's DCO runs in CI. Fix: ``blocks.write_spiceinit`` leaves the file
+  alone when it already holds the text and otherwise replaces it whole.
+
 Measurement
 -----------
 - An eye window 0.45 UI off stayed uncorrected; a flat-topped eye's best phase landed on the
