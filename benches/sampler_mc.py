@@ -146,6 +146,11 @@ def deck(header, netlist_path, subckts, cells, vids):
                   f"Xs{k} inp{k} inn{k} ck{k} q{k} qb{k} vdd 0 {cell}"]
         lines += [f"Cw{net}{k} {net}{k} 0 {{cwire*cscale}}"
                   for net in ("ck", "inp", "inn", "q", "qb")]
+    # every SR latch starts from a state, alternately one way and the other: from their
+    # balanced point the operating point failed at ss and 0 C
+    for k in range(len(cells)):
+        hi, lo = (f"q{k}", f"qb{k}") if k % 2 == 0 else (f"qb{k}", f"q{k}")
+        lines.append(f".nodeset v({hi})={{vdd}} v({lo})=0")
     lines += [".options method=gear", ".control", f"tran 1p {T_STOP:g} 0 1p",
               "let last = length(time) - 1", "let tend = time[last]", 'echo "tend = $&tend"']
     for k in range(len(cells)):

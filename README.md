@@ -26,8 +26,9 @@ hand-written transistor schematic with estimated wire loads; the logic is System
 
 The lane level is `spice/lw_rx.sp`; the conventions that join the blocks are in
 `doc/interfaces.rst`, the logic's registers in `doc/registers.rst`; the reviews of the plan and of
-the first lane are in `doc/design_review.rst`, design failures met in `doc/failures.rst`, and the
-recorded attempts at unmet figures in `doc/attempts/`.
+the first lane are in `doc/design_review.rst`, design failures met in `doc/failures.rst`, the
+block benches at crossed corners (run outside CI) in `doc/crossed_corners.rst`, and the recorded
+attempts at unmet figures in `doc/attempts/`.
 
 ## Results
 
