@@ -145,6 +145,10 @@ run at crossing 1 only.
      - ``build/x1_sampler_mc``
      - not measured
      - missed (the bench stopped at bisection step 6)
+   * - 1, latches started from a state
+     - ``build/x1_smc``
+     - 2.98
+     - met
 
 Front end
 ---------
@@ -317,7 +321,10 @@ What failed
   run by hand with ``ngspice -b``, fails in the same way. The same copy with a ``.nodeset`` on every
   SR latch output (q at vdd, qb at 0) converges, and all 66 samplers resolve to full swing
   (``build/diag_x1_sampler_mc_step06``). The deck starts its 66 bistable SR latches from no state,
-  and at ss and 0 °C Newton fails to find one. The bench was not changed.
+  and at ss and 0 °C Newton fails to find one. The bench now starts every SR latch from a
+  state, alternately one way and the other; rerun at crossing 1 (``signoff sim
+  signoff/lewvane.toml sampler_mc --corner ss --at temp=0 --out build/x1_smc``) it reads
+  2.98 mV, and at the ss corner 3.06 mV as before (``build/ss_smc``: 3.0626 against 3.0601).
 - The first dco run at crossing 3f (``build/x3f_dco``) stopped when ngspice did not know the model
   type ``bsimcmg_va`` in the deck with vdd 10 mV down, so the OSDI file had not been loaded. The
   bench is the cause. ``blocks.run_ngspice`` rewrites the folder's ``.spiceinit`` before every run,
@@ -326,7 +333,8 @@ What failed
   same deck, run again by hand with ``ngspice -b``, ran to its end (``build/diag_x3f_dco_down``),
   and the whole bench was run again as ``build/x3f_dco_rerun``. The race can strike any run that
   calls ``run_ngspice`` from two workers in one folder, in CI too. The training's DCO runs in the
-  model and lane benches (``exports.block_runs``) do the same.
+  model and lane benches (``exports.block_runs``) do the same. ``.spiceinit`` is now written
+  whole and only when its text changes (``blocks.write_spiceinit``).
 - Crossing 3 has no run of the ctle and frontend_ac benches, because signoff refuses ``--at
   rscale`` for decks that do not use the parameter themselves (above). This is a limit of the
   command as these benches are written, not a failure of a block.

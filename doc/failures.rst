@@ -357,6 +357,12 @@ Lane integration
   at tt and ff, phase pk-pk 0.145 and 0.178 UI over the compared words (the pull-in of the
   ring's 0.9 LSB offset at ff lies inside them), 1400 simulated bits against 1733.
 
+- The sampler_mc bench stopped at ss and 0 C (a crossed corner): the operating point of its
+  66-copy deck failed at bisection step 6 (gmin and source stepping, singular at SR latch
+  nodes). Cause: the deck started its bistable SR latches from no state. Fix: each latch starts
+  from a state by ``.nodeset``, alternately one way and the other (2.98 mV sigma at the crossing;
+  3.06 mV at ss as before).
+
 - A dco bench run at a crossed corner (ff transistors with passives at 1.15, Crossed corners)
   stopped in its pushing run: ngspice did not know the model type ``bsimcmg_va``. Cause: the
   block runs rewrote their folder's shared ``.spiceinit`` before every run, and an ngspice
