@@ -22,7 +22,7 @@ module lw_cosim #(
   logic rst;
   assign rst = rst_q[1];
 
-  logic        ck2, wstb, vstb, vu, vd;
+  logic        ck2, wstb, vu, vd;
   logic [15:0] d16, up16, dn16;
   logic [7:0]  fine;
   logic [15:0] integ;
@@ -33,13 +33,10 @@ module lw_cosim #(
     .ck2(ck2), .d16(d16), .up16(up16), .dn16(dn16), .stb(wstb)
   );
 
-  lw_vote u_vote (
-    .ck0(ck), .rst(rst), .stb_in(wstb), .up16(up16), .dn16(dn16),
-    .vote_up(vu), .vote_dn(vd), .stb_out(vstb)
-  );
+  lw_vote u_vote (.up16(up16), .dn16(dn16), .vote_up(vu), .vote_dn(vd));
 
   lw_loopfilter u_lf (
-    .ck0(ck), .rst(rst), .stb(vstb), .vote_up_in(vu), .vote_dn_in(vd),
+    .ck0(ck), .rst(rst), .stb(wstb), .vote_up_in(vu), .vote_dn_in(vd),
     .kp(8'(KP)), .kp_acq(8'(KP_ACQ)), .ki(8'(KI)), .ki_acq(8'(KI_ACQ)),
     .gear_len(8'(GEAR_LEN)),
     .integ_init({8'(INIT_FINE), 8'd0}),

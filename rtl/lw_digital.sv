@@ -53,7 +53,7 @@ module lw_digital (
 
   // loop on ck0, held in reset while loop_run is low
   logic        run_s, rst_loop;
-  logic        wstb, vstb, vu, vd, ck2;
+  logic        wstb, vu, vd, ck2;
   logic [15:0] d16, up16, dn16, integ;
   logic [7:0]  loop_fine;
   logic        acq, vote_up, vote_dn, upd;
@@ -66,13 +66,10 @@ module lw_digital (
     .ck2(ck2), .d16(d16), .up16(up16), .dn16(dn16), .stb(wstb)
   );
 
-  lw_vote u_vote (
-    .ck0(ck0), .rst(rst_loop), .stb_in(wstb), .up16(up16), .dn16(dn16),
-    .vote_up(vu), .vote_dn(vd), .stb_out(vstb)
-  );
+  lw_vote u_vote (.up16(up16), .dn16(dn16), .vote_up(vu), .vote_dn(vd));
 
   lw_loopfilter u_lf (
-    .ck0(ck0), .rst(rst_loop), .stb(vstb), .vote_up_in(vu), .vote_dn_in(vd),
+    .ck0(ck0), .rst(rst_loop), .stb(wstb), .vote_up_in(vu), .vote_dn_in(vd),
     .kp(kp), .kp_acq(kp_acq), .ki(ki), .ki_acq(ki_acq), .gear_len(gear_len),
     .integ_init({fine_start, 8'd0}),
     .fine(loop_fine), .integ(integ), .acq(acq),

@@ -1,12 +1,8 @@
 module lw_vote (
-  input  logic        ck0,
-  input  logic        rst,
-  input  logic        stb_in,
   input  logic [15:0] up16,
   input  logic [15:0] dn16,
   output logic        vote_up,
-  output logic        vote_dn,
-  output logic        stb_out
+  output logic        vote_dn
 );
   logic [4:0] n_up, n_dn;
 
@@ -19,17 +15,6 @@ module lw_vote (
     end
   end
 
-  always_ff @(posedge ck0) begin
-    if (rst) begin
-      vote_up <= 1'b0;
-      vote_dn <= 1'b0;
-      stb_out <= 1'b0;
-    end else begin
-      stb_out <= stb_in;
-      if (stb_in) begin
-        vote_up <= (n_up > n_dn);
-        vote_dn <= (n_dn > n_up);
-      end
-    end
-  end
+  assign vote_up = (n_up > n_dn);
+  assign vote_dn = (n_dn > n_up);
 endmodule

@@ -26,7 +26,9 @@ constexpr double kJitter = 1e-12;            // s rms, white, on every sample (i
 constexpr double kNoiseFailing = 0.5;        // rms on the samples of a code made to fail, in
                                              // units of its pulse's peak
 constexpr int kLatency = 3;                  // ck0 edges from a period's start to lw_tdet's word
-constexpr int kLoopLatency = 3;              // updates from a sample to the fine code (plan)
+constexpr int kLoopCycles = 6;               // ck0 cycles from the start of a sampled period
+                                             // to the fine code, older word of a pair
+constexpr int kLoopLatency = (kLoopCycles + 1) / 2;  // the same in updates, rounded up
 constexpr double kNotLockedUs = 1000;        // lock time printed for a training with a failed
                                              // check: no lock inside the 1 ms watched
 
@@ -678,6 +680,19 @@ long loop_latency(const Export& ex, long ahead) {
   return -1;
 }
 
+// the pipeline's two latencies, one for each word of a pair
+void latency_case(long latency_a, long latency_b, std::vector<Case>& out) {
+  Case c("loop_latency");
+  const long shorter = std::min(latency_a, latency_b), longer = std::max(latency_a, latency_b);
+  c.check(longer == kLoopCycles,
+          fmt("older word of a pair: %ld ck0 cycles to fine, %d expected", longer, kLoopCycles));
+  c.check(shorter == kLoopCycles - 1,
+          fmt("newer word of a pair: %ld ck0 cycles to fine, %d expected", shorter,
+              kLoopCycles - 1));
+  c.done();
+  out.push_back(c);
+}
+
 int run_all(const Export& ex) {
   std::vector<Case> cases;
   const Lock nominal = lock_case(ex, "nominal", 0, cases);
@@ -695,6 +710,7 @@ int run_all(const Export& ex) {
   pull_in_case(ex, ctle, 4, cases);
   pull_in_case(ex, ctle, -4, cases);
   long latency_a = loop_latency(ex, 10), latency_b = loop_latency(ex, 11);
+  latency_case(latency_a, latency_b, cases);
   int failures = 0, checks = 0;
   for (const Case& c : cases) {
     failures += c.fails;

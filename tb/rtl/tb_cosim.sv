@@ -1,4 +1,4 @@
-// tb_cosim: self-checking Icarus bench of lw_cosim (lw_demux -> lw_vote -> lw_loopfilter) at the
+// tb_cosim: self-checking Icarus bench of lw_cosim (lw_demux, lw_vote, lw_loopfilter) at the
 // plan's defaults: the order of the 16-bit word, the latency from a detector word to fine, and
 // the reset value. Prints "PASS checks=N" or "FAIL ...".
 `timescale 1ps/1ps
@@ -41,7 +41,8 @@ module tb_cosim;
       lat = 0;
       while (fine == 8'd128 && lat < 20) begin @(posedge ck); #5 lat++; end
       check(fine == 8'd136, "first UP word gives 128 + KP_ACQ");
-      check(lat <= 6, $sformatf("latency %0d ck0 cycles, budget 6 (3 updates)", lat));
+      check(lat == 3 - k, $sformatf("latency %0d ck0 cycles, %0d expected (the %s word of a pair)",
+                                    lat, 3 - k, k == 0 ? "older" : "newer"));
       $display("latency_cycles = %0d", lat);
     end
     if (fails == 0) $display("PASS checks=%0d", checks);

@@ -30,7 +30,7 @@ module tb_loopfilter;
     rst = 0;
   endtask
 
-  // One update with vote v, spaced as lw_vote spaces them (one ck0 cycle in two).
+  // One update with vote v, spaced as the demux strobe spaces them (one ck0 cycle in two).
   task automatic update(input int v);
     @(negedge ck0); vu = (v > 0); vd = (v < 0); stb = 1;
     @(negedge ck0); stb = 0; vu = 0; vd = 0;

@@ -1,35 +1,25 @@
 // tb_vote: self-checking Icarus bench of lw_vote. Prints "PASS checks=N" or "FAIL ...".
 `timescale 1ps/1ps
 module tb_vote;
-  logic ck0 = 0, rst = 1, stb_in = 0;
   logic [15:0] up16 = '0, dn16 = '0;
-  logic vote_up, vote_dn, stb_out;
+  logic vote_up, vote_dn;
   int checks = 0, fails = 0;
 
-  lw_vote dut (.ck0(ck0), .rst(rst), .stb_in(stb_in), .up16(up16), .dn16(dn16),
-               .vote_up(vote_up), .vote_dn(vote_dn), .stb_out(stb_out));
+  lw_vote dut (.up16(up16), .dn16(dn16), .vote_up(vote_up), .vote_dn(vote_dn));
 
-  always #312 ck0 = ~ck0;
-
-  // Present one word with a strobe, then check the registered vote.
+  // Present one pair of words and check the vote after a settling delay.
   task automatic word(input logic [15:0] u, input logic [15:0] d, input int exp, input string what);
-    @(negedge ck0); up16 = u; dn16 = d; stb_in = 1;
-    @(negedge ck0); stb_in = 0;
+    up16 = u; dn16 = d;
+    #10;
     checks++;
-    if (stb_out !== 1'b1 || vote_up !== (exp > 0) || vote_dn !== (exp < 0)) begin
+    if (vote_up !== (exp > 0) || vote_dn !== (exp < 0)) begin
       fails++;
-      $display("FAIL %s: up=%h dn=%h vote_up=%b vote_dn=%b stb=%b, expected %0d",
-               what, u, d, vote_up, vote_dn, stb_out, exp);
+      $display("FAIL %s: up=%h dn=%h vote_up=%b vote_dn=%b, expected %0d",
+               what, u, d, vote_up, vote_dn, exp);
     end
   endtask
 
   initial begin
-    repeat (2) @(negedge ck0);
-    rst = 0;
-    checks++;
-    if (vote_up !== 1'b0 || vote_dn !== 1'b0 || stb_out !== 1'b0) begin
-      fails++; $display("FAIL reset: vote_up=%b vote_dn=%b stb=%b", vote_up, vote_dn, stb_out);
-    end
     // Unequal counts, in both orders; counts that differ by one; bits spread over both halves.
     word(16'h00F7, 16'h0003, +1, "7 UP against 2 DN");
     word(16'h0003, 16'h00F7, -1, "2 UP against 7 DN");
@@ -41,14 +31,8 @@ module tb_vote;
     word(16'hF0F1, 16'h0F0F, +1, "9 UP against 8 DN");
     word(16'h00FF, 16'hFF00, 0, "8 against 8 in opposite halves");
     word(16'h0000, 16'h0000, 0, "no transition");
-    // A vote is held while no strobe comes.
     word(16'hFFFF, 16'h0001, +1, "16 UP against 1 DN");
-    @(negedge ck0); up16 = 16'h0000; dn16 = 16'hFFFF;
-    @(negedge ck0);
-    checks++;
-    if (vote_up !== 1'b1 || vote_dn !== 1'b0 || stb_out !== 1'b0) begin
-      fails++; $display("FAIL hold: vote changed without a strobe");
-    end
+    word(16'h0001, 16'h0001, 0, "1 against 1 on the same bit");
     if (fails == 0) $display("PASS checks=%0d", checks);
     else            $display("FAIL %0d of %0d checks", fails, checks);
     $finish;
