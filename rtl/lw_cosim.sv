@@ -23,20 +23,20 @@ module lw_cosim #(
   assign rst = rst_q[1];
 
   logic        ck2, wstb, vu, vd;
-  logic [15:0] d16, up16, dn16;
+  logic [15:0] d16, up_pair, dn_pair;
   logic [7:0]  fine;
   logic [15:0] integ;
   logic        acq, vote_up, vote_dn, upd;
 
   lw_demux u_demux (
     .ck0(ck), .rst(rst), .d(d), .up(up), .dn(dn),
-    .ck2(ck2), .d16(d16), .up16(up16), .dn16(dn16), .stb(wstb)
+    .ck2(ck2), .d16(d16), .up_pair(up_pair), .dn_pair(dn_pair), .stb(wstb)
   );
 
-  lw_vote u_vote (.up16(up16), .dn16(dn16), .vote_up(vu), .vote_dn(vd));
+  lw_vote u_vote (.up16(up_pair), .dn16(dn_pair), .vote_up(vu), .vote_dn(vd));
 
   lw_loopfilter u_lf (
-    .ck0(ck), .rst(rst), .stb(wstb), .vote_up_in(vu), .vote_dn_in(vd),
+    .ck0(ck), .rst(rst), .stb(ck2), .vote_up_in(vu), .vote_dn_in(vd),
     .kp(8'(KP)), .kp_acq(8'(KP_ACQ)), .ki(8'(KI)), .ki_acq(8'(KI_ACQ)),
     .gear_len(8'(GEAR_LEN)),
     .integ_init({8'(INIT_FINE), 8'd0}),
@@ -46,7 +46,7 @@ module lw_cosim #(
 
   assign out = {fine, vote_up, vote_dn, upd};
 
-  // Read by nothing in this top: the full logic's PRBS checker, read-back and the 800 MHz clock.
+  // Read by nothing in this top: the full logic's PRBS checker and read-back.
   logic unused;
-  assign unused = ^{ck2, d16, integ, acq};
+  assign unused = ^{wstb, d16, integ, acq};
 endmodule

@@ -6,12 +6,16 @@ module lw_demux (
   input  logic [7:0]  dn,
   output logic        ck2,
   output logic [15:0] d16,
-  output logic [15:0] up16,
-  output logic [15:0] dn16,
+  output logic [15:0] up_pair,
+  output logic [15:0] dn_pair,
   output logic        stb
 );
   // Older half of the pair, taken on the cycle where ck2 rises.
   logic [7:0] d_a, up_a, dn_a;
+
+  // the pair as it arrives, complete on the edges where ck2 is high
+  assign up_pair = {up, up_a};
+  assign dn_pair = {dn, dn_a};
 
   always_ff @(posedge ck0) begin
     if (rst) begin
@@ -20,8 +24,6 @@ module lw_demux (
       up_a <= '0;
       dn_a <= '0;
       d16  <= '0;
-      up16 <= '0;
-      dn16 <= '0;
       stb  <= 1'b0;
     end else begin
       ck2 <= ~ck2;  // an enable on ck0, not a clock: reset must reach every flop while ck0 runs
@@ -31,9 +33,7 @@ module lw_demux (
         up_a <= up;
         dn_a <= dn;
       end else begin
-        d16  <= {d,  d_a};
-        up16 <= {up, up_a};
-        dn16 <= {dn, dn_a};
+        d16 <= {d, d_a};
       end
     end
   end

@@ -54,7 +54,7 @@ module lw_digital (
   // loop on ck0, held in reset while loop_run is low
   logic        run_s, rst_loop;
   logic        wstb, vu, vd, ck2;
-  logic [15:0] d16, up16, dn16, integ;
+  logic [15:0] d16, up_pair, dn_pair, integ;
   logic [7:0]  loop_fine;
   logic        acq, vote_up, vote_dn, upd;
 
@@ -63,13 +63,14 @@ module lw_digital (
 
   lw_demux u_demux (
     .ck0(ck0), .rst(rst0), .d(d), .up(up), .dn(dn),
-    .ck2(ck2), .d16(d16), .up16(up16), .dn16(dn16), .stb(wstb)
+    .ck2(ck2), .d16(d16), .up_pair(up_pair), .dn_pair(dn_pair), .stb(wstb)
   );
 
-  lw_vote u_vote (.up16(up16), .dn16(dn16), .vote_up(vu), .vote_dn(vd));
+  // tight path: lw_tdet's word (valid 50 ps after ck0) through the vote into fine in one cycle
+  lw_vote u_vote (.up16(up_pair), .dn16(dn_pair), .vote_up(vu), .vote_dn(vd));
 
   lw_loopfilter u_lf (
-    .ck0(ck0), .rst(rst_loop), .stb(wstb), .vote_up_in(vu), .vote_dn_in(vd),
+    .ck0(ck0), .rst(rst_loop), .stb(ck2), .vote_up_in(vu), .vote_dn_in(vd),
     .kp(kp), .kp_acq(kp_acq), .ki(ki), .ki_acq(ki_acq), .gear_len(gear_len),
     .integ_init({fine_start, 8'd0}),
     .fine(loop_fine), .integ(integ), .acq(acq),
@@ -190,7 +191,7 @@ module lw_digital (
                    search_done, search_busy, fcal_timed_out, fcal_err, fcal_done, fcal_busy};
   assign ctle_pass = {4'd0, res_pass, cap_pass};
 
-  // the 800 MHz divider flop and the loop's vote outputs are read by no block here
+  // the loop's vote outputs are read by no block here
   logic unused;
-  assign unused = ^{ck2, vote_up, vote_dn, upd};
+  assign unused = ^{vote_up, vote_dn, upd};
 endmodule

@@ -26,7 +26,7 @@ constexpr double kJitter = 1e-12;            // s rms, white, on every sample (i
 constexpr double kNoiseFailing = 0.5;        // rms on the samples of a code made to fail, in
                                              // units of its pulse's peak
 constexpr int kLatency = 3;                  // ck0 edges from a period's start to lw_tdet's word
-constexpr int kLoopCycles = 6;               // ck0 cycles from the start of a sampled period
+constexpr int kLoopCycles = 5;               // ck0 cycles from the start of a sampled period
                                              // to the fine code, older word of a pair
 constexpr int kLoopLatency = (kLoopCycles + 1) / 2;  // the same in updates, rounded up
 constexpr double kNotLockedUs = 1000;        // lock time printed for a training with a failed

@@ -80,7 +80,7 @@ def test_garbled_export_fails(harness, tmp_path, garble):
 
 def test_bench_reads_figures():
     text = "\n".join(f"{n} = {v}" for n, v in zip(logic_bench.FIGURES,
-                                                   (80, 2, 10, 39.8, 39.9, 40.1, 0.13, 5, 6)))
+                                                   (80, 2, 10, 39.8, 39.9, 40.1, 0.13, 4, 5)))
     got = logic_bench.figures(text + "\nharness end\n")
     assert got["failures"] == 2 and got["cases"] == 10 and got["lock_us_minus_100_ppm"] == 40.1
     with pytest.raises(ValueError):

@@ -64,7 +64,7 @@ def test_cosim_top(tmp_path):
                      "rtl/lw_cosim.sv", "tb/rtl/tb_cosim.sv"])
     assert verdict(out) >= 14
     lat = [int(x) for x in re.findall(r"^latency_cycles = (\d+)$", out, re.M)]
-    assert sorted(lat) == [2, 3], out
+    assert sorted(lat) == [1, 2], out
 
 
 def test_prbs7chk(tmp_path):

@@ -18,7 +18,7 @@ fine_start = 116
 ctle_code = 12
 fine_locked = 117.2500
 tracking_swing_ui = 0.1503
-loop_latency_cycles_max = 6
+loop_latency_cycles_max = 5
 harness end
 """
 
@@ -27,7 +27,7 @@ def test_known_output():
     got = training.harness_figures(KNOWN)
     assert got["lock_us"] == 41.2 and got["lock_us_minus_100_ppm"] == 39.95
     assert got["band"] == 9 and got["fine_start"] == 116 and got["ctle_code"] == 12
-    assert got["fine_locked"] == 117.25 and got["loop_latency_cycles_max"] == 6
+    assert got["fine_locked"] == 117.25 and got["loop_latency_cycles_max"] == 5
     assert isinstance(got["band"], int) and got["train_failures"] == 0
 
 

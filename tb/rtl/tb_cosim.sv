@@ -41,8 +41,8 @@ module tb_cosim;
       lat = 0;
       while (fine == 8'd128 && lat < 20) begin @(posedge ck); #5 lat++; end
       check(fine == 8'd136, "first UP word gives 128 + KP_ACQ");
-      check(lat == 3 - k, $sformatf("latency %0d ck0 cycles, %0d expected (the %s word of a pair)",
-                                    lat, 3 - k, k == 0 ? "older" : "newer"));
+      check(lat == 2 - k, $sformatf("latency %0d ck0 cycles, %0d expected (the %s word of a pair)",
+                                    lat, 2 - k, k == 0 ? "older" : "newer"));
       $display("latency_cycles = %0d", lat);
     end
     if (fails == 0) $display("PASS checks=%0d", checks);
