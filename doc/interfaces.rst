@@ -175,26 +175,33 @@ Port                                 Meaning
 ==================================== ========================================================
 ``d``, ``up``, ``dn`` [7:0]          words of ``lw_tdet``, registered on ck0, one a DCO
                                      period, bit i is sampler pair i in phase order
-``d16``, ``up16``, ``dn16`` [15:0]   pairs of words, the older in [7:0] and the newer in
-                                     [15:8], so bit j is later than bit j-1
-``ck2``                              ck0 / 2, the divider flop
-``stb``                              high for the one ck0 cycle after each new 16-bit word
+``d16`` [15:0]                       pairs of data words for the PRBS checker, the older in
+                                     [7:0] and the newer in [15:8], so bit j is later than
+                                     bit j-1, loaded on the edges where ``ck2`` is high
+``up_pair``, ``dn_pair`` [15:0]      the live ``up`` and ``dn`` words over the older ones
+                                     held in the demux, in the order of ``d16``, not
+                                     registered; complete while ``ck2`` is high
+``ck2``                              ck0 / 2, the divider flop, high in the cycle before each
+                                     new ``d16``
+``stb``                              high for the one ck0 cycle after each new ``d16``
 ==================================== ========================================================
 
-``lw_vote`` takes ``up16`` and ``dn16`` when ``stb_in`` is high and holds its vote until the
-next. ``vote_up`` is high when UP outnumbers DN (clock late, raise the frequency), ``vote_dn``
-when DN outnumbers UP (clock early), and neither on equal counts, including a word with no
-transition. The two are never high together. ``stb_out`` is high for the one cycle after each
-new vote.
+``lw_vote`` is combinational. ``vote_up`` is high when UP outnumbers DN in ``up16`` and
+``dn16`` (clock late, raise the frequency), ``vote_dn`` when DN outnumbers UP (clock early), and
+neither on equal counts, including a word with no transition. The two are never high together.
+The loop feeds it ``up_pair`` and ``dn_pair`` and updates the loop filter on the edges where
+``ck2`` is high, the same edges that load ``d16``. The vote and the loop filter's arithmetic
+therefore lie in the same ck0 cycle as ``lw_tdet``'s clock-to-output delay, and the logic's
+flow must carry that delay on ``up`` and ``dn`` as an input delay.
 
 ``lw_loopfilter``:
 
 ========================== ==================================================================
 Port                       Meaning
 ========================== ==================================================================
-``stb``                    one update a cycle where it is high
-``vote_up_in``             UP vote of ``lw_vote``
-``vote_dn_in``             DN vote of ``lw_vote``
+``stb``                    one update on each edge where it is high (``ck2`` of ``lw_demux``)
+``vote_up_in``             UP vote of ``lw_vote``, read on the update's edge
+``vote_dn_in``             DN vote of ``lw_vote``, read on the update's edge
 ``kp``, ``kp_acq``         tracking and acquisition gains, fine LSB a vote
 ``ki``                     integral gain, 1/256 fine LSB a vote
 ``ki_acq``                 integral gain while the acquisition gear is in use

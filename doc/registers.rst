@@ -70,11 +70,13 @@ Bit   Meaning
 Clocks and resets
 -----------------
 
-ck0 (1.6 GHz) runs the loop and the PRBS checker. Their 800 MHz half runs on ck0 with the strobe
-of ``lw_demux`` as its enable rather than on a divided clock, so the synchronous reset reaches
-every flop while ck0 runs. A divider held in reset would stop a derived clock and leave the
-800 MHz flops unreset. Each 16-bit word stays for two ck0 cycles, so the next stage has a full
-625 ps to take it. refclk (100 MHz) runs fcal, the CTLE search and the registers.
+ck0 (1.6 GHz) runs the loop and the PRBS checker. Their 800 MHz half runs on ck0 with the
+divider flop ``ck2`` or the strobe of ``lw_demux`` as its enable rather than on a divided clock,
+so the synchronous reset reaches every flop while ck0 runs. A divider held in reset would stop a
+derived clock and leave the 800 MHz flops unreset. Each 16-bit data word stays for two ck0
+cycles, so the PRBS checker has a full 625 ps to take it. The loop does not wait for the
+registered word, because its vote reads the detector's live word (see Loop). refclk (100 MHz)
+runs fcal, the CTLE search and the registers.
 
 Each clock domain has its own reset, asserted at once with the input reset and released on the
 second edge of its clock. Single levels cross between the domains through two-flop
@@ -101,10 +103,15 @@ update's step. UP (clock late) raises fine, which raises the DCO frequency. Both
 saturate and never wrap. The integral gain in acquisition is larger than in tracking so that
 the loop pulls in a frequency error of several fine LSB.
 
-Every flop of the loop is on ck0, with one update every other cycle. The vote stage adds one
-ck0 cycle, and a vote made at edge k reaches fine at edge k+1. The older word of a pair reaches
-fine 4 ck0 cycles (2 updates) after the edge on which ``lw_tdet`` registered it, and the newer
-one 3 cycles. Both are within the loop's latency budget of 3 updates.
+Every flop of the loop is on ck0, with one update every other cycle. The vote has no register
+of its own. It counts the live word of ``lw_tdet`` and the older word of the pair, and the loop
+filter registers fine on the same edge that loads the pair into ``d16``. The older word of a pair
+therefore reaches fine 2 ck0 cycles after the edge on which ``lw_tdet`` registered it, and the
+newer one 1 cycle. With the 3 cycles of the samplers, retimer and detector, a sampled DCO period
+reaches fine within 5 ck0 cycles (3.1 ns, 2.5 updates), inside the loop's latency budget of 3
+updates (``logic`` bench on the model's export at tt, RTL). The path from ``lw_tdet``'s outputs
+through the vote and the loop filter's adders to fine has one ck0 cycle less ``lw_tdet``'s
+clock-to-output delay, about 500 ps.
 
 Frequency calibration
 ---------------------
