@@ -19,24 +19,23 @@ module lw_loopfilter (
 );
   logic [7:0]  n_upd;      // updates since release, stops at 255
   logic [7:0]  kp_now, ki_now;
-  logic signed [9:0]  fine_sum;   // -255 .. 510
-  logic signed [17:0] integ_sum;  // -255 .. 65790
+  logic        step_up, step_dn;
 
-  assign acq    = (n_upd < gear_len);
-  assign kp_now = acq ? kp_acq : kp;
-  assign ki_now = acq ? ki_acq : ki;
+  assign acq     = (n_upd < gear_len);
+  assign kp_now  = acq ? kp_acq : kp;
+  assign ki_now  = acq ? ki_acq : ki;
+  assign step_up = vote_up_in & ~vote_dn_in;
+  assign step_dn = vote_dn_in & ~vote_up_in;
 
-  always_comb begin
-    fine_sum  = $signed({2'b00, integ[15:8]});  // the integrator before this update's step
-    integ_sum = $signed({2'b00, integ});
-    if (vote_up_in && !vote_dn_in) begin
-      fine_sum  = fine_sum  + $signed({2'b00, kp_now});
-      integ_sum = integ_sum + $signed({10'd0, ki_now});
-    end else if (vote_dn_in && !vote_up_in) begin
-      fine_sum  = fine_sum  - $signed({2'b00, kp_now});
-      integ_sum = integ_sum - $signed({10'd0, ki_now});
-    end
-  end
+  // both outcomes of a step from the registered integrator, so that the vote, which arrives
+  // late in the cycle, only selects one; fine uses the integrator before this update's step
+  logic [8:0]  fine_up, fine_dn;    // carry or borrow in bit 8
+  logic [16:0] integ_up, integ_dn;
+
+  assign fine_up  = {1'b0, integ[15:8]} + {1'b0, kp_now};
+  assign fine_dn  = {1'b0, integ[15:8]} - {1'b0, kp_now};
+  assign integ_up = {1'b0, integ} + {9'd0, ki_now};
+  assign integ_dn = {1'b0, integ} - {9'd0, ki_now};
 
   always_ff @(posedge ck0) begin
     if (rst) begin
@@ -47,15 +46,18 @@ module lw_loopfilter (
       vote_dn <= 1'b0;
       upd     <= 1'b0;
     end else if (stb) begin
-      if (fine_sum < 0)            fine <= 8'd0;
-      else if (fine_sum > 10'sd255) fine <= 8'd255;
-      else                         fine <= fine_sum[7:0];
-      if (integ_sum < 0)                integ <= 16'd0;
-      else if (integ_sum > 18'sd65535) integ <= 16'hFFFF;
-      else                              integ <= integ_sum[15:0];
+      if (step_up) begin
+        fine  <= fine_up[8]   ? 8'hFF    : fine_up[7:0];
+        integ <= integ_up[16] ? 16'hFFFF : integ_up[15:0];
+      end else if (step_dn) begin
+        fine  <= fine_dn[8]   ? 8'd0  : fine_dn[7:0];
+        integ <= integ_dn[16] ? 16'd0 : integ_dn[15:0];
+      end else begin
+        fine  <= integ[15:8];
+      end
       if (n_upd != 8'hFF) n_upd <= n_upd + 8'd1;
-      vote_up <= vote_up_in & ~vote_dn_in;
-      vote_dn <= vote_dn_in & ~vote_up_in;
+      vote_up <= step_up;
+      vote_dn <= step_dn;
       upd     <= ~upd;
     end
   end
