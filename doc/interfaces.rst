@@ -190,9 +190,9 @@ Port                                 Meaning
 ``dn16`` (clock late, raise the frequency), ``vote_dn`` when DN outnumbers UP (clock early), and
 neither on equal counts, including a word with no transition. The two are never high together.
 The loop feeds it ``up_pair`` and ``dn_pair`` and updates the loop filter on the edges where
-``ck2`` is high, the same edges that load ``d16``. The vote and the loop filter's arithmetic
-therefore lie in the same ck0 cycle as ``lw_tdet``'s clock-to-output delay, and the logic's
-flow must carry that delay on ``up`` and ``dn`` as an input delay.
+``ck2`` is high, the same edges that load ``d16``. The vote and the loop filter's selection of
+its next state therefore lie in the same ck0 cycle as ``lw_tdet``'s clock-to-output delay, and
+the logic's flow must carry that delay on ``up`` and ``dn`` as an input delay.
 
 ``lw_loopfilter``:
 

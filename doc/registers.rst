@@ -110,8 +110,9 @@ therefore reaches fine 2 ck0 cycles after the edge on which ``lw_tdet`` register
 newer one 1 cycle. With the 3 cycles of the samplers, retimer and detector, a sampled DCO period
 reaches fine within 5 ck0 cycles (3.1 ns, 2.5 updates), inside the loop's latency budget of 3
 updates (``logic`` bench on the model's export at tt, RTL). The path from ``lw_tdet``'s outputs
-through the vote and the loop filter's adders to fine has one ck0 cycle less ``lw_tdet``'s
-clock-to-output delay, about 500 ps.
+through the vote to fine has one ck0 cycle less ``lw_tdet``'s clock-to-output delay, about
+500 ps. To keep it short, the loop filter forms the saturated results of an UP and a DN step
+from the registered integrator, and the vote only selects one of them or the hold.
 
 Frequency calibration
 ---------------------
