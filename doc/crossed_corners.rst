@@ -63,7 +63,9 @@ signoff cannot set the passives for the ctle and frontend_ac benches. The comman
 build/x3s_ctle`` stops with "the deck of bench ctle never uses {rscale}, which this row or its
 corners set", and the same options stop frontend_ac with the same message for its own deck, at
 3s and at 3f. The resistors of those benches are inside the cells, and signoff takes ``--at``
-for a parameter only where the deck itself uses it. These two benches have no run at crossing 3.
+for a parameter only where the deck itself uses it. These two benches have no signoff run at
+crossing 3; the ctle bench's deck was run by hand in its place (CTLE, below), and the item stays
+open in ``signoff/pending`` (crossed_frontend_passives).
 
 CTLE
 ----
@@ -89,11 +91,21 @@ Rows ``ctle_boost_low`` (``ctle.boost_min_db``, at most 6 dB) and ``ctle_boost_h
      - -1.22
      - 26.74
      - both met
-   * - 3s, 3f
-     - none
-     - 
-     - 
-     - not run (signoff refuses ``--at rscale``)
+   * - 3s, stand-in
+     - the ss deck by hand (below)
+     - -0.97
+     - 23.75
+     - both met
+   * - 3f, stand-in
+     - the ss deck by hand (below)
+     - -2.47
+     - 36.05
+     - both met
+
+The two stand-in runs are the ctle bench's deck as signoff wrote it for ss at 85 °C (CI run of
+2026-12-21), with ``.param rscale`` and ``cscale`` set to 0.85 (3s), or with the FF model card,
+0 °C, 0.735 V and 1.15 (3f), run with ``ngspice -b``; eight evaluating samplers held their
+decision in both. They are not signoff runs. The frontend_ac bench has no stand-in run.
 
 Sampler
 -------
@@ -335,6 +347,7 @@ What failed
   calls ``run_ngspice`` from two workers in one folder, in CI too. The training's DCO runs in the
   model and lane benches (``exports.block_runs``) do the same. ``.spiceinit`` is now written
   whole and only when its text changes (``blocks.write_spiceinit``).
-- Crossing 3 has no run of the ctle and frontend_ac benches, because signoff refuses ``--at
-  rscale`` for decks that do not use the parameter themselves (above). This is a limit of the
-  command as these benches are written, not a failure of a block.
+- Crossing 3 has no signoff run of the ctle and frontend_ac benches, because signoff refuses
+  ``--at rscale`` for decks that do not use the parameter themselves (above). This is a limit of
+  the command as these benches are written, not a failure of a block. The ctle deck run by hand
+  at 3s and 3f meets both boost rows.
