@@ -1,10 +1,14 @@
 * lw_dco_cell: one differential delay cell of the clock ring
 .subckt lw_dco_cell inp inn outp outn vtune b0 b1 b2 b3 b4 vdd vss
-* Header: the cell's whole current, a copy of the fine DAC's diode (same two-high stack, 1/13
-* of its fins), so the ring's current follows the DAC code and not vdd. Two high for a lower output
-* conductance than one device; about 1 uA a fin keeps its saturation voltage low.
-Mh0 h0 vtune vdd vdd pmos_lvt L=2e-08 nfin=48 ADEJ=4.536e-14 ASEJ=4.536e-14 PDEJ=2.662e-06 PSEJ=2.662e-06
-Mh1 vr vtune h0 vdd pmos_lvt L=2e-08 nfin=48 ADEJ=4.536e-14 ASEJ=4.536e-14 PDEJ=2.662e-06 PSEJ=2.662e-06
+* Header: the cell's whole current, a copy of the fine DAC's diode (same four-high stack, 1/13
+* of its fins), so the ring's current follows the DAC code and not vdd. It runs in weak inversion,
+* where a threshold offset is a large current offset between cells and so moves the phases: four
+* high and 96 fins for matching, and for a lower output conductance than a shorter stack. About
+* 0.5 uA a fin keeps its saturation voltage low.
+Mh0 h0 vtune vdd vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
+Mh1 h1 vtune h0 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
+Mh2 h2 vtune h1 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
+Mh3 vr vtune h2 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
 * 40 fF holds the cell supply through a cycle
 Cvr vr vss {40f*cscale}
 * main inverters, 32 fins: carry the current at a cell supply near 0.47 V (0.56 V at most, ss)
@@ -53,14 +57,17 @@ Cb4p outp x4p {6.23f*cscale}
 Mb4p x4p bn4 vss vss nmos_lvt L=2e-08 nfin=12 ADEJ=1.134e-14 ASEJ=1.134e-14 PDEJ=7.18e-07 PSEJ=7.18e-07
 Cb4n outn x4n {6.23f*cscale}
 Mb4n x4n bn4 vss vss nmos_lvt L=2e-08 nfin=12 ADEJ=1.134e-14 ASEJ=1.134e-14 PDEJ=7.18e-07 PSEJ=7.18e-07
-* fixed load: sets the ring's centre and, with the band capacitors, a span of about 2:1
-Cfp outp vss {9.5f*cscale}
-Cfn outn vss {9.5f*cscale}
+* fixed load: sets the ring's centre and, with the band capacitors, a span of about 2:1; the
+* converters' input gates on each output are part of the same load
+Cfp outp vss {8.7f*cscale}
+Cfn outn vss {8.7f*cscale}
 * wire load on every local net
 Cw1 outp vss {cwire*cscale}
 Cw2 outn vss {cwire*cscale}
 Cw3 vr vss {cwire*cscale}
 Cw4 h0 vss {cwire*cscale}
+Cwh1 h1 vss {cwire*cscale}
+Cwh2 h2 vss {cwire*cscale}
 Cw5 bn0 vss {cwire*cscale}
 Cw6 bn1 vss {cwire*cscale}
 Cw7 bn2 vss {cwire*cscale}

@@ -1,15 +1,19 @@
 * lw_fine_dac: the clock ring's 8-bit fine current DAC
 .subckt lw_fine_dac f0 f1 f2 f3 f4 f5 f6 f7 iref vtune vdd vss
-* Diode: two high like the ring cells' headers, each of which copies 1/13 of its current; 624 fins
-* keep it near 1 uA a fin, as the headers are.
-Mdio0 d0 vtune vdd vdd pmos_lvt L=2e-08 nfin=624 ADEJ=5.897e-13 ASEJ=5.897e-13 PDEJ=3.377e-05 PSEJ=3.377e-05
-Mdio1 vtune vtune d0 vdd pmos_lvt L=2e-08 nfin=624 ADEJ=5.897e-13 ASEJ=5.897e-13 PDEJ=3.377e-05 PSEJ=3.377e-05
+* Diode: four high like the ring cells' headers, each of which copies 1/13 of its current;
+* 1248 fins keep it near 0.5 uA a fin, as the headers are.
+Mdio0 d0 vtune vdd vdd pmos_lvt L=2e-08 nfin=1248 ADEJ=1.179e-12 ASEJ=1.179e-12 PDEJ=6.746e-05 PSEJ=6.746e-05
+Mdio1 d1 vtune d0 vdd pmos_lvt L=2e-08 nfin=1248 ADEJ=1.179e-12 ASEJ=1.179e-12 PDEJ=6.746e-05 PSEJ=6.746e-05
+Mdio2 d2 vtune d1 vdd pmos_lvt L=2e-08 nfin=1248 ADEJ=1.179e-12 ASEJ=1.179e-12 PDEJ=6.746e-05 PSEJ=6.746e-05
+Mdio3 vtune vtune d2 vdd pmos_lvt L=2e-08 nfin=1248 ADEJ=1.179e-12 ASEJ=1.179e-12 PDEJ=6.746e-05 PSEJ=6.746e-05
 * hold capacitor: filters the code steps' kicks, seen by all eight headers alike
 Cvt vtune vss {20f*cscale}
-* Dump diode: the same two-high stack, 96 fins, takes the current of the bits that are off,
+* Dump diode: the same four-high stack, 96 fins, takes the current of the bits that are off,
 * so that every bit's stack stays near vtune whichever way it is steered.
 Mdd0 e0 vdump vdd vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
-Mdd1 vdump vdump e0 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
+Mdd1 e1 vdump e0 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
+Mdd2 e2 vdump e1 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
+Mdd3 vdump vdump e2 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
 Cvd vdump vss {20f*cscale}
 * Pedestal: 400 fins, four high, about 600 uA (tt) always on, so that the 255 codes (93 uA) span
 * about 12 % of f; four high rather than sixteen because the stack is this wide.
@@ -186,6 +190,8 @@ Mi7_n fb7 f7 vss vss nmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.
 * wire load on every local net
 Cw0 vtune vss {cwire*cscale}
 Cw1 d0 vss {cwire*cscale}
+Cwd1 d1 vss {cwire*cscale}
+Cwd2 d2 vss {cwire*cscale}
 Cw2 p0 vss {cwire*cscale}
 Cw3 p1 vss {cwire*cscale}
 Cw4 p2 vss {cwire*cscale}
@@ -318,6 +324,8 @@ Cw130 b7_12 vss {cwire*cscale}
 Cw131 b7_13 vss {cwire*cscale}
 Cw132 b7_14 vss {cwire*cscale}
 Cw133 e0 vss {cwire*cscale}
+Cwe1 e1 vss {cwire*cscale}
+Cwe2 e2 vss {cwire*cscale}
 Cw134 vdump vss {cwire*cscale}
 Cw135 fb0 vss {cwire*cscale}
 Cw136 fb1 vss {cwire*cscale}
