@@ -115,10 +115,15 @@ def phase_deck(header, netlist, band, fine, seed):
 
 
 def run_phases(folder, header, netlist, band, fine, seed):
-    """Signed phase errors (ps, scaled to 1.6 GHz) and the period of one run."""
+    """Signed phase errors (ps, scaled to 1.6 GHz) and the period of one run. A run whose
+    operating point fails under KLU is run again with the sparse solver (seen at ss, seed 3)."""
     name = f"phases_{'nominal' if seed is None else f'seed{seed:02d}'}"
     deck, tstop = phase_deck(header, netlist, band, fine, seed)
-    log = blocks.run_ngspice(folder, name, deck)
+    try:
+        log = blocks.run_ngspice(folder, name, deck)
+    except blocks.NgspiceError:
+        name += "_sparse"
+        log = blocks.run_ngspice(folder, name, deck.replace(".options klu ", ".options sparse "))
     blocks.require_end(blocks._value(log, "tend"), tstop, f"run {name}")
     rises = [blocks._value(log, f"t{p}") for p in range(N_PHASES)]
     period = blocks._value(log, "t16") - rises[0]
