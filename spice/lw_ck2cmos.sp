@@ -19,11 +19,14 @@ Mp5 c b vdd vdd pmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-0
 Mn5 c b vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 Mp6 ck c vdd vdd pmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
 Mn6 ck c vss vss nmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
-* ckb side: the mirror image from a, same sizes, into one kit INVx2.
+* ckb side: the mirror image from a, so that a and b carry the same load, into one kit INVx2.
 Mp7 d a vdd vdd pmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 Mn7 d a vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
-Mp8 ckb d vdd vdd pmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
-Mn8 ckb d vss vss nmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
+* Output stage 4 fins (a fan-out of three into the INVx2), not the ck side's 8. At 8 fins the
+* edge drove the kit cell's output 58 mV over vdd and the ff lane's transient collapsed in the
+* next step. ckb clocks only the logic, so its edge sets no sampling phase.
+Mp8 ckb d vdd vdd pmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+Mn8 ckb d vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 * Wire load on every local net.
 Cw1 a vss {cwire*cscale}
 Cw2 b vss {cwire*cscale}
