@@ -143,6 +143,18 @@ Clock path
   reached its end at ff: worst of seeds 1..8 7.23 ps (seed 5), nominal 0.36 ps, fine spare
   42.2 %, and the bench took 1150 CPU s (``signoff sim signoff/lewvane.toml dco --corner ff``,
   schematic).
+- On the second clock path (four-high headers, converters four times wider) the ff lane stopped
+  at 10.9 ns with "Timestep too small" (training's codes band 16, fine 105, CTLE 12); the lane on
+  the first clock path ran to its end. At the last time point a converter's ckb rose through
+  0.55 V and the output of its lw_ckdist INVx2 fell from 0.79 V to 0.31 V in one 3.02 ps step.
+  Cause: the ckb output stage had been doubled to 8 fins with the ck side, a fan-out of 1.5 into
+  the kit INVx2, and its edge (7.6 ps rising against 11.0 ps) drove the kit cell's output 58 mV
+  over vdd through its gate-drain capacitance, and the next step's Newton iteration diverged.
+  Short decks of two converters and their dummies, fed the lane's own ring phases with the
+  edges moved against the step grid, collapsed in 14 of 248 runs, and in none of 248 without the
+  dummies or with main's converter (schematic). Fix: the ckb output stage is 4 fins again (0 of
+  248), and the ff lane then ran to its end with 0 errors in 1016 bits (run ff1, training's
+  codes). The ck side keeps its 8 fins, because its edges set the sampling phases.
 
 Retimer and detector
 --------------------

@@ -85,3 +85,96 @@ schematic.
 The netlists in the design are still those of the first clock path, with the steering fine DAC.
 On them the ``dco`` bench reads 8.03 ps at tt, 7.51 ps at ss and 7.23 ps at ff (seed 5 at all
 three; phase runs at 2 ps steps), so the row stays pending.
+
+3. The ff lane on the clock path of attempt 2 (commits 0960b3d and c99ca58). The lane bench at ff
+   stopped at 10.8966 ns with "Timestep too small", cause unrecorded (training's codes band 16,
+   fine 105, CTLE 12, largest step 3.02 ps; run build/signoff/lane_phase_ff). On main's clock
+   path the ff lane runs to its end.
+
+   A copy of that lane deck stopped at 12 ns, with its options and step unchanged and every node
+   saved, stops at the same time point (341 CPU s); with main's ``lw_ck2cmos``, ``lw_dco_cell``
+   and ``lw_fine_dac`` in its netlist it reaches 12 ns (317 CPU s). At the last time point
+   converters 7 and 15 switch: cks7 is at 0.63 V and ckb15 at 0.55 V, both rising, and the
+   output of the ``lw_ckdist`` dummy INVx2 on ckb15 falls from 0.790 V to 0.313 V in one step.
+   Edges at the converters' outputs in these decks (10 to 90 %, mean of the sixteen phases
+   from 2 ns on) and the highest output of the ``lw_ckdist`` inverters:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - converters
+        - ck rise, fall
+        - ckb rise, fall
+        - highest INVx2 output
+      * - main
+        - 8.4, 7.4 ps
+        - 11.0, 9.7 ps
+        - 0.776 V
+      * - attempt 2
+        - 6.4, 5.8 ps
+        - 7.6, 6.8 ps
+        - 0.793 V
+      * - attempt 2, ckb output stage 4 fins
+        - 6.4, 5.8 ps
+        - 10.4, 9.0 ps
+        - 0.781 V
+
+   One cut deck cannot tell the variants apart. Attempt 2 itself reaches 12 ns with a 3.00 ps
+   largest step, and so do, at 3.02 ps, attempt 2 with main's taper (2 then 4 fins), with both
+   output stages at 4 fins, with the ckb output stage alone at 4 fins, and with 1 fF on every
+   dummy's output.
+
+   Short decks were used instead. Each holds converters k and k+8 with their ``lw_ckdist``
+   INVx2 dummies, fed ring phase k and the sampler bus of the cut deck through ``pwl()`` sources
+   (1 kohm and 8.7 fF on each phase, 300 ohm and the bus capacitance on the bus), at ff with the
+   lane's options and 3.02 ps largest step. The waveforms are delayed by 0 to 3.0 ps in 0.1 ps
+   steps, which moves every edge against the time-step grid. Each run covers 3.0 to 10.85 ns of
+   the lane, about 25 edges of each converter, and each line below is 31 delays on each of the
+   eight pairs (248 runs; the scripts sit in the git-ignored build/explore):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - converters, deck
+        - runs that collapsed
+      * - attempt 2, samplers left out
+        - 14 of 248
+      * - attempt 2, samplers in, dummies left out
+        - 0 of 248
+      * - main's ``lw_ck2cmos``, samplers left out
+        - 0 of 248
+      * - attempt 2, ckb output stage 4 fins, samplers left out
+        - 0 of 248
+
+   Over 4.6 to 5.4 ns of pair 6 with 302 delays of 0.01 ps, attempt 2 collapsed at one delay,
+   with or without its samplers, at the same step as a deck of all sixteen converters, samplers
+   and ``lw_ckdist`` (5.236 ns), and never without the dummies. Main's converter, main's taper
+   and the 4-fin ckb stage never collapsed there.
+
+   Cause (shown in the short decks, and inferred for the lane from the same state at its last
+   time point): the ckb output stage had been doubled to 8 fins with the ck side, a fan-out of
+   1.5 into the kit INVx2. Its faster edge drives the kit cell's output 58 mV over vdd through
+   its gate-drain capacitance, the output then swings 0.48 V in one step, and the Newton
+   iteration of the next step diverges. Fix (commit 7c2e44a): the ckb output stage (Mp8, Mn8)
+   is 4 fins again, a fan-out of three. The ck side keeps its 4 then 8 fins, because its edges set
+   the sampling phases, and a and b still carry the same load.
+
+   Command: ``signoff sim signoff/dev_lanett.toml lane --corner ff --out build/ff1`` (run ff1,
+   the codes of the failed run's training). Figures: the transient reached its end; 0 errors in
+   1016 bits; eye 599.5 mV and 0.797 UI; recovered phase 0.135 UI peak to peak, drift 0.056 UI;
+   fine code settled at 103.09 against 105 trained (-1.91 LSB); loop latency 4.44 ns;
+   0.417 pJ/bit; model eye 5.62 % (height) and 5.88 % (width) from the transistors; 3671 CPU s
+   (2.12 CPU s a simulated bit).
+
+   Command: ``signoff sim signoff/lewvane.toml dco --corner ff --out build/dcoff`` (run dcoff).
+   Figures: ``phase_error_ps`` 5.249, seed 8 (seeds 1 to 8: 3.69, 2.59, 4.74, 4.05, 3.82, 2.17,
+   2.85, 5.25; nominal devices 0.72), against 5.308 (seed 8) before the fix in run dco_ttff;
+   ``fine_code`` 104.2 and ``fine_spare_pct`` 40.69 (105.0 and 41.03 before);
+   ``pushing_pct_per_mv`` 0.0103 (0.0148 before). The spacing row is still missed at ff.
+
+   Command: ``signoff sim signoff/dev_lanett.toml lane --corner tt --out build/tt1`` (run tt1,
+   the codes of the training of run lane_phase, band 18, fine 143, CTLE 12). Figures: 0 errors in
+   1016 bits; eye 731.0 mV and 0.875 UI; recovered phase 0.176 UI peak to peak (0.110 in run
+   lane_phase before the fix), drift -0.056 UI; fine code settled at 141.91 against 143 trained
+   (-1.09 LSB); loop latency 4.45 ns; 0.365 pJ/bit; model eye 3.44 % and 3.57 %; 3035 CPU s
+   (1.75 CPU s a simulated bit). The ss lane has not been run on this change.
