@@ -258,6 +258,10 @@ Rows ``dco_fine_spare`` (``dco.fine_spare_pct``, at least 5 %) and ``dco_phase_s
 (``dco.phase_error_ps``, at most 5 ps, the worst of seeds 1..8). For reference the table also
 gives ``pushing_pct_per_mv`` against the project's own 0.05 %/mV (``dco_pushing`` in
 ``signoff/pending``), and the header's V_DS and the top of the range (design review A1).
+These runs were made on the clock path before its second design ("Phase spacing of the
+sampling clocks: attempts", the second and third attempts: four-high headers, wider
+converters), which the design now carries; the clock ring has not been run at the crossings
+since.
 
 .. list-table::
    :header-rows: 1
