@@ -114,8 +114,8 @@ also stands in ``signoff/pending``.
      - major
      - The dco bench measures phases with fixed-seed threshold offsets on the ring and all
        sixteen converters, and reports the worst seed.
-     - ``dco`` bench, seeds 1..8 on ring, DAC and all sixteen converters: worst 6.34 ps at tt
-       and 5.98 ps at ss (pending).
+     - ``dco`` bench, seeds 1..8 on ring, DAC and all sixteen converters: worst 4.21 ps at tt,
+       3.93 ps at ss and 5.25 ps at ff (CI run of 2026-12-21 on commit cce04dc; ff pending).
    * - S3
      - Nothing sets hold timing from ``lw_tdet`` into the routed logic: fast detector outputs and
        a slow clock tree tear words; a generic input delay hides the race.
@@ -155,11 +155,10 @@ block runs and copies of the lane decks.
        1 mV step slipped the loop.
      - major
      - Every cell's current comes from a two-high header that copies the fine DAC's diode.
-     - ``dco`` bench, ``pushing_pct_per_mv`` (a row of the project's own, 0.05 at most): 0.037
-       at tt, 0.068 at ss and 0.038 at ff with the steering fine DAC; pending with three attempts
-       ("Supply pushing of the clock ring: attempts"). The four-high headers of the second
-       phase-spacing attempt read 0.015 at tt and ff and 0.048 at ss; they are not yet in the
-       netlists.
+     - ``dco`` bench, ``pushing_pct_per_mv`` (a row of the project's own, 0.05 at most): with
+       four-high headers (the second phase-spacing attempt) 0.0143 at tt, 0.0453 at ss and
+       0.0103 at ff, CI run of 2026-12-21 on commit cce04dc; earlier attempts in "Supply pushing
+       of the clock ring: attempts".
    * - L2
      - The detector's TSPC flops had about 4 ps of hold margin at ff, seven flops shared one
        foot under PRBS7's runs, and r8..r15 were dynamic.
@@ -222,10 +221,9 @@ block runs and copies of the lane decks.
      - Phase spacing from converter offset was estimated, one device at a time.
      - note
      - Fixed-seed mismatch on ring, DAC and all sixteen converters in the ``dco`` bench.
-     - ``dco`` bench, worst of seeds 1..8: 8.03 ps at tt, 7.51 ps at ss, 7.23 ps at ff with the
-       steering fine DAC (pending); two attempts in "Phase spacing of the sampling clocks:
-       attempts", the second 4.21, 3.98 and 5.31 ps at tt, ss and ff on a clock path not yet
-       in the netlists.
+     - ``dco`` bench, worst of seeds 1..8: 4.21 ps at tt, 3.93 ps at ss and 5.25 ps at ff on the
+       second clock path (CI run of 2026-12-21 on commit cce04dc; ff pending); three attempts in
+       "Phase spacing of the sampling clocks: attempts".
    * - L10
      - The model is linear, but the front end limits near +-385 mV: at code 20 the model read 35 %
        over the transistors.

@@ -195,3 +195,8 @@ three; phase runs at 2 ps steps), so the row stays pending.
    lane_phase before the fix), drift -0.056 UI; fine code settled at 141.91 against 143 trained
    (-1.09 LSB); loop latency 4.45 ns; 0.365 pJ/bit; model eye 3.44 % and 3.57 %; 3035 CPU s
    (1.75 CPU s a simulated bit). The ss lane has not been run on this change.
+
+The design now carries this clock path (the second attempt with the 4-fin ckb stage). In the
+clean-clone CI run of 2026-12-21 on commit cce04dc the ``dco`` bench read 4.21 ps at tt, 3.93 ps
+at ss and 5.25 ps at ff (worst of seeds 1..8), so the row is met at tt and ss and missed at ff
+by 0.25 ps; it stays pending with these figures.

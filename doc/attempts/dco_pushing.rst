@@ -30,3 +30,9 @@ current, from the fine range).
 
 A cascode above the header does not fit: at ss the ring's supply must stay within 0.1 V of
 vdd's 0.665 V at the top code (design review A1), and a cascoded PMOS needs about twice that.
+
+Met afterwards by the clock path of the second phase-spacing attempt ("Phase spacing of the
+sampling clocks: attempts"): four-high 96-fin headers over a four-high diode raise the headers'
+output resistance. The ``dco`` bench in the clean-clone CI run of 2026-12-21 on commit cce04dc
+read 0.0143 %/mV at tt, 0.0453 at ss and 0.0103 at ff, within the 0.05 at every corner. At the
+crossed corners (Crossed corners) the ring was run only on the earlier clock path.
