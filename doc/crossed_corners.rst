@@ -260,8 +260,7 @@ gives ``pushing_pct_per_mv`` against the project's own 0.05 %/mV (``dco_pushing`
 ``signoff/pending``), and the header's V_DS and the top of the range (design review A1).
 These runs were made on the clock path before its second design ("Phase spacing of the
 sampling clocks: attempts", the second and third attempts: four-high headers, wider
-converters), which the design now carries; the clock ring has not been run at the crossings
-since.
+converters), which the design now carries; the second table gives the crossings on it.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +305,58 @@ since.
      - 0.0429
      - 0.307, 2149
      - spare met, phase spacing missed
+
+The same four crossings on the second clock path, which the design carries now (``signoff sim
+signoff/lewvane.toml dco`` with the options above, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - Band, 1.6 GHz fine code
+     - Fine spare (%)
+     - Phase error, worst seed and nominal ring (ps)
+     - Pushing (% a mV)
+     - Header V_DS (V), band 31 at fine 255 (MHz)
+     - Result
+   * - 1
+     - ``build/y1_dco``
+     - 24, 98.4
+     - 38.45
+     - 4.31 (seed 8), 1.48
+     - 0.0446
+     - 0.181, 2006
+     - all met
+   * - 2
+     - ``build/y2_dco``
+     - 12, 137.5
+     - 45.88
+     - 4.71 (seed 3), 0.16
+     - 0.0126
+     - 0.252, 2429
+     - all met
+   * - 3s
+     - ``build/y3s_dco``
+     - 16, 100.1
+     - 39.12
+     - 3.84 (seed 3), 0.17
+     - 0.0461
+     - 0.187, 2282
+     - all met
+   * - 3f
+     - ``build/y3f_dco``
+     - 22, 106.8
+     - 41.72
+     - 5.46 (seed 8), 1.55
+     - 0.0155
+     - 0.308, 2105
+     - spare met, phase spacing missed
+
+On the second clock path the phase spacing is missed at crossing 3f (ff devices, 0.735 V, 0 °C,
+passives at 1.15) by 0.46 ps, as it is at the ff corner (5.25 ps), and met at the other three;
+the pushing is within 0.05 % a mV at all four. With passives at 1.15 the nominal ring's own error
+is about 1.5 ps (0.16 ps at 0.85), so the passives' spread adds to the converters' mismatch there.
 
 At every crossing fcal's two neighbouring bands bracket 1.6 GHz and the bench ran its pushing
 and phase runs. The first run at crossing 3f (``build/x3f_dco``) stopped in its pushing runs
