@@ -366,8 +366,9 @@ and phase runs. The first run at crossing 3f (``build/x3f_dco``) stopped in its 
 What failed
 -----------
 
-- ``dco_phase_spacing`` is missed at every crossing, as at every locked corner (it stands in
-  ``signoff/pending`` with its attempts). The circuit is the cause. The worst case is seed 5 at
+- On the earlier clock path ``dco_phase_spacing`` is missed at every crossing, as it was at
+  every locked corner (it stands in ``signoff/pending`` with its attempts; on the second clock
+  path it is missed only at crossing 3f and at ff). The circuit is the cause. The worst case is seed 5 at
   every crossing, which points to the mismatch of the headers in weak inversion and of the
   converters' small input devices ("Phase spacing of the sampling clocks: attempts"). The two
   crossings with passives at 1.15 and 0 °C are the worst points met so far (8.70 ps at crossing
@@ -375,8 +376,8 @@ What failed
   crossings read 7.09 and 7.36 ps. The nominal ring's error follows the passives too (0.80 and
   0.81 ps at 1.15 and 0 °C, 0.06 and 0.07 ps at 0.85), but no run here separates the ring's
   share from the converters'.
-- The ring's supply pushing, a row of the project's own that is pending at ss, is over 0.05 % a
-  mV at crossing 1 (0.0643) and at crossing 3s (0.0786, above the ss corner's 0.0683). The circuit
+- On the earlier clock path the ring's supply pushing, a row of the project's own that was
+  pending at ss, is over 0.05 % a mV at crossing 1 (0.0643) and at crossing 3s (0.0786, above the ss corner's 0.0683). The circuit
   is the cause, through the headers' output conductance, as recorded in "Supply pushing of the clock
   ring: attempts". The process card sets most of it (0.064 to 0.079 with ss devices, 0.038 to
   0.043 with ff devices). The passives move it by 10 to 15 %, up at 0.85 with ss devices and up
