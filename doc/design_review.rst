@@ -177,8 +177,11 @@ block runs and copies of the lane decks.
        measured in the lane.
      - ``lane`` prints ``phase_pkpk_ui``, ``phase_drift_ui``, ``latency_ns`` and
        ``latency_max_ns`` (README, Results); ``tests/test_measure.py``. The ``model`` bench's
-       timing budget takes the harness's measured tracking swing and latency (7 ck0 cycles);
-       the lane's latency stays over 3.75 ns (``signoff/pending``, lane_latency).
+       timing budget takes the harness's measured tracking swing and latency (5 ck0 cycles).
+       With the vote read from the word pair as it arrives (``lw_demux``, ``lw_vote``,
+       ``lw_loopfilter``) the lane's latency is 3.20, 3.22 and 3.19 ns at tt, ss and ff against
+       the 3.75 ns (CI run of 2026-12-21 on commit cce04dc); it was 4.45-4.49 ns with the vote
+       and pair registers.
    * - L4
      - The model's CTLE AC run loaded the buffer with sixteen precharging samplers, about half
        the lane's load.
@@ -280,9 +283,12 @@ Review of the changed plan (A1-A5)
        the ring still drifted from its start, and missed the 4 LSB pull-in cases in 17 of 80
        seeded harness runs; the reset values are now a gear of 32 updates at 1/4 LSB (none of 80
        missed), and the lane runs them (Design failures, Loop logic and co-simulation).
-       The lane's settled fine code against training's, CI run of 2026-12-21: 152.7 against 153
-       at tt, 128.8 against 128 at ss, 109.4 against 108 at ff (1.4 LSB, over the 1 LSB asked:
-       ``signoff/pending``, lane_fine_settled).
+       The lane starts in phase with the data, with the gear's integrator gain and the tracking
+       proportional gain (Design failures, Lane integration). The lane's settled fine code
+       against training's, CI run of 2026-12-21 on commit cce04dc (second clock path): 141.6
+       against 146 at tt, 133.6 against 132 at ss, 103.4 against 105 at ff, over the 1 LSB asked
+       (``signoff/pending``, lane_fine_settled); the cause, the training's DCO runs timed before
+       the ring settles, is in Design failures (Clock path).
      - ``tests/test_rtl.py``; the ``logic`` bench's case with the model's DCO 4 LSB off; the
        ``lane`` prints ``fine_settled`` against ``fine_trained`` (``fine_error_lsb``).
    * - A3

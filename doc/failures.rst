@@ -156,6 +156,17 @@ Clock path
   248), and the ff lane then ran to its end with 0 errors in 1016 bits (run ff1, training's
   codes). The ck side keeps its 8 fins, because its edges set the sampling phases.
 
+- Open, not fixed yet: on the second clock path the lane's settled fine code lies 4.4 LSB below
+  the training's at tt (141.6 against 146; 1.6 LSB at ss and ff; CI run of 2026-12-21 on commit
+  cce04dc). Cause, found after the run from the training's own decks run to 8 ns: the training
+  times one ring period after 1.5 ns, when this ring is still 0.01-0.08 % off its settled
+  frequency (the five fit runs at tt read +1.29, -0.84, -0.62, -0.10 and -0.89 MHz off; settled,
+  their steps are 5.29-5.38 MHz a fit step, linear), and the export's rule scales the band
+  table's separate mid-fine run by the fit's shape, so the band run's error moves the whole fit
+  band: the harness locked at 145.9 where the fit's own line puts 1.6 GHz at 143.0 and the
+  settled runs at 142.5. Fix planned: time the ring after it settles (several periods from a
+  later start) and take the fit band's frequencies from the fit line itself.
+
 Retimer and detector
 --------------------
 - The kit-cell tdet deck ran over 15 CPU minutes at tt and did not finish. Cause: about 2,400

@@ -36,7 +36,7 @@ attempts at unmet figures in `doc/attempts/`.
 areas and estimated wire loads (pre-layout, predictive ASAP7 models); "model" means the project's
 Python link model; "RTL" the logic in Verilator or Icarus. Nothing here is extracted from a
 layout. A short transient proves no low error rate: the bit counts are printed beside the errors.
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 (commit 433fe35,
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 (commit cce04dc,
 `signoff run signoff/lewvane.toml`, an empty HOME, 8 cores), called "the CI run", unless a row
 names another run.
 
@@ -56,42 +56,43 @@ starts 8 updates after release. The compared bits therefore include that pull-in
 | lane figure | tt | ss | ff | from |
 |---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 1016 | 0 / 1016 | 0 / 1016 | transistors |
-| inner eye at the sampler inputs over the compared bits (mVppd x UI) | 731 x 0.875 | 765 x 0.875 | 601 x 0.797 | transistors |
-| eye about 0 V where the data samplers take their input (mVppd); sampler aperture (ps) | 700; 7.7 | 709; 10.1 | 566; 6.0 | transistors |
-| model's pattern eye at the trained code (mVppd x UI); error against the lane (%) | 756 x 0.906; 3.4, 3.6 | 784 x 0.875; 2.5, 0.0 | 633 x 0.844; 5.4, 5.9 | model against transistors |
-| lane supply energy over the compared bits (pJ/bit) | 0.347 | 0.312 | 0.383 | transistors |
-| recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.126; -0.022 | 0.124; -0.033 | 0.134; -0.143 | transistors (RTL loop) |
-| loop latency, first sample to fine code, median / greatest (ns) | 4.46 / 4.47 | 4.47 / 4.49 | 4.45 / 4.47 | transistors (RTL loop) |
-| training's fine code; the lane's settled fine code (LSB) | 153; 152.7 | 128; 128.8 | 108; 109.4 | model (training) and transistors |
-| CTLE code, DCO band (training by the logic on the model) | 12, 18 | 12, 24 | 12, 15 | RTL on the model of transistor block runs |
+| inner eye at the sampler inputs over the compared bits (mVppd x UI) | 731 x 0.875 | 765 x 0.875 | 599 x 0.797 | transistors |
+| eye about 0 V where the data samplers take their input (mVppd); sampler aperture (ps) | 632; 7.7 | 730; 10.1 | 583; 6.0 | transistors |
+| model's pattern eye at the trained code (mVppd x UI); error against the lane (%) | 756 x 0.906; 3.4, 3.6 | 784 x 0.875; 2.5, 0.0 | 633 x 0.844; 5.6, 5.9 | model against transistors |
+| lane supply energy over the compared bits (pJ/bit) | 0.365 | 0.323 | 0.417 | transistors |
+| recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.202; +0.110 | 0.086; -0.005 | 0.119; +0.004 | transistors (RTL loop) |
+| loop latency, first sample to fine code, median / greatest (ns) | 3.20 / 3.21 | 3.22 / 3.22 | 3.19 / 3.20 | transistors (RTL loop) |
+| training's fine code; the lane's settled fine code (LSB) | 146; 141.6 | 132; 133.6 | 105; 103.4 | model (training) and transistors |
+| CTLE code, DCO band (training by the logic on the model) | 12, 18 | 12, 23 | 12, 16 | RTL on the model of transistor block runs |
 | samplers' regeneration time constant; largest step (ps) | 2.65; 3.71 | 4.77; 4.00 | 2.16; 3.02 | transistors |
-| lane deck CPU (s); CPU s a simulated bit | 2737; 1.58 | 2495; 1.44 | 3358; 1.94 |  |
+| lane deck CPU (s); CPU s a simulated bit | 2851; 2.04 | 2481; 1.77 | 3557; 2.54 |  |
 
 | model bench figure | tt | ss | ff | from |
 |---|---|---|---|---|
 | training: reset to lock, worst of 0 and +-100 ppm (us); failed checks | 40.07; 0 | 40.07; 0 | 40.07; 0 | RTL on the model |
-| trained band, fcal's fine, locked fine, CTLE code | 18, 151, 153.19, 12 | 24, 126, 127.94, 12 | 15, 107, 108.19, 12 | RTL on the model |
+| trained band, fcal's fine, locked fine, CTLE code | 18, 144, 145.88, 12 | 23, 130, 132.19, 12 | 16, 103, 105.00, 12 | RTL on the model |
 | model eye at the trained code, limited model (mVppd x UI) | 756 x 0.906 | 784 x 0.875 | 633 x 0.844 | model |
 | statistical eye height (mV); bathtub width at 1e-12 (UI) | 742; 0.719 | 770; 0.680 | 615; 0.641 | model |
-| sampler offset sigma, 16 seeds; front-end offset sigma at the trained code, 8 seeds (mV) | 3.50; 17.1 | 3.45; 13.2 | 3.48; 17.6 | transistors, seeded |
-| voltage budget margin (mV); timing budget margin (ps) | 292; 34.0 | 309; 33.0 | 208; 28.4 | model |
-| DCO supply pushing at the trained code (% of f a mV) | 0.0386 | 0.0683 | 0.0384 | transistors |
-| sinusoidal jitter tolerance at 2 MHz (UIpp) | 3.41 | 1.73 | 3.69 | model estimate |
-| model bench CPU (s) | 841 | 944 | 919 |  |
+| sampler offset sigma, 16 seeds; front-end offset sigma at the trained code, 8 seeds (mV) | 3.41; 17.1 | 3.45; 13.2 | 3.31; 17.6 | transistors, seeded |
+| voltage budget margin (mV); timing budget margin (ps) | 292; 39.2 | 309; 36.5 | 208; 31.9 | model |
+| DCO supply pushing at the trained code (% of f a mV) | 0.0139 | 0.0453 | 0.0103 | transistors |
+| model's eye against the transistor front end: error at the trained code; at the high-gain code (code) (%) | 2.1; 1.3 (7) | 1.5; 1.3 (7) | 3.3; 2.2 (7) | model against transistors |
+| sinusoidal jitter tolerance at 2 MHz (UIpp) | 3.59 | 3.34 | 4.53 | model estimate |
+| model bench CPU (s) | 1346 | 1312 | 1296 |  |
 
 | block figure | tt | ss | ff | from |
 |---|---|---|---|---|
-| DCO band and 1.6 GHz fine code; fine spare (%) | 18, 153.3; 39.7 | 24, 127.5; 49.8 | 15, 108.0; 42.2 | transistors |
-| phase error at the sampler clock pins, worst of 8 seeds (ps) | 8.03 | 7.51 | 7.23 | transistors, seeded |
-| supply pushing (% of f a mV) | 0.0374 | 0.0683 | 0.0384 | transistors |
+| DCO band and 1.6 GHz fine code; fine spare (%) | 18, 143.7; 43.5 | 23, 132.0; 48.0 | 16, 104.2; 40.7 | transistors |
+| phase error at the sampler clock pins, worst of 8 seeds (ps) | 4.21 | 3.93 | 5.25 | transistors, seeded |
+| supply pushing (% of f a mV) | 0.0143 | 0.0453 | 0.0103 | transistors |
 | retimer and detector: wrong / checked bits; hold, setup margin (ps) | 0 / 360; 29.9, 121.7 | 0 / 360; 43.3, 92.2 | 0 / 744; 21.0, 147.0 | transistors |
 
 | block figure, one corner or none | figure | from | run |
 |---|---|---|---|
 | CTLE boost at 6.4 GHz over DC, codes 0..31 (dB), ss | -1.99 to 29.1 at 0 C, -1.86 to 27.7 at 85 C | transistors | CI run, `ctle` |
 | sampler resolve at 20 mV, worst over input common mode (ps), ss | 38.9 at 0 C, 41.4 at 85 C | transistors | CI run, `sampler` |
-| sampler offset sigma, 64 seeds (mV), ss | 3.06 | transistors, seeded | CI run, `sampler_mc` |
-| logic bench: failed checks / checks, cases; lock (us) | 0 / 84, 11; 40.07 at 0 and +-100 ppm | RTL on the model's typical export | CI run, `logic` |
+| sampler offset sigma, 64 seeds (mV), ss | 3.06 (3.0626) | transistors, seeded | CI run, `sampler_mc` |
+| logic bench: failed checks / checks, cases; lock (us) | 0 / 86, 12; 40.07 at 0 and +-100 ppm | RTL on the model's typical export | CI run, `logic` |
 | reset test: unknown / checked output bits | 0 / 34 | RTL, Icarus | CI run, `reset` |
 | front-end offset sigma at the sampler bus, code 26 / code 0, 32 seeds (mV) | 11.8 / 22.4 at tt, 9.1 / 16.5 at ss | transistors, seeded | `signoff sim ... frontend_offset` (design runs of 2026-12-20; no row runs this bench in CI) |
 
