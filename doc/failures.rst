@@ -167,6 +167,16 @@ Clock path
   settled runs at 142.5. Fix planned: time the ring after it settles (several periods from a
   later start) and take the fit band's frequencies from the fit line itself.
 
+- Open, not fixed yet: in the CI run of 2026-12-21 on commit cce04dc the fault
+  fine_dac_bits_training was not caught at ss. With the faulted fine DAC (every bit stack above
+  the LSB at one fin) the ring at band 25, fine 112 stayed in its common-mode latch (php0 and
+  phn0 both near 19 mV over a 10 ns rerun of the training's deck), so that DCO run found no
+  period and the model bench stopped on the failed measurement, which counts as no catch; at tt
+  and ff the training ran and failed its lock (lock_us 1000). Cause: the ring's common-mode
+  latch (pending, dco_cm_latch), which the training's decks start from their balanced operating
+  point and do not break. Fix planned: break the latch in the ring itself, and let the training
+  report a ring that does not start as a failed training rather than stop.
+
 Retimer and detector
 --------------------
 - The kit-cell tdet deck ran over 15 CPU minutes at tt and did not finish. Cause: about 2,400

@@ -131,21 +131,29 @@ aperture. Device evaluation is most of the transient's
 cost, at about 4.4 Newton iterations a time point. The largest step is 1.4 times the samplers'
 fastest regeneration time constant at the corner: longer trapezoidal steps made the time step
 collapse ("The lane at the fast corner: attempts"). The lane's CPU a simulated bit (results
-above) meets the 1.5 CPU s a bit aimed at only at ss (1.44); tt (1.58) and ff (1.94) miss it
-("The lane's CPU time: attempts").
+above, alignment run included) misses the 1.5 CPU s a bit aimed at at every corner on the second
+clock path (2.04, 1.77 and 2.54 at tt, ss and ff, against 1.58, 1.44 and 1.94 on the earlier
+one, whose shorter cut decks of the same lane took 20-30 % less CPU; "The lane's CPU time:
+attempts"). The shorter transient (1400 simulated bits against 1733) kept the lane's CPU near
+the earlier run's.
 
 | CPU in the CI run (s) | tt | ss | ff |
 |---|---|---|---|
-| lane transient (the deck alone) | 2737 | 2495 | 3358 |
-| lane's training: the model bench's training CPU, as the lane does not print its own | 784 | 883 | 858 |
-| model bench (training, budget runs and model) | 841 | 944 | 919 |
-| dco bench | 745 | 716 | 783 |
-| tdet bench | 154 | 153 | 333 |
+| lane transients (alignment run and deck) | 2851 | 2481 | 3557 |
+| lane's training | 1182 | 1132 | 1203 |
+| model bench (training, budget runs, front-end check and model) | 1346 | 1312 | 1296 |
+| dco bench | 1089 | 1043 | 1105 |
+| tdet bench | 169 | 167 | 391 |
 
 CI runs every bench's corners side by side, then the faults, each of which reruns its bench at
-every corner. The clean-clone run of commit 433fe35 with an empty HOME took 5485 s (91
-minutes) of wall on 8 cores and 23,330 CPU s (user), and ended SIGNOFF OPEN (exit 0): the
-spec stage 4364 s, the lanes being its longest benches, and the four faults 1076 s, the two on
-the fine DAC rerunning the dco and model benches at every corner. Two lane runs of another clock
-path shared the machine for its last hour. This is over the 60 minutes and the 17,000 CPU s
-aimed at; on a 2-core machine CI would not finish inside its 120 minutes.
+every corner. The clean-clone run of commit cce04dc with an empty HOME took 6317 s (105
+minutes) of wall on 8 cores and 26,822 CPU s (user): the spec stage 4855 s (SIGNOFF OPEN for it
+alone) and the four faults 1413 s. It ended SIGNOFF FAIL (signoff exit 1, so `make test` failed): the fault
+fine_dac_bits_training was caught at tt and ff but not at ss, where the faulted ring stays in
+its common-mode latch at one of the training's DCO runs and the model bench stops on that
+run's measurement (Design failures, Clock path; the miss is now on the pending list). Four dco
+bench runs at crossed corners shared the machine for the lanes' last 50 minutes. Every bench
+started at once loads the machine with about 30 ngspice processes for the first 20 minutes,
+which doubles the trainings' wall. This is over the 60 minutes and the 17,000 CPU s aimed at
+(``ci_time`` in the pending list); on a 2-core machine CI would not finish inside its 120
+minutes.
