@@ -301,7 +301,10 @@ Review of the changed plan (A1-A5)
      - CI's CPU was about 22,000 s against the 17,000 that 8 cores carry in 45 minutes.
      - major
      - Each bench states its CPU; faults aim at short benches.
-     - README, CPU time (CI's wall time and each bench's CPU).
+     - README, CPU time (CI's wall time and each bench's CPU). The clean-clone CI run of
+       2026-12-21 on commit cce04dc took 105 minutes and 26,822 CPU s, over the aim
+       (``signoff/pending``, ci_time); the dco bench stops before its phase runs where 1.6 GHz
+       lies outside the fine codes, so the fine-DAC fault reruns it for 320-410 CPU s a corner.
    * - A5
      - The fine-DAC fault (MSB switch driven by bit 6) leaves the end codes in place; the model
        bench cannot rerun every block run.

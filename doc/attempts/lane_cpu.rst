@@ -27,3 +27,12 @@ Best figure: 1.44 CPU s a bit (ss, CI run of 2026-12-21), which meets the 1.5; t
 iterations a time point; the step now sits at the samplers' numerical limit, so the next lever is
 the device count (the fine DAC's sixteen-high unit stacks alone are 150 devices) or fewer
 evaluations a point.
+
+On the second clock path (four-high headers, converters four times wider, the design since
+commit cce04dc) the lane costs more a simulated bit: 2.04 CPU s at tt, 1.77 at ss and 2.54 at
+ff in the clean-clone CI run of 2026-12-21 (alignment run included, dco runs at crossed corners
+sharing the machine), and 12 ns cut decks of the ff lane took 20-30 % more CPU than on the
+earlier path. The lane's transient is now 1400 simulated bits instead of 1733 (it starts in
+phase with the data), which held its CPU near the earlier run's. Best figure still 1.44 (ss, on
+the earlier clock path).
+
