@@ -246,7 +246,13 @@ Loop logic and co-simulation
   1.6 GHz; ``signoff sim signoff/lewvane.toml logic``, model export at tt), 3 of them in the
   retimer and detector and 3 or 4 in the logic, where the older word of each demux pair waits
   one more cycle. The same bench's tracking swing is 0.154 UIpp against the plan's 0.084.
-  Open: no fix yet; the swing is still within twice the plan's dither figure.
+  Fix: the vote is combinational and reads the word pair as it arrives (the live word and the
+  older one held in ``lw_demux``), so the loop filter registers fine on the edge that loads the
+  demux's 16-bit words: 4 and 5 cycles, tracking swing 0.133 UIpp (logic bench), and
+  3.19-3.22 ns in the lane at tt, ss and ff (CI run of 2026-12-21 on commit cce04dc). The vote's
+  path from lw_tdet's outputs is the logic's tightest; a first synthesis estimate at the slow
+  corner (no placement) missed 625 ps by about 150 ps, as the loop filter's own path already did
+  before the change, which the flow must close.
 - The harness's first word pipeline handed lw_digital the word of period n - 2 after ck0 edge n.
   Cause: the pipeline was popped before it was read. Fix: the word of period n after edge
   n + 3, as lw_retime (edge n + 2) and lw_tdet (edge n + 3) deliver it.
