@@ -269,6 +269,28 @@ def operating_point(folder, make_deck):
     fail("no operating point (" + "; ".join(problems) + f"; see {folder}/op.log)")
 
 
+def raw_vectors(folder, name):
+    """A lookup of the vectors of folder/name (a raw file) by name, any case; it raises
+    MeasurementError on a vector that the file lacks."""
+    v = raw.read_raw(os.path.join(folder, name)).vectors
+    names = {k.lower(): k for k in v}
+
+    def vec(vector):
+        key = names.get(vector.lower())
+        if key is None:
+            raise measure.MeasurementError(f"vector {vector} is missing from {name}")
+        return np.asarray(v[key])
+    return vec
+
+
+def data_decisions(t, vec, vdd, aperture):
+    """The instants (s, in time order) at which the data samplers take their input: their
+    clock edges plus the sampler's aperture delay."""
+    return aperture + np.sort(np.concatenate([
+        measure.crossings(t, vec(f"v(xrx.cks{p})"), vdd / 2, 0.2 * vdd, "rising")
+        for p in DATA_PHASES]))
+
+
 def align(folder, text, bits_tx, vdd, aperture):
     """The driver's shift (s) that puts the data samplers' decisions at the centres of the
     bits, as a trained, locked loop holds them, from a run of the deck to T_ALIGN: the
@@ -278,21 +300,18 @@ def align(folder, text, bits_tx, vdd, aperture):
     if problem:
         fail(f"ngspice: {problem} (see {folder}/align.log)")
     try:
-        v = raw.read_raw(os.path.join(folder, "align.raw")).vectors
-        names = {k.lower(): k for k in v}
-        t = np.asarray(v["time"])
+        vec = raw_vectors(folder, "align.raw")
+        t = vec("time")
         raw.check_end(t, T_ALIGN)
-        diff = np.asarray(v[names["v(xrx.sp)"]]) - np.asarray(v[names["v(xrx.sn)"]])
+        diff = vec("v(xrx.sp)") - vec("v(xrx.sn)")
         last = int((T_ALIGN - T_DRIVER - CHANNEL_DELAY[1]) / UI) - 1
         bits = bits_tx[ALIGN_FIRST_BIT:last]
         e = measure.eye(t, diff, bits, UI, T_DRIVER + ALIGN_FIRST_BIT * UI,
                         delay_range=CHANNEL_DELAY)
-        instants = aperture + np.concatenate([
-            measure.crossings(t, np.asarray(v[names[f"v(xrx.cks{p})"]]), vdd / 2, 0.2 * vdd,
-                              "rising") for p in DATA_PHASES])
+        instants = data_decisions(t, vec, vdd, aperture)
         instants = instants[(instants >= T_RELEASE - T_CK) & (instants < T_RELEASE)]
         shift = measure.alignment_shift(instants, T_DRIVER, e.delay, UI)
-    except (measure.MeasurementError, raw.RawFileError, KeyError) as exc:
+    except (measure.MeasurementError, raw.RawFileError) as exc:
         fail(f"alignment: {exc}")
     print(f"align_delay_ns = {e.delay * 1e9:.4f}")
     print(f"align_edges = {instants.size}")
@@ -352,9 +371,7 @@ def eye_at_data_phase(t, v, vec, vdd, bits_tx, t_first, delay, t0, t1, aperture)
     """Eye about 0 V where the data samplers take their input (their clock edges plus the
     aperture delay) over [t0, t1): twice the smaller of the lowest one and the highest zero's
     distance below 0 V (negative where a sample lies on the wrong side of 0 V)."""
-    instants = aperture + np.sort(np.concatenate([
-        measure.crossings(t, vec(f"v(xrx.cks{p})"), vdd / 2, 0.2 * vdd, "rising")
-        for p in DATA_PHASES]))
+    instants = data_decisions(t, vec, vdd, aperture)
     instants = instants[(instants >= t0) & (instants < t1)]
     k = np.floor((instants - t_first - delay) / UI).astype(int)
     inside = (k >= 0) & (k < len(bits_tx))
@@ -368,15 +385,7 @@ def eye_at_data_phase(t, v, vec, vdd, bits_tx, t_first, delay, t0, t1, aperture)
 
 
 def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aperture):
-    v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
-    names = {k.lower(): k for k in v}
-
-    def vec(name):
-        key = names.get(name.lower())
-        if key is None:
-            raise measure.MeasurementError(f"vector {name} is missing from lane.raw")
-        return np.asarray(v[key])
-
+    vec = raw_vectors(folder, "lane.raw")
     t = vec("time")
     diff = vec("v(xrx.sp)") - vec("v(xrx.sn)")
     votes, upd_times = measure.update_votes(t, vec("v(upd)"), vec("v(vote_up)"),
