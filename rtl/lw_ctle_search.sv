@@ -7,6 +7,7 @@ module lw_ctle_search (
   output logic        win_req,
   input  logic        win_done,
   input  logic [15:0] errors,
+  input  logic        quiet,
   output logic [4:0]  code,
   output logic        busy,
   output logic        done,
@@ -28,8 +29,12 @@ module lw_ctle_search (
   logic [1:0]  best_res;
   logic        cap_any, res_any;
   logic [4:0]  code_start;
+  logic        clean;
 
   lw_sync u_done (.ck(refclk), .rst(rst), .a(win_done), .q(done_s));
+
+  // a code passes on a window with no error and enough transitions
+  assign clean = errors == 16'd0 && !quiet;
 
   // centre of the widest run of ones; any is low when there is none
   function automatic logic [3:0] run_centre(input logic [7:0] pass, input int n);
@@ -101,8 +106,8 @@ module lw_ctle_search (
         end
         WINDOW: begin
           if (done_s) begin  // the count stands still while done is high
-            if (res_sweep) res_pass[index[1:0]] <= (errors == 16'd0);
-            else           cap_pass[index]      <= (errors == 16'd0);
+            if (res_sweep) res_pass[index[1:0]] <= clean;
+            else           cap_pass[index]      <= clean;
             win_req <= 1'b0;
             step    <= RELEASE;
           end

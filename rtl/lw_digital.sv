@@ -37,6 +37,7 @@ module lw_digital (
 
   logic        check_req, check_busy, check_done, win_done, win_done_s, win_done_d;
   logic [15:0] win_errors;
+  logic        win_quiet, quiet_read;
 
   lw_regs u_regs (
     .refclk(refclk), .rst(rst_ref), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
@@ -114,12 +115,12 @@ module lw_digital (
 
   lw_prbs7chk u_chk (
     .ck0(ck0), .rst(rst0), .stb(wstb), .d16(d16), .req(win_req),
-    .done(win_done), .errors(win_errors)
+    .done(win_done), .errors(win_errors), .quiet(win_quiet)
   );
 
   lw_ctle_search u_search (
     .refclk(refclk), .rst(rst_ref), .start(ctle_start), .code_in(ctle_reg), .relock(relock),
-    .win_req(search_req), .win_done(win_done), .errors(win_errors),
+    .win_req(search_req), .win_done(win_done), .errors(win_errors), .quiet(win_quiet),
     .code(search_code), .busy(search_busy), .done(search_done), .load(search_load),
     .err(search_err), .cap_pass(cap_pass), .res_pass(res_pass)
   );
@@ -130,12 +131,16 @@ module lw_digital (
     if (rst_ref) begin
       win_done_d  <= 1'b0;
       errors_read <= '0;
+      quiet_read  <= 1'b0;
       check_req   <= 1'b0;
       check_busy  <= 1'b0;
       check_done  <= 1'b0;
     end else begin
       win_done_d <= win_done_s;
-      if (win_done_s && !win_done_d) errors_read <= win_errors;
+      if (win_done_s && !win_done_d) begin
+        errors_read <= win_errors;
+        quiet_read  <= win_quiet;
+      end
       if (check_start && !search_busy) begin
         check_req  <= 1'b1;
         check_busy <= 1'b1;
@@ -187,8 +192,9 @@ module lw_digital (
     end
   end
 
-  assign status = {3'd0, acq_read, rebands, check_done, check_busy, loop_run, search_err,
-                   search_done, search_busy, fcal_timed_out, fcal_err, fcal_done, fcal_busy};
+  assign status = {2'd0, quiet_read, acq_read, rebands, check_done, check_busy, loop_run,
+                   search_err, search_done, search_busy, fcal_timed_out, fcal_err, fcal_done,
+                   fcal_busy};
   assign ctle_pass = {4'd0, res_pass, cap_pass};
 
   // the loop's vote outputs are read by no block here

@@ -68,7 +68,9 @@ def test_cosim_top(tmp_path):
 
 
 def test_prbs7chk(tmp_path):
-    """lw_prbs7chk: no error on a clean stream, three for one flipped bit, count held."""
+    """lw_prbs7chk: PRBS7 in either order scores 0, all zeros and all ones every bit, a stuck
+    lane and a 1010 pattern errors, one flipped bit three; the least count of transitions at
+    and one above a clean window's; the count held."""
     out = run_bench(tmp_path, "tb_prbs7chk",
                     ["rtl/lw_sync.sv", "rtl/lw_prbs7chk.sv", "tb/rtl/tb_prbs7chk.sv"])
-    assert verdict(out) >= 6
+    assert verdict(out) >= 35
