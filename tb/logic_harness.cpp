@@ -35,7 +35,8 @@ constexpr double kNotLockedUs = 1000;        // lock time printed for a training
 enum Reg { CTRL = 0, GAIN_P, GAIN_I, GEAR, CODES, FINE_START, FCAL_WINDOW, FCAL_TIMEOUT, RELOCK,
            STATUS, FINE_READ, INTEG_READ, ERRORS, CTLE_PASS, FCAL_COUNT, ID };
 enum Status { FCAL_BUSY = 1, FCAL_DONE = 2, FCAL_ERR = 4, FCAL_TIMEOUT_BIT = 8,
-              SEARCH_BUSY = 16, SEARCH_DONE = 32, SEARCH_ERR = 64 };
+              SEARCH_BUSY = 16, SEARCH_DONE = 32, SEARCH_ERR = 64, CHECK_DONE = 512,
+              WINDOW_QUIET = 8192 };
 
 struct Setup {
   double ppm = 0;                            // data rate against refclk
@@ -43,6 +44,7 @@ struct Setup {
   std::vector<double> band_hz;               // replaces the export's bands when not empty
   std::set<int> failing_codes;               // CTLE codes whose samples get kNoiseFailing
   double stop_dco_at = -1;                   // s: the ring stops here (never when negative)
+  int stuck_data = -1;                       // D<i> decides 0 on every sample (none when < 0)
   unsigned seed = 1;
 };
 
@@ -151,6 +153,11 @@ class Bench {
   // words without a transition from now on, then all UP from `ahead` periods later
   void quiet_words() { quiet_ = true; }
   void force_up_after(long ahead) { force_from_ = period_ + ahead; }
+  // the transmitter sends `level` on every bit from now on
+  void hold_line(uint8_t level) {
+    const size_t from = static_cast<size_t>(t_ / ui_data_);
+    for (size_t k = from; k < bits_.size(); ++k) bits_[k] = level;
+  }
   int fine() const { return top_->fine; }
   int band() const { return top_->band; }
   int ctle() const { return top_->ctle; }
@@ -202,7 +209,7 @@ class Bench {
       double t_ideal = t_ + phase_at_[p] * period;
       double v = lane::received(pulse, bits_, ui_data_, t_ideal + jitter(rng_));
       v += ex_.offset_v[p] + (noisy ? noise(rng_) : 0);
-      s[p] = v > 0;
+      s[p] = v > 0 && p != 2 * setup_.stuck_data + 1;
       if (p % 2 == 1) {
         long k = 0;
         double ph = lane::phase_ui(t_ideal, centre, ui_data_, &k);
@@ -494,6 +501,85 @@ void failing_codes_case(const Export& ex, std::vector<Case>& out) {
   out.push_back(c);
 }
 
+// a CTLE search on a line that carries no PRBS7
+struct DeadSearch {
+  int status_fcal = 0, status = 0, pass = 0, codes_before = 0, codes_after = 0, errors = 0;
+  size_t visits = 0;
+};
+
+// fcal and the loop on the live line, then `line` changes it and the CTLE search runs
+DeadSearch search_after(Bench& b, const std::function<void()>& line) {
+  DeadSearch r;
+  b.reset();
+  b.write(CTRL, 1);
+  r.status_fcal = b.wait_status(FCAL_DONE, 200e-6);
+  b.write(CTRL, 2);
+  b.cycles(200);
+  line();
+  r.codes_before = b.read(CODES);
+  b.watch_visits(true, 0);
+  b.write(CTRL, 2 | 4);
+  r.status = b.wait_status(SEARCH_DONE, 200e-6);
+  b.watch_visits(false, 0);
+  r.visits = b.visits().size();
+  r.pass = b.read(CTLE_PASS);
+  r.codes_after = b.read(CODES);
+  r.errors = b.read(ERRORS);
+  return r;
+}
+
+// every code fails: the error flag, no pass bit, the code in use at the start kept
+void check_dead_search(Case& c, const DeadSearch& r) {
+  c.check((r.status_fcal & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE,
+          fmt("fcal done on the live line (status 0x%04x)", r.status_fcal));
+  c.check((r.status & SEARCH_DONE) && (r.status & SEARCH_ERR),
+          fmt("CTLE search ends with its error flag (status 0x%04x)", r.status));
+  c.check(r.pass == 0, fmt("no code passed (CTLE_PASS 0x%03x)", r.pass));
+  c.check(r.visits == 9, fmt("the pins took %zu codes: caps 0..7 at res 2, then the code in use "
+                             "at the start (9 expected)", r.visits));
+  c.check(r.codes_after == r.codes_before,
+          fmt("CODES 0x%04x kept (0x%04x before)", r.codes_after, r.codes_before));
+}
+
+// the host's transmitter held at one level from the search's start
+void idle_line_case(const Export& ex, uint8_t level, std::vector<Case>& out) {
+  Setup s;
+  s.seed = 7;
+  Bench b(ex, s);
+  Case c(level ? "idle_line_ones_in_search" : "idle_line_zeros_in_search");
+  const DeadSearch r = search_after(b, [&b, level] { b.hold_line(level); });
+  check_dead_search(c, r);
+  c.check(r.status & WINDOW_QUIET, "the last window short of transitions (STATUS bit 13)");
+  c.check(r.errors == 16 * 512, fmt("ERRORS %d: every bit of the window's 8192", r.errors));
+
+  // the link check after the search
+  b.write(CTRL, 2 | 8);
+  b.cycles(4);
+  const int st = b.wait_status(CHECK_DONE, 20e-6);
+  const int errors = b.read(ERRORS);
+  c.check((st & CHECK_DONE) && (st & WINDOW_QUIET) && errors == 16 * 512,
+          fmt("a PRBS window on the idle line reads %d errors, short of transitions (status "
+              "0x%04x)", errors, st));
+  c.done();
+  out.push_back(c);
+}
+
+// one data sampler that decides 0 on every sample, from reset on
+void stuck_sampler_case(const Export& ex, std::vector<Case>& out) {
+  Setup s;
+  s.seed = 9;
+  s.stuck_data = 3;
+  Bench b(ex, s);
+  Case c("data_sampler_d3_stuck_at_0");
+  const DeadSearch r = search_after(b, [] {});
+  check_dead_search(c, r);
+  c.check(!(r.status & WINDOW_QUIET) && r.errors > 0,
+          fmt("the last window has its transitions and %d errors (status 0x%04x)", r.errors,
+              r.status));
+  c.done();
+  out.push_back(c);
+}
+
 // fcal, then the CTLE code that the nominal training found, written as the firmware would
 int fcal_then_code(Bench& b, int ctle) {
   b.reset();
@@ -702,6 +788,9 @@ int run_all(const Export& ex) {
   double lock_minus = lock_case(ex, "minus_100_ppm", -100, cases).lock_us;
   unreachable_case(ex, cases);
   failing_codes_case(ex, cases);
+  idle_line_case(ex, 0, cases);
+  idle_line_case(ex, 1, cases);
+  stuck_sampler_case(ex, cases);
   double swing = 0;
   gear_case(ex, ctle, cases, &swing);
   boundary_case(ex, cases);
