@@ -31,9 +31,10 @@ Address Name         Access Fields                                             R
 9       STATUS       R      see below                                           0x0000
 10      FINE_READ    R      [7:0] fine code at the DCO                          0x0080
 11      INTEG_READ   R      the loop's integrator, 8.8 fixed point              0x0000
-12      ERRORS       R      PRBS7 errors of the last window (saturates)         0x0000
-13      CTLE_PASS    R      [7:0] capacitor codes with no error, [11:8]         0x0000
-                            resistor codes with no error
+12      ERRORS       R      PRBS7 errors of the last window, in the order that  0x0000
+                            fits better (saturates)
+13      CTLE_PASS    R      [7:0] capacitor codes that passed, [11:8] resistor  0x0000
+                            codes that passed
 14      FCAL_COUNT   R      ck0 cycles of fcal's last count window              0x0000
 15      ID           R      0x4C57                                              0x4C57
 ======= ============ ====== ================================================== ===========
@@ -59,12 +60,13 @@ Bit   Meaning
 3     fcal time-out
 4     CTLE search busy
 5     CTLE search done
-6     CTLE search error (no capacitor code free of errors)
+6     CTLE search error (no capacitor code passes)
 7     loop run (CTRL bit 1)
 8     PRBS window busy
 9     PRBS window done
 11:10 re-bandings of the last fcal run
 12    the loop is in its acquisition gear
+13    the last PRBS window had fewer transitions than its least count
 ===== ===================================================================
 
 Clocks and resets
@@ -138,25 +140,45 @@ CTLE search
 -----------
 
 The search scores each code with one error window of the PRBS checker, taken after RELOCK
-refclk cycles for the loop to settle. A code passes with no error. The best code of each sweep
+refclk cycles for the loop to settle. A code passes on a window with no error and with at
+least the least count of transitions (see PRBS checker). The best code of each sweep
 is the centre of the widest run of passing codes. An even run gives its lower centre, and of
 two equal runs the lower one is kept. load pulses for one cycle with the result, and done rises
 (and busy falls) on the following cycle. With no passing capacitor code the error is raised and
-the code in use at the start is kept.
+the code in use at the start is kept. A line that carries no data (a transmitter held idle, a
+stuck data path, or an offset that drives every data sampler to one level) fails every code in
+this way.
 
 The window request is a level towards the ck0 side. Its completion returns through two flops,
-and the error count is read only while the completion is high, when the count stands still.
+and the error count and the transition flag are read only while the completion is high, when
+they stand still.
 
 PRBS checker
 ------------
 
-The checker is self-synchronising for PRBS7 (x^7 + x^6 + 1) on the 16-bit data words, bit 0
-being the oldest. Each received bit is predicted from the seven received before it,
-b[n] = b[n-6] xor b[n-7], so the checker needs no seed and locks after seven bits. One wrong
-bit counts up to three times, once for itself and once for each of the two predictions it
-feeds. A window runs a four-phase handshake with the refclk side. The request rises, the count
-clears and runs over the next 512 words, then done rises and the count holds still until the
-request falls, and done falls with it.
+The checker is self-synchronising for PRBS7 on the 16-bit data words, bit 0 being the oldest.
+Each received bit is predicted from the seven received before it in two ways: by
+x^7 + x^6 + 1, b[n] = b[n-6] xor b[n-7], and by the same sequence sent backwards, x^7 + x + 1,
+b[n] = b[n-1] xor b[n-7]. The checker therefore needs no seed, locks after seven bits and takes
+PRBS7 in either order. Each order has its own error count, and a window reports the smaller
+one. One wrong bit counts up to three times, once for itself and once for each of the two
+predictions it feeds.
+
+An all-zero history predicts a zero, so the predictors alone would pass a line held at 0. A
+word with no transition among its sixteen bits (0x0000 or 0xFFFF) therefore counts all sixteen
+bits as errors in both orders. No PRBS7 word is constant: the longest run of PRBS7 is seven
+bits, so every 16 consecutive bits of it hold at least three transitions. A line held at either
+level thus reads every bit of a window as wrong, 8192 errors, as the predictors already count
+a line held at 1.
+
+The checker also counts the window's transitions, one for each bit that differs from the bit
+before it, across word boundaries too. A window with fewer than 2048 transitions (one in four
+bits) fails its code in the CTLE search, and STATUS bit 13 is set when it ends. PRBS7 holds 64 transitions in its 127 bits, about 4128 in a window, twice the
+least count.
+
+A window runs a four-phase handshake with the refclk side. The request rises, the counts clear
+and run over the next 512 words, then done rises and the counts hold still until the request
+falls, and done falls with it.
 
 Training sequence
 -----------------
@@ -171,7 +193,8 @@ Training is sequenced through the registers:
 3. Write CTRL bits 1 and 2 and wait for STATUS bit 5. The CTLE search tries capacitor codes 0
    to 7 at resistor code 2, then resistor codes 0 to 3 at the best capacitor code, each over
    one window of 8192 bits after RELOCK refclk cycles, and loads the centre of the widest run
-   of error-free codes into CODES.
+   of passing codes into CODES. When no capacitor code passes (for example on a line that
+   carries no PRBS7), STATUS bit 6 is set and CODES keeps its code.
 
 The count windows set fcal's resolution: a window of N refclk cycles counts 16 N ck0 cycles at
 1.6 GHz, so the band window of 32 cycles resolves 0.2 % and the fine window of 160 cycles
