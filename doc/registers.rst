@@ -164,17 +164,17 @@ PRBS7 in either order. Each order has its own error count, and a window reports 
 one. One wrong bit counts up to three times, once for itself and once for each of the two
 predictions it feeds.
 
-An all-zero history predicts a zero, so the predictors alone would pass a line held at 0. A
-word with no transition among its sixteen bits (0x0000 or 0xFFFF) therefore counts all sixteen
-bits as errors in both orders. No PRBS7 word is constant: the longest run of PRBS7 is seven
-bits, so every 16 consecutive bits of it hold at least three transitions. A line held at either
-level thus reads every bit of a window as wrong, 8192 errors, as the predictors already count
-a line held at 1.
+An all-zero history predicts a zero, so the predictors alone would pass a line held at 0. A word
+with no transition among its sixteen bits (0x0000 or 0xFFFF) therefore counts all sixteen bits
+as errors in both orders. No PRBS7 word is constant, because the longest run of PRBS7 is seven
+bits and every 16 consecutive bits of it hold at least three transitions. A line held at either
+level thus reads every bit of a window as wrong, 8192 errors, as the predictors already count a
+line held at 1.
 
 The checker also counts the window's transitions, one for each bit that differs from the bit
 before it, across word boundaries too. A window with fewer than 2048 transitions (one in four
-bits) fails its code in the CTLE search, and STATUS bit 13 is set when it ends. PRBS7 holds 64 transitions in its 127 bits, about 4128 in a window, twice the
-least count.
+bits) fails its code in the CTLE search, and STATUS bit 13 is set when it ends. PRBS7 holds 64
+transitions in its 127 bits, about 4128 in a window, twice the least count.
 
 A window runs a four-phase handshake with the refclk side. The request rises, the counts clear
 and run over the next 512 words, then done rises and the counts hold still until the request

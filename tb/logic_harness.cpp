@@ -195,6 +195,7 @@ class Bench {
     const int band = top_->band, fine = top_->fine, code = top_->ctle;
     if (recording_) fine_log_.push_back(fine);
     if (trace_ && period_ % 2 == 0) std::fprintf(trace_, "%.5f %d %d\n", 1e6 * t_, band, fine);
+    // the ring takes a new fine code on the edge that sets it
     const double period = 1 / dco_.freq(band, fine);
     if (watch_ && (visits_.empty() || visits_.back().code != code))
       visits_.push_back(Visit{code, t_});
