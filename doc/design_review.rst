@@ -318,3 +318,36 @@ Review of the changed plan (A1-A5)
        ``signoff sim`` in a patched copy). The ``model`` bench runs
        the 32-band table and the five-code fit (``model/lewvane/exports.py``) and prints its
        CPU, 957-1250 s a corner, over the plan's 8 minutes (``signoff/pending``, model_cpu).
+
+Review of the corners lane (T1-T6)
+----------------------------------
+
+Held after the lane ran at tt, ss and ff: the netlists, RTL, benches and model read as at a
+design review, short block runs at the corners and a clean-clone CI run. T1 and T5 belong to the
+clock ring's temperature range and start-up, which are not built yet (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T2
+     - The PRBS7 checker scored an all-zero input as error-free (the predictor of an all-zero
+       history is zero), so the CTLE search passed every code and the link check read 0 errors
+       on an idle line or a stuck data path.
+     - major
+     - A constant word (0x0000 or 0xFFFF) counts all 16 bits as errors, because every 16-bit
+       stretch of PRBS7 holds at least three transitions. A window needs at least 2048
+       transitions in its 8192 bits (a clean PRBS7 window holds about 4128); below that the
+       search fails the code and STATUS bit 13 is set. The checker also takes PRBS7 sent in the
+       other bit order (x^7 + x + 1) and reports the order with fewer errors.
+     - ``tb_prbs7chk`` (``tests/test_rtl.py``): both orders score 0, all zeros and all ones
+       every bit, a stuck bit lane, a 1010 pattern, one flipped bit (3 errors), the least count
+       at and one above a clean window. ``logic`` bench cases ``idle_line_zeros_in_search``,
+       ``idle_line_ones_in_search`` and ``data_sampler_d3_stuck_at_0``, each ending with the
+       search's error flag (RTL on the model's typical export). The same cases on the checker
+       as it was let every code pass (all zeros).
