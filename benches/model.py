@@ -186,10 +186,11 @@ def main():
     codes, runs, fig = trained.codes, trained.runs, trained.figures
     if codes is None:
         # no lock: the training's own figures (lock_us is the harness's never-locked time)
-        for name in training.FIGURES:
-            print(f"{name} = {fig[name]}")
+        for name, value in fig.items():
+            print(f"{name} = {value}")
         print(f"model: {fig['train_failures']} checks of the training failed, so it has no "
-              f"codes to model (see {folder}/training/harness.log)", file=sys.stderr)
+              "codes to model (" + (trained.failure or f"see {folder}/training/harness.log")
+              + ")", file=sys.stderr)
         return
     code = codes["ctle_code"]
     cpu_training = cpu_s()

@@ -89,11 +89,13 @@ def test_pulse_window_and_fit_codes():
     assert t0 == pytest.approx((500 - 4 * 32) * 1.0) and w[4 * 32] == pytest.approx(200.0)
     with pytest.raises(exports.ExportError):
         exports.pulse_window(t[:600], p[:600])
-    # 1.55 GHz at 64, 1.65 GHz at 192: 1.6 GHz at 128
-    assert exports.fit_codes_near(1.55e9, 1.65e9, 64, 192) == [112, 120, 128, 136, 144]
-    assert exports.fit_codes_near(1.59e9, 1.72e9, 64, 192) == [58, 66, 74, 82, 90]
-    # the target below the band's range: the codes stop at the bottom of it
-    assert exports.fit_codes_near(1.7e9, 1.8e9, 64, 192) == [0, 8, 16, 24, 32]
+    # 1.6 GHz 1 % above the band at mid fine: 23.4 codes of 0.0427 % up, centre 151
+    assert exports.fit_codes_for(1.6e9 / 1.01) == [135, 143, 151, 159, 167]
+    assert exports.fit_codes_for(1.6e9 * 1.01) == [89, 97, 105, 113, 121]
+    assert exports.fit_codes_for(1.6e9) == [112, 120, 128, 136, 144]
+    # the target far beyond the band's range: the codes stop at its ends
+    assert exports.fit_codes_for(1.8e9) == [0, 8, 16, 24, 32]
+    assert exports.fit_codes_for(1.4e9) == [223, 231, 239, 247, 255]
 
 
 def test_committed_case_reads():
@@ -176,14 +178,85 @@ def test_band_picker_garbled_table_raises():
         exports.pick_band(t)
 
 
-def test_band_estimate_and_run_window():
-    from lewvane import blocks
+def test_band_estimate():
     # 1/f linear in the band: 2 GHz at band 0, 1 GHz at band 31, 1/f = 0.75 ns halfway
     assert exports.band_estimate(2e9, 1e9, 0) == pytest.approx(2e9)
     assert exports.band_estimate(2e9, 1e9, 31) == pytest.approx(1e9)
     assert exports.band_estimate(2e9, 1e9, 15.5) == pytest.approx(1 / 0.75e-9)
     assert exports.band_estimate(1e9, 2e9, 31) == pytest.approx(2e9)
-    # start-up, two periods at 80 % of 1.6 GHz and 0.1 ns; never past the whole window
-    assert blocks.dco_tstop(1.6e9) == pytest.approx(blocks.DCO_SKIP + 1.5625e-9 + 0.1e-9)
-    assert blocks.dco_tstop(0.5e9) == blocks.DCO_TSTOP
-    assert blocks.dco_tstop() == blocks.DCO_TSTOP
+
+
+def cubic_law(band):
+    """A period law cubic in the band (ns): 0.92 ns at band 0, 0.47 ns at band 31."""
+    x = band / 31
+    return 1e-9 * (0.92 - 0.60 * x + 0.22 * x ** 2 - 0.07 * x ** 3)
+
+
+def test_band_table_cubic_in_period_known_law():
+    measured = {b: 1 / cubic_law(b) for b in exports.BAND_RUNS}
+    table = exports.band_table(measured)
+    assert len(table) == 32
+    for b in range(32):
+        assert table[b] == pytest.approx(1 / cubic_law(b), rel=1e-9)
+    # measured bands keep their runs' values, even off the cubic
+    measured[16] *= 1.01
+    table = exports.band_table(measured)
+    assert table[16] == measured[16]
+    assert table[15] != pytest.approx(1 / cubic_law(15), rel=1e-4)
+
+
+def test_band_table_follows_the_rings_bands():
+    # the committed export's 32 bands (all run, tt): the cubic through the five runs and the
+    # pair at 1.6 GHz stays within 0.3 %, a straight period through the ends misses by 4 %
+    import os
+    law = exports.read(os.path.join(os.path.dirname(__file__), "cases", "logic_tt.txt"))["band_hz"]
+    measured = {b: law[b] for b in exports.BAND_RUNS}
+    pair = exports.bracket(exports.band_table(measured))
+    assert pair == (18, 19)
+    measured.update({b: law[b] for b in pair})
+    table = exports.band_table(measured)
+    assert max(abs(t / f - 1) for t, f in zip(table, law)) < 0.003
+    straight = [exports.band_estimate(law[0], law[31], b) for b in range(32)]
+    assert max(abs(t / f - 1) for t, f in zip(straight, law)) > 0.03
+
+
+@pytest.mark.parametrize("measured", [
+    {0: 1e9, 8: 1.2e9, 31: 2e9},
+    {0: 1e9, 8: 1.2e9, 16: -1.5e9, 31: 2e9},
+    {0: 1e9, 8: 1.2e9, 16: float("nan"), 31: 2e9},
+    {0: 1e9, 8: 1.2e9, 16: 1.5e9, 32: 2e9},
+], ids=["three", "negative", "nan", "band_32"])
+def test_band_table_bad_input_fails(measured):
+    with pytest.raises(ValueError):
+        exports.band_table(measured)
+
+
+@pytest.mark.parametrize("make", [falling_table, rising_table])
+def test_bracket_both_orders(make):
+    t = [make()[b] for b in range(32)]
+    b, _, _ = boundary(make())
+    assert exports.bracket(t) == (b, b + 1)
+    with pytest.raises(ValueError):
+        exports.bracket(t, target=max(t) * 1.01)
+
+
+def test_fit_line_known_answer():
+    # 0.65 MHz a code, 1.6 GHz at 142.5; one code 0.065 MHz (0.1 LSB) off the line
+    codes = [128, 136, 144, 152, 160]
+    freqs = [1.6e9 + 0.65e6 * (c - 142.5) for c in codes]
+    a, s, residual, target = exports.fit_line(codes, freqs)
+    assert s == pytest.approx(0.65e6) and target == pytest.approx(142.5)
+    assert a + s * 128 == pytest.approx(1.6e9 - 0.65e6 * 14.5)
+    assert residual == pytest.approx(0, abs=1e-6)
+    freqs[2] += 0.065e6
+    assert exports.fit_line(codes, freqs)[2] == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("freqs", [
+    [1.6e9] * 5,
+    [1.6e9 - 0.65e6 * k for k in range(5)],
+    [1.6e9, 1.6e9 + 1e3, 1.6e9 - 3e3, 1.6e9 + 1e3, 1.6e9 - 1e3],
+], ids=["flat", "falling", "noise_falling"])
+def test_fit_line_that_does_not_rise_is_reported(freqs):
+    with pytest.raises(exports.FineNotRising):
+        exports.fit_line([128, 136, 144, 152, 160], freqs)

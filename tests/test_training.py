@@ -5,7 +5,7 @@ import stat
 import numpy as np
 import pytest
 
-from lewvane import blocks, training
+from lewvane import blocks, exports, frontend_dc, training
 
 KNOWN = """case nominal: pass (14 checks, 0 failed)
 lock_us = 41.20
@@ -82,8 +82,10 @@ def test_codes_carry_what_the_lane_reads():
             "edge_height_mv": 600.0}
     runs = {"fit_band": 9, "fit_codes": [100, 108, 116, 124, 132], "fit_hz": [1.6e9] * 5,
             "band_hz": [2e9 - 1e7 * b for b in range(32)], "spacing_ps": [625 / 16] * 16,
-            "offset_mv": [0.0] * 16}
+            "offset_mv": [0.0] * 16, "fit_residual_lsb": 0.05, "fit_target_code": 116.3,
+            "band_runs": {"0": 2e9, "9": 1.91e9}}
     codes = training.codes_from(figures, eyes, runs, "tt")
+    assert codes["dco_fit_target_code"] == 116.3 and codes["dco_fit_residual_lsb"] == 0.05
     assert codes["ctle_code"] == 12 and codes["dco_band"] == 9 and codes["dco_fine"] == 117
     assert codes["eye_height_mv"] == 700.0 and codes["eye_width_ui"] == 0.9
     assert codes["ctle_bits"] == {"c0": 0, "c1": 0, "c2": 1, "r0": 1, "r1": 0}
@@ -129,3 +131,35 @@ def test_run_refuses_codes_of_a_failed_training(monkeypatch):
     monkeypatch.setattr(training, "train",
                         lambda *args: training.Trained(figures, codes, {}, {}, {}, None, "e.txt", "t.txt"))
     assert training.run("folder", "h.sp", "n.sp", "tt")["ctle_code"] == 12
+
+
+@pytest.mark.parametrize("fault", [
+    blocks.DeadRing("the ring does not oscillate from 3.00 to 4.56 ns"),
+    exports.FineNotRising("the ring's frequency does not rise with the fine code"),
+], ids=["dead_ring", "flat_fine_line"])
+def test_training_without_a_ring_reports_no_lock(tmp_path, monkeypatch, fault):
+    def block_runs(*args):
+        raise fault
+    monkeypatch.setattr(exports, "block_runs", block_runs)
+    monkeypatch.setattr(frontend_dc, "sweep", lambda *args: {})
+    monkeypatch.setattr(training, "build_harness", lambda folder: "logic_harness")
+    trained = training.train(str(tmp_path), "h.sp", "n.sp", "ss")
+    assert trained.codes is None
+    assert trained.figures["lock_us"] == training.NOT_LOCKED_US == 1000
+    for name in training.LOCK_RUNS:
+        assert trained.figures[name] == 1000
+    assert trained.figures["train_failures"] == 3
+    assert str(fault) in trained.failure
+    assert str(fault) in (tmp_path / "no_lock.txt").read_text()
+    with pytest.raises(training.TrainingError, match="3 checks.*" + str(fault)[:20]):
+        training.run(str(tmp_path), "h.sp", "n.sp", "ss")
+
+
+def test_training_passes_other_failures_on(tmp_path, monkeypatch):
+    def block_runs(*args):
+        raise blocks.NgspiceError("ngspice exit code 1")
+    monkeypatch.setattr(exports, "block_runs", block_runs)
+    monkeypatch.setattr(frontend_dc, "sweep", lambda *args: {})
+    monkeypatch.setattr(training, "build_harness", lambda folder: "logic_harness")
+    with pytest.raises(blocks.NgspiceError):
+        training.train(str(tmp_path), "h.sp", "n.sp", "tt")

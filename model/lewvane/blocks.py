@@ -13,15 +13,17 @@ dco_freq(...)  the ring's frequency at a band and fine code, from a short transi
                (iref tied to vbn of lw_bias, IREF 50 uA) with its phases loaded as in the lane
                (16 lw_ck2cmos; sampler clock pins and kit inverter inputs as capacitors; the
                lane's wire loads).
-dco_phases(...) the same run, which also times the sixteen converter outputs ck0..ck15 over one
-               period: the frequency and the spacing of the phases.
+ring_run(...)  the same ring at one band with its fine code stepped through a few codes in one
+               run, each timed in its own window once the ring has settled (ring_schedule), and
+               at one of them the sixteen converter outputs ck0..ck15 over one period.
 
 Control pins (CTLE code, band, fine) are CMOS levels: the decks set them from DC sources of 0 or
 vdd behind 1 kohm (static pins: no current flows, the resistor only keeps the source off the
 gates' AC path).
 
 Every run fails loudly: ngspice's exit code, an error line in its log, a missing result, or a
-run that stopped short of its end (ngspice can abort with exit code 0) raises NgspiceError.
+run that stopped short of its end (ngspice can abort with exit code 0) raises NgspiceError. A
+ring that does not oscillate in a window of ring_run raises DeadRing, a kind of NgspiceError.
 """
 
 import os
@@ -79,10 +81,21 @@ DCO_SKIP = 1.5e-9        # s: rises before this are start-up (periods then withi
 INV_CIN = 0.6e-15        # F, a kit INVx2 input, estimated
 CK_LOAD = 0.9e-15        # F, a sampler clock pin (0.90 fF at tt, sampler design runs)
 DCO_PERIODS = 1          # periods timed between the first counted rise and the last
+RING_SETTLE = 3e-9       # s: a stepped run's start-up; periods then within 0.015 % of settled
+BAND_SETTLE = 2e-9       # s: a band run's start-up; periods then within 0.02 % of settled
+RING_PERIOD_MAX = 1.2e-9  # s: the slowest band's period (ss, band 0: 1.1 ns)
+RING_STEP_PERIODS = 2    # periods from a fine step to its window
+RING_WINDOW = 2.5        # periods a window: two rises of vd and ck0's next at the phase code
+RING_EDGE = 10e-12       # s: a fine pin's step
+RING_SWING = 0.2         # V: least swing of v(php0) - v(phn0) in a window (1.05 V running)
 
 
 class NgspiceError(RuntimeError):
     """An ngspice run failed, stopped short or left out a result."""
+
+
+class DeadRing(NgspiceError):
+    """The ring did not oscillate in a window of a ring run."""
 
 
 class UnsetVariable(RuntimeError):
@@ -259,15 +272,10 @@ def ctle_ac(folder, header, netlist, root=ROOT):
     return freqs, resp
 
 
-def dco_deck(header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=()):
-    """A short transient of lw_dco at one band and fine code, phases loaded as in the lane.
-    probes: more .control lines (measures) for the dco bench, run after the period's."""
-    lines = _head(f"* lewvane model: DCO frequency at band {band} fine {fine}",
-                  header, netlist, ["lw_dco"], root)
-    b = code_bits(band, BAND_BITS)
-    fbits = code_bits(fine, FINE_BITS)
+def _dco_lines(title, header, netlist, band, root):
+    """lw_dco at one band with its phases loaded as in the lane, up to its fine pins."""
+    lines = _head(title, header, netlist, ["lw_dco"], root)
     pins = [f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
-    levels = b + fbits
     ph = " ".join(f"php{k}" for k in range(8)) + " " + " ".join(f"phn{k}" for k in range(8))
     lines += [f"Xdco {' '.join(pins)} vbn {ph} vdd 0 lw_dco"]
     # Each phase p drives one lw_ck2cmos; its ck carries a sampler clock pin and its ckb a kit
@@ -280,12 +288,25 @@ def dco_deck(header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=())
                   f"Cck{p} ck{p} 0 {CK_LOAD:g}", f"Civ{p} ckb{p} 0 {INV_CIN:g}",
                   f"Cwck{p} ck{p} 0 {{cwire*cscale}}", f"Cwcb{p} ckb{p} 0 {{cwire*cscale}}"]
     lines += [f"Cw{n}{k} {n}{k} 0 {{cwire*cscale}}" for n in ("php", "phn") for k in range(8)]
-    for pin, bit in zip(pins, levels):
-        lines += _pin_source(pin, "{vdd}" if bit else 0)
+    for k, bit in enumerate(code_bits(band, BAND_BITS)):
+        lines += _pin_source(f"b{k}", "{vdd}" if bit else 0)
+    return lines
+
+
+# KLU: the ring's symmetric operating point fails under the default sparse solver.
+# Trapezoidal steps of up to 4 ps, as in the lane.
+DCO_OPTIONS = ".options klu method=trap rshunt=1e9"
+
+
+def dco_deck(header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=()):
+    """A short transient of lw_dco at one band and fine code, phases loaded as in the lane.
+    probes: more .control lines (measures) for the dco bench, run after the period's."""
+    lines = _dco_lines(f"* lewvane model: DCO frequency at band {band} fine {fine}",
+                       header, netlist, band, root)
+    for k, bit in enumerate(code_bits(fine, FINE_BITS)):
+        lines += _pin_source(f"f{k}", "{vdd}" if bit else 0)
     n_first = 1
-    # KLU: the ring's symmetric operating point fails under the default sparse solver.
-    # Trapezoidal steps of up to 4 ps, as in the lane.
-    lines += [".options klu method=trap rshunt=1e9", ".control",
+    lines += [DCO_OPTIONS, ".control",
               f"tran {DCO_TSTEP:g} {tstop:g}",
               "let vd = v(php0) - v(phn0)",
               "let tend = time[length(time) - 1]",
@@ -304,30 +325,16 @@ def _value(log, name):
     return float(m[-1])
 
 
-def dco_tstop(freq_hint=None):
-    """A run window that holds the start-up and two periods at 80 % of the expected frequency
-    (Hz), or DCO_TSTOP without one."""
-    if freq_hint is None:
-        return DCO_TSTOP
-    return min(DCO_TSTOP, round(DCO_SKIP + 2.0 / (0.8 * freq_hint) + 0.1e-9, 12))
-
-
-def dco_freq(folder, header, netlist, band, fine, root=ROOT, freq_hint=None):
-    """Frequency of lw_dco (Hz) at band and fine codes, from one short transient; freq_hint, the
-    frequency expected, shortens the run (dco_tstop)."""
-    _, freq = _dco_run(folder, f"dco_b{band:02d}_f{fine:03d}", header, netlist, band, fine, root,
-                       dco_tstop(freq_hint))
-    return freq
-
-
-def _dco_run(folder, name, header, netlist, band, fine, root, tstop, probes=()):
-    """One run of dco_deck: its log and the ring's frequency (Hz)."""
-    log = run_ngspice(folder, name, dco_deck(header, netlist, band, fine, root, tstop, probes))
-    require_end(_value(log, "tend"), tstop, f"DCO transient at band {band} fine {fine}")
+def dco_freq(folder, header, netlist, band, fine, root=ROOT):
+    """Frequency of lw_dco (Hz) at band and fine codes, one period timed DCO_SKIP after the
+    start-up of a DCO_TSTOP run."""
+    name = f"dco_b{band:02d}_f{fine:03d}"
+    log = run_ngspice(folder, name, dco_deck(header, netlist, band, fine, root))
+    require_end(_value(log, "tend"), DCO_TSTOP, f"DCO transient at band {band} fine {fine}")
     t_first, t_last = _value(log, "tfirst"), _value(log, "tlast")
     if not t_last > t_first:
         raise NgspiceError(f"DCO at band {band} fine {fine}: no whole period counted")
-    return log, DCO_PERIODS / (t_last - t_first)
+    return DCO_PERIODS / (t_last - t_first)
 
 
 def phase_spacing_ps(rises, period, target_hz=1.6e9):
@@ -347,15 +354,134 @@ def phase_spacing_ps(rises, period, target_hz=1.6e9):
     return (np.diff(delay) * (1e12 / target_hz) / period).tolist()
 
 
-def dco_phases(folder, header, netlist, band, fine, root=ROOT):
-    """Frequency (Hz) of lw_dco at band and fine codes and the spacing of its sixteen phases at
-    the converter outputs (ps, phase_spacing_ps), from one short transient."""
-    name = f"dco_b{band:02d}_f{fine:03d}_phases"
-    probes = ["meas tran vdd_v find v(vdd) at=10p", "let vth = vdd_v/2",
-              "meas tran c0 when v(ck0)=$&vth rise=1 td=$&tfirst",
-              "meas tran c16 when v(ck0)=$&vth rise=2 td=$&tfirst"]
-    probes += [f"meas tran c{p} when v(ck{p})=$&vth rise=1 td=$&c0" for p in range(1, N_PHASES)]
-    log, freq = _dco_run(folder, name, header, netlist, band, fine, root, DCO_TSTOP, probes)
-    rises = [_value(log, f"c{p}") for p in range(N_PHASES)]
-    period = _value(log, "c16") - rises[0]
-    return freq, phase_spacing_ps(rises, period)
+def ring_schedule(freq_hint, count, settle=RING_SETTLE):
+    """The times of a stepped ring run for count fine codes at about freq_hint (Hz): (steps,
+    windows, tstop). Code k is set at steps[k] (steps[0] = 0) and timed in windows[k] = (start,
+    end): the first after the start-up (settle, s), every other RING_STEP_PERIODS periods after
+    its step. A window lasts RING_WINDOW periods."""
+    if not (np.isfinite(freq_hint) and freq_hint > 0) or count < 1:
+        raise ValueError(f"no schedule for {count} codes at {freq_hint!r} Hz")
+    period = 1.0 / freq_hint
+    steps, windows = [0.0], []
+    start = settle
+    for k in range(count):
+        end = round(start + RING_WINDOW * period, 15)
+        windows.append((start, end))
+        if k + 1 < count:
+            steps.append(end)
+            start = round(end + RING_STEP_PERIODS * period, 15)
+    return steps, windows, windows[-1][1]
+
+
+def _fine_sources(codes, steps):
+    """The fine pins for codes set at the times steps: a pin that never changes from a DC
+    source, the others from a PWL source, both behind 1 kohm."""
+    lines = []
+    levels = [code_bits(c, FINE_BITS) for c in codes]
+    for k in range(FINE_BITS):
+        bits = [lv[k] for lv in levels]
+        if len(set(bits)) == 1:
+            lines += _pin_source(f"f{k}", "{vdd}" if bits[0] else 0)
+            continue
+        level = ("0", "{vdd}")
+        points = [f"0 {level[bits[0]]}"]
+        for j in range(1, len(codes)):
+            if bits[j] != bits[j - 1]:
+                points += [f"{steps[j]:.12g} {level[bits[j - 1]]}",
+                           f"{steps[j] + RING_EDGE:.12g} {level[bits[j]]}"]
+        lines += [f"Vf{k} f{k}_s 0 pwl({' '.join(points)})", f"Rf{k} f{k}_s f{k} 1k"]
+    return lines
+
+
+def ring_deck(header, netlist, band, codes, steps, tstop, data, root=ROOT, phases=False):
+    """A transient of lw_dco at one band (loads as dco_deck) with its fine code stepped through
+    codes at the times steps, writing v(php0) - v(phn0) (and, with phases, ck0..ck15) to the
+    file data."""
+    lines = _dco_lines(f"* lewvane model: DCO at band {band}, fine "
+                       + " ".join(str(c) for c in codes), header, netlist, band, root)
+    lines += _fine_sources(codes, steps)
+    vectors = "vd" + "".join(f" v(ck{p})" for p in range(N_PHASES)) * bool(phases)
+    lines += [DCO_OPTIONS, ".control",
+              f"tran {DCO_TSTEP:g} {tstop:.12g}",
+              "let vd = v(php0) - v(phn0)",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {data} {vectors}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rises(t, v, level):
+    """The times at which v rises through level, by straight lines between the points."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float) - level
+    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def ring_timing(t, vd, windows, ck=None, vth=None, phase_window=None):
+    """The ring's period (s) in each window (start, end): from the first rise of vd at or after
+    the start to the next. With ck (the sixteen converter outputs, one row a phase) and vth, the
+    phases are timed in windows[phase_window] from ck0's first rise after vd's
+    (phase_spacing_ps). Returns (periods, spacing or None). Raises DeadRing when vd swings less
+    than RING_SWING in a window, and NgspiceError when a window holds no whole period or the
+    waveform is garbled."""
+    t = np.asarray(t, float)
+    vd = np.asarray(vd, float)
+    if (t.ndim != 1 or t.shape != vd.shape or t.size < 2 or not np.all(np.isfinite(vd))
+            or np.any(np.diff(t) <= 0)):
+        raise NgspiceError("ring waveform garbled: times and values do not pair up")
+    edges = rises(t, vd, 0.0)
+    periods, spacing = [], None
+    for k, (start, end) in enumerate(windows):
+        if t[-1] < end * (1 - 1e-6):
+            raise NgspiceError(f"ring run stopped short of window {k} ({t[-1]:g} < {end:g} s)")
+        inside = (t >= start) & (t <= end)
+        swing = np.ptp(vd[inside]) if inside.any() else 0.0
+        if swing < RING_SWING:
+            raise DeadRing(f"the ring does not oscillate from {start * 1e9:.2f} to "
+                           f"{end * 1e9:.2f} ns: v(php0) - v(phn0) swings {1e3 * swing:.1f} mV")
+        found = edges[(edges >= start) & (edges <= end)]
+        if found.size < 2:
+            raise NgspiceError(f"window {k} ({start * 1e9:.2f} to {end * 1e9:.2f} ns) holds no "
+                               "whole period: the ring runs slower than its schedule")
+        periods.append(found[1] - found[0])
+        if k == phase_window:
+            spacing = _window_phases(t, ck, vth, found[0], end)
+    return periods, spacing
+
+
+def _window_phases(t, ck, vth, after, end):
+    """phase_spacing_ps from ck0's first rise at or after the time after, each other phase's
+    first rise after it, and ck0's next rise, which must come before end."""
+    ck = np.asarray(ck, float) if ck is not None else None
+    if ck is None or ck.shape != (N_PHASES, t.size) or vth is None:
+        raise NgspiceError(f"{N_PHASES} converter outputs and a threshold needed for the phases")
+    c0 = rises(t, ck[0], vth)
+    c0 = c0[c0 >= after]
+    if c0.size < 2 or c0[1] > end:
+        raise NgspiceError("the phase window holds no whole period of ck0")
+    first = [c0[0]]
+    for p in range(1, N_PHASES):
+        later = rises(t, ck[p], vth)
+        later = later[later >= c0[0]]
+        first.append(later[0] if later.size else np.nan)
+    return phase_spacing_ps(first, c0[1] - c0[0])
+
+
+def ring_run(folder, name, header, netlist, band, codes, freq_hint, root=ROOT,
+             phase_code=None, settle=RING_SETTLE):
+    """The ring's frequency (Hz) at each of codes, stepped in one run at band (ring_schedule at
+    freq_hint, Hz, after a start-up of settle, s), and with phase_code (one of codes) the spacing
+    of the sixteen phases at it (ps, phase_spacing_ps): (freqs, spacing or None)."""
+    steps, windows, tstop = ring_schedule(freq_hint, len(codes), settle)
+    phases = phase_code is not None
+    data = name + ".txt"
+    run_ngspice(folder, name, ring_deck(header, netlist, band, codes, steps, tstop, data, root,
+                                        phases))
+    columns = read_table(os.path.join(folder, data), 2 + N_PHASES * phases)
+    require_end(columns[0][-1], tstop, f"ring run {name}")
+    periods, spacing = ring_timing(
+        columns[0], columns[1], windows, columns[2:] if phases else None,
+        header_vdd(header) / 2 if phases else None,
+        list(codes).index(phase_code) if phases else None)
+    return [1.0 / p for p in periods], spacing

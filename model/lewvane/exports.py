@@ -21,13 +21,15 @@ line, a keyword first, numbers after it; lines that begin with '#' are comments:
                                      the bit's start at the driver
     end
 
-The DCO between its runs (Lewvane architecture, section 3: 32 bands at mid fine and a five-code
-fit near 1.6 GHz) is
+The DCO between its runs (Lewvane architecture, section 3) is
 
     f(band, fine) = f_band(band) * (a + s * fine) / (a + s * 128)
 
 with a and s the least-squares line through the five fine runs: every band takes the fit band's
-relative slope. dco_freq() is that rule; the harness holds the same rule in C++.
+relative slope, and the fit band's own f_band is the line at mid fine (a + s * 128), so that band
+follows the line itself. dco_freq() is that rule; the harness holds the same rule in C++. The
+other bands' f_band come from runs at mid fine (bands 0, 8, 16, 24, 31 and the two that bracket
+1.6 GHz) and a cubic in 1/f through them (block_runs).
 
     python3 model/lewvane/exports.py --out tests/cases/logic_tt.txt
 
@@ -65,6 +67,10 @@ PULSE_POST_UI = 28
 PULSE_SAMPLES = (PULSE_PRE_UI + PULSE_POST_UI) * SAMPLES_PER_UI
 N_FIT = 5
 FIT_STEP = 8                    # fine LSB between the fit's codes
+FINE_LSB_REL = 0.109 / 255      # a fine LSB over f, to place the fit's codes (fine range 10.9 %)
+FINE_RISE_MIN = 0.01            # of FINE_LSB_REL a code: a flatter line is flat within the
+                                # timing's resolution (about 0.003 LSB a code over the fit)
+BAND_RUNS = (0, 8, 16, 24, 31)  # bands run at mid fine; the table's other bands from a cubic
 F_TARGET = 1.6e9
 T_DCO_PS = 625.0
 OFFSET_SEEDS = tuple(range(1, N_PHASES + 1))    # the sampler on phase p: seed p + 1
@@ -75,6 +81,10 @@ OFFSET_FLOOR = 2e-3             # V: identical sampler copies in one transient r
 
 class ExportError(ValueError):
     """An export file or record that is missing, garbled or out of range."""
+
+
+class FineNotRising(ExportError):
+    """The ring's frequency does not rise with the fine code at the fit band."""
 
 
 def dco_fit(codes, freqs):
@@ -130,7 +140,7 @@ def check(exp):
     if any(not 0 <= c < N_FINE for c in exp["fit_codes"]):
         raise ExportError("dco_fine: code outside 0..255")
     if dco_fit(exp["fit_codes"], exp["fit_hz"])[1] <= 0:
-        raise ExportError("dco_fine: frequency does not rise with the fine code")
+        raise FineNotRising("dco_fine: frequency does not rise with the fine code")
     if len(exp["offset_mv"]) != N_PHASES:
         raise ExportError(f"sampler_offset_mv: {N_PHASES} values needed")
     spacing = np.asarray(exp["spacing_ps"], float)
@@ -254,67 +264,113 @@ def pick_band(freq_by_band, target=F_TARGET, n_bands=N_BANDS):
     step = np.diff(f)
     if not (np.all(step < 0) or np.all(step > 0)):
         raise ValueError("frequency table is not monotonic in band")
-    if not f.min() <= target <= f.max():
-        raise ValueError(f"{target / 1e9:.4f} GHz lies outside the bands' range "
-                         f"{f.min() / 1e9:.4f} .. {f.max() / 1e9:.4f} GHz at mid fine")
-    for b in range(n_bands - 1):
-        lo, hi = sorted((f[b], f[b + 1]))
-        if lo <= target <= hi:
-            return b if abs(f[b] - target) <= abs(f[b + 1] - target) else b + 1
-    raise AssertionError("unreachable: a monotonic table brackets an in-range target")
+    b, _ = bracket(f, target)
+    return b if abs(f[b] - target) <= abs(f[b + 1] - target) else b + 1
 
 
-def fit_codes_near(f_lo, f_hi, code_lo, code_hi, target=F_TARGET):
-    """Five fine codes FIT_STEP apart around the code that the line through two runs puts at the
-    target, kept inside 0..255."""
-    slope = (f_hi - f_lo) / (code_hi - code_lo)
-    centre = int(round(code_lo + (target - f_lo) / slope)) if slope > 0 else FINE_MID
+def fit_codes_for(f_band, target=F_TARGET):
+    """Five fine codes FIT_STEP apart around the code that a fine LSB of FINE_LSB_REL puts at
+    the target from the band's frequency at mid fine, kept inside 0..255."""
+    centre = int(round(FINE_MID + (target / f_band - 1) / FINE_LSB_REL))
     half = (N_FIT // 2) * FIT_STEP
     centre = min(max(centre, half), N_FINE - 1 - half)
     return [centre + (k - N_FIT // 2) * FIT_STEP for k in range(N_FIT)]
 
 
 def band_estimate(f_first, f_last, band, top=N_BANDS - 1):
-    """The frequency expected at a band from the two end bands': the band capacitance is linear
-    in the code, so 1/f is linear in the band."""
+    """The frequency expected at a band from the two end bands': 1/f straight in the band."""
     return 1.0 / (1.0 / f_first + (1.0 / f_last - 1.0 / f_first) * band / top)
+
+
+def band_table(measured, n_bands=N_BANDS):
+    """The frequency at mid fine of every band: the measured ones ({band: Hz}, four or more)
+    as run, the others from the least-squares cubic in 1/f through them."""
+    if len(measured) < 4:
+        raise ValueError(f"a cubic needs four or more bands, {len(measured)} given")
+    bands = np.array(sorted(measured), float)
+    freqs = np.array([measured[b] for b in sorted(measured)], float)
+    if np.any(bands < 0) or np.any(bands >= n_bands) or not np.all(np.isfinite(freqs)) \
+            or np.any(freqs <= 0):
+        raise ValueError("band table: a band outside the range or a frequency not positive")
+    cubic = np.polynomial.Polynomial.fit(bands, 1.0 / freqs, 3)
+    return [float(measured[b]) if b in measured else float(1.0 / cubic(b))
+            for b in range(n_bands)]
+
+
+def bracket(table, target=F_TARGET):
+    """The two neighbouring bands (b, b + 1) whose frequencies in table bracket the target;
+    raises ValueError when none do."""
+    for b in range(len(table) - 1):
+        lo, hi = sorted((table[b], table[b + 1]))
+        if lo <= target <= hi:
+            return b, b + 1
+    raise ValueError(f"{target / 1e9:.4f} GHz lies outside the bands' range "
+                     f"{min(table) / 1e9:.4f} .. {max(table) / 1e9:.4f} GHz at mid fine")
+
+
+def fit_line(codes, freqs, target=F_TARGET):
+    """The fine line through the stepped run: (a, s, worst residual in LSB, the code for the
+    target). Raises FineNotRising when the frequency rises less than FINE_RISE_MIN a code."""
+    a, s = dco_fit(codes, freqs)
+    if not s > FINE_RISE_MIN * FINE_LSB_REL * (a + s * FINE_MID):
+        raise FineNotRising(f"the ring's frequency does not rise with the fine code: "
+                            f"{s / 1e3:.3f} kHz a code over codes {list(codes)}")
+    residual = np.asarray(freqs, float) - (a + s * np.asarray(codes, float))
+    return a, s, float(np.max(np.abs(residual)) / s), (target - a) / s
 
 
 def block_runs(folder, header, netlist, pool):
     """The block runs the export needs at one corner: the front end's AC response over the 32
-    codes, the DCO at mid fine in every band, five fine codes near 1.6 GHz at the nearer band
-    (the centre one also timing the sixteen phases), and the sixteen seeded samplers' offsets
-    (the sampler_mc bench's bisection). The DCO runs after the two end bands stop two periods
-    past the start-up at 80 % of the frequency expected. pool: the executor that runs them (its
-    workers are the ngspice runs at once)."""
+    codes, the DCO's band table and fine line, and the sixteen seeded samplers' offsets (the
+    sampler_mc bench's bisection). pool: the executor that runs them (its workers are the
+    ngspice runs at once).
+
+    The band table runs BAND_RUNS at mid fine, then the two bands that bracket 1.6 GHz in the
+    cubic through them (blocks.ring_run, one window after BAND_SETTLE), until two neighbouring
+    bands that were run bracket it; the rest of the table comes from the cubic (band_table).
+    At the nearer band (pick_band) the five fit codes are stepped in one run, each timed two
+    periods after its step, with the sixteen phases at the centre code; the fit band's entry in
+    the table is the fit line at mid fine, so the export's rule gives the fit band the line
+    itself. Raises blocks.DeadRing when the ring does not oscillate in a run and FineNotRising
+    when the fine line does not rise."""
     dco_dir = os.path.join(folder, "dco")
     offsets = pool.submit(sampler_mc.measure_offsets, os.path.join(folder, "sampler_offsets"),
                           os.path.abspath(header), os.path.abspath(netlist),
                           blocks.header_vdd(header), OFFSET_SEEDS, OFFSET_FLOOR)
     ctle = pool.submit(blocks.ctle_ac, os.path.join(folder, "ctle_ac"), header, netlist)
+
+    def band_run(band, hint):
+        freqs, _ = blocks.ring_run(dco_dir, f"band{band:02d}", header, netlist, band,
+                                   [FINE_MID], hint, settle=blocks.BAND_SETTLE)
+        return freqs[0]
+
     top = N_BANDS - 1
-    outer = list(pool.map(lambda b: blocks.dco_freq(dco_dir, header, netlist, b, FINE_MID),
-                          (0, top)))
-    inner = list(pool.map(
-        lambda b: blocks.dco_freq(dco_dir, header, netlist, b, FINE_MID,
-                                  freq_hint=band_estimate(outer[0], outer[1], b)),
-        range(1, top)))
-    bands = [outer[0]] + inner + [outer[1]]
-    band = pick_band(dict(enumerate(bands)))
-    near = bands[band]
-    ends = list(pool.map(
-        lambda c: blocks.dco_freq(dco_dir, header, netlist, band, c, freq_hint=near), (64, 192)))
-    codes = fit_codes_near(ends[0], ends[1], 64, 192)
+    measured = dict(zip((0, top), pool.map(band_run, (0, top),
+                                           [1 / blocks.RING_PERIOD_MAX] * 2)))
+    inner = [b for b in BAND_RUNS if b not in measured]
+    hints = [band_estimate(measured[0], measured[top], b) for b in inner]
+    measured.update(zip(inner, pool.map(band_run, inner, hints)))
+    while True:
+        table = band_table(measured)
+        pair = bracket(table)
+        new = [b for b in pair if b not in measured]
+        if not new:
+            break
+        measured.update(zip(new, pool.map(band_run, new, [table[b] for b in new])))
+    band = pick_band(dict(enumerate(table)))
+
+    codes = fit_codes_for(table[band])
     centre = codes[N_FIT // 2]
-    fit = list(pool.map(
-        lambda c: (blocks.dco_phases(dco_dir, header, netlist, band, c) if c == centre
-                   else (blocks.dco_freq(dco_dir, header, netlist, band, c, freq_hint=near),
-                         None)), codes))
+    fit_hz, spacing = blocks.ring_run(dco_dir, f"fine_b{band:02d}", header, netlist, band, codes,
+                                      table[band], phase_code=centre)
+    a, s, residual, target_code = fit_line(codes, fit_hz)
+    table[band] = a + s * FINE_MID
     freqs, resp = ctle.result()
     offset_mv, nominal_mv, check_mv, resolution_mv = offsets.result()
-    return {"band_hz": bands, "fit_band": band, "fit_codes": codes,
-            "fit_hz": [f for f, _ in fit], "spacing_ps": fit[N_FIT // 2][1],
-            "spacing_code": centre, "offset_mv": offset_mv,
+    return {"band_hz": table, "band_runs": {str(b): f for b, f in sorted(measured.items())},
+            "fit_band": band, "fit_codes": codes, "fit_hz": fit_hz,
+            "fit_residual_lsb": residual, "fit_target_code": target_code,
+            "spacing_ps": spacing, "spacing_code": centre, "offset_mv": offset_mv,
             "offset_nominal_mv": nominal_mv, "offset_check_mv": check_mv,
             "offset_floor_mv": 1e3 * OFFSET_FLOOR,
             "offset_resolution_mv": resolution_mv,
@@ -356,6 +412,10 @@ def notes(runs):
         f"{OFFSET_SEEDS[0]}..{OFFSET_SEEDS[-1]} on phases 0..15,",
         f"bisection to {runs['offset_resolution_mv']:.3f} mV (benches/sampler_mc.py), the nominal "
         f"copy at {runs['offset_nominal_mv']:.3f} mV.",
+        f"DCO bands run at mid fine: {', '.join(runs['band_runs'])}, the others from a cubic "
+        f"in 1/f; band {runs['fit_band']} from its fine line",
+        f"(fine codes stepped in one run, worst residual {runs['fit_residual_lsb']:.3f} LSB, "
+        f"1.6 GHz at {runs['fit_target_code']:.2f}).",
         f"Phase spacing: the nominal ring (no mismatch) at band {runs['fit_band']} fine "
         f"{runs['spacing_code']}, converter outputs ck0..ck15,",
         "scaled to 1.6 GHz (transistors, schematic)."]

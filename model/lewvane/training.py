@@ -14,7 +14,10 @@ the CTLE search through the registers at 0, +100 and -100 ppm of data rate and p
     tracking_swing_ui       the sampling phase's swing over 2 us after training (UIpp)
     loop_latency_cycles_max ck0 cycles from a sampled period to the fine code it moves
 
-and then 'harness end'. The lane starts its loop from fine_locked rounded to a whole code (its
+and then 'harness end'. A ring that does not oscillate in a block run, or a fine line that does
+not rise, leaves nothing for fcal to tune: the training then reports no lock without the
+harness (lock_us and its three runs at the harness's never-locked time, NOT_LOCKED_US, and one
+failed check a run). The lane starts its loop from fine_locked rounded to a whole code (its
 integrator's start is a whole code). The model's eye at the trained code is the pattern eye
 over the lane's PRBS7 bits on the limited model (linkmodel.eyes with the front end's limiter).
 
@@ -41,6 +44,8 @@ from lewvane import blocks, channel, exports, frontend_dc, linkmodel  # noqa: E4
 
 WORKERS = 2                      # ngspice runs side by side
 HARNESS_TIMEOUT_S = 600
+NOT_LOCKED_US = 1000.0           # the harness's lock time for a training that failed a check
+LOCK_RUNS = ("lock_us_nominal", "lock_us_plus_100_ppm", "lock_us_minus_100_ppm")
 FIGURES = {"lock_us": float, "lock_us_nominal": float, "lock_us_plus_100_ppm": float,
            "lock_us_minus_100_ppm": float, "train_failures": int, "band": int,
            "fine_start": int, "ctle_code": int, "fine_locked": float,
@@ -61,6 +66,7 @@ class Trained(NamedTuple):
     pulse: object                # the pulse response at the sampler inputs at that code (V)
     export: str                  # the export file the harness trained on
     trace: str                   # the nominal training's band and fine code per update
+    failure: str = ""            # why the training has no lock without the harness
 
 
 def harness_figures(text):
@@ -108,6 +114,13 @@ def run_harness(harness, export, trace, log):
     return harness_figures(run.stdout)
 
 
+def no_lock_figures():
+    """The training's figures when the block runs leave fcal nothing to tune: every run at
+    NOT_LOCKED_US, one failed check a run."""
+    figures = {name: NOT_LOCKED_US for name in LOCK_RUNS}
+    return {"lock_us": NOT_LOCKED_US, **figures, "train_failures": len(LOCK_RUNS)}
+
+
 def fine_start(fine_locked):
     """The whole fine code the lane's integrator starts from; raises outside 0..255."""
     code = int(math.floor(fine_locked + 0.5))
@@ -145,6 +158,9 @@ def codes_from(figures, eyes, runs, corner):
         "dco_fit_band": runs["fit_band"],
         "dco_fit_codes": runs["fit_codes"],
         "dco_fit_hz": runs["fit_hz"],
+        "dco_fit_residual_lsb": runs["fit_residual_lsb"],
+        "dco_fit_target_code": runs["fit_target_code"],
+        "dco_band_runs_hz": runs["band_runs"],
         "dco_freq_by_band_mid_fine_hz": {str(b): f for b, f in enumerate(runs["band_hz"])},
         "phase_spacing_ps": runs["spacing_ps"],
         "sampler_offset_mv": runs["offset_mv"],
@@ -152,14 +168,23 @@ def codes_from(figures, eyes, runs, corner):
 
 
 def train(folder, header, netlist, corner):
-    """Block runs, export, harness build and training at one corner, all under folder."""
+    """Block runs, export, harness build and training at one corner, all under folder. A dead
+    ring or a fine line that does not rise gives the no-lock figures (no_lock_figures), no codes
+    and the reason in failure, also written to folder/no_lock.txt."""
     os.makedirs(folder, exist_ok=True)
     with ThreadPoolExecutor(max_workers=1) as side:
         harness = side.submit(build_harness, os.path.join(folder, "harness"))
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             dc = pool.submit(frontend_dc.sweep, os.path.join(folder, "frontend_dc"), header,
                              netlist)
-            runs = exports.block_runs(folder, header, netlist, pool)
+            try:
+                runs = exports.block_runs(folder, header, netlist, pool)
+            except (blocks.DeadRing, exports.FineNotRising) as err:
+                pool.shutdown(cancel_futures=True)
+                failure = f"no lock: {err}"
+                with open(os.path.join(folder, "no_lock.txt"), "w") as f:
+                    f.write(failure + "\n")
+                return Trained(no_lock_figures(), None, {}, {}, {}, None, "", "", failure)
             limiters = frontend_dc.limiters(dc.result())
         harness = harness.result()
     runs["corner"] = corner
@@ -183,7 +208,7 @@ def run(folder, header, netlist, corner):
     trained = train(folder, header, netlist, corner)
     if trained.codes is None:
         raise TrainingError(f"{trained.figures['train_failures']} checks of the training "
-                            f"failed (see {folder}/harness.log)")
+                            "failed (" + (trained.failure or f"see {folder}/harness.log") + ")")
     return trained.codes
 
 

@@ -1,0 +1,134 @@
+"""The training's ring runs (model/lewvane/blocks.py): the stepped run's schedule and deck, and
+the timing of its periods and phases on waveforms with a known answer."""
+import numpy as np
+import pytest
+
+from lewvane import blocks
+
+STEP = 4e-12
+
+
+def schedule(freqs, settle=blocks.RING_SETTLE):
+    return blocks.ring_schedule(np.mean(freqs), len(freqs), settle)
+
+
+def ring_wave(freqs, steps, tstop, amplitude=0.53, stop_after=None, sign=1):
+    """v(php0) - v(phn0) of a ring at freqs[k] from steps[k], phase continuous, sampled every
+    4 ps; with stop_after, flat at 10 mV from that time."""
+    t = np.append(np.arange(0, tstop - STEP / 2, STEP), tstop)
+    f = np.array(freqs)[np.searchsorted(steps, t, side="right") - 1]
+    phase = np.concatenate([[0.0], np.cumsum(f[:-1] * np.diff(t))])
+    vd = sign * amplitude * np.sin(2 * np.pi * phase)
+    if stop_after is not None:
+        vd[t >= stop_after] = 0.01
+    return t, vd, phase
+
+
+def test_schedule_known_answer():
+    steps, windows, tstop = blocks.ring_schedule(1.6e9, 3)
+    # 3 ns start-up, windows of 2.5 periods, two periods from a step to its window
+    assert steps == pytest.approx([0, 4.5625e-9, 7.375e-9])
+    assert windows[0] == pytest.approx((3e-9, 4.5625e-9))
+    assert windows[1] == pytest.approx((5.8125e-9, 7.375e-9))
+    assert windows[2] == pytest.approx((8.625e-9, 10.1875e-9))
+    assert tstop == pytest.approx(10.1875e-9)
+    assert blocks.ring_schedule(1e9, 1, settle=2e-9)[1] == [pytest.approx((2e-9, 4.5e-9))]
+    for bad in (0.0, -1e9, float("nan")):
+        with pytest.raises(ValueError):
+            blocks.ring_schedule(bad, 3)
+    with pytest.raises(ValueError):
+        blocks.ring_schedule(1.6e9, 0)
+
+
+@pytest.mark.parametrize("freqs", [
+    [1.590e9, 1.596e9, 1.601e9, 1.606e9, 1.612e9],
+    [1.612e9, 1.606e9, 1.601e9, 1.596e9, 1.590e9],
+    [1.60e9, 1.62e9, 1.58e9],
+], ids=["rising", "falling", "mixed"])
+def test_periods_of_a_stepped_ring(freqs):
+    steps, windows, tstop = schedule(freqs)
+    t, vd, _ = ring_wave(freqs, steps, tstop)
+    periods, spacing = blocks.ring_timing(t, vd, windows)
+    assert spacing is None
+    assert [1 / p for p in periods] == pytest.approx(freqs, rel=2e-6)
+    # the other sign of vd times the same periods
+    t, vd, _ = ring_wave(freqs, steps, tstop, sign=-1)
+    assert [1 / p for p in blocks.ring_timing(t, vd, windows)[0]] == pytest.approx(freqs,
+                                                                                     rel=2e-6)
+
+
+def converter_outputs(t, phase, vdd=0.7, late=None):
+    """ck0..ck15: CMOS levels rising at phase p / 16 of each period, 20 ps after vd's rise, with
+    phase `late` 2 ps later."""
+    ck = []
+    for p in range(16):
+        shift = 20e-12 + (2e-12 if p == late else 0.0)
+        lag = np.interp(t - shift, t, phase) - p / 16
+        ck.append(vdd / 2 + vdd / 2 * np.tanh(8 * np.sin(2 * np.pi * lag)))
+    return np.array(ck)
+
+
+def test_phases_in_their_window():
+    freqs = [1.59e9, 1.60e9, 1.61e9]
+    steps, windows, tstop = schedule(freqs)
+    t, vd, phase = ring_wave(freqs, steps, tstop)
+    _, spacing = blocks.ring_timing(t, vd, windows, converter_outputs(t, phase), 0.35, 1)
+    # equal phases at 1.6 GHz: 39.0625 ps each after scaling
+    assert spacing == pytest.approx([39.0625] * 16, abs=0.05)
+    _, spacing = blocks.ring_timing(t, vd, windows, converter_outputs(t, phase, late=3), 0.35, 1)
+    assert spacing[2] == pytest.approx(39.0625 + 2, abs=0.05)
+    assert spacing[3] == pytest.approx(39.0625 - 2, abs=0.05)
+    assert sum(spacing) == pytest.approx(625.0)
+    with pytest.raises(blocks.NgspiceError):
+        blocks.ring_timing(t, vd, windows, converter_outputs(t, phase)[:15], 0.35, 1)
+
+
+def test_dead_ring_is_reported_as_such():
+    freqs = [1.59e9, 1.60e9, 1.61e9]
+    steps, windows, tstop = schedule(freqs)
+    t, vd, _ = ring_wave(freqs, steps, tstop, amplitude=0.01)
+    with pytest.raises(blocks.DeadRing):
+        blocks.ring_timing(t, vd, windows)
+    # a ring that stops after its second step
+    t, vd, _ = ring_wave(freqs, steps, tstop, stop_after=steps[2])
+    with pytest.raises(blocks.DeadRing, match="8.6"):
+        blocks.ring_timing(t, vd, windows)
+    assert issubclass(blocks.DeadRing, blocks.NgspiceError)
+
+
+def test_slow_short_or_garbled_run_fails_otherwise():
+    freqs = [1.6e9, 1.6e9]
+    steps, windows, tstop = schedule(freqs)
+    # a ring at half the schedule's frequency oscillates but has no whole period in a window
+    t, vd, _ = ring_wave([0.7e9, 0.7e9], steps, tstop)
+    with pytest.raises(blocks.NgspiceError) as err:
+        blocks.ring_timing(t, vd, windows)
+    assert not isinstance(err.value, blocks.DeadRing)
+    t, vd, _ = ring_wave(freqs, steps, tstop)
+    keep = t < windows[1][0]
+    with pytest.raises(blocks.NgspiceError, match="stopped short"):
+        blocks.ring_timing(t[keep], vd[keep], windows)
+    with pytest.raises(blocks.NgspiceError, match="garbled"):
+        blocks.ring_timing(t, vd[:-1], windows)
+    bad = vd.copy()
+    bad[100] = np.nan
+    with pytest.raises(blocks.NgspiceError, match="garbled"):
+        blocks.ring_timing(t, bad, windows)
+
+
+def test_deck_steps_only_the_pins_that_change():
+    steps = [0.0, 4.5e-9, 7.5e-9]
+    deck = blocks.ring_deck("/h.sp", "/n.sp", 18, [120, 128, 136], steps, 9e-9, "r.txt",
+                            phases=True)
+    lines = deck.splitlines()
+    # 120 = 0111 1000, 128 = 1000 0000, 136 = 1000 1000
+    assert "Vf0 f0_s 0 dc 0" in lines and "Vf2 f2_s 0 dc 0" in lines
+    assert "Vf3 f3_s 0 pwl(0 {vdd} 4.5e-09 {vdd} 4.51e-09 0 7.5e-09 0 7.51e-09 {vdd})" in lines
+    assert "Vf6 f6_s 0 pwl(0 {vdd} 4.5e-09 {vdd} 4.51e-09 0)" in lines
+    assert "Vf7 f7_s 0 pwl(0 0 4.5e-09 0 4.51e-09 {vdd})" in lines
+    assert "Rf7 f7_s f7 1k" in lines
+    assert "Vb1 b1_s 0 dc {vdd}" in lines and "Vb0 b0_s 0 dc 0" in lines
+    assert "tran 4e-12 9e-09" in lines
+    assert "wrdata r.txt vd " + " ".join(f"v(ck{p})" for p in range(16)) in lines
+    plain = blocks.ring_deck("/h.sp", "/n.sp", 18, [128], [0.0], 5e-9, "r.txt")
+    assert "wrdata r.txt vd" in plain.splitlines() and "pwl" not in plain
