@@ -250,6 +250,8 @@ def test_fit_line_known_answer():
     assert residual == pytest.approx(0, abs=1e-6)
     freqs[2] += 0.065e6
     assert exports.fit_line(codes, freqs)[2] == pytest.approx(0.08)
+    freqs[2] -= 2 * 0.065e6
+    assert exports.fit_line(codes, freqs)[2] == pytest.approx(0.08)
 
 
 @pytest.mark.parametrize("freqs", [
