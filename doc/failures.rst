@@ -156,26 +156,28 @@ Clock path
   248), and the ff lane then ran to its end with 0 errors in 1016 bits (run ff1, training's
   codes). The ck side keeps its 8 fins, because its edges set the sampling phases.
 
-- Open, not fixed yet: on the second clock path the lane's settled fine code lies 4.4 LSB below
-  the training's at tt (141.6 against 146; 1.6 LSB at ss and ff; CI run of 2026-12-21 on commit
-  cce04dc). Cause, found after the run from the training's own decks run to 8 ns: the training
-  times one ring period after 1.5 ns, when this ring is still 0.01-0.08 % off its settled
-  frequency (the five fit runs at tt read +1.29, -0.84, -0.62, -0.10 and -0.89 MHz off; settled,
-  their steps are 5.29-5.38 MHz a fit step, linear), and the export's rule scales the band
-  table's separate mid-fine run by the fit's shape, so the band run's error moves the whole fit
-  band: the harness locked at 145.9 where the fit's own line puts 1.6 GHz at 143.0 and the
-  settled runs at 142.5. Fix planned: time the ring after it settles (several periods from a
-  later start) and take the fit band's frequencies from the fit line itself.
+- On the second clock path the lane's settled fine code lay 4.4 LSB below the training's at tt
+  (141.6 against 146; 1.6 LSB at ss and ff; CI run of 2026-12-21 on commit cce04dc). Cause,
+  found from the training's own decks run to 8 ns: the training timed one ring period 1.5 ns
+  after the start, when this ring was still 0.01-0.08 % off its settled frequency (the five fit
+  runs at tt read +1.29, -0.84, -0.62, -0.10 and -0.89 MHz off), and the export scaled the band
+  table's separate mid-fine run by the fit's shape, so that run's error moved the whole fit band
+  by about 3 LSB. Fix: the fit codes are stepped in one run from a 3 ns start, each timed two
+  periods after its step (every period within about 0.015 % of settled), and the fit band's
+  entry in the table is the fit line at mid fine. The model bench at tt on commit fd2a321 puts
+  1.6 GHz at 142.45 with a worst residual of 0.043 LSB, and the training locks at 143.00
+  (schematic block runs, RTL on the model). The lane's own check of it is the CI run (README).
 
-- Open, not fixed yet: in the CI run of 2026-12-21 on commit cce04dc the fault
-  fine_dac_bits_training was not caught at ss. With the faulted fine DAC (every bit stack above
-  the LSB at one fin) the ring at band 25, fine 112 stayed in its common-mode latch (php0 and
-  phn0 both near 19 mV over a 10 ns rerun of the training's deck), so that DCO run found no
-  period and the model bench stopped on the failed measurement, which counts as no catch; at tt
-  and ff the training ran and failed its lock (lock_us 1000). Cause: the ring's common-mode
-  latch (pending, dco_cm_latch), which the training's decks start from their balanced operating
-  point and do not break. Fix planned: break the latch in the ring itself, and let the training
-  report a ring that does not start as a failed training rather than stop.
+- In the CI run of 2026-12-21 on commit cce04dc the fault fine_dac_bits_training was not caught
+  at ss. With the faulted fine DAC (every bit stack above the LSB at one fin) the ring at band
+  25, fine 112 stayed in its common-mode latch (php0 and phn0 both near 19 mV over a 10 ns rerun
+  of the training's deck), that DCO run found no period, and the model bench stopped on the
+  failed measurement, which counts as no catch. Cause: the training treated a ring that does not
+  oscillate, and a fine line that does not rise, as errors of the bench. Fix: the training
+  reports either as no lock (``lock_us`` 1000, the three runs' checks failed) and the model
+  bench prints the figures it has. Model bench runs with the patch on commit fd2a321 read
+  ``lock_us`` 1000 at tt, ss and ff (schematic block runs). The latch itself is still open
+  (``signoff/pending``, dco_cm_latch).
 
 Retimer and detector
 --------------------
