@@ -224,19 +224,23 @@ def main():
     bits = linkmodel.lane_bits()
     eye = measure.pattern_eye_from_pulse(pulse, exports.SAMPLES_PER_UI, bits, limiter=limiter)
     sampler_sigma = mismatch.mean_sigma(runs["offset_mv"])[1]
-    vb = budget.voltage_budget(eye, sampler_sigma, fe_sigma,
-                               sensitivity_mv=max(sensitivity, budget.SENSITIVITY_MV))
     g = lsb_ui(runs["fit_codes"], runs["fit_hz"])
     latency_s = fig["loop_latency_cycles_max"] * T_CK
-    tb = budget.timing_budget(eye.width, phase_error_ps(runs["spacing_ps"]),
-                              fig["tracking_swing_ui"], latency_s, g, pushing)
+    tb = budget.timing_budget(width_ui=eye.width, dither_uipp=fig["tracking_swing_ui"],
+                              latency_s=latency_s, lsb_ui=g, pushing_hz_per_mv=pushing)
+    vb = budget.voltage_budget(
+        eye, sampler_sigma, fe_sigma, sensitivity, tb.terms["window_ui"],
+        sampler_source=f"the offset sigma of the training's {len(runs['offset_mv'])} seeded "
+                       "samplers (transistors)",
+        frontend_source=f"the offset sigma at the sampler bus of {len(FRONTEND_SEEDS)} seeded "
+                        f"front ends at code {code} (transistors)")
     stat = statistical.statistical_eye(pulse, exports.SAMPLES_PER_UI, bits, limiter=limiter)
     tub = statistical.bathtub(stat)
     stat_height, _ = statistical.eye_opening(stat)
     statistical.plot_bathtub(tub, os.path.join(folder, "bathtub.png"))
     plot_trace(trained.trace, os.path.join(folder, "training_trace.png"))
     loop = jtol.Loop(lsb_ui=g, latency=tb.latency_updates)
-    tol = jtol.jtol_uipp(JTOL_HZ, tb.tracking_ui, bits, loop)
+    tol = jtol.jtol_uipp(JTOL_HZ, tb.tracking_ui, tb.dither_ps / budget.UI_PS, bits, loop)
 
     for name in training.FIGURES:
         print(f"{name} = {fig[name]}")
@@ -265,11 +269,21 @@ def main():
     print(f"sampler_sensitivity_mv = {sensitivity:.3f}")
     print(f"pushing_pct_per_mv = {100 * pushing / dco_measure.F_TARGET:.4f}")
     print("\n".join(budget.lines(vb, "vbudget")))
+    print("\n".join(budget.source_lines(vb, "vbudget")))
     print("\n".join(budget.lines(tb, "tbudget")))
+    print("\n".join(budget.source_lines(tb, "tbudget")))
+    print(f"dco_phase_error_nominal_ps = {phase_error_ps(runs['spacing_ps']):.3f}")
+    print("dco_phase_error_nominal_ps is the training's ring without mismatch at the converter "
+          "outputs, not a budget term")
     print(f"stat_eye_height_mv = {1e3 * stat_height:.2f}")
     print(f"bathtub_width_ui = {tub.width_ui:.4f}")
     print(f"jtol_2mhz_uipp = {tol.uipp:.3f}")
     print(f"jtol_capped = {int(tol.capped)}")
+    print(f"jtol_limit_ui = {tol.limit_ui:.4f}")
+    print(f"jtol_dither_uipp = {tol.dither_uipp:.4f}")
+    print(f"jtol_own_dither_uipp = {tol.own_dither_uipp:.4f}")
+    print("jtol_limit_ui is half of tbudget_tracking_ui less the budget's dither beyond the "
+          "loop model's own swing")
     print(f"cpu_s_training = {cpu_training:.0f}")
     print(f"cpu_s_budget_runs = {cpu_runs:.0f}")
     print(f"cpu_s = {cpu_s():.0f}")

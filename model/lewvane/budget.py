@@ -1,28 +1,19 @@
 """Voltage and timing budgets of the lane at the sampler (Lewvane architecture, section 3).
 
-Voltage, at the edges of the sampling window. The bang-bang loop puts the edge samplers on
-the mean crossing, so the data samplers sit half a UI away, at the centre of the eye's open
-run of phases (not at its tallest phase: the model's eye at the project's channel is far from
-symmetric in phase). The loop holds the sampling phase within +-0.17 UI of that centre (phase
-error, half the dither, aperture), so the eye is read there: the half-eye at the window's edge
-is h_edge / 2, h_edge the smaller of the pattern eye's heights at centre - 0.17 UI and
-+ 0.17 UI. Each sampler needs
-
-    v_need = v_sens + 3 sqrt(sigma_sampler^2 + sigma_frontend^2)
-
-of it: v_sens the sensitivity (20 mV differential, the sampler row's input), sigma_sampler the
-sampler's offset sigma and sigma_frontend the offset sigma of the DC-coupled CTLE and buffer
-referred to the sampler inputs (design review S1), independent, so added in power. The margin
-is h_edge / 2 - v_need.
+Every term is either measured at the corner by the bench that prints the budget or a stated
+allocation, and carries its value, its kind and its source in words (Term). A nominal figure
+never stands in for a worst one.
 
 Timing, against the eye width W at 0 V (UI 78.125 ps):
 
-    t_spacing  = 2 e_phase                  e_phase: worst phase's distance from ideal spacing,
-                                            once for the data phase and once for the edge phase
-    t_dither   = max(D_meas, (2 L + 1) Kp g) D_meas the loop's measured phase swing (UIpp),
-                                            L = ceil(latency / 1.25 ns) updates, g the UI moved
-                                            by one LSB held one update (measured LSB)
-    t_aperture                              sampler aperture and decision-time spread
+    t_spacing  = 2 x 2 e_phase              e_phase: the worst phase's distance from ideal
+                                            spacing (the worst of the phases given, or the
+                                            dco_phase_spacing allocation of 5 ps a phase)
+    t_dither   = max(D, (2 L + 1) Kp g)     D the logic harness's tracking swing (UIpp) from
+                                            the training at the corner, L = ceil(latency /
+                                            1.25 ns) updates at the harness's latency, g the
+                                            UI moved by one LSB held one update
+    t_aperture                              sampler aperture and decision-time spread, 5 ps
     t_random   = 2 Q^-1(BER) sqrt(s_dco^2 + s_in^2)
                                             stated random jitter, 0.5 ps rms DCO, 1 ps rms input:
                                             14.07 x 1.12 = 15.7 ps at 1e-12
@@ -31,9 +22,31 @@ Timing, against the eye width W at 0 V (UI 78.125 ps):
                                             above the loop's bandwidth, moves the DCO by
                                             K_push V_rip; its phase, in DCO periods of 8 UI
 
+The loop locks the edge samplers to the mean crossing, so a data sampler sits up to 2 e_phase
+from the eye's centre (its own phase e_phase one way, the edge phases e_phase the other). That
+offset is fixed, so it costs twice itself of the width, while the dither, aperture, random
+jitter and ripple spread both ways about the sampler's place and cost their full width once.
 The margin is W - (t_spacing + t_dither + t_aperture + t_random + t_supply). What the loop has
 left for its own dither and tracking error is W less every term but the dither (the width
 against which the loop model's jitter tolerance is judged).
+
+Voltage, at the edges of the sampling window. The bang-bang loop puts the edge samplers on the
+mean crossing, so the data samplers sit half a UI away, at the centre of the eye's open run of
+phases (not at its tallest phase: the model's eye at the project's channel is far from
+symmetric in phase). The window's half-width is how far from that centre the timing budget
+lets a data sampler go, random jitter aside:
+
+    w = 2 e_phase + (t_dither + t_supply + t_aperture) / 2
+
+The half-eye at the window's edge is h_edge / 2, h_edge the smaller of the pattern eye's
+heights at centre - w and centre + w. Each sampler needs
+
+    v_need = v_sens + 3 sqrt(sigma_sampler^2 + sigma_frontend^2)
+
+of it: v_sens the larger of the measured sensitivity and the row's 20 mV (differential),
+sigma_sampler the sampler's offset sigma and sigma_frontend the offset sigma of the DC-coupled
+CTLE and buffer referred to the sampler inputs, independent, so added in power. The margin is
+h_edge / 2 - v_need.
 """
 
 import math
@@ -45,25 +58,41 @@ from scipy.special import erfcinv
 from .measure import _longest_run
 
 UI_S = 78.125e-12
+UI_PS = UI_S * 1e12
 UPDATE_S = 1.25e-9           # the loop's update period (800 MHz)
 DCO_UI = 8                   # UI in one DCO period
-WINDOW_UI = 0.17             # half-width of the sampling window about the best phase
+WINDOW_UI = 0.17             # the model eye's figure edge_height_mv reads the eye here
+PHASE_ERROR_PS = 5.0         # a phase, the dco_phase_spacing limit
 SENSITIVITY_MV = 20.0        # differential, the sampler row's input
 OFFSET_SIGMAS = 3.0
-APERTURE_PS = 5.0            # sampler aperture and decision-time spread (plan's figure)
-RJ_DCO_PS = 0.5              # rms, stated
-RJ_INPUT_PS = 1.0            # rms, stated
-RIPPLE_MV = 1.0              # supply ripple amplitude (stated)
-RIPPLE_HZ = 50e6             # its frequency, above the loop's bandwidth (stated)
+APERTURE_PS = 5.0            # sampler aperture and decision-time spread
+RJ_DCO_PS = 0.5              # rms
+RJ_INPUT_PS = 1.0            # rms
+RIPPLE_MV = 1.0              # supply ripple amplitude
+RIPPLE_HZ = 50e6             # its frequency, above the loop's bandwidth
 BER = 1e-12
+
+MEASURED = "measured"        # at this corner by the bench that prints the budget
+ALLOCATION = "allocation"    # a stated allocation
 
 
 class BudgetError(ValueError):
     """An input from which a budget cannot be trusted."""
 
 
+class Term(NamedTuple):
+    value: float
+    kind: str                # MEASURED or ALLOCATION
+    source: str
+
+
 def _check(name, value, low=0.0, inclusive=True):
-    value = float(value)
+    if value is None:
+        raise BudgetError(f"{name} is missing")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise BudgetError(f"{name} = {value!r} is not a number") from None
     if not np.isfinite(value) or value < low or (not inclusive and value == low):
         raise BudgetError(f"{name} = {value!r}: must be a finite number "
                           f"{'>=' if inclusive else '>'} {low}")
@@ -108,6 +137,32 @@ def edge_height(eye, window_ui=WINDOW_UI):
     return min(height_at(eye, centre - window_ui), height_at(eye, centre + window_ui))
 
 
+def phase_error_term(phase_errors_ps=None):
+    """The phase-spacing term's e_phase (ps): the worst |error| of the phases (or seeds) given,
+    measured; without them the dco_phase_spacing allocation. An empty list fails."""
+    if phase_errors_ps is None:
+        return Term(PHASE_ERROR_PS, ALLOCATION,
+                    f"the dco_phase_spacing limit, {PHASE_ERROR_PS:g} ps a phase (no seeded "
+                    "ring in this bench)")
+    errors = [abs(_check("phase error", e, low=-math.inf)) for e in phase_errors_ps]
+    if not errors:
+        raise BudgetError("phase errors: none given")
+    worst = max(range(len(errors)), key=lambda k: errors[k])
+    return Term(errors[worst], MEASURED,
+                f"the worst of {len(errors)} phase errors (entry {worst})")
+
+
+def sensitivity_term(measured_mv):
+    """The larger of the measured sensitivity (mV) and the row's 20 mV."""
+    measured = _check("sensitivity", measured_mv)
+    if measured > SENSITIVITY_MV:
+        return Term(measured, MEASURED, "the sampler's least input resolved within its "
+                    "window after a decision the other way (this bench's bisection)")
+    return Term(SENSITIVITY_MV, ALLOCATION,
+                f"the sampler row's {SENSITIVITY_MV:g} mV input, over the {measured:.2f} mV "
+                "this bench measured (it stands also for noise and memory)")
+
+
 class VoltageBudget(NamedTuple):
     peak_mv: float           # eye height at the tallest phase, mVppd
     centre_mv: float         # eye height at the lock phase, mVppd
@@ -115,43 +170,66 @@ class VoltageBudget(NamedTuple):
     edge_mv: float           # eye height at the window's worse edge, mVppd
     half_edge_mv: float      # what one sampler sees there, mV differential
     sensitivity_mv: float
+    sampler_sigma_mv: float
+    frontend_sigma_mv: float
     offset_mv: float         # 3 sigma of sampler and front-end offset in power
     need_mv: float           # sensitivity + offset
     margin_mv: float         # half_edge - need
     window_ui: float
+    terms: dict              # {field: Term}
 
 
-def voltage_budget(eye, sampler_sigma_mv, frontend_sigma_mv, sensitivity_mv=SENSITIVITY_MV,
-                   window_ui=WINDOW_UI, sigmas=OFFSET_SIGMAS):
+def voltage_budget(eye, sampler_sigma_mv, frontend_sigma_mv, sensitivity_mv, window,
+                   sampler_source, frontend_source, sigmas=OFFSET_SIGMAS):
     """The voltage budget at the window edge. eye: the pattern eye (measure.Eye, heights in V),
-    from the limited model; sampler_sigma_mv: the sampler's offset sigma (mV, the mismatch
-    bench); frontend_sigma_mv: the CTLE and buffer's offset sigma at the sampler inputs (mV)."""
+    from the limited model at the trained code; sampler_sigma_mv, frontend_sigma_mv: offset
+    sigmas (mV) measured by this bench, described by sampler_source and frontend_source;
+    sensitivity_mv: the sampler's measured sensitivity (mV); window: the window's half-width
+    (Term, UI), TimingBudget.terms['window_ui']."""
     s_samp = _check("sampler offset sigma", sampler_sigma_mv)
     s_fe = _check("front-end offset sigma", frontend_sigma_mv)
-    sens = _check("sensitivity", sensitivity_mv)
+    sens = sensitivity_term(sensitivity_mv)
+    if not isinstance(window, Term):
+        raise BudgetError("window: a Term from the timing budget is needed")
+    window_ui = _check("window", window.value)
+    if not window_ui < 0.5:
+        raise BudgetError(f"window of +-{window_ui:.3f} UI leaves no eye to read")
     peak = 1e3 * height_at(eye, eye.phase)
     centre = lock_phase(eye)
     edge = 1e3 * edge_height(eye, window_ui)
     offset = sigmas * math.hypot(s_samp, s_fe)
-    need = sens + offset
-    return VoltageBudget(peak, 1e3 * height_at(eye, centre), centre, edge, edge / 2, sens,
-                         offset, need, edge / 2 - need, float(window_ui))
+    need = sens.value + offset
+    terms = {
+        "edge_mv": Term(edge, MEASURED, f"the limited model's pattern eye at the trained code, "
+                        f"the worse of lock {centre:.3f} UI -+ the window"),
+        "window_ui": window,
+        "sensitivity_mv": sens,
+        "sampler_sigma_mv": Term(s_samp, MEASURED, sampler_source),
+        "frontend_sigma_mv": Term(s_fe, MEASURED, frontend_source),
+    }
+    return VoltageBudget(peak, 1e3 * height_at(eye, centre), centre, edge, edge / 2,
+                         sens.value, s_samp, s_fe, offset, need, edge / 2 - need, window_ui,
+                         terms)
 
 
 class TimingBudget(NamedTuple):
     width_ps: float
-    spacing_ps: float
+    phase_error_ps: float       # e_phase, a phase
+    spacing_ps: float           # 2 x 2 e_phase
     dither_ps: float
-    dither_estimate_ps: float   # (2L + 1) Kp g from the measured latency and LSB
+    dither_swing_ps: float      # the harness's tracking swing
+    dither_estimate_ps: float   # (2L + 1) Kp g from the latency and LSB
     aperture_ps: float
     random_ps: float
     supply_ps: float
     total_ps: float
     margin_ps: float
     tracking_ui: float          # width less every term but the dither
+    window_ui: float            # half-width of the voltage budget's window
     latency_updates: int
-    rj_ps: float                # the stated random jitter, rms
+    rj_ps: float                # the random jitter, rms
     ber: float
+    terms: dict                 # {field: Term}
 
 
 def q_inverse(ber):
@@ -170,32 +248,73 @@ def supply_phase_uipp(pushing_hz_per_mv, ripple_mv=RIPPLE_MV, ripple_hz=RIPPLE_H
     return DCO_UI * 2.0 * k * v / (2.0 * np.pi * f)
 
 
-def timing_budget(width_ui, phase_error_ps, dither_uipp, latency_s, lsb_ui, pushing_hz_per_mv,
-                  kp_lsb=2, aperture_ps=APERTURE_PS, rj_dco_ps=RJ_DCO_PS,
+def timing_budget(*, width_ui, dither_uipp, latency_s, lsb_ui, pushing_hz_per_mv,
+                  phase_errors_ps=None, kp_lsb=2, aperture_ps=APERTURE_PS, rj_dco_ps=RJ_DCO_PS,
                   rj_input_ps=RJ_INPUT_PS, ripple_mv=RIPPLE_MV, ripple_hz=RIPPLE_HZ, ber=BER):
-    """The timing budget against the eye width (UI). Measured inputs: phase_error_ps (the DCO's
-    worst phase against ideal spacing), dither_uipp (the lane's loop phase swing, from the ck0
-    edges), latency_s (sample to fine code), lsb_ui (UI moved by one fine LSB held one update:
-    8 x LSB (Hz) x 1.25 ns), pushing_hz_per_mv (the DCO's). Stated: aperture, random jitter,
-    ripple and error ratio, as in the module's equations."""
-    width = _check("eye width", width_ui) * UI_S * 1e12
-    spacing = 2.0 * _check("phase error", phase_error_ps)
+    """The timing budget against the eye width (UI), every argument named. Measured at the
+    corner: width_ui (the model's eye), dither_uipp (the harness's tracking swing, UIpp),
+    latency_s (the harness's sample to fine code), lsb_ui (UI moved by one fine LSB held one
+    update: 8 x LSB (Hz) x 1.25 ns), pushing_hz_per_mv (the ring's). phase_errors_ps: the
+    phases' errors from a seeded ring, or None for the dco_phase_spacing allocation. Stated:
+    aperture, random jitter, ripple and error ratio."""
+    width = _check("eye width", width_ui) * UI_PS
+    phase = phase_error_term(phase_errors_ps)
+    spacing = 4.0 * phase.value
+    swing = _check("dither", dither_uipp) * UI_PS
     latency = _check("latency", latency_s)
     lsb = _check("LSB", lsb_ui, inclusive=False)
     kp = _check("Kp", kp_lsb, inclusive=False)
     updates = int(math.ceil(latency / UPDATE_S - 1e-9))
-    estimate = (2 * updates + 1) * kp * lsb * UI_S * 1e12
-    dither = max(_check("dither", dither_uipp) * UI_S * 1e12, estimate)
+    estimate = (2 * updates + 1) * kp * lsb * UI_PS
+    dither = max(swing, estimate)
     aperture = _check("aperture", aperture_ps)
     rj = math.hypot(_check("DCO jitter", rj_dco_ps), _check("input jitter", rj_input_ps))
-    random = 2.0 * q_inverse(ber) * rj
-    supply = supply_phase_uipp(pushing_hz_per_mv, ripple_mv, ripple_hz) * UI_S * 1e12
+    q2 = 2.0 * q_inverse(ber)
+    random = q2 * rj
+    k_push = _check("pushing", pushing_hz_per_mv)
+    supply = supply_phase_uipp(k_push, ripple_mv, ripple_hz) * UI_PS
     total = spacing + dither + aperture + random + supply
-    tracking = (width - (spacing + aperture + random + supply)) / (UI_S * 1e12)
-    return TimingBudget(width, spacing, dither, estimate, aperture, random, supply, total,
-                        width - total, tracking, updates, rj, float(ber))
+    tracking = (width - (spacing + aperture + random + supply)) / UI_PS
+    window = (2.0 * phase.value + (dither + supply + aperture) / 2) / UI_PS
+
+    if swing >= estimate:
+        dither_source = (f"the logic harness's tracking swing after the training on this "
+                         f"corner's export, {swing / UI_PS:.4f} UIpp (RTL on the model), over "
+                         f"(2L + 1) Kp g at L of {updates} updates")
+    else:
+        dither_source = (f"(2L + 1) Kp g at L of {updates} updates from the harness's "
+                         f"latency, Kp {kp:g}, g {lsb:.5f} UI, over the harness's tracking "
+                         f"swing of {swing / UI_PS:.4f} UIpp (RTL on the model)")
+    ripple = (f"a {ripple_mv:g} mV ripple at {ripple_hz / 1e6:g} MHz, stated, through the "
+              f"ring's pushing of {k_push / 1e6:.4g} MHz a mV measured at the trained code")
+    terms = {
+        "width_ps": Term(width, MEASURED, "the limited model's pattern eye width at 0 V at "
+                         "the trained code"),
+        "phase_error_ps": phase,
+        "spacing_ps": Term(spacing, phase.kind, "twice the data sampler's fixed offset of "
+                           "2 e_phase from the eye's centre"),
+        "dither_ps": Term(dither, MEASURED, dither_source),
+        "aperture_ps": Term(aperture, ALLOCATION, "the sampler's aperture and decision-time "
+                            "spread, stated"),
+        "random_ps": Term(random, ALLOCATION,
+                          f"{q2:.2f} x {rj:.3f} ps rms at {ber:g}, stated as {rj_dco_ps:g} ps "
+                          f"rms DCO and {rj_input_ps:g} ps rms input"),
+        "supply_ps": Term(supply, ALLOCATION, ripple),
+        "window_ui": Term(window, ALLOCATION, "2 e_phase and half the dither, supply and "
+                          "aperture terms (the aperture an allocation)"),
+    }
+    return TimingBudget(width, phase.value, spacing, dither, swing, estimate, aperture, random,
+                        supply, total, width - total, tracking, window, updates, rj,
+                        float(ber), terms)
 
 
 def lines(budget, prefix):
     """The budget's figures as `name = number` lines, each name prefix_field."""
-    return [f"{prefix}_{name} = {value:.4g}" for name, value in budget._asdict().items()]
+    return [f"{prefix}_{name} = {value:.4g}" for name, value in budget._asdict().items()
+            if name != "terms"]
+
+
+def source_lines(budget, prefix):
+    """One line a term: its printed name, its kind and its source in words."""
+    return [f"{prefix}_{name} is {'an allocation' if term.kind == ALLOCATION else 'measured'}"
+            f": {term.source}" for name, term in budget.terms.items()]

@@ -26,8 +26,14 @@ and a settling span (the longer of 2 sinusoid periods and 400 updates), over 3 p
 
 The data are tolerated when max |e| over that span stays within half the width left to the loop
 by the timing budget (budget.TimingBudget.tracking_ui: the eye width less phase spacing,
-aperture, random jitter at 1e-12 and supply ripple; the loop's own dither is in e). The
-tolerance is the largest A that is tolerated, found by bisection to 1 %. Jitter and noise
+aperture, random jitter at 1e-12 and supply ripple), less the part of the budget's dither that
+the model's own swing does not show:
+
+    limit = (tracking - max(0, D_budget - D_model)) / 2
+
+with D_budget the timing budget's dither (UIpp) and D_model this model's swing without
+sinusoidal jitter (its own dither is in e). The tolerance is the largest A that is tolerated,
+found by bisection to 1 %. Jitter and noise
 assumed: random jitter 1.12 ps rms at the edge samplers (0.5 ps DCO and 1 ps input, in power),
 independent from vote to vote; no supply noise and no other noise in the loop; a fixed seed.
 
@@ -72,6 +78,8 @@ class Tolerance(NamedTuple):
     f_hz: float
     capped: bool                     # tolerated even at the search's ceiling: at least uipp
     limit_ui: float                  # half the width left to the loop
+    dither_uipp: float               # the timing budget's dither
+    own_dither_uipp: float           # this model's swing without sinusoidal jitter
     rj_ui: float                     # rms random jitter assumed at the edge samplers
     ppm: float
     seed: int
@@ -149,22 +157,29 @@ def dither(bits, loop=Loop(), rj_ui=RJ_UI, ppm=0.0, seed=SEED):
     return track(bits, 0.0, 0.0, n, start, loop, rj_ui, ppm, seed)
 
 
-def jtol_uipp(f_hz, tracking_ui, bits=None, loop=Loop(), rj_ui=RJ_UI, ppm=0.0, seed=SEED,
-              max_uipp=64.0):
+def jtol_uipp(f_hz, tracking_ui, dither_uipp, bits=None, loop=Loop(), rj_ui=RJ_UI, ppm=0.0,
+              seed=SEED, max_uipp=64.0):
     """Sinusoidal jitter tolerance at f_hz (UIpp), against the width tracking_ui (UI) left to
-    the loop by the timing budget: the largest amplitude whose max |e| stays within
-    tracking_ui / 2 after acquisition (module docstring). bits: the pattern (the lane's PRBS7
-    by default). Jitter and noise assumed: rj_ui rms at the edge samplers (1.12 ps: 0.5 ps DCO,
-    1 ps input), none else; fixed seed. Returns Tolerance (capped when max_uipp is tolerated).
-    Raises when the loop cannot hold even without sinusoidal jitter."""
+    the loop by the timing budget and the budget's dither dither_uipp (UIpp): the largest
+    amplitude whose max |e| stays within the limit of the module docstring after acquisition.
+    bits: the pattern (the lane's PRBS7 by default). Jitter and noise assumed: rj_ui rms at the
+    edge samplers (1.12 ps: 0.5 ps DCO, 1 ps input), none else; fixed seed. Returns Tolerance
+    (capped when max_uipp is tolerated). Raises when the loop cannot hold even without
+    sinusoidal jitter."""
     if not (np.isfinite(f_hz) and f_hz > 0):
         raise ValueError(f"frequency must be positive, got {f_hz}")
     if not (np.isfinite(tracking_ui) and 0 < tracking_ui <= 1):
         raise ValueError(f"width left to the loop must lie in (0, 1] UI, got {tracking_ui}")
+    if dither_uipp is None or not (np.isfinite(dither_uipp) and 0 <= dither_uipp < 1):
+        raise ValueError(f"the budget's dither must lie in [0, 1) UIpp, got {dither_uipp}")
     if bits is None:
         from lewvane.channel import prbs7
         bits = prbs7(127)
-    limit = tracking_ui / 2
+    own = dither(bits, loop, rj_ui, ppm, seed).dither_uipp
+    limit = (tracking_ui - max(0.0, dither_uipp - own)) / 2
+    if not limit > 0:
+        raise ValueError(f"the budget's dither of {dither_uipp:.4f} UIpp fills the "
+                         f"{tracking_ui:.4f} UI left to the loop: no tolerance")
     start, n = span(f_hz, loop)
 
     def holds(a):
@@ -177,11 +192,13 @@ def jtol_uipp(f_hz, tracking_ui, bits=None, loop=Loop(), rj_ui=RJ_UI, ppm=0.0, s
     while holds(hi):
         lo, hi = hi, 2 * hi
         if hi > max_uipp:
-            return Tolerance(lo, float(f_hz), True, limit, float(rj_ui), float(ppm), seed)
+            return Tolerance(lo, float(f_hz), True, limit, float(dither_uipp), own,
+                             float(rj_ui), float(ppm), seed)
     while hi - lo > 0.01 * hi:
         mid = 0.5 * (lo + hi)
         lo, hi = (mid, hi) if holds(mid) else (lo, mid)
-    return Tolerance(lo, float(f_hz), False, limit, float(rj_ui), float(ppm), seed)
+    return Tolerance(lo, float(f_hz), False, limit, float(dither_uipp), own, float(rj_ui),
+                     float(ppm), seed)
 
 
 def slew_limit_ui_per_us(loop=Loop()):
