@@ -33,21 +33,35 @@ def test_first_order_loop_is_slew_limited(kp, tracking, f_hz):
     # amplitude whose slew pi A f meets Kp g / T_upd, a little above it (the allowance)
     loop = jtol.Loop(kp_lsb=kp, ki_lsb=0.0, acq_ki_lsb=0.0, latency=0)
     estimate = jtol.slew_limit_ui_per_us(loop) / (np.pi * f_hz * 1e-6)
-    r = jtol.jtol_uipp(f_hz, tracking, BITS, loop, **QUIET)
+    r = jtol.jtol_uipp(f_hz, tracking, 0.0, BITS, loop, **QUIET)
     assert not r.capped
     assert 1.0 * estimate <= r.uipp <= 1.35 * estimate
 
 
 def test_tolerance_at_2mhz_with_the_stated_jitter():
-    # the plan's loop against the plan's timing budget (0.6 UI less 10 + 5 + 15.7 ps): at least
-    # 0.5 UIpp, and at least what the proportional path's slew alone allows
-    tracking = (46.875 - 10 - 5 - 15.73) / 78.125
-    r = jtol.jtol_uipp(2e6, tracking, BITS)
+    # the plan's loop with 16.1 ps left to it and the plan's dither (0.084 UIpp, under the
+    # model's own): at least 0.5 UIpp, and at least what the proportional path's slew allows
+    tracking = 16.145 / 78.125
+    r = jtol.jtol_uipp(2e6, tracking, 0.084, BITS)
     assert r.rj_ui == pytest.approx(np.hypot(0.5, 1.0) / 78.125)
     assert r.limit_ui == pytest.approx(tracking / 2)
     assert r.uipp >= 0.5
     assert r.uipp >= jtol.slew_limit_ui_per_us() / (np.pi * 2.0)
-    assert jtol.jtol_uipp(20e6, tracking, BITS).uipp < r.uipp
+    assert jtol.jtol_uipp(20e6, tracking, 0.0, BITS).uipp < r.uipp
+
+
+def test_budget_dither_beyond_the_models_own_narrows_the_limit():
+    # the width left to the loop is cut by the budget's dither beyond the model's own swing,
+    # UIpp for UIpp, and the tolerance falls with it; a smaller budget dither cuts nothing
+    tracking = 0.37
+    own = jtol.dither(BITS, jtol.Loop()).dither_uipp
+    below = jtol.jtol_uipp(2e6, tracking, 0.5 * own, BITS)
+    assert below.own_dither_uipp == pytest.approx(own)
+    assert below.limit_ui == pytest.approx(tracking / 2)
+    above = jtol.jtol_uipp(2e6, tracking, own + 0.1, BITS)
+    assert above.dither_uipp == pytest.approx(own + 0.1)
+    assert above.limit_ui == pytest.approx((tracking - 0.1) / 2)
+    assert above.uipp < below.uipp
 
 
 def test_latency_and_noise_widen_the_swing():
@@ -65,13 +79,16 @@ def test_a_slip_is_an_error_not_a_pass():
 
 
 @pytest.mark.parametrize("call", [
-    lambda: jtol.jtol_uipp(-1e6, 0.2, BITS),
-    lambda: jtol.jtol_uipp(2e6, 0.0, BITS),
-    lambda: jtol.jtol_uipp(2e6, 0.2, np.ones(127)),
-    lambda: jtol.jtol_uipp(2e6, 0.2, BITS, jtol.Loop(kp_lsb=0.0)),
-    lambda: jtol.jtol_uipp(2e6, 0.2, BITS, jtol.Loop(latency=1.5)),
-    lambda: jtol.jtol_uipp(2e6, 0.2, BITS, rj_ui=float("nan")),
-    lambda: jtol.jtol_uipp(2e6, 0.02, BITS),          # the loop's own swing exceeds it
+    lambda: jtol.jtol_uipp(-1e6, 0.2, 0.0, BITS),
+    lambda: jtol.jtol_uipp(2e6, 0.0, 0.0, BITS),
+    lambda: jtol.jtol_uipp(2e6, 0.2, 0.0, np.ones(127)),
+    lambda: jtol.jtol_uipp(2e6, 0.2, 0.0, BITS, jtol.Loop(kp_lsb=0.0)),
+    lambda: jtol.jtol_uipp(2e6, 0.2, 0.0, BITS, jtol.Loop(latency=1.5)),
+    lambda: jtol.jtol_uipp(2e6, 0.2, 0.0, BITS, rj_ui=float("nan")),
+    lambda: jtol.jtol_uipp(2e6, 0.02, 0.0, BITS),     # the loop's own swing exceeds it
+    lambda: jtol.jtol_uipp(2e6, 0.2, None, BITS),     # the budget's dither missing
+    lambda: jtol.jtol_uipp(2e6, 0.2, float("nan"), BITS),
+    lambda: jtol.jtol_uipp(2e6, 0.2, 0.35, BITS),     # it fills the width left to the loop
     lambda: jtol.track(BITS, 0.1, 2e6, 100, 100),
 ])
 def test_bad_input_raises(call):
