@@ -54,6 +54,8 @@ def test_voltage_budget_sensitivity_measured_or_the_row_whichever_larger():
     assert high.sensitivity_mv == pytest.approx(27.5)
     assert high.terms["sensitivity_mv"].kind == budget.MEASURED
     assert high.margin_mv == pytest.approx(low.margin_mv - 7.5)
+    # a bisection that ends below 0 V (the nominal sampler's own offset): the row's 20 mV
+    assert voltage(shaped_eye(0.2), sensitivity_mv=-0.04).sensitivity_mv == pytest.approx(20)
 
 
 def test_voltage_budget_takes_the_worse_edge_in_both_orders():

@@ -153,8 +153,9 @@ def phase_error_term(phase_errors_ps=None):
 
 
 def sensitivity_term(measured_mv):
-    """The larger of the measured sensitivity (mV) and the row's 20 mV."""
-    measured = _check("sensitivity", measured_mv)
+    """The larger of the measured sensitivity (mV) and the row's 20 mV. The measured figure
+    may be a little below zero: a sampler whose own offset favours the sign judged."""
+    measured = _check("sensitivity", measured_mv, low=-math.inf)
     if measured > SENSITIVITY_MV:
         return Term(measured, MEASURED, "the sampler's least input resolved within its "
                     "window after a decision the other way (this bench's bisection)")
