@@ -351,3 +351,26 @@ clock ring's temperature range and start-up, which are not built yet (``signoff/
        ``idle_line_ones_in_search`` and ``data_sampler_d3_stuck_at_0``, each ending with the
        search's error flag (RTL on the model's typical export). The same cases on the checker
        as it was let every code pass (all zeros).
+   * - T3
+     - The model's timing budget took the phase-spacing term from the nominal ring without
+       mismatch at the converter outputs (1.22/0.49/0.72 ps at tt/ss/ff, against the dco bench's
+       worst seed of 4.21/3.93/5.25 ps at the sampler pins), and counted the data sampler's fixed
+       offset from the eye's centre once. Each phase lies within e of its place measured from
+       phase 0, so a data sampler can sit 2e from the centre that the edge samplers hold, which
+       costs 4e of eye width. The voltage budget's window (+-0.17 UI) rested on the nominal
+       dither. The printed tt timing margin of 39.2 ps is 20.4 ps.
+     - major
+     - Every budget term is measured at the corner by the ``model`` bench or is a stated
+       allocation, and is printed with its kind and source. Phase spacing is 4e at the
+       ``dco_phase_spacing`` limit (5 ps a phase), because the bench runs no seeded ring. The
+       dither is the harness's tracking swing at the harness's latency (5 ck0 cycles, 3
+       updates), or the (2L+1) Kp estimate where that is larger. Aperture, random jitter and
+       supply ripple are allocations, the ripple converted through the pushing that the bench
+       measures. The voltage window is 2e + (dither + supply + aperture)/2. The JTOL limit takes
+       the same terms. At the plan's figures the ss timing budget becomes 47.3 ps against the
+       46.9 ps of a 0.6 UI eye; it closes at the plan's design target of +-2.5 ps a phase.
+     - ``model`` bench (prints each term, ``tbudget_*`` and ``vbudget_*``); design runs at tt,
+       ss and ff on the old training (commit ac915d7): timing margin 20.4/17.0/12.6 ps, voltage
+       margin 280/285/164 mV, JTOL 3.59/3.28/4.25 UIpp (model). ``tests/test_budget.py`` (the
+       worst phase in both orders, the allocation without seeds, a missing term fails, the 4e
+       term) and ``tests/test_jtol.py``.
