@@ -309,15 +309,13 @@ Review of the changed plan (A1-A5)
      - The fine-DAC fault (MSB switch driven by bit 6) leaves the end codes in place; the model
        bench cannot rerun every block run.
      - major
-     - A fine-DAC slip that shrinks the range; the model's DCO table is 32 bands at mid fine and
-       a five-code fit.
+     - A fine-DAC slip that shrinks the range; the model's DCO table is a band table from seven
+       band runs and a fit of five fine codes stepped in one run (design review T6).
      - Faults ``fine_dac_bits`` (every bit stack above the LSB at one fin) on
        ``dco_fine_spare`` and ``fine_dac_bits_training`` on ``training_lock``: at tt the dco
-       bench's fine spare reads -55.7 % with the patch, and the model bench's training
-       ``lock_us`` 1000 (never locked, 24 failed checks), both at tt (schematic block runs,
-       ``signoff sim`` in a patched copy). The ``model`` bench runs
-       the 32-band table and the five-code fit (``model/lewvane/exports.py``) and prints its
-       CPU, 957-1250 s a corner, over the plan's 8 minutes (``signoff/pending``, model_cpu).
+       bench's fine spare reads -55.7 % with the patch. Model bench runs with the patch on
+       commit fd2a321 read ``lock_us`` 1000 at tt, ss and ff (the fine line falls at tt and ss
+       and barely rises at ff; schematic block runs, ``signoff sim`` in a patched copy).
 
 Review of the corners lane (T1-T6)
 ----------------------------------
