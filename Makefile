@@ -1,11 +1,12 @@
 # Lewvane: build, tests and runs.
 #   make lane    the whole transistor lane at the typical corner (signoff sim ... lane --corner tt)
+#   make -j2 acquire   the chip's acquisition on the transistor lane at tt and ss, outside CI
 #   make test    the project's tests, then the sign-off run (what CI runs)
 SHELL := /bin/bash
 CONFIG := signoff/lewvane.toml
 PYTHON ?= python3
 
-.PHONY: all deps test pytest signoff lane tdet plots clean harness
+.PHONY: all deps test pytest signoff lane acquire tdet plots clean harness
 
 # Python packages that the model, the benches and the tests import (numpy comes with python3).
 deps:
@@ -24,6 +25,15 @@ test: pytest signoff
 
 lane: deps
 	signoff sim $(CONFIG) lane --corner tt
+
+# The lane from fcal's fine code, half a UI from the bits' centres, at the registers' reset gains
+# (the acquisition gear on), one run folder a corner; about 90 CPU minutes a corner.
+ACQUIRE_CORNERS := tt ss
+
+acquire: $(addprefix acquire_,$(ACQUIRE_CORNERS))
+
+acquire_%: deps
+	LEWVANE_LANE_START=acquire signoff sim $(CONFIG) lane --corner $* --out build/acquire/$*
 
 tdet:
 	signoff sim $(CONFIG) tdet --corner tt

@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 import time
+from typing import NamedTuple
 
 import numpy as np
 
@@ -23,15 +24,26 @@ T_PHASE = T_CK / 16              # phase spacing
 T_DRIVER = 1.0e-9                # pattern starts; legs at 0 V differential before
 T_RELEASE = 6e-9                 # loop released once the ring has started: from 4 ns on its
                                  # period at a fixed code stays within 0.05 % (tt, ss, ff)
-N_ACQUIRE = 8                    # updates after release before comparison: past the loop's
-                                 # latency twice, the ring starting in phase with the data
 N_WORDS = 127                    # 1016 bits: every PRBS7 bit through each data sampler
-KP, KP_ACQ, KI, KI_ACQ, GEAR_LEN = 2, 2, 16, 64, 32    # KI, KI_ACQ in 1/256 LSB
-                                 # the registers' reset values, but the gear's proportional
-                                 # gain at its tracking value: training leaves the loop in
-                                 # phase, so the lane starts it so and the gear only pulls the
-                                 # integrator in to the ring
-SETTLED_UPDATE = GEAR_LEN + 4    # the settled fine code: from this update on
+SETTLE_BAND = 0.2                # UI either side of the phase's drift line over the compared
+                                 # words: the data samplers stay 0.3 UI from the bits' edges
+
+
+class Start(NamedTuple):
+    gains: dict                  # lw_cosim's loop parameters but INIT_FINE (KI in 1/256 LSB)
+    fine: str                    # the training's figure the integrator starts from
+    phase_error: float           # UI, the data later than the samplers at release
+    allowance: int               # the most updates after release before comparison
+
+
+# the CI lane: a trained, settled loop, released in phase at the registers' tracking gains
+# (no gear); four updates cover the loop's latency before its first correction
+TRACK = Start(dict(KP=2, KP_ACQ=2, KI=16, KI_ACQ=16, GEAR_LEN=0), "dco_fine", 0.0, 4)
+# the chip's acquisition: fcal's fine code, the registers' reset gains (GAIN_P 0x0802,
+# GAIN_I 0x4010, GEAR 0x0020), half a UI from the bits' centres; settling within the gear's
+# 32 updates and 8 more
+ACQUIRE = Start(dict(KP=2, KP_ACQ=8, KI=16, KI_ACQ=64, GEAR_LEN=32), "fine_start", 0.5, 40)
+STARTS = {"track": TRACK, "acquire": ACQUIRE}
 T_ALIGN = 9e-9                   # the alignment run's end: release, and 40 bits through the
                                  # channel to find its delay
 ALIGN_FIRST_BIT = 4              # bits before this one carry the driver's start
@@ -66,15 +78,14 @@ def env(name):
     return value
 
 
-def build_cosim(folder, init_fine):
-    """The loop's logic for d_cosim, its integrator starting at init_fine."""
+def build_cosim(folder, gains, init_fine):
+    """The loop's logic for d_cosim at the given gains, its integrator starting at init_fine."""
     if os.path.isdir(folder):
         shutil.rmtree(folder)
     os.makedirs(folder)
-    gains = dict(KP=KP, KP_ACQ=KP_ACQ, KI=KI, KI_ACQ=KI_ACQ, GEAR_LEN=GEAR_LEN,
-                 INIT_FINE=init_fine)
+    params = dict(gains, INIT_FINE=init_fine)
     args = (["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "lw_cosim"]
-            + [f"-G{k}={v}" for k, v in gains.items()]
+            + [f"-G{k}={v}" for k, v in params.items()]
             + [os.path.join(ROOT, "rtl", f) for f in RTL])
     r = subprocess.run(args, cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "build.log"), "w") as f:
@@ -223,7 +234,7 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
             + [f"v(f{k})" for k in range(8)])
     # KLU: the default sparse solver stalls with the XSPICE bridges beside BSIM-CMG devices.
     # rshunt gives every node, the OSDI devices' internal thermal nodes among them, a DC path
-    # (operating_point picks its value). The largest step stays
+    # (first_clean_run picks its value). The largest step stays
     # below the samplers' regeneration time (sampler_tau): the step control does not see the
     # devices' femtocoulomb charges, and a longer step lets Newton diverge as a sampler
     # decides. xtrtol in the start-up file keeps trtol at 7 beside XSPICE elements.
@@ -257,16 +268,18 @@ def ngspice(folder, name, text):
     return cpu, time.time() - t0, m.group(0).strip() if m else None
 
 
-def operating_point(folder, make_deck):
-    """The first of OP_TRIES with which the lane's operating point converges, from 20 ps runs of
-    the deck; fails when none does."""
-    problems = []
+def first_clean_run(folder, name, stop, make_deck):
+    """Runs the deck to stop with each operating-point setting of OP_TRIES in turn until one
+    runs clean. Returns (rshunt, ring_apart, CPU s of every try, wall s of the clean one); fails
+    when none does."""
+    problems, cpu = [], 0.0
     for rshunt, ring_apart in OP_TRIES:
-        _, _, problem = ngspice(folder, "op", make_deck(rshunt, ring_apart, 20e-12))
+        used, wall, problem = ngspice(folder, name, make_deck(rshunt, ring_apart, stop))
+        cpu += used
         if problem is None:
-            return rshunt, ring_apart
+            return rshunt, ring_apart, cpu, wall
         problems.append(f"{rshunt:g} ohm{', ring cell 0 held' if ring_apart else ''}: {problem}")
-    fail("no operating point (" + "; ".join(problems) + f"; see {folder}/op.log)")
+    fail("no clean run (" + "; ".join(problems) + f"; see {folder}/{name}.log)")
 
 
 def raw_vectors(folder, name):
@@ -291,14 +304,11 @@ def data_decisions(t, vec, vdd, aperture):
         for p in DATA_PHASES]))
 
 
-def align(folder, text, bits_tx, vdd, aperture):
+def align(folder, bits_tx, vdd, aperture):
     """The driver's shift (s) that puts the data samplers' decisions at the centres of the
-    bits, as a trained, locked loop holds them, from a run of the deck to T_ALIGN: the
-    channel's delay from the eye over the bits that have arrived, the data samplers' clock
-    edges over the last period before the loop's release. Returns (shift, CPU s)."""
-    cpu, _, problem = ngspice(folder, "align", text)
-    if problem:
-        fail(f"ngspice: {problem} (see {folder}/align.log)")
+    bits, as a trained, locked loop holds them, from the run of the deck to T_ALIGN (align.raw):
+    the channel's delay from the eye over the bits that have arrived, the data samplers' clock
+    edges over the last period before the loop's release."""
     try:
         vec = raw_vectors(folder, "align.raw")
         t = vec("time")
@@ -315,7 +325,7 @@ def align(folder, text, bits_tx, vdd, aperture):
         fail(f"alignment: {exc}")
     print(f"align_delay_ns = {e.delay * 1e9:.4f}")
     print(f"align_edges = {instants.size}")
-    return shift, cpu
+    return shift
 
 
 def loop_latency(t, vec, vdd, edges, up_words, dn_words, votes, upd_times):
@@ -384,7 +394,12 @@ def eye_at_data_phase(t, v, vec, vdd, bits_tx, t_first, delay, t0, t1, aperture)
     return 2 * min(x[b == 1].min(), -x[b == 0].max())
 
 
-def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aperture):
+def wrap(phase):
+    """A phase (UI) brought into [-0.5, 0.5)."""
+    return (phase + 0.5) % 1.0 - 0.5
+
+
+def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aperture, start):
     vec = raw_vectors(folder, "lane.raw")
     t = vec("time")
     diff = vec("v(xrx.sp)") - vec("v(xrx.sn)")
@@ -392,10 +407,8 @@ def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aper
                                             vec("v(vote_dn)"), vdd)
     after = upd_times >= T_RELEASE
     first = int(np.argmax(after))
-    if not after.any() or first + SETTLED_UPDATE >= upd_times.size:
+    if not after.any() or first + start.allowance >= upd_times.size:
         raise measure.MeasurementError("the loop made too few updates after its release")
-    t_cmp = upd_times[first + N_ACQUIRE]
-    t_settled = upd_times[first + SETTLED_UPDATE]
 
     # words as the logic captures them: read just before the next ck0 edge
     nets = {n: [vec(f"v({n}{i})") for i in range(8)] for n in ("d", "up", "dn")}
@@ -404,11 +417,16 @@ def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aper
                                         t_start=T_RELEASE)
     ups = measure.sample_levels(t, nets["up"], edges + T_CK - T_SETUP, vdd)
     dns = measure.sample_levels(t, nets["dn"], edges + T_CK - T_SETUP, vdd)
-    cmp_words = edges >= t_cmp
-    if np.count_nonzero(cmp_words) < n_words:
-        raise measure.MeasurementError(f"only {np.count_nonzero(cmp_words)} words after "
-                                       f"comparison start; {n_words} needed")
-    w0 = int(np.argmax(cmp_words))
+
+    # comparison starts at the first update from which the phase has settled; the phase at
+    # release is -phase_error against the bits' centres
+    candidates = np.searchsorted(edges, upd_times[first:first + start.allowance + 1])
+    released = measure.edge_phase(edges, T_CK, UI) - start.phase_error
+    np.savetxt(os.path.join(folder, "lane_phase.txt"), np.column_stack([edges, released]),
+               header="ck0 edge (s), phase against the bits' centres from release (UI)")
+    n_start = measure.settled_start(released, candidates, n_words, SETTLE_BAND)
+    t_cmp = upd_times[first + n_start]
+    w0 = int(candidates[n_start])
     span = slice(w0, w0 + n_words)
     rx = measure.words_to_bits(words[span])
     cmp = measure.compare_bits(rx, channel.prbs7(127))
@@ -417,7 +435,7 @@ def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aper
     phase = measure.clock_phase(edges[span], T_CK, UI)
     latency, latency_max = loop_latency(t, vec, vdd, edges, ups, dns, votes[after],
                                         upd_times[after])
-    in_span = (upd_times >= t_settled) & (upd_times < t_end)
+    in_span = (upd_times >= t_cmp) & (upd_times < t_end)
     fine = measure.sample_codes(t, [vec(f"v(f{k})") for k in range(8)],
                                 upd_times[in_span] + T_CK / 2, vdd)
 
@@ -438,9 +456,10 @@ def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aper
     since = edges[np.searchsorted(edges, upd_times[first]):w0 + n_words]
     plots(folder, t, diff, e, sent, t_driver + j0 * UI, since, t_cmp)
     fig = {
-        "errors": cmp.errors, "bits": cmp.bits, "start_update": N_ACQUIRE,
-        "compare_start_ns": t_cmp * 1e9, "settled_from_update": SETTLED_UPDATE,
+        "errors": cmp.errors, "bits": cmp.bits, "start_update": n_start,
+        "compare_start_ns": t_cmp * 1e9, "phase_at_start_ui": float(wrap(released[w0])),
         "phase_pkpk_ui": phase.pkpk, "phase_drift_ui": phase.drift,
+        "harness_swing_ui": codes["training"]["tracking_swing_ui"],
         "latency_ns": latency * 1e9, "latency_max_ns": latency_max * 1e9,
         "fine_trained": codes["dco_fine"], "fine_settled": float(np.mean(fine)),
         "fine_error_lsb": float(np.mean(fine)) - codes["dco_fine"],
@@ -504,6 +523,10 @@ def main(argv=None):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     folder, corner = env("SIGNOFF_DIR"), env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
+    start = STARTS.get(os.environ.get("LEWVANE_LANE_START", "track"))
+    if start is None:
+        fail(f"LEWVANE_LANE_START is {os.environ['LEWVANE_LANE_START']}: "
+             f"{' or '.join(STARTS)} expected")
     os.makedirs(folder, exist_ok=True)
 
     if args.codes:
@@ -518,9 +541,15 @@ def main(argv=None):
         print(f"cpu_s_training = {after.children_user - before.children_user:.0f}")
     print(f"ctle_code = {codes['ctle_code']}")
     print(f"band = {codes['dco_band']}")
-    print(f"fine_start = {codes['dco_fine']}")
+    fine = int(round(codes["dco_fine"] if start.fine == "dco_fine"
+                     else codes["training"][start.fine]))
+    print(f"fine_start = {fine}")
+    print(f"start_phase_error_ui = {start.phase_error:g}")
+    for name, value in start.gains.items():
+        print(f"{name.lower()} = {value}")
+    print(f"settle_allowance_updates = {start.allowance}")
 
-    cosim = build_cosim(os.path.join(folder, "cosim"), codes["dco_fine"])
+    cosim = build_cosim(os.path.join(folder, "cosim"), start.gains, fine)
     try:
         tau = sampler_tau(os.path.join(folder, "regen"), header, netlist, vdd)
     except (blocks.NgspiceError, measure.MeasurementError) as exc:
@@ -534,7 +563,7 @@ def main(argv=None):
     print(f"sampler_aperture_ps = {aperture * 1e12:.2f}")
     print(f"tmax_ps = {tmax * 1e12:.3f}")
 
-    t_stop = T_RELEASE + (N_ACQUIRE + 2) * 2 * T_CK + (args.words + 4) * T_CK
+    t_stop = T_RELEASE + (start.allowance + 2) * 2 * T_CK + (args.words + 4) * T_CK
     if args.timing_bits:
         t_stop = T_DRIVER + args.timing_bits * UI
     n_bits = int(np.ceil((t_stop - T_DRIVER) / UI)) + 8
@@ -547,20 +576,23 @@ def main(argv=None):
         return deck(corner, vdd, header, netlist, chan, drv, cosim, codes, stop, tmax, rshunt,
                     ring_apart)
 
-    rshunt, ring_apart = operating_point(folder, make_deck)
+    # the alignment run (or the timing run) finds the operating-point setting for the lane
+    first_run = ("lane", t_stop) if args.timing_bits else ("align", T_ALIGN)
+    rshunt, ring_apart, cpu_first, wall = first_clean_run(folder, *first_run, make_deck)
     print(f"rshunt_ohm = {rshunt:g}")
     print(f"ring_held_for_op = {int(ring_apart)}")
-    t_driver, cpu_align, align_bits = T_DRIVER, 0.0, 0.0
-    if not args.timing_bits:
-        shift, cpu_align = align(folder, make_deck(rshunt, ring_apart, T_ALIGN), bits_tx, vdd,
-                                 aperture)
+    t_driver, cpu_align, align_bits = T_DRIVER, cpu_first, 0.0
+    if args.timing_bits:
+        cpu, cpu_align = cpu_first, 0.0
+    else:
+        shift = align(folder, bits_tx, vdd, aperture)
         align_bits = T_ALIGN / UI
-        t_driver = T_DRIVER + shift
+        t_driver = T_DRIVER + shift + start.phase_error * UI
         channel.write_driver(drv, bits_tx, t_driver)
         print(f"driver_shift_ps = {shift * 1e12:.2f}")
-    cpu, wall, problem = ngspice(folder, "lane", make_deck(rshunt, ring_apart, t_stop))
-    if problem:
-        fail(f"ngspice: {problem} (see {folder}/lane.log)")
+        cpu, wall, problem = ngspice(folder, "lane", make_deck(rshunt, ring_apart, t_stop))
+        if problem:
+            fail(f"ngspice: {problem} (see {folder}/lane.log)")
     v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
     raw.check_end(np.asarray(v["time"]), t_stop)
     sim_bits = t_stop / UI + align_bits
@@ -574,7 +606,7 @@ def main(argv=None):
     model_eye = (codes["eye_height_mv"], codes["eye_width_ui"])
     try:
         fig = measure_lane(folder, bits_tx, t_driver, codes, vdd, args.words, model_eye,
-                           aperture)
+                           aperture, start)
     except (measure.MeasurementError, raw.RawFileError) as exc:
         fail(f"measurement: {exc}")
     with open(os.path.join(folder, "lane.json"), "w") as f:

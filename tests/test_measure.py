@@ -675,6 +675,84 @@ def test_clock_phase_raises_on_missing_edges():
         ms.clock_phase(edges[:2], T_CK, UI)
 
 
+def test_edge_phase_known_offsets():
+    k = np.arange(10)
+    edges = 2e-9 + k * T_CK + np.where(k >= 4, 0.25 * UI, 0.0)     # a quarter UI late from 4
+    ph = ms.edge_phase(edges, T_CK, UI)
+    assert ph[:4] == pytest.approx(0.0, abs=1e-12)
+    assert ph[4:] == pytest.approx(0.25, rel=1e-9)
+    with pytest.raises(ms.MeasurementError, match="edges missing"):
+        ms.edge_phase(np.delete(edges, 5), T_CK, UI)
+
+
+SPAN = 127
+UPDATES = np.arange(0, 80, 2)              # an update every two words
+
+
+def dithered(n=260, pkpk=0.16):
+    k = np.arange(n)
+    return 0.5 * pkpk * np.sin(2 * np.pi * k / 13)
+
+
+def test_settled_start_after_a_step():
+    # 0.5 UI early until word 40, then at the bits' centres with 0.16 UIpp of dither
+    phase = dithered() + np.where(np.arange(260) < 40, -0.5, 0.0)
+    assert ms.settled_start(phase, UPDATES, SPAN, 0.2) == 20
+    assert ms.settled_start(-phase, UPDATES, SPAN, 0.2) == 20
+
+
+def test_settled_start_late_and_with_drift():
+    phase = dithered() + np.where(np.arange(260) < 70, 0.5, 0.0)
+    assert ms.settled_start(phase, UPDATES, SPAN, 0.2) == 35
+    # a steady drift is removed, not taken for a phase still moving
+    drifting = dithered() + 0.002 * np.arange(260)
+    assert ms.settled_start(drifting, UPDATES, SPAN, 0.2) == 0
+
+
+def test_settled_start_band_is_either_side_of_the_line():
+    # one word 0.3 UI off unsettles (the band is +-0.2, not 0.4 pk-pk); 0.15 UI does not
+    # (nor is it 0.2 pk-pk)
+    flat = np.zeros(260)
+    for sign in (1, -1):
+        assert ms.settled_start(flat + sign * 0.3 * (np.arange(260) == 30), UPDATES, SPAN,
+                                0.2) == 16
+        assert ms.settled_start(flat + sign * 0.15 * (np.arange(260) == 30), UPDATES, SPAN,
+                                0.2) == 0
+
+
+def test_settled_start_takes_the_worst_excursion_in_either_order():
+    k = np.arange(260)
+    big_first = np.where(k == 20, 0.3, 0.0) + np.where(k == 50, 0.1, 0.0)
+    small_first = np.where(k == 20, 0.1, 0.0) + np.where(k == 50, 0.3, 0.0)
+    assert ms.settled_start(big_first, UPDATES, SPAN, 0.2) == 11
+    assert ms.settled_start(small_first, UPDATES, SPAN, 0.2) == 26
+
+
+def test_settled_start_fails_when_never_settled():
+    phase = dithered() + np.where(np.arange(260) < 90, 0.5, 0.0)
+    with pytest.raises(ms.MeasurementError, match="not settled"):
+        ms.settled_start(phase, UPDATES, SPAN, 0.2)
+    # a dither wider than the band never settles either
+    with pytest.raises(ms.MeasurementError, match="not settled"):
+        ms.settled_start(dithered(pkpk=0.5), UPDATES, SPAN, 0.2)
+
+
+def test_settled_start_rejects_garbled_input():
+    phase = dithered()
+    with pytest.raises(ms.MeasurementError, match="runs past"):
+        ms.settled_start(phase[:200], UPDATES, SPAN, 0.2)
+    bad = phase.copy()
+    bad[100] = np.nan
+    with pytest.raises(ms.MeasurementError, match="finite"):
+        ms.settled_start(bad, UPDATES, SPAN, 0.2)
+    with pytest.raises(ms.MeasurementError, match="ascending"):
+        ms.settled_start(phase, UPDATES[::-1], SPAN, 0.2)
+    with pytest.raises(ms.MeasurementError, match="whole-edge"):
+        ms.settled_start(phase, [], SPAN, 0.2)
+    with pytest.raises(ms.MeasurementError, match="positive band"):
+        ms.settled_start(phase, UPDATES, SPAN, 0.0)
+
+
 def test_best_lag_finds_delay_both_ways():
     rng = np.random.default_rng(3)
     a = rng.integers(0, 2, 100)

@@ -481,6 +481,18 @@ def clock_phase(edges, period, ui):
     three edges, or on edges that are not one nominal period apart within half a period (a
     missed or doubled edge).
     """
+    raw_phase = edge_phase(edges, period, ui)
+    k = np.arange(raw_phase.size)
+    slope, icpt = np.polyfit(k, raw_phase, 1)
+    rest = raw_phase - (slope * k + icpt)
+    return ClockPhase(float(rest.max() - rest.min()), float(slope * (raw_phase.size - 1)), rest)
+
+
+def edge_phase(edges, period, ui):
+    """(edges_k - edges_0 - k * period) / ui: each rising edge's phase (UI) against the first
+    edge and the nominal period, > 0 where the edges fall behind. Raises on fewer than three
+    edges, or on edges that are not one nominal period apart within half a period (a missed or
+    doubled edge)."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 3:
         raise MeasurementError("a clock phase needs at least 3 edges")
@@ -491,11 +503,42 @@ def clock_phase(edges, period, ui):
     if bad.size:
         raise MeasurementError(f"edge {bad[0] + 1} lies {gaps[bad[0]]:.4g} s after the one "
                                f"before it, not one period ({period:.4g} s): edges missing")
-    k = np.arange(edges.size)
-    raw_phase = (edges - edges[0] - k * period) / ui
-    slope, icpt = np.polyfit(k, raw_phase, 1)
-    rest = raw_phase - (slope * k + icpt)
-    return ClockPhase(float(rest.max() - rest.min()), float(slope * (edges.size - 1)), rest)
+    return (edges - edges[0] - np.arange(edges.size) * period) / ui
+
+
+def settled_start(phase, starts, span, band):
+    """The first of the candidate starts from which a recovered clock's phase has settled.
+
+    phase: the clock's phase at each edge (UI, against any fixed reference); starts: the first
+    edge of each candidate start, ascending; span: the edges judged from a start. A start is
+    settled when, over its span, the phase with the span's least-squares line (its drift)
+    removed lies within +-band UI at every edge. Returns the index into starts of the first
+    settled one. Raises when none is settled, on a span that runs past the phase, or on a
+    phase that is not finite.
+    """
+    phase = np.asarray(phase, dtype=float)
+    starts = np.asarray(starts)
+    if phase.ndim != 1 or not np.all(np.isfinite(phase)):
+        raise MeasurementError("the phase must be a finite 1-D sequence")
+    if starts.ndim != 1 or starts.size == 0 or not np.issubdtype(starts.dtype, np.integer):
+        raise MeasurementError("settling needs one or more whole-edge starts")
+    if np.any(np.diff(starts) < 0) or starts[0] < 0:
+        raise MeasurementError("the starts must be ascending and not negative")
+    if span < 3 or not band > 0:
+        raise MeasurementError("settling needs a span of 3 or more edges and a positive band")
+    if starts[-1] + span > phase.size:
+        raise MeasurementError(f"the span from edge {starts[-1]} runs past the "
+                               f"{phase.size} edges measured")
+    k = np.arange(span)
+    worst = []
+    for n, first in enumerate(starts):
+        seg = phase[first:first + span]
+        slope, icpt = np.polyfit(k, seg, 1)
+        worst.append(float(np.max(np.abs(seg - (slope * k + icpt)))))
+        if worst[-1] <= band:
+            return n
+    raise MeasurementError(f"the phase has not settled within +-{band:g} UI from any of "
+                           f"{starts.size} starts (least excursion {min(worst):.3f} UI)")
 
 
 def best_lag(reference, delayed, max_lag):
