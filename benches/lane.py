@@ -27,23 +27,6 @@ T_RELEASE = 6e-9                 # loop released once the ring has started: from
 N_WORDS = 127                    # 1016 bits: every PRBS7 bit through each data sampler
 SETTLE_BAND = 0.2                # UI either side of the phase's drift line over the compared
                                  # words: the data samplers stay 0.3 UI from the bits' edges
-
-
-class Start(NamedTuple):
-    gains: dict                  # lw_cosim's loop parameters but INIT_FINE (KI in 1/256 LSB)
-    fine: str                    # the training's figure the integrator starts from
-    phase_error: float           # UI, the data later than the samplers at release
-    allowance: int               # the most updates after release before comparison
-
-
-# the CI lane: a trained, settled loop, released in phase at the registers' tracking gains
-# (no gear); four updates cover the loop's latency before its first correction
-TRACK = Start(dict(KP=2, KP_ACQ=2, KI=16, KI_ACQ=16, GEAR_LEN=0), "dco_fine", 0.0, 4)
-# the chip's acquisition: fcal's fine code, the registers' reset gains (GAIN_P 0x0802,
-# GAIN_I 0x4010, GEAR 0x0020), half a UI from the bits' centres; settling within the gear's
-# 32 updates and 8 more
-ACQUIRE = Start(dict(KP=2, KP_ACQ=8, KI=16, KI_ACQ=64, GEAR_LEN=32), "fine_start", 0.5, 40)
-STARTS = {"track": TRACK, "acquire": ACQUIRE}
 T_ALIGN = 9e-9                   # the alignment run's end: release, and 40 bits through the
                                  # channel to find its delay
 ALIGN_FIRST_BIT = 4              # bits before this one carry the driver's start
@@ -64,6 +47,23 @@ OP_TRIES = ((1e9, False), (1e8, False), (5e8, False), (1e8, True), (1e9, True))
                                  # corner
 RTL = ["lw_demux.sv", "lw_vote.sv", "lw_loopfilter.sv", "lw_cosim.sv"]
 DATA_PHASES = range(1, 16, 2)    # D<i> on phase 2i + 1
+
+
+class Start(NamedTuple):
+    gains: dict                  # lw_cosim's loop parameters but INIT_FINE (KI in 1/256 LSB)
+    fine: str                    # the training's figure the integrator starts from
+    phase_error: float           # UI, the data later than the samplers at release
+    allowance: int               # the most updates after release before comparison
+
+
+# the CI lane: a trained, settled loop, released in phase at the registers' tracking gains
+# (no gear); four updates cover the loop's latency before its first correction
+TRACK = Start(dict(KP=2, KP_ACQ=2, KI=16, KI_ACQ=16, GEAR_LEN=0), "dco_fine", 0.0, 4)
+# the chip's acquisition: fcal's fine code, the registers' reset gains (GAIN_P 0x0802,
+# GAIN_I 0x4010, GEAR 0x0020), half a UI from the bits' centres; settling within the gear's
+# 32 updates and 8 more
+ACQUIRE = Start(dict(KP=2, KP_ACQ=8, KI=16, KI_ACQ=64, GEAR_LEN=32), "fine_start", 0.5, 40)
+STARTS = {"track": TRACK, "acquire": ACQUIRE}
 
 
 def fail(msg):
