@@ -27,7 +27,7 @@ lane: deps
 	signoff sim $(CONFIG) lane --corner tt
 
 # The lane from fcal's fine code, half a UI from the bits' centres, at the registers' reset gains
-# (the acquisition gear on), one run folder a corner; about 90 CPU minutes a corner.
+# (the acquisition gear on), one run folder a corner; about 65 CPU minutes a corner.
 ACQUIRE_CORNERS := tt ss
 
 acquire: $(addprefix acquire_,$(ACQUIRE_CORNERS))
