@@ -26,8 +26,8 @@ T_RELEASE = 6e-9                 # loop released once the ring has started: from
                                  # period at a fixed code stays within 0.05 % (tt, ss, ff)
 N_WORDS = 127                    # 1016 bits: every PRBS7 bit through each data sampler
 SETTLE_BAND = 0.1                # UI either side of the phase's drift line over the compared
-                                 # words, about the harness's whole tracking swing: a loop still
-                                 # pulling in its integrator swings 0.13-0.15 UI (tt)
+                                 # words, about the harness's whole tracking swing; a loop still
+                                 # pulling its integrator in leaves the band
 T_ALIGN = 9e-9                   # the alignment run's end: release, and 40 bits through the
                                  # channel to find its delay
 ALIGN_FIRST_BIT = 4              # bits before this one carry the driver's start
