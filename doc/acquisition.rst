@@ -102,6 +102,10 @@ gear's last steps stay inside the band. No bit of either run was wrong. The gear
 brought the fine code from fcal's code (144 at tt, 130 at ss) to a mean of 141.8 and 133.7 over
 the compared words, 4.2 LSB below and 1.7 LSB above the training's locked code.
 
+``doc/plots/acquisition_phase_tt.png`` and ``doc/plots/acquisition_phase_ss.png`` show the ck0
+phase from release on against its level at the end of each run, with the update at which
+comparison starts (transistors, the two runs above).
+
 Tracking start at tt
 --------------------
 
