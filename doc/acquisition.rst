@@ -97,8 +97,9 @@ From half a UI the loop brings the phase to a bit's centre within about 10 updat
 tt it moved half a UI earlier (from -0.5 to -1.0 UI against the centres at release), at ss half a
 UI later (from -0.5 to 0 UI), and it overshot by about 0.2 UI (tt) and 0.13 UI (ss). The gear's
 proportional steps then keep a swing of about 0.3 UIpp until the gear ends at update 32. At tt the
-phase settles two updates after the gear ends. At ss it settles four updates before, because the
-gear's last steps stay inside the band. No bit of either run was wrong. The gear's integral gain
+phase settles two updates after the gear ends. At ss it settles four updates before, on the way
+down from the gear's last overshoot (+0.09 UI at that update), which stays within the band about
+the compared words' drift line. No bit of either run was wrong. The gear's integral gain
 brought the fine code from fcal's code (144 at tt, 130 at ss) to a mean of 141.8 and 133.7 over
 the compared words, 4.2 LSB below and 1.7 LSB above the training's locked code.
 
