@@ -112,10 +112,10 @@ Tracking start at tt
 
 The CI lane's run of commit 1bf303e at tt (``signoff sim signoff/lewvane.toml lane --corner tt``,
 run folder ``build/signoff/lewvane.sim.lane/spec/lane/tt``) released the loop in phase from the
-training's locked code, 146, at the tracking gains. The ring settles near 141.6 in the transistor
-lane, 4.4 LSB lower, which Kp 2 cannot hold. Every one of the run's 69 updates voted down. The
-phase walked to -0.29 UI by update 35 and came back to 0 UI at the end of the run, while the fine
-code fell from 144 to 139. The run stopped in its latency measurement, because a vote sequence
+training's locked code, 146, at the tracking gains. The transistor ring runs at the data rate
+near fine code 141.5, about 4.5 LSB lower, which Kp 2 cannot hold. The first update had no vote
+and the other 69 all voted down. The phase walked to -0.29 UI by update 35 and came back to 0 UI
+at the end of the run, while the fine code fell from 144 to 139. The run stopped in its latency measurement, because a vote sequence
 with one value does not fix the loop's lag. Measured from its raw file with the band of
 ±0.2 UI, it showed 0 errors in 1016 bits, 0.226 UIpp of swing and +0.026 UI of drift over the
 compared words, and a mean fine code of 141.7. With the band of ±0.1 UI the lane fails on
