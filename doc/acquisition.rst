@@ -122,3 +122,11 @@ compared words, and a mean fine code of 141.7. With the band of ±0.1 UI the lan
 settling instead (the least excursion from update 0 to 4 is 0.131 UI). The tracking start needs
 an integrator within about 1 LSB of the ring, which the training's DCO table does not yet give at
 tt.
+
+A design run of the lane bench at tt with the same training's codes but the integrator starting
+at 142 (``benches/lane.py --codes``, commit 8b24c4c, with the header and netlist of the run
+above) settled at update 0. Its phase at that update was -0.013 UI against the bits' centres,
+and over the 1016 compared bits it made no error, with 0.094 UIpp of swing (the harness's 0.112)
+and -0.009 UI of drift, a mean fine code of 141.6 and a loop latency of 3.20 ns (transistors,
+measured again with the band of ±0.1 UI to the same figures). The deck and its alignment run took
+2065 CPU s for 1336 simulated bits.
