@@ -372,3 +372,23 @@ clock ring's temperature range and start-up, which are not built yet (``signoff/
        margin 280/285/164 mV, JTOL 3.59/3.28/4.25 UIpp (model). ``tests/test_budget.py`` (the
        worst phase in both orders, the allocation without seeds, a missing term fails, the 4e
        term) and ``tests/test_jtol.py``.
+   * - T4
+     - The transistor lane never ran the chip's acquisition: it overrode the acquisition Kp to 2,
+       started in phase after the alignment run and compared from update 8, inside the 32-update
+       gear while the acquisition Ki still pulled the integrator in. Its ``phase_pkpk_ui`` (0.202
+       at tt, +0.110 UI of drift while the fine code moved 146 to 141.6) was a pull-in figure.
+     - major
+     - The lane releases the loop from training's locked code at the registers' tracking gains
+       (Kp 2 LSB, Ki 1/16 LSB, no gear), in phase after the alignment run, and compares 1016 bits
+       from the first of updates 0 to 4 from which the phase measured at the ck0 edges lies
+       within +-0.1 UI of its drift line over the compared words. It fails when none does, and
+       prints ``start_update``, ``phase_at_start_ui``, ``phase_pkpk_ui``, ``phase_drift_ui``,
+       the latency and ``harness_swing_ui``. ``make acquire`` runs the lane from fcal's code,
+       half a UI off, at the reset gains at tt and ss.
+     - ``tests/test_measure.py`` (``settled_start``: a known step, a late settle, a band in both
+       signs, never settled). Acquisition runs (Acquisition on transistors): settled at update 34
+       at tt and 28 at ss, 0 errors in 1016 bits each. The tracking start from the old
+       training's 146 at tt did not settle (every vote down, a 0.29 UI walk); from the present
+       training's 143 it settled at update 0 with 0 errors in 1016 bits and 0.079 UIpp against
+       the harness's 0.135 (design run of the lane at tt on this commit's code, schematic). The
+       CI run's figures are in the README.
