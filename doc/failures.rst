@@ -411,6 +411,22 @@ Lane integration
   could hit the training's DCO runs in CI. Fix: ``blocks.write_spiceinit`` leaves the file
   alone when it already holds the text and otherwise replaces it whole.
 
+- The lane's tracking start at tt (the registers' tracking gains from training's integrator,
+  in phase) did not settle: from training's 146 every vote of 69 updates was down, the phase
+  walked to -0.29 UI and back, and the latency measurement could not tell two lags apart.
+  Cause: the transistor ring runs 1.6 GHz near fine 141.5, and an offset of 4.5 LSB is beyond
+  what Kp 2 holds, while Ki 1/16 takes about 70 updates to pull it in. Fix: the training's DCO
+  table times the ring once it has settled (Clock path, above); from 143 the lane settled at
+  update 0 (design run at tt, schematic), and from 142 as well (run of the lane's deck at tt's
+  codes with the integrator set to 142). The lane fails loudly when its phase does not settle
+  within four updates.
+
+- The model's timing budget counted the data sampler's fixed phase offset once against the eye
+  width. Cause: each phase lies within e of its place measured from phase 0, so a data sampler
+  can sit 2e from the centre that the edge samplers hold, and a fixed offset costs twice itself
+  in width. Fix: the spacing term is 4e, at the ``dco_phase_spacing`` allocation of 5 ps (model;
+  the tt margin fell from 39.2 to about 20 ps).
+
 Measurement
 -----------
 - An eye window 0.45 UI off stayed uncorrected; a flat-topped eye's best phase landed on the
