@@ -120,8 +120,8 @@ with one value does not fix the loop's lag. Measured from its raw file with the 
 ±0.2 UI, it showed 0 errors in 1016 bits, 0.226 UIpp of swing and +0.026 UI of drift over the
 compared words, and a mean fine code of 141.7. With the band of ±0.1 UI the lane fails on
 settling instead (the least excursion from update 0 to 4 is 0.131 UI). The tracking start needs
-an integrator within about 1 LSB of the ring, which the training's DCO table does not yet give at
-tt.
+an integrator within about 1 LSB of the ring. That training timed the ring before it had settled
+(Design failures, Clock path); the training that replaced it locks at 143 at tt.
 
 A design run of the lane bench at tt with the same training's codes but the integrator starting
 at 142 (``benches/lane.py --codes``, commit 8b24c4c, with the header and netlist of the run
@@ -130,3 +130,10 @@ and over the 1016 compared bits it made no error, with 0.094 UIpp of swing (the 
 and -0.009 UI of drift, a mean fine code of 141.6 and a loop latency of 3.20 ns (transistors,
 measured again with the band of ±0.1 UI to the same figures). The deck and its alignment run took
 2065 CPU s for 1336 simulated bits.
+
+A design run of the lane bench at tt with that training (``signoff sim signoff/lewvane.toml lane
+--corner tt`` on the merge of the new training with commit 8b24c4c, band of ±0.2 UI) released
+from 143 and settled at update 0, with the phase at -0.030 UI against the bits' centres. Over the
+1016 compared bits it made no error, with 0.079 UIpp of swing (the harness's 0.135 on that
+training's export) and +0.009 UI of drift, a mean fine code of 141.7 and a loop latency of
+3.20 ns (transistors). The swing lies inside the band of ±0.1 UI.
