@@ -41,17 +41,22 @@ Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 (commit cc
 names another run.
 
 Each lane and each model bench run starts with the same training: block runs of the corner's
-front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the clock ring (32
-bands at mid fine and a five-code fit at the chosen band, the sixteen phases) and sixteen seeded
-samplers make the model's export, and the logic (`lw_digital`, verilated) runs fcal and the CTLE
-search on it through its registers at 0 and +-100 ppm. The lane then starts the transistor deck
-from the trained codes and the locked fine code, in phase with the data as a trained loop leaves
-it: a 9 ns run of the same deck finds the channel's delay and the data samplers' clock edges
-before the loop's release, and the driver's start moves by less than one UI so that the data
-samplers decide at the bits' centres. From release the loop runs the registers' reset gains,
-but with the gear's proportional gain at its tracking value (2 LSB): the gear's integrator gain
-pulls in the ring's offset from the model (the settled fine code below), and the comparison
-starts 8 updates after release. The compared bits therefore include that pull-in.
+front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the clock ring (bands
+0, 8, 16, 24 and 31 and the two that bracket 1.6 GHz at mid fine, the other bands from a cubic in
+1/f, and five fine codes stepped in one run at the nearer band, each timed two periods after its
+step, with the sixteen phases) and sixteen seeded samplers make the model's export, and the logic
+(`lw_digital`, verilated) runs fcal and the CTLE search on it through its registers at 0 and
++-100 ppm. A ring that does not oscillate, or a fine line that does not rise, is a training that
+never locks (`lock_us` 1000). The lane then starts the transistor deck from the trained codes, in
+phase with the data as a trained loop leaves it: a 9 ns run of the same deck, which also picks the
+operating-point setting, finds the channel's delay and the data samplers' clock edges before the
+loop's release, and the driver's start moves by less than one UI so that the data samplers decide
+at the bits' centres. The loop is released from the training's locked fine code at the
+registers' tracking gains (Kp 2 LSB, Ki 1/16 LSB, no gear). Comparison starts at the first of the
+four updates after release from which the phase measured at the ck0 edges stays within +-0.1 UI
+of its drift line over the 127 compared words, and the lane fails when none does. The chip's
+acquisition from half a UI at the registers' reset gains runs on transistors outside CI
+(`make acquire`, `doc/acquisition.rst`).
 
 | lane figure | tt | ss | ff | from |
 |---|---|---|---|---|
