@@ -36,7 +36,7 @@ attempts at unmet figures in `doc/attempts/`.
 areas and estimated wire loads (pre-layout, predictive ASAP7 models); "model" means the project's
 Python link model; "RTL" the logic in Verilator or Icarus. Nothing here is extracted from a
 layout. A short transient proves no low error rate: the bit counts are printed beside the errors.
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 (commit cce04dc,
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 (commit 3273698,
 `signoff run signoff/lewvane.toml`, an empty HOME, 8 cores), called "the CI run", unless a row
 names another run.
 
@@ -62,28 +62,31 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 |---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 1016 | 0 / 1016 | 0 / 1016 | transistors |
 | inner eye at the sampler inputs over the compared bits (mVppd x UI) | 731 x 0.875 | 765 x 0.875 | 599 x 0.797 | transistors |
-| eye about 0 V where the data samplers take their input (mVppd); sampler aperture (ps) | 632; 7.7 | 730; 10.1 | 583; 6.0 | transistors |
+| eye about 0 V where the data samplers take their input (mVppd); sampler aperture (ps) | 705; 7.7 | 733; 10.1 | 580; 6.0 | transistors |
 | model's pattern eye at the trained code (mVppd x UI); error against the lane (%) | 756 x 0.906; 3.4, 3.6 | 784 x 0.875; 2.5, 0.0 | 633 x 0.844; 5.6, 5.9 | model against transistors |
 | lane supply energy over the compared bits (pJ/bit) | 0.365 | 0.323 | 0.417 | transistors |
-| recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.202; +0.110 | 0.086; -0.005 | 0.119; +0.004 | transistors (RTL loop) |
-| loop latency, first sample to fine code, median / greatest (ns) | 3.20 / 3.21 | 3.22 / 3.22 | 3.19 / 3.20 | transistors (RTL loop) |
-| training's fine code; the lane's settled fine code (LSB) | 146; 141.6 | 132; 133.6 | 105; 103.4 | model (training) and transistors |
+| update at which comparison starts (of 0..4); phase there against the bits' centres (UI) | 0; -0.030 | 0; +0.019 | 0; -0.032 | transistors (RTL loop) |
+| recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.079; +0.009 | 0.073; -0.062 | 0.094; +0.036 | transistors (RTL loop) |
+| the harness's tracking swing at the same gains (UIpp) | 0.135 | 0.107 | 0.152 | RTL on the model |
+| loop latency, first sample to fine code, median / greatest (ns) | 3.20 / 3.20 | 3.22 / 3.22 | 3.19 / 3.20 | transistors (RTL loop) |
+| training's locked fine code (the lane's start); the lane's mean fine code over the compared words (LSB) | 143; 141.7 | 131; 133.5 | 105; 103.3 | model (training) and transistors |
 | CTLE code, DCO band (training by the logic on the model) | 12, 18 | 12, 23 | 12, 16 | RTL on the model of transistor block runs |
 | samplers' regeneration time constant; largest step (ps) | 2.65; 3.71 | 4.77; 4.00 | 2.16; 3.02 | transistors |
-| lane deck CPU (s); CPU s a simulated bit | 2851; 2.04 | 2481; 1.77 | 3557; 2.54 |  |
+| lane's training CPU (s); alignment run and deck CPU (s); CPU s a simulated bit | 332; 2111; 1.58 | 318; 1821; 1.36 | 346; 2551; 1.91 |  |
 
 | model bench figure | tt | ss | ff | from |
 |---|---|---|---|---|
 | training: reset to lock, worst of 0 and +-100 ppm (us); failed checks | 40.07; 0 | 40.07; 0 | 40.07; 0 | RTL on the model |
-| trained band, fcal's fine, locked fine, CTLE code | 18, 144, 145.88, 12 | 23, 130, 132.19, 12 | 16, 103, 105.00, 12 | RTL on the model |
+| trained band, fcal's fine, locked fine, CTLE code | 18, 142, 143.00, 12 | 23, 130, 131.00, 12 | 16, 103, 104.81, 12 | RTL on the model |
 | model eye at the trained code, limited model (mVppd x UI) | 756 x 0.906 | 784 x 0.875 | 633 x 0.844 | model |
 | statistical eye height (mV); bathtub width at 1e-12 (UI) | 742; 0.719 | 770; 0.680 | 615; 0.641 | model |
 | sampler offset sigma, 16 seeds; front-end offset sigma at the trained code, 8 seeds (mV) | 3.41; 17.1 | 3.45; 13.2 | 3.31; 17.6 | transistors, seeded |
-| voltage budget margin (mV); timing budget margin (ps) | 292; 39.2 | 309; 36.5 | 208; 31.9 | model |
-| DCO supply pushing at the trained code (% of f a mV) | 0.0139 | 0.0453 | 0.0103 | transistors |
+| voltage budget margin (mV); timing budget margin (ps), every term printed with its source | 274.8; 18.5 | 282.8; 16.4 | 164.4; 12.6 | model |
+| harness's tracking swing after training (UIpp), the budget's dither | 0.135 | 0.107 | 0.152 | RTL on the model |
+| DCO supply pushing at the trained code (% of f a mV) | 0.0151 | 0.0447 | 0.0109 | transistors |
 | model's eye against the transistor front end: error at the trained code; at the high-gain code (code) (%) | 2.1; 1.3 (7) | 1.5; 1.3 (7) | 3.3; 2.2 (7) | model against transistors |
-| sinusoidal jitter tolerance at 2 MHz (UIpp) | 3.59 | 3.34 | 4.53 | model estimate |
-| model bench CPU (s) | 1346 | 1312 | 1296 |  |
+| sinusoidal jitter tolerance at 2 MHz (UIpp) | 4.06 | 3.25 | 4.22 | model estimate |
+| model bench CPU (s); of it the training | 467; 337 | 466; 316 | 465; 328 |  |
 
 | block figure | tt | ss | ff | from |
 |---|---|---|---|---|
@@ -97,7 +100,7 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 | CTLE boost at 6.4 GHz over DC, codes 0..31 (dB), ss | -1.99 to 29.1 at 0 C, -1.86 to 27.7 at 85 C | transistors | CI run, `ctle` |
 | sampler resolve at 20 mV, worst over input common mode (ps), ss | 38.9 at 0 C, 41.4 at 85 C | transistors | CI run, `sampler` |
 | sampler offset sigma, 64 seeds (mV), ss | 3.06 (3.0626) | transistors, seeded | CI run, `sampler_mc` |
-| logic bench: failed checks / checks, cases; lock (us) | 0 / 86, 12; 40.07 at 0 and +-100 ppm | RTL on the model's typical export | CI run, `logic` |
+| logic bench: failed checks / checks, cases; lock (us) | 0 / 108, 15; 40.07 at 0 and +-100 ppm | RTL on the model's typical export | CI run, `logic` |
 | reset test: unknown / checked output bits | 0 / 34 | RTL, Icarus | CI run, `reset` |
 | front-end offset sigma at the sampler bus, code 26 / code 0, 32 seeds (mV) | 11.8 / 22.4 at tt, 9.1 / 16.5 at ss | transistors, seeded | `signoff sim ... frontend_offset` (design runs of 2026-12-20; no row runs this bench in CI) |
 
@@ -127,38 +130,34 @@ signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
 
 ## CPU time
 
-The lane is one transistor transient of 100.4 ns (6 ns before the loop's release, 8 loop
-updates, 127 compared words and a little more) with about 1,830 transistors (BSIM-CMG through
-OSDI), after a 9 ns run of the same deck that aligns the data with the ring. Before them the
-lane runs the training (block runs and the logic's training on the model, as the model bench
-does), a one-sampler run that sets the largest step and a ten-run bisection of the sampler's
-aperture. Device evaluation is most of the transient's
-cost, at about 4.4 Newton iterations a time point. The largest step is 1.4 times the samplers'
-fastest regeneration time constant at the corner: longer trapezoidal steps made the time step
-collapse ("The lane at the fast corner: attempts"). The lane's CPU a simulated bit (results
-above, alignment run included) misses the 1.5 CPU s a bit aimed at at every corner on the second
-clock path (2.04, 1.77 and 2.54 at tt, ss and ff, against 1.58, 1.44 and 1.94 on the earlier
-one, whose shorter cut decks of the same lane took 20-30 % less CPU; "The lane's CPU time:
-attempts"). The shorter transient (1400 simulated bits against 1733) kept the lane's CPU near
-the earlier run's.
+The lane is one transistor transient of 95.4 ns (6 ns before the loop's release, at most 4
+updates of settling, 127 compared words and a little more) with about 1,830 transistors
+(BSIM-CMG through OSDI), after a 9 ns run of the same deck that aligns the data with the ring and
+picks the operating-point setting. Before them the lane runs the training (block runs and the
+logic's training on the model, as the model bench does), a one-sampler run that sets the largest
+step and a ten-run bisection of the sampler's aperture. Device evaluation is most of the
+transient's cost, at about 4.4 Newton iterations a time point. The largest step is 1.4 times the
+samplers' fastest regeneration time constant at the corner: longer trapezoidal steps made the
+time step collapse ("The lane at the fast corner: attempts"). The lane's CPU a simulated bit
+(alignment run included) is 1.58, 1.36 and 1.91 at tt, ss and ff in the CI run, over the 1.5
+aimed at at tt and ff ("The lane's CPU time: attempts").
 
 | CPU in the CI run (s) | tt | ss | ff |
 |---|---|---|---|
-| lane transients (alignment run and deck) | 2851 | 2481 | 3557 |
-| lane's training | 1182 | 1132 | 1203 |
-| model bench (training, budget runs, front-end check and model) | 1346 | 1312 | 1296 |
-| dco bench | 1089 | 1043 | 1105 |
-| tdet bench | 169 | 167 | 391 |
+| lane transients (alignment run and deck) | 2111 | 1821 | 2551 |
+| lane's training | 332 | 318 | 346 |
+| model bench (training, budget runs, front-end check and model) | 467 | 466 | 465 |
+| of it the training | 337 | 316 | 328 |
+| dco bench | 835 | 791 | 844 |
+| tdet bench | 136 | 128 | 300 |
+
+The training's DCO table takes 7 or 8 ring runs and 40-45 ns of ring (it took 39 runs and
+131 ns), so a training costs 316-346 CPU s in CI instead of 1,130-1,200.
 
 CI runs every bench's corners side by side, then the faults, each of which reruns its bench at
-every corner. The clean-clone run of commit cce04dc with an empty HOME took 6317 s (105
-minutes) of wall on 8 cores and 26,822 CPU s (user): the spec stage 4855 s (SIGNOFF OPEN for it
-alone) and the four faults 1413 s. It ended SIGNOFF FAIL (signoff exit 1, so `make test` failed): the fault
-fine_dac_bits_training was caught at tt and ff but not at ss, where the faulted ring stays in
-its common-mode latch at one of the training's DCO runs and the model bench stops on that
-run's measurement (Design failures, Clock path; the miss is now on the pending list). Four dco
-bench runs at crossed corners shared the machine for the lanes' last 50 minutes. Every bench
-started at once loads the machine with about 30 ngspice processes for the first 20 minutes,
-which doubles the trainings' wall. This is over the 60 minutes and the 17,000 CPU s aimed at
-(``ci_time`` in the pending list); on a 2-core machine CI would not finish inside its 120
-minutes.
+every corner. The clean-clone run of commit 3273698 with an empty HOME (`bash .ci/run`, CI=true,
+8 cores, 2026-12-21), called "the CI run" above, took 3541 s (59 minutes) of wall and 14,338 CPU
+s (user; 70 s system): the tests 39 s, the spec stage 3079 s (SIGNOFF OPEN, its four failing
+rows all on the pending list), the four faults 417 s, each caught. It ended SIGNOFF OPEN, exit
+0. The fast lane bench (training, alignment run and deck) is the critical path at about 50
+minutes. On a 2-core machine the same CPU would take about two hours, over CI's limit.
