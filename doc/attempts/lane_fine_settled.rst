@@ -1,0 +1,42 @@
+The lane's settled fine code: attempts
+======================================
+
+Row of the project's own: ``lane_fine_settled``, the lane bench's ``fine_error_lsb``, the mean
+fine code of the transistor lane's loop over the compared words less the code that the
+training found on the model, within 1 LSB at every corner (design review A2). The lane starts
+its integrator from the training's code, so the row bounds the frequency error between the
+model's ring and the lane's at each corner.
+
+1. Training on a table of 32 bands at mid fine and a five-code fit (each run timing one period
+   1.5 ns after its start), the lane through the acquisition gear, the mean read from update 36
+   on (CI run of 2026-12-21 on commit 433fe35, the earlier clock path, transistors): 152.7
+   against 153 at tt, 128.8 against 128 at ss, 109.4 against 108 at ff. Missed at ff by 0.4 LSB.
+2. The same method on the second clock path (four-high headers, wider converters; CI run of
+   2026-12-21 on commit cce04dc): 141.6 against 146 at tt, 133.6 against 132 at ss, 103.4
+   against 105 at ff. The training's runs timed this ring while it was still 0.01-0.08 % off
+   its settled frequency, and the export scaled the band table's separate mid-fine run by the
+   fit's shape (Design failures, Clock path).
+3. The training's fit codes stepped in one run from a 3 ns start, each timed two periods after
+   its step, the fit band's entry taken from the fit line; the lane released at the tracking
+   gains and its mean read over the compared words (CI run of 2026-12-21 on commit 3273698):
+   141.67 against 143 at tt (-1.33), 133.45 against 131 at ss (+2.45), 103.30 against 105 at ff
+   (-1.70).
+
+Best figure: attempt 3 at tt (-1.33 LSB); no attempt meets 1 LSB at every corner.
+
+What the third attempt leaves, from the same CI run's model benches (schematic block runs, RTL on
+the model):
+
+* The model's ring. The fit puts 1.6 GHz at 142.45, 130.85 and 104.11 at tt, ss and ff, with
+  worst residuals of 0.043-0.059 LSB. The lane's ring runs 1.6 GHz near 141.6, 133.6 and 103.3
+  (the tracking runs above and the acquisition runs of Acquisition on transistors), so the two
+  rings differ by about -0.8, +2.7 and -0.8 LSB (0.03-0.11 % of f). The training's deck loads
+  each converter with capacitors for the sampler's clock pin (0.9 fF, measured at tt) and a kit
+  inverter's input, while the lane carries the real samplers and lw_ckdist; at ss the lane's ring
+  runs slower than the model's and at tt and ff faster, which a single load error would not
+  give. Not resolved.
+* The harness's integrator. At lock it sits 0.15-0.7 LSB above the fit's own 1.6 GHz code (143.00
+  against 142.45 at tt, 131.00 against 130.85 at ss, 104.81 against 104.11 at ff), on the same
+  side at 0 and +-100 ppm. Not resolved.
+* The lane's mean includes the start of its pull-in at Ki 1/16 LSB: at ss the phase drifts by
+  -0.062 UI over the compared words.
