@@ -392,3 +392,53 @@ clock ring's temperature range and start-up, which are not built yet (``signoff/
        training's 143 it settled at update 0 with 0 errors in 1016 bits and 0.079 UIpp against
        the harness's 0.135 (design run of the lane at tt on this commit's code, schematic). The
        CI run's figures are in the README.
+   * - T6
+     - CI's cost: the clean-clone run of the corners lane took 90.5 minutes and 22,843 CPU s on 8
+       cores. The training (39 ring transients and 131 ns of ring, 85 % of its 1,050-1,200 CPU s)
+       ran in the lane bench and again in the model bench at every corner, the training fault
+       reran the model bench at every corner and was not caught at ss (the bench stopped on a
+       ring run that found no period).
+     - major
+     - The training's DCO table from bands 0, 8, 16, 24 and 31 and the two that bracket 1.6 GHz
+       at mid fine, the other bands from a cubic in 1/f, and five fine codes stepped in one run
+       at the nearer band after a 3 ns start, each timed two periods after its step, with the
+       sixteen phases; the fit band's entry is the fit line at mid fine. A ring that does not
+       oscillate, or a fine line that does not rise, is reported as no lock (``lock_us`` 1000).
+       The ring runs still start from their operating point (B5).
+     - ``tests/test_ring_runs.py`` and ``tests/test_logic_exports.py`` (the cubic against a known
+       1/f law, the stepped run's timing on a synthetic waveform, a dead ring and a flat line).
+       CI run of 2026-12-21 on commit 3273698: 7 or 8 ring runs and 40-45 ns of ring, the
+       training 316-346 CPU s, the model bench 465-467 CPU s, band 18/23/16, CTLE code 12 and
+       lock 40.07 us as before; 59 minutes and 14,338 CPU s in all; ``fine_dac_bits_training``
+       caught at tt, ss and ff (README, CPU time).
+
+Review of the changed plan (B1-B5)
+----------------------------------
+
+B1-B4 belong to the clock ring's temperature range and start-up, which are not built yet
+(``signoff/pending``: temp_spare_pct, dco_start_ns, dco_cm_latch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B5
+     - The CPU budget did not close: a ring run of a few ns is shorter than a start from power-up,
+       the fast lane bench was over 50 minutes even with a training of 300 CPU s, and the new rows,
+       the flow and the wire-load bench would bring CI to about 22,400 CPU s.
+     - major
+     - The training's ring runs are timed as CI runs them, started from their operating point;
+       a kick start waits for the ring's start-up bench. The lane's transient is 95.4 ns (at most
+       4 updates of settling, it was 8) and its separate operating-point try is folded into the
+       alignment run. The budget that must hold: the fast lane bench under 55 minutes, the fault
+       stage under 10, CI under 70 minutes and 20,000 CPU s with the flow and the wire-load
+       bench in.
+     - CI run of 2026-12-21 on commit 3273698 (README, CPU time): 59 minutes of wall and 14,338
+       CPU s (user), the spec stage 3079 s with the fast lane bench its critical path (training
+       346 CPU s, alignment run and deck 2551), the fault stage 417 s. The flow and the
+       wire-load bench are not built yet.
