@@ -283,12 +283,11 @@ Review of the changed plan (A1-A5)
        the ring still drifted from its start, and missed the 4 LSB pull-in cases in 17 of 80
        seeded harness runs; the reset values are now a gear of 32 updates at 1/4 LSB (none of 80
        missed), and the lane runs them (Design failures, Loop logic and co-simulation).
-       The lane starts in phase with the data, with the gear's integrator gain and the tracking
-       proportional gain (Design failures, Lane integration). The lane's settled fine code
-       against training's, CI run of 2026-12-21 on commit cce04dc (second clock path): 141.6
-       against 146 at tt, 133.6 against 132 at ss, 103.4 against 105 at ff, over the 1 LSB asked
-       (``signoff/pending``, lane_fine_settled); the cause, the training's DCO runs timed before
-       the ring settles, is in Design failures (Clock path).
+       The lane starts in phase with the data at the tracking gains from training's code (T4).
+       The lane's mean fine code against training's, CI run of 2026-12-21 on commit 3273698:
+       141.67 against 143 at tt, 133.45 against 131 at ss, 103.30 against 105 at ff, over the
+       1 LSB asked (``signoff/pending``, lane_fine_settled; "The lane's settled fine code:
+       attempts").
      - ``tests/test_rtl.py``; the ``logic`` bench's case with the model's DCO 4 LSB off; the
        ``lane`` prints ``fine_settled`` against ``fine_trained`` (``fine_error_lsb``).
    * - A3
@@ -302,9 +301,9 @@ Review of the changed plan (A1-A5)
      - major
      - Each bench states its CPU; faults aim at short benches.
      - README, CPU time (CI's wall time and each bench's CPU). The clean-clone CI run of
-       2026-12-21 on commit cce04dc took 105 minutes and 26,822 CPU s, over the aim
-       (``signoff/pending``, ci_time); the dco bench stops before its phase runs where 1.6 GHz
-       lies outside the fine codes, so the fine-DAC fault reruns it for 320-410 CPU s a corner.
+       2026-12-21 on commit 3273698 took 59 minutes and 14,338 CPU s (T6, B5); the dco bench
+       stops before its phase runs where 1.6 GHz lies outside the fine codes, so the fine-DAC
+       fault reruns it for a few minutes a corner.
    * - A5
      - The fine-DAC fault (MSB switch driven by bit 6) leaves the end codes in place; the model
        bench cannot rerun every block run.
