@@ -36,3 +36,9 @@ earlier path. The lane's transient is now 1400 simulated bits instead of 1733 (i
 phase with the data), which held its CPU near the earlier run's. Best figure still 1.44 (ss, on
 the earlier clock path).
 
+
+With the tracking start (at most 4 updates of settling, a 95.4 ns transient, 1336 simulated bits
+with the alignment run) and the training's smaller DCO table, which leaves the machine less
+loaded while the lanes run, the clean-clone CI run of 2026-12-21 on commit 3273698 gave 1.58 CPU
+s a bit at tt, 1.36 at ss and 1.91 at ff (transistors, alignment run included). Best figure
+now 1.36 (ss); tt and ff still miss the 1.5.
