@@ -236,8 +236,10 @@ def test_bracket_both_orders(make):
     t = [make()[b] for b in range(32)]
     b, _, _ = boundary(make())
     assert exports.bracket(t) == (b, b + 1)
-    with pytest.raises(ValueError):
+    with pytest.raises(exports.OutsideBands):
         exports.bracket(t, target=max(t) * 1.01)
+    with pytest.raises(exports.OutsideBands):
+        exports.bracket(t, target=min(t) * 0.99)
 
 
 def test_fit_line_known_answer():

@@ -136,7 +136,8 @@ def test_run_refuses_codes_of_a_failed_training(monkeypatch):
 @pytest.mark.parametrize("fault", [
     blocks.DeadRing("the ring does not oscillate from 3.00 to 4.56 ns"),
     exports.FineNotRising("the ring's frequency does not rise with the fine code"),
-], ids=["dead_ring", "flat_fine_line"])
+    exports.OutsideBands("1.6000 GHz lies outside the bands' range 1.1 .. 1.5 GHz at mid fine"),
+], ids=["dead_ring", "flat_fine_line", "outside_bands"])
 def test_training_without_a_ring_reports_no_lock(tmp_path, monkeypatch, fault):
     def block_runs(*args):
         raise fault

@@ -87,6 +87,10 @@ class FineNotRising(ExportError):
     """The ring's frequency does not rise with the fine code at the fit band."""
 
 
+class OutsideBands(ExportError):
+    """The target frequency lies outside the bands' range at mid fine."""
+
+
 def dco_fit(codes, freqs):
     """(a, s): the least-squares line f = a + s * fine through the fit runs."""
     codes = np.asarray(codes, float)
@@ -299,13 +303,13 @@ def band_table(measured, n_bands=N_BANDS):
 
 def bracket(table, target=F_TARGET):
     """The two neighbouring bands (b, b + 1) whose frequencies in table bracket the target;
-    raises ValueError when none do."""
+    raises OutsideBands when none do."""
     for b in range(len(table) - 1):
         lo, hi = sorted((table[b], table[b + 1]))
         if lo <= target <= hi:
             return b, b + 1
-    raise ValueError(f"{target / 1e9:.4f} GHz lies outside the bands' range "
-                     f"{min(table) / 1e9:.4f} .. {max(table) / 1e9:.4f} GHz at mid fine")
+    raise OutsideBands(f"{target / 1e9:.4f} GHz lies outside the bands' range "
+                       f"{min(table) / 1e9:.4f} .. {max(table) / 1e9:.4f} GHz at mid fine")
 
 
 def fit_line(codes, freqs, target=F_TARGET):
@@ -331,8 +335,8 @@ def block_runs(folder, header, netlist, pool):
     At the nearer band (pick_band) the five fit codes are stepped in one run, each timed two
     periods after its step, with the sixteen phases at the centre code; the fit band's entry in
     the table is the fit line at mid fine, so the export's rule gives the fit band the line
-    itself. Raises blocks.DeadRing when the ring does not oscillate in a run and FineNotRising
-    when the fine line does not rise."""
+    itself. Raises blocks.DeadRing when the ring does not oscillate in a run, OutsideBands when
+    no two bands bracket 1.6 GHz and FineNotRising when the fine line does not rise."""
     dco_dir = os.path.join(folder, "dco")
     offsets = pool.submit(sampler_mc.measure_offsets, os.path.join(folder, "sampler_offsets"),
                           os.path.abspath(header), os.path.abspath(netlist),

@@ -14,8 +14,8 @@ the CTLE search through the registers at 0, +100 and -100 ppm of data rate and p
     tracking_swing_ui       the sampling phase's swing over 2 us after training (UIpp)
     loop_latency_cycles_max ck0 cycles from a sampled period to the fine code it moves
 
-and then 'harness end'. A ring that does not oscillate in a block run, or a fine line that does
-not rise, leaves nothing for fcal to tune: the training then reports no lock without the
+and then 'harness end'. A ring that does not oscillate in a block run, bands that do not reach
+1.6 GHz, or a fine line that does not rise, leave nothing for fcal to tune: the training then reports no lock without the
 harness (lock_us and its three runs at the harness's never-locked time, NOT_LOCKED_US, and one
 failed check a run). The lane starts its loop from fine_locked rounded to a whole code (its
 integrator's start is a whole code). The model's eye at the trained code is the pattern eye
@@ -169,8 +169,8 @@ def codes_from(figures, eyes, runs, corner):
 
 def train(folder, header, netlist, corner):
     """Block runs, export, harness build and training at one corner, all under folder. A dead
-    ring or a fine line that does not rise gives the no-lock figures (no_lock_figures), no codes
-    and the reason in failure, also written to folder/no_lock.txt."""
+    ring, bands that miss 1.6 GHz or a fine line that does not rise give the no-lock figures
+    (no_lock_figures), no codes and the reason in failure, also written to folder/no_lock.txt."""
     os.makedirs(folder, exist_ok=True)
     with ThreadPoolExecutor(max_workers=1) as side:
         harness = side.submit(build_harness, os.path.join(folder, "harness"))
@@ -179,7 +179,7 @@ def train(folder, header, netlist, corner):
                              netlist)
             try:
                 runs = exports.block_runs(folder, header, netlist, pool)
-            except (blocks.DeadRing, exports.FineNotRising) as err:
+            except (blocks.DeadRing, exports.OutsideBands, exports.FineNotRising) as err:
                 pool.shutdown(cancel_futures=True)
                 failure = f"no lock: {err}"
                 with open(os.path.join(folder, "no_lock.txt"), "w") as f:
