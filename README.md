@@ -46,8 +46,8 @@ front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the
 1/f, and five fine codes stepped in one run at the nearer band, each timed two periods after its
 step, with the sixteen phases) and sixteen seeded samplers make the model's export, and the logic
 (`lw_digital`, verilated) runs fcal and the CTLE search on it through its registers at 0 and
-+-100 ppm. A ring that does not oscillate, or a fine line that does not rise, is a training that
-never locks (`lock_us` 1000). The lane then starts the transistor deck from the trained codes, in
++-100 ppm. A ring that does not oscillate, bands that do not reach 1.6 GHz, or a fine line that
+does not rise, make a training that never locks (`lock_us` 1000). The lane then starts the transistor deck from the trained codes, in
 phase with the data as a trained loop leaves it: a 9 ns run of the same deck, which also picks the
 operating-point setting, finds the channel's delay and the data samplers' clock edges before the
 loop's release, and the driver's start moves by less than one UI so that the data samplers decide
