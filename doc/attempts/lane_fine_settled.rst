@@ -34,7 +34,11 @@ the model):
   each converter with capacitors for the sampler's clock pin (0.9 fF, measured at tt) and a kit
   inverter's input, while the lane carries the real samplers and lw_ckdist; at ss the lane's ring
   runs slower than the model's and at tt and ff faster, which a single load error would not
-  give. Not resolved.
+  give. The dco bench's nominal run of the whole clock path (real samplers and lw_ckdist, 2 ps
+  steps, the same CI run) gives 1600.98, 1600.25 and 1601.77 MHz at fine 144, 132 and 104,
+  against about 1601.0, 1600.6 and 1599.9 MHz on the training's line: the converters' real loads
+  account for at most about 0.7 LSB of the ss difference, and the step size differs between the
+  two runs. Not resolved.
 * The harness's integrator. At lock it sits 0.15-0.7 LSB above the fit's own 1.6 GHz code (143.00
   against 142.45 at tt, 131.00 against 130.85 at ss, 104.81 against 104.11 at ff), on the same
   side at 0 and +-100 ppm. Not resolved.
