@@ -258,9 +258,11 @@ Simulation
   ``inputs.h`` stops the build). Other gains or start codes are passed as ``-GKP=``,
   ``-GKP_ACQ=``, ``-GKI=``, ``-GKI_ACQ=``, ``-GGEAR_LEN=`` and ``-GINIT_FINE=``. vlnggen names
   its output after an argument ending in ``.v``, so with SystemVerilog sources it writes
-  ``.so`` and the library is renamed afterwards: ``build/cosim/lw_cosim.so`` for the lane at the
-  defaults, and ``build/cosim/lw_cosim_bench.so`` with ``-GKI=255 -GKI_ACQ=255`` for the loop
-  testbench ``cosim_loop``.
+  ``.so`` and the library is renamed afterwards: ``cosim/lw_cosim.so`` in the lane's run
+  folder, at the tracking gains with ``-GGEAR_LEN=0`` and the training's code (the acquisition
+  runs of ``make acquire`` at the defaults and fcal's code), and
+  ``build/cosim/lw_cosim_bench.so`` with ``-GKI=255 -GKI_ACQ=255`` for the loop testbench
+  ``cosim_loop``.
 
 Corners
 -------
