@@ -462,8 +462,11 @@ def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aper
         "phase_pkpk_ui": phase.pkpk, "phase_drift_ui": phase.drift,
         "harness_swing_ui": codes["training"]["tracking_swing_ui"],
         "latency_ns": latency * 1e9, "latency_max_ns": latency_max * 1e9,
-        "fine_trained": codes["dco_fine"], "fine_settled": float(np.mean(fine)),
-        "fine_error_lsb": float(np.mean(fine)) - codes["dco_fine"],
+        # against the model ring's 1.6 GHz code, about which training's loop moves the fine
+        # pins; its integrator, the lane's start, sits Kp times the mean vote from it
+        "fine_trained": codes["dco_fine"], "fine_model": codes["dco_fit_target_code"],
+        "fine_settled": float(np.mean(fine)),
+        "fine_error_lsb": float(np.mean(fine)) - codes["dco_fit_target_code"],
         "eye_height_mv": e.height * 1e3, "eye_width_ui": e.width,
         "eye_at_data_phase_mv": eye0 * 1e3,
         "eye_delay_ns": e.delay * 1e9, "mean_diff_mv": mean * 1e3,
@@ -540,6 +543,8 @@ def main(argv=None):
         with open(os.path.join(folder, "training", "codes.json"), "w") as f:
             json.dump(codes, f, indent=1)
         print(f"cpu_s_training = {after.children_user - before.children_user:.0f}")
+    if "dco_fit_target_code" not in codes:
+        fail("the codes give no model code for 1.6 GHz (dco_fit_target_code): train again")
     print(f"ctle_code = {codes['ctle_code']}")
     print(f"band = {codes['dco_band']}")
     fine = int(round(codes["dco_fine"] if start.fine == "dco_fine"
