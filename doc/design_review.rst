@@ -284,12 +284,14 @@ Review of the changed plan (A1-A5)
        seeded harness runs; the reset values are now a gear of 32 updates at 1/4 LSB (none of 80
        missed), and the lane runs them (Design failures, Loop logic and co-simulation).
        The lane starts in phase with the data at the tracking gains from training's code (T4).
-       The lane's mean fine code against training's, CI run of 2026-12-21 on commit 3273698:
-       141.67 against 143 at tt, 133.45 against 131 at ss, 103.30 against 105 at ff, over the
-       1 LSB asked (``signoff/pending``, lane_fine_settled; "The lane's settled fine code:
+       The lane's mean fine code against the model ring's 1.6 GHz code, about which training's
+       loop moves its fine pins, CI run of 2026-12-21 on commit 3273698: 141.67 against 142.45
+       at tt, 133.45 against 130.85 at ss, 103.30 against 104.11 at ff, so met at tt and ff and
+       missed at ss (``signoff/pending``, lane_fine_settled; "The lane's settled fine code:
        attempts").
      - ``tests/test_rtl.py``; the ``logic`` bench's case with the model's DCO 4 LSB off; the
-       ``lane`` prints ``fine_settled`` against ``fine_trained`` (``fine_error_lsb``).
+       ``lane`` prints ``fine_settled`` against ``fine_model`` (``fine_error_lsb``) beside
+       ``fine_trained``, its start.
    * - A3
      - With a 140 LSB band step, re-banding outside 64..191 cycles between two bands until the
        time-out.

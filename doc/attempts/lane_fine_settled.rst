@@ -19,10 +19,13 @@ model's ring and the lane's at each corner.
 3. The training's fit codes stepped in one run from a 3 ns start, each timed two periods after
    its step, the fit band's entry taken from the fit line; the lane released at the tracking
    gains and its mean read over the compared words (CI run of 2026-12-21 on commit 3273698):
-   141.67 against 143 at tt (-1.33), 133.45 against 131 at ss (+2.45), 103.30 against 105 at ff
-   (-1.70).
+   141.67 against training's integrator of 143 at tt (-1.33), 133.45 against 131 at ss (+2.45),
+   103.30 against 105 at ff (-1.70). Against the model ring's 1.6 GHz code (142.45, 130.85,
+   104.11), about which training's loop moves its fine pins, the same runs read -0.78, +2.61 and
+   -0.81 LSB (the lane's measurement of the next commit on the CI run's raw files; it compares
+   with that code since). Met at tt and ff, missed at ss.
 
-Best figure: attempt 3 at tt (-1.33 LSB); no attempt meets 1 LSB at every corner.
+Best figure: attempt 3, met at tt and ff; no attempt meets 1 LSB at every corner.
 
 What the third attempt leaves, from the same CI run's model benches (schematic block runs, RTL on
 the model):
@@ -41,6 +44,11 @@ the model):
   two runs. Not resolved.
 * The harness's integrator. At lock it sits 0.15-0.7 LSB above the fit's own 1.6 GHz code (143.00
   against 142.45 at tt, 131.00 against 130.85 at ss, 104.81 against 104.11 at ff), on the same
-  side at 0 and +-100 ppm. Not resolved.
+  side at 0 and +-100 ppm, and it stays there: read every 50 refclk cycles over 20 us more of
+  tracking on the CI run's exports its mean was 142.94, 131.06 and 104.84 (a diagnostic copy of
+  the harness, not committed). The fine pins are the integrator plus Kp times the vote, so the
+  votes lean by about a quarter towards DN while the phase stands still. The lane starts from
+  the integrator, as the chip would, and its settled code is compared with the model ring's
+  1.6 GHz code.
 * The lane's mean includes the start of its pull-in at Ki 1/16 LSB: at ss the phase drifts by
   -0.062 UI over the compared words.

@@ -69,7 +69,7 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 | recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.079; +0.009 | 0.073; -0.062 | 0.094; +0.036 | transistors (RTL loop) |
 | the harness's tracking swing at the same gains (UIpp) | 0.135 | 0.107 | 0.152 | RTL on the model |
 | loop latency, first sample to fine code, median / greatest (ns) | 3.20 / 3.20 | 3.22 / 3.22 | 3.19 / 3.20 | transistors (RTL loop) |
-| training's locked fine code (the lane's start); the lane's mean fine code over the compared words (LSB) | 143; 141.7 | 131; 133.5 | 105; 103.3 | model (training) and transistors |
+| training's locked integrator (the lane's start); the model ring's 1.6 GHz code; the lane's mean fine code over the compared words (LSB) | 143; 142.45; 141.67 | 131; 130.85; 133.45 | 105; 104.11; 103.30 | model (training) and transistors |
 | CTLE code, DCO band (training by the logic on the model) | 12, 18 | 12, 23 | 12, 16 | RTL on the model of transistor block runs |
 | samplers' regeneration time constant; largest step (ps) | 2.65; 3.71 | 4.77; 4.00 | 2.16; 3.02 | transistors |
 | lane's training CPU (s); alignment run and deck CPU (s); CPU s a simulated bit | 332; 2111; 1.58 | 318; 1821; 1.36 | 346; 2551; 1.91 |  |
