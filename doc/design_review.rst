@@ -370,7 +370,9 @@ clock ring's temperature range and start-up, which are not built yet (``signoff/
        46.9 ps of a 0.6 UI eye; it closes at the plan's design target of +-2.5 ps a phase.
      - ``model`` bench (prints each term, ``tbudget_*`` and ``vbudget_*``); design runs at tt,
        ss and ff on the old training (commit ac915d7): timing margin 20.4/17.0/12.6 ps, voltage
-       margin 280/285/164 mV, JTOL 3.59/3.28/4.25 UIpp (model). ``tests/test_budget.py`` (the
+       margin 280/285/164 mV, JTOL 3.59/3.28/4.25 UIpp (model); CI run of 2026-12-21 on commit
+       3273698 with the new training: 18.5/16.4/12.6 ps, 275/283/164 mV, JTOL 4.06/3.25/4.22
+       UIpp (model). ``tests/test_budget.py`` (the
        worst phase in both orders, the allocation without seeds, a missing term fails, the 4e
        term) and ``tests/test_jtol.py``.
    * - T4
