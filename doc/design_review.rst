@@ -413,7 +413,8 @@ clock ring's temperature range and start-up, which are not built yet (``signoff/
        CI run of 2026-12-21 on commit 3273698: 7 or 8 ring runs and 40-45 ns of ring, the
        training 316-346 CPU s, the model bench 465-467 CPU s, band 18/23/16, CTLE code 12 and
        lock 40.07 us as before; 59 minutes and 14,338 CPU s in all; ``fine_dac_bits_training``
-       caught at tt, ss and ff (README, CPU time).
+       caught at tt, ss and ff; a second run on commit 20f8e4d took 42 minutes and 10,738 CPU s
+       with the same figures (README, CPU time).
 
 Review of the changed plan (B1-B5)
 ----------------------------------
@@ -443,5 +444,6 @@ B1-B4 belong to the clock ring's temperature range and start-up, which are not b
        bench in.
      - CI run of 2026-12-21 on commit 3273698 (README, CPU time): 59 minutes of wall and 14,338
        CPU s (user), the spec stage 3079 s with the fast lane bench its critical path (training
-       346 CPU s, alignment run and deck 2551), the fault stage 417 s. The flow and the
-       wire-load bench are not built yet.
+       346 CPU s, alignment run and deck 2551), the fault stage 417 s; on commit 20f8e4d 42
+       minutes, 10,738 CPU s, the fault stage 298 s. The flow and the wire-load bench are not
+       built yet.

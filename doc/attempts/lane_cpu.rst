@@ -42,3 +42,7 @@ with the alignment run) and the training's smaller DCO table, which leaves the m
 loaded while the lanes run, the clean-clone CI run of 2026-12-21 on commit 3273698 gave 1.58 CPU
 s a bit at tt, 1.36 at ss and 1.91 at ff (transistors, alignment run included). Best figure
 now 1.36 (ss); tt and ff still miss the 1.5.
+A second clean-clone CI run of the same deck, on commit 20f8e4d the same day, gave 1.15, 0.98
+and 1.30 CPU s a bit, with every other figure of the lane the same: the figure moves by about
+30 % between runs on this machine, so the 1.5 is met in that run and missed at tt and ff in the
+run before it.

@@ -38,7 +38,9 @@ Python link model; "RTL" the logic in Verilator or Icarus. Nothing here is extra
 layout. A short transient proves no low error rate: the bit counts are printed beside the errors.
 Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 (commit 3273698,
 `signoff run signoff/lewvane.toml`, an empty HOME, 8 cores), called "the CI run", unless a row
-names another run.
+names another run. A second clean-clone run on commit 20f8e4d (the lane's settled code compared
+with the model ring's code, the training's out-of-band case) gave the same figures, CPU aside
+(CPU time, below).
 
 Each lane and each model bench run starts with the same training: block runs of the corner's
 front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the clock ring (bands
@@ -139,25 +141,33 @@ step and a ten-run bisection of the sampler's aperture. Device evaluation is mos
 transient's cost, at about 4.4 Newton iterations a time point. The largest step is 1.4 times the
 samplers' fastest regeneration time constant at the corner: longer trapezoidal steps made the
 time step collapse ("The lane at the fast corner: attempts"). The lane's CPU a simulated bit
-(alignment run included) is 1.58, 1.36 and 1.91 at tt, ss and ff in the CI run, over the 1.5
-aimed at at tt and ff ("The lane's CPU time: attempts").
+(alignment run included) was 1.58, 1.36 and 1.91 at tt, ss and ff in the CI run of commit
+3273698 and 1.15, 0.98 and 1.30 in the run of commit 20f8e4d, on the same deck: the figure moves
+by about 30 % between runs on this machine, so the 1.5 aimed at is met in one run and missed at
+tt and ff in the other ("The lane's CPU time: attempts").
 
-| CPU in the CI run (s) | tt | ss | ff |
+| CPU in the CI runs of 3273698 / 20f8e4d (s) | tt | ss | ff |
 |---|---|---|---|
-| lane transients (alignment run and deck) | 2111 | 1821 | 2551 |
-| lane's training | 332 | 318 | 346 |
-| model bench (training, budget runs, front-end check and model) | 467 | 466 | 465 |
-| of it the training | 337 | 316 | 328 |
-| dco bench | 835 | 791 | 844 |
-| tdet bench | 136 | 128 | 300 |
+| lane transients (alignment run and deck) | 2111 / 1537 | 1821 / 1312 | 2551 / 1740 |
+| lane's training | 332 / 285 | 318 / 269 | 346 / 288 |
+| model bench (training, budget runs, front-end check and model) | 467 / 410 | 466 / 381 | 465 / 341 |
+| of it the training | 337 / 284 | 316 / 260 | 328 / 249 |
+| dco bench | 835 / 686 | 791 / 651 | 844 / 692 |
+| tdet bench | 136 / 92 | 128 / 90 | 300 / 202 |
 
 The training's DCO table takes 7 or 8 ring runs and 40-45 ns of ring (it took 39 runs and
-131 ns), so a training costs 316-346 CPU s in CI instead of 1,130-1,200.
+131 ns), so a training costs 249-346 CPU s in the two CI runs instead of 1,130-1,200.
 
 CI runs every bench's corners side by side, then the faults, each of which reruns its bench at
-every corner. The clean-clone run of commit 3273698 with an empty HOME (`bash .ci/run`, CI=true,
-8 cores, 2026-12-21), called "the CI run" above, took 3541 s (59 minutes) of wall and 14,338 CPU
-s (user; 70 s system): the tests 39 s, the spec stage 3079 s (SIGNOFF OPEN, its four failing
-rows all on the pending list), the four faults 417 s, each caught. It ended SIGNOFF OPEN, exit
-0. The fast lane bench (training, alignment run and deck) is the critical path at about 50
-minutes. On a 2-core machine the same CPU would take about two hours, over CI's limit.
+every corner. Two clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
+cores, 2026-12-21), each ending SIGNOFF OPEN with exit 0, its four failing rows all on the
+pending list and the four faults caught:
+
+| clean-clone CI run | wall (s) | CPU, user + system (s) | tests (s) | spec stage (s) | faults (s) |
+|---|---|---|---|---|---|
+| commit 3273698 ("the CI run") | 3541 (59 minutes) | 14,338 + 70 | 39 | 3079 | 417 |
+| commit 20f8e4d | 2522 (42 minutes) | 10,738 + 58 | 35 | 2182 | 298 |
+
+The fast lane bench (training, alignment run and deck) is the critical path, about 50 and 35
+minutes. On a 2-core machine the same CPU would take 90 minutes to two hours, at or over CI's
+limit.
