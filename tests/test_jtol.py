@@ -20,6 +20,16 @@ def test_limit_cycle_of_the_proportional_path(latency):
     assert (2 * latency + 1) * step - 1e-9 <= swing <= (2 * latency + 2) * step + 1e-9
 
 
+@pytest.mark.parametrize("kp, swing", [(200, 0.2), (1000, 0.51)])
+def test_fine_code_clamped_at_the_nine_bit_range(kp, swing):
+    # a proportional step of Kp LSB of 0.001 UI, no latency or noise: one step either side of
+    # the eye's centre; beyond the 9-bit clamp (-256..255 about lock) the step stops at about
+    # 0.255 UI, where an 8-bit clamp would stop it at 0.128
+    loop = jtol.Loop(kp_lsb=kp, acq_kp_lsb=kp, ki_lsb=0.0, acq_ki_lsb=0.0, latency=0,
+                     lsb_ui=0.001)
+    assert jtol.dither(BITS, loop, **QUIET).dither_uipp == pytest.approx(swing, abs=1e-6)
+
+
 def test_plan_slew_figures():
     # Lewvane architecture, section 3: 9.6 UI/us against 3.1 UI/us for 0.5 UIpp at 2 MHz
     assert jtol.slew_limit_ui_per_us() == pytest.approx(9.6)

@@ -8,7 +8,7 @@ from lewvane import exports
 
 def sample_export():
     bands = [1.2e9 + 30e6 * b for b in range(exports.N_BANDS)]
-    codes = [112, 120, 128, 136, 144]
+    codes = [240, 248, 256, 264, 272]
     pulses = {}
     for code in range(exports.N_CODES):
         p = np.zeros(exports.PULSE_SAMPLES)
@@ -29,15 +29,27 @@ def test_round_trip(tmp_path):
     assert e["offset_mv"][3] == pytest.approx(-2.5)
     t0, p = e["pulses"][7]
     assert t0 == pytest.approx(2907.0) and p[130] == pytest.approx(107.0) and p[127] == 0
+    assert e["fit_codes"] == [240, 248, 256, 264, 272]
+
+
+def test_fit_codes_span_the_nine_bit_range(tmp_path):
+    top = dict(sample_export(), fit_codes=[479, 487, 495, 503, 511])
+    exports.write(tmp_path / "top.txt", top)
+    assert exports.read(tmp_path / "top.txt")["fit_codes"][-1] == 511
+    for codes in ([480, 488, 496, 504, 512], [-8, 0, 8, 16, 24]):
+        with pytest.raises(exports.ExportError, match="outside 0..511"):
+            exports.write(tmp_path / "bad.txt", dict(sample_export(), fit_codes=codes))
 
 
 def test_dco_rule_known_answer():
     e = sample_export()
-    # line 1.58 GHz at 112, 5 MHz a step of 8 codes: 1.59 GHz at 128, 0.625 MHz a code
-    assert exports.dco_fit(e["fit_codes"], e["fit_hz"]) == pytest.approx((1.51e9, 0.625e6))
-    assert exports.dco_freq(e, 13, 128) == pytest.approx(e["band_hz"][13])
-    assert exports.dco_freq(e, 0, 144) == pytest.approx(1.2e9 * (1 + 16 * 0.625e6 / 1.59e9))
-    assert exports.dco_freq(e, 0, 112) < exports.dco_freq(e, 0, 144)
+    # line 1.58 GHz at 240, 5 MHz a step of 8 codes: 1.59 GHz at mid fine (256), 0.625 MHz a
+    # code, 1.43 GHz at 0
+    assert exports.dco_fit(e["fit_codes"], e["fit_hz"]) == pytest.approx((1.43e9, 0.625e6))
+    assert exports.dco_freq(e, 13, 256) == pytest.approx(e["band_hz"][13])
+    assert exports.dco_freq(e, 0, 272) == pytest.approx(1.2e9 * (1 + 16 * 0.625e6 / 1.59e9))
+    assert exports.dco_freq(e, 0, 511) == pytest.approx(1.2e9 * (1 + 255 * 0.625e6 / 1.59e9))
+    assert exports.dco_freq(e, 0, 240) < exports.dco_freq(e, 0, 272)
 
 
 def write_lines(tmp_path, lines):
@@ -47,7 +59,7 @@ def write_lines(tmp_path, lines):
 
 
 @pytest.mark.parametrize("garble", ["cut", "word", "band", "twice", "count", "format", "slope",
-                                    "spacing", "extra"])
+                                    "spacing", "extra", "code_512"])
 def test_garbled_file_fails(tmp_path, garble):
     good = tmp_path / "good.txt"
     exports.write(good, sample_export())
@@ -72,6 +84,8 @@ def test_garbled_file_fails(tmp_path, garble):
                  if ln.startswith("phase_spacing_ps") else ln for ln in lines]
     elif garble == "extra":
         lines.append("corner ff")
+    elif garble == "code_512":
+        lines = [ln.replace("dco_fine 272 ", "dco_fine 512 ") for ln in lines]
     with pytest.raises(exports.ExportError):
         exports.read(write_lines(tmp_path, lines))
 
@@ -89,13 +103,15 @@ def test_pulse_window_and_fit_codes():
     assert t0 == pytest.approx((500 - 4 * 32) * 1.0) and w[4 * 32] == pytest.approx(200.0)
     with pytest.raises(exports.ExportError):
         exports.pulse_window(t[:600], p[:600])
-    # 1.6 GHz 1 % above the band at mid fine: 23.4 codes of 0.0427 % up, centre 151
-    assert exports.fit_codes_for(1.6e9 / 1.01) == [135, 143, 151, 159, 167]
-    assert exports.fit_codes_for(1.6e9 * 1.01) == [89, 97, 105, 113, 121]
-    assert exports.fit_codes_for(1.6e9) == [112, 120, 128, 136, 144]
+    # 1.6 GHz 1 % above the band at mid fine: 23.4 codes of 0.0427 % up, centre 279
+    assert exports.fit_codes_for(1.6e9 / 1.01) == [263, 271, 279, 287, 295]
+    assert exports.fit_codes_for(1.6e9 * 1.01) == [217, 225, 233, 241, 249]
+    assert exports.fit_codes_for(1.6e9) == [240, 248, 256, 264, 272]
+    # 5 % above: 117 codes up, beyond the 8-bit code's top
+    assert exports.fit_codes_for(1.6e9 / 1.05) == [357, 365, 373, 381, 389]
     # the target far beyond the band's range: the codes stop at its ends
     assert exports.fit_codes_for(1.8e9) == [0, 8, 16, 24, 32]
-    assert exports.fit_codes_for(1.4e9) == [223, 231, 239, 247, 255]
+    assert exports.fit_codes_for(1.4e9) == [479, 487, 495, 503, 511]
 
 
 def test_committed_case_reads():
@@ -105,7 +121,7 @@ def test_committed_case_reads():
     e = exports.read(path)
     assert e["corner"] == "tt"
     assert min(e["band_hz"]) < exports.F_TARGET < max(e["band_hz"])
-    assert abs(exports.dco_freq(e, e["fit_band"], 128) / exports.F_TARGET - 1) < 0.05
+    assert abs(exports.dco_freq(e, e["fit_band"], exports.FINE_MID) / exports.F_TARGET - 1) < 0.05
 
 
 F0 = exports.F_TARGET
@@ -243,12 +259,12 @@ def test_bracket_both_orders(make):
 
 
 def test_fit_line_known_answer():
-    # 0.65 MHz a code, 1.6 GHz at 142.5; one code 0.065 MHz (0.1 LSB) off the line
-    codes = [128, 136, 144, 152, 160]
-    freqs = [1.6e9 + 0.65e6 * (c - 142.5) for c in codes]
+    # 0.65 MHz a code, 1.6 GHz at 270.5; one code 0.065 MHz (0.1 LSB) off the line
+    codes = [256, 264, 272, 280, 288]
+    freqs = [1.6e9 + 0.65e6 * (c - 270.5) for c in codes]
     a, s, residual, target = exports.fit_line(codes, freqs)
-    assert s == pytest.approx(0.65e6) and target == pytest.approx(142.5)
-    assert a + s * 128 == pytest.approx(1.6e9 - 0.65e6 * 14.5)
+    assert s == pytest.approx(0.65e6) and target == pytest.approx(270.5)
+    assert a + s * exports.FINE_MID == pytest.approx(1.6e9 - 0.65e6 * 14.5)
     assert residual == pytest.approx(0, abs=1e-6)
     freqs[2] += 0.065e6
     assert exports.fit_line(codes, freqs)[2] == pytest.approx(0.08)
@@ -263,4 +279,4 @@ def test_fit_line_known_answer():
 ], ids=["flat", "falling", "noise_falling"])
 def test_fit_line_that_does_not_rise_is_reported(freqs):
     with pytest.raises(exports.FineNotRising):
-        exports.fit_line([128, 136, 144, 152, 160], freqs)
+        exports.fit_line([256, 264, 272, 280, 288], freqs)

@@ -59,7 +59,7 @@ def test_garbled_export_fails(harness, tmp_path, garble):
     if garble == "cut":
         lines = lines[:len(lines) // 2]
     elif garble == "word":
-        lines = [ln.replace("dco_fine 128 ", "dco_fine 128 1.6GHz") for ln in lines]
+        lines = [ln.replace("dco_fine 256 ", "dco_fine 256 1.6GHz") for ln in lines]
     elif garble == "band":
         lines = [ln for ln in lines if not ln.startswith("dco_band 0 ")]
     elif garble == "falling":

@@ -118,17 +118,25 @@ def test_slow_short_or_garbled_run_fails_otherwise():
 
 def test_deck_steps_only_the_pins_that_change():
     steps = [0.0, 4.5e-9, 7.5e-9]
-    deck = blocks.ring_deck("/h.sp", "/n.sp", 18, [120, 128, 136], steps, 9e-9, "r.txt",
+    deck = blocks.ring_deck("/h.sp", "/n.sp", 18, [248, 256, 264], steps, 9e-9, "r.txt",
                             phases=True)
     lines = deck.splitlines()
-    # 120 = 0111 1000, 128 = 1000 0000, 136 = 1000 1000
+    # 248 = 0 1111 1000, 256 = 1 0000 0000, 264 = 1 0000 1000
     assert "Vf0 f0_s 0 dc 0" in lines and "Vf2 f2_s 0 dc 0" in lines
     assert "Vf3 f3_s 0 pwl(0 {vdd} 4.5e-09 {vdd} 4.51e-09 0 7.5e-09 0 7.51e-09 {vdd})" in lines
-    assert "Vf6 f6_s 0 pwl(0 {vdd} 4.5e-09 {vdd} 4.51e-09 0)" in lines
-    assert "Vf7 f7_s 0 pwl(0 0 4.5e-09 0 4.51e-09 {vdd})" in lines
-    assert "Rf7 f7_s f7 1k" in lines
+    assert "Vf7 f7_s 0 pwl(0 {vdd} 4.5e-09 {vdd} 4.51e-09 0)" in lines
+    assert "Vf8 f8_s 0 pwl(0 0 4.5e-09 0 4.51e-09 {vdd})" in lines
+    assert "Rf8 f8_s f8 1k" in lines
+    # the ring's ports: nine fine pins, the kick held low, then the bias line
+    xdco = next(ln for ln in lines if ln.startswith("Xdco "))
+    assert xdco.split()[1:17] == ([f"b{k}" for k in range(5)] + [f"f{k}" for k in range(9)]
+                                  + ["kick", "vbn"])
+    assert "Vkick kick_s 0 dc 0" in lines and "Rkick kick_s kick 1k" in lines
     assert "Vb1 b1_s 0 dc {vdd}" in lines and "Vb0 b0_s 0 dc 0" in lines
     assert "tran 4e-12 9e-09" in lines
     assert "wrdata r.txt vd " + " ".join(f"v(ck{p})" for p in range(16)) in lines
-    plain = blocks.ring_deck("/h.sp", "/n.sp", 18, [128], [0.0], 5e-9, "r.txt")
+    plain = blocks.ring_deck("/h.sp", "/n.sp", 18, [256], [0.0], 5e-9, "r.txt")
+    assert "Vf8 f8_s 0 dc {vdd}" in plain.splitlines()
+    with pytest.raises(ValueError):
+        blocks.ring_deck("/h.sp", "/n.sp", 18, [512], [0.0], 5e-9, "r.txt")
     assert "wrdata r.txt vd" in plain.splitlines() and "pwl" not in plain

@@ -14,9 +14,9 @@ lock_us_plus_100_ppm = 41.20
 lock_us_minus_100_ppm = 39.95
 train_failures = 0
 band = 9
-fine_start = 116
+fine_start = 244
 ctle_code = 12
-fine_locked = 117.2500
+fine_locked = 245.2500
 tracking_swing_ui = 0.1503
 loop_latency_cycles_max = 5
 harness end
@@ -26,14 +26,14 @@ harness end
 def test_known_output():
     got = training.harness_figures(KNOWN)
     assert got["lock_us"] == 41.2 and got["lock_us_minus_100_ppm"] == 39.95
-    assert got["band"] == 9 and got["fine_start"] == 116 and got["ctle_code"] == 12
-    assert got["fine_locked"] == 117.25 and got["loop_latency_cycles_max"] == 5
+    assert got["band"] == 9 and got["fine_start"] == 244 and got["ctle_code"] == 12
+    assert got["fine_locked"] == 245.25 and got["loop_latency_cycles_max"] == 5
     assert isinstance(got["band"], int) and got["train_failures"] == 0
 
 
 @pytest.mark.parametrize("garble", [
     lambda t: t.replace("ctle_code = 12\n", ""),
-    lambda t: t.replace("fine_locked = 117.2500", "fine_locked = 117.25.0"),
+    lambda t: t.replace("fine_locked = 245.2500", "fine_locked = 245.25.0"),
     lambda t: t.replace("lock_us = 41.20", "lock_us = nan"),
     lambda t: t.replace("band = 9", "band = 9.5"),
     lambda t: t.replace("harness end\n", ""),
@@ -66,12 +66,16 @@ def test_run_harness_fails_on_exit_code_or_cut_output(tmp_path):
 
 
 def test_lane_start_code_rounds_the_locked_integrator():
-    assert training.fine_start(117.25) == 117
-    assert training.fine_start(117.5) == 118
-    assert training.fine_start(117.74) == 118
+    assert training.fine_start(245.25) == 245
+    assert training.fine_start(245.5) == 246
+    assert training.fine_start(245.74) == 246
     assert training.fine_start(0.2) == 0
-    with pytest.raises(training.TrainingError):
-        training.fine_start(255.6)
+    # the 9-bit code: above the 8-bit top, up to 511
+    assert training.fine_start(255.6) == 256
+    assert training.fine_start(400.4) == 400
+    assert training.fine_start(511.49) == 511
+    with pytest.raises(training.TrainingError, match="outside 0..511"):
+        training.fine_start(511.6)
     with pytest.raises(training.TrainingError):
         training.fine_start(-0.7)
 
@@ -80,13 +84,13 @@ def test_codes_carry_what_the_lane_reads():
     figures = training.harness_figures(KNOWN)
     eyes = {"height_mv": 700.0, "width_ui": 0.9, "pd_height_mv": 500.0, "pd_width_ui": 0.8,
             "edge_height_mv": 600.0}
-    runs = {"fit_band": 9, "fit_codes": [100, 108, 116, 124, 132], "fit_hz": [1.6e9] * 5,
+    runs = {"fit_band": 9, "fit_codes": [228, 236, 244, 252, 260], "fit_hz": [1.6e9] * 5,
             "band_hz": [2e9 - 1e7 * b for b in range(32)], "spacing_ps": [625 / 16] * 16,
-            "offset_mv": [0.0] * 16, "fit_residual_lsb": 0.05, "fit_target_code": 116.3,
+            "offset_mv": [0.0] * 16, "fit_residual_lsb": 0.05, "fit_target_code": 244.3,
             "band_runs": {"0": 2e9, "9": 1.91e9}}
     codes = training.codes_from(figures, eyes, runs, "tt")
-    assert codes["dco_fit_target_code"] == 116.3 and codes["dco_fit_residual_lsb"] == 0.05
-    assert codes["ctle_code"] == 12 and codes["dco_band"] == 9 and codes["dco_fine"] == 117
+    assert codes["dco_fit_target_code"] == 244.3 and codes["dco_fit_residual_lsb"] == 0.05
+    assert codes["ctle_code"] == 12 and codes["dco_band"] == 9 and codes["dco_fine"] == 245
     assert codes["eye_height_mv"] == 700.0 and codes["eye_width_ui"] == 0.9
     assert codes["ctle_bits"] == {"c0": 0, "c1": 0, "c2": 1, "r0": 1, "r1": 0}
     assert codes["training"]["lock_us"] == 41.2

@@ -8,9 +8,9 @@ line, a keyword first, numbers after it; lines that begin with '#' are comments:
     lewvane-export 1                 first line, the format and its version
     corner NAME
     samples_per_ui 32
-    dco_band BAND HZ                 32 records, the ring at mid fine (128), bands 0..31
+    dco_band BAND HZ                 32 records, the ring at mid fine (256), bands 0..31
     dco_fit_band BAND                the band whose fine codes were run
-    dco_fine CODE HZ                 5 records, fine codes near 1.6 GHz at the fit band
+    dco_fine CODE HZ                 5 records, fine codes (0..511) near 1.6 GHz at the fit band
     sampler_offset_mv V0 .. V15      input offset of the sampler on phase p (mV, differential):
                                      lw_sampler with seeded threshold mismatch, seed p + 1
     phase_spacing_ps S0 .. S15       time from phase p to phase p + 1 (p = 15: to the next period's
@@ -23,10 +23,10 @@ line, a keyword first, numbers after it; lines that begin with '#' are comments:
 
 The DCO between its runs (Lewvane architecture, section 3) is
 
-    f(band, fine) = f_band(band) * (a + s * fine) / (a + s * 128)
+    f(band, fine) = f_band(band) * (a + s * fine) / (a + s * 256)
 
 with a and s the least-squares line through the five fine runs: every band takes the fit band's
-relative slope, and the fit band's own f_band is the line at mid fine (a + s * 128), so that band
+relative slope, and the fit band's own f_band is the line at mid fine (a + s * 256), so that band
 follows the line itself. dco_freq() is that rule; the harness holds the same rule in C++. The
 other bands' f_band come from runs at mid fine (bands 0, 8, 16, 24, 31 and the two that bracket
 1.6 GHz) and a cubic in 1/f through them (block_runs).
@@ -57,8 +57,8 @@ import sampler_mc  # noqa: E402
 
 FORMAT = "lewvane-export 1"
 N_BANDS = 32
-N_FINE = 256
-FINE_MID = 128
+N_FINE = 512
+FINE_MID = 256
 N_CODES = 32
 N_PHASES = 16
 SAMPLES_PER_UI = linkmodel.SAMPLES_PER_UI
@@ -67,7 +67,7 @@ PULSE_POST_UI = 28
 PULSE_SAMPLES = (PULSE_PRE_UI + PULSE_POST_UI) * SAMPLES_PER_UI
 N_FIT = 5
 FIT_STEP = 8                    # fine LSB between the fit's codes
-FINE_LSB_REL = 0.109 / 255      # a fine LSB over f, to place the fit's codes (fine range 10.9 %)
+FINE_LSB_REL = 0.218 / 511      # a fine LSB over f, to place the fit's codes (fine range 21.8 %)
 FINE_RISE_MIN = 0.01            # of FINE_LSB_REL a code: a flatter line is flat within the
                                 # timing's resolution (about 0.003 LSB a code over the fit)
 BAND_RUNS = (0, 8, 16, 24, 31)  # bands run at mid fine; the table's other bands from a cubic
@@ -142,7 +142,7 @@ def check(exp):
     if len(exp["fit_codes"]) != N_FIT or len(set(exp["fit_codes"])) != N_FIT:
         raise ExportError(f"dco_fine: {N_FIT} distinct codes needed")
     if any(not 0 <= c < N_FINE for c in exp["fit_codes"]):
-        raise ExportError("dco_fine: code outside 0..255")
+        raise ExportError(f"dco_fine: code outside 0..{N_FINE - 1}")
     if dco_fit(exp["fit_codes"], exp["fit_hz"])[1] <= 0:
         raise FineNotRising("dco_fine: frequency does not rise with the fine code")
     if len(exp["offset_mv"]) != N_PHASES:
@@ -274,7 +274,7 @@ def pick_band(freq_by_band, target=F_TARGET, n_bands=N_BANDS):
 
 def fit_codes_for(f_band, target=F_TARGET):
     """Five fine codes FIT_STEP apart around the code that a fine LSB of FINE_LSB_REL puts at
-    the target from the band's frequency at mid fine, kept inside 0..255."""
+    the target from the band's frequency at mid fine, kept inside 0..511."""
     centre = int(round(FINE_MID + (target / f_band - 1) / FINE_LSB_REL))
     half = (N_FIT // 2) * FIT_STEP
     centre = min(max(centre, half), N_FINE - 1 - half)

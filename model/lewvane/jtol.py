@@ -15,7 +15,7 @@ update's vote is the sign of UP minus DN (lw_vote). The detector is periodic in 
 reversal. The loop filter (Lewvane architecture, section 2) takes the vote L updates late:
 
     fine[n]  = integ + Kp v[n - L],    integ += Ki v[n - L]     (integ to 1/256 LSB, the code
-                                                                 clamped to +-128 about lock)
+                                                                 clamped to +-256 about lock)
     theta_clock[n + 1] = theta_clock[n] - g fine[n]             (UP raises the frequency: the
                                                                  clock's phase advances)
 
@@ -53,6 +53,7 @@ UPDATE_S = 1.25e-9
 BITS_PER_UPDATE = 16
 RJ_UI = math.hypot(0.5e-12, 1.0e-12) / UI_S      # stated: 0.5 ps DCO, 1 ps input, rms
 START_ERROR_UI = 0.25
+CLAMP_LSB = 256.0                # the 9-bit code's clamp, 0..511, about lock at mid
 SEED = 1
 
 
@@ -136,8 +137,8 @@ def track(bits, sj_uipp, f_hz, n_updates, start, loop=Loop(), rj_ui=RJ_UI, ppm=0
         acquiring = k < loop.acq_updates
         kp = loop.acq_kp_lsb if acquiring else loop.kp_lsb
         ki = loop.acq_ki_lsb if acquiring else loop.ki_lsb
-        fine = min(max(integ + kp * v, -128.0), 127.0)
-        integ = min(max(integ + round(ki * v * 256) / 256, -128.0), 127.0)
+        fine = min(max(integ + kp * v, -CLAMP_LSB), CLAMP_LSB - 1)
+        integ = min(max(integ + round(ki * v * 256) / 256, -CLAMP_LSB), CLAMP_LSB - 1)
         clock -= loop.lsb_ui * fine
     judged = error[start:]
     return Track(error, start, float(np.max(np.abs(judged))), float(np.ptp(judged)))

@@ -122,7 +122,7 @@ def no_lock_figures():
 
 
 def fine_start(fine_locked):
-    """The whole fine code the lane's integrator starts from; raises outside 0..255."""
+    """The whole fine code the lane's integrator starts from; raises outside 0..511."""
     code = int(math.floor(fine_locked + 0.5))
     if not 0 <= code < exports.N_FINE:
         raise TrainingError(f"locked fine code {fine_locked} outside 0..{exports.N_FINE - 1}")
