@@ -46,6 +46,7 @@ OP_TRIES = ((1e9, False), (1e8, False), (5e8, False), (1e8, True), (1e9, True))
                                  # 7 nA at most at vdd) and whether ring cell 0's outputs are
                                  # held apart, tried in turn; no one of them converges at every
                                  # corner
+FINE_BITS = blocks.FINE_BITS     # fine[8:0]
 RTL = ["lw_demux.sv", "lw_vote.sv", "lw_loopfilter.sv", "lw_cosim.sv"]
 DATA_PHASES = range(1, 16, 2)    # D<i> on phase 2i + 1
 
@@ -102,6 +103,11 @@ def build_cosim(folder, gains, init_fine):
 
 def level_bits(code, n):
     return [(code >> k) & 1 for k in range(n)]
+
+
+def fine_bus(prefix):
+    """The fine code's nets MSB first, as the co-simulation's out vector orders them."""
+    return " ".join(f"{prefix}{k}" for k in reversed(range(FINE_BITS)))
 
 
 def one_sampler_deck(title, header, netlist, sources, control):
@@ -188,7 +194,10 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
         lines.append(f"V{name} {name} 0 {{{'vdd' if v else '0'}}}")
     for k, v in enumerate(b):
         lines.append(f"Vb{k} b{k} 0 {{{'vdd' if v else '0'}}}")
-    lines += ["Xrx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7",
+    lines += ["* kick held low: the ring starts from its usual initial state, as the dco_start "
+              "bench allows", "Vkick kick 0 0",
+              "Xrx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 "
+              + " ".join(f"f{k}" for k in range(FINE_BITS)) + " kick",
               "+ " + " ".join(f"d{i}" for i in range(8)),
               "+ " + " ".join(f"up{i}" for i in range(8)),
               "+ " + " ".join(f"dn{i}" for i in range(8)),
@@ -208,13 +217,13 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
               "lw_adc",
               "Aloop [ckd rstd dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 du7 du6 du5 du4 du3 du2 du1 du0",
               "+ dn7d dn6d dn5d dn4d dn3d dn2d dn1d dn0d]",
-              "+ [fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 vud vdd_d updd] lw_loop",
-              "Afine [fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 vud vdd_d updd]",
-              "+ [fa7 fa6 fa5 fa4 fa3 fa2 fa1 fa0 vote_up vote_dn upd] lw_dac"]
+              f"+ [{fine_bus('fd')} vud vdd_d updd] lw_loop",
+              f"Afine [{fine_bus('fd')} vud vdd_d updd]",
+              f"+ [{fine_bus('fa')} vote_up vote_dn upd] lw_dac"]
     # kit BUFx4 cells stand for the logic's fine-code drivers (their netlist comes in with
     # lw_ckdist); 200 ohm and 5 fF ahead of each: a bridge's ideal edge straight onto the kit
     # cell's extracted input held the step near 10 fs
-    for k in range(8):
+    for k in range(FINE_BITS):
         lines.append(f"Rfb{k} fa{k} fb{k} {{200*rscale}}")
         lines.append(f"Cfb{k} fb{k} 0 {{5f*cscale}}")
         lines.append(f"Xfb{k} 0 vddl fb{k} f{k} BUFx4_ASAP7_75t_L")
@@ -225,14 +234,14 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
         hi, lo = ("outp", "outn") if p % 2 else ("outn", "outp")
         lines.append(f".nodeset v(xrx.xsa{p}.{hi})={vdd:g} v(xrx.xsa{p}.{lo})=0")
     if ring_apart:
-        # ring cell 0 held apart for the operating point, so the ring starts from a kick and not
-        # from its balanced point, where gmin stepping fails (ff)
+        # ring cell 0 held apart for the operating point, so the ring starts from that imbalance
+        # and not from its balanced point, where gmin stepping fails (ff)
         lines.append(f".ic v(xrx.php0)={0.6 * vdd:g} v(xrx.phn0)=0")
     save = (["v(xrx.sp)", "v(xrx.sn)", "v(ck0)", "v(vote_up)", "v(vote_dn)", "v(upd)", "i(vdd)",
              "v(xrx.s1)"]
             + [f"v(xrx.cks{p})" for p in DATA_PHASES]
             + [f"v({n}{i})" for n in ("d", "up", "dn") for i in range(8)]
-            + [f"v(f{k})" for k in range(8)])
+            + [f"v(f{k})" for k in range(FINE_BITS)])
     # KLU: the default sparse solver stalls with the XSPICE bridges beside BSIM-CMG devices.
     # rshunt gives every node, the OSDI devices' internal thermal nodes among them, a DC path
     # (first_clean_run picks its value). The largest step stays
@@ -363,7 +372,7 @@ def loop_latency(t, vec, vdd, edges, up_words, dn_words, votes, upd_times):
         raise measure.MeasurementError(f"the logic's votes match the words' UP/DN counts on "
                                        f"only {score:.0%} of the updates")
     pins = np.concatenate([measure.crossings(t, vec(f"v(f{k})"), vdd / 2, 0.2 * vdd, "both")
-                           for k in range(8)])
+                           for k in range(FINE_BITS)])
     moved = measure.first_change_after(pins, upd_times - 0.1e-9, 0.5e-9)
     lat = []
     for n in np.flatnonzero(use):
@@ -437,7 +446,7 @@ def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aper
     latency, latency_max = loop_latency(t, vec, vdd, edges, ups, dns, votes[after],
                                         upd_times[after])
     in_span = (upd_times >= t_cmp) & (upd_times < t_end)
-    fine = measure.sample_codes(t, [vec(f"v(f{k})") for k in range(8)],
+    fine = measure.sample_codes(t, [vec(f"v(f{k})") for k in range(FINE_BITS)],
                                 upd_times[in_span] + T_CK / 2, vdd)
 
     # the compared bits at the sampler inputs: rx[k] is pattern bit (k + offset) mod 127, and
@@ -547,8 +556,11 @@ def main(argv=None):
         fail("the codes give no model code for 1.6 GHz (dco_fit_target_code): train again")
     print(f"ctle_code = {codes['ctle_code']}")
     print(f"band = {codes['dco_band']}")
-    fine = int(round(codes["dco_fine"] if start.fine == "dco_fine"
-                     else codes["training"][start.fine]))
+    try:
+        fine = training.fine_start(codes["dco_fine"] if start.fine == "dco_fine"
+                                   else codes["training"][start.fine])
+    except training.TrainingError as exc:
+        fail(f"the loop's start: {exc}")
     print(f"fine_start = {fine}")
     print(f"start_phase_error_ui = {start.phase_error:g}")
     for name, value in start.gains.items():

@@ -1,0 +1,58 @@
+"""The lane's deck (benches/lane.py): the ring's nine fine pins and kick, the co-simulation's
+12-bit out vector, and the loop's start code."""
+import importlib.util
+import os
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+spec = importlib.util.spec_from_file_location("lane_bench", os.path.join(ROOT, "benches", "lane.py"))
+lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane)
+
+
+def lines():
+    codes = {"ctle_code": 12, "dco_band": 18}
+    text = lane.deck("tt", 0.7, "/h.sp", "/n.sp", "/c.sp", "/d.sp", "/l.so", codes, 20e-9,
+                     2.6e-12, 1e9, False)
+    return text.splitlines()
+
+
+def statement(deck, first):
+    """The statement that begins with first, its continuation lines joined."""
+    k = next(i for i, ln in enumerate(deck) if ln.startswith(first))
+    words = deck[k].split()
+    for ln in deck[k + 1:]:
+        if not ln.startswith("+"):
+            break
+        words += ln[1:].split()
+    return words
+
+
+def test_lane_ports_in_the_rings_order():
+    words = statement(lines(), "Xrx ")
+    fine = [f"f{k}" for k in range(9)]
+    assert words[1:] == (["padp", "padn", "iref", "c0", "c1", "c2", "r0", "r1"]
+                         + [f"b{k}" for k in range(5)] + fine + ["kick"]
+                         + [f"d{i}" for i in range(8)] + [f"up{i}" for i in range(8)]
+                         + [f"dn{i}" for i in range(8)] + ["ck0", "vdd", "0", "lw_rx"])
+    assert "Vkick kick 0 0" in lines()
+
+
+def test_cosim_out_vector_is_fine_msb_first_then_the_vote():
+    deck = lines()
+    loop = " ".join(statement(deck, "Aloop "))
+    assert loop.endswith("[fd8 fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 vud vdd_d updd] lw_loop")
+    dac = " ".join(statement(deck, "Afine "))
+    assert dac == ("Afine [fd8 fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 vud vdd_d updd] "
+                   "[fa8 fa7 fa6 fa5 fa4 fa3 fa2 fa1 fa0 vote_up vote_dn upd] lw_dac")
+    # a kit buffer drives each of the nine fine pins, and each is saved
+    for k in range(9):
+        assert f"Xfb{k} 0 vddl fb{k} f{k} BUFx4_ASAP7_75t_L" in deck
+    assert not any(ln.startswith("Xfb9") for ln in deck)
+    save = statement(deck, ".save ")
+    assert [w for w in save if w.startswith("v(f")] == [f"v(f{k})" for k in range(9)]
+
+
+def test_fine_bus_order():
+    assert lane.fine_bus("x").split() == [f"x{k}" for k in range(8, -1, -1)]
