@@ -6,19 +6,19 @@
 *  ck4 4 fF, ck12 8 fF (the flop counts in lw_ckdist's header). The sixteen samplers share one
 *  input pair at 0.49 V +- 10 mV behind 300 ohm a leg (the buffer's output common mode); q and qb
 *  carry 0.5 fF each (a kit flop D pin). Band and fine pins: static CMOS levels from DC sources
-*  behind 1 kohm. IREF 50 uA into lw_bias; lw_dco's iref on vbn, as in lw_rx.
+*  behind 1 kohm; the kick held at 0. IREF 50 uA into lw_bias; lw_dco's iref on vbn, as in lw_rx.
 *  KLU: the first pass's deck (default solver) failed its operating point under signoff; with KLU
 *  this deck, kit cells included, converges after dynamic gmin stepping (not run without KLU).
 *  No .ic: the ring leaves its symmetric operating point by itself.
 *  Time step 2 ps, 3.5 ns: about one CPU minute at tt.
 * Prints freq_mhz; t_<p>: rising crossings of ck<p> at vdd/2 in one period after 2 ns;
 *  spacing_err_<p>_ps = (t_<p+1> - t_<p>) - T/16 with T the measured period (39.0625 ps at
-*  1.6 GHz; the deck runs near 1.6 GHz, band 13 fine 150 at tt, not at a searched code, so the
+*  1.6 GHz; the deck runs near 1.6 GHz, band 13 fine 278 at tt, not at a searched code, so the
 *  spacing is judged against the measured period); phase_error_ps, the worst of them;
 *  p_dco_uw (lw_dco: ring + DAC) and p_ck2cmos_uw (sixteen converters), each from its own supply source.
 .include spice/lw_dco.sp
 .options klu
-.param band=13 fine=150
+.param band=13 fine=278
 Vdd vdd 0 {vdd}
 Vdco vddo 0 {vdd}
 Vck vddc 0 {vdd}
@@ -54,7 +54,10 @@ Vf6 f6_s 0 {vdd*(floor(fine/64)-2*floor(fine/128))}
 Rf6 f6_s f6 1k
 Vf7 f7_s 0 {vdd*(floor(fine/128)-2*floor(fine/256))}
 Rf7 f7_s f7 1k
-Xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn
+Vf8 f8_s 0 {vdd*(floor(fine/256)-2*floor(fine/512))}
+Rf8 f8_s f8 1k
+Vkick kick 0 0
+Xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 kick vbn
 + php0 php1 php2 php3 php4 php5 php6 php7 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 vddo 0 lw_dco
 Xck0 php0 phn0 ck0 ckb0 vddc 0 lw_ck2cmos
 Xs0 dp dn ck0 q0 qb0 vdd 0 lw_sampler

@@ -4,7 +4,7 @@
 *  phn<k>/php<k> for p = k + 8). Stand-ins keep the run to seconds: each ck carries 0.9 fF (one
 *  lw_sampler clock pin at tt, from its deck) and each ckb 0.6 fF (one kit INVx2 input, as in
 *  lw_ckdist; 0.6 fF is an estimate of its 3 + 3 fins of gate). Band and fine pins: static CMOS levels from DC sources behind 1 kohm (as the
-*  lane's training decks drive them). IREF 50 uA into lw_bias; lw_dco's iref pin on vbn.
+*  lane's training decks drive them); the kick held at 0. IREF 50 uA into lw_bias; lw_dco's iref pin on vbn.
 *  KLU: the first pass of this deck (default solver, kit cells as loads) failed its operating point
 *  under signoff (time step too small; gmin and source stepping failed); this one, with KLU,
 *  converges after dynamic gmin stepping (not run without KLU). No .ic: the ring leaves its symmetric operating point by itself.
@@ -14,7 +14,7 @@
 *  sw_hi/sw_lo (php0's extremes over that period).
 .include spice/lw_dco.sp
 .options klu
-.param band=13 fine=128
+.param band=13 fine=256
 Vdd vdd 0 {vdd}
 Vdco vddo 0 {vdd}
 Vck vddc 0 {vdd}
@@ -46,7 +46,10 @@ Vf6 f6_s 0 {vdd*(floor(fine/64)-2*floor(fine/128))}
 Rf6 f6_s f6 1k
 Vf7 f7_s 0 {vdd*(floor(fine/128)-2*floor(fine/256))}
 Rf7 f7_s f7 1k
-Xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn
+Vf8 f8_s 0 {vdd*(floor(fine/256)-2*floor(fine/512))}
+Rf8 f8_s f8 1k
+Vkick kick 0 0
+Xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 kick vbn
 + php0 php1 php2 php3 php4 php5 php6 php7 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 vddo 0 lw_dco
 Xck0 php0 phn0 ck0 ckb0 vddc 0 lw_ck2cmos
 Cck0 ck0 0 {0.9f*cscale}

@@ -82,7 +82,8 @@ def phase_deck(header, netlist, band, fine, seed):
     for pin, bit in zip(pins, bits):
         lines += blocks._pin_source(pin, "{vdd}" if bit else 0)
     ph = " ".join(f"php{k}" for k in range(8)) + " " + " ".join(f"phn{k}" for k in range(8))
-    lines.append(f"Xdco {' '.join(pins)} vbn {ph} vdd 0 lw_dco_mc")
+    lines += blocks._pin_source("kick", 0)
+    lines.append(f"Xdco {' '.join(pins)} kick vbn {ph} vdd 0 lw_dco_mc")
     lines += [f"Cw{n}{k} {n}{k} 0 {{cwire*cscale}}" for n in ("php", "phn") for k in range(8)]
     for p in range(N_PHASES):
         k = p % 8

@@ -1,5 +1,5 @@
-* lw_fine_dac: the clock ring's 8-bit fine current DAC
-.subckt lw_fine_dac f0 f1 f2 f3 f4 f5 f6 f7 iref vtune vdd vss
+* lw_fine_dac: the clock ring's 9-bit fine current DAC
+.subckt lw_fine_dac f0 f1 f2 f3 f4 f5 f6 f7 f8 iref vtune vdd vss
 * Diode: four high like the ring cells' headers, each of which copies 1/13 of its current;
 * 1248 fins keep it near 0.5 uA a fin, as the headers are.
 Mdio0 d0 vtune vdd vdd pmos_lvt L=2e-08 nfin=1248 ADEJ=1.179e-12 ASEJ=1.179e-12 PDEJ=6.746e-05 PSEJ=6.746e-05
@@ -8,19 +8,20 @@ Mdio2 d2 vtune d1 vdd pmos_lvt L=2e-08 nfin=1248 ADEJ=1.179e-12 ASEJ=1.179e-12 P
 Mdio3 vtune vtune d2 vdd pmos_lvt L=2e-08 nfin=1248 ADEJ=1.179e-12 ASEJ=1.179e-12 PDEJ=6.746e-05 PSEJ=6.746e-05
 * hold capacitor: filters the code steps' kicks, seen by all eight headers alike
 Cvt vtune vss {20f*cscale}
-* Dump diode: the same four-high stack, 96 fins, takes the current of the bits that are off,
+* Dump diode: the same four-high stack, 192 fins, takes the current of the bits that are off,
 * so that every bit's stack stays near vtune whichever way it is steered.
-Mdd0 e0 vdump vdd vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
-Mdd1 e1 vdump e0 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
-Mdd2 e2 vdump e1 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
-Mdd3 vdump vdump e2 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
+Mdd0 e0 vdump vdd vdd pmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDEJ=1.044e-05 PSEJ=1.044e-05
+Mdd1 e1 vdump e0 vdd pmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDEJ=1.044e-05 PSEJ=1.044e-05
+Mdd2 e2 vdump e1 vdd pmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDEJ=1.044e-05 PSEJ=1.044e-05
+Mdd3 vdump vdump e2 vdd pmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDEJ=1.044e-05 PSEJ=1.044e-05
 Cvd vdump vss {20f*cscale}
-* Pedestal: 400 fins, four high, about 600 uA (tt) always on, so that the 255 codes (93 uA) span
-* about 12 % of f; four high rather than sixteen because the stack is this wide.
-Mp0 vtune iref p0 vss nmos_lvt L=2e-08 nfin=400 ADEJ=3.78e-13 ASEJ=3.78e-13 PDEJ=2.167e-05 PSEJ=2.167e-05
-Mp1 p0 iref p1 vss nmos_lvt L=2e-08 nfin=400 ADEJ=3.78e-13 ASEJ=3.78e-13 PDEJ=2.167e-05 PSEJ=2.167e-05
-Mp2 p1 iref p2 vss nmos_lvt L=2e-08 nfin=400 ADEJ=3.78e-13 ASEJ=3.78e-13 PDEJ=2.167e-05 PSEJ=2.167e-05
-Mp3 p2 iref vss vss nmos_lvt L=2e-08 nfin=400 ADEJ=3.78e-13 ASEJ=3.78e-13 PDEJ=2.167e-05 PSEJ=2.167e-05
+* Pedestal: 369 fins, four high, about 554 uA (tt) always on, so that fine 256 sits at the old
+* 8-bit mid current and the 511 codes (187 uA) span about 24 % of f; four high rather than
+* sixteen because the stack is this wide.
+Mp0 vtune iref p0 vss nmos_lvt L=2e-08 nfin=369 ADEJ=3.487e-13 ASEJ=3.487e-13 PDEJ=2e-05 PSEJ=2e-05
+Mp1 p0 iref p1 vss nmos_lvt L=2e-08 nfin=369 ADEJ=3.487e-13 ASEJ=3.487e-13 PDEJ=2e-05 PSEJ=2e-05
+Mp2 p1 iref p2 vss nmos_lvt L=2e-08 nfin=369 ADEJ=3.487e-13 ASEJ=3.487e-13 PDEJ=2e-05 PSEJ=2e-05
+Mp3 p2 iref vss vss nmos_lvt L=2e-08 nfin=369 ADEJ=3.487e-13 ASEJ=3.487e-13 PDEJ=2e-05 PSEJ=2e-05
 * Bits: bit k is a stack of sixteen devices of 2^k fins at iref (0.37 uA a fin at tt, flat in
 * V_DS), so the weights are exact ratios of one geometry; its switch (gate f<k>, CMOS) sits at the
 * top with the same fins, so the stack's inner nodes stay near their level while f<k> toggles.
@@ -160,6 +161,23 @@ Mb7_12 b7_11 iref b7_12 vss nmos_lvt L=2e-08 nfin=128 ADEJ=1.21e-13 ASEJ=1.21e-1
 Mb7_13 b7_12 iref b7_13 vss nmos_lvt L=2e-08 nfin=128 ADEJ=1.21e-13 ASEJ=1.21e-13 PDEJ=6.982e-06 PSEJ=6.982e-06
 Mb7_14 b7_13 iref b7_14 vss nmos_lvt L=2e-08 nfin=128 ADEJ=1.21e-13 ASEJ=1.21e-13 PDEJ=6.982e-06 PSEJ=6.982e-06
 Mb7_15 b7_14 iref vss vss nmos_lvt L=2e-08 nfin=128 ADEJ=1.21e-13 ASEJ=1.21e-13 PDEJ=6.982e-06 PSEJ=6.982e-06
+Mb8_w vtune f8 b8_s vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_0 b8_s iref b8_0 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_1 b8_0 iref b8_1 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_2 b8_1 iref b8_2 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_3 b8_2 iref b8_3 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_4 b8_3 iref b8_4 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_5 b8_4 iref b8_5 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_6 b8_5 iref b8_6 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_7 b8_6 iref b8_7 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_8 b8_7 iref b8_8 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_9 b8_8 iref b8_9 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_10 b8_9 iref b8_10 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_11 b8_10 iref b8_11 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_12 b8_11 iref b8_12 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_13 b8_12 iref b8_13 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_14 b8_13 iref b8_14 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mb8_15 b8_14 iref vss vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
 * Steering: an off bit's current goes to vdump, not into its own stack. A bit stack that was
 * switched off fell to ground and, switched on, took its charge from vtune: every code step
 * kicked the ring about 10 ps fast.
@@ -187,6 +205,9 @@ Mi6_n fb6 f6 vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.
 Mb7_d vdump fb7 b7_s vss nmos_lvt L=2e-08 nfin=128 ADEJ=1.21e-13 ASEJ=1.21e-13 PDEJ=6.982e-06 PSEJ=6.982e-06
 Mi7_p fb7 f7 vdd vdd pmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
 Mi7_n fb7 f7 vss vss nmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
+Mb8_d vdump fb8 b8_s vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
+Mi8_p fb8 f8 vdd vdd pmos_lvt L=2e-08 nfin=16 ADEJ=1.512e-14 ASEJ=1.512e-14 PDEJ=9.34e-07 PSEJ=9.34e-07
+Mi8_n fb8 f8 vss vss nmos_lvt L=2e-08 nfin=16 ADEJ=1.512e-14 ASEJ=1.512e-14 PDEJ=9.34e-07 PSEJ=9.34e-07
 * wire load on every local net
 Cw0 vtune vss {cwire*cscale}
 Cw1 d0 vss {cwire*cscale}
@@ -335,4 +356,21 @@ Cw139 fb4 vss {cwire*cscale}
 Cw140 fb5 vss {cwire*cscale}
 Cw141 fb6 vss {cwire*cscale}
 Cw142 fb7 vss {cwire*cscale}
+Cw143 b8_s vss {cwire*cscale}
+Cw144 b8_0 vss {cwire*cscale}
+Cw145 b8_1 vss {cwire*cscale}
+Cw146 b8_2 vss {cwire*cscale}
+Cw147 b8_3 vss {cwire*cscale}
+Cw148 b8_4 vss {cwire*cscale}
+Cw149 b8_5 vss {cwire*cscale}
+Cw150 b8_6 vss {cwire*cscale}
+Cw151 b8_7 vss {cwire*cscale}
+Cw152 b8_8 vss {cwire*cscale}
+Cw153 b8_9 vss {cwire*cscale}
+Cw154 b8_10 vss {cwire*cscale}
+Cw155 b8_11 vss {cwire*cscale}
+Cw156 b8_12 vss {cwire*cscale}
+Cw157 b8_13 vss {cwire*cscale}
+Cw158 b8_14 vss {cwire*cscale}
+Cw159 fb8 vss {cwire*cscale}
 .ends lw_fine_dac

@@ -1,5 +1,5 @@
 * lw_rx: the receive lane (level)
-.subckt lw_rx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7
+.subckt lw_rx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 kick
 + d0 d1 d2 d3 d4 d5 d6 d7 up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + ck0 vdd vss
 * Bias and termination
@@ -15,7 +15,7 @@ Cbusn sn vss {100*cwire*cscale}
 Cw_ct ctp vss {cwire*cscale}
 Cw_cn ctn vss {cwire*cscale}
 * Ring DCO: iref pin tied to the bias line vbn (doc: lane interfaces)
-Xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn php0 php1 php2 php3 php4 php5 php6 php7
+Xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 kick vbn php0 php1 php2 php3 php4 php5 php6 php7
 + phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 vdd vss lw_dco
 * Sixteen clock converters and samplers (phase p: k = p mod 8, p >= 8 inverted)
 Xck0 php0 phn0 cks0 ckb0 vdd vss lw_ck2cmos

@@ -17,9 +17,9 @@ ring_run(...)  the same ring at one band with its fine code stepped through a fe
                run, each timed in its own window once the ring has settled (ring_schedule), and
                at one of them the sixteen converter outputs ck0..ck15 over one period.
 
-Control pins (CTLE code, band, fine) are CMOS levels: the decks set them from DC sources of 0 or
-vdd behind 1 kohm (static pins: no current flows, the resistor only keeps the source off the
-gates' AC path).
+Control pins (CTLE code, band, fine, the ring's kick) are CMOS levels: the decks set them from DC
+sources of 0 or vdd behind 1 kohm (static pins: no current flows, the resistor only keeps the
+source off the gates' AC path). The kick is held at 0: these runs are not about start-up.
 
 Every run fails loudly: ngspice's exit code, an error line in its log, a missing result, or a
 run that stopped short of its end (ngspice can abort with exit code 0) raises NgspiceError. A
@@ -72,7 +72,7 @@ AC_F_STOP = 40e9         # Hz
 AC_POINTS_PER_DECADE = 50
 
 BAND_BITS = 5
-FINE_BITS = 8
+FINE_BITS = 9
 IREF = 50e-6             # A, the bench's one reference into lw_bias (Lewvane interfaces, Bias)
 N_PHASES = 16
 DCO_TSTOP = 4.0e-9       # s: start-up, then one period counted: periods up to 1.2 ns (ss, band 0: 1.1 ns)
@@ -277,7 +277,8 @@ def _dco_lines(title, header, netlist, band, root):
     lines = _head(title, header, netlist, ["lw_dco"], root)
     pins = [f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
     ph = " ".join(f"php{k}" for k in range(8)) + " " + " ".join(f"phn{k}" for k in range(8))
-    lines += [f"Xdco {' '.join(pins)} vbn {ph} vdd 0 lw_dco"]
+    lines += [f"Xdco {' '.join(pins)} kick vbn {ph} vdd 0 lw_dco"]
+    lines += _pin_source("kick", 0)
     # Each phase p drives one lw_ck2cmos; its ck carries a sampler clock pin and its ckb a kit
     # INVx2 input as capacitors (CK_LOAD, INV_CIN), with the wire loads that lw_rx puts on these
     # nets. The dco_mc bench runs the same ring with real samplers and lw_ckdist in their place.
