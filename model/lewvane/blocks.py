@@ -17,9 +17,9 @@ ring_run(...)  the same ring at one band with its fine code stepped through a fe
                run, each timed in its own window once the ring has settled (ring_schedule), and
                at one of them the sixteen converter outputs ck0..ck15 over one period.
 
-Control pins (CTLE code, band, fine, kick) are CMOS levels: the decks set them from DC sources of 0 or
-vdd behind 1 kohm (static pins: no current flows, the resistor only keeps the source off the
-gates' AC path).
+Control pins (CTLE code, band, fine, the ring's kick) are CMOS levels: the decks set them from DC
+sources of 0 or vdd behind 1 kohm (static pins: no current flows, the resistor only keeps the
+source off the gates' AC path). The kick is held at 0: these runs are not about start-up.
 
 Every run fails loudly: ngspice's exit code, an error line in its log, a missing result, or a
 run that stopped short of its end (ngspice can abort with exit code 0) raises NgspiceError. A
@@ -278,8 +278,6 @@ def _dco_lines(title, header, netlist, band, root):
     pins = [f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
     ph = " ".join(f"php{k}" for k in range(8)) + " " + " ".join(f"phn{k}" for k in range(8))
     lines += [f"Xdco {' '.join(pins)} kick vbn {ph} vdd 0 lw_dco"]
-    # kick held low: the ring starts from its operating point, and the dco_start bench covers
-    # its start from power-up and from the latch
     lines += _pin_source("kick", 0)
     # Each phase p drives one lw_ck2cmos; its ck carries a sampler clock pin and its ckb a kit
     # INVx2 input as capacitors (CK_LOAD, INV_CIN), with the wire loads that lw_rx puts on these
