@@ -103,12 +103,12 @@ def test_pulse_window_and_fit_codes():
     assert t0 == pytest.approx((500 - 4 * 32) * 1.0) and w[4 * 32] == pytest.approx(200.0)
     with pytest.raises(exports.ExportError):
         exports.pulse_window(t[:600], p[:600])
-    # 1.6 GHz 1 % above the band at mid fine: 23.4 codes of 0.0427 % up, centre 279
-    assert exports.fit_codes_for(1.6e9 / 1.01) == [263, 271, 279, 287, 295]
+    # 1.6 GHz 1 % above the band at mid fine: 23.5 codes of 0.0422 % up, centre 280
+    assert exports.fit_codes_for(1.6e9 / 1.01) == [264, 272, 280, 288, 296]
     assert exports.fit_codes_for(1.6e9 * 1.01) == [217, 225, 233, 241, 249]
     assert exports.fit_codes_for(1.6e9) == [240, 248, 256, 264, 272]
-    # 5 % above: 117 codes up, beyond the 8-bit code's top
-    assert exports.fit_codes_for(1.6e9 / 1.05) == [357, 365, 373, 381, 389]
+    # 5 % above: 119 codes up, beyond the 8-bit code's top
+    assert exports.fit_codes_for(1.6e9 / 1.05) == [359, 367, 375, 383, 391]
     # the target far beyond the band's range: the codes stop at its ends
     assert exports.fit_codes_for(1.8e9) == [0, 8, 16, 24, 32]
     assert exports.fit_codes_for(1.4e9) == [479, 487, 495, 503, 511]

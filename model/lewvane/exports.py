@@ -67,7 +67,8 @@ PULSE_POST_UI = 28
 PULSE_SAMPLES = (PULSE_PRE_UI + PULSE_POST_UI) * SAMPLES_PER_UI
 N_FIT = 5
 FIT_STEP = 8                    # fine LSB between the fit's codes
-FINE_LSB_REL = 0.218 / 511      # a fine LSB over f, to place the fit's codes (fine range 21.8 %)
+FINE_LSB_REL = 0.2154 / 511     # a fine LSB over f, to place the fit's codes: fine 0 to 511 spans
+                                # 21.54 % of f at mid fine (the ring's schematic, tt, band 18)
 FINE_RISE_MIN = 0.01            # of FINE_LSB_REL a code: a flatter line is flat within the
                                 # timing's resolution (about 0.003 LSB a code over the fit)
 BAND_RUNS = (0, 8, 16, 24, 31)  # bands run at mid fine; the table's other bands from a cubic
