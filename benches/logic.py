@@ -4,11 +4,14 @@ its loops closed around the model's export (tests/cases/logic_tt.txt).
 
 Builds the harness (make harness, g++ through Verilator, no -march), runs its self-test, then
 every case, and prints the harness's figures (failures, cases, lock_us_*, tracking_swing_ui,
-and the loop's latency in ck0 cycles from the start of a sampled period to the fine code).
-Exits non-zero when the build, the self-test or the run fails, or the run does not reach its
-end or leaves a figure out.
+the loop's latency in ck0 cycles from the start of a sampled period to the fine code, the
+training of a ring that starts only after the second kick, fcal's time to the dead-ring error,
+and the temperature ramps after lock). --drift-pct sets the ring's drift at a fixed code over
+0..85 C (default TEMP_DRIFT_PCT, the dco_freq deck at tt). Exits non-zero when the build, the
+self-test or the run fails, or the run does not reach its end or leaves a figure out.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -16,9 +19,13 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EXPORT = os.path.join(ROOT, "tests", "cases", "logic_tt.txt")
+TEMP_DRIFT_PCT = 4.0
 FIGURES = ("checks", "failures", "cases", "lock_us_nominal", "lock_us_plus_100_ppm",
            "lock_us_minus_100_ppm", "tracking_swing_ui", "loop_latency_cycles_min",
-           "loop_latency_cycles_max")
+           "loop_latency_cycles_max", "lock_us_second_kick", "dead_ring_error_us",
+           "temp_drift_pct", "temp_ramp_us", "temp_heating_fine_start", "temp_heating_fine_end",
+           "temp_cooling_fine_start", "temp_cooling_fine_end", "temp_checker_errors",
+           "temp_checker_windows")
 
 
 def fail(msg):
@@ -41,6 +48,10 @@ def figures(text):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="the logic's self-checking bench")
+    parser.add_argument("--drift-pct", type=float, default=TEMP_DRIFT_PCT,
+                        help="the ring's frequency drift at a fixed code over 0..85 C (%%)")
+    args = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
     os.makedirs(folder, exist_ok=True)
     harness_dir = os.path.join(folder, "harness")
@@ -53,8 +64,8 @@ def main():
                               timeout=60)
     if selftest.returncode != 0:
         fail("harness self-test failed:\n" + selftest.stdout + selftest.stderr)
-    run = subprocess.run([harness, "--export", EXPORT], capture_output=True, text=True,
-                         timeout=600)
+    run = subprocess.run([harness, "--export", EXPORT, "--drift-pct", repr(args.drift_pct)],
+                         capture_output=True, text=True, timeout=600)
     with open(os.path.join(folder, "logic.log"), "w") as f:
         f.write(run.stdout + run.stderr)
     if run.returncode != 0:
@@ -69,7 +80,7 @@ def main():
     for name in FIGURES:
         value = result[name]
         print(f"{name} = {int(value)}" if value == int(value) and "us" not in name
-              else f"{name} = {value:g}")
+              and "fine" not in name else f"{name} = {value:g}")
 
 
 if __name__ == "__main__":

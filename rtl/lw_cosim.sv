@@ -4,10 +4,10 @@ module lw_cosim #(
   parameter int KI        = 16,
   parameter int KI_ACQ    = 128,
   parameter int GEAR_LEN  = 16,
-  parameter int INIT_FINE = 128
+  parameter int INIT_FINE = 256
 ) (
   input  logic [25:0] in,   // one vector each way: vlnggen reorders separate ports
-  output logic [10:0] out
+  output logic [11:0] out
 );
   logic       ck, rst_a;
   logic [7:0] d, up, dn;
@@ -24,8 +24,8 @@ module lw_cosim #(
 
   logic        ck2, wstb, vu, vd;
   logic [15:0] d16, up_pair, dn_pair;
-  logic [7:0]  fine;
-  logic [15:0] integ;
+  logic [8:0]  fine;
+  logic [16:0] integ;
   logic        acq, vote_up, vote_dn, upd;
 
   lw_demux u_demux (
@@ -35,11 +35,12 @@ module lw_cosim #(
 
   lw_vote u_vote (.up16(up_pair), .dn16(dn_pair), .vote_up(vu), .vote_dn(vd));
 
-  lw_loopfilter u_lf (
-    .ck0(ck), .rst(rst), .stb(ck2), .vote_up_in(vu), .vote_dn_in(vd),
+  // the reset itself holds fine at INIT_FINE, so no load is needed
+  lw_loopfilter #(.RESET_FINE(INIT_FINE)) u_lf (
+    .ck0(ck), .rst(rst), .hold(1'b0), .stb(ck2), .vote_up_in(vu), .vote_dn_in(vd),
     .kp(8'(KP)), .kp_acq(8'(KP_ACQ)), .ki(8'(KI)), .ki_acq(8'(KI_ACQ)),
     .gear_len(8'(GEAR_LEN)),
-    .integ_init({8'(INIT_FINE), 8'd0}),
+    .integ_init({9'(INIT_FINE), 8'd0}),
     .fine(fine), .integ(integ), .acq(acq),
     .vote_up(vote_up), .vote_dn(vote_dn), .upd(upd)
   );

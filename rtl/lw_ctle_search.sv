@@ -59,7 +59,7 @@ module lw_ctle_search (
   logic       res_high;
   assign {res_any, res_high, best_res} = run_centre({4'd0, res_pass}, 4);
 
-  always_ff @(posedge refclk) begin
+  always_ff @(posedge refclk or posedge rst) begin
     if (rst) begin
       step       <= IDLE;
       res_sweep  <= 1'b0;

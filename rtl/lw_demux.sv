@@ -17,7 +17,7 @@ module lw_demux (
   assign up_pair = {up, up_a};
   assign dn_pair = {dn, dn_a};
 
-  always_ff @(posedge ck0) begin
+  always_ff @(posedge ck0 or posedge rst) begin
     if (rst) begin
       ck2  <= 1'b0;
       d_a  <= '0;

@@ -9,24 +9,34 @@ module lw_digital (
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
-  output logic [7:0]  fine,
+  output logic [8:0]  fine,
   output logic [4:0]  band,
-  output logic [4:0]  ctle
+  output logic [4:0]  ctle,
+  output logic        kick
 );
-  logic rst0, rst_ref;
+  // the power-on reset starts the refclk sequence: the ring's kick, then the release of the
+  // ck0 domains (ck0 and its enable ck0/2), whose reset asserts at once and releases on ck0
+  logic rst0, rst_ref, ck_rst, ready, ring_again;
 
-  lw_rstsync u_rst0 (.ck(ck0), .rst_a(rst), .rst(rst0));
   lw_rstsync u_rstr (.ck(refclk), .rst_a(rst), .rst(rst_ref));
+
+  lw_startup u_start (
+    .refclk(refclk), .rst(rst_ref), .again(ring_again), .kick(kick), .ck_rst(ck_rst),
+    .ready(ready)
+  );
+
+  lw_rstsync u_rst0 (.ck(ck0), .rst_a(ck_rst), .rst(rst0));
 
   // registers
   logic        fcal_start, loop_run, ctle_start, check_start;
-  logic [7:0]  kp, kp_acq, ki, ki_acq, gear_len, fine_start, band_window, fine_window;
+  logic [7:0]  kp, kp_acq, ki, ki_acq, gear_len, band_window, fine_window;
+  logic [8:0]  fine_start;
   logic [4:0]  ctle_reg, band_reg;
   logic [15:0] timeout, relock, status, fine_read, integ_read, errors_read, ctle_pass;
 
-  logic        fcal_busy, fcal_done, fcal_load, fcal_err, fcal_timed_out;
+  logic        fcal_busy, fcal_done, fcal_load, fcal_err, fcal_timed_out, ring_retried, ring_dead;
   logic [4:0]  fcal_band;
-  logic [7:0]  fcal_fine;
+  logic [8:0]  fcal_fine;
   logic [1:0]  rebands;
   logic [15:0] fcal_count;
 
@@ -52,15 +62,15 @@ module lw_digital (
     .ctle_pass(ctle_pass), .fcal_count(fcal_count)
   );
 
-  // loop on ck0, held in reset while loop_run is low
-  logic        run_s, rst_loop;
+  // loop on ck0, held at FINE_START while loop_run is low
+  logic        run_s;
   logic        wstb, vu, vd, ck2;
-  logic [15:0] d16, up_pair, dn_pair, integ;
-  logic [7:0]  loop_fine;
+  logic [15:0] d16, up_pair, dn_pair;
+  logic [16:0] integ;
+  logic [8:0]  loop_fine;
   logic        acq, vote_up, vote_dn, upd;
 
   lw_sync u_run (.ck(ck0), .rst(rst0), .a(loop_run), .q(run_s));
-  assign rst_loop = rst0 | ~run_s;
 
   lw_demux u_demux (
     .ck0(ck0), .rst(rst0), .d(d), .up(up), .dn(dn),
@@ -71,7 +81,7 @@ module lw_digital (
   lw_vote u_vote (.up16(up_pair), .dn16(dn_pair), .vote_up(vu), .vote_dn(vd));
 
   lw_loopfilter u_lf (
-    .ck0(ck0), .rst(rst_loop), .stb(ck2), .vote_up_in(vu), .vote_dn_in(vd),
+    .ck0(ck0), .rst(rst0), .hold(~run_s), .stb(ck2), .vote_up_in(vu), .vote_dn_in(vd),
     .kp(kp), .kp_acq(kp_acq), .ki(ki), .ki_acq(ki_acq), .gear_len(gear_len),
     .integ_init({fine_start, 8'd0}),
     .fine(loop_fine), .integ(integ), .acq(acq),
@@ -79,14 +89,14 @@ module lw_digital (
   );
 
   // fine: the loop's, or the held code of fcal or of the register through two ck0 flops
-  logic [7:0] fine_held, fine_meta, fine_sync;
+  logic [8:0] fine_held, fine_meta, fine_sync;
 
   assign fine_held = fcal_busy ? fcal_fine : fine_start;
 
-  always_ff @(posedge ck0) begin
+  always_ff @(posedge ck0 or posedge rst0) begin
     if (rst0) begin
-      fine_meta <= 8'd128;
-      fine_sync <= 8'd128;
+      fine_meta <= 9'd256;
+      fine_sync <= 9'd256;
     end else begin
       fine_meta <= fine_held;
       fine_sync <= fine_meta;
@@ -98,17 +108,18 @@ module lw_digital (
   assign ctle = search_busy ? search_code : ctle_reg;
 
   lw_fcal u_fcal (
-    .refclk(refclk), .rst(rst_ref), .ck0(ck0), .rst0(rst0), .start(fcal_start),
+    .refclk(refclk), .rst(rst_ref), .ck0(ck0), .rst0(rst0), .start(fcal_start), .ready(ready),
     .band_window(band_window), .fine_window(fine_window), .timeout(timeout),
     .band(fcal_band), .fine(fcal_fine), .busy(fcal_busy), .done(fcal_done), .load(fcal_load),
-    .err(fcal_err), .timed_out(fcal_timed_out), .rebands(rebands), .count(fcal_count)
+    .err(fcal_err), .timed_out(fcal_timed_out), .rebands(rebands), .again(ring_again),
+    .retried(ring_retried), .dead(ring_dead), .count(fcal_count)
   );
 
   // PRBS7 windows, asked for by the CTLE search or by CTRL bit 3; the request leaves refclk
   // from a flop, so no gate output reaches the synchroniser
   logic win_req;
 
-  always_ff @(posedge refclk) begin
+  always_ff @(posedge refclk or posedge rst_ref) begin
     if (rst_ref) win_req <= 1'b0;
     else         win_req <= search_req | check_req;
   end
@@ -127,7 +138,7 @@ module lw_digital (
 
   lw_sync u_win (.ck(refclk), .rst(rst_ref), .a(win_done), .q(win_done_s));
 
-  always_ff @(posedge refclk) begin
+  always_ff @(posedge refclk or posedge rst_ref) begin
     if (rst_ref) begin
       win_done_d  <= 1'b0;
       errors_read <= '0;
@@ -157,14 +168,14 @@ module lw_digital (
   // read-back of the loop: ck0 holds a snapshot at each toggle of snap_req, refclk copies it
   // once the acknowledge has come back
   logic        snap_req, snap_req_s, snap_ack, snap_ack_s, hold_acq;
-  logic [7:0]  hold_fine;
+  logic [8:0]  hold_fine;
   logic [15:0] hold_integ;
   logic        acq_read;
 
   lw_sync u_snap_req (.ck(ck0), .rst(rst0), .a(snap_req), .q(snap_req_s));
   lw_sync u_snap_ack (.ck(refclk), .rst(rst_ref), .a(snap_ack), .q(snap_ack_s));
 
-  always_ff @(posedge ck0) begin
+  always_ff @(posedge ck0 or posedge rst0) begin
     if (rst0) begin
       snap_ack   <= 1'b0;
       hold_fine  <= '0;
@@ -173,12 +184,12 @@ module lw_digital (
     end else if (snap_req_s != snap_ack) begin
       snap_ack   <= snap_req_s;
       hold_fine  <= fine;
-      hold_integ <= integ;
+      hold_integ <= integ[16:1];    // 9.7: the integrator's last fraction bit dropped
       hold_acq   <= acq & run_s;
     end
   end
 
-  always_ff @(posedge refclk) begin
+  always_ff @(posedge refclk or posedge rst_ref) begin
     if (rst_ref) begin
       snap_req   <= 1'b0;
       fine_read  <= '0;
@@ -186,18 +197,18 @@ module lw_digital (
       acq_read   <= 1'b0;
     end else if (snap_ack_s == snap_req) begin
       snap_req   <= ~snap_req;
-      fine_read  <= {8'd0, hold_fine};
+      fine_read  <= {7'd0, hold_fine};
       integ_read <= hold_integ;
       acq_read   <= hold_acq;
     end
   end
 
-  assign status = {2'd0, quiet_read, acq_read, rebands, check_done, check_busy, loop_run,
+  assign status = {ring_dead, ring_retried, quiet_read, acq_read, rebands, check_done, check_busy, loop_run,
                    search_err, search_done, search_busy, fcal_timed_out, fcal_err, fcal_done,
                    fcal_busy};
   assign ctle_pass = {4'd0, res_pass, cap_pass};
 
-  // the loop's vote outputs are read by no block here
+  // the loop's vote outputs and the integrator's last fraction bit are read by no block here
   logic unused;
-  assign unused = ^{vote_up, vote_dn, upd};
+  assign unused = ^{vote_up, vote_dn, upd, integ[0]};
 endmodule

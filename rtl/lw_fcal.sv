@@ -4,24 +4,29 @@ module lw_fcal (
   input  logic        ck0,
   input  logic        rst0,
   input  logic        start,
+  input  logic        ready,
   input  logic [7:0]  band_window,
   input  logic [7:0]  fine_window,
   input  logic [15:0] timeout,
   output logic [4:0]  band,
-  output logic [7:0]  fine,
+  output logic [8:0]  fine,
   output logic        busy,
   output logic        done,
   output logic        load,
   output logic        err,
   output logic        timed_out,
   output logic [1:0]  rebands,
+  output logic        again,
+  output logic        retried,
+  output logic        dead,
   output logic [15:0] count
 );
   localparam int RATIO = 16;   // 1.6 GHz over the 100 MHz refclk
   localparam int SETTLE = 4;   // refclk cycles for the DCO to settle on a new code
-  localparam logic [7:0] FINE_LOW = 8'd13, FINE_HIGH = 8'd242;
+  localparam int WATCH = 16;   // refclk cycles in which a live ring shows a toggle edge
+  localparam logic [8:0] FINE_MID = 9'd256, FINE_LOW = 9'd26, FINE_HIGH = 9'd485;
 
-  typedef enum logic [2:0] {IDLE, SETTLING, GATE, DRAIN, DECIDE} step_t;
+  typedef enum logic [2:0] {IDLE, WAKE, LISTEN, SETTLING, GATE, DRAIN, DECIDE} step_t;
   typedef enum logic [2:0] {BAND_SAR, BAND_BASE, BAND_NEXT, FINE_SAR, FINISHED} phase_t;
 
   step_t       step;
@@ -29,11 +34,11 @@ module lw_fcal (
   logic [8:0]  n_cycles;
   logic [7:0]  window;
   logic [19:0] timer;
-  logic [2:0]  bit_index;
+  logic [3:0]  bit_index;
   logic [4:0]  band_res, band_left;
   logic        band_res_seen, have_left;
   logic [15:0] count_res;
-  logic [7:0]  fine_res;
+  logic [8:0]  fine_res, fine_end;
   logic        gate;
 
   // ck0 side: count while the synchronised gate is high, clear as it rises
@@ -42,7 +47,7 @@ module lw_fcal (
 
   lw_sync u_gate (.ck(ck0), .rst(rst0), .a(gate), .q(gate_s));
 
-  always_ff @(posedge ck0) begin
+  always_ff @(posedge ck0 or posedge rst0) begin
     if (rst0) begin
       gate_d <= 1'b0;
       n_ck0  <= '0;
@@ -56,6 +61,19 @@ module lw_fcal (
   logic echo_s;
   lw_sync u_echo (.ck(refclk), .rst(rst), .a(gate_d), .q(echo_s));
 
+  // a live ring: a ck0 divider whose top bit toggles every 32 ck0 cycles, slow enough that
+  // refclk, at a whole ratio of ck0, cannot alias it to a constant; it stands still while the
+  // ck0 domains are held in reset, which a dead ring never leaves
+  logic [5:0] n_live;
+  logic       live_s, live_d;
+
+  always_ff @(posedge ck0 or posedge rst0) begin
+    if (rst0) n_live <= '0;
+    else      n_live <= n_live + 6'd1;
+  end
+
+  lw_sync u_live (.ck(refclk), .rst(rst), .a(n_live[5]), .q(live_s));
+
   // refclk side
   logic [15:0] target;
   logic        reach;        // count at or above the target
@@ -65,8 +83,9 @@ module lw_fcal (
   assign reach     = (count >= target);
   assign dist_res  = (count_res >= target) ? count_res - target : target - count_res;
   assign dist_next = (count >= target) ? count - target : target - count;
+  assign fine_end  = reach ? fine_res : fine;
 
-  always_ff @(posedge refclk) begin
+  always_ff @(posedge refclk or posedge rst) begin
     if (rst) begin
       step          <= IDLE;
       phase         <= FINISHED;
@@ -81,16 +100,21 @@ module lw_fcal (
       count_res     <= '0;
       fine_res      <= '0;
       gate          <= 1'b0;
+      live_d        <= 1'b0;
       band          <= 5'd16;
-      fine          <= 8'd128;
+      fine          <= FINE_MID;
       busy          <= 1'b0;
       done          <= 1'b0;
       load          <= 1'b0;
       err           <= 1'b0;
       timed_out     <= 1'b0;
       rebands       <= '0;
+      again         <= 1'b0;
+      retried       <= 1'b0;
+      dead          <= 1'b0;
       count         <= '0;
     end else if (step == IDLE) begin
+      live_d <= live_s;
       // done follows load by one cycle, once the registers hold the result
       load <= 1'b0;
       if (load) begin
@@ -103,20 +127,17 @@ module lw_fcal (
         err           <= 1'b0;
         timed_out     <= 1'b0;
         rebands       <= '0;
+        retried       <= 1'b0;
+        dead          <= 1'b0;
         timer         <= '0;
-        phase         <= BAND_SAR;
-        bit_index     <= 3'd4;
-        band_res      <= '0;
-        band_res_seen <= 1'b0;
-        have_left     <= 1'b0;
         band          <= 5'd16;
-        fine          <= 8'd128;
-        window        <= band_window;
+        fine          <= FINE_MID;
         n_cycles      <= '0;
-        step          <= SETTLING;
+        step          <= WAKE;
       end
     end else if (timer[19:4] >= timeout) begin
       gate      <= 1'b0;
+      again     <= 1'b0;
       busy      <= 1'b0;
       done      <= 1'b1;
       err       <= 1'b1;
@@ -124,9 +145,43 @@ module lw_fcal (
       phase     <= FINISHED;
       step      <= IDLE;
     end else begin
-      load  <= 1'b0;
-      timer <= timer + 20'd1;
+      live_d <= live_s;
+      load   <= 1'b0;
+      again  <= 1'b0;
+      timer  <= timer + 20'd1;
       case (step)
+        // the start-up sequence (or its rerun) ends before the ring is watched
+        WAKE: begin
+          n_cycles <= '0;
+          if (ready && !again) step <= LISTEN;
+        end
+        // a dead ring is kicked, and its ck0 domains reset, once more before the error
+        LISTEN: begin
+          n_cycles <= n_cycles + 9'd1;
+          if (live_s != live_d) begin
+            phase         <= BAND_SAR;
+            bit_index     <= 4'd4;
+            band_res      <= '0;
+            band_res_seen <= 1'b0;
+            have_left     <= 1'b0;
+            window        <= band_window;
+            n_cycles      <= '0;
+            step          <= SETTLING;
+          end else if (n_cycles == 9'(WATCH - 1)) begin
+            if (!retried) begin
+              retried <= 1'b1;
+              again   <= 1'b1;
+              step    <= WAKE;
+            end else begin
+              dead  <= 1'b1;
+              err   <= 1'b1;
+              done  <= 1'b1;
+              busy  <= 1'b0;
+              phase <= FINISHED;
+              step  <= IDLE;
+            end
+          end
+        end
         SETTLING: begin
           n_cycles <= n_cycles + 9'd1;
           if (n_cycles >= 9'(SETTLE - 1) && !echo_s) begin
@@ -161,9 +216,9 @@ module lw_fcal (
                 band_res_seen <= 1'b1;
                 count_res     <= count;
               end
-              if (bit_index != 3'd0) begin
-                bit_index <= bit_index - 3'd1;
-                band      <= (reach ? band_res : band) | (5'd1 << (bit_index - 3'd1));
+              if (bit_index != 4'd0) begin
+                bit_index <= bit_index - 4'd1;
+                band      <= (reach ? band_res : band) | (5'd1 << (bit_index - 4'd1));
               end else if (reach && !band_res_seen) begin
                 band     <= 5'd0;
                 band_res <= 5'd0;
@@ -171,8 +226,8 @@ module lw_fcal (
               end else if ((reach ? band_res : band) == 5'd31) begin
                 band      <= 5'd31;
                 phase     <= FINE_SAR;
-                bit_index <= 3'd7;
-                fine      <= 8'd128;
+                bit_index <= 4'd8;
+                fine      <= FINE_MID;
                 fine_res  <= '0;
                 window    <= fine_window;
               end else begin
@@ -187,8 +242,8 @@ module lw_fcal (
                 phase     <= BAND_NEXT;
               end else begin
                 phase     <= FINE_SAR;
-                bit_index <= 3'd7;
-                fine      <= 8'd128;
+                bit_index <= 4'd8;
+                fine      <= FINE_MID;
                 fine_res  <= '0;
                 window    <= fine_window;
               end
@@ -196,45 +251,41 @@ module lw_fcal (
             BAND_NEXT: begin
               if (dist_res < dist_next) band <= band_res;
               phase     <= FINE_SAR;
-              bit_index <= 3'd7;
-              fine      <= 8'd128;
+              bit_index <= 4'd8;
+              fine      <= FINE_MID;
               fine_res  <= '0;
               window    <= fine_window;
             end
             FINE_SAR: begin
-              if (bit_index != 3'd0) begin
-                bit_index <= bit_index - 3'd1;
-                fine      <= (reach ? fine_res : fine) | (8'd1 << (bit_index - 3'd1));
+              if (bit_index != 4'd0) begin
+                bit_index <= bit_index - 4'd1;
+                fine      <= fine_end | (9'd1 << (bit_index - 4'd1));
                 if (!reach) fine_res <= fine;
               end else begin
-                fine <= reach ? fine_res : fine;
-                if (((reach ? fine_res : fine) < FINE_LOW) && band != 5'd0
+                fine <= fine_end;
+                if ((fine_end < FINE_LOW) && band != 5'd0
                     && !(have_left && band_left == band - 5'd1)) begin
                   band_left <= band;
                   have_left <= 1'b1;
                   band      <= band - 5'd1;
                   rebands   <= rebands + 2'd1;
-                  bit_index <= 3'd7;
-                  fine      <= 8'd128;
+                  bit_index <= 4'd8;
+                  fine      <= FINE_MID;
                   fine_res  <= '0;
-                end else if (((reach ? fine_res : fine) > FINE_HIGH) && band != 5'd31
+                end else if ((fine_end > FINE_HIGH) && band != 5'd31
                              && !(have_left && band_left == band + 5'd1)) begin
                   band_left <= band;
                   have_left <= 1'b1;
                   band      <= band + 5'd1;
                   rebands   <= rebands + 2'd1;
-                  bit_index <= 3'd7;
-                  fine      <= 8'd128;
+                  bit_index <= 4'd8;
+                  fine      <= FINE_MID;
                   fine_res  <= '0;
                 end else begin
-                  err   <= ((reach ? fine_res : fine) == 8'd0)
-                         | ((reach ? fine_res : fine) == 8'd255);
-                  load  <= ((reach ? fine_res : fine) != 8'd0)
-                         & ((reach ? fine_res : fine) != 8'd255);
-                  done  <= ((reach ? fine_res : fine) == 8'd0)
-                         | ((reach ? fine_res : fine) == 8'd255);
-                  busy  <= ((reach ? fine_res : fine) != 8'd0)
-                         & ((reach ? fine_res : fine) != 8'd255);
+                  err   <= (fine_end == 9'd0) | (fine_end == 9'd511);
+                  load  <= (fine_end != 9'd0) & (fine_end != 9'd511);
+                  done  <= (fine_end == 9'd0) | (fine_end == 9'd511);
+                  busy  <= (fine_end != 9'd0) & (fine_end != 9'd511);
                   phase <= FINISHED;
                   step  <= IDLE;
                 end

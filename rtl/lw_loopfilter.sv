@@ -1,6 +1,9 @@
-module lw_loopfilter (
+module lw_loopfilter #(
+  parameter int RESET_FINE = 256
+) (
   input  logic        ck0,
   input  logic        rst,
+  input  logic        hold,
   input  logic        stb,
   input  logic        vote_up_in,
   input  logic        vote_dn_in,
@@ -9,14 +12,16 @@ module lw_loopfilter (
   input  logic [7:0]  ki,
   input  logic [7:0]  ki_acq,
   input  logic [7:0]  gear_len,
-  input  logic [15:0] integ_init,
-  output logic [7:0]  fine,
-  output logic [15:0] integ,
+  input  logic [16:0] integ_init,
+  output logic [8:0]  fine,
+  output logic [16:0] integ,
   output logic        acq,
   output logic        vote_up,
   output logic        vote_dn,
   output logic        upd
 );
+  localparam logic [16:0] RESET_INTEG = {9'(RESET_FINE), 8'd0};
+
   logic [7:0]  n_upd;      // updates since release, stops at 255
   logic [7:0]  kp_now, ki_now;
   logic        step_up, step_dn;
@@ -29,31 +34,39 @@ module lw_loopfilter (
 
   // both outcomes of a step from the registered integrator, so that the vote, which arrives
   // late in the cycle, only selects one; fine uses the integrator before this update's step
-  logic [8:0]  fine_up, fine_dn;    // carry or borrow in bit 8
-  logic [16:0] integ_up, integ_dn;
+  logic [9:0]  fine_up, fine_dn;    // carry or borrow in bit 9
+  logic [17:0] integ_up, integ_dn;
 
-  assign fine_up  = {1'b0, integ[15:8]} + {1'b0, kp_now};
-  assign fine_dn  = {1'b0, integ[15:8]} - {1'b0, kp_now};
-  assign integ_up = {1'b0, integ} + {9'd0, ki_now};
-  assign integ_dn = {1'b0, integ} - {9'd0, ki_now};
+  assign fine_up  = {1'b0, integ[16:8]} + {2'd0, kp_now};
+  assign fine_dn  = {1'b0, integ[16:8]} - {2'd0, kp_now};
+  assign integ_up = {1'b0, integ} + {10'd0, ki_now};
+  assign integ_dn = {1'b0, integ} - {10'd0, ki_now};
 
-  always_ff @(posedge ck0) begin
+  // rst clears at once to RESET_FINE; hold, a synchronous load, starts the loop from integ_init
+  always_ff @(posedge ck0 or posedge rst) begin
     if (rst) begin
+      integ   <= RESET_INTEG;
+      fine    <= RESET_INTEG[16:8];
+      n_upd   <= '0;
+      vote_up <= 1'b0;
+      vote_dn <= 1'b0;
+      upd     <= 1'b0;
+    end else if (hold) begin
       integ   <= integ_init;
-      fine    <= integ_init[15:8];
+      fine    <= integ_init[16:8];
       n_upd   <= '0;
       vote_up <= 1'b0;
       vote_dn <= 1'b0;
       upd     <= 1'b0;
     end else if (stb) begin
       if (step_up) begin
-        fine  <= fine_up[8]   ? 8'hFF    : fine_up[7:0];
-        integ <= integ_up[16] ? 16'hFFFF : integ_up[15:0];
+        fine  <= fine_up[9]   ? 9'h1FF     : fine_up[8:0];
+        integ <= integ_up[17] ? 17'h1FFFF : integ_up[16:0];
       end else if (step_dn) begin
-        fine  <= fine_dn[8]   ? 8'd0  : fine_dn[7:0];
-        integ <= integ_dn[16] ? 16'd0 : integ_dn[15:0];
+        fine  <= fine_dn[9]   ? 9'd0  : fine_dn[8:0];
+        integ <= integ_dn[17] ? 17'd0 : integ_dn[16:0];
       end else begin
-        fine  <= integ[15:8];
+        fine  <= integ[16:8];
       end
       if (n_upd != 8'hFF) n_upd <= n_upd + 8'd1;
       vote_up <= step_up;

@@ -54,7 +54,7 @@ module lw_prbs7chk #(
   end
 
   // stage 1: the error and transition vectors of each word; stage 2: their counts
-  always_ff @(posedge ck0) begin
+  always_ff @(posedge ck0 or posedge rst) begin
     if (rst) begin
       hist       <= '0;
       miss_fwd   <= '0;
@@ -72,7 +72,7 @@ module lw_prbs7chk #(
     end
   end
 
-  always_ff @(posedge ck0) begin
+  always_ff @(posedge ck0 or posedge rst) begin
     if (rst) begin
       counting    <= 1'b0;
       done        <= 1'b0;

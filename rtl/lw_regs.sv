@@ -17,7 +17,7 @@ module lw_regs (
   output logic [7:0]  gear_len,
   output logic [4:0]  ctle,
   output logic [4:0]  band,
-  output logic [7:0]  fine_start,
+  output logic [8:0]  fine_start,
   output logic [7:0]  band_window,
   output logic [7:0]  fine_window,
   output logic [15:0] timeout,
@@ -25,7 +25,7 @@ module lw_regs (
 
   input  logic        fcal_load,
   input  logic [4:0]  fcal_band,
-  input  logic [7:0]  fcal_fine,
+  input  logic [8:0]  fcal_fine,
   input  logic        ctle_load,
   input  logic [4:0]  ctle_code,
   input  logic [15:0] status,
@@ -37,7 +37,7 @@ module lw_regs (
 );
   localparam logic [15:0] ID = 16'h4C57;
 
-  always_ff @(posedge refclk) begin
+  always_ff @(posedge refclk or posedge rst) begin
     if (rst) begin
       fcal_start  <= 1'b0;
       loop_run    <= 1'b0;
@@ -50,7 +50,7 @@ module lw_regs (
       gear_len    <= 8'd32;
       ctle        <= 5'd16;
       band        <= 5'd16;
-      fine_start  <= 8'd128;
+      fine_start  <= 9'd256;
       band_window <= 8'd32;
       fine_window <= 8'd160;
       timeout     <= 16'd256;
@@ -66,7 +66,7 @@ module lw_regs (
           4'd2: {ki_acq, ki} <= wdata;
           4'd3: gear_len <= wdata[7:0];
           4'd4: {band, ctle} <= {wdata[12:8], wdata[4:0]};
-          4'd5: fine_start <= wdata[7:0];
+          4'd5: fine_start <= wdata[8:0];
           4'd6: {fine_window, band_window} <= wdata;
           4'd7: timeout <= wdata;
           4'd8: relock <= wdata;
@@ -88,7 +88,7 @@ module lw_regs (
       4'd2:    rdata = {ki_acq, ki};
       4'd3:    rdata = {8'd0, gear_len};
       4'd4:    rdata = {3'd0, band, 3'd0, ctle};
-      4'd5:    rdata = {8'd0, fine_start};
+      4'd5:    rdata = {7'd0, fine_start};
       4'd6:    rdata = {fine_window, band_window};
       4'd7:    rdata = timeout;
       4'd8:    rdata = relock;

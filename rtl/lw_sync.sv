@@ -6,7 +6,7 @@ module lw_sync (
 );
   logic meta;
 
-  always_ff @(posedge ck) begin
+  always_ff @(posedge ck or posedge rst) begin
     if (rst) begin
       meta <= 1'b0;
       q    <= 1'b0;

@@ -261,21 +261,23 @@ int self_test() {
   ph = phase_ui(2e-9 + 5.7 * kUi, 2e-9, kUi, &k);
   check(std::fabs(ph + 0.3) < 1e-9 && k == 6, "phase_ui: -0.3 UI before centre 6");
 
-  // the DCO rule: a line through (112, 1.58 GHz) .. (144, 1.62 GHz), band 3 at 1.6 GHz mid
+  // the DCO rule: a line through (240, 1.58 GHz) .. (272, 1.62 GHz), band 3 at 1.6 GHz mid
   Export e;
   for (int bnd = 0; bnd < kBands; ++bnd) e.band_hz[bnd] = 1.54e9 + 20e6 * bnd;
   e.fit_band = 3;
   for (int c = 0; c < 5; ++c) {
-    e.fit_codes.push_back(112 + 8 * c);
+    e.fit_codes.push_back(240 + 8 * c);
     e.fit_hz.push_back(1.58e9 + 10e6 * c);
   }
   Dco dco(e);
-  check(std::fabs(dco.freq(3, 128) - 1.6e9) < 1, "dco: band at mid fine");
-  check(std::fabs(dco.freq(3, 136) - 1.61e9) < 1, "dco: +8 codes, 1.25 MHz a code");
-  check(std::fabs(dco.freq(0, 120) - 1.54e9 * (1 - 8 * 1.25e6 / 1.6e9)) < 1,
+  check(std::fabs(dco.freq(3, 256) - 1.6e9) < 1, "dco: band at mid fine (256)");
+  check(std::fabs(dco.freq(3, 264) - 1.61e9) < 1, "dco: +8 codes, 1.25 MHz a code");
+  check(std::fabs(dco.freq(0, 248) - 1.54e9 * (1 - 8 * 1.25e6 / 1.6e9)) < 1,
         "dco: another band takes the relative slope");
+  check(std::fabs(dco.freq(3, 511) - 1.6e9 * (1 + 255 * 1.25e6 / 1.6e9)) < 1,
+        "dco: the top code of the nine bits");
   dco.fine_shift = 4;
-  check(std::fabs(dco.freq(3, 132) - 1.6e9) < 1, "dco: a ring shifted by 4 codes");
+  check(std::fabs(dco.freq(3, 260) - 1.6e9) < 1, "dco: a ring shifted by 4 codes");
   return fails;
 }
 

@@ -14,8 +14,8 @@
 namespace lane {
 
 constexpr int kBands = 32;
-constexpr int kFine = 256;
-constexpr int kFineMid = 128;
+constexpr int kFine = 512;
+constexpr int kFineMid = 256;
 constexpr int kCodes = 32;
 constexpr int kPhases = 16;
 constexpr int kSamplesPerUi = 32;
@@ -50,7 +50,7 @@ Export read_export(const std::string& path);
 // least-squares line f = a + s * fine through the fit runs
 void dco_fit(const Export& e, double* a, double* s);
 
-// the DCO by the export's rule: f_band(band) * (a + s * fine) / (a + s * 128)
+// the DCO by the export's rule: f_band(band) * (a + s * fine) / (a + s * kFineMid)
 class Dco {
  public:
   explicit Dco(const Export& e);

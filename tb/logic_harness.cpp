@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
 #include <deque>
 #include <functional>
@@ -31,12 +32,15 @@ constexpr int kLoopCycles = 5;               // ck0 cycles from the start of a s
 constexpr int kLoopLatency = (kLoopCycles + 1) / 2;  // the same in updates, rounded up
 constexpr double kNotLockedUs = 1000;        // lock time printed for a training with a failed
                                              // check: no lock inside the 1 ms watched
+constexpr double kRingStart = 15e-9;         // s from the kick's fall to the ring's first edge
+constexpr double kTempSpan = 85;             // C, the die's range after training
+constexpr double kRampLength = 50e-6;        // s for the whole 0..85 C ramp
 
 enum Reg { CTRL = 0, GAIN_P, GAIN_I, GEAR, CODES, FINE_START, FCAL_WINDOW, FCAL_TIMEOUT, RELOCK,
            STATUS, FINE_READ, INTEG_READ, ERRORS, CTLE_PASS, FCAL_COUNT, ID };
 enum Status { FCAL_BUSY = 1, FCAL_DONE = 2, FCAL_ERR = 4, FCAL_TIMEOUT_BIT = 8,
               SEARCH_BUSY = 16, SEARCH_DONE = 32, SEARCH_ERR = 64, CHECK_DONE = 512,
-              WINDOW_QUIET = 8192 };
+              WINDOW_QUIET = 8192, RING_RETRIED = 16384, RING_DEAD = 32768 };
 
 struct Setup {
   double ppm = 0;                            // data rate against refclk
@@ -45,6 +49,7 @@ struct Setup {
   std::set<int> failing_codes;               // CTLE codes whose samples get kNoiseFailing
   double stop_dco_at = -1;                   // s: the ring stops here (never when negative)
   int stuck_data = -1;                       // D<i> decides 0 on every sample (none when < 0)
+  int kicks_to_start = 0;                    // kicks the ring needs before it runs (never if < 0)
   unsigned seed = 1;
 };
 
@@ -74,6 +79,7 @@ class Bench {
       peak_[c] = *std::max_element(e.pulses[c].volts.begin(), e.pulses[c].volts.end());
     std::uniform_real_distribution<double> start(0, 625e-12);
     next_rise_ = start(rng_);
+    ring_on_ = s.kicks_to_start == 0;
     top_->ck0 = 0;
     top_->refclk = 0;
     top_->rst = 1;
@@ -84,6 +90,24 @@ class Bench {
 
   Dco& dco() { return dco_; }
   double now() const { return t_; }
+  int kicks() const { return kicks_; }
+  bool ring_on() const { return ring_on_; }
+
+  // the whole ring's frequency times 1 + c (T - t_train) while T ramps linearly from t_from to
+  // t_to over `length` s, starting now
+  void temperature_ramp(double c, double t_from, double t_to, double length) {
+    ramp_c_ = c;
+    ramp_from_ = t_from;
+    ramp_to_ = t_to;
+    ramp_start_ = t_;
+    ramp_length_ = length;
+  }
+  double temperature() const {
+    if (ramp_length_ <= 0) return ramp_from_;
+    double x = std::min(1.0, std::max(0.0, (t_ - ramp_start_) / ramp_length_));
+    return ramp_from_ + x * (ramp_to_ - ramp_from_);
+  }
+  double drift() const { return 1 + ramp_c_ * (temperature() - ramp_from_); }
 
   // one refclk period: the rising edge takes the bus, then the falling edge
   void ref_cycle() { run_until(next_ref_ + kRefPeriod / 2); }
@@ -107,12 +131,13 @@ class Bench {
     return top_->reg_rdata;
   }
 
+  // the power-on reset, then the start-up sequence's kick and the ck0 domains' release
   void reset() {
     top_->rst = 1;
     cycles(8);
     top_->rst = 0;
     top_->eval();
-    cycles(4);
+    cycles(16);
   }
 
   // polls STATUS until (status & mask) or the limit; returns the status
@@ -165,7 +190,7 @@ class Bench {
  private:
   void run_until(double t_end) {
     for (;;) {
-      double ck = dco_running() ? std::min(next_rise_, next_fall_) : 1e9;
+      double ck = std::min(dco_running() ? next_rise_ : 1e9, next_fall_);
       double rf = next_ref_;
       if (std::min(ck, rf) > t_end) break;
       if (rf <= ck) {
@@ -174,6 +199,7 @@ class Bench {
         top_->refclk = ref_level_;
         top_->eval();
         next_ref_ += kRefPeriod / 2;
+        watch_kick();
       } else if (next_fall_ <= next_rise_) {
         t_ = next_fall_;
         top_->ck0 = 0;
@@ -187,7 +213,23 @@ class Bench {
     t_ = t_end;
   }
 
-  bool dco_running() const { return setup_.stop_dco_at < 0 || next_rise_ < setup_.stop_dco_at; }
+  bool dco_running() const {
+    return ring_on_ && (setup_.stop_dco_at < 0 || next_rise_ < setup_.stop_dco_at);
+  }
+
+  // the kick stops the ring; the ring starts kRingStart after its fall once it has had the kicks
+  // it needs
+  void watch_kick() {
+    const bool kick = top_->kick;
+    if (kick && !kick_) {
+      ++kicks_;
+      ring_on_ = false;
+    } else if (!kick && kick_ && setup_.kicks_to_start >= 0 && kicks_ >= setup_.kicks_to_start) {
+      ring_on_ = true;
+      next_rise_ = t_ + kRingStart;
+    }
+    kick_ = kick;
+  }
 
   void ck0_rise() {
     top_->ck0 = 1;
@@ -196,7 +238,7 @@ class Bench {
     if (recording_) fine_log_.push_back(fine);
     if (trace_ && period_ % 2 == 0) std::fprintf(trace_, "%.5f %d %d\n", 1e6 * t_, band, fine);
     // the ring takes a new fine code on the edge that sets it
-    const double period = 1 / dco_.freq(band, fine);
+    const double period = 1 / (dco_.freq(band, fine) * drift());
     if (watch_ && (visits_.empty() || visits_.back().code != code))
       visits_.push_back(Visit{code, t_});
 
@@ -263,7 +305,9 @@ class Bench {
   std::array<double, lane::kPhases> phase_at_{};
   std::array<double, lane::kCodes> peak_{};
   double t_ = 0, next_rise_ = 0, next_fall_ = 1e9, next_ref_ = kRefPeriod / 2;
-  bool ref_level_ = false;
+  bool ref_level_ = false, kick_ = false, ring_on_ = true;
+  int kicks_ = 0;
+  double ramp_c_ = 0, ramp_from_ = 0, ramp_to_ = 0, ramp_start_ = 0, ramp_length_ = 0;
   uint8_t d7_ = 0;
   std::deque<lane::Word> words_;
   long bits_checked_ = 0, errors_ = 0;
@@ -309,10 +353,11 @@ int nearer_band(const Dco& dco, double f) {
 }
 
 double code_for(const Dco& dco, int band, double f) {
-  double lo = -512, hi = 768;
+  double lo = -2 * lane::kFine, hi = 3 * lane::kFine;
   for (int k = 0; k < 60; ++k) {
     double mid = 0.5 * (lo + hi);
-    double fm = dco.scale * dco.band_hz[band] * (1 + dco.slope_rel * (mid - dco.fine_shift - 128));
+    double fm = dco.scale * dco.band_hz[band] *
+                (1 + dco.slope_rel * (mid - dco.fine_shift - lane::kFineMid));
     (fm < f ? lo : hi) = mid;
   }
   return 0.5 * (lo + hi);
@@ -408,16 +453,18 @@ struct Lock {
   int fails = 0;
 };
 
-Lock lock_case(const Export& ex, const char* name, double ppm, std::vector<Case>& out,
-               std::FILE* trace = nullptr) {
-  Setup s;
-  s.ppm = ppm;
-  s.seed = 11;
+// extra checks of a case on its bench after the training
+using Extra = std::function<void(Case&, Bench&, const Training&)>;
+
+Lock lock_case(const Export& ex, const char* name, const Setup& s, std::vector<Case>& out,
+               std::FILE* trace = nullptr, const Extra& extra = nullptr) {
+  const double ppm = s.ppm;
   Bench b(ex, s);
   Case c(name);
   b.trace_to(trace);
   Training r = train(b);
   b.trace_to(nullptr);
+  if (extra) extra(c, b, r);
   const Dco& dco = b.dco();
   int want_band = nearer_band(dco, lane::kTarget);
   double want_fine = code_for(dco, want_band, lane::kTarget);
@@ -425,7 +472,7 @@ Lock lock_case(const Export& ex, const char* name, double ppm, std::vector<Case>
   c.check(r.band == want_band, fmt("band %d is the nearer band %d", r.band, want_band));
   c.check(std::fabs(r.fine_start - want_fine) <= 2.5,
           fmt("fcal's fine %d within 2 LSB of %.2f", r.fine_start, want_fine));
-  c.check(r.fine_start >= 13 && r.fine_start <= 242, "fine inside 13..242");
+  c.check(r.fine_start >= 26 && r.fine_start <= 485, "fine inside 26..485");
   c.check(r.search_ok, fmt("CTLE search done without error (status 0x%04x)", r.status_search));
   check_search(c, r, b.visits());
   double lock_us = 1e6 * (r.t_end - r.t_release);
@@ -435,7 +482,7 @@ Lock lock_case(const Export& ex, const char* name, double ppm, std::vector<Case>
   b.clear_counts();
   b.cycles(200);
   double want_integ = code_for(dco, r.band, lane::kTarget * (1 + 1e-6 * ppm));
-  double integ = b.read(INTEG_READ) / 256.0;
+  double integ = b.read(INTEG_READ) / 128.0;
   c.check(b.bits_checked() > 10000 && b.errors() == 0,
           fmt("%ld of %ld bits wrong over 2 us after training", b.errors(), b.bits_checked()));
   c.check(std::fabs(integ - want_integ) <= 1,
@@ -444,6 +491,14 @@ Lock lock_case(const Export& ex, const char* name, double ppm, std::vector<Case>
   c.done();
   out.push_back(c);
   return Lock{c.fails ? kNotLockedUs : lock_us, r, integ, b.phase_pkpk(), c.fails};
+}
+
+Lock lock_case(const Export& ex, const char* name, double ppm, std::vector<Case>& out,
+               std::FILE* trace = nullptr) {
+  Setup s;
+  s.ppm = ppm;
+  s.seed = 11;
+  return lock_case(ex, name, s, out, trace);
 }
 
 void unreachable_case(const Export& ex, std::vector<Case>& out) {
@@ -457,8 +512,8 @@ void unreachable_case(const Export& ex, std::vector<Case>& out) {
     b.write(CTRL, 1);
     double t0 = b.now();
     int st = b.wait_status(FCAL_DONE, 200e-6);
-    c.check(b.dco().freq(31, 255) < lane::kTarget,
-            fmt("ring at 0.6: band 31 fine 255 gives %.1f MHz", 1e-6 * b.dco().freq(31, 255)));
+    c.check(b.dco().freq(31, 511) < lane::kTarget,
+            fmt("ring at 0.6: band 31 fine 511 gives %.1f MHz", 1e-6 * b.dco().freq(31, 511)));
     c.check((st & FCAL_DONE) && (st & FCAL_ERR), fmt("fcal ends with its error flag (0x%04x)", st));
     c.check(!(st & FCAL_TIMEOUT_BIT), "it ends on the search, before the time-out");
     c.check(b.read(CODES) == codes0 && b.read(FINE_START) == fine0,
@@ -670,7 +725,8 @@ void boundary_case(const Export& ex, std::vector<Case>& out) {
   c.check((r.status & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE,
           fmt("band %d at mid fine 1 LSB above 1.6 GHz: fcal done (0x%04x)", k, r.status));
   c.check(r.band == k, fmt("the nearer band %d kept, not the one-sided %d", r.band, k - 1));
-  c.check(std::abs(r.fine - 127) <= 2, fmt("fine %d within 2 LSB of 127", r.fine));
+  c.check(std::abs(r.fine - (lane::kFineMid - 1)) <= 2,
+          fmt("fine %d within 2 LSB of %d", r.fine, lane::kFineMid - 1));
   c.check(r.rebands == 0, "no re-banding");
   c.done();
   out.push_back(c);
@@ -686,7 +742,7 @@ void range_ends_case(const Export& ex, std::vector<Case>& out) {
       Setup s;
       s.dco_scale = lane::kTarget / (dco.band_hz[band] * (1 + dco.slope_rel * above));
       FcalResult r = fcal_only(ex, s);
-      int want = 128 + above;
+      int want = lane::kFineMid + above;
       c.check((r.status & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE && r.band == band &&
                   std::abs(r.fine - want) <= 2,
               fmt("1.6 GHz %d LSB from band %d's mid: band %d fine %d (status 0x%04x)", above,
@@ -698,23 +754,23 @@ void range_ends_case(const Export& ex, std::vector<Case>& out) {
 }
 
 void band_step_case(const Export& ex, std::vector<Case>& out) {
-  Case c("band_step_140_target_66");
+  Case c("band_step_280_target_132");
   Dco dco(ex);
   const int k = 12;
   Setup s;
-  s.band_hz = stepped_bands(dco, k, 140, 66);
+  s.band_hz = stepped_bands(dco, k, 280, 132);
   FcalResult r = fcal_only(ex, s);
   c.check((r.status & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE,
-          fmt("step 140 LSB, target 66 above band %d's mid: fcal done (0x%04x)", k, r.status));
-  c.check(r.band == k && std::abs(r.fine - 194) <= 2,
-          fmt("band %d, fine %d (194 expected), kept though outside 64..191", r.band, r.fine));
+          fmt("step 280 LSB, target 132 above band %d's mid: fcal done (0x%04x)", k, r.status));
+  c.check(r.band == k && std::abs(r.fine - 388) <= 2,
+          fmt("band %d, fine %d (388 expected), kept though outside 128..383", r.band, r.fine));
   c.check(r.rebands == 0, fmt("no re-banding (%d)", r.rebands));
 
   // a step wider than the fine range: never back to the band just left
-  s.band_hz = stepped_bands(dco, k, 300, 140);
+  s.band_hz = stepped_bands(dco, k, 600, 280);
   r = fcal_only(ex, s);
   c.check((r.status & FCAL_DONE) && (r.status & FCAL_ERR) && !(r.status & FCAL_TIMEOUT_BIT),
-          fmt("step 300 LSB, target 140 above band %d: error flag, no time-out (0x%04x)", k,
+          fmt("step 600 LSB, target 280 above band %d: error flag, no time-out (0x%04x)", k,
               r.status));
   c.check(r.rebands == 1, fmt("one re-banding, none back (%d)", r.rebands));
   c.done();
@@ -739,13 +795,101 @@ void pull_in_case(const Export& ex, int ctle, double shift, std::vector<Case>& o
   b.cycles(200);
   c.check(b.phase_pkpk() < 0.5,
           fmt("phase swing %.3f UIpp from 50 ns to 2 us after release: no slip", b.phase_pkpk()));
-  double integ = b.read(INTEG_READ) / 256.0;
+  double integ = b.read(INTEG_READ) / 128.0;
   c.check(std::fabs(integ - want) <= 1,
           fmt("integrator %.2f within 1 LSB of the lane's %.2f (start %d)", integ, want, fine0));
   c.check(b.bits_checked() > 10000 && b.errors() == 0,
           fmt("%ld of %ld bits wrong after 2 us", b.errors(), b.bits_checked()));
   c.done();
   out.push_back(c);
+}
+
+// the ring starts only after the logic's second kick, the one of fcal's retry
+double second_kick_case(const Export& ex, std::vector<Case>& out) {
+  Setup s;
+  s.seed = 13;
+  s.kicks_to_start = 2;
+  const Extra extra = [](Case& c, Bench& b, const Training& r) {
+    c.check(b.kicks() == 2, fmt("the logic kicked the ring %d times, 2 expected", b.kicks()));
+    c.check((r.status_fcal & RING_RETRIED) && !(r.status_fcal & RING_DEAD),
+            fmt("STATUS shows the retry and no dead ring (0x%04x)", r.status_fcal));
+  };
+  return lock_case(ex, "ring_starts_after_second_kick", s, out, nullptr, extra).lock_us;
+}
+
+// a ring that never starts: fcal's error after its retry (the case expects the error)
+double dead_ring_case(const Export& ex, std::vector<Case>& out) {
+  Setup s;
+  s.kicks_to_start = -1;
+  Bench b(ex, s);
+  Case c("ring_never_starts");
+  b.reset();
+  const int codes0 = b.read(CODES), fine0 = b.read(FINE_START);
+  b.write(CTRL, 1);
+  const double t0 = b.now();
+  const int st = b.wait_status(FCAL_DONE, 200e-6);
+  const double took_us = 1e6 * (b.now() - t0);
+  c.check((st & FCAL_DONE) && (st & FCAL_ERR) && (st & RING_DEAD),
+          fmt("fcal ends with its error flag and the dead-ring bit (0x%04x)", st));
+  c.check((st & RING_RETRIED) && b.kicks() == 2,
+          fmt("after one retry: %d kicks, 2 expected", b.kicks()));
+  c.check(!(st & FCAL_TIMEOUT_BIT) && !(st & FCAL_BUSY), "before the time-out, fcal idle");
+  c.check(b.read(CODES) == codes0 && b.read(FINE_START) == fine0,
+          "no codes loaded into CODES and FINE_START");
+  c.check(took_us < 2, fmt("error %.2f us after the start, within 2 us", took_us));
+  c.done();
+  out.push_back(c);
+  return took_us;
+}
+
+// the die's temperature ramped across 0..85 C after lock, the ring's frequency following by
+// the measured drift at a fixed code
+struct Ramp {
+  double fine_start = 0, fine_end = 0;
+  long checker_errors = 0, windows = 0;
+};
+
+Ramp temperature_case(const Export& ex, double drift_pct, double from, double to,
+                      std::vector<Case>& out) {
+  Setup s;
+  s.seed = 19;
+  Bench b(ex, s);
+  Case c(fmt("temperature_%g_to_%g_c_after_lock", from, to));
+  Ramp ramp;
+  Training r = train(b);
+  c.check(r.fcal_ok && r.search_ok,
+          fmt("training done at %g C (status 0x%04x)", from, r.status_search));
+  b.cycles(200);
+  ramp.fine_start = b.read(INTEG_READ) / 128.0;
+  const double coeff = 0.01 * drift_pct / kTempSpan;
+  b.clear_counts();
+  b.temperature_ramp(coeff, from, to, kRampLength);
+  const double end = b.now() + kRampLength + 2e-6;
+  bool quiet = false, lost = false;
+  while (b.now() < end && !lost) {
+    b.write(CTRL, 2 | 8);
+    b.cycles(4);
+    const int st = b.wait_status(CHECK_DONE, 20e-6);
+    lost = !(st & CHECK_DONE);
+    quiet = quiet || (st & WINDOW_QUIET);
+    ramp.checker_errors += b.read(ERRORS);
+    ++ramp.windows;
+  }
+  ramp.fine_end = b.read(INTEG_READ) / 128.0;
+  const double want = code_for(b.dco(), r.band, lane::kTarget / b.drift());
+  c.check(!lost && !quiet && ramp.windows >= 50 && ramp.checker_errors == 0,
+          fmt("PRBS7 checker: %ld errors in %ld windows over the ramp", ramp.checker_errors,
+              ramp.windows));
+  c.check(b.bits_checked() > 100000 && b.errors() == 0,
+          fmt("%ld of %ld bits wrong over the ramp", b.errors(), b.bits_checked()));
+  c.check(b.phase_pkpk() < 0.5, fmt("phase swing %.3f UI, no slip", b.phase_pkpk()));
+  c.check(std::fabs(ramp.fine_end - want) <= 1,
+          fmt("integrator %.2f at %g C within 1 LSB of the ring's %.2f (%.2f at %g C)",
+              ramp.fine_end, to, want, ramp.fine_start, from));
+  c.check(ramp.fine_end > 0 && ramp.fine_end < lane::kFine - 1, "fine clear of both clamps");
+  c.done();
+  out.push_back(c);
+  return ramp;
 }
 
 // ck0 cycles from the start of a DCO period whose words say UP to the edge at which fine first
@@ -780,7 +924,7 @@ void latency_case(long latency_a, long latency_b, std::vector<Case>& out) {
   out.push_back(c);
 }
 
-int run_all(const Export& ex) {
+int run_all(const Export& ex, double drift_pct) {
   std::vector<Case> cases;
   const Lock nominal = lock_case(ex, "nominal", 0, cases);
   const int ctle = nominal.training.ctle;
@@ -801,6 +945,10 @@ int run_all(const Export& ex) {
   pull_in_case(ex, ctle, -4, cases);
   long latency_a = loop_latency(ex, 10), latency_b = loop_latency(ex, 11);
   latency_case(latency_a, latency_b, cases);
+  const double lock_second_kick = second_kick_case(ex, cases);
+  const double dead_us = dead_ring_case(ex, cases);
+  const Ramp heating = temperature_case(ex, drift_pct, 0, kTempSpan, cases);
+  const Ramp cooling = temperature_case(ex, drift_pct, kTempSpan, 0, cases);
   int failures = 0, checks = 0;
   for (const Case& c : cases) {
     failures += c.fails;
@@ -815,6 +963,16 @@ int run_all(const Export& ex) {
   std::printf("tracking_swing_ui = %.4f\n", swing);
   std::printf("loop_latency_cycles_min = %ld\n", std::min(latency_a, latency_b));
   std::printf("loop_latency_cycles_max = %ld\n", std::max(latency_a, latency_b));
+  std::printf("lock_us_second_kick = %.2f\n", lock_second_kick);
+  std::printf("dead_ring_error_us = %.2f\n", dead_us);
+  std::printf("temp_drift_pct = %.2f\n", drift_pct);
+  std::printf("temp_ramp_us = %.1f\n", 1e6 * kRampLength);
+  std::printf("temp_heating_fine_start = %.2f\n", heating.fine_start);
+  std::printf("temp_heating_fine_end = %.2f\n", heating.fine_end);
+  std::printf("temp_cooling_fine_start = %.2f\n", cooling.fine_start);
+  std::printf("temp_cooling_fine_end = %.2f\n", cooling.fine_end);
+  std::printf("temp_checker_errors = %ld\n", heating.checker_errors + cooling.checker_errors);
+  std::printf("temp_checker_windows = %ld\n", heating.windows + cooling.windows);
   std::printf("harness end\n");
   return 0;
 }
@@ -853,11 +1011,22 @@ int main(int argc, char** argv) {
   }
   const bool training = argc >= 3 && std::strcmp(argv[1], "--train") == 0;
   const bool traced = training && argc == 5 && std::strcmp(argv[3], "--trace") == 0;
+  const bool drift_given = argc == 5 && std::strcmp(argv[1], "--export") == 0 &&
+                           std::strcmp(argv[3], "--drift-pct") == 0;
+  double drift_pct = 4.0;       // tt ring at a fixed code over 0..85 C
+  if (drift_given) {
+    char* rest = nullptr;
+    drift_pct = std::strtod(argv[4], &rest);
+    if (rest == argv[4] || *rest != '\0' || !std::isfinite(drift_pct)) {
+      std::fprintf(stderr, "logic_harness: --drift-pct '%s' is not a number\n", argv[4]);
+      return 2;
+    }
+  }
   if (!((argc == 3 && (!std::strcmp(argv[1], "--export") || !std::strcmp(argv[1], "--check") ||
                        training)) ||
-        traced)) {
-    std::fprintf(stderr, "usage: logic_harness --export FILE | --train FILE [--trace OUT] | "
-                         "--check FILE | --self-test\n");
+        traced || drift_given)) {
+    std::fprintf(stderr, "usage: logic_harness --export FILE [--drift-pct PCT] | --train FILE "
+                         "[--trace OUT] | --check FILE | --self-test\n");
     return 2;
   }
   Export ex;
@@ -870,7 +1039,7 @@ int main(int argc, char** argv) {
   if (std::strcmp(argv[1], "--check") == 0) {
     Dco dco(ex);
     for (int band : {0, ex.fit_band, 31})
-      for (int fine : {0, 128, 255})
+      for (int fine : {0, lane::kFineMid, lane::kFine - 1})
         std::printf("dco %d %d %.6e\n", band, fine, dco.freq(band, fine));
     std::printf("corner %s\n", ex.corner.c_str());
     return 0;
@@ -889,5 +1058,5 @@ int main(int argc, char** argv) {
     }
     return rc;
   }
-  return run_all(ex);
+  return run_all(ex, drift_pct);
 }

@@ -38,17 +38,28 @@ def test_self_test(harness):
     assert run.stdout.count(": pass") >= 14
 
 
+HARNESS_MID = 256
+
+
 def test_dco_agrees_with_the_model(harness, tmp_path):
+    """The harness's DCO rule against the model's; an export of an 8-bit model is read with its
+    codes moved to the harness's mid fine, as the provisional case file is."""
     e = sample_export()
     path = tmp_path / "e.txt"
     exports.write(path, e)
+    shift = HARNESS_MID - exports.FINE_MID
+    text = re.sub(r"^dco_fine (\d+) ", lambda m: f"dco_fine {int(m.group(1)) + shift} ",
+                  path.read_text(), flags=re.M)
+    path.write_text(text)
     run = subprocess.run([harness, "--check", str(path)], capture_output=True, text=True,
                          timeout=60)
     assert run.returncode == 0, run.stderr
     rows = [ln.split() for ln in run.stdout.splitlines() if ln.startswith("dco ")]
     assert len(rows) == 9
+    assert sorted({int(r[2]) for r in rows}) == [0, HARNESS_MID, 511]
     for _, band, fine, freq in rows:
-        assert float(freq) == pytest.approx(exports.dco_freq(e, int(band), int(fine)), rel=1e-6)
+        want = exports.dco_freq(e, int(band), int(fine) - shift)
+        assert float(freq) == pytest.approx(want, rel=1e-6)
 
 
 @pytest.mark.parametrize("garble", ["cut", "word", "band", "falling", "short_pulse", "missing"])
@@ -79,10 +90,16 @@ def test_garbled_export_fails(harness, tmp_path, garble):
 
 
 def test_bench_reads_figures():
-    text = "\n".join(f"{n} = {v}" for n, v in zip(logic_bench.FIGURES,
-                                                   (80, 2, 10, 39.8, 39.9, 40.1, 0.13, 4, 5)))
+    values = (80, 2, 10, 39.8, 39.9, 40.1, 0.13, 4, 5, 42.1, 0.46, 4.0, 50.0, 280.9, 186.0,
+              280.9, 384.1, 3, 142)
+    assert len(values) == len(logic_bench.FIGURES)
+    text = "\n".join(f"{n} = {v}" for n, v in zip(logic_bench.FIGURES, values))
     got = logic_bench.figures(text + "\nharness end\n")
     assert got["failures"] == 2 and got["cases"] == 10 and got["lock_us_minus_100_ppm"] == 40.1
+    assert got["temp_heating_fine_end"] == 186.0 and got["temp_cooling_fine_end"] == 384.1
+    assert got["temp_checker_errors"] == 3 and got["dead_ring_error_us"] == 0.46
+    with pytest.raises(ValueError):
+        logic_bench.figures(text.replace("temp_checker_errors = 3\n", "") + "\nharness end\n")
     with pytest.raises(ValueError):
         logic_bench.figures(text)
     with pytest.raises(ValueError):
@@ -119,3 +136,12 @@ def test_training_mode_reports_no_lock_when_the_ring_cannot_reach(harness, tmp_p
                                str(tmp_path / "train.log"))
     assert got["train_failures"] > 0
     assert got["lock_us"] == got["lock_us_nominal"] == 1000
+
+
+@pytest.mark.parametrize("drift", ["four", "4.0pct", ""])
+def test_garbled_drift_option_fails(harness, drift):
+    export = os.path.join(ROOT, "tests", "cases", "logic_tt.txt")
+    run = subprocess.run([harness, "--export", export, "--drift-pct", drift],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 2, run.stdout
+    assert "logic_harness:" in run.stderr

@@ -13,17 +13,17 @@ spec.loader.exec_module(reset_bench)
 
 
 def test_figures_known_answer():
-    text = "looks = 32\nunknown_outputs = 3\nchecked_outputs = 34\nreset test end\n"
-    assert reset_bench.figures(text) == {"unknown_outputs": 3, "checked_outputs": 34}
+    text = "looks = 32\nunknown_outputs = 3\nchecked_outputs = 36\nreset test end\n"
+    assert reset_bench.figures(text) == {"unknown_outputs": 3, "checked_outputs": 36}
 
 
 def test_figures_refuse_a_short_or_garbled_log():
     with pytest.raises(ValueError):
-        reset_bench.figures("unknown_outputs = 0\nchecked_outputs = 34\n")
+        reset_bench.figures("unknown_outputs = 0\nchecked_outputs = 36\n")
     with pytest.raises(ValueError):
         reset_bench.figures("unknown_outputs = 0\nreset test end\n")
     with pytest.raises(ValueError):
-        reset_bench.figures("unknown_outputs = 0\nunknown_outputs = 1\nchecked_outputs = 34\n"
+        reset_bench.figures("unknown_outputs = 0\nunknown_outputs = 1\nchecked_outputs = 36\n"
                             "reset test end\n")
     with pytest.raises(ValueError):
         reset_bench.figures("")
@@ -35,4 +35,4 @@ def test_bench_runs(tmp_path):
                          capture_output=True, text=True, env=env, timeout=300)
     assert run.returncode == 0, run.stderr
     assert "unknown_outputs = 0" in run.stdout
-    assert "checked_outputs = 34" in run.stdout
+    assert "checked_outputs = 36" in run.stdout

@@ -5,12 +5,12 @@
 module tb_cosim;
   logic ck = 0, rst = 1;
   logic [7:0] d = '0, up = '0, dn = '0;
-  logic [10:0] out;
+  logic [11:0] out;
   int checks = 0, fails = 0;
 
   lw_cosim dut (.in({ck, rst, d, up, dn}), .out(out));
 
-  wire [7:0] fine = out[10:3];
+  wire [8:0] fine = out[11:3];
   always #312 ck = ~ck;
 
   task automatic check(input bit ok, input string what);
@@ -21,7 +21,7 @@ module tb_cosim;
   int k, lat;
   initial begin
     repeat (4) @(posedge ck);
-    check(fine == 8'd128 && out[2:0] == 3'b000, "reset: fine = INIT_FINE, no vote, upd low");
+    check(fine == 9'd256 && out[2:0] == 3'b000, "reset: fine = INIT_FINE, no vote, upd low");
     // Demux order: words count up by one a ck0 cycle, so every 16-bit word must read
     // {n+1, n}: the newer word in the high half.
     @(negedge ck); rst = 0;
@@ -39,8 +39,8 @@ module tb_cosim;
       repeat (6 + k) @(posedge ck);
       #20 up = 8'hFF;                // word registered by lw_tdet on the edge just passed
       lat = 0;
-      while (fine == 8'd128 && lat < 20) begin @(posedge ck); #5 lat++; end
-      check(fine == 8'd136, "first UP word gives 128 + KP_ACQ");
+      while (fine == 9'd256 && lat < 20) begin @(posedge ck); #5 lat++; end
+      check(fine == 9'd264, "first UP word gives 256 + KP_ACQ");
       check(lat == 2 - k, $sformatf("latency %0d ck0 cycles, %0d expected (the %s word of a pair)",
                                     lat, 2 - k, k == 0 ? "older" : "newer"));
       $display("latency_cycles = %0d", lat);
