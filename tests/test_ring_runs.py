@@ -140,3 +140,27 @@ def test_deck_steps_only_the_pins_that_change():
     with pytest.raises(ValueError):
         blocks.ring_deck("/h.sp", "/n.sp", 18, [512], [0.0], 5e-9, "r.txt")
     assert "wrdata r.txt vd" in plain.splitlines() and "pwl" not in plain
+
+
+def test_ring_deck_failing_under_klu_runs_again_with_the_sparse_solver(monkeypatch):
+    runs = []
+
+    def run(folder, name, deck):
+        runs.append((name, deck))
+        if ".options klu " in deck:
+            raise blocks.NgspiceError("Transient op failed, timestep too small")
+        return "log"
+    monkeypatch.setattr(blocks, "run_ngspice", run)
+    deck = blocks.dco_deck("/h.sp", "/n.sp", 18, 254)
+    assert blocks.run_ring("f", "dco", deck) == "log"
+    assert [name for name, _ in runs] == ["dco", "dco_sparse"]
+    assert ".options sparse method=trap rshunt=1e9" in runs[1][1].splitlines()
+
+    def broken(folder, name, deck):
+        runs.append((name, deck))
+        raise blocks.NgspiceError("ngspice exit code 1")
+    monkeypatch.setattr(blocks, "run_ngspice", broken)
+    runs.clear()
+    with pytest.raises(blocks.NgspiceError):
+        blocks.run_ring("f", "dco", deck)
+    assert len(runs) == 2

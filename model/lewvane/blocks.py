@@ -299,6 +299,17 @@ def _dco_lines(title, header, netlist, band, root):
 DCO_OPTIONS = ".options klu method=trap rshunt=1e9"
 
 
+def run_ring(folder, name, deck):
+    """run_ngspice for a ring deck. A run that fails under KLU is run again with the sparse
+    solver as name_sparse: with the 9-bit DAC the operating point under KLU failed at some codes
+    (tt, band 18, fine 254) and converged there with the sparse solver."""
+    try:
+        return run_ngspice(folder, name, deck)
+    except NgspiceError:
+        return run_ngspice(folder, name + "_sparse",
+                           deck.replace(".options klu ", ".options sparse "))
+
+
 def dco_deck(header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=()):
     """A short transient of lw_dco at one band and fine code, phases loaded as in the lane.
     probes: more .control lines (measures) for the dco bench, run after the period's."""
@@ -330,7 +341,7 @@ def dco_freq(folder, header, netlist, band, fine, root=ROOT):
     """Frequency of lw_dco (Hz) at band and fine codes, one period timed DCO_SKIP after the
     start-up of a DCO_TSTOP run."""
     name = f"dco_b{band:02d}_f{fine:03d}"
-    log = run_ngspice(folder, name, dco_deck(header, netlist, band, fine, root))
+    log = run_ring(folder, name, dco_deck(header, netlist, band, fine, root))
     require_end(_value(log, "tend"), DCO_TSTOP, f"DCO transient at band {band} fine {fine}")
     t_first, t_last = _value(log, "tfirst"), _value(log, "tlast")
     if not t_last > t_first:
@@ -477,8 +488,8 @@ def ring_run(folder, name, header, netlist, band, codes, freq_hint, root=ROOT,
     steps, windows, tstop = ring_schedule(freq_hint, len(codes), settle)
     phases = phase_code is not None
     data = name + ".txt"
-    run_ngspice(folder, name, ring_deck(header, netlist, band, codes, steps, tstop, data, root,
-                                        phases))
+    run_ring(folder, name, ring_deck(header, netlist, band, codes, steps, tstop, data, root,
+                                     phases))
     columns = read_table(os.path.join(folder, data), 2 + N_PHASES * phases)
     require_end(columns[0][-1], tstop, f"ring run {name}")
     periods, spacing = ring_timing(
