@@ -4,21 +4,28 @@ Runs lw_dco with its phases loaded as the lane's training loads them (model/lewv
 dco_deck), then the whole clock path with fixed-seed mismatch (benches/dco_phases.py), two ngspice
 runs side by side, and prints:
 
-  band, fine_code      fcal's rule at fine 128: the two end bands, a secant step in 1/f (band
-                       capacitance is linear in the code), then neighbours until two neighbouring
-                       bands bracket 1.6 GHz; the nearer of the two is kept. At that band fine 0,
-                       64, 128, 192 and 255 are run and the 1.6 GHz code (a real number) is found
-                       by straight lines between them
-  fine_spare_pct       its distance from the nearer end of 0..255, in % of 256 (negative when
+  band, fine_code      fcal's rule at mid fine (256): the two end bands, a secant step in 1/f
+                       (band capacitance is linear in the code), then neighbours until two
+                       neighbouring bands bracket 1.6 GHz; the nearer of the two is kept. At that
+                       band fine 0, 128, 256, 384 and 511 are run and the 1.6 GHz code (a real
+                       number) is found by straight lines between them
+  fine_spare_pct       its distance from the nearer end of 0..511, in % of 512 (negative when
                        1.6 GHz lies beyond the band's codes, placed by the sweep's mean step)
-  fine_lsb_mhz_min/max mean step per code over each 64-code segment of that sweep
+  fine_lsb_mhz_min/max mean step per code over each 128-code segment of that sweep
   band_step_pct_max    greatest step between the neighbouring bands measured: 31 and 30 (the
                        fast end, where equal capacitor steps give the largest step) and the pair
                        around 1.6 GHz
-  pushing_pct_per_mv   frequency at the nearest whole 1.6 GHz code (within 0..255) with vdd
+  temp_spare_pct       the fine spare after training at the other end of 0..85 C (both ends
+                       when the corner sits between them): the ring at mid fine at that
+                       temperature gives its drift, the fine curve scaled by it the expected
+                       code, and one run there the code itself (dco_measure.temp_spare places
+                       the locked code at mid -+ (B/2 + 0.2 % of f), B the step between the
+                       two bands that fcal compared, in codes of the sweep's mean LSB)
+  f_band31_fine511_mhz the top of the range, and header_vds_v, vdd less the highest mean cell
+                       supply (vr) of the eight cells, in the same run: at the corner's own
+                       temperature and at 0 and 85 C, each printed, the least of them kept
+  pushing_pct_per_mv   frequency at the nearest whole 1.6 GHz code (within 0..511) with vdd
                        10 mV below and above the corner's, % of 1.6 GHz per mV
-  f_band31_fine255_mhz the top of the range, and header_vds_v, vdd less the highest mean cell
-                       supply (vr) of the eight cells, in the same run
   phase_error_ps       the sixteen phases at the sampler clock pins at the nearest whole code,
                        each phase's delay after phase 0 scaled to 1.6 GHz by the measured period
                        against p x 39.0625 ps: the worst phase of the worst of SEEDS, with the
@@ -26,8 +33,9 @@ runs side by side, and prints:
   cpu_s                CPU seconds of the bench's ngspice runs
 
 Where 1.6 GHz lies outside the fine codes of the band kept, no loop could lock there: the bench
-prints the band, fine and range figures and stops without the pushing and phase runs, so those
-rows read as not measured. Exits non-zero when a run fails or a figure cannot be measured.
+prints the band, fine, range and temperature figures and stops without the pushing and phase
+runs, so those rows read as not measured. Exits non-zero when a run fails or a figure cannot be
+measured.
 """
 
 import os
@@ -48,11 +56,13 @@ import dco_phases  # noqa: E402
 
 WORKERS = 2
 SEEDS = tuple(range(1, 9))
-FINE_CODES = (0, 64, 128, 192, 255)
-FINE_MID = 128
+FINE_CODES = (0, 128, 256, 384, 511)
+FINE_MID = dco_measure.FINE_MID
+FINE_TOP = dco_measure.N_FINE - 1
 TOP_BAND = 31
 PUSH_MV = 10.0
 N_CELLS = 8
+TEMP_ENDS = (0.0, 85.0)  # C: the range the loop must hold after training
 
 
 def shifted_header(header, folder, dv):
@@ -64,6 +74,26 @@ def shifted_header(header, folder, dv):
     if n != 1:
         raise blocks.NgspiceError(f"header {header}: expected one .param vdd, found {n}")
     path = os.path.join(folder, f"header_{'up' if dv > 0 else 'down'}.sp")
+    with open(path, "w") as f:
+        f.write(new)
+    return path
+
+
+def header_temp(header):
+    """The corner's temperature (C), read from the header's .temp."""
+    m = re.search(r"^\.temp\s+([0-9.eE+-]+)", open(header).read(), re.M | re.I)
+    if not m:
+        raise blocks.NgspiceError(f"header {header} sets no .temp")
+    return float(m.group(1))
+
+
+def header_at(header, folder, temp):
+    """A copy of the corner's header at another temperature (C)."""
+    text = open(header).read()
+    new, n = re.subn(r"^(\.temp\s+)[0-9.eE+-]+", rf"\g<1>{temp:g}", text, flags=re.M | re.I)
+    if n != 1:
+        raise blocks.NgspiceError(f"header {header}: expected one .temp, found {n}")
+    path = os.path.join(folder, f"header_{temp:g}c.sp")
     with open(path, "w") as f:
         f.write(new)
     return path
@@ -90,7 +120,8 @@ def run_dco(folder, header, netlist, band, fine, tag="", freq_hint=None, probes=
 
 
 def search_band(freq_at, pool, target=dco_measure.F_TARGET, top=TOP_BAND):
-    """fcal's nearer-band rule with few runs: returns (band, {band: Hz at fine 128}).
+    """fcal's nearer-band rule with few runs: returns (band, {band: Hz at mid fine}, the two
+    neighbouring bands compared).
     freq_at(band, hint) -> Hz, hint the expected frequency (None for the two ends)."""
     seen = {}
 
@@ -103,7 +134,7 @@ def search_band(freq_at, pool, target=dco_measure.F_TARGET, top=TOP_BAND):
 
     measure([0, top])
     if not min(seen.values()) <= target <= max(seen.values()):
-        raise ValueError(f"{target / 1e6:.1f} MHz outside the bands' range at fine 128: "
+        raise ValueError(f"{target / 1e6:.1f} MHz outside the bands' range at mid fine: "
                          f"{min(seen.values()) / 1e6:.1f} .. {max(seen.values()) / 1e6:.1f} MHz")
     guess = (1 / target - 1 / seen[0]) / (1 / seen[top] - 1 / seen[0]) * top
     measure([int(np.floor(guess)), int(np.floor(guess)) + 1])
@@ -114,7 +145,21 @@ def search_band(freq_at, pool, target=dco_measure.F_TARGET, top=TOP_BAND):
         if b == a + 1:
             break
         measure([a + 1] if abs(seen[a] - target) < abs(seen[b] - target) else [b - 1])
-    return (a if abs(seen[a] - target) <= abs(seen[b] - target) else b), seen
+    return (a if abs(seen[a] - target) <= abs(seen[b] - target) else b), seen, (a, b)
+
+
+def local_lsb_hz(freq_by_fine, code):
+    """The sweep's step per code in the segment that holds code (the mean step where that
+    segment does not rise, as in a DAC that lost bits)."""
+    segments = dco_measure.fine_lsb_hz(freq_by_fine)
+    inside = [s for c0, c1, s in segments if c0 <= code < c1] or [segments[-1][2]]
+    if inside[0] > 0:
+        return inside[0]
+    codes = sorted(freq_by_fine)
+    mean = (freq_by_fine[codes[-1]] - freq_by_fine[codes[0]]) / (codes[-1] - codes[0])
+    if not mean > 0:
+        raise ValueError("fine sweep: the frequency does not rise from the first code to the last")
+    return mean
 
 
 def main():
@@ -123,29 +168,37 @@ def main():
     folder = os.path.join(os.environ.get("SIGNOFF_DIR", os.getcwd()), "dco")
     os.makedirs(folder, exist_ok=True)
     vdd = blocks.header_vdd(header)
+    temp = header_temp(header)
+    others = [t for t in TEMP_ENDS if t != temp]
+    headers = {temp: header}
+    headers.update({t: header_at(header, folder, t) for t in others})
     pool = ThreadPoolExecutor(max_workers=WORKERS)
 
     # band search at mid fine, fcal's nearer-band rule
-    band, seen = search_band(
+    band, seen, compared = search_band(
         lambda b, hint: run_dco(folder, header, netlist, b, FINE_MID, freq_hint=hint)[0], pool)
     print(f"band = {band}")
     for b in sorted(seen):
-        print(f"f_band{b:02d}_fine128_mhz = {seen[b] / 1e6:.2f}")
+        print(f"f_band{b:02d}_fine{FINE_MID}_mhz = {seen[b] / 1e6:.2f}")
 
-    # fine sweep at the band kept; the fast end's neighbour; the top of the range
+    # fine sweep at the band kept; the fast end's neighbour; the top of the range at every
+    # temperature; mid fine at the other ends of the temperature range
     hint = seen[band]
     codes = [c for c in FINE_CODES if c != FINE_MID]
     vr_probes = [f"meas tran vr{k} avg v(xdco.xc{k}.vr) from=tfirst to=tlast"
                  for k in range(N_CELLS)]
-    jobs = [(band, c, "", hint, ()) for c in codes]
-    jobs += [(TOP_BAND - 1, FINE_MID, "", seen[TOP_BAND], ()),
-             (TOP_BAND, 255, "_top", seen[TOP_BAND], vr_probes)]
+    jobs = [(header, band, c, "", hint, ()) for c in codes]
+    jobs += [(header, TOP_BAND - 1, FINE_MID, "", seen[TOP_BAND], ())]
+    jobs += [(headers[t], TOP_BAND, FINE_TOP, f"_top_t{t:g}c", seen[TOP_BAND], vr_probes)
+             for t in sorted(headers)]
+    jobs += [(headers[t], band, FINE_MID, f"_t{t:g}c", hint, ()) for t in others]
     results = list(pool.map(
-        lambda j: run_dco(folder, header, netlist, j[0], j[1], j[2], j[3], j[4]), jobs))
+        lambda j: run_dco(folder, j[0], netlist, j[1], j[2], j[3], j[4], j[5]), jobs))
     fine = {FINE_MID: seen[band]}
     fine.update({c: f for c, (f, _) in zip(codes, results)})
     f_band30 = results[len(codes)][0]
-    f_top, top_log = results[len(codes) + 1]
+    tops = dict(zip(sorted(headers), results[len(codes) + 1:len(codes) + 1 + len(headers)]))
+    mid_other = {t: f for t, (f, _) in zip(others, results[len(codes) + 1 + len(headers):])}
 
     for c in FINE_CODES:
         print(f"f_fine{c:03d}_mhz = {fine[c] / 1e6:.2f}")
@@ -155,7 +208,10 @@ def main():
     lsb = [s for _, _, s in dco_measure.fine_lsb_hz(fine)]
     print(f"fine_lsb_mhz_min = {min(lsb) / 1e6:.4f}")
     print(f"fine_lsb_mhz_max = {max(lsb) / 1e6:.4f}")
-    print(f"fine_range_pct = {100.0 * (fine[255] / fine[0] - 1):.2f}")
+    lsb_mean = (fine[FINE_TOP] - fine[0]) / FINE_TOP
+    print(f"fine_lsb_mhz_mean = {lsb_mean / 1e6:.4f}")
+    print(f"fine_lsb_pct = {100.0 * lsb_mean / dco_measure.F_TARGET:.4f}")
+    print(f"fine_range_pct = {100.0 * (fine[FINE_TOP] / fine[0] - 1):.2f}")
 
     bands = dict(seen)
     bands[TOP_BAND - 1] = f_band30
@@ -165,9 +221,48 @@ def main():
         print(f"band_step_{b0:02d}_{b1:02d}_pct = {pct:.3f}")
     print(f"band_step_pct_max = {max(p for _, _, p in steps):.3f}")
 
-    vr = [blocks._value(top_log, f"vr{k}") for k in range(N_CELLS)]
-    print(f"f_band31_fine255_mhz = {f_top / 1e6:.2f}")
-    print(f"header_vds_v = {vdd - max(vr):.4f}")
+    # the top of the range and the header's V_DS at each temperature
+    for t in sorted(tops):
+        f_top, top_log = tops[t]
+        vr = [blocks._value(top_log, f"vr{k}") for k in range(N_CELLS)]
+        tops[t] = (f_top, vdd - max(vr))
+        print(f"f_band31_fine511_{t:g}c_mhz = {f_top / 1e6:.2f}")
+        print(f"header_vds_{t:g}c_v = {vdd - max(vr):.4f}")
+    print(f"f_band31_fine511_mhz = {min(f for f, _ in tops.values()) / 1e6:.2f}")
+    print(f"header_vds_v = {min(v for _, v in tops.values()):.4f}")
+
+    # temperature after training: the 1.6 GHz code at the other ends of the range, at the band
+    # kept, from the fine curve scaled by the ring's drift at mid fine and one run at that code
+    step_pct = dco_measure.band_steps_pct({b: seen[b] for b in compared})[0][2]
+    print(f"temp_band_step_pct = {step_pct:.3f}")
+    expected = {}
+    for t in others:
+        scale = mid_other[t] / fine[FINE_MID]
+        print(f"temp_drift_{t:g}c_pct = {100.0 * (scale - 1):.3f}")
+        guess = dco_measure.fine_code_at(fine, dco_measure.F_TARGET / scale)
+        expected[t] = (scale, min(FINE_TOP, max(0, int(round(guess)))))
+    runs = [t for t in others if expected[t][1] != FINE_MID]
+    measured = dict(zip(runs, pool.map(
+        lambda t: run_dco(folder, headers[t], netlist, band, expected[t][1], f"_t{t:g}c",
+                          mid_other[t])[0], runs)))
+    spares = {}
+    for t in others:
+        scale, near_code = expected[t]
+        f_near = measured.get(t, mid_other[t])
+        slope = scale * local_lsb_hz(fine, near_code)
+        code_other = near_code + (dco_measure.F_TARGET - f_near) / slope
+        part = dco_measure.temp_spare(code, code_other, step_pct, lsb_mean)
+        spares[t] = part["spare"]
+        print(f"temp_code_{t:g}c = {code_other:.1f}")
+        print(f"temp_drift_{t:g}c_codes = {part['drift']:.1f}")
+        print(f"temp_code_{t:g}c_low = {part['low']:.1f}")
+        print(f"temp_code_{t:g}c_high = {part['high']:.1f}")
+        print(f"temp_spare_{t:g}c_low_pct = {part['spare_low']:.2f}")
+        print(f"temp_spare_{t:g}c_high_pct = {part['spare_high']:.2f}")
+    if not spares:
+        raise ValueError(f"no other end of the temperature range from {temp:g} C")
+    print(f"temp_placement_codes = {part['placement']:.1f}")
+    print(f"temp_spare_pct = {min(spares.values()):.2f}")
 
     # supply pushing and the phases at the nearest whole 1.6 GHz code; none where the band
     # kept cannot reach 1.6 GHz, as no loop could lock there

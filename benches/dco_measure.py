@@ -7,12 +7,17 @@ never prints a figure it could not measure.
 import math
 
 F_TARGET = 1.6e9
-N_FINE = 256
+N_FINE = 512
+FINE_MID = 256
+BAND_CHOICE_PCT = 0.2    # % of f: one count of fcal's band choice
 N_PHASES = 16
 
 
 def _finite(value, what):
-    value = float(value)
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} is not a number: {value!r}") from None
     if not math.isfinite(value):
         raise ValueError(f"{what} is not a finite number: {value}")
     return value
@@ -54,6 +59,34 @@ def fine_spare_pct(code, n_fine=N_FINE):
     negative when the code lies outside the range (the target is out of the band's reach)."""
     code = _finite(code, "fine code")
     return 100.0 * min(code, n_fine - 1 - code) / n_fine
+
+
+def temp_spare(code_own, code_other, band_step_pct, lsb_hz, target=F_TARGET, n_fine=N_FINE,
+               band_choice_pct=BAND_CHOICE_PCT):
+    """The fine spare left at the other end of the temperature range after training.
+
+    code_own is the 1.6 GHz code at the corner's own temperature and code_other the code at the
+    other end of 0..85 C, both at the band that fcal keeps; their difference is the drift. The
+    locked code is placed at mid - P and at mid + P, P = (B / 2 + band_choice_pct) % of target
+    in codes of lsb_hz, B the step between the two bands that fcal compares (band_step_pct);
+    each placement moves by the drift. Returns a dict: drift (codes), placement (P, codes),
+    low and high (the moved codes), spare_low and spare_high (fine_spare_pct of each) and
+    spare, the worse of the two."""
+    code_own = _finite(code_own, "fine code at the corner's temperature")
+    code_other = _finite(code_other, "fine code at the other temperature")
+    band_step_pct = _finite(band_step_pct, "band step")
+    lsb_hz = _finite(lsb_hz, "fine LSB")
+    target = _finite(target, "target")
+    if band_step_pct < 0 or lsb_hz <= 0 or target <= 0:
+        raise ValueError("temperature spare needs a band step >= 0, a positive LSB and target")
+    mid = n_fine // 2
+    drift = code_other - code_own
+    placement = (band_step_pct / 2 + band_choice_pct) / 100 * target / lsb_hz
+    low, high = mid - placement + drift, mid + placement + drift
+    spare_low, spare_high = fine_spare_pct(low, n_fine), fine_spare_pct(high, n_fine)
+    return {"drift": drift, "placement": placement, "low": low, "high": high,
+            "spare_low": spare_low, "spare_high": spare_high,
+            "spare": min(spare_low, spare_high)}
 
 
 def fine_lsb_hz(freq_by_fine):

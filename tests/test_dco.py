@@ -58,15 +58,56 @@ def test_fine_code_garbled_input_fails():
 
 # spare
 def test_spare_nearer_end_both_sides():
-    assert dm.fine_spare_pct(64) == pytest.approx(25.0)
-    assert dm.fine_spare_pct(255 - 64) == pytest.approx(25.0)
-    assert dm.fine_spare_pct(10) == pytest.approx(100 * 10 / 256)
-    assert dm.fine_spare_pct(250) == pytest.approx(100 * 5 / 256)
+    assert dm.fine_spare_pct(128) == pytest.approx(25.0)
+    assert dm.fine_spare_pct(511 - 128) == pytest.approx(25.0)
+    assert dm.fine_spare_pct(10) == pytest.approx(100 * 10 / 512)
+    assert dm.fine_spare_pct(506) == pytest.approx(100 * 5 / 512)
 
 
 def test_spare_negative_outside_range():
-    assert dm.fine_spare_pct(-32.0) == pytest.approx(-12.5)
-    assert dm.fine_spare_pct(255 + 64) == pytest.approx(-25.0)
+    assert dm.fine_spare_pct(-64.0) == pytest.approx(-12.5)
+    assert dm.fine_spare_pct(511 + 128) == pytest.approx(-25.0)
+
+
+# temperature spare: B 2.4 %, 0.2 % of band choice, LSB 0.64 MHz: placement 35 codes
+def test_temp_spare_known_drift_down():
+    part = dm.temp_spare(250.0, 100.0, 2.4, 0.64e6)
+    assert part["drift"] == pytest.approx(-150.0)
+    assert part["placement"] == pytest.approx(35.0)
+    assert part["low"] == pytest.approx(256 - 35 - 150)
+    assert part["high"] == pytest.approx(256 + 35 - 150)
+    assert part["spare_low"] == pytest.approx(100 * 71 / 512)
+    assert part["spare_high"] == pytest.approx(100 * 141 / 512)
+    assert part["spare"] == pytest.approx(100 * 71 / 512)
+
+
+def test_temp_spare_known_drift_up_keeps_the_high_placement():
+    part = dm.temp_spare(100.0, 250.0, 2.4, 0.64e6)
+    assert part["high"] == pytest.approx(256 + 35 + 150)
+    assert part["spare"] == pytest.approx(100 * (511 - 441) / 512)
+    assert part["spare"] == pytest.approx(part["spare_high"])
+    assert part["spare_low"] == pytest.approx(100 * (511 - 371) / 512)
+
+
+def test_temp_spare_placement_follows_step_and_lsb():
+    # twice the LSB halves the placement; the step counts half, the band choice whole
+    assert dm.temp_spare(0, 0, 2.4, 1.28e6)["placement"] == pytest.approx(17.5)
+    assert dm.temp_spare(0, 0, 0.0, 0.64e6)["placement"] == pytest.approx(5.0)
+    assert dm.temp_spare(0, 0, 0.0, 0.64e6)["spare"] == pytest.approx(100 * (511 - 261) / 512)
+
+
+def test_temp_spare_negative_outside_range():
+    part = dm.temp_spare(256.0, 0.0, 2.4, 0.64e6)
+    assert part["spare"] == pytest.approx(100 * (256 - 35 - 256) / 512)
+    assert part["spare"] < 0
+
+
+def test_temp_spare_garbled_input_fails():
+    for args in ((float("nan"), 100, 2.4, 0.64e6), (250, None, 2.4, 0.64e6),
+                 (250, 100, "x", 0.64e6), (250, 100, 2.4, 0.0), (250, 100, -1.0, 0.64e6),
+                 (250, 100, 2.4, float("inf"))):
+        with pytest.raises(ValueError):
+            dm.temp_spare(*args)
 
 
 def test_spare_bad_code_fails():
