@@ -70,7 +70,9 @@ Port                         Meaning
 ``iref``                     IREF into the lane, its one outside reference
 ``c0 c1 c2 r0 r1``           CTLE code {r1 r0 c2 c1 c0}, shared by the three stages
 ``b0..b4``                   DCO band code
-``f0..f7``                   DCO fine code, driven by the loop filter
+``f0..f8``                   DCO fine code, 0..511 with mid 256, driven by the loop filter
+``kick``                     ring start, a CMOS level, active high: while it is high cell 0's
+                             outputs are held apart and the ring stands still
 ``d0..d7``                   the transition detector's data word, registered on ck0
 ``up0..up7``                 the detector's UP word, registered on ck0
 ``dn0..dn7``                 the detector's DN word, registered on ck0

@@ -15,9 +15,10 @@ Mdd1 e1 vdump e0 vdd pmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDE
 Mdd2 e2 vdump e1 vdd pmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDEJ=1.044e-05 PSEJ=1.044e-05
 Mdd3 vdump vdump e2 vdd pmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDEJ=1.044e-05 PSEJ=1.044e-05
 Cvd vdump vss {20f*cscale}
-* Pedestal: 369 fins, four high, about 554 uA (tt) always on, so that fine 256 sits at the old
-* 8-bit mid current and the 511 codes (187 uA) span about 24 % of f; four high rather than
-* sixteen because the stack is this wide.
+* Pedestal: 369 fins, four high, about 554 uA (tt) always on, so that mid fine (256) sits near
+* 1.6 GHz in the band fcal keeps and the 511 codes (187 uA) span about 24 % of f, enough for the
+* band step and 0..85 C of drift from either side; four high rather than sixteen because the
+* stack is this wide.
 Mp0 vtune iref p0 vss nmos_lvt L=2e-08 nfin=369 ADEJ=3.487e-13 ASEJ=3.487e-13 PDEJ=2e-05 PSEJ=2e-05
 Mp1 p0 iref p1 vss nmos_lvt L=2e-08 nfin=369 ADEJ=3.487e-13 ASEJ=3.487e-13 PDEJ=2e-05 PSEJ=2e-05
 Mp2 p1 iref p2 vss nmos_lvt L=2e-08 nfin=369 ADEJ=3.487e-13 ASEJ=3.487e-13 PDEJ=2e-05 PSEJ=2e-05
