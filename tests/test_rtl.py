@@ -74,3 +74,18 @@ def test_prbs7chk(tmp_path):
     out = run_bench(tmp_path, "tb_prbs7chk",
                     ["rtl/lw_sync.sv", "rtl/lw_prbs7chk.sv", "tb/rtl/tb_prbs7chk.sv"])
     assert verdict(out) >= 35
+
+
+LOGIC = ["rtl/lw_sync.sv", "rtl/lw_rstsync.sv", "rtl/lw_startup.sv", "rtl/lw_demux.sv",
+         "rtl/lw_vote.sv", "rtl/lw_loopfilter.sv", "rtl/lw_prbs7chk.sv", "rtl/lw_fcal.sv",
+         "rtl/lw_ctle_search.sv", "rtl/lw_regs.sv", "rtl/lw_digital.sv"]
+
+
+def test_startup_order(tmp_path):
+    """lw_digital's start-up: one kick pulse of 2..8 refclk cycles, the ck0 domains released at
+    least three refclk cycles after it; a dead ring kicked again and its domains released again,
+    the retry in STATUS; a ring that never starts ends with the dead-ring error."""
+    out = run_bench(tmp_path, "tb_startup", LOGIC + ["tb/rtl/tb_startup.sv"])
+    assert verdict(out) >= 14
+    gap = float(re.search(r"^release_after_kick_cycles = (\S+)$", out, re.M).group(1))
+    assert 3 <= gap < 4, out
