@@ -2,28 +2,28 @@
 *
 * One d_cosim instance (the shim that vlnggen compiles holds its state in statics: a second
 * instance in one run crashes ngspice). It loads build/cosim/lw_cosim_bench.so: lw_cosim at the
-* plan's gains (KP 2, KP_ACQ 8, GEAR_LEN 16, INIT_FINE 128) but KI 255 (0.996 LSB an update, the
-* largest the port takes) so that the integrator reaches both clamps within 140 updates; the lane
+* plan's gains (KP 2, KP_ACQ 8, GEAR_LEN 16, INIT_FINE 256) but KI 255 (0.996 LSB an update, the
+* largest the port takes) so that the integrator reaches both clamps within 280 updates; the lane
 * uses build/cosim/lw_cosim.so at every default. Both builds: the header of rtl/lw_cosim.sv.
 *
 * The logic is wired exactly as in the lane: analog nets ck0l, rstv, d0..d7, up0..up7, dn0..dn7
 * through adc_bridges; fine through dac_bridges, 200 ohm (the bridge's drive) and kit buffers
-* (BUFx2, as the lane drives lw_fine_dac) to f0..f7; vote_up, vote_dn, upd as analog levels.
+* (BUFx2, as the lane drives lw_fine_dac) to f0..f8; vote_up, vote_dn, upd as analog levels.
 *
 * Three runs of the loop on one ck0 (1.6 GHz), each a release from reset:
-*   E  5 ns:  equal UP and DN in every word (8 and 8): fine holds 128 (12 updates checked).
-*   U  25 ns: UP-dominant (16 UP, 2 DN a word), 140 updates.
-*   D  208 ns: DN-dominant (2 UP, 16 DN a word), 140 updates.
-* Expected from lw_loopfilter's equations, fine[n] = sat(floor(128 +- n*255/256) +- Kp(n)):
-*   U: fine[0] = 136 (128 + KP_ACQ); fine[15] = 150; update 16 is the first at KP 2, fine[16] = 145;
-*      fine = 255 from update 126; the integrator clamps at 255.996 on update 128 (a wrap would
-*      drop fine to 2 or less by update 130).
-*   D: fine[0] = 120; fine[15] = 105; fine[16] = 110 (gear); 0 from update 126; integrator clamps
-*      at 0 on update 128 (a wrap would lift fine to 253 or more).
+*   E  5 ns:   equal UP and DN in every word (8 and 8): fine holds 256 (12 updates checked).
+*   U  25 ns:  UP-dominant (16 UP, 2 DN a word), 280 updates.
+*   D  383 ns: DN-dominant (2 UP, 16 DN a word), 280 updates.
+* Expected from lw_loopfilter's equations, fine[n] = sat(floor(256 +- n*255/256) +- Kp(n)):
+*   U: fine[0] = 264 (256 + KP_ACQ); fine[15] = 278; update 16 is the first at KP 2, fine[16] = 273;
+*      fine = 511 from update 254; the integrator reaches 511.996 on update 256 and clamps from
+*      update 257 (a wrap would drop fine to 2 or less by update 259).
+*   D: fine[0] = 248; fine[15] = 233; fine[16] = 238 (gear); 0 from update 254; the integrator
+*      clamps at 0 on update 257 (a wrap would lift fine to 509 or more).
 * Figures: fine_hold_min, fine_hold_max; fine_up_first, gear_update, fine_up_gear, fine_up_clamp
-* (least fine over updates 126..139), fine_up_max; fine_dn_first, gear_update_dn, fine_dn_gear,
-* fine_dn_clamp (greatest over 126..139), fine_dn_min; votes_up (updates of U voting UP),
-* votes_dn (of D voting DN), updates_u and updates_d (upd edges counted in each run).
+* (least fine over updates 254..279), fine_up_max; fine_dn_first, gear_update_dn, fine_dn_gear,
+* fine_dn_clamp (greatest over 254..279), fine_dn_min; votes_up (updates of U voting UP),
+* votes_dn (of D voting DN).
 
 .options klu method=gear
 
@@ -33,16 +33,16 @@ Vdd vdd 0 {vdd}
 * ---- bench stimulus, 20 ps edges behind 50 ohm ----
 Vck ckg 0 pulse(0 {vdd} 100p 20p 20p 292.5p 625p)
 Rck ckg ck0l {50*rscale}
-* reset: released at 5, 25 and 208 ns
-Vrst rstg 0 pwl(0 {vdd} 5n {vdd} 5.02n 0 22n 0 22.02n {vdd} 25n {vdd} 25.02n 0 205n 0 205.02n {vdd} 208n {vdd} 208.02n 0)
+* reset: released at 5, 25 and 383 ns
+Vrst rstg 0 pwl(0 {vdd} 5n {vdd} 5.02n 0 22n 0 22.02n {vdd} 25n {vdd} 25.02n 0 380n 0 380.02n {vdd} 383n {vdd} 383.02n 0)
 Rrst rstg rstv {50*rscale}
-* detector words: E until 22 ns, U until 205 ns, D after
+* detector words: E until 22 ns, U until 380 ns, D after
 Vgu0 gu0 0 pwl(0 {vdd})
-Vgu13 gu13 0 pwl(0 {vdd} 205n {vdd} 205.02n 0)
-Vgu47 gu47 0 pwl(0 0 22n 0 22.02n {vdd} 205n {vdd} 205.02n 0)
+Vgu13 gu13 0 pwl(0 {vdd} 380n {vdd} 380.02n 0)
+Vgu47 gu47 0 pwl(0 0 22n 0 22.02n {vdd} 380n {vdd} 380.02n 0)
 Vgd0 gd0 0 pwl(0 0 22n 0 22.02n {vdd})
-Vgd13 gd13 0 pwl(0 0 205n 0 205.02n {vdd})
-Vgd47 gd47 0 pwl(0 {vdd} 22n {vdd} 22.02n 0 205n 0 205.02n {vdd})
+Vgd13 gd13 0 pwl(0 0 380n 0 380.02n {vdd})
+Vgd47 gd47 0 pwl(0 {vdd} 22n {vdd} 22.02n 0 380n 0 380.02n {vdd})
 * d toggles (read by nothing in this logic)
 Vdt dtg 0 pulse(0 {vdd} 400p 20p 20p 605p 1250p)
 Vdtb dtgb 0 pulse({vdd} 0 400p 20p 20p 605p 1250p)
@@ -81,9 +81,9 @@ Aup   [up7 up6 up5 up4 up3 up2 up1 up0] [du7 du6 du5 du4 du3 du2 du1 du0] lw_adc
 Adn   [dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0] [dn7d dn6d dn5d dn4d dn3d dn2d dn1d dn0d] lw_adc
 Aloop [ckd rstd dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 du7 du6 du5 du4 du3 du2 du1 du0
 +      dn7d dn6d dn5d dn4d dn3d dn2d dn1d dn0d]
-+     [fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 vud vdd_d updd] lw_loop
-Afine [fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 vud vdd_d updd]
-+     [fo7 fo6 fo5 fo4 fo3 fo2 fo1 fo0 vote_up vote_dn upd] lw_dac
++     [fd8 fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 vud vdd_d updd] lw_loop
+Afine [fd8 fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 vud vdd_d updd]
++     [fo8 fo7 fo6 fo5 fo4 fo3 fo2 fo1 fo0 vote_up vote_dn upd] lw_dac
 * fine: bridge drive, kit buffer, the fine DAC's switch gate (about 0.3 fF)
 Rf0 fo0 fb0 {200*rscale}
 Xbf0 0 vdd fb0 f0 BUFx2_ASAP7_75t_L
@@ -109,25 +109,28 @@ Cf6 f6 0 {0.3f*cscale}
 Rf7 fo7 fb7 {200*rscale}
 Xbf7 0 vdd fb7 f7 BUFx2_ASAP7_75t_L
 Cf7 f7 0 {0.3f*cscale}
+Rf8 fo8 fb8 {200*rscale}
+Xbf8 0 vdd fb8 f8 BUFx2_ASAP7_75t_L
+Cf8 f8 0 {0.3f*cscale}
 * vote and update toggle: levels for the bench to read
 Cvu vote_up 0 {0.3f*cscale}
 Cvd vote_dn 0 {0.3f*cscale}
 Cup upd 0 {0.3f*cscale}
 
 .control
-tran 10p 390n
+tran 10p 740n
 let tend = time[length(time)-1]
-if tend lt 389.9e-9
+if tend lt 739.9e-9
   echo "cosim_loop: transient stopped at $&tend s"
   quit 1
 end
 let vh = v(vdd)[0]/2
-let fa = (v(f0) gt vh) + 2*(v(f1) gt vh) + 4*(v(f2) gt vh) + 8*(v(f3) gt vh) + 16*(v(f4) gt vh) + 32*(v(f5) gt vh) + 64*(v(f6) gt vh) + 128*(v(f7) gt vh)
+let fa = (v(f0) gt vh) + 2*(v(f1) gt vh) + 4*(v(f2) gt vh) + 8*(v(f3) gt vh) + 16*(v(f4) gt vh) + 32*(v(f5) gt vh) + 64*(v(f6) gt vh) + 128*(v(f7) gt vh) + 256*(v(f8) gt vh)
 let vu = v(vote_up) gt vh
 let vd = v(vote_dn) gt vh
 * run E: 12 updates
 meas tran te0 when v(upd)=vh td=5n cross=1
-let hmin = 255
+let hmin = 511
 let hmax = 0
 let n = 0
 repeat 12
@@ -141,15 +144,15 @@ repeat 12
   end
   let n = n + 1
 end
-* run U: 140 updates
+* run U: 280 updates
 meas tran tu0 when v(upd)=vh td=25n cross=1
 let umax = 0
-let uclamp = 255
+let uclamp = 511
 let gu = -1
 let prev = -1
 let nvu = 0
 let n = 0
-repeat 140
+repeat 280
   let t = tu0 + n*1.25e-9 + 0.6e-9
   meas tran x find fa at=$&t
   meas tran y find vu at=$&t
@@ -170,7 +173,7 @@ repeat 140
   if x gt umax
     let umax = x
   end
-  if n ge 126
+  if n ge 254
     if x lt uclamp
       let uclamp = x
     end
@@ -178,15 +181,15 @@ repeat 140
   let prev = x
   let n = n + 1
 end
-* run D: 140 updates
-meas tran td0 when v(upd)=vh td=208n cross=1
-let dmin = 255
+* run D: 280 updates
+meas tran td0 when v(upd)=vh td=383n cross=1
+let dmin = 511
 let dclamp = 0
 let gd = -1
 let prev = -1
 let nvd = 0
 let n = 0
-repeat 140
+repeat 280
   let t = td0 + n*1.25e-9 + 0.6e-9
   meas tran x find fa at=$&t
   meas tran y find vd at=$&t
@@ -207,7 +210,7 @@ repeat 140
   if x lt dmin
     let dmin = x
   end
-  if n ge 126
+  if n ge 254
     if x gt dclamp
       let dclamp = x
     end
@@ -215,9 +218,6 @@ repeat 140
   let prev = x
   let n = n + 1
 end
-* update edges counted over each run's window
-meas tran nu_a when v(upd)=vh td=25n cross=140
-meas tran nd_a when v(upd)=vh td=208n cross=140
 echo "fine_hold_min = $&hmin"
 echo "fine_hold_max = $&hmax"
 echo "fine_up_first = $&ufirst"

@@ -22,7 +22,7 @@ EXPORT = os.path.join(ROOT, "tests", "cases", "logic_tt.txt")
 TEMP_DRIFT_PCT = 4.0
 FIGURES = ("checks", "failures", "cases", "lock_us_nominal", "lock_us_plus_100_ppm",
            "lock_us_minus_100_ppm", "tracking_swing_ui", "loop_latency_cycles_min",
-           "loop_latency_cycles_max", "lock_us_second_kick", "dead_ring_error_us",
+           "loop_latency_cycles_max", "fcal_us_nominal", "lock_us_second_kick", "dead_ring_error_us",
            "temp_drift_pct", "temp_ramp_us", "temp_heating_fine_start", "temp_heating_fine_end",
            "temp_cooling_fine_start", "temp_cooling_fine_end", "temp_checker_errors",
            "temp_checker_windows")

@@ -963,6 +963,8 @@ int run_all(const Export& ex, double drift_pct) {
   std::printf("tracking_swing_ui = %.4f\n", swing);
   std::printf("loop_latency_cycles_min = %ld\n", std::min(latency_a, latency_b));
   std::printf("loop_latency_cycles_max = %ld\n", std::max(latency_a, latency_b));
+  std::printf("fcal_us_nominal = %.2f\n",
+              1e6 * (nominal.training.t_fcal - nominal.training.t_release));
   std::printf("lock_us_second_kick = %.2f\n", lock_second_kick);
   std::printf("dead_ring_error_us = %.2f\n", dead_us);
   std::printf("temp_drift_pct = %.2f\n", drift_pct);

@@ -90,7 +90,7 @@ def test_garbled_export_fails(harness, tmp_path, garble):
 
 
 def test_bench_reads_figures():
-    values = (80, 2, 10, 39.8, 39.9, 40.1, 0.13, 4, 5, 42.1, 0.46, 4.0, 50.0, 280.9, 186.0,
+    values = (80, 2, 10, 39.8, 39.9, 40.1, 0.13, 4, 5, 19.6, 42.1, 0.46, 4.0, 50.0, 280.9, 186.0,
               280.9, 384.1, 3, 142)
     assert len(values) == len(logic_bench.FIGURES)
     text = "\n".join(f"{n} = {v}" for n, v in zip(logic_bench.FIGURES, values))
