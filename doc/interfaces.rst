@@ -168,6 +168,44 @@ inverters, which must not be made faster.
 Logic ports
 -----------
 
+``lw_digital`` is the whole logic of the lane:
+
+==================================== ========================================================
+Port                                 Meaning
+==================================== ========================================================
+``ck0``                              the lane's ck0, clock of the loop and the PRBS checker
+``refclk``                           100 MHz reference, clock of fcal, the CTLE search, the
+                                     registers and the start-up sequence
+``rst``                              power-on reset, active high and asynchronous
+``d``, ``up``, ``dn`` [7:0]          words of ``lw_tdet``, registered on ck0
+``reg_addr`` [3:0], ``reg_wdata``    register port on refclk (Logic registers manual)
+[15:0], ``reg_we``, ``reg_rdata``
+[15:0]
+``fine`` [8:0]                       DCO fine code to ``f0..f8``, 0..511, mid 256
+``band`` [4:0]                       DCO band code to ``b0..b4``
+``ctle`` [4:0]                       CTLE code {r1 r0 c2 c1 c0}
+``kick``                             to the ring's ``kick``, a CMOS level, active high; a
+                                     refclk flop
+==================================== ========================================================
+
+The power-on reset starts a sequence on refclk. ``kick`` is a pulse early in it, and the ring
+stands still while it is high. The ck0 domains (ck0 and its enable ck0/2) take a reset that is
+asserted at once and released on ck0, three refclk cycles after the kick ends. Counted in
+refclk edges from the refclk domain's release (the second refclk edge after ``rst`` falls):
+
+============================================ ==========================
+Event                                        refclk edge
+============================================ ==========================
+``kick`` rises                               1
+``kick`` falls                               5
+reset request of the ck0 domains falls       8
+ck0 domains released                         8, plus 2 ck0 edges
+fcal may watch the ring                      10
+============================================ ==========================
+
+When fcal sees no ck0 edge it repeats the sequence once (a second kick, and the ck0 domains
+reset again) before it reports a dead ring (STATUS bit 15). In mission mode ``kick`` stays low.
+
 ``lw_demux`` splits the detector's words on ck0 into 16-bit words at 800 MHz:
 
 ==================================== ========================================================
@@ -207,9 +245,11 @@ Port                       Meaning
 ``ki_acq``                 integral gain while the acquisition gear is in use
 ``gear_len``               updates at the acquisition gains after release; 0 tracks from the
                            start
-``integ_init``             integrator start in 8.8 fixed point, loaded while rst is high
-``fine``                   the DCO's fine code, floor(integ_init) through reset
-``integ``                  the integrator, for read-back by training
+``rst``                    asynchronous reset to RESET_FINE.0 (parameter, default 256)
+``hold``                   synchronous load of ``integ_init`` (the loop held before its run)
+``integ_init`` [16:0]      integrator start in 9.8 fixed point
+``fine`` [8:0]             the DCO's fine code, 0..511, floor(integ_init) while held
+``integ`` [16:0]           the integrator in 9.8 fixed point, for read-back by training
 ``acq``                    high while the acquisition gear is in use
 ``vote_up``, ``vote_dn``   the vote of the latest update, held
 ``upd``                    toggles at each update
@@ -231,7 +271,7 @@ Bits            Signal           Meaning
 ``in[23:16]``   d[7:0]           the detector's data word
 ``in[15:8]``    up[7:0]          the detector's UP word
 ``in[7:0]``     dn[7:0]          the detector's DN word
-``out[10:3]``   fine[7:0]        to ``f7..f0`` of ``lw_fine_dac``
+``out[11:3]``   fine[8:0]        to ``f8..f0`` of ``lw_fine_dac``
 ``out[2]``      vote_up          the vote of the latest update
 ``out[1]``      vote_dn
 ``out[0]``      upd              toggles at each update

@@ -22,15 +22,16 @@ Address Name         Access Fields                                             R
 3       GEAR         R/W    [7:0] updates in acquisition after release          0x0020
 4       CODES        R/W    [4:0] CTLE code {res[1:0], cap[2:0]}, [12:8] band;  0x1010
                             loaded by fcal and by the CTLE search
-5       FINE_START   R/W    [7:0] fine code the loop's integrator starts from;  0x0080
+5       FINE_START   R/W    [8:0] fine code the loop's integrator starts from;  0x0100
                             loaded by fcal
 6       FCAL_WINDOW  R/W    [7:0] band count window, [15:8] fine count window,  0xA020
                             refclk cycles
 7       FCAL_TIMEOUT R/W    fcal time-out, units of 16 refclk cycles            0x0100
 8       RELOCK       R/W    wait after each CTLE code change, refclk cycles     0x0064
 9       STATUS       R      see below                                           0x0000
-10      FINE_READ    R      [7:0] fine code at the DCO                          0x0080
-11      INTEG_READ   R      the loop's integrator, 8.8 fixed point              0x0000
+10      FINE_READ    R      [8:0] fine code at the DCO                          0x0100
+11      INTEG_READ   R      the loop's integrator, 9.7 fixed point (its bits    0x0000
+                            16:1)
 12      ERRORS       R      PRBS7 errors of the last window, in the order that  0x0000
                             fits better (saturates)
 13      CTLE_PASS    R      [7:0] capacitor codes that passed, [11:8] resistor  0x0000
@@ -40,13 +41,15 @@ Address Name         Access Fields                                             R
 ======= ============ ====== ================================================== ===========
 
 The loop reads GAIN_P, GAIN_I, GEAR and FINE_START on ck0 without a synchroniser, so they are
-written only while CTRL bit 1 is low and the loop is held in reset. fcal loads FINE_START while
+written only while CTRL bit 1 is low and the loop is held. fcal loads FINE_START while
 the loop is held, for the same reason.
 
 fcal and the CTLE search load their results into CODES and FINE_START with a one-cycle pulse.
 
 FINE_READ and INTEG_READ are copies of the loop's registers on ck0, refreshed every few refclk
-cycles through a toggle handshake; FINE_READ reads 0x0080 a few cycles after reset.
+cycles through a toggle handshake; FINE_READ reads 0x0100 a few cycles after the ck0 domains'
+release. The integrator has 17 bits (9 integer, 8 fraction), and INTEG_READ drops its last
+fraction bit, so INTEG_READ / 128 is the integrator in fine LSB to within 1/128 LSB.
 
 STATUS
 ------
@@ -56,7 +59,7 @@ Bit   Meaning
 ===== ===================================================================
 0     fcal busy
 1     fcal done
-2     fcal error (no band reaches 1.6 GHz, or the time-out ran out)
+2     fcal error (no band reaches 1.6 GHz, the time-out ran out, or a dead ring)
 3     fcal time-out
 4     CTLE search busy
 5     CTLE search done
@@ -67,6 +70,10 @@ Bit   Meaning
 11:10 re-bandings of the last fcal run
 12    the loop is in its acquisition gear
 13    the last PRBS window had fewer transitions than its least count
+14    fcal found no ck0 edge in its first watch window and kicked the ring
+      again
+15    dead ring: no ck0 edge in the watch window after the second kick
+      either (set with bits 1 and 2)
 ===== ===================================================================
 
 Clocks and resets
@@ -74,17 +81,43 @@ Clocks and resets
 
 ck0 (1.6 GHz) runs the loop and the PRBS checker. Their 800 MHz half runs on ck0 with the
 divider flop ``ck2`` or the strobe of ``lw_demux`` as its enable rather than on a divided clock,
-so the synchronous reset reaches every flop while ck0 runs. A divider held in reset would stop a
-derived clock and leave the 800 MHz flops unreset. Each 16-bit data word stays for two ck0
-cycles, so the PRBS checker has a full 625 ps to take it. The loop does not wait for the
-registered word, because its vote reads the detector's live word (see Loop). refclk (100 MHz)
-runs fcal, the CTLE search and the registers.
+so one reset serves ck0 and ck0/2. Each 16-bit data word stays for two ck0 cycles, so the PRBS
+checker has a full 625 ps to take it. The loop does not wait for the registered word, because
+its vote reads the detector's live word (see Loop). refclk (100 MHz) runs fcal, the CTLE search,
+the registers and the start-up sequence.
 
-Each clock domain has its own reset, asserted at once with the input reset and released on the
-second edge of its clock. Single levels cross between the domains through two-flop
-synchronisers. The gains, the loop's start code and fcal's code are held still while the loop
-is held in reset or between fcal's counts. The fine code's read-back goes through a toggle
-handshake whose held words stand still while refclk copies them.
+Every flop takes an asynchronous reset, asserted at once and released through a two-flop reset
+synchroniser on its own clock. The refclk domain's reset follows the power-on reset ``rst``.
+The ck0 domains' reset follows ``ck_rst``, a refclk flop of the start-up sequence
+(``lw_startup``), and is released on the second ck0 edge after ``ck_rst`` falls. Their flops
+are therefore reset even while the ring stands still. A ring that never runs keeps its ck0
+domains in reset.
+
+The start-up sequence begins when the refclk domain leaves reset. Its output ``kick`` forces the
+ring's cell 0 apart and stops the ring while it is high, so ck0 is dead during the kick. The
+kick is a pulse early in the sequence and never lasts to its end. The ck0 domains are released
+three refclk cycles after the kick ends, time for the ring to start (20 ns at most) and for
+their synchroniser. ``ready`` then tells fcal that the ck0 domains run.
+
+============================================ ==========================
+Event                                        refclk edge after the
+                                             refclk domain's release
+============================================ ==========================
+``kick`` rises                               1
+``kick`` falls (high for 4 cycles)           5
+``ck_rst`` falls                             8
+ck0 domains released                         8, plus 2 ck0 edges
+``ready`` rises                              10
+============================================ ==========================
+
+The refclk domain itself leaves reset on the second refclk edge after ``rst`` falls. fcal can
+rerun the sequence (see Frequency calibration), which asserts ``ck_rst`` again at once and
+repeats the table from edge 0.
+
+Single levels cross between the domains through two-flop synchronisers. The gains, the loop's
+start code and fcal's code are held still while the loop is held or between fcal's counts. The
+fine code's read-back goes through a toggle handshake whose held words stand still while refclk
+copies them.
 
 Loop
 ----
@@ -96,11 +129,12 @@ otherwise, and n the number of updates since release from reset:
 .. code-block:: text
 
    kp_now = (n < gear_len) ? kp_acq : kp
-   fine   = sat_0_255(floor(integ) + kp_now * v)
+   fine   = sat_0_511(floor(integ) + kp_now * v)
    ki_now = (n < gear_len) ? ki_acq : ki
-   integ  = sat_0_255.996(integ + ki_now / 256 * v)
+   integ  = sat_0_511.996(integ + ki_now / 256 * v)
 
-The integrator has 8 integer and 8 fraction bits. fine uses the integrator before this
+The integrator has 9 integer and 8 fraction bits. While CTRL bit 1 is low the loop is held at
+FINE_START (the integrator at FINE_START.0), and its reset puts it at mid fine (256.0). fine uses the integrator before this
 update's step. UP (clock late) raises fine, which raises the DCO frequency. Both fine and integ
 saturate and never wrap. The integral gain in acquisition is larger than in tracking so that
 the loop pulls in a frequency error of several fine LSB.
@@ -119,6 +153,18 @@ from the registered integrator, and the vote only selects one of them or the hol
 Frequency calibration
 ---------------------
 
+fcal first watches for a running ring, then counts ck0 cycles over windows of refclk cycles.
+
+A ck0 counter cannot see a dead ring, because it cannot clear or answer without ck0. fcal
+instead watches a flop on ck0 that toggles every 32 ck0 cycles, held by the ck0 domains' reset
+and taken into refclk through two flops. The division keeps refclk, a whole fraction of ck0,
+from sampling the toggle at the same phase every cycle. Once the start-up sequence is ready,
+fcal waits up to 16 refclk cycles for an edge of the toggle (a running ring gives one in 2 or
+3). Without one it reruns the start-up sequence (a second kick and a new reset of the ck0
+domains), sets STATUS bit 14 and watches again. A second window without an edge ends fcal with
+STATUS bits 1, 2 and 15 set and the codes left as they were, 0.46 us after the start (``logic``
+bench, RTL).
+
 fcal counts ck0 cycles over a window of refclk cycles. Its counter runs on ck0 and is gated by
 a refclk level held for exactly the window and synchronised into ck0. The counter's echo of the
 gate returns through two flops, and the count is read only after the echo has fallen, when it
@@ -129,9 +175,9 @@ fine code, so a binary search over 0 to 31 finds the highest band whose count st
 target. One more count of the band above it keeps the nearer of the two, or the band above on a
 tie. When every band counted reaches the target, band 0 is counted and, if it stays below,
 compared with band 1 in the same way. A binary search then finds the highest fine code whose
-count stays below the target. A fine code below 13 means the band is too fast and moves the
-search one band down, and a code above 242 moves it one band up, never back to the band just
-left. Where no band is left and the code sits at an end of the range, or the time-out runs out,
+count stays below the target, in 9 steps from mid fine (256). A fine code below 26 means the
+band is too fast and moves the search one band down, and a code above 485 moves it one band up,
+never back to the band just left. Where no band is left and the code sits at an end of the range, or the time-out runs out,
 the error is raised. Otherwise load
 pulses for one cycle with the result, and done rises (and busy falls) on the following cycle,
 so the codes at the pins never step back to the old register values.
@@ -187,7 +233,7 @@ Training is sequenced through the registers:
 
 1. Write CTRL bit 0 and wait for STATUS bit 1. fcal sets the band and fine code for 1.6 GHz
    against refclk and loads them into CODES and FINE_START; with STATUS bit 2 set the codes
-   are left as they were.
+   are left as they were, and STATUS bit 15 marks a ring that did not run after two kicks.
 2. Write CTRL bit 1. The loop starts from FINE_START with the acquisition gains for GEAR
    updates, then tracks.
 3. Write CTRL bits 1 and 2 and wait for STATUS bit 5. The CTLE search tries capacitor codes 0
@@ -198,4 +244,9 @@ Training is sequenced through the registers:
 
 The count windows set fcal's resolution: a window of N refclk cycles counts 16 N ck0 cycles at
 1.6 GHz, so the band window of 32 cycles resolves 0.2 % and the fine window of 160 cycles
-0.04 % (about one fine LSB).
+0.04 % (about one fine LSB). The 9-bit fine code keeps the LSB of the 8-bit one, so the fine
+window stays at 160 cycles and the search takes one more step. A count takes its window plus
+about 10 refclk cycles (settling, the gate's and the echo's synchronisers, the decision), so
+fcal takes about 6 x 42 + 9 x 170 = 1782 refclk cycles with the reset windows, without
+re-banding. The nominal training of the ``logic`` bench (RTL on the model's typical export)
+took 17.88 us from the start pulse to done.
