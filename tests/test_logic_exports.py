@@ -1,9 +1,26 @@
 """The model's export for the logic's harness (model/lewvane/exports.py): write, read, the DCO
 rule, the band of the fine fit, and refusal of a garbled file."""
+import os
+import re
+
 import numpy as np
 import pytest
 
 from lewvane import exports
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "logic_tt.txt")
+CASE_MID = 256                  # the harness's mid fine, for which the case's codes are written
+
+
+def read_case(tmp_path):
+    """The committed case through the model's reader; a model of another fine width reads it with
+    its codes moved to the model's own mid fine."""
+    shift = exports.FINE_MID - CASE_MID
+    text = re.sub(r"^dco_fine (\d+) ", lambda m: f"dco_fine {int(m.group(1)) + shift} ",
+                  open(CASE).read(), flags=re.M)
+    path = tmp_path / "case.txt"
+    path.write_text(text)
+    return exports.read(path)
 
 
 def sample_export():
@@ -98,14 +115,14 @@ def test_pulse_window_and_fit_codes():
     assert exports.fit_codes_for(1.4e9) == [223, 231, 239, 247, 255]
 
 
-def test_committed_case_reads():
-    import os
-    path = os.path.join(os.path.dirname(__file__), "cases", "logic_tt.txt")
-    assert "Generated file" in open(path).read(2000)
-    e = exports.read(path)
+def test_committed_case_reads(tmp_path):
+    assert "Generated file" in open(CASE).read(2000)
+    codes = [int(c) for c in re.findall(r"^dco_fine (\d+) ", open(CASE).read(), re.M)]
+    assert len(codes) == 5 and min(codes) > 128 and max(codes) < 511
+    e = read_case(tmp_path)
     assert e["corner"] == "tt"
     assert min(e["band_hz"]) < exports.F_TARGET < max(e["band_hz"])
-    assert abs(exports.dco_freq(e, e["fit_band"], 128) / exports.F_TARGET - 1) < 0.05
+    assert abs(exports.dco_freq(e, e["fit_band"], exports.FINE_MID) / exports.F_TARGET - 1) < 0.05
 
 
 F0 = exports.F_TARGET
@@ -205,11 +222,10 @@ def test_band_table_cubic_in_period_known_law():
     assert table[15] != pytest.approx(1 / cubic_law(15), rel=1e-4)
 
 
-def test_band_table_follows_the_rings_bands():
+def test_band_table_follows_the_rings_bands(tmp_path):
     # the committed export's 32 bands (all run, tt): the cubic through the five runs and the
     # pair at 1.6 GHz stays within 0.3 %, a straight period through the ends misses by 4 %
-    import os
-    law = exports.read(os.path.join(os.path.dirname(__file__), "cases", "logic_tt.txt"))["band_hz"]
+    law = read_case(tmp_path)["band_hz"]
     measured = {b: law[b] for b in exports.BAND_RUNS}
     pair = exports.bracket(exports.band_table(measured))
     assert pair == (18, 19)
