@@ -139,6 +139,15 @@ update's step. UP (clock late) raises fine, which raises the DCO frequency. Both
 saturate and never wrap. The integral gain in acquisition is larger than in tracking so that
 the loop pulls in a frequency error of several fine LSB.
 
+fcal runs once, so after training the integrator alone follows the ring's drift with the die's
+temperature. At tt the ring runs 4.0 % faster at 85 C than at 0 C at a fixed code, about 95 fine
+LSB, and the 9-bit range leaves room for it on either side of the trained code. In the
+``logic`` bench the ring's frequency follows 1 + c (T - T_train) while T ramps over the whole
+0..85 C range in 50 us after lock, far faster than a die can heat. Trained at 0 C the integrator
+moved from 280.9 to 186.0, trained at 85 C from 280.9 to 384.1, each time within 1 LSB of the
+ring's code, with no PRBS7 error in 71 windows and no bit wrong (RTL on the model's typical
+export, the run above).
+
 Every flop of the loop is on ck0, with one update every other cycle. The vote has no register
 of its own. It counts the live word of ``lw_tdet`` and the older word of the pair, and the loop
 filter registers fine on the same edge that loads the pair into ``d16``. The older word of a pair
@@ -162,8 +171,8 @@ from sampling the toggle at the same phase every cycle. Once the start-up sequen
 fcal waits up to 16 refclk cycles for an edge of the toggle (a running ring gives one in 2 or
 3). Without one it reruns the start-up sequence (a second kick and a new reset of the ck0
 domains), sets STATUS bit 14 and watches again. A second window without an edge ends fcal with
-STATUS bits 1, 2 and 15 set and the codes left as they were, 0.46 us after the start (``logic``
-bench, RTL).
+STATUS bits 1, 2 and 15 set and the codes left as they were, 0.46 us after the start (RTL on
+the model's typical export, ``signoff sim signoff/lewvane.toml logic`` of 2026-12-21).
 
 fcal counts ck0 cycles over a window of refclk cycles. Its counter runs on ck0 and is gated by
 a refclk level held for exactly the window and synchronised into ck0. The counter's echo of the
@@ -248,5 +257,5 @@ The count windows set fcal's resolution: a window of N refclk cycles counts 16 N
 window stays at 160 cycles and the search takes one more step. A count takes its window plus
 about 10 refclk cycles (settling, the gate's and the echo's synchronisers, the decision), so
 fcal takes about 6 x 42 + 9 x 170 = 1782 refclk cycles with the reset windows, without
-re-banding. The nominal training of the ``logic`` bench (RTL on the model's typical export)
-took 17.88 us from the start pulse to done.
+re-banding. The nominal training of the ``logic`` bench took 17.88 us from the start pulse to
+done (RTL on the model's typical export, the same run).
