@@ -146,7 +146,7 @@ LSB, and the 9-bit range leaves room for it on either side of the trained code. 
 0..85 C range in 50 us after lock, far faster than a die can heat. Trained at 0 C the integrator
 moved from 280.9 to 186.0, trained at 85 C from 280.9 to 384.1, each time within 1 LSB of the
 ring's code, with no PRBS7 error in 71 windows and no bit wrong (RTL on the model's typical
-export, the run above).
+export, ``signoff sim signoff/lewvane.toml logic`` of 2026-12-21).
 
 Every flop of the loop is on ck0, with one update every other cycle. The vote has no register
 of its own. It counts the live word of ``lw_tdet`` and the older word of the pair, and the loop
@@ -171,8 +171,8 @@ from sampling the toggle at the same phase every cycle. Once the start-up sequen
 fcal waits up to 16 refclk cycles for an edge of the toggle (a running ring gives one in 2 or
 3). Without one it reruns the start-up sequence (a second kick and a new reset of the ck0
 domains), sets STATUS bit 14 and watches again. A second window without an edge ends fcal with
-STATUS bits 1, 2 and 15 set and the codes left as they were, 0.46 us after the start (RTL on
-the model's typical export, ``signoff sim signoff/lewvane.toml logic`` of 2026-12-21).
+STATUS bits 1, 2 and 15 set and the codes left as they were, 0.46 us after the start (RTL, the
+run of the temperature figures above).
 
 fcal counts ck0 cycles over a window of refclk cycles. Its counter runs on ck0 and is gated by
 a refclk level held for exactly the window and synchronised into ck0. The counter's echo of the
