@@ -145,8 +145,8 @@ LSB, and the 9-bit range leaves room for it on either side of the trained code. 
 ``logic`` bench the ring's frequency follows 1 + c (T - T_train) while T ramps over the whole
 0..85 C range in 50 us after lock, far faster than a die can heat. Trained at 0 C the integrator
 moved from 280.9 to 186.0, trained at 85 C from 280.9 to 384.1, each time within 1 LSB of the
-ring's code, with no PRBS7 error in 71 windows and no bit wrong (RTL on the model's typical
-export, ``signoff sim signoff/lewvane.toml logic`` of 2026-12-21).
+ring's code, with no PRBS7 error in 71 windows and no bit wrong (RTL on the provisional 9-bit
+copy of the model's typical export, ``signoff sim signoff/lewvane.toml logic`` of 2026-12-21).
 
 Every flop of the loop is on ck0, with one update every other cycle. The vote has no register
 of its own. It counts the live word of ``lw_tdet`` and the older word of the pair, and the loop
