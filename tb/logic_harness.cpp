@@ -32,7 +32,8 @@ constexpr int kLoopCycles = 5;               // ck0 cycles from the start of a s
 constexpr int kLoopLatency = (kLoopCycles + 1) / 2;  // the same in updates, rounded up
 constexpr double kNotLockedUs = 1000;        // lock time printed for a training with a failed
                                              // check: no lock inside the 1 ms watched
-constexpr double kRingStart = 15e-9;         // s from the kick's fall to the ring's first edge
+constexpr double kRingStart = 15e-9;         // s from the kick's fall to the ring's first edge,
+                                             // the slowest power-up start measured (ss)
 constexpr double kTempSpan = 85;             // C, the die's range after training
 constexpr double kRampLength = 50e-6;        // s for the whole 0..85 C ramp
 
@@ -477,6 +478,9 @@ Lock lock_case(const Export& ex, const char* name, const Setup& s, std::vector<C
   check_search(c, r, b.visits());
   double lock_us = 1e6 * (r.t_end - r.t_release);
   c.check(lock_us <= 150, fmt("training %.1f us, within 150 us", lock_us));
+  if (s.kicks_to_start == 0)
+    c.check(b.kicks() == 1 && !(r.status_fcal & (RING_RETRIED | RING_DEAD)),
+            fmt("a running ring: the power-on kick alone, no retry (%d kicks)", b.kicks()));
 
   // locked: error-free words, the integrator on the data rate's code
   b.clear_counts();
