@@ -178,14 +178,13 @@ Port                                 Meaning
                                      registers and the start-up sequence
 ``rst``                              power-on reset, active high and asynchronous
 ``d``, ``up``, ``dn`` [7:0]          words of ``lw_tdet``, registered on ck0
-``reg_addr`` [3:0], ``reg_wdata``    register port on refclk (Logic registers manual)
-[15:0], ``reg_we``, ``reg_rdata``
-[15:0]
+``reg_addr`` [3:0], ``reg_we``       register address and write enable, on refclk
+``reg_wdata``, ``reg_rdata`` [15:0]  register write and read data (Logic registers manual)
 ``fine`` [8:0]                       DCO fine code to ``f0..f8``, 0..511, mid 256
 ``band`` [4:0]                       DCO band code to ``b0..b4``
 ``ctle`` [4:0]                       CTLE code {r1 r0 c2 c1 c0}
-``kick``                             to the ring's ``kick``, a CMOS level, active high; a
-                                     refclk flop
+``kick``                             to the ring's ``kick``, a CMOS level, active high,
+                                     driven by a refclk flop
 ==================================== ========================================================
 
 The power-on reset starts a sequence on refclk. ``kick`` is a pulse early in it, and the ring
