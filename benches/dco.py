@@ -10,7 +10,9 @@ runs side by side, and prints:
                        band fine 0, 128, 256, 384 and 511 are run and the 1.6 GHz code (a real
                        number) is found by straight lines between them
   fine_spare_pct       its distance from the nearer end of 0..511, in % of 512 (negative when
-                       1.6 GHz lies beyond the band's codes, placed by the sweep's mean step)
+                       1.6 GHz lies beyond the band's codes, placed by the sweep's mean step);
+                       where the sweep does not rise in every segment, from the nearer end of
+                       the rising run of segments that holds it (fine_span_low/high)
   fine_lsb_mhz_min/max mean step per code over each 128-code segment of that sweep
   band_step_pct_max    greatest step between the neighbouring bands measured: 31 and 30 (the
                        fast end, where equal capacitor steps give the largest step) and the pair
@@ -149,11 +151,13 @@ def search_band(freq_at, pool, target=dco_measure.F_TARGET, top=TOP_BAND):
 
 
 def local_lsb_hz(freq_by_fine, code):
-    """The sweep's step per code in the segment that holds code (the mean step where that
-    segment does not rise, as in a DAC that lost bits)."""
+    """The sweep's step per code in the segment that holds code; the sweep's mean step where
+    that segment does not rise (dco_measure.RISE_SHARE of the steepest), as in a DAC that lost
+    bits."""
     segments = dco_measure.fine_lsb_hz(freq_by_fine)
+    steepest = max(s for _, _, s in segments)
     inside = [s for c0, c1, s in segments if c0 <= code < c1] or [segments[-1][2]]
-    if inside[0] > 0:
+    if steepest > 0 and inside[0] >= dco_measure.RISE_SHARE * steepest:
         return inside[0]
     codes = sorted(freq_by_fine)
     mean = (freq_by_fine[codes[-1]] - freq_by_fine[codes[0]]) / (codes[-1] - codes[0])
@@ -203,8 +207,11 @@ def main():
     for c in FINE_CODES:
         print(f"f_fine{c:03d}_mhz = {fine[c] / 1e6:.2f}")
     code = dco_measure.fine_code_at(fine)
+    span = dco_measure.rising_span(fine, code)
     print(f"fine_code = {code:.1f}")
-    print(f"fine_spare_pct = {dco_measure.fine_spare_pct(code):.2f}")
+    print(f"fine_span_low = {span[0]}")
+    print(f"fine_span_high = {span[1]}")
+    print(f"fine_spare_pct = {dco_measure.fine_spare_pct(code, span=span):.2f}")
     lsb = [s for _, _, s in dco_measure.fine_lsb_hz(fine)]
     print(f"fine_lsb_mhz_min = {min(lsb) / 1e6:.4f}")
     print(f"fine_lsb_mhz_max = {max(lsb) / 1e6:.4f}")
@@ -251,7 +258,7 @@ def main():
         f_near = measured.get(t, mid_other[t])
         slope = scale * local_lsb_hz(fine, near_code)
         code_other = near_code + (dco_measure.F_TARGET - f_near) / slope
-        part = dco_measure.temp_spare(code, code_other, step_pct, lsb_mean)
+        part = dco_measure.temp_spare(code, code_other, step_pct, lsb_mean, span=span)
         spares[t] = part["spare"]
         print(f"temp_code_{t:g}c = {code_other:.1f}")
         print(f"temp_drift_{t:g}c_codes = {part['drift']:.1f}")

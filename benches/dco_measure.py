@@ -54,15 +54,43 @@ def fine_code_at(freq_by_fine, target=F_TARGET):
     return float(codes[[f == target for f in freqs].index(True)])
 
 
-def fine_spare_pct(code, n_fine=N_FINE):
-    """Distance of the fine code from the nearer end of 0 .. n_fine - 1, in % of n_fine;
-    negative when the code lies outside the range (the target is out of the band's reach)."""
+RISE_SHARE = 0.25        # a segment rises when its step is this share of the steepest one
+
+
+def fine_spare_pct(code, n_fine=N_FINE, span=None):
+    """Distance of the fine code from the nearer end of span (the codes over which the fine line
+    rises, rising_span; 0 .. n_fine - 1 when not given), in % of n_fine; negative when the code
+    lies outside it (the target is out of the band's reach)."""
     code = _finite(code, "fine code")
-    return 100.0 * min(code, n_fine - 1 - code) / n_fine
+    low, high = (0, n_fine - 1) if span is None else span
+    return 100.0 * min(code - low, high - code) / n_fine
+
+
+def rising_span(freq_by_fine, code):
+    """The codes about code over which the measured fine line rises: the run of neighbouring
+    segments of the sweep, each rising by at least RISE_SHARE of the steepest segment's step per
+    code, that holds code. A DAC that lost bits steps back or stands still between the codes
+    measured, and a loop cannot follow the frequency across such a segment. Where code lies in
+    no rising segment (outside the sweep or on a flat one), the whole sweep."""
+    codes, freqs = _table(freq_by_fine, "fine sweep")
+    code = _finite(code, "fine code")
+    steps = [(f1 - f0) / (c1 - c0) for c0, c1, f0, f1 in zip(codes, codes[1:], freqs, freqs[1:])]
+    if not max(steps) > 0:
+        raise ValueError("fine sweep: no segment rises")
+    rising = [s >= RISE_SHARE * max(steps) for s in steps]
+    inside = [k for k in range(len(steps)) if codes[k] <= code <= codes[k + 1] and rising[k]]
+    if not inside:
+        return codes[0], codes[-1]
+    first = last = inside[0]
+    while first > 0 and rising[first - 1]:
+        first -= 1
+    while last + 1 < len(steps) and rising[last + 1]:
+        last += 1
+    return codes[first], codes[last + 1]
 
 
 def temp_spare(code_own, code_other, band_step_pct, lsb_hz, target=F_TARGET, n_fine=N_FINE,
-               band_choice_pct=BAND_CHOICE_PCT):
+               band_choice_pct=BAND_CHOICE_PCT, span=None):
     """The fine spare left at the other end of the temperature range after training.
 
     code_own is the 1.6 GHz code at the corner's own temperature and code_other the code at the
@@ -70,8 +98,8 @@ def temp_spare(code_own, code_other, band_step_pct, lsb_hz, target=F_TARGET, n_f
     locked code is placed at mid - P and at mid + P, P = (B / 2 + band_choice_pct) % of target
     in codes of lsb_hz, B the step between the two bands that fcal compares (band_step_pct);
     each placement moves by the drift. Returns a dict: drift (codes), placement (P, codes),
-    low and high (the moved codes), spare_low and spare_high (fine_spare_pct of each) and
-    spare, the worse of the two."""
+    low and high (the moved codes), spare_low and spare_high (fine_spare_pct of each within
+    span) and spare, the worse of the two."""
     code_own = _finite(code_own, "fine code at the corner's temperature")
     code_other = _finite(code_other, "fine code at the other temperature")
     band_step_pct = _finite(band_step_pct, "band step")
@@ -83,7 +111,8 @@ def temp_spare(code_own, code_other, band_step_pct, lsb_hz, target=F_TARGET, n_f
     drift = code_other - code_own
     placement = (band_step_pct / 2 + band_choice_pct) / 100 * target / lsb_hz
     low, high = mid - placement + drift, mid + placement + drift
-    spare_low, spare_high = fine_spare_pct(low, n_fine), fine_spare_pct(high, n_fine)
+    spare_low = fine_spare_pct(low, n_fine, span)
+    spare_high = fine_spare_pct(high, n_fine, span)
     return {"drift": drift, "placement": placement, "low": low, "high": high,
             "spare_low": spare_low, "spare_high": spare_high,
             "spare": min(spare_low, spare_high)}

@@ -230,3 +230,73 @@ def test_phase_deck_step_and_latch_start(tmp_path):
     for p in range(16):
         assert f"v(q{p})={{{p % 2}*vdd}} v(qb{p})={{{1 - p % 2}*vdd}}" in ic
     assert "v(php0)={0.6*vdd} v(phn0)=0" in ic
+
+
+# the rising run of the fine line
+def test_rising_span_whole_sweep_when_every_segment_rises():
+    sweep = {0: 1.41e9, 128: 1.50e9, 256: 1.59e9, 384: 1.675e9, 511: 1.756e9}
+    assert dm.rising_span(sweep, 270.0) == (0, 511)
+
+
+def test_rising_span_of_a_dac_that_lost_its_top_bits():
+    # codes 128..511 repeat 0..127: flat at the multiples of 128, the last segment rises
+    sweep = {0: 1589.0e6, 128: 1588.2e6, 256: 1588.9e6, 384: 1587.5e6, 511: 1674.4e6}
+    code = dm.fine_code_at(sweep)
+    assert dm.rising_span(sweep, code) == (384, 511)
+    assert dm.fine_spare_pct(code, span=(384, 511)) == pytest.approx(100 * (code - 384) / 512)
+    assert dm.fine_spare_pct(code, span=(384, 511)) < 5
+
+
+def test_rising_span_stops_at_a_flat_segment_on_either_side():
+    sweep = {0: 1.50e9, 128: 1.58e9, 256: 1.58e9, 384: 1.66e9, 511: 1.74e9}
+    assert dm.rising_span(sweep, 64.0) == (0, 128)
+    assert dm.rising_span(sweep, 400.0) == (256, 511)
+    assert dm.rising_span(sweep, 300.0) == (256, 511)
+
+
+def test_rising_span_outside_or_flat_is_the_whole_sweep():
+    sweep = {0: 1.50e9, 128: 1.58e9, 256: 1.58e9, 384: 1.66e9, 511: 1.74e9}
+    assert dm.rising_span(sweep, -20.0) == (0, 511)
+    assert dm.rising_span(sweep, 600.0) == (0, 511)
+
+
+def test_rising_span_bad_input_fails():
+    with pytest.raises(ValueError):
+        dm.rising_span({0: 1.6e9, 128: 1.6e9, 511: 1.5e9}, 10.0)
+    with pytest.raises(ValueError):
+        dm.rising_span({0: 1.5e9, 511: float("nan")}, 10.0)
+    with pytest.raises(ValueError):
+        dm.rising_span({0: 1.5e9, 511: 1.7e9}, None)
+
+
+def test_temp_spare_within_a_span():
+    part = dm.temp_spare(402.0, 442.0, 2.4, 0.64e6, span=(384, 511))
+    assert part["high"] == pytest.approx(256 + 35 + 40)
+    assert part["low"] == pytest.approx(256 - 35 + 40)
+    assert part["spare_high"] == pytest.approx(100 * (331 - 384) / 512)
+    assert part["spare"] == pytest.approx(100 * (261 - 384) / 512)
+
+
+# the bench's local step and temperature headers
+def test_local_lsb_in_a_rising_segment_and_mean_on_a_flat_one():
+    import dco
+    good = {0: 1.42e9, 128: 1.52e9, 256: 1.62e9, 384: 1.71e9, 511: 1.80e9}
+    assert dco.local_lsb_hz(good, 100) == pytest.approx(0.1e9 / 128)
+    assert dco.local_lsb_hz(good, 511) == pytest.approx(0.09e9 / 127)
+    lost = {0: 1.6e9, 128: 1.6001e9, 256: 1.6e9, 384: 1.6001e9, 511: 1.7e9}
+    assert dco.local_lsb_hz(lost, 10) == pytest.approx(0.1e9 / 511)
+    assert dco.local_lsb_hz(lost, 450) == pytest.approx(0.0999e9 / 127)
+
+
+def test_header_at_another_temperature(tmp_path):
+    import dco
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 85\n.param vdd=0.665\n")
+    cold = dco.header_at(str(header), str(tmp_path), 0.0)
+    assert dco.header_temp(cold) == 0.0 and dco.header_temp(str(header)) == 85.0
+    assert ".param vdd=0.665" in open(cold).read()
+    header.write_text("* no temperature\n.param vdd=0.7\n")
+    with pytest.raises(Exception, match="temp"):
+        dco.header_at(str(header), str(tmp_path), 0.0)
+    with pytest.raises(Exception, match="temp"):
+        dco.header_temp(str(header))
