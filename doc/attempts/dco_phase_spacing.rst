@@ -200,3 +200,23 @@ The design now carries this clock path (the second attempt with the 4-fin ckb st
 clean-clone CI run of 2026-12-21 on commit cce04dc the ``dco`` bench read 4.21 ps at tt, 3.93 ps
 at ss and 5.25 ps at ff (worst of seeds 1..8), so the row is met at tt and ss and missed at ff
 by 0.25 ps; it stays pending with these figures.
+
+4. The 9-bit fine DAC (commit f59ca59, the clock path of attempt 2 with the 4-fin ckb stage and
+   the DAC's bit 8, pedestal 369 fins and dump diode 192 fins). Command: ``signoff sim
+   signoff/lewvane.toml dco --corner tt`` (``ss``, ``ff``), runs dco_tt, dco_ss and dco_ff,
+   schematic. ``phase_error_ps`` 4.41 at tt (band 18, fine 270, seed 8; nominal devices 0.67),
+   3.87 at ss (band 23, fine 258, seed 8; nominal 0.82) and 5.25 at ff (band 16, fine 233,
+   seed 8; nominal 0.79). The row is still missed at ff by 0.25 ps.
+
+   One attempt at ff: the ring cells' headers at four high and 192 fins, with the fine DAC's
+   diode at 2496 fins so that each header still copies 1/13 of its current, to halve the
+   headers' threshold variance. Only the phase runs of the bench were made, on the ff corner's
+   header and netlist of run dco_ff with the two changes, band 16, one ngspice at a time (run
+   dco_ff_headers192, 384 CPU s). At fine 233 the wider headers ran the ring at 1700 MHz, 6 %
+   faster, so the runs were made at fine 104 (1599.5 MHz with nominal devices). Seeds 1 to 8:
+   3.45, 3.91, 3.50, 2.26, 2.33, 2.21, 2.51, 4.96 ps; nominal devices 1.30 ps. The worst seed
+   (8) falls from 5.25 to 4.96 ps, 0.04 ps inside the limit, at a fixed band rather than the
+   band the bench would search, and the nominal ring's own error rises from 0.79 to 1.30 ps.
+   The change doubles the diode's four 1248-fin devices and speeds the ring by 6 % at a given
+   code, which the band choice must take up, for a margin that one more seed or the load of the
+   ring's start-up devices could take away, so it is not in the design.
