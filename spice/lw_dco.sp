@@ -1,5 +1,5 @@
 * lw_dco: the lane's clock ring (level)
-.subckt lw_dco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 iref
+.subckt lw_dco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 kick iref
 + php0 php1 php2 php3 php4 php5 php6 php7 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 vdd vss
 * eight cells; the link from cell 7 back to cell 0 is crossed, the ring's one inversion
 Xc0 phn7 php7 php0 phn0 vtune b0 b1 b2 b3 b4 vdd vss lw_dco_cell
@@ -13,4 +13,30 @@ Xc7 php6 phn6 php7 phn7 vtune b0 b1 b2 b3 b4 vdd vss lw_dco_cell
 * fine DAC: iref is the lane's vbn line; vtune feeds every cell's header
 Xdac f0 f1 f2 f3 f4 f5 f6 f7 iref vtune vdd vss lw_fine_dac
 Cw1 vtune vss {cwire*cscale}
+* Kick: while kick is high, php7 and phn0 are pulled low. Cell 0's pull-down on php0 then has its
+* gate low, so the cell itself holds php0 high, and phn0 is held low against its pull-up. The ring
+* stops with its cells apart and starts from cell 0 when kick falls. Pull-downs only: a cell's
+* pull-up carries no more than its header's current, where a pull-up on php0 would have to beat
+* a 32-fin pull-down with its gate at the stopped ring's full supply.
+* The devices carry ngspice's N prefix because this level is included as written and the kit's
+* FinFETs are OSDI models, which M lines do not reach.
+* 4 fins: php7 stays below 0.1 V against cell 7's whole header current at every corner
+NMk7 php7 kick vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMk0 phn0 kick vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+* dummies, gates held off, so that each of the sixteen phases carries one 4-fin drain
+NMkdp0 php0 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdp1 php1 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdn1 phn1 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdp2 php2 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdn2 phn2 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdp3 php3 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdn3 phn3 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdp4 php4 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdn4 phn4 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdp5 php5 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdn5 phn5 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdp6 php6 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdn6 phn6 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+NMkdn7 phn7 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
+Cw2 kick vss {cwire*cscale}
 .ends lw_dco
