@@ -11,7 +11,7 @@ Xc5 php4 phn4 php5 phn5 vtune b0 b1 b2 b3 b4 vdd vss lw_dco_cell
 Xc6 php5 phn5 php6 phn6 vtune b0 b1 b2 b3 b4 vdd vss lw_dco_cell
 Xc7 php6 phn6 php7 phn7 vtune b0 b1 b2 b3 b4 vdd vss lw_dco_cell
 * fine DAC: iref is the lane's vbn line; vtune feeds every cell's header
-Xdac f0 f1 f2 f3 f4 f5 f6 f7 iref vtune vdd vss lw_fine_dac
+Xdac f0 f1 f2 f3 f4 f5 f6 f7 f8 iref vtune vdd vss lw_fine_dac
 Cw1 vtune vss {cwire*cscale}
 * Kick: while kick is high, php7 and phn0 are pulled low. Cell 0's pull-down on php0 then has its
 * gate low, so the cell itself holds php0 high, and phn0 is held low against its pull-up. The ring
