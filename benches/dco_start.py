@@ -196,7 +196,7 @@ def start_deck(header, netlist, kind, band, fine, seed=SEED, tstop=None, release
                      (release, vdd), (edge, 0)])
     else:
         kick = "dc 0"
-    lines += [f"Vkick kick_s 0 {kick}", "Rkick kick_s kick 1k"]
+    _replace_one(lines, lambda s: s.startswith("Vkick "), f"Vkick kick_s 0 {kick}")
     if kind != "power":
         ic = []
         for k in range(N_CELLS):
