@@ -66,7 +66,8 @@ def half_cycles(t, d, after):
         raise ValueError("waveform: time does not rise")
     keep = t >= after
     t, d = t[keep], d[keep]
-    idx = np.nonzero(np.signbit(d[:-1]) != np.signbit(d[1:]))[0]
+    above = d > 0
+    idx = np.nonzero(above[:-1] != above[1:])[0]
     crossings = [t[i] - d[i] * (t[i + 1] - t[i]) / (d[i + 1] - d[i]) for i in idx]
     out = []
     for k in range(len(idx) - 1):
@@ -215,14 +216,20 @@ def start_deck(header, netlist, kind, band, fine, seed=SEED, tstop=None, release
     return "\n".join(lines), tstop
 
 
+def start_from_file(path, release):
+    """Start time after release (s) from a run's table of time and the eight d_k; raises
+    NgspiceError on a missing or garbled table and NoStart on a ring that does not start."""
+    data = blocks.read_table(path, N_CELLS + 1)
+    return ring_start(data[0], data[1:], release)
+
+
 def run_start(folder, header, netlist, kind, band, fine):
     """Start time after the kick's release (s) of one run, and its log; raises NoStart."""
     name = f"{kind}_b{band:02d}_f{fine:03d}"
     deck, tstop = start_deck(header, netlist, kind, band, fine)
     log = blocks.run_ngspice(folder, name, deck)
     blocks.require_end(blocks._value(log, "tend"), tstop, f"run {name}")
-    data = blocks.read_table(os.path.join(folder, name + ".txt"), N_CELLS + 1)
-    return ring_start(data[0], data[1:], release_time(kind)), log
+    return start_from_file(os.path.join(folder, name + ".txt"), release_time(kind)), log
 
 
 def main(argv=None):
