@@ -21,7 +21,8 @@ Cw1 vtune vss {cwire*cscale}
 * The devices carry ngspice's N prefix because this level is included as written and the kit's
 * FinFETs are OSDI models, which M lines do not reach.
 * 4 fins: php7 stays below 0.1 V against cell 7's whole header current at every corner. With
-* 2 fins (0.4 % less load) the training decks' operating point failed at every fine 0 code.
+* 2 fins the ring ran 0.4 % faster, but the training decks' operating point failed at every
+* fine 0 code at tt.
 NMk7 php7 kick vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 NMk0 phn0 kick vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 * dummies, gates held off, so that each of the sixteen phases carries one 4-fin drain
