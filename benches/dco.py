@@ -13,7 +13,8 @@ runs side by side, and prints:
                        1.6 GHz lies beyond the band's codes, placed by the sweep's mean step);
                        where the sweep does not rise in every segment, from the nearer end of
                        the rising run of segments that holds it (fine_span_low/high)
-  fine_lsb_mhz_min/max mean step per code over each 128-code segment of that sweep
+  fine_lsb_mhz_min/max mean step per code over each 128-code segment of that sweep, and
+                       fine_lsb_mhz_mean and fine_lsb_pct over the whole sweep (% of 1.6 GHz)
   band_step_pct_max    greatest step between the neighbouring bands measured: 31 and 30 (the
                        fast end, where equal capacitor steps give the largest step) and the pair
                        around 1.6 GHz
