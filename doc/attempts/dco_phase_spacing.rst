@@ -206,7 +206,8 @@ by 0.25 ps; it stays pending with these figures.
    signoff/lewvane.toml dco --corner tt`` (``ss``, ``ff``), runs dco_tt, dco_ss and dco_ff,
    schematic. ``phase_error_ps`` 4.41 at tt (band 18, fine 270, seed 8; nominal devices 0.67),
    3.87 at ss (band 23, fine 258, seed 8; nominal 0.82) and 5.25 at ff (band 16, fine 233,
-   seed 8; nominal 0.79). The row is still missed at ff by 0.25 ps.
+   seed 8; nominal 0.79), and the same in runs final_tt, final_ss and final_ff on commit 2efe95e.
+   The row is still missed at ff by 0.25 ps.
 
    One attempt at ff: the ring cells' headers at four high and 192 fins, with the fine DAC's
    diode at 2496 fins so that each header still copies 1/13 of its current, to halve the
