@@ -114,7 +114,7 @@ def run_dco(folder, header, netlist, band, fine, tag="", freq_hint=None, probes=
     name = f"dco{tag}_b{band:02d}_f{fine:03d}"
     tstop = tstop_for(freq_hint)
     deck = blocks.dco_deck(header, netlist, band, fine, ROOT, tstop=tstop, probes=probes)
-    log = blocks.run_ngspice(folder, name, deck)
+    log, _ = blocks.run_ring_deck(folder, name, deck)
     blocks.require_end(blocks._value(log, "tend"), tstop, f"run {name}")
     t_first, t_last = blocks._value(log, "tfirst"), blocks._value(log, "tlast")
     if not t_last > t_first:

@@ -140,3 +140,26 @@ def test_deck_steps_only_the_pins_that_change():
     with pytest.raises(ValueError):
         blocks.ring_deck("/h.sp", "/n.sp", 18, [512], [0.0], 5e-9, "r.txt")
     assert "wrdata r.txt vd" in plain.splitlines() and "pwl" not in plain
+
+
+def test_ring_deck_runs_again_sparse_only_where_the_operating_point_failed(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(folder, name, deck):
+        calls.append((name, deck))
+        if len(calls) == 1:
+            (tmp_path / (name + ".log")).write_text(log_first)
+            raise blocks.NgspiceError("failed")
+        return "tend = 1\n"
+
+    deck = "* ring\n" + blocks.DCO_OPTIONS + "\n.end\n"
+    monkeypatch.setattr(blocks, "run_ngspice", fake)
+    log_first = "Warning: source stepping failed\n"
+    log, ran = blocks.run_ring_deck(str(tmp_path), "r", deck)
+    assert ran == "r_sparse" and calls[1][0] == "r_sparse"
+    assert blocks.DCO_OPTIONS_SPARSE in calls[1][1] and blocks.DCO_OPTIONS not in calls[1][1]
+    calls.clear()
+    log_first = "Error: unknown model type\n"
+    with pytest.raises(blocks.NgspiceError):
+        blocks.run_ring_deck(str(tmp_path), "q", deck)
+    assert len(calls) == 1

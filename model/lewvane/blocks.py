@@ -297,6 +297,25 @@ def _dco_lines(title, header, netlist, band, root):
 # KLU: the ring's symmetric operating point fails under the default sparse solver.
 # Trapezoidal steps of up to 4 ps, as in the lane.
 DCO_OPTIONS = ".options klu method=trap rshunt=1e9"
+# Hazard: under KLU the operating point also fails at a few fine codes (tt, band 18, fine 254 and
+# 255, gmin and source stepping failed); there the sparse solver converges, so a ring run whose
+# operating point fails is run once more with it.
+DCO_OPTIONS_SPARSE = ".options sparse method=trap rshunt=1e9"
+
+
+def run_ring_deck(folder, name, deck):
+    """run_ngspice on a ring deck; where KLU leaves the operating point unsolved, once more with
+    the sparse solver (name_sparse). Returns (log, the name that ran)."""
+    try:
+        return run_ngspice(folder, name, deck), name
+    except NgspiceError:
+        log_path = os.path.join(folder, name + ".log")
+        if not os.path.exists(log_path) or "stepping failed" not in open(log_path).read():
+            raise
+    sparse = deck.replace(DCO_OPTIONS, DCO_OPTIONS_SPARSE)
+    if sparse == deck:
+        raise NgspiceError(f"ring deck {name} does not carry the ring's options")
+    return run_ngspice(folder, name + "_sparse", sparse), name + "_sparse"
 
 
 def dco_deck(header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=()):
@@ -330,7 +349,7 @@ def dco_freq(folder, header, netlist, band, fine, root=ROOT):
     """Frequency of lw_dco (Hz) at band and fine codes, one period timed DCO_SKIP after the
     start-up of a DCO_TSTOP run."""
     name = f"dco_b{band:02d}_f{fine:03d}"
-    log = run_ngspice(folder, name, dco_deck(header, netlist, band, fine, root))
+    log, _ = run_ring_deck(folder, name, dco_deck(header, netlist, band, fine, root))
     require_end(_value(log, "tend"), DCO_TSTOP, f"DCO transient at band {band} fine {fine}")
     t_first, t_last = _value(log, "tfirst"), _value(log, "tlast")
     if not t_last > t_first:
@@ -476,10 +495,9 @@ def ring_run(folder, name, header, netlist, band, codes, freq_hint, root=ROOT,
     of the sixteen phases at it (ps, phase_spacing_ps): (freqs, spacing or None)."""
     steps, windows, tstop = ring_schedule(freq_hint, len(codes), settle)
     phases = phase_code is not None
-    data = name + ".txt"
-    run_ngspice(folder, name, ring_deck(header, netlist, band, codes, steps, tstop, data, root,
-                                        phases))
-    columns = read_table(os.path.join(folder, data), 2 + N_PHASES * phases)
+    deck = ring_deck(header, netlist, band, codes, steps, tstop, name + ".txt", root, phases)
+    run_ring_deck(folder, name, deck)
+    columns = read_table(os.path.join(folder, name + ".txt"), 2 + N_PHASES * phases)
     require_end(columns[0][-1], tstop, f"ring run {name}")
     periods, spacing = ring_timing(
         columns[0], columns[1], windows, columns[2:] if phases else None,
