@@ -13,7 +13,8 @@ runs side by side, and prints:
                        1.6 GHz lies beyond the band's codes, placed by the sweep's mean step);
                        where the sweep does not rise in every segment, from the nearer end of
                        the rising run of segments that holds it (fine_span_low/high)
-  fine_lsb_mhz_min/max mean step per code over each 128-code segment of that sweep
+  fine_lsb_mhz_min/max mean step per code over each 128-code segment of that sweep, and
+                       fine_lsb_mhz_mean and fine_lsb_pct over the whole sweep (% of 1.6 GHz)
   band_step_pct_max    greatest step between the neighbouring bands measured: 31 and 30 (the
                        fast end, where equal capacitor steps give the largest step) and the pair
                        around 1.6 GHz
@@ -113,7 +114,7 @@ def run_dco(folder, header, netlist, band, fine, tag="", freq_hint=None, probes=
     name = f"dco{tag}_b{band:02d}_f{fine:03d}"
     tstop = tstop_for(freq_hint)
     deck = blocks.dco_deck(header, netlist, band, fine, ROOT, tstop=tstop, probes=probes)
-    log = blocks.run_ngspice(folder, name, deck)
+    log, _ = blocks.run_ring_deck(folder, name, deck)
     blocks.require_end(blocks._value(log, "tend"), tstop, f"run {name}")
     t_first, t_last = blocks._value(log, "tfirst"), blocks._value(log, "tlast")
     if not t_last > t_first:

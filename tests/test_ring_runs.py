@@ -142,25 +142,24 @@ def test_deck_steps_only_the_pins_that_change():
     assert "wrdata r.txt vd" in plain.splitlines() and "pwl" not in plain
 
 
-def test_ring_deck_failing_under_klu_runs_again_with_the_sparse_solver(monkeypatch):
-    runs = []
+def test_ring_deck_runs_again_sparse_only_where_the_operating_point_failed(tmp_path, monkeypatch):
+    calls = []
 
-    def run(folder, name, deck):
-        runs.append((name, deck))
-        if ".options klu " in deck:
-            raise blocks.NgspiceError("Transient op failed, timestep too small")
-        return "log"
-    monkeypatch.setattr(blocks, "run_ngspice", run)
-    deck = blocks.dco_deck("/h.sp", "/n.sp", 18, 254)
-    assert blocks.run_ring("f", "dco", deck) == "log"
-    assert [name for name, _ in runs] == ["dco", "dco_sparse"]
-    assert ".options sparse method=trap rshunt=1e9" in runs[1][1].splitlines()
+    def fake(folder, name, deck):
+        calls.append((name, deck))
+        if len(calls) == 1:
+            (tmp_path / (name + ".log")).write_text(log_first)
+            raise blocks.NgspiceError("failed")
+        return "tend = 1\n"
 
-    def broken(folder, name, deck):
-        runs.append((name, deck))
-        raise blocks.NgspiceError("ngspice exit code 1")
-    monkeypatch.setattr(blocks, "run_ngspice", broken)
-    runs.clear()
+    deck = "* ring\n" + blocks.DCO_OPTIONS + "\n.end\n"
+    monkeypatch.setattr(blocks, "run_ngspice", fake)
+    log_first = "Warning: source stepping failed\n"
+    log, ran = blocks.run_ring_deck(str(tmp_path), "r", deck)
+    assert ran == "r_sparse" and calls[1][0] == "r_sparse"
+    assert blocks.DCO_OPTIONS_SPARSE in calls[1][1] and blocks.DCO_OPTIONS not in calls[1][1]
+    calls.clear()
+    log_first = "Error: unknown model type\n"
     with pytest.raises(blocks.NgspiceError):
-        blocks.run_ring("f", "dco", deck)
-    assert len(runs) == 2
+        blocks.run_ring_deck(str(tmp_path), "q", deck)
+    assert len(calls) == 1
