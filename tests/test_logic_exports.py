@@ -296,3 +296,16 @@ def test_fit_line_known_answer():
 def test_fit_line_that_does_not_rise_is_reported(freqs):
     with pytest.raises(exports.FineNotRising):
         exports.fit_line([256, 264, 272, 280, 288], freqs)
+
+
+def test_fine_line_must_meet_the_band_run_at_mid_fine():
+    s = 0.65e6
+    a = 1.6e9 - s * exports.FINE_MID
+    assert exports.line_meets_band(a, s, 1.6e9, 18) == pytest.approx(0)
+    assert exports.line_meets_band(a, s, 1.6e9 - 3.9 * s, 18) == pytest.approx(3.9)
+    assert exports.line_meets_band(a, s, 1.6e9 + 3.9 * s, 18) == pytest.approx(-3.9)
+    for off in (4.1, -4.1, 8.0, -8.0, 120.0):
+        with pytest.raises(exports.FineLineOff, match="band 18"):
+            exports.line_meets_band(a, s, 1.6e9 - off * s, 18)
+    with pytest.raises(exports.FineLineOff):
+        exports.line_meets_band(a, s, float("nan"), 18)

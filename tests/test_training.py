@@ -141,7 +141,8 @@ def test_run_refuses_codes_of_a_failed_training(monkeypatch):
     blocks.DeadRing("the ring does not oscillate from 3.00 to 4.56 ns"),
     exports.FineNotRising("the ring's frequency does not rise with the fine code"),
     exports.OutsideBands("1.6000 GHz lies outside the bands' range 1.1 .. 1.5 GHz at mid fine"),
-], ids=["dead_ring", "flat_fine_line", "outside_bands"])
+    exports.FineLineOff("the fine line at band 18 lies +120.0 LSB from the band's run"),
+], ids=["dead_ring", "flat_fine_line", "outside_bands", "fine_line_off"])
 def test_training_without_a_ring_reports_no_lock(tmp_path, monkeypatch, fault):
     def block_runs(*args):
         raise fault

@@ -71,6 +71,8 @@ FINE_LSB_REL = 0.2154 / 511     # a fine LSB over f, to place the fit's codes: f
                                 # 21.54 % of f at mid fine (the ring's schematic, tt, band 18)
 FINE_RISE_MIN = 0.01            # of FINE_LSB_REL a code: a flatter line is flat within the
                                 # timing's resolution (about 0.003 LSB a code over the fit)
+LINE_OFF_MAX = 4.0             # LSB: the fit line at mid fine against the band's run there
+                                # (0.26-0.60 LSB at tt, ss and ff on the 9-bit ring)
 BAND_RUNS = (0, 8, 16, 24, 31)  # bands run at mid fine; the table's other bands from a cubic
 F_TARGET = 1.6e9
 T_DCO_PS = 625.0
@@ -90,6 +92,10 @@ class FineNotRising(ExportError):
 
 class OutsideBands(ExportError):
     """The target frequency lies outside the bands' range at mid fine."""
+
+
+class FineLineOff(ExportError):
+    """The fine line through the fit codes misses the band's own run at mid fine."""
 
 
 def dco_fit(codes, freqs):
@@ -324,6 +330,17 @@ def fit_line(codes, freqs, target=F_TARGET):
     return a, s, float(np.max(np.abs(residual)) / s), (target - a) / s
 
 
+def line_meets_band(a, s, band_hz, band):
+    """Raises FineLineOff when the fine line a + s * fine lies more than LINE_OFF_MAX LSB from
+    the band's own run at mid fine: the fine codes between them do not follow one line, so the
+    table that the training reads would not hold the ring."""
+    off = (a + s * FINE_MID - band_hz) / s
+    if not abs(off) <= LINE_OFF_MAX:
+        raise FineLineOff(f"the fine line at band {band} lies {off:+.1f} LSB from the band's run "
+                          f"at mid fine ({band_hz / 1e6:.2f} MHz)")
+    return off
+
+
 def block_runs(folder, header, netlist, pool):
     """The block runs the export needs at one corner: the front end's AC response over the 32
     codes, the DCO's band table and fine line, and the sixteen seeded samplers' offsets (the
@@ -337,7 +354,8 @@ def block_runs(folder, header, netlist, pool):
     periods after its step, with the sixteen phases at the centre code; the fit band's entry in
     the table is the fit line at mid fine, so the export's rule gives the fit band the line
     itself. Raises blocks.DeadRing when the ring does not oscillate in a run, OutsideBands when
-    no two bands bracket 1.6 GHz and FineNotRising when the fine line does not rise."""
+    no two bands bracket 1.6 GHz, FineNotRising when the fine line does not rise and FineLineOff
+    when it misses the band's own run at mid fine."""
     dco_dir = os.path.join(folder, "dco")
     offsets = pool.submit(sampler_mc.measure_offsets, os.path.join(folder, "sampler_offsets"),
                           os.path.abspath(header), os.path.abspath(netlist),
@@ -369,12 +387,14 @@ def block_runs(folder, header, netlist, pool):
     fit_hz, spacing = blocks.ring_run(dco_dir, f"fine_b{band:02d}", header, netlist, band, codes,
                                       table[band], phase_code=centre)
     a, s, residual, target_code = fit_line(codes, fit_hz)
+    line_off = line_meets_band(a, s, measured[band], band)
     table[band] = a + s * FINE_MID
     freqs, resp = ctle.result()
     offset_mv, nominal_mv, check_mv, resolution_mv = offsets.result()
     return {"band_hz": table, "band_runs": {str(b): f for b, f in sorted(measured.items())},
             "fit_band": band, "fit_codes": codes, "fit_hz": fit_hz,
             "fit_residual_lsb": residual, "fit_target_code": target_code,
+            "fit_line_off_lsb": line_off,
             "spacing_ps": spacing, "spacing_code": centre, "offset_mv": offset_mv,
             "offset_nominal_mv": nominal_mv, "offset_check_mv": check_mv,
             "offset_floor_mv": 1e3 * OFFSET_FLOOR,

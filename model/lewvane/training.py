@@ -169,7 +169,8 @@ def codes_from(figures, eyes, runs, corner):
 
 def train(folder, header, netlist, corner):
     """Block runs, export, harness build and training at one corner, all under folder. A dead
-    ring, bands that miss 1.6 GHz or a fine line that does not rise give the no-lock figures
+    ring, bands that miss 1.6 GHz, or a fine line that does not rise or misses its band's run at
+    mid fine give the no-lock figures
     (no_lock_figures), no codes and the reason in failure, also written to folder/no_lock.txt."""
     os.makedirs(folder, exist_ok=True)
     with ThreadPoolExecutor(max_workers=1) as side:
@@ -179,7 +180,8 @@ def train(folder, header, netlist, corner):
                              netlist)
             try:
                 runs = exports.block_runs(folder, header, netlist, pool)
-            except (blocks.DeadRing, exports.OutsideBands, exports.FineNotRising) as err:
+            except (blocks.DeadRing, exports.OutsideBands, exports.FineNotRising,
+                    exports.FineLineOff) as err:
                 pool.shutdown(cancel_futures=True)
                 failure = f"no lock: {err}"
                 with open(os.path.join(folder, "no_lock.txt"), "w") as f:
