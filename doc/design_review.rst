@@ -66,7 +66,7 @@ also stands in ``signoff/pending``.
        band from the binary search; an integrator that could wrap).
      - major
      - 5-bit band, step <= 4.5 %; the nearer of two neighbouring bands; re-band outside
-       64..191; integrator and output clamped 0..255.
+       64..191; integrator and output clamped 0..255 (0..511 with the 9-bit fine DAC, B1).
      - The model's export takes the nearer band for its fine fit (``tests/test_logic_exports.py``),
        as fcal does; the clamp is in
        ``tests/test_rtl.py``; ``dco_fine_spare`` (``dco`` bench, fcal's rule, every corner); the
@@ -322,8 +322,7 @@ Review of the corners lane (T1-T6)
 ----------------------------------
 
 Held after the lane ran at tt, ss and ff: the netlists, RTL, benches and model read as at a
-design review, short block runs at the corners and a clean-clone CI run. T1 and T5 belong to the
-clock ring's temperature range and start-up, which are not built yet (``signoff/pending``).
+design review, short block runs at the corners and a clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
@@ -334,6 +333,24 @@ clock ring's temperature range and start-up, which are not built yet (``signoff/
      - Severity
      - Fix
      - Test or run
+   * - T1
+     - The ring's drift with temperature exceeded what the fine range could absorb after
+       training. At ff, band 16, a fixed code ran 7.2 % faster at 85 C than at 0 C, and fine 0 at
+       85 C still gave 1654 MHz, so a lane trained cold clamped at fine 0 near 58 C and slipped;
+       tt drifts 4.0 %, ss 1.2 %. The 8-bit fine range was 9.4-12.6 % of f, nothing re-bands
+       after fcal, and every corner ran at one temperature, so no row saw it.
+     - critical
+     - A 9-bit fine DAC at the same LSB (B1), so the fine range is about twice as wide and the
+       loop's gains keep their UI values. The ``dco`` bench runs the ring at the other end of 0 to
+       85 C at the band fcal keeps and prints ``temp_spare_pct`` (B2). No temperature
+       coefficient was added to the ring's current: the spare holds without it.
+     - ``temp_spare_pct``, a row of the project's own (at least 5 % of the fine range), at every
+       corner: 31.35/35.77/13.60 % at tt/ss/ff in design runs of the ``dco`` bench before the
+       kick's dummies were added (schematic; the CI figures are in the README). ``logic`` bench
+       cases ``temperature_0_to_85_c_after_lock`` and ``temperature_85_to_0_c_after_lock``: the
+       harness's ring moves by 4.0 % over 0 to 85 C in 50 us after lock; the integrator followed
+       from 280.9 to 186.0 and to 384.1 with 0 checker errors in 71 windows each (RTL on the
+       model's typical export).
    * - T2
      - The PRBS7 checker scored an all-zero input as error-free (the predictor of an all-zero
        history is zero), so the CTLE search passed every code and the link check read 0 errors
@@ -395,6 +412,23 @@ clock ring's temperature range and start-up, which are not built yet (``signoff/
        training's 143 it settled at update 0 with 0 errors in 1016 bits and 0.079 UIpp against
        the harness's 0.135 (design run of the lane at tt on this commit's code, schematic). The
        CI run's figures are in the README.
+   * - T5
+     - Nothing detected or left a latched ring. A symmetric power-up started it, but an
+       asymmetric start (an operating point, a faulted DAC at ss) reached the common-mode latch
+       and stayed there; fcal then counted zero and ended at band 31 with its error set, and the
+       ck0 domain's resets needed ck0.
+     - major
+     - A kick input on ``lw_dco``: while it is high, 4-fin NMOS devices pull php7 and phn0 low,
+       so cell 0 drives php0 high itself and the ring stops with cell 0's outputs apart. The other
+       fourteen phases carry the same 4-fin device with its gate off, so the sixteen phases see
+       one load (the ring is 1.1 % slower for them at tt). The logic pulses the kick at power-up
+       and again when fcal sees no ck0 edge (B4).
+     - ``dco_start`` bench at every corner: power-up from 0 V with no ``.ic`` at band 0 fine 0
+       and band 31 fine 511, the kick released 30 ns after power-up, and release from the latch
+       (``.ic``) after a 2 ns kick, with a delvtrand seed on the ring's devices. ``start_ns``, a
+       row of the project's own (at most 20 ns): 0.756/0.927/0.735 ns at tt/ss/ff (design runs,
+       schematic). With the kick held low the latch stays (8 mV differential over 11 ns at tt),
+       so it is the kick that leaves it. ``tests/test_dco_start.py``.
    * - T6
      - CI's cost: the clean-clone run of the corners lane took 90.5 minutes and 22,843 CPU s on 8
        cores. The training (39 ring transients and 131 ns of ring, 85 % of its 1,050-1,200 CPU s)
@@ -419,9 +453,6 @@ clock ring's temperature range and start-up, which are not built yet (``signoff/
 Review of the changed plan (B1-B5)
 ----------------------------------
 
-B1-B4 belong to the clock ring's temperature range and start-up, which are not built yet
-(``signoff/pending``: temp_spare_pct, dco_start_ns, dco_cm_latch).
-
 .. list-table::
    :header-rows: 1
    :widths: 4 34 7 30 25
@@ -431,6 +462,59 @@ B1-B4 belong to the clock ring's temperature range and start-up, which are not b
      - Severity
      - Fix
      - Test or run
+   * - B1
+     - Widening the 8-bit fine range to the 18.7-21 % of f that temperature needs would double the
+       LSB, the dither at Kp 2 would reach 0.22-0.25 UIpp and the timing budget would not close;
+       one temperature coefficient cannot cancel both ss's 1.2 % and ff's 7.2 %. The fine-DAC
+       fault (MSB at bit 6's size) would leave 75 % of a wide range and move no row.
+     - major
+     - A 9-bit fine DAC at the same LSB: bit 8 is a stack of sixteen 256-fin devices with its
+       steering, the pedestal is 369 fins (400 before) so that fine 256 sits near the old mid
+       current, and the dump diode 192 fins. fine[8:0] runs through the loop filter (9.8 fixed
+       point, clamp 0..511), fcal (nine fine steps from 256, re-band outside 26..485), the
+       registers, the co-simulation vector, the model's export and the lane. The fine-DAC fault
+       wires the bit stacks from bit 3 up to bit 0's switch, so the six top bits steer nothing.
+     - Design runs of the ``dco`` bench (schematic): fine range 24.2/19.7/27.0 % of f and mean
+       LSB 0.042/0.035/0.047 % of f at tt/ss/ff; the loop's UI a LSB an update is unchanged. The
+       fault: ``temp_spare_pct`` -48/-35/-50 % (``fine_dac_bits``) and the training reports no
+       lock at every corner (``fine_dac_bits_training``, the fit line off its band's run). The
+       CI run's figures are in the README.
+   * - B2
+     - ``temp_spare_pct`` judged at the one code placement that each corner's simulation gives
+       would pass designs that slip (ff with F 17 %: 14.7 % of F spare at mid + 1.2 %, 0.6 % at
+       mid - 1.2 %).
+     - major
+     - The row places the locked code at the worse of mid +- (B/2 + 0.2 % of f), B the measured
+       step between the two bands fcal compares, in codes by the sweep's mean LSB, and adds the
+       measured drift in codes to the other end of 0 to 85 C (both ends at tt).
+     - ``dco_measure.temp_spare`` and its tests in ``tests/test_dco.py`` (a known drift and step,
+       both placements, both directions of drift, a flat span, garbled input); the ``dco`` bench
+       prints each part (drift, B, the placement, the spare at each end).
+   * - B3
+     - The ring is slowest at ss and 0 C, not at 85 C: f(band 31, fine 255) = 1.608 GHz at ss and
+       85 C would be 1.589 GHz at 0 C, and the header's V_DS falls to about 0.093 V cold.
+     - major
+     - The band span covers ss at 0 C to ff at 85 C; the ``dco`` bench prints V_DS and f(band 31,
+       fine 511) at ss at both 0 and 85 C. With the 9-bit DAC no resize was needed.
+     - ``dco`` bench design runs at ss (schematic): f(31, 511) 2094 MHz at 0 C and 2089 MHz at
+       85 C, V_DS 0.173 and 0.180 V; band 0 fine 0 at ff and 85 C 1154 MHz (a ``dco_freq`` deck
+       run). The crossed corners (ss cold, ff hot) are not run on the 9-bit ring.
+   * - B4
+     - A kick held by the power-on reset would keep ck0 dead through the ck0 domains' reset, so
+       the ck0/2 divider, vote, loop filter, checker and fcal's ck0 counter would leave reset
+       unreset, and a ck0 counter cannot see a dead ring.
+     - major
+     - A start-up sequence on refclk (``lw_startup``): the kick is high on refclk edges 1 to 4
+       after the refclk domain's release; every ck0 flop takes an asynchronously asserted reset,
+       released by ``lw_rstsync`` on ck0 three refclk cycles after the kick ends. fcal watches
+       bit 5 of a ck0 counter through two refclk flops for 16 refclk cycles; with no edge it runs
+       the sequence again (STATUS bit 14) and on a second dead window reports the error (STATUS
+       bits 15 and 2).
+     - ``reset`` bench (Icarus): ck0 held still while the kick is high, 0 of 36 output bits
+       unknown. ``tb_startup`` (``tests/test_rtl.py``): the kick lasts 4 refclk cycles and the
+       ck0 domains are released 3.07 cycles after it ends. ``logic`` bench cases
+       ``ring_starts_after_second_kick`` (lock in 42.08 us, STATUS 0x4002) and
+       ``ring_never_starts`` (the error 0.46 us after the start).
    * - B5
      - The CPU budget did not close: a ring run of a few ns is shorter than a start from power-up,
        the fast lane bench was over 50 minutes even with a training of 300 CPU s, and the new rows,

@@ -178,6 +178,34 @@ Clock path
   bench prints the figures it has. Model bench runs with the patch on commit fd2a321 read
   ``lock_us`` 1000 at tt, ss and ff (schematic block runs). The latch itself is still open
   (``signoff/pending``, dco_cm_latch).
+- A fine-DAC fault that switched the top two bits' current to the dump passed the dco bench at
+  ss (``dco_fine_spare`` 21.2 %, ``temp_spare_pct`` 14.2 %). Cause: the sweep at multiples of 128
+  saw a flat line and one rising last segment, and the spares were counted to the ends of 0..511.
+  Fix: the spares are counted within the run of codes over which the fine line rises, and the
+  fault became a slip that also breaks the training's fit (the stacks from bit 3 up on bit 0's
+  switch). On a flat segment the local slope had also given spares such as -16948 %. Fix: the
+  sweep's mean step where a segment does not rise.
+- With the 9-bit DAC the model bench stopped on the fine-DAC fault at every corner ("dco_band:
+  frequencies not monotonic in band"), which counts as no catch. Cause: the five fit codes,
+  eight apart, differ only in the lost bits, so they give one frequency 3 to 8 % above the band's
+  own run at mid fine, and that line became the fit band's entry in the band table. Fix: the
+  training reports no lock when the fit line at mid fine lies more than 4 LSB from the band's
+  own run there (0.26 to 0.60 LSB on the healthy ring at tt, ss and ff).
+- With the 9-bit DAC the ring's operating point failed under KLU at a few codes (tt, band 18,
+  fine 254 and 255, with a 192-fin dump diode; fine 1 with 96 fins), which stopped the model
+  bench's stepped fit run. Cause: not found; the symmetric operating point of the ring is
+  fragile. Fix: a ring run whose operating point fails under KLU is run once more with the
+  sparse solver, which converges there.
+- A kick that pulled php0 up through a 16-fin PMOS from vdd did not hold it: php0 fell to 0.11 V
+  with the kick held (tt, band 0, fine 0, power-up). Cause: with the ring stopped the cells draw
+  no current, their supply nodes rise to vdd, and php7 drives cell 0's 32-fin pull-down at full
+  gate. Fix: the kick pulls php7 and phn0 low, so cell 0 itself drives php0 high.
+- Kick devices of 2 fins (half the load) held the ring apart, but the frequency decks' operating
+  point then failed (gmin and source stepping) at fine 0 in a 24-code sweep at tt. Cause: not
+  found. Fix: 4-fin devices and dummies, which converged at all 24 codes at tt, ss and ff.
+- A level file with ``M`` devices stopped ngspice with "incorrect model type". Cause: a level
+  is included as written, and only the sign-off tool's netlist of the leaf cells renames ``M``
+  devices for the OSDI models. Fix: the kick's devices in ``lw_dco`` are written ``NM``.
 
 Retimer and detector
 --------------------
