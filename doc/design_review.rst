@@ -520,8 +520,10 @@ Review of the changed plan (B1-B5)
        the fast lane bench was over 50 minutes even with a training of 300 CPU s, and the new rows,
        the flow and the wire-load bench would bring CI to about 22,400 CPU s.
      - major
-     - The training's ring runs are timed as CI runs them, started from their operating point;
-       a kick start waits for the ring's start-up bench. The lane's transient is 95.4 ns (at most
+     - The training's ring runs are timed as CI runs them, started from their operating point
+       with no ``.ic`` and the kick low. The ``dco_start`` bench shows the ring leaving both
+       power-up and the latch with the kick at every corner (T5), so no chosen start hides the
+       latch. The lane's transient is 95.4 ns (at most
        4 updates of settling, it was 8) and its separate operating-point try is folded into the
        alignment run. The budget that must hold: the fast lane bench under 55 minutes, the fault
        stage under 10, CI under 70 minutes and 20,000 CPU s with the flow and the wire-load
