@@ -35,7 +35,8 @@ runs side by side, and prints:
                        seed and the nominal ring's figure
   cpu_s                CPU seconds of the bench's ngspice runs
 
-Where 1.6 GHz lies outside the fine codes of the band kept, no loop could lock there: the bench
+Where 1.6 GHz lies outside the fine codes of the band kept, or the fine line does not rise over
+the whole sweep (a DAC that steps back or stands still), no loop could hold the band: the bench
 prints the band, fine, range and temperature figures and stops without the pushing and phase
 runs, so those rows read as not measured. Exits non-zero when a run fails or a figure cannot be
 measured.
@@ -274,9 +275,13 @@ def main():
 
     # supply pushing and the phases at the nearest whole 1.6 GHz code; none where the band
     # kept cannot reach 1.6 GHz, as no loop could lock there
+    stop = None
     if not FINE_CODES[0] <= code <= FINE_CODES[-1]:
-        print(f"dco: 1.6 GHz lies outside the fine codes of band {band}: no pushing or phase "
-              "runs", file=sys.stderr)
+        stop = f"1.6 GHz lies outside the fine codes of band {band}"
+    elif span != (FINE_CODES[0], FINE_CODES[-1]):
+        stop = f"the fine line rises only over codes {span[0]}..{span[1]} of band {band}"
+    if stop:
+        print(f"dco: {stop}: no pushing or phase runs", file=sys.stderr)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
         return 0
