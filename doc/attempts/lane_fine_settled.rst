@@ -52,3 +52,14 @@ the model):
   1.6 GHz code.
 * The lane's mean includes the start of its pull-in at Ki 1/16 LSB: at ss the phase drifts by
   -0.062 UI over the compared words.
+
+On the 9-bit ring
+-----------------
+
+The clean-clone CI run of 2026-12-22 on commit 132c56d (the 9-bit fine DAC at the same LSB and
+the ring's kick with its dummies; transistors with the RTL loop) read a settled fine code of
+245.75 against the model ring's 246.57 at tt (-0.82 LSB), 284.56 against 285.41 at ss (-0.85 LSB)
+and 259.03 against 259.89 at ff (-0.85 LSB), so the row is met at every corner in that run. The
+ss difference of +2.61 LSB on the 8-bit ring did not appear on the 9-bit one (band 23 in both,
+the fine code near 286 rather than 133). Its cause on the 8-bit ring was not found, so the row is
+watched in later runs rather than taken as understood.

@@ -17,12 +17,21 @@ hand-written transistor schematic with estimated wire loads; the logic is System
    -> lw_pad_term (150 fF, 2 x 50 ohm to VCM)                                   spice/lw_pad_term.sp
    -> lw_ctle: 3 x lw_ctle_stage, code {r1 r0 c2 c1 c0}                         spice/lw_ctle*.sp
    -> lw_buf -> 16 x lw_sampler (StrongARM + SR latch)   <- 16 x lw_ck2cmos <- lw_dco (8-cell ring,
-   -> lw_retime (TSPC flops, one DCO period a word)          band caps, headers fed by lw_fine_dac)
-   -> lw_tdet (pass-gate XOR + TSPC flops): d[7:0], up[7:0], dn[7:0] at 1.6 GHz on ck0
-   -> logic (rtl/, lw_digital): lw_demux 1:2 -> lw_vote -> lw_loopfilter (PI) -> fine[7:0]
-      lw_fcal (band and fine against refclk), lw_ctle_search, lw_prbs7chk, lw_regs
+   -> lw_retime (TSPC flops, one DCO period a word)          band caps, kick on cell 0, headers
+   -> lw_tdet (pass-gate XOR + TSPC flops):                  fed by the 9-bit lw_fine_dac)
+      d[7:0], up[7:0], dn[7:0] at 1.6 GHz on ck0
+   -> logic (rtl/, lw_digital): lw_demux 1:2 -> lw_vote -> lw_loopfilter (PI) -> fine[8:0]
+      lw_fcal (band and fine against refclk, dead-ring retry), lw_ctle_search, lw_prbs7chk,
+      lw_regs, lw_startup (power-on kick, then the ck0 domains' reset release) -> kick
  lw_bias: IREF 50 uA -> vbn (all tails and DAC cells), VCM
 ```
+
+The ring's fine code is 9 bits (0..511, mid 256, about 0.04 % of f a code), so that after
+training at one end of 0 to 85 C the loop can follow the ring's drift to the other end without a
+band change. The ring is bistable (it can hold a common-mode latch), so the logic pulses the ring's
+`kick` at power-up, releases the ck0 domains' resets three refclk cycles after the kick ends, and
+kicks again when fcal sees no ck0 edge before it reports a dead ring (`doc/interfaces.rst`,
+`lw_digital`).
 
 The lane level is `spice/lw_rx.sp`; the conventions that join the blocks are in
 `doc/interfaces.rst`, the logic's registers in `doc/registers.rst`; the reviews of the plan and of
@@ -36,11 +45,9 @@ attempts at unmet figures in `doc/attempts/`.
 areas and estimated wire loads (pre-layout, predictive ASAP7 models); "model" means the project's
 Python link model; "RTL" the logic in Verilator or Icarus. Nothing here is extracted from a
 layout. A short transient proves no low error rate: the bit counts are printed beside the errors.
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-21 (commit 3273698,
-`signoff run signoff/lewvane.toml`, an empty HOME, 8 cores), called "the CI run", unless a row
-names another run. A second clean-clone run on commit 20f8e4d (the lane's settled code compared
-with the model ring's code, the training's out-of-band case) gave the same figures, CPU aside
-(CPU time, below).
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-22 on commit 132c56d (the
+9-bit fine DAC, the ring's kick and start-up sequence; `signoff run signoff/lewvane.toml`, an
+empty HOME, 8 cores), called "the CI run", unless a row names another run.
 
 Each lane and each model bench run starts with the same training: block runs of the corner's
 front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the clock ring (bands
@@ -49,7 +56,10 @@ front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the
 step, with the sixteen phases) and sixteen seeded samplers make the model's export, and the logic
 (`lw_digital`, verilated) runs fcal and the CTLE search on it through its registers at 0 and
 +-100 ppm. A ring that does not oscillate, bands that do not reach 1.6 GHz, or a fine line that
-does not rise, make a training that never locks (`lock_us` 1000). The lane then starts the transistor deck from the trained codes, in
+does not rise or lies more than 4 LSB from its band's own run at mid fine, make a training that
+never locks (`lock_us` 1000). The ring runs start from the ring's operating point with the kick
+held low; the `dco_start` bench shows that the ring leaves power-up and its latch with the kick at
+every corner. The lane then starts the transistor deck from the trained codes, in
 phase with the data as a trained loop leaves it: a 9 ns run of the same deck, which also picks the
 operating-point setting, finds the channel's delay and the data samplers' clock edges before the
 loop's release, and the driver's start moves by less than one UI so that the data samplers decide
@@ -63,38 +73,43 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 | lane figure | tt | ss | ff | from |
 |---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 1016 | 0 / 1016 | 0 / 1016 | transistors |
-| inner eye at the sampler inputs over the compared bits (mVppd x UI) | 731 x 0.875 | 765 x 0.875 | 599 x 0.797 | transistors |
-| eye about 0 V where the data samplers take their input (mVppd); sampler aperture (ps) | 705; 7.7 | 733; 10.1 | 580; 6.0 | transistors |
-| model's pattern eye at the trained code (mVppd x UI); error against the lane (%) | 756 x 0.906; 3.4, 3.6 | 784 x 0.875; 2.5, 0.0 | 633 x 0.844; 5.6, 5.9 | model against transistors |
-| lane supply energy over the compared bits (pJ/bit) | 0.365 | 0.323 | 0.417 | transistors |
-| update at which comparison starts (of 0..4); phase there against the bits' centres (UI) | 0; -0.030 | 0; +0.019 | 0; -0.032 | transistors (RTL loop) |
-| recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.079; +0.009 | 0.073; -0.062 | 0.094; +0.036 | transistors (RTL loop) |
-| the harness's tracking swing at the same gains (UIpp) | 0.135 | 0.107 | 0.152 | RTL on the model |
-| loop latency, first sample to fine code, median / greatest (ns) | 3.20 / 3.20 | 3.22 / 3.22 | 3.19 / 3.20 | transistors (RTL loop) |
-| training's locked integrator (the lane's start); the model ring's 1.6 GHz code; the lane's mean fine code over the compared words (LSB) | 143; 142.45; 141.67 | 131; 130.85; 133.45 | 105; 104.11; 103.30 | model (training) and transistors |
-| CTLE code, DCO band (training by the logic on the model) | 12, 18 | 12, 23 | 12, 16 | RTL on the model of transistor block runs |
+| inner eye at the sampler inputs over the compared bits (mVppd x UI) | 731 x 0.875 | 766 x 0.875 | 599 x 0.797 | transistors |
+| eye about 0 V where the data samplers take their input (mVppd); sampler aperture (ps) | 696; 7.7 | 714; 10.1 | 588; 6.0 | transistors |
+| model's pattern eye at the trained code (mVppd x UI); error against the lane (%) | 756 x 0.906; 3.4, 3.6 | 784 x 0.875; 2.4, 0.0 | 633 x 0.844; 5.6, 5.9 | model against transistors |
+| lane supply energy over the compared bits (pJ/bit) | 0.367 | 0.325 | 0.420 | transistors |
+| update at which comparison starts (of 0..4); phase there against the bits' centres (UI) | 0; -0.034 | 0; -0.029 | 0; -0.034 | transistors (RTL loop) |
+| recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.097; +0.006 | 0.084; +0.032 | 0.095; +0.020 | transistors (RTL loop) |
+| the harness's tracking swing at the same gains (UIpp) | 0.124 | 0.112 | 0.140 | RTL on the model |
+| loop latency, first sample to fine code, median / greatest (ns) | 3.20 / 3.21 | 3.22 / 3.22 | 3.19 / 3.20 | transistors (RTL loop) |
+| training's locked integrator (the lane's start); the model ring's 1.6 GHz code; the lane's mean fine code over the compared words (9-bit LSB) | 247; 246.57; 245.75 | 286; 285.41; 284.56 | 260; 259.89; 259.03 | model (training) and transistors |
+| CTLE code, DCO band (training by the logic on the model) | 12, 19 | 12, 23 | 12, 16 | RTL on the model of transistor block runs |
 | samplers' regeneration time constant; largest step (ps) | 2.65; 3.71 | 4.77; 4.00 | 2.16; 3.02 | transistors |
-| lane's training CPU (s); alignment run and deck CPU (s); CPU s a simulated bit | 332; 2111; 1.58 | 318; 1821; 1.36 | 346; 2551; 1.91 |  |
+| lane's training CPU (s); alignment run and deck CPU (s); CPU s a simulated bit | 227; 1472; 1.10 | 203; 1298; 0.97 | 255; 1735; 1.30 |  |
 
 | model bench figure | tt | ss | ff | from |
 |---|---|---|---|---|
-| training: reset to lock, worst of 0 and +-100 ppm (us); failed checks | 40.07; 0 | 40.07; 0 | 40.07; 0 | RTL on the model |
-| trained band, fcal's fine, locked fine, CTLE code | 18, 142, 143.00, 12 | 23, 130, 131.00, 12 | 16, 103, 104.81, 12 | RTL on the model |
+| training: reset to lock, worst of 0 and +-100 ppm (us); failed checks | 41.80; 0 | 41.79; 0 | 41.80; 0 | RTL on the model |
+| trained band, fcal's fine, locked fine, CTLE code | 19, 246, 247.00, 12 | 23, 284, 285.81, 12 | 16, 259, 260.19, 12 | RTL on the model |
 | model eye at the trained code, limited model (mVppd x UI) | 756 x 0.906 | 784 x 0.875 | 633 x 0.844 | model |
 | statistical eye height (mV); bathtub width at 1e-12 (UI) | 742; 0.719 | 770; 0.680 | 615; 0.641 | model |
 | sampler offset sigma, 16 seeds; front-end offset sigma at the trained code, 8 seeds (mV) | 3.41; 17.1 | 3.45; 13.2 | 3.31; 17.6 | transistors, seeded |
-| voltage budget margin (mV); timing budget margin (ps), every term printed with its source | 274.8; 18.5 | 282.8; 16.4 | 164.4; 12.6 | model |
-| harness's tracking swing after training (UIpp), the budget's dither | 0.135 | 0.107 | 0.152 | RTL on the model |
-| DCO supply pushing at the trained code (% of f a mV) | 0.0151 | 0.0447 | 0.0109 | transistors |
-| model's eye against the transistor front end: error at the trained code; at the high-gain code (code) (%) | 2.1; 1.3 (7) | 1.5; 1.3 (7) | 3.3; 2.2 (7) | model against transistors |
-| sinusoidal jitter tolerance at 2 MHz (UIpp) | 4.06 | 3.25 | 4.22 | model estimate |
-| model bench CPU (s); of it the training | 467; 337 | 466; 316 | 465; 328 |  |
+| voltage budget margin (mV); timing budget margin (ps), every term printed with its source | 277.4; 19.5 | 281.6; 16.1 | 168.7; 13.5 | model |
+| harness's tracking swing after training (UIpp), the budget's dither | 0.124 | 0.112 | 0.140 | RTL on the model |
+| DCO supply pushing at the trained code (% of f a mV) | 0.0134 | 0.0451 | 0.0119 | transistors |
+| model's eye against the transistor front end: error at the trained code (%) | 2.1 | 1.5 | 3.3 | model against transistors |
+| sinusoidal jitter tolerance at 2 MHz (UIpp) | 3.94 | 3.25 | 4.22 | model estimate |
+| model bench CPU (s); of it the training | 320; 232 | 274; 189 | 320; 229 |  |
 
 | block figure | tt | ss | ff | from |
 |---|---|---|---|---|
-| DCO band and 1.6 GHz fine code; fine spare (%) | 18, 143.7; 43.5 | 23, 132.0; 48.0 | 16, 104.2; 40.7 | transistors |
-| phase error at the sampler clock pins, worst of 8 seeds (ps) | 4.21 | 3.93 | 5.25 | transistors, seeded |
-| supply pushing (% of f a mV) | 0.0143 | 0.0453 | 0.0103 | transistors |
+| DCO band and 1.6 GHz fine code (0..511); fine spare (%) | 19, 248.3; 48.5 | 23, 285.8; 44.0 | 16, 260.4; 48.9 | transistors |
+| fine range (% of f); mean fine LSB (MHz, % of f); band step between the two bands fcal compares (%) | 24.3; 0.677, 0.042; 2.05 | 19.7; 0.553, 0.035; 2.49 | 27.1; 0.743, 0.046; 2.03 | transistors |
+| ring drift at mid fine to the other end of 0 to 85 C (% of f; codes) | 0 C -1.20, +27.1; 85 C +2.78, -68.5 | 0 C -1.32; +29.5 | 85 C +7.20; -159.6 | transistors |
+| temperature spare after training, the worse placement (% of the fine range) | 31.0 | 35.9 | 13.7 | transistors |
+| f(band 31, fine 511) (MHz); header V_DS there (V), at 0 C and 85 C | 2282, 0.238; 2334, 0.247 | 2071, 0.173; 2066, 0.180 | 2421, 0.299; 2522, 0.312 | transistors |
+| ring start after the kick's release, worst of power-up at band 0 fine 0 and band 31 fine 511 and of release from the latch (ns) | 0.756 | 0.927 | 0.735 | transistors, seeded |
+| phase error at the sampler clock pins, worst of 8 seeds (ps) | 4.48 | 3.80 | 5.24 | transistors, seeded |
+| supply pushing (% of f a mV) | 0.0130 | 0.0462 | 0.0119 | transistors |
 | retimer and detector: wrong / checked bits; hold, setup margin (ps) | 0 / 360; 29.9, 121.7 | 0 / 360; 43.3, 92.2 | 0 / 744; 21.0, 147.0 | transistors |
 
 | block figure, one corner or none | figure | from | run |
@@ -102,8 +117,10 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 | CTLE boost at 6.4 GHz over DC, codes 0..31 (dB), ss | -1.99 to 29.1 at 0 C, -1.86 to 27.7 at 85 C | transistors | CI run, `ctle` |
 | sampler resolve at 20 mV, worst over input common mode (ps), ss | 38.9 at 0 C, 41.4 at 85 C | transistors | CI run, `sampler` |
 | sampler offset sigma, 64 seeds (mV), ss | 3.06 (3.0626) | transistors, seeded | CI run, `sampler_mc` |
-| logic bench: failed checks / checks, cases; lock (us) | 0 / 108, 15; 40.07 at 0 and +-100 ppm | RTL on the model's typical export | CI run, `logic` |
-| reset test: unknown / checked output bits | 0 / 34 | RTL, Icarus | CI run, `reset` |
+| logic bench: failed checks / checks, cases; lock (us) | 0 / 144, 19; 41.80 at 0 and +-100 ppm | RTL on the model's typical export (`tests/cases/logic_tt.txt`, the 9-bit ring at tt before the kick's dummies were added: band 18) | CI run, `logic` |
+| logic bench: ring that starts after the second kick (lock, us); ring that never starts (error after, us) | 42.08; 0.46 | RTL on the model's typical export | CI run, `logic` |
+| logic bench: ring drift of 4.0 % ramped over 0 to 85 C in 50 us after lock, both ways: fine code from, to; checker errors | 269.8 to 179.0 and to 368.3; 0 in 142 windows | RTL on the model's typical export | CI run, `logic` |
+| reset test: unknown / checked output bits, ck0 still while the kick is high | 0 / 36 | RTL, Icarus | CI run, `reset` |
 | front-end offset sigma at the sampler bus, code 26 / code 0, 32 seeds (mV) | 11.8 / 22.4 at tt, 9.1 / 16.5 at ss | transistors, seeded | `signoff sim ... frontend_offset` (design runs of 2026-12-20; no row runs this bench in CI) |
 
 Plots: `doc/plots/channel_loss.png` (model and ladder netlist); `doc/plots/lane_eye_tt.png` and
@@ -133,7 +150,7 @@ signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
 ## CPU time
 
 The lane is one transistor transient of 95.4 ns (6 ns before the loop's release, at most 4
-updates of settling, 127 compared words and a little more) with about 1,830 transistors
+updates of settling, 127 compared words and a little more) with about 1,870 transistors
 (BSIM-CMG through OSDI), after a 9 ns run of the same deck that aligns the data with the ring and
 picks the operating-point setting. Before them the lane runs the training (block runs and the
 logic's training on the model, as the model bench does), a one-sampler run that sets the largest
@@ -141,33 +158,38 @@ step and a ten-run bisection of the sampler's aperture. Device evaluation is mos
 transient's cost, at about 4.4 Newton iterations a time point. The largest step is 1.4 times the
 samplers' fastest regeneration time constant at the corner: longer trapezoidal steps made the
 time step collapse ("The lane at the fast corner: attempts"). The lane's CPU a simulated bit
-(alignment run included) was 1.58, 1.36 and 1.91 at tt, ss and ff in the CI run of commit
-3273698 and 1.15, 0.98 and 1.30 in the run of commit 20f8e4d, on the same deck: the figure moves
-by about 30 % between runs on this machine, so the 1.5 aimed at is met in one run and missed at
-tt and ff in the other ("The lane's CPU time: attempts").
+(alignment run included) was 1.10, 0.97 and 1.30 at tt, ss and ff in the CI run, 1.15, 0.98 and
+1.30 in the run of commit 20f8e4d and 1.58, 1.36 and 1.91 in the run of commit 3273698, on the
+same deck but for the ring's ninth fine bit and kick: the figure moves by about 30 % between runs
+on this machine, so the 1.5 aimed at is met in two of the three runs and missed at tt and ff in
+the third ("The lane's CPU time: attempts").
 
-| CPU in the CI runs of 3273698 / 20f8e4d (s) | tt | ss | ff |
+| CPU in the CI run (s) | tt | ss | ff |
 |---|---|---|---|
-| lane transients (alignment run and deck) | 2111 / 1537 | 1821 / 1312 | 2551 / 1740 |
-| lane's training | 332 / 285 | 318 / 269 | 346 / 288 |
-| model bench (training, budget runs, front-end check and model) | 467 / 410 | 466 / 381 | 465 / 341 |
-| of it the training | 337 / 284 | 316 / 260 | 328 / 249 |
-| dco bench | 835 / 686 | 791 / 651 | 844 / 692 |
-| tdet bench | 136 / 92 | 128 / 90 | 300 / 202 |
+| lane transients (alignment run and deck) | 1472 | 1298 | 1735 |
+| lane's training | 227 | 203 | 255 |
+| model bench (training, budget runs, front-end check and model) | 320 | 274 | 320 |
+| of it the training | 232 | 189 | 229 |
+| dco bench (fine sweep, temperature runs, pushing, seeded phases) | 609 | 549 | 602 |
+| dco_start bench (four start-up runs) | 238 | 233 | 250 |
+| tdet bench | 83 | 86 | 200 |
 
-The training's DCO table takes 7 or 8 ring runs and 40-45 ns of ring (it took 39 runs and
-131 ns), so a training costs 249-346 CPU s in the two CI runs instead of 1,130-1,200.
+The training's DCO table takes 7 or 8 ring runs and 40-45 ns of ring, so a training costs about
+190-260 CPU s.
 
 CI runs every bench's corners side by side, then the faults, each of which reruns its bench at
-every corner. Two clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
-cores, 2026-12-21), each ending SIGNOFF OPEN with exit 0, its four failing rows all on the
-pending list and the four faults caught:
+every corner. Three clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
+cores), each ending SIGNOFF OPEN with exit 0, its failing rows all on the pending list and the
+four faults caught:
 
 | clean-clone CI run | wall (s) | CPU, user + system (s) | tests (s) | spec stage (s) | faults (s) |
 |---|---|---|---|---|---|
-| commit 3273698 ("the CI run") | 3541 (59 minutes) | 14,338 + 70 | 39 | 3079 | 417 |
-| commit 20f8e4d | 2522 (42 minutes) | 10,738 + 58 | 35 | 2182 | 298 |
+| commit 3273698 (2026-12-21) | 3541 (59 minutes) | 14,338 + 70 | 39 | 3079 | 417 |
+| commit 20f8e4d (2026-12-21) | 2522 (42 minutes) | 10,738 + 58 | 35 | 2182 | 298 |
+| commit 132c56d (2026-12-22, "the CI run") | 2475 (41 minutes) | 10,528 + 54 | 28 | 2135 | 306 |
 
-The fast lane bench (training, alignment run and deck) is the critical path, about 50 and 35
-minutes. On a 2-core machine the same CPU would take 90 minutes to two hours, at or over CI's
-limit.
+In the CI run the spec stage met 26 of its 30 items (open: `dco_phase_spacing` at ff and the three
+flow rows, all on the pending list) and the fault stage caught all four faults at every corner
+that each judges. The fast lane bench (training, alignment run and deck) is the critical path,
+about 35 minutes. On a 2-core machine the same CPU would take 90 minutes to two hours, at or over
+CI's limit.
