@@ -345,12 +345,13 @@ design review, short block runs at the corners and a clean-clone CI run.
        85 C at the band fcal keeps and prints ``temp_spare_pct`` (B2). No temperature
        coefficient was added to the ring's current: the spare holds without it.
      - ``temp_spare_pct``, a row of the project's own (at least 5 % of the fine range), at every
-       corner: 31.35/35.77/13.60 % at tt/ss/ff in design runs of the ``dco`` bench before the
-       kick's dummies were added (schematic; the CI figures are in the README). ``logic`` bench
+       corner: 31.0/35.9/13.7 % at tt/ss/ff, from drifts of -1.20 and +2.78 % (tt to 0 and 85 C),
+       -1.32 % (ss to 0 C) and +7.20 % (ff to 85 C) at mid fine (clean-clone CI run of 2026-12-22
+       on commit 132c56d, schematic). ``logic`` bench
        cases ``temperature_0_to_85_c_after_lock`` and ``temperature_85_to_0_c_after_lock``: the
-       harness's ring moves by 4.0 % over 0 to 85 C in 50 us after lock; the integrator followed
-       from 280.9 to 186.0 and to 384.1 with 0 checker errors in 71 windows each (RTL on the
-       model's typical export).
+       harness's ring moves by 4.0 % over 0 to 85 C in 50 us after lock; the fine code followed
+       from 269.8 to 179.0 and to 368.3 with 0 checker errors in 142 windows (RTL on the model's
+       typical export, the CI run).
    * - T2
      - The PRBS7 checker scored an all-zero input as error-free (the predictor of an all-zero
        history is zero), so the CTLE search passed every code and the link check read 0 errors
@@ -426,7 +427,7 @@ design review, short block runs at the corners and a clean-clone CI run.
      - ``dco_start`` bench at every corner: power-up from 0 V with no ``.ic`` at band 0 fine 0
        and band 31 fine 511, the kick released 30 ns after power-up, and release from the latch
        (``.ic``) after a 2 ns kick, with a delvtrand seed on the ring's devices. ``start_ns``, a
-       row of the project's own (at most 20 ns): 0.756/0.927/0.735 ns at tt/ss/ff (design runs,
+       row of the project's own (at most 20 ns): 0.756/0.927/0.735 ns at tt/ss/ff (the CI run,
        schematic). With the kick held low the latch stays (8 mV differential over 11 ns at tt),
        so it is the kick that leaves it. ``tests/test_dco_start.py``.
    * - T6
@@ -474,11 +475,12 @@ Review of the changed plan (B1-B5)
        point, clamp 0..511), fcal (nine fine steps from 256, re-band outside 26..485), the
        registers, the co-simulation vector, the model's export and the lane. The fine-DAC fault
        wires the bit stacks from bit 3 up to bit 0's switch, so the six top bits steer nothing.
-     - Design runs of the ``dco`` bench (schematic): fine range 24.2/19.7/27.0 % of f and mean
-       LSB 0.042/0.035/0.047 % of f at tt/ss/ff; the loop's UI a LSB an update is unchanged. The
-       fault: ``temp_spare_pct`` -48/-35/-50 % (``fine_dac_bits``) and the training reports no
-       lock at every corner (``fine_dac_bits_training``, the fit line off its band's run). The
-       CI run's figures are in the README.
+     - ``dco`` bench in the CI run (schematic): fine range 24.3/19.7/27.1 % of f and mean LSB
+       0.042/0.035/0.046 % of f at tt/ss/ff, so the loop's UI a LSB an update is unchanged; the
+       lane settled within 0.85 LSB of the model ring's code at every corner. The fault: the dco
+       bench's ``temp_spare_pct`` below -100 % at every corner (``fine_dac_bits``) and the
+       training reports no lock at every corner (``fine_dac_bits_training``, the fit line 37 to
+       9,400 LSB off its band's run); both caught in the CI run's fault stage.
    * - B2
      - ``temp_spare_pct`` judged at the one code placement that each corner's simulation gives
        would pass designs that slip (ff with F 17 %: 14.7 % of F spare at mid + 1.2 %, 0.6 % at
@@ -496,9 +498,10 @@ Review of the changed plan (B1-B5)
      - major
      - The band span covers ss at 0 C to ff at 85 C; the ``dco`` bench prints V_DS and f(band 31,
        fine 511) at ss at both 0 and 85 C. With the 9-bit DAC no resize was needed.
-     - ``dco`` bench design runs at ss (schematic): f(31, 511) 2094 MHz at 0 C and 2089 MHz at
+     - ``dco`` bench at ss in the CI run (schematic): f(31, 511) 2071 MHz at 0 C and 2066 MHz at
        85 C, V_DS 0.173 and 0.180 V; band 0 fine 0 at ff and 85 C 1154 MHz (a ``dco_freq`` deck
-       run). The crossed corners (ss cold, ff hot) are not run on the 9-bit ring.
+       run before the kick's dummies). The crossed corners (ss cold, ff hot) are not run on the
+       9-bit ring.
    * - B4
      - A kick held by the power-on reset would keep ck0 dead through the ck0 domains' reset, so
        the ck0/2 divider, vote, loop filter, checker and fcal's ck0 counter would leave reset

@@ -221,3 +221,7 @@ by 0.25 ps; it stays pending with these figures.
    The change doubles the diode's four 1248-fin devices and speeds the ring by 6 % at a given
    code, which the band choice must take up, for a margin that one more seed or the load of the
    ring's start-up devices could take away, so it is not in the design.
+
+   The clean-clone CI run of 2026-12-22 on commit 132c56d (the 9-bit DAC with the kick's 4-fin
+   devices and dummies on every phase) read 4.48 ps at tt (band 19), 3.80 ps at ss (band 23) and
+   5.24 ps at ff (band 16, seed 8), so the row stays missed at ff by 0.24 ps.
