@@ -363,6 +363,42 @@ and phase runs. The first run at crossing 3f (``build/x3f_dco``) stopped in its 
 (see below). In the CI run of 2026-12-21 the locked corners gave phase errors of 8.03, 7.51 and
 7.23 ps and pushing of 0.0374, 0.0683 and 0.0384 % a mV at tt, ss and ff (README, Results).
 
+The 9-bit ring at ss cold and ff hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring with the 9-bit fine DAC and the kick (the netlists and dco bench of commit 132c56d, the
+clean-clone CI run of 2026-12-22) was run at the two ends of its span, ss at 0 °C (crossing 1, ``signoff sim
+signoff/lewvane.toml dco --corner ss --at temp=0 --out build/crossed_dco_ss_0c``) and ff at 85 °C
+(``--corner ff --at temp=85 --out build/crossed_dco_ff_85c``). These are the points where a
+lane trained at the corner's temperature must follow the ring's drift across the whole range:
+trained cold at ss and heated to 85 °C, trained hot at ff and cooled to 0 °C. The row
+``temp_spare_pct`` (at least 5 %) is the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Band, 1.6 GHz fine code
+     - Fine spare (%)
+     - Drift at mid fine to the other end (%, codes)
+     - Temperature spare (%)
+     - Phase error, worst seed (ps)
+     - Result
+   * - ss, 0.665 V, 0 °C, 1.15
+     - 24, 250.2
+     - 48.87
+     - +1.26, -34.6 (to 85 °C)
+     - 35.85
+     - 4.49 (seed 2)
+     - all three rows met
+   * - ff, 0.735 V, 85 °C, 0.85
+     - 12, 276.2
+     - 45.85
+     - -7.51, +167.2 (to 0 °C)
+     - 12.00
+     - 4.55 (seed 8)
+     - all three rows met
+
 What failed
 -----------
 

@@ -351,7 +351,8 @@ design review, short block runs at the corners and a clean-clone CI run.
        cases ``temperature_0_to_85_c_after_lock`` and ``temperature_85_to_0_c_after_lock``: the
        harness's ring moves by 4.0 % over 0 to 85 C in 50 us after lock; the fine code followed
        from 269.8 to 179.0 and to 368.3 with 0 checker errors in 142 windows (RTL on the model's
-       typical export, the CI run).
+       typical export, the CI run). The crossed corners outside CI: trained at ss and 0 C and heated,
+       35.85 %; trained at ff and 85 C and cooled (-7.5 %, +167 codes), 12.00 % (Crossed corners).
    * - T2
      - The PRBS7 checker scored an all-zero input as error-free (the predictor of an all-zero
        history is zero), so the CTLE search passed every code and the link check read 0 errors
@@ -500,8 +501,9 @@ Review of the changed plan (B1-B5)
        fine 511) at ss at both 0 and 85 C. With the 9-bit DAC no resize was needed.
      - ``dco`` bench at ss in the CI run (schematic): f(31, 511) 2071 MHz at 0 C and 2066 MHz at
        85 C, V_DS 0.173 and 0.180 V; band 0 fine 0 at ff and 85 C 1154 MHz (a ``dco_freq`` deck
-       run before the kick's dummies). The crossed corners (ss cold, ff hot) are not run on the
-       9-bit ring.
+       run before the kick's dummies). At the crossed corners ss at 0 C and ff at 85 C the dco
+       bench meets ``dco_fine_spare``, ``temp_spare_pct`` (35.85 and 12.00 %) and
+       ``dco_phase_spacing`` (Crossed corners).
    * - B4
      - A kick held by the power-on reset would keep ck0 dead through the ck0 domains' reset, so
        the ck0/2 divider, vote, loop filter, checker and fcal's ck0 counter would leave reset
