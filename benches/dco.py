@@ -69,18 +69,23 @@ N_CELLS = 8
 TEMP_ENDS = (0.0, 85.0)  # C: the range the loop must hold after training
 
 
-def shifted_header(header, folder, dv):
-    """A copy of the corner's header with vdd moved by dv volts."""
+def header_with(header, folder, pattern, value, name):
+    """A copy of the corner's header, folder/name, with the one number after pattern (a line's
+    start, e.g. a .param or .temp) set to value."""
     text = open(header).read()
-    vdd = blocks.header_vdd(header)
-    new, n = re.subn(r"^(\.param\s+vdd\s*=\s*)[0-9.eE+-]+", rf"\g<1>{vdd + dv:.6g}", text,
-                     flags=re.M | re.I)
+    new, n = re.subn(rf"^({pattern})[0-9.eE+-]+", rf"\g<1>{value:.6g}", text, flags=re.M | re.I)
     if n != 1:
-        raise blocks.NgspiceError(f"header {header}: expected one .param vdd, found {n}")
-    path = os.path.join(folder, f"header_{'up' if dv > 0 else 'down'}.sp")
+        raise blocks.NgspiceError(f"header {header}: expected one {pattern!r} line, found {n}")
+    path = os.path.join(folder, name)
     with open(path, "w") as f:
         f.write(new)
     return path
+
+
+def shifted_header(header, folder, dv):
+    """A copy of the corner's header with vdd moved by dv volts."""
+    return header_with(header, folder, r"\.param\s+vdd\s*=\s*", blocks.header_vdd(header) + dv,
+                       f"header_{'up' if dv > 0 else 'down'}.sp")
 
 
 def header_temp(header):
@@ -93,14 +98,7 @@ def header_temp(header):
 
 def header_at(header, folder, temp):
     """A copy of the corner's header at another temperature (C)."""
-    text = open(header).read()
-    new, n = re.subn(r"^(\.temp\s+)[0-9.eE+-]+", rf"\g<1>{temp:g}", text, flags=re.M | re.I)
-    if n != 1:
-        raise blocks.NgspiceError(f"header {header}: expected one .temp, found {n}")
-    path = os.path.join(folder, f"header_{temp:g}c.sp")
-    with open(path, "w") as f:
-        f.write(new)
-    return path
+    return header_with(header, folder, r"\.temp\s+", temp, f"header_{temp:g}c.sp")
 
 
 def tstop_for(freq):
@@ -117,6 +115,7 @@ def run_dco(folder, header, netlist, band, fine, tag="", freq_hint=None, probes=
     deck = blocks.dco_deck(header, netlist, band, fine, ROOT, tstop=tstop, probes=probes)
     log, _ = blocks.run_ring_deck(folder, name, deck)
     blocks.require_end(blocks._value(log, "tend"), tstop, f"run {name}")
+    blocks.require_swing(log, f"run {name}")
     t_first, t_last = blocks._value(log, "tfirst"), blocks._value(log, "tlast")
     if not t_last > t_first:
         raise blocks.NgspiceError(f"run {name}: no whole period counted")
@@ -251,9 +250,19 @@ def main():
         guess = dco_measure.fine_code_at(fine, dco_measure.F_TARGET / scale)
         expected[t] = (scale, min(FINE_TOP, max(0, int(round(guess)))))
     runs = [t for t in others if expected[t][1] != FINE_MID]
-    measured = dict(zip(runs, pool.map(
-        lambda t: run_dco(folder, headers[t], netlist, band, expected[t][1], f"_t{t:g}c",
-                          mid_other[t])[0], runs)))
+
+    def near_run(t):
+        try:
+            return run_dco(folder, headers[t], netlist, band, expected[t][1], f"_t{t:g}c",
+                           mid_other[t])[0]
+        except blocks.DeadRing as err:
+            print(f"dco: {err}; the {t:g} C end placed from its mid-fine run", file=sys.stderr)
+            return None
+
+    measured = {t: f for t, f in zip(runs, pool.map(near_run, runs)) if f is not None}
+    for t in others:
+        if t not in measured:
+            expected[t] = (expected[t][0], FINE_MID)
     spares = {}
     for t in others:
         scale, near_code = expected[t]

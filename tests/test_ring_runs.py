@@ -163,3 +163,15 @@ def test_ring_deck_runs_again_sparse_only_where_the_operating_point_failed(tmp_p
     with pytest.raises(blocks.NgspiceError):
         blocks.run_ring_deck(str(tmp_path), "q", deck)
     assert len(calls) == 1
+
+
+def test_dco_deck_times_its_swing_and_a_ring_at_rest_is_dead():
+    deck = blocks.dco_deck("/h.sp", "/n.sp", 18, 256)
+    assert f"meas tran vdpp pp vd from={blocks.DCO_SKIP:g} to={blocks.DCO_TSTOP:g}" in deck
+    assert blocks.require_swing("vdpp = 1.05\n", "run") == pytest.approx(1.05)
+    assert blocks.require_swing(f"vdpp = {blocks.RING_SWING:g}\n", "run") == blocks.RING_SWING
+    for log in ("vdpp = 0.001\n", "vdpp = 1.9e-05\n", "vdpp = -0.3\n"):
+        with pytest.raises(blocks.DeadRing, match="does not oscillate"):
+            blocks.require_swing(log, "run")
+    with pytest.raises(blocks.NgspiceError):
+        blocks.require_swing("tfirst = 1e-9\n", "run")

@@ -318,6 +318,16 @@ def run_ring_deck(folder, name, deck):
     return run_ngspice(folder, name + "_sparse", sparse), name + "_sparse"
 
 
+def require_swing(log, what):
+    """Raises DeadRing where a dco_deck run's differential swing after DCO_SKIP stays under
+    RING_SWING: crossings of a ring at rest are noise, not periods."""
+    swing = _value(log, "vdpp")
+    if not swing >= RING_SWING:
+        raise DeadRing(f"{what}: the ring does not oscillate ({swing:.3g} V pk-pk after "
+                       f"{DCO_SKIP * 1e9:.2f} ns)")
+    return swing
+
+
 def dco_deck(header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=()):
     """A short transient of lw_dco at one band and fine code, phases loaded as in the lane.
     probes: more .control lines (measures) for the dco bench, run after the period's."""
@@ -332,7 +342,8 @@ def dco_deck(header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=())
               "let tend = time[length(time) - 1]",
               "print tend",
               f"meas tran tfirst when vd=0 rise={n_first} td={DCO_SKIP:g}",
-              f"meas tran tlast when vd=0 rise={n_first + DCO_PERIODS} td={DCO_SKIP:g}"]
+              f"meas tran tlast when vd=0 rise={n_first + DCO_PERIODS} td={DCO_SKIP:g}",
+              f"meas tran vdpp pp vd from={DCO_SKIP:g} to={tstop:g}"]
     lines += list(probes)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -351,6 +362,7 @@ def dco_freq(folder, header, netlist, band, fine, root=ROOT):
     name = f"dco_b{band:02d}_f{fine:03d}"
     log, _ = run_ring_deck(folder, name, dco_deck(header, netlist, band, fine, root))
     require_end(_value(log, "tend"), DCO_TSTOP, f"DCO transient at band {band} fine {fine}")
+    require_swing(log, f"DCO at band {band} fine {fine}")
     t_first, t_last = _value(log, "tfirst"), _value(log, "tlast")
     if not t_last > t_first:
         raise NgspiceError(f"DCO at band {band} fine {fine}: no whole period counted")
