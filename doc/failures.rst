@@ -206,6 +206,12 @@ Clock path
 - A level file with ``M`` devices stopped ngspice with "incorrect model type". Cause: a level
   is included as written, and only the sign-off tool's netlist of the leaf cells renames ``M``
   devices for the OSDI models. Fix: the kick's devices in ``lw_dco`` are written ``NM``.
+- With the fine-DAC fault the dco bench printed a temperature spare of -99051 % at tt. Cause:
+  the run at 85 C and fine 0 never oscillated (the differential output stayed within a few uV
+  of 0 V for 3.1 ns), and the period measurement took two noise crossings 11 ps apart for a
+  period of 89 GHz. Fix: every DCO frequency run also measures its differential swing after the
+  start-up and reports a dead ring below 0.2 V pk-pk; the temperature spare then places that end
+  from its mid-fine run, which oscillated.
 
 Retimer and detector
 --------------------
