@@ -479,7 +479,8 @@ Review of the changed plan (B1-B5)
      - ``dco`` bench in the CI run (schematic): fine range 24.3/19.7/27.1 % of f and mean LSB
        0.042/0.035/0.046 % of f at tt/ss/ff, so the loop's UI a LSB an update is unchanged; the
        lane settled within 0.85 LSB of the model ring's code at every corner. The fault: the dco
-       bench's ``temp_spare_pct`` below -100 % at every corner (``fine_dac_bits``) and the
+       bench's ``temp_spare_pct`` -127/-111/-199 % at tt/ss/ff in the CI run of commit 16ffab4, after
+       the dead-ring check (``fine_dac_bits``) and the
        training reports no lock at every corner (``fine_dac_bits_training``, the fit line 37 to
        9,400 LSB off its band's run); both caught in the CI run's fault stage.
    * - B2

@@ -46,3 +46,8 @@ A second clean-clone CI run of the same deck, on commit 20f8e4d the same day, ga
 and 1.30 CPU s a bit, with every other figure of the lane the same: the figure moves by about
 30 % between runs on this machine, so the 1.5 is met in that run and missed at tt and ff in the
 run before it.
+
+The two clean-clone CI runs of 2026-12-22 (the 9-bit fine DAC and the kick, commits 132c56d and
+16ffab4, the same deck in both) read 1.10, 0.97, 1.30 and 1.03, 0.90, 1.26 CPU s a bit at tt, ss
+and ff. The figure is under 1.5 at every corner in three of the four clean-clone runs so far and
+still moves by up to about 30 % between runs, so the row stays listed with every run's figures.
