@@ -110,16 +110,8 @@ def tstop_for(freq):
 
 def run_dco(folder, header, netlist, band, fine, tag="", freq_hint=None, probes=()):
     """Frequency (Hz) and the log of one run."""
-    name = f"dco{tag}_b{band:02d}_f{fine:03d}"
-    tstop = tstop_for(freq_hint)
-    deck = blocks.dco_deck(header, netlist, band, fine, ROOT, tstop=tstop, probes=probes)
-    log, _ = blocks.run_ring_deck(folder, name, deck)
-    blocks.require_end(blocks._value(log, "tend"), tstop, f"run {name}")
-    blocks.require_swing(log, f"run {name}")
-    t_first, t_last = blocks._value(log, "tfirst"), blocks._value(log, "tlast")
-    if not t_last > t_first:
-        raise blocks.NgspiceError(f"run {name}: no whole period counted")
-    return 1.0 / (t_last - t_first), log
+    return blocks.dco_run(folder, f"dco{tag}_b{band:02d}_f{fine:03d}", header, netlist, band,
+                          fine, ROOT, tstop_for(freq_hint), probes)
 
 
 def search_band(freq_at, pool, target=dco_measure.F_TARGET, top=TOP_BAND):

@@ -19,8 +19,6 @@ import mismatch  # noqa: E402
 WORKERS = 2
 SEED = 1                    # delvtrand on the eight cells and the fine DAC: no run starts symmetric
 N_CELLS = 8
-BAND_BITS = 5
-FINE_BITS = 9
 LEAST = (0, 0)              # band, fine: the least ring current and the most capacitance
 MOST = (31, 511)
 PIN_RAMP = 1e-9             # s: vdd, IREF, the code pins and kick rise together from 0 V
@@ -141,11 +139,12 @@ def seeded_ring(netlist, seed):
 
 
 def _replace_one(lines, match, new):
+    """Replaces the one line that match accepts by new, or by new(line) where new is callable."""
     hits = [k for k, line in enumerate(lines) if match(line)]
     if len(hits) != 1:
         raise ValueError(f"the ring's deck lines: {len(hits)} matches where one was expected "
                          f"({new!r})")
-    lines[hits[0]] = new
+    lines[hits[0]] = new(lines[hits[0]]) if callable(new) else new
 
 
 def _pwl(points):
@@ -173,20 +172,17 @@ def start_deck(header, netlist, kind, band, fine, seed=SEED, tstop=None, release
     level = os.path.join(ROOT, "spice", "lw_dco.sp")
     _replace_one(lines, lambda s: s.startswith(".include ") and s.endswith(level),
                  seeded_ring(netlist, seed))
-    pins = [f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
-    ph = " ".join(f"php{k}" for k in range(N_CELLS)) + " " + \
-        " ".join(f"phn{k}" for k in range(N_CELLS))
-    _replace_one(lines, lambda s: s.startswith("Xdco "),
-                 f"Xdco {' '.join(pins)} kick vbn {ph} vdd 0 lw_dco_seeded")
+    _replace_one(lines, lambda s: s.startswith("Xdco ") and s.endswith(" lw_dco"),
+                 lambda s: s + "_seeded")
     ramp = kind == "power"
     up = _pwl([(0, 0), (PIN_RAMP, vdd)]) if ramp else f"dc {vdd:g}"
     _replace_one(lines, lambda s: s.split()[:3] == ["Vdd", "vdd", "0"], f"Vdd vdd 0 {up}")
     iref = _pwl([(0, 0), (PIN_RAMP, blocks.IREF)]) if ramp else f"dc {blocks.IREF:g}"
     _replace_one(lines, lambda s: s.startswith("Iref "), f"Iref vdd iref {iref}")
-    for k, bit in enumerate(blocks.code_bits(band, BAND_BITS)):
+    for k, bit in enumerate(blocks.code_bits(band, blocks.BAND_BITS)):
         _replace_one(lines, lambda s, k=k: s.startswith(f"Vb{k} "),
                      f"Vb{k} b{k}_s 0 {up if bit else 'dc 0'}")
-    for k, bit in enumerate(blocks.code_bits(fine, FINE_BITS)):
+    for k, bit in enumerate(blocks.code_bits(fine, blocks.FINE_BITS)):
         lines += [f"Vf{k} f{k}_s 0 {up if bit else 'dc 0'}", f"Rf{k} f{k}_s f{k} 1k"]
 
     edge = release + KICK_EDGE

@@ -356,17 +356,23 @@ def _value(log, name):
     return float(m[-1])
 
 
+def dco_run(folder, name, header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=()):
+    """One dco_deck run as name: (frequency in Hz, one period timed DCO_SKIP after the start-up,
+    and the run's log, for the probes' results)."""
+    log, _ = run_ring_deck(folder, name, dco_deck(header, netlist, band, fine, root, tstop,
+                                                  probes))
+    require_end(_value(log, "tend"), tstop, f"DCO run {name}")
+    require_swing(log, f"DCO run {name}")
+    t_first, t_last = _value(log, "tfirst"), _value(log, "tlast")
+    if not t_last > t_first:
+        raise NgspiceError(f"DCO run {name}: no whole period counted")
+    return DCO_PERIODS / (t_last - t_first), log
+
+
 def dco_freq(folder, header, netlist, band, fine, root=ROOT):
     """Frequency of lw_dco (Hz) at band and fine codes, one period timed DCO_SKIP after the
     start-up of a DCO_TSTOP run."""
-    name = f"dco_b{band:02d}_f{fine:03d}"
-    log, _ = run_ring_deck(folder, name, dco_deck(header, netlist, band, fine, root))
-    require_end(_value(log, "tend"), DCO_TSTOP, f"DCO transient at band {band} fine {fine}")
-    require_swing(log, f"DCO at band {band} fine {fine}")
-    t_first, t_last = _value(log, "tfirst"), _value(log, "tlast")
-    if not t_last > t_first:
-        raise NgspiceError(f"DCO at band {band} fine {fine}: no whole period counted")
-    return DCO_PERIODS / (t_last - t_first)
+    return dco_run(folder, f"dco_b{band:02d}_f{fine:03d}", header, netlist, band, fine, root)[0]
 
 
 def phase_spacing_ps(rises, period, target_hz=1.6e9):
