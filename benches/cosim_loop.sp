@@ -1,29 +1,5 @@
 * cosim_loop: the CDR loop's logic (lw_cosim) in ngspice's d_cosim, fed by bench words
-*
-* One d_cosim instance (the shim that vlnggen compiles holds its state in statics: a second
-* instance in one run crashes ngspice). It loads build/cosim/lw_cosim_bench.so: lw_cosim at the
-* plan's gains (KP 2, KP_ACQ 8, GEAR_LEN 16, INIT_FINE 256) but KI 255 (0.996 LSB an update, the
-* largest the port takes) so that the integrator reaches both clamps within 280 updates; the lane
-* uses build/cosim/lw_cosim.so at every default. Both builds: the header of rtl/lw_cosim.sv.
-*
-* The logic is wired exactly as in the lane: analog nets ck0l, rstv, d0..d7, up0..up7, dn0..dn7
-* through adc_bridges; fine through dac_bridges, 200 ohm (the bridge's drive) and kit buffers
-* (BUFx2, as the lane drives lw_fine_dac) to f0..f8; vote_up, vote_dn, upd as analog levels.
-*
-* Three runs of the loop on one ck0 (1.6 GHz), each a release from reset:
-*   E  5 ns:   equal UP and DN in every word (8 and 8): fine holds 256 (12 updates checked).
-*   U  25 ns:  UP-dominant (16 UP, 2 DN a word), 280 updates.
-*   D  383 ns: DN-dominant (2 UP, 16 DN a word), 280 updates.
-* Expected from lw_loopfilter's equations, fine[n] = sat(floor(256 +- n*255/256) +- Kp(n)):
-*   U: fine[0] = 264 (256 + KP_ACQ); fine[15] = 278; update 16 is the first at KP 2, fine[16] = 273;
-*      fine = 511 from update 254; the integrator reaches 511.996 on update 256 and clamps from
-*      update 257 (a wrap would drop fine to 2 or less by update 259).
-*   D: fine[0] = 248; fine[15] = 233; fine[16] = 238 (gear); 0 from update 254; the integrator
-*      clamps at 0 on update 257 (a wrap would lift fine to 509 or more).
-* Figures: fine_hold_min, fine_hold_max; fine_up_first, gear_update, fine_up_gear, fine_up_clamp
-* (least fine over updates 254..279), fine_up_max; fine_dn_first, gear_update_dn, fine_dn_gear,
-* fine_dn_clamp (greatest over 254..279), fine_dn_min; votes_up (updates of U voting UP),
-* votes_dn (of D voting DN).
+* one d_cosim instance a run: the vlnggen shim keeps its state in statics
 
 .options klu method=gear
 

@@ -1,22 +1,6 @@
 * dco: lw_dco phase spacing at the sixteen sampler clock pins, frequency and power, one band and fine code
-* Bench: lw_dco (8-cell ring + fine DAC) loaded exactly as in the lane (Lewvane interfaces, Signal
-*  levels): phase p (p = 0..15) drives lw_ck2cmos instance p (php<k>/phn<k> for p = k < 8,
-*  phn<k>/php<k> for p = k + 8); each ck drives a real lw_sampler clock pin, each ckb one kit INVx2
-*  inside lw_ckdist, whose outputs carry the retimer, detector and logic clock loads: ck0 25 fF,
-*  ck4 4 fF, ck12 8 fF (the flop counts in lw_ckdist's header). The sixteen samplers share one
-*  input pair at 0.49 V +- 10 mV behind 300 ohm a leg (the buffer's output common mode); q and qb
-*  carry 0.5 fF each (a kit flop D pin). Band and fine pins: static CMOS levels from DC sources
-*  behind 1 kohm; the kick held at 0. IREF 50 uA into lw_bias; lw_dco's iref on vbn, as in lw_rx.
-*  KLU: the first pass's deck (default solver) failed its operating point under signoff; with KLU
-*  this deck, kit cells included, converges after dynamic gmin stepping (not run without KLU).
-*  No .ic: the ring leaves its symmetric operating point by itself.
-*  Time step 2 ps, 3.5 ns: about one CPU minute at tt.
-* Prints freq_mhz; t_<p>: rising crossings of ck<p> at vdd/2 in one period after 2 ns;
-*  spacing_err_<p>_ps = (t_<p+1> - t_<p>) - T/16 with T the measured period (39.0625 ps at
-*  1.6 GHz; the deck runs near 1.6 GHz, band 13 fine 278 at tt, not at a searched code, so the
-*  spacing is judged against the measured period); phase_error_ps, the worst of them;
-*  p_dco_uw (lw_dco: ring + DAC) and p_ck2cmos_uw (sixteen converters), each from its own supply source.
 .include spice/lw_dco.sp
+* KLU: the default solver failed the ring's operating point
 .options klu
 .param band=13 fine=278
 Vdd vdd 0 {vdd}

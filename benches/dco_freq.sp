@@ -1,18 +1,6 @@
 * dco_freq: lw_dco free-running frequency at one band and fine code (short; for sweeps)
-* Bench: lw_dco (8-cell ring + fine DAC) at one band and fine code. Each phase p drives one
-*  lw_ck2cmos as in the lane (instance p takes phase p's pair: php<k>/phn<k> for p = k < 8,
-*  phn<k>/php<k> for p = k + 8). Stand-ins keep the run to seconds: each ck carries 0.9 fF (one
-*  lw_sampler clock pin at tt, from its deck) and each ckb 0.6 fF (one kit INVx2 input, as in
-*  lw_ckdist; 0.6 fF is an estimate of its 3 + 3 fins of gate). Band and fine pins: static CMOS levels from DC sources behind 1 kohm (as the
-*  lane's training decks drive them); the kick held at 0. IREF 50 uA into lw_bias; lw_dco's iref pin on vbn.
-*  KLU: the first pass of this deck (default solver, kit cells as loads) failed its operating point
-*  under signoff (time step too small; gmin and source stepping failed); this one, with KLU,
-*  converges after dynamic gmin stepping (not run without KLU). No .ic: the ring leaves its symmetric operating point by itself.
-*  Time step 2 ps (edges are 20-40 ps); 4 ns, about 35 CPU seconds at tt.
-* Prints freq_mhz (one period of php0 - phn0 rising zero crossings after 1.5 ns), vtune_v, vr_avg
-*  (cell 0's supply node), p_dco_uw (lw_dco: ring + DAC) and p_ck2cmos_uw (sixteen converters),
-*  sw_hi/sw_lo (php0's extremes over that period).
 .include spice/lw_dco.sp
+* KLU: the default solver failed the ring's operating point
 .options klu
 .param band=13 fine=256
 Vdd vdd 0 {vdd}

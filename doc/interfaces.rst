@@ -305,6 +305,41 @@ Simulation
   ``build/cosim/lw_cosim_bench.so`` with ``-GKI=255 -GKI_ACQ=255`` for the loop testbench
   ``cosim_loop``.
 
+Hand-run decks
+--------------
+Three plain decks in ``benches/`` are run by hand (as ``signoff sim`` deck benches or with
+``ngspice -b`` on a written header); no CI bench runs them.
+
+- ``dco.sp``: ``lw_dco`` at one band and fine code (parameters ``band`` and ``fine``) with its
+  sixteen phases loaded as in the lane. Phase p drives ``lw_ck2cmos`` instance p, each ck a real
+  ``lw_sampler`` clock pin and each ckb one kit INVx2 inside ``lw_ckdist``, whose outputs carry
+  the retimer, detector and logic clock loads (ck0 25 fF, ck4 4 fF, ck12 8 fF). The sixteen
+  samplers share one input pair at 0.49 V +- 10 mV behind 300 ohm a leg, and q and qb carry
+  0.5 fF each. Band and fine pins are static CMOS levels behind 1 kohm and the kick is held at
+  0. The ring starts from its symmetric operating point with no ``.ic``. 2 ps steps over 3.5 ns.
+  It prints ``freq_mhz``, the crossings ``t_<p>`` of each ck at vdd/2 in one period after 2 ns,
+  ``spacing_err_<p>_ps`` against T/16 of the measured period T, ``phase_error_ps`` (the worst),
+  and ``p_dco_uw`` and ``p_ck2cmos_uw`` from their own supply sources.
+- ``dco_freq.sp``: the same ring with stand-in loads (0.9 fF on each ck for a sampler clock pin,
+  0.6 fF on each ckb for a kit INVx2 input), 2 ps steps over 4 ns. It prints ``freq_mhz`` (one
+  period of php0 - phn0 after 1.5 ns), ``vtune_v``, ``vr_avg`` (cell 0's supply node),
+  ``p_dco_uw``, ``p_ck2cmos_uw`` and php0's extremes ``sw_hi`` and ``sw_lo``. It is the deck of
+  the temperature runs at a fixed code (``--at temp=0`` and ``--at temp=85``).
+- ``cosim_loop.sp``: ``lw_cosim`` in one d_cosim instance, wired as in the lane (ck0, reset and
+  the detector words through adc_bridges, fine through dac_bridges, 200 ohm and kit BUFx2
+  buffers to f0..f8), built as ``build/cosim/lw_cosim_bench.so`` at KI 255 so that the
+  integrator reaches both clamps within 280 updates. Three releases from reset on one 1.6 GHz
+  ck0: E at 5 ns with equal UP and DN (fine holds 256 over 12 updates), U at 25 ns with 16 UP
+  and 2 DN a word, and D at 383 ns with 2 UP and 16 DN, 280 updates each. From the loop
+  filter's equations, fine[n] = sat(floor(256 +- n x 255/256) +- Kp(n)). For U, fine[0] is 264
+  (256 + KP_ACQ), fine[15] 278 and fine[16] 273 (the first update at Kp 2); fine is 511 from
+  update 254 and the integrator clamps from update 257, where a wrap would drop fine to 2 or
+  less. For D, fine[0] is 248, fine[15] 233 and fine[16] 238; fine is 0 from update 254 and the
+  integrator clamps at 0, where a wrap would lift fine to 509 or more. It prints
+  ``fine_hold_min`` and ``fine_hold_max``, ``fine_up_first``, ``gear_update``, ``fine_up_gear``,
+  ``fine_up_clamp`` (the least over updates 254..279) and ``fine_up_max``, the same for D, and
+  ``votes_up`` and ``votes_dn``.
+
 Corners
 -------
 tt 0.70 V 25 C, ss 0.665 V 85 C (rscale = cscale = 1.15), ff 0.735 V 0 C (0.85), cwire
