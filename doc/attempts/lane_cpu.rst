@@ -51,3 +51,4 @@ The two clean-clone CI runs of 2026-12-22 (the 9-bit fine DAC and the kick, comm
 16ffab4, the same deck in both) read 1.10, 0.97, 1.30 and 1.03, 0.90, 1.26 CPU s a bit at tt, ss
 and ff. The figure is under 1.5 at every corner in three of the four clean-clone runs so far and
 still moves by up to about 30 % between runs, so the row stays listed with every run's figures.
+A third run that day, on commit f04c389, read 1.03, 0.90 and 1.27.

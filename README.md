@@ -47,9 +47,10 @@ Python link model; "RTL" the logic in Verilator or Icarus. Nothing here is extra
 layout. A short transient proves no low error rate: the bit counts are printed beside the errors.
 Every figure below comes from the clean-clone `.ci/run` of 2026-12-22 on commit 132c56d (the
 9-bit fine DAC, the ring's kick and start-up sequence; `signoff run signoff/lewvane.toml`, an
-empty HOME, 8 cores), called "the CI run", unless a row names another run. A second clean-clone
-run on commit 16ffab4 (every DCO frequency run checks the ring's swing) gave the same figures,
-CPU aside (CPU time, below).
+empty HOME, 8 cores), called "the CI run", unless a row names another run. Two more clean-clone
+runs, on commit 16ffab4 (every DCO frequency run checks the ring's swing) and on commit f04c389
+(the DCO runs' code shared, the hand-run decks' headers moved to the interfaces document), gave
+the same figures, CPU aside (CPU time, below).
 
 Each lane and each model bench run starts with the same training: block runs of the corner's
 front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the clock ring (bands
@@ -161,10 +162,10 @@ transient's cost, at about 4.4 Newton iterations a time point. The largest step 
 samplers' fastest regeneration time constant at the corner: longer trapezoidal steps made the
 time step collapse ("The lane at the fast corner: attempts"). The lane's CPU a simulated bit
 (alignment run included) was 1.10, 0.97 and 1.30 at tt, ss and ff in the CI run, 1.03, 0.90 and
-1.26 in the run of commit 16ffab4, 1.15, 0.98 and 1.30 in the run of commit 20f8e4d and 1.58, 1.36
+1.26 in the run of commit 16ffab4, 1.03, 0.90 and 1.27 in the run of commit f04c389, 1.15, 0.98 and 1.30 in the run of commit 20f8e4d and 1.58, 1.36
 and 1.91 in the run of commit 3273698, on the same deck but for the ring's ninth fine bit and
 kick: the figure moves by about 30 % between runs on this machine, so the 1.5 aimed at is met in
-three of the four runs and missed at tt and ff in the first ("The lane's CPU time: attempts").
+four of the five runs and missed at tt and ff in the first ("The lane's CPU time: attempts").
 
 | CPU in the CI run (s) | tt | ss | ff |
 |---|---|---|---|
@@ -180,7 +181,7 @@ The training's DCO table takes 7 or 8 ring runs and 40-45 ns of ring, so a train
 190-260 CPU s.
 
 CI runs every bench's corners side by side, then the faults, each of which reruns its bench at
-every corner. Four clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
+every corner. Five clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
 cores), each ending SIGNOFF OPEN with exit 0, its failing rows all on the pending list and the
 four faults caught:
 
@@ -190,8 +191,9 @@ four faults caught:
 | commit 20f8e4d (2026-12-21) | 2522 (42 minutes) | 10,738 + 58 | 35 | 2182 | 298 |
 | commit 132c56d (2026-12-22, "the CI run") | 2475 (41 minutes) | 10,528 + 54 | 28 | 2135 | 306 |
 | commit 16ffab4 (2026-12-22) | 2407 (40 minutes) | 10,069 + 53 | 26 | 2062 | 315 |
+| commit f04c389 (2026-12-22) | 2407 (40 minutes) | 9,987 + 51 | 27 | 2101 | 275 |
 
-In both runs of 2026-12-22 the spec stage met 26 of its 30 items (open: `dco_phase_spacing` at ff and the three
+In the three runs of 2026-12-22 the spec stage met 26 of its 30 items (open: `dco_phase_spacing` at ff and the three
 flow rows, all on the pending list) and the fault stage caught all four faults at every corner
 that each judges. The fast lane bench (training, alignment run and deck) is the critical path,
 about 35 minutes. On a 2-core machine the same CPU would take 90 minutes to two hours, at or over
