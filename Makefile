@@ -1,12 +1,14 @@
 # Lewvane: build, tests and runs.
 #   make lane    the whole transistor lane at the typical corner (signoff sim ... lane --corner tt)
 #   make -j2 acquire   the chip's acquisition on the transistor lane at tt and ss, outside CI
+#   make wires-sweep   the lane at tt with every wire load scaled by 1, 1.5, 2 and 3, outside CI
+#   make trained-codes tests/cases/trained_codes.txt from the newest lane runs under build/signoff
 #   make test    the project's tests, then the sign-off run (what CI runs)
 SHELL := /bin/bash
 CONFIG := signoff/lewvane.toml
 PYTHON ?= python3
 
-.PHONY: all deps test pytest signoff lane acquire tdet plots clean harness
+.PHONY: all deps test pytest signoff lane acquire tdet plots clean harness wires-sweep trained-codes
 
 # Python packages that the model, the benches and the tests import (numpy comes with python3).
 deps:
@@ -37,6 +39,16 @@ acquire_%: deps
 
 tdet:
 	signoff sim $(CONFIG) tdet --corner tt
+
+# The wires bench's scales in one folder; about 4 x 210 CPU s of lane and 8 short ring runs.
+WIRES_SCALES := 1,1.5,2,3
+
+wires-sweep: deps
+	LEWVANE_WIRES_SCALES=$(WIRES_SCALES) signoff sim $(CONFIG) wires --corner tt --out build/wires_sweep
+
+# The codes that the wires bench starts from: rerun after a lane run whose training moved them.
+trained-codes:
+	$(PYTHON) benches/trained_codes.py
 
 # The logic's bench: lw_digital verilated, with the lane model of tb/ around it (g++, no -march).
 LOGIC_RTL := $(addprefix rtl/,lw_sync.sv lw_rstsync.sv lw_startup.sv lw_demux.sv lw_vote.sv lw_loopfilter.sv \

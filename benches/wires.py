@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""wires: the whole transistor lane at the corner's wire load and at twice it (command bench).
+
+Both runs carry PRBS7 from the lane's driver through the project's channel into lw_rx, with the
+CTLE code, band and fine code that training found at the corner as static levels (read from
+tests/cases/trained_codes.txt): the ring free-runs at the trained code and clocks the samplers
+through the converters. The doubled run includes a copy of the corner's header in which cwire,
+and with it every wire load and the sampler bus route, is exactly doubled. Both runs use the
+lane's step, options and stop.
+
+Each run gives the eye at the sampler inputs over one PRBS7 period (127 bits) once the channel
+and the ring have settled, the lane's eye measure; the sixteen phases at the sampler clock pins
+against the measured period / 16, averaged over the run's settled periods; and the ring's
+frequency. Short ring runs (the training's loads) at fine 0, the trained code and 511, at both
+loads, give the 1.6 GHz code and its fine spare at the trained band, and at the neighbouring
+band where the trained one no longer reaches it with 5 % to spare.
+
+LEWVANE_WIRES_SCALES (for example 1,1.5,2,3) sets the wire-load scales run; the shift figures
+always compare 2 with 1.
+"""
+
+import os
+import resource
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from lewvane import blocks, channel, measure, raw  # noqa: E402
+import dco  # noqa: E402
+import lane  # noqa: E402
+import wires_measure  # noqa: E402
+
+CODES_FILE = os.path.join(ROOT, "tests", "cases", "trained_codes.txt")
+UI = lane.UI
+T_DRIVER = lane.T_DRIVER
+FIRST_BIT = 16                   # bits before this one carry the channel's start
+N_BITS = 127                     # one PRBS7 period: every bit once
+T_RING = 4e-9                    # the ring's period at a fixed code settled (the lane's release)
+T_STOP = T_DRIVER + (FIRST_BIT + N_BITS) * UI + lane.T_LINE + 0.5e-9
+SCALES = (1.0, 2.0)
+BAND_CODES = (0, 511)            # with the trained code: the fine line at the trained band
+SPARE_MIN = 5.0                  # % of the fine range
+RING_HINT = 0.85                 # the slowest ring run against the lane's frequency
+
+
+def fail(msg):
+    print(f"wires: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def deck(corner, vdd, header, netlist, chan, drv, codes, tmax, rshunt, ring_apart):
+    """lw_rx behind the lane's driver and channel, its codes as static levels."""
+    lines = [f"Lewvane lane at fixed codes, corner {corner} (written by benches/wires.py)",
+             f".include {header}", f".include {netlist}"]
+    for level in ("lw_ctle.sp", "lw_dco.sp", "lw_rx.sp"):
+        lines.append(f".include {os.path.join(ROOT, 'spice', level)}")
+    lines += [f".include {chan}", f".include {drv}", "",
+              "Vdd vdd 0 {vdd}", f"Iref vdd iref {lane.IREF:g}",
+              "Xdrv txp txn lw_driver", "Xch txp txn padp padn lw_channel",
+              "* training's codes as static levels"]
+    pins = (list(zip(["c0", "c1", "c2", "r0", "r1"], blocks.code_bits(codes["ctle_code"], 5)))
+            + [(f"b{k}", v) for k, v in enumerate(blocks.code_bits(codes["band"], 5))]
+            + [(f"f{k}", v) for k, v in enumerate(blocks.code_bits(codes["fine"],
+                                                                   blocks.FINE_BITS))])
+    lines += [f"V{pin} {pin} 0 {{{'vdd' if v else '0'}}}" for pin, v in pins]
+    lines += ["Vkick kick 0 0",
+              "Xrx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 "
+              + " ".join(f"f{k}" for k in range(blocks.FINE_BITS)) + " kick",
+              "+ " + " ".join(f"d{i}" for i in range(8)),
+              "+ " + " ".join(f"up{i}" for i in range(8)),
+              "+ " + " ".join(f"dn{i}" for i in range(8)),
+              "+ ck0 vdd 0 lw_rx", ""]
+    # samplers start decided, alternately one way and the other, as in the lane
+    for p in range(16):
+        hi, lo = ("outp", "outn") if p % 2 else ("outn", "outp")
+        lines.append(f".nodeset v(xrx.xsa{p}.{hi})={vdd:g} v(xrx.xsa{p}.{lo})=0")
+    if ring_apart:
+        lines.append(f".ic v(xrx.php0)={0.6 * vdd:g} v(xrx.phn0)=0")
+    save = ["v(xrx.sp)", "v(xrx.sn)"] + [f"v(xrx.cks{p})" for p in range(16)]
+    lines += ["", f".options klu method=trap rshunt={rshunt:g}",
+              ".save " + " ".join(save), f".tran 1p {T_STOP:.6g} 0 {tmax:.4g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_lane(folder, name, make_deck):
+    """The deck with each of the lane's operating-point settings in turn until one runs clean:
+    (rshunt, ring held apart, CPU s)."""
+    problems, cpu = [], 0.0
+    for rshunt, ring_apart in lane.OP_TRIES:
+        used, _, problem = lane.ngspice(folder, name, make_deck(rshunt, ring_apart))
+        cpu += used
+        if problem is None:
+            return rshunt, ring_apart, cpu
+        problems.append(f"{rshunt:g} ohm{', ring cell 0 held' if ring_apart else ''}: {problem}")
+    fail(f"{name}: no clean run (" + "; ".join(problems) + f"; see {folder}/{name}.log)")
+
+
+def measure_run(folder, name, bits, vdd):
+    """Eye (mV, UI), worst phase error (ps, of the sixteen mean errors), the greatest error in
+    one period (ps), the ring's frequency (MHz) and the count of periods, from one run."""
+    vec = lane.raw_vectors(folder, name + ".raw")
+    t = vec("time")
+    raw.check_end(t, T_STOP)
+    diff = vec("v(xrx.sp)") - vec("v(xrx.sn)")
+    e = measure.eye(t, diff, bits, UI, T_DRIVER + FIRST_BIT * UI, delay_range=lane.CHANNEL_DELAY)
+    errors, period, n, single = wires_measure.phase_errors(
+        t, [vec(f"v(xrx.cks{p})") for p in range(16)], vdd, T_RING)
+    return {"eye_height_mv": e.height * 1e3, "eye_width_ui": e.width,
+            "eye_delay_ns": e.delay * 1e9, "phase_error_ps": wires_measure.worst_abs(errors),
+            "phase_error_period_ps": single, "dco_mhz": 1e-6 / period, "phase_periods": n}
+
+
+def band_plan(folder, headers, netlist, codes, freq):
+    """The fine line at the trained band at each load, and at the neighbouring band where the
+    trained one misses 1.6 GHz or its spare: {tag: {band: (sweep, reach)}}. freq (Hz): the
+    ring's frequency at each load in the lane, whose runs are sized for fine 0 (about 15 %
+    slower)."""
+    fines = sorted(set(BAND_CODES) | {codes["fine"]})
+    plan = {}
+    for tag, header in headers.items():
+        band = codes["band"]
+
+        def run(b, f):
+            return dco.run_dco(folder, header, netlist, b, f, f"_{tag}",
+                               freq_hint=RING_HINT * freq[tag])[0]
+        sweep = {f: run(band, f) for f in fines}
+        plan[tag] = {band: (sweep, wires_measure.band_reach(sweep, SPARE_MIN))}
+        reach = plan[tag][band][1]
+        if not reach["reaches"] and 0 <= band + reach["side"] <= dco.TOP_BAND:
+            other = band + reach["side"]
+            sweep = {f: run(other, f) for f in (0, dco.FINE_MID, 511)}
+            plan[tag][other] = (sweep, wires_measure.band_reach(sweep, SPARE_MIN))
+    return plan
+
+
+def main():
+    header, netlist = blocks.env("SIGNOFF_HEADER"), blocks.env("SIGNOFF_NETLIST")
+    folder, corner = blocks.env("SIGNOFF_DIR"), blocks.env("SIGNOFF_CORNER")
+    os.makedirs(folder, exist_ok=True)
+    vdd = blocks.header_vdd(header)
+    codes = wires_measure.read_codes(CODES_FILE, corner)
+    scales = SCALES
+    if os.environ.get("LEWVANE_WIRES_SCALES"):
+        scales = tuple(float(s) for s in os.environ["LEWVANE_WIRES_SCALES"].split(","))
+    if 1.0 not in scales or 2.0 not in scales:
+        raise ValueError("the wire-load scales must hold 1 and 2")
+    cwire = wires_measure.header_cwire(open(header).read())
+    headers = {}
+    for scale in scales:
+        tag = wires_measure.scale_tag(scale)
+        headers[tag] = header if scale == 1.0 else dco.header_with(
+            header, folder, r"\.param\s+cwire\s*=\s*", scale * cwire, f"header_{tag}.sp")
+        if wires_measure.header_cwire(open(headers[tag]).read()) != scale * cwire:
+            raise ValueError(f"header_{tag}.sp: cwire is not exactly {scale:g} x {cwire:g} F")
+    for name in ("ctle_code", "band", "fine"):
+        print(f"{name} = {codes[name]}")
+    print(f"cwire_ff = {cwire * 1e15:g}")
+
+    # the lane's step: the samplers' regeneration at the corner's own load, which only more
+    # load can slow, so the step holds for every scale
+    tau = lane.sampler_tau(os.path.join(folder, "regen"), header, netlist, vdd)
+    tmax = min(lane.TMAX, lane.STEP_PER_TAU * tau)
+    print(f"tmax_ps = {tmax * 1e12:.3f}")
+    print(f"simulated_ns = {T_STOP * 1e9:.3f}")
+
+    bits_tx = channel.prbs7(int(np.ceil((T_STOP - T_DRIVER) / UI)) + 8)
+    chan = os.path.join(folder, "channel.sp")
+    drv = os.path.join(folder, "driver.sp")
+    channel.write_spice(chan)
+    channel.write_driver(drv, bits_tx, T_DRIVER)
+    bits = bits_tx[FIRST_BIT:FIRST_BIT + N_BITS]
+
+    # the lane at each load
+    figures = {}
+    for tag, hdr in headers.items():
+        rshunt, ring_apart, cpu = run_lane(
+            folder, f"lane_{tag}",
+            lambda r, a: deck(corner, vdd, hdr, netlist, chan, drv, codes, tmax, r, a))
+        print(f"rshunt_ohm_{tag} = {rshunt:g}")
+        print(f"cpu_s_lane_{tag} = {cpu:.1f}")
+        try:
+            figures[tag] = measure_run(folder, f"lane_{tag}", bits, vdd)
+        except (measure.MeasurementError, raw.RawFileError, ValueError) as err:
+            fail(f"lane_{tag}: {err}")
+        for k, value in figures[tag].items():
+            print(f"{k}_{tag} = {value:.6g}" if isinstance(value, float) else f"{k}_{tag} = {value}")
+
+    # the band plan at each load
+    plan = band_plan(os.path.join(folder, "ring"), headers, netlist, codes,
+                     {tag: fig["dco_mhz"] * 1e6 for tag, fig in figures.items()})
+    for tag, bands in plan.items():
+        for band, (sweep, reach) in bands.items():
+            prefix = "" if band == codes["band"] else f"band{band:02d}_"
+            for f in sorted(sweep):
+                print(f"{prefix}f_fine{f:03d}_mhz_{tag} = {sweep[f] / 1e6:.2f}")
+            print(f"{prefix}fine_code_{tag} = {reach['code']:.1f}")
+            print(f"{prefix}fine_spare_pct_{tag} = {reach['spare_pct']:.2f}")
+        reached = [b for b, (_, r) in bands.items() if r["reaches"]]
+        print(f"band_reaching_{tag} = {reached[0] if reached else -1}")
+
+    for name, value in wires_measure.shifts(figures["1x"], figures["2x"]).items():
+        print(f"{name} = {value:.4g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (blocks.NgspiceError, blocks.UnsetVariable, measure.MeasurementError,
+            raw.RawFileError, ValueError, KeyError, OSError) as err:
+        print(f"wires bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
