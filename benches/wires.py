@@ -44,6 +44,7 @@ T_STOP = T_DRIVER + (FIRST_BIT + N_BITS) * UI + lane.T_LINE + 0.5e-9
 SCALES = (1.0, 2.0)
 BAND_CODES = (0, 511)            # with the trained code: the fine line at the trained band
 SPARE_MIN = 5.0                  # % of the fine range
+FINE_GRID = 256                  # phases a UI of the finer eye width printed beside the lane's
 RING_HINT = 0.85                 # the slowest ring run against the lane's frequency
 
 
@@ -107,10 +108,12 @@ def measure_run(folder, name, bits, vdd):
     raw.check_end(t, T_STOP)
     diff = vec("v(xrx.sp)") - vec("v(xrx.sn)")
     e = measure.eye(t, diff, bits, UI, T_DRIVER + FIRST_BIT * UI, delay_range=lane.CHANNEL_DELAY)
+    fine = measure.eye(t, diff, bits, UI, T_DRIVER + FIRST_BIT * UI, delay=e.delay,
+                       grid=FINE_GRID)
     errors, period, n, single = wires_measure.phase_errors(
         t, [vec(f"v(xrx.cks{p})") for p in range(16)], vdd, T_RING)
     return {"eye_height_mv": e.height * 1e3, "eye_width_ui": e.width,
-            "eye_delay_ns": e.delay * 1e9, "phase_error_ps": wires_measure.worst_abs(errors),
+            "eye_width_fine_ui": fine.width, "eye_delay_ns": e.delay * 1e9, "phase_error_ps": wires_measure.worst_abs(errors),
             "phase_error_period_ps": single, "dco_mhz": 1e-6 / period, "phase_periods": n}
 
 
@@ -204,6 +207,9 @@ def main():
 
     for name, value in wires_measure.shifts(figures["1x"], figures["2x"]).items():
         print(f"{name} = {value:.4g}")
+    loss = wires_measure.loss_pct(figures["1x"]["eye_width_fine_ui"],
+                                  figures["2x"]["eye_width_fine_ui"])
+    print(f"eye_width_loss_fine_pct = {loss:.4g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0

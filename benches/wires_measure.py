@@ -159,12 +159,22 @@ def shifts(base, doubled):
             raise ValueError(f"baseline {k} = {b[k]:g}: no shift against a closed eye or a "
                              "dead ring")
     return {
-        "eye_width_loss_pct": 100.0 * (b["eye_width_ui"] - d["eye_width_ui"]) / b["eye_width_ui"],
+        "eye_width_loss_pct": loss_pct(b["eye_width_ui"], d["eye_width_ui"]),
         "eye_height_shift_pct":
             100.0 * (d["eye_height_mv"] - b["eye_height_mv"]) / b["eye_height_mv"],
         "phase_error_shift_ps": d["phase_error_ps"] - b["phase_error_ps"],
         "dco_shift_pct": 100.0 * (d["dco_mhz"] - b["dco_mhz"]) / b["dco_mhz"],
     }
+
+
+def loss_pct(base, doubled):
+    """What the doubled run lost against the baseline, in % of the baseline (negative when it
+    gained)."""
+    base = dco_measure._finite(base, "baseline")
+    doubled = dco_measure._finite(doubled, "doubled")
+    if not base > 0:
+        raise ValueError(f"baseline {base:g}: no loss against a closed eye")
+    return 100.0 * (base - doubled) / base
 
 
 # band plan

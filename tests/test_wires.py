@@ -224,6 +224,15 @@ def test_shifts_bad_input_fails():
         wm.shifts(BASE, {"eye_width_ui": 0.7})
 
 
+def test_loss_known_answer_both_orders():
+    assert wm.loss_pct(0.875, 0.859375) == pytest.approx(100 / 56)
+    assert wm.loss_pct(0.859375, 0.875) == pytest.approx(-100 / 55)
+    with pytest.raises(ValueError):
+        wm.loss_pct(0.0, 0.5)
+    with pytest.raises(ValueError):
+        wm.loss_pct(0.8, None)
+
+
 # band plan
 def test_band_reach_known_answer():
     # 1.6 GHz at code 256 + 255 x 0.5 = 383.5: 127.5 codes to the top, 24.9 % spare
