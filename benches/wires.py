@@ -45,6 +45,10 @@ SCALES = (1.0, 2.0)
 BAND_CODES = (0, 511)            # with the trained code: the fine line at the trained band
 SPARE_MIN = 5.0                  # % of the fine range
 FINE_GRID = 256                  # phases a UI of the finer eye width printed beside the lane's
+# The lane's operating-point settings, 1e8 ohm first: with the fine pins static, 1e9 ohm fails
+# at ss and ff (35 CPU s lost a run at ff) and 1e8 at tt (23 s). The doubled run starts from the
+# setting that ran the baseline.
+OP_FIRST = (1e8, False)
 RING_HINT = 0.85                 # the slowest ring run against the lane's frequency
 
 
@@ -87,11 +91,11 @@ def deck(corner, vdd, header, netlist, chan, drv, codes, tmax, rshunt, ring_apar
     return "\n".join(lines) + "\n"
 
 
-def run_lane(folder, name, make_deck):
-    """The deck with each of the lane's operating-point settings in turn until one runs clean:
-    (rshunt, ring held apart, CPU s)."""
+def run_lane(folder, name, make_deck, first=OP_FIRST):
+    """The deck with each of the lane's operating-point settings in turn, first the one given,
+    until one runs clean: (rshunt, ring held apart, CPU s)."""
     problems, cpu = [], 0.0
-    for rshunt, ring_apart in lane.OP_TRIES:
+    for rshunt, ring_apart in (first,) + tuple(t for t in lane.OP_TRIES if t != first):
         used, _, problem = lane.ngspice(folder, name, make_deck(rshunt, ring_apart))
         cpu += used
         if problem is None:
@@ -178,11 +182,12 @@ def main():
     bits = bits_tx[FIRST_BIT:FIRST_BIT + N_BITS]
 
     # the lane at each load
-    figures = {}
+    figures, first = {}, OP_FIRST
     for tag, hdr in headers.items():
         rshunt, ring_apart, cpu = run_lane(
             folder, f"lane_{tag}",
-            lambda r, a: deck(corner, vdd, hdr, netlist, chan, drv, codes, tmax, r, a))
+            lambda r, a: deck(corner, vdd, hdr, netlist, chan, drv, codes, tmax, r, a), first)
+        first = (rshunt, ring_apart)
         print(f"rshunt_ohm_{tag} = {rshunt:g}")
         print(f"cpu_s_lane_{tag} = {cpu:.1f}")
         try:
