@@ -1,24 +1,7 @@
 #!/usr/bin/env python3
-"""wires: the whole transistor lane at the corner's wire load and at twice it (command bench).
+"""wires: the whole transistor lane at the corner's wire load and at twice it (command bench)."""
 
-Both runs carry PRBS7 from the lane's driver through the project's channel into lw_rx, with the
-CTLE code, band and fine code that training found at the corner as static levels (read from
-tests/cases/trained_codes.txt): the ring free-runs at the trained code and clocks the samplers
-through the converters. The doubled run includes a copy of the corner's header in which cwire,
-and with it every wire load and the sampler bus route, is exactly doubled. Both runs use the
-lane's step, options and stop.
-
-Each run gives the eye at the sampler inputs over one PRBS7 period (127 bits) once the channel
-and the ring have settled, the lane's eye measure; the sixteen phases at the sampler clock pins
-against the measured period / 16, averaged over the run's settled periods; and the ring's
-frequency. Short ring runs (the training's loads) at fine 0, the trained code and 511, at both
-loads, give the 1.6 GHz code and its fine spare at the trained band, and at the neighbouring
-band where the trained one no longer reaches it with 5 % to spare.
-
-LEWVANE_WIRES_SCALES (for example 1,1.5,2,3) sets the wire-load scales run; the shift figures
-always compare 2 with 1.
-"""
-
+import math
 import os
 import resource
 import sys
@@ -41,13 +24,13 @@ FIRST_BIT = 16                   # bits before this one carry the channel's star
 N_BITS = 127                     # one PRBS7 period: every bit once
 T_RING = 4e-9                    # the ring's period at a fixed code settled (the lane's release)
 T_STOP = T_DRIVER + (FIRST_BIT + N_BITS) * UI + lane.T_LINE + 0.5e-9
-SCALES = (1.0, 2.0)
+SCALES = (1.0, 2.0)              # LEWVANE_WIRES_SCALES adds more; the shifts compare 2 with 1
 BAND_CODES = (0, 511)            # with the trained code: the fine line at the trained band
 SPARE_MIN = 5.0                  # % of the fine range
 FINE_GRID = 256                  # phases a UI of the finer eye width printed beside the lane's
 # The lane's operating-point settings, 1e8 ohm first: with the fine pins static, 1e9 ohm fails
-# at ss and ff (35 CPU s lost a run at ff) and 1e8 at tt (23 s). The doubled run starts from the
-# setting that ran the baseline.
+# at ss and ff and 1e8 at tt (35 and 23 CPU s lost). The doubled run starts from the setting
+# that ran the baseline.
 OP_FIRST = (1e8, False)
 RING_HINT = 0.85                 # the slowest ring run against the lane's frequency
 
@@ -58,7 +41,8 @@ def fail(msg):
 
 
 def deck(corner, vdd, header, netlist, chan, drv, codes, tmax, rshunt, ring_apart):
-    """lw_rx behind the lane's driver and channel, its codes as static levels."""
+    """lw_rx behind the lane's driver and channel, its codes as static levels: the ring
+    free-runs at the trained code, and the loop's logic is left out."""
     lines = [f"Lewvane lane at fixed codes, corner {corner} (written by benches/wires.py)",
              f".include {header}", f".include {netlist}"]
     for level in ("lw_ctle.sp", "lw_dco.sp", "lw_rx.sp"):
@@ -117,8 +101,9 @@ def measure_run(folder, name, bits, vdd):
     errors, period, n, single = wires_measure.phase_errors(
         t, [vec(f"v(xrx.cks{p})") for p in range(16)], vdd, T_RING)
     return {"eye_height_mv": e.height * 1e3, "eye_width_ui": e.width,
-            "eye_width_fine_ui": fine.width, "eye_delay_ns": e.delay * 1e9, "phase_error_ps": wires_measure.worst_abs(errors),
-            "phase_error_period_ps": single, "dco_mhz": 1e-6 / period, "phase_periods": n}
+            "eye_width_fine_ui": fine.width, "eye_delay_ns": e.delay * 1e9,
+            "phase_error_ps": wires_measure.worst_abs(errors), "phase_error_period_ps": single,
+            "dco_mhz": 1e-6 / period, "phase_periods": n}
 
 
 def band_plan(folder, headers, netlist, codes, freq):
@@ -161,7 +146,8 @@ def main():
         tag = wires_measure.scale_tag(scale)
         headers[tag] = header if scale == 1.0 else dco.header_with(
             header, folder, r"\.param\s+cwire\s*=\s*", scale * cwire, f"header_{tag}.sp")
-        if wires_measure.header_cwire(open(headers[tag]).read()) != scale * cwire:
+        if not math.isclose(wires_measure.header_cwire(open(headers[tag]).read()),
+                            scale * cwire, rel_tol=1e-12):
             raise ValueError(f"header_{tag}.sp: cwire is not exactly {scale:g} x {cwire:g} F")
     for name in ("ctle_code", "band", "fine"):
         print(f"{name} = {codes[name]}")
@@ -195,7 +181,8 @@ def main():
         except (measure.MeasurementError, raw.RawFileError, ValueError) as err:
             fail(f"lane_{tag}: {err}")
         for k, value in figures[tag].items():
-            print(f"{k}_{tag} = {value:.6g}" if isinstance(value, float) else f"{k}_{tag} = {value}")
+            print(f"{k}_{tag} = {value:.6g}" if isinstance(value, float)
+                  else f"{k}_{tag} = {value}")
 
     # the band plan at each load
     plan = band_plan(os.path.join(folder, "ring"), headers, netlist, codes,
