@@ -40,7 +40,8 @@ acquire_%: deps
 tdet:
 	signoff sim $(CONFIG) tdet --corner tt
 
-# The wires bench's scales in one folder; about 4 x 210 CPU s of lane and 8 short ring runs.
+# The wires bench's scales in one folder: four 15.7 ns lanes and twelve short ring runs, about
+# 900 CPU s.
 WIRES_SCALES := 1,1.5,2,3
 
 wires-sweep: deps
