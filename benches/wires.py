@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from lewvane import blocks, channel, measure, raw  # noqa: E402
 import dco  # noqa: E402
+import dco_phases  # noqa: E402
 import lane  # noqa: E402
 import wires_measure  # noqa: E402
 
@@ -27,6 +28,7 @@ T_STOP = T_DRIVER + (FIRST_BIT + N_BITS) * UI + lane.T_LINE + 0.5e-9
 SCALES = (1.0, 2.0)              # LEWVANE_WIRES_SCALES adds more; the shifts compare 2 with 1
 BAND_CODES = (0, 511)            # with the trained code: the fine line at the trained band
 SPARE_MIN = 5.0                  # % of the fine range
+PHASE_SEED = 8                   # the dco bench's worst seed at ss and ff in the CI run of f04c389
 FINE_GRID = 256                  # phases a UI of the finer eye width printed beside the lane's
 # The lane's operating-point settings, 1e8 ohm first: with the fine pins static, 1e9 ohm fails
 # at ss and ff and 1e8 at tt (35 and 23 CPU s lost). The doubled run starts from the setting
@@ -89,8 +91,9 @@ def run_lane(folder, name, make_deck, first=OP_FIRST):
 
 
 def measure_run(folder, name, bits, vdd):
-    """Eye (mV, UI), worst phase error (ps, of the sixteen mean errors), the greatest error in
-    one period (ps), the ring's frequency (MHz) and the count of periods, from one run."""
+    """Eye (mV, UI), worst phase error without mismatch (ps, of the sixteen mean errors), the
+    greatest error in one period (ps), the ring's frequency (MHz) and the count of periods, from
+    one run."""
     vec = lane.raw_vectors(folder, name + ".raw")
     t = vec("time")
     raw.check_end(t, T_STOP)
@@ -102,7 +105,8 @@ def measure_run(folder, name, bits, vdd):
         t, [vec(f"v(xrx.cks{p})") for p in range(16)], vdd, T_RING)
     return {"eye_height_mv": e.height * 1e3, "eye_width_ui": e.width,
             "eye_width_fine_ui": fine.width, "eye_delay_ns": e.delay * 1e9,
-            "phase_error_ps": wires_measure.worst_abs(errors), "phase_error_period_ps": single,
+            "phase_error_lane_ps": wires_measure.worst_abs(errors),
+            "phase_error_period_ps": single,
             "dco_mhz": 1e-6 / period, "phase_periods": n}
 
 
@@ -184,6 +188,14 @@ def main():
             print(f"{k}_{tag} = {value:.6g}" if isinstance(value, float)
                   else f"{k}_{tag} = {value}")
 
+    # the phase spacing with mismatch, as the dco bench measures it, at each load: its worst
+    # seeded error is what the loads can move, the nominal spacing being symmetric
+    for tag, hdr in headers.items():
+        errors, _ = dco_phases.run_phases(os.path.join(folder, f"phases_{tag}"), hdr, netlist,
+                                          codes["band"], codes["fine"], PHASE_SEED)
+        figures[tag]["phase_error_ps"] = wires_measure.worst_abs(errors)
+        print(f"phase_error_seed{PHASE_SEED:02d}_ps_{tag} = {figures[tag]['phase_error_ps']:.4g}")
+
     # the band plan at each load
     plan = band_plan(os.path.join(folder, "ring"), headers, netlist, codes,
                      {tag: fig["dco_mhz"] * 1e6 for tag, fig in figures.items()})
@@ -199,6 +211,8 @@ def main():
 
     for name, value in wires_measure.shifts(figures["1x"], figures["2x"]).items():
         print(f"{name} = {value:.4g}")
+    lane_shift = figures["2x"]["phase_error_lane_ps"] - figures["1x"]["phase_error_lane_ps"]
+    print(f"phase_error_lane_shift_ps = {lane_shift:.4g}")
     loss = wires_measure.loss_pct(figures["1x"]["eye_width_fine_ui"],
                                   figures["2x"]["eye_width_fine_ui"])
     print(f"eye_width_loss_fine_pct = {loss:.4g}")
