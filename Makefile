@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIG := signoff/lewvane.toml
 PYTHON ?= python3
 
-.PHONY: all deps test pytest signoff lane acquire tdet plots clean harness
+.PHONY: all deps test pytest signoff lane acquire tdet plots clean harness flow flow_plot
 
 # Python packages that the model, the benches and the tests import (numpy comes with python3).
 deps:
@@ -37,6 +37,16 @@ acquire_%: deps
 
 tdet:
 	signoff sim $(CONFIG) tdet --corner tt
+
+# The logic through the kit's stock OpenROAD flow, then its timing at SS and FF and its power at
+# TT (about 10 minutes on two threads); flow_plot copies the newest run's routed layout.
+flow:
+	signoff sim $(CONFIG) flow
+
+flow_plot:
+	@p=$$(ls -t build/signoff/*/spec/flow/*/flow_layout.png build/signoff/*/spec/flow/flow_layout.png 2>/dev/null | head -1); \
+	if [ -z "$$p" ]; then echo "no flow run with a layout image under build/signoff"; exit 1; fi; \
+	cp "$$p" doc/plots/flow_layout.png && echo "flow layout from $$p"
 
 # The logic's bench: lw_digital verilated, with the lane model of tb/ around it (g++, no -march).
 LOGIC_RTL := $(addprefix rtl/,lw_sync.sv lw_rstsync.sv lw_startup.sv lw_demux.sv lw_vote.sv lw_loopfilter.sv \
