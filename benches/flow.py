@@ -119,12 +119,25 @@ gds, lyp, png = sys.argv[1:4]
 view = lay.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(lyp)
+# the routing (M2 to M7 drawing) over the cell rows, which alone would fill the view
+colours = {(20, 0): 0x3060ff, (30, 0): 0x20c040, (40, 0): 0xff4040, (50, 0): 0xffa020,
+           (60, 0): 0xc040ff, (70, 0): 0x20d0d0}
+shown = set(colours)
+layer = view.begin_layers()
+while not layer.at_end():
+    props = layer.current().dup()
+    props.visible = (props.source_layer, props.source_datatype) in shown
+    if props.visible:
+        props.fill_color = props.frame_color = colours[(props.source_layer, props.source_datatype)]
+        props.dither_pattern = 0
+    view.set_layer_properties(layer, props)
+    layer.next()
 view.max_hier()
 view.zoom_fit()
-view.set_config("background-color", "#ffffff")
+view.set_config("background-color", "#000000")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.save_image_with_options(png, 900, 900, 0, 0, 0, db.DBox(), True)
+view.save_image_with_options(png, 640, 640, 0, 1, 0, db.DBox(), False)
 """
 
 
@@ -189,7 +202,7 @@ def flow_variable(name):
     run = subprocess.run(["make", "-s", "-f", os.path.join(os.environ["FLOW_HOME"], "Makefile"),
                           f"DESIGN_CONFIG={CONFIG}", f"print-{name}"],
                          capture_output=True, text=True, timeout=120, cwd=RUN_FOLDER)
-    found = re.findall(rf"^{name} = (.*)$", run.stdout, re.M)
+    found = re.findall(rf"^{name}: (.*)$", run.stdout, re.M)
     if run.returncode != 0 or len(found) != 1 or not found[0].split():
         raise ValueError(f"make print-{name} failed:\n{run.stdout}{run.stderr}")
     return found[0].split()
@@ -230,21 +243,8 @@ def run_flow(work):
     return wall, cpu
 
 
-def main():
-    global RUN_FOLDER
-    RUN_FOLDER = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow")
-    os.makedirs(RUN_FOLDER, exist_ok=True)
-    for tool in ("make", "openroad", "yosys"):
-        if shutil.which(tool) is None:
-            fail(f"{tool} not found")
-    for name in ("FLOW_HOME", "PYTHON_EXE"):
-        if not os.environ.get(name):
-            fail(f"${name} is not set")
-
-    work = os.path.join(RUN_FOLDER, "orfs")
-    shutil.rmtree(work, ignore_errors=True)
-    wall, cpu = run_flow(work)
-
+def report(work):
+    """The routed logic's figures from the flow's results in work."""
     results = os.path.join(work, "results", "asap7", DESIGN, "base")
     logs = os.path.join(work, "logs", "asap7", DESIGN, "base")
     final = {k: os.path.join(results, f"6_final.{k}") for k in ("odb", "spef", "gds")}
@@ -276,6 +276,9 @@ def main():
                                             "unbounded_crossings"))
         except ValueError as exc:
             fail(f"timing at {corner}: {exc}")
+        if corners[corner]["unbounded_crossings"] != 0:
+            fail(f"timing at {corner}: {corners[corner]['unbounded_crossings']:.0f} paths between "
+                 "ck0 and refclk have no named bound in the SDC (timing_{corner}.log)")
 
     corner, var, tdet = POWER_CORNER
     text = openroad(POWER_TCL.format(tdet_corner=tdet, libs=" ".join(libraries[var]),
@@ -316,12 +319,28 @@ def main():
         print(f"hold_slack_{name}_ps = {figures['hold_slack_ps']:.2f}")
         print(f"clock_latency_min_{name}_ps = {figures['clock_latency_min_ps']:.2f}")
         print(f"clock_latency_max_{name}_ps = {figures['clock_latency_max_ps']:.2f}")
-        print(f"unbounded_crossings_{name} = {int(figures['unbounded_crossings'])}")
     print(f"cells = {int(cells['cells'])}")
     print(f"area_um2 = {cells['area_um2']:.2f}")
     print(f"die_um2 = {cells['die_um2']:.2f}")
     print(f"logic_power_uw = {power_w * 1e6:.2f}")
     print(f"logic_energy_pj_per_bit = {power_w / BIT_RATE * 1e12:.5f}")
+
+
+def main():
+    global RUN_FOLDER
+    RUN_FOLDER = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow"))
+    os.makedirs(RUN_FOLDER, exist_ok=True)
+    for tool in ("make", "openroad", "yosys"):
+        if shutil.which(tool) is None:
+            fail(f"{tool} not found")
+    for name in ("FLOW_HOME", "PYTHON_EXE"):
+        if not os.environ.get(name):
+            fail(f"${name} is not set")
+
+    work = os.path.join(RUN_FOLDER, "orfs")
+    shutil.rmtree(work, ignore_errors=True)
+    wall, cpu = run_flow(work)
+    report(work)
     print(f"flow_wall_s = {wall:.0f}")
     print(f"flow_cpu_s = {cpu:.0f}")
 

@@ -15,6 +15,10 @@ export VERILOG_FILES = $(addprefix $(LEWVANE_ROOT)/rtl/,lw_sync.sv lw_rstsync.sv
 	lw_regs.sv lw_digital.sv)
 export SDC_FILE = $(LEWVANE_FLOW)/lw_digital.sdc
 
+# No kit full-adder map: abc restructures the loop filter's adders and compares for delay (the
+# ripple of full-adder cells put the vote-to-integrator path at 1.1 ns at SS).
+export ADDER_MAP_FILE =
+
 # synthesis maps at the slow corner; placement, tree and routing repair at slow and fast at once
 export CORNER = WC
 export CORNERS = slow fast

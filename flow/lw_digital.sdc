@@ -59,11 +59,11 @@ set_input_transition 20 [get_ports rst]
 set_max_delay -ignore_clock_latency 625 -from [get_ports rst]
 set_false_path -hold -from [get_ports rst]
 
-# Crossings between ck0 and refclk. Each is bounded to one ck0 period from the launching flop's
-# clock pin, so that no crossing's skew reaches a cycle of the faster clock, and has no hold
-# check, as the two clocks have no phase relation.
-proc bound_crossing {from to} {
-  set_max_delay -ignore_clock_latency 625 -from $from -to $to
+# Crossings between ck0 and refclk. Each is bounded from the launching flop's clock pin, to one
+# ck0 period unless said otherwise, so that no crossing's skew reaches a cycle of the faster
+# clock, and has no hold check, as the two clocks have no phase relation.
+proc bound_crossing {from to {bound 625}} {
+  set_max_delay -ignore_clock_latency $bound -from $from -to $to
   set_false_path -hold -from $from -to $to
 }
 
@@ -81,10 +81,11 @@ bound_crossing [get_cells {u_start.ck_rst*}] [get_cells {u_rst0.q*}]
 bound_crossing [get_cells {u_fcal.fine* u_fcal.busy* u_regs.fine_start*}] [get_cells {fine_meta*}]
 
 # The loop filter's gains, gear length and starting code are registers written only while the
-# loop is held: they are static before the synchronised run bit releases the loop, and the loop
-# filter loads its starting code on every held cycle, so a value caught while changing is
-# replaced before it is used.
-bound_crossing [get_cells {u_regs.kp* u_regs.ki* u_regs.gear_len* u_regs.fine_start*}] [get_clocks ck0]
+# loop is held, and the run bit is written at least one refclk cycle after them: they are static
+# for a refclk period before the synchronised run bit releases the loop, and the loop filter
+# loads its starting code on every held cycle, so a value caught while changing is replaced
+# before it is used. Bounded to one refclk period.
+bound_crossing [get_cells {u_regs.kp* u_regs.ki* u_regs.gear_len* u_regs.fine_start*}] [get_clocks ck0] 10000
 
 # ck0 to refclk: single-bit flags, each into a two-flop synchroniser (fcal's gate echo and
 # live-ring toggle, the checker's window done, the snapshot acknowledge)
