@@ -278,7 +278,7 @@ def report(work):
             fail(f"timing at {corner}: {exc}")
         if corners[corner]["unbounded_crossings"] != 0:
             fail(f"timing at {corner}: {corners[corner]['unbounded_crossings']:.0f} paths between "
-                 "ck0 and refclk have no named bound in the SDC (timing_{corner}.log)")
+                 f"ck0 and refclk have no named bound in the SDC (timing_{corner}.log)")
 
     corner, var, tdet = POWER_CORNER
     text = openroad(POWER_TCL.format(tdet_corner=tdet, libs=" ".join(libraries[var]),
