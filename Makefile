@@ -1,6 +1,7 @@
 # Lewvane: build, tests and runs.
 #   make lane    the whole transistor lane at the typical corner (signoff sim ... lane --corner tt)
 #   make -j2 acquire   the chip's acquisition on the transistor lane at tt and ss, outside CI
+#   make flow    the logic through the kit's stock OpenROAD flow (signoff sim ... flow)
 #   make test    the project's tests, then the sign-off run (what CI runs)
 SHELL := /bin/bash
 CONFIG := signoff/lewvane.toml

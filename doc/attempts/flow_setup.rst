@@ -1,0 +1,47 @@
+Setup slack of the routed logic: attempts
+=========================================
+
+Row ``flow_setup_slack`` (locked): the ``flow`` bench's ``setup_slack_ps``, the worst setup slack
+of ``lw_digital`` after the kit's stock OpenROAD flow, timed in one OpenROAD session at the slow
+corner (the kit's SS Liberty, 0.63 V and 100 C) and one at the fast corner (FF), each on the
+final database with the flow's extracted parasitics, propagated clocks and a 5 % derate early and
+late on cells and nets, at least 0 ps. ck0 is 625 ps, and every path of the ck0 domain,
+including the 800 MHz pair that ``lw_demux`` marks with an enable, is timed at that period.
+Every figure is from the RTL through the flow (extracted layout of the logic, kit Liberty).
+
+Two groups of one-cycle paths miss at SS. The first is the loop's vote: the sixteen UP and DN
+bits of a pair are counted, the counts compared, and the result selects the loop filter's next
+integrator and fine code, all between two ck0 edges. The second is the PRBS7 checker's count
+stage, which counts a word's sixteen error bits and adds them to a saturating 16-bit total in
+the same cycle. At FF both have more than 200 ps to spare.
+
+1. The flow as ORFS sets it up for the platform, synthesis mapping every adder and comparator
+   to the kit's full- and half-adder cells (``ADDER_MAP_FILE``). The integrator's 17-bit add and
+   the gear's 8-bit compare become ripple chains of about 30 cells:
+   ``setup_slack_ps`` -521.79 (SS; -589.8 ps in the flow's own session after global routing),
+   18.13 ps at FF, 4,853 cells, 647.8 um2. ``flow`` bench run on a copy of commit ebbd666 with
+   the line ``export ADDER_MAP_FILE =`` taken out of ``flow/config.mk``.
+2. No kit adder map (``export ADDER_MAP_FILE =``): abc maps the adders and comparators with the
+   rest of the logic, for delay. ``setup_slack_ps`` -521.79 to -104.32 (SS), 232.30 ps at FF;
+   5,502 cells, 729.8 um2. The misses left: ``u_lf.fine`` and ``u_lf.integ`` (26 endpoints,
+   worst -104.3 ps) and the checker's ``errors_fwd``, ``errors_rev`` and ``transitions`` (34
+   endpoints, worst -51.8 ps). This is the flow as built (``make flow`` on commit ebbd666; the
+   flow took 722 s of wall and 1,287 CPU s on two threads).
+3. The vote's older half counted a cycle early, on a copy of the RTL: ``lw_demux`` registers
+   count(UP) - count(DN) of the older eight bits as it registers them, and ``lw_vote`` adds the
+   newer eight bits' difference to it. The vote is the same on every update.
+   ``setup_slack_ps`` -104.32 to -62.86 (SS); the loop filter's worst endpoint -104.3 to -34.3
+   ps, the checker's -51.8 to -62.9 ps; 5,105 cells, 681.0 um2 (``flow`` bench run on a copy of
+   commit 2252e89 with the change, Verilator's lint clean). Not taken into the design:
+   the change is to the logic's own RTL and moves the lane's co-simulated loop.
+4. The kit's super-low-threshold cells allowed beside the low-threshold ones
+   (``ASAP7_USE_VT = LVT SLVT``), so that the flow's repair swaps cells on slow paths:
+   ``setup_slack_ps`` -104.32 to +2.36 (SS), hold 17.74 ps (FF), with 670 of the 5,405 cells
+   super-low-threshold (``flow`` bench run on a copy of commit fab490a with the change). Not
+   taken into the design: the IP is specified on the kit's
+   low-threshold devices.
+
+The row stays unmet with the flow as built (attempt 2). Closing it on low-threshold cells needs
+the RTL's two one-cycle paths cut, for example the older half's vote counted a cycle early
+(attempt 3) and the checker's word counts registered before they are added, a stage that moves
+the checker's window by one cycle and nothing else.
