@@ -44,11 +44,12 @@ set_output_delay -clock refclk -max 2000 [get_ports {reg_rdata[*]}]
 # the CTLE switches and the ring's kick: 0.60 fF of input (the kit's FF Liberty, the largest of
 # the three) and 20 um of wire at the platform's 0.173 fF/um. The buffer's delay into about 3 fF
 # of switch gates is the outside part: 31 ps at SS, 16 ps at FF (the kit's Liberty, 20 ps and
-# 5 ps input slew).
+# 5 ps input slew). The register port's read data is given the same load.
 set code_load [expr {0.603 + 20 * 0.173}]
 set_load $code_load [all_outputs]
 set_output_delay -clock ck0 -min 16 [get_ports {fine[*]}]
 set_output_delay -clock ck0 -max 31 [get_ports {fine[*]}]
+# band, CTLE code and kick leave refclk registers
 set_output_delay -clock refclk -min 16 [get_ports {band[*] ctle[*] kick}]
 set_output_delay -clock refclk -max 31 [get_ports {band[*] ctle[*] kick}]
 
