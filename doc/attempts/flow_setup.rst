@@ -41,7 +41,15 @@ the same cycle. At FF both have more than 200 ps to spare.
    taken into the design: the IP is specified on the kit's
    low-threshold devices.
 
+5. Attempt 3 with the checker's word counts registered before they are added (one more stage
+   in ``lw_prbs7chk``; the window and its counts move by one ck0 cycle), on a copy of the RTL:
+   ``setup_slack_ps`` -62.86 to -9.28 (SS), 286.78 ps at FF, hold 17.73 ps (FF); the checker
+   meets, and the loop filter's ``integ`` and ``fine`` miss by at most 9.3 ps on the path from
+   the update count through the gear's compare and the gain select into the integrator's add;
+   4,844 cells, 665.3 um2, 5.25 mW at TT (``flow`` bench run on a copy of commit 2252e89 with
+   both changes, Verilator's lint clean). Not taken into the design, as attempt 3.
+
 The row stays unmet with the flow as built (attempt 2). Closing it on low-threshold cells needs
 the RTL's two one-cycle paths cut, for example the older half's vote counted a cycle early
-(attempt 3) and the checker's word counts registered before they are added, a stage that moves
-the checker's window by one cycle and nothing else.
+(attempt 3) and the checker's word counts registered before they are added (attempt 5), and the
+gear's compare taken off the integrator's path.
