@@ -49,7 +49,17 @@ the same cycle. At FF both have more than 200 ps to spare.
    4,844 cells, 665.3 um2, 5.25 mW at TT (``flow`` bench run on a copy of commit 2252e89 with
    both changes, Verilator's lint clean). Not taken into the design, as attempt 3.
 
-The row stays unmet with the flow as built (attempt 2). Closing it on low-threshold cells needs
-the RTL's two one-cycle paths cut, for example the older half's vote counted a cycle early
-(attempt 3) and the checker's word counts registered before they are added (attempt 5), and the
-gear's compare taken off the integrator's path.
+6. Attempt 5 with the gear registered, on a copy of the RTL: ``lw_loopfilter`` keeps ``acq`` in
+   a flop, loaded with the compare of the next update count against ``gear_len`` (static while
+   the loop runs), so the compare leaves the integrator's path and the gain select sees a
+   register. ``setup_slack_ps`` -9.28 to +18.21 (SS), 305.68 ps at FF; ``hold_slack_ps`` 18.96
+   (FF), 37.95 ps (SS); 0 routing violations; 4,844 cells, 670.7 um2, 5.17 mW at TT; the flow
+   took 555 s of wall and 966 CPU s (``flow`` bench run on a copy of commit 6fda734 with the
+   three changes, Verilator's lint clean). All three flow rows are met on low-threshold cells.
+   Not taken into the design here: the changes are to the logic's RTL, and the logic bench,
+   the reset test and the lane must be run on them first.
+
+The row stays unmet with the flow as built (attempt 2). Attempt 6 meets it on low-threshold
+cells with three changes to the RTL that keep every update's vote, gain and code: the older
+half's vote counted a cycle early, the checker's word counts registered before they are added,
+and the gear registered.
