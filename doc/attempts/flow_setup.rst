@@ -54,7 +54,7 @@ the same cycle. At FF both have more than 200 ps to spare.
    the loop runs), so the compare leaves the integrator's path and the gain select sees a
    register. ``setup_slack_ps`` -9.28 to +18.21 (SS), 305.68 ps at FF; ``hold_slack_ps`` 18.96
    (FF), 37.95 ps (SS); 0 routing violations; 4,844 cells, 670.7 um2, 5.17 mW at TT; the flow
-   took 555 s of wall and 966 CPU s (``flow`` bench run on a copy of commit 6fda734 with the
+   took 555 s of wall and 966 CPU s (``flow`` bench run on a copy of commit 2252e89 with the
    three changes, Verilator's lint clean). All three flow rows are met on low-threshold cells.
    Not taken into the design here: the changes are to the logic's RTL, and the logic bench,
    the reset test and the lane must be run on them first.
