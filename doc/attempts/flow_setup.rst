@@ -56,8 +56,10 @@ the same cycle. At FF both have more than 200 ps to spare.
    (FF), 37.95 ps (SS); 0 routing violations; 4,844 cells, 670.7 um2, 5.17 mW at TT; the flow
    took 555 s of wall and 966 CPU s (``flow`` bench run on a copy of commit 2252e89 with the
    three changes, Verilator's lint clean). All three flow rows are met on low-threshold cells.
-   Not taken into the design here: the changes are to the logic's RTL, and the logic bench,
-   the reset test and the lane must be run on them first.
+   On the same copy the ``logic`` bench's log is identical to that of the design (0 failed
+   checks of 144, lock 41.8 us) and the ``reset`` test passes (0 unknown of 36 output bits).
+   Not taken into the design here: the lane's co-simulated top (``lw_cosim``) and the vote's
+   own Icarus bench take the vote's new ports, and the lane must be run on them first.
 
 The row stays unmet with the flow as built (attempt 2). Attempt 6 meets it on low-threshold
 cells with three changes to the RTL that keep every update's vote, gain and code: the older
