@@ -16,7 +16,7 @@ export VERILOG_FILES = $(addprefix $(LEWVANE_ROOT)/rtl/,lw_sync.sv lw_rstsync.sv
 export SDC_FILE = $(LEWVANE_FLOW)/lw_digital.sdc
 
 # No kit full-adder map: abc restructures the loop filter's adders and compares for delay (the
-# ripple of full-adder cells put the vote-to-integrator path at 1.1 ns at SS).
+# ripple of full-adder cells put the loop filter's update path at 1.1 ns at SS).
 export ADDER_MAP_FILE =
 
 # synthesis maps at the slow corner; placement, tree and routing repair at slow and fast at once
