@@ -3,12 +3,13 @@
 #   make -j2 acquire   the chip's acquisition on the transistor lane at tt and ss, outside CI
 #   make wires-sweep   the lane at tt with every wire load scaled by 1, 1.5, 2 and 3, outside CI
 #   make trained-codes tests/cases/trained_codes.txt from the newest lane runs under build/signoff
+#   make flow    the logic through the kit's stock OpenROAD flow (signoff sim ... flow)
 #   make test    the project's tests, then the sign-off run (what CI runs)
 SHELL := /bin/bash
 CONFIG := signoff/lewvane.toml
 PYTHON ?= python3
 
-.PHONY: all deps test pytest signoff lane acquire tdet plots clean harness wires-sweep trained-codes
+.PHONY: all deps test pytest signoff lane acquire tdet plots clean harness wires-sweep trained-codes flow flow_plot
 
 # Python packages that the model, the benches and the tests import (numpy comes with python3).
 deps:
@@ -50,6 +51,16 @@ wires-sweep: deps
 # The codes that the wires bench starts from: rerun after a lane run whose training moved them.
 trained-codes:
 	$(PYTHON) benches/trained_codes.py
+
+# The logic through the kit's stock OpenROAD flow, then its timing at SS and FF and its power at
+# TT (about 10 minutes on two threads); flow_plot copies the newest run's routed layout.
+flow:
+	signoff sim $(CONFIG) flow
+
+flow_plot:
+	@p=$$(ls -t build/signoff/*/spec/flow/*/flow_layout.png build/signoff/*/spec/flow/flow_layout.png 2>/dev/null | head -1); \
+	if [ -z "$$p" ]; then echo "no flow run with a layout image under build/signoff"; exit 1; fi; \
+	cp "$$p" doc/plots/flow_layout.png && echo "flow layout from $$p"
 
 # The logic's bench: lw_digital verilated, with the lane model of tb/ around it (g++, no -march).
 LOGIC_RTL := $(addprefix rtl/,lw_sync.sv lw_rstsync.sv lw_startup.sv lw_demux.sv lw_vote.sv lw_loopfilter.sv \
