@@ -65,7 +65,8 @@ module lw_digital (
   // loop on ck0, held at FINE_START while loop_run is low
   logic        run_s;
   logic        wstb, vu, vd, ck2;
-  logic [15:0] d16, up_pair, dn_pair;
+  logic signed [4:0] diff_a;
+  logic [15:0] d16;
   logic [16:0] integ;
   logic [8:0]  loop_fine;
   logic        acq, vote_up, vote_dn, upd;
@@ -74,11 +75,11 @@ module lw_digital (
 
   lw_demux u_demux (
     .ck0(ck0), .rst(rst0), .d(d), .up(up), .dn(dn),
-    .ck2(ck2), .d16(d16), .up_pair(up_pair), .dn_pair(dn_pair), .stb(wstb)
+    .ck2(ck2), .diff_a(diff_a), .d16(d16), .stb(wstb)
   );
 
   // tight path: lw_tdet's word (valid 50 ps after ck0) through the vote into fine in one cycle
-  lw_vote u_vote (.up16(up_pair), .dn16(dn_pair), .vote_up(vu), .vote_dn(vd));
+  lw_vote u_vote (.up(up), .dn(dn), .diff_a(diff_a), .vote_up(vu), .vote_dn(vd));
 
   lw_loopfilter u_lf (
     .ck0(ck0), .rst(rst0), .hold(~run_s), .stb(ck2), .vote_up_in(vu), .vote_dn_in(vd),

@@ -26,7 +26,10 @@ module lw_loopfilter #(
   logic [7:0]  kp_now, ki_now;
   logic        step_up, step_dn;
 
-  assign acq     = (n_upd < gear_len);
+  logic [7:0]  n_upd_next;
+
+  // the gear registered: gear_len is static while the loop runs
+  assign n_upd_next = (n_upd != 8'hFF) ? n_upd + 8'd1 : n_upd;
   assign kp_now  = acq ? kp_acq : kp;
   assign ki_now  = acq ? ki_acq : ki;
   assign step_up = vote_up_in & ~vote_dn_in;
@@ -48,6 +51,7 @@ module lw_loopfilter #(
       integ   <= RESET_INTEG;
       fine    <= RESET_INTEG[16:8];
       n_upd   <= '0;
+      acq     <= 1'b1;
       vote_up <= 1'b0;
       vote_dn <= 1'b0;
       upd     <= 1'b0;
@@ -55,6 +59,7 @@ module lw_loopfilter #(
       integ   <= integ_init;
       fine    <= integ_init[16:8];
       n_upd   <= '0;
+      acq     <= (8'd0 < gear_len);
       vote_up <= 1'b0;
       vote_dn <= 1'b0;
       upd     <= 1'b0;
@@ -68,7 +73,8 @@ module lw_loopfilter #(
       end else begin
         fine  <= integ[16:8];
       end
-      if (n_upd != 8'hFF) n_upd <= n_upd + 8'd1;
+      n_upd   <= n_upd_next;
+      acq     <= (n_upd_next < gear_len);
       vote_up <= step_up;
       vote_dn <= step_dn;
       upd     <= ~upd;

@@ -15,7 +15,8 @@ module lw_prbs7chk #(
 
   logic [6:0]    hist;
   logic [15:0]   miss_fwd, miss_rev, flips;
-  logic          miss_valid;
+  logic          miss_valid, count_valid;
+  logic [4:0]    count_fwd, count_rev, count_flips;
   logic [22:0]   seq;
   logic [15:0]   wrong_fwd, wrong_rev, edges;
   logic          still;
@@ -72,6 +73,21 @@ module lw_prbs7chk #(
     end
   end
 
+  // stage 2: the counts of each word's vectors
+  always_ff @(posedge ck0 or posedge rst) begin
+    if (rst) begin
+      count_valid <= 1'b0;
+      count_fwd   <= '0;
+      count_rev   <= '0;
+      count_flips <= '0;
+    end else begin
+      count_valid <= miss_valid;
+      count_fwd   <= n_fwd;
+      count_rev   <= n_rev;
+      count_flips <= n_flips;
+    end
+  end
+
   always_ff @(posedge ck0 or posedge rst) begin
     if (rst) begin
       counting    <= 1'b0;
@@ -89,14 +105,14 @@ module lw_prbs7chk #(
       errors_fwd  <= '0;
       errors_rev  <= '0;
       transitions <= '0;
-    end else if (counting && miss_valid) begin
+    end else if (counting && count_valid) begin
       if (errors_fwd > 16'hFFFF - 16'd16) errors_fwd <= 16'hFFFF;
-      else                                errors_fwd <= errors_fwd + {11'd0, n_fwd};
+      else                                errors_fwd <= errors_fwd + {11'd0, count_fwd};
       if (errors_rev > 16'hFFFF - 16'd16) errors_rev <= 16'hFFFF;
-      else                                errors_rev <= errors_rev + {11'd0, n_rev};
+      else                                errors_rev <= errors_rev + {11'd0, count_rev};
       // the count stops once it has reached the least count
       if (transitions < TW'(MIN_TRANSITIONS))
-        transitions <= transitions + TW'(n_flips);
+        transitions <= transitions + TW'(count_flips);
       n_words <= n_words + 10'd1;
       if (n_words == 10'(WINDOW_WORDS - 1)) begin
         counting <= 1'b0;

@@ -1,20 +1,13 @@
 module lw_vote (
-  input  logic [15:0] up16,
-  input  logic [15:0] dn16,
-  output logic        vote_up,
-  output logic        vote_dn
+  input  logic [7:0]        up,
+  input  logic [7:0]        dn,
+  input  logic signed [4:0] diff_a,
+  output logic              vote_up,
+  output logic              vote_dn
 );
-  logic [4:0] n_up, n_dn;
+  logic signed [5:0] sum;
 
-  always_comb begin
-    n_up = '0;
-    n_dn = '0;
-    for (int i = 0; i < 16; i++) begin
-      n_up = n_up + {4'd0, up16[i]};
-      n_dn = n_dn + {4'd0, dn16[i]};
-    end
-  end
-
-  assign vote_up = (n_up > n_dn);
-  assign vote_dn = (n_dn > n_up);
+  assign sum = 6'($countones(up)) - 6'($countones(dn)) + 6'(diff_a);
+  assign vote_up = (sum > 0);
+  assign vote_dn = (sum < 0);
 endmodule

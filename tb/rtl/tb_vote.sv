@@ -1,15 +1,18 @@
 // tb_vote: self-checking Icarus bench of lw_vote. Prints "PASS checks=N" or "FAIL ...".
 `timescale 1ps/1ps
 module tb_vote;
-  logic [15:0] up16 = '0, dn16 = '0;
+  logic [7:0] up = '0, dn = '0;
+  logic signed [4:0] diff_a = '0;
   logic vote_up, vote_dn;
   int checks = 0, fails = 0;
 
-  lw_vote dut (.up16(up16), .dn16(dn16), .vote_up(vote_up), .vote_dn(vote_dn));
+  lw_vote dut (.up(up), .dn(dn), .diff_a(diff_a), .vote_up(vote_up), .vote_dn(vote_dn));
 
-  // Present one pair of words and check the vote after a settling delay.
+  // Present one pair of words, the older half as lw_demux counts it, and check the vote after a
+  // settling delay.
   task automatic word(input logic [15:0] u, input logic [15:0] d, input int exp, input string what);
-    up16 = u; dn16 = d;
+    up = u[15:8]; dn = d[15:8];
+    diff_a = 5'($countones(u[7:0])) - 5'($countones(d[7:0]));
     #10;
     checks++;
     if (vote_up !== (exp > 0) || vote_dn !== (exp < 0)) begin
@@ -33,6 +36,8 @@ module tb_vote;
     word(16'h0000, 16'h0000, 0, "no transition");
     word(16'hFFFF, 16'h0001, +1, "16 UP against 1 DN");
     word(16'h0001, 16'h0001, 0, "1 against 1 on the same bit");
+    word(16'h00FF, 16'hFE00, +1, "8 UP in the older half against 7 DN in the newer");
+    word(16'hFE00, 16'h00FF, -1, "7 UP in the newer half against 8 DN in the older");
     if (fails == 0) $display("PASS checks=%0d", checks);
     else            $display("FAIL %0d of %0d checks", fails, checks);
     $finish;
