@@ -217,21 +217,23 @@ Port                                 Meaning
 ``d16`` [15:0]                       pairs of data words for the PRBS checker, the older in
                                      [7:0] and the newer in [15:8], so bit j is later than
                                      bit j-1, loaded on the edges where ``ck2`` is high
-``up_pair``, ``dn_pair`` [15:0]      the live ``up`` and ``dn`` words over the older ones
-                                     held in the demux, in the order of ``d16``, not
-                                     registered; complete while ``ck2`` is high
+``diff_a`` [4:0], signed               count(UP) - count(DN) of the older ``up`` and ``dn``
+                                     words, registered with them, -8..+8
 ``ck2``                              ck0 / 2, the divider flop, high in the cycle before each
                                      new ``d16``
 ``stb``                              high for the one ck0 cycle after each new ``d16``
 ==================================== ========================================================
 
-``lw_vote`` is combinational. ``vote_up`` is high when UP outnumbers DN in ``up16`` and
-``dn16`` (clock late, raise the frequency), ``vote_dn`` when DN outnumbers UP (clock early), and
-neither on equal counts, including a word with no transition. The two are never high together.
-The loop feeds it ``up_pair`` and ``dn_pair`` and updates the loop filter on the edges where
-``ck2`` is high, the same edges that load ``d16``. The vote and the loop filter's selection of
-its next state therefore lie in the same ck0 cycle as ``lw_tdet``'s clock-to-output delay, and
-the logic's flow must carry that delay on ``up`` and ``dn`` as an input delay.
+``lw_vote`` is combinational. It adds count(UP) - count(DN) of the live ``up`` and ``dn``
+words to ``diff_a``, the older words' difference, which ``lw_demux`` counted as it took them.
+``vote_up`` is high when UP outnumbers DN over the pair (clock late, raise the frequency),
+``vote_dn`` when DN outnumbers UP (clock early), and neither on equal counts, including a word
+with no transition. The two are never high together. The loop filter updates on the edges where
+``ck2`` is high, the same edges that load ``d16``. The newer word's count, the vote and the loop
+filter's selection of its next state therefore lie in the same ck0 cycle as ``lw_tdet``'s
+clock-to-output delay, and the logic's flow carries that delay on ``up`` and ``dn`` as an input
+delay. Counting the older word a cycle early keeps the votes and their edges exactly as a count
+over the whole pair would give them.
 
 ``lw_loopfilter``:
 
@@ -251,7 +253,8 @@ Port                       Meaning
 ``integ_init`` [16:0]      integrator start in 9.8 fixed point
 ``fine`` [8:0]             the DCO's fine code, 0..511, floor(integ_init) while held
 ``integ`` [16:0]           the integrator in 9.8 fixed point, for read-back by training
-``acq``                    high while the acquisition gear is in use
+``acq``                    high while the acquisition gear is in use (registered: it follows
+                           the update count one edge ahead)
 ``vote_up``, ``vote_dn``   the vote of the latest update, held
 ``upd``                    toggles at each update
 ========================== ==================================================================

@@ -37,7 +37,10 @@ module lw_cosim #(
   lw_vote u_vote (.up(up), .dn(dn), .diff_a(diff_a), .vote_up(vu), .vote_dn(vd));
 
   // the reset itself holds fine at INIT_FINE, so no load is needed
-  lw_loopfilter #(.RESET_FINE(INIT_FINE)) u_lf (
+  lw_loopfilter #(
+    .RESET_FINE(INIT_FINE), .RESET_ACQ(GEAR_LEN > 0),
+    .RESET_KP(GEAR_LEN > 0 ? KP_ACQ : KP), .RESET_KI(GEAR_LEN > 0 ? KI_ACQ : KI)
+  ) u_lf (
     .ck0(ck), .rst(rst), .hold(1'b0), .stb(ck2), .vote_up_in(vu), .vote_dn_in(vd),
     .kp(8'(KP)), .kp_acq(8'(KP_ACQ)), .ki(8'(KI)), .ki_acq(8'(KI_ACQ)),
     .gear_len(8'(GEAR_LEN)),

@@ -1,5 +1,10 @@
 module lw_loopfilter #(
-  parameter int RESET_FINE = 256
+  parameter int RESET_FINE = 256,
+  // the gear and gains that reset leaves until the first hold or update: lw_digital holds the
+  // loop before every run, lw_cosim runs from reset and sets them to its own gear
+  parameter bit RESET_ACQ  = 1'b1,
+  parameter int RESET_KP   = 0,
+  parameter int RESET_KI   = 0
 ) (
   input  logic        ck0,
   input  logic        rst,
@@ -27,11 +32,12 @@ module lw_loopfilter #(
   logic        step_up, step_dn;
 
   logic [7:0]  n_upd_next;
+  logic        acq_next;
 
-  // the gear registered: gear_len is static while the loop runs
+  // the gear and its gains registered a step ahead, off the update's path: gear_len, kp and ki
+  // are static while the loop runs
   assign n_upd_next = (n_upd != 8'hFF) ? n_upd + 8'd1 : n_upd;
-  assign kp_now  = acq ? kp_acq : kp;
-  assign ki_now  = acq ? ki_acq : ki;
+  assign acq_next   = hold ? (gear_len != 8'd0) : (n_upd_next < gear_len);
   assign step_up = vote_up_in & ~vote_dn_in;
   assign step_dn = vote_dn_in & ~vote_up_in;
 
@@ -51,7 +57,9 @@ module lw_loopfilter #(
       integ   <= RESET_INTEG;
       fine    <= RESET_INTEG[16:8];
       n_upd   <= '0;
-      acq     <= 1'b1;
+      acq     <= RESET_ACQ;
+      kp_now  <= 8'(RESET_KP);
+      ki_now  <= 8'(RESET_KI);
       vote_up <= 1'b0;
       vote_dn <= 1'b0;
       upd     <= 1'b0;
@@ -59,7 +67,9 @@ module lw_loopfilter #(
       integ   <= integ_init;
       fine    <= integ_init[16:8];
       n_upd   <= '0;
-      acq     <= (8'd0 < gear_len);
+      acq     <= acq_next;
+      kp_now  <= acq_next ? kp_acq : kp;
+      ki_now  <= acq_next ? ki_acq : ki;
       vote_up <= 1'b0;
       vote_dn <= 1'b0;
       upd     <= 1'b0;
@@ -74,7 +84,9 @@ module lw_loopfilter #(
         fine  <= integ[16:8];
       end
       n_upd   <= n_upd_next;
-      acq     <= (n_upd_next < gear_len);
+      acq     <= acq_next;
+      kp_now  <= acq_next ? kp_acq : kp;
+      ki_now  <= acq_next ? ki_acq : ki;
       vote_up <= step_up;
       vote_dn <= step_dn;
       upd     <= ~upd;

@@ -54,7 +54,7 @@ module lw_prbs7chk #(
     end
   end
 
-  // stage 1: the error and transition vectors of each word; stage 2: their counts
+  // stage 1: the error and transition vectors of each word
   always_ff @(posedge ck0 or posedge rst) begin
     if (rst) begin
       hist       <= '0;
@@ -73,7 +73,7 @@ module lw_prbs7chk #(
     end
   end
 
-  // stage 2: the counts of each word's vectors
+  // stage 2: their counts, registered before the window adds them, for the slow corner's cycle
   always_ff @(posedge ck0 or posedge rst) begin
     if (rst) begin
       count_valid <= 1'b0;
