@@ -315,6 +315,28 @@ Loop logic and co-simulation
   lane runs the loop with them; the logic bench passes all 11 cases on the exports of tt, ss
   and ff.
 
+Logic layout
+------------
+Figures in this section are from the logic's RTL through the kit's stock OpenROAD flow (``flow``
+bench: routed, extracted, kit Liberty, 5 % derate), not from ngspice.
+
+- With the platform's full-adder map, the loop filter's update missed setup by 522 ps at SS.
+  Cause: the integrator's 17-bit add and the gear's compare became ripple chains of about 30
+  kit adder cells. Fix: no adder map, so abc maps the adders for delay (-104 ps left).
+- The vote into the loop filter and the PRBS checker's count stage missed setup at SS by 104 and
+  52 ps. Cause: in one ck0 cycle after the detector's 47 ps clock-to-output, the loop counted
+  sixteen UP and sixteen DN bits, compared them and selected the next integrator, with the gear
+  compare and the gain select on the same path; the checker counted a word's error bits and
+  added them to a saturating total in one cycle. Fix: ``lw_demux`` counts the older word's UP
+  minus DN as it takes it, the checker registers its word counts before it adds them, and the
+  loop filter registers the gear and its gains a step ahead of the update that uses them. Every
+  update's vote, gain and code stay on the same ck0 edge (the ``logic`` bench's log is
+  unchanged); setup +23.5 ps at SS ("Setup slack of the routed logic: attempts").
+- Hold repair puts two or three buffers (about 60 ps at SS) on each of d, up and dn. Cause: the
+  detector's outputs reach the port 11.7 ps after the ck0 edge at FF while the logic's own
+  clock tree is 57-73 ps long there. Those buffers lengthen the setup paths from the same ports,
+  which is why the vote's path had to be cut rather than left for the repair.
+
 Lane integration
 ----------------
 - The lane deck stopped at "unknown subckt INVx2_ASAP7_75t_L". Cause: a command bench's netlist
@@ -460,6 +482,10 @@ Lane integration
   can sit 2e from the centre that the edge samplers hold, and a fixed offset costs twice itself
   in width. Fix: the spacing term is 4e, at the ``dco_phase_spacing`` allocation of 5 ps (model;
   the tt margin fell from 39.2 to about 20 ps).
+
+- With the fine pins held static (the ``wires`` bench's lane at fixed codes), the lane's first
+  operating-point setting (rshunt 1e9 ohm) failed at ss and ff and 1e8 ohm at tt. Fix: the
+  bench tries 1e8 ohm first and the doubled run starts from the setting that ran the baseline.
 
 Measurement
 -----------

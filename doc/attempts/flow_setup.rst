@@ -58,10 +58,22 @@ the same cycle. At FF both have more than 200 ps to spare.
    three changes, Verilator's lint clean). All three flow rows are met on low-threshold cells.
    On the same copy the ``logic`` bench's log is identical to that of the design (0 failed
    checks of 144, lock 41.8 us) and the ``reset`` test passes (0 unknown of 36 output bits).
-   Not taken into the design here: the lane's co-simulated top (``lw_cosim``) and the vote's
-   own Icarus bench take the vote's new ports, and the lane must be run on them first.
 
-The row stays unmet with the flow as built (attempt 2). Attempt 6 meets it on low-threshold
-cells with three changes to the RTL that keep every update's vote, gain and code: the older
-half's vote counted a cycle early, the checker's word counts registered before they are added,
-and the gear registered.
+7. Attempt 6 taken into the design, with ``lw_demux`` keeping only the older word's count
+   difference (``diff_a``) and no longer the older UP and DN words: ``setup_slack_ps`` +1.76 ps
+   (SS), the worst path now from the registered gear through the gain select into the
+   integrator's add; 4,899 cells, 669.6 um2, 5.08 mW at TT (``make flow`` on commit 37476bd).
+   ``lw_cosim`` and the vote's Icarus bench take the new ports; the ``logic`` bench's log is
+   identical to that of the design before the change and the ``reset`` test passes.
+
+8. Attempt 7 with the gains also registered beside the gear, a step ahead of the update that uses
+   them (``kp_now`` and ``ki_now`` in flops, loaded on the hold and on each update from the next
+   gear), so the integrator's add starts from registers. ``lw_cosim`` resets them to its own
+   gear. ``setup_slack_ps`` +1.76 to +23.50 ps (SS), 305.52 ps at FF; ``hold_slack_ps`` 18.08 ps
+   (FF), 37.70 ps (SS); 0 routing violations; 4,895 cells, 671.8 um2, 5.27 mW at TT; the flow
+   took 687 s of wall and 1,213 CPU s on two threads (``make flow`` on commit 98a2366).
+   The ``logic`` bench's log is identical to that of the design before attempt 6 and the
+   ``reset`` test passes (0 unknown of 36 output bits).
+
+Attempt 8 is the design: the row is met on low-threshold cells with the RTL changes of attempts
+3, 5, 6 and 8, which keep every update's vote, gain and code on the same ck0 edge as before.
