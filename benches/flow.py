@@ -38,14 +38,17 @@ DEFAULT_ACTIVITY = 0.1
 TIMING_CORNERS = (("slow", "WC_NLDM_LIB_FILES", "slow"), ("fast", "BC_NLDM_LIB_FILES", "fast"))
 POWER_CORNER = ("typical", "TC_NLDM_LIB_FILES", "typical")
 
-TIMING_TCL = r"""
+# the routed logic at one corner: its Liberty, the final database, the SDC and the parasitics
+LOAD_TCL = r"""
 set ::tdet_corner {tdet_corner}
 foreach lib {{{libs}}} {{ read_liberty $lib }}
 read_db {odb}
 read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {spef}
-report_checks -path_delay max -group_path_count 5 -format full_clock_expanded > {folder}/setup_{corner}.rpt
+"""
+
+TIMING_TCL = LOAD_TCL + r"""report_checks -path_delay max -group_path_count 5 -format full_clock_expanded > {folder}/setup_{corner}.rpt
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded > {folder}/hold_{corner}.rpt
 # slacks and arrivals in seconds inside the timer, printed in ps
 puts "lewvane setup_slack_ps [expr {{[sta::worst_slack_cmd max] * 1e12}}]"
@@ -75,14 +78,7 @@ puts "lewvane unbounded_crossings $unbounded"
 puts "lewvane end"
 """
 
-POWER_TCL = r"""
-set ::tdet_corner {tdet_corner}
-foreach lib {{{libs}}} {{ read_liberty $lib }}
-read_db {odb}
-read_sdc {sdc}
-set_propagated_clock [all_clocks]
-read_spef {spef}
-set_power_activity -input -activity {default_activity}
+POWER_TCL = LOAD_TCL + r"""set_power_activity -input -activity {default_activity}
 set_power_activity -input_ports [get_ports {{d[*] up[*] dn[*]}}] -activity {data_activity} -clock [get_clocks ck0]
 report_power > {folder}/power_typical.rpt
 report_power
