@@ -96,8 +96,11 @@ also stands in ``signoff/pending``.
      - Faults built: the CTLE's degeneration resistor at its least-boost value
        (``ctle_boost_high``; the cap bank's MSB gate tied off left 19.9 dB, above the row, so
        another real slip took its place), UP and DN swapped into the loop filter
-       (``logic_bench``). The fine-DAC and flow faults are not built yet. The CPU time of the
-       lane and of CI: the project overview (Lewvane), section "CPU time".
+       (``logic_bench``), the fine DAC's bit stacks from bit 3 up on bit 0's switch
+       (``temp_spare_pct`` on the dco bench, ``training_lock`` on the model bench; the MSB on
+       bit 6's switch would have left most of the 9-bit range), and the flow's hold margin
+       written with the wrong sign (``flow_hold_slack``). The CPU time of the lane and of CI: the
+       project overview (Lewvane), section "CPU time".
    * - S1
      - The voltage budget leaves out the offset of the DC-coupled CTLE and buffer (about 8.4 mV
        sigma at the samplers with 16-fin stage pairs): 48 mV needed at the window edge, 35.8 mV
@@ -312,9 +315,10 @@ Review of the changed plan (A1-A5)
      - major
      - A fine-DAC slip that shrinks the range; the model's DCO table is a band table from seven
        band runs and a fit of five fine codes stepped in one run (design review T6).
-     - Faults ``fine_dac_bits`` (every bit stack above the LSB at one fin) on
-       ``dco_fine_spare`` and ``fine_dac_bits_training`` on ``training_lock``: at tt the dco
-       bench's fine spare reads -55.7 % with the patch. Model bench runs with the patch on
+     - Faults ``fine_dac_bits`` and ``fine_dac_bits_training``, first every bit stack above the
+       LSB at one fin (on ``dco_fine_spare``: at tt the dco bench's fine spare read -55.7 % with
+       the patch), on the 9-bit DAC the stacks from bit 3 up on bit 0's switch (on
+       ``temp_spare_pct`` and ``training_lock``, design review B1). Model bench runs with the patch on
        commit fd2a321 read ``lock_us`` 1000 at tt, ss and ff (the fine line falls at tt and ss
        and barely rises at ff; schematic block runs, ``signoff sim`` in a patched copy).
 
