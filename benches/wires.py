@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import resource
 import sys
 
@@ -42,14 +43,50 @@ def fail(msg):
     sys.exit(1)
 
 
-def deck(corner, vdd, header, netlist, chan, drv, codes, tmax, rshunt, ring_apart):
-    """lw_rx behind the lane's driver and channel, its codes as static levels: the ring
-    free-runs at the trained code, and the loop's logic is left out."""
+RETIME_NETS = re.compile(r"\b(rt\d+|d[0-7]|up[0-7]|dn[0-7])\b")
+
+
+def front_level(text):
+    """spice/lw_rx.sp up to its samplers and clock distribution: the retimer and detector, which
+    neither the eye nor the phases read, give way to the loads that the dco bench's phase runs
+    put in their place (the clock loads of dco_phases.RETIME_LOADS, 0.5 fF on each sampler
+    output), so the run costs about half of the whole level's. Ports: padp padn iref c0 c1 c2 r0 r1 b0..b4
+    f0..f8 kick vdd vss."""
+    lines, skip = [], False
+    for line in text.splitlines():
+        if skip and line.startswith("+"):
+            continue
+        skip = False
+        if line.startswith(".subckt lw_rx "):
+            lines.append(".subckt lw_rx_front padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 "
+                         + " ".join(f"f{k}" for k in range(blocks.FINE_BITS)) + " kick vdd vss")
+            skip = True
+        elif line.startswith(("Xret ", "Xtdet ")):
+            skip = True
+        elif line.startswith(".ends"):
+            loads = dict(zip(("ck0", "ckl4", "ckl12"), dco_phases.RETIME_LOADS.values()))
+            lines.append("* the retimer's, detector's and logic's loads in their place")
+            lines += [f"Cload_{n} {n} vss {{{c * 1e15:g}f*cscale}}" for n, c in loads.items()]
+            lines += [f"Cload_s{p} s{p} vss {{0.5f*cscale}}" for p in range(16)]
+            lines.append(".ends lw_rx_front")
+        elif RETIME_NETS.search(line) or line.startswith("* Retimer"):
+            continue
+        else:
+            lines.append(line)
+    if not any(l.startswith(".subckt lw_rx_front") for l in lines) or len(lines) < 50:
+        raise ValueError("spice/lw_rx.sp: no lw_rx level found to cut")
+    return "\n".join(lines) + "\n"
+
+
+def deck(corner, vdd, header, netlist, chan, drv, codes, tmax, rshunt, ring_apart, level):
+    """The front end and clock path of lw_rx (front_level, written to the file level) behind the
+    lane's driver and channel, its codes as static levels: the ring free-runs at the trained
+    code, and the loop's logic is left out."""
     lines = [f"Lewvane lane at fixed codes, corner {corner} (written by benches/wires.py)",
              f".include {header}", f".include {netlist}"]
-    for level in ("lw_ctle.sp", "lw_dco.sp", "lw_rx.sp"):
-        lines.append(f".include {os.path.join(ROOT, 'spice', level)}")
-    lines += [f".include {chan}", f".include {drv}", "",
+    for name in ("lw_ctle.sp", "lw_dco.sp"):
+        lines.append(f".include {os.path.join(ROOT, 'spice', name)}")
+    lines += [f".include {level}", f".include {chan}", f".include {drv}", "",
               "Vdd vdd 0 {vdd}", f"Iref vdd iref {lane.IREF:g}",
               "Xdrv txp txn lw_driver", "Xch txp txn padp padn lw_channel",
               "* training's codes as static levels"]
@@ -60,11 +97,8 @@ def deck(corner, vdd, header, netlist, chan, drv, codes, tmax, rshunt, ring_apar
     lines += [f"V{pin} {pin} 0 {{{'vdd' if v else '0'}}}" for pin, v in pins]
     lines += ["Vkick kick 0 0",
               "Xrx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 "
-              + " ".join(f"f{k}" for k in range(blocks.FINE_BITS)) + " kick",
-              "+ " + " ".join(f"d{i}" for i in range(8)),
-              "+ " + " ".join(f"up{i}" for i in range(8)),
-              "+ " + " ".join(f"dn{i}" for i in range(8)),
-              "+ ck0 vdd 0 lw_rx", ""]
+              + " ".join(f"f{k}" for k in range(blocks.FINE_BITS)) + " kick vdd 0 lw_rx_front",
+              ""]
     # samplers start decided, alternately one way and the other, as in the lane
     for p in range(16):
         hi, lo = ("outp", "outn") if p % 2 else ("outn", "outp")
@@ -170,13 +204,17 @@ def main():
     channel.write_spice(chan)
     channel.write_driver(drv, bits_tx, T_DRIVER)
     bits = bits_tx[FIRST_BIT:FIRST_BIT + N_BITS]
+    level = os.path.join(folder, "lw_rx_front.sp")
+    with open(level, "w") as f:
+        f.write(front_level(open(os.path.join(ROOT, "spice", "lw_rx.sp")).read()))
 
     # the lane at each load
     figures, first = {}, OP_FIRST
     for tag, hdr in headers.items():
         rshunt, ring_apart, cpu = run_lane(
             folder, f"lane_{tag}",
-            lambda r, a: deck(corner, vdd, hdr, netlist, chan, drv, codes, tmax, r, a), first)
+            lambda r, a: deck(corner, vdd, hdr, netlist, chan, drv, codes, tmax, r, a, level),
+            first)
         first = (rshunt, ring_apart)
         print(f"rshunt_ohm_{tag} = {rshunt:g}")
         print(f"cpu_s_lane_{tag} = {cpu:.1f}")

@@ -266,7 +266,8 @@ def test_band_reach_garbled_fails():
 
 def test_deck_holds_the_codes_as_static_levels():
     codes = {"ctle_code": 12, "band": 19, "fine": 247}
-    text = wires.deck("tt", 0.7, "h.sp", "n.sp", "c.sp", "d.sp", codes, 3.7e-12, 1e9, False)
+    text = wires.deck("tt", 0.7, "h.sp", "n.sp", "c.sp", "d.sp", codes, 3.7e-12, 1e9, False,
+                      "front.sp")
     levels = {line.split()[0]: line.split()[3] for line in text.splitlines()
               if line.startswith("V") and len(line.split()) == 4}
     # 12 = {r1 r0 c2 c1 c0} 01100; band 19 = 10011; fine 247 = 011110111
@@ -275,8 +276,41 @@ def test_deck_holds_the_codes_as_static_levels():
     assert [levels[f"Vb{k}"] for k in range(5)] == ["{vdd}", "{vdd}", "{0}", "{0}", "{vdd}"]
     assert "".join("1" if levels[f"Vf{k}"] == "{vdd}" else "0" for k in reversed(range(9))) \
         == "011110111"
-    assert "d_cosim" not in text and ".include h.sp" in text
+    assert "d_cosim" not in text and ".include h.sp" in text and ".include front.sp" in text
+    assert any(line.startswith("Xrx ") and line.endswith(" kick vdd 0 lw_rx_front")
+               for line in text.splitlines())
     assert f".tran 1p {wires.T_STOP:.6g} 0 3.7e-12" in text
+
+
+# the cut level
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def test_front_level_drops_the_retimer_and_detector_for_their_loads():
+    text = wires.front_level(open(os.path.join(ROOT, "spice", "lw_rx.sp")).read())
+    lines = text.splitlines()
+    assert lines[1].split()[1] == "lw_rx_front"
+    assert lines[1].split()[2:] == (["padp", "padn", "iref", "c0", "c1", "c2", "r0", "r1"]
+                                    + [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(9)]
+                                    + ["kick", "vdd", "vss"])
+    assert not any(line.startswith(("Xret", "Xtdet")) for line in lines)
+    assert "lw_retime" not in text and "lw_tdet" not in text
+    assert "+ phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 vdd vss lw_dco" in lines
+    assert not any(" rt" in line or " up0" in line for line in lines)
+    # every sampler, converter and the clock distribution stay
+    assert sum(line.startswith("Xsa") for line in lines) == 16
+    assert sum(line.startswith("Xck") and "lw_ck2cmos" in line for line in lines) == 16
+    assert any(line.startswith("Xckd ") for line in lines)
+    loads = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Cload_")}
+    assert loads["ck0"] == "{25f*cscale}" and loads["ckl4"] == "{4f*cscale}"
+    assert loads["ckl12"] == "{8f*cscale}"
+    assert [loads[f"s{p}"] for p in range(16)] == ["{0.5f*cscale}"] * 16
+    assert lines[-1] == ".ends lw_rx_front"
+
+
+def test_front_level_garbled_fails():
+    with pytest.raises(ValueError):
+        wires.front_level("* not a lane\nR1 a b 1\n.end\n")
 
 
 def test_band_plan_checks_the_neighbour_only_when_short(monkeypatch):
