@@ -125,9 +125,15 @@ also stands in ``signoff/pending``.
      - major
      - The flow constrains d, up and dn with ``lw_tdet``'s simulated least and greatest delays
        from the logic's ck0 pin at each corner, with the clock tree propagated.
-     - Not built yet: the flow (listed in ``signoff/pending``). The ``tdet`` bench prints the
-       detector's least and greatest clock-to-output delays at each corner (``tco_min_ps``,
-       ``tco_max_ps``) for its input constraints.
+     - ``flow`` bench (``flow/config.mk``, ``flow/lw_digital.sdc``): d, up and dn carry the
+       ``tdet`` bench's clock-to-output against the ck0 port (clean-clone CI run on commit
+       f04c389: 25.74-47.37 ps at ss, 11.70-23.05 ps at ff), the envelope in the flow's repair
+       (hold margin 15 ps) and each corner's own figures in the bench's timing of the routed,
+       extracted logic at SS and FF with propagated clocks and a 5 % derate. Clean-clone CI run
+       on commit 390a9b2: hold slack 18.08 ps at FF and 37.70 ps at SS, with a ck0 tree of
+       56.5-72.4 ps at FF against an 11.70 ps arrival; setup 23.50 ps at SS; 0 routing
+       violations. The fault ``flow_hold`` (the hold margin written as -15 ps) leaves -10.75 ps
+       at FF and -3.70 ps at SS and fails ``flow_hold_slack`` in the same run's fault stage.
 
 Changes after the review
 ------------------------

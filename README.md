@@ -80,6 +80,8 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 | eye about 0 V where the data samplers take their input (mVppd); sampler aperture (ps) | 696; 7.7 | 714; 10.1 | 588; 6.0 | transistors |
 | model's pattern eye at the trained code (mVppd x UI); error against the lane (%) | 756 x 0.906; 3.4, 3.6 | 784 x 0.875; 2.4, 0.0 | 633 x 0.844; 5.6, 5.9 | model against transistors |
 | lane supply energy over the compared bits (pJ/bit) | 0.367 | 0.325 | 0.420 | transistors |
+| logic power at 12.8 Gb/s, routed, kit TT Liberty (mW); per bit (pJ/bit) | 5.27; 0.412 | not run | not run | RTL through the flow, extracted |
+| lane and logic together (pJ/bit) | 0.779 | | | transistors and extracted logic |
 | update at which comparison starts (of 0..4); phase there against the bits' centres (UI) | 0; -0.034 | 0; -0.029 | 0; -0.034 | transistors (RTL loop) |
 | recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.097; +0.006 | 0.084; +0.032 | 0.095; +0.020 | transistors (RTL loop) |
 | the harness's tracking swing at the same gains (UIpp) | 0.124 | 0.112 | 0.140 | RTL on the model |
@@ -125,6 +127,66 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 | logic bench: ring drift of 4.0 % ramped over 0 to 85 C in 50 us after lock, both ways: fine code from, to; checker errors | 269.8 to 179.0 and to 368.3; 0 in 142 windows | RTL on the model's typical export | CI run, `logic` |
 | reset test: unknown / checked output bits, ck0 still while the kick is high | 0 / 36 | RTL, Icarus | CI run, `reset` |
 | front-end offset sigma at the sampler bus, code 26 / code 0, 32 seeds (mV) | 11.8 / 22.4 at tt, 9.1 / 16.5 at ss | transistors, seeded | `signoff sim ... frontend_offset` (design runs of 2026-12-20; no row runs this bench in CI) |
+
+
+### Doubled wire loads
+
+No analog block is drawn on ASAP7, so doubled wire loads stand in for layout. The `wires` bench
+runs the front end and clock path of `lw_rx` twice at each corner behind the bench driver and
+channel with PRBS7: once with the corner's wire load (cwire 0.15 fF) and once with cwire exactly
+doubled, so that every wire load and the sampler bus's route (100 wire loads a leg) double with
+it. The retimer and detector, which neither figure reads, are replaced by the loads that the dco
+bench's phase runs put in their place. The CTLE code, band and fine code are the trained codes of
+`tests/cases/trained_codes.txt`, written by `make trained-codes` from the lane runs of the
+clean-clone CI run on commit f04c389, and held as static levels, so the ring free-runs at its
+trained code. The eye is the lane's measure at the sampler inputs over one PRBS7 period from the
+sixteenth bit on. The phase spacing is the dco bench's phase run with its seed 8 (the worst seed
+at ss and ff) at the trained code, at each load. Short ring runs with the training's loads at
+fine 0, the trained code and 511 give the 1.6 GHz code and its fine spare at the trained band.
+
+WIRES_TABLES
+
+### Logic layout
+
+`lw_digital` goes through the kit's stock OpenROAD flow (ORFS at `$FLOW_HOME`, platform asap7)
+by `flow/config.mk` and `flow/lw_digital.sdc`, which `benches/flow.py` (`make flow`) runs with its
+work folder inside the run folder. The flow uses the kit's low-threshold cells like the lane's
+kit cells, reads the RTL through read_slang, synthesises at the slow corner (CORNER = WC), repairs
+placement, the clock tree and routing at the slow and fast corners in one session (CORNERS slow
+fast from the WC and BC NLDM lists) with a hold margin of 15 ps, maps the adders with abc rather
+than the kit's full-adder cells, and routes in detail at 45 % core utilisation. The bench then
+times the final database with the flow's extracted parasitics in one OpenROAD session for each
+corner, with that corner's constraints, propagated clocks and a 5 % derate early and late on
+cells and nets.
+
+The SDC is in ps and fF. ck0 is 625 ps and refclk 10 ns. The 800 MHz half of the ck0 domain is an
+enable on ck0 (`lw_demux`'s ck2), so its paths are timed at the full ck0 period. d, up and dn
+carry `lw_tdet`'s simulated clock-to-output as input delays against the ck0 port (the `tdet`
+bench in the clean-clone CI run on commit f04c389: 25.74-47.37 ps at ss, 11.70-23.05 ps at ff;
+the flow repairs against the envelope of the two). The detector's flops sit on the same ck0 net
+as the port, so the port's edge launches the words while the logic's own clock tree delays their
+capture: the hold race of design review S3. The fine code, band, CTLE code and kick drive the
+kit's BUFx4 cells ahead of the DACs and switches (4.06 fF each, the buffer's delay of 16-31 ps as
+the outside part), the register port is timed on refclk, and the reset is asynchronous with a
+bounded release. Every crossing between ck0 and refclk is named in the SDC with a bound and no
+hold check, and the bench fails when a crossing path has no bound.
+
+| logic layout figure (RTL through the flow, extracted, kit Liberty) | slow (SS) | fast (FF) |
+|---|---|---|
+| worst setup slack, 5 % derate (ps) | 23.50 | 305.52 |
+| worst hold slack, 5 % derate (ps) | 37.70 | 18.08 |
+| ck0 clock tree, least to greatest latency at the registers (ps) | 92.7-116.5 | 56.5-72.4 |
+
+Detailed routing left 0 violations; the logic has 4,895 cells in 671.8 um2 of cells on a
+1,741.5 um2 die, and draws 5.27 mW at TT at 12.8 Gb/s with d, up and dn at an activity of 0.5 a
+ck0 cycle and the other inputs at 0.1 (0.412 pJ/bit; it is a line of its own in the lane table).
+The flow closes setup at the slow corner because the loop's vote counts the older word of each
+pair a cycle early and the loop filter registers its gear and gains a step ahead, with every
+update on the same ck0 edge as before (design failures, "Logic layout"; "Setup slack of the
+routed logic: attempts"). Figures from the `flow` bench in FLOW_RUN. `doc/plots/flow_layout.png`
+is the routed layout (metal 2 to 7 over the cell rows) from the same run. The fault `flow_hold`
+writes the flow's hold margin with the wrong sign: hold repair then stops 15 ps short, and
+`flow_hold_slack` fails.
 
 Plots: `doc/plots/channel_loss.png` (model and ladder netlist); `doc/plots/lane_eye_tt.png` and
 `doc/plots/lane_eye_ss.png`, the eye at the sampler inputs over the compared bits, and
