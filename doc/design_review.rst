@@ -547,5 +547,8 @@ Review of the changed plan (B1-B5)
      - CI run of 2026-12-21 on commit 3273698 (README, CPU time): 59 minutes of wall and 14,338
        CPU s (user), the spec stage 3079 s with the fast lane bench its critical path (training
        346 CPU s, alignment run and deck 2551), the fault stage 417 s; on commit 20f8e4d 42
-       minutes, 10,738 CPU s, the fault stage 298 s. The flow and the wire-load bench are not
-       built yet.
+       minutes, 10,738 CPU s, the fault stage 298 s. With the flow and the wire-load bench in,
+       the clean-clone run on commit 02816bf took 47 minutes of wall and 13,238 CPU s (user),
+       the spec stage 2153 s and the fault stage 627 s, 27 s over its 10 minutes, as the flow's
+       fault reruns the whole flow (613 s of wall); the run on commit 390a9b2 took 47 minutes,
+       13,953 CPU s and a 582 s fault stage.

@@ -45,12 +45,12 @@ attempts at unmet figures in `doc/attempts/`.
 areas and estimated wire loads (pre-layout, predictive ASAP7 models); "model" means the project's
 Python link model; "RTL" the logic in Verilator or Icarus. Nothing here is extracted from a
 layout. A short transient proves no low error rate: the bit counts are printed beside the errors.
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-22 on commit 132c56d (the
-9-bit fine DAC, the ring's kick and start-up sequence; `signoff run signoff/lewvane.toml`, an
-empty HOME, 8 cores), called "the CI run", unless a row names another run. Two more clean-clone
-runs, on commit 16ffab4 (every DCO frequency run checks the ring's swing) and on commit f04c389
-(the DCO runs' code shared, the hand-run decks' headers moved to the interfaces document), gave
-the same figures, CPU aside (CPU time, below).
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-22 on commit 02816bf (the
+wire-load and flow benches, the logic's vote, gear and checker counts registered for the flow;
+`signoff run signoff/lewvane.toml`, an empty HOME, 8 cores), called "the CI run", unless a row
+names another run. Every figure of the lane, model and block benches in it is the same as in the
+clean-clone runs on commits 132c56d, 16ffab4, f04c389 and 390a9b2 (the 9-bit fine DAC and the
+ring's kick), CPU aside (CPU time, below).
 
 Each lane and each model bench run starts with the same training: block runs of the corner's
 front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the clock ring (bands
@@ -144,7 +144,39 @@ sixteenth bit on. The phase spacing is the dco bench's phase run with its seed 8
 at ss and ff) at the trained code, at each load. Short ring runs with the training's loads at
 fine 0, the trained code and 511 give the 1.6 GHz code and its fine spare at the trained band.
 
-WIRES_TABLES
+| wires figure (transistors) | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x |
+|---|---|---|---|---|---|---|
+| inner eye at the sampler inputs over one PRBS7 period (mVppd) | 739.6 | 709.4 | 768.9 | 733.2 | 612.6 | 585.3 |
+| eye width (UI), 1/64 UI grid; 1/256 UI grid | 0.875; 0.867 | 0.875; 0.867 | 0.875; 0.879 | 0.875; 0.879 | 0.797; 0.797 | 0.797; 0.797 |
+| worst phase error at the sampler clock pins, seed 8 (ps) | 4.432 | 4.448 | 3.803 | 3.773 | 5.240 | 5.276 |
+| ring frequency at the trained code (MHz) | 1599.1 | 1549.9 | 1598.9 | 1534.9 | 1598.7 | 1563.8 |
+| 1.6 GHz fine code at the trained band; fine spare (%) | 247.9; 48.4 | 324.3; 36.5 | 286.9; 43.8 | 417.5; 18.3 | 260.3; 49.0 | 309.3; 39.4 |
+
+| shift with doubled wire loads (transistors) | tt | ss | ff |
+|---|---|---|---|
+| eye width loss (%), 1/64 UI grid; 1/256 UI grid | 0.00; 0.00 | 0.00; 0.00 | 0.00; 0.00 |
+| eye height shift (%) | -4.09 | -4.65 | -4.45 |
+| phase error shift, seed 8 (ps) | +0.016 | -0.030 | +0.036 |
+| ring frequency shift at the trained code (%) | -3.08 | -4.00 | -2.18 |
+| bench CPU (s) | 391 | 364 | 437 |
+
+Figures from the `wires` bench in the clean-clone CI run on commit 02816bf (transistors). Doubling
+every wire load lowers the eye by 4.1-4.7 % and leaves its width on both grids, moves the seeded
+phase spacing by at most 0.04 ps and slows the ring by 2.2-4.0 % at the trained code. At ss the
+1.6 GHz code moves from 287 to 418 of 511 and 18.3 % of the fine range is left, so the band plan
+still reaches 1.6 GHz with more than 5 % spare at the trained band at every corner. The
+temperature spare (dco bench) was not rerun at the doubled load; at ss it would start from the
+18.3 % rather than 43.8 %.
+
+`make wires-sweep` runs the same bench at tt with the wire loads scaled by 1, 1.5, 2 and 3 (a
+run of 2026-12-22 on commit 3b7ff16, transistors, 693 CPU s):
+
+| wire-load scale at tt | 1 | 1.5 | 2 | 3 |
+|---|---|---|---|---|
+| eye height (mVppd); width (UI) | 739.6; 0.875 | 721.1; 0.875 | 709.4; 0.875 | 669.4; 0.859 |
+| ring frequency at the trained code (MHz) | 1599.1 | 1573.6 | 1549.9 | 1506.3 |
+| 1.6 GHz fine code at band 19; spare (%) | 247.9; 48.4 | 286.7; 43.8 | 324.3; 36.5 | 396.3; 22.4 |
+| worst phase error, seed 8 (ps) | 4.432 | 4.424 | 4.448 | 4.427 |
 
 ### Logic layout
 
@@ -177,24 +209,26 @@ hold check, and the bench fails when a crossing path has no bound.
 | worst hold slack, 5 % derate (ps) | 37.70 | 18.08 |
 | ck0 clock tree, least to greatest latency at the registers (ps) | 92.7-116.5 | 56.5-72.4 |
 
-Detailed routing left 0 violations; the logic has 4,895 cells in 671.8 um2 of cells on a
-1,741.5 um2 die, and draws 5.27 mW at TT at 12.8 Gb/s with d, up and dn at an activity of 0.5 a
-ck0 cycle and the other inputs at 0.1 (0.412 pJ/bit; it is a line of its own in the lane table).
-The flow closes setup at the slow corner because the loop's vote counts the older word of each
-pair a cycle early and the loop filter registers its gear and gains a step ahead, with every
-update on the same ck0 edge as before (design failures, "Logic layout"; "Setup slack of the
-routed logic: attempts"). Figures from the `flow` bench in FLOW_RUN. `doc/plots/flow_layout.png`
-is the routed layout (metal 2 to 7 over the cell rows) from the same run. The fault `flow_hold`
-writes the flow's hold margin with the wrong sign: hold repair then stops 15 ps short, and
-`flow_hold_slack` fails.
+Detailed routing left 0 violations; the logic has 4,895 cells in 671.8 um2 of cells on a 1,741.5 um2
+die, and draws 5.27 mW at TT at 12.8 Gb/s with d, up and dn at an activity of 0.5 a ck0 cycle and
+the other inputs at 0.1 (0.412 pJ/bit; it is a line of its own in the lane table). The flow closes
+setup at the slow corner because the loop's vote counts the older word of each pair a cycle early
+and the loop filter registers its gear and gains a step ahead, with every update on the same ck0
+edge as before (design failures, "Logic layout"; "Setup slack of the routed logic: attempts").
+Figures from the `flow` bench in the clean-clone CI runs on commits 390a9b2 and 02816bf, which gave
+the same figures. `doc/plots/flow_layout.png` is the routed layout (metal 2 to 7 over the cell rows)
+from the run on commit 390a9b2. The fault `flow_hold` writes the flow's hold margin with the wrong
+sign: hold repair then stops 15 ps short, and `flow_hold_slack` fails.
 
 Plots: `doc/plots/channel_loss.png` (model and ladder netlist); `doc/plots/lane_eye_tt.png` and
 `doc/plots/lane_eye_ss.png`, the eye at the sampler inputs over the compared bits, and
 `doc/plots/lane_phase_tt.png`, the recovered clock's phase against the data from release on
 (transistors); `doc/plots/bathtub_tt.png`, the statistical bathtub at the trained code (model),
 and `doc/plots/training_trace_tt.png`, the band and fine code through the nominal training
-(RTL on the model). All but the channel's are from the CI run; `make plots` copies the newest
-ones from `build/signoff`.
+(RTL on the model), from the clean-clone run on commit 132c56d, whose figures the CI run
+repeats; `make plots` copies the newest ones from `build/signoff`. `doc/plots/flow_layout.png` is
+the logic's routed layout (RTL through the flow) from the clean-clone run on commit 390a9b2,
+copied by `make flow_plot`.
 
 ## Setting up and running
 
@@ -223,40 +257,52 @@ step and a ten-run bisection of the sampler's aperture. Device evaluation is mos
 transient's cost, at about 4.4 Newton iterations a time point. The largest step is 1.4 times the
 samplers' fastest regeneration time constant at the corner: longer trapezoidal steps made the
 time step collapse ("The lane at the fast corner: attempts"). The lane's CPU a simulated bit
-(alignment run included) was 1.10, 0.97 and 1.30 at tt, ss and ff in the CI run, 1.03, 0.90 and
-1.26 in the run of commit 16ffab4, 1.03, 0.90 and 1.27 in the run of commit f04c389, 1.15, 0.98 and 1.30 in the run of commit 20f8e4d and 1.58, 1.36
-and 1.91 in the run of commit 3273698, on the same deck but for the ring's ninth fine bit and
-kick: the figure moves by about 30 % between runs on this machine, so the 1.5 aimed at is met in
-four of the five runs and missed at tt and ff in the first ("The lane's CPU time: attempts").
+(alignment run included) was 1.06, 0.91 and 1.25 at tt, ss and ff in the CI run, 1.08, 0.95
+and 1.30 in the run of commit 390a9b2, 1.10, 0.97 and 1.30 in the run of commit 132c56d, 1.03,
+0.90 and 1.26 in the run of commit 16ffab4, 1.03, 0.90 and 1.27 in the run of commit f04c389,
+1.15, 0.98 and 1.30 in the run of commit 20f8e4d and 1.58, 1.36 and 1.91 in the run of commit
+3273698, on the same deck but for the ring's ninth fine bit and kick: the figure moves by about
+30 % between runs on this machine, so the 1.5 aimed at is met in six of the seven runs and missed
+at tt and ff in the first ("The lane's CPU time: attempts").
 
 | CPU in the CI run (s) | tt | ss | ff |
 |---|---|---|---|
-| lane transients (alignment run and deck) | 1472 | 1298 | 1735 |
-| lane's training | 227 | 203 | 255 |
-| model bench (training, budget runs, front-end check and model) | 320 | 274 | 320 |
-| of it the training | 232 | 189 | 229 |
-| dco bench (fine sweep, temperature runs, pushing, seeded phases) | 609 | 549 | 602 |
-| dco_start bench (four start-up runs) | 238 | 233 | 250 |
-| tdet bench | 83 | 86 | 200 |
+| lane transients (alignment run and deck) | 1418 | 1216 | 1670 |
+| lane's training | 184 | 168 | 212 |
+| model bench (training, budget runs, front-end check and model) | 269 | 250 | 330 |
+| of it the training | 188 | 169 | 238 |
+| dco bench (fine sweep, temperature runs, pushing, seeded phases) | 572 | 503 | 553 |
+| dco_start bench (four start-up runs) | 219 | 216 | 254 |
+| tdet bench | 91 | 81 | 185 |
+| wires bench (two front-end runs, two phase runs, six ring runs) | 391 | 364 | 437 |
+
+The flow bench runs once: the flow took 874 s of wall and 1,275 CPU s on two threads in the CI run
+(877 s and 1,276 CPU s in the run of commit 390a9b2), with its timing and power sessions after it,
+over the architecture's 20 CPU minutes (on the pending list). Its fault reruns the whole flow (613 s
+of wall in the CI run), so the fault stage took 582 s and 627 s in the two runs with it, about the
+10 minutes aimed at and 27 s over them in the CI run (the same pending row).
 
 The training's DCO table takes 7 or 8 ring runs and 40-45 ns of ring, so a training costs about
 190-260 CPU s.
 
 CI runs every bench's corners side by side, then the faults, each of which reruns its bench at
-every corner. Five clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
-cores), each ending SIGNOFF OPEN with exit 0, its failing rows all on the pending list and the
-four faults caught:
+every corner. Seven clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
+cores), each ending SIGNOFF OPEN with exit 0, its failing rows all on the pending list and every
+fault caught:
 
 | clean-clone CI run | wall (s) | CPU, user + system (s) | tests (s) | spec stage (s) | faults (s) |
 |---|---|---|---|---|---|
 | commit 3273698 (2026-12-21) | 3541 (59 minutes) | 14,338 + 70 | 39 | 3079 | 417 |
 | commit 20f8e4d (2026-12-21) | 2522 (42 minutes) | 10,738 + 58 | 35 | 2182 | 298 |
-| commit 132c56d (2026-12-22, "the CI run") | 2475 (41 minutes) | 10,528 + 54 | 28 | 2135 | 306 |
+| commit 132c56d (2026-12-22) | 2475 (41 minutes) | 10,528 + 54 | 28 | 2135 | 306 |
 | commit 16ffab4 (2026-12-22) | 2407 (40 minutes) | 10,069 + 53 | 26 | 2062 | 315 |
 | commit f04c389 (2026-12-22) | 2407 (40 minutes) | 9,987 + 51 | 27 | 2101 | 275 |
+| commit 390a9b2 (2026-12-22, with the flow and wires benches) | 2794 (47 minutes) | 13,953 + 187 | 23 | 2185 | 582 |
+| commit 02816bf (2026-12-22, "the CI run") | 2808 (47 minutes) | 13,238 + 185 | 23 | 2153 | 627 |
 
-In the three runs of 2026-12-22 the spec stage met 26 of its 30 items (open: `dco_phase_spacing` at ff and the three
-flow rows, all on the pending list) and the fault stage caught all four faults at every corner
-that each judges. The fast lane bench (training, alignment run and deck) is the critical path,
-about 35 minutes. On a 2-core machine the same CPU would take 90 minutes to two hours, at or over
-CI's limit.
+In the last two runs the spec stage met 29 of its 30 items (open: `dco_phase_spacing` at ff, on
+the pending list) and the fault stage caught all five faults at every corner that each judges;
+in the three runs before them the three flow rows were not yet built. The fast lane bench
+(training, alignment run and deck) is the critical path, about 35 minutes. The run on commit
+390a9b2 ran the wires bench on the whole `lw_rx` level (713 CPU s at ff), which led to the cut
+level of the CI run. On a 2-core machine the same CPU would take about two hours, at CI's limit.
