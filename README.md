@@ -233,7 +233,9 @@ copied by `make flow_plot`.
 ## Setting up and running
 
 The project needs, on the machine: ngspice 45 (with OSDI and d_cosim), Verilator 5, Icarus 13,
-g++, the ASAP7 kit under `$PDK_ROOT/asap7`, and `signoff`, the project's sign-off command. Python
+g++, the ASAP7 kit under `$PDK_ROOT/asap7`, OpenROAD and yosys with the stock OpenROAD flow
+scripts at `$FLOW_HOME`, KLayout's Python module under `$PYTHON_EXE`, and `signoff`, the
+project's sign-off command. Python
 packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed by `.ci/run`.
 
 Two commands, from the project root:
