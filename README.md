@@ -189,7 +189,9 @@ fast from the WC and BC NLDM lists) with a hold margin of 15 ps, maps the adders
 than the kit's full-adder cells, and routes in detail at 45 % core utilisation. The bench then
 times the final database with the flow's extracted parasitics in one OpenROAD session for each
 corner, with that corner's constraints, propagated clocks and a 5 % derate early and late on
-cells and nets.
+cells and nets. The kit's SS Liberty is characterised at 0.63 V and 100 C and its FF
+Liberty at 0.77 V and 0 C, beyond the lane's ss and ff corners (0.665 V and 85 C, 0.735 V and
+0 C), while the detector's delays in the SDC come from the lane's own corners.
 
 The SDC is in ps and fF. ck0 is 625 ps and refclk 10 ns. The 800 MHz half of the ck0 domain is an
 enable on ck0 (`lw_demux`'s ck2), so its paths are timed at the full ck0 period. d, up and dn
