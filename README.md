@@ -254,9 +254,9 @@ signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
 
 The lane is one transistor transient of 95.4 ns (6 ns before the loop's release, at most 4 updates
 of settling, 127 compared words and a little more) with about 1,870 transistors (BSIM-CMG through
-OSDI), after a 9 ns run of the same deck that aligns the data with the ring and picks the operating-
-point setting. Before them the lane runs the training (block runs and the logic's training on the
-model, as the model bench does), a one-sampler run that sets the largest step and a ten-run
+OSDI), after a 9 ns run of the same deck that aligns the data with the ring and picks the
+operating-point setting. Before them the lane runs the training (block runs and the logic's training
+on the model, as the model bench does), a one-sampler run that sets the largest step and a ten-run
 bisection of the sampler's aperture. Device evaluation is most of the transient's cost, at about 4.4
 Newton iterations a time point. The largest step is 1.4 times the samplers' fastest regeneration
 time constant at the corner: longer trapezoidal steps made the time step collapse ("The lane at the
