@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""wires: the whole transistor lane at the corner's wire load and at twice it (command bench)."""
+"""wires: the lane's front end and clock path at the corner's wire load and at twice it
+(command bench)."""
 
 import math
 import os
@@ -50,8 +51,8 @@ def front_level(text):
     """spice/lw_rx.sp up to its samplers and clock distribution: the retimer and detector, which
     neither the eye nor the phases read, give way to the loads that the dco bench's phase runs
     put in their place (the clock loads of dco_phases.RETIME_LOADS, 0.5 fF on each sampler
-    output), so the run costs about half of the whole level's. Ports: padp padn iref c0 c1 c2 r0 r1 b0..b4
-    f0..f8 kick vdd vss."""
+    output), so the run costs about half of the whole level's. Ports: padp padn iref c0 c1 c2
+    r0 r1 b0..b4 f0..f8 kick vdd vss."""
     lines, skip = [], False
     for line in text.splitlines():
         if skip and line.startswith("+"):
