@@ -14,355 +14,38 @@
 #include <vector>
 
 #include "Vlw_digital.h"
+#include "lane_bench.h"
 #include "lane_model.h"
+#include "lw_train.h"
 #include "verilated.h"
 
+using lane::Bench;
+using lane::Case;
 using lane::Dco;
 using lane::Export;
+using lane::fmt;
+using lane::code_for;
+using lane::kRefPeriod;
+using lane::nearer_band;
+using lane::Setup;
+using lane::Visit;
+using namespace lewvane;
 
 namespace {
 
-constexpr double kRefPeriod = 1 / lane::kRefclk;
-constexpr double kJitter = 1e-12;            // s rms, white, on every sample (input jitter)
-constexpr double kNoiseFailing = 0.5;        // rms on the samples of a code made to fail, in
-                                             // units of its pulse's peak
-constexpr int kLatency = 3;                  // ck0 edges from a period's start to lw_tdet's word
 constexpr int kLoopCycles = 5;               // ck0 cycles from the start of a sampled period
                                              // to the fine code, older word of a pair
 constexpr int kLoopLatency = (kLoopCycles + 1) / 2;  // the same in updates, rounded up
 constexpr double kNotLockedUs = 1000;        // lock time printed for a training with a failed
                                              // check: no lock inside the 1 ms watched
-constexpr double kRingStart = 15e-9;         // s from the kick's fall to the ring's first edge,
-                                             // the slowest power-up start measured (ss)
+constexpr long kLockedCycles = 200;         // refclk cycles watched after training
 constexpr double kTempSpan = 85;             // C, the die's range after training
 constexpr double kRampLength = 50e-6;        // s for the whole 0..85 C ramp
 
-enum Reg { CTRL = 0, GAIN_P, GAIN_I, GEAR, CODES, FINE_START, FCAL_WINDOW, FCAL_TIMEOUT, RELOCK,
-           STATUS, FINE_READ, INTEG_READ, ERRORS, CTLE_PASS, FCAL_COUNT, ID };
 enum Status { FCAL_BUSY = 1, FCAL_DONE = 2, FCAL_ERR = 4, FCAL_TIMEOUT_BIT = 8,
               SEARCH_BUSY = 16, SEARCH_DONE = 32, SEARCH_ERR = 64, CHECK_DONE = 512,
               WINDOW_QUIET = 8192, RING_RETRIED = 16384, RING_DEAD = 32768 };
 
-struct Setup {
-  double ppm = 0;                            // data rate against refclk
-  double dco_scale = 1;                      // whole ring against the export
-  std::vector<double> band_hz;               // replaces the export's bands when not empty
-  std::set<int> failing_codes;               // CTLE codes whose samples get kNoiseFailing
-  double stop_dco_at = -1;                   // s: the ring stops here (never when negative)
-  int stuck_data = -1;                       // D<i> decides 0 on every sample (none when < 0)
-  int kicks_to_start = 0;                    // kicks the ring needs before it runs (never if < 0)
-  unsigned seed = 1;
-};
-
-// one visit of a CTLE code during the search, with the bench's own error count after relock
-struct Visit {
-  int code;
-  double since;
-  long bits = 0, errors = 0;
-};
-
-class Bench {
- public:
-  Bench(const Export& e, const Setup& s)
-      : ex_(e), dco_(e), setup_(s), rng_(s.seed), top_(new Vlw_digital) {
-    if (!s.band_hz.empty())
-      for (int b = 0; b < lane::kBands; ++b) dco_.band_hz[b] = s.band_hz[b];
-    dco_.scale = s.dco_scale;
-    ui_data_ = lane::kUi / (1 + 1e-6 * s.ppm);
-    bits_ = lane::prbs7(static_cast<size_t>(400e-6 / ui_data_));
-    double spacing_total = 0;
-    for (int p = 0; p < lane::kPhases; ++p) {
-      phase_at_[p] = spacing_total;
-      spacing_total += e.spacing_s[p];
-    }
-    for (double& x : phase_at_) x /= spacing_total;
-    for (int c = 0; c < lane::kCodes; ++c)
-      peak_[c] = *std::max_element(e.pulses[c].volts.begin(), e.pulses[c].volts.end());
-    std::uniform_real_distribution<double> start(0, 625e-12);
-    next_rise_ = start(rng_);
-    ring_on_ = s.kicks_to_start == 0;
-    top_->ck0 = 0;
-    top_->refclk = 0;
-    top_->rst = 1;
-    top_->d = top_->up = top_->dn = 0;
-    top_->reg_we = 0;
-    top_->eval();
-  }
-
-  Dco& dco() { return dco_; }
-  double now() const { return t_; }
-  int kicks() const { return kicks_; }
-  bool ring_on() const { return ring_on_; }
-
-  // the whole ring's frequency times 1 + c (T - t_train) while T ramps linearly from t_from to
-  // t_to over `length` s, starting now
-  void temperature_ramp(double c, double t_from, double t_to, double length) {
-    ramp_c_ = c;
-    ramp_from_ = t_from;
-    ramp_to_ = t_to;
-    ramp_start_ = t_;
-    ramp_length_ = length;
-  }
-  double temperature() const {
-    if (ramp_length_ <= 0) return ramp_from_;
-    double x = std::min(1.0, std::max(0.0, (t_ - ramp_start_) / ramp_length_));
-    return ramp_from_ + x * (ramp_to_ - ramp_from_);
-  }
-  double drift() const { return 1 + ramp_c_ * (temperature() - ramp_from_); }
-
-  // one refclk period: the rising edge takes the bus, then the falling edge
-  void ref_cycle() { run_until(next_ref_ + kRefPeriod / 2); }
-
-  void cycles(long n) {
-    for (long k = 0; k < n; ++k) ref_cycle();
-  }
-
-  void write(int addr, int data) {
-    top_->reg_addr = addr;
-    top_->reg_wdata = data;
-    top_->reg_we = 1;
-    ref_cycle();
-    top_->reg_we = 0;
-    top_->eval();
-  }
-
-  int read(int addr) {
-    top_->reg_addr = addr;
-    top_->eval();
-    return top_->reg_rdata;
-  }
-
-  // the power-on reset, then the start-up sequence's kick and the ck0 domains' release
-  void reset() {
-    top_->rst = 1;
-    cycles(8);
-    top_->rst = 0;
-    top_->eval();
-    cycles(16);
-  }
-
-  // polls STATUS until (status & mask) or the limit; returns the status
-  int wait_status(int mask, double limit_s) {
-    double end = t_ + limit_s;
-    int s = read(STATUS);
-    while (!(s & mask) && t_ < end) {
-      ref_cycle();
-      s = read(STATUS);
-    }
-    return s;
-  }
-
-  // counts of the bench's own data-sampler decisions against the bits sent
-  void clear_counts() {
-    bits_checked_ = errors_ = 0;
-    phase_min_ = 1e9;
-    phase_max_ = -1e9;
-  }
-  long bits_checked() const { return bits_checked_; }
-  long errors() const { return errors_; }
-  double phase_pkpk() const { return phase_max_ - phase_min_; }
-  double phase_now() const { return phase_; }
-  const std::vector<Visit>& visits() const { return visits_; }
-  void watch_visits(bool on, double relock_s) {
-    watch_ = on;
-    relock_s_ = relock_s;
-    if (on) visits_.clear();
-  }
-  // fine at every ck0 edge while recording
-  void record_fine(bool on) {
-    recording_ = on;
-    fine_log_.clear();
-  }
-  const std::vector<int>& fine_log() const { return fine_log_; }
-  // time, band and fine at every update (every second ck0 edge) into `out` while set
-  void trace_to(std::FILE* out) { trace_ = out; }
-  // words without a transition from now on, then all UP from `ahead` periods later
-  void quiet_words() { quiet_ = true; }
-  void force_up_after(long ahead) { force_from_ = period_ + ahead; }
-  // the transmitter sends `level` on every bit from now on
-  void hold_line(uint8_t level) {
-    const size_t from = static_cast<size_t>(t_ / ui_data_);
-    for (size_t k = from; k < bits_.size(); ++k) bits_[k] = level;
-  }
-  int fine() const { return top_->fine; }
-  int band() const { return top_->band; }
-  int ctle() const { return top_->ctle; }
-
- private:
-  void run_until(double t_end) {
-    for (;;) {
-      double ck = std::min(dco_running() ? next_rise_ : 1e9, next_fall_);
-      double rf = next_ref_;
-      if (std::min(ck, rf) > t_end) break;
-      if (rf <= ck) {
-        t_ = rf;
-        ref_level_ = !ref_level_;
-        top_->refclk = ref_level_;
-        top_->eval();
-        next_ref_ += kRefPeriod / 2;
-        watch_kick();
-      } else if (next_fall_ <= next_rise_) {
-        t_ = next_fall_;
-        top_->ck0 = 0;
-        top_->eval();
-        next_fall_ = 1e9;
-      } else {
-        t_ = next_rise_;
-        ck0_rise();
-      }
-    }
-    t_ = t_end;
-  }
-
-  bool dco_running() const {
-    return ring_on_ && (setup_.stop_dco_at < 0 || next_rise_ < setup_.stop_dco_at);
-  }
-
-  // the kick stops the ring; the ring starts kRingStart after its fall once it has had the kicks
-  // it needs
-  void watch_kick() {
-    const bool kick = top_->kick;
-    if (kick && !kick_) {
-      ++kicks_;
-      ring_on_ = false;
-    } else if (!kick && kick_ && setup_.kicks_to_start >= 0 && kicks_ >= setup_.kicks_to_start) {
-      ring_on_ = true;
-      next_rise_ = t_ + kRingStart;
-    }
-    kick_ = kick;
-  }
-
-  void ck0_rise() {
-    top_->ck0 = 1;
-    top_->eval();
-    const int band = top_->band, fine = top_->fine, code = top_->ctle;
-    if (recording_) fine_log_.push_back(fine);
-    if (trace_ && period_ % 2 == 0) std::fprintf(trace_, "%.5f %d %d\n", 1e6 * t_, band, fine);
-    // the ring takes a new fine code on the edge that sets it
-    const double period = 1 / (dco_.freq(band, fine) * drift());
-    if (watch_ && (visits_.empty() || visits_.back().code != code))
-      visits_.push_back(Visit{code, t_});
-
-    // the sixteen samples of this period
-    const lane::Pulse& pulse = ex_.pulses[code];
-    const double centre = lane::peak_time(pulse);
-    std::array<uint8_t, lane::kPhases> s{};
-    std::normal_distribution<double> jitter(0, kJitter), noise(0, kNoiseFailing * peak_[code]);
-    const bool noisy = setup_.failing_codes.count(code) != 0;
-    for (int p = 0; p < lane::kPhases; ++p) {
-      double t_ideal = t_ + phase_at_[p] * period;
-      double v = lane::received(pulse, bits_, ui_data_, t_ideal + jitter(rng_));
-      v += ex_.offset_v[p] + (noisy ? noise(rng_) : 0);
-      s[p] = v > 0 && p != 2 * setup_.stuck_data + 1;
-      if (p % 2 == 1) {
-        long k = 0;
-        double ph = lane::phase_ui(t_ideal, centre, ui_data_, &k);
-        if (p == 1) {
-          phase_ = ph;
-          phase_min_ = std::min(phase_min_, ph);
-          phase_max_ = std::max(phase_max_, ph);
-        }
-        if (k >= 0 && k < static_cast<long>(bits_.size())) {
-          bool wrong = s[p] != bits_[k];
-          ++bits_checked_;
-          errors_ += wrong;
-          if (watch_ && !visits_.empty() && t_ > visits_.back().since + relock_s_) {
-            ++visits_.back().bits;
-            visits_.back().errors += wrong;
-          }
-        }
-      }
-    }
-    lane::Word w = lane::detect(s, d7_);
-    d7_ = s[15];
-    if (quiet_) w = lane::Word{};
-    if (force_from_ >= 0 && period_ >= force_from_) {
-      w.up = 0xFF;
-      w.dn = 0;
-    }
-    ++period_;
-    // samples of period n reach lw_retime's output on edge n + 2 and lw_tdet's on edge n + 3
-    words_.push_back(w);
-    lane::Word out;
-    if (static_cast<int>(words_.size()) > kLatency) {
-      out = words_.front();
-      words_.pop_front();
-    }
-    top_->d = out.d;
-    top_->up = out.up;
-    top_->dn = out.dn;
-    top_->eval();
-    next_fall_ = t_ + period / 2;
-    next_rise_ = t_ + period;
-  }
-
-  Export ex_;
-  Dco dco_;
-  Setup setup_;
-  std::mt19937 rng_;
-  std::unique_ptr<Vlw_digital> top_;
-  std::vector<uint8_t> bits_;
-  double ui_data_ = lane::kUi;
-  std::array<double, lane::kPhases> phase_at_{};
-  std::array<double, lane::kCodes> peak_{};
-  double t_ = 0, next_rise_ = 0, next_fall_ = 1e9, next_ref_ = kRefPeriod / 2;
-  bool ref_level_ = false, kick_ = false, ring_on_ = true;
-  int kicks_ = 0;
-  double ramp_c_ = 0, ramp_from_ = 0, ramp_to_ = 0, ramp_start_ = 0, ramp_length_ = 0;
-  uint8_t d7_ = 0;
-  std::deque<lane::Word> words_;
-  long bits_checked_ = 0, errors_ = 0;
-  double phase_ = 0, phase_min_ = 1e9, phase_max_ = -1e9;
-  bool watch_ = false, recording_ = false, quiet_ = false;
-  long period_ = 0, force_from_ = -1;
-  double relock_s_ = 0;
-  std::vector<Visit> visits_;
-  std::vector<int> fine_log_;
-  std::FILE* trace_ = nullptr;
-};
-
-// the checks of one case
-struct Case {
-  std::string name;
-  int checks = 0, fails = 0;
-  explicit Case(std::string n) : name(std::move(n)) {}
-  void check(bool ok, const std::string& what) {
-    ++checks;
-    if (!ok) ++fails;
-    std::printf("  %s: %s\n", ok ? "pass" : "FAIL", what.c_str());
-  }
-  void done() const {
-    std::printf("case %s: %s (%d checks, %d failed)\n", name.c_str(), fails ? "fail" : "pass",
-                checks, fails);
-  }
-};
-
-template <typename... Args>
-std::string fmt(const char* f, Args... args) {
-  char buf[256];
-  std::snprintf(buf, sizeof buf, f, args...);
-  return buf;
-}
-
-// the band of the nearer-band rule and the fractional fine code for f on that band
-int nearer_band(const Dco& dco, double f) {
-  int best = 0;
-  for (int b = 0; b < lane::kBands; ++b)
-    if (std::fabs(dco.freq(b, lane::kFineMid) - f) < std::fabs(dco.freq(best, lane::kFineMid) - f))
-      best = b;
-  return best;
-}
-
-double code_for(const Dco& dco, int band, double f) {
-  double lo = -2 * lane::kFine, hi = 3 * lane::kFine;
-  for (int k = 0; k < 60; ++k) {
-    double mid = 0.5 * (lo + hi);
-    double fm = dco.scale * dco.band_hz[band] *
-                (1 + dco.slope_rel * (mid - dco.fine_shift - lane::kFineMid));
-    (fm < f ? lo : hi) = mid;
-  }
-  return 0.5 * (lo + hi);
-}
 
 // centre of the widest run of set bits among the first n (lower centre, lowest run); -1: none
 int run_centre(int pass, int n) {
@@ -393,30 +76,29 @@ struct Training {
   bool fcal_ok = false, search_ok = false;
 };
 
-// the training sequence through the registers, as the firmware runs it
+// the training sequence through the registers, by the firmware's steps, with the bench's own
+// watch of the CTLE search; the firmware's lock check comes after it (lock_case)
 Training train(Bench& b, double shift_after_fcal = 0) {
   Training r;
-  b.reset();
+  Trainer fw(b.bus());
+  fw.power_up();
   r.t_release = b.now();
-  b.write(CTRL, 1);
-  r.status_fcal = b.wait_status(FCAL_DONE, 200e-6);
+  fw.configure();
+  r.fcal_ok = fw.calibrate() == Error::none;
+  r.status_fcal = fw.last_status();
   r.t_fcal = b.now();
-  r.fcal_ok = (r.status_fcal & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE;
   int codes = b.read(CODES);
   r.band = codes >> 8 & 31;
   r.fine_start = b.read(FINE_START);
   if (!r.fcal_ok) return r;
   b.dco().fine_shift = shift_after_fcal;
-  b.write(CTRL, 2);
-  b.cycles(200);
+  fw.release_loop();
   b.watch_visits(true, b.read(RELOCK) * kRefPeriod);
-  b.write(CTRL, 2 | 4);
-  r.status_search = b.wait_status(SEARCH_DONE, 200e-6);
-  r.search_ok = (r.status_search & (SEARCH_DONE | SEARCH_ERR)) == SEARCH_DONE;
+  r.search_ok = fw.search_ctle() == Error::none;
+  r.status_search = fw.last_status();
   b.watch_visits(false, 0);
   r.pass = b.read(CTLE_PASS);
   r.ctle = b.read(CODES) & 31;
-  b.cycles(b.read(RELOCK));
   r.t_end = b.now();
   return r;
 }
@@ -482,9 +164,16 @@ Lock lock_case(const Export& ex, const char* name, const Setup& s, std::vector<C
     c.check(b.kicks() == 1 && !(r.status_fcal & (RING_RETRIED | RING_DEAD)),
             fmt("a running ring: the power-on kick alone, no retry (%d kicks)", b.kicks()));
 
-  // locked: error-free words, the integrator on the data rate's code
+  // locked: the firmware's lock check, error-free words, the integrator on the data rate's code
   b.clear_counts();
-  b.cycles(200);
+  const double t_check = b.now();
+  long window_errors = -1;
+  const Error check = Trainer(b.bus()).check_lock(&window_errors);
+  const long spent = std::lround((b.now() - t_check) / kRefPeriod);
+  c.check(check == Error::none && window_errors == 0,
+          fmt("firmware's lock check: %s, %ld PRBS7 errors in 8192 bits", error_name(check),
+              window_errors));
+  b.cycles(std::max(0L, kLockedCycles - spent));
   double want_integ = code_for(dco, r.band, lane::kTarget * (1 + 1e-6 * ppm));
   double integ = b.read(INTEG_READ) / 128.0;
   c.check(b.bits_checked() > 10000 && b.errors() == 0,
@@ -1008,8 +697,21 @@ int run_training(const Export& ex, std::FILE* trace) {
 
 }  // namespace
 
+int run_firmware_tests(const std::vector<std::string>& exports, const char* trace_path);
+
 int main(int argc, char** argv) {
   Verilated::commandArgs(argc, argv);
+  if (argc >= 3 && std::strcmp(argv[1], "--firmware") == 0) {
+    std::vector<std::string> exports;
+    const char* trace = nullptr;
+    for (int k = 2; k < argc; ++k) {
+      if (std::strcmp(argv[k], "--trace") == 0 && k + 1 < argc)
+        trace = argv[++k];
+      else
+        exports.push_back(argv[k]);
+    }
+    if (!exports.empty()) return run_firmware_tests(exports, trace);
+  }
   if (argc == 2 && std::strcmp(argv[1], "--self-test") == 0) {
     int fails = lane::self_test();
     std::printf("self_test_failures = %d\n", fails);
@@ -1032,7 +734,8 @@ int main(int argc, char** argv) {
                        training)) ||
         traced || drift_given)) {
     std::fprintf(stderr, "usage: logic_harness --export FILE [--drift-pct PCT] | --train FILE "
-                         "[--trace OUT] | --check FILE | --self-test\n");
+                         "[--trace OUT] | --check FILE | --self-test | --firmware EXPORT... "
+                         "[--trace OUT]\n");
     return 2;
   }
   Export ex;
@@ -1056,7 +759,8 @@ int main(int argc, char** argv) {
       std::fprintf(stderr, "logic_harness: cannot write %s\n", argv[4]);
       return 1;
     }
-    if (trace) std::fprintf(trace, "# time_us band fine, one line an update (nominal training)\n");
+    if (trace)
+      std::fprintf(trace, "# time_us band fine ctle errors, one line an update (nominal training)\n");
     int rc = run_training(ex, trace);
     if (trace && std::fclose(trace) != 0) {
       std::fprintf(stderr, "logic_harness: writing %s failed\n", argv[4]);

@@ -1,0 +1,132 @@
+// Training firmware for the Lewvane lane: the power-up sequence through the register block.
+#pragma once
+
+#include <cstdint>
+#include <functional>
+
+namespace lewvane {
+
+enum Reg : unsigned {
+  CTRL = 0, GAIN_P, GAIN_I, GEAR, CODES, FINE_START, FCAL_WINDOW, FCAL_TIMEOUT, RELOCK,
+  STATUS, FINE_READ, INTEG_READ, ERRORS, CTLE_PASS, FCAL_COUNT, ID, REG_COUNT
+};
+
+constexpr uint16_t kIdValue = 0x4C57;
+
+// CTRL bits
+constexpr uint16_t kFcalStart = 1 << 0;
+constexpr uint16_t kLoopRun = 1 << 1;
+constexpr uint16_t kSearchStart = 1 << 2;
+constexpr uint16_t kWindowStart = 1 << 3;
+
+// STATUS bits
+constexpr uint16_t kFcalBusy = 1 << 0;
+constexpr uint16_t kFcalDone = 1 << 1;
+constexpr uint16_t kFcalError = 1 << 2;
+constexpr uint16_t kFcalTimeout = 1 << 3;
+constexpr uint16_t kSearchBusy = 1 << 4;
+constexpr uint16_t kSearchDone = 1 << 5;
+constexpr uint16_t kSearchError = 1 << 6;
+constexpr uint16_t kWindowBusy = 1 << 8;
+constexpr uint16_t kWindowDone = 1 << 9;
+constexpr uint16_t kWindowQuiet = 1 << 13;
+constexpr uint16_t kRingRetried = 1 << 14;
+constexpr uint16_t kRingDead = 1 << 15;
+
+enum class Error {
+  none = 0,
+  bad_argument,       // a write out of a field's range, to a read-only register or no register
+  no_device,          // ID does not read 0x4C57 after the reset
+  fcal_no_answer,     // fcal did not finish within the firmware's own limit
+  fcal_timeout,       // the logic's fcal time-out ran out (a ring that stopped counting)
+  fcal_dead_ring,     // no ck0 edge after the second kick
+  fcal_no_band,       // no band and fine code reaches 1.6 GHz
+  search_no_answer,   // the CTLE search did not finish within the firmware's limit
+  search_no_data,     // no code passed and the line had too few transitions (idle host)
+  search_no_code,     // no code passed with the line carrying transitions
+  window_no_answer,   // a PRBS window did not finish within the firmware's limit
+  window_no_data,     // the lock check's window had too few transitions
+  lock_lost,          // PRBS7 errors after lock
+  fine_at_limit,      // the loop's fine code sits at 0 or 511: the ring cannot follow the data
+};
+
+const char* error_name(Error e);
+
+enum class Step { none, power_up, configure, fcal, release, search, lock_check };
+
+const char* step_name(Step s);
+
+// The host's access to the IP: register reads and writes, a wait counted in refclk cycles
+// (100 MHz), and the IP's power-on reset pin held and released.
+struct Bus {
+  std::function<uint16_t(unsigned)> read;
+  std::function<void(unsigned, uint16_t)> write;
+  std::function<void(unsigned)> wait;
+  std::function<void()> reset;
+};
+
+// Defaults equal the register block's reset values; limits are in refclk cycles.
+struct Settings {
+  unsigned kp = 2, kp_acq = 8;            // fine LSB a vote
+  unsigned ki = 16, ki_acq = 64;          // 1/256 LSB a vote
+  unsigned gear = 32;                     // updates in the acquisition gear
+  unsigned band_window = 32, fine_window = 160;
+  unsigned fcal_timeout = 256;            // units of 16 refclk cycles
+  unsigned relock = 100;
+  unsigned acquire = 200;                 // loop running before the CTLE search
+  unsigned lock_windows = 1;              // PRBS windows of 8192 bits in the lock check
+  unsigned fcal_limit = 20000;
+  unsigned search_limit = 20000;
+  unsigned window_limit = 2000;
+};
+
+struct Readback {
+  int band = 0, ctle = 0, fine_start = 0, fine = 0;
+  double integ = 0;                       // fine LSB
+  int ctle_pass = 0, errors = 0, fcal_count = 0, status = 0;
+};
+
+struct Result {
+  Error error = Error::none;
+  Step step = Step::none;                 // the step that failed
+  int status = 0;                         // STATUS when it failed
+  long errors = 0;                        // PRBS7 errors over the lock check's windows
+  Readback codes;
+};
+
+class Trainer {
+ public:
+  Trainer(const Bus& bus, const Settings& settings = Settings());
+
+  // the whole sequence: reset, configuration, fcal, loop release, CTLE search, lock check,
+  // read-back; on an error the loop is held (CTRL 0) and the codes are left as the logic left them
+  Result train();
+
+  // the steps of train(), in its order
+  Error power_up();
+  Error configure();
+  Error calibrate();
+  Error release_loop();
+  Error search_ctle();
+  Error check_lock(long* errors = nullptr);
+  Readback read_back();
+  void hold();
+
+  // one register write with its range checked; nothing is written on bad_argument
+  Error write_register(unsigned addr, unsigned value);
+  // band and CTLE code written by hand (the loop held); fine start likewise
+  Error set_codes(unsigned band, unsigned ctle);
+  Error set_fine_start(unsigned fine);
+
+  int last_status() const { return status_; }
+
+ private:
+  int poll(uint16_t mask, unsigned limit);
+  Error set(unsigned addr, unsigned value);
+
+  Bus bus_;
+  Settings settings_;
+  int status_ = 0;
+};
+
+}  // namespace lewvane
