@@ -4,12 +4,14 @@
 #   make wires-sweep   the lane at tt with every wire load scaled by 1, 1.5, 2 and 3, outside CI
 #   make trained-codes tests/cases/trained_codes.txt from the newest lane runs under build/signoff
 #   make flow    the logic through the kit's stock OpenROAD flow (signoff sim ... flow)
-#   make test    the project's tests, then the sign-off run (what CI runs)
+#   make fw-test the training firmware's tests on the logic around each corner's export
+#   make test    the firmware's and the project's tests, then the sign-off run (what CI runs)
 SHELL := /bin/bash
 CONFIG := signoff/lewvane.toml
 PYTHON ?= python3
 
-.PHONY: all deps test pytest signoff lane acquire tdet plots clean harness wires-sweep trained-codes flow flow_plot
+.PHONY: all deps test pytest signoff lane acquire tdet plots clean harness wires-sweep trained-codes flow flow_plot \
+	fw fw-test fw-plot fw-exports fw-exports-copy
 
 # Python packages that the model, the benches and the tests import (numpy comes with python3).
 deps:
@@ -24,7 +26,7 @@ signoff:
 	@rc=0; signoff run $(CONFIG) || rc=$$?; \
 	echo "--- signoff/pending (unmet rows and parts not built yet):"; cat signoff/pending; exit $$rc
 
-test: pytest signoff
+test: fw-test pytest signoff
 
 lane: deps
 	signoff sim $(CONFIG) lane --corner tt
@@ -70,11 +72,13 @@ HARNESS := $(HARNESS_DIR)/logic_harness
 
 harness: $(HARNESS)
 
-$(HARNESS): $(LOGIC_RTL) tb/logic_harness.cpp tb/lane_model.cpp tb/lane_model.h
+$(HARNESS): $(LOGIC_RTL) tb/logic_harness.cpp tb/fw_tests.cpp tb/lane_bench.h tb/lane_model.cpp \
+		tb/lane_model.h fw/lw_train.cpp fw/lw_train.h
 	rm -rf $(HARNESS_DIR) && mkdir -p $(HARNESS_DIR)
 	verilator --cc --exe --build -j 1 -Wall --top-module lw_digital -Mdir $(HARNESS_DIR) \
-		-CFLAGS "-O2 -std=c++17" -o logic_harness $(LOGIC_RTL) \
-		$(abspath tb/logic_harness.cpp) $(abspath tb/lane_model.cpp) \
+		-CFLAGS "-O2 -std=c++17 -I$(abspath fw) -I$(abspath tb)" -o logic_harness $(LOGIC_RTL) \
+		$(abspath tb/logic_harness.cpp) $(abspath tb/fw_tests.cpp) $(abspath tb/lane_model.cpp) \
+		$(abspath fw/lw_train.cpp) \
 		> $(HARNESS_DIR)/build.log 2>&1 || { tail -40 $(HARNESS_DIR)/build.log; exit 1; }
 
 # Plots for the docs: the channel's loss (model); the eye of the newest typical and slow lane runs
@@ -95,3 +99,39 @@ plots:
 
 clean:
 	rm -rf build
+
+# The training firmware: its library alone (g++, warnings as errors, no -march), then its tests,
+# which link it into the logic's harness and run it on each corner's export.
+FW_DIR := build/fw
+FW_EXPORTS := $(addprefix tests/cases/export_,tt.txt ss.txt ff.txt)
+CXXFLAGS_FW := -O2 -std=c++17 -Wall -Wextra -Werror
+
+fw: $(FW_DIR)/liblw_train.a
+
+$(FW_DIR)/liblw_train.a: fw/lw_train.cpp fw/lw_train.h
+	mkdir -p $(FW_DIR)
+	g++ $(CXXFLAGS_FW) -c fw/lw_train.cpp -o $(FW_DIR)/lw_train.o
+	ar rcs $@ $(FW_DIR)/lw_train.o
+
+fw-test: fw
+	$(MAKE) -s harness HARNESS_DIR=$(FW_DIR)/harness
+	$(FW_DIR)/harness/logic_harness --firmware $(FW_EXPORTS) --trace $(FW_DIR)/trace_tt.txt \
+		> $(FW_DIR)/tests.log 2>&1; rc=$$?; grep -E "^case |FAIL|^[0-9]+ passed" $(FW_DIR)/tests.log; exit $$rc
+
+# The firmware's training trace at tt, 0 ppm, from the last fw-test run.
+fw-plot:
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "model"); from lewvane import training; \
+		training.plot_trace("$(FW_DIR)/trace_tt.txt", "doc/plots/training_trace_tt.png", \
+		"firmware training at tt, 0 ppm: make fw-test (RTL on the model)")'
+
+# The exports that fw-test trains on, from the model bench's training at each corner.
+FW_EXPORTS_RUN ?= build/fw_exports
+
+fw-exports: deps
+	signoff sim $(CONFIG) model --corner tt,ss,ff -j 3 --out $(FW_EXPORTS_RUN)
+	$(MAKE) fw-exports-copy FW_EXPORTS_RUN=$(FW_EXPORTS_RUN)
+
+fw-exports-copy:
+	for c in tt ss ff; do e=$(FW_EXPORTS_RUN)/spec/model/$$c/training/export.txt; \
+	  { head -1 $$e; echo "# Generated file, do not edit: make fw-exports (the model bench's training at $$c)."; \
+	    tail -n +2 $$e; } > tests/cases/export_$$c.txt || exit 1; done

@@ -156,25 +156,6 @@ def cpu_s():
     return sum(u.ru_utime + u.ru_stime for u in usage)
 
 
-def plot_trace(path, png):
-    """The nominal training's band and fine code against time (PNG)."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    t, band, fine = np.loadtxt(path, unpack=True)
-    fig, ax = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
-    ax[0].step(t, band, where="post", lw=0.8)
-    ax[0].set_ylabel("band")
-    ax[1].step(t, fine, where="post", lw=0.6)
-    ax[1].set_ylabel("fine code")
-    ax[1].set_xlabel("time after reset (us)")
-    for a in ax:
-        a.grid(True, lw=0.3)
-    fig.tight_layout()
-    fig.savefig(png)
-    plt.close(fig)
-
-
 def main():
     header = os.path.abspath(blocks.env("SIGNOFF_HEADER"))
     netlist = os.path.abspath(blocks.env("SIGNOFF_NETLIST"))
@@ -239,7 +220,8 @@ def main():
     tub = statistical.bathtub(stat)
     stat_height, _ = statistical.eye_opening(stat)
     statistical.plot_bathtub(tub, os.path.join(folder, "bathtub.png"))
-    plot_trace(trained.trace, os.path.join(folder, "training_trace.png"))
+    training.plot_trace(trained.trace, os.path.join(folder, "training_trace.png"),
+                        f"training at {corner}, 0 ppm (RTL on the model)")
     loop = jtol.Loop(lsb_ui=g, latency=tb.latency_updates)
     tol = jtol.jtol_uipp(JTOL_HZ, tb.tracking_ui, tb.dither_ps / budget.UI_PS, bits, loop)
 

@@ -119,9 +119,10 @@ def test_training_mode_on_the_committed_export(harness):
                                  got["lock_us_minus_100_ppm"])
     assert 0 < got["lock_us"] <= 150
     assert abs(got["fine_locked"] - got["fine_start"]) < 8
-    rows = np.loadtxt(trace)
-    assert rows.shape[1] == 3 and rows.shape[0] > 1000
-    assert rows[-1, 1] == got["band"] and abs(rows[-1, 2] - got["fine_locked"]) <= 4
+    rows = training.read_trace(trace)
+    assert len(rows["time_us"]) > 1000
+    assert rows["band"][-1] == got["band"] and abs(rows["fine"][-1] - got["fine_locked"]) <= 4
+    assert rows["ctle"][-1] == got["ctle_code"] and rows["errors"][-100:].sum() == 0
 
 
 def test_training_mode_reports_no_lock_when_the_ring_cannot_reach(harness, tmp_path):
@@ -145,3 +146,21 @@ def test_garbled_drift_option_fails(harness, drift):
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 2, run.stdout
     assert "logic_harness:" in run.stderr
+
+
+def test_trace_reader_takes_five_columns_and_refuses_garbled_traces(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("# time_us band fine ctle errors\n0.1 19 246 16 3\n0.2 19 247 12 0\n")
+    trace = training.read_trace(str(good))
+    assert list(trace["fine"]) == [246, 247] and trace["errors"].sum() == 3
+    for name, text in (("short", "0.1 19 246 16\n0.2 19 247 12\n"),
+                       ("backwards", "0.2 19 246 16 0\n0.1 19 247 12 0\n"),
+                       ("band", "0.1 32 246 16 0\n0.2 19 247 12 0\n"),
+                       ("fine", "0.1 19 512 16 0\n0.2 19 247 12 0\n"),
+                       ("negative", "0.1 19 246 16 -1\n0.2 19 247 12 0\n")):
+        bad = tmp_path / f"{name}.txt"
+        bad.write_text(text)
+        with pytest.raises(ValueError):
+            training.read_trace(str(bad))
+    with pytest.raises(OSError):
+        training.read_trace(str(tmp_path / "missing.txt"))

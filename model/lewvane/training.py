@@ -65,7 +65,8 @@ class Trained(NamedTuple):
     eyes: dict                   # the model's eyes at the trained CTLE code (model_eye)
     pulse: object                # the pulse response at the sampler inputs at that code (V)
     export: str                  # the export file the harness trained on
-    trace: str                   # the nominal training's band and fine code per update
+    trace: str                   # the nominal training's band, fine code, CTLE code and data
+                                 # errors per update
     failure: str = ""            # why the training has no lock without the harness
 
 
@@ -212,6 +213,57 @@ def run(folder, header, netlist, corner):
         raise TrainingError(f"{trained.figures['train_failures']} checks of the training "
                             "failed (" + (trained.failure or f"see {folder}/harness.log") + ")")
     return trained.codes
+
+
+TRACE_COLUMNS = ("time_us", "band", "fine", "ctle", "errors")
+ERROR_BIN_US = 0.25
+
+
+def read_trace(path):
+    """A training trace (one line an update: time in us, band, fine code, CTLE code, the data
+    samplers' wrong decisions since the line before) as a dict of arrays. Raises ValueError on
+    a missing column, a time that runs backwards or a code outside its range."""
+    import numpy as np
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[0] < 2 or rows.shape[1] != len(TRACE_COLUMNS):
+        raise ValueError(f"{path}: {rows.shape[1]} columns, {len(TRACE_COLUMNS)} expected")
+    trace = dict(zip(TRACE_COLUMNS, rows.T))
+    limits = {"band": exports.N_BANDS, "fine": exports.N_FINE, "ctle": exports.N_CODES}
+    if np.any(np.diff(trace["time_us"]) <= 0):
+        raise ValueError(f"{path}: time does not rise")
+    for name, top in limits.items():
+        if np.any((trace[name] < 0) | (trace[name] >= top)):
+            raise ValueError(f"{path}: {name} outside 0..{top - 1}")
+    if np.any(trace["errors"] < 0):
+        raise ValueError(f"{path}: negative error count")
+    return trace
+
+
+def plot_trace(path, png, title):
+    """Band, fine code, CTLE code and the data samplers' errors per ERROR_BIN_US against time
+    (PNG)."""
+    import matplotlib
+    import numpy as np
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    trace = read_trace(path)
+    t = trace["time_us"]
+    edges = np.arange(0.0, t[-1] + ERROR_BIN_US, ERROR_BIN_US)
+    errors, _ = np.histogram(t, bins=edges, weights=trace["errors"])
+    fig, ax = plt.subplots(4, 1, figsize=(6.4, 6), dpi=100, sharex=True)
+    for a, name, label in zip(ax, ("band", "fine", "ctle"), ("band", "fine code", "CTLE code")):
+        a.step(t, trace[name], where="post", lw=0.7)
+        a.set_ylabel(label)
+    ax[3].step(edges[:-1], errors, where="post", lw=0.7)
+    ax[3].set_yscale("symlog", linthresh=1)
+    ax[3].set_ylabel(f"errors / {ERROR_BIN_US:g} us")
+    ax[3].set_xlabel("time after reset (us)")
+    ax[0].set_title(title, fontsize=9)
+    for a in ax:
+        a.grid(True, lw=0.3)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
 
 
 def main(argv=None):
