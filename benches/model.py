@@ -32,6 +32,8 @@ RESOLVE_WINDOW = 80e-12          # s: the sampler row's resolution time, for whi
 PRE_DECISION = 0.3               # V: the decision the other way just before the one judged
 SAMPLER_VCM = 0.48               # V, inside the sampler bus's 0.45-0.52 V window
 JTOL_HZ = 2e6
+JTOL_CURVE_HZ = (0.2e6, 0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6)
+JTOL_MASK_UIPP = 0.5
 
 
 def fail(msg):
@@ -156,6 +158,26 @@ def cpu_s():
     return sum(u.ru_utime + u.ru_stime for u in usage)
 
 
+def plot_jtol(tolerances, png, title):
+    """Sinusoidal jitter tolerance against frequency, with the stretch row's point (PNG)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    f = np.array([t.f_hz for t in tolerances]) / 1e6
+    a = np.array([t.uipp for t in tolerances])
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    ax.loglog(f, a, "o-", lw=0.9, ms=3, label="model estimate")
+    ax.loglog([JTOL_HZ / 1e6], [JTOL_MASK_UIPP], "rv", label=f"{JTOL_MASK_UIPP} UIpp at 2 MHz")
+    ax.set_xlabel("sinusoidal jitter frequency (MHz)")
+    ax.set_ylabel("tolerance (UIpp)")
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+
+
 def main():
     header = os.path.abspath(blocks.env("SIGNOFF_HEADER"))
     netlist = os.path.abspath(blocks.env("SIGNOFF_NETLIST"))
@@ -223,7 +245,12 @@ def main():
     training.plot_trace(trained.trace, os.path.join(folder, "training_trace.png"),
                         f"training at {corner}, 0 ppm (RTL on the model)")
     loop = jtol.Loop(lsb_ui=g, latency=tb.latency_updates)
-    tol = jtol.jtol_uipp(JTOL_HZ, tb.tracking_ui, tb.dither_ps / budget.UI_PS, bits, loop)
+    curve = [jtol.jtol_uipp(f, tb.tracking_ui, tb.dither_ps / budget.UI_PS, bits, loop)
+             for f in JTOL_CURVE_HZ]
+    tol = curve[JTOL_CURVE_HZ.index(JTOL_HZ)]
+    plot_jtol(curve, os.path.join(folder, "jtol.png"),
+              f"jitter tolerance at {corner}, random jitter {tol.rj_ui * budget.UI_PS:.2f} ps rms "
+              "(model estimate)")
 
     for name in training.FIGURES:
         print(f"{name} = {fig[name]}")
@@ -265,6 +292,8 @@ def main():
     print(f"jtol_limit_ui = {tol.limit_ui:.4f}")
     print(f"jtol_dither_uipp = {tol.dither_uipp:.4f}")
     print(f"jtol_own_dither_uipp = {tol.own_dither_uipp:.4f}")
+    for t in curve:
+        print(f"jtol_curve_{round(t.f_hz / 1e3)}khz_uipp = {t.uipp:.3f}")
     print("jtol_limit_ui is half of tbudget_tracking_ui less the budget's dither beyond the "
           "loop model's own swing")
     print(f"cpu_s_training = {cpu_training:.0f}")
