@@ -3,10 +3,10 @@
 
 .options klu method=gear
 
-* ---- supply ----
+* supply
 Vdd vdd 0 {vdd}
 
-* ---- bench stimulus, 20 ps edges behind 50 ohm ----
+* stimulus, 20 ps edges behind 50 ohm
 Vck ckg 0 pulse(0 {vdd} 100p 20p 20p 292.5p 625p)
 Rck ckg ck0l {50*rscale}
 * reset: released at 5, 25 and 383 ns
@@ -47,7 +47,7 @@ Rd5 dtgb d5 {50*rscale}
 Rd6 dtg d6 {50*rscale}
 Rd7 dtgb d7 {50*rscale}
 
-* ---- the lane's lines: bridges into and out of lw_cosim ----
+* bridges into and out of lw_cosim
 .model lw_adc adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-12 fall_delay=1e-12)
 .model lw_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=10e-12 t_fall=10e-12)
 .model lw_loop d_cosim(simulation="$ROOT/build/cosim/lw_cosim_bench.so" delay=10e-12)

@@ -1,11 +1,5 @@
 Lewvane ctle bench: CTLE boost at 6.4 GHz over DC for all 32 codes
-* lw_ctle fed at its pads (lw_pad_term, lw_bias's vcm) from a 2 x 50 ohm source through the
-* board's 100 nF AC coupling, loaded by lw_buf and the buffer's lane load: a route of 100 x cwire
-* a leg and sixteen lw_sampler inputs, eight precharging (clock low) and eight evaluating (clock
-* high after a decision, four each way), the time average of the lane's 50 % clocks.
-* boost = |H(6.4 GHz)| / |H(1 MHz)| of v(ctp,ctn) over v(padp,padn), in dB; code[4:0] =
-* {r1 r0 c2 c1 c0}. Prints boost_min_db, boost_max_db, each code's boost and DC gain
-* (boost_db_codeNN, dcgain_db_codeNN) and samplers_decided.
+* boost = |H(6.4 GHz)| / |H(1 MHz)| of v(ctp,ctn) over v(padp,padn), code[4:0] = {r1 r0 c2 c1 c0}
 .include spice/lw_ctle.sp
 .param pc0=0 pc1=0 pc2=0 pr0=0 pr1=0
 Vdd vdd 0 {vdd}
@@ -33,7 +27,7 @@ Cwcp ctp 0 {cwire*cscale}
 Cwcn ctn 0 {cwire*cscale}
 Xbuf ctp ctn bp bn vbn vdd 0 lw_buf
 
-* buffer load: route and sixteen samplers
+* buffer load: route and sixteen samplers, eight precharging and eight evaluating
 Cbp bp 0 {100*cwire*cscale}
 Cbn bn 0 {100*cwire*cscale}
 Xs0 bp bn 0 q0 qb0 vdd 0 lw_sampler
@@ -52,9 +46,8 @@ Xs12 bp bn vdd q12 qb12 vdd 0 lw_sampler
 Xs13 bp bn vdd q13 qb13 vdd 0 lw_sampler
 Xs14 bp bn vdd q14 qb14 vdd 0 lw_sampler
 Xs15 bp bn vdd q15 qb15 vdd 0 lw_sampler
-* The evaluating samplers see 0 V differential at DC, where the StrongARM's balanced point is
-* also a solution: nodesets start the operating point from a decision, q high on Xs8-Xs11 and
-* low on Xs12-Xs15, and samplers_decided counts the ones that kept it (codes 0 and 31).
+* At 0 V differential the StrongARM's balanced point is also a solution, so the evaluating
+* samplers start from a decision; samplers_decided counts the ones that kept it.
 .nodeset v(xs8.outn)=0 v(xs8.outp)=0.7 v(q8)=0.7 v(qb8)=0
 .nodeset v(xs9.outn)=0 v(xs9.outp)=0.7 v(q9)=0.7 v(qb9)=0
 .nodeset v(xs10.outn)=0 v(xs10.outp)=0.7 v(q10)=0.7 v(qb10)=0
@@ -64,8 +57,7 @@ Xs15 bp bn vdd q15 qb15 vdd 0 lw_sampler
 .nodeset v(xs14.outp)=0 v(xs14.outn)=0.7 v(q14)=0 v(qb14)=0.7
 .nodeset v(xs15.outp)=0 v(xs15.outn)=0.7 v(q15)=0 v(qb15)=0.7
 
-* noopiter: every operating point of this deck ends in gmin stepping, so the direct Newton
-* attempt before it is skipped (half the CPU time, the same figures)
+* every operating point here ends in gmin stepping, so the direct Newton attempt is skipped
 .options noopiter
 .control
 let bmin = 1000

@@ -1,15 +1,8 @@
 Lewvane frontend_ac bench: pads, CTLE and buffer into the sampler load, one code
-* lw_bias, lw_pad_term, lw_ctle (three stages), lw_buf, loaded by a route of 100 x cwire a leg
-* and sixteen lw_sampler inputs, eight precharging and eight evaluating after a decision. The source is 2 x 50 ohm,
-* 1 V differential AC, through the board's 100 nF AC coupling. Gains are v(bp,bn) over
-* v(padp,padn). Code {r1 r0 c2 c1 c0} = 10 100 (20): about 15 dB of CTLE boost at tt, near
-* the 14 dB channel's need.
-* Prints: supply currents of the CTLE and the buffer, output common modes of each stage, the
-* sources' level (tail V_DS), DC gain, gain at 6.4 GHz, peak gain and its frequency, and the
-* -3 dB bandwidth above the peak, and the pads' differential input impedance.
+* gains are v(bp,bn) over v(padp,padn)
 .include spice/lw_ctle.sp
 Vdd vdd 0 {vdd}
-* Separate supply sources so that each block's current is read
+* separate supplies, one for each block's current
 Vdc vddc 0 {vdd}
 Vdb vddb 0 {vdd}
 Iref vdd iref 50u
@@ -112,7 +105,7 @@ let buf_lvl = buf_dc_db - 3
 meas ac buf_bw_hz when hbuf=buf_lvl fall=1
 let buf_bw_ghz = buf_bw_hz/1e9
 let boost_db = ctle_6g4_db - ctle_dc_db
-* Differential input impedance at the pads (termination match; pad capacitance at 6.4 GHz)
+* differential input impedance at the pads
 let zin = mag((v(padp)-v(padn))/(-i(Vsp)))
 meas ac zin_dc_ohm find zin at=1e7
 meas ac zin_6g4_ohm find zin at=6.4e9

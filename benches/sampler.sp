@@ -1,12 +1,4 @@
 Lewvane sampler bench: resolution time of lw_sampler at 20 mV
-* resolve_ps: from the clock's 50 % edge at the pin to the SR latch output's 50 % crossing, the
-* worse of q rising (cycle 1) and qb rising (cycle 2), with 20 mV differential, worst over the
-* input common modes 0.45, 0.48 and 0.52 V; 1000 when a decision comes out wrong. Also printed:
-* glitch of the held output, power at 1.6 GHz, clock pin load and edge, kickback, a 1 mV
-* decision right after a 300 mV one the other way, and the input capacitance in both phases.
-* The clock comes from a kit inverter (INVx2) fed with 30 ps ramps; the data from sources behind
-* 300 ohm a leg (the buffer's output impedance), changing in the middle of each precharge:
-* cycle 0 -vpre, 1 +vid, 2 -vid, 3 -vid. q and qb each drive one kit flip-flop D pin.
 
 .param vcm = 0.48
 .param vid = 0.02
@@ -19,7 +11,7 @@ Vdd   vdd   0 {vdd}
 Vdds  vdds  0 {vdd}
 Vddc  vddc  0 {vdd}
 
-* clock: 1.6 GHz, ck rising near 205 ps + k x 625 ps
+* clock: 1.6 GHz through a kit INVx2 from 30 ps ramps, ck rising near 205 ps + k x 625 ps
 Vcki cki 0 PWL(0 {vdd*(1-ckdc)} 150p {vdd*(1-ckdc)} 170p {vdd}
 + 185p {vdd} 215p 0 497.5p 0 527.5p {vdd}
 + 810p {vdd} 840p 0 1122.5p 0 1152.5p {vdd}
@@ -29,7 +21,7 @@ Xcki 0 vddc cki cko INVx2_ASAP7_75t_L
 * 0 V ammeter at the clock pin
 Vckm cko ck 0
 
-* data
+* data behind 300 ohm a leg, changing mid-precharge: cycle 0 -vpre, 1 +vid, 2 -vid, 3 -vid
 Vsp sp 0 PWL(0 {vcm-vpre/2} 650p {vcm-vpre/2} 660p {vcm+vid/2}
 + 1275p {vcm+vid/2} 1285p {vcm-vid/2}) AC 1
 Vsn sn 0 PWL(0 {vcm+vpre/2} 650p {vcm+vpre/2} 660p {vcm-vid/2}

@@ -13,7 +13,7 @@ module lw_cosim #(
   logic [7:0] d, up, dn;
   assign {ck, rst_a, d, up, dn} = in;
 
-  // Reset synchroniser: asserts at once, releases on the second ck0 edge.
+  // reset synchroniser: asserts at once, releases on the second ck0 edge
   logic [1:0] rst_q;
   always_ff @(posedge ck or posedge rst_a) begin
     if (rst_a) rst_q <= 2'b11;
@@ -51,7 +51,7 @@ module lw_cosim #(
 
   assign out = {fine, vote_up, vote_dn, upd};
 
-  // Read by nothing in this top: the full logic's PRBS checker and read-back.
+  // read by the full logic's PRBS checker and read-back, not in this top
   logic unused;
   assign unused = ^{wstb, d16, integ, acq};
 endmodule

@@ -9,9 +9,8 @@ module lw_demux (
   output logic [15:0]       d16,
   output logic              stb
 );
-  // Older half of the pair, taken on the cycle where ck2 rises. Its UP and DN are counted as
-  // they are taken, so that the vote on the next edge adds only the newer half's counts: the
-  // whole pair's count does not fit in one ck0 cycle behind the detector at the slow corner.
+  // older half of the pair, taken where ck2 rises, its UP and DN counted on the way in: the
+  // whole pair's count does not fit in one ck0 cycle behind the detector at the slow corner
   logic [7:0] d_a;
 
   always_ff @(posedge ck0 or posedge rst) begin

@@ -14,8 +14,7 @@ module lw_digital (
   output logic [4:0]  ctle,
   output logic        kick
 );
-  // the power-on reset starts the refclk sequence: the ring's kick, then the release of the
-  // ck0 domains (ck0 and its enable ck0/2), whose reset asserts at once and releases on ck0
+  // reset sequence: the ring's kick on refclk, then the release of the ck0 domains
   logic rst0, rst_ref, ck_rst, ready, ring_again;
 
   lw_rstsync u_rstr (.ck(refclk), .rst_a(rst), .rst(rst_ref));
@@ -78,7 +77,7 @@ module lw_digital (
     .ck2(ck2), .diff_a(diff_a), .d16(d16), .stb(wstb)
   );
 
-  // tight path: lw_tdet's word (valid 50 ps after ck0) through the vote into fine in one cycle
+  // tight path: the detector's word through the vote into fine in one ck0 cycle
   lw_vote u_vote (.up(up), .dn(dn), .diff_a(diff_a), .vote_up(vu), .vote_dn(vd));
 
   lw_loopfilter u_lf (

@@ -1,6 +1,6 @@
 * lw_ckdist: clock distribution after the sixteen clock converters
 .subckt lw_ckdist ckb0 ckb1 ckb2 ckb3 ckb4 ckb5 ckb6 ckb7 ckb8 ckb9 ckb10 ckb11 ckb12 ckb13 ckb14 ckb15 ck0 ck4 ck12 vdd vss
-* one INVx2 on every phase, dummies on thirteen, so that every converter carries the same load
+* one INVx2 a phase, thirteen of them dummies: the same load on every converter
 Xi0 vss vdd ckb0 ckl0 INVx2_ASAP7_75t_L
 Xi1 vss vdd ckb1 ckd1 INVx2_ASAP7_75t_L
 Xi2 vss vdd ckb2 ckd2 INVx2_ASAP7_75t_L
@@ -17,7 +17,7 @@ Xi12 vss vdd ckb12 ck12 INVx2_ASAP7_75t_L
 Xi13 vss vdd ckb13 ckd13 INVx2_ASAP7_75t_L
 Xi14 vss vdd ckb14 ckd14 INVx2_ASAP7_75t_L
 Xi15 vss vdd ckb15 ckd15 INVx2_ASAP7_75t_L
-* BUFx4 for ck0's fan-out: an INVx2 alone would slow the edge and move phase 0's sampling
+* BUFx4 for ck0's fan-out: an INVx2 alone slows the edge and moves phase 0's sampling
 Xb0 vss vdd ckl0 ck0 BUFx4_ASAP7_75t_L
 Cw_ckl0 ckl0 vss {cwire*cscale}
 Cw_ck0 ck0 vss {cwire*cscale}

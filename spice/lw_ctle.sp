@@ -1,5 +1,5 @@
-* lw_ctle: three lw_ctle_stage in series sharing one code {r1 r0 c2 c1 c0} (level); each stage's
-* output common mode is the next stage's input common mode
+* lw_ctle: three lw_ctle_stage in series on one code {r1 r0 c2 c1 c0}
+* each stage's output common mode is the next stage's input common mode
 .subckt lw_ctle inp inn outp outn c0 c1 c2 r0 r1 vbn vdd vss
 X1 inp inn o1p o1n c0 c1 c2 r0 r1 vbn vdd vss lw_ctle_stage
 X2 o1p o1n o2p o2n c0 c1 c2 r0 r1 vbn vdd vss lw_ctle_stage

@@ -1,7 +1,7 @@
 * lw_dco: the lane's clock ring (level)
 .subckt lw_dco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 kick iref
 + php0 php1 php2 php3 php4 php5 php6 php7 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 vdd vss
-* eight cells; the link from cell 7 back to cell 0 is crossed, the ring's one inversion
+* eight cells, crossed from cell 7 back to cell 0
 Xc0 phn7 php7 php0 phn0 vtune b0 b1 b2 b3 b4 vdd vss lw_dco_cell
 Xc1 php0 phn0 php1 phn1 vtune b0 b1 b2 b3 b4 vdd vss lw_dco_cell
 Xc2 php1 phn1 php2 phn2 vtune b0 b1 b2 b3 b4 vdd vss lw_dco_cell
@@ -10,22 +10,17 @@ Xc4 php3 phn3 php4 phn4 vtune b0 b1 b2 b3 b4 vdd vss lw_dco_cell
 Xc5 php4 phn4 php5 phn5 vtune b0 b1 b2 b3 b4 vdd vss lw_dco_cell
 Xc6 php5 phn5 php6 phn6 vtune b0 b1 b2 b3 b4 vdd vss lw_dco_cell
 Xc7 php6 phn6 php7 phn7 vtune b0 b1 b2 b3 b4 vdd vss lw_dco_cell
-* fine DAC: iref is the lane's vbn line; vtune feeds every cell's header
+* fine DAC, vtune to every cell's header
 Xdac f0 f1 f2 f3 f4 f5 f6 f7 f8 iref vtune vdd vss lw_fine_dac
 Cw1 vtune vss {cwire*cscale}
-* Kick: while kick is high, php7 and phn0 are pulled low. Cell 0's pull-down on php0 then has its
-* gate low, so the cell itself holds php0 high, and phn0 is held low against its pull-up. The ring
-* stops with its cells apart and starts from cell 0 when kick falls. Pull-downs only: a cell's
-* pull-up carries no more than its header's current, where a pull-up on php0 would have to beat
-* a 32-fin pull-down with its gate at the stopped ring's full supply.
-* The devices carry ngspice's N prefix because this level is included as written and the kit's
-* FinFETs are OSDI models, which M lines do not reach.
-* 4 fins: php7 stays below 0.1 V against cell 7's whole header current at every corner. With
-* 2 fins the ring ran 0.4 % faster, but the training decks' operating point failed at every
-* fine 0 code at tt.
+* kick: pulling php7 and phn0 low stops the ring with its cells apart, and it starts from cell 0
+* when kick falls. Pull-downs only, because a pull-up on php0 would have to beat a 32-fin
+* pull-down. The N prefix is needed because M lines do not reach the kit's OSDI FinFETs.
+* 4 fins: php7 below 0.1 V against cell 7's header current at every corner; with 2 fins the
+* training decks' operating point failed at fine 0 (tt)
 NMk7 php7 kick vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 NMk0 phn0 kick vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
-* dummies, gates held off, so that each of the sixteen phases carries one 4-fin drain
+* dummies, gates off: one 4-fin drain on every phase
 NMkdp0 php0 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 NMkdp1 php1 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07
 NMkdn1 phn1 vss vss vss nmos_lvt L=2e-08 nfin=4 ADEJ=3.78e-15 ASEJ=3.78e-15 PDEJ=2.86e-07 PSEJ=2.86e-07

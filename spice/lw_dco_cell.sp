@@ -1,29 +1,26 @@
 * lw_dco_cell: one differential delay cell of the clock ring
 .subckt lw_dco_cell inp inn outp outn vtune b0 b1 b2 b3 b4 vdd vss
-* Header: the cell's whole current, a copy of the fine DAC's diode (same four-high stack, 1/13
-* of its fins), so the ring's current follows the DAC code and not vdd. It runs in weak inversion,
-* where a threshold offset is a large current offset between cells and so moves the phases: four
-* high and 96 fins for matching, and for a lower output conductance than a shorter stack. About
-* 0.5 uA a fin keeps its saturation voltage low.
+* header, four high and 96 fins: a 1/13 copy of the fine DAC's diode, so the current follows the
+* code and not vdd; sized for matching in weak inversion, 0.5 uA a fin for a low saturation voltage
 Mh0 h0 vtune vdd vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
 Mh1 h1 vtune h0 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
 Mh2 h2 vtune h1 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
 Mh3 vr vtune h2 vdd pmos_lvt L=2e-08 nfin=96 ADEJ=9.072e-14 ASEJ=9.072e-14 PDEJ=5.254e-06 PSEJ=5.254e-06
 * 40 fF holds the cell supply through a cycle
 Cvr vr vss {40f*cscale}
-* main inverters, 32 fins: carry the current at a cell supply near 0.47 V (0.56 V at most, ss)
+* main inverters, 32 fins: the current at a cell supply near 0.47 V (0.56 V at most, ss)
 Mpa outp inn vr vdd pmos_lvt L=2e-08 nfin=32 ADEJ=3.024e-14 ASEJ=3.024e-14 PDEJ=1.798e-06 PSEJ=1.798e-06
 Mna outp inn vss vss nmos_lvt L=2e-08 nfin=32 ADEJ=3.024e-14 ASEJ=3.024e-14 PDEJ=1.798e-06 PSEJ=1.798e-06
 Mpb outn inp vr vdd pmos_lvt L=2e-08 nfin=32 ADEJ=3.024e-14 ASEJ=3.024e-14 PDEJ=1.798e-06 PSEJ=1.798e-06
 Mnb outn inp vss vss nmos_lvt L=2e-08 nfin=32 ADEJ=3.024e-14 ASEJ=3.024e-14 PDEJ=1.798e-06 PSEJ=1.798e-06
-* Keepers, a quarter of the main drive: hold outp and outn complementary. Hazard: the eight
-* cells also hold a common-mode latch (alternate cells with both outputs low) that the ring
-* does not leave; 16-fin keepers removed it in runs at tt and ss but slowed the ring by 40 %.
+* keepers, 8 fins: hold outp and outn complementary. The ring also has a common-mode latch
+* (alternate cells with both outputs low) that it does not leave; 16-fin keepers removed it but
+* slowed the ring by 40 %.
 Mpc outp outn vr vdd pmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
 Mnc outp outn vss vss nmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
 Mpd outn outp vr vdd pmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
 Mnd outn outp vss vss nmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.02e-07 PSEJ=5.02e-07
-* band bit inverters: a set bit takes its capacitor out, so a higher band code is faster, as fine is
+* band bit inverters: a set bit takes its capacitor out, so a higher band is faster
 Mpi0 bn0 b0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Mni0 bn0 b0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Mpi1 bn1 b1 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
@@ -34,9 +31,8 @@ Mpi3 bn3 b3 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.2
 Mni3 bn3 b3 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Mpi4 bn4 b4 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Mni4 bn4 b4 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
-* band capacitors: 2^k x 0.38 fF each side, solved with the 0.15 fF wire load on the switch
-* node, C = (D + sqrt(D^2 + 4 x 0.15f x D)) / 2, so the effective steps stay binary; switch fins
-* scale with the capacitor (same RC a bit)
+* band capacitors: D = 2^k x 0.38 fF a side, C = (D + sqrt(D^2 + 4 x 0.15f x D)) / 2 with the
+* 0.15 fF wire load on the switch node, so the steps stay binary; switch fins scale with C
 Cb0p outp x0p {0.495f*cscale}
 Mb0p x0p bn0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Cb0n outn x0n {0.495f*cscale}
@@ -57,11 +53,11 @@ Cb4p outp x4p {6.23f*cscale}
 Mb4p x4p bn4 vss vss nmos_lvt L=2e-08 nfin=12 ADEJ=1.134e-14 ASEJ=1.134e-14 PDEJ=7.18e-07 PSEJ=7.18e-07
 Cb4n outn x4n {6.23f*cscale}
 Mb4n x4n bn4 vss vss nmos_lvt L=2e-08 nfin=12 ADEJ=1.134e-14 ASEJ=1.134e-14 PDEJ=7.18e-07 PSEJ=7.18e-07
-* fixed load: sets the ring's centre and, with the band capacitors, a span of about 2:1; the
-* converters' input gates on each output are part of the same load
+* fixed load: the ring's centre and, with the band capacitors, a span of about 2:1 (the
+* converters' input gates are part of it)
 Cfp outp vss {8.7f*cscale}
 Cfn outn vss {8.7f*cscale}
-* wire load on every local net
+* wire load
 Cw1 outp vss {cwire*cscale}
 Cw2 outn vss {cwire*cscale}
 Cw3 vr vss {cwire*cscale}

@@ -1,31 +1,27 @@
 * lw_fine_dac: the clock ring's 9-bit fine current DAC
 .subckt lw_fine_dac f0 f1 f2 f3 f4 f5 f6 f7 f8 iref vtune vdd vss
-* Diode: four high like the ring cells' headers, each of which copies 1/13 of its current;
-* 1248 fins keep it near 0.5 uA a fin, as the headers are.
+* diode, four high like the cells' headers (each a 1/13 copy): 1248 fins for 0.5 uA a fin
 Mdio0 d0 vtune vdd vdd pmos_lvt L=2e-08 nfin=1248 ADEJ=1.179e-12 ASEJ=1.179e-12 PDEJ=6.746e-05 PSEJ=6.746e-05
 Mdio1 d1 vtune d0 vdd pmos_lvt L=2e-08 nfin=1248 ADEJ=1.179e-12 ASEJ=1.179e-12 PDEJ=6.746e-05 PSEJ=6.746e-05
 Mdio2 d2 vtune d1 vdd pmos_lvt L=2e-08 nfin=1248 ADEJ=1.179e-12 ASEJ=1.179e-12 PDEJ=6.746e-05 PSEJ=6.746e-05
 Mdio3 vtune vtune d2 vdd pmos_lvt L=2e-08 nfin=1248 ADEJ=1.179e-12 ASEJ=1.179e-12 PDEJ=6.746e-05 PSEJ=6.746e-05
-* hold capacitor: filters the code steps' kicks, seen by all eight headers alike
+* hold capacitor against the code steps' kicks
 Cvt vtune vss {20f*cscale}
-* Dump diode: the same four-high stack, 192 fins, takes the current of the bits that are off,
-* so that every bit's stack stays near vtune whichever way it is steered.
+* dump diode, 192 fins four high: takes the off bits' current, so every bit's stack stays near
+* vtune whichever way it is steered
 Mdd0 e0 vdump vdd vdd pmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDEJ=1.044e-05 PSEJ=1.044e-05
 Mdd1 e1 vdump e0 vdd pmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDEJ=1.044e-05 PSEJ=1.044e-05
 Mdd2 e2 vdump e1 vdd pmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDEJ=1.044e-05 PSEJ=1.044e-05
 Mdd3 vdump vdump e2 vdd pmos_lvt L=2e-08 nfin=192 ADEJ=1.814e-13 ASEJ=1.814e-13 PDEJ=1.044e-05 PSEJ=1.044e-05
 Cvd vdump vss {20f*cscale}
-* Pedestal: 369 fins, four high, about 554 uA (tt) always on, so that mid fine (256) sits near
-* 1.6 GHz in the band fcal keeps and the 511 codes (187 uA) span about 24 % of f, enough for the
-* band step and 0..85 C of drift from either side; four high rather than sixteen because the
-* stack is this wide.
+* pedestal, 369 fins four high: about 554 uA always on, so mid fine sits near 1.6 GHz and the
+* 511 codes (187 uA) span about 24 % of f, enough for the band step and 0..85 C of drift
 Mp0 vtune iref p0 vss nmos_lvt L=2e-08 nfin=369 ADEJ=3.487e-13 ASEJ=3.487e-13 PDEJ=2e-05 PSEJ=2e-05
 Mp1 p0 iref p1 vss nmos_lvt L=2e-08 nfin=369 ADEJ=3.487e-13 ASEJ=3.487e-13 PDEJ=2e-05 PSEJ=2e-05
 Mp2 p1 iref p2 vss nmos_lvt L=2e-08 nfin=369 ADEJ=3.487e-13 ASEJ=3.487e-13 PDEJ=2e-05 PSEJ=2e-05
 Mp3 p2 iref vss vss nmos_lvt L=2e-08 nfin=369 ADEJ=3.487e-13 ASEJ=3.487e-13 PDEJ=2e-05 PSEJ=2e-05
-* Bits: bit k is a stack of sixteen devices of 2^k fins at iref (0.37 uA a fin at tt, flat in
-* V_DS), so the weights are exact ratios of one geometry; its switch (gate f<k>, CMOS) sits at the
-* top with the same fins, so the stack's inner nodes stay near their level while f<k> toggles.
+* bits: bit k is sixteen high at 2^k fins, so the weights are exact ratios of one geometry; its
+* switch on top has the same fins, so the inner nodes hold their level while f<k> toggles
 Mb0_w vtune f0 b0_s vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Mb0_0 b0_s iref b0_0 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Mb0_1 b0_0 iref b0_1 vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
@@ -179,9 +175,8 @@ Mb8_12 b8_11 iref b8_12 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e
 Mb8_13 b8_12 iref b8_13 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
 Mb8_14 b8_13 iref b8_14 vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
 Mb8_15 b8_14 iref vss vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
-* Steering: an off bit's current goes to vdump, not into its own stack. A bit stack that was
-* switched off fell to ground and, switched on, took its charge from vtune: every code step
-* kicked the ring about 10 ps fast.
+* steering: an off bit's current goes to vdump. Without it an off stack fell to ground and,
+* switched on, took its charge from vtune, so every code step kicked the ring about 10 ps fast.
 Mb0_d vdump fb0 b0_s vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Mi0_p fb0 f0 vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Mi0_n fb0 f0 vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
@@ -209,7 +204,7 @@ Mi7_n fb7 f7 vss vss nmos_lvt L=2e-08 nfin=8 ADEJ=7.56e-15 ASEJ=7.56e-15 PDEJ=5.
 Mb8_d vdump fb8 b8_s vss nmos_lvt L=2e-08 nfin=256 ADEJ=2.419e-13 ASEJ=2.419e-13 PDEJ=1.389e-05 PSEJ=1.389e-05
 Mi8_p fb8 f8 vdd vdd pmos_lvt L=2e-08 nfin=16 ADEJ=1.512e-14 ASEJ=1.512e-14 PDEJ=9.34e-07 PSEJ=9.34e-07
 Mi8_n fb8 f8 vss vss nmos_lvt L=2e-08 nfin=16 ADEJ=1.512e-14 ASEJ=1.512e-14 PDEJ=9.34e-07 PSEJ=9.34e-07
-* wire load on every local net
+* wire load
 Cw0 vtune vss {cwire*cscale}
 Cw1 d0 vss {cwire*cscale}
 Cwd1 d1 vss {cwire*cscale}

@@ -2,22 +2,21 @@
 .subckt lw_rx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 kick
 + d0 d1 d2 d3 d4 d5 d6 d7 up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + ck0 vdd vss
-* Bias and termination
+* bias and termination
 Xbias iref vbn vcm vdd vss lw_bias
 Xpad padp padn vcm vdd vss lw_pad_term
-* Equaliser and gain buffer; sp/sn is the sampler bus
+* equaliser and gain buffer
 Xctle padp padn ctp ctn c0 c1 c2 r0 r1 vbn vdd vss lw_ctle
 Xbuf ctp ctn sp sn vbn vdd vss lw_buf
-* The sampler bus runs past sixteen samplers: 15 fF a leg at 1x wire load (100 x cwire, the
-* estimated route), doubled with cwire in the doubled-load run.
+* sampler bus route past sixteen samplers, 100 x cwire a leg
 Cbusp sp vss {100*cwire*cscale}
 Cbusn sn vss {100*cwire*cscale}
 Cw_ct ctp vss {cwire*cscale}
 Cw_cn ctn vss {cwire*cscale}
-* Ring DCO: iref pin tied to the bias line vbn (doc: lane interfaces)
+* ring DCO on the bias line vbn
 Xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 kick vbn php0 php1 php2 php3 php4 php5 php6 php7
 + phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 vdd vss lw_dco
-* Sixteen clock converters and samplers (phase p: k = p mod 8, p >= 8 inverted)
+* clock converters and samplers (phase p from cell p mod 8, inverted for p >= 8)
 Xck0 php0 phn0 cks0 ckb0 vdd vss lw_ck2cmos
 Xsa0 sp sn cks0 s0 sb0 vdd vss lw_sampler
 Xck1 php1 phn1 cks1 ckb1 vdd vss lw_ck2cmos
@@ -50,14 +49,14 @@ Xck14 phn6 php6 cks14 ckb14 vdd vss lw_ck2cmos
 Xsa14 sp sn cks14 s14 sb14 vdd vss lw_sampler
 Xck15 phn7 php7 cks15 ckb15 vdd vss lw_ck2cmos
 Xsa15 sp sn cks15 s15 sb15 vdd vss lw_sampler
-* Clock distribution: sixteen kit inverters (13 dummies), ck4, ck12, and ck0 after a second stage
+* clock distribution
 Xckd ckb0 ckb1 ckb2 ckb3 ckb4 ckb5 ckb6 ckb7 ckb8 ckb9 ckb10 ckb11 ckb12 ckb13 ckb14 ckb15 ck0 ckl4 ckl12 vdd vss lw_ckdist
-* Retimer (one DCO period a word, in phase order: design review R1) and transition detector.
-* The retimed word is rt0..rt15: r0 and r1 are the CTLE's code pins.
+* Retimer and transition detector, one word a DCO period
+* the retimed word is rt0..rt15, as r0 and r1 are the CTLE's code pins
 Xret s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 ck0 ckl4 ckl12 rt0 rt1 rt2 rt3 rt4 rt5 rt6 rt7 rt8 rt9 rt10 rt11 rt12 rt13 rt14 rt15 vdd vss lw_retime
 Xtdet rt0 rt1 rt2 rt3 rt4 rt5 rt6 rt7 rt8 rt9 rt10 rt11 rt12 rt13 rt14 rt15 ck0 d0 d1 d2 d3 d4 d5 d6 d7
 + up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vdd vss lw_tdet
-* Wire load on the lane's local nets between blocks
+* wire load between blocks
 Cw_vbn vbn vss {cwire*cscale}
 Cw_vcm vcm vss {cwire*cscale}
 Cw_php0 php0 vss {cwire*cscale}

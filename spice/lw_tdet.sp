@@ -380,7 +380,7 @@ Mfn7n5 fn7f ck0 vss vss nmos_lvt L=2e-08 nfin=2 ADEJ=1.89e-15 ASEJ=1.89e-15 PDEJ
 Mfn7p4 dn7 fn7y vdd vdd pmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Mfn7n3 dn7 ck0 fn7b vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
 Mfn7n4 fn7b fn7y vss vss nmos_lvt L=2e-08 nfin=1 ADEJ=9.45e-16 ASEJ=9.45e-16 PDEJ=1.24e-07 PSEJ=1.24e-07
-* Estimated wire load on every net of the block but the supplies.
+* estimated wire load
 Cw_r0 r0 vss {cwire*cscale}
 Cw_r1 r1 vss {cwire*cscale}
 Cw_r2 r2 vss {cwire*cscale}
