@@ -83,7 +83,8 @@ $(HARNESS): $(LOGIC_RTL) tb/logic_harness.cpp tb/fw_tests.cpp tb/lane_bench.h tb
 
 # Plots for the docs: the channel's loss (model); the eye of the newest typical and slow lane runs
 # and the typical loop phase (transistors; lane.py writes them into its run folder); the bathtub
-# and training trace of the newest typical model bench run (model on transistor block runs).
+# and jitter tolerance of the newest typical model bench run (model on transistor block runs);
+# the training trace comes from the firmware's tests (fw-plot).
 plots:
 	$(PYTHON) model/lewvane/channel.py
 	@for c in tt ss; do \
@@ -94,7 +95,7 @@ plots:
 	d=$$(ls -td build/signoff/*/spec/lane/tt | head -1); cp "$$d/lane_phase.png" doc/plots/lane_phase_tt.png; \
 	m=$$(ls -td build/signoff/*/spec/model/tt 2>/dev/null | head -1); \
 	if [ -z "$$m" ]; then echo "no typical model bench run under build/signoff"; exit 1; fi; \
-	cp "$$m/bathtub.png" doc/plots/bathtub_tt.png && cp "$$m/training_trace.png" doc/plots/training_trace_tt.png && \
+	cp "$$m/bathtub.png" doc/plots/bathtub_tt.png && cp "$$m/jtol.png" doc/plots/jtol_tt.png && \
 	echo "model plots from $$m"
 
 clean:
