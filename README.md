@@ -33,8 +33,10 @@ band change. The ring is bistable (it can hold a common-mode latch), so the logi
 kicks again when fcal sees no ck0 edge before it reports a dead ring (`doc/interfaces.rst`,
 `lw_digital`).
 
-The lane level is `spice/lw_rx.sp`; the conventions that join the blocks are in
-`doc/interfaces.rst`, the logic's registers in `doc/registers.rst`; the reviews of the plan and of
+The user's reference is the datasheet, `doc/datasheet.rst`: pins, registers, the training
+sequence and its firmware, operating conditions, the performance at tt, ss and ff with the run
+behind every figure, and what is not met. The lane level is `spice/lw_rx.sp`; the conventions
+that join the blocks are in `doc/interfaces.rst`, the logic's registers in `doc/registers.rst`; the reviews of the plan and of
 the first lane are in `doc/design_review.rst`, design failures met in `doc/failures.rst`, the
 block benches at crossed corners (run outside CI) in `doc/crossed_corners.rst`, and the recorded
 attempts at unmet figures in `doc/attempts/`.
@@ -232,6 +234,37 @@ repeats; `make plots` copies the newest ones from `build/signoff`. `doc/plots/fl
 the logic's routed layout (RTL through the flow) from the clean-clone run on commit 390a9b2,
 copied by `make flow_plot`.
 
+### Training firmware
+
+`fw/lw_train.cpp` is the training firmware, C++17 built with g++ (`make fw`, warnings as errors,
+no -march). It reaches the IP only through four callbacks that a host supplies: a register read,
+a register write, a wait counted in refclk cycles and the IP's power-on reset. Its `train()` runs
+the power-up sequence through the register block: the reset and a check of the ID register, the
+loop gains, gear, count windows, time-out and relock wait (written only where they differ from the
+register's value), fcal, the loop's release, the CTLE search, a lock check of one 8192-bit PRBS7
+window that must read no error, and the read-back of codes and counts. Each failure returns one
+error code and the step it failed in, and the firmware then holds the loop (CTRL 0), so gains and
+start code may be written again; codes that fcal or the search did not load stay as they were.
+Writes out of a field's range, to a read-only register, or to the loop's registers while the loop
+runs are refused and write nothing. The logic's harness (`tb/logic_harness.cpp`) trains through
+the same firmware steps, so the `logic`, `model` and `lane` benches' trainings are the firmware's,
+and the training figures above did not move: the lock time is still read at the end of the
+relock wait after the search, and the firmware's lock check runs inside the 2 us watched after
+it.
+
+`make fw-test` (run by `make test`, so by CI) builds the firmware into the harness and runs it on
+the model's exports of the three corners (`tests/cases/export_{tt,ss,ff}.txt`, written by `make
+fw-exports` from the model bench's training, `signoff sim ... model --corner tt,ss,ff` on commit
+96aeedb): the whole sequence at -100, 0 and +100 ppm at each corner, fcal's three errors (a ring
+that cannot reach 1.6 GHz, a ring that stops inside a count, a ring that never starts), a CTLE
+search on an idle line and with a data sampler stuck at 0, loss of lock after training (a noisy
+line, a ring that drifts out of the fine range, a ring that stops), writes out of range, and the
+firmware's answers to a register file that never finishes or reads a wrong ID. On commit ab60804
+it gave 150 passed, 0 failed (RTL on the model); every corner and data rate trained to the nearer
+band and ended its lock check with 0 errors in 8192 bits, 42.77-42.78 us after the reset. `doc/plots/training_trace_tt.png` is
+the band, fine code, CTLE code and the data samplers' errors against time of its training at tt
+and 0 ppm (`make fw-plot` after that run).
+
 ## Setting up and running
 
 The project needs, on the machine: ngspice 45 (with OSDI and d_cosim), Verilator 5, Icarus 13,
@@ -245,7 +278,8 @@ Two commands, from the project root:
     make lane        # the whole transistor lane at the typical corner (about an hour)
     bash .ci/run     # installs what the project uses and runs `make test`: the tests, then signoff
 
-`make test` runs `pytest` on `tests/`, then `signoff run signoff/lewvane.toml` (every bench at
+`make test` runs the firmware's tests (`make fw-test`) and `pytest` on `tests/`, then `signoff
+run signoff/lewvane.toml` (every bench at
 the tt, ss and ff corners) and prints `signoff/pending`, the list of every unmet row and every
 part not built yet. The last line of `signoff run` is its verdict: only **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
