@@ -238,7 +238,9 @@ falls, and done falls with it.
 Training sequence
 -----------------
 
-Training is sequenced through the registers:
+Training is sequenced through the registers. The training firmware (``fw/lw_train.cpp``) runs
+these steps after the power-on reset, and then a lock check of one PRBS window (CTRL bits 1 and
+3, STATUS bit 9, ERRORS 0):
 
 1. Write CTRL bit 0 and wait for STATUS bit 1. fcal sets the band and fine code for 1.6 GHz
    against refclk and loads them into CODES and FINE_START; with STATUS bit 2 set the codes
