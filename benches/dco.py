@@ -1,46 +1,4 @@
-"""dco: the clock ring at one corner (command bench).
-
-Runs lw_dco with its phases loaded as the lane's training loads them (model/lewvane/blocks.py,
-dco_deck), then the whole clock path with fixed-seed mismatch (benches/dco_phases.py), two ngspice
-runs side by side, and prints:
-
-  band, fine_code      fcal's rule at mid fine (256): the two end bands, a secant step in 1/f
-                       (band capacitance is linear in the code), then neighbours until two
-                       neighbouring bands bracket 1.6 GHz; the nearer of the two is kept. At that
-                       band fine 0, 128, 256, 384 and 511 are run and the 1.6 GHz code (a real
-                       number) is found by straight lines between them
-  fine_spare_pct       its distance from the nearer end of 0..511, in % of 512 (negative when
-                       1.6 GHz lies beyond the band's codes, placed by the sweep's mean step);
-                       where the sweep does not rise in every segment, from the nearer end of
-                       the rising run of segments that holds it (fine_span_low/high)
-  fine_lsb_mhz_min/max mean step per code over each 128-code segment of that sweep, and
-                       fine_lsb_mhz_mean and fine_lsb_pct over the whole sweep (% of 1.6 GHz)
-  band_step_pct_max    greatest step between the neighbouring bands measured: 31 and 30 (the
-                       fast end, where equal capacitor steps give the largest step) and the pair
-                       around 1.6 GHz
-  temp_spare_pct       the fine spare after training at the other end of 0..85 C (both ends
-                       when the corner sits between them): the ring at mid fine at that
-                       temperature gives its drift, the fine curve scaled by it the expected
-                       code, and one run there the code itself (dco_measure.temp_spare places
-                       the locked code at mid -+ (B/2 + 0.2 % of f), B the step between the
-                       two bands that fcal compared, in codes of the sweep's mean LSB)
-  f_band31_fine511_mhz the top of the range, and header_vds_v, vdd less the highest mean cell
-                       supply (vr) of the eight cells, in the same run: at the corner's own
-                       temperature and at 0 and 85 C, each printed, the least of them kept
-  pushing_pct_per_mv   frequency at the nearest whole 1.6 GHz code (within 0..511) with vdd
-                       10 mV below and above the corner's, % of 1.6 GHz per mV
-  phase_error_ps       the sixteen phases at the sampler clock pins at the nearest whole code,
-                       each phase's delay after phase 0 scaled to 1.6 GHz by the measured period
-                       against p x 39.0625 ps: the worst phase of the worst of SEEDS, with the
-                       seed and the nominal ring's figure
-  cpu_s                CPU seconds of the bench's ngspice runs
-
-Where 1.6 GHz lies outside the fine codes of the band kept, or the fine line does not rise over
-the whole sweep (a DAC that steps back or stands still), no loop could hold the band: the bench
-prints the band, fine, range and temperature figures and stops without the pushing and phase
-runs, so those rows read as not measured. Exits non-zero when a run fails or a figure cannot be
-measured.
-"""
+"""dco: the clock ring at one corner (command bench)."""
 
 import os
 import re
@@ -178,8 +136,7 @@ def main():
     for b in sorted(seen):
         print(f"f_band{b:02d}_fine{FINE_MID}_mhz = {seen[b] / 1e6:.2f}")
 
-    # fine sweep at the band kept; the fast end's neighbour; the top of the range at every
-    # temperature; mid fine at the other ends of the temperature range
+    # fine sweep, fast end and temperature ends
     hint = seen[band]
     codes = [c for c in FINE_CODES if c != FINE_MID]
     vr_probes = [f"meas tran vr{k} avg v(xdco.xc{k}.vr) from=tfirst to=tlast"
@@ -231,8 +188,7 @@ def main():
     print(f"f_band31_fine511_mhz = {min(f for f, _ in tops.values()) / 1e6:.2f}")
     print(f"header_vds_v = {min(v for _, v in tops.values()):.4f}")
 
-    # temperature after training: the 1.6 GHz code at the other ends of the range, at the band
-    # kept, from the fine curve scaled by the ring's drift at mid fine and one run at that code
+    # fine spare at the other temperature ends
     step_pct = dco_measure.band_steps_pct({b: seen[b] for b in compared})[0][2]
     print(f"temp_band_step_pct = {step_pct:.3f}")
     expected = {}
@@ -274,8 +230,8 @@ def main():
     print(f"temp_placement_codes = {part['placement']:.1f}")
     print(f"temp_spare_pct = {min(spares.values()):.2f}")
 
-    # supply pushing and the phases at the nearest whole 1.6 GHz code; none where the band
-    # kept cannot reach 1.6 GHz, as no loop could lock there
+    # pushing and phases at the 1.6 GHz code; skipped where the band cannot reach it, as no loop
+    # could lock there
     stop = None
     if not FINE_CODES[0] <= code <= FINE_CODES[-1]:
         stop = f"1.6 GHz lies outside the fine codes of band {band}"

@@ -1,16 +1,4 @@
-"""The dco bench's phase runs: the clock path as in the lane (spice/lw_rx.sp) with fixed-seed mismatch.
-
-lw_dco, sixteen lw_ck2cmos, each ck on a real lw_sampler clock pin, each ckb into lw_ckdist with
-the retimer, detector and logic clock loads on its outputs. The kit has no mismatch models, so a
-threshold offset (BSIM-CMG instance parameter delvtrand) is drawn for every device of the eight
-ring cells, the fine DAC and the sixteen converters, sigma 10 mV for one fin times 1 / sqrt(nfin),
-from numpy's generator seeded with the seed, and written into the bench's own copy of those cells
-(one copy per instance).
-
-A run times the first rise of ck0 after the start-up (blocks.DCO_SKIP) and the next, and the
-first rise of each ck<p> after the first; dco_measure.phase_errors_ps scales the delays to 1.6 GHz
-by the measured period.
-"""
+"""The dco bench's phase runs: the lane's clock path with fixed-seed mismatch."""
 
 import os
 import re
@@ -96,10 +84,9 @@ def phase_deck(header, netlist, band, fine, seed):
     lines.append(f"Xckd {ckb} ckr0 ckr4 ckr12 vdd 0 lw_ckdist")
     lines += [f"C{n} {n} 0 {{{c * 1e15:g}f*cscale}}" for n, c in RETIME_LOADS.items()]
 
-    # Cell 0 held apart for the operating point: with mismatch, gmin stepping otherwise lands on
-    # the ring's common-mode latch, from which it does not start (lw_dco_cell, keepers).
-    # The samplers' latches start on alternate sides: a latch left at its metastable point
-    # collapses ngspice's time step.
+    # Cell 0 is held apart for the operating point, because with mismatch gmin stepping otherwise
+    # lands on the ring's common-mode latch. The samplers' latches start on alternate sides, as a
+    # latch left at its metastable point collapses ngspice's time step.
     ic = ["v(php0)={0.6*vdd}", "v(phn0)=0"]
     ic += [f"v(q{p})={{{p % 2}*vdd}} v(qb{p})={{{1 - p % 2}*vdd}}" for p in range(N_PHASES)]
     lines.append(".ic " + " ".join(ic))

@@ -23,10 +23,9 @@ LEAST = (0, 0)              # band, fine: the least ring current and the most ca
 MOST = (31, 511)
 PIN_RAMP = 1e-9             # s: vdd, IREF, the code pins and kick rise together from 0 V
 
-# The logic's kick is high from power-on reset for a few refclk cycles (tens of ns). The power-up
-# runs hold it 30 ns, three refclk cycles, as the bias line (lw_bias: 2 kohm, 2 pF, charged by
-# IREF) brings the ring's current up only after 15-20 ns; a longer kick finds the ring stopped in
-# the same state, so its start from release is about the same.
+# The power-up runs hold the kick three refclk cycles, as the logic does, because the bias line
+# (2 kohm, 2 pF) brings the ring's current up only late; a longer kick finds the ring in the same
+# state.
 POWER_RELEASE = 30e-9       # s
 KICK_EDGE = 20e-12          # s
 LATCH_KICK = 1e-9           # s: the latch runs leave the ring in its latch 1 ns, then kick 2 ns
@@ -34,15 +33,10 @@ LATCH_RELEASE = 3e-9        # s
 RUN_AFTER_RELEASE = 8e-9    # s: the start and at least eight settled half-cycles at the slowest
 LATCH_HIGH = 0.6            # of vdd: the high outputs of the latch's odd cells
 
-# Start: d_k = v(php<k>) - v(phn<k>) for each cell k; a half-cycle runs from one zero crossing of
-# d_k to the next and its peak is the greatest |d_k| in it. The settled swing of a phase is the
-# mean peak of the run's last four half-cycles, which must lie within 10 % of their mean and above
-# 0.2 V. A phase starts at the opening crossing of its first half-cycle after release from which
-# every half-cycle to the run's end peaks at 80 % of its settled swing or more (at least eight of
-# them); the ring starts when its last phase does.
+# start of a phase: half-cycles of d_k = v(php<k>) - v(phn<k>) against its settled swing
 SETTLED_HALF_CYCLES = 4
 SETTLED_SPREAD = 0.10
-MIN_SETTLED_SWING = 0.2     # V: a running ring's peak is about 0.55 V
+MIN_SETTLED_SWING = 0.2     # V
 FULL_SWING = 0.8
 MIN_FULL_HALF_CYCLES = 8
 

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""The logic through the kit's stock OpenROAD flow, then its own timing and power sessions.
-
-Runs ORFS's own make (synthesis to detailed route and the final stage) on flow/config.mk with
-its work folder inside the run folder, then one OpenROAD session for each of the slow (SS) and
-fast (FF) corners on the final database and the flow's extracted parasitics, with that corner's
-input delays from flow/lw_digital.sdc, propagated clocks and the 5 % derate, and one at typical
-(TT) for the logic's power at 12.8 Gb/s. Writes the routed layout as flow_layout.png. Prints
-route_violations, setup_slack_ps and hold_slack_ps (worst of slow and fast) with the figures of
-each corner, the ck0 tree's latency, cells, area_um2, logic_power_uw and
-logic_energy_pj_per_bit. Exits non-zero when a tool is missing, the flow fails or stops short,
-or a report or figure is missing or cannot be read.
-"""
+"""The logic through the kit's stock OpenROAD flow, then its own timing and power sessions."""
 
 import os
 import re
@@ -29,12 +18,11 @@ FLOW_MINUTES = 25
 BIT_RATE = 12.8e9
 CK0_PERIOD_PS = 625.0
 
-# power: d, up and dn as PRBS data (a new random bit each ck0 cycle toggles half the time); the
-# register port and the reset, static in mission mode, at a stated default
+# switching activity: PRBS data on d, up and dn, a stated default elsewhere
 DATA_ACTIVITY = 0.5
 DEFAULT_ACTIVITY = 0.1
 
-# (corner, the flow's Liberty list, the SDC's detector figures)
+# corner, Liberty list, SDC corner
 TIMING_CORNERS = (("slow", "WC_NLDM_LIB_FILES", "slow"), ("fast", "BC_NLDM_LIB_FILES", "fast"))
 POWER_CORNER = ("typical", "TC_NLDM_LIB_FILES", "typical")
 

@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""The front end's offset: seeded threshold mismatch in lw_ctle (three stages) and lw_buf.
-
-Run by signoff as a command bench (cells lw_ctle_stage, lw_buf, lw_bias) with SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_DIR set. Seeds 1..32 each build a CTLE and buffer whose every
-transistor carries its own delvtrand (benches/mismatch.py; three stage copies and a buffer
-copy a seed); all 32 share one lw_bias, as in the lane, and sit in one deck. Two more chains
-check the method: one with no mismatch (its offset must be within 0.5 mV of 0) and one whose
-first stage has only its inp device's threshold lowered by 10 mV (its input offset within 10 %
-of -10 mV).
-
-Each chain is driven at its inputs from 2 x 50 ohm at 0.6 x vdd (the pads' common mode) with a
-differential DC input of +1 mV and -1 mV in two operating points, at codes 0 (the most DC gain)
-and 26 (a high-boost code). From the two points: the DC gain G and the differential output at
-0 V input (the offset at the sampler bus); the input offset is the differential input that
-brings the bus to 0 V, minus the bus offset over G (the sign of the sampler bench's offsets).
-
-Prints, per code, bus_offset_sigma_mv_codeNN and input_offset_sigma_mv_codeNN (sample sigma over
-the seeds), their means and the check chains' input offsets; and offset_sigma_mv, the larger bus
-sigma (the figure that adds to the samplers' own offset). Writes offsets.csv. Exits non-zero
-when a simulation fails or a check chain is off.
-"""
+"""The front end's offset: seeded threshold mismatch in lw_ctle (three stages) and lw_buf."""
 
 import os
 import re
@@ -38,7 +18,7 @@ from lewvane import blocks  # noqa: E402
 from lewvane.blocks import env  # noqa: E402
 
 SEEDS = list(range(1, 33))
-CODES = (0, 26)          # code[4:0] = {r1 r0 c2 c1 c0}
+CODES = (0, 26)          # the most DC gain and a high-boost code, {r1 r0 c2 c1 c0}
 PINS = ("c0", "c1", "c2", "r0", "r1")
 V_STEP = 1e-3            # V, differential DC input of the two operating points (+ and -)
 CHECK_DVT = 0.010        # V, delvtrand on the check chain's first-stage inp device
@@ -84,7 +64,10 @@ def parse_outputs(log, n, tag):
 
 
 def deck(header, netlist_path, subckts, chains, codes=CODES):
-    """All chains in one deck: for each code, operating points at +V_STEP and -V_STEP."""
+    """All chains in one deck, sharing one lw_bias, each driven from 2 x 50 ohm at the pads'
+    common mode: for each code, operating points at +V_STEP and -V_STEP. Besides the seeded
+    chains, a nominal chain and a check chain whose first-stage inp device alone is shifted by
+    CHECK_DVT test the method."""
     lines = ["lewvane frontend_offset: seeded CTLE and buffer", f".include {header}",
              f".include {netlist_path}"]
     lines += subckts

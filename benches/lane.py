@@ -22,8 +22,7 @@ UI = 78.125e-12                  # 12.8 Gb/s
 T_CK = 8 * UI                    # one DCO period carries 8 bits
 T_PHASE = T_CK / 16              # phase spacing
 T_DRIVER = 1.0e-9                # pattern starts; legs at 0 V differential before
-T_RELEASE = 6e-9                 # loop released once the ring has started: from 4 ns on its
-                                 # period at a fixed code stays within 0.05 % (tt, ss, ff)
+T_RELEASE = 6e-9                 # loop released once the ring's period has settled
 N_WORDS = 127                    # 1016 bits: every PRBS7 bit through each data sampler
 SETTLE_BAND = 0.1                # UI either side of the phase's drift line over the compared
                                  # words, about the harness's whole tracking swing; a loop still

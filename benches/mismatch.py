@@ -1,9 +1,8 @@
 """Seeded threshold mismatch for the mismatch benches.
 
-The kit has no mismatch models, so a bench copies a block's subcircuit from the netlist that
-signoff hands it and gives every transistor of the copy its own BSIM-CMG instance parameter
-delvtrand, drawn with numpy's seeded generator at sigma 10 mV / sqrt(nfin) (Lewvane
-specification, section 2). A positive delvtrand lowers |Vth| of either device type.
+The kit has no mismatch models, so every transistor of a bench's copy of a block gets its own
+BSIM-CMG instance parameter delvtrand, sigma 10 mV / sqrt(nfin). A positive delvtrand lowers
+|Vth| of either device type.
 """
 
 import re

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""The logic's reset test: lw_digital in Icarus from reset, every output bit checked known.
-
-Prints unknown_outputs and checked_outputs (figures of tb/rtl/tb_reset.sv). Exits non-zero
-when iverilog or vvp is missing, the compile fails, or the simulation does not reach its end.
-"""
+"""The logic's reset test: lw_digital in Icarus from reset, every output bit checked known."""
 
 import os
 import re

@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""The sampler mismatch bench: untrimmed input-referred offset of lw_sampler over fixed seeds.
-
-Run by signoff as a command bench (cell lw_sampler) with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set. Seeds 1..64 each give a copy of lw_sampler whose every transistor carries its
-own delvtrand (benches/mismatch.py). Two more copies check the method: one with no mismatch
-(the nominal sampler, whose offset must come out within 0.5 mV of 0) and one whose inp device
-alone has its threshold lowered by 10 mV (within 10 % of -10 mV). All 66 sit in one deck, each
-behind its own clock inverter and 300 ohm source legs at a common mode of 0.48 V.
-
-The offset of a sampler is the differential input (inp - inn) at which its decision changes,
-found by bisection: one short transient a step (precharge, one clock edge, the decision read
-from the StrongARM outputs 200 ps later), every sampler stepping its own bracket. The bracket
-starts at +-40 mV and halves ten times, so each offset is known to 0.078 mV; an offset at the
-bracket's end fails the run. At ss, eight identical nominal copies in one deck agree within
-that resolution; at tt they spread over about +-0.3 mV and at ff over about +-2 mV, a floor of
-the transient that smaller steps (down to 0.1 ps) did not remove, so the figures hold at ss, the
-row's corner, and the nominal check stops the run at ff.
-
-Prints offset_sigma_mv (sample sigma over the seeds), offset_mean_mv, offset_max_mv (largest
-magnitude), offset_nominal_mv, offset_check_mv, seeds and resolution_mv; writes offsets.csv.
-Exits non-zero when a simulation fails, stops short or leaves a decision unresolved.
-"""
+"""The sampler mismatch bench: untrimmed input-referred offset of lw_sampler over fixed seeds."""
 
 import os
 import re
@@ -69,10 +48,10 @@ def bisect_step(lo, hi, decisions):
 
 
 def search(decide, n, bracket=BRACKET, steps=STEPS):
-    """Thresholds of n comparators by bisection. decide(v) takes an array of n differential
-    inputs and returns n booleans (True: called positive). Returns (thresholds, resolution).
-    Raises when a threshold lies at the bracket's end (outside it, or a comparator that never
-    changes its mind)."""
+    """Thresholds of n comparators by bisection, every comparator stepping its own bracket.
+    decide(v) takes an array of n differential inputs and returns n booleans (True: called
+    positive). Returns (thresholds, resolution). Raises when a threshold lies at the bracket's
+    end (outside it, or a comparator that never changes its mind)."""
     lo, hi = np.full(n, -bracket), np.full(n, bracket)
     for _ in range(steps):
         lo, hi = bisect_step(lo, hi, decide((lo + hi) / 2))
@@ -184,7 +163,8 @@ def measure_offsets(folder, header, netlist_path, vdd, seeds=SEEDS, floor=0.0):
     """Offsets (mV) of lw_sampler copies drawn with each of seeds, by bisection in folder, with
     the nominal and check copies beside them. Returns (offsets, nominal, check, resolution), all
     in mV. Raises BenchError when a run fails or a check copy is off by more than its limit
-    plus floor (V, the transient's own spread of identical copies at the corner)."""
+    plus floor (V, the transient's own spread of identical copies at the corner, which no
+    smaller step removes)."""
     os.makedirs(folder, exist_ok=True)
     blocks.write_spiceinit(folder)
     with open(netlist_path) as f:

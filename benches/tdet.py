@@ -1,49 +1,5 @@
 #!/usr/bin/env python3
-"""The tdet bench: lw_retime + lw_tdet, the transition rule, hold and setup margins.
-
-Run by signoff as a command bench (cells lw_retime, lw_tdet and lw_ckdist), once a corner,
-with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD set.
-
-Stimulus. Phase p of DCO period k fires at T0 + k x 625 ps + p x 39.0625 ps. Sample s<p> of
-word k changes tsq after its phase (60 ps at 0.70 V, 80 ps at 0.665 V, 40 ps at 0.735 V: the
-samplers' clock-to-q spread), with 10 ps edges behind 2 kohm (about the sampler latch's output
-resistance), and holds for a period. The clocks come through the lane's lw_ckdist, driven on
-phases 0, 4 and 12 as lw_ck2cmos drives it. Each d, up and dn output carries 0.5 fF, one kit
-flop's D pin. The words:
-- the walk (words 0-7): word 0 all zeros, words 1-7 hold each of the 32 (direction, position)
-  transitions (rising and falling at every phase) and toggle every d, up and dn bit;
-- the stress words (8-15): runs of seven and eight equal samples of both polarities, so that
-  seven or eight flops of a group evaluate on one edge, each followed by a word that flips the
-  flops' inputs just after that edge (the hold race).
-
-Runs. One run of all the words without mismatch, then at ff one run a seed (seeds 1 and 2) of
-a zero word and the stress words: every device of lw_retime and lw_tdet gets delvtrand
-(BSIM-CMG's random threshold shift) drawn from numpy's default generator with the seed, sigma
-10 mV / sqrt(nfin), in the bench's own copy of the netlist. Steps of 2 ps at most: the hold
-margin moved by about 2 ps between 5 and 2 ps steps.
-
-Figures, over every run of the corner:
-- errors: d, up and dn bits that differ from the rule (Lewvane specification, section 9), read
-  where the logic captures them (at the 50 % crossing of ck0, one edge after the detector
-  registered them), plus samples that did not reach the retimer as planned; checked: the bits
-  compared (every bit of every word but the first, in every run).
-- hold_margin_ps: for every flop of both blocks and every rising edge of its clock (from the
-  second period on, after the start-up from uic) at which y evaluates low (x above 50 % of vdd
-  at the edge's 50 % crossing) and x then falls below 80 % of vdd before the clock falls again
-  (the next word reaching the flop), the time from y settling (below 20 % of vdd) to that fall
-  of x; the least over all. A y that settles after x falls gives a negative margin; one that
-  never settles before the clock falls gives the time from that fall to the fall of x (about
-  minus half a period).
-- setup_margin_ps: for every flop and rising clock edge (from the second period on) after which
-  x changed state since the clock's last fall, the time from x settling in its new state
-  (beyond 20 % or 80 % of vdd) to the clock's 50 % crossing; the least over all.
-- tco_min_ps, tco_max_ps: clock-to-output of d, up, dn (50 % of ck0 to 50 % of the output) at
-  every output change, least and greatest (the logic's input delays).
-- power_uw: the two blocks' supply power in the nominal run.
-- cpu_s: the CPU seconds of the simulations.
-
-It exits non-zero when a simulation fails or stops short, or a measurement cannot be made.
-"""
+"""The tdet bench: lw_retime + lw_tdet, the transition rule, hold and setup margins."""
 
 import argparse
 import os
@@ -66,16 +22,17 @@ T0 = 400e-12                   # phase 0 of word 0
 EDGE = 10e-12                  # sample edges
 R_SOURCE = 2e3                 # sampler latch output resistance
 C_LOAD = 0.5e-15               # one kit flop's D pin
-TSTEP_MAX = 2e-12
+TSTEP_MAX = 2e-12              # a longer step moves the hold margin
 LATENCY = 3                    # word k leaves the detector on ck0 edge k + 3
 T_SETTLED = T0 + T_CK          # from uic: every flop has been clocked from the zero word
 SIGMA_1FIN = 10e-3             # threshold sigma of a 1-fin device
 MISMATCH_SEEDS = {"tt": (), "ss": (), "ff": (1, 2)}
-Y_SETTLED = 0.2                # fractions of vdd (hold and setup definitions above)
+Y_SETTLED = 0.2                # fractions of vdd
 X_ARRIVED = 0.8
 X_HIGH = 0.5
 BLOCKS = ("lw_retime", "lw_tdet")
 
+# every (direction, position) transition, and every d, up and dn bit toggled
 WALK = ["0000000000000000", "1000000101100000", "0001000010011100", "0100011000110000",
         "0010111111000010", "0000101111101000", "0011110000001101", "0000000100000101"]
 STRESS = ["0101010101010101",   # E = 0, D = 1: every d and dn flop and up1..7 evaluate
@@ -100,7 +57,6 @@ class BenchError(RuntimeError):
     """A simulation or measurement that cannot give a trustworthy figure."""
 
 
-# ---------------------------------------------------------------------------------------------
 # the rule and the flops
 
 
@@ -139,7 +95,6 @@ def flops():
     return out
 
 
-# ---------------------------------------------------------------------------------------------
 # mismatch
 
 
@@ -179,7 +134,6 @@ def add_mismatch(netlist, seed, sigma_1fin=SIGMA_1FIN, blocks=BLOCKS):
     return "\n".join(out) + "\n", count
 
 
-# ---------------------------------------------------------------------------------------------
 # measurements
 
 
@@ -325,7 +279,6 @@ def tco(t, ck_rise, outputs, expected, vdd, first_word=1):
     return times
 
 
-# ---------------------------------------------------------------------------------------------
 # the deck
 
 
@@ -350,6 +303,7 @@ def stimulus(words, vdd, tsq):
 
 
 def deck(header, netlist, words, vdd, t_stop, tmax=TSTEP_MAX):
+    # the samplers' clock-to-q at this supply
     tsq = 60e-12 + (0.70 - vdd) * 571e-12
     save = (["vdd", "ck0", "ck4", "ck12"] + [f"s{p}" for p in range(16)] + OUTPUTS
             + [n for f in flops() for n in f[:2]])

@@ -30,11 +30,10 @@ T_STOP = T_DRIVER + (FIRST_BIT + N_BITS) * UI + lane.T_LINE + 0.5e-9
 SCALES = (1.0, 2.0)              # LEWVANE_WIRES_SCALES adds more; the shifts compare 2 with 1
 BAND_CODES = (0, 511)            # with the trained code: the fine line at the trained band
 SPARE_MIN = 5.0                  # % of the fine range
-PHASE_SEED = 8                   # the dco bench's worst seed at ss and ff in the CI run of f04c389
+PHASE_SEED = 8                   # the dco bench's worst seed at ss and ff
 FINE_GRID = 256                  # phases a UI of the finer eye width printed beside the lane's
-# The lane's operating-point settings, 1e8 ohm first: with the fine pins static, 1e9 ohm fails
-# at ss and ff and 1e8 at tt (35 and 23 CPU s lost). The doubled run starts from the setting
-# that ran the baseline.
+# The lane's operating-point settings, 1e8 ohm first, because with the fine pins static 1e9 ohm
+# fails at ss and ff. The doubled run starts from the setting that ran the baseline.
 OP_FIRST = (1e8, False)
 RING_HINT = 0.85                 # the slowest ring run against the lane's frequency
 
@@ -48,10 +47,9 @@ RETIME_NETS = re.compile(r"\b(rt\d+|d[0-7]|up[0-7]|dn[0-7])\b")
 
 
 def front_level(text):
-    """spice/lw_rx.sp up to its samplers and clock distribution: the retimer and detector, which
-    neither the eye nor the phases read, give way to the loads that the dco bench's phase runs
-    put in their place (the clock loads of dco_phases.RETIME_LOADS, 0.5 fF on each sampler
-    output), so the run costs about half of the whole level's. Ports: padp padn iref c0 c1 c2
+    """spice/lw_rx.sp up to its samplers and clock distribution: the retimer and detector give
+    way to the loads that the dco bench's phase runs put in their place (the clock loads of
+    dco_phases.RETIME_LOADS, 0.5 fF on each sampler output). Ports: padp padn iref c0 c1 c2
     r0 r1 b0..b4 f0..f8 kick vdd vss."""
     lines, skip = [], False
     for line in text.splitlines():

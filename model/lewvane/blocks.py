@@ -1,29 +1,7 @@
 """Block runs for the model: small ngspice decks at one corner, written and run in a given folder.
 
-Every run includes the corner's header (model card, .temp, .param vdd rscale cscale cwire) and
-the leaf cells' netlist as the sign-off tool hands them to a command bench ($SIGNOFF_HEADER,
-$SIGNOFF_NETLIST), and the level files spice/lw_ctle.sp and spice/lw_dco.sp by absolute path of
-the project root. One ngspice process at a time, one thread (the folder's .spiceinit).
-
-ctle_ac(...)   the front end's transfer H(f) = (v(sp) - v(sn)) / Vs from a 100 ohm differential
-               source of open-circuit voltage Vs through lw_pad_term, lw_ctle (one code) and
-               lw_buf into its real load: 16 lw_sampler inputs a leg with the clock low and
-               100 wire loads of route a leg. All 32 codes in one ngspice run, 10 MHz to 40 GHz.
-dco_freq(...)  the ring's frequency at a band and fine code, from a short transient of lw_dco
-               (iref tied to vbn of lw_bias, IREF 50 uA) with its phases loaded as in the lane
-               (16 lw_ck2cmos; sampler clock pins and kit inverter inputs as capacitors; the
-               lane's wire loads).
-ring_run(...)  the same ring at one band with its fine code stepped through a few codes in one
-               run, each timed in its own window once the ring has settled (ring_schedule), and
-               at one of them the sixteen converter outputs ck0..ck15 over one period.
-
-Control pins (CTLE code, band, fine, the ring's kick) are CMOS levels: the decks set them from DC
-sources of 0 or vdd behind 1 kohm (static pins: no current flows, the resistor only keeps the
-source off the gates' AC path). The kick is held at 0: these runs are not about start-up.
-
-Every run fails loudly: ngspice's exit code, an error line in its log, a missing result, or a
-run that stopped short of its end (ngspice can abort with exit code 0) raises NgspiceError. A
-ring that does not oscillate in a window of ring_run raises DeadRing, a kind of NgspiceError.
+Every run includes the corner's header and the leaf cells' netlist as signoff hands them to a
+command bench, and fails loudly (NgspiceError) on anything short of a whole run.
 """
 
 import os
@@ -64,7 +42,7 @@ def write_spiceinit(folder, text=None):
         f.write(text)
     os.replace(tmp, path)
 
-# A CTLE code is code[4:0] = {r1 r0 c2 c1 c0} (Lewvane architecture, section 2).
+# a CTLE code is code[4:0] = {r1 r0 c2 c1 c0}
 CTLE_PINS = ("c0", "c1", "c2", "r0", "r1")
 N_CTLE_CODES = 32
 AC_F_START = 10e6        # Hz
@@ -73,21 +51,21 @@ AC_POINTS_PER_DECADE = 50
 
 BAND_BITS = 5
 FINE_BITS = 9
-IREF = 50e-6             # A, the bench's one reference into lw_bias (Lewvane interfaces, Bias)
+IREF = 50e-6             # A, the bench's one reference into lw_bias
 N_PHASES = 16
-DCO_TSTOP = 4.0e-9       # s: start-up, then one period counted: periods up to 1.2 ns (ss, band 0: 1.1 ns)
-DCO_TSTEP = 4e-12        # s: largest trapezoidal step, as in the lane; within 0.03 % of 2 ps gear
-DCO_SKIP = 1.5e-9        # s: rises before this are start-up (periods then within 0.04 % of settled)
+DCO_TSTOP = 4.0e-9       # s: start-up, then one period of the slowest band counted
+DCO_TSTEP = 4e-12        # s: largest trapezoidal step, as in the lane
+DCO_SKIP = 1.5e-9        # s: rises before this are start-up
 INV_CIN = 0.6e-15        # F, a kit INVx2 input, estimated
-CK_LOAD = 0.9e-15        # F, a sampler clock pin (0.90 fF at tt, sampler design runs)
+CK_LOAD = 0.9e-15        # F, a sampler clock pin
 DCO_PERIODS = 1          # periods timed between the first counted rise and the last
-RING_SETTLE = 3e-9       # s: a stepped run's start-up; periods then within 0.015 % of settled
-BAND_SETTLE = 2e-9       # s: a band run's start-up; periods then within 0.02 % of settled
-RING_PERIOD_MAX = 1.2e-9  # s: the slowest band's period (ss, band 0: 1.1 ns)
+RING_SETTLE = 3e-9       # s: a stepped run's start-up
+BAND_SETTLE = 2e-9       # s: a band run's start-up
+RING_PERIOD_MAX = 1.2e-9  # s: the slowest band's period, with margin
 RING_STEP_PERIODS = 2    # periods from a fine step to its window
 RING_WINDOW = 2.5        # periods a window: two rises of vd and ck0's next at the phase code
 RING_EDGE = 10e-12       # s: a fine pin's step
-RING_SWING = 0.2         # V: least swing of v(php0) - v(phn0) in a window (1.05 V running)
+RING_SWING = 0.2         # V: least swing of v(php0) - v(phn0) in a window
 
 
 class NgspiceError(RuntimeError):
@@ -177,7 +155,8 @@ def _head(title, header, netlist, levels, root):
 
 
 def _pin_source(pin, level_param):
-    """A static CMOS control pin: a DC source at 0 or vdd behind 1 kohm."""
+    """A static CMOS control pin: a DC source at 0 or vdd behind 1 kohm (no current flows; the
+    resistor keeps the source off the gates' AC path)."""
     return [f"V{pin} {pin}_s 0 dc {level_param}", f"R{pin} {pin}_s {pin} 1k"]
 
 
@@ -252,7 +231,9 @@ def ctle_deck(header, netlist, root=ROOT, data_prefix="h"):
 
 def ctle_ac(folder, header, netlist, root=ROOT):
     """Run the front end's AC deck; return (freqs, {code: complex H(f)}), H per volt of the
-    source's open-circuit differential voltage."""
+    source's open-circuit differential voltage. The deck drives lw_pad_term, lw_ctle and lw_buf
+    from a 100 ohm differential source into the sampler bus's load (16 lw_sampler inputs and
+    the route), all 32 codes in one run."""
     log = run_ngspice(folder, "ctle_ac", ctle_deck(header, netlist, root))
     decided = _value(log, "samplers_decided")
     if decided != N_PHASES // 2:
@@ -297,9 +278,8 @@ def _dco_lines(title, header, netlist, band, root):
 # KLU: the ring's symmetric operating point fails under the default sparse solver.
 # Trapezoidal steps of up to 4 ps, as in the lane.
 DCO_OPTIONS = ".options klu method=trap rshunt=1e9"
-# Hazard: under KLU the operating point also fails at a few fine codes (tt, band 18, fine 254 and
-# 255, gmin and source stepping failed); there the sparse solver converges, so a ring run whose
-# operating point fails is run once more with it.
+# Under KLU the operating point also fails at a few fine codes, where the sparse solver
+# converges, so a ring run whose operating point fails is run once more with it.
 DCO_OPTIONS_SPARSE = ".options sparse method=trap rshunt=1e9"
 
 

@@ -1,52 +1,7 @@
-"""Voltage and timing budgets of the lane at the sampler (Lewvane architecture, section 3).
+"""Voltage and timing budgets of the lane at the sampler.
 
 Every term is either measured at the corner by the bench that prints the budget or a stated
-allocation, and carries its value, its kind and its source in words (Term). A nominal figure
-never stands in for a worst one.
-
-Timing, against the eye width W at 0 V (UI 78.125 ps):
-
-    t_spacing  = 2 x 2 e_phase              e_phase: the worst phase's distance from ideal
-                                            spacing (the worst of the phases given, or the
-                                            dco_phase_spacing allocation of 5 ps a phase)
-    t_dither   = max(D, (2 L + 1) Kp g)     D the logic harness's tracking swing (UIpp) from
-                                            the training at the corner, L = ceil(latency /
-                                            1.25 ns) updates at the harness's latency, g the
-                                            UI moved by one LSB held one update
-    t_aperture                              sampler aperture and decision-time spread, 5 ps
-    t_random   = 2 Q^-1(BER) sqrt(s_dco^2 + s_in^2)
-                                            stated random jitter, 0.5 ps rms DCO, 1 ps rms input:
-                                            14.07 x 1.12 = 15.7 ps at 1e-12
-    t_supply   = 8 x 2 K_push V_rip / (2 pi f_rip)  UIpp
-                                            a sine of V_rip (amplitude) at f_rip on the supply,
-                                            above the loop's bandwidth, moves the DCO by
-                                            K_push V_rip; its phase, in DCO periods of 8 UI
-
-The loop locks the edge samplers to the mean crossing, so a data sampler sits up to 2 e_phase
-from the eye's centre (its own phase e_phase one way, the edge phases e_phase the other). That
-offset is fixed, so it costs twice itself of the width, while the dither, aperture, random
-jitter and ripple spread both ways about the sampler's place and cost their full width once.
-The margin is W - (t_spacing + t_dither + t_aperture + t_random + t_supply). What the loop has
-left for its own dither and tracking error is W less every term but the dither (the width
-against which the loop model's jitter tolerance is judged).
-
-Voltage, at the edges of the sampling window. The bang-bang loop puts the edge samplers on the
-mean crossing, so the data samplers sit half a UI away, at the centre of the eye's open run of
-phases (not at its tallest phase: the model's eye at the project's channel is far from
-symmetric in phase). The window's half-width is how far from that centre the timing budget
-lets a data sampler go, random jitter aside:
-
-    w = 2 e_phase + (t_dither + t_supply + t_aperture) / 2
-
-The half-eye at the window's edge is h_edge / 2, h_edge the smaller of the pattern eye's
-heights at centre - w and centre + w. Each sampler needs
-
-    v_need = v_sens + 3 sqrt(sigma_sampler^2 + sigma_frontend^2)
-
-of it: v_sens the larger of the measured sensitivity and the row's 20 mV (differential),
-sigma_sampler the sampler's offset sigma and sigma_frontend the offset sigma of the DC-coupled
-CTLE and buffer referred to the sampler inputs, independent, so added in power. The margin is
-h_edge / 2 - v_need.
+allocation, and carries its value, its kind and its source in words (Term).
 """
 
 import math
@@ -186,7 +141,12 @@ def voltage_budget(eye, sampler_sigma_mv, frontend_sigma_mv, sensitivity_mv, win
     from the limited model at the trained code; sampler_sigma_mv, frontend_sigma_mv: offset
     sigmas (mV) measured by this bench, described by sampler_source and frontend_source;
     sensitivity_mv: the sampler's measured sensitivity (mV); window: the window's half-width
-    (Term, UI), TimingBudget.terms['window_ui']."""
+    (Term, UI), TimingBudget.terms['window_ui'].
+
+        h_edge = the smaller of the eye's heights at lock_phase -+ window
+        v_need = v_sens + 3 sqrt(sigma_sampler^2 + sigma_frontend^2)
+        margin = h_edge / 2 - v_need
+    """
     s_samp = _check("sampler offset sigma", sampler_sigma_mv)
     s_fe = _check("front-end offset sigma", frontend_sigma_mv)
     sens = sensitivity_term(sensitivity_mv)
@@ -252,12 +212,21 @@ def supply_phase_uipp(pushing_hz_per_mv, ripple_mv=RIPPLE_MV, ripple_hz=RIPPLE_H
 def timing_budget(*, width_ui, dither_uipp, latency_s, lsb_ui, pushing_hz_per_mv,
                   phase_errors_ps=None, kp_lsb=2, aperture_ps=APERTURE_PS, rj_dco_ps=RJ_DCO_PS,
                   rj_input_ps=RJ_INPUT_PS, ripple_mv=RIPPLE_MV, ripple_hz=RIPPLE_HZ, ber=BER):
-    """The timing budget against the eye width (UI), every argument named. Measured at the
-    corner: width_ui (the model's eye), dither_uipp (the harness's tracking swing, UIpp),
-    latency_s (the harness's sample to fine code), lsb_ui (UI moved by one fine LSB held one
+    """The timing budget against the eye width W (UI), every argument named. Measured at the
+    corner: width_ui (the model's eye), dither_uipp (the harness's tracking swing D, UIpp),
+    latency_s (the harness's sample to fine code), lsb_ui (g, UI moved by one fine LSB held one
     update: 8 x LSB (Hz) x 1.25 ns), pushing_hz_per_mv (the ring's). phase_errors_ps: the
     phases' errors from a seeded ring, or None for the dco_phase_spacing allocation. Stated:
-    aperture, random jitter, ripple and error ratio."""
+    aperture, random jitter, ripple and error ratio.
+
+        t_spacing = 2 x 2 e_phase           a data sampler's fixed offset from the centre
+        t_dither  = max(D, (2 L + 1) Kp g)  L = ceil(latency / 1.25 ns) updates
+        t_random  = 2 Q^-1(BER) sqrt(s_dco^2 + s_in^2)
+        t_supply  = supply_phase_uipp
+        margin    = W - (t_spacing + t_dither + t_aperture + t_random + t_supply)
+        tracking  = W less every term but the dither
+        window    = 2 e_phase + (t_dither + t_supply + t_aperture) / 2
+    """
     width = _check("eye width", width_ui) * UI_PS
     phase = phase_error_term(phase_errors_ps)
     spacing = 4.0 * phase.value

@@ -1,66 +1,4 @@
-"""Lewvane bench channel and bench driver (Lewvane architecture, section 4;
-Lewvane specification, section 3).
-
-The channel is a coupled differential stripline, described per leg by its
-RLGC parameters:
-
-    series   Z(f) = Rdc + Rs * sqrt(j w / pi) + j w L     (skin: Rs*sqrt(f)*(1+j))
-    shunt    Y(f) = j w C * eps(f)                         (causal tan(delta))
-
-where eps(f) is the Djordjevic-Sarkar dielectric normalised to Re eps = 1 at
-F_TAND with loss tangent TAND there, and L, C are the odd-mode (differential)
-values for Z0 odd = 50 ohm.  Coupling K_COUP = Lm/Ls sets the even mode
-(homogeneous stripline: Le*Ce = Lo*Co).  The length is solved so that SDD21 of
-the line alone is -14.0 dB at 6.4 GHz.  At the TX end each leg has 150 fF of
-pad and ESD capacitance and a 100 nF board AC-coupling capacitor.  These are the
-bench's board parts: fixed values, not scaled by a corner's rscale/cscale.
-
-SPICE model.  A lumped ladder carries the loss, a lossless T line per leg the
-bulk delay.  The ladder is N_SEC Pi sections with the same odd-mode L/C ratio as
-the line (50 ohm) and a short delay TAU_LADDER.  Its loss is one function X(w)
-realised twice in every section: as series parallel R-L branches (skin) and as
-shunt series R-C branches (dielectric), scaled by L and by C respectively.  With
-series/L = shunt/C the ladder keeps 50 ohm however lossy it is (the Heaviside
-condition), so the whole loss fits into a few tens of picoseconds of ladder.
-X(w) is fitted to the distributed line (log-spaced corner frequencies,
-non-negative weights, then a refinement on the exact ladder response), and the
-T lines take the remaining delay.  Only R, L, C, K and T elements: no LTRA, TXL
-or CPL.  The coupling lives in the ladder (K between the legs' inductors and a
-leg-to-leg capacitor); the T lines are two uncoupled 50 ohm lines, so the
-common mode in the delay part sees 50 ohm instead of the even-mode 61 ohm (the
-differential path, which the lane uses, is exact).
-
-API
----
-prbs7(n, seed=0x7F)
-    n bits of PRBS7 (x^7 + x^6 + 1): b[k] = (seed >> k) & 1 for k < 7, then
-    b[n] = b[n-6] xor b[n-7].  Not inverted.  In the driver a 1 drives txp high.
-sdd21_line(freqs)
-    SDD21 of the line alone (100 ohm differential reference), from scikit-rf.
-sdd21(freqs)
-    SDD21 of the whole bench channel as the receiver sees it in the model:
-    TX pad caps + AC coupling + line, from a 100 ohm differential source into a
-    100 ohm differential load.  Multiply by the RX pad/termination and CTLE
-    responses for the lane.
-line_network(freqs)
-    The line as a single-ended 4-port scikit-rf Network, ports
-    (txp, txn, rxp, rxn); its se2gmm(p=2) gives SDD21 = sdd21_line.
-write_spice(path, line_only=False)
-    Writes `.subckt lw_channel txp txn rxp rxn` (ground is node 0): TX pad
-    caps, AC-coupling caps, T lines and the ladder.  line_only=True writes the
-    same subcircuit name without the pad and AC-coupling caps (for checks).
-write_driver(path, bits, t_start, ui=78.125e-12, edge=20e-12, vppd=0.8, vcm=0.0)
-    Writes `.subckt lw_driver txp txn`: two behavioural pwl(time) sources
-    behind 50 ohm each (no breakpoints at the corner points),
-    800 mVppd open-circuit differential (400 mVppd into a matched 100 ohm
-    load).  Both legs sit at vcm (0 V differential) until t_start; bit i then
-    starts its edge at t_start + i*ui and the edge lasts `edge` (0-100 %).
-    Raises ValueError on an empty pattern or a bit that is not 0/1.
-main
-    `python3 model/lewvane/channel.py [--spice PATH]` draws
-    doc/plots/channel_loss.png (line and ladder netlist, the ladder through
-    ngspice .ac) and optionally writes the channel subcircuit.
-"""
+"""Bench channel and bench driver of the lane, and their SPICE models."""
 
 import functools
 import math
@@ -75,7 +13,7 @@ from scipy.optimize import brentq, least_squares, nnls
 
 C0 = 299792458.0
 
-# --- the line, per leg (odd mode = differential) ---------------------------
+# the line, per leg (odd mode = differential)
 Z0_ODD = 50.0        # ohm; 100 ohm differential
 EPS_EFF = 3.8        # FR-4 class stripline (homogeneous, so eps_eff = eps_r)
 K_COUP = 0.1         # Lm/Ls; edge-coupled pair, even-mode Z0 = 61 ohm
@@ -87,12 +25,12 @@ F_DS = (1e3, 1e12)   # Hz, Djordjevic-Sarkar band limits
 LOSS_DB = 14.0       # |SDD21| of the line alone at F_LOSS
 F_LOSS = 6.4e9
 
-# --- board parts at the TX end (bench parts: not corner-scaled) ------------
+# board parts at the TX end (bench parts: not corner-scaled)
 C_PAD = 150e-15      # F per leg, TX pad + ESD
 C_AC = 100e-9        # F per leg, board AC coupling
 R_DRV = 50.0         # ohm per leg, driver source
 
-# --- ladder ------------------------------------------------------------------
+# ladder
 N_SEC = 10           # Pi sections: 1.4 dB a section at 6.4 GHz, 3.8 dB at 20 GHz
 TAU_LADDER = 25e-12  # s: 2.5 ps a section keeps the LC cutoff near 130 GHz
 F_BRANCH = np.logspace(np.log10(3e7), np.log10(1e11), 6)  # branch corners, Hz:
@@ -119,7 +57,13 @@ C_ODD = math.sqrt(EPS_EFF) / (C0 * Z0_ODD)  # F/m at F_TAND
 
 
 def _rlgc(f, mode="odd"):
-    """Per-leg modal R, L, G, C (arrays over f) for scikit-rf."""
+    """Per-leg modal R, L, G, C (arrays over f) for scikit-rf, from
+
+        series   Z(f) = Rdc + Rs sqrt(j w / pi) + j w L     (skin: Rs sqrt(f) (1 + j))
+        shunt    Y(f) = j w C eps(f)                        (causal tan(delta))
+
+    L and C are the odd-mode values for Z0_ODD; K_COUP = Lm/Ls sets the even mode, with
+    Le Ce = Lo Co (homogeneous stripline)."""
     w = _w(f)
     zint = RDC + RS * np.sqrt(1j * w / np.pi)
     k = K_COUP if mode == "even" else -K_COUP
@@ -187,11 +131,17 @@ def sdd21(freqs):
     return net.s[:, 1, 0]
 
 
-# --- ladder fit ---------------------------------------------------------------
+# ladder fit
 def _ladder_elements(a):
     """Per-section element values of the odd-mode Heaviside ladder from the
     branch weights a_k (seconds, totals over the ladder: a_k*wk is branch k's
-    loss in Np well above its corner)."""
+    loss in Np well above its corner).
+
+    Every section realises one loss function X(w) twice, as series R-L branches scaled by L
+    and as shunt R-C branches scaled by C, so the ladder keeps 50 ohm however lossy it is and
+    the loss fits into a short ladder; lossless T lines take the remaining delay. The T lines
+    are uncoupled, so the common mode in the delay part sees 50 ohm instead of the even-mode
+    61 ohm (the differential path is exact)."""
     ts = TAU_LADDER / N_SEC
     lo, co = Z0_ODD * ts, ts / Z0_ODD
     wk = 2 * np.pi * F_BRANCH
@@ -276,7 +226,9 @@ def _g(x):
 
 
 def write_spice(path, line_only=False):
-    """Write `.subckt lw_channel txp txn rxp rxn` (see module docstring)."""
+    """Write `.subckt lw_channel txp txn rxp rxn` (ground is node 0) from R, L, C, K and T
+    elements only: TX pad caps, AC-coupling caps, T lines and the ladder. line_only=True
+    writes the same subcircuit name without the pad and AC-coupling caps (for checks)."""
     a, td = ladder_fit()
     e = _ladder_elements(a)
     d = line_length()
@@ -333,7 +285,8 @@ def write_spice(path, line_only=False):
 
 
 def prbs7(n, seed=0x7F):
-    """n bits of PRBS7, x^7 + x^6 + 1 (see module docstring)."""
+    """n bits of PRBS7, x^7 + x^6 + 1: b[k] = (seed >> k) & 1 for k < 7, then
+    b[n] = b[n-6] xor b[n-7]. Not inverted; in the driver a 1 drives txp high."""
     if int(n) != n or n < 0:
         raise ValueError("n must be a non-negative integer")
     if int(seed) != seed or not 0 < seed < 128:
@@ -369,7 +322,10 @@ def driver_pwl(bits, t_start, ui=78.125e-12, edge=20e-12, vppd=0.8):
 
 
 def write_driver(path, bits, t_start, ui=78.125e-12, edge=20e-12, vppd=0.8, vcm=0.0):
-    """Write `.subckt lw_driver txp txn` (see module docstring)."""
+    """Write `.subckt lw_driver txp txn`: two behavioural pwl(time) sources behind 50 ohm
+    each, vppd open-circuit differential (half of it into a matched 100 ohm load). Both legs
+    sit at vcm until t_start; bit i then starts its edge at t_start + i*ui, and the edge lasts
+    `edge` (0-100 %). Raises ValueError on an empty pattern or a bit that is not 0/1."""
     bits = list(bits)
     t, v = driver_pwl(bits, t_start, ui, edge, vppd)
     nbits = len(bits)
@@ -404,7 +360,7 @@ def write_driver(path, bits, t_start, ui=78.125e-12, edge=20e-12, vppd=0.8, vcm=
     return path
 
 
-# --- ngspice helpers (checks and the plot) ------------------------------------
+# ngspice helpers (checks and the plot)
 def run_ngspice(deck_text, workdir):
     """Run ngspice in batch on deck_text in workdir; return stdout. Fails loudly."""
     exe = shutil.which("ngspice")

@@ -1,42 +1,4 @@
-"""The model's exports for the logic's harness: one plain-text file a corner.
-
-The harness (tb/logic_harness.cpp) closes the logic's loops around these figures: the DCO's
-frequency per band and fine code, the pulse response at the sampler inputs per CTLE code, the
-samplers' offsets and the spacing of the sixteen phases. The file is a list of records, one a
-line, a keyword first, numbers after it; lines that begin with '#' are comments:
-
-    lewvane-export 1                 first line, the format and its version
-    corner NAME
-    samples_per_ui 32
-    dco_band BAND HZ                 32 records, the ring at mid fine (256), bands 0..31
-    dco_fit_band BAND                the band whose fine codes were run
-    dco_fine CODE HZ                 5 records, fine codes (0..511) near 1.6 GHz at the fit band
-    sampler_offset_mv V0 .. V15      input offset of the sampler on phase p (mV, differential):
-                                     lw_sampler with seeded threshold mismatch, seed p + 1
-    phase_spacing_ps S0 .. S15       time from phase p to phase p + 1 (p = 15: to the next period's
-                                     phase 0), at 1.6 GHz; they add up to one period: the
-                                     converter outputs of the nominal ring in the centre fit run
-    pulse CODE T0_PS V0 .. V1023     32 records, CTLE codes 0..31: the pulse response (mV) to one
-                                     bit of +-1, on a 1/32 UI grid, first sample at T0_PS after
-                                     the bit's start at the driver
-    end
-
-The DCO between its runs (Lewvane architecture, section 3) is
-
-    f(band, fine) = f_band(band) * (a + s * fine) / (a + s * 256)
-
-with a and s the least-squares line through the five fine runs: every band takes the fit band's
-relative slope, and the fit band's own f_band is the line at mid fine (a + s * 256), so that band
-follows the line itself. dco_freq() is that rule; the harness holds the same rule in C++. The
-other bands' f_band come from runs at mid fine (bands 0, 8, 16, 24, 31 and the two that bracket
-1.6 GHz) and a cubic in 1/f through them (block_runs).
-
-    python3 model/lewvane/exports.py --out tests/cases/logic_tt.txt
-
-runs the block runs at the environment's corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST,
-$SIGNOFF_CORNER: run it as a command bench under signoff) and writes the export. The block runs
-are kept in the folder of --runs (default build/exports), their results in runs.json there.
-"""
+"""The model's exports for the logic's harness: one plain-text file a corner."""
 
 import argparse
 import json
@@ -67,19 +29,18 @@ PULSE_POST_UI = 28
 PULSE_SAMPLES = (PULSE_PRE_UI + PULSE_POST_UI) * SAMPLES_PER_UI
 N_FIT = 5
 FIT_STEP = 8                    # fine LSB between the fit's codes
-FINE_LSB_REL = 0.2154 / 511     # a fine LSB over f, to place the fit's codes: fine 0 to 511 spans
-                                # 21.54 % of f at mid fine (the ring's schematic, tt, band 18)
+FINE_LSB_REL = 0.2154 / 511     # a fine LSB over f, to place the fit's codes: the ring's span
+                                # of fine 0 to 511 at mid fine
 FINE_RISE_MIN = 0.01            # of FINE_LSB_REL a code: a flatter line is flat within the
-                                # timing's resolution (about 0.003 LSB a code over the fit)
+                                # timing's resolution
 LINE_OFF_MAX = 4.0             # LSB: the fit line at mid fine against the band's run there
-                                # (0.26-0.60 LSB at tt, ss and ff on the 9-bit ring)
 BAND_RUNS = (0, 8, 16, 24, 31)  # bands run at mid fine; the table's other bands from a cubic
 F_TARGET = 1.6e9
 T_DCO_PS = 625.0
 OFFSET_SEEDS = tuple(range(1, N_PHASES + 1))    # the sampler on phase p: seed p + 1
 OFFSET_FLOOR = 2e-3             # V: identical sampler copies in one transient read up to +-2 mV
-                                # apart at ff (+-0.3 mV at tt), whatever the step or tolerance,
-                                # so the method's checks allow that much more there
+                                # apart at ff, whatever the step or tolerance, so the method's
+                                # checks allow that much more there
 
 
 class ExportError(ValueError):
@@ -109,7 +70,13 @@ def dco_fit(codes, freqs):
 
 
 def dco_freq(exp, band, fine):
-    """The DCO frequency (Hz) at a band and fine code by the export's rule."""
+    """The DCO frequency (Hz) at a band and fine code by the export's rule, which the harness
+    holds in C++ too:
+
+        f(band, fine) = f_band(band) * (a + s * fine) / (a + s * 256)
+
+    with a and s the least-squares line through the fit runs (dco_fit): every band takes the
+    fit band's relative slope, and the fit band's own f_band is the line at mid fine."""
     a, s = dco_fit(exp["fit_codes"], exp["fit_hz"])
     return exp["band_hz"][band] * (a + s * fine) / (a + s * FINE_MID)
 
@@ -168,7 +135,24 @@ def check(exp):
 
 def write(path, exp, notes=()):
     """Writes an export dict (corner, band_hz, fit_band, fit_codes, fit_hz, offset_mv,
-    spacing_ps, pulses {code: (t0_ps, [mV, ..])}) to path, with comment lines notes."""
+    spacing_ps, pulses {code: (t0_ps, [mV, ..])}) to path, with comment lines notes.
+
+    One record a line, a keyword first and numbers after it; '#' lines are comments:
+
+        lewvane-export 1                the format and its version, first
+        corner NAME
+        samples_per_ui 32
+        dco_band BAND HZ                32 records, the ring at mid fine (256)
+        dco_fit_band BAND               the band whose fine codes were run
+        dco_fine CODE HZ                5 records, fine codes near 1.6 GHz at the fit band
+        sampler_offset_mv V0 .. V15     input offset of the sampler on phase p (mV)
+        phase_spacing_ps S0 .. S15      phase p to phase p + 1 (p = 15: to the next period's
+                                        phase 0), at 1.6 GHz, adding up to one period
+        pulse CODE T0_PS V0 .. V1023    32 records, CTLE codes 0..31: the pulse response (mV)
+                                        to one bit of +-1 on a 1/32 UI grid, the first sample
+                                        T0_PS after the bit's start at the driver
+        end
+    """
     check(exp)
     lines = [FORMAT] + [f"# {n}" for n in notes]
     lines += [f"corner {exp['corner']}", f"samples_per_ui {SAMPLES_PER_UI}"]

@@ -1,9 +1,7 @@
-"""The model's eye against a transistor run of the front end (design review L10).
+"""The model's eye against a transistor run of the front end.
 
-PRBS7 from the bench driver through the bench channel, the pads, lw_ctle at one code and lw_buf,
-into the sampler bus with its route and the sixteen samplers' time-average load (as the front
-end's AC run has it): one transient, the pattern eye at the sampler inputs over one PRBS7 period
-after LEAD_BITS, against the model's pattern eye at the same code on the limited model.
+PRBS7 through the bench channel, the pads, lw_ctle at one code and lw_buf into the sampler bus
+and its load: the transistors' pattern eye against the limited model's at the same code.
 """
 
 import os

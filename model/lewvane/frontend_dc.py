@@ -1,30 +1,8 @@
 """The front end's large-signal limit: a DC transfer sweep of pads, CTLE and buffer, fitted to
 a limiter.
 
-The linear model (linkmodel) gives the sampler inputs' waveform v_lin as if the front end had no
-limit, but the buffer limits near +-385 mV differential (design review L10). The DC sweep drives
-lw_pad_term + lw_ctle + lw_buf, loaded as in the AC run (16 lw_sampler inputs with the clock low,
-100 wire loads a leg), from a 100 ohm differential source of open-circuit voltage x around the
-termination's common mode, and reads y(x) = v(sp) - v(sn). At DC the CTLE's capacitor bank is
-open, so the transfer depends on the resistor bits r1 r0 alone: four sweeps, one per resistor
-code, cover all 32 codes.
-
-Each sweep is fitted by least squares to the soft clip
-
-    y = L(G x),     L(v) = v / (1 + |v / Y_fs|^n)^(1/n),
-
-G the small-signal DC gain, Y_fs the full scale (half the largest differential swing) and n
-the sharpness of the knee (n = 2 is close to tanh; the front end is flatter, then sharper: a
-tanh fit missed by up to 8 mV and read G 7-10 % above the slope at zero). The limiter applied
-after the linear sum in the pattern eye is L itself, the linear model's own gain in front, so
-that a small signal passes at the AC run's gain. The limit is static: the CTLE's high-frequency boost ahead of the buffer is not
-limited by it, and a stage that saturates before the buffer at high frequency is not seen.
-
-    python3 -m lewvane.frontend_dc --out DIR
-
-runs the sweep at the environment's corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), prints the
-fit per resistor code as `name = number` lines and writes DIR/frontend_dc.json; it exits
-non-zero on a failed run or a fit that does not hold.
+The limit is static: the CTLE's high-frequency boost ahead of the buffer is not limited by it,
+and a stage that saturates before the buffer at high frequency is not seen.
 """
 
 import argparse
@@ -67,9 +45,10 @@ def res_code(code):
 
 
 def fit_limiter(x, y):
-    """Fit y = L(G x) to a DC transfer (x, y in V). Raises ValueError on a sweep
-    that is garbled (unequal, too short, non-finite, not rising through zero, no sign change),
-    or whose fit misses by more than FIT_RMS_LIMIT of Y_fs rms."""
+    """Fit y = L(G x) to a DC transfer (x, y in V), G the small-signal DC gain and L the soft
+    clip of Limiter. Raises ValueError on a sweep that is garbled (unequal, too short,
+    non-finite, not rising through zero, no sign change), or whose fit misses by more than
+    FIT_RMS_LIMIT of Y_fs rms."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if x.ndim != 1 or x.shape != y.shape or x.size < 8:
@@ -95,7 +74,8 @@ def fit_limiter(x, y):
 
 
 def dc_deck(header, netlist, root=blocks.ROOT, data_prefix="y"):
-    """The DC transfer deck: one sweep per resistor code, set by alter (capacitor bits 0)."""
+    """The DC transfer deck: one sweep per resistor code, set by alter (capacitor bits 0). At DC
+    the capacitor bank is open, so four sweeps cover all 32 codes."""
     vdd = blocks.header_vdd(header)
     lines = blocks._head("* lewvane model: front-end DC transfer per CTLE resistor code",
                          header, netlist, ["lw_ctle"], root)

@@ -1,45 +1,5 @@
 """Sinusoidal jitter tolerance of the bang-bang loop, from a time-step model of the loop (model
 estimate).
-
-One step is one loop update (800 MHz, 1.25 ns, 16 bits). The sampling error e (UI) is the clock's
-lateness against the data's eye centre; the data carry sinusoidal jitter of A UIpp at f_sj and a
-frequency offset of ppm:
-
-    theta_data[n] = A/2 sin(2 pi f_sj n T_upd) + ppm 1e-6 x 16 n
-    e[n]          = theta_clock[n] - theta_data[n]
-
-Each transition among the update's 16 bits of the lane's PRBS7 gives its edge sampler one vote,
-UP (clock late) with probability Phi(e / sigma), sigma the random jitter stated below, and the
-update's vote is the sign of UP minus DN (lw_vote). The detector is periodic in e with a period of
-1 UI (e is wrapped into -0.5..0.5 UI before it votes), so a slip shows as a large error, not a
-reversal. The loop filter (Lewvane architecture, section 2) takes the vote L updates late:
-
-    fine[n]  = integ + Kp v[n - L],    integ += Ki v[n - L]     (integ to 1/256 LSB, the code
-                                                                 clamped to +-256 about lock)
-    theta_clock[n + 1] = theta_clock[n] - g fine[n]             (UP raises the frequency: the
-                                                                 clock's phase advances)
-
-with g the UI moved by one fine LSB held one update (0.006 UI in the plan). The loop starts in
-its acquisition gear (Kp 8, Ki 1/2 for 16 updates, then Kp 2, Ki 1/16), from an error of
-0.25 UI, with the sinusoidal jitter on from the start; the error is judged after the gear's end
-and a settling span (the longer of 2 sinusoid periods and 400 updates), over 3 periods.
-
-The data are tolerated when max |e| over that span stays within half the width left to the loop
-by the timing budget (budget.TimingBudget.tracking_ui: the eye width less phase spacing,
-aperture, random jitter at 1e-12 and supply ripple), less the part of the budget's dither that
-the model's own swing does not show:
-
-    limit = (tracking - max(0, D_budget - D_model)) / 2
-
-with D_budget the timing budget's dither (UIpp) and D_model this model's swing without
-sinusoidal jitter (its own dither is in e). The tolerance is the largest A that is tolerated,
-found by bisection to 1 %. Jitter and noise
-assumed: random jitter 1.12 ps rms at the edge samplers (0.5 ps DCO and 1 ps input, in power),
-independent from vote to vote; no supply noise and no other noise in the loop; a fixed seed.
-
-The plan's slew limit (Lewvane architecture, section 3): the proportional path moves the phase by
-at most Kp g a update, 0.012 UI x 800 MHz = 9.6 UI/us; sinusoidal jitter of A UIpp slews at
-pi A f at most, 3.1 UI/us for 0.5 UIpp at 2 MHz.
 """
 
 import math
@@ -108,7 +68,17 @@ def _check_loop(loop):
 
 def track(bits, sj_uipp, f_hz, n_updates, start, loop=Loop(), rj_ui=RJ_UI, ppm=0.0,
           seed=SEED, start_error_ui=START_ERROR_UI):
-    """Run the loop for n_updates; judge the error from update `start`. Returns Track."""
+    """Run the loop for n_updates; judge the error from update `start`. Returns Track.
+
+    One step is one update of 16 bits. Each transition gives its edge sampler one vote, UP with
+    probability Phi(e / rj_ui), e wrapped into -0.5..0.5 UI; the update's vote v is the sign of
+    UP minus DN, taken loop.latency updates late:
+
+        theta_data[n] = A/2 sin(2 pi f_sj n T_upd) + ppm 1e-6 x 16 n
+        e[n]          = theta_clock[n] - theta_data[n]
+        fine[n]       = integ + Kp v,   integ += Ki v    (integ to 1/256 LSB, clamped)
+        theta_clock[n + 1] = theta_clock[n] - g fine[n]
+    """
     _check_loop(loop)
     if not (np.isfinite(sj_uipp) and sj_uipp >= 0 and np.isfinite(f_hz) and f_hz >= 0):
         raise ValueError("sinusoidal jitter: amplitude and frequency must be finite, >= 0")
@@ -162,11 +132,13 @@ def jtol_uipp(f_hz, tracking_ui, dither_uipp, bits=None, loop=Loop(), rj_ui=RJ_U
               seed=SEED, max_uipp=64.0):
     """Sinusoidal jitter tolerance at f_hz (UIpp), against the width tracking_ui (UI) left to
     the loop by the timing budget and the budget's dither dither_uipp (UIpp): the largest
-    amplitude whose max |e| stays within the limit of the module docstring after acquisition.
+    amplitude, by bisection to 1 %, whose max |e| after acquisition stays within
+
+        limit = (tracking_ui - max(0, dither_uipp - own dither)) / 2
+
     bits: the pattern (the lane's PRBS7 by default). Jitter and noise assumed: rj_ui rms at the
-    edge samplers (1.12 ps: 0.5 ps DCO, 1 ps input), none else; fixed seed. Returns Tolerance
-    (capped when max_uipp is tolerated). Raises when the loop cannot hold even without
-    sinusoidal jitter."""
+    edge samplers, none else; fixed seed. Returns Tolerance (capped when max_uipp is
+    tolerated). Raises when the loop cannot hold even without sinusoidal jitter."""
     if not (np.isfinite(f_hz) and f_hz > 0):
         raise ValueError(f"frequency must be positive, got {f_hz}")
     if not (np.isfinite(tracking_ui) and 0 < tracking_ui <= 1):

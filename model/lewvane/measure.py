@@ -3,13 +3,6 @@
 Units: time in seconds, voltage in volts, current in amperes, energy in picojoules where a
 name says so, phase in UI. Every function raises MeasurementError (or RawFileError for the
 run's files) rather than return a figure from input it cannot trust.
-
-Conventions of the lane (Lewvane architecture, sections 1 and 3; lane interfaces page):
-- The transition detector puts out d0..d7 on the rising edge of ck0 (625 ps); d0 is the
-  earliest bit of a word in time.
-- The logic updates the loop at 800 MHz: upd toggles once an update; vote_up and vote_dn are
-  levels that hold the update's vote (+1 up, -1 down, 0 neither). UP means the clock is late:
-  the loop raises the DCO frequency and the clock's phase advances.
 """
 
 from typing import NamedTuple
@@ -23,8 +16,7 @@ class MeasurementError(ValueError):
     """Input from which a measurement cannot give a trustworthy figure."""
 
 
-# ---------------------------------------------------------------------------------------------
-# Edges and sampling of digital nets
+# edges and sampling of digital nets
 
 
 def crossings(t, v, level, hysteresis, direction="rising"):
@@ -119,8 +111,7 @@ def words_to_bits(words):
     return words.reshape(-1).astype(np.int8)
 
 
-# ---------------------------------------------------------------------------------------------
-# Bit comparison
+# bit comparison
 
 
 class Comparison(NamedTuple):
@@ -162,8 +153,7 @@ def compare_bits(rx, tx_period_bits, max_error_fraction=0.25):
     return Comparison(int(errors[offset]), int(rx.size), offset)
 
 
-# ---------------------------------------------------------------------------------------------
-# Eye
+# eye
 
 
 class Eye(NamedTuple):
@@ -376,8 +366,7 @@ def peak_distortion_eye(pulse, samples_per_ui, limiter=None):
                i0 / m, phases, heights)
 
 
-# ---------------------------------------------------------------------------------------------
-# Averages over a span
+# averages over a span
 
 
 def _integral(t, y, t0, t1):
@@ -424,8 +413,7 @@ def energy_pj_per_bit(t, i_supply, vdd, t0, t1, bits, current_sign=-1.0):
     return energy / bits * 1e12
 
 
-# ---------------------------------------------------------------------------------------------
-# Loop updates and phase
+# loop updates and phase
 
 
 def update_times(t, upd, vdd):
@@ -439,8 +427,9 @@ def update_times(t, upd, vdd):
 def update_votes(t, upd, vote_up, vote_dn, vdd, delay=None):
     """Vote of each update, +1 (up), -1 (down) or 0, and the update times.
 
-    The levels are read delay (s) after each toggle of upd; by default half the median
-    interval between updates. Raises when an update shows up and down together.
+    upd toggles once an update; vote_up and vote_dn hold the update's vote as levels. UP means
+    the clock is late. The levels are read delay (s) after each toggle of upd; by default half
+    the median interval between updates. Raises when an update shows up and down together.
     """
     times = update_times(t, upd, vdd)
     if delay is None:
@@ -462,8 +451,7 @@ def sample_codes(t, bit_nets, instants, vdd):
     return levels @ (1 << np.arange(len(bit_nets)))
 
 
-# ---------------------------------------------------------------------------------------------
-# Recovered clock phase and loop latency
+# recovered clock phase and loop latency
 
 
 class ClockPhase(NamedTuple):

@@ -1,31 +1,4 @@
-"""Reader for ngspice raw files, and the checks that a run's output is whole.
-
-ngspice writes a raw file (``write file.raw v(a) i(vdd)``) as an ASCII header
-
-    Title: ...
-    Date: ...
-    Plotname: Transient Analysis
-    Flags: real                      (or complex)
-    No. Variables: N
-    No. Points: P
-    Variables:
-    <tab>0<tab>time<tab>time
-    <tab>1<tab>v(a)<tab>voltage
-    ...
-    Binary:                          (or Values: for ``set filetype=ascii``)
-
-followed by the data, point by point: for each of the P points, the N variables in header
-order. Binary data are little-endian IEEE doubles, one per real value and two (real,
-imaginary) per complex value; in a complex plot the scale (frequency) is complex too.
-ASCII data are ``index<tab>value`` for the first variable of a point and ``<tab>value`` for
-the rest (``re,im`` when complex).
-
-A file may hold several plots one after another; ``read_raw`` returns one of them.
-
-Units are those of the simulator: seconds, volts, amperes. The current of a voltage source,
-``i(vdd)`` (``vdd#branch`` in some writers: both names are kept), is positive when it flows
-into the source's positive terminal, so a supply that delivers power shows a negative current.
-"""
+"""Reader for ngspice raw files, and the checks that a run's output is whole."""
 
 import os
 import re
@@ -214,6 +187,15 @@ def read_raw(path, plot=0):
     plot: index in the file (0 is the first) or the plot's name (e.g. 'Transient Analysis').
     Raises RawFileError on a missing or empty file, an unknown format, a garbled header, or a
     truncated plot (fewer points than the header says, or a partial point).
+
+    A plot is an ASCII header (Title, Date, Plotname, Flags real or complex, No. Variables,
+    No. Points, Variables, then Binary: or Values:) followed by the data point by point, each
+    point's variables in header order. Binary data are little-endian doubles, two a complex
+    value (the scale too); ASCII data are ``index<tab>value`` for a point's first variable and
+    ``<tab>value`` for the rest (``re,im`` when complex). A file may hold several plots.
+    Units are the simulator's; a voltage source's current, ``i(vdd)`` or ``vdd#branch``
+    (both names are kept), is positive into its + terminal, so a supply that delivers power
+    shows a negative current.
     """
     plots = read_raw_plots(path)
     if isinstance(plot, str):

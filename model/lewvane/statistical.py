@@ -1,27 +1,4 @@
-"""Statistical eye and bathtub at the sampler inputs (model estimate).
-
-The pattern's waveform at the sampler inputs is the sum of pulse responses over the lane's
-PRBS7 bits, v(t) = L(sum_k s_k p(t - k T)), s_k = 2 b_k - 1, with L the front end's large-signal
-limit (or none). A decision on bit k at phase phi of its window and threshold y sees
-
-    v(t_k + phi + tau) + n,       tau ~ N(0, sigma_t),   n ~ N(0, sigma_v),
-
-random jitter tau of the sampling instant against the data and random noise n at the sampler
-inputs, independent and Gaussian. Bit k is wrong with probability
-
-    P_k(phi, y) = E_tau[ Q(s_k (v(t_k + phi + tau) - y) / sigma_v) ],
-
-and the bit error ratio is the mean of P_k over the pattern's bits: the pattern's own ISI
-distribution, convolved with the noise (the Q function) and with the jitter (a Gaussian
-kernel over phase). The input jitter (1 ps rms) and the DCO's (0.5 ps rms) are both taken at
-the sampling instant, sigma_t = sqrt(0.5^2 + 1^2) = 1.12 ps; the noise at the sampler inputs is
-an assumed 1 mV rms (no noise run of the front end and sampler yet). A rate from this module
-is an estimate of the model, with the noise and jitter it names in its result.
-
-The bathtub is the error ratio against phase at threshold 0 V; its width at 1e-12 is the span
-of phase where the ratio stays at or below it. The eye's contour at a ratio gives, at each
-phase, the span of thresholds where the ratio stays at or below it.
-"""
+"""Statistical eye and bathtub at the sampler inputs (model estimate)."""
 
 from typing import NamedTuple
 
@@ -83,6 +60,13 @@ class StatEye(NamedTuple):
 def statistical_eye(pulse, ui_samples, bits, noise_v=NOISE_V, jitter_s=RJ_S, levels=None,
                     limiter=None, upsample=UPSAMPLE, ui=UI):
     """Error ratio over phase and threshold for the pattern bits (one period, periodic).
+
+    A decision on bit k at phase phi and threshold y sees v(t_k + phi + tau) + n, with Gaussian
+    jitter tau (jitter_s rms) and noise n (noise_v rms), so
+
+        P_k(phi, y) = E_tau[ Q(s_k (v(t_k + phi + tau) - y) / noise_v) ]
+
+    and the error ratio is the mean of P_k over the bits.
 
     pulse: pulse response (V) at ui_samples samples a UI, as for the pattern eye; the window
     is the pattern eye's (measure.pattern_eye_from_pulse, same limiter), its phase grid refined
