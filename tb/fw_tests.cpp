@@ -256,33 +256,39 @@ void register_file_cases(Tally& tally) {
   }
   {
     FakeRegs f = reset_regs();
-    c.check(Trainer(f.bus()).configure() == Error::none && f.writes == 0,
-            fmt("settings at the reset values: %d writes", f.writes));
+    const Error same = Trainer(f.bus()).configure();
+    c.check(same == Error::none && f.writes == 0,
+            fmt("settings at the reset values: %s, %d writes", error_name(same), f.writes));
     Settings s;
     s.relock = 200;
-    c.check(Trainer(f.bus(), s).configure() == Error::none && f.writes == 1 &&
-                f.value[RELOCK] == 200,
-            fmt("one setting changed: %d write, RELOCK %d", f.writes, f.value[RELOCK]));
+    const Error changed = Trainer(f.bus(), s).configure();
+    c.check(changed == Error::none && f.writes == 1 && f.value[RELOCK] == 200,
+            fmt("one setting changed: %s, %d write, RELOCK %d", error_name(changed), f.writes,
+                f.value[RELOCK]));
   }
   {
     FakeRegs f = reset_regs();
     Settings s;
     s.fcal_limit = 500;
-    c.check(Trainer(f.bus(), s).calibrate() == Error::fcal_no_answer && f.waited == 500,
-            fmt("fcal never done: fcal_no_answer after %ld cycles (500)", f.waited));
+    const Error e = Trainer(f.bus(), s).calibrate();
+    c.check(e == Error::fcal_no_answer && f.waited == 500,
+            fmt("fcal never done: %s after %ld cycles (500)", error_name(e), f.waited));
   }
   {
     FakeRegs f = reset_regs();
     Settings s;
     s.search_limit = 300;
-    c.check(Trainer(f.bus(), s).search_ctle() == Error::search_no_answer && f.waited == 300,
-            fmt("search never done: search_no_answer after %ld cycles (300)", f.waited));
+    const Error e = Trainer(f.bus(), s).search_ctle();
+    c.check(e == Error::search_no_answer && f.waited == 300,
+            fmt("search never done: %s after %ld cycles (300)", error_name(e), f.waited));
   }
   {
     FakeRegs f = reset_regs();
     f.value[STATUS] = kSearchDone;
-    c.check(Trainer(f.bus()).search_ctle() == Error::none && f.waited == 100,
-            fmt("search done: the relock wait of RELOCK (%ld cycles, 100)", f.waited));
+    const Error e = Trainer(f.bus()).search_ctle();
+    c.check(e == Error::none && f.waited == 100,
+            fmt("search done: %s, the relock wait of RELOCK (%ld cycles, 100)", error_name(e),
+                f.waited));
   }
   for (const int fine : {0, 511, 1, 510}) {
     FakeRegs f = reset_regs();
@@ -297,8 +303,9 @@ void register_file_cases(Tally& tally) {
     FakeRegs f = reset_regs();
     f.value[STATUS] = kWindowDone | kWindowQuiet;
     f.value[FINE_READ] = 256;
-    c.check(Trainer(f.bus()).check_lock() == Error::window_no_data,
-            "a window short of transitions: window_no_data");
+    const Error e = Trainer(f.bus()).check_lock();
+    c.check(e == Error::window_no_data,
+            fmt("a window short of transitions: %s", error_name(e)));
   }
   {
     FakeRegs f = reset_regs();
