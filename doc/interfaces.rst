@@ -52,7 +52,7 @@ Signal levels
   ``q`` (1 when inp > inn) and ``qb`` through the precharge. ``q`` of sampler p is retimer input
   ``s<p>``.
 - Sampler p: p even is edge sampler E<p/2>, p odd is data sampler D<(p-1)/2>.
-- Fine code: 8 bits, f0 the LSB; band code: 5 bits, b0 the LSB. Digital control pins are CMOS
+- Fine code: 9 bits, f0 the LSB; band code: 5 bits, b0 the LSB. Digital control pins are CMOS
   levels driven by kit buffers.
 
 Block ports
