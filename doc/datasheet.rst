@@ -1,0 +1,588 @@
+Lewvane datasheet
+=================
+
+Lewvane is receive-side clock and data recovery IP for the host-facing electrical side of an
+optical module. It recovers 12.8 Gb/s NRZ from a board trace and connector, on ASAP7 low-threshold
+FinFETs at 0.7 V. Its defining technique is an eighth-rate bang-bang phase detector. Sixteen
+StrongARM samplers with SR latches sit on sixteen phases of a 1.6 GHz ring DCO, eight on data
+centres and eight on edges, and a transition detector emits UP and DN to a second-order digital
+loop filter. Three source-degenerated CTLE stages and a gain buffer sit ahead of the samplers. The
+logic (loop, frequency calibration, CTLE search, PRBS7 checker and registers) is synthesisable
+SystemVerilog, and C++ training firmware sequences it through its registers.
+
+Lewvane is a pre-layout design on predictive models. Every analog block is a hand-written
+schematic simulated in ngspice with junction areas and estimated wire loads, and no analog block
+is drawn. In this datasheet "schematic" marks a figure from those netlists, "model" a figure from
+the project's Python link model or from the logic's RTL run on that model, and "extracted" a
+figure from the logic's routed layout through the kit's OpenROAD flow. "The CI run" is the
+clean-clone run of ``.ci/run`` on commit 02816bf (``signoff run signoff/lewvane.toml``, 8
+cores). Its lane, model and block figures repeat those of the clean-clone runs on commits
+132c56d, 16ffab4, f04c389 and 390a9b2.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    padp, padn (AC-coupled off chip)
+      -> lw_pad_term (150 fF pad and ESD, 2 x 50 ohm to VCM)
+      -> lw_ctle: 3 x lw_ctle_stage, one code {r1 r0 c2 c1 c0}
+      -> lw_buf -> 16 x lw_sampler (StrongARM + SR latch)   <- 16 x lw_ck2cmos <- lw_dco
+      -> lw_retime (TSPC flops, one DCO period a word)          (8-cell ring, 5-bit band caps,
+      -> lw_tdet (pass-gate XOR + TSPC flops)                    kick on cell 0, headers fed
+         d[7:0], up[7:0], dn[7:0] on ck0 (1.6 GHz)              by the 9-bit lw_fine_dac)
+      -> lw_digital: lw_demux 1:2 -> lw_vote -> lw_loopfilter (PI) -> fine[8:0]
+         lw_fcal (band and fine against refclk, dead-ring retry) -> band[4:0], FINE_START
+         lw_ctle_search -> ctle[4:0], lw_prbs7chk, lw_regs (refclk), lw_startup -> kick
+    lw_bias: IREF 50 uA -> vbn (every tail and DAC cell), VCM = 0.6 x vdd
+
+Phase p of the ring fires at p x 39.0625 ps in the 625 ps period. Even phases clock the edge
+samplers and odd phases the data samplers. The detector sets ``up<i>`` when the edge sample
+already holds the new bit (clock late) and ``dn<i>`` when it still holds the old one (clock
+early). UP raises the fine code, which raises the DCO frequency.
+
+Pins and supplies
+-----------------
+
+The analog and mixed-signal lane is the level ``lw_rx`` (``spice/lw_rx.sp``). Directions are
+seen from the lane.
+
+========================== ========= ================================================================
+Pin                        Direction Meaning
+========================== ========= ================================================================
+``padp``, ``padn``         in        data input pads after the board's AC coupling, terminated
+                                     2 x 50 ohm to VCM
+``iref``                   in        IREF, 50 uA flowing into the pin, the lane's one outside
+                                     reference
+``c0 c1 c2 r0 r1``         in        CTLE code {r1 r0 c2 c1 c0}, CMOS, shared by the three stages
+``b0..b4``                 in        DCO band code, CMOS, b0 the LSB
+``f0..f8``                 in        DCO fine code 0..511 (mid 256), CMOS, f0 the LSB
+``kick``                   in        ring start, CMOS, active high, which holds cell 0 apart and
+                                     stops the ring while it is high
+``d0..d7``                 out       recovered data word, registered on ck0, d0 the earliest bit
+``up0..up7``, ``dn0..dn7`` out       the detector's UP and DN words, registered on ck0
+``ck0``                    out       buffered phase 0 (1.6 GHz), clock of d, up, dn and the logic
+``vdd``, ``vss``           supply    0.70 V and ground, one supply for the whole IP
+========================== ========= ================================================================
+
+The logic is ``lw_digital`` (``rtl/lw_digital.sv``). Its register port and reset face the host.
+Its codes drive the lane's pins through kit buffers.
+
+========================== ========= ================================================================
+Pin                        Direction Meaning
+========================== ========= ================================================================
+``ck0``                    in        the lane's ck0, clock of the loop and the PRBS checker
+``refclk``                 in        100 MHz reference, clock of fcal, the CTLE search, the
+                                     registers and the start-up sequence
+``rst``                    in        power-on reset, active high, asynchronous
+``d``, ``up``, ``dn``      in        the lane's detector words, [7:0] each
+``reg_addr`` [3:0]         in        register address, on refclk
+``reg_we``                 in        register write enable, on refclk
+``reg_wdata`` [15:0]       in        register write data
+``reg_rdata`` [15:0]       out       register read data, combinational from ``reg_addr``
+``fine`` [8:0]             out       DCO fine code to ``f0..f8``
+``band`` [4:0]             out       DCO band code to ``b0..b4``
+``ctle`` [4:0]             out       CTLE code to {r1 r0 c2 c1 c0}
+``kick``                   out       to the lane's ``kick``, from a refclk flop
+========================== ========= ================================================================
+
+The detector's words change on the rising edge of ck0, 25.74-47.37 ps after it at ss and
+11.70-23.05 ps at ff (``tdet`` bench, schematic, clean-clone CI run on commit f04c389). A register
+write takes effect on the refclk edge where ``reg_we`` is high. The refclk domain, registers
+included, leaves reset on the second refclk edge after ``rst`` falls.
+
+Operating conditions
+--------------------
+
+======================== =================================================================
+Condition                Value
+======================== =================================================================
+Supply                   0.70 V +-5 % (0.665 to 0.735 V), one supply
+Temperature              0 to 85 C
+Reference clock          100 MHz on ``refclk``
+Bias                     IREF 50 uA into ``iref``
+Data                     12.8 Gb/s NRZ within +-100 ppm, PRBS7 during training
+Far end                  800 mVppd from 2 x 50 ohm with 20 ps edges (the bench driver)
+Channel                  100 nF AC coupling, the project's coupled RLGC channel with 14 dB
+                         of loss at 6.4 GHz and 150 fF of pad and ESD at the transmitter
+Passives, wires          +-15 % on every R and C, 0.15 fF estimated load on each local net
+======================== =================================================================
+
+Every figure is given at the three corners of the locked limits:
+
+====== ========= ============ ==================== ===========
+Corner vdd (V)   Temperature  rscale, cscale       Devices
+====== ========= ============ ==================== ===========
+tt     0.70      25 C         1.0                  typical
+ss     0.665     85 C         1.15                 slow
+ff     0.735     0 C          0.85                 fast
+====== ========= ============ ==================== ===========
+
+The driver and channel are the project's own models (Lewvane specification, Far end and
+channel). No compliance with any standard is claimed.
+
+Registers
+---------
+
+``lw_regs`` holds sixteen 16-bit registers on refclk. Every register takes its reset value while
+the reset is asserted. GAIN_P, GAIN_I, GEAR, CODES and FINE_START are read by the loop on ck0
+without a synchroniser, so they must be written only while CTRL bit 1 is low. CTRL bits 0, 2 and 3
+are pulses and only bit 1 reads back. A write to CTRL therefore also sets the loop's run bit, and
+a pulse written without bit 1 holds the loop.
+
+======= ============ ====== ================================================== ===========
+Address Name         Access Fields                                             Reset
+======= ============ ====== ================================================== ===========
+0       CTRL         R/W    0 fcal start, 1 loop run, 2 CTLE search start,      0x0000
+                            3 PRBS window start
+1       GAIN_P       R/W    [7:0] Kp, [15:8] Kp in acquisition, fine LSB a      0x0802
+                            vote
+2       GAIN_I       R/W    [7:0] Ki, [15:8] Ki in acquisition, 1/256 LSB a     0x4010
+                            vote
+3       GEAR         R/W    [7:0] updates in acquisition after release          0x0020
+4       CODES        R/W    [4:0] CTLE code {res[1:0], cap[2:0]}, [12:8] band;  0x1010
+                            loaded by fcal and by the CTLE search
+5       FINE_START   R/W    [8:0] fine code the integrator starts from;         0x0100
+                            loaded by fcal
+6       FCAL_WINDOW  R/W    [7:0] band count window, [15:8] fine count window,  0xA020
+                            refclk cycles
+7       FCAL_TIMEOUT R/W    fcal time-out, units of 16 refclk cycles            0x0100
+8       RELOCK       R/W    wait after each CTLE code change, refclk cycles     0x0064
+9       STATUS       R      see below                                           0x0000
+10      FINE_READ    R      [8:0] fine code at the DCO                          0x0100
+11      INTEG_READ   R      the integrator, 9.7 fixed point (fine LSB x 128)    0x0000
+12      ERRORS       R      PRBS7 errors of the last window, saturating         0x0000
+13      CTLE_PASS    R      [7:0] capacitor codes passed, [11:8] resistor       0x0000
+                            codes passed
+14      FCAL_COUNT   R      ck0 cycles of fcal's last count window              0x0000
+15      ID           R      0x4C57                                              0x4C57
+======= ============ ====== ================================================== ===========
+
+STATUS (address 9) holds these bits:
+
+===== ===================================================================
+Bit   Meaning
+===== ===================================================================
+0     fcal busy
+1     fcal done
+2     fcal error (no band reaches 1.6 GHz, the time-out ran out, or a dead ring)
+3     fcal time-out
+4     CTLE search busy
+5     CTLE search done
+6     CTLE search error (no capacitor code passes)
+7     loop run (CTRL bit 1)
+8     PRBS window busy
+9     PRBS window done
+11:10 re-bandings of the last fcal run
+12    the loop is in its acquisition gear
+13    the last PRBS window had fewer than 2048 transitions
+14    fcal found no ck0 edge in its first watch window and kicked the ring again
+15    dead ring, no ck0 edge after the second kick either (set with bits 1 and 2)
+===== ===================================================================
+
+The loop filter updates once a 16-bit word (800 MHz). With v = +1 for an UP vote, -1 for DN and
+0 for a tie, ``fine = sat(floor(integ) + Kp v)`` and ``integ = sat(integ + Ki v / 256)``, both
+held within 0..511 and never wrapping. The first GEAR updates after release use the acquisition
+gains. The full register behaviour (count windows, handshakes, the checker's rules) is in the
+Logic registers manual.
+
+Modes and the training sequence
+-------------------------------
+
+**Power-up.** The refclk domain leaves reset on the second refclk edge after ``rst`` falls. The
+start-up sequence then raises ``kick`` on refclk edge 1 and drops it on edge 5, and the ck0
+domains are released two ck0 edges after refclk edge 8, time for the ring to start (at most
+20 ns) and for their synchroniser. The ring is bistable, so the kick is what lifts it out of a
+common-mode latch. In mission mode ``kick`` stays low.
+
+**Frequency calibration.** A write of CTRL bit 0 starts fcal. It first watches a ck0 toggle
+through two refclk flops for 16 refclk cycles. It then finds the band by a binary search at mid
+fine, keeps the nearer of the two bands that bracket 1.6 GHz, and finds the fine code by a
+9-step binary search from 256. It moves one band when the fine code ends below 26 or above 485,
+and never back to the band just left. The results are loaded into CODES and FINE_START and STATUS
+bit 1 rises on the cycle after. With STATUS bit 2 the codes are left as they were.
+
+**Dead-ring retry.** When fcal sees no ck0 edge it reruns the start-up sequence (a second kick
+and a new reset of the ck0 domains) and sets STATUS bit 14. A second window without an edge ends
+fcal with STATUS bits 1, 2 and 15 set, 0.46 us after the start. A ring that starts only after
+the second kick locks in 42.08 us (``logic`` bench, model, CI run).
+
+**Loop release.** With CTRL bit 1 the loop starts from FINE_START at the acquisition gains (Kp 8
+LSB, Ki 1/4 LSB) for GEAR updates (32), then tracks at Kp 2 LSB and Ki 1/16 LSB. The chip's
+acquisition from half a UI at these reset values was run on the schematic lane outside CI, on
+commit 1bf303e before the 9-bit fine DAC. The phase settled at update 34 at tt and 28 at ss, with
+0 errors in 1016 bits at each (Acquisition on transistors).
+
+**CTLE search.** CTRL bits 1 and 2 start the search with the loop running. It tries capacitor
+codes 0 to 7 at resistor code 2, then resistor codes 0 to 3 at the best capacitor code. Each code
+is scored by one 8192-bit PRBS7 window after RELOCK refclk cycles, and passes with no error and
+at least 2048 transitions. The centre of the widest run of passing codes is loaded into CODES.
+When no capacitor code passes, STATUS bit 6 is set and CODES keeps its code.
+
+**Lock check.** CTRL bits 1 and 3 start one window of 512 words (8192 bits). STATUS bit 9 rises
+when it ends and ERRORS holds the smaller of the two bit orders' error counts. A window with
+fewer than 2048 transitions sets STATUS bit 13.
+
+**Mission mode.** After training CTRL reads 0x0002 and only the integrator follows the ring.
+fcal runs once, so the die's temperature drift must stay inside the fine range. The
+temperature spare after training is 31.0, 35.9 and 13.7 % of the fine range at tt, ss and ff
+(``dco`` bench, schematic, CI run). In the ``logic`` bench a 4.0 % drift ramped over 0 to 85 C in
+50 us after lock moved the fine code from 269.8 to 179.0 and to 368.3 with no checker error in
+142 windows (model, CI run). The PRBS window serves as a link monitor while the far end sends
+PRBS7 (either bit order). On other traffic its count is meaningless. FINE_READ at 0 or 511 means
+that the ring can no longer follow the data, and the IP must be trained again. The logic makes no
+band change in mission mode, because a band step is a phase hit.
+
+Training firmware
+-----------------
+
+``fw/lw_train.h`` and ``fw/lw_train.cpp`` (namespace ``lewvane``) are C++17, built with g++ by
+``make fw`` into ``build/fw/liblw_train.a``. The firmware reaches the IP only through a ``Bus`` of
+four callbacks that the host supplies:
+
+========================== =========================================================================
+Callback                   Contract
+========================== =========================================================================
+``read(addr)``             returns the 16-bit register at ``addr``
+``write(addr, value)``     writes the register at ``addr``
+``wait(n)``                returns after n refclk cycles (100 MHz)
+``reset()``                asserts and releases ``rst`` (the test harness holds it 8 refclk cycles
+                           and returns 16 cycles after the release)
+========================== =========================================================================
+
+``Trainer(bus, settings).train()`` runs the steps below in order and returns a ``Result``: the
+error, the step that failed, STATUS at the last poll, the PRBS7 errors over the lock check and a
+``Readback`` of CODES, FINE_START, FINE_READ, INTEG_READ / 128, CTLE_PASS, ERRORS, FCAL_COUNT and
+STATUS. On any error it holds the loop (CTRL 0), so the fine code returns to FINE_START and the
+gains may be written again. Codes that fcal or the search did not load stay as they were.
+
+======================= ============ ===================================================================
+Function                Step         Action
+======================= ============ ===================================================================
+``power_up()``          power_up     ``reset()``, then ID must read 0x4C57
+``configure()``         configure    GAIN_P, GAIN_I, GEAR, FCAL_WINDOW, FCAL_TIMEOUT and RELOCK from
+                                     the settings, each written only where it differs
+``calibrate()``         fcal         CTRL bit 0, poll STATUS bit 1
+``release_loop()``      release      CTRL bit 1, wait ``acquire`` refclk cycles
+``search_ctle()``       search       CTRL bits 1 and 2, poll STATUS bit 5, then wait RELOCK
+``check_lock()``        lock_check   ``lock_windows`` PRBS windows, then FINE_READ
+``read_back()``                      the ``Readback`` above
+``hold()``                           CTRL 0 unless it already reads 0
+``write_register()``                 one write with its field ranges checked
+``set_codes()``                      band and CTLE code (0..31 each) into CODES, loop held
+``set_fine_start()``                 FINE_START (0..511), loop held
+======================= ============ ===================================================================
+
+A write out of a field's range (FINE_START above 511, bits outside CODES' fields, a zero Kp
+or count window, a zero time-out, CTRL above bit 3), to a read-only register or address 16 and
+above, or to GAIN_P, GAIN_I, GEAR, CODES or FINE_START while the loop runs, returns
+``bad_argument`` and writes nothing. ``configure()`` checks every setting before it writes any.
+
+======================= ========= ========================================================
+Setting                 Default   Use
+======================= ========= ========================================================
+``kp``, ``kp_acq``      2, 8      GAIN_P, fine LSB a vote
+``ki``, ``ki_acq``      16, 64    GAIN_I, 1/256 LSB a vote
+``gear``                32        GEAR, updates at the acquisition gains
+``band_window``         32        FCAL_WINDOW [7:0], refclk cycles
+``fine_window``         160       FCAL_WINDOW [15:8], refclk cycles
+``fcal_timeout``        256       FCAL_TIMEOUT, units of 16 refclk cycles
+``relock``              100       RELOCK, refclk cycles
+``acquire``             200       refclk cycles of loop before the search
+``lock_windows``        1         8192-bit windows in the lock check (at least 1)
+``fcal_limit``          20000     refclk cycles polled before ``fcal_no_answer``
+``search_limit``        20000     refclk cycles polled before ``search_no_answer``
+``window_limit``        2000      refclk cycles polled before ``window_no_answer``
+======================= ========= ========================================================
+
+The register defaults equal the register block's reset values, so ``configure()`` writes
+nothing after a reset unless a setting is changed.
+
+The error codes, the cause of each and the state in which it leaves the registers:
+
+==================== =========== ======================================== ==============================
+Error                Step        Cause                                    State left (CTRL 0 in every
+                                                                          case)
+==================== =========== ======================================== ==============================
+``bad_argument``     configure   a setting out of its field's range, or   nothing written, fcal not
+                                 ``lock_windows`` 0                       started
+``no_device``        power_up    ID does not read 0x4C57 after the reset  registers as the reset left
+                                                                          them
+``fcal_no_answer``   fcal        STATUS bit 1 not set within              fcal may still be busy
+                                 ``fcal_limit``
+``fcal_timeout``     fcal        the logic's time-out ran out (STATUS     CODES and FINE_START unchanged
+                                 bits 1, 2, 3)
+``fcal_dead_ring``   fcal        no ck0 edge after the second kick        CODES and FINE_START unchanged
+                                 (STATUS bits 1, 2, 14, 15)
+``fcal_no_band``     fcal        no band and fine code reach 1.6 GHz      CODES and FINE_START unchanged
+                                 (STATUS bits 1, 2)
+``search_no_answer`` search      STATUS bit 5 not set within              the search may still be busy
+                                 ``search_limit``
+``search_no_data``   search      no code passed and too few transitions,  CTLE code, band and FINE_START
+                                 an idle host (STATUS bits 6, 13)         kept
+``search_no_code``   search      no code passed on a line with            CTLE code, band and FINE_START
+                                 transitions (STATUS bit 6)               kept
+``window_no_answer`` lock_check  STATUS bit 9 not set within              trained codes in CODES
+                                 ``window_limit``
+``window_no_data``   lock_check  fewer than 2048 transitions in the       trained codes in CODES
+                                 window (STATUS bit 13)
+``lock_lost``        lock_check  PRBS7 errors over the lock check's       trained codes, the count in
+                                 windows                                  the result
+``fine_at_limit``    lock_check  FINE_READ at 0 or 511, so the ring       trained codes in CODES
+                                 cannot follow the data
+==================== =========== ======================================== ==============================
+
+Firmware tests
+--------------
+
+``make fw-test`` (part of ``make test``) links the firmware into the logic's harness, which runs
+``lw_digital`` verilated on the model's exports of tt, ss and ff, so its figures are model
+figures. The exports were written by ``make fw-exports`` from the model bench's training at each
+corner (``signoff sim signoff/lewvane.toml model --corner tt,ss,ff`` on commit 96aeedb). On commit
+ab60804 the tests gave 150 passed and 0 failed checks in 20 cases. The logic's own training in the
+``logic``, ``model`` and ``lane`` benches runs the same firmware steps.
+
+====== ==== ========= ============ ==== =============================== ============== ==========
+Corner Band fcal fine 1.6 GHz code CTLE Integrator, -100 / 0 / +100 ppm Lock check end Bits wrong
+====== ==== ========= ============ ==== =============================== ============== ==========
+tt     19   246       246.57       12   246.88 / 247.06 / 247.12        42.78 us       0 of 25600
+ss     23   284       285.41       12   285.75 / 285.94 / 286.06        42.77 us       0 of 25592
+ff     16   259       259.88       12   259.81 / 260.00 / 260.62        42.78 us       0 of 25600
+====== ==== ========= ============ ==== =============================== ============== ==========
+
+Each of the nine sequence cases trained without error to the nearer band, passed capacitor codes 1
+to 7 and every resistor code (CTLE_PASS 0xffe), and read 0 PRBS7 errors in its 8192-bit lock
+check. "Lock check end" is the time from the reset to the lock check's end, worst of the three
+data rates. The bits checked over the 2 us after training are the worst of the three. The error
+paths ended as the table of error codes states:
+
+=============================== ======================================================
+Case                            Result
+=============================== ======================================================
+ring slowed to 0.6 of its speed ``fcal_no_band``, STATUS 0x0006, CODES 0x1010 kept
+ring stops inside a count       ``fcal_timeout``, STATUS 0x000e, CODES 0x1010 kept
+ring never starts               ``fcal_dead_ring``, STATUS 0xc006, CODES 0x1010 kept
+idle line                       ``search_no_data``, STATUS 0x20e2, CTLE code 16 kept
+data sampler D3 stuck at 0      ``search_no_code``, STATUS 0x00e2, band 19 kept
+noisy line after training       ``lock_lost``, 579 PRBS7 errors
+ring out of range after lock    ``lock_lost``, 3552 PRBS7 errors
+ring stops after training       ``window_no_answer``
+writes out of range             11 writes and 2 ``set_codes`` calls refused, registers unchanged,
+                                FINE_START and CODES refused while the loop runs
+settings out of range           ``bad_argument`` at configure, GAIN_P 0x0802 kept
+stand-in register file          ``no_device`` on a wrong ID, ``fcal_no_answer`` and
+                                ``search_no_answer`` after their limits, STATUS decoded
+=============================== ======================================================
+
+Performance
+-----------
+
+Unless the text names another run, every figure below is from the CI run. "Limit" is the locked
+limit of the Lewvane specification (Binding rows), marked "own" where the row is the project's
+own. The limits on the eye, CTLE, sampler resolve and sampler offset hold at ss only, and the
+energy limit at tt only. A short transient proves no low error rate, so every error count is
+given with its bits.
+
+======================================= ========== ============= ============= ============= ========================
+Figure                                  Limit      tt            ss            ff            Kind (the CI run)
+======================================= ========== ============= ============= ============= ========================
+PRBS7 bit errors / bits compared        0 / 1016   0 / 1016      0 / 1016      0 / 1016      schematic
+Inner eye at the samplers (mVppd x UI)  60 x 0.5   731 x 0.875   766 x 0.875   599 x 0.797   schematic
+Eye about 0 V at the data phase (mVppd)            696           714           588           schematic
+Sampler aperture (ps)                              7.7           10.1          6.0           schematic
+Model eye error, height, width (%)      20         3.4, 3.6      2.4, 0.0      5.6, 5.9      model against schematic
+Model against front-end run (%)         20 own     2.1           1.5           3.3           model against schematic
+Statistical eye height (mV)                        742           770           615           model estimate
+Bathtub width at 1e-12 (UI)                        0.719         0.680         0.641         model estimate
+Voltage budget margin (mV)                         277.4         281.6         168.7         model
+Timing budget margin (ps)                          19.5          16.1          13.5          model
+Jitter tolerance at 2 MHz (UIpp)        0.5        3.94          3.25          4.22          model estimate
+Lane supply energy (pJ/bit)             2.0        0.367         0.325         0.420         schematic
+Logic power at TT (mW; pJ/bit)                     5.27; 0.412   not run       not run       extracted
+Lane and logic energy (pJ/bit)                     0.779                                     schematic and extracted
+Training, reset to lock (us)            150        41.80         41.79         41.80         model (RTL on the model)
+Recovered phase pk-pk; drift (UI)                  0.097; +0.006 0.084; +0.032 0.095; +0.020 schematic, RTL loop
+Loop latency, median / greatest (ns)               3.20 / 3.21   3.22 / 3.22   3.19 / 3.20   schematic, RTL loop
+Trained CTLE code, band                            12, 19        12, 23        12, 16        model (RTL on the model)
+fcal's fine; locked fine (LSB)                     246; 247.00   284; 285.81   259; 260.19   model (RTL on the model)
+Lane's mean fine code (LSB)                        245.75        284.56        259.03        schematic, RTL loop
+======================================= ========== ============= ============= ============= ========================
+
+The lane is released from training's locked code at the tracking gains, in phase with the data,
+and compares 1016 bits from the first settled update (update 0 at every corner). The eye at the
+data phase is read where the data samplers take their input, their clock edges plus the
+sampler's aperture. The model figures are read on the limited model at the trained code. The
+budgets, the bathtub and the jitter tolerance assume 0.5 ps rms of DCO jitter and 1 ps rms of
+input jitter (1.12 ps rms at the edge samplers, independent from vote to vote) and no supply
+noise in the loop. The timing budget takes 5 ps a phase of spacing error and 5 ps of aperture as
+allocations, the harness's tracking swing as its dither, and a 1 mV ripple at 50 MHz through the
+measured pushing. The bathtub also assumes 1 mV rms of noise at the sampler inputs. Logic power
+is the routed logic at the kit's TT Liberty, with d, up and dn at an activity of 0.5 a ck0 cycle
+and the other inputs at 0.1. The training time is the worst of 0 and +-100 ppm, read at the end
+of the relock wait after the search. The firmware's lock check ends 42.77-42.78 us after the
+reset (Firmware tests).
+
+======================================= ========== ============= ============= ============= ========================
+Figure                                  Limit      tt            ss            ff            Kind (the CI run)
+======================================= ========== ============= ============= ============= ========================
+CTLE boost, codes 0..31, 0 C (dB)       6 to 16                  -1.99 to 29.1               schematic
+CTLE boost, codes 0..31, 85 C (dB)      6 to 16                  -1.86 to 27.7               schematic
+Sampler resolve at 20 mV, 0, 85 C (ps)  80                       38.9, 41.4                  schematic
+Sampler offset sigma, 16 seeds (mV)                3.41          3.45          3.31          schematic, seeded
+Sampler offset sigma, 64 seeds (mV)     6                        3.06                        schematic, seeded
+Front-end offset sigma, code 12 (mV)               17.1          13.2          17.6          schematic, seeded
+Phase error, worst of 8 seeds (ps)      5          4.48          3.80          5.24 (missed) schematic, seeded
+Supply pushing (% of f a mV)            0.05 own   0.0130        0.0462        0.0119        schematic
+Band, 1.6 GHz fine code                            19, 248.3     23, 285.8     16, 260.4     schematic
+Fine spare at 1.6 GHz (%)               5          48.5          44.0          48.9          schematic
+Fine range (% of f)                                24.3          19.7          27.1          schematic
+Mean fine LSB (% of f)                             0.042         0.035         0.046         schematic
+Temperature spare (%)                   5 own      31.0          35.9          13.7          schematic
+Ring start after the kick (ns)          20 own     0.756         0.927         0.735         schematic, seeded
+Retimer, wrong / checked bits           0 own      0 / 360       0 / 360       0 / 744       schematic
+Retimer, hold; setup margin (ps)        10; 60 own 29.9; 121.7   43.3; 92.2    21.0; 147.0   schematic
+======================================= ========== ============= ============= ============= ========================
+
+The CTLE and sampler resolve rows run at ss at 0 and 85 C. The 64-seed sampler offset is the
+``sampler_mc`` bench and the 16-seed one the model bench's samplers. The front-end offset of 32
+seeds (``frontend_offset`` bench, design runs outside CI) is 11.8 mV at code 26 and 22.4 mV at
+code 0 at tt, and 9.1 and 16.5 mV at ss (schematic, seeded). The temperature spare is the fine
+range left after training when the die moves to the other end of 0 to 85 C.
+
+No analog block is drawn, so doubled wire loads stand in for layout. The ``wires`` bench runs the
+front end and clock path at the lane's trained codes (from the clean-clone CI run on commit
+f04c389), once with the corner's wire load and once with every wire load doubled (schematic):
+
+============================================== ========== ========== ==========
+Shift with doubled wire loads (CI run)         tt         ss         ff
+============================================== ========== ========== ==========
+Eye width loss (%), limit 10 (stretch)         0.00       0.00       0.00
+Eye height shift (%)                           -4.09      -4.65      -4.45
+Phase error shift, seed 8 (ps)                 +0.016     -0.030     +0.036
+Ring frequency shift at the trained code (%)   -3.08      -4.00      -2.18
+1.6 GHz fine code with doubled loads           324.3      417.5      309.3
+Fine spare with doubled loads (%)              36.5       18.3       39.4
+============================================== ========== ========== ==========
+
+The band plan still reaches 1.6 GHz with more than 5 % spare at every corner with doubled loads.
+The logic goes through the kit's stock OpenROAD flow, routed at 45 % core utilisation on the
+kit's low-threshold cells, and is timed on its extracted parasitics (``flow`` bench):
+
+============================================== ============== ==============
+Logic layout figure (extracted, CI run)        slow (SS)      fast (FF)
+============================================== ============== ==============
+Worst setup slack, 5 % derate (ps), limit 0    23.50          305.52
+Worst hold slack, 5 % derate (ps), limit 0     37.70          18.08
+ck0 tree latency at the registers (ps)         92.7-116.5     56.5-72.4
+============================================== ============== ==============
+
+Detailed routing left 0 violations. The logic has 4,895 cells in 671.8 um2 of cells on a
+1,741.5 um2 die. The kit's SS Liberty is characterised at 0.63 V and 100 C and its FF Liberty at
+0.77 V and 0 C, beyond the lane's ss and ff corners. The clean-clone CI run on commit 390a9b2
+gave the same figures.
+
+Plots
+-----
+
+.. image:: plots/channel_loss.png
+   :alt: SDD21 of the bench channel against frequency
+
+The bench channel's SDD21, the scikit-rf line and its ladder netlist in ngspice, 14.0 dB at
+6.4 GHz (model and ladder netlist, written by the channel model as ``make plots`` runs it).
+
+.. image:: plots/lane_eye_ss.png
+   :alt: eye diagram at the sampler inputs at ss
+
+The eye at the sampler inputs at ss over the 1016 compared bits (schematic, clean-clone run on
+commit 132c56d, whose figures the CI run repeats).
+
+.. image:: plots/bathtub_tt.png
+   :alt: statistical bathtub at tt
+
+The statistical bathtub at tt at the trained code, 1.12 ps rms jitter and 1 mV rms noise
+(model estimate, clean-clone run on commit 132c56d).
+
+.. image:: plots/jtol_tt.png
+   :alt: jitter tolerance against frequency at tt
+
+Sinusoidal jitter tolerance at tt with 1.12 ps rms random jitter at the edge samplers and no
+supply noise (model estimate, ``signoff sim signoff/lewvane.toml model --corner tt`` on commit
+a46bd3c). The tolerance is the largest amplitude whose phase error after acquisition stays
+within 0.187 UI:
+
+=========== ====== ====== ===== ===== ===== ===== ===== ===== =====
+f (MHz)     0.2    0.5    1     2     5     10    20    50    100
+UIpp        48.250 19.375 9.875 3.938 0.922 0.395 0.256 0.232 0.371
+=========== ====== ====== ===== ===== ===== ===== ===== ===== =====
+
+At 2 MHz the curve matches the CI run's 3.94 UIpp. The tolerance is least at 50 MHz.
+
+.. image:: plots/training_trace_tt.png
+   :alt: band, fine code, CTLE code and errors during training at tt
+
+Band, fine code, CTLE code and the data samplers' errors against time in the firmware's training
+at tt and 0 ppm (model, ``make fw-test`` on commit ab60804, RTL on the model). The band settles
+at 19 within 2 us. The loop is released about 18.1 us after the reset, the search's twelve codes
+follow 1.74 us apart, and the data errors stop when the search leaves the reset code 16
+(capacitor code 0, which fails).
+
+.. image:: plots/flow_layout.png
+   :alt: routed layout of the logic
+
+The logic's routed layout, metal 2 to 7 over the cell rows (extracted, ``flow`` bench in the
+clean-clone CI run on commit 390a9b2).
+
+Limitations
+-----------
+
+The CI run ended SIGNOFF OPEN, so Lewvane is not signed off. Every failing item stands on the
+project's pending list:
+
+- **Phase spacing at ff.** One of the eight mismatch seeds (seed 8) puts a sampling phase
+  5.24 ps from its place at ff, 0.24 ps over the 5 ps limit. tt (4.48 ps) and ss (3.80 ps) meet
+  it. Threshold mismatch in the ring's headers, which run in weak inversion, and in the clock
+  converters sets the spacing. Four attempts are recorded (Phase spacing of the sampling clocks:
+  attempts). The last reached 4.96 ps at a fixed band, but it sped the ring by 6 % and raised the
+  nominal ring's own error, for a margin that one more seed could take away, so it was not
+  taken. At the crossed corners (outside CI) the clock path with the 8-bit fine DAC gave
+  3.84-4.71 ps, and 5.46 ps (missed) with ff devices, 0 C and passives at 1.15.
+- **Front-end offset.** No offset trim is built. The seeded offset of the CTLE and buffer at the
+  sampler bus is 13.2-17.6 mV sigma at the trained code (model bench, 8 seeds) and 9.1 mV at
+  code 26 (``frontend_offset`` bench, 32 seeds, ss), against the 4 mV that the plan allotted.
+  Most of it is the current mismatch of the stages' split tails. The model's voltage budget
+  carries the measured offset at 3 sigma and still leaves 168.7-281.6 mV of margin, so no row
+  fails.
+- **Lane simulation cost.** The lane aims at 1.5 CPU s a simulated bit. It was met in seven of
+  the eight clean-clone runs (1.06, 0.91 and 1.25 at tt, ss and ff in the CI run) and missed at
+  tt and ff in the first (1.58 and 1.91, commit 3273698). The figure moves by about 30 % between
+  runs on the same machine.
+- **Front end with crossed passives.** The sign-off tool cannot vary the passives of the
+  ``ctle`` and ``frontend_ac`` benches, whose resistors sit inside the cells. Slow transistors
+  with fast passives, and fast transistors with slow passives, therefore have no sign-off run of
+  the front end. The ``ctle`` deck run by hand meets both boost rows there (-0.97 to 23.75 dB at
+  ss with passives at 0.85, -2.47 to 36.05 dB at ff with 1.15).
+- **Flow CPU.** The logic's flow took 1,188-1,276 CPU s on two threads in the last three
+  clean-clone runs, against CI's budget of 20 CPU minutes. Its fault reruns the whole flow, so
+  the fault stage took 582-627 s against 10 minutes, over in two of the three runs.
+
+The figures are pre-layout. Doubled wire loads stand in for the analog layout, the kit has no
+mismatch models (the benches draw threshold offsets of 10 mV over the square root of the fin
+count), and the devices are silent in transient. 1016 compared bits bound no error rate, and
+the bathtub and the jitter tolerance are model estimates. The logic's power is given at TT only.
+
+How the figures were made
+-------------------------
+
+``signoff run signoff/lewvane.toml`` runs every bench at tt, ss and ff, holds each figure to its
+limit and runs the planted faults. Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything that failed stands on the pending list. ``make test`` runs the firmware's tests, the
+project's tests and then the sign-off run, and ``bash .ci/run`` does so in a clean clone. In the
+CI run the sign-off met 29 of its 30 items and caught all five faults at every corner that each
+judges.
+
+The lane bench trains the logic on the model built from the corner's schematic block runs, then
+runs the whole schematic lane (about 1,870 devices, BSIM-CMG through OSDI in ngspice 45) with the
+loop filter's RTL in co-simulation, and compares the recovered bits with those sent. The model
+bench computes the eye, the budgets, the bathtub and the jitter tolerance from the same block
+runs. The flow bench takes the logic through the kit's stock OpenROAD flow and times the routed,
+extracted result at its slow and fast corners.
