@@ -505,3 +505,10 @@ Measurement
   v / (1 + |v / Y_fs|^n)^(1/n) with n fitted (3.0 to 4.2 over the four resistor codes at tt, ss
   and ff), which misses by at most 1.2 mV rms. Schematic DC sweeps
   (``python3 -m lewvane.frontend_dc`` through ``signoff sim`` at tt, ss and ff).
+
+Training firmware
+-----------------
+- The firmware's tests on a stand-in register file passed, but their messages printed the write
+  and wait counts as they stood before the call ("one setting changed: 0 write", "fcal_no_answer
+  after 0 cycles"). Cause: the call and the message were arguments of one check, and C++ leaves
+  their order of evaluation open. Fix: each result is taken before the check that prints it.
