@@ -42,10 +42,6 @@ constexpr long kLockedCycles = 200;         // refclk cycles watched after train
 constexpr double kTempSpan = 85;             // C, the die's range after training
 constexpr double kRampLength = 50e-6;        // s for the whole 0..85 C ramp
 
-enum Status { FCAL_BUSY = 1, FCAL_DONE = 2, FCAL_ERR = 4, FCAL_TIMEOUT_BIT = 8,
-              SEARCH_BUSY = 16, SEARCH_DONE = 32, SEARCH_ERR = 64, CHECK_DONE = 512,
-              WINDOW_QUIET = 8192, RING_RETRIED = 16384, RING_DEAD = 32768 };
-
 
 // centre of the widest run of set bits among the first n (lower centre, lowest run); -1: none
 int run_centre(int pass, int n) {
@@ -161,7 +157,7 @@ Lock lock_case(const Export& ex, const char* name, const Setup& s, std::vector<C
   double lock_us = 1e6 * (r.t_end - r.t_release);
   c.check(lock_us <= 150, fmt("training %.1f us, within 150 us", lock_us));
   if (s.kicks_to_start == 0)
-    c.check(b.kicks() == 1 && !(r.status_fcal & (RING_RETRIED | RING_DEAD)),
+    c.check(b.kicks() == 1 && !(r.status_fcal & (kRingRetried | kRingDead)),
             fmt("a running ring: the power-on kick alone, no retry (%d kicks)", b.kicks()));
 
   // locked: the firmware's lock check, error-free words, the integrator on the data rate's code
@@ -204,11 +200,11 @@ void unreachable_case(const Export& ex, std::vector<Case>& out) {
     int codes0 = b.read(CODES), fine0 = b.read(FINE_START);
     b.write(CTRL, 1);
     double t0 = b.now();
-    int st = b.wait_status(FCAL_DONE, 200e-6);
+    int st = b.wait_status(kFcalDone, 200e-6);
     c.check(b.dco().freq(31, 511) < lane::kTarget,
             fmt("ring at 0.6: band 31 fine 511 gives %.1f MHz", 1e-6 * b.dco().freq(31, 511)));
-    c.check((st & FCAL_DONE) && (st & FCAL_ERR), fmt("fcal ends with its error flag (0x%04x)", st));
-    c.check(!(st & FCAL_TIMEOUT_BIT), "it ends on the search, before the time-out");
+    c.check((st & kFcalDone) && (st & kFcalError), fmt("fcal ends with its error flag (0x%04x)", st));
+    c.check(!(st & kFcalTimeout), "it ends on the search, before the time-out");
     c.check(b.read(CODES) == codes0 && b.read(FINE_START) == fine0,
             "no codes loaded into CODES and FINE_START");
     c.check(b.now() - t0 < 41e-6, fmt("done in %.1f us", 1e6 * (b.now() - t0)));
@@ -221,9 +217,9 @@ void unreachable_case(const Export& ex, std::vector<Case>& out) {
     b.write(FCAL_TIMEOUT, 64);
     b.write(CTRL, 1);
     double t0 = b.now();
-    int st = b.wait_status(FCAL_DONE, 200e-6);
+    int st = b.wait_status(kFcalDone, 200e-6);
     double took = b.now() - t0;
-    c.check((st & FCAL_DONE) && (st & FCAL_ERR) && (st & FCAL_TIMEOUT_BIT),
+    c.check((st & kFcalDone) && (st & kFcalError) && (st & kFcalTimeout),
             fmt("ring stopped during a count: time-out and error flag (0x%04x)", st));
     c.check(took > 64 * 16 * kRefPeriod * 0.99 && took < 64 * 16 * kRefPeriod * 1.05,
             fmt("time-out after %.2f us (register: 10.24 us)", 1e6 * took));
@@ -261,14 +257,14 @@ DeadSearch search_after(Bench& b, const std::function<void()>& line) {
   DeadSearch r;
   b.reset();
   b.write(CTRL, 1);
-  r.status_fcal = b.wait_status(FCAL_DONE, 200e-6);
+  r.status_fcal = b.wait_status(kFcalDone, 200e-6);
   b.write(CTRL, 2);
   b.cycles(200);
   line();
   r.codes_before = b.read(CODES);
   b.watch_visits(true, 0);
   b.write(CTRL, 2 | 4);
-  r.status = b.wait_status(SEARCH_DONE, 200e-6);
+  r.status = b.wait_status(kSearchDone, 200e-6);
   b.watch_visits(false, 0);
   r.visits = b.visits().size();
   r.pass = b.read(CTLE_PASS);
@@ -279,9 +275,9 @@ DeadSearch search_after(Bench& b, const std::function<void()>& line) {
 
 // every code fails: the error flag, no pass bit, the code in use at the start kept
 void check_dead_search(Case& c, const DeadSearch& r) {
-  c.check((r.status_fcal & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE,
+  c.check((r.status_fcal & (kFcalDone | kFcalError)) == kFcalDone,
           fmt("fcal done on the live line (status 0x%04x)", r.status_fcal));
-  c.check((r.status & SEARCH_DONE) && (r.status & SEARCH_ERR),
+  c.check((r.status & kSearchDone) && (r.status & kSearchError),
           fmt("CTLE search ends with its error flag (status 0x%04x)", r.status));
   c.check(r.pass == 0, fmt("no code passed (CTLE_PASS 0x%03x)", r.pass));
   c.check(r.visits == 9, fmt("the pins took %zu codes: caps 0..7 at res 2, then the code in use "
@@ -298,15 +294,15 @@ void idle_line_case(const Export& ex, uint8_t level, std::vector<Case>& out) {
   Case c(level ? "idle_line_ones_in_search" : "idle_line_zeros_in_search");
   const DeadSearch r = search_after(b, [&b, level] { b.hold_line(level); });
   check_dead_search(c, r);
-  c.check(r.status & WINDOW_QUIET, "the last window short of transitions (STATUS bit 13)");
+  c.check(r.status & kWindowQuiet, "the last window short of transitions (STATUS bit 13)");
   c.check(r.errors == 16 * 512, fmt("ERRORS %d: every bit of the window's 8192", r.errors));
 
   // the link check after the search
   b.write(CTRL, 2 | 8);
   b.cycles(4);
-  const int st = b.wait_status(CHECK_DONE, 20e-6);
+  const int st = b.wait_status(kWindowDone, 20e-6);
   const int errors = b.read(ERRORS);
-  c.check((st & CHECK_DONE) && (st & WINDOW_QUIET) && errors == 16 * 512,
+  c.check((st & kWindowDone) && (st & kWindowQuiet) && errors == 16 * 512,
           fmt("a PRBS window on the idle line reads %d errors, short of transitions (status "
               "0x%04x)", errors, st));
   c.done();
@@ -322,7 +318,7 @@ void stuck_sampler_case(const Export& ex, std::vector<Case>& out) {
   Case c("data_sampler_d3_stuck_at_0");
   const DeadSearch r = search_after(b, [] {});
   check_dead_search(c, r);
-  c.check(!(r.status & WINDOW_QUIET) && r.errors > 0,
+  c.check(!(r.status & kWindowQuiet) && r.errors > 0,
           fmt("the last window has its transitions and %d errors (status 0x%04x)", r.errors,
               r.status));
   c.done();
@@ -333,7 +329,7 @@ void stuck_sampler_case(const Export& ex, std::vector<Case>& out) {
 int fcal_then_code(Bench& b, int ctle) {
   b.reset();
   b.write(CTRL, 1);
-  int st = b.wait_status(FCAL_DONE, 200e-6);
+  int st = b.wait_status(kFcalDone, 200e-6);
   b.write(CODES, (b.read(CODES) & 0x1F00) | ctle);
   return st;
 }
@@ -344,7 +340,7 @@ void gear_case(const Export& ex, int ctle, std::vector<Case>& out, double* swing
   Bench b(ex, s);
   Case c("gear_and_tracking");
   int st = fcal_then_code(b, ctle);
-  c.check((st & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE, fmt("fcal done, CTLE code %d", ctle));
+  c.check((st & (kFcalDone | kFcalError)) == kFcalDone, fmt("fcal done, CTLE code %d", ctle));
   b.record_fine(true);
   b.write(CTRL, 2);
   b.cycles(30);
@@ -399,7 +395,7 @@ FcalResult fcal_only(const Export& ex, const Setup& s) {
   b.reset();
   b.write(CTRL, 1);
   FcalResult r;
-  r.status = b.wait_status(FCAL_DONE, 200e-6);
+  r.status = b.wait_status(kFcalDone, 200e-6);
   r.band = b.read(CODES) >> 8 & 31;
   r.fine = b.read(FINE_START);
   r.rebands = r.status >> 10 & 3;
@@ -415,7 +411,7 @@ void boundary_case(const Export& ex, std::vector<Case>& out) {
   double scale = (lane::kTarget + dco.lsb_hz(k)) / dco.band_hz[k];
   for (double& f : s.band_hz) f *= scale;
   FcalResult r = fcal_only(ex, s);
-  c.check((r.status & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE,
+  c.check((r.status & (kFcalDone | kFcalError)) == kFcalDone,
           fmt("band %d at mid fine 1 LSB above 1.6 GHz: fcal done (0x%04x)", k, r.status));
   c.check(r.band == k, fmt("the nearer band %d kept, not the one-sided %d", r.band, k - 1));
   c.check(std::abs(r.fine - (lane::kFineMid - 1)) <= 2,
@@ -436,7 +432,7 @@ void range_ends_case(const Export& ex, std::vector<Case>& out) {
       s.dco_scale = lane::kTarget / (dco.band_hz[band] * (1 + dco.slope_rel * above));
       FcalResult r = fcal_only(ex, s);
       int want = lane::kFineMid + above;
-      c.check((r.status & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE && r.band == band &&
+      c.check((r.status & (kFcalDone | kFcalError)) == kFcalDone && r.band == band &&
                   std::abs(r.fine - want) <= 2,
               fmt("1.6 GHz %d LSB from band %d's mid: band %d fine %d (status 0x%04x)", above,
                   band, r.band, r.fine, r.status));
@@ -453,7 +449,7 @@ void band_step_case(const Export& ex, std::vector<Case>& out) {
   Setup s;
   s.band_hz = stepped_bands(dco, k, 280, 132);
   FcalResult r = fcal_only(ex, s);
-  c.check((r.status & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE,
+  c.check((r.status & (kFcalDone | kFcalError)) == kFcalDone,
           fmt("step 280 LSB, target 132 above band %d's mid: fcal done (0x%04x)", k, r.status));
   c.check(r.band == k && std::abs(r.fine - 388) <= 2,
           fmt("band %d, fine %d (388 expected), kept though outside 128..383", r.band, r.fine));
@@ -462,7 +458,7 @@ void band_step_case(const Export& ex, std::vector<Case>& out) {
   // a step wider than the fine range: never back to the band just left
   s.band_hz = stepped_bands(dco, k, 600, 280);
   r = fcal_only(ex, s);
-  c.check((r.status & FCAL_DONE) && (r.status & FCAL_ERR) && !(r.status & FCAL_TIMEOUT_BIT),
+  c.check((r.status & kFcalDone) && (r.status & kFcalError) && !(r.status & kFcalTimeout),
           fmt("step 600 LSB, target 280 above band %d: error flag, no time-out (0x%04x)", k,
               r.status));
   c.check(r.rebands == 1, fmt("one re-banding, none back (%d)", r.rebands));
@@ -476,7 +472,7 @@ void pull_in_case(const Export& ex, int ctle, double shift, std::vector<Case>& o
   Bench b(ex, s);
   Case c(shift > 0 ? "lane_dco_4_lsb_slower_than_model" : "lane_dco_4_lsb_faster_than_model");
   int st = fcal_then_code(b, ctle);
-  c.check((st & (FCAL_DONE | FCAL_ERR)) == FCAL_DONE,
+  c.check((st & (kFcalDone | kFcalError)) == kFcalDone,
           fmt("fcal done on the model's ring, CTLE code %d", ctle));
   int fine0 = b.read(FINE_START);
   b.dco().fine_shift = shift;
@@ -504,7 +500,7 @@ double second_kick_case(const Export& ex, std::vector<Case>& out) {
   s.kicks_to_start = 2;
   const Extra extra = [](Case& c, Bench& b, const Training& r) {
     c.check(b.kicks() == 2, fmt("the logic kicked the ring %d times, 2 expected", b.kicks()));
-    c.check((r.status_fcal & RING_RETRIED) && !(r.status_fcal & RING_DEAD),
+    c.check((r.status_fcal & kRingRetried) && !(r.status_fcal & kRingDead),
             fmt("STATUS shows the retry and no dead ring (0x%04x)", r.status_fcal));
   };
   return lock_case(ex, "ring_starts_after_second_kick", s, out, nullptr, extra).lock_us;
@@ -520,13 +516,13 @@ double dead_ring_case(const Export& ex, std::vector<Case>& out) {
   const int codes0 = b.read(CODES), fine0 = b.read(FINE_START);
   b.write(CTRL, 1);
   const double t0 = b.now();
-  const int st = b.wait_status(FCAL_DONE, 200e-6);
+  const int st = b.wait_status(kFcalDone, 200e-6);
   const double took_us = 1e6 * (b.now() - t0);
-  c.check((st & FCAL_DONE) && (st & FCAL_ERR) && (st & RING_DEAD),
+  c.check((st & kFcalDone) && (st & kFcalError) && (st & kRingDead),
           fmt("fcal ends with its error flag and the dead-ring bit (0x%04x)", st));
-  c.check((st & RING_RETRIED) && b.kicks() == 2,
+  c.check((st & kRingRetried) && b.kicks() == 2,
           fmt("after one retry: %d kicks, 2 expected", b.kicks()));
-  c.check(!(st & FCAL_TIMEOUT_BIT) && !(st & FCAL_BUSY), "before the time-out, fcal idle");
+  c.check(!(st & kFcalTimeout) && !(st & kFcalBusy), "before the time-out, fcal idle");
   c.check(b.read(CODES) == codes0 && b.read(FINE_START) == fine0,
           "no codes loaded into CODES and FINE_START");
   c.check(took_us < 2, fmt("error %.2f us after the start, within 2 us", took_us));
@@ -562,9 +558,9 @@ Ramp temperature_case(const Export& ex, double drift_pct, double from, double to
   while (b.now() < end && !lost) {
     b.write(CTRL, 2 | 8);
     b.cycles(4);
-    const int st = b.wait_status(CHECK_DONE, 20e-6);
-    lost = !(st & CHECK_DONE);
-    quiet = quiet || (st & WINDOW_QUIET);
+    const int st = b.wait_status(kWindowDone, 20e-6);
+    lost = !(st & kWindowDone);
+    quiet = quiet || (st & kWindowQuiet);
     ramp.checker_errors += b.read(ERRORS);
     ++ramp.windows;
   }
