@@ -227,12 +227,14 @@ sign: hold repair then stops 15 ps short, and `flow_hold_slack` fails.
 Plots: `doc/plots/channel_loss.png` (model and ladder netlist); `doc/plots/lane_eye_tt.png` and
 `doc/plots/lane_eye_ss.png`, the eye at the sampler inputs over the compared bits, and
 `doc/plots/lane_phase_tt.png`, the recovered clock's phase against the data from release on
-(transistors); `doc/plots/bathtub_tt.png`, the statistical bathtub at the trained code (model),
-and `doc/plots/training_trace_tt.png`, the band and fine code through the nominal training
-(RTL on the model), from the clean-clone run on commit 132c56d, whose figures the CI run
-repeats; `make plots` copies the newest ones from `build/signoff`. `doc/plots/flow_layout.png` is
-the logic's routed layout (RTL through the flow) from the clean-clone run on commit 390a9b2,
-copied by `make flow_plot`.
+(transistors), and `doc/plots/bathtub_tt.png`, the statistical bathtub at the trained code
+(model), from the clean-clone run on commit 132c56d, whose figures the CI run repeats;
+`doc/plots/jtol_tt.png`, the sinusoidal jitter tolerance from 0.2 to 100 MHz with 1.12 ps rms of
+random jitter (model estimate, `signoff sim signoff/lewvane.toml model --corner tt` on commit
+a46bd3c, whose other figures are those of the CI run); `make plots` copies the newest ones from
+`build/signoff`. `doc/plots/training_trace_tt.png` is the firmware's training at tt (below).
+`doc/plots/flow_layout.png` is the logic's routed layout (RTL through the flow) from the
+clean-clone run on commit 390a9b2, copied by `make flow_plot`.
 
 ### Training firmware
 
