@@ -124,7 +124,7 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 | CTLE boost at 6.4 GHz over DC, codes 0..31 (dB), ss | -1.99 to 29.1 at 0 C, -1.86 to 27.7 at 85 C | transistors | CI run, `ctle` |
 | sampler resolve at 20 mV, worst over input common mode (ps), ss | 38.9 at 0 C, 41.4 at 85 C | transistors | CI run, `sampler` |
 | sampler offset sigma, 64 seeds (mV), ss | 3.06 (3.0626) | transistors, seeded | CI run, `sampler_mc` |
-| logic bench: failed checks / checks, cases; lock (us) | 0 / 144, 19; 41.80 at 0 and +-100 ppm | RTL on the model's typical export (`tests/cases/logic_tt.txt`, the 9-bit ring at tt before the kick's dummies were added: band 18) | CI run, `logic` |
+| logic bench: failed checks / checks, cases; lock (us) | 0 / 144, 19; 41.80 at 0 and +-100 ppm (0 / 148 since the firmware's lock check joined the four training cases: the release run below) | RTL on the model's typical export (`tests/cases/logic_tt.txt`, the 9-bit ring at tt before the kick's dummies were added: band 18) | CI run, `logic` |
 | logic bench: ring that starts after the second kick (lock, us); ring that never starts (error after, us) | 42.08; 0.46 | RTL on the model's typical export | CI run, `logic` |
 | logic bench: ring drift of 4.0 % ramped over 0 to 85 C in 50 us after lock, both ways: fine code from, to; checker errors | 269.8 to 179.0 and to 368.3; 0 in 142 windows | RTL on the model's typical export | CI run, `logic` |
 | reset test: unknown / checked output bits, ck0 still while the kick is high | 0 / 36 | RTL, Icarus | CI run, `reset` |
@@ -285,6 +285,23 @@ run signoff/lewvane.toml` (every bench at
 the tt, ss and ff corners) and prints `signoff/pending`, the list of every unmet row and every
 part not built yet. The last line of `signoff run` is its verdict: only **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
+
+## Release run
+
+`signoff run signoff/lewvane.toml --release` was run once, on commit be1ab8a (the firmware and
+the restyled netlists, in a clean clone beside a copy of ../shared, 8 cores, 2804 s of wall). Its
+verdict was **SIGNOFF FAIL**, so the IP is not released. Two items stood open:
+- `spec`: `dco_phase_spacing` at ff, 5.24 ps against 5 ps (seed 8), the row on the pending list.
+  A release admits a missed binding row only with its `out_of_reach` records in the locked
+  limits, which do not hold them, so this row blocks a release.
+- `faults`: the fault `ctle_r0_value` could not be planted, because its patch's context still
+  held the CTLE stage's comments as they were before the restyle. The patches were taken again
+  from the restyled files (commit 0ed5ac5): the CTLE patch now applies and, planted in a copy,
+  gives 11.80 dB of greatest boost at ss 85 C against the 16 dB of `ctle_boost_high` (`signoff
+  sim ... ctle --corner ss --at temp=0,85` on that copy, schematic).
+
+The other 29 spec items were met with the same figures as the CI run (the logic bench now counts
+148 checks, 0 failed), and the other four faults were caught at every corner that each judges.
 
 ## CPU time
 
