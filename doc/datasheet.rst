@@ -535,8 +535,11 @@ clean-clone CI run on commit 390a9b2).
 Limitations
 -----------
 
-The CI run ended SIGNOFF OPEN, so Lewvane is not signed off. Every failing item stands on the
-project's pending list:
+The CI run ended SIGNOFF OPEN, so Lewvane is not signed off. The one release run (``signoff run
+signoff/lewvane.toml --release`` on commit be1ab8a) ended SIGNOFF FAIL on the phase spacing at
+ff, which stands at a release only with recorded attempts in the locked limits, and on a fault
+patch whose context no longer matched the netlist (taken again in commit 0ed5ac5). Every failing
+item of the CI run stands on the project's pending list:
 
 - **Phase spacing at ff.** One of the eight mismatch seeds (seed 8) puts a sampling phase
   5.24 ps from its place at ff, 0.24 ps over the 5 ps limit. tt (4.48 ps) and ss (3.80 ps) meet
