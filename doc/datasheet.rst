@@ -17,7 +17,8 @@ the project's Python link model or from the logic's RTL run on that model, and "
 figure from the logic's routed layout through the kit's OpenROAD flow. "The CI run" is the
 clean-clone run of ``.ci/run`` on commit 02816bf (``signoff run signoff/lewvane.toml``, 8
 cores). Its lane, model and block figures repeat those of the clean-clone runs on commits
-132c56d, 16ffab4, f04c389 and 390a9b2.
+132c56d, 16ffab4, f04c389 and 390a9b2, and the later runs on commits be1ab8a (the release run)
+and 3769fa0 repeated them too.
 
 Block diagram
 -------------
@@ -339,7 +340,8 @@ Firmware tests
 ``lw_digital`` verilated on the model's exports of tt, ss and ff, so its figures are model
 figures. The exports were written by ``make fw-exports`` from the model bench's training at each
 corner (``signoff sim signoff/lewvane.toml model --corner tt,ss,ff`` on commit 96aeedb). On commit
-ab60804 the tests gave 150 passed and 0 failed checks in 20 cases. The logic's own training in the
+ab60804 the tests gave 150 passed and 0 failed checks in 20 cases, and the clean-clone CI run on
+commit 3769fa0 gave the same. The logic's own training in the
 ``logic``, ``model`` and ``lane`` benches runs the same firmware steps.
 
 ====== ==== ========= ============ ==== =============================== ============== ==========
