@@ -255,16 +255,16 @@ struct DeadSearch {
 // fcal and the loop on the live line, then `line` changes it and the CTLE search runs
 DeadSearch search_after(Bench& b, const std::function<void()>& line) {
   DeadSearch r;
-  b.reset();
-  b.write(CTRL, 1);
-  r.status_fcal = b.wait_status(kFcalDone, 200e-6);
-  b.write(CTRL, 2);
-  b.cycles(200);
+  Trainer fw(b.bus());
+  fw.power_up();
+  fw.calibrate();
+  r.status_fcal = fw.last_status();
+  fw.release_loop();
   line();
   r.codes_before = b.read(CODES);
   b.watch_visits(true, 0);
-  b.write(CTRL, 2 | 4);
-  r.status = b.wait_status(kSearchDone, 200e-6);
+  fw.search_ctle();
+  r.status = fw.last_status();
   b.watch_visits(false, 0);
   r.visits = b.visits().size();
   r.pass = b.read(CTLE_PASS);
@@ -327,11 +327,11 @@ void stuck_sampler_case(const Export& ex, std::vector<Case>& out) {
 
 // fcal, then the CTLE code that the nominal training found, written as the firmware would
 int fcal_then_code(Bench& b, int ctle) {
-  b.reset();
-  b.write(CTRL, 1);
-  int st = b.wait_status(kFcalDone, 200e-6);
-  b.write(CODES, (b.read(CODES) & 0x1F00) | ctle);
-  return st;
+  Trainer fw(b.bus());
+  fw.power_up();
+  fw.calibrate();
+  fw.set_codes(b.read(CODES) >> 8 & 31, ctle);
+  return fw.last_status();
 }
 
 void gear_case(const Export& ex, int ctle, std::vector<Case>& out, double* swing_ui) {
@@ -392,10 +392,11 @@ struct FcalResult {
 
 FcalResult fcal_only(const Export& ex, const Setup& s) {
   Bench b(ex, s);
-  b.reset();
-  b.write(CTRL, 1);
+  Trainer fw(b.bus());
+  fw.power_up();
+  fw.calibrate();
   FcalResult r;
-  r.status = b.wait_status(kFcalDone, 200e-6);
+  r.status = fw.last_status();
   r.band = b.read(CODES) >> 8 & 31;
   r.fine = b.read(FINE_START);
   r.rebands = r.status >> 10 & 3;

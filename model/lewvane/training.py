@@ -37,6 +37,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
 
+import numpy as np
+
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -223,7 +225,6 @@ def read_trace(path):
     """A training trace (one line an update: time in us, band, fine code, CTLE code, the data
     samplers' wrong decisions since the line before) as a dict of arrays. Raises ValueError on
     a missing column, a time that runs backwards or a code outside its range."""
-    import numpy as np
     rows = np.loadtxt(path, ndmin=2)
     if rows.shape[0] < 2 or rows.shape[1] != len(TRACE_COLUMNS):
         raise ValueError(f"{path}: {rows.shape[1]} columns, {len(TRACE_COLUMNS)} expected")
@@ -243,7 +244,6 @@ def plot_trace(path, png, title):
     """Band, fine code, CTLE code and the data samplers' errors per ERROR_BIN_US against time
     (PNG)."""
     import matplotlib
-    import numpy as np
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     trace = read_trace(path)
