@@ -18,7 +18,7 @@ figure from the logic's routed layout through the kit's OpenROAD flow. "The CI r
 clean-clone run of ``.ci/run`` on commit 02816bf (``signoff run signoff/lewvane.toml``, 8
 cores). Its lane, model and block figures repeat those of the clean-clone runs on commits
 132c56d, 16ffab4, f04c389 and 390a9b2, and the later runs on commits be1ab8a (the release run)
-and 3769fa0 repeated them too.
+and the runs on commits 3769fa0 and dd0bcfb repeated them too.
 
 Block diagram
 -------------
@@ -341,7 +341,7 @@ Firmware tests
 figures. The exports were written by ``make fw-exports`` from the model bench's training at each
 corner (``signoff sim signoff/lewvane.toml model --corner tt,ss,ff`` on commit 96aeedb). On commit
 ab60804 the tests gave 150 passed and 0 failed checks in 20 cases, and the clean-clone CI run on
-commit 3769fa0 gave the same. The logic's own training in the
+commits 3769fa0 and dd0bcfb gave the same. The logic's own training in the
 ``logic``, ``model`` and ``lane`` benches runs the same firmware steps.
 
 ====== ==== ========= ============ ==== =============================== ============== ==========

@@ -263,7 +263,7 @@ search on an idle line and with a data sampler stuck at 0, loss of lock after tr
 line, a ring that drifts out of the fine range, a ring that stops), writes out of range, and the
 firmware's answers to a register file that never finishes or reads a wrong ID. On commit ab60804
 it gave 150 passed, 0 failed (RTL on the model), and so did the clean-clone CI run on commit
-3769fa0; every corner and data rate trained to the nearer
+3769fa0 and dd0bcfb; every corner and data rate trained to the nearer
 band and ended its lock check with 0 errors in 8192 bits, 42.77-42.78 us after the reset. `doc/plots/training_trace_tt.png` is
 the band, fine code, CTLE code and the data samplers' errors against time of its training at tt
 and 0 ppm (`make fw-plot` after that run).
@@ -315,13 +315,14 @@ bisection of the sampler's aperture. Device evaluation is most of the transient'
 Newton iterations a time point. The largest step is 1.4 times the samplers' fastest regeneration
 time constant at the corner: longer trapezoidal steps made the time step collapse ("The lane at the
 fast corner: attempts"). The lane's CPU a simulated bit (alignment run included) was 1.06, 0.91 and
-1.25 at tt, ss and ff in the CI run, 1.04, 0.92 and 1.27 in the run of commit 3769fa0, 1.05, 0.93
+1.25 at tt, ss and ff in the CI run, 1.18, 1.09 and 1.40 in the run of commit dd0bcfb, 1.04, 0.92
+and 1.27 in the run of commit 3769fa0, 1.05, 0.93
 and 1.28 in the release run on commit be1ab8a, 0.95, 0.82 and 1.12 in the run of commit f7366b9, 1.08, 0.95
 and 1.30 in the run of commit 390a9b2, 1.10, 0.97 and 1.30 in the run of commit 132c56d, 1.03, 0.90
 and 1.26 in the run of commit 16ffab4, 1.03, 0.90 and 1.27 in the run of commit f04c389, 1.15, 0.98
 and 1.30 in the run of commit 20f8e4d and 1.58, 1.36 and 1.91 in the run of commit 3273698, on the
 same deck but for the ring's ninth fine bit and kick: the figure moves by about 30 % between runs on
-this machine, so the 1.5 aimed at is met in nine of the ten runs and missed at tt and ff in the
+this machine, so the 1.5 aimed at is met in ten of the eleven runs and missed at tt and ff in the
 first ("The lane's CPU time: attempts").
 
 | CPU in the CI run (s) | tt | ss | ff |
@@ -337,18 +338,18 @@ first ("The lane's CPU time: attempts").
 
 The flow bench runs once: the flow took 874 s of wall and 1,275 CPU s on two threads in the CI run
 (877 s and 1,276 CPU s on commit 390a9b2, 787 s and 1,188 CPU s on commit f7366b9, 849 s and 1,298
-CPU s on commit 3769fa0), with its timing and power sessions after it, against the architecture's
-20 CPU minutes: over in three of the four runs (on the pending list). Its fault reruns the whole
-flow (613 s of wall in the CI run), so the fault stage took 582, 627, 582 and 626 s in the four
-runs with it, about the 10 minutes aimed at and up to 27 s over them (the same pending row).
+CPU s on commit 3769fa0, 941 s and 1,426 CPU s on commit dd0bcfb), with its timing and power
+sessions after it, against the architecture's 20 CPU minutes: over in four of the five runs (on
+the pending list). Its fault reruns the whole flow (613 s of wall in the CI run), so the fault
+stage took 582, 627, 582, 626 and 624 s in the five runs with it, about the 10 minutes aimed at and up to 27 s over them (the same pending row).
 
 The training's DCO table takes 7 or 8 ring runs and 40-45 ns of ring, so a training costs about
 190-260 CPU s.
 
 CI runs every bench's corners side by side, then the faults, each of which reruns its bench at
-every corner. Nine clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
+every corner. Ten clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
 cores), each ending SIGNOFF OPEN with exit 0, its failing rows all on the pending list and every
-fault caught. The runs on commits f7366b9 and 3769fa0 gave the same figures as the CI run, CPU aside; the one
+fault caught. The runs on commits f7366b9, 3769fa0 and dd0bcfb gave the same figures as the CI run, CPU aside; the one
 on 3769fa0 carries the training firmware (its tests run before pytest: 150 passed, 0 failed,
 about 20 s with the harness's build in a work-tree run), the restyled netlists and benches, the logic bench's 148 checks and the jitter
 tolerance curve:
@@ -364,8 +365,9 @@ tolerance curve:
 | commit 02816bf (2026-12-22, "the CI run") | 2808 (47 minutes) | 13,238 + 185 | 23 | 2153 | 627 |
 | commit f7366b9 (2026-12-22) | 2516 (42 minutes) | 12,230 + 174 | 25 | 1904 | 582 |
 | commit 3769fa0 (2026-12-22, the firmware and the datasheet) | 2810 (47 minutes) | 13,274 + 198 | 31 | 2124 | 626 |
+| commit dd0bcfb (2026-12-22, the harness's last cases on the firmware's steps) | 3051 (51 minutes) | 14,902 + 202 | 26 | 2377 | 624 |
 
-In the last four runs the spec stage met 29 of its 30 items (open: `dco_phase_spacing` at ff, on
+In the last five runs the spec stage met 29 of its 30 items (open: `dco_phase_spacing` at ff, on
 the pending list) and the fault stage caught all five faults at every corner that each judges;
 in the three runs before them the three flow rows were not yet built. The fast lane bench
 (training, alignment run and deck) is the critical path, about 35 minutes. The run on commit
