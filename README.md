@@ -262,7 +262,7 @@ that cannot reach 1.6 GHz, a ring that stops inside a count, a ring that never s
 search on an idle line and with a data sampler stuck at 0, loss of lock after training (a noisy
 line, a ring that drifts out of the fine range, a ring that stops), writes out of range, and the
 firmware's answers to a register file that never finishes or reads a wrong ID. On commit ab60804
-it gave 150 passed, 0 failed (RTL on the model), and so did the clean-clone CI run on commit
+it gave 150 passed, 0 failed (RTL on the model), and so did the clean-clone CI runs on commits
 3769fa0 and dd0bcfb; every corner and data rate trained to the nearer
 band and ended its lock check with 0 errors in 8192 bits, 42.77-42.78 us after the reset. `doc/plots/training_trace_tt.png` is
 the band, fine code, CTLE code and the data samplers' errors against time of its training at tt
