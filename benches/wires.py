@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from lewvane import blocks, channel, measure, raw  # noqa: E402
 import dco  # noqa: E402
+import dco_measure  # noqa: E402
 import dco_phases  # noqa: E402
 import lane  # noqa: E402
 import wires_measure  # noqa: E402
@@ -143,7 +144,21 @@ def measure_run(folder, name, bits, vdd):
             "dco_mhz": 1e-6 / period, "phase_periods": n}
 
 
-def band_plan(folder, headers, netlist, codes, freq):
+class Rings:
+    """Short ring runs with the training's loads (dco.run_dco) in one folder, each load's or
+    temperature's header (tag), band and fine code run once: the frequency (Hz)."""
+
+    def __init__(self, folder, netlist):
+        self.folder, self.netlist, self.freq = folder, netlist, {}
+
+    def __call__(self, tag, header, band, fine, hint):
+        if (tag, band, fine) not in self.freq:
+            self.freq[tag, band, fine] = dco.run_dco(self.folder, header, self.netlist, band, fine,
+                                                     f"_{tag}", freq_hint=hint)[0]
+        return self.freq[tag, band, fine]
+
+
+def band_plan(rings, headers, codes, freq):
     """The fine line at the trained band at each load, and at the neighbouring band where the
     trained one misses 1.6 GHz or its spare: {tag: {band: (sweep, reach)}}. freq (Hz): the
     ring's frequency at each load in the lane, whose runs are sized for fine 0 (about 15 %
@@ -154,8 +169,7 @@ def band_plan(folder, headers, netlist, codes, freq):
         band = codes["band"]
 
         def run(b, f):
-            return dco.run_dco(folder, header, netlist, b, f, f"_{tag}",
-                               freq_hint=RING_HINT * freq[tag])[0]
+            return rings(tag, header, b, f, RING_HINT * freq[tag])
         sweep = {f: run(band, f) for f in fines}
         plan[tag] = {band: (sweep, wires_measure.band_reach(sweep, SPARE_MIN))}
         reach = plan[tag][band][1]
@@ -163,6 +177,44 @@ def band_plan(folder, headers, netlist, codes, freq):
             other = band + reach["side"]
             sweep = {f: run(other, f) for f in (0, dco.FINE_MID, 511)}
             plan[tag][other] = (sweep, wires_measure.band_reach(sweep, SPARE_MIN))
+    return plan
+
+
+def temp_plan(rings, headers, temp_headers, codes, freq):
+    """The dco bench's fine spare after training at the other end of 0..85 C, at each load: the
+    band that fcal keeps at that load (mid-fine runs from the trained band on), the dco bench's
+    fine sweep there, and at each other temperature (temp_headers[tag][t]) a mid-fine run and a
+    run at the code it points to. freq (Hz): the ring's frequency at each load in the lane.
+    Returns {tag: {band, pair, bands, sweep, step_pct, ends: {t: temp_spare_end's dict with
+    scale, f_mid, near and f_near}}}."""
+    plan = {}
+    for tag, header in headers.items():
+        bands = {codes["band"]: rings(tag, header, codes["band"], dco.FINE_MID,
+                                      RING_HINT * freq[tag])}
+        while (found := wires_measure.fcal_band(bands)) is None:
+            band = wires_measure.next_band(bands, top=dco.TOP_BAND)
+            bands[band] = rings(tag, header, band, dco.FINE_MID, min(bands.values()))
+        band, pair = found
+        sweep = {c: rings(tag, header, band, c, bands[band]) for c in dco.FINE_CODES}
+        step_pct = dco_measure.band_steps_pct({b: bands[b] for b in pair})[0][2]
+        ends = {}
+        for t, other in temp_headers[tag].items():
+            t_tag = f"{tag}_t{t:g}c"
+            f_mid = rings(t_tag, other, band, dco.FINE_MID, bands[band])
+            scale, near = wires_measure.temp_near_code(sweep, f_mid)
+            f_near = f_mid
+            if near != dco.FINE_MID:
+                try:
+                    f_near = rings(t_tag, other, band, near, f_mid)
+                except blocks.DeadRing as err:
+                    print(f"wires: {err}; the {t:g} C end at {tag} placed from its mid-fine run",
+                          file=sys.stderr)
+                    near, f_near = dco.FINE_MID, f_mid
+            ends[t] = dict(wires_measure.temp_spare_end(sweep, step_pct, scale, near, f_near,
+                                                        dco.local_lsb_hz),
+                           scale=scale, f_mid=f_mid, near=near, f_near=f_near)
+        plan[tag] = {"band": band, "pair": pair, "bands": bands, "sweep": sweep,
+                     "step_pct": step_pct, "ends": ends}
     return plan
 
 
@@ -186,6 +238,19 @@ def main():
         if not math.isclose(wires_measure.header_cwire(open(headers[tag]).read()),
                             scale * cwire, rel_tol=1e-12):
             raise ValueError(f"header_{tag}.sp: cwire is not exactly {scale:g} x {cwire:g} F")
+    temp = dco.header_temp(header)
+    others = [t for t in dco.TEMP_ENDS if t != temp]
+    if not others:
+        raise ValueError(f"no other end of the temperature range from {temp:g} C")
+    temp_headers = {}
+    for tag, hdr in headers.items():
+        temp_headers[tag] = {t: dco.header_with(hdr, folder, r"\.temp\s+", t,
+                                                f"header_{tag}_{t:g}c.sp") for t in others}
+        for t, path in temp_headers[tag].items():
+            if (dco.header_temp(path) != t
+                    or wires_measure.header_cwire(open(path).read())
+                    != wires_measure.header_cwire(open(hdr).read())):
+                raise ValueError(f"{path}: not the {tag} header at {t:g} C")
     for name in ("ctle_code", "band", "fine"):
         print(f"{name} = {codes[name]}")
     print(f"cwire_ff = {cwire * 1e15:g}")
@@ -234,8 +299,9 @@ def main():
         print(f"phase_error_seed{PHASE_SEED:02d}_ps_{tag} = {figures[tag]['phase_error_ps']:.4g}")
 
     # the band plan at each load
-    plan = band_plan(os.path.join(folder, "ring"), headers, netlist, codes,
-                     {tag: fig["dco_mhz"] * 1e6 for tag, fig in figures.items()})
+    rings = Rings(os.path.join(folder, "ring"), netlist)
+    lane_freq = {tag: fig["dco_mhz"] * 1e6 for tag, fig in figures.items()}
+    plan = band_plan(rings, headers, codes, lane_freq)
     for tag, bands in plan.items():
         for band, (sweep, reach) in bands.items():
             prefix = "" if band == codes["band"] else f"band{band:02d}_"
@@ -245,6 +311,35 @@ def main():
             print(f"{prefix}fine_spare_pct_{tag} = {reach['spare_pct']:.2f}")
         reached = [b for b, (_, r) in bands.items() if r["reaches"]]
         print(f"band_reaching_{tag} = {reached[0] if reached else -1}")
+
+    # the fine spare after training at the other end of 0..85 C at each load
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    temps = temp_plan(rings, headers, temp_headers, codes, lane_freq)
+    for tag, found in temps.items():
+        print(f"temp_band_{tag} = {found['band']}")
+        for band in sorted(found["bands"]):
+            print(f"f_band{band:02d}_fine{dco.FINE_MID}_mhz_{tag} = "
+                  f"{found['bands'][band] / 1e6:.2f}")
+        print(f"temp_band_step_pct_{tag} = {found['step_pct']:.3f}")
+        for c in dco.FINE_CODES:
+            print(f"temp_f_fine{c:03d}_mhz_{tag} = {found['sweep'][c] / 1e6:.2f}")
+        first = next(iter(found["ends"].values()))
+        print(f"temp_fine_code_{tag} = {first['code']:.1f}")
+        for t, end in found["ends"].items():
+            print(f"temp_f_fine{dco.FINE_MID}_{t:g}c_mhz_{tag} = {end['f_mid'] / 1e6:.2f}")
+            print(f"temp_drift_{t:g}c_pct_{tag} = {100.0 * (end['scale'] - 1):.3f}")
+            print(f"temp_near_code_{t:g}c_{tag} = {end['near']}")
+            print(f"temp_f_near_{t:g}c_mhz_{tag} = {end['f_near'] / 1e6:.2f}")
+            print(f"temp_code_{t:g}c_{tag} = {end['code_other']:.1f}")
+            print(f"temp_drift_{t:g}c_codes_{tag} = {end['drift']:.1f}")
+            print(f"temp_code_{t:g}c_low_{tag} = {end['low']:.1f}")
+            print(f"temp_code_{t:g}c_high_{tag} = {end['high']:.1f}")
+            print(f"temp_spare_{t:g}c_low_pct_{tag} = {end['spare_low']:.2f}")
+            print(f"temp_spare_{t:g}c_high_pct_{tag} = {end['spare_high']:.2f}")
+        print(f"temp_placement_codes_{tag} = {first['placement']:.1f}")
+        print(f"temp_spare_pct_{tag} = {min(e['spare'] for e in found['ends'].values()):.2f}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s_temp = {after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime:.0f}")
 
     for name, value in wires_measure.shifts(figures["1x"], figures["2x"]).items():
         print(f"{name} = {value:.4g}")

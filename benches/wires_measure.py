@@ -190,3 +190,105 @@ def band_reach(freq_by_fine, spare_min=5.0):
     side = 1 if code - span[0] > span[1] - code else -1
     return {"code": code, "span": span, "spare_pct": spare, "reaches": spare >= spare_min,
             "side": side}
+
+
+# fcal's band at each load
+def _bands(freq_by_band):
+    """Measured bands in rising order and their frequencies, all finite and positive."""
+    if not freq_by_band:
+        raise ValueError("band table: no band measured")
+    bands = sorted(int(b) for b in freq_by_band)
+    freqs = [dco_measure._finite(freq_by_band[b], f"band {b}") for b in bands]
+    if min(freqs) <= 0:
+        raise ValueError("band table: a frequency is not positive")
+    if any(f1 <= f0 for f0, f1 in zip(freqs, freqs[1:])):
+        raise ValueError("band table: the frequency does not rise with the band")
+    return bands, freqs
+
+
+def fcal_band(freq_by_band, target=dco_measure.F_TARGET):
+    """fcal's nearer-band rule on the bands measured at mid fine, as the dco bench applies it:
+    the first two neighbouring measured bands whose frequencies hold target, and of these the
+    one nearer to target in Hz (the lower on a tie). Returns (band, (a, a + 1)), or None while
+    no two neighbouring bands measured hold it."""
+    bands, freqs = _bands(freq_by_band)
+    f = dict(zip(bands, freqs))
+    for a in bands:
+        if a + 1 in f and f[a] <= target <= f[a + 1]:
+            return (a if target - f[a] <= f[a + 1] - target else a + 1), (a, a + 1)
+    return None
+
+
+def next_band(freq_by_band, target=dco_measure.F_TARGET, top=31):
+    """The band to run next at mid fine on the way to fcal's pair: the neighbour towards target
+    of a single band, else the band where target falls by the measured step per band (geometric),
+    kept between the nearest measured bands below and above target. Raises where no band in
+    0..top can hold target."""
+    bands, freqs = _bands(freq_by_band)
+    if fcal_band(freq_by_band, target) is not None:
+        raise ValueError("fcal's pair is already measured")
+    below = [b for b, f in zip(bands, freqs) if f < target]
+    above = [b for b, f in zip(bands, freqs) if f > target]
+    if len(bands) == 1:
+        band = bands[0] + (1 if below else -1)
+    else:
+        f = dict(zip(bands, freqs))
+        b0, b1 = ((below[-1], above[0]) if below and above
+                  else bands[-2:] if below else bands[:2])
+        guess = b0 + math.log(target / f[b0]) * (b1 - b0) / math.log(f[b1] / f[b0])
+        low = below[-1] + 1 if below else 0
+        high = above[0] - 1 if above else top
+        band = min(high, max(low, math.floor(guess)))
+    if not 0 <= band <= top or band in freq_by_band:
+        raise ValueError(f"{target / 1e6:.1f} MHz lies beyond the bands' reach at mid fine "
+                         f"(measured: {', '.join(f'{b}' for b in bands)})")
+    return band
+
+
+# fine spare after training at the other end of the temperature range
+def _sweep(freq_by_fine):
+    """The dco bench's fine sweep, fine code (int) to Hz, with at least codes 0, mid and top."""
+    if not all(isinstance(c, int) for c in freq_by_fine):
+        raise ValueError(f"fine sweep: codes {sorted(map(str, freq_by_fine))} are not all "
+                         "integers")
+    missing = {0, dco_measure.FINE_MID, dco_measure.N_FINE - 1} - set(freq_by_fine)
+    if missing:
+        raise ValueError(f"fine sweep: codes {sorted(missing)} not measured")
+    return freq_by_fine
+
+
+def temp_near_code(freq_by_fine, f_mid_other):
+    """The dco bench's first step at the other temperature: the drift scale (f at mid fine there
+    over f at mid fine at the corner's temperature) and the code where the corner's fine line,
+    scaled by it, meets 1.6 GHz, rounded into 0..511. Returns (scale, code)."""
+    fine = _sweep(freq_by_fine)
+    f_mid_other = dco_measure._finite(f_mid_other, "mid-fine frequency at the other temperature")
+    if not f_mid_other > 0:
+        raise ValueError("mid-fine frequency at the other temperature is not positive")
+    scale = f_mid_other / dco_measure._finite(fine[dco_measure.FINE_MID], "mid-fine frequency")
+    guess = dco_measure.fine_code_at(fine, dco_measure.F_TARGET / scale)
+    return scale, min(dco_measure.N_FINE - 1, max(0, int(round(guess))))
+
+
+def temp_spare_end(freq_by_fine, band_step_pct, scale, near_code, f_near, local_lsb_hz):
+    """The fine spare after training at one other temperature, as the dco bench counts it: the
+    1.6 GHz code there is near_code moved by (1.6 GHz - f_near) over scale x the corner's local
+    step per code at near_code (local_lsb_hz(sweep, code), the dco bench's), and
+    dco_measure.temp_spare places the locked code at mid fine -+ (half band_step_pct + one count
+    of band choice) in the sweep's mean LSB, moved by the drift from the corner's own 1.6 GHz
+    code. Returns temp_spare's dict with code (own), code_other and span."""
+    fine = _sweep(freq_by_fine)
+    scale = dco_measure._finite(scale, "drift scale")
+    f_near = dco_measure._finite(f_near, "frequency at the other temperature")
+    if not scale > 0 or not f_near > 0:
+        raise ValueError("temperature spare needs a positive drift scale and frequency")
+    if not 0 <= near_code < dco_measure.N_FINE:
+        raise ValueError(f"code {near_code} is not a fine code")
+    code = dco_measure.fine_code_at(fine)
+    span = dco_measure.rising_span(fine, code)
+    top = dco_measure.N_FINE - 1
+    lsb_mean = (fine[top] - fine[0]) / top
+    slope = scale * local_lsb_hz(fine, near_code)
+    code_other = near_code + (dco_measure.F_TARGET - f_near) / slope
+    part = dco_measure.temp_spare(code, code_other, band_step_pct, lsb_mean, span=span)
+    return dict(part, code=code, code_other=code_other, span=span)

@@ -323,9 +323,162 @@ def test_band_plan_checks_the_neighbour_only_when_short(monkeypatch):
         calls.append((tag, band, fine))
         return table[band, fine] * (0.97 if tag == "_2x" else 1.0), ""
     monkeypatch.setattr(wires.dco, "run_dco", run_dco)
-    plan = wires.band_plan("f", {"1x": "h1", "2x": "h2"}, "n", {"band": 19, "fine": 247},
-                           {"1x": 1.6e9, "2x": 1.55e9})
+    plan = wires.band_plan(wires.Rings("f", "n"), {"1x": "h1", "2x": "h2"},
+                           {"band": 19, "fine": 247}, {"1x": 1.6e9, "2x": 1.55e9})
     assert sorted(plan["1x"]) == [19] and plan["1x"][19][1]["reaches"]
     assert sorted(plan["2x"]) == [19, 20]
     assert not plan["2x"][19][1]["reaches"] and plan["2x"][20][1]["reaches"]
     assert ("_1x", 20, 256) not in calls and ("_2x", 20, 256) in calls
+
+
+# fcal's band at each load
+def geometric(bands, at=25.4):
+    """Bands 2.5 % apart at mid fine, 1.6 GHz at band `at`."""
+    return {b: 1.6e9 * 1.025 ** (b - at) for b in bands}
+
+
+def test_fcal_band_nearer_both_orders():
+    assert wm.fcal_band({19: 1.58e9, 20: 1.61e9}) == (20, (19, 20))
+    assert wm.fcal_band({19: 1.59e9, 20: 1.62e9}) == (19, (19, 20))
+    assert wm.fcal_band({18: 1.55e9, 19: 1.58e9, 20: 1.61e9, 21: 1.64e9}) == (20, (19, 20))
+    assert wm.fcal_band({19: 1.55e9, 20: 1.58e9}) is None
+    assert wm.fcal_band({19: 1.58e9, 21: 1.62e9}) is None
+
+
+@pytest.mark.parametrize("table", [{}, {19: float("nan")}, {19: -1.6e9},
+                                   {19: 1.62e9, 20: 1.58e9}, {"x": 1.6e9}])
+def test_fcal_band_garbled_fails(table):
+    with pytest.raises(ValueError):
+        wm.fcal_band(table)
+
+
+def search(start, at=25.4):
+    order, seen = [], geometric([start], at)
+    while wm.fcal_band(seen) is None:
+        band = wm.next_band(seen)
+        order.append(band)
+        seen.update(geometric([band], at))
+    return order, wm.fcal_band(seen)
+
+
+def test_next_band_up_and_down():
+    assert wm.next_band({23: 1.51e9}) == 24
+    assert wm.next_band({23: 1.65e9}) == 22
+    # 1.6 GHz at band 25.4: 25 is 15.8 MHz under it, 26 23.9 MHz over it
+    assert search(23) == ([24, 25, 26], (25, (25, 26)))
+    assert search(28) == ([27, 25, 26], (25, (25, 26)))
+    assert search(25) == ([26], (25, (25, 26)))
+    assert search(26, at=25.6) == ([25], (26, (25, 26)))
+
+
+def test_next_band_beyond_reach_or_done_fails():
+    with pytest.raises(ValueError):
+        wm.next_band({31: 1.5e9})
+    with pytest.raises(ValueError):
+        wm.next_band({30: 1.5e9, 31: 1.55e9})
+    with pytest.raises(ValueError):
+        wm.next_band({0: 1.7e9})
+    with pytest.raises(ValueError):
+        wm.next_band({19: 1.58e9, 20: 1.61e9})
+    with pytest.raises(ValueError):
+        wm.next_band({19: 1.58e9, 20: float("inf")})
+
+
+# fine spare after training at the other end of the temperature range
+def linear_sweep(lsb=0.4e6, f0=1.5e9):
+    """1.6 GHz at code 250 for the default line."""
+    return {c: f0 + lsb * c for c in wires.dco.FINE_CODES}
+
+
+def end(scale, step_pct=2.0):
+    sweep = linear_sweep()
+    got_scale, near = wm.temp_near_code(sweep, scale * sweep[256])
+    f_near = scale * (1.5e9 + 0.4e6 * near)
+    return got_scale, near, wm.temp_spare_end(sweep, step_pct, got_scale, near, f_near,
+                                              wires.dco.local_lsb_hz)
+
+
+def test_temp_spare_known_answer_slower_end():
+    # 1 % slower: 1.6 GHz at 290 + 0.16 MHz / 0.396 MHz = 290.40, 40.40 codes above 250;
+    # placement (1 + 0.2) % of 1.6 GHz / 0.4 MHz = 48 codes, the top side 256 + 48 + 40.40
+    scale, near, part = end(0.99)
+    assert scale == pytest.approx(0.99) and near == 290
+    assert part["code"] == pytest.approx(250.0)
+    assert part["code_other"] == pytest.approx(290 + 0.16 / 0.396)
+    assert part["drift"] == pytest.approx(40 + 0.16 / 0.396)
+    assert part["placement"] == pytest.approx(48.0)
+    assert part["high"] == pytest.approx(304 + 40 + 0.16 / 0.396)
+    assert part["spare"] == pytest.approx(100 * (511 - 344.40404) / 512, abs=1e-3)
+    assert part["spare"] == part["spare_high"] < part["spare_low"]
+
+
+def test_temp_spare_known_answer_faster_end():
+    # 1 % faster: 210 + 0.16 / 0.404 = 210.40, the bottom side 208 - 39.60
+    scale, near, part = end(1.01)
+    assert near == 210
+    assert part["drift"] == pytest.approx(-40 + 0.16 / 0.404)
+    assert part["low"] == pytest.approx(168 + 0.16 / 0.404)
+    assert part["spare"] == pytest.approx(100 * (168 + 0.16 / 0.404) / 512, abs=1e-3)
+    assert part["spare"] == part["spare_low"] < part["spare_high"]
+
+
+def test_temp_spare_band_step_counts_half():
+    _, _, narrow = end(0.99, step_pct=2.0)
+    _, _, wide = end(0.99, step_pct=4.0)
+    assert wide["placement"] - narrow["placement"] == pytest.approx(40.0)
+
+
+def test_temp_near_code_clamps_into_the_fine_range():
+    sweep = linear_sweep()
+    assert wm.temp_near_code(sweep, 0.85 * sweep[256])[1] == 511
+    assert wm.temp_near_code(sweep, 1.15 * sweep[256])[1] == 0
+
+
+def test_temp_spare_missing_or_garbled_input_fails():
+    sweep = linear_sweep()
+    lsb = wires.dco.local_lsb_hz
+    with pytest.raises(ValueError):
+        wm.temp_near_code({c: f for c, f in sweep.items() if c != 256}, 1.6e9)
+    with pytest.raises(ValueError):
+        wm.temp_near_code(sweep, float("nan"))
+    with pytest.raises(ValueError):
+        wm.temp_near_code(sweep, 0.0)
+    with pytest.raises(ValueError):
+        wm.temp_spare_end({c: f for c, f in sweep.items() if c != 511}, 2.0, 0.99, 290,
+                          1.6e9, lsb)
+    with pytest.raises(ValueError):
+        wm.temp_spare_end(sweep, 2.0, 0.99, 290, float("nan"), lsb)
+    with pytest.raises(ValueError):
+        wm.temp_spare_end(sweep, 2.0, 0.99, 600, 1.6e9, lsb)
+    with pytest.raises(ValueError):
+        wm.temp_spare_end(sweep, float("nan"), 0.99, 290, 1.6e9, lsb)
+    with pytest.raises(ValueError):
+        wm.temp_spare_end(dict(sweep, **{"511": 1.4e9}), 2.0, 0.99, 290, 1.6e9, lsb)
+
+
+def test_temp_plan_follows_fcal_to_each_load(monkeypatch):
+    # bands 2.5 % apart; the doubled load 3 % slower moves 1.6 GHz from band 19.2 to 20.4;
+    # 0 C 1 % slower than the corner's temperature
+    calls = []
+
+    def run_dco(folder, header, netlist, band, fine, tag, freq_hint=None):
+        calls.append((tag, header, band, fine))
+        load = {"_1x": 1.0, "_2x": 0.97}[tag[:3]]
+        cold = 0.99 if tag.endswith("_t0c") else 1.0
+        return (1.6e9 * 1.025 ** (band - 19.2) * (0.88 + 0.24 * fine / 511) * load * cold, "")
+    monkeypatch.setattr(wires.dco, "run_dco", run_dco)
+    plan = wires.temp_plan(wires.Rings("f", "n"), {"1x": "h1", "2x": "h2"},
+                           {"1x": {0.0: "h1_0"}, "2x": {0.0: "h2_0"}},
+                           {"band": 19, "fine": 247}, {"1x": 1.6e9, "2x": 1.55e9})
+    assert (plan["1x"]["band"], plan["1x"]["pair"]) == (19, (19, 20))
+    assert (plan["2x"]["band"], plan["2x"]["pair"]) == (20, (20, 21))
+    assert plan["1x"]["step_pct"] == pytest.approx(2.5)
+    assert sorted(plan["2x"]["sweep"]) == list(wires.dco.FINE_CODES)
+    assert {c[2] for c in calls if c[0] == "_2x" and c[3] != 256} == {20}
+    assert len(calls) == len(set(calls))
+    cold = [c for c in calls if c[0].endswith("_t0c")]
+    assert {c[1] for c in cold} == {"h1_0", "h2_0"} and {c[2] for c in cold} == {19, 20}
+    for tag in ("1x", "2x"):
+        part = plan[tag]["ends"][0.0]
+        assert part["scale"] == pytest.approx(0.99) and 20 < part["drift"] < 23
+        assert 0 < part["spare"] == part["spare_high"] < 50
