@@ -253,20 +253,32 @@ def main():
             shifted = shifted_header(header, folder, arg)
             return run_dco(folder, shifted, netlist, band, near,
                            "_up" if arg > 0 else "_down", hint)[0]
-        return dco_phases.run_phases(folder, header, netlist, band, near, arg)
+        return dco_phases.run_phase_figures(folder, header, netlist, band, near, arg)
 
     out = list(pool.map(job, jobs))
     print(f"pushing_pct_per_mv = "
           f"{dco_measure.pushing_pct_per_mv(out[0], out[1], dco_measure.F_TARGET, PUSH_MV):.4f}")
-    errors_nominal, period = out[2]
-    print(f"phase_freq_mhz = {1e-6 / period:.2f}")
-    print(f"phase_error_nominal_ps = {max(abs(e) for e in errors_nominal):.3f}")
-    by_seed = {s: r[0] for s, r in zip(SEEDS, out[3:])}
+
+    # phases averaged over the settled periods
+    nominal, seeded = out[2], dict(zip(SEEDS, out[3:]))
+    print(f"phase_settle_ns = {dco_phases.PHASE_SETTLE * 1e9:g}")
+    print(f"phase_periods = {dco_phases.PHASE_PERIODS}")
+    print(f"phase_freq_mhz = {1e-6 / nominal['period']:.2f}")
+    print(f"phase_drift_ps = {max(r['drift'] for r in out[2:]):.3f}")
+    print(f"phase_error_nominal_ps = {max(abs(e) for e in nominal['errors']):.3f}")
     for s in SEEDS:
-        print(f"phase_error_seed{s:02d}_ps = {max(abs(e) for e in by_seed[s]):.3f}")
-    seed, worst = dco_measure.worst_phase_error_ps(by_seed)
+        print(f"phase_error_seed{s:02d}_ps = {max(abs(e) for e in seeded[s]['errors']):.3f}")
+    seed, phase, worst = dco_measure.worst_phase_error({s: r["errors"] for s, r in seeded.items()})
     print(f"phase_error_seed = {seed}")
+    print(f"phase_error_phase = {phase}")
     print(f"phase_error_ps = {worst:.3f}")
+
+    # the one period after the start-up skip
+    print(f"phase_error_single_nominal_ps = {max(abs(e) for e in nominal['single']):.3f}")
+    seed, phase, worst = dco_measure.worst_phase_error({s: r["single"] for s, r in seeded.items()})
+    print(f"phase_error_single_seed = {seed}")
+    print(f"phase_error_single_phase = {phase}")
+    print(f"phase_error_single_ps = {worst:.3f}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")

@@ -171,14 +171,61 @@ def phase_errors_ps(rises, period, target=F_TARGET):
     return errors
 
 
-def worst_phase_error_ps(errors_by_seed):
-    """(seed, worst |error| in ps) over seeds, each seed's errors a list of 16."""
+SETTLED_PERIODS = 16     # periods averaged on the settled ring
+DRIFT_MAX_PS = 0.1       # greatest move of a phase's mean from the first half of them to the second
+
+
+def settled_phase_errors_ps(ck0_rises, rises, target=F_TARGET, periods=SETTLED_PERIODS,
+                            drift_max=DRIFT_MAX_PS):
+    """Each phase's error averaged over successive periods of a settled ring.
+
+    ck0_rises holds periods + 1 successive rises of ck0; rises[p] (p = 1 .. 15) holds the first
+    periods rises of ck<p> at or after ck0_rises[0] (rises[0] is not read). Period n is placed by
+    phase_errors_ps on its own length, ck0_rises[n + 1] - ck0_rises[n]. Returns a dict: errors
+    (16 means in ps, signed), period (mean, s) and drift (the greatest change of a phase's mean
+    from the first half of the periods to the second, ps). Raises when a count is wrong, an edge
+    leaves its period or the drift exceeds drift_max, as on a ring still starting."""
+    if periods < 2:
+        raise ValueError(f"{periods} periods asked, at least 2 needed")
+    if len(ck0_rises) != periods + 1:
+        raise ValueError(f"{len(ck0_rises)} rises of ck0 given, {periods + 1} expected")
+    if len(rises) != N_PHASES:
+        raise ValueError(f"{len(rises)} phases given, {N_PHASES} expected")
+    for p in range(1, N_PHASES):
+        if len(rises[p]) != periods:
+            raise ValueError(f"phase {p}: {len(rises[p])} rises given, {periods} expected")
+    ck0 = [_finite(x, f"rise {n} of ck0") for n, x in enumerate(ck0_rises)]
+    rows, lengths = [], []
+    for n in range(periods):
+        length = ck0[n + 1] - ck0[n]
+        edges = [ck0[n]] + [rises[p][n] for p in range(1, N_PHASES)]
+        try:
+            rows.append(phase_errors_ps(edges, length, target))
+        except ValueError as err:
+            raise ValueError(f"period {n}: {err}") from None
+        lengths.append(length)
+    half = periods // 2
+    first = [sum(row[p] for row in rows[:half]) / half for p in range(N_PHASES)]
+    second = [sum(row[p] for row in rows[half:]) / (periods - half) for p in range(N_PHASES)]
+    drift = max(abs(b - a) for a, b in zip(first, second))
+    if drift > drift_max:
+        raise ValueError(f"a phase moved {drift:.3f} ps from the first half of the periods to the "
+                         f"second (at most {drift_max:g}): the ring has not settled")
+    return {"errors": [sum(row[p] for row in rows) / periods for p in range(N_PHASES)],
+            "period": sum(lengths) / periods, "drift": drift}
+
+
+def worst_phase_error(errors_by_seed):
+    """(seed, phase, |error| in ps) of the greatest |error| over seeds, each seed's errors a list
+    of 16; the first seed in order and its first phase where two are equal."""
     if not errors_by_seed:
         raise ValueError("no seeds measured")
     worst = {}
     for seed, errors in errors_by_seed.items():
         if len(errors) != N_PHASES:
             raise ValueError(f"seed {seed}: {len(errors)} phase errors, {N_PHASES} expected")
-        worst[seed] = max(abs(_finite(e, f"seed {seed} error")) for e in errors)
-    seed = max(sorted(worst), key=lambda s: worst[s])
-    return seed, worst[seed]
+        values = [abs(_finite(e, f"seed {seed} error")) for e in errors]
+        phase = values.index(max(values))
+        worst[seed] = (phase, values[phase])
+    seed = max(sorted(worst), key=lambda s: worst[s][1])
+    return seed, worst[seed][0], worst[seed][1]

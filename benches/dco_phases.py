@@ -18,6 +18,9 @@ N_CELLS = 8
 N_PHASES = 16
 PHASE_TSTEP = 2e-12        # s: at 4 ps a sampler's decision collapsed ngspice's step at ff
 F_TARGET = dco_measure.F_TARGET
+PHASE_SETTLE = 3e-9        # s: at ff every phase sat within 0.1 ps of its settled place from 2.3 ns
+PHASE_PERIODS = dco_measure.SETTLED_PERIODS
+PHASE_SLOW = 0.9           # the slowest ring the window holds, against 1.6 GHz
 RETIME_LOADS = {"ckr0": 25e-15, "ckr4": 4e-15, "ckr12": 8e-15}   # F: retimer, detector, logic
 
 
@@ -90,21 +93,32 @@ def phase_deck(header, netlist, band, fine, seed):
     ic = ["v(php0)={0.6*vdd}", "v(phn0)=0"]
     ic += [f"v(q{p})={{{p % 2}*vdd}} v(qb{p})={{{1 - p % 2}*vdd}}" for p in range(N_PHASES)]
     lines.append(".ic " + " ".join(ic))
-    tstop = round(blocks.DCO_SKIP + 2.0 / (0.85 * F_TARGET) + 0.1e-9, 12)
+    tstop = round(PHASE_SETTLE + (PHASE_PERIODS + 1) / (PHASE_SLOW * F_TARGET) + 0.1e-9, 12)
     lines += [".options klu method=trap rshunt=1e9", ".control",
               f"tran {PHASE_TSTEP:g} {tstop:g}",
               "let tend = time[length(time) - 1]", "print tend",
-              "meas tran vdd_v find v(vdd) at=10p", "let vth = vdd_v/2",
-              f"meas tran t0 when v(ck0)=$&vth rise=1 td={blocks.DCO_SKIP:g}",
+              "meas tran vdd_v find v(vdd) at=10p", "let vth = vdd_v/2"]
+
+    # one period at the start-up skip
+    lines += [f"meas tran t0 when v(ck0)=$&vth rise=1 td={blocks.DCO_SKIP:g}",
               f"meas tran t16 when v(ck0)=$&vth rise=2 td={blocks.DCO_SKIP:g}"]
     lines += [f"meas tran t{p} when v(ck{p})=$&vth rise=1 td=$&t0" for p in range(1, N_PHASES)]
+
+    # settled periods
+    lines += [f"meas tran s0_{n} when v(ck0)=$&vth rise={n + 1} td={PHASE_SETTLE:g}"
+              for n in range(PHASE_PERIODS + 1)]
+    lines += [f"meas tran s{p}_{n} when v(ck{p})=$&vth rise={n + 1} td=$&s0_0"
+              for p in range(1, N_PHASES) for n in range(PHASE_PERIODS)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), tstop
 
 
-def run_phases(folder, header, netlist, band, fine, seed):
-    """Signed phase errors (ps, scaled to 1.6 GHz) and the period of one run. A run whose
-    operating point fails under KLU is run again with the sparse solver (seen at ss, seed 3)."""
+def run_phase_figures(folder, header, netlist, band, fine, seed):
+    """One phase run: a dict of errors (each phase's signed error in ps, scaled to 1.6 GHz and
+    averaged over PHASE_PERIODS settled periods), period (their mean, s), drift (ps, see
+    dco_measure.settled_phase_errors_ps), single (the errors of the one period after
+    blocks.DCO_SKIP) and single_period (s). A run whose operating point fails under KLU is run
+    again with the sparse solver (seen at ss, seed 3)."""
     name = f"phases_{'nominal' if seed is None else f'seed{seed:02d}'}"
     deck, tstop = phase_deck(header, netlist, band, fine, seed)
     try:
@@ -113,6 +127,23 @@ def run_phases(folder, header, netlist, band, fine, seed):
         name += "_sparse"
         log = blocks.run_ngspice(folder, name, deck.replace(".options klu ", ".options sparse "))
     blocks.require_end(blocks._value(log, "tend"), tstop, f"run {name}")
+
     rises = [blocks._value(log, f"t{p}") for p in range(N_PHASES)]
-    period = blocks._value(log, "t16") - rises[0]
-    return dco_measure.phase_errors_ps(rises, period), period
+    single_period = blocks._value(log, "t16") - rises[0]
+    ck0 = [blocks._value(log, f"s0_{n}") for n in range(PHASE_PERIODS + 1)]
+    settled = [[]] + [[blocks._value(log, f"s{p}_{n}") for n in range(PHASE_PERIODS)]
+                      for p in range(1, N_PHASES)]
+    try:
+        figures = dco_measure.settled_phase_errors_ps(ck0, settled)
+    except ValueError as err:
+        raise ValueError(f"run {name}: {err}") from None
+    figures["single"] = dco_measure.phase_errors_ps(rises, single_period)
+    figures["single_period"] = single_period
+    return figures
+
+
+def run_phases(folder, header, netlist, band, fine, seed):
+    """Signed phase errors (ps, scaled to 1.6 GHz, averaged over the settled periods) and the
+    mean period (s) of one run."""
+    figures = run_phase_figures(folder, header, netlist, band, fine, seed)
+    return figures["errors"], figures["period"]

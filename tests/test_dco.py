@@ -205,17 +205,114 @@ def test_worst_seed_either_order():
     a = [0.0] * 16
     b = [0.0] * 16
     a[3], b[9] = 1.5, -2.5
-    assert dm.worst_phase_error_ps({1: a, 2: b}) == (2, 2.5)
-    assert dm.worst_phase_error_ps({1: b, 2: a}) == (1, 2.5)
+    assert dm.worst_phase_error({1: a, 2: b}) == (2, 9, 2.5)
+    assert dm.worst_phase_error({1: b, 2: a}) == (1, 9, 2.5)
+
+
+def test_worst_phase_either_order_within_a_seed():
+    a = [0.0] * 16
+    a[4], a[11] = -3.0, 2.0
+    assert dm.worst_phase_error({8: a}) == (8, 4, 3.0)
+    a[4], a[11] = 2.0, -3.0
+    assert dm.worst_phase_error({8: a}) == (8, 11, 3.0)
 
 
 def test_worst_seed_bad_input_fails():
     with pytest.raises(ValueError):
-        dm.worst_phase_error_ps({})
+        dm.worst_phase_error({})
     with pytest.raises(ValueError):
-        dm.worst_phase_error_ps({1: [0.0] * 15})
+        dm.worst_phase_error({1: [0.0] * 15})
     with pytest.raises(ValueError):
-        dm.worst_phase_error_ps({1: [math.nan] * 16})
+        dm.worst_phase_error({1: [math.nan] * 16})
+    with pytest.raises(ValueError):
+        dm.worst_phase_error({1: [0.0] * 15 + ["late"]})
+
+
+# phases over settled periods
+def _settled(periods, lengths=None, shift=None):
+    """ck0's rises and the other phases' rises over periods, each phase p moved by
+    shift(p, n) seconds in period n."""
+    lengths = lengths or [T16] * periods
+    ck0 = [1e-9]
+    for length in lengths:
+        ck0.append(ck0[-1] + length)
+    rises = [[]] + [[ck0[n] + p * lengths[n] / 16 + (shift(p, n) if shift else 0.0)
+                     for n in range(periods)] for p in range(1, 16)]
+    return ck0, rises
+
+
+def test_settled_ideal_is_zero():
+    ck0, rises = _settled(16)
+    out = dm.settled_phase_errors_ps(ck0, rises)
+    assert max(abs(e) for e in out["errors"]) < 1e-9
+    assert out["period"] == pytest.approx(T16)
+    assert out["drift"] < 1e-9
+
+
+def test_settled_known_answer_is_the_mean_over_periods():
+    # phase 11 late by 1 ps in even periods and 3 ps in odd ones: 2 ps on average
+    ck0, rises = _settled(16, shift=lambda p, n: (1e-12 if n % 2 == 0 else 3e-12) * (p == 11))
+    out = dm.settled_phase_errors_ps(ck0, rises)
+    assert out["errors"][11] == pytest.approx(2.0)
+    assert out["errors"][10] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settled_sign_and_scale_per_period():
+    # a ring at 800 MHz: an early edge of 4 ps reads -2 ps at 1.6 GHz
+    ck0, rises = _settled(16, lengths=[2 * T16] * 16, shift=lambda p, n: -4e-12 * (p == 3))
+    out = dm.settled_phase_errors_ps(ck0, rises)
+    assert out["errors"][3] == pytest.approx(-2.0)
+    assert out["period"] == pytest.approx(2 * T16)
+
+
+def test_settled_each_period_on_its_own_length():
+    # periods alternate 600 and 650 ps with ideal phases: no error at all
+    lengths = [600e-12, 650e-12] * 8
+    ck0, rises = _settled(16, lengths=lengths)
+    out = dm.settled_phase_errors_ps(ck0, rises)
+    assert max(abs(e) for e in out["errors"]) < 1e-9
+    assert out["period"] == pytest.approx(625e-12)
+
+
+def test_settled_drift_reads_and_fails_past_its_limit():
+    # phase 5 moves 0.05 ps a period: 0.4 ps from the first half's mean to the second's
+    ck0, rises = _settled(16, shift=lambda p, n: 0.05e-12 * n * (p == 5))
+    with pytest.raises(ValueError, match="settled"):
+        dm.settled_phase_errors_ps(ck0, rises)
+    out = dm.settled_phase_errors_ps(ck0, rises, drift_max=0.5)
+    assert out["drift"] == pytest.approx(0.4)
+    ck0, rises = _settled(16, shift=lambda p, n: -0.05e-12 * n * (p == 5))
+    assert dm.settled_phase_errors_ps(ck0, rises, drift_max=0.5)["drift"] == pytest.approx(0.4)
+
+
+def test_settled_edge_in_the_wrong_period_fails():
+    ck0, rises = _settled(16)
+    rises[7][4], rises[7][5] = rises[7][5], rises[7][4]
+    with pytest.raises(ValueError, match="period 4"):
+        dm.settled_phase_errors_ps(ck0, rises)
+    ck0, rises = _settled(16, shift=lambda p, n: T16 * (p == 15 and n == 9))
+    with pytest.raises(ValueError, match="period 9"):
+        dm.settled_phase_errors_ps(ck0, rises)
+
+
+def test_settled_missing_or_garbled_input_fails():
+    ck0, rises = _settled(16)
+    with pytest.raises(ValueError):
+        dm.settled_phase_errors_ps(ck0[:-1], rises)
+    with pytest.raises(ValueError):
+        dm.settled_phase_errors_ps(ck0, rises[:15])
+    short = [list(r) for r in rises]
+    short[9] = short[9][:15]
+    with pytest.raises(ValueError):
+        dm.settled_phase_errors_ps(ck0, short)
+    bad = [list(r) for r in rises]
+    bad[2][3] = float("nan")
+    with pytest.raises(ValueError):
+        dm.settled_phase_errors_ps(ck0, bad)
+    with pytest.raises(ValueError):
+        dm.settled_phase_errors_ps(ck0[:2], [[]] + [r[:1] for r in rises[1:]], periods=1)
+    with pytest.raises(ValueError):
+        dm.settled_phase_errors_ps(ck0[:8] + ["x"] + ck0[9:], rises)
 
 
 # phase deck
@@ -230,6 +327,21 @@ def test_phase_deck_step_and_latch_start(tmp_path):
     for p in range(16):
         assert f"v(q{p})={{{p % 2}*vdd}} v(qb{p})={{{1 - p % 2}*vdd}}" in ic
     assert "v(php0)={0.6*vdd} v(phn0)=0" in ic
+
+
+def test_phase_deck_window_holds_the_settled_periods(tmp_path):
+    import dco_phases
+    header, netlist = tmp_path / "header.sp", tmp_path / "netlist.sp"
+    header.write_text(".param vdd=0.7\n")
+    netlist.write_text("")
+    deck, tstop = dco_phases.phase_deck(str(header), str(netlist), 15, 108, None)
+    periods = dco_phases.PHASE_PERIODS
+    assert periods >= 16
+    assert tstop >= dco_phases.PHASE_SETTLE + (periods + 1) / (0.9 * 1.6e9)
+    assert f"meas tran s0_{periods} when v(ck0)=$&vth rise={periods + 1} " in deck
+    assert f"meas tran s15_{periods - 1} when v(ck15)=$&vth rise={periods} td=$&s0_0" in deck
+    assert f"s0_{periods + 1} " not in deck and f"s15_{periods} " not in deck
+    assert "meas tran t0 when v(ck0)=$&vth rise=1 td=1.5e-09" in deck
 
 
 # the rising run of the fine line

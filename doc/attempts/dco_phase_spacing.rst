@@ -225,3 +225,64 @@ by 0.25 ps; it stays pending with these figures.
    The clean-clone CI run of 2026-12-22 on commit 132c56d (the 9-bit DAC with the kick's 4-fin
    devices and dummies on every phase) read 4.48 ps at tt (band 19), 3.80 ps at ss (band 23) and
    5.24 ps at ff (band 16, seed 8), so the row stays missed at ff by 0.24 ps.
+
+Settling of the phases after start-up
+-------------------------------------
+
+Up to commit 340beeb the ``dco`` bench timed the sixteen phases over one period, the first
+period of ck0 that starts after 1.5 ns. To see how far the ring is from settled there, the
+bench's phase deck at commit 340beeb was run at ff for 25 ns in place of its 3.07 ns, with the
+sixteen clock pins written out, on the header and netlists of run dco_ff_before (``signoff sim
+signoff/lewvane.toml dco --corner ff`` on commit 340beeb, schematic). The codes were the bench's
+at ff (band 16, fine 260), the step 2 ps, and the devices nominal and seed 8. Each period runs
+from one rise of ck0 to the next, and each phase is placed in it as the bench places it (vdd/2
+crossings, scaled to 1.6 GHz). The settled error of a phase is its mean over the last 16 periods
+(14.1 to 24.1 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - period
+     - start, nominal; seed 8 (ns)
+     - length, nominal; seed 8 (ps)
+     - worst phase error, nominal; seed 8 (ps)
+     - greatest distance of a phase from its settled error, nominal; seed 8 (ps)
+   * - 0
+     - 1.022; 1.042
+     - 627.99; 632.43
+     - 3.62 (phase 7); 7.75 (phase 7)
+     - 3.59; 3.64
+   * - 1, the period the bench timed
+     - 1.650; 1.674
+     - 624.20; 628.62
+     - 0.69 (phase 3); 5.23 (phase 13)
+     - 0.70; 0.66
+   * - 2
+     - 2.275; 2.303
+     - 624.73; 629.14
+     - 0.10; 5.45
+     - 0.09; 0.07
+   * - 3
+     - 2.899; 2.932
+     - 624.66; 629.12
+     - 0.06; 5.38
+     - 0.07; 0.06
+   * - 2 to 37
+     - 2.275 to 24.137; 2.303 to 24.321
+     - 624.56 to 624.77; 628.97 to 629.19
+     - 0.05 to 0.10; 5.36 to 5.48
+     - at most 0.091; at most 0.092
+   * - settled (mean of periods 22 to 37)
+     -
+     - 624.64; 629.07
+     - 0.036 (phase 8); 5.424 (phase 13)
+     -
+
+The ring is settled from period 2, which starts 2.3 ns after the start of the run. From there on
+every phase stays within 0.1 ps of its settled error, and what is left between periods (at most
+0.09 ps, with a period of three) is the 2 ps time-step grid. In period 1 the phases are still up
+to 0.70 ps from their settled places and the period is 0.44 ps short. The single period therefore
+overstates the nominal error (0.69 ps against 0.036 ps settled) and understates seed 8's
+(5.23 ps against 5.42 ps, both at phase 13). The bench's own 3.07 ns runs in dco_ff_before read
+0.697 and 5.240 ps for the same period. The two 25 ns runs took 256 and 251 CPU s, about 10 CPU s
+a nanosecond of run.
