@@ -35,3 +35,14 @@ export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
+# A site of space on each side of every cell keeps neighbouring cells' pins apart, so pin access
+# and detailed routing have far fewer clashes to resolve. The core's size is set by the
+# utilisation above and does not change.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# the bench reads only the routed database, its parasitics and the GDS: no metric reports or
+# IR-drop analysis
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
