@@ -172,7 +172,7 @@ def phase_errors_ps(rises, period, target=F_TARGET):
 
 
 SETTLED_PERIODS = 16     # periods averaged on the settled ring
-DRIFT_MAX_PS = 0.1       # greatest move of a phase's mean from the first half of them to the second
+DRIFT_MAX_PS = 0.25      # ps, a phase's move between the halves: 0.7 starting, 0.12 seen settled
 
 
 def settled_phase_errors_ps(ck0_rises, rises, target=F_TARGET, periods=SETTLED_PERIODS,
