@@ -119,6 +119,10 @@ also stands in ``signoff/pending``.
        sixteen converters, and reports the worst seed.
      - ``dco`` bench, seeds 1..8 on ring, DAC and all sixteen converters: worst 4.21 ps at tt,
        3.93 ps at ss and 5.25 ps at ff (CI run of 2026-12-21 on commit cce04dc; ff pending).
+       Timed on the settled ring, sixteen periods averaged from 3 ns (``signoff sim`` of the
+       ``dco`` bench on commit df544cc at ff and 534428e at tt and ss, schematic), the worst is
+       4.50 ps at tt, 3.57 ps at ss and 5.43 ps at ff, seed 8 at all three, so ff stays pending.
+       At ff the ring cells alone give 5.22 ps of seed 8's error and the converters alone 0.59 ps.
    * - S3
      - Nothing sets hold timing from ``lw_tdet`` into the routed logic: fast detector outputs and
        a slow clock tree tear words; a generic input delay hides the race.

@@ -286,3 +286,132 @@ overstates the nominal error (0.69 ps against 0.036 ps settled) and understates 
 (5.23 ps against 5.42 ps, both at phase 13). The bench's own 3.07 ns runs in dco_ff_before read
 0.697 and 5.240 ps for the same period. The two 25 ns runs took 256 and 251 CPU s, about 10 CPU s
 a nanosecond of run.
+
+Settled phases
+--------------
+
+From commit df544cc the ``dco`` bench times the phases on the settled ring. Each phase run lasts
+14.9 ns at 2 ps steps. From the first rise of ck0 after 3 ns, which is 0.7 ns past the point where
+the runs above had settled within 0.1 ps, sixteen whole periods are timed. Each phase is placed in
+each period on that period's own length, and its errors are averaged. A run in which a phase's
+mean moves more than 0.25 ps from the first eight periods to the last eight fails the bench as
+not settled. The row's ``phase_error_ps`` is the worst averaged error of seeds 1..8 (with
+``phase_error_seed`` and ``phase_error_phase``). The old figure, the one period after 1.5 ns, is
+printed beside it as ``phase_error_single_ps`` from the same runs.
+
+Commands: ``signoff sim signoff/lewvane.toml dco --corner ff`` on commit df544cc (run
+dco_ff_settled), and ``--corner tt`` and ``--corner ss`` on commit 534428e (runs dco_tt_settled
+and dco_ss_settled). Commit 534428e only widened the settling check from 0.1 to 0.25 ps, which
+the ff run did not reach. Figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - band, fine code of the phase runs
+     - 19, 248
+     - 23, 286
+     - 16, 260
+   * - ``phase_error_ps``, settled (worst seed, phase)
+     - 4.499 (8, 9)
+     - 3.570 (8, 11)
+     - 5.427 (8, 13)
+   * - seeds 1 to 8, settled
+     - 3.63, 3.80, 3.43, 1.84, 2.37, 1.60, 2.37, 4.50
+     - 3.22, 2.96, 2.15, 1.47, 1.76, 1.46, 1.82, 3.57
+     - 3.98, 4.42, 5.20, 3.15, 3.04, 1.67, 2.89, 5.43
+   * - nominal devices, settled
+     - 0.031
+     - 0.010
+     - 0.043
+   * - greatest move between the halves of the periods (``phase_drift_ps``)
+     - 0.030
+     - 0.036
+     - 0.045
+   * - ``phase_error_single_ps``, one period after 1.5 ns (worst seed, phase)
+     - 4.481 (2, 6)
+     - 3.803 (8, 11)
+     - 5.240 (8, 13)
+   * - nominal devices, one period after 1.5 ns
+     - 0.738
+     - 0.722
+     - 0.697
+   * - ``cpu_s`` of the bench
+     - 1554
+     - 1566
+     - 1549
+
+On the settled ring the nominal error is 0.01 to 0.04 ps at every corner, so the single period's
+0.70 to 0.74 ps was start-up. A seed's worst error moves by -0.69 to +0.67 ps from the single
+period to the settled ones (seed 2 at tt from 4.48 to 3.80 ps, seed 3 at ff from 4.53 to
+5.20 ps, from the edges in the same runs' logs). The row reads 4.50 ps at tt and 3.57 ps at ss, met, and
+5.43 ps at ff, missed by 0.43 ps, with two seeds over the limit there (3 and 8). The range rows
+are unchanged by the bench's change: ``fine_spare_pct`` 48.49, 43.98 and 48.94 and
+``temp_spare_pct`` 30.96, 35.87 and 13.72 at tt, ss and ff, ``header_vds_v`` 0.1732 and
+``f_band31_fine511_mhz`` 2066.18 at ss.
+
+The bench cost 516 CPU s at ff with the single period (run dco_ff_before on commit 340beeb, on
+the same machine) and costs about 1550 CPU s at every corner with the settled periods, of which
+the nine phase runs take about 1320 (about 145 s each, 10 CPU s a nanosecond of run).
+
+5. Where the settled error comes from. The bench's phase deck at commit df544cc was run at ff on
+   the header and netlists of run dco_ff_settled (band 16, fine 260), with the seeds' draws as in
+   the bench but with ``delvtrand`` kept on one part only, and the others' devices nominal. The
+   ring cells were then split further by device group. Figures are the settled worst phase error,
+   schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - mismatch on
+        - seed 8
+        - seed 3
+      * - the whole clock path (the bench)
+        - 5.43 (phase 13)
+        - 5.20 (phase 2)
+      * - the sixteen ``lw_ck2cmos`` converters alone
+        - 0.59 (phase 11)
+        - 0.65 (phase 7)
+      * - the fine DAC alone
+        - 0.04
+        - 0.05
+      * - the eight ring cells alone
+        - 5.22 (phase 12)
+        - 5.05 (phase 2)
+      * - the cells' main inverters alone (32 fins)
+        - 2.61 (phase 11)
+        -
+      * - the cells' headers alone (four high, 96 fins)
+        - 2.44 (phase 5)
+        -
+      * - the cells' keepers alone (8 fins)
+        - 1.48 (phase 6)
+        -
+      * - the cells' band switches and inverters alone
+        - 0.04
+        -
+
+   The groups add almost linearly. At phase 12 of seed 8 the main inverters give 2.47 ps, the
+   headers 1.74 ps and the keepers 1.00 ps, 5.21 ps in all against 5.22 ps with the whole cells.
+   The converters' share is about a tenth of the ring's, so their input pair is not the cause at
+   ff. The run with header mismatch alone wandered by 0.17 ps over its sixteen periods (phase 1
+   from 1.91 to 1.74 ps) and failed the 0.1 ps settling check it was run with. Its figure above
+   is the mean of its logged edges, and the check was widened to 0.25 ps (commit 534428e).
+
+   Three device groups of the cells take similar shares, so resizing one group cannot bring the
+   worst seed to the 2.5 ps design target. Halving the whole ring's share needs four times the
+   fins on the main inverters, keepers and headers, with the current and load that keep
+   1.6 GHz. No such change was made.
+
+6. The 192-fin headers of attempt 4 on the settled ring. The netlists of run dco_ff_settled with
+   the cells' four headers at 192 fins and the fine DAC's four diode devices at 2496 fins
+   (junction areas by the same rule) were run through the bench's phase deck at ff, band 16,
+   fine 104 as in attempt 4, with mismatch on the whole clock path, schematic. Seed 8 read
+   5.31 ps (phase 13, 1568.7 MHz) and seed 3 4.95 ps (phase 2, 1585.5 MHz), against 5.43 and
+   5.20 ps on the design. With the headers' share alone at 1/sqrt(2) of its 2.42 ps at phase 13,
+   seed 8 should have fallen by about 0.7 ps. It fell by 0.12 ps. The nominal run and the other
+   seeds were not made. The change would still leave seed 8 over the limit, so it is not in the
+   design.
