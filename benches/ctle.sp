@@ -14,6 +14,7 @@ Rsn sn0 sn1 50
 Ccp sp1 padp 100n
 Ccn sn1 padn 100n
 Xpad padp padn vcm vdd 0 lw_pad_term
+Xinsh padp padn 0 vdd 0 lw_in_short
 
 * code pins at CMOS levels
 Vc0 c0 0 {pc0*vdd}
@@ -26,6 +27,7 @@ Xctle padp padn ctp ctn c0 c1 c2 r0 r1 vbn vdd 0 lw_ctle
 Cwcp ctp 0 {cwire*cscale}
 Cwcn ctn 0 {cwire*cscale}
 Xbuf ctp ctn bp bn vbn vdd 0 lw_buf
+Xtrim bp bn vbn 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 lw_offset_dac
 
 * buffer load: route and sixteen samplers, eight precharging and eight evaluating
 Cbp bp 0 {100*cwire*cscale}

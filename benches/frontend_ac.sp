@@ -14,6 +14,7 @@ Rsn sn0 sn1 50
 Ccp sp1 padp 100n
 Ccn sn1 padn 100n
 Xpad padp padn vcm vdd 0 lw_pad_term
+Xinsh padp padn 0 vdd 0 lw_in_short
 Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 {vdd}
@@ -23,6 +24,7 @@ Xctle padp padn ctp ctn c0 c1 c2 r0 r1 vbn vddc 0 lw_ctle
 Cwcp ctp 0 {cwire*cscale}
 Cwcn ctn 0 {cwire*cscale}
 Xbuf ctp ctn bp bn vbn vddb 0 lw_buf
+Xtrim bp bn vbn 0 0 0 0 0 0 0 0 0 0 0 0 vddb 0 lw_offset_dac
 Cbp bp 0 {100*cwire*cscale}
 Cbn bn 0 {100*cwire*cscale}
 Xs0 bp bn 0 q0 qb0 vdd 0 lw_sampler

@@ -195,8 +195,14 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
         lines.append(f"Vb{k} b{k} 0 {{{'vdd' if v else '0'}}}")
     lines += ["* kick held low: the ring starts from its usual initial state, as the dco_start "
               "bench allows", "Vkick kick 0 0",
+              "* the inputs' short open and the offset trim at code 0: the lane's devices carry",
+              "* no mismatch, and the nominal front end's offset is far below one trim step",
+              "Vshort short 0 0"] + [f"V{side}{k} {side}{k} 0 0" for side in ("tp", "tn")
+                                     for k in range(6)] + [
               "Xrx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 "
               + " ".join(f"f{k}" for k in range(FINE_BITS)) + " kick",
+              "+ short " + " ".join(f"tp{k}" for k in range(6)) + " "
+              + " ".join(f"tn{k}" for k in range(6)),
               "+ " + " ".join(f"d{i}" for i in range(8)),
               "+ " + " ".join(f"up{i}" for i in range(8)),
               "+ " + " ".join(f"dn{i}" for i in range(8)),

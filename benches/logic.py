@@ -25,7 +25,7 @@ FIGURES = ("checks", "failures", "cases", "lock_us_nominal", "lock_us_plus_100_p
            "loop_latency_cycles_max", "fcal_us_nominal", "lock_us_second_kick", "dead_ring_error_us",
            "temp_drift_pct", "temp_ramp_us", "temp_heating_fine_start", "temp_heating_fine_end",
            "temp_cooling_fine_start", "temp_cooling_fine_end", "temp_checker_errors",
-           "temp_checker_windows")
+           "temp_checker_windows", "trim_code_nominal", "trim_residue_mv_nominal")
 
 
 def fail(msg):
@@ -80,7 +80,7 @@ def main():
     for name in FIGURES:
         value = result[name]
         print(f"{name} = {int(value)}" if value == int(value) and "us" not in name
-              and "fine" not in name else f"{name} = {value:g}")
+              and "fine" not in name and "mv" not in name else f"{name} = {value:g}")
 
 
 if __name__ == "__main__":

@@ -117,10 +117,11 @@ def sensitivity_mv(folder, header, netlist, vdd):
 
 
 def frontend_sigma_mv(folder, header, netlist, code):
-    """Sample sigma (mV) of the CTLE and buffer's offset at the sampler bus at one code, over
-    FRONTEND_SEEDS (the frontend_offset bench's method)."""
-    r = frontend_offset.measure(folder, header, netlist, FRONTEND_SEEDS, (code,))[code]
-    return mismatch.mean_sigma(r.bus_mv)[1], r
+    """Sample sigmas (mV) of the CTLE and buffer's offset at the sampler bus at one code, after
+    and before the training's trim at that code, over FRONTEND_SEEDS (the frontend_offset
+    bench's method), and that bench's figures at the code."""
+    r = frontend_offset.measure(folder, header, netlist, FRONTEND_SEEDS, (code,))[0][code]
+    return mismatch.mean_sigma(r.trimmed_mv)[1], mismatch.mean_sigma(r.bus_mv)[1], r
 
 
 def pushing_hz_per_mv(folder, header, netlist, band, fine):
@@ -218,7 +219,8 @@ def main():
         checks = {c: pool.submit(frontend_check.transistor_eye,
                                  os.path.join(folder, f"frontend_check_{c:02d}"), header,
                                  netlist, c) for c in (code, high)}
-        sensitivity, (fe_sigma, fe), pushing = sens.result(), frontend.result(), push.result()
+        sensitivity, (fe_sigma, fe_untrimmed, fe), pushing = (sens.result(), frontend.result(),
+                                                              push.result())
         checked = {c: job.result() for c, job in checks.items()}
     cpu_runs = cpu_s() - cpu_training
 
@@ -237,7 +239,7 @@ def main():
         sampler_source=f"the offset sigma of the training's {len(runs['offset_mv'])} seeded "
                        "samplers (transistors)",
         frontend_source=f"the offset sigma at the sampler bus of {len(FRONTEND_SEEDS)} seeded "
-                        f"front ends at code {code} (transistors)")
+                        f"front ends trimmed at code {code} (transistors)")
     stat = statistical.statistical_eye(pulse, exports.SAMPLES_PER_UI, bits, limiter=limiter)
     tub = statistical.bathtub(stat)
     stat_height, _ = statistical.eye_opening(stat)
@@ -274,7 +276,8 @@ def main():
     print(f"frontend_check_error_pct = {worst:.2f}")
     print(f"sampler_offset_sigma_mv = {sampler_sigma:.3f}")
     print(f"sampler_offset_nominal_mv = {runs['offset_nominal_mv']:.3f}")
-    print(f"frontend_offset_sigma_mv = {fe_sigma:.3f}")
+    print(f"frontend_offset_sigma_mv = {fe_untrimmed:.3f}")
+    print(f"frontend_trimmed_sigma_mv = {fe_sigma:.3f}")
     print(f"frontend_offset_nominal_mv = {fe.nominal_mv:.3f}")
     print(f"sampler_sensitivity_mv = {sensitivity:.3f}")
     print(f"pushing_pct_per_mv = {100 * pushing / dco_measure.F_TARGET:.4f}")

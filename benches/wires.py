@@ -44,6 +44,7 @@ def fail(msg):
     sys.exit(1)
 
 
+TRIM_PINS = ["short"] + [f"tp{k}" for k in range(6)] + [f"tn{k}" for k in range(6)]
 RETIME_NETS = re.compile(r"\b(rt\d+|d[0-7]|up[0-7]|dn[0-7])\b")
 
 
@@ -51,7 +52,7 @@ def front_level(text):
     """spice/lw_rx.sp up to its samplers and clock distribution: the retimer and detector give
     way to the loads that the dco bench's phase runs put in their place (the clock loads of
     dco_phases.RETIME_LOADS, 0.5 fF on each sampler output). Ports: padp padn iref c0 c1 c2
-    r0 r1 b0..b4 f0..f8 kick vdd vss."""
+    r0 r1 b0..b4 f0..f8 kick short tp0..tp5 tn0..tn5 vdd vss."""
     lines, skip = [], False
     for line in text.splitlines():
         if skip and line.startswith("+"):
@@ -59,7 +60,8 @@ def front_level(text):
         skip = False
         if line.startswith(".subckt lw_rx "):
             lines.append(".subckt lw_rx_front padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 "
-                         + " ".join(f"f{k}" for k in range(blocks.FINE_BITS)) + " kick vdd vss")
+                         + " ".join(f"f{k}" for k in range(blocks.FINE_BITS)) + " kick "
+                         + " ".join(TRIM_PINS) + " vdd vss")
             skip = True
         elif line.startswith(("Xret ", "Xtdet ")):
             skip = True
@@ -95,10 +97,11 @@ def deck(corner, vdd, header, netlist, chan, drv, codes, tmax, rshunt, ring_apar
             + [(f"f{k}", v) for k, v in enumerate(blocks.code_bits(codes["fine"],
                                                                    blocks.FINE_BITS))])
     lines += [f"V{pin} {pin} 0 {{{'vdd' if v else '0'}}}" for pin, v in pins]
-    lines += ["Vkick kick 0 0",
-              "Xrx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 "
-              + " ".join(f"f{k}" for k in range(blocks.FINE_BITS)) + " kick vdd 0 lw_rx_front",
-              ""]
+    lines += ["Vkick kick 0 0", "* the inputs' short open, the offset trim at code 0"]
+    lines += [f"V{pin} {pin} 0 0" for pin in TRIM_PINS]
+    lines += ["Xrx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 "
+              + " ".join(f"f{k}" for k in range(blocks.FINE_BITS)) + " kick "
+              + " ".join(TRIM_PINS) + " vdd 0 lw_rx_front", ""]
     # samplers start decided, alternately one way and the other, as in the lane
     for p in range(16):
         hi, lo = ("outp", "outn") if p % 2 else ("outn", "outp")

@@ -49,9 +49,9 @@ set code_load [expr {0.603 + 20 * 0.173}]
 set_load $code_load [all_outputs]
 set_output_delay -clock ck0 -min 16 [get_ports {fine[*]}]
 set_output_delay -clock ck0 -max 31 [get_ports {fine[*]}]
-# band, CTLE code and kick leave refclk registers
-set_output_delay -clock refclk -min 16 [get_ports {band[*] ctle[*] kick}]
-set_output_delay -clock refclk -max 31 [get_ports {band[*] ctle[*] kick}]
+# band, CTLE code, offset trim, input short and kick leave refclk registers
+set_output_delay -clock refclk -min 16 [get_ports {band[*] ctle[*] trim_p[*] trim_n[*] in_short kick}]
+set_output_delay -clock refclk -max 31 [get_ports {band[*] ctle[*] trim_p[*] trim_n[*] in_short kick}]
 
 # The power-on reset is asynchronous: it sets both flops of the refclk reset synchroniser at
 # once, and its release reaches the logic through them, so only its propagation is bounded.
@@ -69,8 +69,8 @@ proc bound_crossing {from to {bound 625}} {
 }
 
 # refclk to ck0: single-bit requests, each into a two-flop synchroniser (the loop's run bit,
-# fcal's count gate, the checker's window request, the snapshot request)
-bound_crossing [get_clocks refclk] [get_cells {u_run.meta* u_fcal.u_gate.meta* u_chk.u_req.meta* u_snap_req.meta*}]
+# fcal's count gate, the checker's window request, the snapshot request, the trim's vote request)
+bound_crossing [get_clocks refclk] [get_cells {u_run.meta* u_fcal.u_gate.meta* u_chk.u_req.meta* u_snap_req.meta* u_trim.u_req.meta*}]
 
 # The ck0 domains' reset request asserts the ck0 reset synchroniser asynchronously; its release
 # passes through the synchroniser's two flops.
@@ -89,8 +89,12 @@ bound_crossing [get_cells {u_fcal.fine* u_fcal.busy* u_regs.fine_start*}] [get_c
 bound_crossing [get_cells {u_regs.kp* u_regs.ki* u_regs.gear_len* u_regs.fine_start*}] [get_clocks ck0] 10000
 
 # ck0 to refclk: single-bit flags, each into a two-flop synchroniser (fcal's gate echo and
-# live-ring toggle, the checker's window done, the snapshot acknowledge)
-bound_crossing [get_clocks ck0] [get_cells {u_fcal.u_echo.meta* u_fcal.u_live.meta* u_win.meta* u_snap_ack.meta*}]
+# live-ring toggle, the checker's window done, the snapshot acknowledge, the trim's vote done)
+bound_crossing [get_clocks ck0] [get_cells {u_fcal.u_echo.meta* u_fcal.u_live.meta* u_win.meta* u_snap_ack.meta* u_trim.u_done.meta*}]
+
+# the trim's vote stands still while its done flag is high, and refclk reads it only after that
+# flag has passed its synchroniser
+bound_crossing [get_cells {u_trim.vote_pos* u_trim.vote_neg*}] [get_clocks refclk]
 
 # fcal's counter read: refclk copies the ck0 count once the gate's echo has fallen, two or more
 # refclk cycles after the gate stopped the count

@@ -6,7 +6,8 @@ namespace {
 
 constexpr unsigned kFineMax = 511;
 constexpr unsigned kCodeMax = 31;
-constexpr unsigned kWindowSettle = 4;    // refclk cycles for the last window's done to fall
+constexpr unsigned kWindowSettle = 4;    // refclk cycles for the last window's or trim's done
+                                         // to fall
 
 bool fits(unsigned value, unsigned bits) { return value < (1u << bits); }
 
@@ -18,10 +19,10 @@ bool held_only(unsigned addr) {
 
 bool valid(unsigned addr, unsigned value) {
   switch (addr) {
-    case CTRL: return fits(value, 4);
+    case CTRL: return fits(value, 5);
     case GAIN_P: return fits(value, 16) && (value & 0xFF) != 0 && (value >> 8) != 0;
     case GAIN_I: return fits(value, 16);
-    case GEAR: return fits(value, 8);
+    case GEAR: return fits(value, 15) && (value >> 8) != 0x40;   // trim -64 is out of range
     case CODES: return (value & ~0x1F1Fu) == 0;
     case FINE_START: return value <= kFineMax;
     case FCAL_WINDOW: return fits(value, 16) && (value & 0xFF) != 0 && (value >> 8) != 0;
@@ -49,6 +50,8 @@ const char* error_name(Error e) {
     case Error::window_no_data: return "window_no_data";
     case Error::lock_lost: return "lock_lost";
     case Error::fine_at_limit: return "fine_at_limit";
+    case Error::trim_no_answer: return "trim_no_answer";
+    case Error::trim_at_limit: return "trim_at_limit";
   }
   return "unknown";
 }
@@ -59,6 +62,8 @@ const char* step_name(Step s) {
     case Step::power_up: return "power_up";
     case Step::configure: return "configure";
     case Step::fcal: return "fcal";
+    case Step::trim: return "trim";
+    case Step::retrim: return "retrim";
     case Step::release: return "release";
     case Step::search: return "search";
     case Step::lock_check: return "lock_check";
@@ -75,6 +80,16 @@ int Trainer::poll(uint16_t mask, unsigned limit) {
     s = bus_.read(STATUS);
   }
   status_ = s;
+  return s;
+}
+
+int Trainer::poll_ctrl(uint16_t mask, unsigned limit) {
+  int s = bus_.read(CTRL);
+  for (unsigned n = 0; !(s & mask) && n < limit; ++n) {
+    bus_.wait(1);
+    s = bus_.read(CTRL);
+  }
+  status_ = bus_.read(STATUS);
   return s;
 }
 
@@ -112,12 +127,12 @@ Error Trainer::configure() {
   const unsigned values[][2] = {
       {GAIN_P, s.kp_acq << 8 | s.kp},
       {GAIN_I, s.ki_acq << 8 | s.ki},
-      {GEAR, s.gear},
+      {GEAR, (bus_.read(GEAR) & 0x7F00u) | s.gear},
       {FCAL_WINDOW, s.fine_window << 8 | s.band_window},
       {FCAL_TIMEOUT, s.fcal_timeout},
       {RELOCK, s.relock},
   };
-  const bool bytes = fits(s.kp, 8) && fits(s.kp_acq, 8) && fits(s.ki, 8) && fits(s.ki_acq, 8) &&
+  const bool bytes = fits(s.gear, 8) && fits(s.kp, 8) && fits(s.kp_acq, 8) && fits(s.ki, 8) && fits(s.ki_acq, 8) &&
                      fits(s.band_window, 8) && fits(s.fine_window, 8);
   if (!bytes || s.lock_windows == 0) return Error::bad_argument;
   for (const auto& v : values)
@@ -154,6 +169,26 @@ Error Trainer::search_ctle() {
   return Error::none;
 }
 
+Error Trainer::trim_offset() {
+  if (!bus_.idle) return Error::bad_argument;
+  const bool running = bus_.read(CTRL) & kLoopRun;
+  const unsigned fine = running ? bus_.read(FINE_READ) & kFineMax : bus_.read(FINE_START);
+  bus_.write(CTRL, 0);
+  bus_.write(FINE_START, fine);
+  bus_.idle(true);
+  bus_.write(CTRL, kTrimStart);
+  bus_.wait(kWindowSettle);
+  const int s = poll_ctrl(kTrimDone, settings_.trim_limit);
+  bus_.idle(false);
+  if (!(s & kTrimDone)) return Error::trim_no_answer;
+  if (s & kTrimError) return Error::trim_at_limit;
+  if (running) {
+    bus_.write(CTRL, kLoopRun);
+    bus_.wait(bus_.read(RELOCK));
+  }
+  return Error::none;
+}
+
 Error Trainer::check_lock(long* errors) {
   long total = 0;
   for (unsigned w = 0; w < settings_.lock_windows; ++w) {
@@ -177,6 +212,8 @@ Readback Trainer::read_back() {
   r.ctle = codes & kCodeMax;
   r.fine_start = bus_.read(FINE_START) & kFineMax;
   r.fine = bus_.read(FINE_READ) & kFineMax;
+  const int trim = bus_.read(GEAR) >> 8 & 0x7F;
+  r.trim = trim >= 64 ? trim - 128 : trim;
   r.integ = bus_.read(INTEG_READ) / 128.0;
   r.ctle_pass = bus_.read(CTLE_PASS);
   r.errors = bus_.read(ERRORS);
@@ -195,8 +232,9 @@ Result Trainer::train() {
     return true;
   };
   if (failed(Step::power_up, power_up()) || failed(Step::configure, configure()) ||
-      failed(Step::fcal, calibrate()) || failed(Step::release, release_loop()) ||
-      failed(Step::search, search_ctle()) || failed(Step::lock_check, check_lock(&r.errors)))
+      failed(Step::fcal, calibrate()) || failed(Step::trim, trim_offset()) ||
+      failed(Step::release, release_loop()) || failed(Step::search, search_ctle()) ||
+      failed(Step::retrim, trim_offset()) || failed(Step::lock_check, check_lock(&r.errors)))
     hold();
   r.codes = read_back();
   return r;

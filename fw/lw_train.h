@@ -18,6 +18,12 @@ constexpr uint16_t kFcalStart = 1 << 0;
 constexpr uint16_t kLoopRun = 1 << 1;
 constexpr uint16_t kSearchStart = 1 << 2;
 constexpr uint16_t kWindowStart = 1 << 3;
+constexpr uint16_t kTrimStart = 1 << 4;
+// CTRL read-back: the offset trim's state
+constexpr uint16_t kTrimBusy = 1 << 4;
+constexpr uint16_t kTrimDone = 1 << 5;
+constexpr uint16_t kTrimError = 1 << 6;
+constexpr int kTrimMax = 63;            // the trim code's range is -63..63
 
 // STATUS bits
 constexpr uint16_t kFcalBusy = 1 << 0;
@@ -48,21 +54,25 @@ enum class Error {
   window_no_data,     // the lock check's window had too few transitions
   lock_lost,          // PRBS7 errors after lock
   fine_at_limit,      // the loop's fine code sits at 0 or 511: the ring cannot follow the data
+  trim_no_answer,     // the offset trim did not finish within the firmware's limit
+  trim_at_limit,      // the trim code reached -63 or 63 before the vote's sign flipped
 };
 
 const char* error_name(Error e);
 
-enum class Step { none, power_up, configure, fcal, release, search, lock_check };
+enum class Step { none, power_up, configure, fcal, trim, release, search, retrim, lock_check };
 
 const char* step_name(Step s);
 
 // The host's access to the IP: register reads and writes, a wait counted in refclk cycles
-// (100 MHz), and the IP's power-on reset pin held and released.
+// (100 MHz), the IP's power-on reset pin held and released, and the host's transmitter held at
+// electrical idle (true) or sending its training pattern again (false).
 struct Bus {
   std::function<uint16_t(unsigned)> read;
   std::function<void(unsigned, uint16_t)> write;
   std::function<void(unsigned)> wait;
   std::function<void()> reset;
+  std::function<void(bool)> idle;
 };
 
 // Defaults equal the register block's reset values; limits are in refclk cycles.
@@ -78,10 +88,11 @@ struct Settings {
   unsigned fcal_limit = 20000;
   unsigned search_limit = 20000;
   unsigned window_limit = 2000;
+  unsigned trim_limit = 20000;
 };
 
 struct Readback {
-  int band = 0, ctle = 0, fine_start = 0, fine = 0;
+  int band = 0, ctle = 0, fine_start = 0, fine = 0, trim = 0;
   double integ = 0;                       // fine LSB
   int ctle_pass = 0, errors = 0, fcal_count = 0, status = 0;
 };
@@ -98,8 +109,9 @@ class Trainer {
  public:
   Trainer(const Bus& bus, const Settings& settings = Settings());
 
-  // the whole sequence: reset, configuration, fcal, loop release, CTLE search, lock check,
-  // read-back; on an error the loop is held (CTRL 0) and the codes are left as the logic left them
+  // the whole sequence: reset, configuration, fcal, offset trim, loop release, CTLE search, offset
+  // trim at the searched code, lock check, read-back; on an error the loop is held (CTRL 0) and
+  // the codes are left as the logic left them
   Result train();
 
   // the steps of train(), in its order
@@ -108,6 +120,10 @@ class Trainer {
   Error calibrate();
   Error release_loop();
   Error search_ctle();
+  // the front end's offset trim at the CTLE code in use: the host's transmitter idle, the loop
+  // held at its code, the inputs shorted by the logic; then the transmitter sending again and,
+  // if the loop ran, the loop released and relocked
+  Error trim_offset();
   Error check_lock(long* errors = nullptr);
   Readback read_back();
   void hold();
@@ -122,6 +138,7 @@ class Trainer {
 
  private:
   int poll(uint16_t mask, unsigned limit);
+  int poll_ctrl(uint16_t mask, unsigned limit);
   Error set(unsigned addr, unsigned value);
 
   Bus bus_;

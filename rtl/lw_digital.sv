@@ -12,6 +12,9 @@ module lw_digital (
   output logic [8:0]  fine,
   output logic [4:0]  band,
   output logic [4:0]  ctle,
+  output logic [5:0]  trim_p,
+  output logic [5:0]  trim_n,
+  output logic        in_short,
   output logic        kick
 );
   // reset sequence: the ring's kick on refclk, then the release of the ck0 domains
@@ -27,7 +30,7 @@ module lw_digital (
   lw_rstsync u_rst0 (.ck(ck0), .rst_a(ck_rst), .rst(rst0));
 
   // registers
-  logic        fcal_start, loop_run, ctle_start, check_start;
+  logic        fcal_start, loop_run, ctle_start, check_start, trim_start;
   logic [7:0]  kp, kp_acq, ki, ki_acq, gear_len, band_window, fine_window;
   logic [8:0]  fine_start;
   logic [4:0]  ctle_reg, band_reg;
@@ -44,6 +47,9 @@ module lw_digital (
   logic [7:0]  cap_pass;
   logic [3:0]  res_pass;
 
+  logic signed [6:0] trim_reg, trim_code, trim;
+  logic        trim_busy, trim_done, trim_load, trim_err;
+
   logic        check_req, check_busy, check_done, win_done, win_done_s, win_done_d;
   logic [15:0] win_errors;
   logic        win_quiet, quiet_read;
@@ -52,11 +58,12 @@ module lw_digital (
     .refclk(refclk), .rst(rst_ref), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
     .rdata(reg_rdata),
     .fcal_start(fcal_start), .loop_run(loop_run), .ctle_start(ctle_start),
-    .check_start(check_start), .kp(kp), .kp_acq(kp_acq), .ki(ki), .ki_acq(ki_acq),
-    .gear_len(gear_len), .ctle(ctle_reg), .band(band_reg), .fine_start(fine_start),
+    .check_start(check_start), .trim_start(trim_start), .kp(kp), .kp_acq(kp_acq), .ki(ki), .ki_acq(ki_acq),
+    .gear_len(gear_len), .trim(trim_reg), .ctle(ctle_reg), .band(band_reg), .fine_start(fine_start),
     .band_window(band_window), .fine_window(fine_window), .timeout(timeout), .relock(relock),
     .fcal_load(fcal_load), .fcal_band(fcal_band), .fcal_fine(fcal_fine),
-    .ctle_load(search_load), .ctle_code(search_code), .status(status),
+    .ctle_load(search_load), .ctle_code(search_code), .trim_load(trim_load),
+    .trim_code(trim_code), .trim_status({trim_err, trim_done, trim_busy}), .status(status),
     .fine_read(fine_read), .integ_read(integ_read), .errors(errors_read),
     .ctle_pass(ctle_pass), .fcal_count(fcal_count)
   );
@@ -135,6 +142,18 @@ module lw_digital (
     .code(search_code), .busy(search_busy), .done(search_done), .load(search_load),
     .err(search_err), .cap_pass(cap_pass), .res_pass(res_pass)
   );
+
+  // offset trim: the samplers' vote with the CTLE's inputs shorted steps the DAC's code
+  lw_trim u_trim (
+    .refclk(refclk), .rst(rst_ref), .ck0(ck0), .rst0(rst0), .start(trim_start),
+    .code_in(trim_reg), .d(d), .code(trim_code), .in_short(in_short), .busy(trim_busy),
+    .done(trim_done), .load(trim_load), .err(trim_err)
+  );
+
+  // sign and magnitude for the DAC: trim_p raises the bus's differential, trim_n lowers it
+  assign trim = trim_busy ? trim_code : trim_reg;
+  assign trim_p = trim[6] ? 6'd0 : trim[5:0];
+  assign trim_n = trim[6] ? 6'(-trim) : 6'd0;
 
   lw_sync u_win (.ck(refclk), .rst(rst_ref), .a(win_done), .q(win_done_s));
 

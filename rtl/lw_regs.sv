@@ -10,11 +10,13 @@ module lw_regs (
   output logic        loop_run,
   output logic        ctle_start,
   output logic        check_start,
+  output logic        trim_start,
   output logic [7:0]  kp,
   output logic [7:0]  kp_acq,
   output logic [7:0]  ki,
   output logic [7:0]  ki_acq,
   output logic [7:0]  gear_len,
+  output logic signed [6:0] trim,
   output logic [4:0]  ctle,
   output logic [4:0]  band,
   output logic [8:0]  fine_start,
@@ -28,6 +30,9 @@ module lw_regs (
   input  logic [8:0]  fcal_fine,
   input  logic        ctle_load,
   input  logic [4:0]  ctle_code,
+  input  logic        trim_load,
+  input  logic signed [6:0] trim_code,
+  input  logic [2:0]  trim_status,
   input  logic [15:0] status,
   input  logic [15:0] fine_read,
   input  logic [15:0] integ_read,
@@ -43,11 +48,13 @@ module lw_regs (
       loop_run    <= 1'b0;
       ctle_start  <= 1'b0;
       check_start <= 1'b0;
+      trim_start  <= 1'b0;
       kp          <= 8'd2;
       kp_acq      <= 8'd8;
       ki          <= 8'd16;
       ki_acq      <= 8'd64;
       gear_len    <= 8'd32;
+      trim        <= '0;
       ctle        <= 5'd16;
       band        <= 5'd16;
       fine_start  <= 9'd256;
@@ -59,12 +66,13 @@ module lw_regs (
       fcal_start  <= we && addr == 4'd0 && wdata[0];
       ctle_start  <= we && addr == 4'd0 && wdata[2];
       check_start <= we && addr == 4'd0 && wdata[3];
+      trim_start  <= we && addr == 4'd0 && wdata[4];
       if (we) begin
         case (addr)
           4'd0: loop_run <= wdata[1];
           4'd1: {kp_acq, kp} <= wdata;
           4'd2: {ki_acq, ki} <= wdata;
-          4'd3: gear_len <= wdata[7:0];
+          4'd3: {trim, gear_len} <= {wdata[14:8], wdata[7:0]};
           4'd4: {band, ctle} <= {wdata[12:8], wdata[4:0]};
           4'd5: fine_start <= wdata[8:0];
           4'd6: {fine_window, band_window} <= wdata;
@@ -78,15 +86,16 @@ module lw_regs (
         fine_start <= fcal_fine;
       end
       if (ctle_load) ctle <= ctle_code;
+      if (trim_load) trim <= trim_code;
     end
   end
 
   always_comb begin
     case (addr)
-      4'd0:    rdata = {14'd0, loop_run, 1'b0};
+      4'd0:    rdata = {9'd0, trim_status, 2'd0, loop_run, 1'b0};
       4'd1:    rdata = {kp_acq, kp};
       4'd2:    rdata = {ki_acq, ki};
-      4'd3:    rdata = {8'd0, gear_len};
+      4'd3:    rdata = {1'b0, trim, gear_len};
       4'd4:    rdata = {3'd0, band, 3'd0, ctle};
       4'd5:    rdata = {7'd0, fine_start};
       4'd6:    rdata = {fine_window, band_window};

@@ -1,5 +1,6 @@
 * lw_rx: the receive lane (level)
 .subckt lw_rx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 f8 kick
++ short tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + d0 d1 d2 d3 d4 d5 d6 d7 up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + ck0 vdd vss
 * bias and termination
@@ -8,6 +9,9 @@ Xpad padp padn vcm vdd vss lw_pad_term
 * equaliser and gain buffer
 Xctle padp padn ctp ctn c0 c1 c2 r0 r1 vbn vdd vss lw_ctle
 Xbuf ctp ctn sp sn vbn vdd vss lw_buf
+* offset trim: the inputs' short and the DAC on the sampler bus
+Xshort padp padn short vdd vss lw_in_short
+Xtrim sp sn vbn tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 vdd vss lw_offset_dac
 * sampler bus route past sixteen samplers, 100 x cwire a leg
 Cbusp sp vss {100*cwire*cscale}
 Cbusn sn vss {100*cwire*cscale}

@@ -64,8 +64,9 @@ void sequence_case(const Export& ex, double ppm, std::FILE* trace, Tally& tally)
   c.check(std::fabs(r.codes.integ - integ_want) <= 1,
           fmt("integrator %.2f within 1 LSB of %.2f", r.codes.integ, integ_want));
   c.check(took_us <= kLockLimitUs, fmt("reset to the lock check's end %.2f us", took_us));
-  c.check(b.read(CTRL) == kLoopRun && !busy(b.read(STATUS)),
+  c.check((b.read(CTRL) & (kLoopRun | kTrimBusy)) == kLoopRun && !busy(b.read(STATUS)),
           "the loop runs and nothing is busy after training");
+  c.check(std::abs(r.codes.trim) <= 1, fmt("trim code %d with no front-end offset", r.codes.trim));
   b.clear_counts();
   b.cycles(kWatched);
   c.check(b.bits_checked() > 10000 && b.errors() == 0,
@@ -79,7 +80,8 @@ void check_failed(Case& c, Bench& b, const Result& r, Error want, Step step) {
   c.check(r.error == want && r.step == step,
           fmt("%s at %s (%s at %s expected, status 0x%04x)", error_name(r.error),
               step_name(r.step), error_name(want), step_name(step), r.status));
-  c.check(b.read(CTRL) == 0, fmt("loop held: CTRL reads 0x%04x", b.read(CTRL)));
+  c.check((b.read(CTRL) & (kLoopRun | kTrimBusy)) == 0,
+          fmt("loop held, no trim busy: CTRL reads 0x%04x", b.read(CTRL)));
   c.check(!busy(b.read(STATUS)), fmt("nothing busy: STATUS 0x%04x", b.read(STATUS)));
 }
 
@@ -120,14 +122,93 @@ void search_error_cases(const Export& ex, Tally& tally) {
     s.seed = 7;
     if (!idle) s.stuck_data = 3;
     Bench b(ex, s);
-    if (idle) b.hold_line(0);
     Case c(idle ? "search_no_data_idle_line" : "search_no_code_d3_stuck_at_0");
-    const Result r = Trainer(b.bus()).train();
+    Result r;
+    if (idle) {
+      // the host parks its line after the trim
+      Trainer fw(b.bus());
+      fw.power_up();
+      fw.configure();
+      fw.calibrate();
+      fw.trim_offset();
+      b.hold_line(0);
+      fw.release_loop();
+      r.error = fw.search_ctle();
+      r.step = Step::search;
+      r.status = fw.last_status();
+      fw.hold();
+      r.codes = fw.read_back();
+    } else {
+      r = Trainer(b.bus()).train();
+    }
     check_failed(c, b, r, idle ? Error::search_no_data : Error::search_no_code, Step::search);
     c.check((r.codes.ctle == (kCodesReset & 31)) && r.codes.ctle_pass == 0,
             fmt("CTLE code %d kept, no code passed (0x%03x)", r.codes.ctle, r.codes.ctle_pass));
     c.check(r.codes.band == lane::nearer_band(b.dco(), lane::kTarget),
             fmt("fcal's band %d kept", r.codes.band));
+    c.done();
+    tally.add(c);
+  }
+}
+
+// the offset trim: offsets inside the range trained to within one step, and the errors
+void trim_cases(const Export& ex, Tally& tally) {
+  for (const double offset : {0.030, -0.045, 0.004}) {
+    Setup s;
+    s.seed = 31;
+    s.frontend_offset = offset;
+    Bench b(ex, s);
+    Case c(fmt("trim_%+.0f_mv", 1e3 * offset));
+    const Result r = Trainer(b.bus()).train();
+    const double residue = offset + r.codes.trim * lane::kTrimLsb;
+    c.check(r.error == Error::none, fmt("trained without error (%s at %s)",
+                                        error_name(r.error), step_name(r.step)));
+    c.check(std::fabs(residue) <= lane::kTrimLsb,
+            fmt("trim code %d leaves %.2f mV, within one step", r.codes.trim, 1e3 * residue));
+    c.check(r.codes.trim * offset < 0, "the code's sign against the offset's");
+    c.check(b.trim() == r.codes.trim && !b.shorted(),
+            fmt("the DAC holds the code, inputs open (pins %d, CTRL 0x%04x, short %d)", b.trim(),
+                b.read(CTRL), b.shorted()));
+    c.done();
+    tally.add(c);
+  }
+  {
+    Setup s;
+    s.frontend_offset = 0.12;
+    Bench b(ex, s);
+    Case c("trim_at_limit_offset_120_mv");
+    const Result r = Trainer(b.bus()).train();
+    check_failed(c, b, r, Error::trim_at_limit, Step::trim);
+    c.check(r.codes.trim == -kTrimMax && !b.shorted(),
+            fmt("trim code %d at the range's end, inputs open", r.codes.trim));
+    c.done();
+    tally.add(c);
+  }
+  {
+    Setup s;
+    s.ignores_idle = true;
+    Bench b(ex, s);
+    Case c("trim_at_limit_host_sends_a_parked_line");
+    b.hold_line(1);
+    const Result r = Trainer(b.bus()).train();
+    check_failed(c, b, r, Error::trim_at_limit, Step::trim);
+    c.done();
+    tally.add(c);
+  }
+  {
+    Bench b(ex, Setup());
+    Case c("trim_no_answer_ring_stops");
+    Settings settings;
+    settings.trim_limit = 500;
+    Trainer fw(b.bus(), settings);
+    c.check(fw.power_up() == Error::none && fw.configure() == Error::none &&
+                fw.calibrate() == Error::none, "fcal done");
+    const int fine = b.read(FINE_START);
+    b.stop_ring_at(b.now());
+    const Error e = fw.trim_offset();
+    c.check(e == Error::trim_no_answer, fmt("%s (trim_no_answer expected)", error_name(e)));
+    c.check(b.read(FINE_START) == fine && (b.read(CTRL) & kLoopRun) == 0,
+            "fcal's fine put back, the loop held");
     c.done();
     tally.add(c);
   }
@@ -160,7 +241,7 @@ void lock_error_cases(const Export& ex, Tally& tally) {
               fmt("%s with %ld PRBS7 errors (lock_lost expected)", error_name(e), errors));
     }
     fw.hold();
-    c.check(b.read(CTRL) == 0, "loop held after the error");
+    c.check((b.read(CTRL) & kLoopRun) == 0, "loop held after the error");
     c.done();
     tally.add(c);
   }
@@ -189,11 +270,12 @@ void range_cases(const Export& ex, Tally& tally) {
                           {GAIN_P, 0x0800, "GAIN_P with Kp 0"},
                           {FCAL_WINDOW, 0xA000, "FCAL_WINDOW with a band window of 0"},
                           {FCAL_TIMEOUT, 0, "FCAL_TIMEOUT 0"},
-                          {CTRL, 0x10, "CTRL bit 4"},
+                          {CTRL, 0x20, "CTRL bit 5"},
                           {STATUS, 0, "STATUS (read-only)"},
                           {ID, 0, "ID (read-only)"},
                           {16, 0, "address 16"},
-                          {GEAR, 256, "GEAR 256"}};
+                          {GEAR, 0x8000, "GEAR bit 15"},
+                          {GEAR, 0x4000 | 32, "GEAR with trim code -64"}};
   for (const Write& w : writes)
     c.check(fw.write_register(w.addr, w.value) == Error::bad_argument,
             fmt("%s refused", w.what));
@@ -370,6 +452,7 @@ int run_firmware_tests(const std::vector<std::string>& exports, const char* trac
   }
   fcal_error_cases(loaded.front(), tally);
   search_error_cases(loaded.front(), tally);
+  trim_cases(loaded.front(), tally);
   lock_error_cases(loaded.front(), tally);
   range_cases(loaded.front(), tally);
   register_file_cases(tally);

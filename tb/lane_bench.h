@@ -24,6 +24,9 @@ constexpr double kJitter = 1e-12;            // s rms, white, on every sample (i
 constexpr double kNoiseFailing = 0.5;        // rms on the samples of a code made to fail, in
                                              // units of its pulse's peak
 constexpr int kLatency = 3;                  // ck0 edges from a period's start to lw_tdet's word
+constexpr double kTrimLsb = 1.43e-3;         // V at the sampler bus a trim code (lw_offset_dac)
+constexpr double kShortResidue = 0.74;       // share of the line's signal left with the CTLE's
+                                             // inputs shorted (lw_in_short, 2 x 50 ohm source)
 constexpr double kRingStart = 15e-9;         // s from the kick's fall to the ring's first edge,
                                              // the slowest power-up start measured (ss)
 
@@ -35,6 +38,8 @@ struct Setup {
   double stop_dco_at = -1;                   // s: the ring stops here (never when negative)
   int stuck_data = -1;                       // D<i> decides 0 on every sample (none when < 0)
   int kicks_to_start = 0;                    // kicks the ring needs before it runs (never if < 0)
+  double frontend_offset = 0;                // V at the sampler bus, the CTLE's and buffer's
+  bool ignores_idle = false;                 // the host keeps sending when asked to idle
   unsigned seed = 1;
 };
 
@@ -129,7 +134,8 @@ class Bench {
   lewvane::Bus bus() {
     return lewvane::Bus{[this](unsigned addr) { return static_cast<uint16_t>(read(addr)); },
                         [this](unsigned addr, uint16_t data) { write(addr, data); },
-                        [this](unsigned n) { cycles(n); }, [this] { reset(); }};
+                        [this](unsigned n) { cycles(n); }, [this] { reset(); },
+                        [this](bool on) { idle_ = on && !setup_.ignores_idle; }};
   }
 
   // polls STATUS until (status & mask) or the limit; returns the status
@@ -184,6 +190,11 @@ class Bench {
     for (size_t k = from; k < bits_.size(); ++k) bits_[k] = level;
   }
   int fine() const { return top_->fine; }
+  // the trim DAC's code at the pins, signed
+  int trim() const { return static_cast<int>(top_->trim_p) - static_cast<int>(top_->trim_n); }
+  // the offset left at the sampler bus with the trim at the pins (V)
+  double trimmed_offset() const { return setup_.frontend_offset + trim() * kTrimLsb; }
+  bool shorted() const { return top_->in_short; }
   int band() const { return top_->band; }
   int ctle() const { return top_->ctle; }
 
@@ -251,10 +262,12 @@ class Bench {
     std::array<uint8_t, lane::kPhases> s{};
     std::normal_distribution<double> jitter(0, kJitter), noise(0, kNoiseFailing * peak_[code]);
     const bool noisy = setup_.failing_codes.count(code) != 0;
+    const double gain = idle_ ? 0.0 : top_->in_short ? kShortResidue : 1.0;
+    const double front = trimmed_offset();
     for (int p = 0; p < lane::kPhases; ++p) {
       double t_ideal = t_ + phase_at_[p] * period;
-      double v = lane::received(pulse, bits_, ui_data_, t_ideal + jitter(rng_));
-      v += ex_.offset_v[p] + (noisy ? noise(rng_) : 0);
+      double v = gain * lane::received(pulse, bits_, ui_data_, t_ideal + jitter(rng_));
+      v += front + ex_.offset_v[p] + (noisy ? noise(rng_) : 0);
       s[p] = v > 0 && p != 2 * setup_.stuck_data + 1;
       if (p % 2 == 1) {
         long k = 0;
@@ -309,7 +322,7 @@ class Bench {
   std::array<double, lane::kPhases> phase_at_{};
   std::array<double, lane::kCodes> peak_{};
   double t_ = 0, next_rise_ = 0, next_fall_ = 1e9, next_ref_ = kRefPeriod / 2;
-  bool ref_level_ = false, kick_ = false, ring_on_ = true;
+  bool ref_level_ = false, kick_ = false, ring_on_ = true, idle_ = false;
   int kicks_ = 0;
   double ramp_c_ = 0, ramp_from_ = 0, ramp_to_ = 0, ramp_start_ = 0, ramp_length_ = 0;
   uint8_t d7_ = 0;

@@ -68,8 +68,10 @@ double lsb_ui(const Dco& dco, int band) {
 struct Training {
   int status_fcal = 0, status_search = 0;
   int band = 0, fine_start = 0, ctle = 0, pass = 0;
+  int trim_first = 0, trim = 0;              // the trim code before the search and after it
+  double residue_first = 0, residue = 0;     // the offset left at the sampler bus then (V)
   double t_release = 0, t_fcal = 0, t_end = 0;
-  bool fcal_ok = false, search_ok = false;
+  bool fcal_ok = false, search_ok = false, trim_ok = false, retrim_ok = false;
 };
 
 // the training sequence through the registers, by the firmware's steps, with the bench's own
@@ -87,6 +89,9 @@ Training train(Bench& b, double shift_after_fcal = 0) {
   r.band = codes >> 8 & 31;
   r.fine_start = b.read(FINE_START);
   if (!r.fcal_ok) return r;
+  r.trim_ok = fw.trim_offset() == Error::none;
+  r.trim_first = b.trim();
+  r.residue_first = b.trimmed_offset();
   b.dco().fine_shift = shift_after_fcal;
   fw.release_loop();
   b.watch_visits(true, b.read(RELOCK) * kRefPeriod);
@@ -95,6 +100,11 @@ Training train(Bench& b, double shift_after_fcal = 0) {
   b.watch_visits(false, 0);
   r.pass = b.read(CTLE_PASS);
   r.ctle = b.read(CODES) & 31;
+  if (r.search_ok) {
+    r.retrim_ok = fw.trim_offset() == Error::none;
+    r.trim = b.trim();
+    r.residue = b.trimmed_offset();
+  }
   r.t_end = b.now();
   return r;
 }
@@ -156,6 +166,16 @@ Lock lock_case(const Export& ex, const char* name, const Setup& s, std::vector<C
   check_search(c, r, b.visits());
   double lock_us = 1e6 * (r.t_end - r.t_release);
   c.check(lock_us <= 150, fmt("training %.1f us, within 150 us", lock_us));
+  c.check(r.trim_ok && r.retrim_ok, "offset trim done before and after the search");
+  // the data samplers' vote flips between the fourth and fifth of their own offsets
+  double low = 1, high = -1;
+  for (int p = 1; p < lane::kPhases; p += 2) {
+    low = std::min(low, -ex.offset_v[p]);
+    high = std::max(high, -ex.offset_v[p]);
+  }
+  c.check(r.residue >= low - lane::kTrimLsb && r.residue <= high + lane::kTrimLsb,
+          fmt("trim %d leaves %.2f mV at the bus (front end %.1f mV), inside the data samplers' "
+              "offsets -+ one step", r.trim, 1e3 * r.residue, 1e3 * s.frontend_offset));
   if (s.kicks_to_start == 0)
     c.check(b.kicks() == 1 && !(r.status_fcal & (kRingRetried | kRingDead)),
             fmt("a running ring: the power-on kick alone, no retry (%d kicks)", b.kicks()));
@@ -187,6 +207,7 @@ Lock lock_case(const Export& ex, const char* name, double ppm, std::vector<Case>
   Setup s;
   s.ppm = ppm;
   s.seed = 11;
+  s.frontend_offset = ppm < 0 ? -0.03 : 0.02;
   return lock_case(ex, name, s, out, trace);
 }
 
@@ -651,6 +672,8 @@ int run_all(const Export& ex, double drift_pct) {
   std::printf("lock_us_plus_100_ppm = %.2f\n", lock_plus);
   std::printf("lock_us_minus_100_ppm = %.2f\n", lock_minus);
   std::printf("tracking_swing_ui = %.4f\n", swing);
+  std::printf("trim_code_nominal = %d\n", nominal.training.trim);
+  std::printf("trim_residue_mv_nominal = %.3f\n", 1e3 * nominal.training.residue);
   std::printf("loop_latency_cycles_min = %ld\n", std::min(latency_a, latency_b));
   std::printf("loop_latency_cycles_max = %ld\n", std::max(latency_a, latency_b));
   std::printf("fcal_us_nominal = %.2f\n",
@@ -685,6 +708,8 @@ int run_training(const Export& ex, std::FILE* trace) {
   std::printf("band = %d\n", nominal.training.band);
   std::printf("fine_start = %d\n", nominal.training.fine_start);
   std::printf("ctle_code = %d\n", nominal.training.ctle);
+  std::printf("trim_code = %d\n", nominal.training.trim);
+  std::printf("trim_residue_mv = %.3f\n", 1e3 * nominal.training.residue);
   std::printf("fine_locked = %.4f\n", nominal.integ);
   std::printf("tracking_swing_ui = %.4f\n", nominal.swing_ui);
   std::printf("loop_latency_cycles_max = %ld\n", std::max(latency_a, latency_b));

@@ -33,10 +33,16 @@ def test_lane_ports_in_the_rings_order():
     words = statement(lines(), "Xrx ")
     fine = [f"f{k}" for k in range(9)]
     assert words[1:] == (["padp", "padn", "iref", "c0", "c1", "c2", "r0", "r1"]
-                         + [f"b{k}" for k in range(5)] + fine + ["kick"]
+                         + [f"b{k}" for k in range(5)] + fine + ["kick", "short"]
+                         + [f"tp{k}" for k in range(6)] + [f"tn{k}" for k in range(6)]
                          + [f"d{i}" for i in range(8)] + [f"up{i}" for i in range(8)]
                          + [f"dn{i}" for i in range(8)] + ["ck0", "vdd", "0", "lw_rx"])
     assert "Vkick kick 0 0" in lines()
+    # the same count of pins as the level's own port list
+    with open(os.path.join(ROOT, "spice", "lw_rx.sp")) as f:
+        level = statement(f.read().splitlines(), ".subckt lw_rx ")
+    assert len(words) == len(level)
+    assert "Vshort short 0 0" in lines() and "Vtp5 tp5 0 0" in lines()
 
 
 def test_cosim_out_vector_is_fine_msb_first_then_the_vote():

@@ -91,13 +91,14 @@ def test_garbled_export_fails(harness, tmp_path, garble):
 
 def test_bench_reads_figures():
     values = (80, 2, 10, 39.8, 39.9, 40.1, 0.13, 4, 5, 19.6, 42.1, 0.46, 4.0, 50.0, 280.9, 186.0,
-              280.9, 384.1, 3, 142)
+              280.9, 384.1, 3, 142, -14, -0.02)
     assert len(values) == len(logic_bench.FIGURES)
     text = "\n".join(f"{n} = {v}" for n, v in zip(logic_bench.FIGURES, values))
     got = logic_bench.figures(text + "\nharness end\n")
     assert got["failures"] == 2 and got["cases"] == 10 and got["lock_us_minus_100_ppm"] == 40.1
     assert got["temp_heating_fine_end"] == 186.0 and got["temp_cooling_fine_end"] == 384.1
     assert got["temp_checker_errors"] == 3 and got["dead_ring_error_us"] == 0.46
+    assert got["trim_code_nominal"] == -14 and got["trim_residue_mv_nominal"] == -0.02
     with pytest.raises(ValueError):
         logic_bench.figures(text.replace("temp_checker_errors = 3\n", "") + "\nharness end\n")
     with pytest.raises(ValueError):

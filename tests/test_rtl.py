@@ -78,7 +78,7 @@ def test_prbs7chk(tmp_path):
 
 LOGIC = ["rtl/lw_sync.sv", "rtl/lw_rstsync.sv", "rtl/lw_startup.sv", "rtl/lw_demux.sv",
          "rtl/lw_vote.sv", "rtl/lw_loopfilter.sv", "rtl/lw_prbs7chk.sv", "rtl/lw_fcal.sv",
-         "rtl/lw_ctle_search.sv", "rtl/lw_regs.sv", "rtl/lw_digital.sv"]
+         "rtl/lw_ctle_search.sv", "rtl/lw_trim.sv", "rtl/lw_regs.sv", "rtl/lw_digital.sv"]
 
 
 def test_startup_order(tmp_path):

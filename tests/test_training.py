@@ -16,6 +16,8 @@ train_failures = 0
 band = 9
 fine_start = 244
 ctle_code = 12
+trim_code = -14
+trim_residue_mv = -0.020
 fine_locked = 245.2500
 tracking_swing_ui = 0.1503
 loop_latency_cycles_max = 5
@@ -28,6 +30,7 @@ def test_known_output():
     assert got["lock_us"] == 41.2 and got["lock_us_minus_100_ppm"] == 39.95
     assert got["band"] == 9 and got["fine_start"] == 244 and got["ctle_code"] == 12
     assert got["fine_locked"] == 245.25 and got["loop_latency_cycles_max"] == 5
+    assert got["trim_code"] == -14 and got["trim_residue_mv"] == -0.02
     assert isinstance(got["band"], int) and got["train_failures"] == 0
 
 

@@ -277,8 +277,10 @@ def test_deck_holds_the_codes_as_static_levels():
     assert "".join("1" if levels[f"Vf{k}"] == "{vdd}" else "0" for k in reversed(range(9))) \
         == "011110111"
     assert "d_cosim" not in text and ".include h.sp" in text and ".include front.sp" in text
-    assert any(line.startswith("Xrx ") and line.endswith(" kick vdd 0 lw_rx_front")
+    assert any(line.startswith("Xrx ") and line.endswith(" kick short tp0 tp1 tp2 tp3 tp4 tp5 "
+                                                         "tn0 tn1 tn2 tn3 tn4 tn5 vdd 0 lw_rx_front")
                for line in text.splitlines())
+    assert levels["Vshort"] == "0" and levels["Vtp0"] == "0" and levels["Vtn5"] == "0"
     assert f".tran 1p {wires.T_STOP:.6g} 0 3.7e-12" in text
 
 
@@ -292,7 +294,8 @@ def test_front_level_drops_the_retimer_and_detector_for_their_loads():
     assert lines[1].split()[1] == "lw_rx_front"
     assert lines[1].split()[2:] == (["padp", "padn", "iref", "c0", "c1", "c2", "r0", "r1"]
                                     + [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(9)]
-                                    + ["kick", "vdd", "vss"])
+                                    + ["kick", "short"] + [f"tp{k}" for k in range(6)]
+                                    + [f"tn{k}" for k in range(6)] + ["vdd", "vss"])
     assert not any(line.startswith(("Xret", "Xtdet")) for line in lines)
     assert "lw_retime" not in text and "lw_tdet" not in text
     assert "+ phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 vdd vss lw_dco" in lines

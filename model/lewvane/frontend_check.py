@@ -44,8 +44,10 @@ def deck(header, netlist, code, chan, drv, root=blocks.ROOT):
     lines += [f".include {chan}", f".include {drv}",
               "Xdrv txp txn lw_driver", "Xch txp txn padp padn lw_channel",
               "Xpad padp padn vcm vdd 0 lw_pad_term",
+              "Xinsh padp padn 0 vdd 0 lw_in_short",
               "Xctle padp padn ctp ctn c0 c1 c2 r0 r1 vbn vdd 0 lw_ctle",
               "Xbuf ctp ctn sp sn vbn vdd 0 lw_buf",
+              "Xtrim sp sn vbn 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 lw_offset_dac",
               "Cbusp sp 0 {100*cwire*cscale}", "Cbusn sn 0 {100*cwire*cscale}",
               "Cw_ct ctp 0 {cwire*cscale}", "Cw_cn ctn 0 {cwire*cscale}"]
     lines += blocks._sampler_load("sp", "sn", "")[0]

@@ -88,8 +88,10 @@ def dc_deck(header, netlist, root=blocks.ROOT, data_prefix="y"):
         "Rsp sp0 padp 50",
         "Rsn sn0 padn 50",
         "Xpad padp padn vcm vdd 0 lw_pad_term",
+        "Xinsh padp padn 0 vdd 0 lw_in_short",
         "Xctle padp padn cop con c0 c1 c2 r0 r1 vbn vdd 0 lw_ctle",
         "Xbuf cop con sp sn vbn vdd 0 lw_buf",
+        "Xtrim sp sn vbn 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 lw_offset_dac",
         "Crp sp 0 {100*cwire*cscale}",
         "Crn sn 0 {100*cwire*cscale}",
     ]

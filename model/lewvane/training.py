@@ -51,7 +51,8 @@ LOCK_RUNS = ("lock_us_nominal", "lock_us_plus_100_ppm", "lock_us_minus_100_ppm")
 FIGURES = {"lock_us": float, "lock_us_nominal": float, "lock_us_plus_100_ppm": float,
            "lock_us_minus_100_ppm": float, "train_failures": int, "band": int,
            "fine_start": int, "ctle_code": int, "fine_locked": float,
-           "tracking_swing_ui": float, "loop_latency_cycles_max": int}
+           "tracking_swing_ui": float, "loop_latency_cycles_max": int, "trim_code": int,
+           "trim_residue_mv": float}
 
 
 class TrainingError(RuntimeError):
