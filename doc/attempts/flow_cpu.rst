@@ -97,6 +97,22 @@ Attempts
    copy of the commit, run beside it: ``hold_slack_ps`` -10.63 ps (FF; -1.94 ps at SS), so
    ``flow_hold_slack`` fails and the fault is caught, ``flow_cpu_s`` 806, ``flow_wall_s`` 464.
 
-Attempt 5 is the flow: 812 CPU s against the budget's 1,200, with the three flow rows met. A
-stubborn-tile pass like attempt 1's would add about 200 CPU s, which still leaves the flow under
-the budget.
+6. Attempt 5's flow on the logic with the offset-trim register and its state machine
+   (``lw_trim``), the RTL of commit 99684ea, with ``lw_trim.sv`` added to the flow's file list,
+   in a copy (``signoff sim signoff/lewvane.toml flow``). The flow ran to
+   the end, with 1,285, 127, 34, 5, 5 and 0 violations and a stubborn-tile pass of 154 CPU s:
+   1,010 CPU s for the steps, and 1,037 CPU s and 593 s of wall for the whole bench. The bench
+   then stopped at its SS session, as 8 paths of ``lw_trim`` between ck0 and refclk have no
+   bound in the SDC, so this run has no slack figures. The fault's copy of the same logic took
+   891 CPU s for the steps (a stubborn-tile pass of 84 s). Two trials with make from this run's
+   floorplan, side by side: ``PLACE_DENSITY`` 0.50 with the padding gave the same router
+   iterations with the same violation counts as 0.60 (1,099 CPU s), and global routing's M2
+   and M3 capacity halved as in attempt 3 gave 1,168, 100, 44 and 0 violations without a
+   stubborn-tile pass (885 CPU s).
+
+Attempt 5 is the flow: 812 CPU s on the committed logic against the budget's 1,200, with the
+three flow rows met. The stubborn-tile pass costs 84 to 203 CPU s and comes with some placements
+and not with others, so the flow with the offset-trim logic read 1,010 CPU s. The next candidate
+is attempt 3's global-routing capacity on top of the padding, which lowered the first
+iteration's violations in both of its runs and avoided the pass in one of the two. It needs a
+global-routing script of the flow's own in place of the platform's.
