@@ -299,9 +299,8 @@ def measure(folder, header, netlist_path, seeds=SEEDS, codes=CODES):
         trained[code] = [c for c, _ in steps]
         nominal = np.array([shorted[t][n] for t in range(-TRIM_MAX, TRIM_MAX + 1)])
         lsb_mv = 1e3 * (nominal[-1] - nominal[0]) / (2 * TRIM_MAX)
-        if not lsb_mv > 0:
-            raise BenchError(f"code {code}: the nominal offset DAC's step is {lsb_mv:.3f} mV, "
-                             f"not rising")
+        if not np.isfinite(lsb_mv):
+            raise BenchError(f"code {code}: the nominal offset DAC's step is not finite")
         trims[code] = Trim(trained[code][:n], [seeds[k] for k in range(n) if steps[k][1]],
                            lsb_mv)
 

@@ -108,9 +108,13 @@ also stands in ``signoff/pending``.
      - major
      - Front-end offset goes into the voltage budget, measured by a seeded mismatch run of
        ``lw_ctle`` + ``lw_buf``, with an offset-cancelling current at the buffer set in training.
-     - ``frontend_offset`` bench (32 seeds of lw_ctle and lw_buf): 9.1 mV sigma at the sampler
-       bus at code 26 and 16.5 mV at code 0 (ss), far over the budget's 4 mV; the trim is not
-       built (``frontend_offset`` in ``signoff/pending``).
+     - ``frontend_offset`` bench (32 seeds of lw_ctle, lw_buf and lw_offset_dac): 9.1 mV sigma at
+       the sampler bus at code 26 and 16.5 mV at code 0 (ss) untrimmed. The trim
+       (``lw_offset_dac``, ``lw_in_short``, ``lw_trim``, taken by the firmware before the CTLE
+       search and again at the searched code) leaves 0.84-1.13 mV sigma at codes 0, 12 and 26 at
+       tt, ss and ff (``signoff sim`` on commit 99684ea, schematic); row
+       ``frontend_trimmed_offset`` (at most 2 mV) and the fault ``offset_trim_sign``. The
+       model's voltage budget takes the trimmed offset at the trained code.
    * - S2
      - DCO phase spacing measured without mismatch: a 4-fin converter pair gives about 2.4 ps
        sigma a phase, and about 40 % of chips have a phase beyond 5 ps.

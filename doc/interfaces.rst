@@ -73,6 +73,10 @@ Port                         Meaning
 ``f0..f8``                   DCO fine code, 0..511 with mid 256, driven by the loop filter
 ``kick``                     ring start, a CMOS level, active high: while it is high cell 0's
                              outputs are held apart and the ring stands still
+``short``                    high shorts the CTLE's inputs (``lw_in_short``) for the offset trim
+``tp0..tp5``                 offset trim code's magnitude, raising the sampler bus's
+                             differential (``lw_offset_dac``)
+``tn0..tn5``                 the same, lowering it; at most one of the two buses is not zero
 ``d0..d7``                   the transition detector's data word, registered on ck0
 ``up0..up7``                 the detector's UP word, registered on ck0
 ``dn0..dn7``                 the detector's DN word, registered on ck0
@@ -82,7 +86,8 @@ Port                         Meaning
 ============================ ============================================================
 
 The data path is ``lw_pad_term``, ``lw_ctle`` (three stages), ``lw_buf``, sixteen
-``lw_sampler``, ``lw_retime`` and ``lw_tdet``. The clock path is ``lw_dco`` into sixteen
+``lw_sampler``, ``lw_retime`` and ``lw_tdet``. ``lw_in_short`` sits across the pads and
+``lw_offset_dac`` on the buffer's outputs, the sampler bus. The clock path is ``lw_dco`` into sixteen
 ``lw_ck2cmos``. Inside the level, ``cks<p>`` is phase p's sampler clock and ``ckb<p>`` its
 complement into ``lw_ckdist``. Decks include the levels ``lw_ctle`` and ``lw_dco`` with their
 leaf cells.
@@ -110,6 +115,22 @@ Port                  Meaning
 The termination is 2 x 50 ohm to vcm, 100 ohm differential. The kit's passive spread of 15 %
 is the whole of the match budget. The centre tap is decoupled locally, so vcm is an AC ground
 for common-mode energy and the divider of ``lw_bias`` does not set the common-mode impedance.
+
+``lw_in_short`` is a transmission gate of 32 fins a device between its ``inp`` and ``inn``,
+closed while ``short`` is high, with its own inverter for the PMOS gate.
+
+``lw_offset_dac``:
+
+============================= ================================================================
+Port                          Meaning
+============================= ================================================================
+``outp``, ``outn``            the buffer's outputs, the sampler bus
+``vbn``                       the bias line of ``lw_bias``; bit k's source is 2^k fins on it
+``tp0..tp5``                  bit k steers its current from ``outn`` (raises outp - outn)
+``tn0..tn5``                  bit k steers its current from ``outp`` (lowers outp - outn)
+============================= ================================================================
+
+A bit with both switches off draws no current, so code 0 leaves the buffer as it is.
 
 ``lw_ck2cmos`` has no bias pin. Its input is a self-biased pseudo-differential stage with a
 cross-coupled keeper, followed by two inverters a side:
@@ -185,6 +206,9 @@ Port                                 Meaning
 ``fine`` [8:0]                       DCO fine code to ``f0..f8``, 0..511, mid 256
 ``band`` [4:0]                       DCO band code to ``b0..b4``
 ``ctle`` [4:0]                       CTLE code {r1 r0 c2 c1 c0}
+``trim_p``, ``trim_n`` [5:0]         offset trim code, sign and magnitude, to ``tp0..tp5``
+                                     and ``tn0..tn5``, driven by refclk flops
+``in_short``                         to ``short``, high while the offset trim runs
 ``kick``                             to the ring's ``kick``, a CMOS level, active high,
                                      driven by a refclk flop
 ==================================== ========================================================

@@ -13,13 +13,16 @@ Register map
 Address Name         Access Fields                                             Reset
 ======= ============ ====== ================================================== ===========
 0       CTRL         W/R    0 fcal start (pulse), 1 loop run, 2 CTLE search     0x0000
-                            start (pulse), 3 PRBS window start (pulse); only
-                            bit 1 reads back
+                            start (pulse), 3 PRBS window start (pulse), 4
+                            offset trim start (pulse); reads bit 1, and the
+                            trim's busy (4), done (5) and error (6)
 1       GAIN_P       R/W    [7:0] Kp, [15:8] Kp in acquisition, fine LSB a      0x0802
                             vote
 2       GAIN_I       R/W    [7:0] Ki, [15:8] Ki in acquisition, 1/256 LSB a     0x4010
                             vote
-3       GEAR         R/W    [7:0] updates in acquisition after release          0x0020
+3       GEAR         R/W    [7:0] updates in acquisition after release,         0x0020
+                            [14:8] offset trim code, two's complement,
+                            -63..63; loaded by the offset trim
 4       CODES        R/W    [4:0] CTLE code {res[1:0], cap[2:0]}, [12:8] band;  0x1010
                             loaded by fcal and by the CTLE search
 5       FINE_START   R/W    [8:0] fine code the loop's integrator starts from;  0x0100
@@ -44,7 +47,32 @@ The loop reads GAIN_P, GAIN_I, GEAR and FINE_START on ck0 without a synchroniser
 written only while CTRL bit 1 is low and the loop is held. fcal loads FINE_START while
 the loop is held, for the same reason.
 
-fcal and the CTLE search load their results into CODES and FINE_START with a one-cycle pulse.
+fcal and the CTLE search load their results into CODES and FINE_START with a one-cycle pulse,
+and the offset trim its code into GEAR[14:8].
+
+Offset trim
+-----------
+
+``lw_offset_dac`` sinks up to 63 steps of current (one fin of the bias mirror a step, about
+1.4 mV at the sampler bus) from one output of the buffer, and ``lw_in_short`` shorts the CTLE's
+inputs. ``lw_digital`` drives them from ``lw_trim``: ``trim_p[5:0]`` raises the bus's
+differential by the code's magnitude, ``trim_n[5:0]`` lowers it, and ``in_short`` closes the
+switch. While the trim is idle the pins carry GEAR[14:8].
+
+A pulse on CTRL bit 4 closes the short and starts from the code in GEAR[14:8]. Each step counts
+the ones of the eight data samplers over 256 ck0 words, after 16 words for the bus to settle,
+against four a word. A positive sum steps the code down by one and a negative sum up by one,
+until the sum's sign differs from the first step's or is zero; that code is loaded into GEAR and
+CTRL bit 5 is set. When the code would pass -63 or 63, the trim stops there with CTRL bit 6.
+The data samplers' vote sets the bus where half of them decide one, so the trim takes out the
+median of their own offsets with the front end's. A step takes about 0.2 us, so a trim from code
+0 across the whole range takes about 13 us.
+
+The vote needs an input with no differential signal, so the trim runs with the host's
+transmitter at electrical idle. With a transmitter that sends data, the short leaves about
+three quarters of the line's swing at the pads (``frontend_offset`` bench, 2 x 50 ohm source),
+and the data samplers' vote follows the data rather than the offset. A line parked at one level
+drives the code to the end of its range (CTRL bit 6).
 
 FINE_READ and INTEG_READ are copies of the loop's registers on ck0, refreshed every few refclk
 cycles through a toggle handshake; FINE_READ reads 0x0100 a few cycles after the ck0 domains'
@@ -240,7 +268,8 @@ Training sequence
 
 Training is sequenced through the registers. The training firmware (``fw/lw_train.cpp``) runs
 these steps after the power-on reset, and then a lock check of one PRBS window (CTRL bits 1 and
-3, STATUS bit 9, ERRORS 0):
+3, STATUS bit 9, ERRORS 0). Before steps 2 and 4 it runs the offset trim with the loop held and
+the host's transmitter at electrical idle, so the trim is taken at the CTLE code in use.
 
 1. Write CTRL bit 0 and wait for STATUS bit 1. fcal sets the band and fine code for 1.6 GHz
    against refclk and loads them into CODES and FINE_START; with STATUS bit 2 set the codes
@@ -252,6 +281,10 @@ these steps after the power-on reset, and then a lock check of one PRBS window (
    one window of 8192 bits after RELOCK refclk cycles, and loads the centre of the widest run
    of passing codes into CODES. When no capacitor code passes (for example on a line that
    carries no PRBS7), STATUS bit 6 is set and CODES keeps its code.
+4. Write CTRL 0, FINE_START with the loop's fine code (FINE_READ), and CTRL bit 4 with the
+   transmitter idle, and wait for CTRL bit 5. Then write CTRL bit 1 and wait RELOCK refclk
+   cycles. The offset trim is taken again at the code the search chose, because the front
+   end's offset at the sampler bus changes with the CTLE code.
 
 The count windows set fcal's resolution: a window of N refclk cycles counts 16 N ck0 cycles at
 1.6 GHz, so the band window of 32 cycles resolves 0.2 % and the fine window of 160 cycles
