@@ -60,6 +60,10 @@ Pin                        Direction Meaning
 ``f0..f8``                 in        DCO fine code 0..511 (mid 256), CMOS, f0 the LSB
 ``kick``                   in        ring start, CMOS, active high, which holds cell 0 apart and
                                      stops the ring while it is high
+``short``                  in        CMOS, high shorts the CTLE's inputs for the offset trim
+``tp0..tp5``, ``tn0..tn5`` in        offset trim code, sign and magnitude, CMOS: ``tp`` raises the
+                                     sampler bus's differential, ``tn`` lowers it, about 1.4 mV a
+                                     step
 ``d0..d7``                 out       recovered data word, registered on ck0, d0 the earliest bit
 ``up0..up7``, ``dn0..dn7`` out       the detector's UP and DN words, registered on ck0
 ``ck0``                    out       buffered phase 0 (1.6 GHz), clock of d, up, dn and the logic
@@ -84,6 +88,9 @@ Pin                        Direction Meaning
 ``fine`` [8:0]             out       DCO fine code to ``f0..f8``
 ``band`` [4:0]             out       DCO band code to ``b0..b4``
 ``ctle`` [4:0]             out       CTLE code to {r1 r0 c2 c1 c0}
+``trim_p``, ``trim_n``     out       offset trim code to ``tp0..tp5`` and ``tn0..tn5``, [5:0] each,
+                                     from refclk flops
+``in_short``               out       to the lane's ``short``, high while the offset trim runs
 ``kick``                   out       to the lane's ``kick``, from a refclk flop
 ========================== ========= ================================================================
 
@@ -127,20 +134,24 @@ Registers
 
 ``lw_regs`` holds sixteen 16-bit registers on refclk. Every register takes its reset value while
 the reset is asserted. GAIN_P, GAIN_I, GEAR, CODES and FINE_START are read by the loop on ck0
-without a synchroniser, so they must be written only while CTRL bit 1 is low. CTRL bits 0, 2 and 3
-are pulses and only bit 1 reads back. A write to CTRL therefore also sets the loop's run bit, and
-a pulse written without bit 1 holds the loop.
+without a synchroniser, so they must be written only while CTRL bit 1 is low. CTRL bits 0, 2, 3
+and 4 are pulses. Bit 1 reads back, and bits 4, 5 and 6 read the offset trim's busy, done and
+error. A write to CTRL therefore also sets the loop's run bit, and a pulse written without bit 1
+holds the loop.
 
 ======= ============ ====== ================================================== ===========
 Address Name         Access Fields                                             Reset
 ======= ============ ====== ================================================== ===========
 0       CTRL         R/W    0 fcal start, 1 loop run, 2 CTLE search start,      0x0000
-                            3 PRBS window start
+                            3 PRBS window start, 4 offset trim start; reads
+                            4 trim busy, 5 trim done, 6 trim error
 1       GAIN_P       R/W    [7:0] Kp, [15:8] Kp in acquisition, fine LSB a      0x0802
                             vote
 2       GAIN_I       R/W    [7:0] Ki, [15:8] Ki in acquisition, 1/256 LSB a     0x4010
                             vote
-3       GEAR         R/W    [7:0] updates in acquisition after release          0x0020
+3       GEAR         R/W    [7:0] updates in acquisition after release,         0x0020
+                            [14:8] offset trim code -63..63, two's
+                            complement; loaded by the offset trim
 4       CODES        R/W    [4:0] CTLE code {res[1:0], cap[2:0]}, [12:8] band;  0x1010
                             loaded by fcal and by the CTLE search
 5       FINE_START   R/W    [8:0] fine code the integrator starts from;         0x0100
@@ -208,6 +219,18 @@ and a new reset of the ck0 domains) and sets STATUS bit 14. A second window with
 fcal with STATUS bits 1, 2 and 15 set, 0.46 us after the start. A ring that starts only after
 the second kick locks in 42.08 us (``logic`` bench, model, CI run).
 
+**Offset trim.** A write of CTRL bit 4 with the loop held closes the switch across the CTLE's
+inputs and steps the offset DAC's code from GEAR[14:8]. Each step counts the ones of the eight
+data samplers over 256 ck0 words; a majority of ones steps the code down and of zeros up, until
+the majority turns, and the code is loaded into GEAR with CTRL bit 5. At -63 or 63 with no turn
+it stops with CTRL bit 6. The trim sets the sampler bus where half of the data samplers decide
+one, so it also takes out the median of their own offsets. It needs an input with no
+differential signal: the host's transmitter must be at electrical idle while it runs, since the
+short leaves 70-79 % of a driven line's swing at the pads (``frontend_offset`` bench, schematic).
+The front end's offset at the sampler bus depends on the CTLE code, so training trims before the
+CTLE search and again at the code the search chose. The trimmed offset is 0.84-1.13 mV sigma at
+codes 0, 12 and 26 against 9.1-23.4 mV untrimmed (32 seeds, Performance).
+
 **Loop release.** With CTRL bit 1 the loop starts from FINE_START at the acquisition gains (Kp 8
 LSB, Ki 1/4 LSB) for GEAR updates (32), then tracks at Kp 2 LSB and Ki 1/16 LSB. The chip's
 acquisition from half a UI at these reset values was run on the schematic lane outside CI, on
@@ -239,7 +262,7 @@ Training firmware
 
 ``fw/lw_train.h`` and ``fw/lw_train.cpp`` (namespace ``lewvane``) are C++17, built with g++ by
 ``make fw`` into ``build/fw/liblw_train.a``. The firmware reaches the IP only through a ``Bus`` of
-four callbacks that the host supplies:
+five callbacks that the host supplies:
 
 ========================== =========================================================================
 Callback                   Contract
@@ -249,6 +272,9 @@ Callback                   Contract
 ``wait(n)``                returns after n refclk cycles (100 MHz)
 ``reset()``                asserts and releases ``rst`` (the test harness holds it 8 refclk cycles
                            and returns 16 cycles after the release)
+``idle(on)``               with ``on`` true, returns once the host's transmitter holds electrical
+                           idle (no differential signal); with ``on`` false, once it sends its
+                           training pattern (PRBS7) again
 ========================== =========================================================================
 
 ``Trainer(bus, settings).train()`` runs the steps below in order and returns a ``Result``: the
@@ -264,8 +290,12 @@ Function                Step         Action
 ``configure()``         configure    GAIN_P, GAIN_I, GEAR, FCAL_WINDOW, FCAL_TIMEOUT and RELOCK from
                                      the settings, each written only where it differs
 ``calibrate()``         fcal         CTRL bit 0, poll STATUS bit 1
+``trim_offset()``       trim         CTRL 0, FINE_START from the loop's code, ``idle(true)``, CTRL
+                                     bit 4, poll CTRL bit 5, ``idle(false)``; a loop that ran is
+                                     released and waits RELOCK
 ``release_loop()``      release      CTRL bit 1, wait ``acquire`` refclk cycles
 ``search_ctle()``       search       CTRL bits 1 and 2, poll STATUS bit 5, then wait RELOCK
+``trim_offset()``       retrim       the trim again at the searched CTLE code
 ``check_lock()``        lock_check   ``lock_windows`` PRBS windows, then FINE_READ
 ``read_back()``                      the ``Readback`` above
 ``hold()``                           CTRL 0 unless it already reads 0
@@ -275,7 +305,7 @@ Function                Step         Action
 ======================= ============ ===================================================================
 
 A write out of a field's range (FINE_START above 511, bits outside CODES' fields, a zero Kp
-or count window, a zero time-out, CTRL above bit 3), to a read-only register or address 16 and
+or count window, a zero time-out, CTRL above bit 4, a trim code of -64), to a read-only register or address 16 and
 above, or to GAIN_P, GAIN_I, GEAR, CODES or FINE_START while the loop runs, returns
 ``bad_argument`` and writes nothing. ``configure()`` checks every setting before it writes any.
 
@@ -294,10 +324,13 @@ Setting                 Default   Use
 ``fcal_limit``          20000     refclk cycles polled before ``fcal_no_answer``
 ``search_limit``        20000     refclk cycles polled before ``search_no_answer``
 ``window_limit``        2000      refclk cycles polled before ``window_no_answer``
+``trim_limit``          20000     refclk cycles polled before ``trim_no_answer``
 ======================= ========= ========================================================
 
 The register defaults equal the register block's reset values, so ``configure()`` writes
 nothing after a reset unless a setting is changed.
+
+``bad_argument`` also comes from ``trim_offset()`` when the bus has no ``idle`` callback.
 
 The error codes, the cause of each and the state in which it leaves the registers:
 
@@ -331,6 +364,11 @@ Error                Step        Cause                                    State 
                                  windows                                  the result
 ``fine_at_limit``    lock_check  FINE_READ at 0 or 511, so the ring       trained codes in CODES
                                  cannot follow the data
+``trim_no_answer``   trim,       CTRL bit 5 not set within ``trim_limit`` FINE_START put back, the trim
+                     retrim      (a ring that stopped)                    may still be busy
+``trim_at_limit``    trim,       the code reached -63 or 63 with no turn  the code at the end in GEAR
+                     retrim      (an offset beyond the range, or a host
+                                 that kept sending)
 ==================== =========== ======================================== ==============================
 
 Firmware tests

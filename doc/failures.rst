@@ -512,3 +512,25 @@ Training firmware
   and wait counts as they stood before the call ("one setting changed: 0 write", "fcal_no_answer
   after 0 cycles"). Cause: the call and the message were arguments of one check, and C++ leaves
   their order of evaluation open. Fix: each result is taken before the check that prints it.
+
+Offset trim
+-----------
+- Trimmed on live data, the offset trim left -11 to -13 mV at the sampler bus with no front-end
+  offset at all, and -19 mV for a -45 mV front end, in the firmware's tests (RTL on the model's
+  exports). The trim then ran with the host sending PRBS7 and the ring moved 24 fine LSB off
+  lock, so that the samplers' phases swept the data. Cause: the short leaves 70-79 % of the
+  line's swing at the pads (``frontend_offset`` bench), and inside the open eye the data
+  samplers' vote reads the pattern's balance (64 ones in 127 bits), not the offset, so the
+  code stepped on until the offset reached the lower edge of the eye's ones. Fix: the trim runs
+  with the host's transmitter at electrical idle, asked through the firmware's bus, and the ring
+  is no longer detuned.
+- The trim taken once at the CTLE register's reset code (16) left 4.4 mV sigma at the trained
+  code 12 (``frontend_offset`` bench at tt, 32 seeds, schematic). Cause: the offset at the
+  sampler bus is not the input offset times the DC gain (22.4, 18.7 and 11.8 mV sigma at codes
+  0, 12 and 26 against DC gains of 19.2, 15.4 and 1.1 dB), so one code's trim does not carry to
+  another. Fix: the firmware trims again at the code the CTLE search chose; at the code in use
+  the trim leaves 0.91-1.13 mV.
+- The second trim of a training returned at once with the first trim's code. Cause: the
+  firmware polled CTRL bit 5 in the refclk cycle after its start write, while the done flag of
+  the first trim still stood (the start pulse reaches ``lw_trim`` one cycle later). Fix: the
+  firmware waits four refclk cycles after the start, as it does after a PRBS window's start.

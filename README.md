@@ -14,14 +14,16 @@ hand-written transistor schematic with estimated wire loads; the logic is System
 ```
  bench driver 800 mVppd, 2 x 50 ohm, 20 ps edges, PRBS7
    -> AC coupling 100 nF -> channel (RLGC, 14 dB at 6.4 GHz, 150 fF TX pad)     model/lewvane/channel.py
-   -> lw_pad_term (150 fF, 2 x 50 ohm to VCM)                                   spice/lw_pad_term.sp
+   -> lw_pad_term (150 fF, 2 x 50 ohm to VCM), lw_in_short across it             spice/lw_pad_term.sp
    -> lw_ctle: 3 x lw_ctle_stage, code {r1 r0 c2 c1 c0}                         spice/lw_ctle*.sp
-   -> lw_buf -> 16 x lw_sampler (StrongARM + SR latch)   <- 16 x lw_ck2cmos <- lw_dco (8-cell ring,
+   -> lw_buf + lw_offset_dac (6-bit trim on the sampler bus)                     spice/lw_buf.sp
+   -> 16 x lw_sampler (StrongARM + SR latch)             <- 16 x lw_ck2cmos <- lw_dco (8-cell ring,
    -> lw_retime (TSPC flops, one DCO period a word)          band caps, kick on cell 0, headers
    -> lw_tdet (pass-gate XOR + TSPC flops):                  fed by the 9-bit lw_fine_dac)
       d[7:0], up[7:0], dn[7:0] at 1.6 GHz on ck0
    -> logic (rtl/, lw_digital): lw_demux 1:2 -> lw_vote -> lw_loopfilter (PI) -> fine[8:0]
       lw_fcal (band and fine against refclk, dead-ring retry), lw_ctle_search, lw_prbs7chk,
+      lw_trim (offset trim: the data samplers' vote with the inputs shorted) -> trim, short,
       lw_regs, lw_startup (power-on kick, then the ck0 domains' reset release) -> kick
  lw_bias: IREF 50 uA -> vbn (all tails and DAC cells), VCM
 ```
