@@ -15,10 +15,9 @@ schematic simulated in ngspice with junction areas and estimated wire loads, and
 is drawn. In this datasheet "schematic" marks a figure from those netlists, "model" a figure from
 the project's Python link model or from the logic's RTL run on that model, and "extracted" a
 figure from the logic's routed layout through the kit's OpenROAD flow. "The CI run" is the
-clean-clone run of ``.ci/run`` on commit 02816bf (``signoff run signoff/lewvane.toml``, 8
-cores). Its lane, model and block figures repeat those of the clean-clone runs on commits
-132c56d, 16ffab4, f04c389 and 390a9b2, and the later runs on commits be1ab8a (the release run)
-and the runs on commits 3769fa0 and dd0bcfb repeated them too.
+clean-clone run of ``.ci/run`` on commit 0a5ed48 (``signoff run signoff/lewvane.toml``, 8
+cores), with the front end's offset trim and the phases timed on the settled ring. Its ring and
+retimer figures repeat those of the clean-clone runs on commits 132c56d to dd0bcfb.
 
 Block diagram
 -------------
@@ -377,22 +376,21 @@ Firmware tests
 ``make fw-test`` (part of ``make test``) links the firmware into the logic's harness, which runs
 ``lw_digital`` verilated on the model's exports of tt, ss and ff, so its figures are model
 figures. The exports were written by ``make fw-exports`` from the model bench's training at each
-corner (``signoff sim signoff/lewvane.toml model --corner tt,ss,ff`` on commit 96aeedb). On commit
-ab60804 the tests gave 150 passed and 0 failed checks in 20 cases, and the clean-clone CI run on
-commits 3769fa0 and dd0bcfb gave the same. The logic's own training in the
+corner (``signoff sim signoff/lewvane.toml model --corner tt,ss,ff`` on commit 96aeedb). In the
+CI run the tests gave 182 passed and 0 failed checks in 26 cases. The logic's own training in the
 ``logic``, ``model`` and ``lane`` benches runs the same firmware steps.
 
-====== ==== ========= ============ ==== =============================== ============== ==========
-Corner Band fcal fine 1.6 GHz code CTLE Integrator, -100 / 0 / +100 ppm Lock check end Bits wrong
-====== ==== ========= ============ ==== =============================== ============== ==========
-tt     19   246       246.57       12   246.88 / 247.06 / 247.12        42.78 us       0 of 25600
-ss     23   284       285.41       12   285.75 / 285.94 / 286.06        42.77 us       0 of 25592
-ff     16   259       259.88       12   259.81 / 260.00 / 260.62        42.78 us       0 of 25600
-====== ==== ========= ============ ==== =============================== ============== ==========
+====== ==== ============= ============ ==== =============================== ============== ==========
+Corner Band fcal fine     1.6 GHz code CTLE Integrator, -100 / 0 / +100 ppm Lock check end Bits wrong
+====== ==== ============= ============ ==== =============================== ============== ==========
+tt     19   248, 245, 248 246.57       12   247.00 / 246.94 / 247.06        44.37 us       0 of 25600
+ss     23   284, 285, 287 285.41       12   285.81 / 286.00 / 285.94        44.84 us       0 of 25592
+ff     16   258, 258, 258 259.88       12   260.06 / 260.12 / 260.94        44.37 us       0 of 25600
+====== ==== ============= ============ ==== =============================== ============== ==========
 
 Each of the nine sequence cases trained without error to the nearer band, passed capacitor codes 1
-to 7 and every resistor code (CTLE_PASS 0xffe), and read 0 PRBS7 errors in its 8192-bit lock
-check. "Lock check end" is the time from the reset to the lock check's end, worst of the three
+to 7 and every resistor code (CTLE_PASS 0xffe), left the trim code at 0 with no front-end offset
+in the model, and read 0 PRBS7 errors in its 8192-bit lock check. "Lock check end" is the time from the reset to the lock check's end, worst of the three
 data rates. The bits checked over the 2 us after training are the worst of the three. The error
 paths ended as the table of error codes states:
 
@@ -402,12 +400,17 @@ Case                            Result
 ring slowed to 0.6 of its speed ``fcal_no_band``, STATUS 0x0006, CODES 0x1010 kept
 ring stops inside a count       ``fcal_timeout``, STATUS 0x000e, CODES 0x1010 kept
 ring never starts               ``fcal_dead_ring``, STATUS 0xc006, CODES 0x1010 kept
-idle line                       ``search_no_data``, STATUS 0x20e2, CTLE code 16 kept
+line parked after first trim    ``search_no_data``, STATUS 0x20e2, CTLE code 16 kept
 data sampler D3 stuck at 0      ``search_no_code``, STATUS 0x00e2, band 19 kept
-noisy line after training       ``lock_lost``, 579 PRBS7 errors
-ring out of range after lock    ``lock_lost``, 3552 PRBS7 errors
+noisy line after training       ``lock_lost``, 595 PRBS7 errors
+ring out of range after lock    ``lock_lost``, 3528 PRBS7 errors
+front end +30, -45, +4 mV       trained; trim codes -21, 31 and -3 leave -0.03, -0.67 and
+                                -0.29 mV, each against the offset's sign
+front end +120 mV               ``trim_at_limit`` at trim, code -63
+host sends a parked line        ``trim_at_limit`` at trim
+ring stops before the trim      ``trim_no_answer``, fcal's fine put back
 ring stops after training       ``window_no_answer``
-writes out of range             11 writes and 2 ``set_codes`` calls refused, registers unchanged,
+writes out of range             12 writes and 2 ``set_codes`` calls refused, registers unchanged,
                                 FINE_START and CODES refused while the loop runs
 settings out of range           ``bad_argument`` at configure, GAIN_P 0x0802 kept
 stand-in register file          ``no_device`` on a wrong ID, ``fcal_no_answer`` and
@@ -427,25 +430,25 @@ given with its bits.
 Figure                                  Limit      tt            ss            ff            Kind (the CI run)
 ======================================= ========== ============= ============= ============= ========================
 PRBS7 bit errors / bits compared        0 / 1016   0 / 1016      0 / 1016      0 / 1016      schematic
-Inner eye at the samplers (mVppd x UI)  60 x 0.5   731 x 0.875   766 x 0.875   599 x 0.797   schematic
-Eye about 0 V at the data phase (mVppd)            696           714           588           schematic
+Inner eye at the samplers (mVppd x UI)  60 x 0.5   725 x 0.875   758 x 0.875   592 x 0.797   schematic
+Eye about 0 V at the data phase (mVppd)            688           720           587           schematic
 Sampler aperture (ps)                              7.7           10.1          6.0           schematic
-Model eye error, height, width (%)      20         3.4, 3.6      2.4, 0.0      5.6, 5.9      model against schematic
-Model against front-end run (%)         20 own     2.1           1.5           3.3           model against schematic
+Model eye error, height, width (%)      20         4.3, 0.0      3.2, 3.6      6.4, 2.0      model against schematic
+Model against front-end run (%)         20 own     3.0           2.2           4.3           model against schematic
 Statistical eye height (mV)                        742           770           615           model estimate
 Bathtub width at 1e-12 (UI)                        0.719         0.680         0.641         model estimate
-Voltage budget margin (mV)                         277.4         281.6         168.7         model
-Timing budget margin (ps)                          19.5          16.1          13.5          model
-Jitter tolerance at 2 MHz (UIpp)        0.5        3.94          3.25          4.22          model estimate
+Voltage budget margin (mV)                         316.4         310.3         216.1         model
+Timing budget margin (ps)                          17.1          14.2          11.7          model
+Jitter tolerance at 2 MHz (UIpp)        0.5        3.94          3.19          4.00          model estimate
 Lane supply energy (pJ/bit)             2.0        0.367         0.325         0.420         schematic
-Logic power at TT (mW; pJ/bit)                     5.27; 0.412   not run       not run       extracted
-Lane and logic energy (pJ/bit)                     0.779                                     schematic and extracted
-Training, reset to lock (us)            150        41.80         41.79         41.80         model (RTL on the model)
-Recovered phase pk-pk; drift (UI)                  0.097; +0.006 0.084; +0.032 0.095; +0.020 schematic, RTL loop
-Loop latency, median / greatest (ns)               3.20 / 3.21   3.22 / 3.22   3.19 / 3.20   schematic, RTL loop
+Logic power at TT (mW; pJ/bit)                     5.38; 0.420   not run       not run       extracted
+Lane and logic energy (pJ/bit)                     0.788                                     schematic and extracted
+Training, reset to lock (us)            150        48.43         48.66         48.43         model (RTL on the model)
+Recovered phase pk-pk; drift (UI)                  0.075; +0.011 0.058; -0.022 0.104; -0.032 schematic, RTL loop
+Loop latency, median / greatest (ns)               3.20 / 3.20   3.22 / 3.22   3.19 / 3.20   schematic, RTL loop
 Trained CTLE code, band                            12, 19        12, 23        12, 16        model (RTL on the model)
-fcal's fine; locked fine (LSB)                     246; 247.00   284; 285.81   259; 260.19   model (RTL on the model)
-Lane's mean fine code (LSB)                        245.75        284.56        259.03        schematic, RTL loop
+fcal's fine; locked fine (LSB)                     246; 246.94   284; 286.06   259; 260.13   model (RTL on the model)
+Lane's mean fine code (LSB)                        245.67        288.11        261.94        schematic, RTL loop
 ======================================= ========== ============= ============= ============= ========================
 
 The lane is released from training's locked code at the tracking gains, in phase with the data,
@@ -459,8 +462,8 @@ allocations, the harness's tracking swing as its dither, and a 1 mV ripple at 50
 measured pushing. The bathtub also assumes 1 mV rms of noise at the sampler inputs. Logic power
 is the routed logic at the kit's TT Liberty, with d, up and dn at an activity of 0.5 a ck0 cycle
 and the other inputs at 0.1. The training time is the worst of 0 and +-100 ppm, read at the end
-of the relock wait after the search. The firmware's lock check ends 42.77-42.78 us after the
-reset (Firmware tests).
+of the relock wait after the second offset trim. The firmware's lock check ends 44.37-44.84 us
+after the reset (Firmware tests).
 
 ======================================= ========== ============= ============= ============= ========================
 Figure                                  Limit      tt            ss            ff            Kind (the CI run)
@@ -471,7 +474,8 @@ Sampler resolve at 20 mV, 0, 85 C (ps)  80                       38.9, 41.4     
 Sampler offset sigma, 16 seeds (mV)                3.41          3.45          3.31          schematic, seeded
 Sampler offset sigma, 64 seeds (mV)     6                        3.06                        schematic, seeded
 Front-end offset sigma, code 12 (mV)               17.1          13.2          17.6          schematic, seeded
-Phase error, worst of 8 seeds (ps)      5          4.48          3.80          5.24 (missed) schematic, seeded
+Trimmed front-end offset, 32 seeds (mV) 2 own      1.13          1.06          0.91          schematic, seeded
+Phase error, worst of 8 seeds (ps)      5          4.50          3.57          5.43 (missed) schematic, seeded
 Supply pushing (% of f a mV)            0.05 own   0.0130        0.0462        0.0119        schematic
 Band, 1.6 GHz fine code                            19, 248.3     23, 285.8     16, 260.4     schematic
 Fine spare at 1.6 GHz (%)               5          48.5          44.0          48.9          schematic
@@ -484,9 +488,13 @@ Retimer, hold; setup margin (ps)        10; 60 own 29.9; 121.7   43.3; 92.2    2
 ======================================= ========== ============= ============= ============= ========================
 
 The CTLE and sampler resolve rows run at ss at 0 and 85 C. The 64-seed sampler offset is the
-``sampler_mc`` bench and the 16-seed one the model bench's samplers. The front-end offset of 32
-seeds (``frontend_offset`` bench, design runs outside CI) is 11.8 mV at code 26 and 22.4 mV at
-code 0 at tt, and 9.1 and 16.5 mV at ss (schematic, seeded). The temperature spare is the fine
+``sampler_mc`` bench and the 16-seed one the model bench's samplers. The front-end offset at code
+12 is the model bench's 8 seeds, untrimmed (after the trim 1.15, 0.98 and 0.91 mV, the voltage
+budget's figure). The ``frontend_offset`` bench's 32 seeds read 22.4, 18.7 and 11.8 mV at codes
+0, 12 and 26 at tt, 16.5, 13.9 and 9.1 mV at ss and 23.4, 19.5 and 12.4 mV at ff untrimmed; the
+trimmed row is the worst of the three codes, each trimmed at its own code. The phase error is
+each phase averaged over 16 settled periods from 3 ns; timed on one period 1.5 ns after
+start-up, as before, it reads 4.48, 3.80 and 5.24 ps. The temperature spare is the fine
 range left after training when the die moves to the other end of 0 to 85 C.
 
 No analog block is drawn, so doubled wire loads stand in for layout. The ``wires`` bench runs the
@@ -496,30 +504,32 @@ f04c389), once with the corner's wire load and once with every wire load doubled
 ============================================== ========== ========== ==========
 Shift with doubled wire loads (CI run)         tt         ss         ff
 ============================================== ========== ========== ==========
-Eye width loss (%), limit 10 (stretch)         0.00       0.00       0.00
-Eye height shift (%)                           -4.09      -4.65      -4.45
-Phase error shift, seed 8 (ps)                 +0.016     -0.030     +0.036
+Eye width loss (%), limit 10 (stretch)         0.00       -1.79      0.00
+Eye height shift (%)                           -3.85      -5.18      -3.57
+Phase error shift, seed 8, settled (ps)        -0.003     +0.027     +0.014
 Ring frequency shift at the trained code (%)   -3.08      -4.00      -2.18
 1.6 GHz fine code with doubled loads           324.3      417.5      309.3
 Fine spare with doubled loads (%)              36.5       18.3       39.4
+Temperature spare, 1x; 2x (%)                  31.0; 31.9 35.9; 36.4 13.7; 14.0
 ============================================== ========== ========== ==========
 
 The band plan still reaches 1.6 GHz with more than 5 % spare at every corner with doubled loads.
+With doubled loads fcal keeps a band one or two steps faster, so the temperature spare after
+training stays at 1x's level.
 The logic goes through the kit's stock OpenROAD flow, routed at 45 % core utilisation on the
 kit's low-threshold cells, and is timed on its extracted parasitics (``flow`` bench):
 
 ============================================== ============== ==============
 Logic layout figure (extracted, CI run)        slow (SS)      fast (FF)
 ============================================== ============== ==============
-Worst setup slack, 5 % derate (ps), limit 0    23.50          305.52
-Worst hold slack, 5 % derate (ps), limit 0     37.70          18.08
-ck0 tree latency at the registers (ps)         92.7-116.5     56.5-72.4
+Worst setup slack, 5 % derate (ps), limit 0    15.87          300.28
+Worst hold slack, 5 % derate (ps), limit 0     32.57          16.31
+ck0 tree latency at the registers (ps)         93.4-117.0     56.5-71.7
 ============================================== ============== ==============
 
-Detailed routing left 0 violations. The logic has 4,895 cells in 671.8 um2 of cells on a
-1,741.5 um2 die. The kit's SS Liberty is characterised at 0.63 V and 100 C and its FF Liberty at
-0.77 V and 0 C, beyond the lane's ss and ff corners. The clean-clone CI run on commit 390a9b2
-gave the same figures.
+Detailed routing left 0 violations. The logic, with the offset trim, has 5,421 cells in
+741.9 um2 of cells on a 1,910.8 um2 die. The kit's SS Liberty is characterised at 0.63 V and
+100 C and its FF Liberty at 0.77 V and 0 C, beyond the lane's ss and ff corners.
 
 Plots
 -----
@@ -534,43 +544,45 @@ The bench channel's SDD21, the scikit-rf line and its ladder netlist in ngspice,
    :alt: eye diagram at the sampler inputs at ss
 
 The eye at the sampler inputs at ss over the 1016 compared bits (schematic, clean-clone run on
-commit 132c56d, whose figures the CI run repeats).
+commit 132c56d, before the offset trim; in the CI run the eye at ss is 1 % lower, 758 against
+766 mVppd, at the same width).
 
 .. image:: plots/bathtub_tt.png
    :alt: statistical bathtub at tt
 
 The statistical bathtub at tt at the trained code, 1.12 ps rms jitter and 1 mV rms noise
-(model estimate, clean-clone run on commit 132c56d).
+(model estimate, the CI run).
 
 .. image:: plots/jtol_tt.png
    :alt: jitter tolerance against frequency at tt
 
 Sinusoidal jitter tolerance at tt with 1.12 ps rms random jitter at the edge samplers and no
-supply noise (model estimate, ``signoff sim signoff/lewvane.toml model --corner tt`` on commit
-a46bd3c). The tolerance is the largest amplitude whose phase error after acquisition stays
-within 0.187 UI:
+supply noise (model estimate, the CI run). The tolerance is the largest amplitude whose phase
+error after acquisition stays within 0.187 UI:
 
 =========== ====== ====== ===== ===== ===== ===== ===== ===== =====
 f (MHz)     0.2    0.5    1     2     5     10    20    50    100
-UIpp        48.250 19.375 9.875 3.938 0.922 0.395 0.256 0.232 0.371
+UIpp        48.250 19.375 9.875 3.938 0.898 0.395 0.250 0.205 0.328
 =========== ====== ====== ===== ===== ===== ===== ===== ===== =====
 
-At 2 MHz the curve matches the CI run's 3.94 UIpp. The tolerance is least at 50 MHz.
+The tolerance is least at 50 MHz.
 
 .. image:: plots/training_trace_tt.png
    :alt: band, fine code, CTLE code and errors during training at tt
 
 Band, fine code, CTLE code and the data samplers' errors against time in the firmware's training
-at tt and 0 ppm (model, ``make fw-test`` on commit ab60804, RTL on the model). The band settles
-at 19 within 2 us. The loop is released about 18.1 us after the reset, the search's twelve codes
-follow 1.74 us apart, and the data errors stop when the search leaves the reset code 16
-(capacitor code 0, which fails).
+at tt and 0 ppm (model, ``make fw-test`` on commit 0a5ed48 in the work tree, RTL on the model).
+The band settles at 19 within 2 us. After fcal the first offset trim runs with the host's
+transmitter idle, the loop is released, the search's twelve codes follow about 1.74 us apart,
+and the data errors stop when the search leaves the reset code 16 (capacitor code 0, which
+fails). The short burst of errors near 42.5 us is the second trim, at the searched code, while
+the transmitter is idle.
 
 .. image:: plots/flow_layout.png
    :alt: routed layout of the logic
 
-The logic's routed layout, metal 2 to 7 over the cell rows (extracted, ``flow`` bench in the
-clean-clone CI run on commit 390a9b2).
+The logic's routed layout, metal 2 to 7 over the cell rows (extracted, ``flow`` bench in the CI
+run).
 
 Limitations
 -----------
@@ -581,32 +593,34 @@ ff, which stands at a release only with recorded attempts in the locked limits, 
 patch whose context no longer matched the netlist (taken again in commit 0ed5ac5). Every failing
 item of the CI run stands on the project's pending list:
 
-- **Phase spacing at ff.** One of the eight mismatch seeds (seed 8) puts a sampling phase
-  5.24 ps from its place at ff, 0.24 ps over the 5 ps limit. tt (4.48 ps) and ss (3.80 ps) meet
-  it. Threshold mismatch in the ring's headers, which run in weak inversion, and in the clock
-  converters sets the spacing. Four attempts are recorded (Phase spacing of the sampling clocks:
-  attempts). The last reached 4.96 ps at a fixed band, but it sped the ring by 6 % and raised the
-  nominal ring's own error, for a margin that one more seed could take away, so it was not
-  taken. At the crossed corners (outside CI) the clock path with the 8-bit fine DAC gave
-  3.84-4.71 ps, and 5.46 ps (missed) with ff devices, 0 C and passives at 1.15.
-- **Front-end offset.** No offset trim is built. The seeded offset of the CTLE and buffer at the
-  sampler bus is 13.2-17.6 mV sigma at the trained code (model bench, 8 seeds) and 9.1 mV at
-  code 26 (``frontend_offset`` bench, 32 seeds, ss), against the 4 mV that the plan allotted.
-  Most of it is the current mismatch of the stages' split tails. The model's voltage budget
-  carries the measured offset at 3 sigma and still leaves 168.7-281.6 mV of margin, so no row
-  fails.
-- **Lane simulation cost.** The lane aims at 1.5 CPU s a simulated bit. It was met in seven of
-  the eight clean-clone runs (1.06, 0.91 and 1.25 at tt, ss and ff in the CI run) and missed at
-  tt and ff in the first (1.58 and 1.91, commit 3273698). The figure moves by about 30 % between
-  runs on the same machine.
+- **Phase spacing at ff.** With each phase averaged over 16 settled periods, one of the eight
+  mismatch seeds (seed 8) puts sampling phase 13 5.43 ps from its place at ff, 0.43 ps over the
+  5 ps limit; tt (4.50 ps) and ss (3.57 ps) meet it. Timed on one period 1.5 ns after start-up,
+  as before, the same seed read 5.24 ps: the nominal ring's own error there (0.70 ps) came from
+  a ring not yet settled, and settles to 0.04 ps. At ff the ring cells' mismatch gives 5.22 ps of
+  seed 8's error, shared by their inverters, headers and keepers, and the converters 0.59 ps.
+  Six attempts are recorded (Phase spacing of the sampling clocks: attempts). At the crossed
+  corners (outside CI, single period) the clock path with the 8-bit fine DAC gave 3.84-4.71 ps,
+  and 5.46 ps (missed) with ff devices, 0 C and passives at 1.15.
+- **Offset trim and the host.** The trim needs the host's transmitter at electrical idle for
+  each of its two runs in training (``idle`` callback). A host that keeps driving its line makes
+  the trim fail (``trim_at_limit``) or, with data, trim to the wrong code, because the input
+  short leaves 70-79 % of a driven line's swing at the pads.
+- **Lane simulation cost.** The lane aims at 1.5 CPU s a simulated bit. It was met in ten of
+  the twelve clean-clone runs, missed at ff in the CI run (1.28, 1.12 and 1.53 at tt, ss and ff,
+  on a machine busier by the settled phase runs beside it) and at tt and ff in the first (1.58
+  and 1.91, commit 3273698). The figure moves by about 30 % between runs on the same machine.
 - **Front end with crossed passives.** The sign-off tool cannot vary the passives of the
   ``ctle`` and ``frontend_ac`` benches, whose resistors sit inside the cells. Slow transistors
   with fast passives, and fast transistors with slow passives, therefore have no sign-off run of
   the front end. The ``ctle`` deck run by hand meets both boost rows there (-0.97 to 23.75 dB at
   ss with passives at 0.85, -2.47 to 36.05 dB at ff with 1.15).
-- **Flow CPU.** The logic's flow took 1,188-1,276 CPU s on two threads in the last three
-  clean-clone runs, against CI's budget of 20 CPU minutes. Its fault reruns the whole flow, so
-  the fault stage took 582-627 s against 10 minutes, over in two of the three runs.
+- **Flow CPU.** The logic's flow took 1,242 CPU s on two threads in the CI run, against CI's
+  budget of 20 CPU minutes. Padded cells cut it from 1,235 to 812 CPU s on the logic before the
+  trim, and the trim's logic took 1,070 CPU s with less beside it (The flow's CPU time: attempts).
+  Its fault reruns the whole flow, so the fault stage took 708 s against 10 minutes.
+- **CI's CPU.** The CI run took 21,873 CPU s, about three hours on a 2-core machine, over CI's
+  120 minutes. The settled phase runs of the dco and wires benches took most of the rise.
 
 The figures are pre-layout. Doubled wire loads stand in for the analog layout, the kit has no
 mismatch models (the benches draw threshold offsets of 10 mV over the square root of the fin

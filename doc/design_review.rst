@@ -111,10 +111,11 @@ also stands in ``signoff/pending``.
      - ``frontend_offset`` bench (32 seeds of lw_ctle, lw_buf and lw_offset_dac): 9.1 mV sigma at
        the sampler bus at code 26 and 16.5 mV at code 0 (ss) untrimmed. The trim
        (``lw_offset_dac``, ``lw_in_short``, ``lw_trim``, taken by the firmware before the CTLE
-       search and again at the searched code) leaves 0.84-1.13 mV sigma at codes 0, 12 and 26 at
-       tt, ss and ff (``signoff sim`` on commit 99684ea, schematic); row
-       ``frontend_trimmed_offset`` (at most 2 mV) and the fault ``offset_trim_sign``. The
-       model's voltage budget takes the trimmed offset at the trained code.
+       search and again at the searched code) leaves 0.83-1.13 mV sigma at codes 0, 12 and 26 at
+       tt, ss and ff (clean-clone CI run on commit 0a5ed48, schematic); row
+       ``frontend_trimmed_offset`` (at most 2 mV), and the fault ``offset_trim_sign`` reads
+       99-113 mV there. The model's voltage budget takes the trimmed offset at the trained code
+       (0.91-1.15 mV, 8 seeds), which leaves 216-316 mV of margin.
    * - S2
      - DCO phase spacing measured without mismatch: a 4-fin converter pair gives about 2.4 ps
        sigma a phase, and about 40 % of chips have a phase beyond 5 ps.

@@ -529,7 +529,7 @@ Offset trim
   sampler bus is not the input offset times the DC gain (22.4, 18.7 and 11.8 mV sigma at codes
   0, 12 and 26 against DC gains of 19.2, 15.4 and 1.1 dB), so one code's trim does not carry to
   another. Fix: the firmware trims again at the code the CTLE search chose; at the code in use
-  the trim leaves 0.91-1.13 mV.
+  the trim leaves 0.91-1.13 mV at that code.
 - The second trim of a training returned at once with the first trim's code. Cause: the
   firmware polled CTRL bit 5 in the refclk cycle after its start write, while the done flag of
   the first trim still stood (the start pulse reaches ``lw_trim`` one cycle later). Fix: the

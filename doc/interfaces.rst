@@ -241,7 +241,7 @@ Port                                 Meaning
 ``d16`` [15:0]                       pairs of data words for the PRBS checker, the older in
                                      [7:0] and the newer in [15:8], so bit j is later than
                                      bit j-1, loaded on the edges where ``ck2`` is high
-``diff_a`` [4:0], signed               count(UP) - count(DN) of the older ``up`` and ``dn``
+``diff_a`` [4:0], signed             count(UP) - count(DN) of the older ``up`` and ``dn``
                                      words, registered with them, -8..+8
 ``ck2``                              ck0 / 2, the divider flop, high in the cycle before each
                                      new ``d16``

@@ -49,12 +49,13 @@ attempts at unmet figures in `doc/attempts/`.
 areas and estimated wire loads (pre-layout, predictive ASAP7 models); "model" means the project's
 Python link model; "RTL" the logic in Verilator or Icarus. Nothing here is extracted from a
 layout. A short transient proves no low error rate: the bit counts are printed beside the errors.
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-22 on commit 02816bf (the
-wire-load and flow benches, the logic's vote, gear and checker counts registered for the flow;
-`signoff run signoff/lewvane.toml`, an empty HOME, 8 cores), called "the CI run", unless a row
-names another run. Every figure of the lane, model and block benches in it is the same as in the
-clean-clone runs on commits 132c56d, 16ffab4, f04c389 and 390a9b2 (the 9-bit fine DAC and the
-ring's kick), CPU aside (CPU time, below).
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-22 on commit 0a5ed48 (the
+front end's offset trim, the phases timed on the settled ring, the temperature spare at doubled
+wire load and the flow's cell padding; `signoff run signoff/lewvane.toml`, an empty HOME, 8
+cores), called "the CI run", unless a row names another run. The ring's and retimer's block
+figures in it are the same as in the clean-clone runs on commits 132c56d to dd0bcfb; the lane's
+and model's figures moved a little with the trim's loads on the pads and the sampler bus and with
+the two trims in training.
 
 Each lane and each model bench run starts with the same training: block runs of the corner's
 front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the clock ring (bands
@@ -80,34 +81,35 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 | lane figure | tt | ss | ff | from |
 |---|---|---|---|---|
 | PRBS7 bit errors / bits compared | 0 / 1016 | 0 / 1016 | 0 / 1016 | transistors |
-| inner eye at the sampler inputs over the compared bits (mVppd x UI) | 731 x 0.875 | 766 x 0.875 | 599 x 0.797 | transistors |
-| eye about 0 V where the data samplers take their input (mVppd); sampler aperture (ps) | 696; 7.7 | 714; 10.1 | 588; 6.0 | transistors |
-| model's pattern eye at the trained code (mVppd x UI); error against the lane (%) | 756 x 0.906; 3.4, 3.6 | 784 x 0.875; 2.4, 0.0 | 633 x 0.844; 5.6, 5.9 | model against transistors |
+| inner eye at the sampler inputs over the compared bits (mVppd x UI) | 725 x 0.875 | 758 x 0.875 | 592 x 0.797 | transistors |
+| eye about 0 V where the data samplers take their input (mVppd); sampler aperture (ps) | 688; 7.7 | 720; 10.1 | 587; 6.0 | transistors |
+| model's pattern eye at the trained code (mVppd x UI); error against the lane (%) | 756 x 0.875; 4.3, 0.0 | 783 x 0.844; 3.2, 3.6 | 630 x 0.813; 6.4, 2.0 | model against transistors |
 | lane supply energy over the compared bits (pJ/bit) | 0.367 | 0.325 | 0.420 | transistors |
-| logic power at 12.8 Gb/s, routed, kit TT Liberty (mW); per bit (pJ/bit) | 5.27; 0.412 | not run | not run | RTL through the flow, extracted |
-| lane and logic together (pJ/bit) | 0.779 | | | transistors and extracted logic |
-| update at which comparison starts (of 0..4); phase there against the bits' centres (UI) | 0; -0.034 | 0; -0.029 | 0; -0.034 | transistors (RTL loop) |
-| recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.097; +0.006 | 0.084; +0.032 | 0.095; +0.020 | transistors (RTL loop) |
-| the harness's tracking swing at the same gains (UIpp) | 0.124 | 0.112 | 0.140 | RTL on the model |
-| loop latency, first sample to fine code, median / greatest (ns) | 3.20 / 3.21 | 3.22 / 3.22 | 3.19 / 3.20 | transistors (RTL loop) |
-| training's locked integrator (the lane's start); the model ring's 1.6 GHz code; the lane's mean fine code over the compared words (9-bit LSB) | 247; 246.57; 245.75 | 286; 285.41; 284.56 | 260; 259.89; 259.03 | model (training) and transistors |
+| logic power at 12.8 Gb/s, routed, kit TT Liberty (mW); per bit (pJ/bit) | 5.38; 0.420 | not run | not run | RTL through the flow, extracted |
+| lane and logic together (pJ/bit) | 0.788 | | | transistors and extracted logic |
+| update at which comparison starts (of 0..4); phase there against the bits' centres (UI) | 0; -0.027 | 0; +0.003 | 0; +0.007 | transistors (RTL loop) |
+| recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.075; +0.011 | 0.058; -0.022 | 0.104; -0.032 | transistors (RTL loop) |
+| the harness's tracking swing at the same gains (UIpp) | 0.124 | 0.104 | 0.131 | RTL on the model |
+| loop latency, first sample to fine code, median / greatest (ns) | 3.20 / 3.20 | 3.22 / 3.22 | 3.19 / 3.20 | transistors (RTL loop) |
+| training's locked integrator (the lane's start); the model ring's 1.6 GHz code; the lane's mean fine code over the compared words (9-bit LSB) | 247; 246.57; 245.67 | 286; 285.41; 288.11 | 260; 259.89; 261.94 | model (training) and transistors |
 | CTLE code, DCO band (training by the logic on the model) | 12, 19 | 12, 23 | 12, 16 | RTL on the model of transistor block runs |
 | samplers' regeneration time constant; largest step (ps) | 2.65; 3.71 | 4.77; 4.00 | 2.16; 3.02 | transistors |
-| lane's training CPU (s); alignment run and deck CPU (s); CPU s a simulated bit | 227; 1472; 1.10 | 203; 1298; 0.97 | 255; 1735; 1.30 |  |
+| lane's training CPU (s); alignment run and deck CPU (s); CPU s a simulated bit | 216; 1710; 1.28 | 193; 1502; 1.12 | 246; 2041; 1.53 |  |
 
 | model bench figure | tt | ss | ff | from |
 |---|---|---|---|---|
-| training: reset to lock, worst of 0 and +-100 ppm (us); failed checks | 41.80; 0 | 41.79; 0 | 41.80; 0 | RTL on the model |
-| trained band, fcal's fine, locked fine, CTLE code | 19, 246, 247.00, 12 | 23, 284, 285.81, 12 | 16, 259, 260.19, 12 | RTL on the model |
-| model eye at the trained code, limited model (mVppd x UI) | 756 x 0.906 | 784 x 0.875 | 633 x 0.844 | model |
+| training: reset to lock, worst of 0 and +-100 ppm, both offset trims included (us); failed checks | 48.43; 0 | 48.66; 0 | 48.43; 0 | RTL on the model |
+| trained band, fcal's fine, locked fine, CTLE code | 19, 246, 246.94, 12 | 23, 284, 286.06, 12 | 16, 259, 260.13, 12 | RTL on the model |
+| offset trim for a front end of +20 mV at the bus: code; offset left (mV) | -14; -0.02 | -14; -0.02 | -14; -0.02 | RTL on the model |
+| model eye at the trained code, limited model (mVppd x UI) | 756 x 0.875 | 783 x 0.844 | 630 x 0.813 | model |
 | statistical eye height (mV); bathtub width at 1e-12 (UI) | 742; 0.719 | 770; 0.680 | 615; 0.641 | model |
-| sampler offset sigma, 16 seeds; front-end offset sigma at the trained code, 8 seeds (mV) | 3.41; 17.1 | 3.45; 13.2 | 3.31; 17.6 | transistors, seeded |
-| voltage budget margin (mV); timing budget margin (ps), every term printed with its source | 277.4; 19.5 | 281.6; 16.1 | 168.7; 13.5 | model |
-| harness's tracking swing after training (UIpp), the budget's dither | 0.124 | 0.112 | 0.140 | RTL on the model |
+| sampler offset sigma, 16 seeds; front-end offset sigma at the trained code untrimmed, trimmed, 8 seeds (mV) | 3.41; 17.1, 1.15 | 3.45; 13.2, 0.98 | 3.31; 17.6, 0.91 | transistors, seeded |
+| voltage budget margin with the trimmed offset (mV); timing budget margin (ps), every term printed with its source | 316.4; 17.1 | 310.3; 14.2 | 216.1; 11.7 | model |
+| harness's tracking swing after training (UIpp), the budget's dither | 0.124 | 0.104 | 0.131 | RTL on the model |
 | DCO supply pushing at the trained code (% of f a mV) | 0.0134 | 0.0451 | 0.0119 | transistors |
-| model's eye against the transistor front end: error at the trained code (%) | 2.1 | 1.5 | 3.3 | model against transistors |
-| sinusoidal jitter tolerance at 2 MHz (UIpp) | 3.94 | 3.25 | 4.22 | model estimate |
-| model bench CPU (s); of it the training | 320; 232 | 274; 189 | 320; 229 |  |
+| model's eye against the transistor front end: error at the trained code (%) | 3.0 | 2.2 | 4.3 | model against transistors |
+| sinusoidal jitter tolerance at 2 MHz (UIpp) | 3.94 | 3.19 | 4.00 | model estimate |
+| model bench CPU (s); of it the training | 335; 222 | 334; 206 | 376; 265 |  |
 
 | block figure | tt | ss | ff | from |
 |---|---|---|---|---|
@@ -117,7 +119,8 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 | temperature spare after training, the worse placement (% of the fine range) | 31.0 | 35.9 | 13.7 | transistors |
 | f(band 31, fine 511) (MHz); header V_DS there (V), at 0 C and 85 C | 2282, 0.238; 2334, 0.247 | 2071, 0.173; 2066, 0.180 | 2421, 0.299; 2522, 0.312 | transistors |
 | ring start after the kick's release, worst of power-up at band 0 fine 0 and band 31 fine 511 and of release from the latch (ns) | 0.756 | 0.927 | 0.735 | transistors, seeded |
-| phase error at the sampler clock pins, worst of 8 seeds (ps) | 4.48 | 3.80 | 5.24 | transistors, seeded |
+| phase error at the sampler clock pins, worst of 8 seeds, each phase averaged over 16 settled periods (ps); seed, phase | 4.50; 8, 9 | 3.57; 8, 11 | 5.43 (missed); 8, 13 | transistors, seeded |
+| the same timed on one period 1.5 ns after start-up, as before (ps); nominal devices settled, one period (ps) | 4.48; 0.03, 0.74 | 3.80; 0.01, 0.72 | 5.24; 0.04, 0.70 | transistors, seeded |
 | supply pushing (% of f a mV) | 0.0130 | 0.0462 | 0.0119 | transistors |
 | retimer and detector: wrong / checked bits; hold, setup margin (ps) | 0 / 360; 29.9, 121.7 | 0 / 360; 43.3, 92.2 | 0 / 744; 21.0, 147.0 | transistors |
 
@@ -126,12 +129,30 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 | CTLE boost at 6.4 GHz over DC, codes 0..31 (dB), ss | -1.99 to 29.1 at 0 C, -1.86 to 27.7 at 85 C | transistors | CI run, `ctle` |
 | sampler resolve at 20 mV, worst over input common mode (ps), ss | 38.9 at 0 C, 41.4 at 85 C | transistors | CI run, `sampler` |
 | sampler offset sigma, 64 seeds (mV), ss | 3.06 (3.0626) | transistors, seeded | CI run, `sampler_mc` |
-| logic bench: failed checks / checks, cases; lock (us) | 0 / 144, 19; 41.80 at 0 and +-100 ppm (0 / 148 since the firmware's lock check joined the four training cases: the release run below) | RTL on the model's typical export (`tests/cases/logic_tt.txt`, the 9-bit ring at tt before the kick's dummies were added: band 18) | CI run, `logic` |
-| logic bench: ring that starts after the second kick (lock, us); ring that never starts (error after, us) | 42.08; 0.46 | RTL on the model's typical export | CI run, `logic` |
+| logic bench: failed checks / checks, cases; lock (us) | 0 / 156, 19; 46.75 at 0 and +100 ppm, 48.43 at -100 ppm (front end at +20 and -30 mV, trimmed before and after the search) | RTL on the model's typical export (`tests/cases/logic_tt.txt`, the 9-bit ring at tt before the kick's dummies were added: band 18) | CI run, `logic` |
+| logic bench: ring that starts after the second kick (lock, us); ring that never starts (error after, us) | 43.67; 0.46 | RTL on the model's typical export | CI run, `logic` |
 | logic bench: ring drift of 4.0 % ramped over 0 to 85 C in 50 us after lock, both ways: fine code from, to; checker errors | 269.8 to 179.0 and to 368.3; 0 in 142 windows | RTL on the model's typical export | CI run, `logic` |
 | reset test: unknown / checked output bits, ck0 still while the kick is high | 0 / 36 | RTL, Icarus | CI run, `reset` |
-| front-end offset sigma at the sampler bus, code 26 / code 0, 32 seeds (mV) | 11.8 / 22.4 at tt, 9.1 / 16.5 at ss | transistors, seeded | `signoff sim ... frontend_offset` (design runs of 2026-12-20; no row runs this bench in CI) |
+| front-end offset sigma at the sampler bus, codes 0 / 12 / 26, 32 seeds, untrimmed (mV) | 22.4 / 18.7 / 11.8 at tt, 16.5 / 13.9 / 9.1 at ss, 23.4 / 19.5 / 12.4 at ff | transistors, seeded | CI run, `frontend_offset` |
+| the same after the training's trim at that code (mV), row `frontend_trimmed_offset` (at most 2); worst seed at code 12 | 0.93 / 0.91 / 1.13 at tt, 0.84 / 1.06 / 1.02 at ss, 0.83 / 0.91 / 0.91 at ff; 1.57, 1.78, 1.55 | transistors, seeded | CI run, `frontend_offset` |
+| trim step at the bus (mV); codes used at code 0; share of a driven line's swing left by the short (%) | 1.43, 1.60, 1.26 at tt, ss, ff; -33 to 46 of -63..63; 74, 79, 70 | transistors | CI run, `frontend_offset` |
 
+
+### Offset trim
+
+The CTLE and buffer are DC-coupled, so their threshold mismatch reaches the samplers as 9-23 mV
+sigma of offset at the sampler bus (32 seeds, the table above), four times the samplers' own.
+`lw_offset_dac` sinks up to 63 steps of one bias-mirror fin (1.26-1.60 mV at the bus) from one
+side of the buffer's output, `lw_in_short` shorts the CTLE's inputs, and `lw_trim` in the logic
+steps the code against the data samplers' vote until its sign turns. The firmware runs the trim
+with the host's transmitter at electrical idle before the CTLE search and again at the code the
+search chose, because the offset at the bus depends on the code: a trim at code 16 left
+4.4 mV sigma at code 12 (Design failures, "Offset trim"). Trimmed at the code in use, 0.83-1.13 mV
+sigma is left at codes 0, 12 and 26 at every corner (row `frontend_trimmed_offset`, at most 2 mV:
+with the samplers' 3.45 mV it keeps the 4 mV offset sigma of the design target), and the model's
+voltage budget takes the trimmed figure at the trained code. The fault `offset_trim_sign` steers
+the DAC's switches to the wrong outputs: the trim then runs to the end of its range and the row
+reads 99-113 mV at the three corners (the CI run's fault stage, schematic).
 
 ### Doubled wire loads
 
@@ -145,32 +166,38 @@ bench's phase runs put in their place. The CTLE code, band and fine code are the
 clean-clone CI run on commit f04c389, and held as static levels, so the ring free-runs at its
 trained code. The eye is the lane's measure at the sampler inputs over one PRBS7 period from the
 sixteenth bit on. The phase spacing is the dco bench's phase run with its seed 8 (the worst seed
-at ss and ff) at the trained code, at each load. Short ring runs with the training's loads at
-fine 0, the trained code and 511 give the 1.6 GHz code and its fine spare at the trained band.
+at every corner) at the trained code, at each load, each phase averaged over 16 settled periods.
+Short ring runs with the training's loads at fine 0, the trained code and 511 give the 1.6 GHz
+code and its fine spare at the trained band. The temperature spare is the dco bench's figure
+taken at each load: the band fcal keeps at that load, the five-code fine sweep there, and a
+mid-fine and a near-code run at the other end of 0 to 85 C.
 
 | wires figure (transistors) | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x |
 |---|---|---|---|---|---|---|
-| inner eye at the sampler inputs over one PRBS7 period (mVppd) | 739.6 | 709.4 | 768.9 | 733.2 | 612.6 | 585.3 |
-| eye width (UI), 1/64 UI grid; 1/256 UI grid | 0.875; 0.867 | 0.875; 0.867 | 0.875; 0.879 | 0.875; 0.879 | 0.797; 0.797 | 0.797; 0.797 |
-| worst phase error at the sampler clock pins, seed 8 (ps) | 4.432 | 4.448 | 3.803 | 3.773 | 5.240 | 5.276 |
-| ring frequency at the trained code (MHz) | 1599.1 | 1549.9 | 1598.9 | 1534.9 | 1598.7 | 1563.8 |
+| inner eye at the sampler inputs over one PRBS7 period (mVppd) | 729.9 | 701.9 | 760.1 | 720.8 | 597.1 | 575.8 |
+| eye width (UI), 1/64 UI grid | 0.875 | 0.875 | 0.875 | 0.891 | 0.797 | 0.797 |
+| worst phase error at the sampler clock pins, seed 8, settled (ps) | 4.501 | 4.498 | 3.570 | 3.597 | 5.427 | 5.441 |
+| ring frequency at the trained code (MHz) | 1599.1 | 1549.9 | 1598.9 | 1534.9 | 1598.7 | 1563.9 |
 | 1.6 GHz fine code at the trained band; fine spare (%) | 247.9; 48.4 | 324.3; 36.5 | 286.9; 43.8 | 417.5; 18.3 | 260.3; 49.0 | 309.3; 39.4 |
+| temperature spare after training at the band fcal keeps at the load (%) | 30.96 | 31.89 | 35.87 | 36.37 | 13.72 | 14.01 |
 
 | shift with doubled wire loads (transistors) | tt | ss | ff |
 |---|---|---|---|
-| eye width loss (%), 1/64 UI grid; 1/256 UI grid | 0.00; 0.00 | 0.00; 0.00 | 0.00; 0.00 |
-| eye height shift (%) | -4.09 | -4.65 | -4.45 |
-| phase error shift, seed 8 (ps) | +0.016 | -0.030 | +0.036 |
+| eye width loss (%), 1/64 UI grid | 0.00 | -1.79 (wider) | 0.00 |
+| eye height shift (%) | -3.85 | -5.18 | -3.57 |
+| phase error shift, seed 8, settled (ps) | -0.003 | +0.027 | +0.014 |
 | ring frequency shift at the trained code (%) | -3.08 | -4.00 | -2.18 |
-| bench CPU (s) | 391 | 364 | 437 |
+| bench CPU (s); of it the temperature spare | 1062; 307 | 927; 220 | 1046; 225 |
 
-Figures from the `wires` bench in the clean-clone CI run on commit 02816bf (transistors). Doubling
-every wire load lowers the eye by 4.1-4.7 % and leaves its width on both grids, moves the seeded
-phase spacing by at most 0.04 ps and slows the ring by 2.2-4.0 % at the trained code. At ss the
-1.6 GHz code moves from 287 to 418 of 511 and 18.3 % of the fine range is left, so the band plan
-still reaches 1.6 GHz with more than 5 % spare at the trained band at every corner. The
-temperature spare (dco bench) was not rerun at the doubled load; at ss it would start from the
-18.3 % rather than 43.8 %.
+Figures from the `wires` bench in the clean-clone CI run (transistors). Doubling every wire load
+lowers the eye by 3.6-5.2 % and leaves its width, moves the settled seeded phase spacing by at
+most 0.03 ps and slows the ring by 2.2-4.0 % at the trained code. At ss the 1.6 GHz code at the
+trained band moves from 287 to 418 of 511 and 18.3 % of the fine range is left there. fcal,
+however, keeps a faster band at the doubled load (20, 25 and 17 at tt, ss and ff against 19, 23
+and 16), so after training the code lands near mid fine again, and the temperature spare at 2x
+is 31.9, 36.4 and 14.0 % against 31.0, 35.9 and 13.7 % at 1x (at 1x the dco bench's own
+figures). A chip whose fcal could not change band would start from the 18.3 % at ss; that case
+was not run.
 
 `make wires-sweep` runs the same bench at tt with the wire loads scaled by 1, 1.5, 2 and 3 (a
 run of 2026-12-22 on commit 3b7ff16, transistors, 693 CPU s):
@@ -211,50 +238,53 @@ hold check, and the bench fails when a crossing path has no bound.
 
 | logic layout figure (RTL through the flow, extracted, kit Liberty) | slow (SS) | fast (FF) |
 |---|---|---|
-| worst setup slack, 5 % derate (ps) | 23.50 | 305.52 |
-| worst hold slack, 5 % derate (ps) | 37.70 | 18.08 |
-| ck0 clock tree, least to greatest latency at the registers (ps) | 92.7-116.5 | 56.5-72.4 |
+| worst setup slack, 5 % derate (ps) | 15.87 | 300.28 |
+| worst hold slack, 5 % derate (ps) | 32.57 | 16.31 |
+| ck0 clock tree, least to greatest latency at the registers (ps) | 93.4-117.0 | 56.5-71.7 |
 
-Detailed routing left 0 violations; the logic has 4,895 cells in 671.8 um2 of cells on a 1,741.5 um2
-die, and draws 5.27 mW at TT at 12.8 Gb/s with d, up and dn at an activity of 0.5 a ck0 cycle and
-the other inputs at 0.1 (0.412 pJ/bit; it is a line of its own in the lane table). The flow closes
+Detailed routing left 0 violations; the logic, with the offset trim's `lw_trim`, has 5,421 cells
+in 741.9 um2 of cells on a 1,910.8 um2 die, and draws 5.38 mW at TT at 12.8 Gb/s with d, up and
+dn at an activity of 0.5 a ck0 cycle and the other inputs at 0.1 (0.420 pJ/bit; it is a line of
+its own in the lane table). Every cell is padded by one site on each side in placement, which cut
+the router's pin-access and clash work ("The flow's CPU time: attempts"). The flow closes
 setup at the slow corner because the loop's vote counts the older word of each pair a cycle early
 and the loop filter registers its gear and gains a step ahead, with every update on the same ck0
 edge as before (design failures, "Logic layout"; "Setup slack of the routed logic: attempts").
-Figures from the `flow` bench in the clean-clone CI runs on commits 390a9b2 and 02816bf, which gave
-the same figures. `doc/plots/flow_layout.png` is the routed layout (metal 2 to 7 over the cell rows)
+Figures from the `flow` bench in the clean-clone CI run. `doc/plots/flow_layout.png` is the routed layout (metal 2 to 7 over the cell rows)
 from the run on commit 390a9b2. The fault `flow_hold` writes the flow's hold margin with the wrong
 sign: hold repair then stops 15 ps short, and `flow_hold_slack` fails.
 
 Plots: `doc/plots/channel_loss.png` (model and ladder netlist); `doc/plots/lane_eye_tt.png` and
 `doc/plots/lane_eye_ss.png`, the eye at the sampler inputs over the compared bits, and
 `doc/plots/lane_phase_tt.png`, the recovered clock's phase against the data from release on
-(transistors), and `doc/plots/bathtub_tt.png`, the statistical bathtub at the trained code
-(model), from the clean-clone run on commit 132c56d, whose figures the CI run repeats;
-`doc/plots/jtol_tt.png`, the sinusoidal jitter tolerance from 0.2 to 100 MHz with 1.12 ps rms of
-random jitter (model estimate, `signoff sim signoff/lewvane.toml model --corner tt` on commit
-a46bd3c, whose other figures are those of the CI run); `make plots` copies the newest ones from
-`build/signoff`. `doc/plots/training_trace_tt.png` is the firmware's training at tt (below).
-`doc/plots/flow_layout.png` is the logic's routed layout (RTL through the flow) from the
-clean-clone run on commit 390a9b2, copied by `make flow_plot`.
+(transistors), from the clean-clone run on commit 132c56d before the offset trim (the CI run's
+eyes are 0.8-1.2 % lower at the same widths); `doc/plots/bathtub_tt.png`, the statistical
+bathtub at the trained code (model), and `doc/plots/jtol_tt.png`, the sinusoidal jitter
+tolerance from 0.2 to 100 MHz with 1.12 ps rms of random jitter (model estimate), both from the
+CI run; `make plots` copies the newest ones from `build/signoff`.
+`doc/plots/training_trace_tt.png` is the firmware's training at tt (below).
+`doc/plots/flow_layout.png` is the logic's routed layout (RTL through the flow) from the CI run.
 
 ### Training firmware
 
 `fw/lw_train.cpp` is the training firmware, C++17 built with g++ (`make fw`, warnings as errors,
-no -march). It reaches the IP only through four callbacks that a host supplies: a register read,
-a register write, a wait counted in refclk cycles and the IP's power-on reset. Its `train()` runs
-the power-up sequence through the register block: the reset and a check of the ID register, the
-loop gains, gear, count windows, time-out and relock wait (written only where they differ from the
-register's value), fcal, the loop's release, the CTLE search, a lock check of one 8192-bit PRBS7
-window that must read no error, and the read-back of codes and counts. Each failure returns one
+no -march). It reaches the IP only through five callbacks that a host supplies: a register read,
+a register write, a wait counted in refclk cycles, the IP's power-on reset, and a request that the
+host's transmitter hold electrical idle or send again. Its `train()` runs the power-up sequence
+through the register block: the reset and a check of the ID register, the loop gains, gear, count
+windows, time-out and relock wait (written only where they differ from the register's value),
+fcal, the front end's offset trim, the loop's release, the CTLE search, the offset trim again at
+the searched code (the loop held, then released and relocked), a lock check of one 8192-bit
+PRBS7 window that must read no error, and the read-back of codes and counts. Each trim runs with
+the transmitter idle, the CTLE's inputs shorted by the IP's switch, and the data samplers' vote
+stepping the DAC's code until its sign turns. Each failure returns one
 error code and the step it failed in, and the firmware then holds the loop (CTRL 0), so gains and
 start code may be written again; codes that fcal or the search did not load stay as they were.
 Writes out of a field's range, to a read-only register, or to the loop's registers while the loop
 runs are refused and write nothing. The logic's harness (`tb/logic_harness.cpp`) trains through
-the same firmware steps, so the `logic`, `model` and `lane` benches' trainings are the firmware's,
-and the training figures above did not move: the lock time is still read at the end of the
-relock wait after the search, and the firmware's lock check runs inside the 2 us watched after
-it.
+the same firmware steps, so the `logic`, `model` and `lane` benches' trainings are the firmware's.
+The lock time is read at the end of the relock wait after the second trim, and the firmware's
+lock check runs inside the 2 us watched after it.
 
 `make fw-test` (run by `make test`, so by CI) builds the firmware into the harness and runs it on
 the model's exports of the three corners (`tests/cases/export_{tt,ss,ff}.txt`, written by `make
@@ -262,13 +292,16 @@ fw-exports` from the model bench's training, `signoff sim ... model --corner tt,
 96aeedb): the whole sequence at -100, 0 and +100 ppm at each corner, fcal's three errors (a ring
 that cannot reach 1.6 GHz, a ring that stops inside a count, a ring that never starts), a CTLE
 search on an idle line and with a data sampler stuck at 0, loss of lock after training (a noisy
-line, a ring that drifts out of the fine range, a ring that stops), writes out of range, and the
-firmware's answers to a register file that never finishes or reads a wrong ID. On commit ab60804
-it gave 150 passed, 0 failed (RTL on the model), and so did the clean-clone CI runs on commits
-3769fa0 and dd0bcfb; every corner and data rate trained to the nearer
-band and ended its lock check with 0 errors in 8192 bits, 42.77-42.78 us after the reset. `doc/plots/training_trace_tt.png` is
+line, a ring that drifts out of the fine range, a ring that stops), the offset trim (front ends of
++30, -45 and +4 mV trimmed to within one step of the data samplers' own offsets and against the
+offset's sign, an offset of 120 mV beyond the range, a host that keeps sending a parked line, a
+ring that stops during the trim), writes out of range, and the firmware's answers to a register
+file that never finishes or reads a wrong ID. In the CI run it gave 182 passed, 0 failed (RTL on
+the model); every corner and data rate trained to the nearer band and ended its lock check with 0
+errors in 8192 bits, 44.37-44.84 us after the reset. `doc/plots/training_trace_tt.png` is
 the band, fine code, CTLE code and the data samplers' errors against time of its training at tt
-and 0 ppm (`make fw-plot` after that run).
+and 0 ppm (`make fw-test` and `make fw-plot` on commit 0a5ed48 in the work tree; the two offset
+trims are the windows with the transmitter idle).
 
 ## Setting up and running
 
@@ -316,45 +349,48 @@ on the model, as the model bench does), a one-sampler run that sets the largest 
 bisection of the sampler's aperture. Device evaluation is most of the transient's cost, at about 4.4
 Newton iterations a time point. The largest step is 1.4 times the samplers' fastest regeneration
 time constant at the corner: longer trapezoidal steps made the time step collapse ("The lane at the
-fast corner: attempts"). The lane's CPU a simulated bit (alignment run included) was 1.06, 0.91 and
-1.25 at tt, ss and ff in the CI run, 1.18, 1.09 and 1.40 in the run of commit dd0bcfb, 1.04, 0.92
+fast corner: attempts"). The lane's CPU a simulated bit (alignment run included) was 1.28, 1.12 and
+1.53 at tt, ss and ff in the CI run, on a machine busier than before (the dco and wires benches
+now run about 4,000 CPU s more beside it), 1.06, 0.91 and 1.25 in the run of commit 02816bf,
+1.18, 1.09 and 1.40 in the run of commit dd0bcfb, 1.04, 0.92
 and 1.27 in the run of commit 3769fa0, 1.05, 0.93
 and 1.28 in the release run on commit be1ab8a, 0.95, 0.82 and 1.12 in the run of commit f7366b9, 1.08, 0.95
 and 1.30 in the run of commit 390a9b2, 1.10, 0.97 and 1.30 in the run of commit 132c56d, 1.03, 0.90
 and 1.26 in the run of commit 16ffab4, 1.03, 0.90 and 1.27 in the run of commit f04c389, 1.15, 0.98
 and 1.30 in the run of commit 20f8e4d and 1.58, 1.36 and 1.91 in the run of commit 3273698, on the
 same deck but for the ring's ninth fine bit and kick: the figure moves by about 30 % between runs on
-this machine, so the 1.5 aimed at is met in ten of the eleven runs and missed at tt and ff in the
-first ("The lane's CPU time: attempts").
+this machine, so the 1.5 aimed at is met in ten of the twelve runs, missed at tt and ff in the
+first and at ff in the CI run ("The lane's CPU time: attempts").
 
 | CPU in the CI run (s) | tt | ss | ff |
 |---|---|---|---|
-| lane transients (alignment run and deck) | 1418 | 1216 | 1670 |
-| lane's training | 184 | 168 | 212 |
-| model bench (training, budget runs, front-end check and model) | 269 | 250 | 330 |
-| of it the training | 188 | 169 | 238 |
-| dco bench (fine sweep, temperature runs, pushing, seeded phases) | 572 | 503 | 553 |
-| dco_start bench (four start-up runs) | 219 | 216 | 254 |
-| tdet bench | 91 | 81 | 185 |
-| wires bench (two front-end runs, two phase runs, six ring runs) | 391 | 364 | 437 |
+| lane transients (alignment run and deck) | 1710 | 1502 | 2041 |
+| lane's training | 216 | 193 | 246 |
+| model bench (training, budget runs, front-end check and model) | 335 | 334 | 376 |
+| of it the training | 222 | 206 | 265 |
+| dco bench (fine sweep, temperature runs, pushing, nine settled phase runs to 14.9 ns) | 2009 | 1932 | 2031 |
+| dco_start bench (four start-up runs) | 257 | 262 | 277 |
+| tdet bench | 98 | 88 | 243 |
+| wires bench (two front-end runs, two settled phase runs, ring runs for the fine and temperature spares) | 1062 | 927 | 1046 |
 
-The flow bench runs once: the flow took 874 s of wall and 1,275 CPU s on two threads in the CI run
-(877 s and 1,276 CPU s on commit 390a9b2, 787 s and 1,188 CPU s on commit f7366b9, 849 s and 1,298
-CPU s on commit 3769fa0, 941 s and 1,426 CPU s on commit dd0bcfb), with its timing and power
-sessions after it, against the architecture's 20 CPU minutes: over in four of the five runs (on
-the pending list). Its fault reruns the whole flow (613 s of wall in the CI run), so the fault
-stage took 582, 627, 582, 626 and 624 s in the five runs with it, about the 10 minutes aimed at and up to 27 s over them (the same pending row).
+The flow bench runs once: the flow took 1,062 s of wall and 1,242 CPU s on two threads in the CI
+run, with the offset trim's logic, beside the spec stage's other benches (1,070 CPU s in a
+`signoff sim` of the same logic on commit 99684ea with less beside it, 812 CPU s for the logic
+before the trim on commit 7715db3). Detailed routing is about 80 % of it. Padding every cell by
+one site in placement cut the router's pin access and clashes and brought the flow from 1,235 to
+812 CPU s on the same logic ("The flow's CPU time: attempts"), but with the trim's logic and the
+busier machine the CI run is still over the architecture's 20 CPU minutes (on the pending list).
+Its fault reruns the whole flow, so the fault stage took 708 s against its 10 minutes (the same
+pending row).
 
 The training's DCO table takes 7 or 8 ring runs and 40-45 ns of ring, so a training costs about
 190-260 CPU s.
 
 CI runs every bench's corners side by side, then the faults, each of which reruns its bench at
-every corner. Ten clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
-cores), each ending SIGNOFF OPEN with exit 0, its failing rows all on the pending list and every
-fault caught. The runs on commits f7366b9, 3769fa0 and dd0bcfb gave the same figures as the CI run, CPU aside; the one
-on 3769fa0 carries the training firmware (its tests run before pytest: 150 passed, 0 failed,
-about 20 s with the harness's build in a work-tree run), the restyled netlists and benches, the logic bench's 148 checks and the jitter
-tolerance curve:
+every corner. Eleven clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
+cores, a fresh clone beside a read-only copy of ../shared), each ending SIGNOFF OPEN with exit 0,
+its failing rows all on the pending list and every fault caught. The CI run on commit 0a5ed48
+ran the firmware's tests (182 passed, 0 failed) and pytest (505 passed) before `signoff run`:
 
 | clean-clone CI run | wall (s) | CPU, user + system (s) | tests (s) | spec stage (s) | faults (s) |
 |---|---|---|---|---|---|
@@ -364,14 +400,16 @@ tolerance curve:
 | commit 16ffab4 (2026-12-22) | 2407 (40 minutes) | 10,069 + 53 | 26 | 2062 | 315 |
 | commit f04c389 (2026-12-22) | 2407 (40 minutes) | 9,987 + 51 | 27 | 2101 | 275 |
 | commit 390a9b2 (2026-12-22, with the flow and wires benches) | 2794 (47 minutes) | 13,953 + 187 | 23 | 2185 | 582 |
-| commit 02816bf (2026-12-22, "the CI run") | 2808 (47 minutes) | 13,238 + 185 | 23 | 2153 | 627 |
+| commit 02816bf (2026-12-22) | 2808 (47 minutes) | 13,238 + 185 | 23 | 2153 | 627 |
 | commit f7366b9 (2026-12-22) | 2516 (42 minutes) | 12,230 + 174 | 25 | 1904 | 582 |
 | commit 3769fa0 (2026-12-22, the firmware and the datasheet) | 2810 (47 minutes) | 13,274 + 198 | 31 | 2124 | 626 |
 | commit dd0bcfb (2026-12-22, the harness's last cases on the firmware's steps) | 3051 (51 minutes) | 14,902 + 202 | 26 | 2377 | 624 |
+| commit 0a5ed48 (2026-12-22, "the CI run": offset trim, settled phases) | 3567 (59 minutes) | 21,873 + 231 | 58 | 2801 | 708 |
 
-In the last five runs the spec stage met 29 of its 30 items (open: `dco_phase_spacing` at ff, on
-the pending list) and the fault stage caught all five faults at every corner that each judges;
-in the three runs before them the three flow rows were not yet built. The fast lane bench
-(training, alignment run and deck) is the critical path, about 35 minutes. The run on commit
-390a9b2 ran the wires bench on the whole `lw_rx` level (713 CPU s at ff), which led to the cut
-level of the CI run. On a 2-core machine the same CPU would take about two hours, at CI's limit.
+In the CI run the spec stage met 30 of its 31 items (open: `dco_phase_spacing` at ff, on the
+pending list) and the fault stage caught all six faults at every corner that each judges. Its CPU
+is 7,000 s above the run before: the dco bench's nine phase runs now reach 14.9 ns to average 16
+settled periods (about 1,400 CPU s more a corner), the wires bench's two phase runs do the same
+and its temperature spare adds 15-25 ring runs (about 600 CPU s more a corner), and every bench
+ran slower on the busier machine (the lane by about 20 %). On a 2-core machine the same CPU would
+take about three hours, over CI's 120 minutes: this stands on the pending list (`ci_cpu`).
