@@ -4,7 +4,6 @@ stages), lw_buf and lw_offset_dac."""
 
 import os
 import re
-import subprocess
 import sys
 from typing import NamedTuple
 
@@ -225,25 +224,6 @@ class Trim(NamedTuple):
     lsb_mv: float                # the nominal chain's step at the bus, mean over the range
 
 
-def run_deck(folder, name, text):
-    """Runs one deck in folder; its log, or BenchError on a failed run."""
-    with open(os.path.join(folder, f"{name}.sp"), "w") as f:
-        f.write(text)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = proc.stdout
-    with open(os.path.join(folder, f"{name}.log"), "w") as f:
-        f.write(log)
-    if proc.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit code {proc.returncode}")
-    bad = [ln for ln in log.splitlines()
-           if re.match(r"\s*(error|fatal)", ln, re.I) or "aborted" in ln.lower()
-           or "timestep too small" in ln.lower()]
-    if bad:
-        raise BenchError(f"{name}: ngspice reported errors: " + "; ".join(bad[:5]))
-    return log
-
-
 def code_offsets(log, n_chains, codes):
     """{code: (bus offset, gain, input offset)} in V from offset_control's lines."""
     result = {}
@@ -288,7 +268,7 @@ def measure(folder, header, netlist_path, seeds=SEEDS, codes=CODES):
     # the shorted bus over the trim range at each code, then the offsets untrimmed
     control = sweep_control(n_chains, codes) + ["alter Vtrim dc = 0"]
     control += offset_control(n_chains, codes)
-    log = run_deck(folder, "frontend_offset",
+    log = blocks.run_ngspice(folder, "frontend_offset",
                    deck(header, netlist_path, subckts, chains, control, vdd))
     short_in = parse_value(log, "short_in")
     before = code_offsets(log, n_chains, codes)
@@ -305,7 +285,7 @@ def measure(folder, header, netlist_path, seeds=SEEDS, codes=CODES):
                            lsb_mv)
 
     # the offsets at each chain's trained code
-    log = run_deck(folder, "frontend_offset_trimmed",
+    log = blocks.run_ngspice(folder, "frontend_offset_trimmed",
                    deck(header, netlist_path, subckts, chains,
                         offset_control(n_chains, codes, vdd, trained), vdd, shared=False))
     after = code_offsets(log, n_chains, codes)

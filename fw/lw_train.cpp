@@ -73,23 +73,13 @@ const char* step_name(Step s) {
 
 Trainer::Trainer(const Bus& bus, const Settings& settings) : bus_(bus), settings_(settings) {}
 
-int Trainer::poll(uint16_t mask, unsigned limit) {
-  int s = bus_.read(STATUS);
+int Trainer::poll(uint16_t mask, unsigned limit, unsigned addr) {
+  int s = bus_.read(addr);
   for (unsigned n = 0; !(s & mask) && n < limit; ++n) {
     bus_.wait(1);
-    s = bus_.read(STATUS);
+    s = bus_.read(addr);
   }
-  status_ = s;
-  return s;
-}
-
-int Trainer::poll_ctrl(uint16_t mask, unsigned limit) {
-  int s = bus_.read(CTRL);
-  for (unsigned n = 0; !(s & mask) && n < limit; ++n) {
-    bus_.wait(1);
-    s = bus_.read(CTRL);
-  }
-  status_ = bus_.read(STATUS);
+  status_ = addr == STATUS ? s : bus_.read(STATUS);
   return s;
 }
 
@@ -132,8 +122,8 @@ Error Trainer::configure() {
       {FCAL_TIMEOUT, s.fcal_timeout},
       {RELOCK, s.relock},
   };
-  const bool bytes = fits(s.gear, 8) && fits(s.kp, 8) && fits(s.kp_acq, 8) && fits(s.ki, 8) && fits(s.ki_acq, 8) &&
-                     fits(s.band_window, 8) && fits(s.fine_window, 8);
+  const bool bytes = fits(s.gear, 8) && fits(s.kp, 8) && fits(s.kp_acq, 8) && fits(s.ki, 8) &&
+                     fits(s.ki_acq, 8) && fits(s.band_window, 8) && fits(s.fine_window, 8);
   if (!bytes || s.lock_windows == 0) return Error::bad_argument;
   for (const auto& v : values)
     if (!valid(v[0], v[1])) return Error::bad_argument;
@@ -178,7 +168,7 @@ Error Trainer::trim_offset() {
   bus_.idle(true);
   bus_.write(CTRL, kTrimStart);
   bus_.wait(kWindowSettle);
-  const int s = poll_ctrl(kTrimDone, settings_.trim_limit);
+  const int s = poll(kTrimDone, settings_.trim_limit, CTRL);
   bus_.idle(false);
   if (!(s & kTrimDone)) return Error::trim_no_answer;
   if (s & kTrimError) return Error::trim_at_limit;

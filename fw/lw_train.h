@@ -137,8 +137,8 @@ class Trainer {
   int last_status() const { return status_; }
 
  private:
-  int poll(uint16_t mask, unsigned limit);
-  int poll_ctrl(uint16_t mask, unsigned limit);
+  // reads addr until (value & mask) or the limit; keeps STATUS for last_status()
+  int poll(uint16_t mask, unsigned limit, unsigned addr = STATUS);
   Error set(unsigned addr, unsigned value);
 
   Bus bus_;

@@ -68,8 +68,8 @@ double lsb_ui(const Dco& dco, int band) {
 struct Training {
   int status_fcal = 0, status_search = 0;
   int band = 0, fine_start = 0, ctle = 0, pass = 0;
-  int trim_first = 0, trim = 0;              // the trim code before the search and after it
-  double residue_first = 0, residue = 0;     // the offset left at the sampler bus then (V)
+  int trim = 0;                              // the trim code after the search
+  double residue = 0;                        // the offset left at the sampler bus then (V)
   double t_release = 0, t_fcal = 0, t_end = 0;
   bool fcal_ok = false, search_ok = false, trim_ok = false, retrim_ok = false;
 };
@@ -90,8 +90,6 @@ Training train(Bench& b, double shift_after_fcal = 0) {
   r.fine_start = b.read(FINE_START);
   if (!r.fcal_ok) return r;
   r.trim_ok = fw.trim_offset() == Error::none;
-  r.trim_first = b.trim();
-  r.residue_first = b.trimmed_offset();
   b.dco().fine_shift = shift_after_fcal;
   fw.release_loop();
   b.watch_visits(true, b.read(RELOCK) * kRefPeriod);
