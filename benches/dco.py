@@ -16,7 +16,7 @@ from lewvane import blocks  # noqa: E402
 import dco_measure  # noqa: E402
 import dco_phases  # noqa: E402
 
-WORKERS = 2
+WORKERS = 3                # the nine phase runs in three rounds
 SEEDS = tuple(range(1, 9))
 FINE_CODES = (0, 128, 256, 384, 511)
 FINE_MID = dco_measure.FINE_MID
@@ -25,6 +25,7 @@ TOP_BAND = 31
 PUSH_MV = 10.0
 N_CELLS = 8
 TEMP_ENDS = (0.0, 85.0)  # C: the range the loop must hold after training
+PHASE_SLOW = 0.96          # the slowest seed's ring in the phase window: 1.3 % under 1.6 GHz seen
 
 
 def header_with(header, folder, pattern, value, name):
@@ -244,8 +245,8 @@ def main():
         return 0
     near = int(round(code))
     print(f"fine = {near}")
-    jobs = [("push", -PUSH_MV * 1e-3), ("push", PUSH_MV * 1e-3), ("phases", None)]
-    jobs += [("phases", s) for s in SEEDS]
+    jobs = [("phases", None)] + [("phases", s) for s in SEEDS]
+    jobs += [("push", -PUSH_MV * 1e-3), ("push", PUSH_MV * 1e-3)]
 
     def job(j):
         kind, arg = j
@@ -253,18 +254,18 @@ def main():
             shifted = shifted_header(header, folder, arg)
             return run_dco(folder, shifted, netlist, band, near,
                            "_up" if arg > 0 else "_down", hint)[0]
-        return dco_phases.run_phase_figures(folder, header, netlist, band, near, arg)
+        return dco_phases.run_phase_figures(folder, header, netlist, band, near, arg, PHASE_SLOW)
 
     out = list(pool.map(job, jobs))
     print(f"pushing_pct_per_mv = "
-          f"{dco_measure.pushing_pct_per_mv(out[0], out[1], dco_measure.F_TARGET, PUSH_MV):.4f}")
+          f"{dco_measure.pushing_pct_per_mv(out[-2], out[-1], dco_measure.F_TARGET, PUSH_MV):.4f}")
 
     # phases averaged over the settled periods
-    nominal, seeded = out[2], dict(zip(SEEDS, out[3:]))
+    nominal, seeded = out[0], dict(zip(SEEDS, out[1:1 + len(SEEDS)]))
     print(f"phase_settle_ns = {dco_phases.PHASE_SETTLE * 1e9:g}")
     print(f"phase_periods = {dco_phases.PHASE_PERIODS}")
     print(f"phase_freq_mhz = {1e-6 / nominal['period']:.2f}")
-    print(f"phase_drift_ps = {max(r['drift'] for r in out[2:]):.3f}")
+    print(f"phase_drift_ps = {max(r['drift'] for r in out[:1 + len(SEEDS)]):.3f}")
     print(f"phase_error_nominal_ps = {max(abs(e) for e in nominal['errors']):.3f}")
     for s in SEEDS:
         print(f"phase_error_seed{s:02d}_ps = {max(abs(e) for e in seeded[s]['errors']):.3f}")
@@ -272,13 +273,6 @@ def main():
     print(f"phase_error_seed = {seed}")
     print(f"phase_error_phase = {phase}")
     print(f"phase_error_ps = {worst:.3f}")
-
-    # the one period after the start-up skip
-    print(f"phase_error_single_nominal_ps = {max(abs(e) for e in nominal['single']):.3f}")
-    seed, phase, worst = dco_measure.worst_phase_error({s: r["single"] for s, r in seeded.items()})
-    print(f"phase_error_single_seed = {seed}")
-    print(f"phase_error_single_phase = {phase}")
-    print(f"phase_error_single_ps = {worst:.3f}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")

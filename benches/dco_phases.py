@@ -16,11 +16,12 @@ import mismatch  # noqa: E402
 
 N_CELLS = 8
 N_PHASES = 16
-PHASE_TSTEP = 2e-12        # s: at 4 ps a sampler's decision collapsed ngspice's step at ff
+PHASE_TSTEP = 2e-12        # s: at 4 ps a sampler's decision collapsed ngspice's step at ff; at
+                           # 3 ps a phase beat 0.3 ps over the settled periods (ff, seed 2)
 F_TARGET = dco_measure.F_TARGET
 PHASE_SETTLE = 3e-9        # s: at ff every phase sat within 0.1 ps of its settled place from 2.3 ns
 PHASE_PERIODS = dco_measure.SETTLED_PERIODS
-PHASE_SLOW = 0.9           # the slowest ring the window holds, against 1.6 GHz
+PHASE_SLOW = 0.9           # the slowest ring the window holds, against 1.6 GHz (2x wire load)
 RETIME_LOADS = {"ckr0": 25e-15, "ckr4": 4e-15, "ckr12": 8e-15}   # F: retimer, detector, logic
 
 
@@ -41,8 +42,9 @@ def ring_level(cell_names, dac_name):
     return level
 
 
-def phase_deck(header, netlist, band, fine, seed):
-    """The clock path deck at one code; seed None runs the nominal cells."""
+def phase_deck(header, netlist, band, fine, seed, slow=PHASE_SLOW):
+    """The clock path deck at one code; seed None runs the nominal cells. The window holds the
+    settled periods of a ring down to slow x 1.6 GHz."""
     base = open(netlist).read()
     cells = [f"lw_dco_cell_m{k}" for k in range(N_CELLS)]
     convs = [f"lw_ck2cmos_m{p}" for p in range(N_PHASES)]
@@ -93,18 +95,11 @@ def phase_deck(header, netlist, band, fine, seed):
     ic = ["v(php0)={0.6*vdd}", "v(phn0)=0"]
     ic += [f"v(q{p})={{{p % 2}*vdd}} v(qb{p})={{{1 - p % 2}*vdd}}" for p in range(N_PHASES)]
     lines.append(".ic " + " ".join(ic))
-    tstop = round(PHASE_SETTLE + (PHASE_PERIODS + 1) / (PHASE_SLOW * F_TARGET) + 0.1e-9, 12)
+    tstop = round(PHASE_SETTLE + (PHASE_PERIODS + 1) / (slow * F_TARGET) + 0.1e-9, 12)
     lines += [".options klu method=trap rshunt=1e9", ".control",
               f"tran {PHASE_TSTEP:g} {tstop:g}",
               "let tend = time[length(time) - 1]", "print tend",
               "meas tran vdd_v find v(vdd) at=10p", "let vth = vdd_v/2"]
-
-    # one period at the start-up skip
-    lines += [f"meas tran t0 when v(ck0)=$&vth rise=1 td={blocks.DCO_SKIP:g}",
-              f"meas tran t16 when v(ck0)=$&vth rise=2 td={blocks.DCO_SKIP:g}"]
-    lines += [f"meas tran t{p} when v(ck{p})=$&vth rise=1 td=$&t0" for p in range(1, N_PHASES)]
-
-    # settled periods
     lines += [f"meas tran s0_{n} when v(ck0)=$&vth rise={n + 1} td={PHASE_SETTLE:g}"
               for n in range(PHASE_PERIODS + 1)]
     lines += [f"meas tran s{p}_{n} when v(ck{p})=$&vth rise={n + 1} td=$&s0_0"
@@ -113,14 +108,13 @@ def phase_deck(header, netlist, band, fine, seed):
     return "\n".join(lines), tstop
 
 
-def run_phase_figures(folder, header, netlist, band, fine, seed):
+def run_phase_figures(folder, header, netlist, band, fine, seed, slow=PHASE_SLOW):
     """One phase run: a dict of errors (each phase's signed error in ps, scaled to 1.6 GHz and
-    averaged over PHASE_PERIODS settled periods), period (their mean, s), drift (ps, see
-    dco_measure.settled_phase_errors_ps), single (the errors of the one period after
-    blocks.DCO_SKIP) and single_period (s). A run whose operating point fails under KLU is run
+    averaged over PHASE_PERIODS settled periods), period (their mean, s) and drift (ps, see
+    dco_measure.settled_phase_errors_ps). A run whose operating point fails under KLU is run
     again with the sparse solver (seen at ss, seed 3)."""
     name = f"phases_{'nominal' if seed is None else f'seed{seed:02d}'}"
-    deck, tstop = phase_deck(header, netlist, band, fine, seed)
+    deck, tstop = phase_deck(header, netlist, band, fine, seed, slow)
     try:
         log = blocks.run_ngspice(folder, name, deck)
     except blocks.NgspiceError:
@@ -128,18 +122,13 @@ def run_phase_figures(folder, header, netlist, band, fine, seed):
         log = blocks.run_ngspice(folder, name, deck.replace(".options klu ", ".options sparse "))
     blocks.require_end(blocks._value(log, "tend"), tstop, f"run {name}")
 
-    rises = [blocks._value(log, f"t{p}") for p in range(N_PHASES)]
-    single_period = blocks._value(log, "t16") - rises[0]
     ck0 = [blocks._value(log, f"s0_{n}") for n in range(PHASE_PERIODS + 1)]
     settled = [[]] + [[blocks._value(log, f"s{p}_{n}") for n in range(PHASE_PERIODS)]
                       for p in range(1, N_PHASES)]
     try:
-        figures = dco_measure.settled_phase_errors_ps(ck0, settled)
+        return dco_measure.settled_phase_errors_ps(ck0, settled)
     except ValueError as err:
         raise ValueError(f"run {name}: {err}") from None
-    figures["single"] = dco_measure.phase_errors_ps(rises, single_period)
-    figures["single_period"] = single_period
-    return figures
 
 
 def run_phases(folder, header, netlist, band, fine, seed):

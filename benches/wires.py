@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -37,6 +38,7 @@ FINE_GRID = 256                  # phases a UI of the finer eye width printed be
 # fails at ss and ff. The doubled run starts from the setting that ran the baseline.
 OP_FIRST = (1e8, False)
 RING_HINT = 0.85                 # the slowest ring run against the lane's frequency
+WORKERS = 2                      # the loads' phase and ring runs side by side
 
 
 def fail(msg):
@@ -147,6 +149,12 @@ def measure_run(folder, name, bits, vdd):
             "dco_mhz": 1e-6 / period, "phase_periods": n}
 
 
+def each_load(one, headers):
+    """{tag: one(tag, header)} for every load, WORKERS loads at a time."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(zip(headers, pool.map(one, headers, headers.values())))
+
+
 class Rings:
     """Short ring runs with the training's loads (dco.run_dco) in one folder, each load's or
     temperature's header (tag), band and fine code run once: the frequency (Hz)."""
@@ -167,20 +175,21 @@ def band_plan(rings, headers, codes, freq):
     ring's frequency at each load in the lane, whose runs are sized for fine 0 (about 15 %
     slower)."""
     fines = sorted(set(BAND_CODES) | {codes["fine"]})
-    plan = {}
-    for tag, header in headers.items():
+
+    def one(tag, header):
         band = codes["band"]
 
         def run(b, f):
             return rings(tag, header, b, f, RING_HINT * freq[tag])
         sweep = {f: run(band, f) for f in fines}
-        plan[tag] = {band: (sweep, wires_measure.band_reach(sweep, SPARE_MIN))}
-        reach = plan[tag][band][1]
+        found = {band: (sweep, wires_measure.band_reach(sweep, SPARE_MIN))}
+        reach = found[band][1]
         if not reach["reaches"] and 0 <= band + reach["side"] <= dco.TOP_BAND:
             other = band + reach["side"]
             sweep = {f: run(other, f) for f in (0, dco.FINE_MID, 511)}
-            plan[tag][other] = (sweep, wires_measure.band_reach(sweep, SPARE_MIN))
-    return plan
+            found[other] = (sweep, wires_measure.band_reach(sweep, SPARE_MIN))
+        return found
+    return each_load(one, headers)
 
 
 def temp_plan(rings, headers, temp_headers, codes, freq):
@@ -190,8 +199,7 @@ def temp_plan(rings, headers, temp_headers, codes, freq):
     run at the code it points to. freq (Hz): the ring's frequency at each load in the lane.
     Returns {tag: {band, pair, bands, sweep, step_pct, ends: {t: temp_spare_end's dict with
     scale, f_mid, near and f_near}}}."""
-    plan = {}
-    for tag, header in headers.items():
+    def one(tag, header):
         bands = {codes["band"]: rings(tag, header, codes["band"], dco.FINE_MID,
                                       RING_HINT * freq[tag])}
         while (found := wires_measure.fcal_band(bands)) is None:
@@ -216,9 +224,9 @@ def temp_plan(rings, headers, temp_headers, codes, freq):
             ends[t] = dict(wires_measure.temp_spare_end(sweep, step_pct, scale, near, f_near,
                                                         dco.local_lsb_hz),
                            scale=scale, f_mid=f_mid, near=near, f_near=f_near)
-        plan[tag] = {"band": band, "pair": pair, "bands": bands, "sweep": sweep,
-                     "step_pct": step_pct, "ends": ends}
-    return plan
+        return {"band": band, "pair": pair, "bands": bands, "sweep": sweep,
+                "step_pct": step_pct, "ends": ends}
+    return each_load(one, headers)
 
 
 def main():
@@ -295,9 +303,11 @@ def main():
 
     # the phase spacing with mismatch, as the dco bench measures it, at each load: its worst
     # seeded error is what the loads can move, the nominal spacing being symmetric
-    for tag, hdr in headers.items():
-        errors, _ = dco_phases.run_phases(os.path.join(folder, f"phases_{tag}"), hdr, netlist,
-                                          codes["band"], codes["fine"], PHASE_SEED)
+    phases = each_load(lambda tag, hdr: dco_phases.run_phases(
+        os.path.join(folder, f"phases_{tag}"), hdr, netlist, codes["band"], codes["fine"],
+        PHASE_SEED), headers)
+    for tag in headers:
+        errors, _ = phases[tag]
         figures[tag]["phase_error_ps"] = wires_measure.worst_abs(errors)
         print(f"phase_error_seed{PHASE_SEED:02d}_ps_{tag} = {figures[tag]['phase_error_ps']:.4g}")
 

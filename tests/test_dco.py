@@ -341,7 +341,9 @@ def test_phase_deck_window_holds_the_settled_periods(tmp_path):
     assert f"meas tran s0_{periods} when v(ck0)=$&vth rise={periods + 1} " in deck
     assert f"meas tran s15_{periods - 1} when v(ck15)=$&vth rise={periods} td=$&s0_0" in deck
     assert f"s0_{periods + 1} " not in deck and f"s15_{periods} " not in deck
-    assert "meas tran t0 when v(ck0)=$&vth rise=1 td=1.5e-09" in deck
+    _, tight = dco_phases.phase_deck(str(header), str(netlist), 15, 108, None, slow=0.96)
+    assert tight >= dco_phases.PHASE_SETTLE + (periods + 1) / (0.96 * 1.6e9)
+    assert tight < tstop
 
 
 # the rising run of the fine line
