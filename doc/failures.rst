@@ -534,3 +534,16 @@ Offset trim
   firmware polled CTRL bit 5 in the refclk cycle after its start write, while the done flag of
   the first trim still stood (the start pulse reaches ``lw_trim`` one cycle later). Fix: the
   firmware waits four refclk cycles after the start, as it does after a PRBS window's start.
+
+CI's time
+---------
+- The project's CI failed on commit 26c9f2e: ``temp_spare_pct`` failed in the spec stage, so the
+  ``fine_dac_bits`` fault could catch nothing, and the run ended SIGNOFF FAIL after 3,793 s. The
+  part of CI's printout that could be read holds the fault stage and the pending list, not the
+  spec stage's lines. Cause, as far as the runs here show: the dco bench took 26.5 minutes of wall
+  at tt in the clean-clone run on commit 0a5ed48 against the 30-minute time-out of a bench run,
+  with its nine 14.9 ns phase runs two at a time beside the other benches, and CI's machine was
+  about 6 % slower over the whole run; a bench over its time-out fails every row it prints. Fix:
+  the phase runs three at a time in a window sized to the seeds' rings (10 minutes of wall at tt
+  in a ``signoff sim``), the wires bench's two loads side by side, and a 40-minute time-out for
+  the dco bench.

@@ -296,8 +296,12 @@ the runs above had settled within 0.1 ps, sixteen whole periods are timed. Each 
 each period on that period's own length, and its errors are averaged. A run in which a phase's
 mean moves more than 0.25 ps from the first eight periods to the last eight fails the bench as
 not settled. The row's ``phase_error_ps`` is the worst averaged error of seeds 1..8 (with
-``phase_error_seed`` and ``phase_error_phase``). The old figure, the one period after 1.5 ns, is
-printed beside it as ``phase_error_single_ps`` from the same runs.
+``phase_error_seed`` and ``phase_error_phase``). The old figure, the one period after 1.5 ns, was
+printed beside it as ``phase_error_single_ps`` from the same runs up to the clean-clone CI run on
+commit 0a5ed48 (4.48, 3.80 and 5.24 ps at tt, ss and ff there), and dropped from commit aaa252f.
+From that commit the window ends at 3 ns plus 17 periods of a ring 4 % under 1.6 GHz plus 0.1 ns
+(14.2 ns; the seeds' rings read 1.3 % under at the most) instead of 10 % under (14.9 ns), which
+left every figure of the bench at tt as it was.
 
 Commands: ``signoff sim signoff/lewvane.toml dco --corner ff`` on commit df544cc (run
 dco_ff_settled), and ``--corner tt`` and ``--corner ss`` on commit 534428e (runs dco_tt_settled
