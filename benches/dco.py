@@ -16,7 +16,7 @@ from lewvane import blocks  # noqa: E402
 import dco_measure  # noqa: E402
 import dco_phases  # noqa: E402
 
-WORKERS = 3                # the nine phase runs in three rounds
+WORKERS = 2                # three at a time slowed the lanes beside it in CI
 SEEDS = tuple(range(1, 9))
 FINE_CODES = (0, 128, 256, 384, 511)
 FINE_MID = dco_measure.FINE_MID
