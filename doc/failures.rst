@@ -502,8 +502,8 @@ Measurement
 - A tanh fitted to the front end's DC transfer (pads, CTLE, buffer) read the small-signal gain
   7-10 % above the slope at zero and missed the transfer by up to 8 mV. Cause: the front end
   stays linear longer and then clips harder than tanh. Fix: the soft clip
-  v / (1 + |v / Y_fs|^n)^(1/n) with n fitted (3.0 to 4.2 over the four resistor codes at tt, ss
-  and ff), which misses by at most 1.2 mV rms. Schematic DC sweeps
+  ``v / (1 + |v / Y_fs|^n)^(1/n)`` with n fitted (3.0 to 4.2 over the four resistor codes at tt,
+  ss and ff), which misses by at most 1.2 mV rms. Schematic DC sweeps
   (``python3 -m lewvane.frontend_dc`` through ``signoff sim`` at tt, ss and ff).
 
 Training firmware
@@ -544,6 +544,7 @@ CI's time
   at tt in the clean-clone run on commit 0a5ed48 against the 30-minute time-out of a bench run,
   with its nine 14.9 ns phase runs two at a time beside the other benches, and CI's machine was
   about 6 % slower over the whole run; a bench over its time-out fails every row it prints. Fix:
-  the phase runs three at a time in a window sized to the seeds' rings (10 minutes of wall at tt
-  in a ``signoff sim``), the wires bench's two loads side by side, and a 40-minute time-out for
-  the dco bench.
+  a 40-minute time-out for the dco bench, its phase window sized to the seeds' rings, and the
+  wires bench's two loads side by side (25.8 to 26.8 minutes of wall for the dco bench in the
+  clean-clone CI run on commit 33fae5b). Three phase runs at a time cut the dco bench to 22.5
+  minutes but slowed the lanes beside it, so it runs two.

@@ -81,11 +81,18 @@ Attempts
    holds a ring 4 % under (14.2 ns), 5 % less ring a phase run, with the same figures at tt
    (commit aaa252f). The wires bench keeps 14.9 ns.
 
-3. Runs side by side, for the wall time rather than the CPU: the dco bench runs three ring or
+3. Runs side by side, for the wall time rather than the CPU: the dco bench ran three ring or
    phase runs at a time (the nine phase runs in three rounds) and the wires bench runs its two
    loads' phase runs and ring runs side by side (commit aaa252f). In ``signoff sim`` at tt the
    dco bench took 10.3 minutes of wall and 1,721 CPU s, with other runs beside it, and the wires
-   bench 10.4 minutes and 958 CPU s, both printing what the CI run on 0a5ed48 printed.
+   bench 10.4 minutes and 958 CPU s, both printing what the CI run on 0a5ed48 printed. In the
+   clean-clone CI run on commit dd94e10 the dco bench took 20.9 to 22.5 minutes of wall a corner
+   (26.5 before) and 1,953 to 2,096 CPU s, but the machine's load rose to 15 and the ff lane took
+   51 minutes of wall against 47, so the run took 3,778 s and 22,126 + 239 CPU s. From commit
+   33fae5b the dco bench runs two at a time again, with a 40-minute time-out; that clean-clone
+   CI run took 3,531 s and 21,600 + 226 CPU s, the dco bench 25.8 to 26.8 minutes and 1,890 to
+   2,001 CPU s a corner, the wires bench 953 to 1,074 CPU s, and every figure but the CPU was
+   that of the run on 0a5ed48.
 
 What is left
 ------------
