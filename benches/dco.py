@@ -25,7 +25,7 @@ TOP_BAND = 31
 PUSH_MV = 10.0
 N_CELLS = 8
 TEMP_ENDS = (0.0, 85.0)  # C: the range the loop must hold after training
-PHASE_SLOW = 0.96          # the slowest seed's ring in the phase window: 1.3 % under 1.6 GHz seen
+SEEDS_SLOW = 0.96          # the slowest seed's ring in the phase window: 1.3 % under 1.6 GHz seen
 
 
 def header_with(header, folder, pattern, value, name):
@@ -254,18 +254,19 @@ def main():
             shifted = shifted_header(header, folder, arg)
             return run_dco(folder, shifted, netlist, band, near,
                            "_up" if arg > 0 else "_down", hint)[0]
-        return dco_phases.run_phase_figures(folder, header, netlist, band, near, arg, PHASE_SLOW)
+        return dco_phases.run_phase_figures(folder, header, netlist, band, near, arg, SEEDS_SLOW)
 
     out = list(pool.map(job, jobs))
+    runs, (down, up) = out[:1 + len(SEEDS)], out[1 + len(SEEDS):]
     print(f"pushing_pct_per_mv = "
-          f"{dco_measure.pushing_pct_per_mv(out[-2], out[-1], dco_measure.F_TARGET, PUSH_MV):.4f}")
+          f"{dco_measure.pushing_pct_per_mv(down, up, dco_measure.F_TARGET, PUSH_MV):.4f}")
 
     # phases averaged over the settled periods
-    nominal, seeded = out[0], dict(zip(SEEDS, out[1:1 + len(SEEDS)]))
+    nominal, seeded = runs[0], dict(zip(SEEDS, runs[1:]))
     print(f"phase_settle_ns = {dco_phases.PHASE_SETTLE * 1e9:g}")
     print(f"phase_periods = {dco_phases.PHASE_PERIODS}")
     print(f"phase_freq_mhz = {1e-6 / nominal['period']:.2f}")
-    print(f"phase_drift_ps = {max(r['drift'] for r in out[:1 + len(SEEDS)]):.3f}")
+    print(f"phase_drift_ps = {max(r['drift'] for r in runs):.3f}")
     print(f"phase_error_nominal_ps = {max(abs(e) for e in nominal['errors']):.3f}")
     for s in SEEDS:
         print(f"phase_error_seed{s:02d}_ps = {max(abs(e) for e in seeded[s]['errors']):.3f}")
