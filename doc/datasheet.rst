@@ -15,9 +15,9 @@ schematic simulated in ngspice with junction areas and estimated wire loads, and
 is drawn. In this datasheet "schematic" marks a figure from those netlists, "model" a figure from
 the project's Python link model or from the logic's RTL run on that model, and "extracted" a
 figure from the logic's routed layout through the kit's OpenROAD flow. "The CI run" is the
-clean-clone run of ``.ci/run`` on commit 33fae5b (``signoff run signoff/lewvane.toml``, 8
+clean-clone run of ``.ci/run`` on commit 08cf4da (``signoff run signoff/lewvane.toml``, 8
 cores), with the front end's offset trim and the phases timed on the settled ring; its figures,
-CPU aside, are those of the clean-clone runs on commits 0a5ed48 and dd94e10. Its ring and
+CPU aside, are those of the clean-clone runs on commits 0a5ed48, dd94e10 and 33fae5b. Its ring and
 retimer figures repeat those of the clean-clone runs on commits 132c56d to dd0bcfb.
 
 Block diagram
@@ -607,23 +607,26 @@ item of the CI run stands on the project's pending list:
   each of its two runs in training (``idle`` callback). A host that keeps driving its line makes
   the trim fail (``trim_at_limit``) or, with data, trim to the wrong code, because the input
   short leaves 70-79 % of a driven line's swing at the pads.
-- **Lane simulation cost.** The lane aims at 1.5 CPU s a simulated bit. It was met in ten of
-  the fourteen clean-clone runs, missed at ff in the CI run (1.29, 1.16 and 1.56 at tt, ss and
-  ff) and in the two runs before it (1.53 and 1.503), on a machine busier by the settled phase
-  runs beside it, and at tt and ff in the first (1.58 and 1.91, commit 3273698). The figure moves by about 30 % between runs on the same machine.
+- **Lane simulation cost.** The lane aims at 1.5 CPU s a simulated bit. It was met in eleven
+  of the fifteen clean-clone runs, among them the CI run (1.15, 1.04 and 1.41 at tt, ss and ff). It
+  was missed at ff in the three runs before it (1.53, 1.503 and 1.56), on a machine busier by the
+  settled phase runs beside it, and at tt and ff in the first (1.58 and 1.91, commit 3273698).
+  The figure moves by about 30 % between runs on the same machine.
 - **Front end with crossed passives.** The sign-off tool cannot vary the passives of the
   ``ctle`` and ``frontend_ac`` benches, whose resistors sit inside the cells. Slow transistors
   with fast passives, and fast transistors with slow passives, therefore have no sign-off run of
   the front end. The ``ctle`` deck run by hand meets both boost rows there (-0.97 to 23.75 dB at
   ss with passives at 0.85, -2.47 to 36.05 dB at ff with 1.15).
-- **Flow CPU.** The logic's flow took 1,272 CPU s on two threads in the CI run, against CI's
-  budget of 20 CPU minutes. Padded cells cut it from 1,235 to 812 CPU s on the logic before the
+- **Flow CPU.** The logic's flow took 1,113 CPU s on two threads in the CI run, under CI's
+  budget of 20 CPU minutes, but 1,242 and 1,272 in the runs on commits 0a5ed48 and 33fae5b, over
+  it. Padded cells cut it from 1,235 to 812 CPU s on the logic before the
   trim, and the trim's logic took 1,070 CPU s with less beside it (The flow's CPU time: attempts).
-  Its fault reruns the whole flow, so the fault stage took 587 s in the CI run and 708 s in the
+  Its fault reruns the whole flow, so the fault stage took 549 s in the CI run and 708 s in the
   run on commit 0a5ed48, against 10 minutes.
-- **CI's CPU.** The CI run took 21,600 + 226 CPU s, over the 20,000 CPU s of CI's budget, and
-  about three hours on a 2-core machine. The settled phase runs of the dco and wires benches took
-  most of the rise, and both benches are over their CPU ceilings (CI's CPU time: attempts).
+- **CI's CPU.** The CI run took 19,208 + 205 CPU s, under the 20,000 CPU s of CI's budget, but
+  the three runs before it took 21,826 to 22,365, and it would take about three hours on a 2-core
+  machine. The settled phase runs of the dco and wires benches took most of the rise, and both
+  benches are over their CPU ceilings (CI's CPU time: attempts).
 
 The figures are pre-layout. Doubled wire loads stand in for the analog layout, the kit has no
 mismatch models (the benches draw threshold offsets of 10 mV over the square root of the fin

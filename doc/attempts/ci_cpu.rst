@@ -92,7 +92,11 @@ Attempts
    33fae5b the dco bench runs two at a time again, with a 40-minute time-out; that clean-clone
    CI run took 3,531 s and 21,600 + 226 CPU s, the dco bench 25.8 to 26.8 minutes and 1,890 to
    2,001 CPU s a corner, the wires bench 953 to 1,074 CPU s, and every figure but the CPU was
-   that of the run on 0a5ed48.
+   that of the run on 0a5ed48. The clean-clone CI run on commit 08cf4da (a renaming in the dco
+   bench, the same runs) took 3,217 s and 19,208 + 205 CPU s, under the budget, on a quieter
+   machine: the dco bench 1,668 to 1,748 CPU s and 22.5 to 23.3 minutes a corner, the wires
+   bench 886 to 941, the lane 1.15, 1.04 and 1.41 CPU s a bit, the flow 1,113, with the same
+   figures again. The budget is met in one run of four since the settled phase runs.
 
 What is left
 ------------

@@ -49,14 +49,14 @@ attempts at unmet figures in `doc/attempts/`.
 areas and estimated wire loads (pre-layout, predictive ASAP7 models); "model" means the project's
 Python link model; "RTL" the logic in Verilator or Icarus. Nothing here is extracted from a
 layout. A short transient proves no low error rate: the bit counts are printed beside the errors.
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-23 on commit 33fae5b (the
-front end's offset trim, the phases timed on the settled ring, the temperature spare at doubled
-wire load and the flow's cell padding; `signoff run signoff/lewvane.toml`, an empty HOME, 8
-cores), called "the CI run", unless a row names another run. Its figures, CPU aside, are those of
-the clean-clone runs on commits 0a5ed48 and dd94e10, which some rows name. The ring's and retimer's block
-figures in it are the same as in the clean-clone runs on commits 132c56d to dd0bcfb; the lane's
-and model's figures moved a little with the trim's loads on the pads and the sampler bus and with
-the two trims in training.
+Every figure below comes from the clean-clone `.ci/run` of 2026-12-23 on commit 08cf4da (the front
+end's offset trim, the phases timed on the settled ring, the temperature spare at doubled wire load
+and the flow's cell padding; `signoff run signoff/lewvane.toml`, an empty HOME, 8 cores), called
+"the CI run", unless a row names another run. Its figures, CPU aside, are those of the clean-clone
+runs on commits 0a5ed48, dd94e10 and 33fae5b, which some rows name. The ring's and retimer's block
+figures in it are the same as in the clean-clone runs on commits 132c56d to dd0bcfb; the lane's and
+model's figures moved a little with the trim's loads on the pads and the sampler bus and with the
+two trims in training.
 
 Each lane and each model bench run starts with the same training: block runs of the corner's
 front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the clock ring (bands
@@ -95,7 +95,7 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 | training's locked integrator (the lane's start); the model ring's 1.6 GHz code; the lane's mean fine code over the compared words (9-bit LSB) | 247; 246.57; 245.67 | 286; 285.41; 288.11 | 260; 259.89; 261.94 | model (training) and transistors |
 | CTLE code, DCO band (training by the logic on the model) | 12, 19 | 12, 23 | 12, 16 | RTL on the model of transistor block runs |
 | samplers' regeneration time constant; largest step (ps) | 2.65; 3.71 | 4.77; 4.00 | 2.16; 3.02 | transistors |
-| lane's training CPU (s); alignment run and deck CPU (s); CPU s a simulated bit | 244; 1724; 1.29 | 219; 1555; 1.16 | 273; 2087; 1.56 |  |
+| lane's training CPU (s); alignment run and deck CPU (s); CPU s a simulated bit | 212; 1540; 1.15 | 193; 1383; 1.04 | 238; 1881; 1.41 |  |
 
 | model bench figure | tt | ss | ff | from |
 |---|---|---|---|---|
@@ -352,8 +352,8 @@ Newton iterations a time point. The largest step is 1.4 times the samplers' fast
 time constant at the corner: longer trapezoidal steps made the time step collapse ("The lane at the
 fast corner: attempts"). The lane's CPU a simulated bit (alignment run included) was 1.28, 1.12 and
 1.53 at tt, ss and ff in the run of commit 0a5ed48, on a machine busier than before (the dco and
-wires benches now run about 4,000 CPU s more beside it), 1.29, 1.16 and 1.56 in the CI run, 1.27,
-1.13 and 1.503 in the run of commit dd94e10, 1.06, 0.91 and 1.25 in the run of commit 02816bf,
+wires benches now run about 4,000 CPU s more beside it), 1.15, 1.04 and 1.41 in the CI run, 1.29,
+1.16 and 1.56 in the run of commit 33fae5b, 1.27, 1.13 and 1.503 in the run of commit dd94e10, 1.06, 0.91 and 1.25 in the run of commit 02816bf,
 1.18, 1.09 and 1.40 in the run of commit dd0bcfb, 1.04, 0.92
 and 1.27 in the run of commit 3769fa0, 1.05, 0.93
 and 1.28 in the release run on commit be1ab8a, 0.95, 0.82 and 1.12 in the run of commit f7366b9, 1.08, 0.95
@@ -361,47 +361,48 @@ and 1.30 in the run of commit 390a9b2, 1.10, 0.97 and 1.30 in the run of commit 
 and 1.26 in the run of commit 16ffab4, 1.03, 0.90 and 1.27 in the run of commit f04c389, 1.15, 0.98
 and 1.30 in the run of commit 20f8e4d and 1.58, 1.36 and 1.91 in the run of commit 3273698, on the
 same deck but for the ring's ninth fine bit and kick: the figure moves by about 30 % between runs on
-this machine, so the 1.5 aimed at is met in ten of the fourteen runs, missed at tt and ff in the
-first and at ff in the three runs beside the settled phase runs ("The lane's CPU time: attempts").
+this machine, so the 1.5 aimed at is met in eleven of the fifteen runs, missed at tt and ff in the
+first and at ff in the three runs before the CI run ("The lane's CPU time: attempts").
 
 | CPU in the CI run (s) | tt | ss | ff |
 |---|---|---|---|
-| lane transients (alignment run and deck) | 1724 | 1555 | 2087 |
-| lane's training | 244 | 219 | 273 |
-| model bench (training, budget runs, front-end check and model) | 361 | 332 | 415 |
-| of it the training | 247 | 208 | 277 |
-| dco bench (fine sweep, temperature runs, pushing, nine settled phase runs to 14.2 ns) | 2001 | 1890 | 1991 |
-| dco_start bench (four start-up runs) | 259 | 263 | 276 |
-| tdet bench | 99 | 94 | 222 |
-| wires bench (two front-end runs, two settled phase runs, ring runs for the fine and temperature spares) | 1074 | 953 | 1069 |
+| lane transients (alignment run and deck) | 1540 | 1383 | 1881 |
+| lane's training | 212 | 193 | 238 |
+| model bench (training, budget runs, front-end check and model) | 319 | 310 | 357 |
+| of it the training | 212 | 189 | 255 |
+| dco bench (fine sweep, temperature runs, pushing, nine settled phase runs to 14.2 ns) | 1734 | 1668 | 1748 |
+| dco_start bench (four start-up runs) | 245 | 241 | 265 |
+| tdet bench | 92 | 87 | 198 |
+| wires bench (two front-end runs, two settled phase runs, ring runs for the fine and temperature spares) | 941 | 886 | 939 |
 
-The dco bench took 25.8 to 26.8 minutes of wall a corner in the CI run, two runs side by side,
-and has a 40-minute time-out: the project's CI on commit 26c9f2e failed its temperature spare
-row, and with it the fault that this row catches, on a machine slower than this one, where the
-bench took 26.5 minutes here against the default 30 (failures, "CI's time"). Three runs side by
-side took it to 22.5 minutes in the run on commit dd94e10 but slowed the lanes beside it (the ff
-lane from 47 to 51 minutes of wall). The dco and wires benches are over the architecture's
-ceilings (20 and 10 CPU minutes a corner): the settled phase runs cost 11.5 CPU s a nanosecond of
-ring, and phase runs at 3 ps steps, 20 % cheaper, failed the settling check at ff ("CI's CPU
-time: attempts").
+The dco bench took 22.5 to 23.3 minutes of wall a corner in the CI run, two runs side by side,
+and 25.8 to 26.8 in the run on commit 33fae5b; it has a 40-minute time-out. The project's CI on
+commit 26c9f2e failed its temperature spare row, and with it the fault that this row catches, on
+a machine slower than this one, where the bench took 26.5 minutes here against the default 30
+(failures, "CI's time"). Three runs side by side took it to 20.9 to 22.5 minutes in the run on
+commit dd94e10 but slowed the lanes beside it (the ff lane from 47 to 51 minutes of wall). The
+dco and wires benches are over the architecture's ceilings (20 and 10 CPU minutes a corner): the
+settled phase runs cost 11.5 CPU s a nanosecond of ring, and phase runs at 3 ps steps, 20 %
+cheaper, failed the settling check at ff ("CI's CPU time: attempts").
 
-The flow bench runs once: the flow took 1,120 s of wall and 1,272 CPU s on two threads in the CI
+The flow bench runs once: the flow took 967 s of wall and 1,113 CPU s on two threads in the CI
 run, with the offset trim's logic, beside the spec stage's other benches (1,070 CPU s in a
 `signoff sim` of the same logic on commit 99684ea with less beside it, 812 CPU s for the logic
 before the trim on commit 7715db3). Detailed routing is about 80 % of it. Padding every cell by
 one site in placement cut the router's pin access and clashes and brought the flow from 1,235 to
-812 CPU s on the same logic ("The flow's CPU time: attempts"), but with the trim's logic and the
-busier machine the CI run is still over the architecture's 20 CPU minutes (on the pending list).
-Its fault reruns the whole flow, so the fault stage took 587 s in the CI run against its 10
+812 CPU s on the same logic ("The flow's CPU time: attempts"). With the trim's logic the CI run
+is under the architecture's 20 CPU minutes, but the runs on commits 0a5ed48 and 33fae5b, on a
+busier machine, took 1,242 and 1,272 CPU s, over them (on the pending list).
+Its fault reruns the whole flow, so the fault stage took 549 s in the CI run against its 10
 minutes, and 708 s in the run on commit 0a5ed48 (the same pending row).
 
 The training's DCO table takes 7 or 8 ring runs and 40-45 ns of ring, so a training costs about
 190-260 CPU s.
 
 CI runs every bench's corners side by side, then the faults, each of which reruns its bench at
-every corner. Thirteen clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
+every corner. Fourteen clean-clone runs were made with an empty HOME (`bash .ci/run`, CI=true, 8
 cores, a fresh clone beside a read-only copy of ../shared), each ending SIGNOFF OPEN with exit 0,
-its failing rows all on the pending list and every fault caught. The CI run on commit 33fae5b
+its failing rows all on the pending list and every fault caught. The CI run on commit 08cf4da
 ran the firmware's tests (182 passed, 0 failed) and pytest (505 passed) before `signoff run`:
 
 | clean-clone CI run | wall (s) | CPU, user + system (s) | tests (s) | spec stage (s) | faults (s) |
@@ -418,16 +419,18 @@ ran the firmware's tests (182 passed, 0 failed) and pytest (505 passed) before `
 | commit dd0bcfb (2026-12-22, the harness's last cases on the firmware's steps) | 3051 (51 minutes) | 14,902 + 202 | 26 | 2377 | 624 |
 | commit 0a5ed48 (2026-12-22, offset trim, settled phases) | 3567 (59 minutes) | 21,873 + 231 | 58 | 2801 | 708 |
 | commit dd94e10 (2026-12-22, the dco bench's runs three at a time) | 3778 (63 minutes) | 22,126 + 239 | 47 | 3041 | 676 |
-| commit 33fae5b (2026-12-23, "the CI run") | 3531 (59 minutes) | 21,600 + 226 | 47 | 2875 | 587 |
+| commit 33fae5b (2026-12-23, the dco bench two at a time, with its 40-minute time-out) | 3531 (59 minutes) | 21,600 + 226 | 47 | 2875 | 587 |
+| commit 08cf4da (2026-12-23, "the CI run") | 3217 (54 minutes) | 19,208 + 205 | 39 | 2613 | 549 |
 
-In the CI run the spec stage met 30 of its 31 items (open: `dco_phase_spacing` at ff, on the
-pending list) and the fault stage caught all six faults at every corner that each judges; every
-figure of the three runs from commit 0a5ed48 on is the same, CPU aside. Their CPU is about 7,000 s
-above the run on dd0bcfb: the dco bench's nine phase runs average 16 settled periods (about 1,400
-CPU s more a corner), the wires bench's two phase runs do the same and its temperature spare adds
-15-25 ring runs (about 600 CPU s more a corner), and every bench ran slower on the busier machine
-(the lane by about 20 %). That is over the 20,000 CPU s of the architecture's CI budget, and on a
-2-core machine it would take about three hours: this stands on the pending list (`ci_cpu`). The
-project's CI on commit 26c9f2e failed (exit 2 after 3,793 s): there the dco bench's temperature
-spare row failed; the part of its printout that could be read leaves out the spec stage's lines,
-and the bench's time-out is the cause that the runs here point to (above).
+In the CI run the spec stage met 30 of its 31 items (open: `dco_phase_spacing` at ff, on the pending
+list) and the fault stage caught all six faults at every corner that each judges; every figure of
+the four runs from commit 0a5ed48 on is the same, CPU aside. Their CPU is 4,300 to 7,300 s above the
+run on dd0bcfb: the dco bench's nine phase runs average 16 settled periods (about 1,400 CPU s more a
+corner), the wires bench's two phase runs do the same and its temperature spare adds 15-25 ring runs
+(about 600 CPU s more a corner), and every bench ran slower on the busier machine (the lane by about
+20 %). The CI run's 19,413 CPU s meet the 20,000 CPU s of the architecture's CI budget, which the
+three runs before it missed by 8 to 12 %, on a machine whose load moves every bench's CPU by 10 to
+15 %; on a 2-core machine it would take about three hours. This stands on the pending list
+(`ci_cpu`). The project's CI on commit 26c9f2e failed (exit 2 after 3,793 s): there the dco bench's
+temperature spare row failed; the part of its printout that could be read leaves out the spec
+stage's lines, and the bench's time-out is the cause that the runs here point to (above).
