@@ -99,7 +99,7 @@ def test_bad_pulse_or_bits_raise():
     with pytest.raises(measure.MeasurementError):
         st.statistical_eye(p, M, np.tile([0, 1], 8))
     with pytest.raises(measure.MeasurementError):
-        st.pattern_wave(np.ones(3), M, np.tile([0, 1], 8))
+        measure.pattern_wave(np.ones(3), M, np.tile([0, 1], 8))
 
 
 def test_bathtub_rejects_bad_target_and_level():

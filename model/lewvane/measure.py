@@ -284,6 +284,33 @@ def _eye_at(t, v, bits, ui, t_first, delay, grid):
                float(delay), phases, heights), is_open
 
 
+def pattern_wave(pulse, ui_samples, bits, periodic=True, limiter=None):
+    """The waveform of the bits (0/1) made from a sampled pulse response, one sample a
+    1/ui_samples UI, bit k starting at sample k * ui_samples: v = L(sum_k s_k pulse(t - kT)).
+    periodic: the bits are one period of a repeating pattern (the pulse wrapped onto it), else
+    a stream from rest. limiter: None or a function applied to the whole sum."""
+    p = np.asarray(pulse, dtype=float).ravel()
+    bits = _check_bits(bits)
+    m = int(ui_samples)
+    if m < 2 or p.size < m:
+        raise MeasurementError("the pulse needs at least one UI of at least 2 samples")
+    if not np.all(np.isfinite(p)):
+        raise MeasurementError("the pulse holds a non-finite sample")
+    length = bits.size * m
+    drive = np.zeros(length)
+    drive[::m] = 2.0 * bits - 1.0                     # one impulse per bit, at its start
+    if periodic:
+        wrapped = np.zeros(((p.size + length - 1) // length) * length)
+        wrapped[:p.size] = p
+        wrapped = wrapped.reshape(-1, length).sum(axis=0)
+        wave = np.fft.irfft(np.fft.rfft(drive) * np.fft.rfft(wrapped), length)
+    else:
+        wave = np.convolve(drive, p)[:length]
+    if limiter is not None:
+        wave = np.asarray(limiter(wave), dtype=float)
+    return wave
+
+
 def pattern_eye_from_pulse(pulse, ui_samples, bits, periodic=True, limiter=None):
     """Inner eye of the pattern bits made from a sampled pulse response (the model's eye).
 
@@ -296,8 +323,6 @@ def pattern_eye_from_pulse(pulse, ui_samples, bits, periodic=True, limiter=None)
     at its centre, then folded as in eye(); height in the pulse's units, width in UI
     (circular run), delay = start of the window in UI from the pulse's first sample.
     """
-    from .statistical import pattern_wave
-
     p = np.asarray(pulse, dtype=float).ravel()
     bits = _check_bits(bits)
     m = int(ui_samples)
