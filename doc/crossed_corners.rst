@@ -65,7 +65,7 @@ corners set", and the same options stop frontend_ac with the same message for it
 3s and at 3f. The resistors of those benches are inside the cells, and signoff takes ``--at``
 for a parameter only where the deck itself uses it. These two benches have no signoff run at
 crossing 3; the ctle bench's deck was run by hand in its place (CTLE, below), and the item stays
-open in ``signoff/pending`` (crossed_frontend_passives).
+open in ``signoff/pending`` (``own:crossed_frontend_passives``).
 
 CTLE
 ----

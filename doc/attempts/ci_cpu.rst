@@ -1,7 +1,7 @@
 CI's CPU time: attempts
 =======================
 
-Row of the project's own: ``ci_cpu``, the CPU time of a whole clean-clone ``.ci/run``, every
+Row of the project's own: ``own:ci_cpu``, the CPU time of a whole clean-clone ``.ci/run``, every
 fault's rerun included, against the 20,000 CPU s of the CI budget (Lewvane architecture, section
 5), which also gives each bench a ceiling a corner: the ``dco`` bench 17 minutes and 3 more for
 its temperature runs, the ``wires`` bench 10 minutes. Figures are CPU seconds (user and system)
@@ -105,4 +105,4 @@ The settled phase spacing needs 16 periods after the ring's start at every seed,
 phase runs cannot be much shorter; the 2 ps step is the other lever and it fails the settling
 check at 3 ps. The remaining levers are the lane (near 0.5 CPU s a bit, a goal the architecture
 records), the phase deck's device count, and the flow's fault, which reruns the whole flow
-(``flow_cpu``).
+(``own:flow_cpu``).

@@ -1,7 +1,7 @@
 The flow's CPU time: attempts
 =============================
 
-Row of the project's own: ``flow_cpu``, the CPU time of the ``flow`` bench's run of the kit's
+Row of the project's own: ``own:flow_cpu``, the CPU time of the ``flow`` bench's run of the kit's
 stock OpenROAD flow (``flow_cpu_s``, two threads), against the 20 CPU minutes that the CI budget
 gives the bench (Lewvane architecture, section 5). The fault ``flow_hold`` reruns the whole flow,
 so the fault stage's wall time follows the flow's wall time, against its 10 minutes. The flow was

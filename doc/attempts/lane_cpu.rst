@@ -1,9 +1,10 @@
 The lane's CPU time: attempts
 =============================
 
-Figure of the project's own: ``lane.cpu_s_per_bit``, the CPU seconds of the lane's transient
-over its simulated bits, at most 1.5 at every corner (goal 1.0), with about 1,800 BSIM-CMG
-transistors through OSDI. Every attempt is the lane bench's own deck (transistors).
+Row of the project's own: ``own:lane_cpu``, the figure ``lane.cpu_s_per_bit``, the CPU seconds
+of the lane's transient over its simulated bits, at most 1.5 at every corner (goal 1.0), with
+about 1,800 BSIM-CMG transistors through OSDI. Every attempt is the lane bench's own deck
+(transistors).
 
 1. Gear integration, largest step 2.5 ps, a PWL driver (a breakpoint at every corner point):
    2.9 CPU s a bit at tt and ss in the clean-clone CI run of the first lane; ff collapsed.

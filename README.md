@@ -431,6 +431,6 @@ corner), the wires bench's two phase runs do the same and its temperature spare 
 20 %). The CI run's 19,413 CPU s meet the 20,000 CPU s of the architecture's CI budget, which the
 three runs before it missed by 8 to 12 %, on a machine whose load moves every bench's CPU by 10 to
 15 %; on a 2-core machine it would take about three hours. This stands on the pending list
-(`ci_cpu`). The project's CI on commit 26c9f2e failed (exit 2 after 3,793 s): there the dco bench's
+(`own:ci_cpu`). The project's CI on commit 26c9f2e failed (exit 2 after 3,793 s): there the dco bench's
 temperature spare row failed; the part of its printout that could be read leaves out the spec
 stage's lines, and the bench's time-out is the cause that the runs here point to (above).
