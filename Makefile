@@ -4,14 +4,16 @@
 #   make wires-sweep   the lane at tt with every wire load scaled by 1, 1.5, 2 and 3, outside CI
 #   make trained-codes tests/cases/trained_codes.txt from the newest lane runs under build/signoff
 #   make flow    the logic through the kit's stock OpenROAD flow (signoff sim ... flow)
+#   make plots PLOT_RUN=NAME  the docs' plots from the newest runs, NAME in a band below each
 #   make fw-test the training firmware's tests on the logic around each corner's export
 #   make test    the firmware's and the project's tests, then the sign-off run (what CI runs)
 SHELL := /bin/bash
 CONFIG := signoff/lewvane.toml
 PYTHON ?= python3
+STAMP := $(PYTHON) model/lewvane/plots.py
 
-.PHONY: all deps test pytest signoff lane acquire tdet plots clean harness wires-sweep trained-codes flow flow_plot \
-	fw fw-test fw-plot fw-exports fw-exports-copy
+.PHONY: all deps test pytest signoff lane acquire tdet plots plot-run clean harness wires-sweep \
+	trained-codes flow flow_plot fw fw-test fw-plot fw-exports fw-exports-copy
 
 # Python packages that the model, the benches and the tests import (numpy comes with python3).
 deps:
@@ -59,10 +61,10 @@ trained-codes:
 flow:
 	signoff sim $(CONFIG) flow
 
-flow_plot:
+flow_plot: plot-run
 	@p=$$(ls -t build/signoff/*/spec/flow/*/flow_layout.png build/signoff/*/spec/flow/flow_layout.png 2>/dev/null | head -1); \
 	if [ -z "$$p" ]; then echo "no flow run with a layout image under build/signoff"; exit 1; fi; \
-	cp "$$p" doc/plots/flow_layout.png && echo "flow layout from $$p"
+	$(STAMP) "$$p" doc/plots/flow_layout.png "$(PLOT_RUN), RTL through the flow, extracted"
 
 # The logic's bench: lw_digital verilated, with the lane model of tb/ around it (g++, no -march).
 LOGIC_RTL := $(addprefix rtl/,lw_sync.sv lw_rstsync.sv lw_startup.sv lw_demux.sv lw_vote.sv lw_loopfilter.sv \
@@ -81,22 +83,34 @@ $(HARNESS): $(LOGIC_RTL) tb/logic_harness.cpp tb/fw_tests.cpp tb/lane_bench.h tb
 		$(abspath fw/lw_train.cpp) \
 		> $(HARNESS_DIR)/build.log 2>&1 || { tail -40 $(HARNESS_DIR)/build.log; exit 1; }
 
-# Plots for the docs: the channel's loss (model); the eye of the newest typical and slow lane runs
-# and the typical loop phase (transistors; lane.py writes them into its run folder); the bathtub
-# and jitter tolerance of the newest typical model bench run (model on transistor block runs);
-# the training trace comes from the firmware's tests (fw-plot).
-plots:
-	$(PYTHON) model/lewvane/channel.py
+# The docs' plots are copied with a band below them that names the run: PLOT_RUN must name the run
+# whose folders are the newest under build/signoff (PLOT_RUN="clean-clone CI run on commit abc1234"),
+# and each copy adds whether it is model, transistors or extracted. make plots draws the channel's
+# loss (model, named by this commit) and copies the eye of the newest typical and slow lane runs and
+# the typical loop phase (transistors; lane.py writes them into its run folder), and the bathtub and
+# jitter tolerance of the newest typical model bench run (model on transistor block runs); fw-plot
+# draws the training trace of the firmware's tests, and flow_plot copies the routed layout.
+plot-run:
+	@if [ -z "$(strip $(PLOT_RUN))" ]; then \
+	  echo 'name the run that made the plots: PLOT_RUN="clean-clone CI run on commit abc1234"'; exit 1; fi
+
+plots: plot-run
+	mkdir -p build/plots
+	$(PYTHON) model/lewvane/channel.py --plot build/plots/channel_loss.png
+	@c=$$(git rev-parse --short HEAD) || exit 1; git diff --quiet HEAD -- . ":!doc/plots" || c="$$c with changes"; \
+	$(STAMP) build/plots/channel_loss.png doc/plots/channel_loss.png \
+	  "make plots on commit $$c, model and ladder netlist"
 	@for c in tt ss; do \
 	  d=$$(ls -td build/signoff/*/spec/lane/$$c 2>/dev/null | head -1); \
 	  if [ -z "$$d" ] || [ ! -f "$$d/lane_eye.png" ]; then echo "no $$c lane run with plots under build/signoff"; exit 1; fi; \
-	  cp "$$d/lane_eye.png" doc/plots/lane_eye_$$c.png && echo "lane plots from $$d"; \
+	  $(STAMP) "$$d/lane_eye.png" doc/plots/lane_eye_$$c.png "$(PLOT_RUN), transistors" || exit 1; \
 	done; \
-	d=$$(ls -td build/signoff/*/spec/lane/tt | head -1); cp "$$d/lane_phase.png" doc/plots/lane_phase_tt.png; \
+	d=$$(ls -td build/signoff/*/spec/lane/tt | head -1); \
+	$(STAMP) "$$d/lane_phase.png" doc/plots/lane_phase_tt.png "$(PLOT_RUN), transistors" || exit 1; \
 	m=$$(ls -td build/signoff/*/spec/model/tt 2>/dev/null | head -1); \
 	if [ -z "$$m" ]; then echo "no typical model bench run under build/signoff"; exit 1; fi; \
-	cp "$$m/bathtub.png" doc/plots/bathtub_tt.png && cp "$$m/jtol.png" doc/plots/jtol_tt.png && \
-	echo "model plots from $$m"
+	$(STAMP) "$$m/bathtub.png" doc/plots/bathtub_tt.png "$(PLOT_RUN), model" && \
+	$(STAMP) "$$m/jtol.png" doc/plots/jtol_tt.png "$(PLOT_RUN), model estimate"
 
 clean:
 	rm -rf build
@@ -119,11 +133,12 @@ fw-test: fw
 	$(FW_DIR)/harness/logic_harness --firmware $(FW_EXPORTS) --trace $(FW_DIR)/trace_tt.txt \
 		> $(FW_DIR)/tests.log 2>&1; rc=$$?; grep -E "^case |FAIL|^[0-9]+ passed" $(FW_DIR)/tests.log; exit $$rc
 
-# The firmware's training trace at tt, 0 ppm, from the last fw-test run.
-fw-plot:
+# The firmware's training trace at tt, 0 ppm, from the last fw-test run, which PLOT_RUN names.
+fw-plot: plot-run
 	$(PYTHON) -c 'import sys; sys.path.insert(0, "model"); from lewvane import training; \
-		training.plot_trace("$(FW_DIR)/trace_tt.txt", "doc/plots/training_trace_tt.png", \
+		training.plot_trace("$(FW_DIR)/trace_tt.txt", "$(FW_DIR)/training_trace_tt.png", \
 		"firmware training at tt, 0 ppm: make fw-test (RTL on the model)")'
+	$(STAMP) $(FW_DIR)/training_trace_tt.png doc/plots/training_trace_tt.png "$(PLOT_RUN), RTL on the model"
 
 # The exports that fw-test trains on, from the model bench's training at each corner.
 FW_EXPORTS_RUN ?= build/fw_exports
