@@ -1,13 +1,13 @@
 # Lewvane
 
-Lewvane is receive-side clock and data recovery IP for the host-facing electrical side of an
-optical module: it recovers 12.8 Gb/s NRZ from a board trace and connector, on ASAP7
-low-threshold FinFETs at 0.7 V. Its defining technique is an eighth-rate bang-bang phase
-detector: sixteen StrongARM samplers with SR latches on sixteen phases of a 1.6 GHz ring DCO,
-eight on data centres and eight on edges, whose transition detector emits UP and DN to a
-second-order digital loop filter. Three source-degenerated CTLE stages and a gain buffer sit ahead
-of the samplers. This is a pre-layout design on predictive models: every analog block is a
-hand-written transistor schematic with estimated wire loads; the logic is SystemVerilog.
+Lewvane is receive-side clock and data recovery IP for the host-facing electrical side of an optical
+module. It recovers 12.8 Gb/s NRZ from a board trace and connector, on ASAP7 low-threshold FinFETs
+at 0.7 V. Its defining technique is an eighth-rate bang-bang phase detector: sixteen StrongARM
+samplers with SR latches on sixteen phases of a 1.6 GHz ring DCO, eight on data centres and eight on
+edges, whose transition detector emits UP and DN to a second-order digital loop filter. Three
+source-degenerated CTLE stages and a gain buffer sit ahead of the samplers. This is a pre-layout
+design on predictive models. Every analog block is a hand-written transistor schematic with
+estimated wire loads, and the logic is SystemVerilog.
 
 ## Block diagram
 
@@ -28,56 +28,27 @@ hand-written transistor schematic with estimated wire loads; the logic is System
  lw_bias: IREF 50 uA -> vbn (all tails and DAC cells), VCM
 ```
 
-The ring's fine code is 9 bits (0..511, mid 256, about 0.04 % of f a code), so that after
-training at one end of 0 to 85 C the loop can follow the ring's drift to the other end without a
-band change. The ring is bistable (it can hold a common-mode latch), so the logic pulses the ring's
-`kick` at power-up, releases the ck0 domains' resets three refclk cycles after the kick ends, and
-kicks again when fcal sees no ck0 edge before it reports a dead ring (`doc/interfaces.rst`,
-`lw_digital`).
+## Setting up and running
 
-The user's reference is the datasheet, `doc/datasheet.rst`: pins, registers, the training
-sequence and its firmware, operating conditions, the performance at tt, ss and ff with the run
-behind every figure, and what is not met. The lane level is `spice/lw_rx.sp`; the conventions
-that join the blocks are in `doc/interfaces.rst`, the logic's registers in `doc/registers.rst`; the reviews of the plan and of
-the first lane are in `doc/design_review.rst`, design failures met in `doc/failures.rst`, the
-block benches at crossed corners (run outside CI) in `doc/crossed_corners.rst`, and the recorded
-attempts at unmet figures in `doc/attempts/`.
+The project needs ngspice 45 (with OSDI and d_cosim), Verilator 5, Icarus 13, g++, the ASAP7 kit
+under `$PDK_ROOT/asap7`, OpenROAD and yosys with the stock OpenROAD flow scripts at `$FLOW_HOME`,
+KLayout's Python module under `$PYTHON_EXE`, and `signoff`, the project's sign-off command. The
+Python packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed by `make deps`, on
+which both commands below depend, and by `.ci/run`, which then runs `make test`:
+
+    make lane    # the whole transistor lane at the typical corner (about an hour)
+    make test    # the firmware's tests, pytest, then signoff run (what CI's .ci/run calls)
+
+`make test` runs the firmware's tests (`make fw-test`), `pytest` on `tests/` and `signoff run
+signoff/lewvane.toml` (every bench at the tt, ss and ff corners), then prints `signoff/pending`, the
+list of every unmet row and every part not built yet. The last line of `signoff run` is its verdict,
+and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed stands on the
+pending list. The CI run below ended SIGNOFF OPEN, so Lewvane is not signed off.
 
 ## Results
 
-"Transistors" means the schematic netlists of the lane's blocks in ngspice 45 with junction
-areas and estimated wire loads (pre-layout, predictive ASAP7 models); "model" means the project's
-Python link model; "RTL" the logic in Verilator or Icarus. Nothing here is extracted from a
-layout. A short transient proves no low error rate: the bit counts are printed beside the errors.
-Every figure below comes from the clean-clone `.ci/run` of 2026-12-23 on commit 08cf4da (the front
-end's offset trim, the phases timed on the settled ring, the temperature spare at doubled wire load
-and the flow's cell padding; `signoff run signoff/lewvane.toml`, an empty HOME, 8 cores), called
-"the CI run", unless a row names another run. Its figures, CPU aside, are those of the clean-clone
-runs on commits 0a5ed48, dd94e10 and 33fae5b, which some rows name. The ring's and retimer's block
-figures in it are the same as in the clean-clone runs on commits 132c56d to dd0bcfb; the lane's and
-model's figures moved a little with the trim's loads on the pads and the sampler bus and with the
-two trims in training.
-
-Each lane and each model bench run starts with the same training: block runs of the corner's
-front end (AC response over the 32 CTLE codes, DC transfer for the limiter), the clock ring (bands
-0, 8, 16, 24 and 31 and the two that bracket 1.6 GHz at mid fine, the other bands from a cubic in
-1/f, and five fine codes stepped in one run at the nearer band, each timed two periods after its
-step, with the sixteen phases) and sixteen seeded samplers make the model's export, and the logic
-(`lw_digital`, verilated) runs fcal and the CTLE search on it through its registers at 0 and
-+-100 ppm. A ring that does not oscillate, bands that do not reach 1.6 GHz, or a fine line that
-does not rise or lies more than 4 LSB from its band's own run at mid fine, make a training that
-never locks (`lock_us` 1000). The ring runs start from the ring's operating point with the kick
-held low; the `dco_start` bench shows that the ring leaves power-up and its latch with the kick at
-every corner. The lane then starts the transistor deck from the trained codes, in
-phase with the data as a trained loop leaves it: a 9 ns run of the same deck, which also picks the
-operating-point setting, finds the channel's delay and the data samplers' clock edges before the
-loop's release, and the driver's start moves by less than one UI so that the data samplers decide
-at the bits' centres. The loop is released from the training's locked fine code at the
-registers' tracking gains (Kp 2 LSB, Ki 1/16 LSB, no gear). Comparison starts at the first of the
-four updates after release from which the phase measured at the ck0 edges stays within +-0.1 UI
-of its drift line over the 127 compared words, and the lane fails when none does. The chip's
-acquisition from half a UI at the registers' reset gains runs on transistors outside CI
-(`make acquire`, `doc/acquisition.rst`).
+Every figure below comes from the clean-clone `.ci/run` on commit 08cf4da (2026-12-23, an empty
+HOME, 8 cores), called "the CI run", unless a row names another run.
 
 | lane figure | tt | ss | ff | from |
 |---|---|---|---|---|
@@ -138,6 +109,51 @@ acquisition from half a UI at the registers' reset gains runs on transistors out
 | the same after the training's trim at that code (mV), row `frontend_trimmed_offset` (at most 2); worst seed at code 12 | 0.93 / 0.91 / 1.13 at tt, 0.84 / 1.06 / 1.02 at ss, 0.83 / 0.91 / 0.91 at ff; 1.57, 1.78, 1.55 | transistors, seeded | CI run, `frontend_offset` |
 | trim step at the bus (mV); codes used at code 0; share of a driven line's swing left by the short (%) | 1.43, 1.60, 1.26 at tt, ss, ff; -33 to 46 of -63..63; 74, 79, 70 | transistors | CI run, `frontend_offset` |
 
+### How the lane is run and measured
+
+"Transistors" means the schematic netlists of the lane's blocks in ngspice 45 with junction
+areas and estimated wire loads (pre-layout, predictive ASAP7 models). "Model" means the project's
+Python link model, and "RTL" the logic in Verilator or Icarus. No analog figure is extracted from
+a layout. "Extracted" marks the logic's figures, timed with the parasitics of its routed layout
+(Logic layout, below). A short transient proves no low error rate, so the bit counts are printed
+beside the errors.
+
+The CI run holds the front end's offset trim, the phases timed on the settled ring, the
+temperature spare at doubled wire load and the flow's cell padding. Its figures, CPU aside, are
+those of the clean-clone runs on commits 0a5ed48, dd94e10 and 33fae5b, which some rows name. The
+ring's and retimer's block figures in it are the same as in the clean-clone runs on commits
+132c56d to dd0bcfb. The lane's and model's figures moved a little with the trim's loads on the
+pads and the sampler bus and with the two trims in training.
+
+Each lane and each model bench run starts with the same training: block runs of the corner's front
+end (AC response over the 32 CTLE codes, DC transfer for the limiter), the clock ring (bands 0, 8,
+16, 24 and 31 and the two that bracket 1.6 GHz at mid fine, the other bands from a cubic in 1/f,
+and five fine codes stepped in one run at the nearer band, each timed two periods after its step,
+with the sixteen phases) and sixteen seeded samplers make the model's export, and the logic
+(`lw_digital`, verilated) runs fcal and the CTLE search on it through its registers at 0 and +-100
+ppm. A ring that does not oscillate, bands that do not reach 1.6 GHz, or a fine line that does not
+rise or lies more than 4 LSB from its band's own run at mid fine, make a training that never locks
+(`lock_us` 1000). The ring runs start from the ring's operating point with the kick held low; the
+`dco_start` bench shows that the ring leaves power-up and its latch with the kick at every corner.
+
+The lane then starts the transistor deck from the trained codes, in phase with the data as a
+trained loop leaves it: a 9 ns run of the same deck, which also picks the operating-point setting,
+finds the channel's delay and the data samplers' clock edges before the loop's release, and the
+driver's start moves by less than one UI so that the data samplers decide at the bits' centres.
+The loop is released from the training's locked fine code at the registers' tracking gains (Kp 2
+LSB, Ki 1/16 LSB, no gear). Comparison starts at the first of the four updates after release from
+which the phase measured at the ck0 edges stays within +-0.1 UI of its drift line over the 127
+compared words, and the lane fails when none does. The chip's acquisition from half a UI at the
+registers' reset gains runs on transistors outside CI (`make acquire`, `doc/acquisition.rst`).
+
+### Clock ring range and start
+
+The ring's fine code is 9 bits (0..511, mid 256, about 0.04 % of f a code), so that after
+training at one end of 0 to 85 C the loop can follow the ring's drift to the other end without a
+band change. The ring is bistable (it can hold a common-mode latch), so the logic pulses the ring's
+`kick` at power-up, releases the ck0 domains' resets three refclk cycles after the kick ends, and
+kicks again when fcal sees no ck0 edge before it reports a dead ring (`doc/interfaces.rst`,
+`lw_digital`).
 
 ### Offset trim
 
@@ -154,6 +170,43 @@ with the samplers' 3.45 mV it keeps the 4 mV offset sigma of the design target),
 voltage budget takes the trimmed figure at the trained code. The fault `offset_trim_sign` steers
 the DAC's switches to the wrong outputs: the trim then runs to the end of its range and the row
 reads 99-113 mV at the three corners (the CI run's fault stage, schematic).
+
+### Training firmware
+
+`fw/lw_train.cpp` is the training firmware, C++17 built with g++ (`make fw`, warnings as errors, no
+-march). It reaches the IP only through five callbacks that a host supplies: a register read, a
+register write, a wait counted in refclk cycles, the IP's power-on reset, and a request that the
+host's transmitter hold electrical idle or send again. Its `train()` runs the power-up sequence
+through the register block: the reset and a check of the ID register, the loop gains, gear, count
+windows, time-out and relock wait (written only where they differ from the register's value), fcal,
+the front end's offset trim, the loop's release, the CTLE search, the offset trim again at the
+searched code (the loop held, then released and relocked), a lock check of one 8192-bit PRBS7 window
+that must read no error, and the read-back of codes and counts. Each trim runs with the transmitter
+idle, the CTLE's inputs shorted by the IP's switch, and the data samplers' vote stepping the DAC's
+code until its sign turns. Each failure returns one error code and the step it failed in, and the
+firmware then holds the loop (CTRL 0), so gains and start code may be written again; codes that fcal
+or the search did not load stay as they were. Writes out of a field's range, to a read-only
+register, or to the loop's registers while the loop runs are refused and write nothing. The logic's
+harness (`tb/logic_harness.cpp`) trains through the same firmware steps, so the `logic`, `model` and
+`lane` benches' trainings are the firmware's. The lock time is read at the end of the relock wait
+after the second trim, and the firmware's lock check runs inside the 2 us watched after it.
+
+`make fw-test` (run by `make test`, so by CI) builds the firmware into the harness and runs it on
+the model's exports of the three corners (`tests/cases/export_{tt,ss,ff}.txt`, written by `make
+fw-exports` from the model bench's training, `signoff sim ... model --corner tt,ss,ff` on commit
+96aeedb): the whole sequence at -100, 0 and +100 ppm at each corner, fcal's three errors (a ring
+that cannot reach 1.6 GHz, a ring that stops inside a count, a ring that never starts), a CTLE
+search on an idle line and with a data sampler stuck at 0, loss of lock after training (a noisy
+line, a ring that drifts out of the fine range, a ring that stops), the offset trim (front ends of
++30, -45 and +4 mV trimmed to within one step of the data samplers' own offsets and against the
+offset's sign, an offset of 120 mV beyond the range, a host that keeps sending a parked line, a ring
+that stops during the trim), writes out of range, and the firmware's answers to a register file that
+never finishes or reads a wrong ID. In the CI run it gave 182 passed, 0 failed (RTL on the model);
+every corner and data rate trained to the nearer band and ended its lock check with 0 errors in 8192
+bits, 44.37-44.84 us after the reset. `doc/plots/training_trace_tt.png` is the band, fine code, CTLE
+code and the data samplers' errors against time of its training at tt and 0 ppm (`make fw-test` and
+`make fw-plot` on commit 0a5ed48 in the work tree; the two offset trims are the windows with the
+transmitter idle).
 
 ### Doubled wire loads
 
@@ -251,77 +304,31 @@ the router's pin-access and clash work ("The flow's CPU time: attempts"). The fl
 setup at the slow corner because the loop's vote counts the older word of each pair a cycle early
 and the loop filter registers its gear and gains a step ahead, with every update on the same ck0
 edge as before (design failures, "Logic layout"; "Setup slack of the routed logic: attempts").
-Figures from the `flow` bench in the clean-clone CI run. `doc/plots/flow_layout.png` is the routed layout (metal 2 to 7 over the cell rows)
-from the run on commit 390a9b2. The fault `flow_hold` writes the flow's hold margin with the wrong
-sign: hold repair then stops 15 ps short, and `flow_hold_slack` fails.
+Figures from the `flow` bench in the clean-clone CI run. `doc/plots/flow_layout.png` is the routed
+layout (Plots, below). The fault `flow_hold` writes the flow's hold margin with the wrong sign:
+hold repair then stops 15 ps short, and `flow_hold_slack` fails.
 
-Plots: `doc/plots/channel_loss.png` (model and ladder netlist); `doc/plots/lane_eye_tt.png` and
-`doc/plots/lane_eye_ss.png`, the eye at the sampler inputs over the compared bits, and
-`doc/plots/lane_phase_tt.png`, the recovered clock's phase against the data from release on
-(transistors), from the clean-clone run on commit 132c56d before the offset trim (the CI run's
-eyes are 0.8-1.2 % lower at the same widths); `doc/plots/bathtub_tt.png`, the statistical
-bathtub at the trained code (model), and `doc/plots/jtol_tt.png`, the sinusoidal jitter
-tolerance from 0.2 to 100 MHz with 1.12 ps rms of random jitter (model estimate), both from the
-CI run; `make plots` copies the newest ones from `build/signoff`.
-`doc/plots/training_trace_tt.png` is the firmware's training at tt (below).
-`doc/plots/flow_layout.png` is the logic's routed layout (RTL through the flow) from the CI run.
+### Plots
 
-### Training firmware
+| plot | what it shows | run | kind |
+|---|---|---|---|
+| `doc/plots/channel_loss.png` | SDD21 of the bench channel, the scikit-rf line and its ladder netlist in ngspice | not recorded; the plot was committed with the channel model (commit 0dd39b5) | model and ladder netlist |
+| `doc/plots/lane_eye_tt.png`, `doc/plots/lane_eye_ss.png` | the eye at the sampler inputs over the compared bits | clean-clone CI run on commit 132c56d, before the offset trim (the CI run's eyes are 0.8-1.2 % lower at the same widths) | transistors |
+| `doc/plots/lane_phase_tt.png` | the recovered clock's phase against the data from release on | clean-clone CI run on commit 132c56d | transistors |
+| `doc/plots/bathtub_tt.png` | the statistical bathtub at the trained code | clean-clone CI run on commit 0a5ed48, whose figures the CI run repeats | model |
+| `doc/plots/jtol_tt.png` | the sinusoidal jitter tolerance from 0.2 to 100 MHz with 1.12 ps rms of random jitter | clean-clone CI run on commit 0a5ed48 | model estimate |
+| `doc/plots/training_trace_tt.png` | the firmware's training at tt and 0 ppm (Training firmware, above) | `make fw-test` and `make fw-plot` on commit 0a5ed48 in the work tree | RTL on the model |
+| `doc/plots/flow_layout.png` | the logic's routed layout, metal 2 to 7 over the cell rows | clean-clone CI run on commit 0a5ed48 | RTL through the flow, extracted |
+| `doc/plots/acquisition_phase_tt.png`, `doc/plots/acquisition_phase_ss.png` | the ck0 phase from release on, with the update at which comparison starts | the two `make acquire` runs of commit 1bf303e (Acquisition on transistors) | transistors |
 
-`fw/lw_train.cpp` is the training firmware, C++17 built with g++ (`make fw`, warnings as errors,
-no -march). It reaches the IP only through five callbacks that a host supplies: a register read,
-a register write, a wait counted in refclk cycles, the IP's power-on reset, and a request that the
-host's transmitter hold electrical idle or send again. Its `train()` runs the power-up sequence
-through the register block: the reset and a check of the ID register, the loop gains, gear, count
-windows, time-out and relock wait (written only where they differ from the register's value),
-fcal, the front end's offset trim, the loop's release, the CTLE search, the offset trim again at
-the searched code (the loop held, then released and relocked), a lock check of one 8192-bit
-PRBS7 window that must read no error, and the read-back of codes and counts. Each trim runs with
-the transmitter idle, the CTLE's inputs shorted by the IP's switch, and the data samplers' vote
-stepping the DAC's code until its sign turns. Each failure returns one
-error code and the step it failed in, and the firmware then holds the loop (CTRL 0), so gains and
-start code may be written again; codes that fcal or the search did not load stay as they were.
-Writes out of a field's range, to a read-only register, or to the loop's registers while the loop
-runs are refused and write nothing. The logic's harness (`tb/logic_harness.cpp`) trains through
-the same firmware steps, so the `logic`, `model` and `lane` benches' trainings are the firmware's.
-The lock time is read at the end of the relock wait after the second trim, and the firmware's
-lock check runs inside the 2 us watched after it.
-
-`make fw-test` (run by `make test`, so by CI) builds the firmware into the harness and runs it on
-the model's exports of the three corners (`tests/cases/export_{tt,ss,ff}.txt`, written by `make
-fw-exports` from the model bench's training, `signoff sim ... model --corner tt,ss,ff` on commit
-96aeedb): the whole sequence at -100, 0 and +100 ppm at each corner, fcal's three errors (a ring
-that cannot reach 1.6 GHz, a ring that stops inside a count, a ring that never starts), a CTLE
-search on an idle line and with a data sampler stuck at 0, loss of lock after training (a noisy
-line, a ring that drifts out of the fine range, a ring that stops), the offset trim (front ends of
-+30, -45 and +4 mV trimmed to within one step of the data samplers' own offsets and against the
-offset's sign, an offset of 120 mV beyond the range, a host that keeps sending a parked line, a
-ring that stops during the trim), writes out of range, and the firmware's answers to a register
-file that never finishes or reads a wrong ID. In the CI run it gave 182 passed, 0 failed (RTL on
-the model); every corner and data rate trained to the nearer band and ended its lock check with 0
-errors in 8192 bits, 44.37-44.84 us after the reset. `doc/plots/training_trace_tt.png` is
-the band, fine code, CTLE code and the data samplers' errors against time of its training at tt
-and 0 ppm (`make fw-test` and `make fw-plot` on commit 0a5ed48 in the work tree; the two offset
-trims are the windows with the transmitter idle).
-
-## Setting up and running
-
-The project needs, on the machine: ngspice 45 (with OSDI and d_cosim), Verilator 5, Icarus 13,
-g++, the ASAP7 kit under `$PDK_ROOT/asap7`, OpenROAD and yosys with the stock OpenROAD flow
-scripts at `$FLOW_HOME`, KLayout's Python module under `$PYTHON_EXE`, and `signoff`, the
-project's sign-off command. Python
-packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed by `.ci/run`.
-
-Two commands, from the project root:
-
-    make lane        # the whole transistor lane at the typical corner (about an hour)
-    bash .ci/run     # installs what the project uses and runs `make test`: the tests, then signoff
-
-`make test` runs the firmware's tests (`make fw-test`) and `pytest` on `tests/`, then `signoff
-run signoff/lewvane.toml` (every bench at
-the tt, ss and ff corners) and prints `signoff/pending`, the list of every unmet row and every
-part not built yet. The last line of `signoff run` is its verdict: only **SIGNOFF PASS** is
-signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
+`make plots`, `make fw-plot` and `make flow_plot` write each plot into `doc/plots` with a band below
+it that names the run, given as `PLOT_RUN` (for example `make plots PLOT_RUN="clean-clone CI run on
+commit abc1234"`), followed by model, transistors or extracted. Without `PLOT_RUN` the three targets
+fail. `make plots` and `make flow_plot` copy from the newest runs under `build/signoff`, so
+`PLOT_RUN` must name the run that made them. `make fw-plot` draws the trace of the last `make
+fw-test`, and `make plots` draws the channel's loss itself, named by the commit it runs on. No
+target copies the acquisition plots. The plots in the table were copied before the band was added,
+so they carry no run name of their own.
 
 ## Release run
 
@@ -353,16 +360,16 @@ time constant at the corner: longer trapezoidal steps made the time step collaps
 fast corner: attempts"). The lane's CPU a simulated bit (alignment run included) was 1.28, 1.12 and
 1.53 at tt, ss and ff in the run of commit 0a5ed48, on a machine busier than before (the dco and
 wires benches now run about 4,000 CPU s more beside it), 1.15, 1.04 and 1.41 in the CI run, 1.29,
-1.16 and 1.56 in the run of commit 33fae5b, 1.27, 1.13 and 1.503 in the run of commit dd94e10, 1.06, 0.91 and 1.25 in the run of commit 02816bf,
-1.18, 1.09 and 1.40 in the run of commit dd0bcfb, 1.04, 0.92
-and 1.27 in the run of commit 3769fa0, 1.05, 0.93
-and 1.28 in the release run on commit be1ab8a, 0.95, 0.82 and 1.12 in the run of commit f7366b9, 1.08, 0.95
-and 1.30 in the run of commit 390a9b2, 1.10, 0.97 and 1.30 in the run of commit 132c56d, 1.03, 0.90
-and 1.26 in the run of commit 16ffab4, 1.03, 0.90 and 1.27 in the run of commit f04c389, 1.15, 0.98
-and 1.30 in the run of commit 20f8e4d and 1.58, 1.36 and 1.91 in the run of commit 3273698, on the
-same deck but for the ring's ninth fine bit and kick: the figure moves by about 30 % between runs on
-this machine, so the 1.5 aimed at is met in eleven of the fifteen runs, missed at tt and ff in the
-first and at ff in the three runs before the CI run ("The lane's CPU time: attempts").
+1.16 and 1.56 in the run of commit 33fae5b, 1.27, 1.13 and 1.503 in the run of commit dd94e10, 1.06,
+0.91 and 1.25 in the run of commit 02816bf, 1.18, 1.09 and 1.40 in the run of commit dd0bcfb, 1.04,
+0.92 and 1.27 in the run of commit 3769fa0, 1.05, 0.93 and 1.28 in the release run on commit
+be1ab8a, 0.95, 0.82 and 1.12 in the run of commit f7366b9, 1.08, 0.95 and 1.30 in the run of commit
+390a9b2, 1.10, 0.97 and 1.30 in the run of commit 132c56d, 1.03, 0.90 and 1.26 in the run of commit
+16ffab4, 1.03, 0.90 and 1.27 in the run of commit f04c389, 1.15, 0.98 and 1.30 in the run of commit
+20f8e4d and 1.58, 1.36 and 1.91 in the run of commit 3273698, on the same deck but for the ring's
+ninth fine bit and kick: the figure moves by about 30 % between runs on this machine, so the 1.5
+aimed at is met in eleven of the fifteen runs, missed at tt and ff in the first and at ff in the
+three runs before the CI run ("The lane's CPU time: attempts", pending row `own:lane_cpu`).
 
 | CPU in the CI run (s) | tt | ss | ff |
 |---|---|---|---|
@@ -392,9 +399,9 @@ before the trim on commit 7715db3). Detailed routing is about 80 % of it. Paddin
 one site in placement cut the router's pin access and clashes and brought the flow from 1,235 to
 812 CPU s on the same logic ("The flow's CPU time: attempts"). With the trim's logic the CI run
 is under the architecture's 20 CPU minutes, but the runs on commits 0a5ed48 and 33fae5b, on a
-busier machine, took 1,242 and 1,272 CPU s, over them (on the pending list).
-Its fault reruns the whole flow, so the fault stage took 549 s in the CI run against its 10
-minutes, and 708 s in the run on commit 0a5ed48 (the same pending row).
+busier machine, took 1,242 and 1,272 CPU s, over them (pending row `own:flow_cpu`). Its fault
+reruns the whole flow, so the fault stage took 549 s in the CI run against its 10 minutes, and 708 s
+in the run on commit 0a5ed48 (the same pending row).
 
 The training's DCO table takes 7 or 8 ring runs and 40-45 ns of ring, so a training costs about
 190-260 CPU s.
@@ -431,6 +438,18 @@ corner), the wires bench's two phase runs do the same and its temperature spare 
 20 %). The CI run's 19,413 CPU s meet the 20,000 CPU s of the architecture's CI budget, which the
 three runs before it missed by 8 to 12 %, on a machine whose load moves every bench's CPU by 10 to
 15 %; on a 2-core machine it would take about three hours. This stands on the pending list
-(`own:ci_cpu`). The project's CI on commit 26c9f2e failed (exit 2 after 3,793 s): there the dco bench's
-temperature spare row failed; the part of its printout that could be read leaves out the spec
-stage's lines, and the bench's time-out is the cause that the runs here point to (above).
+(`own:ci_cpu`). The project's CI on commit 26c9f2e failed (exit 2 after 3,793 s): there the dco
+bench's temperature spare row failed; the part of its printout that could be read leaves out the
+spec stage's lines, and the bench's time-out is the cause that the runs here point to (above).
+
+## Documents
+
+The user's reference is the datasheet, `doc/datasheet.rst`: pins, registers, the training
+sequence and its firmware, operating conditions, the performance at tt, ss and ff with the run
+behind every figure, and what is not met. The lane level is `spice/lw_rx.sp`. The conventions
+that join the blocks are in `doc/interfaces.rst` and the logic's registers in
+`doc/registers.rst`. The reviews of the plan and of the first lane are in
+`doc/design_review.rst`, the design failures met in `doc/failures.rst`, the block benches at
+crossed corners (run outside CI) in `doc/crossed_corners.rst`, the chip's acquisition on
+transistors in `doc/acquisition.rst`, and the recorded attempts at unmet figures in
+`doc/attempts/`.
