@@ -539,7 +539,8 @@ Plots
    :alt: SDD21 of the bench channel against frequency
 
 The bench channel's SDD21, the scikit-rf line and its ladder netlist in ngspice, 14.0 dB at
-6.4 GHz (model and ladder netlist, written by the channel model as ``make plots`` runs it).
+6.4 GHz (model and ladder netlist). The run that drew this copy is not recorded. It was committed
+with the channel model (commit 0dd39b5), and ``make plots`` draws it again.
 
 .. image:: plots/lane_eye_ss.png
    :alt: eye diagram at the sampler inputs at ss
@@ -552,13 +553,14 @@ commit 132c56d, before the offset trim; in the CI run the eye at ss is 1 % lower
    :alt: statistical bathtub at tt
 
 The statistical bathtub at tt at the trained code, 1.12 ps rms jitter and 1 mV rms noise
-(model estimate, the CI run).
+(model estimate, clean-clone CI run on commit 0a5ed48, whose figures the CI run repeats).
 
 .. image:: plots/jtol_tt.png
    :alt: jitter tolerance against frequency at tt
 
 Sinusoidal jitter tolerance at tt with 1.12 ps rms random jitter at the edge samplers and no
-supply noise (model estimate, the CI run). The tolerance is the largest amplitude whose phase
+supply noise (model estimate, clean-clone CI run on commit 0a5ed48, whose figures the CI run
+repeats). The tolerance is the largest amplitude whose phase
 error after acquisition stays within 0.187 UI:
 
 =========== ====== ====== ===== ===== ===== ===== ===== ===== =====
@@ -582,8 +584,8 @@ the transmitter is idle.
 .. image:: plots/flow_layout.png
    :alt: routed layout of the logic
 
-The logic's routed layout, metal 2 to 7 over the cell rows (extracted, ``flow`` bench in the CI
-run).
+The logic's routed layout, metal 2 to 7 over the cell rows (extracted, ``flow`` bench in the
+clean-clone CI run on commit 0a5ed48, whose figures the CI run repeats).
 
 Limitations
 -----------
