@@ -246,10 +246,14 @@ def main():
     near = int(round(code))
     print(f"fine = {near}")
     jobs = [("phases", None)] + [("phases", s) for s in SEEDS]
-    jobs += [("push", -PUSH_MV * 1e-3), ("push", PUSH_MV * 1e-3)]
+    jobs += [("push", -PUSH_MV * 1e-3), ("push", PUSH_MV * 1e-3), ("ring", None)]
 
     def job(j):
         kind, arg = j
+        if kind == "ring":
+            probe = "meas tran iring avg i(vring) from=tfirst to=tlast"
+            log = run_dco(folder, header, netlist, band, near, "_power", hint, (probe,))[1]
+            return dco_measure.ring_power_mw(vdd, blocks._value(log, "iring"))
         if kind == "push":
             shifted = shifted_header(header, folder, arg)
             return run_dco(folder, shifted, netlist, band, near,
@@ -257,9 +261,11 @@ def main():
         return dco_phases.run_phase_figures(folder, header, netlist, band, near, arg, SEEDS_SLOW)
 
     out = list(pool.map(job, jobs))
-    runs, (down, up) = out[:1 + len(SEEDS)], out[1 + len(SEEDS):]
+    runs, (down, up, ring_mw) = out[:1 + len(SEEDS)], out[1 + len(SEEDS):]
     print(f"pushing_pct_per_mv = "
           f"{dco_measure.pushing_pct_per_mv(down, up, dco_measure.F_TARGET, PUSH_MV):.4f}")
+
+    print(f"ring_power_mw = {ring_mw:.4f}")
 
     # phases averaged over the settled periods
     nominal, seeded = runs[0], dict(zip(SEEDS, runs[1:]))

@@ -147,6 +147,17 @@ def pushing_pct_per_mv(f_low, f_high, f_mid, dv_mv):
     return 100.0 * (f_high - f_low) / (2.0 * dv_mv) / f_mid
 
 
+def ring_power_mw(vdd, current):
+    """The ring's power (mW) from the supply (V) and its mean current (A) drawn from it."""
+    vdd = _finite(vdd, "supply")
+    current = _finite(current, "ring current")
+    if not vdd > 0:
+        raise ValueError(f"supply {vdd!r} V is not positive")
+    if not current > 0:
+        raise ValueError(f"ring current {current!r} A: the ring draws no current from its supply")
+    return 1e3 * vdd * current
+
+
 def phase_errors_ps(rises, period, target=F_TARGET):
     """Distance of each phase from its ideal place, scaled to the target frequency.
 

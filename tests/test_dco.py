@@ -159,6 +159,20 @@ def _ideal(period):
     return [1e-9 + p * period / 16 for p in range(16)]
 
 
+# ring power
+def test_ring_power_known_answer():
+    assert dm.ring_power_mw(0.7, 2.0e-3) == pytest.approx(1.4)
+    assert dm.ring_power_mw(0.735, 1.0e-3) == pytest.approx(0.735)
+
+
+def test_ring_power_reversed_or_missing_current_fails():
+    for current in (-2.0e-3, 0.0, float("nan"), None, "x"):
+        with pytest.raises(ValueError):
+            dm.ring_power_mw(0.7, current)
+    with pytest.raises(ValueError):
+        dm.ring_power_mw(0.0, 2.0e-3)
+
+
 def test_phase_errors_ideal_is_zero_at_any_period():
     for period in (T16, 1.1 * T16):
         assert max(abs(e) for e in dm.phase_errors_ps(_ideal(period), period)) < 1e-9

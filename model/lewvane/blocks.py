@@ -256,11 +256,12 @@ def ctle_ac(folder, header, netlist, root=ROOT):
 
 
 def _dco_lines(title, header, netlist, band, root):
-    """lw_dco at one band with its phases loaded as in the lane, up to its fine pins."""
+    """lw_dco at one band with its phases loaded as in the lane, up to its fine pins. The ring and
+    its fine DAC draw their current through the 0 V source Vring."""
     lines = _head(title, header, netlist, ["lw_dco"], root)
     pins = [f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
     ph = " ".join(f"php{k}" for k in range(8)) + " " + " ".join(f"phn{k}" for k in range(8))
-    lines += [f"Xdco {' '.join(pins)} kick vbn {ph} vdd 0 lw_dco"]
+    lines += ["Vring vdd vring 0", f"Xdco {' '.join(pins)} kick vbn {ph} vring 0 lw_dco"]
     lines += _pin_source("kick", 0)
     # Each phase p drives one lw_ck2cmos; its ck carries a sampler clock pin and its ckb a kit
     # INVx2 input as capacitors (CK_LOAD, INV_CIN), with the wire loads that lw_rx puts on these
