@@ -140,8 +140,10 @@ fw-plot: plot-run
 		"firmware training at tt, 0 ppm: make fw-test (RTL on the model)")'
 	$(STAMP) $(FW_DIR)/training_trace_tt.png doc/plots/training_trace_tt.png "$(PLOT_RUN), RTL on the model"
 
-# The exports that fw-test trains on, from the model bench's training at each corner.
+# The exports that fw-test trains on, from the model bench's training at each corner; the typical
+# one is also the logic bench's export (tests/cases/logic_tt.txt).
 FW_EXPORTS_RUN ?= build/fw_exports
+EXPORTS_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches model rtl tb fw || echo ", with changes")
 
 fw-exports: deps
 	signoff sim $(CONFIG) model --corner tt,ss,ff -j 3 --out $(FW_EXPORTS_RUN)
@@ -149,5 +151,7 @@ fw-exports: deps
 
 fw-exports-copy:
 	for c in tt ss ff; do e=$(FW_EXPORTS_RUN)/spec/model/$$c/training/export.txt; \
-	  { head -1 $$e; echo "# Generated file, do not edit: make fw-exports (the model bench's training at $$c)."; \
+	  { head -1 $$e; echo "# Generated file, do not edit: make fw-exports (the model bench's training at $$c,"; \
+	    echo "# run $(FW_EXPORTS_RUN) on commit $(EXPORTS_COMMIT))."; \
 	    tail -n +2 $$e; } > tests/cases/export_$$c.txt || exit 1; done
+	cp tests/cases/export_tt.txt tests/cases/logic_tt.txt

@@ -278,8 +278,9 @@ Callback                   Contract
 ========================== =========================================================================
 
 ``Trainer(bus, settings).train()`` runs the steps below in order and returns a ``Result``: the
-error, the step that failed, STATUS at the last poll, the PRBS7 errors over the lock check and a
-``Readback`` of CODES, FINE_START, FINE_READ, INTEG_READ / 128, CTLE_PASS, ERRORS, FCAL_COUNT and
+error, the step that failed, STATUS at the last poll, the PRBS7 errors over the lock check, fcal's
+fine code as fcal loaded it into FINE_START (-1 where fcal failed; the trims later load FINE_START
+with the loop's code) and a ``Readback`` of CODES, FINE_START, FINE_READ, INTEG_READ / 128, CTLE_PASS, ERRORS, FCAL_COUNT and
 STATUS. On any error it holds the loop (CTRL 0), so the fine code returns to FINE_START and the
 gains may be written again. Codes that fcal or the search did not load stay as they were.
 

@@ -530,6 +530,12 @@ Offset trim
   0, 12 and 26 against DC gains of 19.2, 15.4 and 1.1 dB), so one code's trim does not carry to
   another. Fix: the firmware trims again at the code the CTLE search chose; at the code in use
   the trim leaves 0.91-1.13 mV at that code.
+- On the exports of the clock ring scaled for matching (``make fw-exports`` on commit b57caab),
+  the firmware's test ``sequence_ff_+100_ppm`` failed its check "fcal's fine within 2 LSB": it
+  read 268 against 264.98. Cause: the check read FINE_START after the whole training, and the
+  second offset trim loads FINE_START with the loop's running fine code, which carries the
+  loop's proportional steps; fcal itself had loaded 264. Fix: the firmware keeps FINE_START as
+  fcal loaded it (``Result::fcal_fine``), and the check reads that.
 - The second trim of a training returned at once with the first trim's code. Cause: the
   firmware polled CTRL bit 5 in the refclk cycle after its start write, while the done flag of
   the first trim still stood (the start pulse reaches ``lw_trim`` one cycle later). Fix: the

@@ -135,10 +135,14 @@ Error Trainer::configure() {
 }
 
 Error Trainer::calibrate() {
+  fcal_fine_ = -1;
   bus_.write(CTRL, kFcalStart);
   const int s = poll(kFcalDone, settings_.fcal_limit);
   if (!(s & kFcalDone)) return Error::fcal_no_answer;
-  if (!(s & kFcalError)) return Error::none;
+  if (!(s & kFcalError)) {
+    fcal_fine_ = bus_.read(FINE_START) & kFineMax;
+    return Error::none;
+  }
   if (s & kRingDead) return Error::fcal_dead_ring;
   if (s & kFcalTimeout) return Error::fcal_timeout;
   return Error::fcal_no_band;
@@ -226,6 +230,7 @@ Result Trainer::train() {
       failed(Step::release, release_loop()) || failed(Step::search, search_ctle()) ||
       failed(Step::retrim, trim_offset()) || failed(Step::lock_check, check_lock(&r.errors)))
     hold();
+  r.fcal_fine = fcal_fine_;
   r.codes = read_back();
   return r;
 }

@@ -102,6 +102,7 @@ struct Result {
   Step step = Step::none;                 // the step that failed
   int status = 0;                         // STATUS when it failed
   long errors = 0;                        // PRBS7 errors over the lock check's windows
+  int fcal_fine = -1;                     // FINE_START as fcal loaded it; -1 where fcal failed
   Readback codes;
 };
 
@@ -144,6 +145,7 @@ class Trainer {
   Bus bus_;
   Settings settings_;
   int status_ = 0;
+  int fcal_fine_ = -1;
 };
 
 }  // namespace lewvane

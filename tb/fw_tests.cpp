@@ -53,8 +53,8 @@ void sequence_case(const Export& ex, double ppm, std::FILE* trace, Tally& tally)
   c.check(r.error == Error::none, fmt("trained without error (%s at %s, status 0x%04x)",
                                       error_name(r.error), step_name(r.step), r.status));
   c.check(r.codes.band == band, fmt("band %d is the nearer band %d", r.codes.band, band));
-  c.check(std::fabs(r.codes.fine_start - fine) <= 2.5,
-          fmt("fcal's fine %d within 2 LSB of %.2f", r.codes.fine_start, fine));
+  c.check(std::fabs(r.fcal_fine - fine) <= 2.5,
+          fmt("fcal's fine %d within 2 LSB of %.2f", r.fcal_fine, fine));
   const int cap = r.codes.ctle & 7, res = r.codes.ctle >> 3;
   c.check((r.codes.ctle_pass >> cap & 1) && (r.codes.ctle_pass >> (8 + res) & 1),
           fmt("CTLE code %d has its capacitor and resistor codes among those passed (0x%03x)",

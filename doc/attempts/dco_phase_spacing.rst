@@ -419,3 +419,94 @@ the nine phase runs take about 1320 (about 145 s each, 10 CPU s a nanosecond of 
    seed 8 should have fallen by about 0.7 ps. It fell by 0.12 ps. The nominal run and the other
    seeds were not made. The change would still leave seed 8 over the limit, so it is not in the
    design.
+
+7. The ring cell scaled whole by two (commit b57caab). Attempt 5 showed three device groups of
+   the cells with similar shares, so the whole cell was scaled instead of one group. In
+   ``lw_dco_cell`` the main inverters go from 32 to 64 fins, the keepers from 8 to 16, the four
+   headers from 96 to 192 fins, the five band capacitors and their switches to twice their value
+   and fins (D = 2^k x 0.76 fF, by the same rule), and the supply capacitor from 40 to 80 fF. The
+   fine DAC is unchanged, so the headers become a 2/13 copy of its diode and the ring's cells draw
+   twice the current at the same code. In ``lw_dco`` the kick's pull-downs and the eight-phase
+   dummies go from 4 to 8 fins. The converters' inputs and the wire loads do not scale, so the
+   fixed load was set by two ring runs at tt band 19 (the converters and wires about 1.2 fF a
+   side): 18.6 fF read 1674.9 MHz at mid fine (4.3 % fast), 20.4 fF 1588.1 MHz, and 20 fF
+   puts 1.6 GHz at fine 245.7. Every device keeps its place in the netlist, so each seed draws
+   the same standard normals as before, now at 1/sqrt(2) of the threshold sigma.
+
+   Commands: ``signoff sim signoff/lewvane.toml dco --corner tt`` (and ``ss``, ``ff``, one run
+   folder a corner, side by side) on the netlists of commit b57caab, before the bench printed
+   the ring's power. Figures are schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - ss
+        - ff
+      * - band, fine code of the phase runs
+        - 19, 246
+        - 24, 254
+        - 15, 266
+      * - ``phase_error_ps``, settled (worst seed, phase)
+        - 3.264 (8, 9)
+        - 2.861 (8, 11)
+        - 3.934 (8, 13)
+      * - seeds 1 to 8, settled
+        - 2.79, 2.98, 2.44, 1.31, 1.93, 1.34, 1.80, 3.26
+        - 2.74, 2.41, 1.65, 1.43, 1.55, 1.31, 1.48, 2.86
+        - 3.04, 3.40, 3.71, 2.23, 2.38, 1.38, 2.11, 3.93
+      * - nominal devices, settled; ``phase_drift_ps``
+        - 0.030; 0.012
+        - 0.010; 0.033
+        - 0.042; 0.118
+      * - ``fine_spare_pct``; ``temp_spare_pct``
+        - 48.00; 30.95
+        - 49.68; 35.07
+        - 47.95; 12.33
+      * - fine range (% of f); mean fine LSB (MHz)
+        - 24.01; 0.671
+        - 19.51; 0.553
+        - 26.94; 0.737
+      * - ``pushing_pct_per_mv``
+        - 0.0207
+        - 0.0476
+        - 0.0143
+      * - ``f_band31_fine511_mhz``; ``header_vds_v`` (worse of 0 and 85 C)
+        - 2283.7; 0.238
+        - 2036.7; 0.172
+        - 2474.9; 0.300
+      * - ``cpu_s`` of the bench
+        - 1702
+        - 1656
+        - 1674
+
+   The worst seed falls from 5.43 to 3.93 ps at ff, 0.72 times its old figure, about the
+   1/sqrt(2) of the ring's share with the converters' 0.59 ps unchanged; seed 8 stays the worst at
+   the same phases. Every corner is now under the 4.0 ps of the design target. The range rows
+   hold. The supply pushing at ss rises from 0.0462 to 0.0476 % of f a mV, under its 0.05. The
+   ring's start at ff (``signoff sim ... dco_start --corner ff``) reads 0.70 ns, the kick still
+   forcing the ring apart at band 31 fine 511 (0.27 ns).
+
+   The ring with its fine DAC at the 1.6 GHz code, from a ring run of the dco bench's deck with
+   the 0 V source Vring on lw_dco's supply (build/explore, the corner's header, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - before (band, fine)
+        - after (band, fine)
+      * - tt
+        - 0.793 mW (19, 248)
+        - 1.067 mW (19, 246)
+      * - ss
+        - 0.774 mW (23, 286)
+        - 1.031 mW (24, 254)
+      * - ff
+        - 0.820 mW (16, 260)
+        - 1.109 mW (15, 266)
+
+   The ring's cells draw twice their current, but the fine DAC's own current, about 13/8 of the
+   cells' before, is unchanged, so the ring with its DAC draws 1.35 times its power, about
+   0.27 mW (0.021 pJ/bit) more at tt.
