@@ -126,8 +126,10 @@ also stands in ``signoff/pending``.
        3.93 ps at ss and 5.25 ps at ff (CI run of 2026-12-21 on commit cce04dc; ff pending).
        Timed on the settled ring, sixteen periods averaged from 3 ns (``signoff sim`` of the
        ``dco`` bench on commit df544cc at ff and 534428e at tt and ss, schematic), the worst is
-       4.50 ps at tt, 3.57 ps at ss and 5.43 ps at ff, seed 8 at all three, so ff stays pending.
+       4.50 ps at tt, 3.57 ps at ss and 5.43 ps at ff, seed 8 at all three, so ff stayed pending.
        At ff the ring cells alone give 5.22 ps of seed 8's error and the converters alone 0.59 ps.
+       With the ring cell scaled by two (commit b57caab) the ``dco`` bench reads 3.26, 2.86 and
+       3.93 ps at tt, ss and ff (seed 8), and the row is met at every corner.
    * - S3
      - Nothing sets hold timing from ``lw_tdet`` into the routed logic: fast detector outputs and
        a slow clock tree tear words; a generic input delay hides the race.
@@ -561,3 +563,70 @@ Review of the changed plan (B1-B5)
        the spec stage 2153 s and the fault stage 627 s, 27 s over its 10 minutes, as the flow's
        fault reruns the whole flow (613 s of wall); the run on commit 390a9b2 took 47 minutes,
        13,953 CPU s and a 582 s fault stage.
+
+Review of the line rates and the ring's matching (M1-M5)
+--------------------------------------------------------
+
+The review of the line-rate mode (rates from 1.25 to 12.8 Gb/s with oversampling m = 1, 2, 4 and
+8, Lewvane architecture, section 7), the ring cell scaled for matching and the lane's supply pins
+by domain. The line-rate mode is not built yet, so its five findings have no test or run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - At m = 4 and 8 a 16-bit demux word keeps 16/m bits, many of PRBS7's short windows are
+       constant, and a window holds far fewer transitions than the checker's least count, so
+       the CTLE search would pass no code on clean data.
+     - critical
+     - The kept bits are packed into 16-bit words before the checker, the search and the trim;
+       the window and the least count are counted in kept bits.
+     - Not built yet (the line-rate mode): the logic bench at each m with clean data, an idle
+       line and a stuck sampler.
+   * - M2
+     - Two more transistor lanes in CI (10.3125 Gb/s, and 6.4 Gb/s at m = 2 with 1016 bits)
+       would bring CI to about 24,400 CPU s, the m = 2 lane its critical path.
+     - major
+     - The m = 2 lane compares 508 bits; both lanes go in CI only under 70 minutes and 22,000 CPU
+       s, otherwise the m = 2 lane is a recorded make target.
+     - Not built yet (the line-rate mode).
+   * - M3
+     - A decimated detector ahead of the vote would sit on the loop's tightest path, and
+       registering it at every rate would raise the loop latency past 3.75 ns.
+     - major
+     - At m > 1 UP and DN come from the registered word, one cycle later; nothing new ahead of
+       the m = 1 vote; the flow is rerun with the rate logic.
+     - Not built yet (the line-rate mode).
+   * - M4
+     - The phase step of a fine LSB is about 0.0064/m UI at any ring frequency while the slew in
+       UI/us falls with f, so one set of gains does not give 3x slew margin and the budget's
+       dither at every rate.
+     - major
+     - Kp, Ki and the gear set per rate for a jitter tolerance of 0.5 UIpp at 2 MHz x R / 12.8
+       Gb/s with 3x slew; the timing budget closes in ps at the swing that follows.
+     - Not built yet (the line-rate mode).
+   * - M5
+     - fcal's count windows resolve 606 ppm at 1.289 GHz, 400 ppm needs a fine window past the
+       8-bit field, one count register cannot serve both windows, a re-band at a long window
+       passes the time-out, and the register map is full.
+     - major
+     - A fixed-point ratio register that scales both windows, a fine window of at least 204
+       refclk cycles at 1.2288 GHz, a time-out that follows the windows, a larger register map.
+     - Not built yet (the line-rate mode).
+
+The review found the ring cell scaled by two sound (the ring's share of the worst seed's phase
+error to about 3.7 ps, the ratios of kick, keepers and headers kept, the same device count) and
+the energy at that scale about 0.7 mW higher. Both are now built. The ``dco`` bench with the
+scaled cell reads a worst phase error of 3.26, 2.86 and 3.93 ps at tt, ss and ff (seed 8), under
+the 4.0 ps of the design target at every corner, with ``fine_spare_pct``, ``temp_spare_pct``,
+the supply pushing, the top of the range and the header's V_DS met (attempt 7 of "Phase spacing
+of the sampling clocks: attempts"). The ring with its fine DAC draws 1.07, 1.03 and 1.11 mW at
+the 1.6 GHz code against 0.79, 0.77 and 0.82 mW before (the fine DAC's current is unchanged). The
+lane's supply pins by domain are built in ``lw_rx``, and the ``lane`` bench prints each domain's
+power at every corner (datasheet, Power by domain).
