@@ -585,6 +585,74 @@ def test_energy_raises_on_bad_span():
         ms.energy_pj_per_bit(t, i, 0.7, 1e-9, 4e-9, bits=0)
 
 
+def test_energy_raises_on_a_garbled_current():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ms.MeasurementError, match="shape"):
+        ms.energy_pj_per_bit(t, np.full(100, -1e-3), 0.7, 1e-9, 4e-9, bits=10)
+    with pytest.raises(ms.MeasurementError, match="non-finite"):
+        ms.energy_pj_per_bit(t, np.where(t > 2e-9, np.nan, -1e-3), 0.7, 1e-9, 4e-9, bits=10)
+
+
+def domain_currents():
+    """Four domains' delivered currents (A) on 0..120 ns with known means over 10..110 ns
+    (1, 2, 0.5 and 0.25 mA), and the supply's current as ngspice gives it (minus their sum).
+    The clock's ripple has whole periods in the span; the sampler's 10 mA burst lies before
+    it."""
+    t = np.linspace(0, 120e-9, 120001)
+    domains = {"front": np.full_like(t, 1e-3),
+               "clock": 2e-3 + 1e-3 * np.sin(2 * np.pi * t / 1e-9),
+               "sampler": np.where(t < 5e-9, 10e-3, 0.5e-3),
+               "retime": np.full_like(t, 0.25e-3)}
+    return t, domains, -sum(domains.values())
+
+
+def test_power_by_domain_known_answer():
+    t, domains, total = domain_currents()
+    p = ms.power_by_domain(t, domains, total, 0.7, 10e-9, 110e-9, bits=1280)
+    mean_ma = {"front": 1.0, "clock": 2.0, "sampler": 0.5, "retime": 0.25}
+    for name, ma in mean_ma.items():
+        assert p.power_mw[name] == pytest.approx(0.7 * ma, rel=1e-6)
+        # 100 ns carry 1280 bits: 0.7 mW is 0.0546875 pJ a bit
+        assert p.energy_pj_per_bit[name] == pytest.approx(0.7 * ma * 1e-3 * 100e-9 / 1280
+                                                          * 1e12, rel=1e-6)
+    assert p.total_mw == pytest.approx(0.7 * 3.75, rel=1e-6)
+    assert p.total_pj_per_bit == pytest.approx(
+        ms.energy_pj_per_bit(t, total, 0.7, 10e-9, 110e-9, 1280), rel=1e-12)
+    assert abs(p.sum_error) < 1e-9
+    assert list(p.power_mw) == list(mean_ma)
+
+
+def test_power_by_domain_sum_check():
+    t, domains, total = domain_currents()
+    # a domain left out, or one fed from elsewhere as well as from the total
+    short = {k: v for k, v in domains.items() if k != "retime"}
+    with pytest.raises(ms.MeasurementError, match=r"-6\.67%"):
+        ms.power_by_domain(t, short, total, 0.7, 10e-9, 110e-9, bits=1280)
+    with pytest.raises(ms.MeasurementError, match=r"\+7\.14%"):
+        ms.power_by_domain(t, domains, total + 0.25e-3, 0.7, 10e-9, 110e-9, bits=1280)
+    # 0.5 % off passes and is reported; 1.5 % off fails at the 1 % tolerance
+    p = ms.power_by_domain(t, domains, total * 1.005, 0.7, 10e-9, 110e-9, bits=1280)
+    assert p.sum_error == pytest.approx(1 / 1.005 - 1, rel=1e-6)
+    with pytest.raises(ms.MeasurementError, match="beyond 1%"):
+        ms.power_by_domain(t, domains, total * 1.015, 0.7, 10e-9, 110e-9, bits=1280)
+
+
+def test_power_by_domain_missing_or_garbled_fails():
+    t, domains, total = domain_currents()
+    cases = [(dict(domains, clock=None), "domain clock: no current"),
+             (dict(domains, clock=domains["clock"][:-1]), "domain clock: .*shape"),
+             (dict(domains, front=np.full_like(t, np.nan)), "domain front: .*non-finite"),
+             (dict(domains, sampler=-domains["sampler"]), "domain sampler: .*absorbed"),
+             ({}, "no supply domain")]
+    for given, message in cases:
+        with pytest.raises(ms.MeasurementError, match=message):
+            ms.power_by_domain(t, given, total, 0.7, 10e-9, 110e-9, bits=1280)
+    with pytest.raises(ms.MeasurementError, match="absorbed"):
+        ms.power_by_domain(t, domains, -total, 0.7, 10e-9, 110e-9, bits=1280)
+    with pytest.raises(ms.MeasurementError, match="bits must be positive"):
+        ms.power_by_domain(t, domains, total, 0.7, 10e-9, 110e-9, bits=0)
+
+
 def test_mean_differential():
     t = np.linspace(0, 20 * UI, 4001)
     v = 0.004 + 0.1 * np.sin(2 * np.pi * t / UI)

@@ -391,26 +391,81 @@ def mean_differential(t, v, t0, t1):
     return _integral(t, v, t0, t1) / (t1 - t0)
 
 
-def energy_pj_per_bit(t, i_supply, vdd, t0, t1, bits, current_sign=-1.0):
-    """Supply energy over [t0, t1] divided by the bits carried then, in pJ a bit.
+def supply_energy(t, i_supply, vdd, t0, t1, current_sign=-1.0):
+    """Energy (J) that a supply delivers over [t0, t1].
 
     i_supply: current of the supply's voltage source (A) as ngspice gives it: positive into
     the source's + terminal, so negative while the source delivers power; current_sign = -1
-    turns it into the delivered current (use +1 for a current already counted as delivered).
-    vdd: the source's voltage, a number or a waveform on t (V). P = vdd * current_sign * i;
-    E = integral of P over [t0, t1]. Raises when the net energy is not positive (a source that
-    absorbs power: a wrong vector or sign) or when bits is not positive.
+    turns it into the delivered current (use +1 for a current already counted as delivered,
+    such as that of a 0 V source from the supply's node to a block's pin). vdd: the supply's
+    voltage, a number or a waveform on t (V). E = integral of vdd * current_sign * i over
+    [t0, t1]. Raises on a current not sampled on t or not finite, and when the net energy is
+    not positive (a source that absorbs power: a wrong vector or sign).
     """
-    if not bits > 0:
-        raise MeasurementError(f"bits must be positive, got {bits}")
     t = np.asarray(t, dtype=float)
-    power = np.broadcast_to(np.asarray(vdd, dtype=float), t.shape) * current_sign \
-        * np.asarray(i_supply, dtype=float)
+    current = np.asarray(i_supply, dtype=float)
+    if current.shape != t.shape:
+        raise MeasurementError(f"the supply current has shape {current.shape}, the run's time "
+                               f"{t.shape}")
+    if not np.all(np.isfinite(current)):
+        raise MeasurementError("the supply current holds a non-finite sample")
+    power = np.broadcast_to(np.asarray(vdd, dtype=float), t.shape) * current_sign * current
     energy = _integral(t, power, t0, t1)
     if not energy > 0:
         raise MeasurementError(f"the supply absorbed {-energy:.4g} J over the span: not a "
                                "supply's current, or its sign is reversed")
-    return energy / bits * 1e12
+    return energy
+
+
+def energy_pj_per_bit(t, i_supply, vdd, t0, t1, bits, current_sign=-1.0):
+    """Supply energy over [t0, t1] (supply_energy) divided by the bits carried then, in pJ a
+    bit. Raises as supply_energy does, and when bits is not positive."""
+    if not bits > 0:
+        raise MeasurementError(f"bits must be positive, got {bits}")
+    return supply_energy(t, i_supply, vdd, t0, t1, current_sign) / bits * 1e12
+
+
+class DomainPower(NamedTuple):
+    power_mw: dict            # mean power of each domain over the span
+    energy_pj_per_bit: dict   # energy of each domain over the span, a bit
+    total_mw: float           # the same from the supply that feeds every domain
+    total_pj_per_bit: float
+    sum_error: float          # (sum of the domains - total) / total
+
+
+def power_by_domain(t, domains, i_total, vdd, t0, t1, bits, tolerance=0.01,
+                    domain_sign=1.0, total_sign=-1.0):
+    """Each supply domain's mean power and energy a bit over [t0, t1], against the total.
+
+    domains: {name: current (A)} of each domain's own feed, counted with domain_sign as
+    supply_energy counts current_sign (+1 for a 0 V source from the supply's node to the
+    domain's pin); i_total: the current of the source that feeds them all, with total_sign.
+    Raises when no domain is given, when a domain's current is missing, garbled or absorbs
+    power, when bits is not positive, and when the domains' sum differs from the total by more
+    than tolerance (a fraction of the total): a domain left out, or fed from elsewhere.
+    """
+    if not domains:
+        raise MeasurementError("no supply domain given")
+    if not bits > 0:
+        raise MeasurementError(f"bits must be positive, got {bits}")
+    span = t1 - t0
+    energy = {}
+    for name, current in domains.items():
+        if current is None:
+            raise MeasurementError(f"domain {name}: no current")
+        try:
+            energy[name] = supply_energy(t, current, vdd, t0, t1, domain_sign)
+        except MeasurementError as exc:
+            raise MeasurementError(f"domain {name}: {exc}") from None
+    total = supply_energy(t, i_total, vdd, t0, t1, total_sign)
+    error = (sum(energy.values()) - total) / total
+    if not abs(error) <= tolerance:
+        parts = ", ".join(f"{name} {e / span * 1e3:.4g}" for name, e in energy.items())
+        raise MeasurementError(f"the domains ({parts} mW) sum to {error:+.2%} of the total "
+                               f"({total / span * 1e3:.4g} mW), beyond {tolerance:.0%}")
+    return DomainPower({name: e / span * 1e3 for name, e in energy.items()},
+                       {name: e / bits * 1e12 for name, e in energy.items()},
+                       total / span * 1e3, total / bits * 1e12, error)
 
 
 # loop updates and phase
