@@ -31,6 +31,7 @@ T_ALIGN = 9e-9                   # the alignment run's end: release, and 40 bits
                                  # channel to find its delay
 ALIGN_FIRST_BIT = 4              # bits before this one carry the driver's start
 IREF = 50e-6
+DOMAINS = ("front", "clock", "sampler", "retime")   # lw_rx's supply pins vdd_<domain>
 T_LINE = channel.ladder_fit()[1] + channel.TAU_LADDER
 CHANNEL_DELAY = (T_LINE - 0.5e-9, T_LINE + 1.5e-9)    # bulk delay plus the front end's
 T_SETUP = 10e-12                 # the logic reads the detector this long before ck0's edge
@@ -183,10 +184,12 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
     for lvl in ("lw_ctle.sp", "lw_dco.sp", "lw_rx.sp"):
         lines.append(f".include {os.path.join(ROOT, 'spice', lvl)}")
     lines += [f".include {chan}", f".include {drv}", "",
-              "* vdd feeds every block of the lane; vddl the kit buffers that stand for the",
-              "* logic's output drivers",
-              "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
-              f"Iref vdd iref {IREF:g}",
+              "* vdd feeds every block of the lane, each supply domain through a 0 V source of its",
+              "* own; vddl the kit buffers that stand for the logic's output drivers",
+              "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
+    lines += [f"V{d} vdd vdd_{d} 0" for d in DOMAINS]
+    lines += ["* IREF is drawn through the front end's source, beside the bias that takes it",
+              f"Iref vdd_front iref {IREF:g}",
               "Xdrv txp txn lw_driver", "Xch txp txn padp padn lw_channel",
               "* training's codes as static levels"]
     for name, v in zip(["c0", "c1", "c2", "r0", "r1"], c):
@@ -206,7 +209,7 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
               "+ " + " ".join(f"d{i}" for i in range(8)),
               "+ " + " ".join(f"up{i}" for i in range(8)),
               "+ " + " ".join(f"dn{i}" for i in range(8)),
-              "+ ck0 vdd 0 lw_rx", "",
+              "+ ck0 " + " ".join(f"vdd_{d}" for d in DOMAINS) + " 0 lw_rx", "",
               "* the loop's logic in d_cosim: ck0 and the detector's words in, fine out",
               f"Vrst rstg 0 pwl(0 {{vdd}} {T_RELEASE:.6g} {{vdd}} {T_RELEASE + 20e-12:.6g} 0)",
               "Rrst rstg rstv {50*rscale}",
@@ -243,7 +246,7 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
         # and not from its balanced point, where gmin stepping fails (ff)
         lines.append(f".ic v(xrx.php0)={0.6 * vdd:g} v(xrx.phn0)=0")
     save = (["v(xrx.sp)", "v(xrx.sn)", "v(ck0)", "v(vote_up)", "v(vote_dn)", "v(upd)", "i(vdd)",
-             "v(xrx.s1)"]
+             "v(xrx.s1)"] + [f"i(v{d})" for d in DOMAINS]
             + [f"v(xrx.cks{p})" for p in DATA_PHASES]
             + [f"v({n}{i})" for n in ("d", "up", "dn") for i in range(8)]
             + [f"v(f{k})" for k in range(FINE_BITS)])

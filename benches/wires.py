@@ -48,13 +48,16 @@ def fail(msg):
 
 TRIM_PINS = ["short"] + [f"tp{k}" for k in range(6)] + [f"tn{k}" for k in range(6)]
 RETIME_NETS = re.compile(r"\b(rt\d+|d[0-7]|up[0-7]|dn[0-7])\b")
+SUPPLIES = ["vdd_front", "vdd_clock", "vdd_sampler"]   # lw_rx's domains that the cut keeps
+SUPPLY_NETS = re.compile(r"\bvdd\w*")
 
 
 def front_level(text):
     """spice/lw_rx.sp up to its samplers and clock distribution: the retimer and detector give
     way to the loads that the dco bench's phase runs put in their place (the clock loads of
     dco_phases.RETIME_LOADS, 0.5 fF on each sampler output). Ports: padp padn iref c0 c1 c2
-    r0 r1 b0..b4 f0..f8 kick short tp0..tp5 tn0..tn5 vdd vss."""
+    r0 r1 b0..b4 f0..f8 kick short tp0..tp5 tn0..tn5, the supply pins of SUPPLIES, vss. Raises
+    when the cut finds no lw_rx level or a block on a supply that it has no pin for."""
     lines, skip = [], False
     for line in text.splitlines():
         if skip and line.startswith("+"):
@@ -63,7 +66,7 @@ def front_level(text):
         if line.startswith(".subckt lw_rx "):
             lines.append(".subckt lw_rx_front padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 "
                          + " ".join(f"f{k}" for k in range(blocks.FINE_BITS)) + " kick "
-                         + " ".join(TRIM_PINS) + " vdd vss")
+                         + " ".join(TRIM_PINS) + " " + " ".join(SUPPLIES) + " vss")
             skip = True
         elif line.startswith(("Xret ", "Xtdet ")):
             skip = True
@@ -79,6 +82,11 @@ def front_level(text):
             lines.append(line)
     if not any(l.startswith(".subckt lw_rx_front") for l in lines) or len(lines) < 50:
         raise ValueError("spice/lw_rx.sp: no lw_rx level found to cut")
+    nets = {net for line in lines if not line.startswith(("*", ".subckt"))
+            for net in SUPPLY_NETS.findall(re.sub(r"\{[^}]*\}", "", line))}
+    if nets - set(SUPPLIES):
+        raise ValueError("spice/lw_rx.sp: the cut level has no pin for "
+                         + ", ".join(sorted(nets - set(SUPPLIES))))
     return "\n".join(lines) + "\n"
 
 
@@ -103,7 +111,8 @@ def deck(corner, vdd, header, netlist, chan, drv, codes, tmax, rshunt, ring_apar
     lines += [f"V{pin} {pin} 0 0" for pin in TRIM_PINS]
     lines += ["Xrx padp padn iref c0 c1 c2 r0 r1 b0 b1 b2 b3 b4 "
               + " ".join(f"f{k}" for k in range(blocks.FINE_BITS)) + " kick "
-              + " ".join(TRIM_PINS) + " vdd 0 lw_rx_front", ""]
+              + " ".join(TRIM_PINS) + " " + " ".join(["vdd"] * len(SUPPLIES))
+              + " 0 lw_rx_front", ""]
     # samplers start decided, alternately one way and the other, as in the lane
     for p in range(16):
         hi, lo = ("outp", "outn") if p % 2 else ("outn", "outp")

@@ -36,7 +36,9 @@ def test_lane_ports_in_the_rings_order():
                          + [f"b{k}" for k in range(5)] + fine + ["kick", "short"]
                          + [f"tp{k}" for k in range(6)] + [f"tn{k}" for k in range(6)]
                          + [f"d{i}" for i in range(8)] + [f"up{i}" for i in range(8)]
-                         + [f"dn{i}" for i in range(8)] + ["ck0", "vdd", "0", "lw_rx"])
+                         + [f"dn{i}" for i in range(8)]
+                         + ["ck0", "vdd_front", "vdd_clock", "vdd_sampler", "vdd_retime", "0",
+                            "lw_rx"])
     assert "Vkick kick 0 0" in lines()
     # the same count of pins as the level's own port list
     with open(os.path.join(ROOT, "spice", "lw_rx.sp")) as f:
@@ -62,3 +64,34 @@ def test_cosim_out_vector_is_fine_msb_first_then_the_vote():
 
 def test_fine_bus_order():
     assert lane.fine_bus("x").split() == [f"x{k}" for k in range(8, -1, -1)]
+
+
+def test_each_supply_domain_fed_from_vdd_through_its_own_source():
+    deck = lines()
+    for domain in ("front", "clock", "sampler", "retime"):
+        assert f"V{domain} vdd vdd_{domain} 0" in deck
+    assert "Vdd vdd 0 {vdd}" in deck and "Vddl vddl 0 {vdd}" in deck
+    # IREF inside the total and the front end's domain; the kit buffers outside both
+    assert "Iref vdd_front iref 5e-05" in deck
+    assert not any(ln.startswith("Xfb") and " vdd " in ln for ln in deck)
+    save = statement(deck, ".save ")
+    assert {"i(vdd)", "i(vfront)", "i(vclock)", "i(vsampler)", "i(vretime)"} <= set(save)
+
+
+def test_level_puts_every_block_on_its_domain():
+    with open(os.path.join(ROOT, "spice", "lw_rx.sp")) as f:
+        text = f.read().splitlines()
+    level = statement(text, ".subckt lw_rx ")
+    assert level[-5:] == ["vdd_front", "vdd_clock", "vdd_sampler", "vdd_retime", "vss"]
+    domain = {"lw_bias": "vdd_front", "lw_pad_term": "vdd_front", "lw_in_short": "vdd_front",
+              "lw_ctle": "vdd_front", "lw_buf": "vdd_front", "lw_offset_dac": "vdd_front",
+              "lw_dco": "vdd_clock", "lw_ck2cmos": "vdd_clock", "lw_ckdist": "vdd_clock",
+              "lw_sampler": "vdd_sampler", "lw_retime": "vdd_retime", "lw_tdet": "vdd_retime"}
+    count = {}
+    for k, ln in enumerate(text):
+        if ln.startswith("X"):
+            words = statement(text[k:], ln.split()[0] + " ")
+            assert words[-3:] == [domain[words[-1]], "vss", words[-1]]
+            count[words[-1]] = count.get(words[-1], 0) + 1
+    assert count["lw_sampler"] == 16 and count["lw_ck2cmos"] == 16
+    assert set(count) == set(domain)

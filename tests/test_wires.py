@@ -278,7 +278,8 @@ def test_deck_holds_the_codes_as_static_levels():
         == "011110111"
     assert "d_cosim" not in text and ".include h.sp" in text and ".include front.sp" in text
     assert any(line.startswith("Xrx ") and line.endswith(" kick short tp0 tp1 tp2 tp3 tp4 tp5 "
-                                                         "tn0 tn1 tn2 tn3 tn4 tn5 vdd 0 lw_rx_front")
+                                                         "tn0 tn1 tn2 tn3 tn4 tn5 vdd vdd vdd 0 "
+                                                         "lw_rx_front")
                for line in text.splitlines())
     assert levels["Vshort"] == "0" and levels["Vtp0"] == "0" and levels["Vtn5"] == "0"
     assert f".tran 1p {wires.T_STOP:.6g} 0 3.7e-12" in text
@@ -295,10 +296,11 @@ def test_front_level_drops_the_retimer_and_detector_for_their_loads():
     assert lines[1].split()[2:] == (["padp", "padn", "iref", "c0", "c1", "c2", "r0", "r1"]
                                     + [f"b{k}" for k in range(5)] + [f"f{k}" for k in range(9)]
                                     + ["kick", "short"] + [f"tp{k}" for k in range(6)]
-                                    + [f"tn{k}" for k in range(6)] + ["vdd", "vss"])
+                                    + [f"tn{k}" for k in range(6)]
+                                    + ["vdd_front", "vdd_clock", "vdd_sampler", "vss"])
     assert not any(line.startswith(("Xret", "Xtdet")) for line in lines)
-    assert "lw_retime" not in text and "lw_tdet" not in text
-    assert "+ phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 vdd vss lw_dco" in lines
+    assert "lw_retime" not in text and "lw_tdet" not in text and "vdd_retime" not in text
+    assert "+ phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 vdd_clock vss lw_dco" in lines
     assert not any(" rt" in line or " up0" in line for line in lines)
     # every sampler, converter and the clock distribution stay
     assert sum(line.startswith("Xsa") for line in lines) == 16
@@ -314,6 +316,15 @@ def test_front_level_drops_the_retimer_and_detector_for_their_loads():
 def test_front_level_garbled_fails():
     with pytest.raises(ValueError):
         wires.front_level("* not a lane\nR1 a b 1\n.end\n")
+
+
+def test_front_level_fails_on_a_supply_it_has_no_pin_for():
+    text = open(os.path.join(ROOT, "spice", "lw_rx.sp")).read()
+    moved = text.replace("vdd_sampler vss lw_sampler", "vdd_retime vss lw_sampler", 1)
+    with pytest.raises(ValueError, match="vdd_retime"):
+        wires.front_level(moved)
+    with pytest.raises(ValueError, match="no pin for vdd$"):
+        wires.front_level(text.replace("vdd_front vss lw_bias", "vdd vss lw_bias"))
 
 
 def test_band_plan_checks_the_neighbour_only_when_short(monkeypatch):
