@@ -32,6 +32,7 @@ T_ALIGN = 9e-9                   # the alignment run's end: release, and 40 bits
 ALIGN_FIRST_BIT = 4              # bits before this one carry the driver's start
 IREF = 50e-6
 DOMAINS = ("front", "clock", "sampler", "retime")   # lw_rx's supply pins vdd_<domain>
+POWER_SUM_TOLERANCE = 0.01       # the domains' sum against the supply's total, a fraction
 T_LINE = channel.ladder_fit()[1] + channel.TAU_LADDER
 CHANNEL_DELAY = (T_LINE - 0.5e-9, T_LINE + 1.5e-9)    # bulk delay plus the front end's
 T_SETUP = 10e-12                 # the logic reads the detector this long before ck0's edge
@@ -471,6 +472,8 @@ def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aper
                              t_eye0 + cmp.bits * UI, aperture)
     mean = measure.mean_differential(t, diff, t_eye0, t_eye0 + cmp.bits * UI)
     energy = measure.energy_pj_per_bit(t, vec("i(vdd)"), vdd, edges[w0], t_end, cmp.bits)
+    power = measure.power_by_domain(t, {d: vec(f"i(v{d})") for d in DOMAINS}, vec("i(vdd)"),
+                                    vdd, edges[w0], t_end, cmp.bits, POWER_SUM_TOLERANCE)
     since = edges[np.searchsorted(edges, upd_times[first]):w0 + n_words]
     plots(folder, t, diff, e, sent, t_driver + j0 * UI, since, t_cmp)
     fig = {
@@ -489,6 +492,11 @@ def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aper
         "eye_delay_ns": e.delay * 1e9, "mean_diff_mv": mean * 1e3,
         "energy_pj_per_bit": energy,
     }
+    for d in DOMAINS:
+        fig[f"power_{d}_mw"] = power.power_mw[d]
+        fig[f"energy_{d}_pj_per_bit"] = power.energy_pj_per_bit[d]
+    fig["power_total_mw"] = power.total_mw
+    fig["power_sum_error_pct"] = power.sum_error * 100
     if model_eye is not None:
         mh, mw = model_eye
         fig["model_eye_height_mv"] = mh
