@@ -186,10 +186,10 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
         lines.append(f".include {os.path.join(ROOT, 'spice', lvl)}")
     lines += [f".include {chan}", f".include {drv}", "",
               "* vdd feeds every block of the lane, each supply domain through a 0 V source of its",
-              "* own; vddl the kit buffers that stand for the logic's output drivers",
-              "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}"]
-    lines += [f"V{d} vdd vdd_{d} 0" for d in DOMAINS]
-    lines += ["* IREF is drawn through the front end's source, beside the bias that takes it",
+              "* own (below the lane); vddl the kit buffers that stand for the logic's output",
+              "* drivers",
+              "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
+              "* IREF is drawn through the front end's source, beside the bias that takes it",
               f"Iref vdd_front iref {IREF:g}",
               "Xdrv txp txn lw_driver", "Xch txp txn padp padn lw_channel",
               "* training's codes as static levels"]
@@ -210,7 +210,8 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
               "+ " + " ".join(f"d{i}" for i in range(8)),
               "+ " + " ".join(f"up{i}" for i in range(8)),
               "+ " + " ".join(f"dn{i}" for i in range(8)),
-              "+ ck0 " + " ".join(f"vdd_{d}" for d in DOMAINS) + " 0 lw_rx", "",
+              "+ ck0 " + " ".join(f"vdd_{d}" for d in DOMAINS) + " 0 lw_rx"] + [
+              f"V{d} vdd vdd_{d} 0" for d in DOMAINS] + ["",
               "* the loop's logic in d_cosim: ck0 and the detector's words in, fine out",
               f"Vrst rstg 0 pwl(0 {{vdd}} {T_RELEASE:.6g} {{vdd}} {T_RELEASE + 20e-12:.6g} 0)",
               "Rrst rstg rstv {50*rscale}",
