@@ -33,6 +33,7 @@ ALIGN_FIRST_BIT = 4              # bits before this one carry the driver's start
 IREF = 50e-6
 DOMAINS = ("front", "clock", "sampler", "retime")   # lw_rx's supply pins vdd_<domain>
 POWER_SUM_TOLERANCE = 0.01       # the domains' sum against the supply's total, a fraction
+SENSE_OHM = 1e-3                 # each domain's sense resistor: 5 uV at 5 mA
 T_LINE = channel.ladder_fit()[1] + channel.TAU_LADDER
 CHANNEL_DELAY = (T_LINE - 0.5e-9, T_LINE + 1.5e-9)    # bulk delay plus the front end's
 T_SETUP = 10e-12                 # the logic reads the detector this long before ck0's edge
@@ -185,11 +186,11 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
     for lvl in ("lw_ctle.sp", "lw_dco.sp", "lw_rx.sp"):
         lines.append(f".include {os.path.join(ROOT, 'spice', lvl)}")
     lines += [f".include {chan}", f".include {drv}", "",
-              "* vdd feeds every block of the lane, each supply domain through a 0 V source of its",
-              "* own (below the lane); vddl the kit buffers that stand for the logic's output",
+              "* vdd feeds every block of the lane, each supply domain through a sense resistor of",
+              "* its own (below the lane); vddl the kit buffers that stand for the logic's output",
               "* drivers",
               "Vdd vdd 0 {vdd}", "Vddl vddl 0 {vdd}",
-              "* IREF is drawn through the front end's source, beside the bias that takes it",
+              "* IREF is drawn through the front end's sensor, beside the bias that takes it",
               f"Iref vdd_front iref {IREF:g}",
               "Xdrv txp txn lw_driver", "Xch txp txn padp padn lw_channel",
               "* training's codes as static levels"]
@@ -210,8 +211,10 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
               "+ " + " ".join(f"d{i}" for i in range(8)),
               "+ " + " ".join(f"up{i}" for i in range(8)),
               "+ " + " ".join(f"dn{i}" for i in range(8)),
-              "+ ck0 " + " ".join(f"vdd_{d}" for d in DOMAINS) + " 0 lw_rx"] + [
-              f"V{d} vdd vdd_{d} 0" for d in DOMAINS] + ["",
+              "+ ck0 " + " ".join(f"vdd_{d}" for d in DOMAINS) + " 0 lw_rx",
+              "* 1 mohm, not 0 V sources: with four more branch equations the time step collapsed",
+              "* at 3 ns of the alignment run at ff"] + [
+              f"R{d} vdd vdd_{d} {SENSE_OHM:g}" for d in DOMAINS] + ["",
               "* the loop's logic in d_cosim: ck0 and the detector's words in, fine out",
               f"Vrst rstg 0 pwl(0 {{vdd}} {T_RELEASE:.6g} {{vdd}} {T_RELEASE + 20e-12:.6g} 0)",
               "Rrst rstg rstv {50*rscale}",
@@ -248,7 +251,7 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
         # and not from its balanced point, where gmin stepping fails (ff)
         lines.append(f".ic v(xrx.php0)={0.6 * vdd:g} v(xrx.phn0)=0")
     save = (["v(xrx.sp)", "v(xrx.sn)", "v(ck0)", "v(vote_up)", "v(vote_dn)", "v(upd)", "i(vdd)",
-             "v(xrx.s1)"] + [f"i(v{d})" for d in DOMAINS]
+             "v(xrx.s1)"] + [f"@r{d}[i]" for d in DOMAINS]
             + [f"v(xrx.cks{p})" for p in DATA_PHASES]
             + [f"v({n}{i})" for n in ("d", "up", "dn") for i in range(8)]
             + [f"v(f{k})" for k in range(FINE_BITS)])
@@ -473,7 +476,7 @@ def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aper
                              t_eye0 + cmp.bits * UI, aperture)
     mean = measure.mean_differential(t, diff, t_eye0, t_eye0 + cmp.bits * UI)
     energy = measure.energy_pj_per_bit(t, vec("i(vdd)"), vdd, edges[w0], t_end, cmp.bits)
-    power = measure.power_by_domain(t, {d: vec(f"i(v{d})") for d in DOMAINS}, vec("i(vdd)"),
+    power = measure.power_by_domain(t, {d: vec(f"i(@r{d}[i])") for d in DOMAINS}, vec("i(vdd)"),
                                     vdd, edges[w0], t_end, cmp.bits, POWER_SUM_TOLERANCE)
     since = edges[np.searchsorted(edges, upd_times[first]):w0 + n_words]
     plots(folder, t, diff, e, sent, t_driver + j0 * UI, since, t_cmp)

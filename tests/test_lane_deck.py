@@ -66,16 +66,16 @@ def test_fine_bus_order():
     assert lane.fine_bus("x").split() == [f"x{k}" for k in range(8, -1, -1)]
 
 
-def test_each_supply_domain_fed_from_vdd_through_its_own_source():
+def test_each_supply_domain_fed_from_vdd_through_its_own_sensor():
     deck = lines()
     for domain in ("front", "clock", "sampler", "retime"):
-        assert f"V{domain} vdd vdd_{domain} 0" in deck
+        assert f"R{domain} vdd vdd_{domain} 0.001" in deck
     assert "Vdd vdd 0 {vdd}" in deck and "Vddl vddl 0 {vdd}" in deck
     # IREF inside the total and the front end's domain; the kit buffers outside both
     assert "Iref vdd_front iref 5e-05" in deck
     assert not any(ln.startswith("Xfb") and " vdd " in ln for ln in deck)
     save = statement(deck, ".save ")
-    assert {"i(vdd)", "i(vfront)", "i(vclock)", "i(vsampler)", "i(vretime)"} <= set(save)
+    assert {"i(vdd)", "@rfront[i]", "@rclock[i]", "@rsampler[i]", "@rretime[i]"} <= set(save)
 
 
 def test_level_puts_every_block_on_its_domain():
