@@ -487,6 +487,16 @@ Lane integration
   operating-point setting (rshunt 1e9 ohm) failed at ss and ff and 1e8 ohm at tt. Fix: the
   bench tries 1e8 ohm first and the doubled run starts from the setting that ran the baseline.
 
+- With each supply domain of ``lw_rx`` fed from vdd through its own 0 V source, the lane's
+  transient collapsed ("Timestep too small"): at tt at 50.3 ns with the sources ahead of the
+  lane's instance (the ring before it was scaled), and at ff 3.03 ns into the alignment run with
+  them behind it, at every operating-point setting the bench tries. The same deck with the
+  domains tied to vdd reached 5 ns, and so did the deck with 1 mohm sense resistors in the
+  sources' place (the domains' sum within 0.001 % of the supply's total). Cause, as far as these
+  runs show: the four branch equations change the matrix that Newton meets at a regenerating
+  latch, as with the other step collapses of this kit. Fix: the domains are fed through 1 mohm
+  sense resistors (5 uV at 5 mA), whose currents the bench reads.
+
 Measurement
 -----------
 - An eye window 0.45 UI off stayed uncorrected; a flat-topped eye's best phase landed on the
