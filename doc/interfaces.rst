@@ -18,7 +18,8 @@ Netlist conventions
   their own netlists.
 - Every resistor ``{R*rscale}``, every capacitor ``{C*cscale}``, and ``{cwire*cscale}`` from each
   local net of the block to vss (the estimated wire load; the doubled-load run sets twice that).
-- Supplies are ports ``vdd`` and ``vss``; the bench feeds vdd from ``{vdd}``.
+- Supplies are ports ``vdd`` and ``vss``; the bench feeds vdd from ``{vdd}``. The level
+  ``lw_rx`` has one supply pin a domain in place of ``vdd`` (Supply domains).
 - Kit cells (``*_ASAP7_75t_L``) are instantiated with the kit's port order
   (``VSS VDD inputs... output``); the tool pulls their netlists from the kit.
 - No ideal source, switch, delay or amplifier inside or between blocks.
@@ -33,6 +34,33 @@ Bias
   common mode.
 - ``lw_fine_dac`` and ``lw_dco`` have a port named ``iref`` (the plan's name): in ``lw_rx`` it is
   tied to ``vbn``, the line that sets their unit current.
+
+Supply domains
+--------------
+
+``lw_rx`` takes its supply on four pins, one a domain, and one ``vss``. Every pin is at the same
+0.70 V, so signals pass between domains without level shifting. The pins are separate so that
+each domain's current can be measured.
+
+================= =================== ===========================================================
+Pin               Domain              Blocks
+================= =================== ===========================================================
+``vdd_front``     front end           ``lw_pad_term``, ``lw_in_short``, ``lw_ctle`` (three
+                                      stages), ``lw_buf``, ``lw_offset_dac``, ``lw_bias``
+``vdd_clock``     clock               ``lw_dco`` (eight ring cells and ``lw_fine_dac``),
+                                      sixteen ``lw_ck2cmos``, ``lw_ckdist``
+``vdd_sampler``   samplers            sixteen ``lw_sampler``
+``vdd_retime``    retimer, detector   ``lw_retime``, ``lw_tdet``
+``vss``           ground              every block
+================= =================== ===========================================================
+
+``lw_bias`` is placed in the front end's domain because it sits beside the front end and feeds
+its tails. Its line ``vbn`` also sets the unit current of ``lw_fine_dac``, but as a gate line it
+carries no supply current into the clock domain. The lane bench feeds each pin from its vdd node
+through a 1 milliohm shunt of its own, reads the domain's current across it and draws IREF
+through the front end's shunt, so the domains' currents add up to the supply's total. The kit
+buffers that stand for the logic's fine-code drivers sit on a supply of their own (``vddl``),
+outside every domain.
 
 Signal levels
 -------------
@@ -82,7 +110,11 @@ Port                         Meaning
 ``dn0..dn7``                 the detector's DN word, registered on ck0
 ``ck0``                      the buffered phase 0 clock that registers d, up and dn and
                              clocks the logic
-``vdd``, ``vss``             supplies
+``vdd_front``                supply of the front end and the bias (Supply domains)
+``vdd_clock``                supply of the ring, the converters and the clock buffers
+``vdd_sampler``              supply of the sixteen samplers
+``vdd_retime``               supply of the retimer and the transition detector
+``vss``                      ground
 ============================ ============================================================
 
 The data path is ``lw_pad_term``, ``lw_ctle`` (three stages), ``lw_buf``, sixteen
