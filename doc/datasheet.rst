@@ -67,8 +67,17 @@ Pin                        Direction Meaning
 ``d0..d7``                 out       recovered data word, registered on ck0, d0 the earliest bit
 ``up0..up7``, ``dn0..dn7`` out       the detector's UP and DN words, registered on ck0
 ``ck0``                    out       buffered phase 0 (1.6 GHz), clock of d, up, dn and the logic
-``vdd``, ``vss``           supply    0.70 V and ground, one supply for the whole IP
+``vdd_front``              supply    0.70 V to the front end: pads, input short, CTLE, buffer,
+                                     offset DAC and bias
+``vdd_clock``              supply    0.70 V to the ring DCO with its fine DAC, the sixteen clock
+                                     converters and the clock buffers
+``vdd_sampler``            supply    0.70 V to the sixteen samplers
+``vdd_retime``             supply    0.70 V to the retimer and the transition detector
+``vss``                    supply    ground
 ========================== ========= ================================================================
+
+The four supply pins take the same 0.70 V. They split one supply by domain so that each domain's
+current can be measured (Power by domain).
 
 The logic is ``lw_digital`` (``rtl/lw_digital.sv``). Its register port and reset face the host.
 Its codes drive the lane's pins through kit buffers.
@@ -105,7 +114,7 @@ Operating conditions
 ======================== =================================================================
 Condition                Value
 ======================== =================================================================
-Supply                   0.70 V +-5 % (0.665 to 0.735 V), one supply
+Supply                   0.70 V +-5 % (0.665 to 0.735 V), one supply on the four supply pins
 Temperature              0 to 85 C
 Reference clock          100 MHz on ``refclk``
 Bias                     IREF 50 uA into ``iref``
@@ -532,6 +541,31 @@ ck0 tree latency at the registers (ps)         93.4-117.0     56.5-71.7
 Detailed routing left 0 violations. The logic, with the offset trim, has 5,421 cells in
 741.9 um2 of cells on a 1,910.8 um2 die. The kit's SS Liberty is characterised at 0.63 V and
 100 C and its FF Liberty at 0.77 V and 0 C, beyond the lane's ss and ff corners.
+
+Power by domain
+~~~~~~~~~~~~~~~
+
+The lane's supply is split by domain at the supply pins of ``lw_rx`` (Lane interfaces, Supply
+domains). The lane bench reads each domain's current over the compared bits, the span of the lane
+supply energy row, and fails when the domains' sum differs from the supply's total by more than
+1 %. The tt column is from ``signoff sim`` of the lane bench at tt on commit 6c03506
+(transistors, schematic), in which the domains' sum matched the total within 1e-7 of it. The ss
+and ff columns are to come from the CI run. The logic draws nothing from these pins. Its row is
+the flow bench's routed power at the kit's TT Liberty (extracted, CI run).
+
+===================================== ======= ========== ======= ========== ======= ========== ==========
+Domain (pin)                          tt mW   tt pJ/bit  ss mW   ss pJ/bit  ff mW   ff pJ/bit  Kind
+===================================== ======= ========== ======= ========== ======= ========== ==========
+Front end and bias (``vdd_front``)    3.35    0.262                                            schematic
+Clock (``vdd_clock``)                 1.19    0.0930                                           schematic
+Samplers (``vdd_sampler``)            0.117   0.00911                                          schematic
+Retimer and detector (``vdd_retime``) 0.0439  0.00343                                          schematic
+Lane total                            4.70    0.367                                            schematic
+Logic, routed, at TT                  5.38    0.420      not run            not run            extracted
+===================================== ======= ========== ======= ========== ======= ========== ==========
+
+The front end draws 71 % of the lane's power at tt. The bench draws IREF through the front end's
+feed, so the front end's row includes its 0.035 mW.
 
 Plots
 -----
