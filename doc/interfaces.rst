@@ -57,7 +57,7 @@ Pin               Domain              Blocks
 ``lw_bias`` is placed in the front end's domain because it sits beside the front end and feeds
 its tails. Its line ``vbn`` also sets the unit current of ``lw_fine_dac``, but as a gate line it
 carries no supply current into the clock domain. The lane bench feeds each pin from its vdd node
-through a 1 milliohm shunt of its own, reads the domain's current across it and draws IREF
+through a 1 milliohm shunt of its own, reads the domain's current through it and draws IREF
 through the front end's shunt, so the domains' currents add up to the supply's total. The kit
 buffers that stand for the logic's fine-code drivers sit on a supply of their own (``vddl``),
 outside every domain.
