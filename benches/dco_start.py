@@ -214,10 +214,12 @@ def start_from_file(path, release):
 
 
 def run_start(folder, header, netlist, kind, band, fine):
-    """Start time after the kick's release (s) of one run, and its log; raises NoStart."""
+    """Start time after the kick's release (s) of one run, and its log; raises NoStart. A run
+    whose operating point fails under KLU runs again with the sparse solver, as the ring's
+    other decks do (ss, the latch at band 31 fine 511)."""
     name = f"{kind}_b{band:02d}_f{fine:03d}"
     deck, tstop = start_deck(header, netlist, kind, band, fine)
-    log = blocks.run_ngspice(folder, name, deck)
+    log, _ = blocks.run_ring_deck(folder, name, deck)
     blocks.require_end(blocks._value(log, "tend"), tstop, f"run {name}")
     return start_from_file(os.path.join(folder, name + ".txt"), release_time(kind)), log
 
