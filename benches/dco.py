@@ -67,10 +67,11 @@ def tstop_for(freq):
     return min(blocks.DCO_TSTOP, round(blocks.DCO_SKIP + 2.0 / (0.8 * freq) + 0.1e-9, 12))
 
 
-def run_dco(folder, header, netlist, band, fine, tag="", freq_hint=None, probes=()):
+def run_dco(folder, header, netlist, band, fine, tag="", freq_hint=None, probes=(),
+            ring_source=False):
     """Frequency (Hz) and the log of one run."""
     return blocks.dco_run(folder, f"dco{tag}_b{band:02d}_f{fine:03d}", header, netlist, band,
-                          fine, ROOT, tstop_for(freq_hint), probes)
+                          fine, ROOT, tstop_for(freq_hint), probes, ring_source)
 
 
 def search_band(freq_at, pool, target=dco_measure.F_TARGET, top=TOP_BAND):
@@ -252,7 +253,7 @@ def main():
         kind, arg = j
         if kind == "ring":
             probe = "meas tran iring avg i(vring) from=tfirst to=tlast"
-            log = run_dco(folder, header, netlist, band, near, "_power", hint, (probe,))[1]
+            log = run_dco(folder, header, netlist, band, near, "_power", hint, (probe,), True)[1]
             return dco_measure.ring_power_mw(vdd, blocks._value(log, "iring"))
         if kind == "push":
             shifted = shifted_header(header, folder, arg)

@@ -175,3 +175,12 @@ def test_dco_deck_times_its_swing_and_a_ring_at_rest_is_dead():
             blocks.require_swing(log, "run")
     with pytest.raises(blocks.NgspiceError):
         blocks.require_swing("tfirst = 1e-9\n", "run")
+
+
+def test_dco_deck_ring_source_only_where_asked():
+    plain = blocks.dco_deck("/h.sp", "/n.sp", 18, 256).splitlines()
+    assert not any(ln.startswith("Vring ") for ln in plain)
+    assert any(ln.startswith("Xdco ") and ln.endswith(" vdd 0 lw_dco") for ln in plain)
+    sensed = blocks.dco_deck("/h.sp", "/n.sp", 18, 256, ring_source=True).splitlines()
+    assert "Vring vdd vring 0" in sensed
+    assert any(ln.startswith("Xdco ") and ln.endswith(" vring 0 lw_dco") for ln in sensed)

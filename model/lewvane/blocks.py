@@ -255,13 +255,17 @@ def ctle_ac(folder, header, netlist, root=ROOT):
     return freqs, resp
 
 
-def _dco_lines(title, header, netlist, band, root):
-    """lw_dco at one band with its phases loaded as in the lane, up to its fine pins. The ring and
-    its fine DAC draw their current through the 0 V source Vring."""
+def _dco_lines(title, header, netlist, band, root, ring_source=False):
+    """lw_dco at one band with its phases loaded as in the lane, up to its fine pins. With
+    ring_source the ring and its fine DAC draw their current through the 0 V source Vring (only
+    where it is measured: the extra branch equation collapsed the step of a faulted ring's run)."""
     lines = _head(title, header, netlist, ["lw_dco"], root)
     pins = [f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
     ph = " ".join(f"php{k}" for k in range(8)) + " " + " ".join(f"phn{k}" for k in range(8))
-    lines += ["Vring vdd vring 0", f"Xdco {' '.join(pins)} kick vbn {ph} vring 0 lw_dco"]
+    supply = "vring" if ring_source else "vdd"
+    if ring_source:
+        lines.append("Vring vdd vring 0")
+    lines += [f"Xdco {' '.join(pins)} kick vbn {ph} {supply} 0 lw_dco"]
     lines += _pin_source("kick", 0)
     # Each phase p drives one lw_ck2cmos; its ck carries a sampler clock pin and its ckb a kit
     # INVx2 input as capacitors (CK_LOAD, INV_CIN), with the wire loads that lw_rx puts on these
@@ -311,11 +315,12 @@ def require_swing(log, what):
     return swing
 
 
-def dco_deck(header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=()):
+def dco_deck(header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=(),
+             ring_source=False):
     """A short transient of lw_dco at one band and fine code, phases loaded as in the lane.
     probes: more .control lines (measures) for the dco bench, run after the period's."""
     lines = _dco_lines(f"* lewvane model: DCO frequency at band {band} fine {fine}",
-                       header, netlist, band, root)
+                       header, netlist, band, root, ring_source)
     for k, bit in enumerate(code_bits(fine, FINE_BITS)):
         lines += _pin_source(f"f{k}", "{vdd}" if bit else 0)
     n_first = 1
@@ -339,11 +344,12 @@ def _value(log, name):
     return float(m[-1])
 
 
-def dco_run(folder, name, header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=()):
+def dco_run(folder, name, header, netlist, band, fine, root=ROOT, tstop=DCO_TSTOP, probes=(),
+            ring_source=False):
     """One dco_deck run as name: (frequency in Hz, one period timed DCO_SKIP after the start-up,
     and the run's log, for the probes' results)."""
     log, _ = run_ring_deck(folder, name, dco_deck(header, netlist, band, fine, root, tstop,
-                                                  probes))
+                                                  probes, ring_source))
     require_end(_value(log, "tend"), tstop, f"DCO run {name}")
     require_swing(log, f"DCO run {name}")
     t_first, t_last = _value(log, "tfirst"), _value(log, "tlast")
