@@ -442,24 +442,24 @@ Figure                                  Limit      tt            ss            f
 ======================================= ========== ============= ============= ============= ========================
 PRBS7 bit errors / bits compared        0 / 1016   0 / 1016      0 / 1016      0 / 1016      schematic
 Inner eye at the samplers (mVppd x UI)  60 x 0.5   725 x 0.875   758 x 0.875   592 x 0.797   schematic
-Eye about 0 V at the data phase (mVppd)            688           720           587           schematic
+Eye about 0 V at the data phase (mVppd)            688           714           571           schematic
 Sampler aperture (ps)                              7.7           10.1          6.0           schematic
-Model eye error, height, width (%)      20         4.3, 0.0      3.2, 3.6      6.4, 2.0      model against schematic
+Model eye error, height, width (%)      20         4.3, 0.0      3.3, 3.6      6.4, 2.0      model against schematic
 Model against front-end run (%)         20 own     3.0           2.2           4.3           model against schematic
 Statistical eye height (mV)                        742           770           615           model estimate
 Bathtub width at 1e-12 (UI)                        0.719         0.680         0.641         model estimate
-Voltage budget margin (mV)                         316.4         310.3         216.1         model
-Timing budget margin (ps)                          17.1          14.2          11.7          model
-Jitter tolerance at 2 MHz (UIpp)        0.5        3.94          3.19          4.00          model estimate
-Lane supply energy (pJ/bit)             2.0        0.367         0.325         0.420         schematic
+Voltage budget margin (mV)                         314.0         308.1         217.2         model
+Timing budget margin (ps)                          16.1          13.7          12.0          model
+Jitter tolerance at 2 MHz (UIpp)        0.5        3.84          3.19          3.91          model estimate
+Lane supply energy (pJ/bit)             2.0        0.389         0.346         0.442         schematic
 Logic power at TT (mW; pJ/bit)                     5.38; 0.420   not run       not run       extracted
-Lane and logic energy (pJ/bit)                     0.788                                     schematic and extracted
+Lane and logic energy (pJ/bit)                     0.809                                     schematic and extracted
 Training, reset to lock (us)            150        48.43         48.66         48.43         model (RTL on the model)
-Recovered phase pk-pk; drift (UI)                  0.075; +0.011 0.058; -0.022 0.104; -0.032 schematic, RTL loop
+Recovered phase pk-pk; drift (UI)                  0.091; +0.011 0.076; +0.013 0.115; +0.013 schematic, RTL loop
 Loop latency, median / greatest (ns)               3.20 / 3.20   3.22 / 3.22   3.19 / 3.20   schematic, RTL loop
-Trained CTLE code, band                            12, 19        12, 23        12, 16        model (RTL on the model)
-fcal's fine; locked fine (LSB)                     246; 246.94   284; 286.06   259; 260.13   model (RTL on the model)
-Lane's mean fine code (LSB)                        245.67        288.11        261.94        schematic, RTL loop
+Trained CTLE code, band                            12, 19        12, 24        12, 15        model (RTL on the model)
+fcal's fine; locked fine (LSB)                     245; 246.81   253; 254.06   264; 265.00   model (RTL on the model)
+Lane's mean fine code (LSB)                        245.47        254.72        264.22        schematic, RTL loop
 ======================================= ========== ============= ============= ============= ========================
 
 The lane is released from training's locked code at the tracking gains, in phase with the data,
@@ -486,14 +486,15 @@ Sampler offset sigma, 16 seeds (mV)                3.41          3.45          3
 Sampler offset sigma, 64 seeds (mV)     6                        3.06                        schematic, seeded
 Front-end offset sigma, code 12 (mV)               17.1          13.2          17.6          schematic, seeded
 Trimmed front-end offset, 32 seeds (mV) 2 own      1.13          1.06          0.91          schematic, seeded
-Phase error, worst of 8 seeds (ps)      5          4.50          3.57          5.43 (missed) schematic, seeded
-Supply pushing (% of f a mV)            0.05 own   0.0130        0.0462        0.0119        schematic
-Band, 1.6 GHz fine code                            19, 248.3     23, 285.8     16, 260.4     schematic
-Fine spare at 1.6 GHz (%)               5          48.5          44.0          48.9          schematic
-Fine range (% of f)                                24.3          19.7          27.1          schematic
+Phase error, worst of 8 seeds (ps)      5          3.26          2.86          3.94          schematic, seeded
+Supply pushing (% of f a mV)            0.05 own   0.0221        0.0490        0.0176        schematic
+Band, 1.6 GHz fine code                            19, 247.9     24, 254.0     15, 265.3     schematic
+Fine spare at 1.6 GHz (%)               5          48.4          49.6          48.0          schematic
+Fine range (% of f)                                23.9          19.5          26.8          schematic
 Mean fine LSB (% of f)                             0.042         0.035         0.046         schematic
-Temperature spare (%)                   5 own      31.0          35.9          13.7          schematic
-Ring start after the kick (ns)          20 own     0.756         0.927         0.735         schematic, seeded
+Temperature spare (%)                   5 own      30.4          34.7          12.3          schematic
+Ring and fine DAC at 1.6 GHz (mW)                  1.07          1.03          1.11          schematic
+Ring start after the kick (ns)          20 own     0.751         0.934         0.701         schematic, seeded
 Retimer, wrong / checked bits           0 own      0 / 360       0 / 360       0 / 744       schematic
 Retimer, hold; setup margin (ps)        10; 60 own 29.9; 121.7   43.3; 92.2    21.0; 147.0   schematic
 ======================================= ========== ============= ============= ============= ========================
@@ -504,24 +505,25 @@ The CTLE and sampler resolve rows run at ss at 0 and 85 C. The 64-seed sampler o
 budget's figure). The ``frontend_offset`` bench's 32 seeds read 22.4, 18.7 and 11.8 mV at codes
 0, 12 and 26 at tt, 16.5, 13.9 and 9.1 mV at ss and 23.4, 19.5 and 12.4 mV at ff untrimmed; the
 trimmed row is the worst of the three codes, each trimmed at its own code. The phase error is
-each phase averaged over 16 settled periods from 3 ns; timed on one period 1.5 ns after
-start-up, as before, it reads 4.48, 3.80 and 5.24 ps. The temperature spare is the fine
+each phase averaged over 16 settled periods from 3 ns, with the ring cell built at twice the
+fins, capacitance and current that the frequency needs (before that 4.50, 3.57 and 5.43 ps).
+The temperature spare is the fine
 range left after training when the die moves to the other end of 0 to 85 C.
 
 No analog block is drawn, so doubled wire loads stand in for layout. The ``wires`` bench runs the
-front end and clock path at the lane's trained codes (from the clean-clone CI run on commit
-f04c389), once with the corner's wire load and once with every wire load doubled (schematic):
+front end and clock path at the lane's trained codes (from the ``signoff sim`` lane runs on
+commit b57caab), once with the corner's wire load and once with every wire load doubled (schematic):
 
 ============================================== ========== ========== ==========
 Shift with doubled wire loads (CI run)         tt         ss         ff
 ============================================== ========== ========== ==========
 Eye width loss (%), limit 10 (stretch)         0.00       -1.79      0.00
-Eye height shift (%)                           -3.85      -5.18      -3.57
-Phase error shift, seed 8, settled (ps)        -0.003     +0.027     +0.014
-Ring frequency shift at the trained code (%)   -3.08      -4.00      -2.18
-1.6 GHz fine code with doubled loads           324.3      417.5      309.3
-Fine spare with doubled loads (%)              36.5       18.3       39.4
-Temperature spare, 1x; 2x (%)                  31.0; 31.9 35.9; 36.4 13.7; 14.0
+Eye height shift (%)                           -4.28      -5.08      -4.80
+Phase error shift, seed 8, settled (ps)        +0.003     +0.002     +0.009
+Ring frequency shift at the trained code (%)   -1.68      -1.67      -1.92
+1.6 GHz fine code with doubled loads           288.5      306.9      309.5
+Fine spare with doubled loads (%)              43.5       39.9       39.4
+Temperature spare, 1x; 2x (%)                  30.4; 29.8 34.7; 35.8 12.3; 11.0
 ============================================== ========== ========== ==========
 
 The band plan still reaches 1.6 GHz with more than 5 % spare at every corner with doubled loads.
@@ -546,26 +548,30 @@ Power by domain
 ~~~~~~~~~~~~~~~
 
 The lane's supply is split by domain at the supply pins of ``lw_rx`` (Lane interfaces, Supply
-domains). The lane bench reads each domain's current over the compared bits, the span of the lane
-supply energy row, and fails when the domains' sum differs from the supply's total by more than
-1 %. The tt column is from ``signoff sim`` of the lane bench at tt on commit 6c03506
-(transistors, schematic), in which the domains' sum matched the total within 1e-7 of it. The ss
-and ff columns are to come from the CI run. The logic draws nothing from these pins. Its row is
-the flow bench's routed power at the kit's TT Liberty (extracted, CI run).
+domains). The lane bench reads each domain's current through its sense resistor over the compared
+bits, the span of the lane supply energy row, and fails when the domains' sum differs from the
+supply's total by more than 1 %. The figures are from the lane bench in the CI run (transistors,
+schematic), in which the domains' sum matched the total within 1e-4 % at every corner. The logic
+draws nothing from these pins. Its row is the flow bench's routed power at the kit's TT Liberty
+(extracted, CI run).
 
 ===================================== ======= ========== ======= ========== ======= ========== ==========
 Domain (pin)                          tt mW   tt pJ/bit  ss mW   ss pJ/bit  ff mW   ff pJ/bit  Kind
 ===================================== ======= ========== ======= ========== ======= ========== ==========
-Front end and bias (``vdd_front``)    3.35    0.262                                            schematic
-Clock (``vdd_clock``)                 1.19    0.0930                                           schematic
-Samplers (``vdd_sampler``)            0.117   0.00911                                          schematic
-Retimer and detector (``vdd_retime``) 0.0439  0.00343                                          schematic
-Lane total                            4.70    0.367                                            schematic
+Front end and bias (``vdd_front``)    3.35    0.262      2.97    0.232      3.67    0.287      schematic
+Clock (``vdd_clock``)                 1.46    0.114      1.31    0.102      1.80    0.140      schematic
+Samplers (``vdd_sampler``)            0.117   0.00911    0.103   0.00807    0.138   0.0107     schematic
+Retimer and detector (``vdd_retime``) 0.0439  0.00343    0.0448  0.00350    0.0475  0.00371    schematic
+Lane total                            4.97    0.389      4.43    0.346      5.65    0.442      schematic
 Logic, routed, at TT                  5.38    0.420      not run            not run            extracted
 ===================================== ======= ========== ======= ========== ======= ========== ==========
 
-The front end draws 71 % of the lane's power at tt. The bench draws IREF through the front end's
-feed, so the front end's row includes its 0.035 mW.
+The front end draws 67 % of the lane's power at tt, and the clock 29 %. The bench draws IREF
+through the front end's feed, so the front end's row includes its 0.035 mW. The clock domain
+holds the ring with its fine DAC (1.07 mW at tt at the 1.6 GHz code in the ``dco`` bench), the
+sixteen converters and the clock buffers. The ring's cells are built at twice the fins and
+current that the frequency needs, for the matching of the sampling phases; before that the clock
+domain drew about 0.27 mW less at tt (Phase spacing of the sampling clocks: attempts, attempt 7).
 
 Plots
 -----

@@ -43,9 +43,44 @@ which both commands below depend, and by `.ci/run`, which then runs `make test`:
 signoff/lewvane.toml` (every bench at the tt, ss and ff corners), then prints `signoff/pending`, the
 list of every unmet row and every part not built yet. The last line of `signoff run` is its verdict,
 and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed stands on the
-pending list. The CI run below ended SIGNOFF OPEN, so Lewvane is not signed off.
+pending list. Lewvane is not signed off: the clean-clone CI run on commit 08cf4da ended SIGNOFF
+OPEN, and the last clean-clone run, on commit 0e95e08, ended SIGNOFF FAIL (see Latest runs).
 
 ## Results
+
+### Latest runs (the ring scaled for matching, power by domain)
+
+The clock ring's cell is now built at twice the fins, capacitance and current that the frequency
+needs, so the sampling phases match better, and ``lw_rx`` has one supply pin a domain. The
+clean-clone `.ci/run` on commit 0e95e08 (2026-12-23, an empty HOME, 8 cores, 3,702 s of wall,
+20,664 + 199 CPU s) met all 31 spec items in 2,472 s, but its fault stage (1,171 s) did not catch
+the two `fine_dac_bits` faults: with the fine DAC's slip planted, the training's fine run collapsed
+at tt and the dco bench's 85 C run found no period, so the runs crashed instead of failing their
+rows, and the run ended **SIGNOFF FAIL**. Commit 0d98487 keeps the 0 V source on the ring's supply
+to the dco bench's one power run, which restores every other ring deck as it was when the
+faults were caught. No full clean-clone run was made on it in this session; the fault stage alone
+was started (`signoff run --only faults`, not finished when this was written). Figures of the run
+on commit 0e95e08 (transistors, schematic, unless said):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 bit errors / bits compared | 0 / 1016 | 0 / 1016 | 0 / 1016 |
+| inner eye at the sampler inputs (mVppd x UI) | 725 x 0.875 | 758 x 0.875 | 592 x 0.797 |
+| lane supply energy (pJ/bit) | 0.389 | 0.346 | 0.442 |
+| power by domain, front end; clock; samplers; retimer and detector (mW) | 3.35; 1.46; 0.117; 0.044 | 2.97; 1.31; 0.103; 0.045 | 3.67; 1.80; 0.138; 0.048 |
+| ring with its fine DAC at the 1.6 GHz code (mW), 0.79/0.77/0.82 before the scaling | 1.07 | 1.03 | 1.11 |
+| phase error at the sampler clock pins, worst of 8 seeds, settled (ps; seed) | 3.26; 8 | 2.86; 8 | 3.94; 8 |
+| DCO band, 1.6 GHz fine code; fine spare; temperature spare (%) | 19, 247.9; 48.4; 30.4 | 24, 254.0; 49.6; 34.7 | 15, 265.3; 48.0; 12.3 |
+| lane CPU s a simulated bit; lane bench CPU (s) | 1.09; 1455 | 1.00; 1335 | 1.30; 1741 |
+
+The ring figures were taken with the 0 V source on the ring's supply in every ring deck (commit
+0e95e08); commit 0d98487 removes it from all but the power run, and the `dco` bench's runs on the
+netlists without it (signoff sim on commit b57caab, before the power run was added) read 3.26,
+2.86 and 3.93 ps, 1.6 GHz at fine 245.7, 254.4 and 265.5 (Phase spacing of the sampling clocks:
+attempts, attempt 7). The tables below are from the earlier CI run on commit 08cf4da, on the
+ring before its scaling, and are kept until a clean-clone run on the present commit replaces them.
+
+### The CI run on commit 08cf4da
 
 Every figure below comes from the clean-clone `.ci/run` on commit 08cf4da (2026-12-23, an empty
 HOME, 8 cores), called "the CI run", unless a row names another run.
@@ -331,6 +366,15 @@ target copies the acquisition plots. The plots in the table were copied before t
 so they carry no run name of their own.
 
 ## Release run
+
+`signoff run signoff/lewvane.toml --release` was started once more on commit 4f52484 (the scaled
+ring and the supply domains, in a clean clone beside a copy of ../shared). Its spec stage met 30 of
+31 items; `start_ns` gave no value at ss, because the latch run at band 31 fine 511 failed its
+operating point under KLU on the scaled ring (mended in commit 0e95e08: the dco_start bench's runs
+fall back to the sparse solver, as the ring's other decks do, and read 0.309 ns there). That run was
+stopped in its fault stage, and no release run was made on a later commit in this session, so the
+IP is not released. The earlier release run follows.
+
 
 `signoff run signoff/lewvane.toml --release` was run once, on commit be1ab8a (the firmware and
 the restyled netlists, in a clean clone beside a copy of ../shared, 8 cores, 2804 s of wall). Its
