@@ -431,7 +431,10 @@ stand-in register file          ``no_device`` on a wrong ID, ``fcal_no_answer`` 
 Performance
 -----------
 
-Unless the text names another run, every figure below is from the CI run. "Limit" is the locked
+Unless the text names another run, every figure below is from the clean-clone run on commit
+0e95e08 (the ring scaled for matching), which met all 31 spec items and ended SIGNOFF FAIL in its
+fault stage (README, Latest runs); the routed logic's figures and the block figures that the
+scaling does not touch are as in the CI run on commit 08cf4da. "Limit" is the locked
 limit of the Lewvane specification (Binding rows), marked "own" where the row is the project's
 own. The limits on the eye, CTLE, sampler resolve and sampler offset hold at ss only, and the
 energy limit at tt only. A short transient proves no low error rate, so every error count is
@@ -631,21 +634,13 @@ clean-clone CI run on commit 0a5ed48, whose figures the CI run repeats).
 Limitations
 -----------
 
-The CI run ended SIGNOFF OPEN, so Lewvane is not signed off. The one release run (``signoff run
-signoff/lewvane.toml --release`` on commit be1ab8a) ended SIGNOFF FAIL on the phase spacing at
-ff, which stands at a release only with recorded attempts in the locked limits, and on a fault
-patch whose context no longer matched the netlist (taken again in commit 0ed5ac5). Every failing
-item of the CI run stands on the project's pending list:
+Lewvane is not signed off. The last clean-clone run (commit 0e95e08) met every spec item, the
+phase spacing now at every corner, and ended SIGNOFF FAIL because two planted faults of the fine
+DAC crashed their benches instead of failing their rows (mended in commit 0d98487, with no full
+run made after it). The release run on commit 4f52484 was stopped after its spec stage
+(``start_ns`` at ss, mended in commit 0e95e08). The earlier release run (commit be1ab8a) ended
+SIGNOFF FAIL on the phase spacing at ff and a stale fault patch. The project's own open items:
 
-- **Phase spacing at ff.** With each phase averaged over 16 settled periods, one of the eight
-  mismatch seeds (seed 8) puts sampling phase 13 5.43 ps from its place at ff, 0.43 ps over the
-  5 ps limit; tt (4.50 ps) and ss (3.57 ps) meet it. Timed on one period 1.5 ns after start-up,
-  as before, the same seed read 5.24 ps: the nominal ring's own error there (0.70 ps) came from
-  a ring not yet settled, and settles to 0.04 ps. At ff the ring cells' mismatch gives 5.22 ps of
-  seed 8's error, shared by their inverters, headers and keepers, and the converters 0.59 ps.
-  Six attempts are recorded (Phase spacing of the sampling clocks: attempts). At the crossed
-  corners (outside CI, single period) the clock path with the 8-bit fine DAC gave 3.84-4.71 ps,
-  and 5.46 ps (missed) with ff devices, 0 C and passives at 1.15.
 - **Offset trim and the host.** The trim needs the host's transmitter at electrical idle for
   each of its two runs in training (``idle`` callback). A host that keeps driving its line makes
   the trim fail (``trim_at_limit``) or, with data, trim to the wrong code, because the input
