@@ -497,6 +497,17 @@ Lane integration
   latch, as with the other step collapses of this kit. Fix: the domains are fed through 1 mohm
   sense resistors (5 uV at 5 mA), whose currents the bench reads.
 
+- The clean-clone CI run on commit 0e95e08 caught neither ``fine_dac_bits`` fault: with the
+  fine DAC's slip planted, the training's stepped fine run collapsed ("Timestep too small") at tt
+  and the dco bench's near-code run at 85 C found no period, so both benches crashed instead of
+  printing failing rows. Cause: a 0 V source on lw_dco's supply, added to every ring deck to read
+  the ring's power, changed the numerics of every ring run (1.6 GHz moved from fine 245.7 to 247.9
+  at tt). Fix: the source stands only in the dco bench's one power run (commit 0d98487); the
+  faulted reruns then read ``temp_spare_pct`` -181 to -36 % and no lock at every corner.
+- On the scaled ring the dco_start bench's latch run at ss, band 31 fine 511, failed its
+  operating point under KLU. Fix: its runs fall back to the sparse solver, as the ring's other
+  decks do.
+
 Measurement
 -----------
 - An eye window 0.45 UI off stayed uncorrected; a flat-topped eye's best phase landed on the

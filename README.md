@@ -59,7 +59,9 @@ at tt and the dco bench's 85 C run found no period, so the runs crashed instead 
 rows, and the run ended **SIGNOFF FAIL**. Commit 0d98487 keeps the 0 V source on the ring's supply
 to the dco bench's one power run, which restores every other ring deck as it was when the
 faults were caught. No full clean-clone run was made on it in this session; the fault stage alone
-was started (`signoff run --only faults`, not finished when this was written). Figures of the run
+was started (`signoff run --only faults` in a clean clone of commit 0d98487). Before it ended,
+its two `fine_dac_bits` reruns had printed failing rows at every corner: `temp_spare_pct` -181.3,
+-204.3 and -35.6 % and `lock_us` 1000 (no lock, the fine line 327-506 LSB off its band's run). Figures of the run
 on commit 0e95e08 (transistors, schematic, unless said):
 
 | figure | tt | ss | ff |
