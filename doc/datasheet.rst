@@ -15,10 +15,10 @@ schematic simulated in ngspice with junction areas and estimated wire loads, and
 is drawn. In this datasheet "schematic" marks a figure from those netlists, "model" a figure from
 the project's Python link model or from the logic's RTL run on that model, and "extracted" a
 figure from the logic's routed layout through the kit's OpenROAD flow. "The CI run" is the
-clean-clone run of ``.ci/run`` on commit 08cf4da (``signoff run signoff/lewvane.toml``, 8
-cores), with the front end's offset trim and the phases timed on the settled ring; its figures,
-CPU aside, are those of the clean-clone runs on commits 0a5ed48, dd94e10 and 33fae5b. Its ring and
-retimer figures repeat those of the clean-clone runs on commits 132c56d to dd0bcfb.
+clean-clone run of ``.ci/run`` on commit fc1fa8c (``signoff run signoff/lewvane.toml``, 8
+cores), with the ring cell scaled for matching and the lane's supply pins by domain. The release
+run, ``signoff run signoff/lewvane.toml --release`` on the same commit, ended SIGNOFF PASS and
+printed the same figures, CPU aside.
 
 Block diagram
 -------------
@@ -387,16 +387,16 @@ Firmware tests
 ``make fw-test`` (part of ``make test``) links the firmware into the logic's harness, which runs
 ``lw_digital`` verilated on the model's exports of tt, ss and ff, so its figures are model
 figures. The exports were written by ``make fw-exports`` from the model bench's training at each
-corner (``signoff sim signoff/lewvane.toml model --corner tt,ss,ff`` on commit 96aeedb). In the
-CI run the tests gave 182 passed and 0 failed checks in 26 cases. The logic's own training in the
+corner (``signoff sim signoff/lewvane.toml model --corner tt,ss,ff`` on commit b57caab, the ring
+scaled for matching). In the CI run the tests gave 182 passed and 0 failed checks in 26 cases. The logic's own training in the
 ``logic``, ``model`` and ``lane`` benches runs the same firmware steps.
 
 ====== ==== ============= ============ ==== =============================== ============== ==========
 Corner Band fcal fine     1.6 GHz code CTLE Integrator, -100 / 0 / +100 ppm Lock check end Bits wrong
 ====== ==== ============= ============ ==== =============================== ============== ==========
-tt     19   248, 245, 248 246.57       12   247.00 / 246.94 / 247.06        44.37 us       0 of 25600
-ss     23   284, 285, 287 285.41       12   285.81 / 286.00 / 285.94        44.84 us       0 of 25592
-ff     16   258, 258, 258 259.88       12   260.06 / 260.12 / 260.94        44.37 us       0 of 25600
+tt     19   245, 245, 245 246.33       12   246.75 / 246.69 / 246.81        44.37 us       0 of 25600
+ss     24   253, 253, 253 253.76       12   253.88 / 254.00 / 254.69        44.84 us       0 of 25600
+ff     15   264, 264, 264 264.98       12   264.94 / 265.25 / 265.88        44.36 us       0 of 25600
 ====== ==== ============= ============ ==== =============================== ============== ==========
 
 Each of the nine sequence cases trained without error to the nearer band, passed capacitor codes 1
@@ -413,8 +413,8 @@ ring stops inside a count       ``fcal_timeout``, STATUS 0x000e, CODES 0x1010 ke
 ring never starts               ``fcal_dead_ring``, STATUS 0xc006, CODES 0x1010 kept
 line parked after first trim    ``search_no_data``, STATUS 0x20e2, CTLE code 16 kept
 data sampler D3 stuck at 0      ``search_no_code``, STATUS 0x00e2, band 19 kept
-noisy line after training       ``lock_lost``, 595 PRBS7 errors
-ring out of range after lock    ``lock_lost``, 3528 PRBS7 errors
+noisy line after training       ``lock_lost``, 568 PRBS7 errors
+ring out of range after lock    ``lock_lost``, 3988 PRBS7 errors
 front end +30, -45, +4 mV       trained; trim codes -21, 31 and -3 leave -0.03, -0.67 and
                                 -0.29 mV, each against the offset's sign
 front end +120 mV               ``trim_at_limit`` at trim, code -63
@@ -431,10 +431,8 @@ stand-in register file          ``no_device`` on a wrong ID, ``fcal_no_answer`` 
 Performance
 -----------
 
-Unless the text names another run, every figure below is from the clean-clone run on commit
-0e95e08 (the ring scaled for matching), which met all 31 spec items and ended SIGNOFF FAIL in its
-fault stage (README, Latest runs); the routed logic's figures and the block figures that the
-scaling does not touch are as in the CI run on commit 08cf4da. "Limit" is the locked
+Unless the text names another run, every figure below is from the CI run, which met all 31
+spec items and caught all six planted faults, as did the release run. "Limit" is the locked
 limit of the Lewvane specification (Binding rows), marked "own" where the row is the project's
 own. The limits on the eye, CTLE, sampler resolve and sampler offset hold at ss only, and the
 energy limit at tt only. A short transient proves no low error rate, so every error count is
@@ -451,17 +449,17 @@ Model eye error, height, width (%)      20         4.3, 0.0      3.3, 3.6      6
 Model against front-end run (%)         20 own     3.0           2.2           4.3           model against schematic
 Statistical eye height (mV)                        742           770           615           model estimate
 Bathtub width at 1e-12 (UI)                        0.719         0.680         0.641         model estimate
-Voltage budget margin (mV)                         314.0         308.1         217.2         model
-Timing budget margin (ps)                          16.1          13.7          12.0          model
-Jitter tolerance at 2 MHz (UIpp)        0.5        3.84          3.19          3.91          model estimate
+Voltage budget margin (mV)                         312.2         308.0         216.5         model
+Timing budget margin (ps)                          15.5          13.7          11.8          model
+Jitter tolerance at 2 MHz (UIpp)        0.5        3.94          3.19          4.03          model estimate
 Lane supply energy (pJ/bit)             2.0        0.389         0.346         0.442         schematic
 Logic power at TT (mW; pJ/bit)                     5.38; 0.420   not run       not run       extracted
 Lane and logic energy (pJ/bit)                     0.809                                     schematic and extracted
-Training, reset to lock (us)            150        48.43         48.66         48.43         model (RTL on the model)
+Training, reset to lock (us)            150        48.43         48.66         48.42         model (RTL on the model)
 Recovered phase pk-pk; drift (UI)                  0.091; +0.011 0.076; +0.013 0.115; +0.013 schematic, RTL loop
 Loop latency, median / greatest (ns)               3.20 / 3.20   3.22 / 3.22   3.19 / 3.20   schematic, RTL loop
 Trained CTLE code, band                            12, 19        12, 24        12, 15        model (RTL on the model)
-fcal's fine; locked fine (LSB)                     245; 246.81   253; 254.06   264; 265.00   model (RTL on the model)
+fcal's fine; locked fine (LSB)                     246; 247.00   252; 254.00   264; 265.19   model (RTL on the model)
 Lane's mean fine code (LSB)                        245.47        254.72        264.22        schematic, RTL loop
 ======================================= ========== ============= ============= ============= ========================
 
@@ -482,20 +480,20 @@ after the reset (Firmware tests).
 ======================================= ========== ============= ============= ============= ========================
 Figure                                  Limit      tt            ss            ff            Kind (the CI run)
 ======================================= ========== ============= ============= ============= ========================
-CTLE boost, codes 0..31, 0 C (dB)       6 to 16                  -1.99 to 29.1               schematic
-CTLE boost, codes 0..31, 85 C (dB)      6 to 16                  -1.86 to 27.7               schematic
+CTLE boost, codes 0..31, 0 C (dB)       6 to 16                  -2.00 to 29.1               schematic
+CTLE boost, codes 0..31, 85 C (dB)      6 to 16                  -1.87 to 27.7               schematic
 Sampler resolve at 20 mV, 0, 85 C (ps)  80                       38.9, 41.4                  schematic
 Sampler offset sigma, 16 seeds (mV)                3.41          3.45          3.31          schematic, seeded
 Sampler offset sigma, 64 seeds (mV)     6                        3.06                        schematic, seeded
 Front-end offset sigma, code 12 (mV)               17.1          13.2          17.6          schematic, seeded
 Trimmed front-end offset, 32 seeds (mV) 2 own      1.13          1.06          0.91          schematic, seeded
-Phase error, worst of 8 seeds (ps)      5          3.26          2.86          3.94          schematic, seeded
-Supply pushing (% of f a mV)            0.05 own   0.0221        0.0490        0.0176        schematic
-Band, 1.6 GHz fine code                            19, 247.9     24, 254.0     15, 265.3     schematic
-Fine spare at 1.6 GHz (%)               5          48.4          49.6          48.0          schematic
-Fine range (% of f)                                23.9          19.5          26.8          schematic
+Phase error, worst of 8 seeds (ps)      5          3.26          2.86          3.93          schematic, seeded
+Supply pushing (% of f a mV)            0.05 own   0.0207        0.0476        0.0143        schematic
+Band, 1.6 GHz fine code                            19, 245.7     24, 254.4     15, 265.5     schematic
+Fine spare at 1.6 GHz (%)               5          48.0          49.7          48.0          schematic
+Fine range (% of f)                                24.0          19.5          26.9          schematic
 Mean fine LSB (% of f)                             0.042         0.035         0.046         schematic
-Temperature spare (%)                   5 own      30.4          34.7          12.3          schematic
+Temperature spare (%)                   5 own      31.0          35.1          12.3          schematic
 Ring and fine DAC at 1.6 GHz (mW)                  1.07          1.03          1.11          schematic
 Ring start after the kick (ns)          20 own     0.751         0.934         0.701         schematic, seeded
 Retimer, wrong / checked bits           0 own      0 / 360       0 / 360       0 / 744       schematic
@@ -514,8 +512,8 @@ The temperature spare is the fine
 range left after training when the die moves to the other end of 0 to 85 C.
 
 No analog block is drawn, so doubled wire loads stand in for layout. The ``wires`` bench runs the
-front end and clock path at the lane's trained codes (from the ``signoff sim`` lane runs on
-commit b57caab), once with the corner's wire load and once with every wire load doubled (schematic):
+front end and clock path at the lane's trained codes (``tests/cases/trained_codes.txt``, from
+the ``signoff sim`` lane runs on commit b57caab), once with the corner's wire load and once with every wire load doubled (schematic):
 
 ============================================== ========== ========== ==========
 Shift with doubled wire loads (CI run)         tt         ss         ff
@@ -524,14 +522,15 @@ Eye width loss (%), limit 10 (stretch)         0.00       -1.79      0.00
 Eye height shift (%)                           -4.28      -5.08      -4.80
 Phase error shift, seed 8, settled (ps)        +0.003     +0.002     +0.009
 Ring frequency shift at the trained code (%)   -1.68      -1.67      -1.92
-1.6 GHz fine code with doubled loads           288.5      306.9      309.5
-Fine spare with doubled loads (%)              43.5       39.9       39.4
-Temperature spare, 1x; 2x (%)                  30.4; 29.8 34.7; 35.8 12.3; 11.0
+1.6 GHz fine code with doubled loads           288.7      306.5      308.5
+Fine spare with doubled loads (%)              43.4       39.9       39.6
+Temperature spare, 1x; 2x (%)                  31.0; 29.9 35.1; 36.3 12.3; 10.9
 ============================================== ========== ========== ==========
 
 The band plan still reaches 1.6 GHz with more than 5 % spare at every corner with doubled loads.
-With doubled loads fcal keeps a band one or two steps faster, so the temperature spare after
-training stays at 1x's level.
+With doubled loads fcal keeps the next faster band, so the temperature spare after training
+stays within 1.5 points of its 1x figure.
+
 The logic goes through the kit's stock OpenROAD flow, routed at 45 % core utilisation on the
 kit's low-threshold cells, and is timed on its extracted parasitics (``flow`` bench):
 
@@ -583,33 +582,30 @@ Plots
    :alt: SDD21 of the bench channel against frequency
 
 The bench channel's SDD21, the scikit-rf line and its ladder netlist in ngspice, 14.0 dB at
-6.4 GHz (model and ladder netlist). The run that drew this copy is not recorded. It was committed
-with the channel model (commit 0dd39b5), and ``make plots`` draws it again.
+6.4 GHz (model and ladder netlist, ``make plots`` on commit fc1fa8c).
 
 .. image:: plots/lane_eye_ss.png
    :alt: eye diagram at the sampler inputs at ss
 
-The eye at the sampler inputs at ss over the 1016 compared bits (schematic, clean-clone run on
-commit 132c56d, before the offset trim; in the CI run the eye at ss is 1 % lower, 758 against
-766 mVppd, at the same width).
+The eye at the sampler inputs at ss over the 1016 compared bits, 758 mVppd by 0.875 UI
+(schematic, the CI run).
 
 .. image:: plots/bathtub_tt.png
    :alt: statistical bathtub at tt
 
 The statistical bathtub at tt at the trained code, 1.12 ps rms jitter and 1 mV rms noise
-(model estimate, clean-clone CI run on commit 0a5ed48, whose figures the CI run repeats).
+(model estimate, the CI run).
 
 .. image:: plots/jtol_tt.png
    :alt: jitter tolerance against frequency at tt
 
 Sinusoidal jitter tolerance at tt with 1.12 ps rms random jitter at the edge samplers and no
-supply noise (model estimate, clean-clone CI run on commit 0a5ed48, whose figures the CI run
-repeats). The tolerance is the largest amplitude whose phase
-error after acquisition stays within 0.187 UI:
+supply noise (model estimate, the CI run). The tolerance is the largest amplitude whose phase
+error after acquisition stays within 0.156 UI (the model's limit at tt):
 
 =========== ====== ====== ===== ===== ===== ===== ===== ===== =====
 f (MHz)     0.2    0.5    1     2     5     10    20    50    100
-UIpp        48.250 19.375 9.875 3.938 0.898 0.395 0.250 0.205 0.328
+UIpp        48.000 19.250 9.812 3.938 0.922 0.391 0.217 0.172 0.293
 =========== ====== ====== ===== ===== ===== ===== ===== ===== =====
 
 The tolerance is least at 50 MHz.
@@ -618,7 +614,7 @@ The tolerance is least at 50 MHz.
    :alt: band, fine code, CTLE code and errors during training at tt
 
 Band, fine code, CTLE code and the data samplers' errors against time in the firmware's training
-at tt and 0 ppm (model, ``make fw-test`` on commit 0a5ed48 in the work tree, RTL on the model).
+at tt and 0 ppm (model, the CI run's ``make fw-test``, RTL on the model).
 The band settles at 19 within 2 us. After fcal the first offset trim runs with the host's
 transmitter idle, the loop is released, the search's twelve codes follow about 1.74 us apart,
 and the data errors stop when the search leaves the reset code 16 (capacitor code 0, which
@@ -628,43 +624,40 @@ the transmitter is idle.
 .. image:: plots/flow_layout.png
    :alt: routed layout of the logic
 
-The logic's routed layout, metal 2 to 7 over the cell rows (extracted, ``flow`` bench in the
-clean-clone CI run on commit 0a5ed48, whose figures the CI run repeats).
+The logic's routed layout, metal 2 to 7 over the cell rows (extracted, ``flow`` bench in the CI
+run).
 
 Limitations
 -----------
 
-Lewvane is not signed off. The last clean-clone run (commit 0e95e08) met every spec item, the
-phase spacing now at every corner, and ended SIGNOFF FAIL because two planted faults of the fine
-DAC crashed their benches instead of failing their rows (mended in commit 0d98487, with no full
-run made after it). The release run on commit 4f52484 was stopped after its spec stage
-(``start_ns`` at ss, mended in commit 0e95e08). The earlier release run (commit be1ab8a) ended
-SIGNOFF FAIL on the phase spacing at ff and a stale fault patch. The project's own open items:
+Lewvane is signed off at 12.8 Gb/s. The release run (``signoff run signoff/lewvane.toml
+--release`` on commit fc1fa8c, a clean clone, 8 cores, 3,567 s) ended SIGNOFF PASS: every spec
+item met at every corner that it judges and all six planted faults caught. The earlier release
+runs ended SIGNOFF FAIL (commit be1ab8a: the phase spacing at ff, before the ring cell was scaled,
+and a stale fault patch) or were stopped (commit 4f52484). The project's own open items, none of
+them a limit of the specification:
 
 - **Offset trim and the host.** The trim needs the host's transmitter at electrical idle for
   each of its two runs in training (``idle`` callback). A host that keeps driving its line makes
   the trim fail (``trim_at_limit``) or, with data, trim to the wrong code, because the input
   short leaves 70-79 % of a driven line's swing at the pads.
-- **Lane simulation cost.** The lane aims at 1.5 CPU s a simulated bit. It was met in eleven
-  of the fifteen clean-clone runs, among them the CI run (1.15, 1.04 and 1.41 at tt, ss and ff). It
-  was missed at ff in the three runs before it (1.53, 1.503 and 1.56), on a machine busier by the
-  settled phase runs beside it, and at tt and ff in the first (1.58 and 1.91, commit 3273698).
-  The figure moves by about 30 % between runs on the same machine.
+- **Lane simulation cost.** The lane aims at 1.5 CPU s a simulated bit. The CI run met it (1.18,
+  1.07 and 1.43 at tt, ss and ff) and the release run missed it at ff (1.56). It has been met at
+  every corner in thirteen of eighteen clean-clone runs, because the figure moves by about 30 %
+  with what runs beside the lane.
 - **Front end with crossed passives.** The sign-off tool cannot vary the passives of the
   ``ctle`` and ``frontend_ac`` benches, whose resistors sit inside the cells. Slow transistors
   with fast passives, and fast transistors with slow passives, therefore have no sign-off run of
   the front end. The ``ctle`` deck run by hand meets both boost rows there (-0.97 to 23.75 dB at
   ss with passives at 0.85, -2.47 to 36.05 dB at ff with 1.15).
-- **Flow CPU.** The logic's flow took 1,113 CPU s on two threads in the CI run, under CI's
-  budget of 20 CPU minutes, but 1,242 and 1,272 in the runs on commits 0a5ed48 and 33fae5b, over
-  it. Padded cells cut it from 1,235 to 812 CPU s on the logic before the
-  trim, and the trim's logic took 1,070 CPU s with less beside it (The flow's CPU time: attempts).
-  Its fault reruns the whole flow, so the fault stage took 549 s in the CI run and 708 s in the
-  run on commit 0a5ed48, against 10 minutes.
-- **CI's CPU.** The CI run took 19,208 + 205 CPU s, under the 20,000 CPU s of CI's budget, but
-  the three runs before it took 21,826 to 22,365, and it would take about three hours on a 2-core
-  machine. The settled phase runs of the dco and wires benches took most of the rise, and both
-  benches are over their CPU ceilings (CI's CPU time: attempts).
+- **Flow CPU.** The logic's flow took 1,126 CPU s on two threads in the CI run, under CI's
+  budget of 20 CPU minutes, and 1,207 in the release run, over it. Its fault reruns the whole
+  flow, so the fault stage took 638 s in the CI run against 10 minutes (The flow's CPU time:
+  attempts).
+- **CI's CPU.** The CI run took 19,883 + 215 CPU s and 56 minutes of wall on 8 cores, against
+  the revised CI budget of 14,000 CPU s and 30 minutes (Lewvane architecture, section 5); spread
+  over two cores it would take about 2.8 hours. The settled phase runs of the dco and wires
+  benches and the three lane transients hold most of it (CI's CPU time: attempts).
 
 The figures are pre-layout. Doubled wire loads stand in for the analog layout, the kit has no
 mismatch models (the benches draw threshold offsets of 10 mV over the square root of the fin
@@ -678,8 +671,8 @@ How the figures were made
 limit and runs the planted faults. Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 everything that failed stands on the pending list. ``make test`` runs the firmware's tests, the
 project's tests and then the sign-off run, and ``bash .ci/run`` does so in a clean clone. In the
-CI run the sign-off met 29 of its 30 items and caught all five faults at every corner that each
-judges.
+CI run the sign-off met all 31 of its spec items and caught all six faults at every corner that
+each judges, and ended SIGNOFF PASS.
 
 The lane bench trains the logic on the model built from the corner's schematic block runs, then
 runs the whole schematic lane (about 1,870 devices, BSIM-CMG through OSDI in ngspice 45) with the

@@ -129,7 +129,8 @@ also stands in ``signoff/pending``.
        4.50 ps at tt, 3.57 ps at ss and 5.43 ps at ff, seed 8 at all three, so ff stayed pending.
        At ff the ring cells alone give 5.22 ps of seed 8's error and the converters alone 0.59 ps.
        With the ring cell scaled by two (commit b57caab) the ``dco`` bench reads 3.26, 2.86 and
-       3.93 ps at tt, ss and ff (seed 8), and the row is met at every corner.
+       3.93 ps at tt, ss and ff (seed 8), and the row is met at every corner (clean-clone CI run
+       and release run on commit fc1fa8c, schematic; the release ended SIGNOFF PASS).
    * - S3
      - Nothing sets hold timing from ``lw_tdet`` into the routed logic: fast detector outputs and
        a slow clock tree tear words; a generic input delay hides the race.

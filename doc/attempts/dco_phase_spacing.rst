@@ -510,3 +510,7 @@ the nine phase runs take about 1320 (about 145 s each, 10 CPU s a nanosecond of 
    The ring's cells draw twice their current, but the fine DAC's own current, about 13/8 of the
    cells' before, is unchanged, so the ring with its DAC draws 1.35 times its power, about
    0.27 mW (0.021 pJ/bit) more at tt.
+
+   The clean-clone CI run and the release run on commit fc1fa8c read the same worst seeds (3.264,
+   2.861 and 3.934 ps at tt, ss and ff, seed 8) and ring powers (1.067, 1.031 and 1.109 mW), and
+   the release ended SIGNOFF PASS with the row met at every corner (schematic).
