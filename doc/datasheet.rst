@@ -226,7 +226,7 @@ bit 1 rises on the cycle after. With STATUS bit 2 the codes are left as they wer
 **Dead-ring retry.** When fcal sees no ck0 edge it reruns the start-up sequence (a second kick
 and a new reset of the ck0 domains) and sets STATUS bit 14. A second window without an edge ends
 fcal with STATUS bits 1, 2 and 15 set, 0.46 us after the start. A ring that starts only after
-the second kick locks in 42.08 us (``logic`` bench, model, CI run).
+the second kick locks in 43.67 us (``logic`` bench, model, CI run).
 
 **Offset trim.** A write of CTRL bit 4 with the loop held closes the switch across the CTLE's
 inputs and steps the offset DAC's code from GEAR[14:8]. Each step counts the ones of the eight
@@ -237,7 +237,7 @@ one, so it also takes out the median of their own offsets. It needs an input wit
 differential signal: the host's transmitter must be at electrical idle while it runs, since the
 short leaves 70-79 % of a driven line's swing at the pads (``frontend_offset`` bench, schematic).
 The front end's offset at the sampler bus depends on the CTLE code, so training trims before the
-CTLE search and again at the code the search chose. The trimmed offset is 0.84-1.13 mV sigma at
+CTLE search and again at the code the search chose. The trimmed offset is 0.83-1.13 mV sigma at
 codes 0, 12 and 26 against 9.1-23.4 mV untrimmed (32 seeds, Performance).
 
 **Loop release.** With CTRL bit 1 the loop starts from FINE_START at the acquisition gains (Kp 8
@@ -258,9 +258,9 @@ fewer than 2048 transitions sets STATUS bit 13.
 
 **Mission mode.** After training CTRL reads 0x0002 and only the integrator follows the ring.
 fcal runs once, so the die's temperature drift must stay inside the fine range. The
-temperature spare after training is 31.0, 35.9 and 13.7 % of the fine range at tt, ss and ff
+temperature spare after training is 31.0, 35.1 and 12.3 % of the fine range at tt, ss and ff
 (``dco`` bench, schematic, CI run). In the ``logic`` bench a 4.0 % drift ramped over 0 to 85 C in
-50 us after lock moved the fine code from 269.8 to 179.0 and to 368.3 with no checker error in
+50 us after lock moved the fine code from 246.9 to 156.8 and to 344.9 with no checker error in
 142 windows (model, CI run). The PRBS window serves as a link monitor while the far end sends
 PRBS7 (either bit order). On other traffic its count is meaningless. FINE_READ at 0 or 511 means
 that the ring can no longer follow the data, and the IP must be trained again. The logic makes no
@@ -474,7 +474,7 @@ allocations, the harness's tracking swing as its dither, and a 1 mV ripple at 50
 measured pushing. The bathtub also assumes 1 mV rms of noise at the sampler inputs. Logic power
 is the routed logic at the kit's TT Liberty, with d, up and dn at an activity of 0.5 a ck0 cycle
 and the other inputs at 0.1. The training time is the worst of 0 and +-100 ppm, read at the end
-of the relock wait after the second offset trim. The firmware's lock check ends 44.37-44.84 us
+of the relock wait after the second offset trim. The firmware's lock check ends 44.36-44.84 us
 after the reset (Firmware tests).
 
 ======================================= ========== ============= ============= ============= ========================

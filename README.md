@@ -134,10 +134,11 @@ a layout. "Extracted" marks the logic's figures, timed with the parasitics of it
 beside the errors.
 
 The CI run holds the ring cell scaled for matching and the lane's supply pins by domain. Its
-figures, CPU aside, are those of the release run on the same commit. The lane's, model's and
-front end's figures are also those of the clean-clone run on commit 0e95e08; that run's ring
-figures differ slightly (the fine code by about 2 LSB), because a 0 V source then fed the ring's
-supply in every ring deck, and is now kept to the dco bench's one power run.
+figures, CPU aside, are those of the release run on the same commit. The lane's errors, eyes
+and power by domain are also those of the clean-clone run on commit 0e95e08. That run's ring and
+training figures differ slightly (fine codes by up to 2 LSB, the model's budgets and jitter
+tolerance by a few per cent), because a 0 V source then fed the ring's supply in every ring deck;
+it is now kept to the dco bench's one power run.
 
 Each lane and each model bench run starts with the same training: block runs of the corner's front
 end (AC response over the 32 CTLE codes, DC transfer for the limiter), the clock ring (bands 0, 8,
@@ -379,12 +380,13 @@ operating-point setting. Before them the lane runs the training (block runs and 
 on the model, as the model bench does), a one-sampler run that sets the largest step and a ten-run
 bisection of the sampler's aperture. Device evaluation is most of the transient's cost, at about 4.4
 Newton iterations a time point. The largest step is 1.4 times the samplers' fastest regeneration
-time constant at the corner: longer trapezoidal steps made the time step collapse ("The lane at the
-fast corner: attempts"). The lane's CPU a simulated bit (alignment run included) was 1.18, 1.07 and 1.43 at tt, ss and ff
-in the CI run and 1.28, 1.17 and 1.56 in the release run on the same commit. The 1.5 aimed at has
-been met at every corner in thirteen of the eighteen clean-clone runs; the figure moves by about
-30 % between runs on this machine with what runs beside the lane, and the runs are listed on the
-pending row `own:lane_cpu` ("The lane's CPU time: attempts").
+time constant at the corner, at most 4 ps (the bound at ss): longer trapezoidal steps made the time
+step collapse ("The lane at the fast corner: attempts"). The lane's CPU a simulated bit (alignment
+run included) was 1.18, 1.07 and 1.43 at tt, ss and ff in the CI run and 1.28, 1.17 and 1.56 in the
+release run on the same commit. The 1.5 aimed at has been met at every corner in thirteen of the
+eighteen clean-clone runs; the figure moves by about 30 % between runs on this machine with what
+runs beside the lane, and the runs are listed on the pending row `own:lane_cpu` ("The lane's CPU
+time: attempts").
 
 | CPU in the CI run (s), as each bench prints it | tt | ss | ff |
 |---|---|---|---|
@@ -399,7 +401,7 @@ pending row `own:lane_cpu` ("The lane's CPU time: attempts").
 
 The flow bench runs once: the flow took 979 s of wall and 1,126 CPU s on two threads in the CI
 run and 1,207 CPU s in the release run, beside the spec stage's other benches. Detailed routing
-is about 80 % of it. Padding every cell by one site in placement cut the router's pin access and
+is 80-85 % of it (905 + 53 of 1,126 CPU s in the CI run's flow log). Padding every cell by one site in placement cut the router's pin access and
 clashes and brought the flow from 1,235 to 812 CPU s on the logic before the offset trim ("The
 flow's CPU time: attempts"). The flow's fault reruns the whole flow, so the fault stage took 638 s
 in the CI run against its 10 minutes (pending row `own:flow_cpu`).
@@ -436,7 +438,7 @@ faults crashed instead of failing their rows; failures, "Lane integration").
 | commit 08cf4da (2026-12-23, the ring before its scaling) | 3217 (54 minutes) | 19,208 + 205 | 39 | 2613 | 549 |
 | commit 0e95e08 (2026-12-23, the ring scaled, power by domain) | 3702 (62 minutes) | 20,664 + 199 | not recorded | 2472 | 1171 |
 | commit fc1fa8c (2026-12-23, release run, `signoff run --release` alone) | 3567 (59 minutes) | 21,982 + 219 | none | 2954 | 613 |
-| commit fc1fa8c (2026-12-23, "the CI run") | 3363 (56 minutes) | 19,883 + 215 | 62 | 2663 | 638 |
+| commit fc1fa8c (2026-12-23, "the CI run") | 3363 (56 minutes) | 19,883 + 215 | 63 (wall less the two stages) | 2663 | 638 |
 
 The CI run's 20,098 CPU s are over the architecture's revised CI budget of 14,000 CPU s and 30
 minutes of wall on 8 cores (Lewvane architecture, section 5), and its 56 minutes over the 30.
