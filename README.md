@@ -11,7 +11,8 @@ estimated wire loads, and the logic is SystemVerilog.
 
 Lewvane is signed off at 12.8 Gb/s. `signoff run signoff/lewvane.toml --release` on commit fc1fa8c
 (2026-12-23, a clean clone beside a copy of ../shared, 8 cores, 3,567 s) ended **SIGNOFF PASS**:
-all 31 spec items met at tt, ss and ff and all six planted faults caught (Release run, below).
+all 31 spec items met at tt, ss and ff on the schematic lane, its model and its routed logic, and all
+six planted faults caught (Release run, below).
 
 ## Block diagram
 
@@ -53,8 +54,8 @@ budgets and a crossing of corners that the sign-off tool cannot run.
 ## Results
 
 Every figure below comes from the clean-clone `.ci/run` on commit fc1fa8c (2026-12-23, an empty
-HOME, 8 cores), called "the CI run", unless a row names another run; the release run on the same
-commit printed the same figures, CPU aside.
+HOME, 8 cores, 3,363 s of wall, SIGNOFF PASS), called "the CI run", unless a row names another run.
+The release run on the same commit printed the same figures, CPU aside.
 
 | lane figure | tt | ss | ff | from |
 |---|---|---|---|---|
