@@ -385,11 +385,11 @@ Firmware tests
 --------------
 
 ``make fw-test`` (part of ``make test``) links the firmware into the logic's harness, which runs
-``lw_digital`` verilated on the model's exports of tt, ss and ff, so its figures are model
-figures. The exports were written by ``make fw-exports`` from the model bench's training at each
-corner (``signoff sim signoff/lewvane.toml model --corner tt,ss,ff`` on commit b57caab, the ring
-scaled for matching). In the CI run the tests gave 182 passed and 0 failed checks in 26 cases. The logic's own training in the
-``logic``, ``model`` and ``lane`` benches runs the same firmware steps.
+``lw_digital`` verilated on the model's exports of tt, ss and ff, so its figures are model figures.
+The exports were written by ``make fw-exports`` from the model bench's training at each corner
+(``signoff sim signoff/lewvane.toml model --corner tt,ss,ff`` on commit b57caab, the ring scaled for
+matching). In the CI run the tests gave 182 passed and 0 failed checks in 26 cases. The logic's own
+training in the ``logic``, ``model`` and ``lane`` benches runs the same firmware steps.
 
 ====== ==== ============= ============ ==== =============================== ============== ==========
 Corner Band fcal fine     1.6 GHz code CTLE Integrator, -100 / 0 / +100 ppm Lock check end Bits wrong
@@ -512,8 +512,9 @@ The temperature spare is the fine
 range left after training when the die moves to the other end of 0 to 85 C.
 
 No analog block is drawn, so doubled wire loads stand in for layout. The ``wires`` bench runs the
-front end and clock path at the lane's trained codes (``tests/cases/trained_codes.txt``, from
-the ``signoff sim`` lane runs on commit b57caab), once with the corner's wire load and once with every wire load doubled (schematic):
+front end and clock path at the lane's trained codes (``tests/cases/trained_codes.txt``, from the
+``signoff sim`` lane runs on commit b57caab), once with the corner's wire load and once with every
+wire load doubled (schematic):
 
 ============================================== ========== ========== ==========
 Shift with doubled wire loads (CI run)         tt         ss         ff
