@@ -27,8 +27,8 @@ N_WORDS = 127                    # 1016 bits: every PRBS7 bit through each data 
 SETTLE_BAND = 0.1                # UI either side of the phase's drift line over the compared
                                  # words, about the harness's whole tracking swing; a loop still
                                  # pulling its integrator in leaves the band
-T_ALIGN = 9e-9                   # the alignment run's end: release, and 40 bits through the
-                                 # channel to find its delay
+T_ALIGN = 7.5e-9                 # the alignment run's end: release, and 19 bits through the
+                                 # channel to find its delay (from 13 bits on it moved)
 ALIGN_FIRST_BIT = 4              # bits before this one carry the driver's start
 IREF = 50e-6
 DOMAINS = ("front", "clock", "sampler", "retime")   # lw_rx's supply pins vdd_<domain>
@@ -61,8 +61,9 @@ class Start(NamedTuple):
 
 
 # the CI lane: a trained, settled loop, released in phase at the registers' tracking gains
-# (no gear); four updates cover the loop's latency before its first correction
-TRACK = Start(dict(KP=2, KP_ACQ=2, KI=16, KI_ACQ=16, GEAR_LEN=0), "dco_fine", 0.0, 4)
+# (no gear); released in phase, it has compared from the first update in every run, and one
+# update more is simulated in case it has not
+TRACK = Start(dict(KP=2, KP_ACQ=2, KI=16, KI_ACQ=16, GEAR_LEN=0), "dco_fine", 0.0, 1)
 # the chip's acquisition: fcal's fine code, the registers' reset gains (GAIN_P 0x0802,
 # GAIN_I 0x4010, GEAR 0x0020), half a UI from the bits' centres; settling within the gear's
 # 32 updates and 8 more
@@ -601,7 +602,9 @@ def main(argv=None):
     print(f"sampler_aperture_ps = {aperture * 1e12:.2f}")
     print(f"tmax_ps = {tmax * 1e12:.3f}")
 
-    t_stop = T_RELEASE + (start.allowance + 2) * 2 * T_CK + (args.words + 4) * T_CK
+    # release, the first update within two update periods, the allowance, then the compared
+    # words and the last one's capture
+    t_stop = T_RELEASE + (start.allowance + 2) * 2 * T_CK + (args.words + 2) * T_CK
     if args.timing_bits:
         t_stop = T_DRIVER + args.timing_bits * UI
     n_bits = int(np.ceil((t_stop - T_DRIVER) / UI)) + 8
