@@ -246,8 +246,6 @@ def main():
         return 0
     near = int(round(code))
     print(f"fine = {near}")
-    jobs = [("phases", None)] + [("phases", s) for s in SEEDS]
-    jobs += [("push", -PUSH_MV * 1e-3), ("push", PUSH_MV * 1e-3), ("ring", None)]
 
     def job(j):
         kind, arg = j
@@ -255,14 +253,19 @@ def main():
             probe = "meas tran iring avg i(vring) from=tfirst to=tlast"
             log = run_dco(folder, header, netlist, band, near, "_power", hint, (probe,), True)[1]
             return dco_measure.ring_power_mw(vdd, blocks._value(log, "iring"))
-        if kind == "push":
-            shifted = shifted_header(header, folder, arg)
-            return run_dco(folder, shifted, netlist, band, near,
-                           "_up" if arg > 0 else "_down", hint)[0]
-        return dco_phases.run_phase_figures(folder, header, netlist, band, near, arg, SEEDS_SLOW)
+        shifted = shifted_header(header, folder, arg)
+        return run_dco(folder, shifted, netlist, band, near, "_up" if arg > 0 else "_down",
+                       hint)[0]
 
-    out = list(pool.map(job, jobs))
-    runs, (down, up, ring_mw) = out[:1 + len(SEEDS)], out[1 + len(SEEDS):]
+    # the nominal phase run first, as the seeded runs start from its settled state
+    first = pool.submit(dco_phases.run_phase_figures, folder, header, netlist, band, near, None,
+                        SEEDS_SLOW, keep_state=True)
+    jobs = [("push", -PUSH_MV * 1e-3), ("push", PUSH_MV * 1e-3), ("ring", None)]
+    down, up, ring_mw = pool.map(job, jobs)
+    nominal = first.result()
+    state = nominal.pop("state")
+    runs = [nominal] + list(pool.map(lambda s: dco_phases.run_phase_figures(
+        folder, header, netlist, band, near, s, SEEDS_SLOW, state), SEEDS))
     print(f"pushing_pct_per_mv = "
           f"{dco_measure.pushing_pct_per_mv(down, up, dco_measure.F_TARGET, PUSH_MV):.4f}")
 
@@ -271,6 +274,7 @@ def main():
     # phases averaged over the settled periods
     nominal, seeded = runs[0], dict(zip(SEEDS, runs[1:]))
     print(f"phase_settle_ns = {dco_phases.PHASE_SETTLE * 1e9:g}")
+    print(f"phase_settle_seeded_ns = {dco_phases.PHASE_SETTLE_WARM * 1e9:g}")
     print(f"phase_periods = {dco_phases.PHASE_PERIODS}")
     print(f"phase_freq_mhz = {1e-6 / nominal['period']:.2f}")
     print(f"phase_drift_ps = {max(r['drift'] for r in runs):.3f}")

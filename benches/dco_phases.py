@@ -10,7 +10,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from lewvane import blocks  # noqa: E402
+from lewvane import blocks, raw  # noqa: E402
 import dco_measure  # noqa: E402
 import mismatch  # noqa: E402
 
@@ -20,6 +20,9 @@ PHASE_TSTEP = 2e-12        # s: at 4 ps a sampler's decision collapsed ngspice's
                            # 3 ps a phase beat 0.3 ps over the settled periods (ff, seed 2)
 F_TARGET = dco_measure.F_TARGET
 PHASE_SETTLE = 3e-9        # s: at ff every phase sat within 0.1 ps of its settled place from 2.3 ns
+PHASE_SETTLE_WARM = 0.5e-9  # s: a seeded run's start-up from the nominal run's settled state;
+                            # its first ck0 rise came at 0.58 to 0.61 ns, and its 16 periods
+                            # from there sat within 0.05 ps of a cold start at every corner
 PHASE_PERIODS = dco_measure.SETTLED_PERIODS
 PHASE_SLOW = 0.9           # the slowest ring the window holds, against 1.6 GHz (2x wire load)
 RETIME_LOADS = {"ckr0": 25e-15, "ckr4": 4e-15, "ckr12": 8e-15}   # F: retimer, detector, logic
@@ -42,9 +45,34 @@ def ring_level(cell_names, dac_name):
     return level
 
 
-def phase_deck(header, netlist, band, fine, seed, slow=PHASE_SLOW):
+def final_state(path):
+    """The voltage of every circuit node at the last point of a transient raw file: {node: V}.
+    A device's own internal nodes (named with #) are left to the operating point."""
+    plot = raw.read_raw(path)
+    state = {}
+    for name, kind in plot.header["variables"]:
+        m = re.fullmatch(r"v\((.+)\)", name, re.I)
+        if kind == "voltage" and m and "#" not in m.group(1):
+            state[m.group(1)] = float(plot.vectors[name][-1])
+    if not state:
+        raise raw.RawFileError(f"{path}: no node voltage")
+    bad = [node for node, volts in state.items() if not np.isfinite(volts)]
+    if bad:
+        raise raw.RawFileError(f"{path}: node {bad[0]} ends on {state[bad[0]]}")
+    return state
+
+
+def state_ic(state, per_line=8):
+    """.ic lines that hold every node of state at its voltage for the operating point."""
+    held = [f"v({node})={volts:.9g}" for node, volts in state.items()]
+    return [".ic " + " ".join(held[k:k + per_line]) for k in range(0, len(held), per_line)]
+
+
+def phase_deck(header, netlist, band, fine, seed, slow=PHASE_SLOW, state=None, keep=None):
     """The clock path deck at one code; seed None runs the nominal cells. The window holds the
-    settled periods of a ring down to slow x 1.6 GHz."""
+    settled periods of a ring down to slow x 1.6 GHz. With state ({node: V}, final_state) the
+    run starts from those voltages after PHASE_SETTLE_WARM, otherwise from its cold start after
+    PHASE_SETTLE; with keep (a file name) it writes its waveforms there as a binary raw file."""
     base = open(netlist).read()
     cells = [f"lw_dco_cell_m{k}" for k in range(N_CELLS)]
     convs = [f"lw_ck2cmos_m{p}" for p in range(N_PHASES)]
@@ -92,15 +120,22 @@ def phase_deck(header, netlist, band, fine, seed, slow=PHASE_SLOW):
     # Cell 0 is held apart for the operating point, because with mismatch gmin stepping otherwise
     # lands on the ring's common-mode latch. The samplers' latches start on alternate sides, as a
     # latch left at its metastable point collapses ngspice's time step.
-    ic = ["v(php0)={0.6*vdd}", "v(phn0)=0"]
-    ic += [f"v(q{p})={{{p % 2}*vdd}} v(qb{p})={{{1 - p % 2}*vdd}}" for p in range(N_PHASES)]
-    lines.append(".ic " + " ".join(ic))
-    tstop = round(PHASE_SETTLE + (PHASE_PERIODS + 1) / (slow * F_TARGET) + 0.1e-9, 12)
+    if state is None:
+        ic = ["v(php0)={0.6*vdd}", "v(phn0)=0"]
+        ic += [f"v(q{p})={{{p % 2}*vdd}} v(qb{p})={{{1 - p % 2}*vdd}}" for p in range(N_PHASES)]
+        lines.append(".ic " + " ".join(ic))
+        settle = PHASE_SETTLE
+    else:
+        lines += state_ic(state)
+        settle = PHASE_SETTLE_WARM
+    tstop = round(settle + (PHASE_PERIODS + 1) / (slow * F_TARGET) + 0.1e-9, 12)
     lines += [".options klu method=trap rshunt=1e9", ".control",
-              f"tran {PHASE_TSTEP:g} {tstop:g}",
-              "let tend = time[length(time) - 1]", "print tend",
+              f"tran {PHASE_TSTEP:g} {tstop:g}"]
+    if keep:
+        lines += ["set filetype=binary", f"write {keep}"]
+    lines += ["let tend = time[length(time) - 1]", "print tend",
               "meas tran vdd_v find v(vdd) at=10p", "let vth = vdd_v/2"]
-    lines += [f"meas tran s0_{n} when v(ck0)=$&vth rise={n + 1} td={PHASE_SETTLE:g}"
+    lines += [f"meas tran s0_{n} when v(ck0)=$&vth rise={n + 1} td={settle:g}"
               for n in range(PHASE_PERIODS + 1)]
     lines += [f"meas tran s{p}_{n} when v(ck{p})=$&vth rise={n + 1} td=$&s0_0"
               for p in range(1, N_PHASES) for n in range(PHASE_PERIODS)]
@@ -108,27 +143,54 @@ def phase_deck(header, netlist, band, fine, seed, slow=PHASE_SLOW):
     return "\n".join(lines), tstop
 
 
-def run_phase_figures(folder, header, netlist, band, fine, seed, slow=PHASE_SLOW):
-    """One phase run: a dict of errors (each phase's signed error in ps, scaled to 1.6 GHz and
-    averaged over PHASE_PERIODS settled periods), period (their mean, s) and drift (ps, see
-    dco_measure.settled_phase_errors_ps). A run whose operating point fails under KLU is run
-    again with the sparse solver (seen at ss, seed 3)."""
-    name = f"phases_{'nominal' if seed is None else f'seed{seed:02d}'}"
-    deck, tstop = phase_deck(header, netlist, band, fine, seed, slow)
+def _run_deck(folder, name, deck, tstop):
+    """One phase deck; a run whose operating point fails under KLU is run again with the sparse
+    solver (seen at ss, seed 3). Returns (log, the name that ran)."""
     try:
         log = blocks.run_ngspice(folder, name, deck)
     except blocks.NgspiceError:
         name += "_sparse"
         log = blocks.run_ngspice(folder, name, deck.replace(".options klu ", ".options sparse "))
     blocks.require_end(blocks._value(log, "tend"), tstop, f"run {name}")
+    return log, name
+
+
+def run_phase_figures(folder, header, netlist, band, fine, seed, slow=PHASE_SLOW, state=None,
+                      keep_state=False):
+    """One phase run: a dict of errors (each phase's signed error in ps, scaled to 1.6 GHz and
+    averaged over PHASE_PERIODS settled periods), period (their mean, s) and drift (ps, see
+    dco_measure.settled_phase_errors_ps). With state (the nominal run's final_state) the run
+    starts from it; where its operating point fails there, it runs again from its cold start.
+    With keep_state the dict also holds state, this run's own final_state."""
+    name = f"phases_{'nominal' if seed is None else f'seed{seed:02d}'}"
+    log = None
+    if state is not None:
+        deck, tstop = phase_deck(header, netlist, band, fine, seed, slow, state)
+        try:
+            log, ran = _run_deck(folder, name, deck, tstop)
+            if "transient op" in log.lower():
+                raise blocks.NgspiceError("the operating point fell back to a transient op")
+        except blocks.NgspiceError as err:
+            print(f"dco: run {name} failed from the nominal run's state, so it runs from its "
+                  f"cold start: {str(err).splitlines()[0]}", file=sys.stderr)
+            log, name = None, name + "_cold"
+    if log is None:
+        keep = name + ".raw" if keep_state else None
+        deck, tstop = phase_deck(header, netlist, band, fine, seed, slow, keep=keep)
+        log, ran = _run_deck(folder, name, deck, tstop)
 
     ck0 = [blocks._value(log, f"s0_{n}") for n in range(PHASE_PERIODS + 1)]
     settled = [[]] + [[blocks._value(log, f"s{p}_{n}") for n in range(PHASE_PERIODS)]
                       for p in range(1, N_PHASES)]
     try:
-        return dco_measure.settled_phase_errors_ps(ck0, settled)
+        figures = dco_measure.settled_phase_errors_ps(ck0, settled)
     except ValueError as err:
-        raise ValueError(f"run {name}: {err}") from None
+        raise ValueError(f"run {ran}: {err}") from None
+    if keep_state:
+        path = os.path.join(folder, keep)
+        figures["state"] = final_state(path)
+        os.remove(path)
+    return figures
 
 
 def run_phases(folder, header, netlist, band, fine, seed):

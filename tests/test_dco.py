@@ -428,3 +428,67 @@ def test_header_at_another_temperature(tmp_path):
         dco.header_at(str(header), str(tmp_path), 0.0)
     with pytest.raises(Exception, match="temp"):
         dco.header_temp(str(header))
+
+
+# the nominal run's settled state for the seeded runs
+def write_ascii_raw(path, names, rows):
+    head = ("Title: * dco_mc\nDate: Wed Dec 23 00:00:00  2026\nPlotname: Transient Analysis\n"
+            f"Flags: real\nNo. Variables: {len(names)}\nNo. Points: {len(rows)}\nVariables:\n")
+    head += "".join(f"\t{k}\t{name}\t{kind}\n" for k, (name, kind) in enumerate(names))
+    body = ""
+    for p, row in enumerate(rows):
+        body += f" {p}\t{row[0]:.9e}\n" + "".join(f"\t{x:.9e}\n" for x in row[1:]) + "\n"
+    path.write_text(head + "Values:\n" + body)
+
+
+STATE_NAMES = [("time", "time"), ("v(php0)", "voltage"), ("v(xdco.xc0.vr)", "voltage"),
+               ("i(vdd)", "current"), ("v(xs1.nm11#di)", "voltage")]
+
+
+def test_final_state_known_answer(tmp_path):
+    import dco_phases
+    path = tmp_path / "phases_nominal.raw"
+    write_ascii_raw(path, STATE_NAMES, [[0.0, 0.1, 0.6, -1e-3, 0.2],
+                                         [2e-12, 0.35, 0.55, -2e-3, 0.3]])
+    state = dco_phases.final_state(str(path))
+    assert state == {"php0": pytest.approx(0.35), "xdco.xc0.vr": pytest.approx(0.55)}
+    assert dco_phases.state_ic(state) == [".ic v(php0)=0.35 v(xdco.xc0.vr)=0.55"]
+    many = {f"n{k}": k / 10 for k in range(10)}
+    lines = dco_phases.state_ic(many, per_line=4)
+    assert len(lines) == 3 and all(line.startswith(".ic v(") for line in lines)
+    assert " ".join(lines).count("=") == 10
+
+
+def test_final_state_missing_or_garbled_fails(tmp_path):
+    import dco_phases
+    from lewvane import raw
+    with pytest.raises(raw.RawFileError):
+        dco_phases.final_state(str(tmp_path / "none.raw"))
+    path = tmp_path / "garbled.raw"
+    write_ascii_raw(path, STATE_NAMES, [[0.0, 0.1, 0.6, -1e-3, 0.2]])
+    path.write_text(path.read_text().replace("\t6.000000000e-01", "\tsix tenths"))
+    with pytest.raises(raw.RawFileError):
+        dco_phases.final_state(str(path))
+    write_ascii_raw(path, STATE_NAMES, [[0.0, float("nan"), 0.6, -1e-3, 0.2]])
+    with pytest.raises(raw.RawFileError):
+        dco_phases.final_state(str(path))
+    write_ascii_raw(path, [("time", "time"), ("i(vdd)", "current")], [[0.0, 1e-3]])
+    with pytest.raises(raw.RawFileError):
+        dco_phases.final_state(str(path))
+
+
+def test_phase_deck_from_a_state(tmp_path):
+    import dco_phases
+    header, netlist = tmp_path / "header.sp", tmp_path / "netlist.sp"
+    header.write_text(".param vdd=0.7\n")
+    netlist.write_text("")
+    _, cold = dco_phases.phase_deck(str(header), str(netlist), 15, 108, None, keep="state.raw")
+    deck, warm = dco_phases.phase_deck(str(header), str(netlist), 15, 108, None,
+                                       state={"php0": 0.35, "xs1.outp": 0.7})
+    assert warm == pytest.approx(cold - dco_phases.PHASE_SETTLE + dco_phases.PHASE_SETTLE_WARM)
+    ic = [line for line in deck.splitlines() if line.startswith(".ic ")]
+    assert ic == [".ic v(php0)=0.35 v(xs1.outp)=0.7"]
+    assert f"rise=1 td={dco_phases.PHASE_SETTLE_WARM:g}" in deck
+    assert "uic" not in deck and "write " not in deck
+    kept, _ = dco_phases.phase_deck(str(header), str(netlist), 15, 108, None, keep="state.raw")
+    assert "write state.raw" in kept
