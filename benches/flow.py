@@ -26,15 +26,20 @@ DEFAULT_ACTIVITY = 0.1
 TIMING_CORNERS = (("slow", "WC_NLDM_LIB_FILES", "slow"), ("fast", "BC_NLDM_LIB_FILES", "fast"))
 POWER_CORNER = ("typical", "TC_NLDM_LIB_FILES", "typical")
 
-# the routed logic at one corner: its Liberty, the final database, the SDC and the parasitics
+# the logic at one corner: its Liberty, the flow's database, the SDC and the parasitics
 LOAD_TCL = r"""
 set ::tdet_corner {tdet_corner}
 foreach lib {{{libs}}} {{ read_liberty $lib }}
 read_db {odb}
 read_sdc {sdc}
 set_propagated_clock [all_clocks]
-read_spef {spef}
+{parasitics}
 """
+
+# parasitics: the flow's extraction of the routed logic, or the platform's wire RC on placement
+# as the flow estimates them before routing
+EXTRACTED = "read_spef {spef}"
+PLACEMENT_ESTIMATE = "source {rc}\nestimate_parasitics -placement"
 
 TIMING_TCL = LOAD_TCL + r"""report_checks -path_delay max -group_path_count 5 -format full_clock_expanded > {folder}/setup_{corner}.rpt
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded > {folder}/hold_{corner}.rpt
@@ -205,7 +210,9 @@ def openroad(script, name):
     return run.stdout
 
 
-def run_flow(work):
+def run_flow(work, target=None):
+    """Runs the stock flow in work, to the end or to one of its make targets; returns its wall and
+    CPU seconds."""
     env = dict(os.environ, NUM_CORES=str(THREADS))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
@@ -213,7 +220,7 @@ def run_flow(work):
         try:
             run = subprocess.run(["make", "-f", os.path.join(os.environ["FLOW_HOME"], "Makefile"),
                                   f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-                                  f"NUM_CORES={THREADS}"],
+                                  f"NUM_CORES={THREADS}"] + ([target] if target else []),
                                  stdout=log, stderr=subprocess.STDOUT, env=env, cwd=RUN_FOLDER,
                                  timeout=FLOW_MINUTES * 60)
         except subprocess.TimeoutExpired:
@@ -225,6 +232,45 @@ def run_flow(work):
         tail = open(os.path.join(RUN_FOLDER, "flow.log")).read()[-3000:]
         fail(f"the flow failed (make exit code {run.returncode}):\n{tail}")
     return wall, cpu
+
+
+def time_corners(odb, parasitics):
+    """Setup and hold slack and the ck0 tree of the database odb with the given parasitics, one
+    OpenROAD session at each timing corner."""
+    try:
+        libraries = {var: flow_variable(var) for _, var, _ in TIMING_CORNERS}
+    except ValueError as exc:
+        fail(str(exc))
+
+    corners = {}
+    for corner, var, tdet in TIMING_CORNERS:
+        text = openroad(TIMING_TCL.format(tdet_corner=tdet, libs=" ".join(libraries[var]), odb=odb,
+                                          sdc=SDC, parasitics=parasitics, folder=RUN_FOLDER,
+                                          corner=corner), f"timing_{corner}")
+        try:
+            corners[corner] = tagged(text, ("setup_slack_ps", "hold_slack_ps",
+                                            "clock_latency_min_ps", "clock_latency_max_ps",
+                                            "unbounded_crossings"))
+        except ValueError as exc:
+            fail(f"timing at {corner}: {exc}")
+        if corners[corner]["unbounded_crossings"] != 0:
+            fail(f"timing at {corner}: {corners[corner]['unbounded_crossings']:.0f} paths between "
+                 f"ck0 and refclk have no named bound in the SDC (timing_{corner}.log)")
+    return corners
+
+
+def slack_lines(corners):
+    """A line for each corner in words, then `name = value` lines of slack (ps): the worse corner's
+    setup and hold, then each corner's."""
+    lines = [f"{name}: setup {figures['setup_slack_ps']:.2f} ps, hold "
+             f"{figures['hold_slack_ps']:.2f} ps, ck0 tree {figures['clock_latency_min_ps']:.1f}"
+             f"-{figures['clock_latency_max_ps']:.1f} ps" for name, figures in corners.items()]
+    lines += [f"setup_slack_ps = {worst_of(corners, 'setup_slack_ps'):.2f}",
+              f"hold_slack_ps = {worst_of(corners, 'hold_slack_ps'):.2f}"]
+    for name, figures in corners.items():
+        lines += [f"setup_slack_{name}_ps = {figures['setup_slack_ps']:.2f}",
+                  f"hold_slack_{name}_ps = {figures['hold_slack_ps']:.2f}"]
+    return lines
 
 
 def report(work):
@@ -244,29 +290,15 @@ def report(work):
     except ValueError as exc:
         fail(f"5_2_route.log: {exc}")
 
-    try:
-        libraries = {var: flow_variable(var) for _, var, _ in TIMING_CORNERS + (POWER_CORNER,)}
-    except ValueError as exc:
-        fail(str(exc))
-
-    corners = {}
-    for corner, var, tdet in TIMING_CORNERS:
-        text = openroad(TIMING_TCL.format(tdet_corner=tdet, libs=" ".join(libraries[var]),
-                                          odb=final["odb"], sdc=SDC, spef=final["spef"],
-                                          folder=RUN_FOLDER, corner=corner), f"timing_{corner}")
-        try:
-            corners[corner] = tagged(text, ("setup_slack_ps", "hold_slack_ps",
-                                            "clock_latency_min_ps", "clock_latency_max_ps",
-                                            "unbounded_crossings"))
-        except ValueError as exc:
-            fail(f"timing at {corner}: {exc}")
-        if corners[corner]["unbounded_crossings"] != 0:
-            fail(f"timing at {corner}: {corners[corner]['unbounded_crossings']:.0f} paths between "
-                 f"ck0 and refclk have no named bound in the SDC (timing_{corner}.log)")
+    corners = time_corners(final["odb"], EXTRACTED.format(spef=final["spef"]))
 
     corner, var, tdet = POWER_CORNER
-    text = openroad(POWER_TCL.format(tdet_corner=tdet, libs=" ".join(libraries[var]),
-                                     odb=final["odb"], sdc=SDC, spef=final["spef"],
+    try:
+        libraries = flow_variable(var)
+    except ValueError as exc:
+        fail(str(exc))
+    text = openroad(POWER_TCL.format(tdet_corner=tdet, libs=" ".join(libraries), odb=final["odb"],
+                                     sdc=SDC, parasitics=EXTRACTED.format(spef=final["spef"]),
                                      folder=RUN_FOLDER, default_activity=DEFAULT_ACTIVITY,
                                      data_activity=DATA_ACTIVITY), "power_typical")
     try:
@@ -291,16 +323,9 @@ def report(work):
     if draw.returncode != 0 or not os.path.isfile(png):
         fail(f"the layout image failed:\n{draw.stdout}{draw.stderr}")
 
-    for name, figures in corners.items():
-        print(f"{name}: setup {figures['setup_slack_ps']:.2f} ps, hold "
-              f"{figures['hold_slack_ps']:.2f} ps, ck0 tree {figures['clock_latency_min_ps']:.1f}"
-              f"-{figures['clock_latency_max_ps']:.1f} ps")
+    print("\n".join(slack_lines(corners)))
     print(f"route_violations = {violations}")
-    print(f"setup_slack_ps = {worst_of(corners, 'setup_slack_ps'):.2f}")
-    print(f"hold_slack_ps = {worst_of(corners, 'hold_slack_ps'):.2f}")
     for name, figures in corners.items():
-        print(f"setup_slack_{name}_ps = {figures['setup_slack_ps']:.2f}")
-        print(f"hold_slack_{name}_ps = {figures['hold_slack_ps']:.2f}")
         print(f"clock_latency_min_{name}_ps = {figures['clock_latency_min_ps']:.2f}")
         print(f"clock_latency_max_{name}_ps = {figures['clock_latency_max_ps']:.2f}")
     print(f"cells = {int(cells['cells'])}")
@@ -310,9 +335,10 @@ def report(work):
     print(f"logic_energy_pj_per_bit = {power_w / BIT_RATE * 1e12:.5f}")
 
 
-def main():
+def prepare(bench):
+    """The run folder (signoff's, or build/BENCH) with an empty work folder for the flow in it."""
     global RUN_FOLDER
-    RUN_FOLDER = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow"))
+    RUN_FOLDER = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", bench))
     os.makedirs(RUN_FOLDER, exist_ok=True)
     for tool in ("make", "openroad", "yosys"):
         if shutil.which(tool) is None:
@@ -323,6 +349,11 @@ def main():
 
     work = os.path.join(RUN_FOLDER, "orfs")
     shutil.rmtree(work, ignore_errors=True)
+    return work
+
+
+def main():
+    work = prepare("flow")
     wall, cpu = run_flow(work)
     report(work)
     print(f"flow_wall_s = {wall:.0f}")

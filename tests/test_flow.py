@@ -1,5 +1,6 @@
-"""The flow bench (benches/flow.py): its reading of the router's log, the timing sessions and the
-power report, and the flow's sources against the Makefile's list. No test runs the flow."""
+"""The flow benches (benches/flow.py, benches/flow_cts.py): the reading of the router's log, the
+timing sessions and the power report, the slack lines, the parasitics of each session, and the
+flow's sources against the Makefile's list. No test runs the flow."""
 import importlib.util
 import os
 import re
@@ -82,6 +83,57 @@ def test_worst_of_two_corners_in_both_orders():
     for corners in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
         assert flow_bench.worst_of(corners, "setup_slack_ps") == 12.0
         assert flow_bench.worst_of(corners, "hold_slack_ps") == -4.0
+
+
+SLOW = {"setup_slack_ps": 12.0, "hold_slack_ps": 30.0, "clock_latency_min_ps": 93.4,
+        "clock_latency_max_ps": 117.0}
+FAST = {"setup_slack_ps": 150.0, "hold_slack_ps": -4.0, "clock_latency_min_ps": 56.5,
+        "clock_latency_max_ps": 71.7}
+
+
+def test_slack_lines_known_answer():
+    assert flow_bench.slack_lines({"slow": SLOW, "fast": FAST}) == [
+        "slow: setup 12.00 ps, hold 30.00 ps, ck0 tree 93.4-117.0 ps",
+        "fast: setup 150.00 ps, hold -4.00 ps, ck0 tree 56.5-71.7 ps",
+        "setup_slack_ps = 12.00",
+        "hold_slack_ps = -4.00",
+        "setup_slack_slow_ps = 12.00",
+        "hold_slack_slow_ps = 30.00",
+        "setup_slack_fast_ps = 150.00",
+        "hold_slack_fast_ps = -4.00",
+    ]
+
+
+def test_slack_lines_take_the_worse_corner_in_both_orders():
+    fast_setup = dict(FAST, setup_slack_ps=-2.5)
+    slow_hold = dict(SLOW, hold_slack_ps=-9.25)
+    for corners in ({"slow": SLOW, "fast": fast_setup}, {"fast": fast_setup, "slow": SLOW}):
+        lines = flow_bench.slack_lines(corners)
+        assert "setup_slack_ps = -2.50" in lines and "hold_slack_ps = 30.00" not in lines
+    for corners in ({"slow": slow_hold, "fast": FAST}, {"fast": FAST, "slow": slow_hold}):
+        lines = flow_bench.slack_lines(corners)
+        assert "hold_slack_ps = -9.25" in lines and "setup_slack_ps = 12.00" in lines
+
+
+def test_slack_lines_refuse_a_missing_figure_or_no_corner():
+    without_hold = {k: v for k, v in FAST.items() if k != "hold_slack_ps"}
+    with pytest.raises(KeyError):
+        flow_bench.slack_lines({"slow": SLOW, "fast": without_hold})
+    with pytest.raises(ValueError):
+        flow_bench.slack_lines({})
+
+
+def test_sessions_take_extracted_or_estimated_parasitics():
+    common = dict(tdet_corner="fast", libs="a.lib b.lib", odb="x.odb", sdc="x.sdc", folder="run",
+                  corner="fast")
+    routed = flow_bench.TIMING_TCL.format(
+        parasitics=flow_bench.EXTRACTED.format(spef="6_final.spef"), **common)
+    placed = flow_bench.TIMING_TCL.format(
+        parasitics=flow_bench.PLACEMENT_ESTIMATE.format(rc="setRC.tcl"), **common)
+    assert "read_spef 6_final.spef" in routed and "estimate_parasitics" not in routed
+    assert "read_spef" not in placed
+    assert placed.index("source setRC.tcl") < placed.index("estimate_parasitics -placement")
+    assert placed.index("set_propagated_clock") < placed.index("estimate_parasitics -placement")
 
 
 def test_total_power_known_answer():
