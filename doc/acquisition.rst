@@ -25,10 +25,10 @@ energy and latency figures are those of the CI lane. Three things differ:
 * The integrator starts from fcal's fine code (the training's ``fine_start``), not from the
   training's locked code.
 * The loop runs the registers' reset gains, listed below, with the acquisition gear on.
-* The run of the deck to 9 ns finds the driver start that puts the data samplers' decisions at
-  the bits' centres, as in the CI lane, and the driver then starts half a UI later. At release
-  the data samplers therefore decide at the bits' edges, where the bang-bang detector has no
-  preference.
+* The run of the deck to 9 ns (7.5 ns since commit bd35d11) finds the driver start that puts
+  the data samplers' decisions at the bits' centres, as in the CI lane, and the driver then
+  starts half a UI later. At release the data samplers therefore decide at the bits' edges,
+  where the bang-bang detector has no preference.
 
 ======== ======= =========================================== ====================================
 Register Reset   Gain in acquisition                         Gain in tracking

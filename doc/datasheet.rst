@@ -15,10 +15,11 @@ schematic simulated in ngspice with junction areas and estimated wire loads, and
 is drawn. In this datasheet "schematic" marks a figure from those netlists, "model" a figure from
 the project's Python link model or from the logic's RTL run on that model, and "extracted" a
 figure from the logic's routed layout through the kit's OpenROAD flow. "The CI run" is the
-clean-clone run of ``.ci/run`` on commit fc1fa8c (``signoff run signoff/lewvane.toml``, 8
-cores), with the ring cell scaled for matching and the lane's supply pins by domain. The release
-run, ``signoff run signoff/lewvane.toml --release`` on the same commit, ended SIGNOFF PASS and
-printed the same figures, CPU aside.
+clean-clone run of ``.ci/run`` on commit 06bc475 (``signoff run signoff/lewvane.toml``, 8
+cores), which ended SIGNOFF PASS. The release run, ``signoff run signoff/lewvane.toml
+--release`` on commit fc1fa8c, ended SIGNOFF PASS and printed the same figures, CPU aside, but
+the ring's seeded phase errors (within 0.025 ps, as the seeded phase runs then started cold) and
+the lane's median loop latency (within 0.5 ps).
 
 Block diagram
 -------------
@@ -487,7 +488,7 @@ Sampler offset sigma, 16 seeds (mV)                3.41          3.45          3
 Sampler offset sigma, 64 seeds (mV)     6                        3.06                        schematic, seeded
 Front-end offset sigma, code 12 (mV)               17.1          13.2          17.6          schematic, seeded
 Trimmed front-end offset, 32 seeds (mV) 2 own      1.13          1.06          0.91          schematic, seeded
-Phase error, worst of 8 seeds (ps)      5          3.26          2.86          3.93          schematic, seeded
+Phase error, worst of 8 seeds (ps)      5          3.26          2.85          3.93          schematic, seeded
 Supply pushing (% of f a mV)            0.05 own   0.0207        0.0476        0.0143        schematic
 Band, 1.6 GHz fine code                            19, 245.7     24, 254.4     15, 265.5     schematic
 Fine spare at 1.6 GHz (%)               5          48.0          49.7          48.0          schematic
@@ -583,7 +584,7 @@ Plots
    :alt: SDD21 of the bench channel against frequency
 
 The bench channel's SDD21, the scikit-rf line and its ladder netlist in ngspice, 14.0 dB at
-6.4 GHz (model and ladder netlist, ``make plots`` on commit fc1fa8c).
+6.4 GHz (model and ladder netlist, ``make plots`` on commit 06bc475).
 
 .. image:: plots/lane_eye_ss.png
    :alt: eye diagram at the sampler inputs at ss
@@ -642,22 +643,23 @@ them a limit of the specification:
   each of its two runs in training (``idle`` callback). A host that keeps driving its line makes
   the trim fail (``trim_at_limit``) or, with data, trim to the wrong code, because the input
   short leaves 70-79 % of a driven line's swing at the pads.
-- **Lane simulation cost.** The lane aims at 1.5 CPU s a simulated bit. The CI run met it (1.18,
-  1.07 and 1.43 at tt, ss and ff) and the release run missed it at ff (1.56). It has been met at
-  every corner in thirteen of eighteen clean-clone runs, because the figure moves by about 30 %
+- **Lane simulation cost.** The lane aims at 1.5 CPU s a simulated bit. The CI run missed it at
+  ff (1.25, 1.13 and 1.53 at tt, ss and ff), as did the release run (1.56). It has been met at
+  every corner in thirteen of nineteen clean-clone runs, because the figure moves by about 30 %
   with what runs beside the lane.
 - **Front end with crossed passives.** The sign-off tool cannot vary the passives of the
   ``ctle`` and ``frontend_ac`` benches, whose resistors sit inside the cells. Slow transistors
   with fast passives, and fast transistors with slow passives, therefore have no sign-off run of
   the front end. The ``ctle`` deck run by hand meets both boost rows there (-0.97 to 23.75 dB at
   ss with passives at 0.85, -2.47 to 36.05 dB at ff with 1.15).
-- **Flow CPU.** The logic's flow took 1,126 CPU s on two threads in the CI run, under CI's
-  budget of 20 CPU minutes, and 1,207 in the release run, over it. Its fault reruns the whole
-  flow, so the fault stage took 638 s in the CI run against 10 minutes (The flow's CPU time:
-  attempts).
-- **CI's CPU.** The CI run took 19,883 + 215 CPU s and 56 minutes of wall on 8 cores, against
-  the revised CI budget of 14,000 CPU s and 30 minutes (Lewvane architecture, section 5); spread
-  over two cores it would take about 2.8 hours. The settled phase runs of the dco and wires
+- **Flow CPU.** The logic's flow took 1,137 CPU s on two threads in the CI run, under CI's
+  budget of 20 CPU minutes, and 1,207 in the release run, over it (The flow's CPU time:
+  attempts). Its fault is judged on the flow to clock-tree synthesis, so the fault stage took
+  422 s in the CI run (638 s when the fault reran the whole flow).
+- **CI's CPU.** The CI run took 19,623 + 190 CPU s and 53 minutes of wall on 8 cores, its ff
+  lane bench 45 minutes, against the revised CI budget of 14,000 CPU s, 30 minutes and 25 minutes
+  for the ff lane (Lewvane architecture, section 5); spread over two cores it would take about
+  2.8 hours (an estimate from the CPU). The settled phase runs of the dco and wires
   benches and the three lane transients hold most of it (CI's CPU time: attempts).
 
 The figures are pre-layout. Doubled wire loads stand in for the analog layout, the kit has no

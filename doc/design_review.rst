@@ -99,8 +99,9 @@ also stands in ``signoff/pending``.
        (``logic_bench``), the fine DAC's bit stacks from bit 3 up on bit 0's switch
        (``temp_spare_pct`` on the dco bench, ``training_lock`` on the model bench; the MSB on
        bit 6's switch would have left most of the 9-bit range), and the flow's hold margin
-       written with the wrong sign (``flow_hold_slack``). The CPU time of the lane and of CI: the
-       project overview (Lewvane), section "CPU time".
+       written with the wrong sign (``flow_cts_hold_slack`` on the flow to clock-tree synthesis,
+       where the margin acts, so the fault stage does not route the logic again). The CPU time of
+       the lane and of CI: the project overview (Lewvane), section "CPU time".
    * - S1
      - The voltage budget leaves out the offset of the DC-coupled CTLE and buffer (about 8.4 mV
        sigma at the samplers with 16-fin stage pairs): 48 mV needed at the window edge, 35.8 mV
@@ -130,7 +131,9 @@ also stands in ``signoff/pending``.
        At ff the ring cells alone give 5.22 ps of seed 8's error and the converters alone 0.59 ps.
        With the ring cell scaled by two (commit b57caab) the ``dco`` bench reads 3.26, 2.86 and
        3.93 ps at tt, ss and ff (seed 8), and the row is met at every corner (clean-clone CI run
-       and release run on commit fc1fa8c, schematic; the release ended SIGNOFF PASS).
+       and release run on commit fc1fa8c, schematic; the release ended SIGNOFF PASS). With the
+       seeded runs started from the nominal run's settled state it reads 3.26, 2.85 and 3.93 ps
+       (clean-clone CI run on commit 06bc475).
    * - S3
      - Nothing sets hold timing from ``lw_tdet`` into the routed logic: fast detector outputs and
        a slow clock tree tear words; a generic input delay hides the race.
@@ -146,6 +149,9 @@ also stands in ``signoff/pending``.
        56.5-72.4 ps at FF against an 11.70 ps arrival; setup 23.50 ps at SS; 0 routing
        violations. The fault ``flow_hold`` (the hold margin written as -15 ps) leaves -10.75 ps
        at FF and -3.70 ps at SS and fails ``flow_hold_slack`` in the same run's fault stage.
+       Since commit 8d88763 the fault is judged by ``flow_cts_hold_slack`` on the same flow
+       stopped after clock-tree synthesis, where hold is repaired: -15.02 ps at FF with the fault
+       planted against 15.02 ps clean (clean-clone CI run on commit 06bc475, placement-estimated).
 
 Changes after the review
 ------------------------

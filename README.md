@@ -12,7 +12,9 @@ estimated wire loads, and the logic is SystemVerilog.
 Lewvane is signed off at 12.8 Gb/s. `signoff run signoff/lewvane.toml --release` on commit fc1fa8c
 (2026-12-23, a clean clone beside a copy of ../shared, 8 cores, 3,567 s) ended **SIGNOFF PASS**:
 all 31 spec items met at tt, ss and ff on the schematic lane, its model and its routed logic, and all
-six planted faults caught (Release run, below).
+six planted faults caught (Release run, below). The clean-clone CI run on commit 06bc475
+(2026-12-24, 53 minutes) ended SIGNOFF PASS with the same figures within their resolution, after
+the phase runs and the lane's lead-in were shortened (CPU time, below).
 
 ## Block diagram
 
@@ -53,9 +55,11 @@ budgets and a crossing of corners that the sign-off tool cannot run.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` on commit fc1fa8c (2026-12-23, an empty
-HOME, 8 cores, 3,363 s of wall, SIGNOFF PASS), called "the CI run", unless a row names another run.
-The release run on the same commit printed the same figures, CPU aside.
+Every figure below comes from the clean-clone `.ci/run` on commit 06bc475 (2026-12-24, an empty
+HOME, 8 cores, 3,209 s of wall, SIGNOFF PASS), called "the CI run", unless a row names another run.
+The CI run and the release run on commit fc1fa8c printed the same figures, CPU aside, but the dco
+bench's phase errors (their seeded runs then started cold; every seed within 0.025 ps) and the
+lane's median loop latency (within 0.5 ps).
 
 | lane figure | tt | ss | ff | from |
 |---|---|---|---|---|
@@ -68,14 +72,14 @@ The release run on the same commit printed the same figures, CPU aside.
 | lane supply power (mW); the domains' sum against it (%) | 4.97; -1e-5 | 4.43; -1e-4 | 5.65; -1e-5 | transistors |
 | logic power at 12.8 Gb/s, routed, kit TT Liberty (mW); per bit (pJ/bit) | 5.38; 0.420 | not run | not run | RTL through the flow, extracted |
 | lane and logic together (pJ/bit) | 0.809 | | | transistors and extracted logic |
-| update at which comparison starts (of 0..4); phase there against the bits' centres (UI) | 0; -0.040 | 0; -0.005 | 0; -0.026 | transistors (RTL loop) |
+| update at which comparison starts (of 0..1); phase there against the bits' centres (UI) | 0; -0.040 | 0; -0.005 | 0; -0.026 | transistors (RTL loop) |
 | recovered clock phase over the compared words, pk-pk with drift removed; drift (UI) | 0.091; +0.011 | 0.076; +0.013 | 0.115; +0.013 | transistors (RTL loop) |
 | the harness's tracking swing at the same gains (UIpp) | 0.138 | 0.109 | 0.128 | RTL on the model |
 | loop latency, first sample to fine code, median / greatest (ns) | 3.20 / 3.20 | 3.22 / 3.22 | 3.19 / 3.20 | transistors (RTL loop) |
 | training's locked integrator (the lane's start); the model ring's 1.6 GHz code; the lane's mean fine code over the compared words (9-bit LSB) | 247; 246.30; 245.47 | 254; 253.69; 254.72 | 265; 264.98; 264.22 | model (training) and transistors |
 | CTLE code, DCO band (training by the logic on the model) | 12, 19 | 12, 24 | 12, 15 | RTL on the model of transistor block runs |
 | samplers' regeneration time constant; largest step (ps) | 2.65; 3.71 | 4.77; 4.00 | 2.16; 3.02 | transistors |
-| lane's training CPU (s); alignment run and deck CPU (s); CPU s a simulated bit | 214; 1578; 1.18 | 230; 1424; 1.07 | 227; 1910; 1.43 |  |
+| lane's training CPU (s); alignment run and deck CPU (s); CPU s a simulated bit | 299; 1562; 1.25 | 311; 1420; 1.13 | 309; 1917; 1.53 |  |
 
 | model bench figure | tt | ss | ff | from |
 |---|---|---|---|---|
@@ -90,7 +94,7 @@ The release run on the same commit printed the same figures, CPU aside.
 | DCO supply pushing at the trained code (% of f a mV) | 0.0207 | 0.0476 | 0.0143 | transistors |
 | model's eye against the transistor front end: error at the trained code (%) | 3.0 | 2.2 | 4.3 | model against transistors |
 | sinusoidal jitter tolerance at 2 MHz (UIpp) | 3.94 | 3.19 | 4.03 | model estimate |
-| model bench CPU (s); of it the training | 339; 219 | 326; 220 | 317; 210 |  |
+| model bench CPU (s); of it the training | 440; 288 | 418; 289 | 371; 254 |  |
 
 | block figure | tt | ss | ff | from |
 |---|---|---|---|---|
@@ -100,7 +104,7 @@ The release run on the same commit printed the same figures, CPU aside.
 | temperature spare after training, the worse placement (% of the fine range) | 31.0 | 35.1 | 12.3 | transistors |
 | f(band 31, fine 511) (MHz); header V_DS there (V), at 0 C and 85 C | 2284, 0.238; 2336, 0.247 | 2039, 0.172; 2037, 0.179 | 2475, 0.300; 2578, 0.312 | transistors |
 | ring start after the kick's release, worst of power-up at band 0 fine 0 and band 31 fine 511 and of release from the latch (ns) | 0.751 | 0.934 | 0.701 | transistors, seeded |
-| phase error at the sampler clock pins, worst of 8 seeds, each phase averaged over 16 settled periods (ps); seed, phase | 3.26; 8, 9 | 2.86; 8, 11 | 3.93; 8, 13 | transistors, seeded |
+| phase error at the sampler clock pins, worst of 8 seeds, each phase averaged over 16 settled periods (ps); seed, phase | 3.26; 8, 9 | 2.85; 8, 11 | 3.93; 8, 13 | transistors, seeded |
 | the same with nominal devices (ps) | 0.03 | 0.01 | 0.04 | transistors |
 | ring with its fine DAC at the 1.6 GHz code (mW) | 1.07 | 1.03 | 1.11 | transistors |
 | retimer and detector: wrong / checked bits; hold, setup margin (ps) | 0 / 360; 29.9, 121.7 | 0 / 360; 43.3, 92.2 | 0 / 744; 21.0, 147.0 | transistors |
@@ -153,13 +157,14 @@ rise or lies more than 4 LSB from its band's own run at mid fine, make a trainin
 `dco_start` bench shows that the ring leaves power-up and its latch with the kick at every corner.
 
 The lane then starts the transistor deck from the trained codes, in phase with the data as a
-trained loop leaves it: a 9 ns run of the same deck, which also picks the operating-point setting,
-finds the channel's delay and the data samplers' clock edges before the loop's release, and the
-driver's start moves by less than one UI so that the data samplers decide at the bits' centres.
-The loop is released from the training's locked fine code at the registers' tracking gains (Kp 2
-LSB, Ki 1/16 LSB, no gear). Comparison starts at the first of the four updates after release from
-which the phase measured at the ck0 edges stays within +-0.1 UI of its drift line over the 127
-compared words, and the lane fails when none does. The chip's acquisition from half a UI at the
+trained loop leaves it: a 7.5 ns run of the same deck, which also picks the operating-point
+setting, finds the channel's delay from the 19 bits that have arrived and the data samplers' clock
+edges before the loop's release, and the driver's start moves by less than one UI so that the data
+samplers decide at the bits' centres. The loop is released at 6 ns from the training's locked fine
+code at the registers' tracking gains (Kp 2 LSB, Ki 1/16 LSB, no gear). Comparison starts at the
+first of the first two updates after release from which the phase measured at the ck0 edges stays
+within +-0.1 UI of its drift line over the 127 compared words, and the lane fails when neither
+does. Every lane run so far has compared from the first update. The chip's acquisition from half a UI at the
 registers' reset gains runs on transistors outside CI (`make acquire`, `doc/acquisition.rst`).
 
 ### Clock ring range and start
@@ -258,7 +263,7 @@ mid-fine and a near-code run at the other end of 0 to 85 C.
 | eye height shift (%) | -4.28 | -5.08 | -4.80 |
 | phase error shift, seed 8, settled (ps) | +0.003 | +0.002 | +0.009 |
 | ring frequency shift at the trained code (%) | -1.68 | -1.67 | -1.92 |
-| bench CPU (s); of it the temperature spare | 898; 257 | 910; 195 | 989; 177 |
+| bench CPU (s); of it the temperature spare | 929; 261 | 906; 262 | 1040; 207 |
 
 Figures from the `wires` bench in the CI run (transistors). Doubling every wire load lowers the
 eye by 4.3-5.1 % and leaves its width, moves the settled seeded phase spacing by at most 0.01 ps
@@ -322,14 +327,18 @@ setup at the slow corner because the loop's vote counts the older word of each p
 and the loop filter registers its gear and gains a step ahead, with every update on the same ck0
 edge as before (design failures, "Logic layout"; "Setup slack of the routed logic: attempts").
 Figures from the `flow` bench in the clean-clone CI run. `doc/plots/flow_layout.png` is the routed
-layout (Plots, below). The fault `flow_hold` writes the flow's hold margin with the wrong sign:
-hold repair then stops 15 ps short, and `flow_hold_slack` fails.
+layout (Plots, below). The fault `flow_hold` writes the flow's hold margin with the wrong sign,
+so hold repair stops 15 ps short. It is judged by `flow_cts_hold_slack` on the `flow_cts` bench
+(`benches/flow_cts.py`), which runs the same flow only to clock-tree synthesis, where the flow
+repairs hold, and times that database at SS and FF on the platform's wire RC estimated from
+placement: hold slack 28.90 ps at SS and 15.02 ps at FF, setup slack 11.88 and 295.71 ps
+(placement-estimated, `flow_cts` in the CI run, 146 s of wall and 145 CPU s for its flow).
 
 ### Plots
 
 | plot | what it shows | run | kind |
 |---|---|---|---|
-| `doc/plots/channel_loss.png` | SDD21 of the bench channel, the scikit-rf line and its ladder netlist in ngspice | `make plots` on commit fc1fa8c | model and ladder netlist |
+| `doc/plots/channel_loss.png` | SDD21 of the bench channel, the scikit-rf line and its ladder netlist in ngspice | `make plots` on commit 06bc475 | model and ladder netlist |
 | `doc/plots/lane_eye_tt.png`, `doc/plots/lane_eye_ss.png` | the eye at the sampler inputs over the compared bits | the CI run | transistors |
 | `doc/plots/lane_phase_tt.png` | the recovered clock's phase against the data from release on | the CI run | transistors |
 | `doc/plots/bathtub_tt.png` | the statistical bathtub at the trained code | the CI run | model |
@@ -346,7 +355,7 @@ fail. `make plots` and `make flow_plot` copy from the newest runs under `build/s
 fw-test`, and `make plots` draws the channel's loss itself, named by the commit it runs on. No
 target copies the acquisition plots, which were copied before the band was added and carry no
 run name of their own. The other plots were drawn in the CI run's clone by `make plots`, `make
-fw-plot` and `make flow_plot` with `PLOT_RUN="clean-clone CI run on commit fc1fa8c"`.
+fw-plot` and `make flow_plot` with `PLOT_RUN="clean-clone CI run on commit 06bc475"`.
 
 ## Release run
 
@@ -364,7 +373,10 @@ judges (2,954 s), and the fault stage caught all six planted faults (613 s):
 | `fine_dac_bits_training` | `training_lock` | 1000 us, no lock, at every corner (RTL on the model) |
 | `flow_hold` | `flow_hold_slack` | -11.68 ps (extracted) |
 
-Every figure of the release run equals the CI run's, CPU aside. The release followed the ring
+Every figure of the release run equals the CI run's, CPU aside, but the dco bench's phase errors
+and the lane's median latency (Results, above). Since commit 8d88763 the `flow_hold` fault is
+judged by `flow_cts_hold_slack` on the flow to clock-tree synthesis, which read -15.02 ps with the
+fault planted in the CI run on commit 06bc475 (placement-estimated). The release followed the ring
 cell's scaling, which brought the worst seeded phase error under the 5 ps limit at every corner
 (3.93 ps at ff against 5.43 ps before), and the fine DAC faults' decks without the 0 V source on
 the ring's supply. The release runs before it ended SIGNOFF FAIL: on commit be1ab8a the phase
@@ -374,50 +386,73 @@ the sparse solver.
 
 ## CPU time
 
-The lane is one transistor transient of 95.4 ns (6 ns before the loop's release, at most 4 updates
-of settling, 127 compared words and a little more) with about 1,870 transistors (BSIM-CMG through
-OSDI), after a 9 ns run of the same deck that aligns the data with the ring and picks the
-operating-point setting. Before them the lane runs the training (block runs and the logic's training
+The lane is one transistor transient of 90.4 ns (6 ns before the loop's release, the first update
+about 2.3 ns after it, room for one more update of settling, 127 compared words and two more) with
+about 1,870 transistors (BSIM-CMG through OSDI), after a 7.5 ns run of the same deck that aligns
+the data with the ring and picks the operating-point setting (95.4 and 9 ns up to commit
+ebb6dc5). Before them the lane runs the training (block runs and the logic's training
 on the model, as the model bench does), a one-sampler run that sets the largest step and a ten-run
 bisection of the sampler's aperture. Device evaluation is most of the transient's cost, at about 4.4
 Newton iterations a time point. The largest step is 1.4 times the samplers' fastest regeneration
 time constant at the corner, at most 4 ps (the bound at ss): longer trapezoidal steps made the time
 step collapse ("The lane at the fast corner: attempts"). The lane's CPU a simulated bit (alignment
-run included) was 1.18, 1.07 and 1.43 at tt, ss and ff in the CI run and 1.28, 1.17 and 1.56 in the
-release run on the same commit. The 1.5 aimed at has been met at every corner in thirteen of the
-eighteen clean-clone runs; the figure moves by about 30 % between runs on this machine with what
+run included) was 1.25, 1.13 and 1.53 at tt, ss and ff in the CI run (1.18, 1.07 and 1.43 in the
+run on commit fc1fa8c). The 1.5 aimed at has been met at every corner in thirteen of the
+nineteen clean-clone runs; the figure moves by about 30 % between runs on this machine with what
 runs beside the lane, and the runs are listed on the pending row `own:lane_cpu` ("The lane's CPU
 time: attempts").
 
-| CPU in the CI run (s), as each bench prints it | tt | ss | ff |
-|---|---|---|---|
-| lane transients (alignment run and deck) | 1578 | 1424 | 1910 |
-| lane's training | 214 | 230 | 227 |
-| model bench (training, budget runs, front-end check and model) | 339 | 326 | 317 |
-| of it the training | 219 | 220 | 210 |
-| dco bench (fine sweep, temperature runs, pushing, ring power, nine settled phase runs to 14.2 ns) | 1713 | 1648 | 1691 |
-| dco_start bench (four start-up runs) | 312 | 309 | 338 |
-| tdet bench | 83 | 86 | 205 |
-| wires bench (two front-end runs, two settled phase runs, ring runs for the fine and temperature spares) | 898 | 910 | 989 |
+Each bench's CPU a corner in the CI run, as the bench prints it, and its wall (from its run
+folder's first and last file), with the CI run on commit fc1fa8c's CPU for comparison:
 
-The flow bench runs once: the flow took 979 s of wall and 1,126 CPU s on two threads in the CI
-run and 1,207 CPU s in the release run, beside the spec stage's other benches. Detailed routing
-is 80-85 % of it (905 + 53 of 1,126 CPU s in the CI run's flow log). Padding every cell by one site in placement cut the router's pin access and
+| bench in the CI run: CPU (s); wall (s) | tt | ss | ff | CPU on commit fc1fa8c |
+|---|---|---|---|---|
+| lane bench: training; alignment run and lane run; wall of the bench | 299; 1562; 2405 | 311; 1420; 2255 | 309; 1917; 2713 | 214-230; 1424-1910 |
+| model bench (training, budget runs, front-end check and model) | 440; 406 | 418; 383 | 371; 332 | 317-339 |
+| dco bench (ring runs, pushing, ring power; the nominal phase run to 14.2 ns and eight seeded ones from its state to 11.7 ns) | 1690; 1358 | 1609; 1306 | 1650; 1343 | 1648-1713 (nine phase runs to 14.2 ns) |
+| dco_start bench (four start-up runs) | 302; 242 | 302; 245 | 326; 248 | 309-338 |
+| tdet bench | 88; 108 | 89; 102 | 211; 267 | 83-205 |
+| wires bench (two front-end runs, two phase runs, ring runs for the fine and temperature spares) | 929; 879 | 906; 767 | 1040; 841 | 898-989 |
+| flow bench, once (its flow on two threads) | 1137; 990 | | | 1126 |
+| flow_cts bench, once (its flow on two threads) | 145; 155 | | | not built |
+
+The benches that print no CPU (ctle, sampler, sampler_mc, frontend_offset, logic, reset) ran for
+at most 150 s of wall each. The training cost about 30 % more CPU in this run than in the run on
+commit fc1fa8c (254-289 CPU s against 210-220 in the model bench), with the same runs, as the
+machine's load stood at 12 on 8 cores while every bench started together: the figures of two runs
+compare only roughly. The fault stage took 422 s of wall (fine_dac_bits_training, three model
+benches one after another, is its longest item); where its reruns print their CPU, the dco bench
+under the fine-DAC fault took 237, 169 and 186 CPU s and the flow to clock-tree synthesis under
+the hold fault 122 CPU s.
+
+The flow bench runs once: the flow took 971 s of wall and 1,137 CPU s on two threads in the CI
+run. Detailed routing is 80-85 % of it (905 + 53 of 1,126 CPU s in the flow log of the run on
+commit fc1fa8c). Padding every cell by one site in placement cut the router's pin access and
 clashes and brought the flow from 1,235 to 812 CPU s on the logic before the offset trim ("The
-flow's CPU time: attempts"). The flow's fault reruns the whole flow, so the fault stage took 638 s
-in the CI run against its 10 minutes (pending row `own:flow_cpu`).
+flow's CPU time: attempts"). Its fault is judged on the `flow_cts` bench since commit 8d88763,
+so the fault stage no longer reruns the routing (638 s of fault stage in the run on commit
+fc1fa8c, 422 s in the CI run).
 
 The dco bench runs two of its phase runs side by side and has a 40-minute time-out, because a
 run past the default 30 minutes on a slower machine once failed its rows in the project's CI
 (failures, "CI's time"). The dco and wires benches are over the architecture's ceilings (20 and
-10 CPU minutes a corner): the settled phase runs cost about 11.5 CPU s a nanosecond of ring
-("CI's CPU time: attempts").
+10 CPU minutes a corner): the phase runs cost about 11.5 CPU s a nanosecond of ring ("CI's CPU
+time: attempts").
+
+Only the dco bench's nominal phase run starts cold, with 3 ns of start-up before its 16 periods.
+It writes the voltage of every node at its last point, and the eight seeded runs hold their nodes
+at those voltages for their operating point (`.ic` without `uic`) and count their periods from
+0.5 ns after the restart, so each seeded run is 2.5 ns shorter. The seeded runs therefore wait for
+the nominal one, which runs beside the pushing and ring power runs. A seeded run whose operating
+point fails from that state runs again from its cold start, and the bench says so. The wires
+bench's phase runs start cold.
 
 CI runs every bench's corners side by side, then the faults, each of which reruns its bench at
 every corner. The clean-clone runs below were made with an empty HOME (`bash .ci/run`, CI=true, 8
 cores, a fresh clone beside a read-only copy of ../shared). The CI run ran the firmware's tests
-(182 passed, 0 failed) and pytest (522 passed) before `signoff run`, whose spec stage met all 31
-items and whose fault stage caught all six faults, and ended SIGNOFF PASS. The runs before it
+(182 passed, 0 failed) and pytest (529 passed) before `signoff run`, whose spec stage met all 32
+items (31 before the `flow_cts` row) and whose fault stage caught all six faults, and ended
+SIGNOFF PASS, as did the run on commit fc1fa8c. The runs before it
 ended SIGNOFF OPEN (the phase spacing at ff pending) or, on commit 0e95e08, SIGNOFF FAIL (two
 faults crashed instead of failing their rows; failures, "Lane integration").
 
@@ -439,13 +474,17 @@ faults crashed instead of failing their rows; failures, "Lane integration").
 | commit 08cf4da (2026-12-23, the ring before its scaling) | 3217 (54 minutes) | 19,208 + 205 | 39 | 2613 | 549 |
 | commit 0e95e08 (2026-12-23, the ring scaled, power by domain) | 3702 (62 minutes) | 20,664 + 199 | not recorded | 2472 | 1171 |
 | commit fc1fa8c (2026-12-23, release run, `signoff run --release` alone) | 3567 (59 minutes) | 21,982 + 219 | none | 2954 | 613 |
-| commit fc1fa8c (2026-12-23, "the CI run") | 3363 (56 minutes) | 19,883 + 215 | 63 (wall less the two stages) | 2663 | 638 |
+| commit fc1fa8c (2026-12-23) | 3363 (56 minutes) | 19,883 + 215 | 63 (wall less the two stages) | 2663 | 638 |
+| commit 06bc475 (2026-12-24, "the CI run": the lane's lead-in, the seeded phase runs' warm start, the hold fault on the flow to clock-tree synthesis) | 3209 (53 minutes) | 19,623 + 190 | 73 (wall less the two stages) | 2714 | 422 |
 
-The CI run's 20,098 CPU s are over the architecture's revised CI budget of 14,000 CPU s and 30
-minutes of wall on 8 cores (Lewvane architecture, section 5), and its 56 minutes over the 30.
-Spread over two cores the same CPU would take about 2.8 hours, an estimate from the CPU alone;
-this stands on the pending list (`own:ci_cpu`). The ff lane bench (about 2,140 CPU s with its
-training) is the longest chain in the spec stage.
+The CI run's 19,813 CPU s and 53 minutes are over the architecture's revised CI budget of 14,000
+CPU s and 30 minutes of wall on 8 cores (Lewvane architecture, section 5), and its ff lane bench
+took 45 minutes against 25. The ff lane bench is the longest chain of the spec stage (2,713 s of
+wall, 2,226 CPU s), then the fault stage (422 s); the 1016 compared bits alone are 79.4 ns of one
+ngspice thread at about 20 CPU s a simulated nanosecond at ff. On a two-core machine the same
+work would take about 2.8 hours, an estimate from the CPU table (19,813 CPU s over two cores),
+since the longest chain is far shorter than half the CPU. Both stand on the pending list
+(`own:ci_cpu`, `own:lane_cpu`), with the attempts in "CI's CPU time: attempts".
 
 ## Documents
 
