@@ -67,8 +67,8 @@ flow_plot: plot-run
 	$(STAMP) "$$p" doc/plots/flow_layout.png "$(PLOT_RUN), RTL through the flow, extracted"
 
 # The logic's bench: lw_digital verilated, with the lane model of tb/ around it (g++, no -march).
-LOGIC_RTL := $(addprefix rtl/,lw_sync.sv lw_rstsync.sv lw_startup.sv lw_demux.sv lw_vote.sv lw_loopfilter.sv \
-	lw_prbs7chk.sv lw_fcal.sv lw_ctle_search.sv lw_trim.sv lw_regs.sv lw_digital.sv)
+LOGIC_RTL := $(addprefix rtl/,lw_sync.sv lw_rstsync.sv lw_startup.sv lw_demux.sv lw_vote.sv \
+	lw_rate.sv lw_loopfilter.sv lw_prbs7chk.sv lw_fcal.sv lw_ctle_search.sv lw_trim.sv lw_regs.sv lw_digital.sv)
 HARNESS_DIR ?= build/harness
 HARNESS := $(HARNESS_DIR)/logic_harness
 

@@ -11,8 +11,8 @@ export ASAP7_USE_VT = LVT
 # the Makefile's LOGIC_RTL list, read by yosys through read_slang
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(LEWVANE_ROOT)/rtl/,lw_sync.sv lw_rstsync.sv lw_startup.sv \
-	lw_demux.sv lw_vote.sv lw_loopfilter.sv lw_prbs7chk.sv lw_fcal.sv lw_ctle_search.sv \
-	lw_trim.sv lw_regs.sv lw_digital.sv)
+	lw_demux.sv lw_vote.sv lw_rate.sv lw_loopfilter.sv lw_prbs7chk.sv lw_fcal.sv \
+	lw_ctle_search.sv lw_trim.sv lw_regs.sv lw_digital.sv)
 export SDC_FILE = $(LEWVANE_FLOW)/lw_digital.sdc
 
 # No kit full-adder map: abc restructures the loop filter's adders and compares for delay (the

@@ -42,6 +42,7 @@ module lw_cosim #(
     .RESET_KP(GEAR_LEN > 0 ? KP_ACQ : KP), .RESET_KI(GEAR_LEN > 0 ? KI_ACQ : KI)
   ) u_lf (
     .ck0(ck), .rst(rst), .hold(1'b0), .stb(ck2), .vote_up_in(vu), .vote_dn_in(vd),
+    .stb_m(1'b0), .vote_up_m(1'b0), .vote_dn_m(1'b0),
     .kp(8'(KP)), .kp_acq(8'(KP_ACQ)), .ki(8'(KI)), .ki_acq(8'(KI_ACQ)),
     .gear_len(8'(GEAR_LEN)),
     .integ_init({9'(INIT_FINE), 8'd0}),

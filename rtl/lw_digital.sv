@@ -5,7 +5,7 @@ module lw_digital (
   input  logic [7:0]  d,
   input  logic [7:0]  up,
   input  logic [7:0]  dn,
-  input  logic [3:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
   output logic [15:0] reg_rdata,
@@ -35,6 +35,8 @@ module lw_digital (
   logic [8:0]  fine_start;
   logic [4:0]  ctle_reg, band_reg;
   logic [15:0] timeout, relock, status, fine_read, integ_read, errors_read, ctle_pass;
+  logic [1:0]  rate;
+  logic [15:0] ratio;
 
   logic        fcal_busy, fcal_done, fcal_load, fcal_err, fcal_timed_out, ring_retried, ring_dead;
   logic [4:0]  fcal_band;
@@ -61,7 +63,7 @@ module lw_digital (
     .check_start(check_start), .trim_start(trim_start), .kp(kp), .kp_acq(kp_acq), .ki(ki), .ki_acq(ki_acq),
     .gear_len(gear_len), .trim(trim_reg), .ctle(ctle_reg), .band(band_reg), .fine_start(fine_start),
     .band_window(band_window), .fine_window(fine_window), .timeout(timeout), .relock(relock),
-    .fcal_load(fcal_load), .fcal_band(fcal_band), .fcal_fine(fcal_fine),
+    .rate(rate), .ratio(ratio), .fcal_load(fcal_load), .fcal_band(fcal_band), .fcal_fine(fcal_fine),
     .ctle_load(search_load), .ctle_code(search_code), .trim_load(trim_load),
     .trim_code(trim_code), .trim_status({trim_err, trim_done, trim_busy}), .status(status),
     .fine_read(fine_read), .integ_read(integ_read), .errors(errors_read),
@@ -79,6 +81,15 @@ module lw_digital (
 
   lw_sync u_run (.ck(ck0), .rst(rst0), .a(loop_run), .q(run_s));
 
+  // the rate, written while the loop is held, into ck0
+  logic [1:0] rate_s;
+  logic       full_rate;
+
+  lw_sync u_rate0 (.ck(ck0), .rst(rst0), .a(rate[0]), .q(rate_s[0]));
+  lw_sync u_rate1 (.ck(ck0), .rst(rst0), .a(rate[1]), .q(rate_s[1]));
+
+  assign full_rate = rate_s == 2'd0;
+
   lw_demux u_demux (
     .ck0(ck0), .rst(rst0), .d(d), .up(up), .dn(dn),
     .ck2(ck2), .diff_a(diff_a), .d16(d16), .stb(wstb)
@@ -87,8 +98,19 @@ module lw_digital (
   // tight path: the detector's word through the vote into fine in one ck0 cycle
   lw_vote u_vote (.up(up), .dn(dn), .diff_a(diff_a), .vote_up(vu), .vote_dn(vd));
 
+  // at m > 1 the vote comes from the registered data words, one ck0 cycle later, and the kept
+  // bits are packed into 16-bit words for the checker and the trim
+  logic        vu_m, vd_m, kstb;
+  logic [15:0] kword;
+
+  lw_rate u_rate (
+    .ck0(ck0), .rst(rst0), .rate(rate_s), .d(d), .ck2(ck2), .d16(d16), .stb(wstb),
+    .vote_up(vu_m), .vote_dn(vd_m), .word(kword), .word_stb(kstb)
+  );
+
   lw_loopfilter u_lf (
-    .ck0(ck0), .rst(rst0), .hold(~run_s), .stb(ck2), .vote_up_in(vu), .vote_dn_in(vd),
+    .ck0(ck0), .rst(rst0), .hold(~run_s), .stb(ck2 & full_rate), .vote_up_in(vu),
+    .vote_dn_in(vd), .stb_m(ck2 & ~full_rate), .vote_up_m(vu_m), .vote_dn_m(vd_m),
     .kp(kp), .kp_acq(kp_acq), .ki(ki), .ki_acq(ki_acq), .gear_len(gear_len),
     .integ_init({fine_start, 8'd0}),
     .fine(loop_fine), .integ(integ), .acq(acq),
@@ -116,7 +138,7 @@ module lw_digital (
 
   lw_fcal u_fcal (
     .refclk(refclk), .rst(rst_ref), .ck0(ck0), .rst0(rst0), .start(fcal_start), .ready(ready),
-    .band_window(band_window), .fine_window(fine_window), .timeout(timeout),
+    .band_window(band_window), .fine_window(fine_window), .ratio(ratio), .timeout(timeout),
     .band(fcal_band), .fine(fcal_fine), .busy(fcal_busy), .done(fcal_done), .load(fcal_load),
     .err(fcal_err), .timed_out(fcal_timed_out), .rebands(rebands), .again(ring_again),
     .retried(ring_retried), .dead(ring_dead), .count(fcal_count)
@@ -132,7 +154,7 @@ module lw_digital (
   end
 
   lw_prbs7chk u_chk (
-    .ck0(ck0), .rst(rst0), .stb(wstb), .d16(d16), .req(win_req),
+    .ck0(ck0), .rst(rst0), .stb(kstb), .d16(kword), .req(win_req),
     .done(win_done), .errors(win_errors), .quiet(win_quiet)
   );
 
@@ -146,7 +168,7 @@ module lw_digital (
   // offset trim: the samplers' vote with the CTLE's inputs shorted steps the DAC's code
   lw_trim u_trim (
     .refclk(refclk), .rst(rst_ref), .ck0(ck0), .rst0(rst0), .start(trim_start),
-    .code_in(trim_reg), .d(d), .code(trim_code), .in_short(in_short), .busy(trim_busy),
+    .code_in(trim_reg), .word(kword), .word_stb(kstb), .code(trim_code), .in_short(in_short), .busy(trim_busy),
     .done(trim_done), .load(trim_load), .err(trim_err)
   );
 

@@ -7,6 +7,7 @@ module lw_fcal (
   input  logic        ready,
   input  logic [7:0]  band_window,
   input  logic [7:0]  fine_window,
+  input  logic [15:0] ratio,
   input  logic [15:0] timeout,
   output logic [4:0]  band,
   output logic [8:0]  fine,
@@ -21,7 +22,6 @@ module lw_fcal (
   output logic        dead,
   output logic [15:0] count
 );
-  localparam int RATIO = 16;   // 1.6 GHz over the 100 MHz refclk
   localparam int SETTLE = 4;   // refclk cycles for the DCO to settle on a new code
   localparam int WATCH = 16;   // refclk cycles in which a live ring shows a toggle edge
   localparam logic [8:0] FINE_MID = 9'd256, FINE_LOW = 9'd26, FINE_HIGH = 9'd485;
@@ -33,7 +33,8 @@ module lw_fcal (
   phase_t      phase;
   logic [8:0]  n_cycles;
   logic [7:0]  window;
-  logic [19:0] timer;
+  logic [8:0]  slot_cycles;
+  logic [15:0] slots;
   logic [3:0]  bit_index;
   logic [4:0]  band_res, band_left;
   logic        band_res_seen, have_left;
@@ -74,16 +75,24 @@ module lw_fcal (
 
   lw_sync u_live (.ck(refclk), .rst(rst), .a(n_live[5]), .q(live_s));
 
-  // refclk side
-  logic [15:0] target;
+  // refclk side: the target is ratio (ck0 cycles a refclk cycle, 5.11 fixed point) times the
+  // window, compared with the counts at its full precision
+  logic [26:0] target, count_x, count_res_x;
   logic        reach;        // count at or above the target
-  logic [15:0] dist_res, dist_next;
+  logic [26:0] dist_res, dist_next;
+  logic [8:0]  slot_len;
 
-  assign target = 16'(RATIO) * {8'd0, window};
-  assign reach     = (count >= target);
-  assign dist_res  = (count_res >= target) ? count_res - target : target - count_res;
-  assign dist_next = (count >= target) ? count - target : target - count;
+  assign target      = 27'(ratio) * 27'(window);
+  assign count_x     = {count, 11'd0};
+  assign count_res_x = {count_res, 11'd0};
+  assign reach     = (count_x >= target);
+  assign dist_res  = (count_res_x >= target) ? count_res_x - target : target - count_res_x;
+  assign dist_next = reach ? count_x - target : target - count_x;
   assign fine_end  = reach ? fine_res : fine;
+
+  // the time-out counts slots of the longer window and 16 cycles, longer than any count step
+  assign slot_len = (fine_window > band_window ? {1'b0, fine_window} : {1'b0, band_window})
+                    + 9'd16;
 
   always_ff @(posedge refclk or posedge rst) begin
     if (rst) begin
@@ -91,7 +100,8 @@ module lw_fcal (
       phase         <= FINISHED;
       n_cycles      <= '0;
       window        <= '0;
-      timer         <= '0;
+      slot_cycles   <= '0;
+      slots         <= '0;
       bit_index     <= '0;
       band_res      <= '0;
       band_left     <= '0;
@@ -129,13 +139,14 @@ module lw_fcal (
         rebands       <= '0;
         retried       <= 1'b0;
         dead          <= 1'b0;
-        timer         <= '0;
+        slot_cycles   <= '0;
+        slots         <= '0;
         band          <= 5'd16;
         fine          <= FINE_MID;
         n_cycles      <= '0;
         step          <= WAKE;
       end
-    end else if (timer[19:4] >= timeout) begin
+    end else if (slots >= timeout) begin
       gate      <= 1'b0;
       again     <= 1'b0;
       busy      <= 1'b0;
@@ -148,7 +159,12 @@ module lw_fcal (
       live_d <= live_s;
       load   <= 1'b0;
       again  <= 1'b0;
-      timer  <= timer + 20'd1;
+      if (slot_cycles == slot_len - 9'd1) begin
+        slot_cycles <= '0;
+        slots       <= slots + 16'd1;
+      end else begin
+        slot_cycles <= slot_cycles + 9'd1;
+      end
       case (step)
         // the start-up sequence (or its rerun) ends before the ring is watched
         WAKE: begin

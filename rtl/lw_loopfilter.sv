@@ -12,6 +12,9 @@ module lw_loopfilter #(
   input  logic        stb,
   input  logic        vote_up_in,
   input  logic        vote_dn_in,
+  input  logic        stb_m,
+  input  logic        vote_up_m,
+  input  logic        vote_dn_m,
   input  logic [7:0]  kp,
   input  logic [7:0]  kp_acq,
   input  logic [7:0]  ki,
@@ -89,6 +92,24 @@ module lw_loopfilter #(
       ki_now  <= acq_next ? ki_acq : ki;
       vote_up <= step_up;
       vote_dn <= step_dn;
+      upd     <= ~upd;
+    end else if (stb_m) begin
+      // the oversampled vote, from registers: a branch of its own keeps it off the vote's path
+      if (vote_up_m) begin
+        fine  <= fine_up[9]   ? 9'h1FF     : fine_up[8:0];
+        integ <= integ_up[17] ? 17'h1FFFF : integ_up[16:0];
+      end else if (vote_dn_m) begin
+        fine  <= fine_dn[9]   ? 9'd0  : fine_dn[8:0];
+        integ <= integ_dn[17] ? 17'd0 : integ_dn[16:0];
+      end else begin
+        fine  <= integ[16:8];
+      end
+      n_upd   <= n_upd_next;
+      acq     <= acq_next;
+      kp_now  <= acq_next ? kp_acq : kp;
+      ki_now  <= acq_next ? ki_acq : ki;
+      vote_up <= vote_up_m;
+      vote_dn <= vote_dn_m;
       upd     <= ~upd;
     end
   end

@@ -1,6 +1,6 @@
 module lw_trim #(
-  parameter int SKIP_WORDS   = 16,
-  parameter int WINDOW_WORDS = 256
+  parameter int SKIP_WORDS   = 8,
+  parameter int WINDOW_WORDS = 128
 ) (
   input  logic              refclk,
   input  logic              rst,
@@ -8,7 +8,8 @@ module lw_trim #(
   input  logic              rst0,
   input  logic              start,
   input  logic signed [6:0] code_in,
-  input  logic [7:0]        d,
+  input  logic [15:0]       word,
+  input  logic              word_stb,
   output logic signed [6:0] code,
   output logic              in_short,
   output logic              busy,
@@ -17,11 +18,12 @@ module lw_trim #(
   output logic              err
 );
   localparam int CW = $clog2(SKIP_WORDS + WINDOW_WORDS + 1);
-  localparam int AW = $clog2(4 * WINDOW_WORDS + 1) + 1;
+  localparam int AW = $clog2(8 * WINDOW_WORDS + 1) + 1;
 
   typedef enum logic [1:0] {IDLE, WINDOW, RELEASE, DECIDE} step_t;
 
-  // ck0: the data samplers' vote over one window, the first words skipped while the bus settles
+  // ck0: the kept bits' vote over one window of 16-bit words, the first skipped while the bus
+  // settles
   logic                 req, req_s, counting, win_done, win_done_s;
   logic [CW-1:0]        n_words;
   logic signed [AW-1:0] sum;
@@ -44,9 +46,9 @@ module lw_trim #(
       counting <= 1'b1;
       n_words  <= '0;
       sum      <= '0;
-    end else if (counting) begin
+    end else if (counting && word_stb) begin
       n_words <= n_words + 1'b1;
-      if (n_words >= CW'(SKIP_WORDS)) sum <= sum + AW'($countones(d)) - AW'(4);
+      if (n_words >= CW'(SKIP_WORDS)) sum <= sum + AW'($countones(word)) - AW'(8);
       if (n_words == CW'(SKIP_WORDS + WINDOW_WORDS)) begin
         counting <= 1'b0;
         win_done <= 1'b1;

@@ -31,6 +31,8 @@ constexpr double kRingStart = 15e-9;         // s from the kick's fall to the ri
                                              // the slowest power-up start measured (ss)
 
 struct Setup {
+  double rate_bps = 1 / lane::kUi;           // the host's line rate at 0 ppm
+  int m = 1;                                 // samplers a bit: 1, 2, 4 or 8
   double ppm = 0;                            // data rate against refclk
   double dco_scale = 1;                      // whole ring against the export
   std::vector<double> band_hz;               // replaces the export's bands when not empty
@@ -57,7 +59,17 @@ class Bench {
     if (!s.band_hz.empty())
       for (int b = 0; b < lane::kBands; ++b) dco_.band_hz[b] = s.band_hz[b];
     dco_.scale = s.dco_scale;
-    ui_data_ = lane::kUi / (1 + 1e-6 * s.ppm);
+    if (s.m != 1 && s.m != 2 && s.m != 4 && s.m != 8)
+      throw std::invalid_argument("Setup::m must be 1, 2, 4 or 8");
+    if (!(s.rate_bps > 0) || s.rate_bps > 1 / lane::kUi * (1 + 1e-9))
+      throw std::invalid_argument("Setup::rate_bps must lie in (0, 12.8 Gb/s]");
+    // at 12.8 Gb/s the export's pulses as they are; at other rates each code's bit widened
+    const bool full = s.rate_bps == 1 / lane::kUi;
+    ui_data_ = (full ? lane::kUi : 1 / s.rate_bps) / (1 + 1e-6 * s.ppm);
+    for (int c = 0; c < lane::kCodes; ++c) {
+      if (!full) ex_.pulses[c] = lane::widen(e.pulses[c], 1 / s.rate_bps);
+      centre_[c] = full ? lane::peak_time(ex_.pulses[c]) : lane::half_height_centre(ex_.pulses[c]);
+    }
     bits_ = lane::prbs7(static_cast<size_t>(400e-6 / ui_data_));
     double spacing_total = 0;
     for (int p = 0; p < lane::kPhases; ++p) {
@@ -66,7 +78,7 @@ class Bench {
     }
     for (double& x : phase_at_) x /= spacing_total;
     for (int c = 0; c < lane::kCodes; ++c)
-      peak_[c] = *std::max_element(e.pulses[c].volts.begin(), e.pulses[c].volts.end());
+      peak_[c] = *std::max_element(ex_.pulses[c].volts.begin(), ex_.pulses[c].volts.end());
     std::uniform_real_distribution<double> start(0, 625e-12);
     next_rise_ = start(rng_);
     ring_on_ = s.kicks_to_start == 0;
@@ -258,7 +270,7 @@ class Bench {
 
     // the sixteen samples of this period
     const lane::Pulse& pulse = ex_.pulses[code];
-    const double centre = lane::peak_time(pulse);
+    const double centre = centre_[code];
     std::array<uint8_t, lane::kPhases> s{};
     std::normal_distribution<double> jitter(0, kJitter), noise(0, kNoiseFailing * peak_[code]);
     const bool noisy = setup_.failing_codes.count(code) != 0;
@@ -269,7 +281,8 @@ class Bench {
       double v = gain * lane::received(pulse, bits_, ui_data_, t_ideal + jitter(rng_));
       v += front + ex_.offset_v[p] + (noisy ? noise(rng_) : 0);
       s[p] = v > 0 && p != 2 * setup_.stuck_data + 1;
-      if (p % 2 == 1) {
+      // the data samplers that take bit centres: every one at m = 1, D<0>, D<m>, ... at m > 1
+      if (p % 2 == 1 && (p / 2) % setup_.m == 0) {
         long k = 0;
         double ph = lane::phase_ui(t_ideal, centre, ui_data_, &k);
         if (p == 1) {
@@ -321,6 +334,7 @@ class Bench {
   double ui_data_ = lane::kUi;
   std::array<double, lane::kPhases> phase_at_{};
   std::array<double, lane::kCodes> peak_{};
+  std::array<double, lane::kCodes> centre_{};
   double t_ = 0, next_rise_ = 0, next_fall_ = 1e9, next_ref_ = kRefPeriod / 2;
   bool ref_level_ = false, kick_ = false, ring_on_ = true, idle_ = false;
   int kicks_ = 0;

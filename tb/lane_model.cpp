@@ -1,5 +1,6 @@
 #include "lane_model.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -209,6 +210,46 @@ double peak_time(const Pulse& p) {
   return p.t0 + best * (kUi / kSamplesPerUi);
 }
 
+Pulse widen(const Pulse& p, double ui) {
+  const double dt = kUi / kSamplesPerUi;
+  const size_t n = p.volts.size();
+  if (!(ui >= kUi) || n < 2)
+    throw std::invalid_argument("widen(): ui must be at least one kUi and the pulse not empty");
+  const size_t extra = static_cast<size_t>(std::ceil(ui / dt));
+  std::vector<double> step(n + extra + 1, 0.0);
+  for (size_t i = 0; i < step.size(); ++i)
+    for (size_t j = i % kSamplesPerUi; j <= i; j += kSamplesPerUi)
+      if (j < n) step[i] += p.volts[j];
+  Pulse out;
+  out.t0 = p.t0;
+  out.volts.resize(n + extra);
+  for (size_t i = 0; i < out.volts.size(); ++i) {
+    const double x = i - ui / dt;
+    double late = 0;
+    if (x >= 0) {
+      const size_t k = static_cast<size_t>(std::floor(x));
+      const double f = x - k;
+      late = step[k] + f * (step[k + 1] - step[k]);
+    }
+    out.volts[i] = step[i] - late;
+  }
+  return out;
+}
+
+double half_height_centre(const Pulse& p) {
+  const double peak = *std::max_element(p.volts.begin(), p.volts.end());
+  if (!(peak > 0)) throw std::invalid_argument("half_height_centre(): no positive peak");
+  size_t first = 0, last = 0;
+  bool seen = false;
+  for (size_t k = 0; k < p.volts.size(); ++k)
+    if (p.volts[k] >= 0.5 * peak) {
+      if (!seen) first = k;
+      seen = true;
+      last = k;
+    }
+  return p.t0 + 0.5 * (first + last) * (kUi / kSamplesPerUi);
+}
+
 int self_test() {
   int fails = 0;
   auto check = [&](bool ok, const char* what) {
@@ -253,6 +294,27 @@ int self_test() {
   check(std::fabs(v2 - 0.1) < 1e-12 && std::fabs(v3 - (0.05 - 0.1)) < 1e-12,
         "received: a post cursor adds with its bit's sign");
   check(std::fabs(peak_time(p) - 1e-9) < 1e-15, "peak_time: first sample of the rectangle");
+
+  // widen(): one kUi gives the pulse back, two kUi the pulse and itself one kUi later, and a
+  // 3.3 UI rectangle stands 0.1 V high for 3.3 UI with its centre in the middle
+  Pulse one = widen(p, kUi), two = widen(p, 2 * kUi);
+  bool same = true, doubled = true;
+  for (size_t i = 0; i < p.volts.size(); ++i) {
+    same = same && std::fabs(one.volts[i] - p.volts[i]) < 1e-12;
+    double want = p.volts[i] + (i >= kSamplesPerUi ? p.volts[i - kSamplesPerUi] : 0.0);
+    doubled = doubled && std::fabs(two.volts[i] - want) < 1e-12;
+  }
+  check(same && doubled, "widen: one kUi is the pulse, two kUi the pulse twice");
+  Pulse rect;
+  rect.t0 = 1e-9;
+  rect.volts.assign(kPulseSamples, 0.0);
+  for (int i = 0; i < kSamplesPerUi; ++i) rect.volts[i] = 0.1;
+  Pulse wide = widen(rect, 3.3 * kUi);
+  const int top = static_cast<int>(3.3 * kSamplesPerUi);
+  check(std::fabs(wide.volts[top - 2] - 0.1) < 1e-12 && std::fabs(wide.volts[top + 2]) < 1e-12 &&
+            std::fabs(half_height_centre(wide) - (1e-9 + 0.5 * top * kUi / kSamplesPerUi)) <
+                0.6 * kUi / kSamplesPerUi,
+        "widen: a 3.3 UI rectangle, centred at 1.65 UI");
 
   // phase_ui: a sample 0.3 UI after a centre, and 0.3 UI before the next one
   long k = 0;

@@ -81,6 +81,14 @@ double phase_ui(double t, double centre_s, double ui, long* bit_index);
 // the time of the pulse's peak after the bit's start (s)
 double peak_time(const Pulse& p);
 
+// the response to one bit of width ui from the export's pulse of one kUi bit: the step response
+// (the pulse repeated every kUi) less itself ui later, on the same grid, ui longer
+Pulse widen(const Pulse& p, double ui);
+
+// the middle of the span where the pulse stands above half its peak (s), the bit's centre for a
+// bit much wider than the channel's response
+double half_height_centre(const Pulse& p);
+
 int self_test();
 
 }  // namespace lane

@@ -6,8 +6,8 @@ import subprocess
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-SOURCES = ["lw_sync.sv", "lw_rstsync.sv", "lw_startup.sv", "lw_demux.sv", "lw_vote.sv", "lw_loopfilter.sv",
-           "lw_prbs7chk.sv", "lw_fcal.sv", "lw_ctle_search.sv", "lw_trim.sv", "lw_regs.sv", "lw_digital.sv"]
+SOURCES = ["lw_sync.sv", "lw_rstsync.sv", "lw_startup.sv", "lw_demux.sv", "lw_vote.sv", "lw_rate.sv",
+           "lw_loopfilter.sv", "lw_prbs7chk.sv", "lw_fcal.sv", "lw_ctle_search.sv", "lw_trim.sv", "lw_regs.sv", "lw_digital.sv"]
 PATHS = [os.path.join(ROOT, "rtl", s) for s in SOURCES]
 
 

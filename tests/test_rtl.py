@@ -77,8 +77,9 @@ def test_prbs7chk(tmp_path):
 
 
 LOGIC = ["rtl/lw_sync.sv", "rtl/lw_rstsync.sv", "rtl/lw_startup.sv", "rtl/lw_demux.sv",
-         "rtl/lw_vote.sv", "rtl/lw_loopfilter.sv", "rtl/lw_prbs7chk.sv", "rtl/lw_fcal.sv",
-         "rtl/lw_ctle_search.sv", "rtl/lw_trim.sv", "rtl/lw_regs.sv", "rtl/lw_digital.sv"]
+         "rtl/lw_vote.sv", "rtl/lw_rate.sv", "rtl/lw_loopfilter.sv", "rtl/lw_prbs7chk.sv",
+         "rtl/lw_fcal.sv", "rtl/lw_ctle_search.sv", "rtl/lw_trim.sv", "rtl/lw_regs.sv",
+         "rtl/lw_digital.sv"]
 
 
 def test_startup_order(tmp_path):
@@ -89,3 +90,12 @@ def test_startup_order(tmp_path):
     assert verdict(out) >= 14
     gap = float(re.search(r"^release_after_kick_cycles = (\S+)$", out, re.M).group(1))
     assert 3 <= gap < 4, out
+
+
+def test_rate(tmp_path):
+    """lw_rate behind lw_demux at m = 2, 4, 8: the packed words hold the kept bits in order, and
+    the vote says UP a quarter step late and DN a quarter step early; at m = 1 the demux's words
+    pass through."""
+    out = run_bench(tmp_path, "tb_rate",
+                    ["rtl/lw_demux.sv", "rtl/lw_rate.sv", "tb/rtl/tb_rate.sv"])
+    assert verdict(out) >= 52

@@ -2,7 +2,7 @@
 // equations of the Lewvane architecture, section 2. Prints "PASS checks=N" or "FAIL ...".
 `timescale 1ps/1ps
 module tb_loopfilter;
-  logic ck0 = 0, rst = 1, hold = 0, stb = 0, vu = 0, vd = 0;
+  logic ck0 = 0, rst = 1, hold = 0, stb = 0, vu = 0, vd = 0, stb_m = 0, vum = 0, vdm = 0;
   logic [7:0]  kp = 2, kp_acq = 8, ki = 16, ki_acq = 128, gear_len = 16;
   logic [16:0] integ_init = 17'h10000;
   logic [8:0]  fine;
@@ -11,7 +11,7 @@ module tb_loopfilter;
   int checks = 0, fails = 0;
 
   lw_loopfilter dut (.ck0(ck0), .rst(rst), .hold(hold), .stb(stb), .vote_up_in(vu),
-    .vote_dn_in(vd), .kp(kp), .kp_acq(kp_acq), .ki(ki), .ki_acq(ki_acq), .gear_len(gear_len),
+    .vote_dn_in(vd), .stb_m(stb_m), .vote_up_m(vum), .vote_dn_m(vdm), .kp(kp), .kp_acq(kp_acq), .ki(ki), .ki_acq(ki_acq), .gear_len(gear_len),
     .integ_init(integ_init), .fine(fine), .integ(integ), .acq(acq), .vote_up(vote_up),
     .vote_dn(vote_dn), .upd(upd));
 
@@ -116,6 +116,19 @@ module tb_loopfilter;
     repeat (4) @(negedge ck0);
     vu = 0;
     check(fine == 9'd256 && integ == 17'h10010, "no strobe, no update");
+
+    // The oversampled vote on its own strobe: the same steps, and the live vote ignored there.
+    restart(17'h10000);
+    @(negedge ck0); vum = 1; vu = 0; vd = 1; stb_m = 1;
+    @(negedge ck0); stb_m = 0; vum = 0; vd = 0;
+    check(fine == 9'd258 && integ == 17'h10010 && vote_up == 1'b1, "oversampled UP raises fine by KP");
+    @(negedge ck0); vdm = 1; vu = 1; stb_m = 1;
+    @(negedge ck0); stb_m = 0; vdm = 0; vu = 0;
+    check(fine == 9'd254 && integ == 17'h10000 && vote_dn == 1'b1, "oversampled DN lowers fine by KP");
+    @(negedge ck0); vu = 1; stb_m = 1;
+    @(negedge ck0); stb_m = 0; vu = 0;
+    check(fine == 9'd256 && integ == 17'h10000 && !vote_up && !vote_dn,
+          "oversampled strobe with no oversampled vote holds");
 
     if (fails == 0) $display("PASS checks=%0d", checks);
     else            $display("FAIL %0d of %0d checks", fails, checks);
