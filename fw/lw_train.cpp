@@ -14,7 +14,8 @@ bool fits(unsigned value, unsigned bits) { return value < (1u << bits); }
 // registers that the loop reads on ck0 without a synchroniser, or that steer the ring and the
 // CTLE directly: written only while the loop is held
 bool held_only(unsigned addr) {
-  return addr == GAIN_P || addr == GAIN_I || addr == GEAR || addr == CODES || addr == FINE_START;
+  return addr == GAIN_P || addr == GAIN_I || addr == GEAR || addr == CODES || addr == FINE_START ||
+         addr == RATE || addr == FCAL_RATIO;
 }
 
 bool valid(unsigned addr, unsigned value) {
@@ -28,11 +29,50 @@ bool valid(unsigned addr, unsigned value) {
     case FCAL_WINDOW: return fits(value, 16) && (value & 0xFF) != 0 && (value >> 8) != 0;
     case FCAL_TIMEOUT: return fits(value, 16) && value != 0;
     case RELOCK: return fits(value, 16);
+    case RATE: return value <= 3;
+    case FCAL_RATIO: return fits(value, 16) && value != 0;
     default: return false;
   }
 }
 
+// fcal's target for the ring at bps x 2^log2m / 8, against the 100 MHz refclk, in 5.11
+constexpr unsigned ratio_for(double bps, unsigned log2m) {
+  return static_cast<unsigned>(bps * (1u << log2m) / 8 / 100e6 * 2048 + 0.5);
+}
+
+// the fine window that holds 2,560 ck0 counts (400 ppm) at that ratio
+constexpr unsigned window_for(unsigned ratio) { return (2560u * 2048u + ratio - 1) / ratio; }
+
+constexpr Rate rate(double bps, unsigned log2m, unsigned kp, unsigned kp_acq, unsigned ki,
+                    unsigned ki_acq, unsigned gear) {
+  return Rate{bps, log2m, ratio_for(bps, log2m), window_for(ratio_for(bps, log2m)),
+              kp, kp_acq, ki, ki_acq, gear};
+}
+
 }  // namespace
+
+// gains from the model's jitter tolerance at each rate: 0.5 UIpp at 2 MHz x R / 12.8 Gb/s
+const Rate kRates[] = {
+    rate(9.95328e9, 0, 3, 8, 16, 64, 32),   // OC-192
+    rate(10.3125e9, 0, 3, 8, 16, 64, 32),   // 10GBASE-R
+    rate(10.709e9, 0, 3, 8, 16, 64, 32),    // OTU2
+    rate(11.09e9, 0, 3, 8, 16, 64, 32),     // OTU2e
+    rate(12.8e9, 0, 2, 8, 16, 64, 32),
+    rate(5.15625e9, 1, 3, 8, 16, 64, 32),
+    rate(6.144e9, 1, 3, 8, 16, 64, 32),     // CPRI
+    rate(6.25e9, 1, 3, 8, 16, 64, 32),
+    rate(2.48832e9, 2, 3, 8, 16, 64, 32),   // OC-48
+    rate(2.5e9, 2, 3, 8, 16, 64, 32),
+    rate(3.125e9, 2, 3, 8, 16, 64, 32),     // XAUI
+    rate(1.25e9, 3, 3, 8, 16, 64, 32),      // 1000BASE-X
+};
+const unsigned kRateCount = sizeof kRates / sizeof kRates[0];
+
+const Rate* find_rate(double bps) {
+  for (unsigned k = 0; k < kRateCount; ++k)
+    if (bps > kRates[k].bps * (1 - 1e-6) && bps < kRates[k].bps * (1 + 1e-6)) return &kRates[k];
+  return nullptr;
+}
 
 const char* error_name(Error e) {
   switch (e) {
@@ -52,6 +92,8 @@ const char* error_name(Error e) {
     case Error::fine_at_limit: return "fine_at_limit";
     case Error::trim_no_answer: return "trim_no_answer";
     case Error::trim_at_limit: return "trim_at_limit";
+    case Error::rate_unknown: return "rate_unknown";
+    case Error::rate_out_of_reach: return "rate_out_of_reach";
   }
   return "unknown";
 }
@@ -132,6 +174,21 @@ Error Trainer::configure() {
     if (e != Error::none) return e;
   }
   return Error::none;
+}
+
+Error Trainer::set_rate(double rate_bps) {
+  const Rate* r = find_rate(rate_bps);
+  if (!r) return Error::rate_unknown;
+  if (bus_.read(CTRL) & kLoopRun) return Error::bad_argument;
+  settings_.kp = r->kp;
+  settings_.kp_acq = r->kp_acq;
+  settings_.ki = r->ki;
+  settings_.ki_acq = r->ki_acq;
+  settings_.gear = r->gear;
+  settings_.fine_window = r->fine_window;
+  Error e = set(RATE, r->log2m);
+  if (e == Error::none) e = set(FCAL_RATIO, r->ratio);
+  return e == Error::none ? configure() : e;
 }
 
 Error Trainer::calibrate() {
@@ -216,7 +273,21 @@ Readback Trainer::read_back() {
   return r;
 }
 
-Result Trainer::train() {
+Result Trainer::train() { return run(nullptr); }
+
+Result Trainer::train(double rate_bps) {
+  const Rate* rate = find_rate(rate_bps);
+  if (rate) return run(rate);
+  hold();
+  Result r;
+  r.error = Error::rate_unknown;
+  r.step = Step::configure;
+  r.status = bus_.read(STATUS);
+  r.codes = read_back();
+  return r;
+}
+
+Result Trainer::run(const Rate* rate) {
   Result r;
   const auto failed = [&](Step step, Error e) {
     if (e == Error::none) return false;
@@ -225,8 +296,13 @@ Result Trainer::train() {
     r.status = status_;
     return true;
   };
-  if (failed(Step::power_up, power_up()) || failed(Step::configure, configure()) ||
-      failed(Step::fcal, calibrate()) || failed(Step::trim, trim_offset()) ||
+  const auto fcal = [&] {
+    const Error e = calibrate();
+    return rate && e == Error::fcal_no_band ? Error::rate_out_of_reach : e;
+  };
+  if (failed(Step::power_up, power_up()) ||
+      failed(Step::configure, rate ? set_rate(rate->bps) : configure()) ||
+      failed(Step::fcal, fcal()) || failed(Step::trim, trim_offset()) ||
       failed(Step::release, release_loop()) || failed(Step::search, search_ctle()) ||
       failed(Step::retrim, trim_offset()) || failed(Step::lock_check, check_lock(&r.errors)))
     hold();

@@ -8,7 +8,7 @@ namespace lewvane {
 
 enum Reg : unsigned {
   CTRL = 0, GAIN_P, GAIN_I, GEAR, CODES, FINE_START, FCAL_WINDOW, FCAL_TIMEOUT, RELOCK,
-  STATUS, FINE_READ, INTEG_READ, ERRORS, CTLE_PASS, FCAL_COUNT, ID, REG_COUNT
+  STATUS, FINE_READ, INTEG_READ, ERRORS, CTLE_PASS, FCAL_COUNT, ID, RATE, FCAL_RATIO, REG_COUNT
 };
 
 constexpr uint16_t kIdValue = 0x4C57;
@@ -56,11 +56,32 @@ enum class Error {
   fine_at_limit,      // the loop's fine code sits at 0 or 511: the ring cannot follow the data
   trim_no_answer,     // the offset trim did not finish within the firmware's limit
   trim_at_limit,      // the trim code reached -63 or 63 before the vote's sign flipped
+  rate_unknown,       // a line rate that is not in the rate table
+  rate_out_of_reach,  // fcal found no band and fine code for the rate's ring frequency
 };
 
 const char* error_name(Error e);
 
 enum class Step { none, power_up, configure, fcal, trim, release, search, retrim, lock_check };
+
+// One line rate: R = 8 f / m with the ring at f and m = 2^log2m data samplers a bit. ratio is
+// fcal's target in ck0 cycles a refclk cycle (5.11 fixed point), fine_window fcal's fine count
+// window in refclk cycles (2,560 ck0 counts or more: 400 ppm), and the loop's gains in register
+// units.
+struct Rate {
+  double bps;
+  unsigned log2m;
+  unsigned ratio;
+  unsigned fine_window;
+  unsigned kp, kp_acq, ki, ki_acq, gear;
+};
+
+// the rate table: the standard host-side rates and 12.8 Gb/s
+extern const Rate kRates[];
+extern const unsigned kRateCount;
+
+// the table's entry within 1 ppm of bps, or nullptr
+const Rate* find_rate(double bps);
 
 const char* step_name(Step s);
 
@@ -81,7 +102,7 @@ struct Settings {
   unsigned ki = 16, ki_acq = 64;          // 1/256 LSB a vote
   unsigned gear = 32;                     // updates in the acquisition gear
   unsigned band_window = 32, fine_window = 160;
-  unsigned fcal_timeout = 256;            // units of 16 refclk cycles
+  unsigned fcal_timeout = 64;             // slots of the longer count window and 16 cycles
   unsigned relock = 100;
   unsigned acquire = 200;                 // loop running before the CTLE search
   unsigned lock_windows = 1;              // PRBS windows of 8192 bits in the lock check
@@ -114,10 +135,15 @@ class Trainer {
   // trim at the searched code, lock check, read-back; on an error the loop is held (CTRL 0) and
   // the codes are left as the logic left them
   Result train();
+  // the same at a rate of the table: after the reset its RATE, FCAL_RATIO, fine window and gains
+  // are written with the loop held; a rate change while locked is a call with the new rate
+  Result train(double rate_bps);
 
   // the steps of train(), in its order
   Error power_up();
   Error configure();
+  // the rate's registers and gains, the loop held; rate_unknown leaves every register alone
+  Error set_rate(double rate_bps);
   Error calibrate();
   Error release_loop();
   Error search_ctle();
@@ -141,6 +167,8 @@ class Trainer {
   // reads addr until (value & mask) or the limit; keeps STATUS for last_status()
   int poll(uint16_t mask, unsigned limit, unsigned addr = STATUS);
   Error set(unsigned addr, unsigned value);
+  // train()'s sequence, at the table's rate where rate is not null
+  Result run(const Rate* rate);
 
   Bus bus_;
   Settings settings_;
