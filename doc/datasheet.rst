@@ -142,9 +142,10 @@ channel). No compliance with any standard is claimed.
 Registers
 ---------
 
-``lw_regs`` holds sixteen 16-bit registers on refclk. Every register takes its reset value while
-the reset is asserted. GAIN_P, GAIN_I, GEAR, CODES and FINE_START are read by the loop on ck0
-without a synchroniser, so they must be written only while CTRL bit 1 is low. CTRL bits 0, 2, 3
+``lw_regs`` holds eighteen 16-bit registers on refclk at addresses 0 to 17 of a 5-bit address;
+addresses 18 to 31 read 0. Every register takes its reset value while the reset is asserted.
+GAIN_P, GAIN_I, GEAR, CODES, FINE_START and RATE are read by the loop on ck0 without a
+synchroniser of their value, so they must be written only while CTRL bit 1 is low. CTRL bits 0, 2, 3
 and 4 are pulses. Bit 1 reads back, and bits 4, 5 and 6 read the offset trim's busy, done and
 error. A write to CTRL therefore also sets the loop's run bit, and a pulse written without bit 1
 holds the loop.
@@ -168,7 +169,8 @@ Address Name         Access Fields                                             R
                             loaded by fcal
 6       FCAL_WINDOW  R/W    [7:0] band count window, [15:8] fine count window,  0xA020
                             refclk cycles
-7       FCAL_TIMEOUT R/W    fcal time-out, units of 16 refclk cycles            0x0100
+7       FCAL_TIMEOUT R/W    fcal time-out, in slots of the longer count window  0x0040
+                            and 16 refclk cycles
 8       RELOCK       R/W    wait after each CTLE code change, refclk cycles     0x0064
 9       STATUS       R      see below                                           0x0000
 10      FINE_READ    R      [8:0] fine code at the DCO                          0x0100
@@ -178,6 +180,9 @@ Address Name         Access Fields                                             R
                             codes passed
 14      FCAL_COUNT   R      ck0 cycles of fcal's last count window              0x0000
 15      ID           R      0x4C57                                              0x4C57
+16      RATE         R/W    [1:0] log2 m, data samplers a bit (m = 1, 2, 4, 8)  0x0000
+17      FCAL_RATIO   R/W    fcal's target, ck0 cycles a refclk cycle, 5.11      0x8000
+                            fixed point (0x8000 is 16.0, a 1.6 GHz ring)
 ======= ============ ====== ================================================== ===========
 
 STATUS (address 9) holds these bits:
@@ -300,6 +305,8 @@ Function                Step         Action
 ``power_up()``          power_up     ``reset()``, then ID must read 0x4C57
 ``configure()``         configure    GAIN_P, GAIN_I, GEAR, FCAL_WINDOW, FCAL_TIMEOUT and RELOCK from
                                      the settings, each written only where it differs
+``set_rate(bps)``       configure    the rate table's RATE, FCAL_RATIO, fine window and gains, loop
+                                     held, then ``configure()``
 ``calibrate()``         fcal         CTRL bit 0, poll STATUS bit 1
 ``trim_offset()``       trim         CTRL 0, FINE_START from the loop's code, ``idle(true)``, CTRL
                                      bit 4, poll CTRL bit 5, ``idle(false)``; a loop that ran is
@@ -328,7 +335,7 @@ Setting                 Default   Use
 ``gear``                32        GEAR, updates at the acquisition gains
 ``band_window``         32        FCAL_WINDOW [7:0], refclk cycles
 ``fine_window``         160       FCAL_WINDOW [15:8], refclk cycles
-``fcal_timeout``        256       FCAL_TIMEOUT, units of 16 refclk cycles
+``fcal_timeout``        64        FCAL_TIMEOUT, slots of the longer window + 16 cycles
 ``relock``              100       RELOCK, refclk cycles
 ``acquire``             200       refclk cycles of loop before the search
 ``lock_windows``        1         8192-bit windows in the lock check (at least 1)
@@ -345,42 +352,47 @@ nothing after a reset unless a setting is changed.
 
 The error codes, the cause of each and the state in which it leaves the registers:
 
-==================== =========== ======================================== ==============================
-Error                Step        Cause                                    State left (CTRL 0 in every
-                                                                          case)
-==================== =========== ======================================== ==============================
-``bad_argument``     configure   a setting out of its field's range, or   nothing written, fcal not
-                                 ``lock_windows`` 0                       started
-``no_device``        power_up    ID does not read 0x4C57 after the reset  registers as the reset left
-                                                                          them
-``fcal_no_answer``   fcal        STATUS bit 1 not set within              fcal may still be busy
-                                 ``fcal_limit``
-``fcal_timeout``     fcal        the logic's time-out ran out (STATUS     CODES and FINE_START unchanged
-                                 bits 1, 2, 3)
-``fcal_dead_ring``   fcal        no ck0 edge after the second kick        CODES and FINE_START unchanged
-                                 (STATUS bits 1, 2, 14, 15)
-``fcal_no_band``     fcal        no band and fine code reach 1.6 GHz      CODES and FINE_START unchanged
-                                 (STATUS bits 1, 2)
-``search_no_answer`` search      STATUS bit 5 not set within              the search may still be busy
-                                 ``search_limit``
-``search_no_data``   search      no code passed and too few transitions,  CTLE code, band and FINE_START
-                                 an idle host (STATUS bits 6, 13)         kept
-``search_no_code``   search      no code passed on a line with            CTLE code, band and FINE_START
-                                 transitions (STATUS bit 6)               kept
-``window_no_answer`` lock_check  STATUS bit 9 not set within              trained codes in CODES
-                                 ``window_limit``
-``window_no_data``   lock_check  fewer than 2048 transitions in the       trained codes in CODES
-                                 window (STATUS bit 13)
-``lock_lost``        lock_check  PRBS7 errors over the lock check's       trained codes, the count in
-                                 windows                                  the result
-``fine_at_limit``    lock_check  FINE_READ at 0 or 511, so the ring       trained codes in CODES
-                                 cannot follow the data
-``trim_no_answer``   trim,       CTRL bit 5 not set within ``trim_limit`` FINE_START put back, the trim
-                     retrim      (a ring that stopped)                    may still be busy
-``trim_at_limit``    trim,       the code reached -63 or 63 with no turn  the code at the end in GEAR
-                     retrim      (an offset beyond the range, or a host
-                                 that kept sending)
-==================== =========== ======================================== ==============================
+====================== =========== ======================================== ==============================
+Error                  Step        Cause                                    State left (CTRL 0 in every
+                                                                            case)
+====================== =========== ======================================== ==============================
+``bad_argument``       configure   a setting out of its field's range, or   nothing written, fcal not
+                                   ``lock_windows`` 0                       started
+``no_device``          power_up    ID does not read 0x4C57 after the reset  registers as the reset left
+                                                                            them
+``fcal_no_answer``     fcal        STATUS bit 1 not set within              fcal may still be busy
+                                   ``fcal_limit``
+``fcal_timeout``       fcal        the logic's time-out ran out (STATUS     CODES and FINE_START unchanged
+                                   bits 1, 2, 3)
+``fcal_dead_ring``     fcal        no ck0 edge after the second kick        CODES and FINE_START unchanged
+                                   (STATUS bits 1, 2, 14, 15)
+``fcal_no_band``       fcal        no band and fine code reach 1.6 GHz      CODES and FINE_START unchanged
+                                   (STATUS bits 1, 2)
+``search_no_answer``   search      STATUS bit 5 not set within              the search may still be busy
+                                   ``search_limit``
+``search_no_data``     search      no code passed and too few transitions,  CTLE code, band and FINE_START
+                                   an idle host (STATUS bits 6, 13)         kept
+``search_no_code``     search      no code passed on a line with            CTLE code, band and FINE_START
+                                   transitions (STATUS bit 6)               kept
+``window_no_answer``   lock_check  STATUS bit 9 not set within              trained codes in CODES
+                                   ``window_limit``
+``window_no_data``     lock_check  fewer than 2048 transitions in the       trained codes in CODES
+                                   window (STATUS bit 13)
+``lock_lost``          lock_check  PRBS7 errors over the lock check's       trained codes, the count in
+                                   windows                                  the result
+``fine_at_limit``      lock_check  FINE_READ at 0 or 511, so the ring       trained codes in CODES
+                                   cannot follow the data
+``trim_no_answer``     trim,       CTRL bit 5 not set within ``trim_limit`` FINE_START put back, the trim
+                       retrim      (a ring that stopped)                    may still be busy
+``trim_at_limit``      trim,       the code reached -63 or 63 with no turn  the code at the end in GEAR
+                       retrim      (an offset beyond the range, or a host
+                                   that kept sending)
+``rate_unknown``       configure   ``train(bps)`` with a rate that is not   nothing written
+                                   in the rate table
+``rate_out_of_reach``  fcal        at ``train(bps)``, no band and fine      CODES and FINE_START unchanged
+                                   code reach the rate's ring frequency
+                                   (STATUS bits 1, 2)
+====================== =========== ======================================== ==============================
 
 Firmware tests
 --------------
