@@ -6,9 +6,11 @@ Builds the harness (make harness, g++ through Verilator, no -march), runs its se
 every case, and prints the harness's figures (failures, cases, lock_us_*, tracking_swing_ui,
 the loop's latency in ck0 cycles from the start of a sampled period to the fine code, the
 training of a ring that starts only after the second kick, fcal's time to the dead-ring error,
-and the temperature ramps after lock). --drift-pct sets the ring's drift at a fixed code over
-0..85 C (default TEMP_DRIFT_PCT, the dco_freq deck at tt). Exits non-zero when the build, the
-self-test or the run fails, or the run does not reach its end or leaves a figure out.
+the temperature ramps after lock, and at each line rate of LINES the training's time and fcal's
+frequency error against the rate's ring frequency, at 0 and +-100 ppm). --drift-pct sets the
+ring's drift at a fixed code over 0..85 C (default TEMP_DRIFT_PCT, the dco_freq deck at tt).
+Exits non-zero when the build, the self-test or the run fails, or the run does not reach its end
+or leaves a figure out.
 """
 
 import argparse
@@ -20,12 +22,16 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EXPORT = os.path.join(ROOT, "tests", "cases", "logic_tt.txt")
 TEMP_DRIFT_PCT = 4.0
+# 10.3125 Gb/s at m = 1, 6.25 at m = 2, 3.125 at m = 4 and 1.25 at m = 8
+LINES = ("r10g3125", "r6g25", "r3g125", "r1g25")
 FIGURES = ("checks", "failures", "cases", "lock_us_nominal", "lock_us_plus_100_ppm",
            "lock_us_minus_100_ppm", "tracking_swing_ui", "loop_latency_cycles_min",
            "loop_latency_cycles_max", "fcal_us_nominal", "lock_us_second_kick", "dead_ring_error_us",
            "temp_drift_pct", "temp_ramp_us", "temp_heating_fine_start", "temp_heating_fine_end",
            "temp_cooling_fine_start", "temp_cooling_fine_end", "temp_checker_errors",
-           "temp_checker_windows", "trim_code_nominal", "trim_residue_mv_nominal")
+           "temp_checker_windows", "trim_code_nominal", "trim_residue_mv_nominal") + tuple(
+               f"{kind}_{line}{ppm}" for line in LINES for kind in ("lock_us", "fcal_ppm")
+               for ppm in ("", "_plus_100_ppm", "_minus_100_ppm"))
 
 
 def fail(msg):

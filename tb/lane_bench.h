@@ -55,30 +55,17 @@ struct Visit {
 class Bench {
  public:
   Bench(const Export& e, const Setup& s)
-      : ex_(e), dco_(e), setup_(s), rng_(s.seed), top_(new Vlw_digital) {
+      : source_(e), ex_(e), dco_(e), setup_(s), rng_(s.seed), top_(new Vlw_digital) {
     if (!s.band_hz.empty())
       for (int b = 0; b < lane::kBands; ++b) dco_.band_hz[b] = s.band_hz[b];
     dco_.scale = s.dco_scale;
-    if (s.m != 1 && s.m != 2 && s.m != 4 && s.m != 8)
-      throw std::invalid_argument("Setup::m must be 1, 2, 4 or 8");
-    if (!(s.rate_bps > 0) || s.rate_bps > 1 / lane::kUi * (1 + 1e-9))
-      throw std::invalid_argument("Setup::rate_bps must lie in (0, 12.8 Gb/s]");
-    // at 12.8 Gb/s the export's pulses as they are; at other rates each code's bit widened
-    const bool full = s.rate_bps == 1 / lane::kUi;
-    ui_data_ = (full ? lane::kUi : 1 / s.rate_bps) / (1 + 1e-6 * s.ppm);
-    for (int c = 0; c < lane::kCodes; ++c) {
-      if (!full) ex_.pulses[c] = lane::widen(e.pulses[c], 1 / s.rate_bps);
-      centre_[c] = full ? lane::peak_time(ex_.pulses[c]) : lane::half_height_centre(ex_.pulses[c]);
-    }
-    bits_ = lane::prbs7(static_cast<size_t>(400e-6 / ui_data_));
+    set_line(s.rate_bps, s.m);
     double spacing_total = 0;
     for (int p = 0; p < lane::kPhases; ++p) {
       phase_at_[p] = spacing_total;
       spacing_total += e.spacing_s[p];
     }
     for (double& x : phase_at_) x /= spacing_total;
-    for (int c = 0; c < lane::kCodes; ++c)
-      peak_[c] = *std::max_element(ex_.pulses[c].volts.begin(), ex_.pulses[c].volts.end());
     std::uniform_real_distribution<double> start(0, 625e-12);
     next_rise_ = start(rng_);
     ring_on_ = s.kicks_to_start == 0;
@@ -91,6 +78,15 @@ class Bench {
   }
 
   Dco& dco() { return dco_; }
+  double rate_bps() const { return setup_.rate_bps; }
+  int m() const { return setup_.m; }
+  // the ring frequency at which the host's rate is sampled m times a bit, at 0 ppm
+  double ring_hz() const {
+    return setup_.rate_bps == 1 / lane::kUi ? lane::kTarget : setup_.rate_bps * setup_.m / 8;
+  }
+  // the host switches to another line rate now, at the same ppm; the logic's RATE is the
+  // firmware's to set
+  void change_rate(double rate_bps, int m) { set_line(rate_bps, m); }
   double now() const { return t_; }
   int kicks() const { return kicks_; }
   bool ring_on() const { return ring_on_; }
@@ -236,6 +232,25 @@ class Bench {
     t_ = t_end;
   }
 
+  // the bit time, each code's pulse and bit centre, and the bit stream for the host's rate
+  void set_line(double rate_bps, int m) {
+    if (m != 1 && m != 2 && m != 4 && m != 8)
+      throw std::invalid_argument("Setup::m must be 1, 2, 4 or 8");
+    if (!(rate_bps > 0) || rate_bps > 1 / lane::kUi * (1 + 1e-9))
+      throw std::invalid_argument("Setup::rate_bps must lie in (0, 12.8 Gb/s]");
+    setup_.rate_bps = rate_bps;
+    setup_.m = m;
+    // at 12.8 Gb/s the export's pulses as they are; at other rates each code's bit widened
+    const bool full = rate_bps == 1 / lane::kUi;
+    ui_data_ = (full ? lane::kUi : 1 / rate_bps) / (1 + 1e-6 * setup_.ppm);
+    for (int c = 0; c < lane::kCodes; ++c) {
+      ex_.pulses[c] = full ? source_.pulses[c] : lane::widen(source_.pulses[c], 1 / rate_bps);
+      centre_[c] = full ? lane::peak_time(ex_.pulses[c]) : lane::half_height_centre(ex_.pulses[c]);
+      peak_[c] = *std::max_element(ex_.pulses[c].volts.begin(), ex_.pulses[c].volts.end());
+    }
+    bits_ = lane::prbs7(static_cast<size_t>((t_ + 400e-6) / ui_data_));
+  }
+
   bool dco_running() const {
     return ring_on_ && (setup_.stop_dco_at < 0 || next_rise_ < setup_.stop_dco_at);
   }
@@ -325,7 +340,7 @@ class Bench {
     next_rise_ = t_ + period;
   }
 
-  Export ex_;
+  Export source_, ex_;
   Dco dco_;
   Setup setup_;
   std::mt19937 rng_;

@@ -65,6 +65,24 @@ double lsb_ui(const Dco& dco, int band) {
   return dco.slope_rel * dco.band_hz[band] / lane::kTarget * 2 * 625e-12 / lane::kUi;
 }
 
+// a host line rate of the rate table, m samplers a bit, and its figures' tag
+struct Line {
+  const char* tag;
+  double bps;
+  int m;
+};
+
+// 10.3125 Gb/s at m = 1 and one rate of each m > 1
+const Line kLines[] = {{"r10g3125", 10.3125e9, 1}, {"r6g25", 6.25e9, 2}, {"r3g125", 3.125e9, 4},
+                       {"r1g25", 1.25e9, 8}};
+
+Setup at_line(const Line& line) {
+  Setup s;
+  s.rate_bps = line.bps;
+  s.m = line.m;
+  return s;
+}
+
 struct Training {
   int status_fcal = 0, status_search = 0;
   int band = 0, fine_start = 0, ctle = 0, pass = 0;
@@ -74,14 +92,22 @@ struct Training {
   bool fcal_ok = false, search_ok = false, trim_ok = false, retrim_ok = false;
 };
 
+bool full_rate(const Bench& b) { return b.rate_bps() == 1 / lane::kUi; }
+
+// the registers of the bench's line rate with the loop held: at 12.8 Gb/s the reset values'
+// settings, at another rate the firmware's rate table
+Error set_line_rate(Trainer& fw, const Bench& b) {
+  return full_rate(b) ? fw.configure() : fw.set_rate(b.rate_bps());
+}
+
 // the training sequence through the registers, by the firmware's steps, with the bench's own
 // watch of the CTLE search; the firmware's lock check comes after it (lock_case)
-Training train(Bench& b, double shift_after_fcal = 0) {
+Training train(Bench& b) {
   Training r;
   Trainer fw(b.bus());
   fw.power_up();
   r.t_release = b.now();
-  fw.configure();
+  set_line_rate(fw, b);
   r.fcal_ok = fw.calibrate() == Error::none;
   r.status_fcal = fw.last_status();
   r.t_fcal = b.now();
@@ -90,7 +116,6 @@ Training train(Bench& b, double shift_after_fcal = 0) {
   r.fine_start = b.read(FINE_START);
   if (!r.fcal_ok) return r;
   r.trim_ok = fw.trim_offset() == Error::none;
-  b.dco().fine_shift = shift_after_fcal;
   fw.release_loop();
   b.watch_visits(true, b.read(RELOCK) * kRefPeriod);
   r.search_ok = fw.search_ctle() == Error::none;
@@ -134,6 +159,7 @@ void check_search(Case& c, const Training& r, const std::vector<Visit>& visits) 
 
 struct Lock {
   double lock_us = 0;
+  double fcal_ppm = 0;                       // the ring at fcal's codes against the rate's
   Training training;
   double integ = 0;                          // the integrator after the lock checks (LSB)
   double swing_ui = 0;                       // phase swing over those 2 us (UIpp)
@@ -153,8 +179,10 @@ Lock lock_case(const Export& ex, const char* name, const Setup& s, std::vector<C
   b.trace_to(nullptr);
   if (extra) extra(c, b, r);
   const Dco& dco = b.dco();
-  int want_band = nearer_band(dco, lane::kTarget);
-  double want_fine = code_for(dco, want_band, lane::kTarget);
+  const double ring = b.ring_hz();
+  int want_band = nearer_band(dco, ring);
+  double want_fine = code_for(dco, want_band, ring);
+  const double fcal_ppm = 1e6 * (dco.freq(r.band, r.fine_start) / ring - 1);
   c.check(r.fcal_ok, fmt("fcal done without error (status 0x%04x)", r.status_fcal));
   c.check(r.band == want_band, fmt("band %d is the nearer band %d", r.band, want_band));
   c.check(std::fabs(r.fine_start - want_fine) <= 2.5,
@@ -162,8 +190,13 @@ Lock lock_case(const Export& ex, const char* name, const Setup& s, std::vector<C
   c.check(r.fine_start >= 26 && r.fine_start <= 485, "fine inside 26..485");
   c.check(r.search_ok, fmt("CTLE search done without error (status 0x%04x)", r.status_search));
   check_search(c, r, b.visits());
+  // the specification's 150 us holds at 12.8 Gb/s; at another rate the steps count kept bits
+  // and the time is a figure alone
   double lock_us = 1e6 * (r.t_end - r.t_release);
-  c.check(lock_us <= 150, fmt("training %.1f us, within 150 us", lock_us));
+  if (full_rate(b))
+    c.check(lock_us <= 150, fmt("training %.1f us, within 150 us", lock_us));
+  else
+    std::printf("  figure: training %.1f us at %g Gb/s\n", lock_us, 1e-9 * s.rate_bps);
   c.check(r.trim_ok && r.retrim_ok, "offset trim done before and after the search");
   // the data samplers' vote flips between the fourth and fifth of their own offsets
   double low = 1, high = -1;
@@ -187,17 +220,20 @@ Lock lock_case(const Export& ex, const char* name, const Setup& s, std::vector<C
   c.check(check == Error::none && window_errors == 0,
           fmt("firmware's lock check: %s, %ld PRBS7 errors in 8192 bits", error_name(check),
               window_errors));
-  b.cycles(std::max(0L, kLockedCycles - spent));
-  double want_integ = code_for(dco, r.band, lane::kTarget * (1 + 1e-6 * ppm));
+  // as many bits as 2 us carry at 12.8 Gb/s
+  const long watched = std::lround(kLockedCycles * (1 / lane::kUi) / s.rate_bps);
+  b.cycles(std::max(0L, watched - spent));
+  double want_integ = code_for(dco, r.band, ring * (1 + 1e-6 * ppm));
   double integ = b.read(INTEG_READ) / 128.0;
   c.check(b.bits_checked() > 10000 && b.errors() == 0,
-          fmt("%ld of %ld bits wrong over 2 us after training", b.errors(), b.bits_checked()));
+          fmt("%ld of %ld bits wrong over %.0f us after training", b.errors(), b.bits_checked(),
+              1e6 * watched * kRefPeriod));
   c.check(std::fabs(integ - want_integ) <= 1,
           fmt("integrator %.2f within 1 LSB of %.2f (%g ppm)", integ, want_integ, ppm));
   c.check(b.phase_pkpk() < 0.5, fmt("phase swing %.3f UI, no slip", b.phase_pkpk()));
   c.done();
   out.push_back(c);
-  return Lock{c.fails ? kNotLockedUs : lock_us, r, integ, b.phase_pkpk(), c.fails};
+  return Lock{c.fails ? kNotLockedUs : lock_us, fcal_ppm, r, integ, b.phase_pkpk(), c.fails};
 }
 
 Lock lock_case(const Export& ex, const char* name, double ppm, std::vector<Case>& out,
@@ -238,10 +274,13 @@ void unreachable_case(const Export& ex, std::vector<Case>& out) {
     double t0 = b.now();
     int st = b.wait_status(kFcalDone, 200e-6);
     double took = b.now() - t0;
+    // a slot lasts the longer count window and 16 refclk cycles
+    const int windows = b.read(FCAL_WINDOW);
+    const double timeout = 64 * (std::max(windows >> 8, windows & 0xFF) + 16) * kRefPeriod;
     c.check((st & kFcalDone) && (st & kFcalError) && (st & kFcalTimeout),
             fmt("ring stopped during a count: time-out and error flag (0x%04x)", st));
-    c.check(took > 64 * 16 * kRefPeriod * 0.99 && took < 64 * 16 * kRefPeriod * 1.05,
-            fmt("time-out after %.2f us (register: 10.24 us)", 1e6 * took));
+    c.check(took > timeout * 0.99 && took < timeout * 1.05,
+            fmt("time-out after %.2f us (register: %.2f us)", 1e6 * took, 1e6 * timeout));
   }
   c.done();
   out.push_back(c);
@@ -276,6 +315,7 @@ DeadSearch search_after(Bench& b, const std::function<void()>& line) {
   DeadSearch r;
   Trainer fw(b.bus());
   fw.power_up();
+  if (!full_rate(b)) fw.set_rate(b.rate_bps());
   fw.calibrate();
   r.status_fcal = fw.last_status();
   fw.release_loop();
@@ -305,12 +345,14 @@ void check_dead_search(Case& c, const DeadSearch& r) {
           fmt("CODES 0x%04x kept (0x%04x before)", r.codes_after, r.codes_before));
 }
 
-// the host's transmitter held at one level from the search's start
-void idle_line_case(const Export& ex, uint8_t level, std::vector<Case>& out) {
-  Setup s;
+// the host's transmitter held at one level from the search's start, at 12.8 Gb/s or a line
+void idle_line_case(const Export& ex, uint8_t level, std::vector<Case>& out,
+                    const Line* line = nullptr) {
+  Setup s = line ? at_line(*line) : Setup();
   s.seed = 7;
   Bench b(ex, s);
-  Case c(level ? "idle_line_ones_in_search" : "idle_line_zeros_in_search");
+  const std::string name = level ? "idle_line_ones_in_search" : "idle_line_zeros_in_search";
+  Case c(line ? std::string(line->tag) + "_" + name : name);
   const DeadSearch r = search_after(b, [&b, level] { b.hold_line(level); });
   check_dead_search(c, r);
   c.check(r.status & kWindowQuiet, "the last window short of transitions (STATUS bit 13)");
@@ -342,6 +384,71 @@ void stuck_sampler_case(const Export& ex, std::vector<Case>& out) {
               r.status));
   c.done();
   out.push_back(c);
+}
+
+// D<0>, a centre sampler at every m, decides 0 on every sample from reset on: a kept bit in
+// every 8 / m of a ck0 word is wrong half the time. The training must fail with the loop held
+// and the checker must count errors. At m = 8 D<0> is the only sampler kept, so the trim's
+// vote never flips and the kept bits carry no transition.
+void stuck_centre_case(const Export& ex, const Line& line, std::vector<Case>& out) {
+  Setup s = at_line(line);
+  s.seed = 9;
+  s.stuck_data = 0;
+  Bench b(ex, s);
+  Case c(std::string(line.tag) + "_data_sampler_d0_stuck_at_0");
+  const Result r = Trainer(b.bus()).train(line.bps);
+  const bool only = line.m == 8;
+  const Error want = only ? Error::trim_at_limit : Error::search_no_code;
+  const Step step = only ? Step::trim : Step::search;
+  c.check(r.error == want && r.step == step,
+          fmt("training fails: %s at %s (%s at %s expected, status 0x%04x)", error_name(r.error),
+              step_name(r.step), error_name(want), step_name(step), r.status));
+  c.check(r.fcal_fine >= 0 && r.codes.band == nearer_band(b.dco(), b.ring_hz()),
+          fmt("fcal done first: band %d, fine %d", r.codes.band, r.fcal_fine));
+  const int ctrl = b.read(CTRL), status = b.read(STATUS);
+  c.check((ctrl & (kLoopRun | kTrimBusy)) == 0 &&
+              !(status & (kFcalBusy | kSearchBusy | kWindowBusy)),
+          fmt("loop held, nothing busy: CTRL 0x%04x, STATUS 0x%04x", ctrl, status));
+  c.check(r.codes.ctle == 16 && b.ctle() == 16 && r.codes.ctle_pass == 0,
+          fmt("CTLE code %d kept at the pins (%d), no code passed (0x%03x)", r.codes.ctle,
+              b.ctle(), r.codes.ctle_pass));
+
+  // the checker on the running loop
+  b.clear_counts();
+  b.write(CTRL, kLoopRun | kWindowStart);
+  b.cycles(4);
+  const int st = b.wait_status(kWindowDone, 200e-6);
+  const int errors = b.read(ERRORS);
+  const bool quiet = st & kWindowQuiet;
+  c.check((st & kWindowDone) && errors > 0 && quiet == only,
+          fmt("a PRBS window reads %d errors, %s (status 0x%04x)", errors,
+              quiet ? "short of transitions" : "with its transitions", st));
+  c.check(b.errors() > 0, fmt("the bench's own count: %ld of %ld centre samples wrong",
+                              b.errors(), b.bits_checked()));
+  b.write(CTRL, 0);
+  c.done();
+  out.push_back(c);
+}
+
+// the training at each line at 0 and +-100 ppm, as the 12.8 Gb/s lock cases
+struct LineLock {
+  const Line* line;
+  Lock nominal, plus, minus;
+};
+
+LineLock line_lock_cases(const Export& ex, const Line& line, std::vector<Case>& out) {
+  LineLock r{&line, {}, {}, {}};
+  for (const double ppm : {0.0, 100.0, -100.0}) {
+    Setup s = at_line(line);
+    s.ppm = ppm;
+    s.seed = 11;
+    s.frontend_offset = ppm < 0 ? -0.03 : 0.02;
+    const std::string name = std::string(line.tag) + "_" +
+                             (ppm == 0 ? "nominal" : ppm > 0 ? "plus_100_ppm" : "minus_100_ppm");
+    const Lock lock = lock_case(ex, name.c_str(), s, out);
+    (ppm == 0 ? r.nominal : ppm > 0 ? r.plus : r.minus) = lock;
+  }
+  return r;
 }
 
 // fcal, then the CTLE code that the nominal training found, written as the firmware would
@@ -658,6 +765,14 @@ int run_all(const Export& ex, double drift_pct) {
   const double dead_us = dead_ring_case(ex, cases);
   const Ramp heating = temperature_case(ex, drift_pct, 0, kTempSpan, cases);
   const Ramp cooling = temperature_case(ex, drift_pct, kTempSpan, 0, cases);
+  std::vector<LineLock> lines;
+  for (const Line& line : kLines) {
+    lines.push_back(line_lock_cases(ex, line, cases));
+    if (line.m > 1) {
+      idle_line_case(ex, line.m == 4, cases, &line);
+      stuck_centre_case(ex, line, cases);
+    }
+  }
   int failures = 0, checks = 0;
   for (const Case& c : cases) {
     failures += c.fails;
@@ -686,6 +801,15 @@ int run_all(const Export& ex, double drift_pct) {
   std::printf("temp_cooling_fine_end = %.2f\n", cooling.fine_end);
   std::printf("temp_checker_errors = %ld\n", heating.checker_errors + cooling.checker_errors);
   std::printf("temp_checker_windows = %ld\n", heating.windows + cooling.windows);
+  for (const LineLock& l : lines) {
+    const char* tag = l.line->tag;
+    std::printf("lock_us_%s = %.2f\n", tag, l.nominal.lock_us);
+    std::printf("lock_us_%s_plus_100_ppm = %.2f\n", tag, l.plus.lock_us);
+    std::printf("lock_us_%s_minus_100_ppm = %.2f\n", tag, l.minus.lock_us);
+    std::printf("fcal_ppm_%s = %.0f\n", tag, l.nominal.fcal_ppm);
+    std::printf("fcal_ppm_%s_plus_100_ppm = %.0f\n", tag, l.plus.fcal_ppm);
+    std::printf("fcal_ppm_%s_minus_100_ppm = %.0f\n", tag, l.minus.fcal_ppm);
+  }
   std::printf("harness end\n");
   return 0;
 }

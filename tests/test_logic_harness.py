@@ -89,10 +89,16 @@ def test_garbled_export_fails(harness, tmp_path, garble):
     assert "logic_harness:" in run.stderr
 
 
+LINE_VALUES = {"lock_us_r10g3125": 52.72, "fcal_ppm_r6g25_minus_100_ppm": -163,
+               "lock_us_r1g25_plus_100_ppm": 154.1, "fcal_ppm_r1g25": -473}
+
+
 def test_bench_reads_figures():
     values = (80, 2, 10, 39.8, 39.9, 40.1, 0.13, 4, 5, 19.6, 42.1, 0.46, 4.0, 50.0, 280.9, 186.0,
               280.9, 384.1, 3, 142, -14, -0.02)
-    assert len(values) == len(logic_bench.FIGURES)
+    names = logic_bench.FIGURES[len(values):]
+    assert len(names) == 24 and set(LINE_VALUES) <= set(names)
+    values += tuple(LINE_VALUES.get(n, 60.5) for n in names)
     text = "\n".join(f"{n} = {v}" for n, v in zip(logic_bench.FIGURES, values))
     got = logic_bench.figures(text + "\nharness end\n")
     assert got["failures"] == 2 and got["cases"] == 10 and got["lock_us_minus_100_ppm"] == 40.1
@@ -107,6 +113,22 @@ def test_bench_reads_figures():
         logic_bench.figures(text.replace("cases = 10", "cases = ten") + "\nharness end\n")
     with pytest.raises(ValueError):
         logic_bench.figures(text + "\nfailures = 0\nharness end\n")
+    for name, value in LINE_VALUES.items():
+        assert got[name] == value
+
+
+@pytest.mark.parametrize("line", logic_bench.LINES)
+def test_bench_needs_each_line_figure_once(line):
+    """A line rate's lock time or fcal error left out, or printed twice, fails the reading."""
+    text = "".join(f"{n} = 1\n" for n in logic_bench.FIGURES)
+    logic_bench.figures(text + "harness end\n")
+    for name in (f"lock_us_{line}", f"fcal_ppm_{line}_minus_100_ppm"):
+        missing = text.replace(f"{name} = 1\n", "")
+        assert missing != text
+        with pytest.raises(ValueError, match=name):
+            logic_bench.figures(missing + "harness end\n")
+        with pytest.raises(ValueError, match=name):
+            logic_bench.figures(text + f"{name} = 2\nharness end\n")
 
 
 def test_training_mode_on_the_committed_export(harness):
