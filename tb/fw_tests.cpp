@@ -22,6 +22,7 @@ namespace {
 constexpr uint16_t kCodesReset = 0x1010;
 constexpr uint16_t kFineStartReset = 0x0100;
 constexpr uint16_t kGainPReset = 0x0802;
+constexpr uint16_t kRatioReset = 0x8000;
 constexpr double kLockLimitUs = 150;
 constexpr unsigned kWatched = 200;       // refclk cycles of data checked after training
 
@@ -257,6 +258,8 @@ void range_cases(const Export& ex, Tally& tally) {
   const auto snapshot = [&b] {
     std::vector<uint16_t> v;
     for (unsigned a = CTRL; a <= RELOCK; ++a) v.push_back(b.read(a));
+    v.push_back(b.read(RATE));
+    v.push_back(b.read(FCAL_RATIO));
     return v;
   };
   before = snapshot();
@@ -273,7 +276,9 @@ void range_cases(const Export& ex, Tally& tally) {
                           {CTRL, 0x20, "CTRL bit 5"},
                           {STATUS, 0, "STATUS (read-only)"},
                           {ID, 0, "ID (read-only)"},
-                          {16, 0, "address 16"},
+                          {REG_COUNT, 0, "address 18"},
+                          {RATE, 4, "RATE 4"},
+                          {FCAL_RATIO, 0, "FCAL_RATIO 0"},
                           {GEAR, 0x8000, "GEAR bit 15"},
                           {GEAR, 0x4000 | 32, "GEAR with trim code -64"}};
   for (const Write& w : writes)
@@ -281,7 +286,7 @@ void range_cases(const Export& ex, Tally& tally) {
             fmt("%s refused", w.what));
   c.check(fw.set_codes(32, 0) == Error::bad_argument && fw.set_codes(3, 32) == Error::bad_argument,
           "set_codes refuses band 32 and CTLE code 32");
-  c.check(snapshot() == before, "registers 0..8 unchanged");
+  c.check(snapshot() == before, "registers 0..8, RATE and FCAL_RATIO unchanged");
 
   c.check(fw.set_fine_start(300) == Error::none && b.read(FINE_START) == 300,
           "FINE_START 300 written while the loop is held");
@@ -289,6 +294,11 @@ void range_cases(const Export& ex, Tally& tally) {
   c.check(fw.set_fine_start(301) == Error::bad_argument && b.read(FINE_START) == 300,
           "FINE_START refused while the loop runs");
   c.check(fw.set_codes(3, 5) == Error::bad_argument, "CODES refused while the loop runs");
+  c.check(fw.write_register(RATE, 1) == Error::bad_argument &&
+              fw.write_register(FCAL_RATIO, 32000) == Error::bad_argument &&
+              fw.set_rate(6.25e9) == Error::bad_argument && b.read(RATE) == 0 &&
+              b.read(FCAL_RATIO) == kRatioReset,
+          "RATE, FCAL_RATIO and set_rate refused while the loop runs");
   c.done();
   tally.add(c);
 
@@ -322,8 +332,8 @@ struct FakeRegs {
 FakeRegs reset_regs() {
   FakeRegs f;
   f.value = {{GAIN_P, 0x0802}, {GAIN_I, 0x4010}, {GEAR, 32},  {CODES, kCodesReset},
-             {FINE_START, kFineStartReset}, {FCAL_WINDOW, 0xA020}, {FCAL_TIMEOUT, 256},
-             {RELOCK, 100}, {ID, kIdValue}};
+             {FINE_START, kFineStartReset}, {FCAL_WINDOW, 0xA020}, {FCAL_TIMEOUT, 64},
+             {RELOCK, 100}, {ID, kIdValue}, {RATE, 0}, {FCAL_RATIO, kRatioReset}};
   return f;
 }
 
@@ -416,6 +426,164 @@ void register_file_cases(Tally& tally) {
       c.check(e == k.want, fmt("fcal STATUS 0x%04x: %s", k.status, error_name(e)));
     }
   }
+  {
+    FakeRegs f = reset_regs();
+    f.value[CTRL] = kLoopRun;
+    const Error set = Trainer(f.bus()).set_rate(7e9);
+    const int after_set = f.writes;
+    const Result r = Trainer(f.bus()).train(7e9);
+    c.check(set == Error::rate_unknown && after_set == 0 && r.error == Error::rate_unknown &&
+                f.writes == 1,
+            fmt("7 Gb/s with the loop running: set_rate %s with %d writes, train %s with %d "
+                "write (the hold)", error_name(set), after_set, error_name(r.error), f.writes));
+  }
+  c.done();
+  tally.add(c);
+}
+
+// every entry of the rate table: fcal's ratio from the rate, a fine window of 2,500 counts or
+// more, the ring at 1.244-1.6 GHz for its m, and find_rate's answers
+void rate_table_case(Tally& tally) {
+  Case c("rate_table");
+  c.check(kRateCount == 12, fmt("%u rates in the table, 12 expected", kRateCount));
+  for (unsigned k = 0; k < kRateCount; ++k) {
+    const Rate& r = kRates[k];
+    const unsigned m = 1u << r.log2m;
+    const double ring = r.bps * m / 8;
+    const long ratio = std::lround(ring / 100e6 * 2048);
+    const double counts = r.fine_window * r.ratio / 2048.0;
+    c.check(r.log2m <= 3 && ring >= 1.244e9 && ring <= 1.6e9 * (1 + 1e-9),
+            fmt("%g Gb/s at m = %u: ring at %.4f GHz, inside 1.244-1.6 GHz", 1e-9 * r.bps, m,
+                1e-9 * ring));
+    c.check(r.ratio == ratio, fmt("%g Gb/s: FCAL_RATIO %u, round(%.6f x 2048) = %ld",
+                                  1e-9 * r.bps, r.ratio, ring / 100e6, ratio));
+    c.check(r.fine_window <= 255 && counts >= 2500,
+            fmt("%g Gb/s: fine window %u refclk cycles, %.0f ck0 counts (2,500 or more)",
+                1e-9 * r.bps, r.fine_window, counts));
+    c.check(r.kp >= 1 && r.kp <= 255 && r.kp_acq >= 1 && r.kp_acq <= 255 && r.ki <= 255 &&
+                r.ki_acq <= 255 && r.gear <= 255,
+            fmt("%g Gb/s: gains Kp %u/%u, Ki %u/%u, gear %u fit their fields", 1e-9 * r.bps, r.kp,
+                r.kp_acq, r.ki, r.ki_acq, r.gear));
+    c.check(find_rate(r.bps) == &r && find_rate(r.bps * (1 + 0.9e-6)) == &r &&
+                find_rate(r.bps * (1 + 2e-6)) == nullptr,
+            fmt("%g Gb/s: found within 1 ppm and not at 2 ppm", 1e-9 * r.bps));
+  }
+  c.done();
+  tally.add(c);
+}
+
+// a rate whose ring frequency no band reaches: fcal's error as rate_out_of_reach, the loop held
+void rate_out_of_reach_cases(const Export& ex, Tally& tally) {
+  const struct {
+    const char* name;
+    double bps;
+    int m;
+    double scale;
+  } slips[] = {{"rate_out_of_reach_6g25_ring_at_0.6", 6.25e9, 2, 0.6},
+               {"rate_out_of_reach_1g25_ring_at_1.4", 1.25e9, 8, 1.4}};
+  for (const auto& slip : slips) {
+    Setup s;
+    s.rate_bps = slip.bps;
+    s.m = slip.m;
+    s.dco_scale = slip.scale;
+    Bench b(ex, s);
+    Case c(slip.name);
+    const double ring = b.ring_hz();
+    c.check(b.dco().freq(0, 0) > ring || b.dco().freq(31, 511) < ring,
+            fmt("ring at %g: %.1f to %.1f MHz, the rate's %.1f MHz outside", slip.scale,
+                1e-6 * b.dco().freq(0, 0), 1e-6 * b.dco().freq(31, 511), 1e-6 * ring));
+    const Result r = Trainer(b.bus()).train(slip.bps);
+    check_failed(c, b, r, Error::rate_out_of_reach, Step::fcal);
+    const Rate* rate = find_rate(slip.bps);
+    c.check(b.read(RATE) == static_cast<int>(rate->log2m) &&
+                b.read(FCAL_RATIO) == static_cast<int>(rate->ratio),
+            fmt("RATE %d and FCAL_RATIO %d of the rate", b.read(RATE), b.read(FCAL_RATIO)));
+    c.check(b.read(CODES) == kCodesReset && b.read(FINE_START) == kFineStartReset,
+            fmt("CODES 0x%04x and FINE_START 0x%04x at their reset values", b.read(CODES),
+                b.read(FINE_START)));
+    c.done();
+    tally.add(c);
+  }
+}
+
+// a rate that is not in the table: rate_unknown, and no register written
+void rate_unknown_case(const Export& ex, Tally& tally) {
+  Bench b(ex, Setup());
+  Case c("rate_unknown_7_gbps");
+  b.reset();
+  std::vector<int> before;
+  for (unsigned a = CTRL; a < REG_COUNT; ++a) before.push_back(b.read(a));
+  Bus bus = b.bus();
+  int writes = 0;
+  const auto write = bus.write;
+  bus.write = [&writes, write](unsigned a, uint16_t v) {
+    ++writes;
+    write(a, v);
+  };
+  Trainer fw(bus);
+  const Error set = fw.set_rate(7e9);
+  const Result r = fw.train(7e9);
+  std::vector<int> after;
+  for (unsigned a = CTRL; a < REG_COUNT; ++a) after.push_back(b.read(a));
+  c.check(set == Error::rate_unknown && r.error == Error::rate_unknown &&
+              r.step == Step::configure,
+          fmt("set_rate: %s, train: %s at %s", error_name(set), error_name(r.error),
+              step_name(r.step)));
+  c.check(writes == 0 && after == before, fmt("%d registers written, every register as it was",
+                                              writes));
+  c.check((b.read(CTRL) & kLoopRun) == 0 && !busy(b.read(STATUS)), "loop held, nothing busy");
+  c.done();
+  tally.add(c);
+}
+
+// trained at 12.8 Gb/s; a rate not in the table holds the loop; the host moves to 6.25 Gb/s
+// (m = 2) and the lane trains again at it
+void rate_change_case(const Export& ex, Tally& tally) {
+  Setup s;
+  s.seed = 37;
+  Bench b(ex, s);
+  Case c(fmt("rate_change_%s_12g8_to_6g25", ex.corner.c_str()));
+  Trainer fw(b.bus());
+  const Result first = fw.train(12.8e9);
+  c.check(first.error == Error::none && first.errors == 0,
+          fmt("trained at 12.8 Gb/s (%s at %s, %ld PRBS7 errors)", error_name(first.error),
+              step_name(first.step), first.errors));
+
+  std::vector<int> before;
+  for (unsigned a = CTRL + 1; a < REG_COUNT; ++a)
+    if (a != STATUS && a != FINE_READ && a != INTEG_READ) before.push_back(b.read(a));
+  const Result unknown = fw.train(7e9);
+  std::vector<int> after;
+  for (unsigned a = CTRL + 1; a < REG_COUNT; ++a)
+    if (a != STATUS && a != FINE_READ && a != INTEG_READ) after.push_back(b.read(a));
+  c.check(unknown.error == Error::rate_unknown && (b.read(CTRL) & kLoopRun) == 0 &&
+              after == before,
+          fmt("7 Gb/s while locked: %s, the loop held (CTRL 0x%04x), no other register written",
+              error_name(unknown.error), b.read(CTRL)));
+
+  b.change_rate(6.25e9, 2);
+  const double t0 = b.now();
+  const Result r = fw.train(6.25e9);
+  const double took_us = 1e6 * (b.now() - t0);
+  const double ring = b.ring_hz();
+  const int band = lane::nearer_band(b.dco(), ring);
+  const double fine = lane::code_for(b.dco(), band, ring);
+  c.check(r.error == Error::none && r.errors == 0 && r.codes.errors == 0,
+          fmt("trained at 6.25 Gb/s (%s at %s, status 0x%04x), %ld PRBS7 errors in the lock "
+              "check", error_name(r.error), step_name(r.step), r.status, r.errors));
+  c.check(b.read(RATE) == 1 && b.read(FCAL_RATIO) == 32000,
+          fmt("RATE %d, FCAL_RATIO %d (1, 32000)", b.read(RATE), b.read(FCAL_RATIO)));
+  c.check(r.codes.band == band && std::fabs(r.fcal_fine - fine) <= 2.5,
+          fmt("fcal: band %d fine %d for %.4f GHz (band %d, fine %.2f)", r.codes.band,
+              r.fcal_fine, 1e-9 * ring, band, fine));
+  c.check(std::fabs(r.codes.integ - fine) <= 1,
+          fmt("integrator %.2f within 1 LSB of %.2f", r.codes.integ, fine));
+  c.check((b.read(CTRL) & (kLoopRun | kTrimBusy)) == kLoopRun && !busy(b.read(STATUS)),
+          fmt("the loop runs and nothing is busy, %.2f us from the call", took_us));
+  b.clear_counts();
+  b.cycles(2 * kWatched);
+  c.check(b.bits_checked() > 10000 && b.errors() == 0,
+          fmt("%ld of %ld bits wrong over 4 us after training", b.errors(), b.bits_checked()));
   c.done();
   tally.add(c);
 }
@@ -450,12 +618,16 @@ int run_firmware_tests(const std::vector<std::string>& exports, const char* trac
     std::fprintf(stderr, "firmware tests: writing %s failed\n", trace_path);
     return 2;
   }
+  for (const Export& ex : loaded) rate_change_case(ex, tally);
   fcal_error_cases(loaded.front(), tally);
   search_error_cases(loaded.front(), tally);
   trim_cases(loaded.front(), tally);
   lock_error_cases(loaded.front(), tally);
   range_cases(loaded.front(), tally);
   register_file_cases(tally);
+  rate_table_case(tally);
+  rate_out_of_reach_cases(loaded.front(), tally);
+  rate_unknown_case(loaded.front(), tally);
   std::printf("%d passed, %d failed\n", tally.passed, tally.failed);
   return tally.failed ? 1 : 0;
 }
