@@ -8,8 +8,8 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = ["lw_sync.sv", "lw_rstsync.sv", "lw_startup.sv", "lw_demux.sv", "lw_vote.sv", "lw_loopfilter.sv",
-           "lw_prbs7chk.sv", "lw_fcal.sv", "lw_ctle_search.sv", "lw_trim.sv", "lw_regs.sv", "lw_digital.sv"]
+SOURCES = ["lw_sync.sv", "lw_rstsync.sv", "lw_startup.sv", "lw_demux.sv", "lw_vote.sv", "lw_rate.sv",
+           "lw_loopfilter.sv", "lw_prbs7chk.sv", "lw_fcal.sv", "lw_ctle_search.sv", "lw_trim.sv", "lw_regs.sv", "lw_digital.sv"]
 FIGURES = ("unknown_outputs", "checked_outputs")
 
 
