@@ -233,7 +233,7 @@ Port                                 Meaning
                                      registers and the start-up sequence
 ``rst``                              power-on reset, active high and asynchronous
 ``d``, ``up``, ``dn`` [7:0]          words of ``lw_tdet``, registered on ck0
-``reg_addr`` [3:0], ``reg_we``       register address and write enable, on refclk
+``reg_addr`` [4:0], ``reg_we``       register address and write enable, on refclk
 ``reg_wdata``, ``reg_rdata`` [15:0]  register write and read data (Logic registers manual)
 ``fine`` [8:0]                       DCO fine code to ``f0..f8``, 0..511, mid 256
 ``band`` [4:0]                       DCO band code to ``b0..b4``
@@ -299,6 +299,10 @@ Port                       Meaning
 ``stb``                    one update on each edge where it is high (``ck2`` of ``lw_demux``)
 ``vote_up_in``             UP vote of ``lw_vote``, read on the update's edge
 ``vote_dn_in``             DN vote of ``lw_vote``, read on the update's edge
+``stb_m``                  one update on each edge where it is high and ``stb`` is low
+                           (``ck2`` with RATE above 0)
+``vote_up_m``              UP vote of ``lw_rate`` at m > 1, read on the update's edge
+``vote_dn_m``              DN vote of ``lw_rate`` at m > 1, read on the update's edge
 ``kp``, ``kp_acq``         tracking and acquisition gains, fine LSB a vote
 ``ki``                     integral gain, 1/256 fine LSB a vote
 ``ki_acq``                 integral gain while the acquisition gear is in use
@@ -315,7 +319,26 @@ Port                       Meaning
 ``upd``                    toggles at each update
 ========================== ==================================================================
 
-The gains come from the register block and are static while the loop runs.
+The gains come from the register block and are static while the loop runs. ``stb`` takes
+precedence over ``stb_m``, and ``lw_digital`` raises only one of them, by RATE. The branch of
+``stb_m`` selects among the same precomputed UP and DN results, so the vote of ``lw_vote`` sees
+no new logic ahead of it.
+
+``lw_rate`` serves the line rates at m = 2, 4 and 8 (Logic registers manual, Line rates):
+
+==================================== ========================================================
+Port                                 Meaning
+==================================== ========================================================
+``rate`` [1:0]                       log2 m, RATE through two ck0 flops a bit
+``d`` [7:0]                          data word of ``lw_tdet``, registered twice inside
+``ck2``, ``d16``, ``stb``            the enable, word pair and strobe of ``lw_demux``
+``vote_up``, ``vote_dn``             the vote at m > 1 over the bits of the last two
+                                     registered data words, for the edges where ``ck2`` is
+                                     high
+``word`` [15:0]                      16 kept bits, the oldest in bit 0 (``d16`` at m = 1)
+``word_stb``                         high for the one ck0 cycle after each new ``word``
+                                     (``stb`` at m = 1)
+==================================== ========================================================
 
 ``lw_cosim`` is the loop's logic (``lw_demux``, ``lw_vote``, ``lw_loopfilter``) as one
 d_cosim element of the lane deck. Because vlnggen reorders separate ports, it has one input

@@ -1,10 +1,11 @@
 Logic registers
 ===============
 
-``lw_regs`` holds sixteen 16-bit registers on refclk (100 MHz), the register clock of
-``lw_digital``. A write takes effect on the refclk edge where ``reg_we`` is high; a read is
-combinational from ``reg_addr``. Every register takes its reset value while the reset is
-asserted and on the second refclk edge after its release.
+``lw_regs`` holds eighteen 16-bit registers on refclk (100 MHz), the register clock of
+``lw_digital``, at the 5-bit address ``reg_addr``. A write takes effect on the refclk edge where
+``reg_we`` is high; a read is combinational from ``reg_addr``, and addresses 18 to 31 read 0.
+Every register takes its reset value while the reset is asserted and on the second refclk edge
+after its release.
 
 Register map
 ------------
@@ -29,7 +30,8 @@ Address Name         Access Fields                                             R
                             loaded by fcal
 6       FCAL_WINDOW  R/W    [7:0] band count window, [15:8] fine count window,  0xA020
                             refclk cycles
-7       FCAL_TIMEOUT R/W    fcal time-out, units of 16 refclk cycles            0x0100
+7       FCAL_TIMEOUT R/W    fcal time-out in slots of the longer count window   0x0040
+                            plus 16 refclk cycles
 8       RELOCK       R/W    wait after each CTLE code change, refclk cycles     0x0064
 9       STATUS       R      see below                                           0x0000
 10      FINE_READ    R      [8:0] fine code at the DCO                          0x0100
@@ -41,11 +43,16 @@ Address Name         Access Fields                                             R
                             codes that passed
 14      FCAL_COUNT   R      ck0 cycles of fcal's last count window              0x0000
 15      ID           R      0x4C57                                              0x4C57
+16      RATE         R/W    [1:0] log2 m, the data samplers a bit (see Line     0x0000
+                            rates)
+17      FCAL_RATIO   R/W    fcal's target in ck0 cycles a refclk cycle, 5.11    0x8000
+                            fixed point (0x8000 is 16.0, 1.6 GHz)
 ======= ============ ====== ================================================== ===========
 
 The loop reads GAIN_P, GAIN_I, GEAR and FINE_START on ck0 without a synchroniser, so they are
 written only while CTRL bit 1 is low and the loop is held. fcal loads FINE_START while
-the loop is held, for the same reason.
+the loop is held, for the same reason. RATE and FCAL_RATIO are also written with the loop held,
+before fcal runs.
 
 fcal and the CTLE search load their results into CODES and FINE_START with a one-cycle pulse,
 and the offset trim its code into GEAR[14:8].
@@ -60,13 +67,16 @@ differential by the code's magnitude, ``trim_n[5:0]`` lowers it, and ``in_short`
 switch. While the trim is idle the pins carry GEAR[14:8].
 
 A pulse on CTRL bit 4 closes the short and starts from the code in GEAR[14:8]. Each step counts
-the ones of the eight data samplers over 256 ck0 words, after 16 words for the bus to settle,
-against four a word. A positive sum steps the code down by one and a negative sum up by one,
+the ones of the kept bits (see Line rates) over 128 words of 16, after 8 words for the bus to
+settle, against eight a word. That is 2,048 samples a step at every rate, the eight data
+samplers' decisions of 256 ck0 cycles at m = 1. A positive sum steps the code down by one and a negative sum up by one,
 until the sum's sign differs from the first step's or is zero; that code is loaded into GEAR and
 CTRL bit 5 is set. When the code would pass -63 or 63, the trim stops there with CTRL bit 6.
 The data samplers' vote sets the bus where half of them decide one, so the trim takes out the
-median of their own offsets with the front end's. A step takes about 0.2 us, so a trim from code
-0 across the whole range takes about 13 us.
+median of their own offsets with the front end's. At m > 1 only the data samplers that take
+bit centres vote, and at m = 8 that is D<0> alone. A step takes about 0.2 us at 12.8 Gb/s, so a
+trim from code 0 across the whole range takes about 13 us there. At m > 1 a step lasts m times
+as many ck0 cycles.
 
 The vote needs an input with no differential signal, so the trim runs with the host's
 transmitter at electrical idle. With a transmitter that sends data, the short leaves about
@@ -87,7 +97,7 @@ Bit   Meaning
 ===== ===================================================================
 0     fcal busy
 1     fcal done
-2     fcal error (no band reaches 1.6 GHz, the time-out ran out, or a dead ring)
+2     fcal error (no band reaches the target, the time-out ran out, or a dead ring)
 3     fcal time-out
 4     CTLE search busy
 5     CTLE search done
@@ -107,7 +117,7 @@ Bit   Meaning
 Clocks and resets
 -----------------
 
-ck0 (1.6 GHz) runs the loop and the PRBS checker. Their 800 MHz half runs on ck0 with the
+ck0 (1.6 GHz at 12.8 Gb/s) runs the loop and the PRBS checker. Their 800 MHz half runs on ck0 with the
 divider flop ``ck2`` or the strobe of ``lw_demux`` as its enable rather than on a divided clock,
 so one reset serves ck0 and ck0/2. Each 16-bit data word stays for two ck0 cycles, so the PRBS
 checker has a full 625 ps to take it. The loop does not wait for the registered word, because
@@ -212,10 +222,18 @@ fine code, so a binary search over 0 to 31 finds the highest band whose count st
 target. One more count of the band above it keeps the nearer of the two, or the band above on a
 tie. When every band counted reaches the target, band 0 is counted and, if it stays below,
 compared with band 1 in the same way. A binary search then finds the highest fine code whose
-count stays below the target, in 9 steps from mid fine (256). A fine code below 26 means the
+count stays below the target, in 9 steps from mid fine (256). The target is FCAL_RATIO times the
+window in refclk cycles, and the count is compared with it at full precision, its 11 fraction
+bits included. The band and fine windows thus aim at the same frequency, FCAL_RATIO / 2048 x
+100 MHz. A fine code below 26 means the
 band is too fast and moves the search one band down, and a code above 485 moves it one band up,
 never back to the band just left. Where no band is left and the code sits at an end of the range, or the time-out runs out,
-the error is raised. Otherwise load
+the error is raised.
+
+The time-out counts slots of the longer of the two windows plus 16 refclk cycles, so a slot
+outlasts any one count and the time-out follows the windows. With the reset windows (32 and 160
+cycles) a slot is 176 refclk cycles, and the reset value of 64 slots ends fcal 112.64 us after
+its start, with STATUS bits 1, 2 and 3 (``logic`` bench, a ring that stops during a count). Otherwise load
 pulses for one cycle with the result, and done rises (and busy falls) on the following cycle,
 so the codes at the pins never step back to the old register values.
 
@@ -267,12 +285,13 @@ Training sequence
 -----------------
 
 Training is sequenced through the registers. The training firmware (``fw/lw_train.cpp``) runs
-these steps after the power-on reset, and then a lock check of one PRBS window (CTRL bits 1 and
+these steps after the power-on reset and, at a rate other than 12.8 Gb/s, after writing the
+rate's RATE, FCAL_RATIO, FCAL_WINDOW and gains with the loop held (see Line rates), and then a lock check of one PRBS window (CTRL bits 1 and
 3, STATUS bit 9, ERRORS 0). Before steps 2 and 4 it runs the offset trim with the loop held and
 the host's transmitter at electrical idle, so the trim is taken at the CTLE code in use.
 
-1. Write CTRL bit 0 and wait for STATUS bit 1. fcal sets the band and fine code for 1.6 GHz
-   against refclk and loads them into CODES and FINE_START; with STATUS bit 2 set the codes
+1. Write CTRL bit 0 and wait for STATUS bit 1. fcal sets the band and fine code for the
+   frequency of FCAL_RATIO against refclk and loads them into CODES and FINE_START; with STATUS bit 2 set the codes
    are left as they were, and STATUS bit 15 marks a ring that did not run after two kicks.
 2. Write CTRL bit 1. The loop starts from FINE_START with the acquisition gains for GEAR
    updates, then tracks.
@@ -289,8 +308,82 @@ the host's transmitter at electrical idle, so the trim is taken at the CTLE code
 The count windows set fcal's resolution: a window of N refclk cycles counts 16 N ck0 cycles at
 1.6 GHz, so the band window of 32 cycles resolves 0.2 % and the fine window of 160 cycles
 0.04 % (about one fine LSB). The 9-bit fine code keeps the LSB of the 8-bit one, so the fine
-window stays at 160 cycles and the search takes one more step. A count takes its window plus
+window stays at 160 cycles and the search takes one more step. At other rates the fine window
+of the rate table holds at least 2,560 counts, the same 0.04 %. A count takes its window plus
 about 10 refclk cycles (settling, the gate's and the echo's synchronisers, the decision), so
 fcal takes about 6 x 42 + 9 x 170 = 1782 refclk cycles with the reset windows, without
 re-banding. The nominal training of the ``logic`` bench took 17.88 us from the start pulse to
 done (RTL on the model's typical export, the same run).
+
+Line rates
+----------
+
+The line rate is R = 8 f / m, with f the ring's frequency and m the number of data samplers a
+bit (1, 2, 4 or 8). RATE holds log2 m and FCAL_RATIO the ring's frequency against refclk, f /
+100 MHz in 5.11 fixed point. At m = 1 the logic is the eighth-rate detector described above, at
+any ring frequency that the bands reach. At m > 1 a bit spans m data samplers, so its centre
+falls on D<0>, D<m>, and so on, and its boundaries on the data samplers halfway between. The
+edge samplers and the UP and DN words of ``lw_tdet`` are then not used.
+
+=== ==== ===================== ======================= ======================= ==============
+m   RATE Kept bits a ck0 word  Centre samplers         Boundary samplers       Ring at 1.6 GHz
+=== ==== ===================== ======================= ======================= ==============
+1   0    8                     D<0> to D<7>            E<0> to E<7>            12.8 Gb/s
+2   1    4                     D<0>, D<2>, D<4>, D<6>  D<1>, D<3>, D<5>, D<7>  6.4 Gb/s
+4   2    2                     D<0>, D<4>              D<2>, D<6>              3.2 Gb/s
+8   3    1                     D<0>                    D<4>                    1.6 Gb/s
+=== ==== ===================== ======================= ======================= ==============
+
+``lw_rate`` registers each data word of ``lw_tdet`` twice. At m > 1 it packs the kept bits into
+16-bit words, the oldest bit in bit 0, with a strobe for the cycle after each word is complete
+(every 2m ck0 cycles). The PRBS checker, the CTLE search and the offset trim take these words in
+place of the demux's, so their windows and the checker's least count of transitions are counted
+in kept bits at every rate: 8192 bits a PRBS window, 2048 samples a trim step. At m = 1 the
+demux's words pass through unchanged.
+
+At m > 1 the loop's vote is derived from the registered data words. For each centre, UP is set
+when the centre before it differs from the boundary between them (the clock is late), and DN
+when that boundary differs from the centre. The counts of the two most recent words are voted
+on the edges where ``ck2`` is high, as at m = 1, through a branch of the loop filter of its own.
+The vote is therefore taken one ck0 cycle later than at m = 1, and the path from ``up`` and
+``dn`` through ``lw_vote`` into fine is the same at every rate. The extra cycle costs less at
+m > 1, where the UI is 2 to 8 times longer.
+
+The training firmware holds a table of the host rates (``kRates`` in ``fw/lw_train.cpp``).
+For each one it writes RATE, FCAL_RATIO, the fine count window and the loop's gains with the loop
+held. FCAL_RATIO is round(f / 100 MHz x 2048), and the fine window is the least number of refclk
+cycles that holds 2,560 ck0 counts, for a resolution of 400 ppm. The band window stays at 32
+cycles.
+
+============= ==== ========= ========== =========== ==============
+Rate (Gb/s)   m    f (GHz)   FCAL_RATIO Fine window Host standard
+============= ==== ========= ========== =========== ==============
+9.95328       1    1.24416   25480      206         OC-192
+10.3125       1    1.2890625 26400      199         10GBASE-R
+10.709        1    1.338625  27415      192         OTU2
+11.09         1    1.38625   28390      185         OTU2e
+12.8          1    1.6       32768      160
+5.15625       2    1.2890625 26400      199
+6.144         2    1.536     31457      167         CPRI
+6.25          2    1.5625    32000      164
+2.48832       4    1.24416   25480      206         OC-48
+2.5           4    1.25      25600      205
+3.125         4    1.5625    32000      164         XAUI
+1.25          8    1.25      25600      205         1000BASE-X
+============= ==== ========= ========== =========== ==============
+
+At the longest fine window, 206 cycles, a slot of FCAL_TIMEOUT lasts 222 refclk cycles, and the
+reset value of 64 slots 142.08 us.
+
+A rate is changed with the loop held. The firmware's training at a rate starts from the
+power-on reset, writes the rate's registers and then runs fcal, the offset trim and the CTLE
+search again, as at 12.8 Gb/s. A rate that is not in the table is refused before any register is
+written (only CTRL, to hold a running loop). When fcal finds no band for the rate's frequency,
+the training ends with the loop held and the codes left at their reset values.
+
+A data sampler that takes bit centres and is stuck at one level makes every kept bit of its
+position follow the sampler rather than the line. At m = 2 and 4 the PRBS windows then count
+errors with their transitions, every CTLE code fails and the search ends with STATUS bit 6. At
+m = 8 D<0> is the only sampler kept. Its vote in the offset trim never changes sign, so the trim
+ends at the range's end with CTRL bit 6, and a PRBS window reads every bit wrong and short of
+transitions, as on an idle line. In each case the training stops with the loop held.
