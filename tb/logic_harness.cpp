@@ -196,7 +196,8 @@ Lock lock_case(const Export& ex, const char* name, const Setup& s, std::vector<C
   if (full_rate(b))
     c.check(lock_us <= 150, fmt("training %.1f us, within 150 us", lock_us));
   else
-    std::printf("  figure: training %.1f us at %g Gb/s\n", lock_us, 1e-9 * s.rate_bps);
+    std::printf("  figure: training %.1f us at %g Gb/s, fcal %.1f us of it\n", lock_us,
+                1e-9 * s.rate_bps, 1e6 * (r.t_fcal - r.t_release));
   c.check(r.trim_ok && r.retrim_ok, "offset trim done before and after the search");
   // the data samplers' vote flips between the fourth and fifth of their own offsets
   double low = 1, high = -1;
