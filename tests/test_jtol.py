@@ -104,3 +104,47 @@ def test_a_slip_is_an_error_not_a_pass():
 def test_bad_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+def test_update_period_sets_the_slew():
+    # 1.25 Gb/s at m = 8: g of 0.006 / 8 UI held 1.6 ns, Kp 2: 0.9375 UI/us
+    loop = jtol.Loop(lsb_ui=0.006 / 8, update_s=1.6e-9, bits=2)
+    assert jtol.slew_limit_ui_per_us(loop) == pytest.approx(0.9375)
+
+
+def test_twice_the_update_period_halves_the_slew_limited_tolerance():
+    fast = jtol.Loop(kp_lsb=2.0, ki_lsb=0.0, acq_ki_lsb=0.0, latency=0)
+    slow = fast._replace(update_s=2 * jtol.UPDATE_S)
+    a = jtol.jtol_uipp(5e6, 0.05, 0.0, BITS, fast, **QUIET)
+    b = jtol.jtol_uipp(5e6, 0.05, 0.0, BITS, slow, **QUIET)
+    estimate = jtol.slew_limit_ui_per_us(slow) / (np.pi * 5)
+    assert estimate <= b.uipp <= 1.35 * estimate
+    assert b.uipp == pytest.approx(a.uipp / 2, rel=0.2)
+
+
+def test_transitions_per_update():
+    # 0 1 1 0 repeated, two bits an update: each update's second bit is a transition
+    got = jtol.transitions([0, 1, 1, 0], 3, per_update=2)
+    assert got.shape == (3, 2)
+    assert got.tolist() == [[False, True]] * 3
+
+
+@pytest.mark.parametrize("bits", [2, 16])
+def test_frequency_offset_drifts_by_the_bits_of_an_update(bits):
+    # a loop that barely moves: the error falls by ppm x 1e-6 x bits each update
+    loop = jtol.Loop(lsb_ui=1e-12, acq_updates=0, bits=bits)
+    t = jtol.track(BITS, 0.0, 0.0, 50, 0, loop, ppm=1000.0, **QUIET)
+    assert np.diff(t.error) == pytest.approx(np.full(49, -1e-3 * bits), abs=1e-9)
+
+
+@pytest.mark.parametrize("loop", [jtol.Loop(update_s=0.0), jtol.Loop(update_s=float("nan")),
+                                  jtol.Loop(bits=0), jtol.Loop(bits=1.5)],
+                         ids=["zero period", "nan period", "no bits", "half a bit"])
+def test_bad_rate_of_the_loop_raises(loop):
+    with pytest.raises(ValueError):
+        jtol.jtol_uipp(2e6, 0.2, 0.0, BITS, loop)
+
+
+def test_transitions_need_whole_bits_an_update():
+    with pytest.raises(ValueError):
+        jtol.transitions(BITS, 4, per_update=0)

@@ -25,6 +25,8 @@ class Loop(NamedTuple):
     acq_kp_lsb: float = 8.0
     acq_ki_lsb: float = 0.5
     acq_updates: int = 16
+    update_s: float = UPDATE_S       # the loop's update period
+    bits: int = BITS_PER_UPDATE      # bits carried by one update
 
 
 class Track(NamedTuple):
@@ -46,16 +48,18 @@ class Tolerance(NamedTuple):
     seed: int
 
 
-def transitions(bits, n_updates):
-    """Transitions in each update's 16 bits (against the bit before each), the pattern
-    repeated."""
+def transitions(bits, n_updates, per_update=BITS_PER_UPDATE):
+    """Transitions in each update's bits (per_update of them, each against the bit before), the
+    pattern repeated."""
     bits = np.asarray(bits).astype(int).ravel()
     if bits.size < 2 or not np.all((bits == 0) | (bits == 1)) or np.all(bits == bits[0]):
         raise ValueError("bits must hold both 0 and 1")
-    k = np.arange(n_updates * BITS_PER_UPDATE)
+    if int(per_update) != per_update or per_update < 1:
+        raise ValueError(f"bits an update must be a positive integer, got {per_update}")
+    k = np.arange(n_updates * int(per_update))
     stream = bits[k % bits.size]
     before = bits[(k - 1) % bits.size]
-    return (stream != before).reshape(n_updates, BITS_PER_UPDATE)
+    return (stream != before).reshape(n_updates, int(per_update))
 
 
 def _check_loop(loop):
@@ -64,17 +68,21 @@ def _check_loop(loop):
         raise ValueError(f"loop gains and LSB must be positive: {loop}")
     if int(loop.latency) != loop.latency or loop.latency < 0 or loop.acq_updates < 0:
         raise ValueError(f"latency and gear length must be non-negative integers: {loop}")
+    if not (np.isfinite(loop.update_s) and loop.update_s > 0):
+        raise ValueError(f"the update period must be positive: {loop}")
+    if int(loop.bits) != loop.bits or loop.bits < 1:
+        raise ValueError(f"bits an update must be a positive integer: {loop}")
 
 
 def track(bits, sj_uipp, f_hz, n_updates, start, loop=Loop(), rj_ui=RJ_UI, ppm=0.0,
           seed=SEED, start_error_ui=START_ERROR_UI):
     """Run the loop for n_updates; judge the error from update `start`. Returns Track.
 
-    One step is one update of 16 bits. Each transition gives its edge sampler one vote, UP with
+    One step is one update of loop.bits bits (16 at 12.8 Gb/s), T_upd = loop.update_s. Each transition gives its edge sampler one vote, UP with
     probability Phi(e / rj_ui), e wrapped into -0.5..0.5 UI; the update's vote v is the sign of
     UP minus DN, taken loop.latency updates late:
 
-        theta_data[n] = A/2 sin(2 pi f_sj n T_upd) + ppm 1e-6 x 16 n
+        theta_data[n] = A/2 sin(2 pi f_sj n T_upd) + ppm 1e-6 x bits n
         e[n]          = theta_clock[n] - theta_data[n]
         fine[n]       = integ + Kp v,   integ += Ki v    (integ to 1/256 LSB, clamped)
         theta_clock[n + 1] = theta_clock[n] - g fine[n]
@@ -86,11 +94,11 @@ def track(bits, sj_uipp, f_hz, n_updates, start, loop=Loop(), rj_ui=RJ_UI, ppm=0
         raise ValueError(f"random jitter must be finite and >= 0, got {rj_ui}")
     if not 0 <= start < n_updates:
         raise ValueError(f"judged span from {start} is outside the {n_updates} updates")
-    edges = transitions(bits, n_updates)
+    edges = transitions(bits, n_updates, loop.bits)
     draws = np.random.default_rng(seed).random(edges.shape)
     n = np.arange(n_updates)
-    data = 0.5 * sj_uipp * np.sin(2 * np.pi * f_hz * n * UPDATE_S) \
-        + ppm * 1e-6 * BITS_PER_UPDATE * n
+    data = 0.5 * sj_uipp * np.sin(2 * np.pi * f_hz * n * loop.update_s) \
+        + ppm * 1e-6 * loop.bits * n
     clock = data[0] + start_error_ui
     votes = [0] * loop.latency
     integ = 0.0
@@ -117,7 +125,7 @@ def track(bits, sj_uipp, f_hz, n_updates, start, loop=Loop(), rj_ui=RJ_UI, ppm=0
 def span(f_hz, loop=Loop(), periods=3):
     """(start, n_updates): the gear, then settling (2 sinusoid periods, at least 400 updates),
     then `periods` sinusoid periods (at least 400 updates) judged."""
-    period = 1.0 / (f_hz * UPDATE_S) if f_hz > 0 else 0.0
+    period = 1.0 / (f_hz * loop.update_s) if f_hz > 0 else 0.0
     start = loop.acq_updates + max(int(math.ceil(2 * period)), 400)
     return start, start + max(int(math.ceil(periods * period)), 400)
 
@@ -176,7 +184,7 @@ def jtol_uipp(f_hz, tracking_ui, dither_uipp, bits=None, loop=Loop(), rj_ui=RJ_U
 
 def slew_limit_ui_per_us(loop=Loop()):
     """The proportional path's largest phase slew: Kp g a update, in UI/us."""
-    return loop.kp_lsb * loop.lsb_ui / UPDATE_S * 1e-6
+    return loop.kp_lsb * loop.lsb_ui / loop.update_s * 1e-6
 
 
 def sj_slew_ui_per_us(uipp, f_hz):
