@@ -246,3 +246,60 @@ def test_budget_lines():
     assert len(sources) == len(t.terms)
     assert all("=" not in line for line in sources)
     assert any(line.startswith("timing_phase_error_ps is an allocation: ") for line in sources)
+
+
+RATE_UI_PS = 1e12 / 10.3125e9                  # 96.97 ps
+RATE_RING_HZ = 1.2890625e9
+
+
+def rate_timing(**change):
+    args = dict(width_ui=0.9, dither_uipp=0.05, latency_s=5 / RATE_RING_HZ, lsb_ui=0.0068,
+                pushing_hz_per_mv=0.0, kp_lsb=3, ui_s=1 / 10.3125e9, update_s=2 / RATE_RING_HZ)
+    args.update(change)
+    return budget.timing_budget(**args)
+
+
+def test_timing_budget_at_10g3125():
+    # UI 96.97 ps, an update 1.5515 ns: 5 ck0 cycles (3.88 ns) are 3 updates, (2L + 1) Kp g
+    # = 7 x 3 x 0.0068 UI = 13.8 ps over the swing's 4.85 ps; 20 + 13.8 + 5 + 15.73 ps of terms
+    t = rate_timing()
+    assert t.width_ps == pytest.approx(0.9 * RATE_UI_PS)
+    assert t.latency_updates == 3
+    assert t.dither_swing_ps == pytest.approx(0.05 * RATE_UI_PS)
+    assert t.dither_ps == pytest.approx(7 * 3 * 0.0068 * RATE_UI_PS)
+    assert t.margin_ps == pytest.approx(0.9 * RATE_UI_PS - 20 - 7 * 3 * 0.0068 * RATE_UI_PS
+                                        - 5 - 15.73, abs=0.01)
+    assert t.tracking_ui == pytest.approx((0.9 * RATE_UI_PS - 20 - 5 - 15.73) / RATE_UI_PS,
+                                          abs=1e-4)
+    assert t.window_ui == pytest.approx((10 + (t.dither_ps + 5) / 2) / RATE_UI_PS)
+    # one ck0 cycle more at m > 1 (6 cycles) is still 3 updates, a seventh makes 4
+    assert rate_timing(latency_s=7 / RATE_RING_HZ).latency_updates == 4
+
+
+def test_swing_source_named():
+    t = rate_timing(dither_uipp=0.2, swing_source="the loop model's own swing")
+    assert t.terms["dither_ps"].source.startswith("the loop model's own swing, 0.2000 UIpp")
+    t = rate_timing(swing_source="the loop model's own swing")
+    assert t.terms["dither_ps"].source.endswith("over the loop model's own swing, 0.0500 UIpp")
+
+
+def test_supply_term_in_ps_holds_at_the_same_share_of_f():
+    # pushing at the same share of f: 6.25 Gb/s at m = 2 (UI 160 ps, 4 UI a ring period,
+    # 1.5625 GHz) costs the same ps as 12.8 Gb/s, and half the UI at one pushing in Hz
+    k = 0.8e6
+    assert budget.supply_phase_uipp(k, dco_ui=4) == pytest.approx(0.5 * budget.supply_phase_uipp(k))
+    high = plan_timing(pushing_hz_per_mv=k)
+    low = plan_timing(pushing_hz_per_mv=k * 1.5625 / 1.6, ui_s=160e-12, update_s=1.28e-9,
+                      dco_ui=4)
+    assert low.supply_ps == pytest.approx(high.supply_ps)
+    assert low.supply_ps > 0
+
+
+@pytest.mark.parametrize("change", [dict(ui_s=0.0), dict(ui_s=float("nan")), dict(ui_s=None),
+                                    dict(update_s=0.0), dict(update_s="1.5 ns"),
+                                    dict(dco_ui=0.0)],
+                         ids=["zero UI", "nan UI", "missing UI", "zero update",
+                              "garbled update", "no UI a period"])
+def test_timing_budget_rejects_a_bad_rate(change):
+    with pytest.raises(budget.BudgetError):
+        rate_timing(**change)

@@ -200,63 +200,73 @@ def q_inverse(ber):
     return float(np.sqrt(2.0) * erfcinv(2.0 * ber))
 
 
-def supply_phase_uipp(pushing_hz_per_mv, ripple_mv=RIPPLE_MV, ripple_hz=RIPPLE_HZ):
+def supply_phase_uipp(pushing_hz_per_mv, ripple_mv=RIPPLE_MV, ripple_hz=RIPPLE_HZ,
+                      dco_ui=DCO_UI):
     """Peak-to-peak phase (UI) of a sine of ripple_mv amplitude at ripple_hz on the DCO's
-    supply, the loop not following it: 8 UI a period x 2 K V / (2 pi f)."""
+    supply, the loop not following it: dco_ui UI a period x 2 K V / (2 pi f)."""
     k = _check("pushing", pushing_hz_per_mv)
     v = _check("ripple", ripple_mv)
     f = _check("ripple frequency", ripple_hz, inclusive=False)
-    return DCO_UI * 2.0 * k * v / (2.0 * np.pi * f)
+    return _check("UI a DCO period", dco_ui, inclusive=False) * 2.0 * k * v / (2.0 * np.pi * f)
 
 
 def timing_budget(*, width_ui, dither_uipp, latency_s, lsb_ui, pushing_hz_per_mv,
                   phase_errors_ps=None, kp_lsb=2, aperture_ps=APERTURE_PS, rj_dco_ps=RJ_DCO_PS,
-                  rj_input_ps=RJ_INPUT_PS, ripple_mv=RIPPLE_MV, ripple_hz=RIPPLE_HZ, ber=BER):
+                  rj_input_ps=RJ_INPUT_PS, ripple_mv=RIPPLE_MV, ripple_hz=RIPPLE_HZ, ber=BER,
+                  ui_s=UI_S, update_s=UPDATE_S, dco_ui=DCO_UI, swing_source=None,
+                  pushing_source="measured at the trained code"):
     """The timing budget against the eye width W (UI), every argument named. Measured at the
     corner: width_ui (the model's eye), dither_uipp (the harness's tracking swing D, UIpp),
     latency_s (the harness's sample to fine code), lsb_ui (g, UI moved by one fine LSB held one
-    update: 8 x LSB (Hz) x 1.25 ns), pushing_hz_per_mv (the ring's). phase_errors_ps: the
+    update: dco_ui x LSB (Hz) x update_s), pushing_hz_per_mv (the ring's). phase_errors_ps: the
     phases' errors from a seeded ring, or None for the dco_phase_spacing allocation. Stated:
-    aperture, random jitter, ripple and error ratio.
+    aperture, random jitter, ripple and error ratio. The line rate: ui_s, update_s (the loop's
+    update period) and dco_ui (UI in one DCO period), 12.8 Gb/s by default; swing_source
+    describes D when it does not come from the harness, pushing_source the pushing.
 
         t_spacing = 2 x 2 e_phase           a data sampler's fixed offset from the centre
-        t_dither  = max(D, (2 L + 1) Kp g)  L = ceil(latency / 1.25 ns) updates
+        t_dither  = max(D, (2 L + 1) Kp g)  L = ceil(latency / update_s) updates
         t_random  = 2 Q^-1(BER) sqrt(s_dco^2 + s_in^2)
         t_supply  = supply_phase_uipp
         margin    = W - (t_spacing + t_dither + t_aperture + t_random + t_supply)
         tracking  = W less every term but the dither
         window    = 2 e_phase + (t_dither + t_supply + t_aperture) / 2
     """
-    width = _check("eye width", width_ui) * UI_PS
+    ui_ps = _check("UI", ui_s, inclusive=False) * 1e12
+    update = _check("update period", update_s, inclusive=False)
+    width = _check("eye width", width_ui) * ui_ps
     phase = phase_error_term(phase_errors_ps)
     spacing = 4.0 * phase.value
-    swing = _check("dither", dither_uipp) * UI_PS
+    swing = _check("dither", dither_uipp) * ui_ps
     latency = _check("latency", latency_s)
     lsb = _check("LSB", lsb_ui, inclusive=False)
     kp = _check("Kp", kp_lsb, inclusive=False)
-    updates = int(math.ceil(latency / UPDATE_S - 1e-9))
-    estimate = (2 * updates + 1) * kp * lsb * UI_PS
+    updates = int(math.ceil(latency / update - 1e-9))
+    estimate = (2 * updates + 1) * kp * lsb * ui_ps
     dither = max(swing, estimate)
     aperture = _check("aperture", aperture_ps)
     rj = math.hypot(_check("DCO jitter", rj_dco_ps), _check("input jitter", rj_input_ps))
     q2 = 2.0 * q_inverse(ber)
     random = q2 * rj
     k_push = _check("pushing", pushing_hz_per_mv)
-    supply = supply_phase_uipp(k_push, ripple_mv, ripple_hz) * UI_PS
+    supply = supply_phase_uipp(k_push, ripple_mv, ripple_hz, dco_ui) * ui_ps
     total = spacing + dither + aperture + random + supply
-    tracking = (width - (spacing + aperture + random + supply)) / UI_PS
-    window = (2.0 * phase.value + (dither + supply + aperture) / 2) / UI_PS
+    tracking = (width - (spacing + aperture + random + supply)) / ui_ps
+    window = (2.0 * phase.value + (dither + supply + aperture) / 2) / ui_ps
 
+    if swing_source is None:
+        measured = (f"the logic harness's tracking swing after the training on this corner's "
+                    f"export, {swing / ui_ps:.4f} UIpp (RTL on the model)")
+        under = f"the harness's tracking swing of {swing / ui_ps:.4f} UIpp (RTL on the model)"
+    else:
+        measured = under = f"{swing_source}, {swing / ui_ps:.4f} UIpp"
     if swing >= estimate:
-        dither_source = (f"the logic harness's tracking swing after the training on this "
-                         f"corner's export, {swing / UI_PS:.4f} UIpp (RTL on the model), over "
-                         f"(2L + 1) Kp g at L of {updates} updates")
+        dither_source = f"{measured}, over (2L + 1) Kp g at L of {updates} updates"
     else:
         dither_source = (f"(2L + 1) Kp g at L of {updates} updates from the harness's "
-                         f"latency, Kp {kp:g}, g {lsb:.5f} UI, over the harness's tracking "
-                         f"swing of {swing / UI_PS:.4f} UIpp (RTL on the model)")
+                         f"latency, Kp {kp:g}, g {lsb:.5f} UI, over {under}")
     ripple = (f"a {ripple_mv:g} mV ripple at {ripple_hz / 1e6:g} MHz, stated, through the "
-              f"ring's pushing of {k_push / 1e6:.4g} MHz a mV measured at the trained code")
+              f"ring's pushing of {k_push / 1e6:.4g} MHz a mV {pushing_source}")
     terms = {
         "width_ps": Term(width, MEASURED, "the limited model's pattern eye width at 0 V at "
                          "the trained code"),
