@@ -114,6 +114,59 @@ def test_ideal_channel_pattern_eye_full_swing_one_ui():
     assert e["pd_height_mv"] == pytest.approx(800, rel=0.02)
 
 
+@pytest.mark.parametrize("scale", [2, 8])
+def test_trapezoid_at_a_longer_ui(scale):
+    # 10.3125 Gb/s and below: the bit lasts ui, A at its middle, A/2 at its edges
+    ui = scale * T
+    f, _ = linkmodel.fft_grid(ui=ui)
+    t, p = linkmodel.pulse_response(f[1:], np.ones(f.size - 1, complex), flat_channel, ui=ui)
+    at = lambda tt: np.interp(tt, t, p)
+    assert at(ui / 2) == pytest.approx(A, abs=0.01 * A)
+    assert at(ui) == pytest.approx(A / 2, abs=0.02 * A)
+    assert t[1] - t[0] == pytest.approx(ui / linkmodel.SAMPLES_PER_UI)
+    assert abs(at(ui + 10e-12 + (t[1] - t[0]))) < 0.02 * A      # a sample past the ramp
+
+
+@pytest.mark.parametrize("scale", [1, 2])
+def test_first_order_eye_at_a_longer_ui(scale):
+    # H = 1 / (1 + j f / 2.5 GHz), sharp edges: the worst eye is 2 A (1 - 2 x), x = e^(-ui/tau),
+    # 0.414 of 2 A at 78.125 ps and 0.828 at twice that (within 3 %: the sharp edges alias on
+    # the 1/32 UI grid)
+    tau = 1 / (2 * np.pi * 2.5e9)
+    ui = scale * T
+    f = fft_band()
+    _, p = linkmodel.pulse_response(f, 1 / (1 + 1j * f / 2.5e9), flat_channel, edge=0.0, ui=ui)
+    e = linkmodel.eyes(p, linkmodel.lane_bits())
+    x = np.exp(-ui / tau)
+    assert e["pd_height_mv"] == pytest.approx(1e3 * 2 * A * (1 - 2 * x), rel=0.03)
+
+
+def test_channel_held_below_the_front_ends_sweep_at_a_long_ui():
+    # at 1.25 Gb/s the window's bins lie 2.4 MHz apart: the channel is asked once at the
+    # sweep's first frequency, on a rising grid, and every bin below takes that value
+    f, _ = linkmodel.fft_grid(ui=800e-12)
+    asked = []
+
+    def channel(ff):
+        asked.append(np.array(ff))
+        return 1.0 / (1.0 + 1j * ff / 1e9)
+
+    s = linkmodel.channel_on(f, channel, 1e7)
+    grid = asked[0]
+    assert grid[0] == 1e7 and np.all(np.diff(grid) > 0)
+    below = f <= 1e7
+    assert np.count_nonzero(below) == 5
+    assert np.all(s[below] == channel(np.array([1e7]))[0])
+    assert s[~below] == pytest.approx(channel(f[~below]))
+
+
+@pytest.mark.parametrize("ui", [0.0, -T, float("nan")])
+def test_bad_ui_raises(ui):
+    f = fft_band()
+    with pytest.raises(ValueError):
+        linkmodel.pulse_response(f, np.ones_like(f, complex), flat_channel, ui=ui)
+
+
 # ---- block runs: ngspice failures must raise ----
 
 HEADER_TT = "* tt\n.temp 25\n.param vdd=0.7\n.param rscale=1\n.param cscale=1\n.param cwire=1.5e-16\n"

@@ -45,6 +45,24 @@ def test_jitter_bathtub_width_at_1e12():
     assert tub.width_ui == pytest.approx(1 - 14.07 * st.RJ_S / UI, abs=2.5 / (M * st.UPSAMPLE))
 
 
+@pytest.mark.parametrize("ui", [UI * 12.8 / 10.3125, 800e-12])
+def test_bathtub_at_a_longer_ui(ui):
+    # jitter of 0.02 of the rate's UI (1.94 ps at 10.3125 Gb/s, 16 ps at 1.25 Gb/s): the same
+    # 0.719 UI as at 12.8 Gb/s; 16 ps taken against 78.125 ps would close the eye
+    bits = np.tile([0, 1], 32)
+    tub = st.bathtub(st.statistical_eye(rect_pulse(0.1), M, bits, noise_v=1e-5,
+                                        jitter_s=0.02 * ui, ui=ui))
+    assert tub.width_ui == pytest.approx(1 - 2 * 7.034 * 0.02, abs=2.5 / (M * st.UPSAMPLE))
+
+
+def test_stated_jitter_at_10g3125():
+    # 1.12 ps rms against 96.97 ps: 1 - 14.07 x 1.12 / 96.97 = 0.838 UI
+    ui = 1 / 10.3125e9
+    tub = st.bathtub(st.statistical_eye(rect_pulse(0.1), M, np.tile([0, 1], 32), noise_v=1e-5,
+                                        ui=ui))
+    assert tub.width_ui == pytest.approx(1 - 14.07 * st.RJ_S / ui, abs=2.5 / (M * st.UPSAMPLE))
+
+
 def triangle_pulse(taps, m, lead=3):
     x = np.arange((lead + len(taps) + 3) * m) / m
     knots = np.arange(lead - 1, lead + len(taps) + 1)
@@ -85,7 +103,8 @@ def test_limiter_enters_before_the_noise():
 
 @pytest.mark.parametrize("change", [dict(noise_v=0.0), dict(noise_v=-1e-3),
                                     dict(jitter_s=float("nan")), dict(upsample=0),
-                                    dict(levels=np.array([np.nan]))])
+                                    dict(levels=np.array([np.nan])), dict(ui=0.0),
+                                    dict(ui=float("nan")), dict(ui=None)])
 def test_statistical_eye_rejects_bad_input(change):
     with pytest.raises(measure.MeasurementError):
         st.statistical_eye(rect_pulse(0.1), M, np.tile([0, 1], 8), **change)

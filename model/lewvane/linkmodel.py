@@ -49,16 +49,19 @@ def front_end_on(f, freqs_ac, h_ac):
 
 
 def channel_on(f, sdd21, f_low):
-    """S_dd21 on the FFT grid, its DC bin taken at f_low: the board coupling's notch (100 nF)
-    lies far below the window's resolution, so over the window the coupling is flat."""
-    s = np.asarray(sdd21(np.maximum(f, f_low)), complex)
-    if s.shape != f.shape or not np.all(np.isfinite(s)):
+    """S_dd21 on the FFT grid, the bins up to f_low (the DC bin, and more at a long UI) taken
+    at f_low: the board coupling's notch (100 nF) lies far below the window's resolution, so
+    over the window the coupling is flat."""
+    below = int(np.count_nonzero(f <= f_low))
+    grid = np.concatenate([[f_low], f[below:]]) if below else f
+    s = np.asarray(sdd21(grid), complex)
+    if s.shape != grid.shape or not np.all(np.isfinite(s)):
         raise ValueError("channel S_dd21: wrong shape or non-finite values")
-    return s
+    return np.concatenate([np.full(below, s[0]), s[1:]]) if below else s
 
 
 def pulse_response(freqs_ac, h_ac, sdd21=None, vppd=DRIVER_VPPD, edge=EDGE,
-                   spu=SAMPLES_PER_UI, window_ui=WINDOW_UI):
+                   spu=SAMPLES_PER_UI, window_ui=WINDOW_UI, ui=UI):
     """The pulse response at the sampler inputs, p(t) in V on a 1/spu UI grid:
 
         P(f) = D(f) S_dd21(f) H_fe(f),    p(n dt) = IFFT{P}(n) / dt
@@ -68,11 +71,14 @@ def pulse_response(freqs_ac, h_ac, sdd21=None, vppd=DRIVER_VPPD, edge=EDGE,
     rotated to start PRE_UI before the peak. Returns (t, p): t in s from the driver's bit
     start, so that the last samples, past the window's wrap, carry times up to
     window_ui - PRE_UI UI after the peak. sdd21 defaults to the channel module's
-    sdd21(freqs)."""
+    sdd21(freqs). ui: the bit's length (s), the line rate's UI; the grid and the window
+    follow it."""
     if sdd21 is None:
         from lewvane.channel import sdd21
-    f, dt = fft_grid(window_ui, spu)
-    spectrum = (driver_bit(f, vppd, edge) * channel_on(f, sdd21, freqs_ac[0])
+    if not (np.isfinite(ui) and ui > 0):
+        raise ValueError(f"the UI must be a positive time, got {ui}")
+    f, dt = fft_grid(window_ui, spu, ui)
+    spectrum = (driver_bit(f, vppd, edge, ui) * channel_on(f, sdd21, freqs_ac[0])
                 * front_end_on(f, freqs_ac, h_ac))
     p = np.fft.irfft(spectrum, window_ui * spu) / dt
     peak = int(np.argmax(p))

@@ -45,7 +45,8 @@ def statistical_eye(pulse, ui_samples, bits, noise_v=NOISE_V, jitter_s=RJ_S, lev
     pulse: pulse response (V) at ui_samples samples a UI, as for the pattern eye; the window
     is the pattern eye's (measure.pattern_eye_from_pulse, same limiter), its phase grid refined
     upsample times by linear interpolation of the pulse. levels: thresholds (V), by default
-    201 across +-1.2 times the wave's largest magnitude. Returns StatEye.
+    201 across +-1.2 times the wave's largest magnitude. ui: the line rate's UI (s), which
+    sets the jitter's share of it. Returns StatEye.
     """
     if not (np.isfinite(noise_v) and noise_v > 0):
         raise MeasurementError(f"noise must be a positive rms voltage, got {noise_v}")
@@ -53,6 +54,8 @@ def statistical_eye(pulse, ui_samples, bits, noise_v=NOISE_V, jitter_s=RJ_S, lev
         raise MeasurementError(f"jitter must be a non-negative rms time, got {jitter_s}")
     if int(upsample) != upsample or upsample < 1:
         raise MeasurementError(f"upsample must be a positive integer, got {upsample}")
+    if ui is None or not (np.isfinite(ui) and ui > 0):
+        raise MeasurementError(f"the UI must be a positive time, got {ui}")
     bits = _check_bits(bits)
     m = int(ui_samples)
     window = pattern_eye_from_pulse(pulse, m, bits, limiter=limiter)

@@ -133,11 +133,11 @@ def fine_start(fine_locked):
     return code
 
 
-def model_eye(runs, limiters, code, bits=None):
+def model_eye(runs, limiters, code, bits=None, ui=linkmodel.UI):
     """The model's eyes at one CTLE code on the limited model (linkmodel.eyes) and its pulse
-    response at the sampler inputs (V, 1/32 UI grid)."""
+    response at the sampler inputs (V, 1/32 UI grid), at a UI of ui (s)."""
     freqs, resp = exports.front_end(runs)
-    _, pulse = linkmodel.pulse_response(freqs, resp[code], channel.sdd21)
+    _, pulse = linkmodel.pulse_response(freqs, resp[code], channel.sdd21, ui=ui)
     bits = linkmodel.lane_bits() if bits is None else bits
     return linkmodel.eyes(pulse, bits, limiter=frontend_dc.limiter_for(code, limiters)), pulse
 
