@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """The model bench: the logic's training on the model at one corner, then the model's eye,
-budgets, statistical eye and jitter tolerance at the trained CTLE code."""
+budgets, statistical eye and jitter tolerance at the trained CTLE code, at 12.8 Gb/s and at one
+line rate of each oversampling and 10.3125 Gb/s."""
 
 import json
+import math
 import os
 import re
 import resource
@@ -16,7 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from lewvane import blocks, budget, exports, frontend_check, frontend_dc, jtol  # noqa: E402
-from lewvane import linkmodel, measure  # noqa: E402
+from lewvane import linkmodel, measure, rates  # noqa: E402
 from lewvane import statistical, training  # noqa: E402
 import dco  # noqa: E402
 import dco_measure  # noqa: E402
@@ -34,6 +36,7 @@ SAMPLER_VCM = 0.48               # V, inside the sampler bus's 0.45-0.52 V windo
 JTOL_HZ = 2e6
 JTOL_CURVE_HZ = (0.2e6, 0.5e6, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6)
 JTOL_MASK_UIPP = 0.5
+RATE_FIGURES = ("r10g3125", "r6g25", "r3g125", "r1g25")
 
 
 def fail(msg):
@@ -153,6 +156,66 @@ def lsb_ui(fit_codes, fit_hz):
     return 8 * slope * budget.UPDATE_S
 
 
+def at_rate(r, runs, limiters, code, cycles, pushing, voltage_terms, bits):
+    """The model at one line rate r (rates.Rate) from this corner's block runs, at the trained
+    CTLE code: the pattern eye at the rate's UI on the limited model, the fine LSB at the ring
+    code that the rate needs (the export's rule), the loop model at the rate's gains, the
+    timing budget (the loop model's own swing for the harness's, the latency one ck0 cycle
+    longer at m > 1, the pushing as the same share of f), the voltage budget on the measured
+    sensitivity and offsets (voltage_terms: sensitivity_mv, sampler_sigma_mv, frontend_sigma_mv,
+    sampler_source, frontend_source), the jitter tolerance at 2 MHz x R / 12.8 Gb/s and the
+    proportional path's slew margin. Returns the `name = number` lines and the budgets' source
+    lines, each name prefixed with the rate's."""
+    f = rates.ring_hz(r)
+    ui = rates.ui_s(r)
+    ui_ps = ui * 1e12
+    band, fine = rates.ring_code(runs, f)
+    g = rates.lsb_ui(r, rates.fine_lsb_rel(runs, f))
+    eyes, pulse = training.model_eye(runs, limiters, code, bits, ui=ui)
+    eye = measure.pattern_eye_from_pulse(pulse, exports.SAMPLES_PER_UI, bits,
+                                         limiter=frontend_dc.limiter_for(code, limiters))
+
+    loop = rates.loop(r, g, cycles)
+    rj_ui = math.hypot(budget.RJ_DCO_PS, budget.RJ_INPUT_PS) / ui_ps
+    own = jtol.dither(bits, loop, rj_ui).dither_uipp
+    tb = budget.timing_budget(
+        width_ui=eye.width, dither_uipp=own, latency_s=rates.latency_s(r, cycles), lsb_ui=g,
+        pushing_hz_per_mv=pushing * f / dco_measure.F_TARGET, kp_lsb=r.gains.kp, ui_s=ui,
+        update_s=rates.update_s(r), dco_ui=rates.ui_a_period(r),
+        swing_source="the loop model's own swing at the rate's gains (model estimate)",
+        pushing_source=f"scaled to {f / 1e6:.2f} MHz from the share of f measured at the "
+                       "trained code")
+    vb = budget.voltage_budget(eye, voltage_terms["sampler_sigma_mv"],
+                               voltage_terms["frontend_sigma_mv"],
+                               voltage_terms["sensitivity_mv"], tb.terms["window_ui"],
+                               sampler_source=voltage_terms["sampler_source"],
+                               frontend_source=voltage_terms["frontend_source"])
+    tol = jtol.jtol_uipp(rates.jtol_hz(r), tb.tracking_ui, tb.dither_ps / ui_ps, bits, loop,
+                         rj_ui)
+
+    p = r.name
+    k = r.gains
+    lines = [f"{p}_rate_gbps = {r.rate_bps / 1e9:g}", f"{p}_m = {r.m}",
+             f"{p}_ring_mhz = {f / 1e6:.4f}", f"{p}_ratio_5p11 = {rates.ratio_register(r)}",
+             f"{p}_kp = {k.kp}", f"{p}_kp_acq = {k.kp_acq}", f"{p}_ki = {k.ki}",
+             f"{p}_ki_acq = {k.ki_acq}", f"{p}_gear = {k.gear}",
+             f"{p}_dco_band = {band}", f"{p}_dco_fine = {fine:.1f}", f"{p}_dco_lsb_ui = {g:.5f}",
+             f"{p}_ui_ps = {ui_ps:.3f}", f"{p}_update_ns = {rates.update_s(r) * 1e9:.4f}",
+             f"{p}_eye_height_mv = {eyes['height_mv']:.2f}",
+             f"{p}_eye_width_ui = {eyes['width_ui']:.4f}",
+             f"{p}_eye_width_ps = {eyes['width_ui'] * ui_ps:.2f}"]
+    lines += budget.lines(vb, f"{p}_vbudget")
+    lines += budget.lines(tb, f"{p}_tbudget")
+    lines += [f"{p}_tbudget_margin_ui = {tb.margin_ps / ui_ps:.4f}",
+              f"{p}_jtol_khz = {rates.jtol_hz(r) / 1e3:.2f}",
+              f"{p}_jtol_uipp = {tol.uipp:.3f}", f"{p}_jtol_capped = {int(tol.capped)}",
+              f"{p}_jtol_limit_ui = {tol.limit_ui:.4f}",
+              f"{p}_jtol_own_dither_uipp = {tol.own_dither_uipp:.4f}",
+              f"{p}_slew_margin = {rates.slew_margin(r, k.kp, g):.3f}"]
+    sources = budget.source_lines(vb, f"{p}_vbudget") + budget.source_lines(tb, f"{p}_tbudget")
+    return lines, sources
+
+
 def cpu_s():
     """CPU seconds of this process and its finished children so far."""
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
@@ -253,6 +316,18 @@ def main():
     plot_jtol(curve, os.path.join(folder, "jtol.png"),
               f"jitter tolerance at {corner}, random jitter {tol.rj_ui * budget.UI_PS:.2f} ps rms "
               "(model estimate)")
+    slew = rates.slew_margin(rates.rate("r12g8"), loop.kp_lsb, g)
+    cpu_before_rates = cpu_s()
+
+    # the model at the other line rates, the same code and block runs
+    voltage_terms = {"sensitivity_mv": sensitivity, "sampler_sigma_mv": sampler_sigma,
+                     "frontend_sigma_mv": fe_sigma, "sampler_source": vb.terms[
+                         "sampler_sigma_mv"].source,
+                     "frontend_source": vb.terms["frontend_sigma_mv"].source}
+    at_rates = [at_rate(rates.rate(name), runs, trained.limiters, code,
+                        fig["loop_latency_cycles_max"], pushing, voltage_terms, bits)
+                for name in RATE_FIGURES]
+    cpu_rates = cpu_s() - cpu_before_rates
 
     for name in training.FIGURES:
         print(f"{name} = {fig[name]}")
@@ -299,6 +374,17 @@ def main():
         print(f"jtol_curve_{round(t.f_hz / 1e3)}khz_uipp = {t.uipp:.3f}")
     print("jtol_limit_ui is half of tbudget_tracking_ui less the budget's dither beyond the "
           "loop model's own swing")
+    print(f"jtol_slew_margin = {slew:.3f}")
+    print("jtol_slew_margin is Kp g / 1.25 ns less 100 ppm of drift over pi x 0.5 UIpp x 2 MHz")
+    print("# rates: " + rates.FIRMWARE_COLUMNS)
+    for r in rates.RATES.values():
+        print("# rates: " + rates.firmware_line(r))
+    for lines, sources in at_rates:
+        print("\n".join(lines))
+        print("\n".join(sources))
+    print("rN_jtol_uipp is the tolerance at 2 MHz x R / 12.8 Gb/s (model estimate), rN_slew_margin "
+          "Kp g / T_update less 100 ppm of drift over pi x 0.5 UIpp x that frequency")
+    print(f"cpu_s_rates = {cpu_rates:.0f}")
     print(f"cpu_s_training = {cpu_training:.0f}")
     print(f"cpu_s_budget_runs = {cpu_runs:.0f}")
     print(f"cpu_s = {cpu_s():.0f}")

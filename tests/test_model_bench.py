@@ -1,9 +1,11 @@
 """The model bench's own measurements (benches/model.py): the phases' worst error, the fine LSB
-in UI, the sampler's sensitivity search and its reading of the runs, and the ring's pushing."""
+in UI, the sampler's sensitivity search and its reading of the runs, the ring's pushing, and the
+model at the line rates."""
 import importlib.util
 import os
 import re
 
+import numpy as np
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -105,3 +107,71 @@ def test_pushing_known_answer(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench.blocks, "dco_freq", fake_freq)
     got = model_bench.pushing_hz_per_mv(str(tmp_path), str(header), "n.sp", 9, 120)
     assert got == pytest.approx(1e6, rel=1e-6)
+
+
+def synthetic_runs(corner="tt"):
+    """The stored export's ring with a front end of one zero and two poles at every code."""
+    exp = model_bench.exports.read(os.path.join(ROOT, "tests", "cases", f"export_{corner}.txt"))
+    f = np.logspace(7, np.log10(40e9), 232)
+    h = 0.9 * (1 + 1j * f / 2e9) / ((1 + 1j * f / 8e9) * (1 + 1j * f / 15e9))
+    return {"band_hz": exp["band_hz"], "fit_codes": exp["fit_codes"], "fit_hz": exp["fit_hz"],
+            "ac_freqs": f.tolist(),
+            "ac_resp": {str(c): [h.real.tolist(), h.imag.tolist()] for c in range(32)}}
+
+
+LIMITERS = {r: model_bench.frontend_dc.Limiter(0.3, 2.0, 1.0, 0.0) for r in range(4)}
+VOLTAGE = {"sensitivity_mv": 5.0, "sampler_sigma_mv": 3.0, "frontend_sigma_mv": 1.0,
+           "sampler_source": "sixteen seeds", "frontend_source": "eight seeds"}
+
+
+def rate_figures(name="r10g3125", runs=None, cycles=5, pushing=0.9e6, voltage=None):
+    lines, sources = model_bench.at_rate(
+        model_bench.rates.rate(name), synthetic_runs() if runs is None else runs, LIMITERS, 12,
+        cycles, pushing, VOLTAGE if voltage is None else voltage,
+        model_bench.linkmodel.lane_bits())
+    out = dict(line.split(" = ") for line in lines)
+    return {k: float(v) for k, v in out.items()}, sources
+
+
+def test_rate_figures_at_10g3125():
+    fig, sources = rate_figures()
+    ui = 1e12 / 10.3125e9
+    assert all(k.startswith("r10g3125_") for k in fig)
+    assert fig["r10g3125_ui_ps"] == pytest.approx(ui, abs=1e-3)
+    assert fig["r10g3125_update_ns"] == pytest.approx(1.5515, abs=1e-4)
+    assert fig["r10g3125_ratio_5p11"] == 26400
+    assert (fig["r10g3125_kp"], fig["r10g3125_ki"], fig["r10g3125_gear"]) == (3, 24, 32)
+    assert fig["r10g3125_eye_width_ps"] == pytest.approx(fig["r10g3125_eye_width_ui"] * ui,
+                                                         abs=0.01)
+    assert fig["r10g3125_tbudget_width_ps"] == pytest.approx(fig["r10g3125_eye_width_ps"],
+                                                             abs=0.01)
+    assert fig["r10g3125_tbudget_margin_ui"] == pytest.approx(
+        fig["r10g3125_tbudget_margin_ps"] / ui, abs=1e-3)
+    assert fig["r10g3125_tbudget_latency_updates"] == 3
+    assert fig["r10g3125_jtol_khz"] == pytest.approx(1611.33, abs=0.01)
+    assert fig["r10g3125_jtol_uipp"] >= 0.5 and fig["r10g3125_slew_margin"] >= 3
+    assert fig["r10g3125_vbudget_window_ui"] == pytest.approx(fig["r10g3125_tbudget_window_ui"])
+    assert any("r10g3125_tbudget_dither_ps is measured: the loop model's own swing" in line
+               for line in sources)
+
+
+def test_rate_eye_is_wider_and_its_lsb_smaller_at_m_2():
+    # the same front end at 6.25 Gb/s: a UI of 160 ps, half the LSB in UI, one cycle more of
+    # latency (5 + 1 cycles, 3 updates of 1.28 ns)
+    low, _ = rate_figures("r6g25")
+    high, _ = rate_figures()
+    assert low["r6g25_ui_ps"] == pytest.approx(160)
+    assert low["r6g25_eye_width_ps"] > 1.5 * high["r10g3125_eye_width_ps"]
+    assert low["r6g25_dco_lsb_ui"] == pytest.approx(high["r10g3125_dco_lsb_ui"] / 2, rel=0.03)
+    assert low["r6g25_tbudget_latency_updates"] == 3
+
+
+@pytest.mark.parametrize("change", [
+    dict(cycles=None), dict(pushing=float("nan")),
+    dict(voltage={k: v for k, v in VOLTAGE.items() if k != "sensitivity_mv"}),
+    dict(runs={k: v for k, v in synthetic_runs().items() if k != "fit_hz"}),
+    dict(runs={**synthetic_runs(), "band_hz": [float("nan")] * 32}),
+], ids=["no latency", "nan pushing", "no sensitivity", "no fine line", "nan bands"])
+def test_rate_figures_bad_input_raises(change):
+    with pytest.raises((ValueError, KeyError)):
+        rate_figures(**change)
