@@ -189,12 +189,12 @@ def test_firmware_line():
 
 
 @pytest.mark.parametrize("bad", [
-    rates.Rate("x", 6.4e9, 3, rates.TRACK),
-    rates.Rate("x", float("nan"), 2, rates.TRACK),
-    rates.Rate("x", "6.4e9", 2, rates.TRACK),
-    rates.Rate("x", 6.4e9, 2, rates.TRACK._replace(gear=256)),
-    rates.Rate("x", 6.4e9, 2, rates.TRACK._replace(ki=2.5)),
-    rates.Rate("x", 6.4e9, 2, rates.TRACK._replace(kp=0)),
+    rates.Rate("x", 6.4e9, 3, rates.GAINS_M1),
+    rates.Rate("x", float("nan"), 2, rates.GAINS_M1),
+    rates.Rate("x", "6.4e9", 2, rates.GAINS_M1),
+    rates.Rate("x", 6.4e9, 2, rates.GAINS_M1._replace(gear=256)),
+    rates.Rate("x", 6.4e9, 2, rates.GAINS_M1._replace(ki=2.5)),
+    rates.Rate("x", 6.4e9, 2, rates.GAINS_M1._replace(kp=0)),
 ], ids=["m of 3", "nan rate", "text rate", "9-bit gear", "half a Ki", "no Kp"])
 def test_bad_rate_entry_raises(bad):
     with pytest.raises(rates.RateError):

@@ -61,22 +61,22 @@ class Rate(NamedTuple):
 
 
 RESET = Gains(kp=2, kp_acq=8, ki=16, ki_acq=64, gear=32)
-TRACK = Gains(kp=3, kp_acq=8, ki=24, ki_acq=64, gear=32)
+GAINS_M1 = Gains(kp=3, kp_acq=8, ki=24, ki_acq=64, gear=32)
 
 # rate table
 RATES = {r.name: r for r in (
-    Rate("r9g95328", 9.95328e9, 1, TRACK),
-    Rate("r10g3125", 10.3125e9, 1, TRACK),
-    Rate("r10g709", 10.709e9, 1, TRACK),
-    Rate("r11g09", 11.09e9, 1, TRACK),
+    Rate("r9g95328", 9.95328e9, 1, GAINS_M1),
+    Rate("r10g3125", 10.3125e9, 1, GAINS_M1),
+    Rate("r10g709", 10.709e9, 1, GAINS_M1),
+    Rate("r11g09", 11.09e9, 1, GAINS_M1),
     Rate("r12g8", 12.8e9, 1, RESET),
-    Rate("r5g15625", 5.15625e9, 2, TRACK._replace(gear=64)),
-    Rate("r6g144", 6.144e9, 2, TRACK._replace(gear=64)),
-    Rate("r6g25", 6.25e9, 2, TRACK._replace(gear=64)),
-    Rate("r2g48832", 2.48832e9, 4, TRACK._replace(gear=128)),
-    Rate("r2g5", 2.5e9, 4, TRACK._replace(gear=128)),
-    Rate("r3g125", 3.125e9, 4, TRACK._replace(gear=128)),
-    Rate("r1g25", 1.25e9, 8, TRACK._replace(kp_acq=16, ki_acq=128, gear=128)),
+    Rate("r5g15625", 5.15625e9, 2, GAINS_M1._replace(gear=64)),
+    Rate("r6g144", 6.144e9, 2, GAINS_M1._replace(gear=64)),
+    Rate("r6g25", 6.25e9, 2, GAINS_M1._replace(gear=64)),
+    Rate("r2g48832", 2.48832e9, 4, GAINS_M1._replace(gear=128)),
+    Rate("r2g5", 2.5e9, 4, GAINS_M1._replace(gear=128)),
+    Rate("r3g125", 3.125e9, 4, GAINS_M1._replace(gear=128)),
+    Rate("r1g25", 1.25e9, 8, GAINS_M1._replace(kp_acq=16, ki_acq=128, gear=128)),
 )}
 
 
