@@ -577,6 +577,80 @@ sixteen converters and the clock buffers. The ring's cells are built at twice th
 current that the frequency needs, for the matching of the sampling phases; before that the clock
 domain drew about 0.27 mW less at tt (Phase spacing of the sampling clocks: attempts, attempt 7).
 
+Line rates (model)
+------------------
+
+The lane serves the line rate R = 8 f / m, with f the ring's frequency and m the oversampling
+(1, 2, 4 or 8). At m = 1 the lane works as at 12.8 Gb/s with a slower ring. At m > 1 a bit spans
+2m phase steps, so the logic takes the bit centres from the data samplers D<0>, D<m>, ... and the
+bit boundaries from the data samplers halfway between, and applies the bang-bang rule to those
+samples. The loop updates every two ck0 cycles at every rate and carries 16/m bits an update. At
+m > 1 it votes one ck0 cycle later than at m = 1. fcal's target is the ratio f / 100 MHz in 5.11
+fixed point (ratio x 2048, rounded), which sets the ring of 9.95328, 2.48832 and 11.09 Gb/s up to
+16 ppm low.
+
+The firmware's rate table takes the gains below from ``model/lewvane/rates.py``, which prints
+them one line a rate (``python3 model/lewvane/rates.py``). Kp is in fine LSB a vote, Ki in 1/256
+LSB a vote and the gear in updates. 12.8 Gb/s keeps the registers' reset values.
+
+=== =========== ========== ============ == ====== == ====== ====
+m   Rate (Gb/s) Ring (MHz) Ratio (5.11) Kp Kp acq Ki Ki acq Gear
+=== =========== ========== ============ == ====== == ====== ====
+1   9.95328     1244.16    25480        3  8      24 64     32
+1   10.3125     1289.0625  26400        3  8      24 64     32
+1   10.709      1338.625   27415        3  8      24 64     32
+1   11.09       1386.25    28390        3  8      24 64     32
+1   12.8        1600       32768        2  8      16 64     32
+2   5.15625     1289.0625  26400        3  8      24 64     64
+2   6.144       1536       31457        3  8      24 64     64
+2   6.25        1562.5     32000        3  8      24 64     64
+4   2.48832     1244.16    25480        3  8      24 64     128
+4   2.5         1250       25600        3  8      24 64     128
+4   3.125       1562.5     32000        3  8      24 64     128
+8   1.25        1250       25600        3  16     24 128    128
+=== =========== ========== ============ == ====== == ====== ====
+
+A fine LSB is a fixed share of the ring's frequency (the export's relative slope at the rate's
+band and fine code), so one LSB held for one update moves the phase by about 0.0068 / m UI at tt
+at any f. The proportional path's slew and the slew of 0.5 UIpp of jitter at 2 MHz x R / 12.8
+Gb/s both scale with R, so the slew margin (Kp g over one update, less 100 ppm of drift, against
+the jitter's) depends on Kp and the LSB's share of f alone. Kp 3 is the least gain that keeps it
+above 3 at every corner. Kp 2 at 12.8 Gb/s gives 3.07 at tt, 2.45 at ss and 3.37 at ff (model,
+the runs below). Ki is 8 Kp, as at reset. The gear grows with m up to 128 updates, and Kp acq
+doubles at m = 8, so that acquisition pulls the phase as far in UI as at 12.8 Gb/s.
+
+The model bench computes the eye, the budgets and the jitter tolerance at 10.3125 Gb/s and at one
+rate of each m > 1 from the corner's block runs, at the CTLE code trained at 12.8 Gb/s and with no
+further simulation. The eye is the limited model's pattern eye at the rate's UI. The timing
+budget takes the loop model's own swing at the rate's gains in place of the harness's swing, the
+harness's latency with one ck0 cycle more at m > 1, and the ring's pushing as the same share of
+f. The phase spacing, aperture and random jitter keep their allocations in ps. The figures at tt
+(model, ``signoff sim signoff/lewvane.toml model --corner tt`` on commit 15698cd):
+
+======================================= ============ ============ ============ ============
+Figure at tt                            10.3125 Gb/s 6.25 Gb/s    3.125 Gb/s   1.25 Gb/s
+======================================= ============ ============ ============ ============
+m                                       1            2            4            8
+Ring band, fine code                    8, 266.9     18, 239.0    18, 239.0    7, 241.8
+Fine LSB held one update (UI)           0.00676      0.00342      0.00171      0.00085
+Eye (mVppd x UI)                        757 x 0.906  763 x 0.938  764 x 0.969  770 x 0.969
+Eye width (ps)                          87.9         150.0        310.0        775.0
+Timing budget margin (ps; UI)           27.9; 0.288  92.9; 0.581  254.3; 0.795 715.4; 0.894
+Voltage budget margin (mV)              336.2        347.2        345.2        352.2
+Jitter tolerance (UIpp)                 5.66         11.19        13.50        26.00
+at 2 MHz x R / 12.8 Gb/s (MHz)          1.611        0.977        0.488        0.195
+Slew margin                             4.76         4.82         4.82         4.82
+======================================= ============ ============ ============ ============
+
+At ss and ff (model, the same bench on commit 15698cd) every rate in the table keeps at least
+25.3 ps of timing margin (10.3125 Gb/s at ff), 253.3 mV of voltage margin (10.3125 Gb/s at ff) and
+4.88 UIpp of tolerance (10.3125 Gb/s at ss), with a slew margin of at least 3.86 (ss). The rows
+of the project's own (``r10g3125_jtol``, ``r10g3125_timing_margin``, ``r10g3125_voltage_margin``
+and the same for ``r6g25``, ``r3g125`` and ``r1g25``) hold these figures to 0.5 UIpp, 0 ps and
+0 mV. The model bench's CPU time was 722, 637 and 668 s at tt, ss and ff, of which the rates took
+7, 9 and 15 s. The rates have no transistor lane run, and the CTLE search, which the firmware
+runs again at each rate, may choose another code than the one modelled here.
+
 Plots
 -----
 
