@@ -51,20 +51,21 @@ constexpr Rate rate(double bps, unsigned log2m, unsigned kp, unsigned kp_acq, un
 
 }  // namespace
 
-// gains from the model's jitter tolerance at each rate: 0.5 UIpp at 2 MHz x R / 12.8 Gb/s
+// gains from the model's jitter tolerance at each rate (model/lewvane/rates.py): Kp 3 for 3x slew
+// at 0.5 UIpp and 2 MHz x R / 12.8 Gb/s, Ki 8 Kp, the gear 32 m updates up to 128
 const Rate kRates[] = {
-    rate(9.95328e9, 0, 3, 8, 16, 64, 32),   // OC-192
-    rate(10.3125e9, 0, 3, 8, 16, 64, 32),   // 10GBASE-R
-    rate(10.709e9, 0, 3, 8, 16, 64, 32),    // OTU2
-    rate(11.09e9, 0, 3, 8, 16, 64, 32),     // OTU2e
+    rate(9.95328e9, 0, 3, 8, 24, 64, 32),     // OC-192
+    rate(10.3125e9, 0, 3, 8, 24, 64, 32),     // 10GBASE-R
+    rate(10.709e9, 0, 3, 8, 24, 64, 32),      // OTU2
+    rate(11.09e9, 0, 3, 8, 24, 64, 32),       // OTU2e
     rate(12.8e9, 0, 2, 8, 16, 64, 32),
-    rate(5.15625e9, 1, 3, 8, 16, 64, 32),
-    rate(6.144e9, 1, 3, 8, 16, 64, 32),     // CPRI
-    rate(6.25e9, 1, 3, 8, 16, 64, 32),
-    rate(2.48832e9, 2, 3, 8, 16, 64, 32),   // OC-48
-    rate(2.5e9, 2, 3, 8, 16, 64, 32),
-    rate(3.125e9, 2, 3, 8, 16, 64, 32),     // XAUI
-    rate(1.25e9, 3, 3, 8, 16, 64, 32),      // 1000BASE-X
+    rate(5.15625e9, 1, 3, 8, 24, 64, 64),
+    rate(6.144e9, 1, 3, 8, 24, 64, 64),       // CPRI
+    rate(6.25e9, 1, 3, 8, 24, 64, 64),
+    rate(2.48832e9, 2, 3, 8, 24, 64, 128),    // OC-48
+    rate(2.5e9, 2, 3, 8, 24, 64, 128),
+    rate(3.125e9, 2, 3, 8, 24, 64, 128),      // XAUI
+    rate(1.25e9, 3, 3, 16, 24, 128, 128),     // 1000BASE-X
 };
 const unsigned kRateCount = sizeof kRates / sizeof kRates[0];
 

@@ -104,7 +104,7 @@ module lw_digital (
   logic [15:0] kword;
 
   lw_rate u_rate (
-    .ck0(ck0), .rst(rst0), .rate(rate_s), .d(d), .ck2(ck2), .d16(d16), .stb(wstb),
+    .ck0(ck0), .rst(rst0), .rate(rate_s), .d(d), .ck2(ck2),
     .vote_up(vu_m), .vote_dn(vd_m), .word(kword), .word_stb(kstb)
   );
 
@@ -249,7 +249,8 @@ module lw_digital (
                    fcal_busy};
   assign ctle_pass = {4'd0, res_pass, cap_pass};
 
-  // the loop's vote outputs and the integrator's last fraction bit are read by no block here
+  // the loop's vote outputs, the integrator's last fraction bit and the demux's words (the
+  // gearbox packs its own) are read by no block here
   logic unused;
-  assign unused = ^{vote_up, vote_dn, upd, integ[0]};
+  assign unused = ^{vote_up, vote_dn, upd, integ[0], d16, wstb};
 endmodule

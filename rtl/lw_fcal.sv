@@ -75,19 +75,19 @@ module lw_fcal (
 
   lw_sync u_live (.ck(refclk), .rst(rst), .a(n_live[5]), .q(live_s));
 
-  // refclk side: the target is ratio (ck0 cycles a refclk cycle, 5.11 fixed point) times the
-  // window, compared with the counts at its full precision
-  logic [26:0] target, count_x, count_res_x;
+  // refclk side: the target, ratio (ck0 cycles a refclk cycle, 5.11 fixed point) added once a
+  // gate cycle; a count reaches it at its ceiling, and the distances take it rounded
+  logic [23:0] target;
+  logic [15:0] target_up, target_near;
   logic        reach;        // count at or above the target
-  logic [26:0] dist_res, dist_next;
+  logic [15:0] dist_res, dist_next;
   logic [8:0]  slot_len;
 
-  assign target      = 27'(ratio) * 27'(window);
-  assign count_x     = {count, 11'd0};
-  assign count_res_x = {count_res, 11'd0};
-  assign reach     = (count_x >= target);
-  assign dist_res  = (count_res_x >= target) ? count_res_x - target : target - count_res_x;
-  assign dist_next = reach ? count_x - target : target - count_x;
+  assign target_up   = 16'(target[23:11]) + 16'(|target[10:0]);
+  assign target_near = 16'(target[23:11]) + 16'(target[10]);
+  assign reach     = (count >= target_up);
+  assign dist_res  = (count_res >= target_near) ? count_res - target_near : target_near - count_res;
+  assign dist_next = (count >= target_near) ? count - target_near : target_near - count;
   assign fine_end  = reach ? fine_res : fine;
 
   // the time-out counts slots of the longer window and 16 cycles, longer than any count step
@@ -100,6 +100,7 @@ module lw_fcal (
       phase         <= FINISHED;
       n_cycles      <= '0;
       window        <= '0;
+      target        <= '0;
       slot_cycles   <= '0;
       slots         <= '0;
       bit_index     <= '0;
@@ -208,6 +209,7 @@ module lw_fcal (
         end
         GATE: begin
           n_cycles <= n_cycles + 9'd1;
+          target   <= (n_cycles == 9'd0 ? 24'd0 : target) + 24'(ratio);
           if (n_cycles == {1'b0, window} - 9'd1) begin
             gate <= 1'b0;
             step <= DRAIN;

@@ -4,8 +4,6 @@ module lw_rate (
   input  logic [1:0]  rate,
   input  logic [7:0]  d,
   input  logic        ck2,
-  input  logic [15:0] d16,
-  input  logic        stb,
   output logic        vote_up,
   output logic        vote_dn,
   output logic [15:0] word,
@@ -55,7 +53,8 @@ module lw_rate (
   assign vote_up   = sum > 0;
   assign vote_dn   = sum < 0;
 
-  // gearbox: 8 / m kept bits a word into 16-bit words, the oldest bit in bit 0
+  // gearbox: 8 / m kept bits a word into 16-bit words, the oldest bit in bit 0; at m = 1 the
+  // live words in pairs, complete where ck2 is high, as the demux pairs them
   logic [15:0] shift;
   logic [3:0]  n_words;
   logic        full;
@@ -74,6 +73,10 @@ module lw_rate (
       n_words <= n_words + 4'd1;
       if (!ck2) count_prev <= count_now;
       case (rate)
+        2'd0: begin
+          shift <= {d, shift[15:8]};
+          full  <= ck2;
+        end
         2'd1: begin
           shift <= {kept, shift[15:4]};
           full  <= n_words[1:0] == 2'd3;
@@ -86,11 +89,11 @@ module lw_rate (
           shift <= {kept[0], shift[15:1]};
           full  <= n_words == 4'd15;
         end
-        default: full <= 1'b0;
+        default: ;
       endcase
     end
   end
 
-  assign word     = rate == 2'd0 ? d16 : shift;
-  assign word_stb = rate == 2'd0 ? stb : full;
+  assign word     = shift;
+  assign word_stb = full;
 endmodule

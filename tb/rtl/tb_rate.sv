@@ -1,7 +1,7 @@
 // tb_rate: self-checking Icarus bench of lw_rate behind lw_demux. PRBS7 at m = 2, 4 and 8 is
 // sampled by the eight data samplers a quarter of a sampler step late and early: the packed
 // words must hold the bits in order, and the vote must say UP when late and DN when early.
-// At m = 1 the demux's words pass through. Prints "PASS checks=N" or "FAIL ...".
+// At m = 1 the words and strobe must equal the demux's. Prints "PASS checks=N" or "FAIL ...".
 `timescale 1ps/1ps
 module tb_rate;
   logic        ck0 = 0, rst = 1;
@@ -14,8 +14,7 @@ module tb_rate;
 
   lw_demux u_demux (.ck0(ck0), .rst(rst), .d(d), .up(up), .dn(dn), .ck2(ck2), .diff_a(diff_a),
                     .d16(d16), .stb(wstb));
-  lw_rate dut (.ck0(ck0), .rst(rst), .rate(rate), .d(d), .ck2(ck2), .d16(d16), .stb(wstb),
-               .vote_up(vote_up), .vote_dn(vote_dn), .word(word), .word_stb(word_stb));
+  lw_rate dut (.ck0(ck0), .rst(rst), .rate(rate), .d(d), .ck2(ck2), .vote_up(vote_up), .vote_dn(vote_dn), .word(word), .word_stb(word_stb));
 
   always #312 ck0 = ~ck0;
 
@@ -97,7 +96,8 @@ module tb_rate;
     for (int n = 0; n < 40; n++) begin
       d = 8'(n * 37 + 5);
       @(posedge ck0);
-      #1 check(word == d16 && word_stb == wstb && !vote_up && !vote_dn, "m=1 passes the demux's words");
+      #1 check(word_stb == wstb && (!wstb || word == d16) && !vote_up && !vote_dn,
+               "m=1 packs the words as the demux does");
       @(negedge ck0);
     end
 
