@@ -622,6 +622,32 @@ m   Rate (Gb/s) Ring (MHz) Ratio (5.11) Kp Kp acq Ki Ki acq Gear
 8   1.25        1250       25600        3  16     24 128    128
 === =========== ========== ============ == ====== == ====== ====
 
+The modes at a glance. The rates each m covers follow from the ring's range in the model's exports
+of each corner (band 0 at fine 0 to band 31 at fine 511 by the export's rule, model on schematic
+block runs; the exports of ``make fw-exports`` on commit b57caab), capped at the 1.6 GHz where the
+logic's timing closes. The ring's reach on transistors at every corner has not been run. The lock
+time is the ``logic`` bench's training from the reset to the end of the offset trim at the
+searched CTLE code, at 0 / -100 ppm, on the typical export (RTL on the model, the logic run on
+commit LOGICRUN). The energy a bit was measured on transistors at 12.8 Gb/s only.
+
+=== ========================= ==================================== ================= ==============================
+m   Rates in the table (Gb/s) Reach tt / ss / ff (Gb/s, model)     Lock time (us)    Energy a bit
+=== ========================= ==================================== ================= ==============================
+1   9.95328 to 12.8           7.81 / 7.07 / 8.20 to 12.8           46.75 / 48.43 at  0.389 / 0.346 / 0.442 pJ/bit
+                                                                   12.8, 52.74 /     at 12.8 Gb/s, lane supply
+                                                                   54.70 at 10.3125  (schematic, Performance)
+2   5.15625, 6.144, 6.25      3.91 / 3.54 / 4.10 to 6.4            58.09 / 61.03 at  not run
+                                                                   6.25
+4   2.48832, 2.5, 3.125       1.95 / 1.77 / 2.05 to 3.2            79.32 / 83.18 at  not run
+                                                                   3.125
+8   1.25                      0.98 / 0.88 / 1.03 to 1.6            154.17 / 157.81   not run
+                                                                   at 1.25
+=== ========================= ==================================== ================= ==============================
+
+The lock time grows with m because the CTLE search's PRBS windows and the offset trim's steps are
+counted in kept bits: a window of 8192 kept bits lasts 6.6 us at 1.25 Gb/s. At 1.25 Gb/s the
+training takes more than the 150 us that the specification sets for 12.8 Gb/s.
+
 A fine LSB is a fixed share of the ring's frequency (the export's relative slope at the rate's
 band and fine code), so one LSB held for one update moves the phase by about 0.0068 / m UI at tt
 at any f. The proportional path's slew and the slew of 0.5 UIpp of jitter at 2 MHz x R / 12.8

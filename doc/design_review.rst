@@ -576,7 +576,8 @@ Review of the line rates and the ring's matching (M1-M5)
 
 The review of the line-rate mode (rates from 1.25 to 12.8 Gb/s with oversampling m = 1, 2, 4 and
 8, Lewvane architecture, section 7), the ring cell scaled for matching and the lane's supply pins
-by domain. The line-rate mode is not built yet, so its five findings have no test or run yet.
+by domain. The line-rate mode is built in the logic, the firmware and the model. Its transistor
+lanes (M2) are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -594,22 +595,30 @@ by domain. The line-rate mode is not built yet, so its five findings have no tes
      - critical
      - The kept bits are packed into 16-bit words before the checker, the search and the trim;
        the window and the least count are counted in kept bits.
-     - Not built yet (the line-rate mode): the logic bench at each m with clean data, an idle
-       line and a stuck sampler.
+     - ``lw_rate`` packs 8/m kept bits a word into 16-bit words for ``lw_prbs7chk`` and
+       ``lw_trim``. ``tb/rtl/tb_rate.sv`` (``tests/test_rtl.py``) checks the packed words against
+       PRBS7 at m = 2, 4 and 8. The ``logic`` bench trains on clean data at 6.25, 3.125 and 1.25
+       Gb/s (m = 2, 4, 8) at 0 and +-100 ppm with 0 PRBS7 errors in the lock check, and at each m
+       an idle line ends the search with too few transitions and a stuck D<0> fails the training
+       with the loop held (row ``logic_cases``, RTL on the model).
    * - M2
      - Two more transistor lanes in CI (10.3125 Gb/s, and 6.4 Gb/s at m = 2 with 1016 bits)
        would bring CI to about 24,400 CPU s, the m = 2 lane its critical path.
      - major
      - The m = 2 lane compares 508 bits; both lanes go in CI only under 70 minutes and 22,000 CPU
        s, otherwise the m = 2 lane is a recorded make target.
-     - Not built yet (the line-rate mode).
+     - Not built yet (the transistor lanes at 10.3125 and 6.4 Gb/s).
    * - M3
      - A decimated detector ahead of the vote would sit on the loop's tightest path, and
        registering it at every rate would raise the loop latency past 3.75 ns.
      - major
      - At m > 1 UP and DN come from the registered word, one cycle later; nothing new ahead of
        the m = 1 vote; the flow is rerun with the rate logic.
-     - Not built yet (the line-rate mode).
+     - At m > 1 ``lw_rate`` votes on the registered words into a strobe branch of
+       ``lw_loopfilter`` of its own, so the path from ``up`` and ``dn`` through ``lw_vote`` is
+       unchanged. The ``tb_loopfilter`` bench checks that branch. At 12.8 Gb/s every ``logic``
+       bench figure, the loop latency among them, is the same as before the rate logic (RTL on the
+       model). The ``flow`` bench reran with the rate logic (FLOWRUN).
    * - M4
      - The phase step of a fine LSB is about 0.0064/m UI at any ring frequency while the slew in
        UI/us falls with f, so one set of gains does not give 3x slew margin and the budget's
@@ -617,7 +626,12 @@ by domain. The line-rate mode is not built yet, so its five findings have no tes
      - major
      - Kp, Ki and the gear set per rate for a jitter tolerance of 0.5 UIpp at 2 MHz x R / 12.8
        Gb/s with 3x slew; the timing budget closes in ps at the swing that follows.
-     - Not built yet (the line-rate mode).
+     - ``model/lewvane/rates.py`` sets Kp 3 (Ki 24, the gear 32 m) at every rate but 12.8 Gb/s,
+       the least Kp with a slew margin above 3 at every corner. The ``model`` bench prints the
+       eye, both budgets and the jitter tolerance at 10.3125, 6.25, 3.125 and 1.25 Gb/s at tt, ss
+       and ff (rows ``r10g3125_jtol``, ``r10g3125_timing_margin``, ``r10g3125_voltage_margin`` and
+       the same for the other rates). ``tests/test_rate_table.py`` holds the firmware's table to
+       the model's (datasheet, Line rates).
    * - M5
      - fcal's count windows resolve 606 ppm at 1.289 GHz, 400 ppm needs a fine window past the
        8-bit field, one count register cannot serve both windows, a re-band at a long window
@@ -625,7 +639,12 @@ by domain. The line-rate mode is not built yet, so its five findings have no tes
      - major
      - A fixed-point ratio register that scales both windows, a fine window of at least 204
        refclk cycles at 1.2288 GHz, a time-out that follows the windows, a larger register map.
-     - Not built yet (the line-rate mode).
+     - FCAL_RATIO (5.11) is added up once a gate cycle into the target of either window; the
+       firmware's fine window holds 2,560 counts (199 to 206 refclk cycles below 1.6 GHz);
+       FCAL_TIMEOUT counts slots of the longer window and 16 cycles; RATE and FCAL_RATIO sit at
+       addresses 16 and 17 of a 5-bit map. The ``logic`` bench prints fcal's error against the
+       rate's ring frequency at each rate (-165 to -45 ppm), and the firmware tests check the
+       rate table, a rate out of the ring's reach and a rate change while locked at each corner.
 
 The review found the ring cell scaled by two sound (the ring's share of the worst seed's phase
 error to about 3.7 ps, the ratios of kick, keepers and headers kept, the same device count) and

@@ -229,6 +229,27 @@ code and the data samplers' errors against time of its training at tt and 0 ppm 
 `make fw-test`, drawn by `make fw-plot` in its clone; the two offset trims are the windows with the
 transmitter idle).
 
+### Line rates
+
+Beyond the specification, the lane serves the line rates of the modules it sits in: R = 8 f / m,
+with the ring at f and m = 1, 2, 4 or 8 data samplers a bit (RATE register). At m = 1 the lane is
+the eighth-rate detector with a slower ring (9.95328 to 12.8 Gb/s). At m > 1 `lw_rate` takes the
+bit centres on D<0>, D<m>, ..., the boundaries on the data samplers halfway between, votes on the
+registered data words one ck0 cycle later than the m = 1 vote, and packs the kept bits into 16-bit
+words for the PRBS7 checker, the CTLE search and the offset trim. fcal's target is the ratio
+register FCAL_RATIO (5.11 fixed point). The firmware's `train(rate)` takes a rate of its table
+(the twelve host rates from 1.25 to 12.8 Gb/s, `kRates`), writes RATE, the ratio, the fine window
+and the loop's gains with the loop held after the reset, then trains as `train()` does; a rate
+outside the table is `rate_unknown` and a ring that cannot reach the rate's frequency
+`rate_out_of_reach`, both with the loop held. The gains come from the model's jitter tolerance at
+each rate (`model/lewvane/rates.py`, Kp 3 for a slew margin above 3 at every corner), and
+`tests/test_rate_table.py` holds the firmware's table to the model's. The `logic` bench trains at
+10.3125, 6.25, 3.125 and 1.25 Gb/s at 0 and +-100 ppm, with an idle line and a stuck centre
+sampler at each m > 1; the `model` bench prints the eye, the budgets and the jitter tolerance at
+those rates at every corner (rows `r10g3125_jtol` and the like); the firmware tests cover the rate
+table, a rate out of reach and a rate change while locked. The modes, their gains, reach and lock
+times are in the datasheet (Line rates). No transistor lane has run at another rate yet.
+
 ### Doubled wire loads
 
 No analog block is drawn on ASAP7, so doubled wire loads stand in for layout. The `wires` bench
