@@ -14,7 +14,7 @@ CONFIG = os.path.join(ROOT, "flow", "config.mk")
 SDC = os.path.join(ROOT, "flow", "lw_digital.sdc")
 DESIGN = "lw_digital"
 THREADS = 2
-FLOW_MINUTES = 25
+FLOW_MINUTES = 45              # detailed routing took 25 CPU minutes for two iterations on a 2 GHz machine
 BIT_RATE = 12.8e9
 CK0_PERIOD_PS = 625.0
 
