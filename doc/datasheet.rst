@@ -627,8 +627,8 @@ of each corner (band 0 at fine 0 to band 31 at fine 511 by the export's rule, mo
 block runs; the exports of ``make fw-exports`` on commit b57caab), capped at the 1.6 GHz where the
 logic's timing closes. The ring's reach on transistors at every corner has not been run. The lock
 time is the ``logic`` bench's training from the reset to the end of the offset trim at the
-searched CTLE code, at 0 / -100 ppm, on the typical export (RTL on the model, the logic run on
-commit LOGICRUN). The energy a bit was measured on transistors at 12.8 Gb/s only.
+searched CTLE code, at 0 / -100 ppm, on the typical export (RTL on the model, ``signoff sim
+signoff/lewvane.toml logic`` on commit f111b30). The energy a bit was measured on transistors at 12.8 Gb/s only.
 
 === ========================= ==================================== ================= ==============================
 m   Rates in the table (Gb/s) Reach tt / ss / ff (Gb/s, model)     Lock time (us)    Energy a bit

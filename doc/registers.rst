@@ -376,7 +376,7 @@ At the longest fine window, 206 cycles, a slot of FCAL_TIMEOUT lasts 222 refclk 
 reset value of 64 slots 142.08 us.
 
 The ``logic`` bench trains at one rate of each m, and at 10.3125 Gb/s, with the data at 0 and
-+-100 ppm, through the firmware's steps and its provisional gains (Kp 3). Every training passed
++-100 ppm, through the firmware's steps and the rate table's gains. Every training passed
 the checks of the 12.8 Gb/s cases: fcal's band and fine code for the rate's frequency, the CTLE
 search, both trims, a lock check with no PRBS7 error, error-free bits after lock, the integrator
 within 1 LSB of the data rate's code and no slip. The training time runs from the reset to the
@@ -387,14 +387,14 @@ the rate's frequency. It does not depend on the data rate's offset.
 Rate (Gb/s)   m    Training at   Training at   Training at   fcal error
                    -100 ppm (us) 0 ppm (us)    +100 ppm (us) (ppm)
 ============= ==== ============= ============= ============= ===========
-10.3125       1    54.68         52.72         52.72         -165
-6.25          2    61.01         58.07         58.07         -163
-3.125         4    83.12         79.31         79.29         -163
-1.25          8    157.81        154.18        154.15        -473
+10.3125       1    54.70         52.74         52.74         -165
+6.25          2    61.03         58.09         58.09         -163
+3.125         4    83.18         79.32         79.30         -163
+1.25          8    157.81        154.17        154.16        -45
 ============= ==== ============= ============= ============= ===========
 
 RTL on the model's typical export, ``signoff sim signoff/lewvane.toml logic`` on commit
-4ac8967. The CTLE search's twelve windows and the trims' steps are counted in kept bits, so at
+f111b30. The CTLE search's twelve windows and the trims' steps are counted in kept bits, so at
 1.25 Gb/s they take about eight times as long as at 10.3125 Gb/s, and the training takes
 longer than the 150 us that the specification sets at 12.8 Gb/s. fcal's fine code is the highest
 whose count stays below the target. With about 2,560 counts a window and a fine LSB of about
