@@ -575,3 +575,10 @@ CI's time
   wires bench's two loads side by side (25.8 to 26.8 minutes of wall for the dco bench in the
   clean-clone CI run on commit 33fae5b). Three phase runs at a time cut the dco bench to 22.5
   minutes but slowed the lanes beside it, so it runs two.
+- The clean-clone CI run on commit 1580c0a (2026-12-24, on a machine with 2 GHz EPYC cores and
+  other work beside the run) had spent 4,912 s in the spec stage when the dco bench passed its
+  40-minute time-out at every corner and the flow its own 25 minutes, so six rows had no value.
+  The run was stopped in the fault stage. Cause: this machine is slower. The lane took 67 to 81
+  minutes a corner against 45 minutes at ff before, and the router's first iteration took 11.8
+  CPU minutes on the same logic, against about 3.5. Fix: a 60-minute time-out for the dco bench
+  and 45 minutes for the flow inside a bench limit of 55; the CPU rows stay on the pending list.
