@@ -614,8 +614,8 @@ lanes (M2) are not built yet.
      - major
      - At m > 1 UP and DN come from the registered word, one cycle later; nothing new ahead of
        the m = 1 vote; the flow is rerun with the rate logic.
-     - At m > 1 ``lw_rate`` votes on the registered words into a strobe branch of
-       ``lw_loopfilter`` of its own, so the path from ``up`` and ``dn`` through ``lw_vote`` is
+     - At m > 1 ``lw_rate`` registers each word's count and the vote over a pair, which
+       ``lw_loopfilter`` takes through a strobe branch of its own, so the path from ``up`` and ``dn`` through ``lw_vote`` is
        unchanged. The ``tb_loopfilter`` bench checks that branch. At 12.8 Gb/s every ``logic``
        bench figure, the loop latency among them, is the same as before the rate logic (RTL on the
        model). The ``flow`` bench reran with the rate logic (FLOWRUN).

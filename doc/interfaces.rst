@@ -330,14 +330,14 @@ no new logic ahead of it.
 Port                                 Meaning
 ==================================== ========================================================
 ``rate`` [1:0]                       log2 m, RATE through two ck0 flops a bit
-``d`` [7:0]                          data word of ``lw_tdet``, registered twice inside
-``ck2``, ``d16``, ``stb``            the enable, word pair and strobe of ``lw_demux``
-``vote_up``, ``vote_dn``             the vote at m > 1 over the bits of the last two
-                                     registered data words, for the edges where ``ck2`` is
-                                     high
-``word`` [15:0]                      16 kept bits, the oldest in bit 0 (``d16`` at m = 1)
+``d`` [7:0]                          data word of ``lw_tdet``, registered once inside
+``ck2``                              the enable of ``lw_demux``
+``vote_up``, ``vote_dn``             flops: the vote at m > 1 over the two data words before
+                                     the edge where ``ck2`` is high, for that edge
+``word`` [15:0]                      16 kept bits, the oldest in bit 0 (at m = 1 the pair of
+                                     words that ``lw_demux`` puts in ``d16``)
 ``word_stb``                         high for the one ck0 cycle after each new ``word``
-                                     (``stb`` at m = 1)
+                                     (``stb`` of ``lw_demux`` at m = 1)
 ==================================== ========================================================
 
 ``lw_cosim`` is the loop's logic (``lw_demux``, ``lw_vote``, ``lw_loopfilter``) as one

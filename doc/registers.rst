@@ -334,20 +334,19 @@ m   RATE Kept bits a ck0 word  Centre samplers         Boundary samplers       R
 8   3    1                     D<0>                    D<4>                    1.6 Gb/s
 === ==== ===================== ======================= ======================= ==============
 
-``lw_rate`` registers each data word of ``lw_tdet`` twice. At m > 1 it packs the kept bits into
-16-bit words, the oldest bit in bit 0, with a strobe for the cycle after each word is complete
-(every 2m ck0 cycles). The PRBS checker, the CTLE search and the offset trim take these words in
-place of the demux's, so their windows and the checker's least count of transitions are counted
-in kept bits at every rate: 8192 bits a PRBS window, 2048 samples a trim step. At m = 1 the
-demux's words pass through unchanged.
+``lw_rate`` packs the kept bits into 16-bit words, the oldest bit in bit 0, with a strobe for the
+cycle after each word is complete (every 2m ck0 cycles). The PRBS checker, the CTLE search and
+the offset trim take these words in place of the demux's, so their windows and the checker's
+least count of transitions are counted in kept bits at every rate: 8192 bits a PRBS window, 2048
+samples a trim step. At m = 1 it pairs the live words exactly as the demux does.
 
-At m > 1 the loop's vote is derived from the registered data words. For each centre, UP is set
-when the centre before it differs from the boundary between them (the clock is late), and DN
-when that boundary differs from the centre. The counts of the two most recent words are voted
-on the edges where ``ck2`` is high, as at m = 1, through a branch of the loop filter of its own.
-The vote is therefore taken one ck0 cycle later than at m = 1, and the path from ``up`` and
-``dn`` through ``lw_vote`` into fine is the same at every rate. The extra cycle costs less at
-m > 1, where the UI is 2 to 8 times longer.
+At m > 1 the loop's vote is derived from the data words. For each centre, UP is set when the
+centre before it differs from the boundary between them (the clock is late), and DN when that
+boundary differs from the centre. Each word's count (UP less DN) is registered, the vote over a
+pair of words is registered where ``ck2`` is low, and the loop filter takes it on the next edge
+through a strobe branch of its own. The vote is therefore taken one ck0 cycle later than at m = 1,
+and the path from ``up`` and ``dn`` through ``lw_vote`` into fine is the same at every rate. The
+extra cycle costs less at m > 1, where the UI is 2 to 8 times longer.
 
 The training firmware holds a table of the host rates (``kRates`` in ``fw/lw_train.cpp``).
 For each one it writes RATE, FCAL_RATIO, the fine count window and the loop's gains with the loop

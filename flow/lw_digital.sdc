@@ -69,8 +69,9 @@ proc bound_crossing {from to {bound 625}} {
 }
 
 # refclk to ck0: single-bit requests, each into a two-flop synchroniser (the loop's run bit,
-# fcal's count gate, the checker's window request, the snapshot request, the trim's vote request)
-bound_crossing [get_clocks refclk] [get_cells {u_run.meta* u_fcal.u_gate.meta* u_chk.u_req.meta* u_snap_req.meta* u_trim.u_req.meta*}]
+# fcal's count gate, the checker's window request, the snapshot request, the trim's vote request),
+# and the two bits of RATE, each through a synchroniser of its own, written while the loop is held
+bound_crossing [get_clocks refclk] [get_cells {u_run.meta* u_fcal.u_gate.meta* u_chk.u_req.meta* u_snap_req.meta* u_trim.u_req.meta* u_rate0.meta* u_rate1.meta*}]
 
 # The ck0 domains' reset request asserts the ck0 reset synchroniser asynchronously; its release
 # passes through the synchroniser's two flops.
@@ -100,9 +101,10 @@ bound_crossing [get_cells {u_trim.vote_pos* u_trim.vote_neg*}] [get_clocks refcl
 # refclk cycles after the gate stopped the count
 bound_crossing [get_cells {u_fcal.n_ck0*}] [get_clocks refclk]
 
-# the checker's counts stand still while its done flag is high, and refclk reads them (the
-# register copy and the CTLE search) only after that flag has passed its synchroniser
-bound_crossing [get_cells {u_chk.errors_fwd* u_chk.errors_rev* u_chk.transitions*}] [get_clocks refclk]
+# the checker's result, copied into ck0 flops, stands still while its done flag is high, and
+# refclk reads it (the register copy and the CTLE search) only after that flag has passed its
+# synchroniser
+bound_crossing [get_cells {win_errors_q* win_quiet_q*}] [get_clocks refclk]
 
 # the snapshot: ck0 holds fine, integrator and gear state at each request, and refclk copies
 # them only once the acknowledge has come back through its synchroniser

@@ -11,14 +11,14 @@ module lw_rate (
 );
   // rate is log2 m; at m > 1 a bit spans m data samplers: centres on D<0>, D<m>, ..., boundaries
   // on the data samplers halfway between
-  logic [7:0]  d_q, d_qq;
+  logic [7:0]  d_q;
   logic [15:0] x;
   logic [3:0]  up_bits, dn_bits, kept;
 
-  // the newer registered word over the older one: x[8 + i] is D<i> of the newer
-  assign x = {d_q, d_qq};
+  // the live word over the registered one: x[8 + i] is D<i> of the live word
+  assign x = {d, d_q};
 
-  // centre j of the newer word, the boundary before it and the centre before that
+  // centre j of the live word, the boundary before it and the centre before that
   always_comb begin
     up_bits = '0;
     dn_bits = '0;
@@ -43,15 +43,13 @@ module lw_rate (
     endcase
   end
 
-  // the vote over the pair of registered words before ck2's edge, one ck0 cycle after the pair
-  // that the m = 1 vote takes
-  logic signed [3:0] count_now, count_prev;
+  // each word's count registered, and the vote over a pair registered where ck2 is low, so the
+  // loop takes it on the next edge, one ck0 cycle after the pair that the m = 1 vote takes
+  logic signed [3:0] count_now, count_q;
   logic signed [4:0] sum;
 
   assign count_now = 4'($countones(up_bits)) - 4'($countones(dn_bits));
-  assign sum       = 5'(count_now) + 5'(count_prev);
-  assign vote_up   = sum > 0;
-  assign vote_dn   = sum < 0;
+  assign sum       = 5'(count_now) + 5'(count_q);
 
   // gearbox: 8 / m kept bits a word into 16-bit words, the oldest bit in bit 0; at m = 1 the
   // live words in pairs, complete where ck2 is high, as the demux pairs them
@@ -61,17 +59,21 @@ module lw_rate (
 
   always_ff @(posedge ck0 or posedge rst) begin
     if (rst) begin
-      d_q        <= '0;
-      d_qq       <= '0;
-      count_prev <= '0;
-      shift      <= '0;
-      n_words    <= '0;
-      full       <= 1'b0;
+      d_q     <= '0;
+      count_q <= '0;
+      vote_up <= 1'b0;
+      vote_dn <= 1'b0;
+      shift   <= '0;
+      n_words <= '0;
+      full    <= 1'b0;
     end else begin
       d_q     <= d;
-      d_qq    <= d_q;
+      count_q <= count_now;
       n_words <= n_words + 4'd1;
-      if (!ck2) count_prev <= count_now;
+      if (!ck2) begin
+        vote_up <= sum > 0;
+        vote_dn <= sum < 0;
+      end
       case (rate)
         2'd0: begin
           shift <= {d, shift[15:8]};

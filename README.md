@@ -235,7 +235,7 @@ Beyond the specification, the lane serves the line rates of the modules it sits 
 with the ring at f and m = 1, 2, 4 or 8 data samplers a bit (RATE register). At m = 1 the lane is
 the eighth-rate detector with a slower ring (9.95328 to 12.8 Gb/s). At m > 1 `lw_rate` takes the
 bit centres on D<0>, D<m>, ..., the boundaries on the data samplers halfway between, votes on the
-registered data words one ck0 cycle later than the m = 1 vote, and packs the kept bits into 16-bit
+data words through registers, one ck0 cycle later than the m = 1 vote, and packs the kept bits into 16-bit
 words for the PRBS7 checker, the CTLE search and the offset trim. fcal's target is the ratio
 register FCAL_RATIO (5.11 fixed point). The firmware's `train(rate)` takes a rate of its table
 (the twelve host rates from 1.25 to 12.8 Gb/s, `kRates`), writes RATE, the ratio, the fine window
