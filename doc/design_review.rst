@@ -618,7 +618,7 @@ lanes (M2) are not built yet.
        ``lw_loopfilter`` takes through a strobe branch of its own, so the path from ``up`` and ``dn`` through ``lw_vote`` is
        unchanged. The ``tb_loopfilter`` bench checks that branch. At 12.8 Gb/s every ``logic``
        bench figure, the loop latency among them, is the same as before the rate logic (RTL on the
-       model). The ``flow`` bench reran with the rate logic (FLOWRUN).
+       model). The ``flow`` bench runs with the rate logic in the CI run.
    * - M4
      - The phase step of a fine LSB is about 0.0064/m UI at any ring frequency while the slew in
        UI/us falls with f, so one set of gains does not give 3x slew margin and the budget's
