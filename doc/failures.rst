@@ -562,6 +562,25 @@ Offset trim
   the first trim still stood (the start pulse reaches ``lw_trim`` one cycle later). Fix: the
   firmware waits four refclk cycles after the start, as it does after a PRBS window's start.
 
+Line rates
+----------
+- The flow with the first rate logic stopped on 4 paths between ck0 and refclk with no named
+  bound (the two bits of RATE into their synchronisers), and the SS timing of its routed database
+  read a setup slack of -125.76 ps (``signoff sim signoff/lewvane.toml flow`` and an OpenSTA
+  rerun on commit f111b30). Cause: the oversampled vote ran from the rate's flops through the
+  sample select, the counts and the pair's sum into the integrator in one ck0 cycle. Fix: the
+  synchronisers bounded in the SDC, and ``lw_rate`` registers each word's count as it arrives, so
+  the vote is a sum of two registered counts.
+- The flow to clock-tree synthesis then read -84.34 ps at SS into the offset trim's sum, the
+  count of a 16-bit word and the accumulation in one cycle; -74.48 ps into a ck0 copy of the
+  checker's errors, the smaller of two 16-bit counts; and -19.77 ps into the loop's fine code
+  from the live vote, which now met the extra branch of the oversampled vote after it. Fix: the
+  trim counts each half word into flops first; the checker compares and chooses its counts on
+  two edges and raises done with the choice; the loop filter registers both outcomes of a step
+  on the cycle between updates and lets the live vote select last. ``flow_cts`` then read
+  1.22 ps at SS (a ``signoff sim`` on the working copy before the halves were split), and every
+  ``logic`` bench figure at 12.8 Gb/s stayed as it was.
+
 CI's time
 ---------
 - The project's CI failed on commit 26c9f2e: ``temp_spare_pct`` failed in the spec stage, so the

@@ -101,10 +101,9 @@ bound_crossing [get_cells {u_trim.vote_pos* u_trim.vote_neg*}] [get_clocks refcl
 # refclk cycles after the gate stopped the count
 bound_crossing [get_cells {u_fcal.n_ck0*}] [get_clocks refclk]
 
-# the checker's result, copied into ck0 flops, stands still while its done flag is high, and
-# refclk reads it (the register copy and the CTLE search) only after that flag has passed its
-# synchroniser
-bound_crossing [get_cells {win_errors_q* win_quiet_q*}] [get_clocks refclk]
+# the checker's result flops stand still while its done flag is high, and refclk reads them (the
+# register copy and the CTLE search) only after that flag has passed its synchroniser
+bound_crossing [get_cells {u_chk.errors* u_chk.quiet*}] [get_clocks refclk]
 
 # the snapshot: ck0 holds fine, integrator and gear state at each request, and refclk copies
 # them only once the acknowledge has come back through its synchroniser

@@ -158,24 +158,9 @@ module lw_digital (
     .done(win_done), .errors(win_errors), .quiet(win_quiet)
   );
 
-  // the window's result copied into ck0 flops for refclk: the counts stand still while done is
-  // high, and refclk reads them only after done has passed its synchroniser
-  logic [15:0] win_errors_q;
-  logic        win_quiet_q;
-
-  always_ff @(posedge ck0 or posedge rst0) begin
-    if (rst0) begin
-      win_errors_q <= '0;
-      win_quiet_q  <= 1'b0;
-    end else begin
-      win_errors_q <= win_errors;
-      win_quiet_q  <= win_quiet;
-    end
-  end
-
   lw_ctle_search u_search (
     .refclk(refclk), .rst(rst_ref), .start(ctle_start), .code_in(ctle_reg), .relock(relock),
-    .win_req(search_req), .win_done(win_done), .errors(win_errors_q), .quiet(win_quiet_q),
+    .win_req(search_req), .win_done(win_done), .errors(win_errors), .quiet(win_quiet),
     .code(search_code), .busy(search_busy), .done(search_done), .load(search_load),
     .err(search_err), .cap_pass(cap_pass), .res_pass(res_pass)
   );
@@ -205,8 +190,8 @@ module lw_digital (
     end else begin
       win_done_d <= win_done_s;
       if (win_done_s && !win_done_d) begin
-        errors_read <= win_errors_q;
-        quiet_read  <= win_quiet_q;
+        errors_read <= win_errors;
+        quiet_read  <= win_quiet;
       end
       if (check_start && !search_busy) begin
         check_req  <= 1'b1;

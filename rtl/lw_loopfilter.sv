@@ -44,15 +44,57 @@ module lw_loopfilter #(
   assign step_up = vote_up_in & ~vote_dn_in;
   assign step_dn = vote_dn_in & ~vote_up_in;
 
-  // both outcomes of a step from the registered integrator, so that the vote, which arrives
-  // late in the cycle, only selects one; fine uses the integrator before this update's step
+  // both outcomes of a step, registered on the cycle between updates (the strobes come every
+  // second edge), so that the vote, which arrives late in the cycle, only selects one; fine
+  // uses the integrator before this update's step
   logic [9:0]  fine_up, fine_dn;    // carry or borrow in bit 9
   logic [17:0] integ_up, integ_dn;
 
-  assign fine_up  = {1'b0, integ[16:8]} + {2'd0, kp_now};
-  assign fine_dn  = {1'b0, integ[16:8]} - {2'd0, kp_now};
-  assign integ_up = {1'b0, integ} + {10'd0, ki_now};
-  assign integ_dn = {1'b0, integ} - {10'd0, ki_now};
+  always_ff @(posedge ck0 or posedge rst) begin
+    if (rst) begin
+      fine_up  <= {1'b0, RESET_INTEG[16:8]} + 10'(RESET_KP);
+      fine_dn  <= {1'b0, RESET_INTEG[16:8]} - 10'(RESET_KP);
+      integ_up <= {1'b0, RESET_INTEG} + 18'(RESET_KI);
+      integ_dn <= {1'b0, RESET_INTEG} - 18'(RESET_KI);
+    end else begin
+      fine_up  <= {1'b0, integ[16:8]} + {2'd0, kp_now};
+      fine_dn  <= {1'b0, integ[16:8]} - {2'd0, kp_now};
+      integ_up <= {1'b0, integ} + {10'd0, ki_now};
+      integ_dn <= {1'b0, integ} - {10'd0, ki_now};
+    end
+  end
+
+  // every outcome but the live vote's comes from flops, so the live vote selects last
+  logic [8:0]  fine_upc, fine_dnc, fine_rest;
+  logic [16:0] integ_upc, integ_dnc, integ_rest;
+  logic        take_up, take_dn;
+
+  assign fine_upc  = fine_up[9]   ? 9'h1FF    : fine_up[8:0];
+  assign fine_dnc  = fine_dn[9]   ? 9'd0      : fine_dn[8:0];
+  assign integ_upc = integ_up[17] ? 17'h1FFFF : integ_up[16:0];
+  assign integ_dnc = integ_dn[17] ? 17'd0     : integ_dn[16:0];
+  assign take_up   = !hold && stb && step_up;
+  assign take_dn   = !hold && stb && step_dn;
+
+  // hold loads integ_init; stb_m takes the oversampled vote from registers
+  always_comb begin
+    if (hold) begin
+      fine_rest  = integ_init[16:8];
+      integ_rest = integ_init;
+    end else if (!stb && stb_m && vote_up_m) begin
+      fine_rest  = fine_upc;
+      integ_rest = integ_upc;
+    end else if (!stb && stb_m && vote_dn_m) begin
+      fine_rest  = fine_dnc;
+      integ_rest = integ_dnc;
+    end else if (stb || stb_m) begin
+      fine_rest  = integ[16:8];
+      integ_rest = integ;
+    end else begin
+      fine_rest  = fine;
+      integ_rest = integ;
+    end
+  end
 
   // rst clears at once to RESET_FINE; hold, a synchronous load, starts the loop from integ_init
   always_ff @(posedge ck0 or posedge rst) begin
@@ -66,51 +108,26 @@ module lw_loopfilter #(
       vote_up <= 1'b0;
       vote_dn <= 1'b0;
       upd     <= 1'b0;
-    end else if (hold) begin
-      integ   <= integ_init;
-      fine    <= integ_init[16:8];
-      n_upd   <= '0;
-      acq     <= acq_next;
-      kp_now  <= acq_next ? kp_acq : kp;
-      ki_now  <= acq_next ? ki_acq : ki;
-      vote_up <= 1'b0;
-      vote_dn <= 1'b0;
-      upd     <= 1'b0;
-    end else if (stb) begin
-      if (step_up) begin
-        fine  <= fine_up[9]   ? 9'h1FF     : fine_up[8:0];
-        integ <= integ_up[17] ? 17'h1FFFF : integ_up[16:0];
-      end else if (step_dn) begin
-        fine  <= fine_dn[9]   ? 9'd0  : fine_dn[8:0];
-        integ <= integ_dn[17] ? 17'd0 : integ_dn[16:0];
-      end else begin
-        fine  <= integ[16:8];
+    end else begin
+      fine  <= take_up ? fine_upc  : take_dn ? fine_dnc  : fine_rest;
+      integ <= take_up ? integ_upc : take_dn ? integ_dnc : integ_rest;
+      if (hold) begin
+        n_upd   <= '0;
+        acq     <= acq_next;
+        kp_now  <= acq_next ? kp_acq : kp;
+        ki_now  <= acq_next ? ki_acq : ki;
+        vote_up <= 1'b0;
+        vote_dn <= 1'b0;
+        upd     <= 1'b0;
+      end else if (stb || stb_m) begin
+        n_upd   <= n_upd_next;
+        acq     <= acq_next;
+        kp_now  <= acq_next ? kp_acq : kp;
+        ki_now  <= acq_next ? ki_acq : ki;
+        vote_up <= stb ? step_up : vote_up_m;
+        vote_dn <= stb ? step_dn : vote_dn_m;
+        upd     <= ~upd;
       end
-      n_upd   <= n_upd_next;
-      acq     <= acq_next;
-      kp_now  <= acq_next ? kp_acq : kp;
-      ki_now  <= acq_next ? ki_acq : ki;
-      vote_up <= step_up;
-      vote_dn <= step_dn;
-      upd     <= ~upd;
-    end else if (stb_m) begin
-      // the oversampled vote, from registers: a branch of its own keeps it off the vote's path
-      if (vote_up_m) begin
-        fine  <= fine_up[9]   ? 9'h1FF     : fine_up[8:0];
-        integ <= integ_up[17] ? 17'h1FFFF : integ_up[16:0];
-      end else if (vote_dn_m) begin
-        fine  <= fine_dn[9]   ? 9'd0  : fine_dn[8:0];
-        integ <= integ_dn[17] ? 17'd0 : integ_dn[16:0];
-      end else begin
-        fine  <= integ[16:8];
-      end
-      n_upd   <= n_upd_next;
-      acq     <= acq_next;
-      kp_now  <= acq_next ? kp_acq : kp;
-      ki_now  <= acq_next ? ki_acq : ki;
-      vote_up <= vote_up_m;
-      vote_dn <= vote_dn_m;
-      upd     <= ~upd;
     end
   end
 endmodule

@@ -23,7 +23,7 @@ module lw_prbs7chk #(
   logic [4:0]    n_fwd, n_rev, n_flips;
   logic [15:0]   errors_fwd, errors_rev;
   logic [TW-1:0] transitions;
-  logic          req_s, counting;
+  logic          req_s, counting, counted, rev_less, rev_less_valid;
   logic [9:0]    n_words;
 
   lw_sync u_req (.ck(ck0), .rst(rst), .a(req), .q(req_s));
@@ -91,15 +91,15 @@ module lw_prbs7chk #(
   always_ff @(posedge ck0 or posedge rst) begin
     if (rst) begin
       counting    <= 1'b0;
-      done        <= 1'b0;
+      counted     <= 1'b0;
       n_words     <= '0;
       errors_fwd  <= '0;
       errors_rev  <= '0;
       transitions <= '0;
     end else if (!req_s) begin
       counting <= 1'b0;
-      done     <= 1'b0;
-    end else if (!counting && !done) begin
+      counted  <= 1'b0;
+    end else if (!counting && !counted) begin
       counting    <= 1'b1;
       n_words     <= '0;
       errors_fwd  <= '0;
@@ -116,12 +116,26 @@ module lw_prbs7chk #(
       n_words <= n_words + 10'd1;
       if (n_words == 10'(WINDOW_WORDS - 1)) begin
         counting <= 1'b0;
-        done     <= 1'b1;
+        counted  <= 1'b1;
       end
     end
   end
 
-  // both counts stand still while done is high; the window takes the order that fits
-  assign errors = (errors_rev < errors_fwd) ? errors_rev : errors_fwd;
-  assign quiet  = transitions < TW'(MIN_TRANSITIONS);
+  // the window takes the order that fits, compared and then chosen on two edges while both counts
+  // stand still, and done rises with the choice
+  always_ff @(posedge ck0 or posedge rst) begin
+    if (rst) begin
+      rev_less       <= 1'b0;
+      rev_less_valid <= 1'b0;
+      errors         <= '0;
+      quiet          <= 1'b0;
+      done           <= 1'b0;
+    end else begin
+      rev_less       <= errors_rev < errors_fwd;
+      rev_less_valid <= counted;
+      errors         <= rev_less ? errors_rev : errors_fwd;
+      quiet          <= transitions < TW'(MIN_TRANSITIONS);
+      done           <= counted && rev_less_valid;
+    end
+  end
 endmodule

@@ -43,13 +43,15 @@ module lw_rate (
     endcase
   end
 
-  // each word's count registered, and the vote over a pair registered where ck2 is low, so the
-  // loop takes it on the next edge, one ck0 cycle after the pair that the m = 1 vote takes
-  logic signed [3:0] count_now, count_q;
+  // each word's count registered as it arrives, and the vote over the two registered counts,
+  // one ck0 cycle after the pair that the m = 1 vote takes
+  logic signed [3:0] count_now, count_q, count_qq;
   logic signed [4:0] sum;
 
   assign count_now = 4'($countones(up_bits)) - 4'($countones(dn_bits));
-  assign sum       = 5'(count_now) + 5'(count_q);
+  assign sum       = 5'(count_q) + 5'(count_qq);
+  assign vote_up   = sum > 0;
+  assign vote_dn   = sum < 0;
 
   // gearbox: 8 / m kept bits a word into 16-bit words, the oldest bit in bit 0; at m = 1 the
   // live words in pairs, complete where ck2 is high, as the demux pairs them
@@ -59,21 +61,17 @@ module lw_rate (
 
   always_ff @(posedge ck0 or posedge rst) begin
     if (rst) begin
-      d_q     <= '0;
-      count_q <= '0;
-      vote_up <= 1'b0;
-      vote_dn <= 1'b0;
+      d_q      <= '0;
+      count_q  <= '0;
+      count_qq <= '0;
       shift   <= '0;
       n_words <= '0;
       full    <= 1'b0;
     end else begin
-      d_q     <= d;
-      count_q <= count_now;
-      n_words <= n_words + 4'd1;
-      if (!ck2) begin
-        vote_up <= sum > 0;
-        vote_dn <= sum < 0;
-      end
+      d_q      <= d;
+      count_q  <= count_now;
+      count_qq <= count_q;
+      n_words  <= n_words + 4'd1;
       case (rate)
         2'd0: begin
           shift <= {d, shift[15:8]};

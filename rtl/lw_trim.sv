@@ -25,11 +25,26 @@ module lw_trim #(
   // ck0: the kept bits' vote over one window of 16-bit words, the first skipped while the bus
   // settles
   logic                 req, req_s, counting, win_done, win_done_s;
+  logic [3:0]           ones_low, ones_high;
+  logic                 ones_stb;
   logic [CW-1:0]        n_words;
   logic signed [AW-1:0] sum;
   logic                 vote_pos, vote_neg;
 
   lw_sync u_req (.ck(ck0), .rst(rst0), .a(req), .q(req_s));
+
+  // the ones of each half word registered before the sum takes them
+  always_ff @(posedge ck0 or posedge rst0) begin
+    if (rst0) begin
+      ones_low  <= '0;
+      ones_high <= '0;
+      ones_stb  <= 1'b0;
+    end else begin
+      ones_low  <= 4'($countones(word[7:0]));
+      ones_high <= 4'($countones(word[15:8]));
+      ones_stb  <= word_stb;
+    end
+  end
 
   always_ff @(posedge ck0 or posedge rst0) begin
     if (rst0) begin
@@ -46,9 +61,9 @@ module lw_trim #(
       counting <= 1'b1;
       n_words  <= '0;
       sum      <= '0;
-    end else if (counting && word_stb) begin
+    end else if (counting && ones_stb) begin
       n_words <= n_words + 1'b1;
-      if (n_words >= CW'(SKIP_WORDS)) sum <= sum + AW'($countones(word)) - AW'(8);
+      if (n_words >= CW'(SKIP_WORDS)) sum <= sum + AW'(ones_low) + AW'(ones_high) - AW'(8);
       if (n_words == CW'(SKIP_WORDS + WINDOW_WORDS)) begin
         counting <= 1'b0;
         win_done <= 1'b1;

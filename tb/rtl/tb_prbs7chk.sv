@@ -168,6 +168,7 @@ module tb_prbs7chk;
 
     // one flipped bit counts three times, once in itself and once in each prediction it feeds
     pattern = FORWARD;
+    repeat (8) @(posedge ck0);
     flip_at = n_bit + 200;
     window("one flipped bit");
     check(errors == 3 && !quiet, $sformatf("one flipped bit counts %0d, 3 expected", errors));
