@@ -401,7 +401,7 @@ Firmware tests
 ``lw_digital`` verilated on the model's exports of tt, ss and ff, so its figures are model figures.
 The exports were written by ``make fw-exports`` from the model bench's training at each corner
 (``signoff sim signoff/lewvane.toml model --corner tt,ss,ff`` on commit b57caab, the ring scaled for
-matching). In the CI run the tests gave 182 passed and 0 failed checks in 26 cases. The logic's own
+matching). In the CI run the tests gave 286 passed and 0 failed checks in 33 cases. The logic's own
 training in the ``logic``, ``model`` and ``lane`` benches runs the same firmware steps.
 
 ====== ==== ============= ============ ==== =============================== ============== ==========
@@ -439,6 +439,12 @@ writes out of range             12 writes and 2 ``set_codes`` calls refused, reg
 settings out of range           ``bad_argument`` at configure, GAIN_P 0x0802 kept
 stand-in register file          ``no_device`` on a wrong ID, ``fcal_no_answer`` and
                                 ``search_no_answer`` after their limits, STATUS decoded
+6.25 Gb/s, ring at 0.6          ``rate_out_of_reach`` at fcal, STATUS 0x0006, RATE and
+                                FCAL_RATIO of the rate, CODES 0x1010 kept
+1.25 Gb/s, ring at 1.4          ``rate_out_of_reach`` at fcal, the loop held
+7 Gb/s                          ``rate_unknown`` at configure, no register written
+12.8, then 6.25 Gb/s            trained again at each corner with RATE 1 and FCAL_RATIO
+                                32000, 0 PRBS7 errors in the lock check
 =============================== ======================================================
 
 Performance

@@ -221,8 +221,12 @@ search on an idle line and with a data sampler stuck at 0, loss of lock after tr
 line, a ring that drifts out of the fine range, a ring that stops), the offset trim (front ends of
 +30, -45 and +4 mV trimmed to within one step of the data samplers' own offsets and against the
 offset's sign, an offset of 120 mV beyond the range, a host that keeps sending a parked line, a ring
-that stops during the trim), writes out of range, and the firmware's answers to a register file that
-never finishes or reads a wrong ID. In the CI run it gave 182 passed, 0 failed (RTL on the model);
+that stops during the trim), writes out of range, the firmware's answers to a register file that
+never finishes or reads a wrong ID, and the line rates (the rate table against its rules, a rate of
+6.25 Gb/s on a ring slowed to 0.6 and of 1.25 Gb/s on a ring sped up to 1.4 of its speed, which
+return `rate_out_of_reach` with the loop held, a rate of 7 Gb/s outside the table, and a change
+from 12.8 to 6.25 Gb/s on a locked lane at each corner, which trains again with 0 errors). In the
+CI run it gave 286 passed, 0 failed in 33 cases (RTL on the model);
 every corner and data rate trained to the nearer band and ended its lock check with 0 errors in 8192
 bits, 44.36-44.84 us after the reset. `doc/plots/training_trace_tt.png` is the band, fine code, CTLE
 code and the data samplers' errors against time of its training at tt and 0 ppm (the CI run's
