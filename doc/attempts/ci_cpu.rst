@@ -175,7 +175,7 @@ Attempts
    for 21 periods (schematic), gave its first ck0 rise 0.58 to 0.61 ns after the restart, a first
    period off by at most 0.15 ps and then only the beat against the step; no operating point
    needed gmin stepping or a transient start. ``signoff sim signoff/lewvane.toml dco`` at tt, ss
-   and ff, one corner at a time (branch merged as commit 06bc475): every seed's worst error within
+   and ff, one corner at a time (on the sources now in commit 7492d36): every seed's worst error within
    0.025 ps of the CI run on commit fc1fa8c (the most at ff seed 1, 3.039 to 3.014 ps, whose
    worst phase swings about +-0.09 ps over 17 periods), ``phase_error_ps`` 3.257, 2.851 and
    3.933 ps against 3.264, 2.861 and 3.934, the drift 0.023, 0.048 and 0.084 ps against 0.012,
@@ -185,8 +185,9 @@ Attempts
    from its cold start, about 0.73 of it, some 300 CPU s a corner. The wires bench's two phase
    runs start cold, as it runs no nominal one.
 
-The clean-clone CI run on commit 06bc475, with attempts 4 to 6 in, ended SIGNOFF PASS in 3,209 s
-(53 minutes) and 19,623 + 190 CPU s, against 3,363 s and 19,883 + 215 on commit fc1fa8c: spec
+The clean-clone CI run with attempts 4 to 6 in, on the machine used until 2026-12-23 and on the
+sources of commit 1580c0a (its own commit of them, 06bc475, was not kept), ended SIGNOFF PASS in
+3,209 s (53 minutes) and 19,623 + 190 CPU s, against 3,363 s and 19,883 + 215 on commit fc1fa8c: spec
 stage 2,714 s, fault stage 422 s (638 before), every figure the same but the phase errors and the
 latency read above. The machine's load stood at 12 on 8 cores while every bench started, and the
 benches that did not change took about 30 % more CPU than in the run on commit fc1fa8c (the

@@ -55,7 +55,7 @@ still moves by up to about 30 % between runs, so the row stays listed with every
 A third run that day, on commit f04c389, read 1.03, 0.90 and 1.27.
 
 With the lead-in and tail cut (a 7.5 ns alignment run and a 90.4 ns lane run, 1,253 simulated
-bits), the clean-clone CI run on commit 06bc475 read 1.25, 1.13 and 1.53 CPU s a bit at tt, ss and
-ff, with the machine's load at 12 on 8 cores while the lanes trained; ``signoff sim`` of the lane
+bits), the clean-clone CI run on the sources of commit 1580c0a (then commit 06bc475, not kept, on
+the machine used until 2026-12-23) read 1.25, 1.13 and 1.53 CPU s a bit at tt, ss and ff, with the machine's load at 12 on 8 cores while the lanes trained; ``signoff sim`` of the lane
 at the three corners side by side on commit bd35d11 read 1.31, 1.18 and 1.61. The ff figure misses
 the 1.5 in both.
