@@ -1,11 +1,5 @@
-"""The lane's line rates, R = 8 f / m (f the ring's frequency, m the oversampling), and the
-loop's gains at each rate in register units.
-
-    python3 model/lewvane/rates.py [EXPORT ...]
-
-prints the rate table, the gains as the firmware's rate table takes them (one line a rate), and
-with exports (exports.write's files) the fine LSB, the slew margin and the gains' rule at each.
-"""
+"""The lane's line rates and the loop's gains at each rate (python3 model/lewvane/rates.py
+[EXPORT ...] prints them)."""
 
 import math
 import os
