@@ -268,28 +268,31 @@ reset again) before it reports a dead ring (STATUS bit 15). In mission mode ``ki
 ==================================== ========================================================
 Port                                 Meaning
 ==================================== ========================================================
-``d``, ``up``, ``dn`` [7:0]          words of ``lw_tdet``, registered on ck0, one a DCO
+``d`` [7:0]                          data words of ``lw_tdet``, registered on ck0, one a DCO
                                      period, bit i is sampler pair i in phase order
 ``d16`` [15:0]                       pairs of data words for the PRBS checker, the older in
                                      [7:0] and the newer in [15:8], so bit j is later than
                                      bit j-1, loaded on the edges where ``ck2`` is high
-``diff_a`` [4:0], signed             count(UP) - count(DN) of the older ``up`` and ``dn``
-                                     words, registered with them, -8..+8
 ``ck2``                              ck0 / 2, the divider flop, high in the cycle before each
                                      new ``d16``
 ``stb``                              high for the one ck0 cycle after each new ``d16``
 ==================================== ========================================================
 
-``lw_vote`` is combinational. It adds count(UP) - count(DN) of the live ``up`` and ``dn``
-words to ``diff_a``, the older words' difference, which ``lw_demux`` counted as it took them.
-``vote_up`` is high when UP outnumbers DN over the pair (clock late, raise the frequency),
-``vote_dn`` when DN outnumbers UP (clock early), and neither on equal counts, including a word
-with no transition. The two are never high together. The loop filter updates on the edges where
-``ck2`` is high, the same edges that load ``d16``. The newer word's count, the vote and the loop
-filter's selection of its next state therefore lie in the same ck0 cycle as ``lw_tdet``'s
+``lw_vote`` takes ``up`` and ``dn`` [7:0] of ``lw_tdet`` and ``ck2``. With n the count of ones
+in ``up`` plus the count of zeros in ``dn`` for each word, UP less DN over a pair is the sum of
+the two words' n less 16. Each word's counts come as thermometers (bit k high when the count is
+at least k) from two 8-input sorting networks of AND and OR gates. On the edges where ``ck2`` is
+low, as ``lw_demux`` takes the older data word, ``lw_vote`` registers the older word's
+thermometer; the live newer word's thermometers meet it in one AND-OR plane. ``vote_up`` is high
+when UP outnumbers DN over the pair (clock late, raise the frequency), ``vote_dn`` when DN
+outnumbers UP (clock early), and neither on equal counts, including a pair with no transition.
+The two are never high together. The loop filter updates on the edges where ``ck2`` is high,
+the same edges that load ``d16``. The newer word's counts, the vote and the loop filter's
+selection of its next state therefore lie in the same ck0 cycle as ``lw_tdet``'s
 clock-to-output delay, and the logic's flow carries that delay on ``up`` and ``dn`` as an input
 delay. Counting the older word a cycle early keeps the votes and their edges exactly as a count
-over the whole pair would give them.
+over the whole pair would give them. ``tb_vote`` (pytest) checks every newer word of UP alone
+and of DN alone after older words of every difference from -8 to +8 against the counts' sum.
 
 ``lw_loopfilter``:
 

@@ -186,16 +186,18 @@ moved from 280.9 to 186.0, trained at 85 C from 280.9 to 384.1, each time within
 ring's code, with no PRBS7 error in 71 windows and no bit wrong (RTL on the provisional 9-bit
 copy of the model's typical export, ``signoff sim signoff/lewvane.toml logic`` of 2026-12-21).
 
-Every flop of the loop is on ck0, with one update every other cycle. The vote has no register
-of its own. It counts the live word of ``lw_tdet`` and the older word of the pair, and the loop
-filter registers fine on the same edge that loads the pair into ``d16``. The older word of a pair
+Every flop of the loop is on ck0, with one update every other cycle. The vote registers the
+older word's count as a thermometer when ``lw_demux`` takes that word and meets it with the live
+word's count, and the loop filter registers fine on the same edge that loads the pair into
+``d16``. The older word of a pair
 therefore reaches fine 2 ck0 cycles after the edge on which ``lw_tdet`` registered it, and the
 newer one 1 cycle. With the 3 cycles of the samplers, retimer and detector, a sampled DCO period
 reaches fine within 5 ck0 cycles (3.1 ns, 2.5 updates), inside the loop's latency budget of 3
 updates (``logic`` bench on the model's export at tt, RTL). The path from ``lw_tdet``'s outputs
 through the vote to fine has one ck0 cycle less ``lw_tdet``'s clock-to-output delay, about
-500 ps. To keep it short, the loop filter forms the saturated results of an UP and a DN step
-from the registered integrator, and the vote only selects one of them or the hold.
+500 ps. To keep it short, the vote counts with sorting networks of AND and OR gates rather than
+adders, and the loop filter registers the results of an UP and a DN step on the cycle between
+updates, so that the vote only selects one of them or the hold.
 
 Frequency calibration
 ---------------------

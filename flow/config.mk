@@ -28,7 +28,9 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # the detector's outputs reach the logic 11.7 ps after the ck0 port edge at ff, while the
 # capturing flops sit behind the logic's own tree: hold is repaired with this much to spare
 export HOLD_SLACK_MARGIN = 15
-export SETUP_SLACK_MARGIN = 0
+# setup is repaired to 30 ps at clock-tree synthesis and global routing, as the routed wires took
+# 12.5 ps of what repair had left on the loop's update path
+export SETUP_SLACK_MARGIN = 30
 
 # floorplan
 export CORE_UTILIZATION = 45

@@ -23,18 +23,18 @@ module lw_cosim #(
   assign rst = rst_q[1];
 
   logic        ck2, wstb, vu, vd;
-  logic signed [4:0] diff_a;
   logic [15:0] d16;
   logic [8:0]  fine;
   logic [16:0] integ;
   logic        acq, vote_up, vote_dn, upd;
 
   lw_demux u_demux (
-    .ck0(ck), .rst(rst), .d(d), .up(up), .dn(dn),
-    .ck2(ck2), .diff_a(diff_a), .d16(d16), .stb(wstb)
+    .ck0(ck), .rst(rst), .d(d), .ck2(ck2), .d16(d16), .stb(wstb)
   );
 
-  lw_vote u_vote (.up(up), .dn(dn), .diff_a(diff_a), .vote_up(vu), .vote_dn(vd));
+  lw_vote u_vote (
+    .ck0(ck), .rst(rst), .ck2(ck2), .up(up), .dn(dn), .vote_up(vu), .vote_dn(vd)
+  );
 
   // the reset itself holds fine at INIT_FINE, so no load is needed
   lw_loopfilter #(

@@ -1,34 +1,25 @@
 module lw_demux (
-  input  logic              ck0,
-  input  logic              rst,
-  input  logic [7:0]        d,
-  input  logic [7:0]        up,
-  input  logic [7:0]        dn,
-  output logic              ck2,
-  output logic signed [4:0] diff_a,
-  output logic [15:0]       d16,
-  output logic              stb
+  input  logic        ck0,
+  input  logic        rst,
+  input  logic [7:0]  d,
+  output logic        ck2,
+  output logic [15:0] d16,
+  output logic        stb
 );
-  // older half of the pair, taken where ck2 rises, its UP and DN counted on the way in: the
-  // whole pair's count does not fit in one ck0 cycle behind the detector at the slow corner
+  // older half of the pair, taken where ck2 rises (lw_vote counts its UP and DN on the same edge)
   logic [7:0] d_a;
 
   always_ff @(posedge ck0 or posedge rst) begin
     if (rst) begin
-      ck2    <= 1'b0;
-      d_a    <= '0;
-      diff_a <= '0;
-      d16    <= '0;
-      stb    <= 1'b0;
+      ck2 <= 1'b0;
+      d_a <= '0;
+      d16 <= '0;
+      stb <= 1'b0;
     end else begin
       ck2 <= ~ck2;  // an enable on ck0, not a clock: reset must reach every flop while ck0 runs
       stb <= ck2;  // a new pair is loaded exactly on the edges where ck2 is high
-      if (!ck2) begin
-        d_a    <= d;
-        diff_a <= 5'($countones(up)) - 5'($countones(dn));
-      end else begin
-        d16 <= {d, d_a};
-      end
+      if (!ck2) d_a <= d;
+      else      d16 <= {d, d_a};
     end
   end
 endmodule

@@ -73,7 +73,6 @@ module lw_digital (
   // loop on ck0, held at FINE_START while loop_run is low
   logic        run_s;
   logic        wstb, vu, vd, ck2;
-  logic signed [4:0] diff_a;
   logic [15:0] d16;
   logic [16:0] integ;
   logic [8:0]  loop_fine;
@@ -91,12 +90,13 @@ module lw_digital (
   assign full_rate = rate_s == 2'd0;
 
   lw_demux u_demux (
-    .ck0(ck0), .rst(rst0), .d(d), .up(up), .dn(dn),
-    .ck2(ck2), .diff_a(diff_a), .d16(d16), .stb(wstb)
+    .ck0(ck0), .rst(rst0), .d(d), .ck2(ck2), .d16(d16), .stb(wstb)
   );
 
   // tight path: the detector's word through the vote into fine in one ck0 cycle
-  lw_vote u_vote (.up(up), .dn(dn), .diff_a(diff_a), .vote_up(vu), .vote_dn(vd));
+  lw_vote u_vote (
+    .ck0(ck0), .rst(rst0), .ck2(ck2), .up(up), .dn(dn), .vote_up(vu), .vote_dn(vd)
+  );
 
   // at m > 1 the vote comes from the registered data words, one ck0 cycle later, and the kept
   // bits are packed into 16-bit words for the checker and the trim

@@ -35,34 +35,49 @@ module lw_loopfilter #(
   logic        step_up, step_dn;
 
   logic [7:0]  n_upd_next;
-  logic        acq_next;
+  logic        acq_hold, acq_q;
 
   // the gear and its gains registered a step ahead, off the update's path: gear_len, kp and ki
-  // are static while the loop runs
+  // are static while the loop runs. Updates come at most every second edge (both strobes follow
+  // ck2), so the gear's compare for the next update is registered in the cycle between, from
+  // the count as hold or the last update left it.
   assign n_upd_next = (n_upd != 8'hFF) ? n_upd + 8'd1 : n_upd;
-  assign acq_next   = hold ? (gear_len != 8'd0) : (n_upd_next < gear_len);
+  assign acq_hold   = gear_len != 8'd0;
   assign step_up = vote_up_in & ~vote_dn_in;
   assign step_dn = vote_dn_in & ~vote_up_in;
 
   // both outcomes of a step, registered on the cycle between updates (the strobes come every
   // second edge), so that the vote, which arrives late in the cycle, only selects one; fine
-  // uses the integrator before this update's step
+  // uses the integrator before this update's step. The integrator's sums are registered as a
+  // low byte with its carry or borrow and the high part stepped by one; the carry selects in
+  // the update's cycle, ahead of the vote.
   logic [9:0]  fine_up, fine_dn;    // carry or borrow in bit 9
-  logic [17:0] integ_up, integ_dn;
+  logic [8:0]  lo_up, lo_dn;        // carry or borrow in bit 8
+  logic [9:0]  hi_inc, hi_dec;      // carry or borrow in bit 9
 
   always_ff @(posedge ck0 or posedge rst) begin
     if (rst) begin
-      fine_up  <= {1'b0, RESET_INTEG[16:8]} + 10'(RESET_KP);
-      fine_dn  <= {1'b0, RESET_INTEG[16:8]} - 10'(RESET_KP);
-      integ_up <= {1'b0, RESET_INTEG} + 18'(RESET_KI);
-      integ_dn <= {1'b0, RESET_INTEG} - 18'(RESET_KI);
+      fine_up <= {1'b0, RESET_INTEG[16:8]} + 10'(RESET_KP);
+      fine_dn <= {1'b0, RESET_INTEG[16:8]} - 10'(RESET_KP);
+      lo_up   <= {1'b0, RESET_INTEG[7:0]} + 9'(RESET_KI);
+      lo_dn   <= {1'b0, RESET_INTEG[7:0]} - 9'(RESET_KI);
+      hi_inc  <= {1'b0, RESET_INTEG[16:8]} + 10'd1;
+      hi_dec  <= {1'b0, RESET_INTEG[16:8]} - 10'd1;
     end else begin
-      fine_up  <= {1'b0, integ[16:8]} + {2'd0, kp_now};
-      fine_dn  <= {1'b0, integ[16:8]} - {2'd0, kp_now};
-      integ_up <= {1'b0, integ} + {10'd0, ki_now};
-      integ_dn <= {1'b0, integ} - {10'd0, ki_now};
+      fine_up <= {1'b0, integ[16:8]} + {2'd0, kp_now};
+      fine_dn <= {1'b0, integ[16:8]} - {2'd0, kp_now};
+      lo_up   <= {1'b0, integ[7:0]} + {1'b0, ki_now};
+      lo_dn   <= {1'b0, integ[7:0]} - {1'b0, ki_now};
+      hi_inc  <= {1'b0, integ[16:8]} + 10'd1;
+      hi_dec  <= {1'b0, integ[16:8]} - 10'd1;
     end
   end
+
+  // integ plus and less ki, with the carry or borrow out in bit 17
+  logic [17:0] integ_up, integ_dn;
+
+  assign integ_up = lo_up[8] ? {hi_inc, lo_up[7:0]} : {1'b0, integ[16:8], lo_up[7:0]};
+  assign integ_dn = lo_dn[8] ? {hi_dec, lo_dn[7:0]} : {1'b0, integ[16:8], lo_dn[7:0]};
 
   // every outcome but the live vote's comes from flops, so the live vote selects last
   logic [8:0]  fine_upc, fine_dnc, fine_rest;
@@ -108,22 +123,24 @@ module lw_loopfilter #(
       vote_up <= 1'b0;
       vote_dn <= 1'b0;
       upd     <= 1'b0;
+      acq_q   <= RESET_ACQ;
     end else begin
+      acq_q <= hold ? (gear_len > 8'd1) : (n_upd_next < gear_len);
       fine  <= take_up ? fine_upc  : take_dn ? fine_dnc  : fine_rest;
       integ <= take_up ? integ_upc : take_dn ? integ_dnc : integ_rest;
       if (hold) begin
         n_upd   <= '0;
-        acq     <= acq_next;
-        kp_now  <= acq_next ? kp_acq : kp;
-        ki_now  <= acq_next ? ki_acq : ki;
+        acq     <= acq_hold;
+        kp_now  <= acq_hold ? kp_acq : kp;
+        ki_now  <= acq_hold ? ki_acq : ki;
         vote_up <= 1'b0;
         vote_dn <= 1'b0;
         upd     <= 1'b0;
       end else if (stb || stb_m) begin
         n_upd   <= n_upd_next;
-        acq     <= acq_next;
-        kp_now  <= acq_next ? kp_acq : kp;
-        ki_now  <= acq_next ? ki_acq : ki;
+        acq     <= acq_q;
+        kp_now  <= acq_q ? kp_acq : kp;
+        ki_now  <= acq_q ? ki_acq : ki;
         vote_up <= stb ? step_up : vote_up_m;
         vote_dn <= stb ? step_dn : vote_dn_m;
         upd     <= ~upd;

@@ -6,14 +6,12 @@
 module tb_rate;
   logic        ck0 = 0, rst = 1;
   logic [1:0]  rate = 0;
-  logic [7:0]  d = 0, up = 0, dn = 0;
+  logic [7:0]  d = 0;
   logic        ck2, wstb, vote_up, vote_dn, word_stb;
-  logic signed [4:0] diff_a;
   logic [15:0] d16, word;
   int checks = 0, fails = 0;
 
-  lw_demux u_demux (.ck0(ck0), .rst(rst), .d(d), .up(up), .dn(dn), .ck2(ck2), .diff_a(diff_a),
-                    .d16(d16), .stb(wstb));
+  lw_demux u_demux (.ck0(ck0), .rst(rst), .d(d), .ck2(ck2), .d16(d16), .stb(wstb));
   lw_rate dut (.ck0(ck0), .rst(rst), .rate(rate), .d(d), .ck2(ck2), .vote_up(vote_up), .vote_dn(vote_dn), .word(word), .word_stb(word_stb));
 
   always #312 ck0 = ~ck0;
