@@ -581,6 +581,18 @@ Line rates
   1.22 ps at SS (a ``signoff sim`` on the working copy before the halves were split), and every
   ``logic`` bench figure at 12.8 Gb/s stayed as it was.
 
+- The clean-clone CI run on commit 135c722 ended SIGNOFF FAIL on ``flow_setup_slack``: -17.81
+  ps at SS on the routed logic (``flow_cts`` read -5.29 ps on parasitics estimated from
+  placement). Cause: the repair left the worst paths at 0 ps before routing, and the routed wires
+  took 12.5 ps more; the live word's count through the vote, an adder chain, took 548 ps of the
+  cycle. Fix: ``lw_vote`` counts each word with two 8-input sorting networks of AND and OR gates
+  and registers the older word's count as a thermometer (UP and DN vote as before for every
+  word, ``tb_vote``); the loop filter registers its integrator's sums as a low byte with its
+  carry beside the high part stepped by one, and the gear's compare in the cycle between
+  updates; the flow repairs setup to 30 ps at clock-tree synthesis and global routing.
+  ``signoff sim signoff/lewvane.toml flow`` then read +35.22 ps at SS and 15.86 ps of hold at FF
+  with 0 routing violations, and every ``logic`` bench figure stayed as it was.
+
 CI's time
 ---------
 - The project's CI failed on commit 26c9f2e: ``temp_spare_pct`` failed in the spec stage, so the

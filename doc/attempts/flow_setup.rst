@@ -77,3 +77,15 @@ the same cycle. At FF both have more than 200 ps to spare.
 
 Attempt 8 is the design: the row is met on low-threshold cells with the RTL changes of attempts
 3, 5, 6 and 8, which keep every update's vote, gain and code on the same ck0 edge as before.
+
+9. With the line rates' logic in (``lw_rate``, the oversampled vote's branch in the loop filter),
+   the routed logic read -17.81 ps at SS in the clean-clone CI run on commit 135c722, the worst
+   path from ``up`` through the vote into the integrator. ``lw_vote`` then counted with sorting
+   networks and registered the older word's count as a thermometer, the loop filter registered
+   its integrator's low byte with its carry and the gear's compare a cycle ahead, and the flow
+   repaired setup to a 30 ps margin: ``setup_slack_ps`` +35.22 ps (SS), 307.43 ps at FF;
+   ``hold_slack_ps`` 15.86 ps (FF), 34.85 ps (SS); 0 routing violations; 6,591 cells, 4.80 mW
+   at TT; the flow took 693 s of wall and 1,242 CPU s (``signoff sim signoff/lewvane.toml flow``
+   on the working copy of this change). The ``logic`` bench's figures are those of the CI run.
+
+Since the line rates, attempt 9 is the design.
