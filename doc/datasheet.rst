@@ -15,7 +15,7 @@ schematic simulated in ngspice with junction areas and estimated wire loads, and
 is drawn. In this datasheet "schematic" marks a figure from those netlists, "model" a figure from
 the project's Python link model or from the logic's RTL run on that model, and "extracted" a
 figure from the logic's routed layout through the kit's OpenROAD flow. "The CI run" is the
-clean-clone run of ``.ci/run`` on commit 06bc475 (``signoff run signoff/lewvane.toml``, 8
+clean-clone run of ``.ci/run`` on commit e07247a (``signoff run signoff/lewvane.toml``, 8
 cores), which ended SIGNOFF PASS. The release run, ``signoff run signoff/lewvane.toml
 --release`` on commit fc1fa8c, ended SIGNOFF PASS and printed the same figures, CPU aside, but
 the ring's seeded phase errors (within 0.025 ps, as the seeded phase runs then started cold) and
@@ -472,8 +472,8 @@ Voltage budget margin (mV)                         312.2         308.0         2
 Timing budget margin (ps)                          15.5          13.7          11.8          model
 Jitter tolerance at 2 MHz (UIpp)        0.5        3.94          3.19          4.03          model estimate
 Lane supply energy (pJ/bit)             2.0        0.389         0.346         0.442         schematic
-Logic power at TT (mW; pJ/bit)                     5.38; 0.420   not run       not run       extracted
-Lane and logic energy (pJ/bit)                     0.809                                     schematic and extracted
+Logic power at TT (mW; pJ/bit)                     4.80; 0.375   not run       not run       extracted
+Lane and logic energy (pJ/bit)                     0.764                                     schematic and extracted
 Training, reset to lock (us)            150        48.43         48.66         48.42         model (RTL on the model)
 Recovered phase pk-pk; drift (UI)                  0.091; +0.011 0.076; +0.013 0.115; +0.013 schematic, RTL loop
 Loop latency, median / greatest (ns)               3.20 / 3.20   3.22 / 3.22   3.19 / 3.20   schematic, RTL loop
@@ -557,13 +557,13 @@ kit's low-threshold cells, and is timed on its extracted parasitics (``flow`` be
 ============================================== ============== ==============
 Logic layout figure (extracted, CI run)        slow (SS)      fast (FF)
 ============================================== ============== ==============
-Worst setup slack, 5 % derate (ps), limit 0    15.87          300.28
-Worst hold slack, 5 % derate (ps), limit 0     32.57          16.31
-ck0 tree latency at the registers (ps)         93.4-117.0     56.5-71.7
+Worst setup slack, 5 % derate (ps), limit 0    35.22          307.43
+Worst hold slack, 5 % derate (ps), limit 0     34.85          15.86
+ck0 tree latency at the registers (ps)         87.1-118.3     56.3-78.9
 ============================================== ============== ==============
 
-Detailed routing left 0 violations. The logic, with the offset trim, has 5,421 cells in
-741.9 um2 of cells on a 1,910.8 um2 die. The kit's SS Liberty is characterised at 0.63 V and
+Detailed routing left 0 violations. The logic, with the offset trim, has 6,591 cells in
+919.3 um2 of cells on a 2,297.5 um2 die. The kit's SS Liberty is characterised at 0.63 V and
 100 C and its FF Liberty at 0.77 V and 0 C, beyond the lane's ss and ff corners.
 
 Power by domain
@@ -585,7 +585,7 @@ Clock (``vdd_clock``)                 1.46    0.114      1.31    0.102      1.80
 Samplers (``vdd_sampler``)            0.117   0.00911    0.103   0.00807    0.138   0.0107     schematic
 Retimer and detector (``vdd_retime``) 0.0439  0.00343    0.0448  0.00350    0.0475  0.00371    schematic
 Lane total                            4.97    0.389      4.43    0.346      5.65    0.442      schematic
-Logic, routed, at TT                  5.38    0.420      not run            not run            extracted
+Logic, routed, at TT                  4.80    0.375      not run            not run            extracted
 ===================================== ======= ========== ======= ========== ======= ========== ==========
 
 The front end draws 67 % of the lane's power at tt, and the clock 29 %. The bench draws IREF
@@ -634,7 +634,8 @@ block runs; the exports of ``make fw-exports`` on commit b57caab), capped at the
 logic's timing closes. The ring's reach on transistors at every corner has not been run. The lock
 time is the ``logic`` bench's training from the reset to the end of the offset trim at the
 searched CTLE code, at 0 / -100 ppm, on the typical export (RTL on the model, ``signoff sim
-signoff/lewvane.toml logic`` on commit f111b30). The energy a bit was measured on transistors at 12.8 Gb/s only.
+signoff/lewvane.toml`` in the CI run). The energy a bit was measured on transistors at 12.8 Gb/s
+only.
 
 === ========================= ==================================== ================= ==============================
 m   Rates in the table (Gb/s) Reach tt / ss / ff (Gb/s, model)     Lock time (us)    Energy a bit
@@ -644,7 +645,7 @@ m   Rates in the table (Gb/s) Reach tt / ss / ff (Gb/s, model)     Lock time (us
                                                                    54.70 at 10.3125  (schematic, Performance)
 2   5.15625, 6.144, 6.25      3.91 / 3.54 / 4.10 to 6.4            58.09 / 61.03 at  not run
                                                                    6.25
-4   2.48832, 2.5, 3.125       1.95 / 1.77 / 2.05 to 3.2            79.32 / 83.18 at  not run
+4   2.48832, 2.5, 3.125       1.95 / 1.77 / 2.05 to 3.2            79.35 / 83.19 at  not run
                                                                    3.125
 8   1.25                      0.98 / 0.88 / 1.03 to 1.6            154.17 / 157.81   not run
                                                                    at 1.25
@@ -702,7 +703,7 @@ Plots
    :alt: SDD21 of the bench channel against frequency
 
 The bench channel's SDD21, the scikit-rf line and its ladder netlist in ngspice, 14.0 dB at
-6.4 GHz (model and ladder netlist, ``make plots`` on commit 06bc475).
+6.4 GHz (model and ladder netlist, ``make plots`` on commit e07247a).
 
 .. image:: plots/lane_eye_ss.png
    :alt: eye diagram at the sampler inputs at ss

@@ -133,7 +133,7 @@ also stands in ``signoff/pending``.
        3.93 ps at tt, ss and ff (seed 8), and the row is met at every corner (clean-clone CI run
        and release run on commit fc1fa8c, schematic; the release ended SIGNOFF PASS). With the
        seeded runs started from the nominal run's settled state it reads 3.26, 2.85 and 3.93 ps
-       (clean-clone CI run on commit 06bc475).
+       (clean-clone CI run on commit e07247a).
    * - S3
      - Nothing sets hold timing from ``lw_tdet`` into the routed logic: fast detector outputs and
        a slow clock tree tear words; a generic input delay hides the race.
@@ -150,8 +150,8 @@ also stands in ``signoff/pending``.
        violations. The fault ``flow_hold`` (the hold margin written as -15 ps) leaves -10.75 ps
        at FF and -3.70 ps at SS and fails ``flow_hold_slack`` in the same run's fault stage.
        Since commit 8d88763 the fault is judged by ``flow_cts_hold_slack`` on the same flow
-       stopped after clock-tree synthesis, where hold is repaired: -15.02 ps at FF with the fault
-       planted against 15.02 ps clean (clean-clone CI run on commit 06bc475, placement-estimated).
+       stopped after clock-tree synthesis, where hold is repaired: -14.89 ps at FF with the fault
+       planted against 15.38 ps clean (clean-clone CI run on commit e07247a, placement-estimated).
 
 Changes after the review
 ------------------------

@@ -390,12 +390,12 @@ Rate (Gb/s)   m    Training at   Training at   Training at   fcal error
 ============= ==== ============= ============= ============= ===========
 10.3125       1    54.70         52.74         52.74         -165
 6.25          2    61.03         58.09         58.09         -163
-3.125         4    83.18         79.32         79.30         -163
+3.125         4    83.19         79.35         79.35         -163
 1.25          8    157.81        154.17        154.16        -45
 ============= ==== ============= ============= ============= ===========
 
-RTL on the model's typical export, ``signoff sim signoff/lewvane.toml logic`` on commit
-f111b30. The CTLE search's twelve windows and the trims' steps are counted in kept bits, so at
+RTL on the model's typical export, the ``logic`` bench in the clean-clone CI run on commit
+e07247a. The CTLE search's twelve windows and the trims' steps are counted in kept bits, so at
 1.25 Gb/s they take about eight times as long as at 10.3125 Gb/s, and the training takes
 longer than the 150 us that the specification sets at 12.8 Gb/s. fcal's fine code is the highest
 whose count stays below the target. With about 2,560 counts a window and a fine LSB of about

@@ -208,3 +208,9 @@ feeds a figure: the three lanes' compared bits, the phase runs' 16 averaged peri
 of the dco and wires benches (each with a 1.5 ns cold start, as no two run at the same code), and
 the training that the model and lane benches each run at every corner, since benches share no
 results.
+
+The clean-clone CI run on commit e07247a (2026-12-24, with the line rates' logic and model rows)
+ended SIGNOFF PASS in 2,714 s (45 minutes) and 16,028 + 191 CPU s: spec stage 2,248 s, fault
+stage 403 s, the ff lane bench 2,247 s of wall. The benches that did not change took about 20 to
+30 % less CPU than in the run on the sources of commit 1580c0a, on another machine, so the two
+compare only roughly. ``own:ci_cpu`` stays pending with this run's figures.

@@ -59,3 +59,8 @@ bits), the clean-clone CI run on the sources of commit 1580c0a (then commit 06bc
 the machine used until 2026-12-23) read 1.25, 1.13 and 1.53 CPU s a bit at tt, ss and ff, with the machine's load at 12 on 8 cores while the lanes trained; ``signoff sim`` of the lane
 at the three corners side by side on commit bd35d11 read 1.31, 1.18 and 1.61. The ff figure misses
 the 1.5 in both.
+
+The clean-clone CI run on commit e07247a (2026-12-24) read 1.03, 0.93 and 1.23 CPU s a simulated
+bit at tt, ss and ff (1,253 simulated bits), within the 1.5 at every corner, and the row left
+the pending list; the run on commit 135c722 the same day, on the same machine with the same lane,
+read 1.30, 1.18 and 1.50.
