@@ -444,21 +444,21 @@ machine used until 2026-12-23) for comparison:
 | flow bench, once (its flow on two threads, with the rate logic) | 1350; 1138 | | | 1137 |
 | flow_cts bench, once (its flow on two threads) | 119; 129 | | | 145 |
 
-The benches that print no CPU (ctle, sampler, sampler_mc, frontend_offset, logic, reset) ran for
-at most 150 s of wall each. The same runs cost about 30 % less CPU in this run than in the run
-on the sources of commit 1580c0a (the model bench's training 185-194 CPU s against 254-289), on
-another machine: the figures of two runs compare only roughly. The fault stage took 403 s of wall (fine_dac_bits_training, three model
-benches one after another, is its longest item); where its reruns print their CPU, the dco bench
-under the fine-DAC fault took 237, 169 and 186 CPU s and the flow to clock-tree synthesis under
-the hold fault 122 CPU s.
+The benches that print no CPU (ctle, sampler, sampler_mc, frontend_offset, logic, reset) ran for at
+most 150 s of wall each. The same runs cost about 30 % less CPU in this run than in the run on the
+sources of commit 1580c0a (the model bench's training 185-194 CPU s against 254-289), on another
+machine: the figures of two runs compare only roughly. The fault stage took 403 s of wall
+(fine_dac_bits_training, three model benches one after another, is its longest item); where its
+reruns print their CPU, the dco bench under the fine-DAC fault took 201, 131 and 213 CPU s at tt, ss
+and ff and the flow to clock-tree synthesis under the hold fault 109 CPU s.
 
 The flow bench runs once: the flow took 1,118 s of wall and 1,350 CPU s on two threads in the CI
-run, on the logic with the line rates (6,591 cells against 5,421). Detailed routing is 80-85 % of it (905 + 53 of 1,126 CPU s in the flow log of the run on
-commit fc1fa8c). Padding every cell by one site in placement cut the router's pin access and
-clashes and brought the flow from 1,235 to 812 CPU s on the logic before the offset trim ("The
-flow's CPU time: attempts"). Its fault is judged on the `flow_cts` bench since commit 8d88763,
-so the fault stage no longer reruns the routing (638 s of fault stage in the run on commit
-fc1fa8c, 403 s in the CI run).
+run, on the logic with the line rates (6,591 cells against 5,421). Detailed routing is 80-85 % of it
+(905 + 53 of 1,126 CPU s in the flow log of the run on commit fc1fa8c). Padding every cell by one
+site in placement cut the router's pin access and clashes and brought the flow from 1,235 to 812 CPU
+s on the logic before the offset trim ("The flow's CPU time: attempts"). Its fault is judged on the
+`flow_cts` bench since commit 8d88763, so the fault stage no longer reruns the routing (638 s of
+fault stage in the run on commit fc1fa8c, 403 s in the CI run).
 
 The dco bench runs two of its phase runs side by side and has a 60-minute time-out, because a
 run past the default 30 minutes on a slower machine once failed its rows in the project's CI
