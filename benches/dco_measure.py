@@ -118,6 +118,65 @@ def temp_spare(code_own, code_other, band_step_pct, lsb_hz, target=F_TARGET, n_f
             "spare": min(spare_low, spare_high)}
 
 
+REACH_SPARE_PCT = 5.0     # % of the fine codes left at each end of the reachable range
+BITS_PER_PERIOD = 8      # line rate R = 8 f / m at oversampling m
+
+
+def reach_codes(n_fine=N_FINE, spare_pct=REACH_SPARE_PCT):
+    """The lowest and highest whole fine codes whose fine_spare_pct is at least spare_pct:
+    (26, 485) for 5 % of 512."""
+    spare = _finite(spare_pct, "spare") / 100 * n_fine
+    low, high = math.ceil(spare), math.floor(n_fine - 1 - spare)
+    if not 0 <= low < high <= n_fine - 1:
+        raise ValueError(f"no fine codes left with {spare_pct:g} % of {n_fine} to spare")
+    return low, high
+
+
+def reach_hz(slow_by_temp, fast_by_temp):
+    """The ring's reachable range over temperatures (Hz): the highest of the slow points (band 0
+    at the low reach code) and the lowest of the fast points (the top band at the high one),
+    both measured at the same temperatures. Raises where the slow point lies above the fast one."""
+    if not slow_by_temp or not fast_by_temp:
+        raise ValueError("reach: no temperature measured")
+    if set(slow_by_temp) != set(fast_by_temp):
+        raise ValueError(f"reach: slow points at {sorted(slow_by_temp)} C, fast points at "
+                         f"{sorted(fast_by_temp)} C")
+    slow = [_finite(f, f"slow point at {t} C") for t, f in slow_by_temp.items()]
+    fast = [_finite(f, f"fast point at {t} C") for t, f in fast_by_temp.items()]
+    if min(slow) <= 0:
+        raise ValueError("reach: a slow point is not positive")
+    if not max(slow) < min(fast):
+        raise ValueError(f"reach: the slowest point {max(slow) / 1e6:.2f} MHz is not below the "
+                         f"fastest {min(fast) / 1e6:.2f} MHz")
+    return max(slow), min(fast)
+
+
+def _range(slow_hz, fast_hz):
+    slow_hz = _finite(slow_hz, "slow end")
+    fast_hz = _finite(fast_hz, "fast end")
+    if not 0 < slow_hz < fast_hz:
+        raise ValueError(f"range {slow_hz!r} .. {fast_hz!r} Hz is not a positive rising range")
+    return slow_hz, fast_hz
+
+
+def reach_rates_gbps(slow_hz, fast_hz, m, bits_per_period=BITS_PER_PERIOD):
+    """The line rates (Gb/s) that the range slow_hz .. fast_hz covers at oversampling m."""
+    slow_hz, fast_hz = _range(slow_hz, fast_hz)
+    if not (isinstance(m, int) and m >= 1):
+        raise ValueError(f"oversampling {m!r} is not a positive whole number")
+    return bits_per_period * slow_hz / m / 1e9, bits_per_period * fast_hz / m / 1e9
+
+
+def reach_margin_pct(slow_hz, fast_hz, target_hz):
+    """How far target_hz lies inside the range slow_hz .. fast_hz, in % of target_hz at the
+    nearer end; negative where it lies outside."""
+    slow_hz, fast_hz = _range(slow_hz, fast_hz)
+    target_hz = _finite(target_hz, "target")
+    if not target_hz > 0:
+        raise ValueError(f"target {target_hz!r} Hz is not positive")
+    return 100.0 * min(1 - slow_hz / target_hz, fast_hz / target_hz - 1)
+
+
 def fine_lsb_hz(freq_by_fine):
     """Mean frequency step per code over each pair of neighbouring measured codes:
     [(code_low, code_high, Hz per code), ...]."""

@@ -141,6 +141,73 @@ def test_band_steps_without_pair_fails():
         dm.band_steps_pct({0: 1.0e9, 2: 1.1e9})
 
 
+# reachable range
+def test_reach_codes_keep_five_percent_at_both_ends():
+    low, high = dm.reach_codes()
+    assert (low, high) == (26, 485)
+    assert dm.fine_spare_pct(low) >= 5 and dm.fine_spare_pct(low - 1) < 5
+    assert dm.fine_spare_pct(high) >= 5 and dm.fine_spare_pct(high + 1) < 5
+    assert dm.reach_codes(spare_pct=10) == (52, 459)
+
+
+def test_reach_codes_with_no_room_fail():
+    with pytest.raises(ValueError):
+        dm.reach_codes(spare_pct=50)
+    with pytest.raises(ValueError):
+        dm.reach_codes(spare_pct=float("nan"))
+
+
+def test_reach_takes_the_highest_slow_and_lowest_fast_point():
+    slow = {0.0: 0.95e9, 25.0: 0.97e9, 85.0: 1.01e9}
+    fast = {0.0: 2.25e9, 25.0: 2.27e9, 85.0: 2.31e9}
+    assert dm.reach_hz(slow, fast) == (1.01e9, 2.25e9)
+    slow = {0.0: 1.01e9, 25.0: 0.97e9, 85.0: 0.95e9}
+    fast = {0.0: 2.31e9, 25.0: 2.27e9, 85.0: 2.25e9}
+    assert dm.reach_hz(slow, fast) == (1.01e9, 2.25e9)
+
+
+def test_reach_missing_or_garbled_input_fails():
+    good = {0.0: 1.0e9, 85.0: 1.1e9}
+    for slow, fast in (({}, {}), ({}, good), (good, {}),
+                       ({0.0: 1.0e9, 85.0: float("nan")}, {0.0: 2.2e9, 85.0: 2.3e9}),
+                       ({0.0: 1.0e9}, {0.0: 2.2e9, 85.0: 2.3e9}),
+                       ({0.0: 1.0e9, 85.0: 2.4e9}, {0.0: 2.2e9, 85.0: 2.3e9}),
+                       ({0.0: 0.0, 85.0: 1.0e9}, {0.0: 2.2e9, 85.0: 2.3e9}),
+                       ({0.0: 1.0e9, 85.0: None}, {0.0: 2.2e9, 85.0: 2.3e9})):
+        with pytest.raises(ValueError):
+            dm.reach_hz(slow, fast)
+
+
+def test_reach_rates_known_answer():
+    assert dm.reach_rates_gbps(1.6e9, 2.0e9, 1) == pytest.approx((12.8, 16.0))
+    assert dm.reach_rates_gbps(1.0e9, 2.0e9, 4) == pytest.approx((2.0, 4.0))
+    assert dm.reach_rates_gbps(1.0e9, 2.0e9, 8) == pytest.approx((1.0, 2.0))
+
+
+def test_reach_rates_bad_input_fails():
+    for slow, fast, m in ((2.0e9, 1.0e9, 1), (1.0e9, 2.0e9, 0), (1.0e9, 2.0e9, 1.5),
+                          (float("nan"), 2.0e9, 1), (0.0, 2.0e9, 1)):
+        with pytest.raises(ValueError):
+            dm.reach_rates_gbps(slow, fast, m)
+
+
+def test_reach_margin_known_answer_and_sign():
+    assert dm.reach_margin_pct(1.2e9, 1.5e9, 1.25e9) == pytest.approx(4.0)
+    assert dm.reach_margin_pct(1.0e9, 1.3e9, 1.25e9) == pytest.approx(4.0)
+    assert dm.reach_margin_pct(1.3e9, 1.5e9, 1.25e9) == pytest.approx(-4.0)
+    assert dm.reach_margin_pct(1.0e9, 1.2e9, 1.25e9) == pytest.approx(-4.0)
+    # the project's 10.3125 Gb/s at m = 1
+    assert dm.reach_margin_pct(1.0e9, 2.0e9, 10.3125e9 / 8) == pytest.approx(
+        100 * (1 - 1.0e9 / 1.2890625e9))
+
+
+def test_reach_margin_bad_input_fails():
+    for slow, fast, target in ((1.5e9, 1.2e9, 1.25e9), (1.2e9, float("nan"), 1.25e9),
+                               (1.2e9, 1.5e9, 0.0), (1.2e9, 1.5e9, None)):
+        with pytest.raises(ValueError):
+            dm.reach_margin_pct(slow, fast, target)
+
+
 # pushing
 def test_pushing_known_answer_and_sign():
     assert dm.pushing_pct_per_mv(1.596e9, 1.604e9, 1.6e9, 10) == pytest.approx(0.025)
