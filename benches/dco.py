@@ -26,6 +26,9 @@ PUSH_MV = 10.0
 N_CELLS = 8
 TEMP_ENDS = (0.0, 85.0)  # C: the range the loop must hold after training
 SEEDS_SLOW = 0.96          # the slowest seed's ring in the phase window: 1.3 % under 1.6 GHz seen
+REACH_LOW, REACH_HIGH = dco_measure.reach_codes()
+OVERSAMPLING = (1, 2, 4, 8)
+F_10G3125 = 10.3125e9 / dco_measure.BITS_PER_PERIOD  # Hz: 10.3125 Gb/s at m = 1
 
 
 def header_with(header, folder, pattern, value, name):
@@ -148,13 +151,18 @@ def main():
     jobs += [(headers[t], TOP_BAND, FINE_TOP, f"_top_t{t:g}c", seen[TOP_BAND], vr_probes)
              for t in sorted(headers)]
     jobs += [(headers[t], band, FINE_MID, f"_t{t:g}c", hint, ()) for t in others]
-    results = list(pool.map(
+    jobs += [(headers[t], 0, REACH_LOW, f"_slow_t{t:g}c", seen[0], ()) for t in sorted(headers)]
+    jobs += [(headers[t], TOP_BAND, REACH_HIGH, f"_fast_t{t:g}c", seen[TOP_BAND], ())
+             for t in sorted(headers)]
+    results = iter(pool.map(
         lambda j: run_dco(folder, j[0], netlist, j[1], j[2], j[3], j[4], j[5]), jobs))
     fine = {FINE_MID: seen[band]}
-    fine.update({c: f for c, (f, _) in zip(codes, results)})
-    f_band30 = results[len(codes)][0]
-    tops = dict(zip(sorted(headers), results[len(codes) + 1:len(codes) + 1 + len(headers)]))
-    mid_other = {t: f for t, (f, _) in zip(others, results[len(codes) + 1 + len(headers):])}
+    fine.update({c: next(results)[0] for c in codes})
+    f_band30 = next(results)[0]
+    tops = {t: next(results) for t in sorted(headers)}
+    mid_other = {t: next(results)[0] for t in others}
+    reach_slow = {t: next(results)[0] for t in sorted(headers)}
+    reach_fast = {t: next(results)[0] for t in sorted(headers)}
 
     for c in FINE_CODES:
         print(f"f_fine{c:03d}_mhz = {fine[c] / 1e6:.2f}")
@@ -189,6 +197,20 @@ def main():
         print(f"header_vds_{t:g}c_v = {vdd - max(vr):.4f}")
     print(f"f_band31_fine511_mhz = {min(f for f, _ in tops.values()) / 1e6:.2f}")
     print(f"header_vds_v = {min(v for _, v in tops.values()):.4f}")
+
+    # the range the ring reaches over 0..85 C with the fine spare at both ends
+    for t in sorted(headers):
+        print(f"f_band00_fine{REACH_LOW:03d}_{t:g}c_mhz = {reach_slow[t] / 1e6:.2f}")
+        print(f"f_band{TOP_BAND:02d}_fine{REACH_HIGH:03d}_{t:g}c_mhz = {reach_fast[t] / 1e6:.2f}")
+    slow, fast = dco_measure.reach_hz(reach_slow, reach_fast)
+    print(f"reach_slow_mhz = {slow / 1e6:.2f}")
+    print(f"reach_fast_mhz = {fast / 1e6:.2f}")
+    for m in OVERSAMPLING:
+        low, high = dco_measure.reach_rates_gbps(slow, fast, m)
+        print(f"reach_m{m}_gbps_min = {low:.3f}")
+        print(f"reach_m{m}_gbps_max = {high:.3f}")
+    margin = dco_measure.reach_margin_pct(slow, fast, F_10G3125)
+    print(f"r10g3125_reach_margin_pct = {margin:.2f}")
 
     # fine spare at the other temperature ends
     step_pct = dco_measure.band_steps_pct({b: seen[b] for b in compared})[0][2]
