@@ -2,6 +2,7 @@
 
 import functools
 import math
+import numbers
 import os
 import shutil
 import subprocess
@@ -24,6 +25,7 @@ F_TAND = 6.4e9       # Hz, where eps is normalised and TAND is given
 F_DS = (1e3, 1e12)   # Hz, Djordjevic-Sarkar band limits
 LOSS_DB = 14.0       # |SDD21| of the line alone at F_LOSS
 F_LOSS = 6.4e9
+LOSS_RANGE = (3.0, 30.0)  # dB at F_LOSS, the losses the line is solved for
 
 # board parts at the TX end (bench parts: not corner-scaled)
 C_PAD = 150e-15      # F per leg, TX pad + ESD
@@ -31,8 +33,9 @@ C_AC = 100e-9        # F per leg, board AC coupling
 R_DRV = 50.0         # ohm per leg, driver source
 
 # ladder
-N_SEC = 10           # Pi sections: 1.4 dB a section at 6.4 GHz, 3.8 dB at 20 GHz
-TAU_LADDER = 25e-12  # s: 2.5 ps a section keeps the LC cutoff near 130 GHz
+N_SEC = 10           # Pi sections at LOSS_DB: 1.4 dB a section at 6.4 GHz, 3.8 dB at 20 GHz
+DB_PER_SEC = LOSS_DB / N_SEC  # dB a section at F_LOSS, kept on lines above LOSS_DB
+TAU_LADDER = 25e-12  # s: 2.5 ps a section at N_SEC keeps the LC cutoff near 130 GHz
 F_BRANCH = np.logspace(np.log10(3e7), np.log10(1e11), 6)  # branch corners, Hz:
 # one a factor 5, 30 MHz to 100 GHz, spans the fit band; fewer than 6 costs
 # 0.35 dB of fit, more buys little and adds nodes to a 120 ns lane transient
@@ -89,19 +92,48 @@ def _mode_line(freqs, length, mode):
     return med.line(length, "m")
 
 
+def _loss(loss_db):
+    """loss_db as a float; ValueError unless it is a finite number within LOSS_RANGE."""
+    if isinstance(loss_db, bool) or not isinstance(loss_db, numbers.Real):
+        raise ValueError("loss_db must be a number of dB, not %r" % (loss_db,))
+    x = float(loss_db)
+    if not (math.isfinite(x) and LOSS_RANGE[0] <= x <= LOSS_RANGE[1]):
+        raise ValueError("loss_db must lie within %g..%g dB, not %r" % (LOSS_RANGE + (loss_db,)))
+    return x
+
+
+def n_sections(loss_db=LOSS_DB):
+    """Pi sections of the ladder at a loss: N_SEC up to LOSS_DB, above it enough for at most
+    DB_PER_SEC a section at F_LOSS.
+
+    Ten sections still fit a 20 dB line alone within 0.25 dB, but the TX pad caps reflect the
+    larger mismatch of the lossier sections, and the whole channel's ripple then reaches
+    0.5 dB near 20 GHz; 1.4 dB a section holds it near 0.35 dB, as at 14 dB."""
+    return max(N_SEC, int(math.ceil(round(_loss(loss_db) / DB_PER_SEC, 9))))
+
+
+def line_length(loss_db=LOSS_DB):
+    """Length (m) for |SDD21| of the line alone = -loss_db at F_LOSS."""
+    return _line_length(_loss(loss_db))
+
+
 @functools.lru_cache(maxsize=None)
-def line_length():
-    """Length (m) for |SDD21| of the line alone = -LOSS_DB at F_LOSS."""
+def _line_length(loss_db):
     def err(d):
         s = _mode_line([F_LOSS], d, "odd").s[0, 1, 0]
-        return 20 * np.log10(abs(s)) + LOSS_DB
+        return 20 * np.log10(abs(s)) + loss_db
     return brentq(err, 0.01, 5.0, xtol=1e-7)
 
 
-def line_network(freqs):
+def line_delay(loss_db=LOSS_DB):
+    """Bulk delay (s) of the channel netlist at a loss: T lines plus ladder."""
+    return ladder_fit(loss_db)[1] + TAU_LADDER
+
+
+def line_network(freqs, loss_db=LOSS_DB):
     """Single-ended 4-port (txp, txn, rxp, rxn) of the coupled line."""
     import skrf
-    d = line_length()
+    d = line_length(loss_db)
     so = _mode_line(freqs, d, "odd").s
     se = _mode_line(freqs, d, "even").s
     s = np.zeros((so.shape[0], 4, 4), dtype=complex)
@@ -115,24 +147,24 @@ def line_network(freqs):
                         name="lw_channel_line")
 
 
-def sdd21_line(freqs):
+def sdd21_line(freqs, loss_db=LOSS_DB):
     """SDD21 of the line alone, 100 ohm differential reference."""
-    return _mode_line(freqs, line_length(), "odd").s[:, 1, 0]
+    return _mode_line(freqs, line_length(loss_db), "odd").s[:, 1, 0]
 
 
-def sdd21(freqs):
+def sdd21(freqs, loss_db=LOSS_DB):
     """SDD21 of TX pad caps + AC coupling + line, 100 ohm differential
     source and load (odd-mode half circuit, 50 ohm a leg)."""
     from skrf.media import DefinedGammaZ0
     fr = _frequency(freqs)
     lumped = DefinedGammaZ0(fr, z0=Z0_ODD)
     net = (lumped.shunt_capacitor(C_PAD) ** lumped.capacitor(C_AC)
-           ** _mode_line(freqs, line_length(), "odd"))
+           ** _mode_line(freqs, line_length(loss_db), "odd"))
     return net.s[:, 1, 0]
 
 
 # ladder fit
-def _ladder_elements(a):
+def _ladder_elements(a, loss_db=LOSS_DB):
     """Per-section element values of the odd-mode Heaviside ladder from the
     branch weights a_k (seconds, totals over the ladder: a_k*wk is branch k's
     loss in Np well above its corner).
@@ -141,22 +173,28 @@ def _ladder_elements(a):
     and as shunt R-C branches scaled by C, so the ladder keeps 50 ohm however lossy it is and
     the loss fits into a short ladder; lossless T lines take the remaining delay. The T lines
     are uncoupled, so the common mode in the delay part sees 50 ohm instead of the even-mode
-    61 ohm (the differential path is exact)."""
-    ts = TAU_LADDER / N_SEC
+    61 ohm (the differential path is exact).
+
+    TAU_LADDER stays the ladder's total delay at every loss, split evenly among the sections,
+    so the channel's delay is always the T lines' td plus TAU_LADDER. The shorter sections of
+    a longer ladder only raise its LC cutoff (190 GHz with 15 sections)."""
+    n = n_sections(loss_db)
+    ts = TAU_LADDER / n
     lo, co = Z0_ODD * ts, ts / Z0_ODD
     wk = 2 * np.pi * F_BRANCH
-    lk = Z0_ODD * np.asarray(a) / N_SEC          # skin branch L (R = L*wk)
-    ck = np.asarray(a) / (N_SEC * Z0_ODD)        # dielectric branch C
+    lk = Z0_ODD * np.asarray(a) / n              # skin branch L (R = L*wk)
+    ck = np.asarray(a) / (n * Z0_ODD)            # dielectric branch C
     return dict(
-        rdc=RDC * line_length() / N_SEC,         # the line's own DC resistance
+        sections=n,
+        rdc=RDC * line_length(loss_db) / n,      # the line's own DC resistance
         lo=lo, co=co,
         ls=lo / (1 - K_COUP), ce=co * (1 - K_COUP) / (1 + K_COUP),
         lk=lk, rk=lk * wk, ck=ck, rck=1.0 / (ck * wk))
 
 
-def _ladder_s21(f, a, td, line_only=True):
+def _ladder_s21(f, a, td, line_only=True, loss_db=LOSS_DB):
     """Odd-mode SDD21 of the ladder + T lines, the same elements as written."""
-    e = _ladder_elements(a)
+    e = _ladder_elements(a, loss_db)
     w = _w(f)
     br = lambda x: x[:, None]
     zs = (e["rdc"] + 1j * w * e["lo"]
@@ -166,7 +204,7 @@ def _ladder_s21(f, a, td, line_only=True):
     mk = lambda A, B, C, D: np.stack([np.stack([A, B], -1), np.stack([C, D], -1)], -2)
     half, full, ser = mk(one, zero, yp / 2, one), mk(one, zero, yp, one), mk(one, zs, zero, one)
     t = half @ ser
-    for _ in range(N_SEC - 1):
+    for _ in range(e["sections"] - 1):
         t = t @ full @ ser
     t = t @ half
     if not line_only:
@@ -176,16 +214,21 @@ def _ladder_s21(f, a, td, line_only=True):
     return 2.0 / (A + B / Z0_ODD + C * Z0_ODD + D) * np.exp(-1j * w * td)
 
 
-@functools.lru_cache(maxsize=None)
-def ladder_fit():
+def ladder_fit(loss_db=LOSS_DB):
     """(a_k tuple, T-line delay td) of the ladder, fitted to the line."""
+    return _ladder_fit(_loss(loss_db))
+
+
+@functools.lru_cache(maxsize=None)
+def _ladder_fit(loss_db):
     f = np.logspace(np.log10(F_FIT[0]), np.log10(F_FIT[1]), 240)
     w = _w(f)
-    h = sdd21_line(f)
-    tau0 = line_length() * math.sqrt(EPS_EFF) / C0          # nominal delay
+    h = sdd21_line(f, loss_db)
+    d = line_length(loss_db)
+    tau0 = d * math.sqrt(EPS_EFF) / C0                      # nominal delay
     hr = h * np.exp(1j * w * tau0)                          # small phase left
     e = -np.log(np.abs(hr)) - 1j * np.unwrap(np.angle(hr))  # -ln H - j w tau0
-    e = e - RDC * line_length() / (2 * Z0_ODD)              # the series Rdc
+    e = e - RDC * d / (2 * Z0_ODD)                          # the series Rdc
     # first guess: -ln H = j w (tau0 + dtau) + sum a_k j w wk/(wk + j w), a_k >= 0
     wk = 2 * np.pi * F_BRANCH
     basis = np.column_stack([1j * w, -1j * w] + [1j * w * x / (x + 1j * w) for x in wk])
@@ -199,7 +242,7 @@ def ladder_fit():
     mag = np.abs(h) / np.abs(h[0])
 
     def res(p):
-        hl = _ladder_s21(f, np.exp(p[:-1]), p[-1] * 1e-9)
+        hl = _ladder_s21(f, np.exp(p[:-1]), p[-1] * 1e-9, loss_db=loss_db)
         r = np.log(hl / h)
         return np.concatenate([r.real * 8.686 / 0.05, r.imag * mag / 0.005])
 
@@ -215,32 +258,42 @@ def ladder_fit():
     return tuple(np.exp(fit.x[:-1])), fit.x[-1] * 1e-9
 
 
-def sdd21_ladder(freqs, line_only=True):
+def sdd21_ladder(freqs, line_only=True, loss_db=LOSS_DB):
     """SDD21 of the written ladder netlist, computed from its elements."""
-    a, td = ladder_fit()
-    return _ladder_s21(np.asarray(freqs, dtype=float), a, td, line_only)
+    a, td = ladder_fit(loss_db)
+    return _ladder_s21(np.asarray(freqs, dtype=float), a, td, line_only, loss_db)
 
 
 def _g(x):
     return "%.6g" % x
 
 
-def write_spice(path, line_only=False):
+def write_spice(path, line_only=False, loss_db=LOSS_DB):
     """Write `.subckt lw_channel txp txn rxp rxn` (ground is node 0) from R, L, C, K and T
     elements only: TX pad caps, AC-coupling caps, T lines and the ladder. line_only=True
-    writes the same subcircuit name without the pad and AC-coupling caps (for checks)."""
-    a, td = ladder_fit()
-    e = _ladder_elements(a)
-    d = line_length()
+    writes the same subcircuit name without the pad and AC-coupling caps (for checks).
+    loss_db other than LOSS_DB writes the line lengthened (or shortened) to that loss."""
+    loss_db = _loss(loss_db)
+    a, td = ladder_fit(loss_db)
+    e = _ladder_elements(a, loss_db)
+    sections = e["sections"]
+    d = line_length(loss_db)
     km = K_COUP
     cm = (e["co"] - e["ce"]) / 2       # leg-to-leg capacitance a section
+    if loss_db == LOSS_DB:
+        command = ["* Do not edit: run python3 model/lewvane/channel.py --spice PATH."]
+    else:
+        command = [
+            "* Do not edit: run python3 model/lewvane/channel.py --loss %g --spice PATH." % loss_db,
+            "* Loss-margin line, solved for %g dB at %g GHz instead of the bench's %g dB." % (
+                loss_db, F_LOSS / 1e9, LOSS_DB)]
     out = [
         "* lw_channel: Lewvane bench channel, generated by model/lewvane/channel.py",
-        "* Do not edit: run python3 model/lewvane/channel.py --spice PATH.",
+    ] + command + [
         "* Coupled differential stripline, Z0 odd %g ohm, eps_eff %g, Lm/Ls %g," % (Z0_ODD, EPS_EFF, K_COUP),
         "* Rdc %g ohm/m, skin %g ohm/(m sqrt(Hz)), tan(delta) %g at %g GHz," % (RDC, RS, TAND, F_TAND / 1e9),
-        "* length %.4f m: SDD21 of the line alone %.1f dB at %g GHz." % (d, -LOSS_DB, F_LOSS / 1e9),
-        "* Loss: %d-section Heaviside ladder (%g ps), skin as series R||L," % (N_SEC, TAU_LADDER * 1e12),
+        "* length %.4f m: SDD21 of the line alone %.1f dB at %g GHz." % (d, -loss_db, F_LOSS / 1e9),
+        "* Loss: %d-section Heaviside ladder (%g ps), skin as series R||L," % (sections, TAU_LADDER * 1e12),
         "* dielectric as shunt R-C branches; bulk delay: lossless T lines, td %.2f ps." % (td * 1e12),
         ("* Line only: no pad or AC-coupling capacitors." if line_only else
          "* TX end: %g fF pad+ESD and %g nF AC coupling per leg." % (C_PAD * 1e15, C_AC * 1e9)),
@@ -255,9 +308,9 @@ def write_spice(path, line_only=False):
                 "Cacp txp acp " + _g(C_AC), "Cacn txn acn " + _g(C_AC)]
     out += ["Tdp %s 0 l0p 0 z0=%s td=%s rel=10" % (ap, _g(Z0_ODD), _g(td)),
             "Tdn %s 0 l0n 0 z0=%s td=%s rel=10" % (an, _g(Z0_ODD), _g(td))]
-    node = lambda i, s: ("rx" + s) if i == N_SEC else "l%d%s" % (i, s)
-    for i in range(N_SEC + 1):
-        scale = 0.5 if i in (0, N_SEC) else 1.0   # Pi sections: half shunts at the ends
+    node = lambda i, s: ("rx" + s) if i == sections else "l%d%s" % (i, s)
+    for i in range(sections + 1):
+        scale = 0.5 if i in (0, sections) else 1.0   # Pi sections: half shunts at the ends
         for s in "pn":
             n = node(i, s)
             out.append("Cg%d%s %s 0 %s" % (i, s, n, _g(scale * e["ce"])))
@@ -265,7 +318,7 @@ def write_spice(path, line_only=False):
                 out.append("Rd%d%s%d %s d%d%s%d %s" % (i, s, k, n, i, s, k, _g(e["rck"][k] / scale)))
                 out.append("Cd%d%s%d d%d%s%d 0 %s" % (i, s, k, i, s, k, _g(e["ck"][k] * scale)))
         out.append("Cm%d %s %s %s" % (i, node(i, "p"), node(i, "n"), _g(scale * cm)))
-        if i == N_SEC:
+        if i == sections:
             break
         for s in "pn":
             n0, n1 = node(i, s), node(i + 1, s)
@@ -382,10 +435,11 @@ def _read_table(path):
     return np.array([[float(x) for x in r] for r in rows])
 
 
-def spice_sdd21(f_start=1e7, f_stop=20e9, points_per_decade=40, line_only=True):
+def spice_sdd21(f_start=1e7, f_stop=20e9, points_per_decade=40, line_only=True,
+                loss_db=LOSS_DB):
     """(f, SDD21) of the written netlist by ngspice .ac, 50 ohm a leg at both ends."""
     with tempfile.TemporaryDirectory() as tmp:
-        write_spice(os.path.join(tmp, "ch.sp"), line_only=line_only)
+        write_spice(os.path.join(tmp, "ch.sp"), line_only=line_only, loss_db=loss_db)
         deck = "\n".join([
             "lw_channel sdd21", ".include ch.sp",
             "Vp sp 0 dc 0 ac 0.5", "Vn sn 0 dc 0 ac 0.5 180",
@@ -404,6 +458,8 @@ def main(argv=None):
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--spice", help="also write the lw_channel subcircuit here")
+    ap.add_argument("--loss", type=float, default=LOSS_DB,
+                    help="dB of the line alone at 6.4 GHz (default %(default)g)")
     ap.add_argument("--plot", default=os.path.join(
         os.path.dirname(__file__), "..", "..", "doc", "plots", "channel_loss.png"))
     args = ap.parse_args(argv)
@@ -411,20 +467,22 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    a, td = ladder_fit()
-    print("line length = %.4f m" % line_length())
-    print("line sdd21 at 6.4 GHz = %.3f dB" % (20 * np.log10(abs(sdd21_line([F_LOSS])[0]))))
-    print("T line td = %.2f ps, ladder %g ps in %d sections" % (td * 1e12, TAU_LADDER * 1e12, N_SEC))
-    fs, hs = spice_sdd21()
-    hl = sdd21_line(fs)
+    loss = args.loss
+    a, td = ladder_fit(loss)
+    print("line length = %.4f m" % line_length(loss))
+    print("line sdd21 at 6.4 GHz = %.3f dB" % (20 * np.log10(abs(sdd21_line([F_LOSS], loss)[0]))))
+    print("T line td = %.2f ps, ladder %g ps in %d sections" % (
+        td * 1e12, TAU_LADDER * 1e12, n_sections(loss)))
+    fs, hs = spice_sdd21(loss_db=loss)
+    hl = sdd21_line(fs, loss)
     dev = np.max(np.abs(20 * np.log10(np.abs(hs)) - 20 * np.log10(np.abs(hl))))
     print("ladder netlist (ngspice .ac) vs line, max |dB error| 10 MHz-20 GHz = %.3f" % dev)
     f = np.linspace(10e6, 20e9, 800)
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    ax.plot(f / 1e9, 20 * np.log10(np.abs(sdd21_line(f))), label="line (scikit-rf RLGC)")
+    ax.plot(f / 1e9, 20 * np.log10(np.abs(sdd21_line(f, loss))), label="line (scikit-rf RLGC)")
     ax.plot(fs / 1e9, 20 * np.log10(np.abs(hs)), "--", label="ladder netlist (ngspice .ac)")
-    ax.plot(f / 1e9, 20 * np.log10(np.abs(sdd21(f))), ":", label="with TX pad + AC coupling")
-    y = 20 * np.log10(abs(sdd21_line([F_LOSS])[0]))
+    ax.plot(f / 1e9, 20 * np.log10(np.abs(sdd21(f, loss))), ":", label="with TX pad + AC coupling")
+    y = 20 * np.log10(abs(sdd21_line([F_LOSS], loss)[0]))
     ax.plot([F_LOSS / 1e9], [y], "ko")
     ax.annotate("%.1f dB at 6.4 GHz" % y, (F_LOSS / 1e9, y), (8.0, y + 6),
                 arrowprops=dict(arrowstyle="->"))
@@ -432,14 +490,14 @@ def main(argv=None):
     ax.set_ylabel("SDD21 (dB)")
     ax.set_xlim(0, 20)
     ax.set_title("Lewvane bench channel, %.0f mm, max ladder error %.2f dB"
-                 % (line_length() * 1e3, dev), fontsize=9)
+                 % (line_length(loss) * 1e3, dev), fontsize=9)
     ax.grid(True, alpha=0.4)
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(args.plot)
     print("wrote", os.path.normpath(args.plot))
     if args.spice:
-        write_spice(args.spice)
+        write_spice(args.spice, loss_db=loss)
         print("wrote", args.spice)
     return 0
 
