@@ -1,6 +1,7 @@
 """The model's exports for the logic's harness: one plain-text file a corner."""
 
 import argparse
+import functools
 import json
 import math
 import os
@@ -398,13 +399,15 @@ def front_end(runs):
     return freqs, resp
 
 
-def export_from_runs(runs, corner):
+def export_from_runs(runs, corner, loss_db=channel.LOSS_DB):
     """The export dict from the block runs' results: pulses through the model's channel and
-    front end per code, the seeded samplers' offsets and the nominal ring's phase spacing."""
+    front end per code, the seeded samplers' offsets and the nominal ring's phase spacing.
+    loss_db: the channel line's loss at 6.4 GHz (channel.sdd21)."""
     freqs, resp = front_end(runs)
+    sdd21 = functools.partial(channel.sdd21, loss_db=loss_db)
     pulses = {}
     for code in range(N_CODES):
-        t, p = linkmodel.pulse_response(freqs, resp[code], channel.sdd21)
+        t, p = linkmodel.pulse_response(freqs, resp[code], sdd21)
         pulses[code] = pulse_window(t, p)
     return {"corner": corner, "band_hz": list(runs["band_hz"]), "fit_band": runs["fit_band"],
             "fit_codes": list(runs["fit_codes"]), "fit_hz": list(runs["fit_hz"]),
