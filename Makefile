@@ -1,6 +1,8 @@
 # Lewvane: build, tests and runs.
 #   make lane    the whole transistor lane at the typical corner (signoff sim ... lane --corner tt)
 #   make -j2 acquire   the chip's acquisition on the transistor lane at tt and ss, outside CI
+#   make lane-rates    the lane at tt at 10.3125 Gb/s and at 6.4 Gb/s (m = 2), outside CI
+#   make lane-loss     the lane at tt on the bench line at 18 and 20 dB, outside CI
 #   make wires-sweep   the lane at tt with every wire load scaled by 1, 1.5, 2 and 3, outside CI
 #   make trained-codes tests/cases/trained_codes.txt from the newest lane runs under build/signoff
 #   make flow    the logic through the kit's stock OpenROAD flow (signoff sim ... flow)
@@ -12,7 +14,7 @@ CONFIG := signoff/lewvane.toml
 PYTHON ?= python3
 STAMP := $(PYTHON) model/lewvane/plots.py
 
-.PHONY: all deps test pytest signoff lane acquire tdet plots plot-run clean harness wires-sweep \
+.PHONY: all deps test pytest signoff lane acquire lane-rates lane-loss tdet plots plot-run clean harness wires-sweep \
 	trained-codes flow flow_plot fw fw-test fw-plot fw-exports fw-exports-copy
 
 # Python packages that the model, the benches and the tests import (numpy comes with python3).
@@ -41,6 +43,26 @@ acquire: $(addprefix acquire_,$(ACQUIRE_CORNERS))
 
 acquire_%: deps
 	LEWVANE_LANE_START=acquire signoff sim $(CONFIG) lane --corner $* --out build/acquire/$*
+
+# The lane at tt at 10.3125 Gb/s (m = 1, trained at that rate) and at 6.4 Gb/s (m = 2, on the
+# 12.8 Gb/s training's ring and codes), one run folder a rate, outside CI; about 30 CPU minutes
+# each.
+LANE_RATES := r10g3125 r6g4
+
+lane-rates: $(addprefix lane_rate_,$(LANE_RATES))
+
+lane_rate_%: deps
+	LEWVANE_LANE_RATE=$* signoff sim $(CONFIG) lane --corner tt --out build/lane_rates/$*
+
+# The lane at tt at 12.8 Gb/s on the bench line lengthened to 18 and 20 dB at 6.4 GHz, trained on
+# that line and released with the gear so the loop settles at its own lock point, outside CI.
+LANE_LOSSES := 18 20
+
+lane-loss: $(addprefix lane_loss_,$(LANE_LOSSES))
+
+lane_loss_%: deps
+	LEWVANE_LANE_LOSS_DB=$* LEWVANE_LANE_START=settle signoff sim $(CONFIG) lane --corner tt \
+		--out build/lane_loss/$*db
 
 tdet:
 	signoff sim $(CONFIG) tdet --corner tt

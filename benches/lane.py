@@ -16,26 +16,26 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-from lewvane import blocks, channel, measure, raw, training  # noqa: E402
+from lewvane import blocks, channel, measure, raw, rates, training  # noqa: E402
 
-UI = 78.125e-12                  # 12.8 Gb/s
-T_CK = 8 * UI                    # one DCO period carries 8 bits
-T_PHASE = T_CK / 16              # phase spacing
 T_DRIVER = 1.0e-9                # pattern starts; legs at 0 V differential before
 T_RELEASE = 6e-9                 # loop released once the ring's period has settled
 N_WORDS = 127                    # 1016 bits: every PRBS7 bit through each data sampler
 SETTLE_BAND = 0.1                # UI either side of the phase's drift line over the compared
                                  # words, about the harness's whole tracking swing; a loop still
                                  # pulling its integrator in leaves the band
-T_ALIGN = 7.5e-9                 # the alignment run's end: release, and 19 bits through the
-                                 # channel to find its delay (from 13 bits on it moved)
+T_ALIGN = 7.5e-9                 # the alignment run's least end
+ALIGN_BITS = 19                  # bits through the channel to find its delay (from 13 bits on
+                                 # it moved)
 ALIGN_FIRST_BIT = 4              # bits before this one carry the driver's start
+T_ARRIVAL = 1e-9                 # the loop is released no sooner than this after the first bit
+                                 # reaches the samplers
 IREF = 50e-6
 DOMAINS = ("front", "clock", "sampler", "retime")   # lw_rx's supply pins vdd_<domain>
 POWER_SUM_TOLERANCE = 0.01       # the domains' sum against the supply's total, a fraction
 SENSE_OHM = 1e-3                 # each domain's sense resistor: 5 uV at 5 mA
-T_LINE = channel.ladder_fit()[1] + channel.TAU_LADDER
-CHANNEL_DELAY = (T_LINE - 0.5e-9, T_LINE + 1.5e-9)    # bulk delay plus the front end's
+ALIGN_WINDOW = (-0.5e-9, 1.5e-9)  # the channel's delay searched about the line's bulk delay: the
+                                 # front end's own delay is under 1.5 ns
 T_SETUP = 10e-12                 # the logic reads the detector this long before ck0's edge
 TMAX = 4e-12                     # largest step, or STEP_PER_TAU x the samplers' fastest
 STEP_PER_TAU = 1.4               # regeneration time constant where that is shorter: a
@@ -49,26 +49,85 @@ OP_TRIES = ((1e9, False), (1e8, False), (5e8, False), (1e8, True), (1e9, True))
                                  # held apart, tried in turn; no one of them converges at every
                                  # corner
 FINE_BITS = blocks.FINE_BITS     # fine[8:0]
-RTL = ["lw_demux.sv", "lw_vote.sv", "lw_loopfilter.sv", "lw_cosim.sv"]
+RTL = ["lw_demux.sv", "lw_vote.sv", "lw_rate.sv", "lw_loopfilter.sv", "lw_cosim.sv"]
 DATA_PHASES = range(1, 16, 2)    # D<i> on phase 2i + 1
 
 
+class Line(NamedTuple):
+    name: str
+    rate_bps: float
+    m: int                       # data samplers a bit
+    train_rate: str              # the training's rate in the rate table; None: 12.8 Gb/s
+    gains: rates.Gains           # the loop's gains at the rate
+    loss_db: float = channel.LOSS_DB   # the bench line's loss at 6.4 GHz
+
+    @property
+    def ui(self):
+        return 1 / self.rate_bps
+
+    @property
+    def t_ck(self):
+        return rates.BITS_A_PERIOD * self.ui / self.m
+
+    @property
+    def centre_phases(self):
+        """The sampler phases that take the bits' centres: D<0>, D<m>, ..."""
+        return range(1, 16, 2 * self.m)
+
+    @property
+    def t_line(self):
+        return channel.line_delay(self.loss_db)
+
+    @property
+    def channel_delay(self):
+        return (self.t_line + ALIGN_WINDOW[0], self.t_line + ALIGN_WINDOW[1])
+
+    @property
+    def t_release(self):
+        return max(T_RELEASE, T_DRIVER + self.t_line + T_ARRIVAL)
+
+    @property
+    def t_align(self):
+        return max(T_ALIGN, self.t_release,
+                   T_DRIVER + self.channel_delay[1]
+                   + (ALIGN_FIRST_BIT + ALIGN_BITS + 1.5) * self.ui)
+
+
+# the specification's rate, 10.3125 Gb/s trained at its rate, and 6.4 Gb/s at m = 2 on the
+# 12.8 Gb/s training's ring and codes (the rate table's gains of m = 2)
+LINES = {line.name: line for line in (
+    Line("r12g8", 12.8e9, 1, None, rates.RESET),
+    Line("r10g3125", 10.3125e9, 1, "r10g3125", rates.rate("r10g3125").gains),
+    Line("r6g4", 6.4e9, 2, None, rates.rate("r6g25").gains),
+)}
+
+
 class Start(NamedTuple):
-    gains: dict                  # lw_cosim's loop parameters but INIT_FINE (KI in 1/256 LSB)
+    gear: bool                   # the acquisition gear at release (the line's gains in full)
     fine: str                    # the training's figure the integrator starts from
     phase_error: float           # UI, the data later than the samplers at release
     allowance: int               # the most updates after release before comparison
+
+    def gains(self, line):
+        """lw_cosim's loop parameters but INIT_FINE (KI in 1/256 LSB)."""
+        g = line.gains
+        if self.gear:
+            return dict(KP=g.kp, KP_ACQ=g.kp_acq, KI=g.ki, KI_ACQ=g.ki_acq, GEAR_LEN=g.gear)
+        return dict(KP=g.kp, KP_ACQ=g.kp, KI=g.ki, KI_ACQ=g.ki, GEAR_LEN=0)
 
 
 # the CI lane: a trained, settled loop, released in phase at the registers' tracking gains
 # (no gear); released in phase, it has compared from the first update in every run, and one
 # update more is simulated in case it has not
-TRACK = Start(dict(KP=2, KP_ACQ=2, KI=16, KI_ACQ=16, GEAR_LEN=0), "dco_fine", 0.0, 1)
+TRACK = Start(False, "dco_fine", 0.0, 1)
 # the chip's acquisition: fcal's fine code, the registers' reset gains (GAIN_P 0x0802,
 # GAIN_I 0x4010, GEAR 0x0020), half a UI from the bits' centres; settling within the gear's
 # 32 updates and 8 more
-ACQUIRE = Start(dict(KP=2, KP_ACQ=8, KI=16, KI_ACQ=64, GEAR_LEN=32), "fine_start", 0.5, 40)
-STARTS = {"track": TRACK, "acquire": ACQUIRE}
+ACQUIRE = Start(True, "fine_start", 0.5, 40)
+# a lossy line: trained and released at the eye's centre, the gear on, the loop free to move
+# to its own lock point; the gear's 32 updates and 16 more
+SETTLE = Start(True, "dco_fine", 0.0, 48)
+STARTS = {"track": TRACK, "acquire": ACQUIRE, "settle": SETTLE}
 
 
 def fail(msg):
@@ -178,7 +237,7 @@ def sampler_aperture(folder, header, netlist, vdd):
 
 
 def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rshunt,
-         ring_apart):
+         ring_apart, t_release=T_RELEASE):
     """The whole lane deck at one corner."""
     c = level_bits(codes["ctle_code"], 5)          # {r1 r0 c2 c1 c0}
     b = level_bits(codes["dco_band"], 5)
@@ -217,7 +276,7 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
               "* at 3 ns of the alignment run at ff"] + [
               f"R{d} vdd vdd_{d} {SENSE_OHM:g}" for d in DOMAINS] + ["",
               "* the loop's logic in d_cosim: ck0 and the detector's words in, fine out",
-              f"Vrst rstg 0 pwl(0 {{vdd}} {T_RELEASE:.6g} {{vdd}} {T_RELEASE + 20e-12:.6g} 0)",
+              f"Vrst rstg 0 pwl(0 {{vdd}} {t_release:.6g} {{vdd}} {t_release + 20e-12:.6g} 0)",
               "Rrst rstg rstv {50*rscale}",
               ".model lw_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 "
               "fall_delay=1e-12)",
@@ -320,31 +379,37 @@ def raw_vectors(folder, name):
     return vec
 
 
-def data_decisions(t, vec, vdd, aperture):
-    """The instants (s, in time order) at which the data samplers take their input: their
-    clock edges plus the sampler's aperture delay."""
+def data_decisions(t, vec, vdd, aperture, phases=DATA_PHASES):
+    """The instants (s, in time order) at which the samplers of the given phases (the bits'
+    centres) take their input: their clock edges plus the sampler's aperture delay."""
     return aperture + np.sort(np.concatenate([
         measure.crossings(t, vec(f"v(xrx.cks{p})"), vdd / 2, 0.2 * vdd, "rising")
-        for p in DATA_PHASES]))
+        for p in phases]))
 
 
-def align(folder, bits_tx, vdd, aperture):
-    """The driver's shift (s) that puts the data samplers' decisions at the centres of the
-    bits, as a trained, locked loop holds them, from the run of the deck to T_ALIGN (align.raw):
-    the channel's delay from the eye over the bits that have arrived, the data samplers' clock
-    edges over the last period before the loop's release."""
+def align(folder, bits_tx, vdd, aperture, line):
+    """The driver's shift (s) that puts the centre samplers' decisions at the centres of the
+    bits, as a trained, locked loop holds them, from the run of the deck to the line's
+    alignment end (align.raw): the channel's delay from the eye over the bits that have
+    arrived, searched about the line's bulk delay, the centre samplers' clock edges over the
+    last period before the loop's release."""
+    ui, t_align = line.ui, line.t_align
     try:
         vec = raw_vectors(folder, "align.raw")
         t = vec("time")
-        raw.check_end(t, T_ALIGN)
+        raw.check_end(t, t_align)
         diff = vec("v(xrx.sp)") - vec("v(xrx.sn)")
-        last = int((T_ALIGN - T_DRIVER - CHANNEL_DELAY[1]) / UI) - 1
+        last = int((t_align - T_DRIVER - line.channel_delay[1]) / ui) - 1
+        if last - ALIGN_FIRST_BIT < ALIGN_BITS:
+            raise measure.MeasurementError(f"{last - ALIGN_FIRST_BIT} bits through the channel "
+                                           f"by {t_align * 1e9:.2f} ns, {ALIGN_BITS} needed")
         bits = bits_tx[ALIGN_FIRST_BIT:last]
-        e = measure.eye(t, diff, bits, UI, T_DRIVER + ALIGN_FIRST_BIT * UI,
-                        delay_range=CHANNEL_DELAY)
-        instants = data_decisions(t, vec, vdd, aperture)
-        instants = instants[(instants >= T_RELEASE - T_CK) & (instants < T_RELEASE)]
-        shift = measure.alignment_shift(instants, T_DRIVER, e.delay, UI)
+        e = measure.eye(t, diff, bits, ui, T_DRIVER + ALIGN_FIRST_BIT * ui,
+                        delay_range=line.channel_delay)
+        instants = data_decisions(t, vec, vdd, aperture, line.centre_phases)
+        instants = instants[(instants >= line.t_release - line.t_ck)
+                            & (instants < line.t_release)]
+        shift = measure.alignment_shift(instants, T_DRIVER, e.delay, ui)
     except (measure.MeasurementError, raw.RawFileError) as exc:
         fail(f"alignment: {exc}")
     print(f"align_delay_ns = {e.delay * 1e9:.4f}")
@@ -352,7 +417,7 @@ def align(folder, bits_tx, vdd, aperture):
     return shift
 
 
-def loop_latency(t, vec, vdd, edges, up_words, dn_words, votes, upd_times):
+def loop_latency(t, vec, vdd, edges, up_words, dn_words, votes, upd_times, t_ck):
     """Median and greatest time (s) from a word's first sample to the fine code it moves.
 
     The word registered on ck0 edge k holds D<0>'s decision from the cks1 edge m periods
@@ -361,21 +426,21 @@ def loop_latency(t, vec, vdd, edges, up_words, dn_words, votes, upd_times):
     votes with the words' UP and DN counts); the fine pins move right after the update.
     """
     cks1 = measure.crossings(t, vec("v(xrx.cks1)"), vdd / 2, 0.2 * vdd, "rising")
-    cks1 = cks1[cks1 + T_CK / 2 <= t[-1]]
-    decided = measure.sample_levels(t, [vec("v(xrx.s1)")], cks1 + T_CK / 2, vdd)[:, 0]
-    d0 = measure.sample_levels(t, [vec("v(d0)")], edges + T_CK - T_SETUP, vdd)[:, 0]
+    cks1 = cks1[cks1 + t_ck / 2 <= t[-1]]
+    decided = measure.sample_levels(t, [vec("v(xrx.s1)")], cks1 + t_ck / 2, vdd)[:, 0]
+    d0 = measure.sample_levels(t, [vec("v(d0)")], edges + t_ck - T_SETUP, vdd)[:, 0]
     last = np.searchsorted(cks1, edges, side="left") - 1
     keep = last >= 0
     m, _ = measure.best_lag(decided[last[keep]], d0[keep], 4)
     first_sample = np.full(edges.size, np.nan)
     idx = last - m
     ok = keep & (idx >= 0)
-    first_sample[ok] = cks1[idx[ok]] - T_PHASE
+    first_sample[ok] = cks1[idx[ok]] - t_ck / 16
 
     best = None
     for parity in (0, 1):
         pv = measure.pair_votes(up_words, dn_words, parity)
-        newer = edges[parity + 1:parity + 1 + 2 * pv.size:2] + T_CK   # captured by the logic
+        newer = edges[parity + 1:parity + 1 + 2 * pv.size:2] + t_ck   # captured by the logic
         at = np.searchsorted(newer, upd_times, side="right") - 1
         use = at >= 0
         lag, score = measure.best_lag(pv[at[use]], votes[use], 6)
@@ -401,13 +466,13 @@ def loop_latency(t, vec, vdd, edges, up_words, dn_words, votes, upd_times):
     return float(np.median(lat)), float(np.max(lat))
 
 
-def eye_at_data_phase(t, v, vec, vdd, bits_tx, t_first, delay, t0, t1, aperture):
-    """Eye about 0 V where the data samplers take their input (their clock edges plus the
+def eye_at_data_phase(t, v, vec, vdd, bits_tx, t_first, delay, t0, t1, aperture, line):
+    """Eye about 0 V where the centre samplers take their input (their clock edges plus the
     aperture delay) over [t0, t1): twice the smaller of the lowest one and the highest zero's
     distance below 0 V (negative where a sample lies on the wrong side of 0 V)."""
-    instants = data_decisions(t, vec, vdd, aperture)
+    instants = data_decisions(t, vec, vdd, aperture, line.centre_phases)
     instants = instants[(instants >= t0) & (instants < t1)]
-    k = np.floor((instants - t_first - delay) / UI).astype(int)
+    k = np.floor((instants - t_first - delay) / line.ui).astype(int)
     inside = (k >= 0) & (k < len(bits_tx))
     if np.count_nonzero(inside) < 64:
         raise measure.MeasurementError("fewer than 64 data-sampler edges over the eye's bits")
@@ -423,13 +488,29 @@ def wrap(phase):
     return (phase + 0.5) % 1.0 - 0.5
 
 
-def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aperture, start):
+def lock_offset(instants, t_first, delay, ui):
+    """The centre samplers' decisions against the eye's centre (UI in [-0.5, 0.5), > 0 where
+    they fall late): the eye's centre for bit k at t_first + delay + (k + 0.5) ui."""
+    return float(wrap(measure.alignment_shift(instants, t_first, delay, ui) / ui))
+
+
+def model_error_pct(model, transistors):
+    """The model's figure against the transistors' in % of the transistors'; None where the
+    transistors' figure is zero (a closed eye), which no percentage measures."""
+    if transistors == 0:
+        return None
+    return abs(model - transistors) / abs(transistors) * 100
+
+
+def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aperture, start,
+                 line):
+    ui, t_ck, m = line.ui, line.t_ck, line.m
     vec = raw_vectors(folder, "lane.raw")
     t = vec("time")
     diff = vec("v(xrx.sp)") - vec("v(xrx.sn)")
     votes, upd_times = measure.update_votes(t, vec("v(upd)"), vec("v(vote_up)"),
                                             vec("v(vote_dn)"), vdd)
-    after = upd_times >= T_RELEASE
+    after = upd_times >= line.t_release
     first = int(np.argmax(after))
     if not after.any() or first + start.allowance >= upd_times.size:
         raise measure.MeasurementError("the loop made too few updates after its release")
@@ -437,62 +518,72 @@ def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aper
     # words as the logic captures them: read just before the next ck0 edge
     nets = {n: [vec(f"v({n}{i})") for i in range(8)] for n in ("d", "up", "dn")}
     ck0 = vec("v(ck0)")
-    words, edges = measure.sample_words(t, ck0, nets["d"], vdd, delay=T_CK - T_SETUP,
-                                        t_start=T_RELEASE)
-    ups = measure.sample_levels(t, nets["up"], edges + T_CK - T_SETUP, vdd)
-    dns = measure.sample_levels(t, nets["dn"], edges + T_CK - T_SETUP, vdd)
+    words, edges = measure.sample_words(t, ck0, nets["d"], vdd, delay=t_ck - T_SETUP,
+                                        t_start=line.t_release)
+    if m == 1:
+        ups = measure.sample_levels(t, nets["up"], edges + t_ck - T_SETUP, vdd)
+        dns = measure.sample_levels(t, nets["dn"], edges + t_ck - T_SETUP, vdd)
+    else:
+        ups, dns = measure.decimated_updn(words, m)
 
     # comparison starts at the first update from which the phase has settled; the phase at
     # release is -phase_error against the bits' centres
     candidates = np.searchsorted(edges, upd_times[first:first + start.allowance + 1])
-    released = measure.edge_phase(edges, T_CK, UI) - start.phase_error
+    released = measure.edge_phase(edges, t_ck, ui) - start.phase_error
     np.savetxt(os.path.join(folder, "lane_phase.txt"), np.column_stack([edges, released]),
                header="ck0 edge (s), phase against the bits' centres from release (UI)")
     n_start = measure.settled_start(released, candidates, n_words, SETTLE_BAND)
     t_cmp = upd_times[first + n_start]
     w0 = int(candidates[n_start])
     span = slice(w0, w0 + n_words)
-    rx = measure.words_to_bits(words[span])
+    rx = measure.words_to_bits(words[span][:, ::m])
     cmp = measure.compare_bits(rx, channel.prbs7(127))
-    t_end = edges[w0 + n_words - 1] + T_CK
+    t_end = edges[w0 + n_words - 1] + t_ck
 
-    phase = measure.clock_phase(edges[span], T_CK, UI)
+    phase = measure.clock_phase(edges[span], t_ck, ui)
     latency, latency_max = loop_latency(t, vec, vdd, edges, ups, dns, votes[after],
-                                        upd_times[after])
+                                        upd_times[after], t_ck)
     in_span = (upd_times >= t_cmp) & (upd_times < t_end)
     fine = measure.sample_codes(t, [vec(f"v(f{k})") for k in range(FINE_BITS)],
-                                upd_times[in_span] + T_CK / 2, vdd)
+                                upd_times[in_span] + t_ck / 2, vdd)
 
     # the compared bits at the sampler inputs: rx[k] is pattern bit (k + offset) mod 127, and
     # the word registered at ck0 edge w was sampled about two periods before it
-    est = (edges[w0] - 2 * T_CK - t_driver - T_LINE - 0.15e-9) / UI
+    est = (edges[w0] - 2 * t_ck - t_driver - line.t_line - 0.15e-9) / ui
     j0 = cmp.offset + 127 * int(round((est - cmp.offset) / 127))
     if j0 < 0 or j0 + cmp.bits > len(bits_tx):
         raise measure.MeasurementError(f"compared bits map to driver bits {j0}.. outside the "
                                        "pattern sent")
     sent = bits_tx[j0:j0 + cmp.bits]
-    e = measure.eye(t, diff, sent, UI, t_driver + j0 * UI, delay_range=CHANNEL_DELAY)
-    t_eye0 = t_driver + j0 * UI + e.delay
-    eye0 = eye_at_data_phase(t, diff, vec, vdd, sent, t_driver + j0 * UI, e.delay, t_eye0,
-                             t_eye0 + cmp.bits * UI, aperture)
-    mean = measure.mean_differential(t, diff, t_eye0, t_eye0 + cmp.bits * UI)
+    e = measure.eye(t, diff, sent, ui, t_driver + j0 * ui, delay_range=line.channel_delay)
+    t_eye0 = t_driver + j0 * ui + e.delay
+    eye0 = eye_at_data_phase(t, diff, vec, vdd, sent, t_driver + j0 * ui, e.delay, t_eye0,
+                             t_eye0 + cmp.bits * ui, aperture, line)
+    centres = data_decisions(t, vec, vdd, aperture, line.centre_phases)
+    centres = centres[(centres >= t_eye0) & (centres < t_eye0 + cmp.bits * ui)]
+    offset = lock_offset(centres, t_driver + j0 * ui, e.delay, ui)
+    mean = measure.mean_differential(t, diff, t_eye0, t_eye0 + cmp.bits * ui)
     energy = measure.energy_pj_per_bit(t, vec("i(vdd)"), vdd, edges[w0], t_end, cmp.bits)
     power = measure.power_by_domain(t, {d: vec(f"i(@r{d}[i])") for d in DOMAINS}, vec("i(vdd)"),
                                     vdd, edges[w0], t_end, cmp.bits, POWER_SUM_TOLERANCE)
     since = edges[np.searchsorted(edges, upd_times[first]):w0 + n_words]
-    plots(folder, t, diff, e, sent, t_driver + j0 * UI, since, t_cmp)
+    plots(folder, t, diff, e, sent, t_driver + j0 * ui, since, t_cmp, line)
+    fine_model = codes.get("dco_rate_code", codes["dco_fit_target_code"])
     fig = {
+        "line_rate_gbps": line.rate_bps * 1e-9, "oversampling": m, "line_loss_db": line.loss_db,
         "errors": cmp.errors, "bits": cmp.bits, "start_update": n_start,
         "compare_start_ns": t_cmp * 1e9, "phase_at_start_ui": float(wrap(released[w0])),
         "phase_pkpk_ui": phase.pkpk, "phase_drift_ui": phase.drift,
+        "lock_offset_ui": offset,
         "harness_swing_ui": codes["training"]["tracking_swing_ui"],
         "latency_ns": latency * 1e9, "latency_max_ns": latency_max * 1e9,
-        # against the model ring's 1.6 GHz code, about which training's loop moves the fine
-        # pins; its integrator, the lane's start, sits Kp times the mean vote from it
-        "fine_trained": codes["dco_fine"], "fine_model": codes["dco_fit_target_code"],
+        # against the model ring's code for the rate, about which training's loop moves the
+        # fine pins; its integrator, the lane's start, sits Kp times the mean vote from it
+        "fine_trained": codes["dco_fine"], "fine_model": fine_model,
         "fine_settled": float(np.mean(fine)),
-        "fine_error_lsb": float(np.mean(fine)) - codes["dco_fit_target_code"],
+        "fine_error_lsb": float(np.mean(fine)) - fine_model,
         "eye_height_mv": e.height * 1e3, "eye_width_ui": e.width,
+        "eye_closed": int(e.width == 0),
         "eye_at_data_phase_mv": eye0 * 1e3,
         "eye_delay_ns": e.delay * 1e9, "mean_diff_mv": mean * 1e3,
         "energy_pj_per_bit": energy,
@@ -506,12 +597,15 @@ def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aper
         mh, mw = model_eye
         fig["model_eye_height_mv"] = mh
         fig["model_eye_width_ui"] = mw
-        fig["model_height_error_pct"] = abs(mh - fig["eye_height_mv"]) / abs(fig["eye_height_mv"]) * 100
-        fig["model_width_error_pct"] = abs(mw - fig["eye_width_ui"]) / abs(fig["eye_width_ui"]) * 100
+        for name, model, ours in (("height", mh, fig["eye_height_mv"]),
+                                  ("width", mw, fig["eye_width_ui"])):
+            error = model_error_pct(model, ours)
+            if error is not None:
+                fig[f"model_{name}_error_pct"] = error
     return fig
 
 
-def plots(folder, t, v, e, bits, t_first, edges, t_cmp):
+def plots(folder, t, v, e, bits, t_first, edges, t_cmp, line):
     """The eye at the sampler inputs over the compared bits, and the recovered clock's phase
     from release on (PNG files in the run folder; `make plots` copies the typical ones)."""
     import matplotlib
@@ -520,9 +614,9 @@ def plots(folder, t, v, e, bits, t_first, edges, t_cmp):
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     start = t_first + e.delay
     for k in range(0, len(bits) - 2):
-        t0 = start + (k - 0.5) * UI
-        sel = (t >= t0) & (t <= t0 + 2 * UI)
-        ax.plot((t[sel] - t0) / UI - 0.5, v[sel] * 1e3, color="C0", lw=0.3, alpha=0.3)
+        t0 = start + (k - 0.5) * line.ui
+        sel = (t >= t0) & (t <= t0 + 2 * line.ui)
+        ax.plot((t[sel] - t0) / line.ui - 0.5, v[sel] * 1e3, color="C0", lw=0.3, alpha=0.3)
     ax.set_xlabel("time (UI)")
     ax.set_ylabel("v(sp) - v(sn) (mV)")
     ax.set_title(f"sampler inputs, {len(bits)} bits: {e.height * 1e3:.0f} mVppd x {e.width:.2f} UI")
@@ -531,7 +625,7 @@ def plots(folder, t, v, e, bits, t_first, edges, t_cmp):
     fig.savefig(os.path.join(folder, "lane_eye.png"))
     plt.close(fig)
     k = np.arange(edges.size)
-    phase = (edges - edges[0] - k * T_CK) / UI
+    phase = (edges - edges[0] - k * line.t_ck) / line.ui
     fig, ax = plt.subplots(figsize=(6, 3), dpi=100)
     ax.plot((edges - edges[0]) * 1e9, phase - phase[-1], lw=0.8)
     ax.axvline((t_cmp - edges[0]) * 1e9, color="C3", lw=0.8, ls="--", label="comparison starts")
@@ -544,15 +638,55 @@ def plots(folder, t, v, e, bits, t_first, edges, t_cmp):
     plt.close(fig)
 
 
+def lane_line(environ):
+    """The line the lane runs: LEWVANE_LANE_RATE (a name of LINES, r12g8 when unset) on the
+    bench line at LEWVANE_LANE_LOSS_DB (dB at 6.4 GHz, the bench line's 14 when unset). Raises
+    ValueError on an unknown rate or a garbled loss."""
+    name = environ.get("LEWVANE_LANE_RATE") or "r12g8"
+    if name not in LINES:
+        raise ValueError(f"LEWVANE_LANE_RATE is {name}: {' or '.join(LINES)} expected")
+    text = environ.get("LEWVANE_LANE_LOSS_DB")
+    if not text:
+        return LINES[name]
+    try:
+        loss = float(text)
+    except ValueError:
+        raise ValueError(f"LEWVANE_LANE_LOSS_DB is {text!r}, not a number") from None
+    channel.line_length(loss)
+    return LINES[name]._replace(loss_db=loss)
+
+
+def lane_codes(folder, header, netlist, corner, line):
+    """The training's codes for the line, with the model's eye at the line's rate and loss
+    (eye_height_mv, eye_width_ui); prints the training's CPU seconds."""
+    before = os.times()
+    trained = training.train(os.path.join(folder, "training"), header, netlist, corner,
+                             line.train_rate, line.loss_db)
+    after = os.times()
+    if trained.codes is None:
+        fail(f"{trained.figures['train_failures']} checks of the training failed ("
+             + (trained.failure or f"see {folder}/training/harness.log") + ")")
+    codes = trained.codes
+    if line.train_rate is None and line.rate_bps != LINES["r12g8"].rate_bps:
+        eyes, _ = training.model_eye(trained.runs, trained.limiters, codes["ctle_code"],
+                                     ui=line.ui, loss_db=line.loss_db)
+        codes["eye_height_mv"], codes["eye_width_ui"] = eyes["height_mv"], eyes["width_ui"]
+    codes["eye_line"] = line.name
+    with open(os.path.join(folder, "training", "codes.json"), "w") as f:
+        json.dump(codes, f, indent=1)
+    print(f"cpu_s_training = {after.children_user - before.children_user:.0f}")
+    return codes
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--words", type=int, default=N_WORDS, help="words compared")
     ap.add_argument("--timing-bits", type=int, default=0,
                     help="simulate only this many bits after the driver starts, print the CPU "
                          "seconds a bit, and stop")
-    ap.add_argument("--codes", help="take the codes from this codes.json of the model bench or "
-                                    "an earlier lane run at the same corner instead of training "
-                                    "again")
+    ap.add_argument("--codes", help="take the codes from this codes.json of an earlier lane "
+                                    "run of the same line at the same corner instead of "
+                                    "training again")
     args = ap.parse_args(argv)
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     folder, corner = env("SIGNOFF_DIR"), env("SIGNOFF_CORNER")
@@ -561,18 +695,23 @@ def main(argv=None):
     if start is None:
         fail(f"LEWVANE_LANE_START is {os.environ['LEWVANE_LANE_START']}: "
              f"{' or '.join(STARTS)} expected")
+    try:
+        line = lane_line(os.environ)
+    except ValueError as exc:
+        fail(str(exc))
+    ui, t_ck = line.ui, line.t_ck
     os.makedirs(folder, exist_ok=True)
+    print(f"line = {line.name}")
+    print(f"loss_db = {line.loss_db:g}")
 
     if args.codes:
         with open(args.codes) as f:
             codes = json.load(f)
+        if (codes.get("eye_line", "r12g8"), codes.get("loss_db", channel.LOSS_DB)) != (
+                line.name, line.loss_db):
+            fail(f"{args.codes} holds codes of another line or loss")
     else:
-        before = os.times()
-        codes = training.run(os.path.join(folder, "training"), header, netlist, corner)
-        after = os.times()
-        with open(os.path.join(folder, "training", "codes.json"), "w") as f:
-            json.dump(codes, f, indent=1)
-        print(f"cpu_s_training = {after.children_user - before.children_user:.0f}")
+        codes = lane_codes(folder, header, netlist, corner, line)
     if "dco_fit_target_code" not in codes:
         fail("the codes give no model code for 1.6 GHz (dco_fit_target_code): train again")
     print(f"ctle_code = {codes['ctle_code']}")
@@ -582,13 +721,15 @@ def main(argv=None):
                                    else codes["training"][start.fine])
     except training.TrainingError as exc:
         fail(f"the loop's start: {exc}")
+    gains = start.gains(line)
     print(f"fine_start = {fine}")
     print(f"start_phase_error_ui = {start.phase_error:g}")
-    for name, value in start.gains.items():
+    for name, value in gains.items():
         print(f"{name.lower()} = {value}")
     print(f"settle_allowance_updates = {start.allowance}")
 
-    cosim = build_cosim(os.path.join(folder, "cosim"), start.gains, fine)
+    cosim = build_cosim(os.path.join(folder, "cosim"), dict(gains, RATE=line.m.bit_length() - 1),
+                        fine)
     try:
         tau = sampler_tau(os.path.join(folder, "regen"), header, netlist, vdd)
     except (blocks.NgspiceError, measure.MeasurementError) as exc:
@@ -604,21 +745,22 @@ def main(argv=None):
 
     # release, the first update within two update periods, the allowance, then the compared
     # words and the last one's capture
-    t_stop = T_RELEASE + (start.allowance + 2) * 2 * T_CK + (args.words + 2) * T_CK
+    t_stop = line.t_release + (start.allowance + 2) * 2 * t_ck + (args.words + 2) * t_ck
     if args.timing_bits:
-        t_stop = T_DRIVER + args.timing_bits * UI
-    n_bits = int(np.ceil((t_stop - T_DRIVER) / UI)) + 8
+        t_stop = T_DRIVER + args.timing_bits * ui
+    n_bits = int(np.ceil((t_stop - T_DRIVER) / ui)) + 8
     bits_tx = channel.prbs7(n_bits)
     chan = os.path.join(folder, "channel.sp")
     drv = os.path.join(folder, "driver.sp")
-    channel.write_spice(chan)
-    channel.write_driver(drv, bits_tx, T_DRIVER)
+    channel.write_spice(chan, loss_db=line.loss_db)
+    channel.write_driver(drv, bits_tx, T_DRIVER, ui=ui)
+
     def make_deck(rshunt, ring_apart, stop):
         return deck(corner, vdd, header, netlist, chan, drv, cosim, codes, stop, tmax, rshunt,
-                    ring_apart)
+                    ring_apart, line.t_release)
 
     # the alignment run (or the timing run) finds the operating-point setting for the lane
-    first_run = ("lane", t_stop) if args.timing_bits else ("align", T_ALIGN)
+    first_run = ("lane", t_stop) if args.timing_bits else ("align", line.t_align)
     rshunt, ring_apart, cpu_first, wall = first_clean_run(folder, *first_run, make_deck)
     print(f"rshunt_ohm = {rshunt:g}")
     print(f"ring_held_for_op = {int(ring_apart)}")
@@ -626,17 +768,17 @@ def main(argv=None):
     if args.timing_bits:
         cpu, cpu_align = cpu_first, 0.0
     else:
-        shift = align(folder, bits_tx, vdd, aperture)
-        align_bits = T_ALIGN / UI
-        t_driver = T_DRIVER + shift + start.phase_error * UI
-        channel.write_driver(drv, bits_tx, t_driver)
+        shift = align(folder, bits_tx, vdd, aperture, line)
+        align_bits = line.t_align / ui
+        t_driver = T_DRIVER + shift + start.phase_error * ui
+        channel.write_driver(drv, bits_tx, t_driver, ui=ui)
         print(f"driver_shift_ps = {shift * 1e12:.2f}")
         cpu, wall, problem = ngspice(folder, "lane", make_deck(rshunt, ring_apart, t_stop))
         if problem:
             fail(f"ngspice: {problem} (see {folder}/lane.log)")
     v = raw.read_raw(os.path.join(folder, "lane.raw")).vectors
     raw.check_end(np.asarray(v["time"]), t_stop)
-    sim_bits = t_stop / UI + align_bits
+    sim_bits = t_stop / ui + align_bits
     cpu += cpu_align
     print(f"simulated_bits = {sim_bits:.0f}")
     print(f"cpu_s = {cpu:.1f}")
@@ -647,7 +789,7 @@ def main(argv=None):
     model_eye = (codes["eye_height_mv"], codes["eye_width_ui"])
     try:
         fig = measure_lane(folder, bits_tx, t_driver, codes, vdd, args.words, model_eye,
-                           aperture, start)
+                           aperture, start, line)
     except (measure.MeasurementError, raw.RawFileError) as exc:
         fail(f"measurement: {exc}")
     with open(os.path.join(folder, "lane.json"), "w") as f:

@@ -817,12 +817,21 @@ int run_all(const Export& ex, double drift_pct) {
 
 // the training at 0, +100 and -100 ppm, the nominal run's codes, and the loop's figures that the
 // model's budgets take
-int run_training(const Export& ex, std::FILE* trace) {
+int run_training(const Export& ex, std::FILE* trace, const Line* line) {
   std::vector<Case> cases;
-  const Lock nominal = lock_case(ex, "nominal", 0, cases, trace);
-  const Lock plus = lock_case(ex, "plus_100_ppm", 100, cases);
-  const Lock minus = lock_case(ex, "minus_100_ppm", -100, cases);
+  auto at = [&](const char* name, double ppm, std::FILE* to) {
+    if (!line) return lock_case(ex, name, ppm, cases, to);
+    Setup s = at_line(*line);
+    s.ppm = ppm;
+    s.seed = 11;
+    s.frontend_offset = ppm < 0 ? -0.03 : 0.02;
+    return lock_case(ex, name, s, cases, to);
+  };
+  const Lock nominal = at("nominal", 0, trace);
+  const Lock plus = at("plus_100_ppm", 100, nullptr);
+  const Lock minus = at("minus_100_ppm", -100, nullptr);
   long latency_a = loop_latency(ex, 10), latency_b = loop_latency(ex, 11);
+  if (line) std::printf("line_rate_gbps = %.6g\nline_m = %d\n", 1e-9 * line->bps, line->m);
   std::printf("lock_us = %.2f\n", std::max({nominal.lock_us, plus.lock_us, minus.lock_us}));
   std::printf("lock_us_nominal = %.2f\n", nominal.lock_us);
   std::printf("lock_us_plus_100_ppm = %.2f\n", plus.lock_us);
@@ -862,6 +871,20 @@ int main(int argc, char** argv) {
     std::printf("self_test_failures = %d\n", fails);
     return fails ? 1 : 0;
   }
+  // --train FILE [--rate TAG] [--trace OUT]: a rate of kLines, or 12.8 Gb/s
+  const Line* line = nullptr;
+  if (argc >= 5 && std::strcmp(argv[1], "--train") == 0 && std::strcmp(argv[3], "--rate") == 0) {
+    for (const Line& l : kLines)
+      if (std::strcmp(argv[4], l.tag) == 0) line = &l;
+    if (!line) {
+      std::fprintf(stderr, "logic_harness: --rate '%s' is none of", argv[4]);
+      for (const Line& l : kLines) std::fprintf(stderr, " %s", l.tag);
+      std::fprintf(stderr, "\n");
+      return 2;
+    }
+    for (int k = 3; k + 2 < argc; ++k) argv[k] = argv[k + 2];
+    argc -= 2;
+  }
   const bool training = argc >= 3 && std::strcmp(argv[1], "--train") == 0;
   const bool traced = training && argc == 5 && std::strcmp(argv[3], "--trace") == 0;
   const bool drift_given = argc == 5 && std::strcmp(argv[1], "--export") == 0 &&
@@ -879,7 +902,7 @@ int main(int argc, char** argv) {
                        training)) ||
         traced || drift_given)) {
     std::fprintf(stderr, "usage: logic_harness --export FILE [--drift-pct PCT] | --train FILE "
-                         "[--trace OUT] | --check FILE | --self-test | --firmware EXPORT... "
+                         "[--rate TAG] [--trace OUT] | --check FILE | --self-test | --firmware EXPORT... "
                          "[--trace OUT]\n");
     return 2;
   }
@@ -906,7 +929,7 @@ int main(int argc, char** argv) {
     }
     if (trace)
       std::fprintf(trace, "# time_us band fine ctle errors, one line an update (nominal training)\n");
-    int rc = run_training(ex, trace);
+    int rc = run_training(ex, trace, line);
     if (trace && std::fclose(trace) != 0) {
       std::fprintf(stderr, "logic_harness: writing %s failed\n", argv[4]);
       return 1;

@@ -3,6 +3,7 @@
 import importlib.util
 import os
 
+import numpy as np
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -95,3 +96,65 @@ def test_level_puts_every_block_on_its_domain():
             count[words[-1]] = count.get(words[-1], 0) + 1
     assert count["lw_sampler"] == 16 and count["lw_ck2cmos"] == 16
     assert set(count) == set(domain)
+
+
+# lines and lossy channels
+def test_lines_derive_ui_period_and_centre_samplers():
+    r12, r10, r6 = (lane.LINES[n] for n in ("r12g8", "r10g3125", "r6g4"))
+    assert r12.ui == pytest.approx(78.125e-12) and r12.t_ck == pytest.approx(625e-12)
+    assert r10.t_ck == pytest.approx(1 / 1.2890625e9)
+    assert r6.ui == pytest.approx(156.25e-12) and r6.t_ck == pytest.approx(625e-12)
+    assert list(r12.centre_phases) == list(range(1, 16, 2))
+    assert list(r6.centre_phases) == [1, 5, 9, 13]
+
+
+def test_bench_line_keeps_the_release_and_alignment_end():
+    r12 = lane.LINES["r12g8"]
+    assert r12.t_release == pytest.approx(6e-9)
+    assert r12.t_align == pytest.approx(7.5e-9)
+    assert r12.channel_delay[0] < 3.06e-9 < r12.channel_delay[1]
+
+
+def test_longer_line_moves_the_window_and_holds_the_alignment_bits():
+    for loss in (18.0, 20.0, 28.0):
+        line = lane.LINES["r12g8"]._replace(loss_db=loss)
+        t_line = lane.channel.line_delay(loss)
+        assert line.channel_delay == pytest.approx((t_line - 0.5e-9, t_line + 1.5e-9))
+        assert line.t_release >= lane.T_DRIVER + t_line + lane.T_ARRIVAL
+        bits = int((line.t_align - lane.T_DRIVER - line.channel_delay[1]) / line.ui) - 1
+        assert bits - lane.ALIGN_FIRST_BIT >= lane.ALIGN_BITS
+    assert (lane.LINES["r12g8"]._replace(loss_db=28.0).t_align
+            > lane.LINES["r12g8"]._replace(loss_db=20.0).t_align)
+
+
+def test_lane_line_from_the_environment():
+    assert lane.lane_line({}) == lane.LINES["r12g8"]
+    line = lane.lane_line({"LEWVANE_LANE_RATE": "r6g4", "LEWVANE_LANE_LOSS_DB": "18"})
+    assert line.m == 2 and line.loss_db == 18.0
+    for bad in ({"LEWVANE_LANE_RATE": "r9g9"}, {"LEWVANE_LANE_LOSS_DB": "abc"},
+                {"LEWVANE_LANE_LOSS_DB": "nan"}, {"LEWVANE_LANE_LOSS_DB": "100"}):
+        with pytest.raises(ValueError):
+            lane.lane_line(bad)
+
+
+def test_starts_take_the_lines_gains():
+    r12, r10 = lane.LINES["r12g8"], lane.LINES["r10g3125"]
+    assert lane.TRACK.gains(r12) == dict(KP=2, KP_ACQ=2, KI=16, KI_ACQ=16, GEAR_LEN=0)
+    assert lane.ACQUIRE.gains(r12) == dict(KP=2, KP_ACQ=8, KI=16, KI_ACQ=64, GEAR_LEN=32)
+    assert lane.TRACK.gains(r10)["KP"] == r10.gains.kp != 2
+
+
+def test_lock_offset_sign_and_wrap():
+    ui, t_first, delay = 100e-12, 1e-9, 3e-9
+    centres = t_first + delay + (np.arange(50) + 0.5) * ui
+    assert lane.lock_offset(centres + 0.2 * ui, t_first, delay, ui) == pytest.approx(0.2)
+    assert lane.lock_offset(centres - 0.2 * ui, t_first, delay, ui) == pytest.approx(-0.2)
+    assert lane.lock_offset(centres + 0.7 * ui, t_first, delay, ui) == pytest.approx(-0.3)
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.lock_offset(np.array([]), t_first, delay, ui)
+
+
+def test_model_error_of_a_closed_eye_is_no_figure():
+    assert lane.model_error_pct(0.9, 0.75) == pytest.approx(20.0)
+    assert lane.model_error_pct(0.6, 0.75) == pytest.approx(20.0)
+    assert lane.model_error_pct(0.5, 0.0) is None

@@ -918,3 +918,24 @@ def test_alignment_shift_raises_on_missing_or_spread_instants():
         ms.alignment_shift(np.arange(8) * ui / 8, 0.0, 0.0, ui)
     with pytest.raises(ms.MeasurementError):
         ms.alignment_shift([1e-9], 0.0, 0.0, 0.0)
+
+
+# the logic's UP and DN at m > 1
+def test_decimated_updn_known_answers():
+    up, dn = ms.decimated_updn([[1, 1, 1, 1, 1, 1, 1, 1]], 2)
+    assert up.tolist() == [[0, 0, 0, 0]] and dn.tolist() == [[1, 0, 0, 0]]
+    up, dn = ms.decimated_updn([[0, 1, 1, 1, 1, 1, 1, 1]], 2)
+    assert up.tolist() == [[0, 1, 0, 0]] and dn.tolist() == [[0, 0, 0, 0]]
+    up, dn = ms.decimated_updn([[0, 0, 1, 1, 1, 1, 1, 1]], 2)
+    assert up.tolist() == [[0, 0, 0, 0]] and dn.tolist() == [[0, 1, 0, 0]]
+    up, dn = ms.decimated_updn([[0, 0, 0, 0, 1, 1, 1, 1], [1, 1, 1, 1, 1, 1, 1, 1]], 8)
+    assert up.tolist() == [[0], [1]] and dn.tolist() == [[0], [0]]
+    up, dn = ms.decimated_updn([[0, 0, 0, 0, 0, 0, 0, 0], [1, 1, 1, 1, 1, 1, 1, 1]], 4)
+    assert up.tolist() == [[0, 0], [0, 0]] and dn.tolist() == [[0, 0], [1, 0]]
+
+
+def test_decimated_updn_garbled_input_fails():
+    for words, mm in (([[0, 1, 0, 1]], 2), ([[2, 0, 0, 0, 0, 0, 0, 0]], 2),
+                      ([[0] * 8], 3), ([], 2)):
+        with pytest.raises(ms.MeasurementError):
+            ms.decimated_updn(words, mm)

@@ -60,8 +60,8 @@ def test_verdict_rejects_silence_and_failure():
 def test_cosim_top(tmp_path):
     """lw_cosim end to end: word order in the demux, latency to fine, reset value."""
     out = run_bench(tmp_path, "tb_cosim",
-                    ["rtl/lw_demux.sv", "rtl/lw_vote.sv", "rtl/lw_loopfilter.sv",
-                     "rtl/lw_cosim.sv", "tb/rtl/tb_cosim.sv"])
+                    ["rtl/lw_demux.sv", "rtl/lw_vote.sv", "rtl/lw_rate.sv",
+                     "rtl/lw_loopfilter.sv", "rtl/lw_cosim.sv", "tb/rtl/tb_cosim.sv"])
     assert verdict(out) >= 14
     lat = [int(x) for x in re.findall(r"^latency_cycles = (\d+)$", out, re.M)]
     assert sorted(lat) == [1, 2], out

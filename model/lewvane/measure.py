@@ -649,6 +649,27 @@ def pair_votes(up_words, dn_words, first):
     return np.sign(pair).astype(int)
 
 
+def decimated_updn(words, m):
+    """The UP and DN bits that the logic derives from the data words at m > 1 (n_words x
+    8 / m each): centre j of a word is D<m j>, the boundary before it D<m j - m / 2> and the
+    centre before that D<m j - m>, the previous word's samplers where the index is negative
+    (zeros ahead of the first word). UP is a transition from the centre before to the boundary,
+    DN one from the boundary to the centre."""
+    words = np.asarray(words)
+    if words.ndim != 2 or words.shape[1] != 8 or words.shape[0] == 0:
+        raise MeasurementError("data words must be a non-empty n_words x 8 array")
+    if not np.all((words == 0) | (words == 1)):
+        raise MeasurementError("data words hold values other than 0 and 1")
+    if m not in (2, 4, 8):
+        raise MeasurementError(f"m = {m}: 2, 4 or 8 expected")
+    x = np.hstack([np.vstack([np.zeros((1, 8), dtype=words.dtype), words[:-1]]), words])
+    centre = 8 + m * np.arange(8 // m)
+    before, boundary = centre - m, centre - m // 2
+    up = (x[:, before] ^ x[:, boundary]).astype(int)
+    dn = (x[:, boundary] ^ x[:, centre]).astype(int)
+    return up, dn
+
+
 def first_change_after(t_events, starts, window):
     """For each start time, the earliest event time in [start, start + window); NaN if none."""
     ev = np.sort(np.asarray(t_events, dtype=float))

@@ -42,7 +42,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from lewvane import blocks, channel, exports, frontend_dc, linkmodel  # noqa: E402
+from lewvane import blocks, channel, exports, frontend_dc, linkmodel, rates  # noqa: E402
 
 WORKERS = 2                      # ngspice runs side by side
 HARNESS_TIMEOUT_S = 600
@@ -103,10 +103,12 @@ def build_harness(folder):
     return harness
 
 
-def run_harness(harness, export, trace, log):
-    """The harness's training on an export; writes its output to log and returns its figures."""
+def run_harness(harness, export, trace, log, rate=None):
+    """The harness's training on an export, at 12.8 Gb/s or at a rate of its own (a tag such
+    as r10g3125); writes its output to log and returns its figures."""
+    at = [] if rate is None else ["--rate", rate]
     try:
-        run = subprocess.run([harness, "--train", export, "--trace", trace],
+        run = subprocess.run([harness, "--train", export] + at + ["--trace", trace],
                              capture_output=True, text=True, timeout=HARNESS_TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise TrainingError(f"the harness's training ran past {HARNESS_TIMEOUT_S} s") from None
@@ -133,11 +135,13 @@ def fine_start(fine_locked):
     return code
 
 
-def model_eye(runs, limiters, code, bits=None, ui=linkmodel.UI):
+def model_eye(runs, limiters, code, bits=None, ui=linkmodel.UI, loss_db=channel.LOSS_DB):
     """The model's eyes at one CTLE code on the limited model (linkmodel.eyes) and its pulse
-    response at the sampler inputs (V, 1/32 UI grid), at a UI of ui (s)."""
+    response at the sampler inputs (V, 1/32 UI grid), at a UI of ui (s), through the bench
+    line at a loss of loss_db at 6.4 GHz."""
     freqs, resp = exports.front_end(runs)
-    _, pulse = linkmodel.pulse_response(freqs, resp[code], channel.sdd21, ui=ui)
+    _, pulse = linkmodel.pulse_response(
+        freqs, resp[code], lambda f: channel.sdd21(f, loss_db=loss_db), ui=ui)
     bits = linkmodel.lane_bits() if bits is None else bits
     return linkmodel.eyes(pulse, bits, limiter=frontend_dc.limiter_for(code, limiters)), pulse
 
@@ -171,7 +175,13 @@ def codes_from(figures, eyes, runs, corner):
     }
 
 
-def train(folder, header, netlist, corner):
+def rate_code(runs, band, freq):
+    """The model's fine code (a real number) for freq at a band, by the export's rule."""
+    a, s = exports.dco_fit(runs["fit_codes"], runs["fit_hz"])
+    return exports.FINE_MID + (freq / runs["band_hz"][band] - 1) * (a + s * exports.FINE_MID) / s
+
+
+def train(folder, header, netlist, corner, rate=None, loss_db=channel.LOSS_DB):
     """Block runs, export, harness build and training at one corner, all under folder. A dead
     ring, bands that miss 1.6 GHz, or a fine line that does not rise or misses its band's run at
     mid fine give the no-lock figures
@@ -198,20 +208,28 @@ def train(folder, header, netlist, corner):
         json.dump(runs, f)
 
     export = os.path.join(folder, "export.txt")
-    exports.write(export, exports.export_from_runs(runs, corner), notes=[
+    exports.write(export, exports.export_from_runs(runs, corner, loss_db=loss_db), notes=[
         f"Written by the lane's training at {corner} (model/lewvane/training.py) from its "
         "block runs."] + exports.notes(runs))
     trace = os.path.join(folder, "trace.txt")
-    figures = run_harness(harness, export, trace, os.path.join(folder, "harness.log"))
-    eyes, pulse = model_eye(runs, limiters, figures["ctle_code"])
+    figures = run_harness(harness, export, trace, os.path.join(folder, "harness.log"), rate)
+    ui = 1 / rates.rate(rate).rate_bps if rate else linkmodel.UI
+    eyes, pulse = model_eye(runs, limiters, figures["ctle_code"], ui=ui, loss_db=loss_db)
     codes = None if figures["train_failures"] else codes_from(figures, eyes, runs, corner)
+    if codes is not None:
+        codes["loss_db"] = loss_db
+        if rate:
+            line = rates.rate(rate)
+            codes["rate"] = rate
+            codes["dco_rate_code"] = rate_code(runs, figures["band"],
+                                               line.rate_bps * line.m / rates.BITS_A_PERIOD)
     return Trained(figures, codes, runs, limiters, eyes, pulse, export, trace)
 
 
-def run(folder, header, netlist, corner):
+def run(folder, header, netlist, corner, rate=None, loss_db=channel.LOSS_DB):
     """The lane's codes at one corner (train(...).codes). Raises TrainingError when a check of
     the training failed, as the codes then cannot be trusted."""
-    trained = train(folder, header, netlist, corner)
+    trained = train(folder, header, netlist, corner, rate, loss_db)
     if trained.codes is None:
         raise TrainingError(f"{trained.figures['train_failures']} checks of the training "
                             "failed (" + (trained.failure or f"see {folder}/harness.log") + ")")
