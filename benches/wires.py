@@ -23,12 +23,13 @@ import lane  # noqa: E402
 import wires_measure  # noqa: E402
 
 CODES_FILE = os.path.join(ROOT, "tests", "cases", "trained_codes.txt")
-UI = lane.UI
+BENCH_LINE = lane.LINES["r12g8"]
+UI = BENCH_LINE.ui
 T_DRIVER = lane.T_DRIVER
 FIRST_BIT = 16                   # bits before this one carry the channel's start
 N_BITS = 127                     # one PRBS7 period: every bit once
 T_RING = 4e-9                    # the ring's period at a fixed code settled (the lane's release)
-T_STOP = T_DRIVER + (FIRST_BIT + N_BITS) * UI + lane.T_LINE + 0.5e-9
+T_STOP = T_DRIVER + (FIRST_BIT + N_BITS) * UI + BENCH_LINE.t_line + 0.5e-9
 SCALES = (1.0, 2.0)              # LEWVANE_WIRES_SCALES adds more; the shifts compare 2 with 1
 BAND_CODES = (0, 511)            # with the trained code: the fine line at the trained band
 SPARE_MIN = 5.0                  # % of the fine range
@@ -146,7 +147,7 @@ def measure_run(folder, name, bits, vdd):
     t = vec("time")
     raw.check_end(t, T_STOP)
     diff = vec("v(xrx.sp)") - vec("v(xrx.sn)")
-    e = measure.eye(t, diff, bits, UI, T_DRIVER + FIRST_BIT * UI, delay_range=lane.CHANNEL_DELAY)
+    e = measure.eye(t, diff, bits, UI, T_DRIVER + FIRST_BIT * UI, delay_range=BENCH_LINE.channel_delay)
     fine = measure.eye(t, diff, bits, UI, T_DRIVER + FIRST_BIT * UI, delay=e.delay,
                        grid=FINE_GRID)
     errors, period, n, single = wires_measure.phase_errors(
