@@ -322,7 +322,7 @@ def deck(corner, vdd, header, netlist, chan, drv, cosim, codes, t_stop, tmax, rs
     # devices' femtocoulomb charges, and a longer step lets Newton diverge as a sampler
     # decides. xtrtol in the start-up file keeps trtol at 7 beside XSPICE elements.
     lines += ["", f".options klu method=trap rshunt={rshunt:g}",
-              ".save " + " ".join(save), f".tran 1p {t_stop:.6g} 0 {tmax:.4g}", ".end"]
+              ".save " + " ".join(save), f".tran 1p {t_stop:.9g} 0 {tmax:.4g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -570,7 +570,7 @@ def measure_lane(folder, bits_tx, t_driver, codes, vdd, n_words, model_eye, aper
     plots(folder, t, diff, e, sent, t_driver + j0 * ui, since, t_cmp, line)
     fine_model = codes.get("dco_rate_code", codes["dco_fit_target_code"])
     fig = {
-        "line_rate_gbps": line.rate_bps * 1e-9, "oversampling": m, "line_loss_db": line.loss_db,
+        "oversampling": m,
         "errors": cmp.errors, "bits": cmp.bits, "start_update": n_start,
         "compare_start_ns": t_cmp * 1e9, "phase_at_start_ui": float(wrap(released[w0])),
         "phase_pkpk_ui": phase.pkpk, "phase_drift_ui": phase.drift,
@@ -701,7 +701,7 @@ def main(argv=None):
         fail(str(exc))
     ui, t_ck = line.ui, line.t_ck
     os.makedirs(folder, exist_ok=True)
-    print(f"line = {line.name}")
+    print(f"line_rate_gbps = {line.rate_bps * 1e-9:g}")
     print(f"loss_db = {line.loss_db:g}")
 
     if args.codes:
@@ -745,7 +745,8 @@ def main(argv=None):
 
     # release, the first update within two update periods, the allowance, then the compared
     # words and the last one's capture
-    t_stop = line.t_release + (start.allowance + 2) * 2 * t_ck + (args.words + 2) * t_ck
+    t_stop = round(line.t_release + (start.allowance + 2) * 2 * t_ck + (args.words + 2) * t_ck,
+                   12)
     if args.timing_bits:
         t_stop = T_DRIVER + args.timing_bits * ui
     n_bits = int(np.ceil((t_stop - T_DRIVER) / ui)) + 8

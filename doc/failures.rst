@@ -613,3 +613,20 @@ CI's time
   minutes a corner against 45 minutes at ff before, and the router's first iteration took 11.8
   CPU minutes on the same logic, against about 3.5. Fix: a 60-minute time-out for the dco bench
   and 45 minutes for the flow inside a bench limit of 55; the CPU rows stay on the pending list.
+
+Longer lines
+------------
+- The lane bench searched the channel's delay from 0.5 ns before to 1.5 ns after the bench
+  line's own delay (3.06 ns) and ended its alignment run at a fixed 7.5 ns. On a line with a
+  delay of 4.9 ns the alignment found a wrong edge, the eye was measured on misaligned bits, and
+  the model's width error then divided by a width of 0; on a line of about 5.8 ns the alignment
+  run held too few bits. Cause: both figures were constants of the bench line. Fix: the window,
+  the release and the alignment run's end follow the delay of the line in use (19 bits through
+  the channel after the window's end), a closed eye prints its width of 0 with the errors and
+  bits and no model error, and ``tests/test_lane_deck.py`` covers both.
+- On a lossier line the bang-bang loop locks where the crossings put it, away from the eye's
+  centre that the alignment chose, so a loop released in phase moved for tens of ns and the
+  settling rule found no start within its one-update allowance. Fix: the loss-margin runs release
+  the loop with the acquisition gear and an allowance of 48 updates, and every lane run prints
+  the lock point's offset from the eye's centre (``lock_offset_ui``).
+

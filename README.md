@@ -161,7 +161,12 @@ The lane then starts the transistor deck from the trained codes, in phase with t
 trained loop leaves it: a 7.5 ns run of the same deck, which also picks the operating-point
 setting, finds the channel's delay from the 19 bits that have arrived and the data samplers' clock
 edges before the loop's release, and the driver's start moves by less than one UI so that the data
-samplers decide at the bits' centres. The loop is released at 6 ns from the training's locked fine
+samplers decide at the bits' centres. The delay is searched from 0.5 ns before to 1.5 ns after
+the bulk delay of the line in use, and on a longer line or at a longer UI the alignment run and
+the release move later so that 19 bits still arrive (`benches/lane.py`, `Line`). A closed eye
+prints a width of 0 beside the errors and bits, with no model error against it. The lane also
+prints where the loop holds the centre samplers against the centre of the eye over the compared
+bits (`lock_offset_ui`, later > 0). The loop is released at 6 ns from the training's locked fine
 code at the registers' tracking gains (Kp 2 LSB, Ki 1/16 LSB, no gear). Comparison starts at the
 first of the first two updates after release from which the phase measured at the ck0 edges stays
 within +-0.1 UI of its drift line over the 127 compared words, and the lane fails when neither
