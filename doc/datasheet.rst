@@ -628,26 +628,26 @@ m   Rate (Gb/s) Ring (MHz) Ratio (5.11) Kp Kp acq Ki Ki acq Gear
 8   1.25        1250       25600        3  16     24 128    128
 === =========== ========== ============ == ====== == ====== ====
 
-The modes at a glance. The rates each m covers follow from the ring's range in the model's exports
-of each corner (band 0 at fine 0 to band 31 at fine 511 by the export's rule, model on schematic
-block runs; the exports of ``make fw-exports`` on commit b57caab), capped at the 1.6 GHz where the
-logic's timing closes. The ring's reach on transistors at every corner has not been run. The lock
-time is the ``logic`` bench's training from the reset to the end of the offset trim at the
-searched CTLE code, at 0 / -100 ppm, on the typical export (RTL on the model, ``signoff sim
-signoff/lewvane.toml`` in the CI run). The energy a bit was measured on transistors at 12.8 Gb/s
-only.
+The modes at a glance. The rates each m covers follow from the ring's reach on transistors at each
+corner with 5 % of the fine range to spare over 0..85 C (the table below, the ``dco`` bench in the
+clean-clone CI run on commit b98f024, schematic), capped at the 1.6 GHz where the logic's timing
+closes. The lock time is the ``logic`` bench's training from the reset to the end
+of the offset trim at the searched CTLE code, at 0 / -100 ppm, on the typical export (RTL on the
+model, ``signoff sim signoff/lewvane.toml`` in the CI run). The energy a bit is the lane's supply
+on transistors at tt: at 12.8 Gb/s in the CI run at every corner, at 10.3125 and 6.4 Gb/s in the
+runs of Transistor lanes at other rates, below; m = 4 and 8 have no transistor lane.
 
 === ========================= ==================================== ================= ==============================
-m   Rates in the table (Gb/s) Reach tt / ss / ff (Gb/s, model)     Lock time (us)    Energy a bit
+m   Rates in the table (Gb/s) Reach tt / ss / ff (Gb/s)            Lock time (us)    Energy a bit
 === ========================= ==================================== ================= ==============================
-1   9.95328 to 12.8           7.81 / 7.07 / 8.20 to 12.8           46.75 / 48.43 at  0.389 / 0.346 / 0.442 pJ/bit
-                                                                   12.8, 52.74 /     at 12.8 Gb/s, lane supply
-                                                                   54.70 at 10.3125  (schematic, Performance)
-2   5.15625, 6.144, 6.25      3.91 / 3.54 / 4.10 to 6.4            58.09 / 61.03 at  not run
+1   9.95328 to 12.8           8.28 / 7.09 / 9.39 to 12.8           46.75 / 48.43 at  0.389 / 0.346 / 0.442 pJ/bit
+                                                                   12.8, 52.74 /     at 12.8 Gb/s; 0.476
+                                                                   54.70 at 10.3125  pJ/bit at 10.3125 Gb/s, tt
+2   5.15625, 6.144, 6.25      4.14 / 3.55 / 4.69 to 6.4            58.09 / 61.03 at  0.776 pJ/bit at 6.4 Gb/s, tt
                                                                    6.25
-4   2.48832, 2.5, 3.125       1.95 / 1.77 / 2.05 to 3.2            79.35 / 83.19 at  not run
+4   2.48832, 2.5, 3.125       2.07 / 1.77 / 2.35 to 3.2            79.35 / 83.19 at  not run
                                                                    3.125
-8   1.25                      0.98 / 0.88 / 1.03 to 1.6            154.17 / 157.81   not run
+8   1.25                      1.03 / 0.89 / 1.17 to 1.6            154.17 / 157.81   not run
                                                                    at 1.25
 === ========================= ==================================== ================= ==============================
 
@@ -696,6 +696,78 @@ and the same for ``r6g25``, ``r3g125`` and ``r1g25``) hold these figures to 0.5 
 7, 9 and 15 s. The rates have no transistor lane run, and the CTLE search, which the firmware
 runs again at each rate, may choose another code than the one modelled here.
 
+The ring's reach on transistors comes from the ``dco`` bench at each corner: band 0
+at fine code 26 and band 31 at fine code 485, the codes that leave 5 % of the fine range at each
+end, at the corner's temperature and at the other ends of 0 to 85 C. The reach is the highest of
+the slow points to the lowest of the fast points, so that a trained ring holds its rate while the
+die moves over the range. The ring runs faster when hot, so the slow end is set at 85 C. At ss
+the fast end is flat over temperature (2022.5 MHz at 0 C, 2022.2 MHz at 85 C). The row of the project's own ``ring_reach_10g3125`` holds 1.2890625 GHz
+(10.3125 Gb/s at m = 1) inside it.
+
+===================================== ================ ================ ================
+Ring's reach over 0..85 C, transistors tt               ss               ff
+===================================== ================ ================ ================
+slow end, band 0 fine 26 (MHz)        1034.6 (85 C)    886.7 (85 C)     1173.6 (85 C)
+fast end, band 31 fine 485 (MHz)      2262.4 (0 C)     2022.2 (85 C)    2451.3 (0 C)
+m = 1 rates reached (Gb/s), to 12.8   8.28 to 12.8     7.09 to 12.8     9.39 to 12.8
+10.3125 Gb/s inside the reach (%)     19.74            31.21            8.96
+===================================== ================ ================ ================
+
+The ring reaches past 1.6 GHz at every corner, but the logic's timing closes at 1.6 GHz, so every m
+is capped at 8 x 1.6 GHz / m. The slowest ring of the rate table, 1244.16 MHz (9.95328 and
+2.48832 Gb/s), lies above the slow end at every corner (the ``dco`` bench in the clean-clone CI
+run on commit b98f024, schematic). The ring is slower at ss, where the fast end sits at 85 C.
+
+Transistor lanes at other rates
+-------------------------------
+Two lanes run on transistors at tt outside CI (``make lane-rates``), with the loop's logic in
+the co-simulation at the rate table's tracking gains (Kp 3, Ki 24/256, no gear). At 10.3125 Gb/s
+(m = 1) the logic trains on the model at that rate (band 8, fine 267) and the lane compares
+1016 bits. At 6.4 Gb/s (m = 2) the lane keeps the 12.8 Gb/s training's ring and codes and takes
+the bits from D<0>, D<2>, D<4> and D<6>, with ``lw_rate``'s vote from the data word, and compares
+508 bits. Both carried PRBS7 without error through the bench channel:
+
+======================================== ============== ==============
+Lane at tt (transistors, RTL loop)       10.3125 Gb/s   6.4 Gb/s, m = 2
+======================================== ============== ==============
+PRBS7 errors / bits                      0 / 1016       0 / 508
+eye at the sampler inputs (mVppd x UI)   706 x 0.828    765 x 0.922
+model's eye (mVppd x UI)                 731 x 0.875    763 x 0.938
+model's error, height and width (%)      3.5, 5.7       0.3, 1.7
+lane supply energy (pJ/bit); power (mW)  0.476; 4.91    0.776; 4.97
+loop latency, median (ns)                3.95           3.82
+======================================== ============== ==============
+
+The runs are ``make lane_rate_r10g3125`` on commit b98f024 and ``make lane_rate_r6g4`` on commit
+4c23101 (the README lists every figure). At 6.4 Gb/s the lane draws the same power as at 12.8
+Gb/s over half the bits, so its energy a bit doubles.
+
+Loss carried
+------------
+The lane at 12.8 Gb/s at tt carried PRBS7 without error on the bench line lengthened to 18 and
+20 dB at 6.4 GHz (``make lane-loss`` on commit 4c23101, transistors). The model's ladder of the
+lengthened line fits the line within 0.2 dB to 20 GHz. On each line the logic trained on the
+model of that line, the loop was released at the eye's centre with the acquisition gear and
+settled at its own lock point before comparison. The lock point is the bang-bang detector's
+balance of early and late crossings. On these three lines it held the centre samplers 0.035 to
+0.044 UI ahead of the eye's centre (``lock_offset_ui``, negative where early), a margin that the
+eye widths below leave several times over.
+
+========================================== ================ ================ ================
+Bench line at 6.4 GHz, tt (transistors)    14 dB            18 dB            20 dB
+========================================== ================ ================ ================
+CTLE code (training on the model)          12               12               12
+PRBS7 errors / bits                        0 / 1016         0 / 1016         0 / 1016
+eye at the sampler inputs (mVppd x UI)     725 x 0.875      590 x 0.750      433 x 0.656
+model's eye (mVppd x UI); error (%)        756 x 0.875      650 x 0.813      501 x 0.719
+                                           4.3, 0.0         10.2, 8.3        15.8, 9.5
+lock point against the eye's centre (UI)   -0.037           -0.035           -0.044
+========================================== ================ ================ ================
+
+The loss carried is therefore at least 20 dB at 6.4 GHz at tt, on the runs above; no run was
+made at more loss or at ss and ff on a lengthened line. The 14 dB column is the clean-clone CI
+run's on commit b98f024.
+
 Plots
 -----
 
@@ -710,6 +782,18 @@ The bench channel's SDD21, the scikit-rf line and its ladder netlist in ngspice,
 
 The eye at the sampler inputs at ss over the 1016 compared bits, 758 mVppd by 0.875 UI
 (schematic, the CI run).
+
+.. image:: plots/lane_eye_20db.png
+   :alt: eye diagram at the sampler inputs on the bench line at 20 dB
+
+The eye at the sampler inputs at tt on the bench line lengthened to 20 dB at 6.4 GHz, over the
+1016 compared bits, 433 mVppd by 0.656 UI (schematic, ``make lane_loss_20`` on commit 4c23101).
+
+.. image:: plots/lane_phase_20db.png
+   :alt: recovered clock phase after release on the bench line at 20 dB
+
+The recovered clock's phase from release on at 20 dB: the acquisition gear's 32 updates, then
+tracking from the update at which comparison starts (schematic, the same run).
 
 .. image:: plots/bathtub_tt.png
    :alt: statistical bathtub at tt

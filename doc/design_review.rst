@@ -576,8 +576,8 @@ Review of the line rates and the ring's matching (M1-M5)
 
 The review of the line-rate mode (rates from 1.25 to 12.8 Gb/s with oversampling m = 1, 2, 4 and
 8, Lewvane architecture, section 7), the ring cell scaled for matching and the lane's supply pins
-by domain. The line-rate mode is built in the logic, the firmware and the model. Its transistor
-lanes (M2) are not built yet.
+by domain. The line-rate mode is built in the logic, the firmware and the model, and runs on
+transistors at tt at 10.3125 Gb/s and at 6.4 Gb/s (M2).
 
 .. list-table::
    :header-rows: 1
@@ -607,7 +607,10 @@ lanes (M2) are not built yet.
      - major
      - The m = 2 lane compares 508 bits; both lanes go in CI only under 70 minutes and 22,000 CPU
        s, otherwise the m = 2 lane is a recorded make target.
-     - Not built yet (the transistor lanes at 10.3125 and 6.4 Gb/s).
+     - CI's CPU was already over its budget (``own:ci_cpu``), so neither lane is in CI. ``make
+       lane-rates``: 0 errors in 1016 bits at 10.3125 Gb/s (commit b98f024) and in 508 bits at
+       6.4 Gb/s at m = 2 (commit 4c23101), both at tt, transistors with the RTL loop; the README's
+       lane table and CPU time.
    * - M3
      - A decimated detector ahead of the vote would sit on the loop's tightest path, and
        registering it at every rate would raise the loop latency past 3.75 ns.

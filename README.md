@@ -258,7 +258,41 @@ each rate (`model/lewvane/rates.py`, Kp 3 for a slew margin above 3 at every cor
 sampler at each m > 1; the `model` bench prints the eye, the budgets and the jitter tolerance at
 those rates at every corner (rows `r10g3125_jtol` and the like); the firmware tests cover the rate
 table, a rate out of reach and a rate change while locked. The modes, their gains, reach and lock
-times are in the datasheet (Line rates). No transistor lane has run at another rate yet.
+times are in the datasheet (Line rates). The `dco` bench prints the ring's reach with 5 % of the
+fine range to spare over 0..85 C at every corner (row `ring_reach_10g3125`).
+
+Two more transistor lanes run at tt outside CI (`make lane-rates`), because CI is already over
+its CPU budget (CPU time, below): 10.3125 Gb/s at m = 1, trained by the logic at that rate on the
+model, and 6.4 Gb/s at m = 2 on the 12.8 Gb/s training's ring and codes, with `lw_rate`'s vote in
+the co-simulation. Both run at the rate table's tracking gains (Kp 3, Ki 24/256). The 6.4 Gb/s
+lane compares 508 bits (127 words of four kept bits), so `signoff sim` reports the rows
+`prbs_bits_typical` and `prbs_bits`, which hold 1016 bits at 12.8 Gb/s, as missed for that run
+and `make` stops with an error after it. The loss-margin runs (`make lane-loss`) put the lane at
+12.8 Gb/s on the bench line lengthened to 18 and 20 dB at 6.4 GHz, trained on the model of that
+line, and release the loop with the acquisition gear so that it settles at its own lock point
+before comparison.
+
+| lane at tt (transistors, RTL loop) | 12.8 Gb/s | 10.3125 Gb/s | 6.4 Gb/s, m = 2 | 12.8 Gb/s, 18 dB | 12.8 Gb/s, 20 dB |
+|---|---|---|---|---|---|
+| run | the clean-clone CI run on commit b98f024 | `make lane_rate_r10g3125` on commit b98f024 | `make lane_rate_r6g4` on commit 4c23101 | `make lane_loss_18` on commit 4c23101 | `make lane_loss_20` on commit 4c23101 |
+| PRBS7 bit errors / bits compared | 0 / 1016 | 0 / 1016 | 0 / 508 | 0 / 1016 | 0 / 1016 |
+| CTLE code, DCO band (training on the model) | 12, 19 | 11, 8 | 12, 19 | 12, 19 | 12, 19 |
+| inner eye at the sampler inputs (mVppd x UI) | 725 x 0.875 | 706 x 0.828 | 765 x 0.922 | 590 x 0.750 | 433 x 0.656 |
+| model's pattern eye (mVppd x UI); error against the lane (%) | 756 x 0.875; 4.3, 0.0 | 731 x 0.875; 3.5, 5.7 | 763 x 0.938; 0.3, 1.7 | 650 x 0.813; 10.2, 8.3 | 501 x 0.719; 15.8, 9.5 |
+| update at which comparison starts; lock point against the eye's centre (UI) | 0; -0.037 | 0; -0.017 | 0; -0.016 | 31; -0.035 | 32; -0.044 |
+| recovered clock phase, pk-pk with drift removed; drift (UI) | 0.091; +0.011 | 0.154; -0.004 | 0.055; -0.004 | 0.127; +0.009 | 0.152; +0.020 |
+| loop latency, median (ns) | 3.20 | 3.95 | 3.82 | 3.20 | 3.20 |
+| lane supply energy (pJ/bit); power (mW) | 0.389; 4.97 | 0.476; 4.91 | 0.776; 4.97 | 0.388; 4.97 | 0.388; 4.97 |
+| power by domain: front end; clock; samplers; retimer and detector (mW) | 3.35; 1.46; 0.117; 0.044 | 3.34; 1.43; 0.096; 0.039 | 3.35; 1.46; 0.117; 0.040 | 3.35; 1.46; 0.116; 0.044 | 3.34; 1.46; 0.116; 0.044 |
+| training CPU (s); alignment run and lane run CPU (s); CPU s a simulated bit | 181; 1286; 1.03 | 213; 2132; 1.74 | 211; 1606; 2.52 | 207; 2499; 1.24 | 215; 2571; 1.27 |
+
+The 6.4 Gb/s lane's latency is one ck0 cycle (0.625 ns) longer than at 12.8 Gb/s, because
+`lw_rate` votes on registered counts. The loss-margin runs simulate 48 updates of settling (the
+gear's 32 and 16 more) before the 127 compared words; at 20 dB the gear's 32 updates left the
+phase 0.147 UI from the alignment's centre, within the settling band from there on. The runs
+on commit 4c23101 stand for the later commits: b98f024 changed only the lane's stop time
+(whole ps) and a printed label. The four runs ran side by side, each in one ngspice thread after
+its training.
 
 ### Doubled wire loads
 
@@ -374,6 +408,7 @@ placement: hold slack 35.44 ps at SS and 15.38 ps at FF, setup slack 30.09 and 2
 | `doc/plots/channel_loss.png` | SDD21 of the bench channel, the scikit-rf line and its ladder netlist in ngspice | `make plots` on commit e07247a | model and ladder netlist |
 | `doc/plots/lane_eye_tt.png`, `doc/plots/lane_eye_ss.png` | the eye at the sampler inputs over the compared bits | the CI run | transistors |
 | `doc/plots/lane_phase_tt.png` | the recovered clock's phase against the data from release on | the CI run | transistors |
+| `doc/plots/lane_eye_20db.png`, `doc/plots/lane_phase_20db.png` | the eye at the sampler inputs and the ck0 phase from release on, the bench line at 20 dB at 6.4 GHz | `make lane_loss_20` on commit 4c23101, copied with `model/lewvane/plots.py` | transistors |
 | `doc/plots/bathtub_tt.png` | the statistical bathtub at the trained code | the CI run | model |
 | `doc/plots/jtol_tt.png` | the sinusoidal jitter tolerance from 0.2 to 100 MHz with 1.12 ps rms of random jitter | the CI run | model estimate |
 | `doc/plots/training_trace_tt.png` | the firmware's training at tt and 0 ppm (Training firmware, above) | the CI run's `make fw-test`, drawn by `make fw-plot` | RTL on the model |
@@ -465,6 +500,12 @@ s on the logic before the offset trim ("The flow's CPU time: attempts"). Its fau
 `flow_cts` bench since commit 8d88763, so the fault stage no longer reruns the routing (638 s of
 fault stage in the run on commit fc1fa8c, 403 s in the CI run).
 
+The lanes outside CI (Line rates, above) took, as the bench prints it: 211 CPU s of training and
+1,606 of alignment run and lane run at 6.4 Gb/s (638 simulated bits of 156.25 ps, 2.52 CPU s a
+bit, the same 90 ns of ring as at 12.8 Gb/s); 213 + 2,132 at 10.3125 Gb/s (1,224 simulated bits, 1.74 CPU s a bit, 110.7 ns of transient); 207 + 2,499 and 215 + 2,571 at
+18 and 20 dB (150 ns of transient with the 48 settling updates, 1.24 and 1.27 CPU s a bit).
+The 18 dB run took 52 minutes of wall beside the three others.
+
 The dco bench runs two of its phase runs side by side and has a 60-minute time-out, because a
 run past the default 30 minutes on a slower machine once failed its rows in the project's CI
 (failures, "CI's time"). The dco and wires benches are over the architecture's ceilings (20 and
@@ -514,6 +555,13 @@ faults crashed instead of failing their rows; failures, "Lane integration").
 | commit 1580c0a (2026-12-24, another machine, other work beside it; stopped in the fault stage, not counted) | over 4,912 | not recorded | not recorded | 4912 | stopped |
 | commit 135c722 (2026-12-24, the line rates; SIGNOFF FAIL, `flow_setup_slack`) | 3253 (54 minutes) | 20,325 + 214 | 96 (wall less the two stages) | 2763 | 394 |
 | commit e07247a (2026-12-24, "the CI run": the vote's sorting networks, the flow's setup margin) | 2714 (45 minutes) | 16,028 + 191 | 63 (wall less the two stages) | 2248 | 403 |
+| commit b98f024 (2026-12-24, the ring's reach, the lane's line table; `make lane-rates` and `lane-loss` beside it, five ngspice threads more at first) | CI_WALL (CI_MIN minutes) | CI_CPU | CI_TESTS (wall less the two stages) | 3358 | CI_FAULTS |
+
+The run on commit b98f024 repeated every figure of the CI run (a diff of every `name = value` line
+of every bench), printed the new ones (the ring's reach, `lock_offset_ui`), and met the new row
+`ring_reach_10g3125` at every corner. Its CPU and wall are those of a loaded machine: the four
+lanes outside CI ran beside it for its first 55 minutes (the lanes' CPU a bit read 1.49, 1.30
+and 1.69, the flow 1,666 CPU s), so it stands for the work's CPU only roughly.
 
 The CI run's 16,219 CPU s and 45 minutes are over the architecture's revised CI budget of 14,000
 CPU s and 30 minutes of wall on 8 cores (Lewvane architecture, section 5), and its ff lane bench
