@@ -555,12 +555,12 @@ faults crashed instead of failing their rows; failures, "Lane integration").
 | commit 1580c0a (2026-12-24, another machine, other work beside it; stopped in the fault stage, not counted) | over 4,912 | not recorded | not recorded | 4912 | stopped |
 | commit 135c722 (2026-12-24, the line rates; SIGNOFF FAIL, `flow_setup_slack`) | 3253 (54 minutes) | 20,325 + 214 | 96 (wall less the two stages) | 2763 | 394 |
 | commit e07247a (2026-12-24, "the CI run": the vote's sorting networks, the flow's setup margin) | 2714 (45 minutes) | 16,028 + 191 | 63 (wall less the two stages) | 2248 | 403 |
-| commit b98f024 (2026-12-24, the ring's reach, the lane's line table; `make lane-rates` and `lane-loss` beside it, five ngspice threads more at first) | CI_WALL (CI_MIN minutes) | CI_CPU | CI_TESTS (wall less the two stages) | 3358 | CI_FAULTS |
+| commit b98f024 (2026-12-24, the ring's reach, the lane's line table; `make lane-rates` and `lane-loss` beside it, up to four ngspice threads more) | 3958 (66 minutes) | 22,501 + 238 | 77 (wall less the two stages) | 3358 | 523 |
 
 The run on commit b98f024 repeated every figure of the CI run (a diff of every `name = value` line
 of every bench), printed the new ones (the ring's reach, `lock_offset_ui`), and met the new row
-`ring_reach_10g3125` at every corner. Its CPU and wall are those of a loaded machine: the four
-lanes outside CI ran beside it for its first 55 minutes (the lanes' CPU a bit read 1.49, 1.30
+`ring_reach_10g3125` at every corner. Its CPU and wall are those of a loaded machine: the two
+loss-margin lanes ran beside it for its first 16 minutes and the 10.3125 Gb/s lane for its first 56 (the lanes' CPU a bit read 1.49, 1.30
 and 1.69, the flow 1,666 CPU s), so it stands for the work's CPU only roughly.
 
 The CI run's 16,219 CPU s and 45 minutes are over the architecture's revised CI budget of 14,000
