@@ -630,3 +630,7 @@ Longer lines
   the loop with the acquisition gear and an allowance of 48 updates, and every lane run prints
   the lock point's offset from the eye's centre (``lock_offset_ui``).
 
+- The first 10.3125 Gb/s lane (``make lane_rate_r10g3125`` on commit 4c23101) ran its transient
+  to the end and then failed its end check, 2.7 ps short. Cause: the deck wrote the stop time to
+  six digits, which rounded 110.7272 ns down. Fix: the stop time is taken in whole ps and written
+  to nine digits (commit b98f024); the rerun compared its 1016 bits.
