@@ -379,7 +379,7 @@ def raw_vectors(folder, name):
     return vec
 
 
-def data_decisions(t, vec, vdd, aperture, phases=DATA_PHASES):
+def data_decisions(t, vec, vdd, aperture, phases):
     """The instants (s, in time order) at which the samplers of the given phases (the bits'
     centres) take their input: their clock edges plus the sampler's aperture delay."""
     return aperture + np.sort(np.concatenate([
